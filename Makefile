@@ -1,0 +1,44 @@
+# noscal7 make targets. Every simulation goes through signoff, which supplies models, corners and parameters.
+
+CONFIG := signoff/noscal7.toml
+CORNER ?= tt
+BLOCK ?= ring
+PYTHON ?= python3
+SIM_OUT = build/signoff/noscal7.sim.$(1)
+
+.PHONY: setup loop bench test pytest signoff cal wire2x datasheet clean
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	@mkdir -p build && touch $@
+
+# lock run at one corner, and its plot
+loop: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) -m noscal7.plots lock $(call SIM_OUT,loop)/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png
+
+# one block bench at one corner
+bench: setup
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
+	@if [ "$(BLOCK)" = ring ]; then $(PYTHON) -m noscal7.plots ring $(call SIM_OUT,ring)/spec/ring/$(CORNER) doc/ring_tuning_$(CORNER).png; fi
+
+# unit tests, then the whole sign-off and the open items
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+cal wire2x datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

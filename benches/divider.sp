@@ -1,0 +1,113 @@
+* divider testbench: ratio, divide-by-16 tap, delay and power
+.include ../spice/divcell.sp
+.include ../spice/divider.sp
+.include ../spice/pfd.sp
+
+.param fck=4.4e9 tper={1/fck}
+
+* supplies
+vdd_div vdd 0 {vdd}
+vdd_drive vdrive 0 {vdd}
+vdd_pfd vdd_pfd 0 {vdd}
+
+* clock driver, 25 ps edges into two inverters
+vclock source 0 pulse(0 {vdd} {0.5*tper} 25p 25p {0.5*tper-25p} {tper})
+rclock source drive0 1k
+Np1 drive1 drive0 vdrive vdrive pmos_lvt l=20n nfin=2
+Nn1 drive1 drive0 0 0 nmos_lvt l=20n nfin=2
+Np2 ck_div drive1 vdrive vdrive pmos_lvt l=20n nfin=4
+Nn2 ck_div drive1 0 0 nmos_lvt l=20n nfin=4
+
+* ratio schedule in input cycles: 16 from start-up, then 12, 13, 14, 15 and 8
+* The 2.8 GHz run stops after 12, because only dynamic-node hold time differs there.
+vn4 n4 0 pwl(0 {vdd} {96*tper} {vdd} {96*tper+20p} 0)
+vn3 n3 0 pwl(0 0 {96*tper} 0 {96*tper+20p} {vdd})
+vn2 n2 0 pwl(0 0 {96*tper} 0 {96*tper+20p} {vdd} {340*tper} {vdd} {340*tper+20p} 0)
+vn1 n1 0 pwl(0 0 {209*tper} 0 {209*tper+20p} {vdd} {340*tper} {vdd} {340*tper+20p} 0)
+vn0 n0 0 pwl(0 0 {150*tper} 0 {150*tper+20p} {vdd} {209*tper} {vdd} {209*tper+20p} 0
++ {272*tper} 0 {272*tper+20p} {vdd} {340*tper} {vdd} {340*tper+20p} 0)
+
+xdiv ck_div n4 n3 n2 n1 n0 fdiv fcnt vdd 0 divider
+
+* loads, the PFD with its reference held low and a controller flip-flop stand-in
+vref ref 0 0
+vovr ovr 0 0
+xpfd ref fdiv ovr ovr up upb dn dnb vdd_pfd 0 pfd
+cflop fcnt 0 1f
+
+* wiring
+Cw_drive0 drive0 0 {0.15f*wire_scale}
+Cw_drive1 drive1 0 {0.15f*wire_scale}
+Cw_ck_div ck_div 0 {0.2f*5*wire_scale} $ 5 um
+Cw_fdiv fdiv 0 {0.2f*10*wire_scale} $ 10 um
+Cw_fcnt fcnt 0 {0.2f*10*wire_scale} $ 10 um
+
+.control
+set starts = ( 0 96 150 209 272 340 )
+set ratios = ( 16 12 13 14 15 8 )
+
+foreach frequency 4.4e9 2.8e9
+  if $frequency > 4e9
+    set tag = f4400
+    set segments = 6
+    let stop = 376 / $frequency
+  else
+    set tag = f2800
+    set segments = 2
+    let stop = 150 / $frequency
+  end
+  alterparam fck = $frequency
+  reset
+  tran 2p $&stop
+  let period = 1 / $frequency
+  let half = 0.5 * v(vdd)[0]
+  let error_max = 0
+
+  * two output periods per ratio, after the start-up or the switch has settled
+  let k = 1
+  while k <= $segments
+    set index = "$&k"
+    let start = $starts[$index] * period
+    let first_rise = 2
+    if k = 1
+      let first_rise = 3
+    end
+    let second_rise = first_rise + 1
+    let third_rise = first_rise + 2
+    meas tran edge1 when v(fdiv)=$&half rise=$&first_rise td=$&start
+    meas tran edge2 when v(fdiv)=$&half rise=$&second_rise td=$&start
+    meas tran edge3 when v(fdiv)=$&half rise=$&third_rise td=$&start
+    let ratio = (edge3 - edge1) / (2 * period)
+    let error1 = abs((edge2 - edge1) / period - $ratios[$index])
+    let error2 = abs((edge3 - edge2) / period - $ratios[$index])
+    if error1 > error_max
+      let error_max = error1
+    end
+    if error2 > error_max
+      let error_max = error2
+    end
+    echo "ratio_n$ratios[$index]_$tag = $&ratio"
+
+    * delay, tap and power at 4.4 GHz in the divide-by-16 window
+    if k = 1 & $segments = 6
+      let before = edge1 - 0.5 * period
+      meas tran clock_edge when v(ck_div)=$&half rise=1 td=$&before
+      let delay = (edge1 - clock_edge) * 1e12
+      meas tran supply_current avg i(vdd_div) from=$&edge1 to=$&edge3
+      let power = -supply_current * v(vdd)[0] * 1e6
+      meas tran tap_rise1 when v(fcnt)=$&half rise=2 td=$&edge1
+      meas tran tap_fall when v(fcnt)=$&half fall=1 td=$&tap_rise1
+      meas tran tap_rise2 when v(fcnt)=$&half rise=1 td=$&tap_fall
+      let tap_ratio = (tap_rise2 - tap_rise1) / period
+      let tap_duty = 100 * (tap_fall - tap_rise1) / (tap_rise2 - tap_rise1)
+      echo "delay_ps = $&delay"
+      echo "power_uw = $&power"
+      echo "fcnt_ratio = $&tap_ratio"
+      echo "fcnt_duty_pct = $&tap_duty"
+    end
+    let k = k + 1
+  end
+  echo "ratio_error_max_$tag = $&error_max"
+end
+.endc
+.end

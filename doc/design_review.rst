@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it and working concrete cases by hand. A second
+round of cases on the plan followed. Each finding below names the fix taken into the design and the test or run
+that shows it. Where that test is not built yet the row says so, and the finding stands in ``signoff/pending``
+under its own key until it is.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The counter sampled ``fcnt`` (187 to 275 MHz) with the 250 MHz reference. In lock at N = 16 the sampled value
+       never changes, so the count is 0, ``locked`` never rises and every band bit is cleared.
+     - serious
+     - Count both edges of ``fcnt`` in its own domain, with a synchronised window enable and the frozen count
+       returned by handshake. ``fcnt`` is a second asynchronous clock in the SDC.
+     - Not built yet: logic bench cases at N = 12 and 16 with ``fcnt`` from the model, and the flow's timing of
+       the ``fcnt`` domain.
+   * - R2
+     - At code 24, N = 14 and 8 GHz/V the closed-loop bandwidth with the C2 pole, LDO pole and sampling delay is
+       14 MHz, so calibration would put both bandwidth rows above 12.5 MHz.
+     - serious
+     - Design point moved to 10 MHz: R1 = 1.5 kOhm, C1 = 62 pF, C2 = 3.2 pF, code 27 at 1.65 uA (45 uA).
+     - Built: the loop bench at tt runs the two-point estimate on transistors, computes the code with the gain
+       target set for this design point, and locks the transistor loop with it (row ``lock_typical``). The
+       bandwidth rows and the known-answer test of the bandwidth fit come with the model, not built yet.
+   * - R3
+     - At power-up a 25 uA vcm buffer takes about 500 ns to charge C1 from 0 V, but the first band bit is counted
+       after 8 cycles, so the search lands half the bank away.
+     - serious
+     - ``hold`` asserted in reset, a 160-cycle wait after reset or loss of lock and 24 cycles after a change of N,
+       and a class-AB vcm buffer sized for 74 pF.
+     - Partly built: the bias block's bench loads vcm with 74 pF and prints its slew and settling. The model's
+       and the logic bench's cold-start cases are not built yet.
+   * - R4
+     - Single-edge counting leaves D at 12 to 18 counts at low gain, so count quantisation alone takes 6 to 17% of
+       the bandwidth budget, and the vcm buffer and switch resistance add 12.5%.
+     - serious
+     - Count both edges (D about 61, at least 37), hold Kvco within 6 to 12 GHz/V, keep switch plus vcm
+       resistance under 45 Ohm, and recount the budget to 24% worst case.
+     - Partly built: the ring bench prints ``kvco_min`` and ``kvco_max``, and the loop bench prints D. The logic
+       bench case at the lowest gain and the bandwidth rows are not built yet.
+   * - R5
+     - The relock sum left out the band check and counted the lock windows wrongly, 3.9 to 4.7 us instead of the
+       stated figure.
+     - moderate
+     - Lock windows of 32 cycles counted from release, budget recounted to 918 cycles (3.7 us).
+     - Not built yet: the ``relock`` row from the model, with the sequence's phases printed.
+   * - R6
+     - A 15% band check passed a band that the loop cannot pull to the target within the control range.
+     - moderate
+     - Band check over 64 cycles with ``cal_fail`` beyond 8%, band step at most 4% and bank cover with 10% spare.
+     - Not built yet: logic bench case with the target beyond the best band's reach.
+   * - R7
+     - R1 noise was under-budgeted, and at ss, 125 C and 16 GHz/V the jitter reaches 4.5 ps.
+     - serious
+     - R1 halved with C1 and C2 doubled, Kvco capped at 12 GHz/V, LDO amplifier at most 3 nV/rtHz, ring at least
+       2 mW, budget set at 12 GHz/V and 125 C.
+     - Not built yet: the ``jitter`` row from the model, the phase-noise-by-source plot and a known-answer test of
+       the jitter integral.
+   * - R8
+     - The transistor lock run and the repeated characterisation may take 10 to 40 minutes a corner, beyond the
+       default time-out of a bench.
+     - moderate
+     - ``minutes`` set on the loop bench, one transient a band in the ring bench, doubled-wire rows at the
+       temperature ends only, and the two-run scheme if the lock run passes 20 minutes.
+     - Built: the CPU times of the lock run at tt and of the whole CI run are recorded in the design notes.
+   * - R9
+     - The duty-cycle budget summed to exactly 3% and gave mismatch to the merger alone.
+     - moderate
+     - Self-biased restorer that cancels its own offset, 1.8% systematic plus 1% whole-chain mismatch.
+     - Partly built: the buffer bench prints ``duty_pct`` (rows ``duty`` and ``duty_wire2x``). The 30-seed
+       mismatch bench (``duty_mismatch``) is not built yet.
+   * - R10
+     - At N = 16 and half the nominal gain the code is 55, and at ff and -40 C it reaches 62 to 70 and raises
+       ``cal_fail``.
+     - serious
+     - I_LSB and the design point re-centred so that codes span 12 to 55, and fixed code 24 keeps 41 degrees.
+     - Not built yet: logic bench cases at codes 12, 55 and beyond 63, and the ``phase_margin_fixed`` row.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The lock detector compares each 32-cycle window with 4N and allows 2 counts, so a VCO stuck 2.7% slow at
+       the top of its range keeps ``locked`` high and ``lol`` low, and 3.95 GHz can even assert ``locked``.
+     - serious
+     - The lock detector keeps a running total since release and compares it with 4N per window, so any lasting
+       frequency error accumulates and clears or blocks ``locked``.
+     - Not built yet: logic bench case with the VCO held 2.7% slow.
+   * - S2
+     - A write of N soon after reset or after a lost lock starts the search after the 24-cycle wait, while C1 is
+       still far from vcm, so the MSB decision is wrong and ``cal_fail`` follows.
+     - serious
+     - The short wait applies only when ``locked`` was high at the write. Otherwise the full 160 cycles are
+       waited, and a write never shortens a wait in progress.
+     - Not built yet: logic bench case writing N ten cycles after reset with C1 from 0 V.
+   * - S3
+     - With 4% band steps the bank may not cover 3.0 and 4.0 GHz at mid-rail at the slow and fast corners, and the
+       range rows, measured at vcm plus or minus 0.1 V, do not show it.
+     - serious
+     - Under study with the ring's own figures: the ring bench prints the mid-rail frequencies of bands 0 and 31
+       at every corner. The band search takes the nearer of the two bands around the target.
+     - Partly built: ring bench figures ``midrail_low_ghz`` and ``midrail_high_ghz``. A project row on them is
+       listed in ``signoff/pending``.
+   * - S4
+     - A window enable synchronised into the ``fcnt`` domain lasts a whole number of ``fcnt`` periods, so counting
+       both edges always gives an even count, which doubles the quantisation error of D and makes the lock
+       count read 62, 64 or 66 at random.
+     - serious
+     - One counter on rising and one on falling edges, each with its own synchronised enable, added together, and a
+       logic bench sweep of the ``fcnt`` phase reporting the worst bandwidth.
+     - Not built yet: logic bench sweep of the ``fcnt`` phase.

@@ -1,0 +1,325 @@
+"""Loop bench: band search, two-point loop-gain estimate and the transistor lock run at one corner."""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+
+from noscal7 import measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+F_REF = 250e6
+N_LOCK = 16
+BAND_BITS = 5
+CODE_BITS = 6
+TEST_CODE = 24
+
+# Gain target. The design point (N = 14, Kvco = 8 GHz/V, code 27) reads D = 60.8 counts at test code 24,
+# so K = 27 * 60.8 / (24 * 14) keeps Icp * R1 * Kvco / N, and with it the bandwidth, at the design value.
+K_TARGET = 27 * 60.8 / (24 * 14)
+
+# Counter: both edges of f_vco/16 over 128 reference cycles
+GAIN_WINDOW_CYCLES = 128
+
+# Lock run
+STEP_PS = 50.0
+LOCK_NS = 260.0
+STEP_TIME_PS = 4.0
+SETTLED_CYCLES = 16
+REFBUF_DELAY_PS = 25.0
+
+# Release: the detector's flip-flops start in any state, so the override clears them for 0.4 ns,
+# half of it as UP and half as DN so that the pump's net charge is near zero
+CLEAR = {"ovr_en": "pwl(0 {vdd} 0.4n {vdd} 0.42n 0)", "ovr_up": "pwl(0 {vdd} 0.2n {vdd} 0.22n 0)"}
+
+SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
+                          r"^Undefined parameter|Unable to open", re.I | re.M)
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def bits(value, width):
+    """MSB first, as the ports are ordered."""
+    if not 0 <= value < 2 ** width:
+        raise ValueError(f"{value} does not fit in {width} bits")
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+BLOCKS = ("refbuf", "pfd", "pump", "loopfilter", "bias", "ldo", "ring", "buffer", "divider")
+
+
+class Corner:
+    """Where the bench runs: the header and netlist that signoff wrote, and the folder to work in."""
+
+    behavioural = ()
+
+    def top(self):
+        """The top level, with the named blocks swapped for their behavioural stand-ins."""
+        if not self.behavioural:
+            return f".include {ROOT}/spice/divider.sp\n.include {ROOT}/spice/noscal7.sp"
+        text = (ROOT / "spice" / "noscal7.sp").read_text()
+        for block in self.behavioural:
+            text, found = re.subn(rf"(?m)^(x\S+ .* ){block}$", rf"\g<1>{block}_behavioural", text)
+            if found != 1:
+                raise SystemExit(f"loop bench: the top instantiates {block} {found} times")
+        path = self.folder / "noscal7_swapped.sp"
+        path.write_text(text)
+        return f".include {ROOT}/spice/divider.sp\n.include {ROOT}/benches/behavioural/blocks.sp\n.include {path}"
+
+    def __init__(self, environment):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not environment.get(name)]
+        if missing:
+            raise SystemExit(f"loop bench: {', '.join(missing)} not set; run it through "
+                             "'signoff sim signoff/noscal7.toml loop --corner tt' or 'make loop'")
+        self.header = pathlib.Path(environment["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(environment["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
+        self.vdd = float(environment["SIGNOFF_VDD"])
+        self.name = environment.get("SIGNOFF_CORNER", "unnamed")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"loop bench: {path} does not exist")
+
+
+def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference, initial, stop_ns, saves, clear=None):
+    """The whole transistor top at fixed controller outputs. clear maps an output to a PWL that replaces its level."""
+    clear = clear or {}
+    levels = dict(zip([f"band{bit}" for bit in reversed(range(BAND_BITS))], bits(band, BAND_BITS)))
+    levels |= dict(zip([f"code{bit}" for bit in reversed(range(CODE_BITS))], bits(code, CODE_BITS)))
+    levels |= dict(zip([f"n{bit}" for bit in reversed(range(5))], bits(n, 5)))
+    levels |= {"hold": hold, "ovr_en": ovr_en, "ovr_up": ovr_up}
+    sources = "\n".join(f"v{name} {name}_drive 0 {{vdd*{level}}}\nr{name} {name}_drive {name} 1k"
+                         for name, level in levels.items() if name not in clear)
+    sources += "".join(f"\nv{name} {name}_drive 0 {wave}\nr{name} {name}_drive {name} 1k" for name, wave in clear.items())
+    ports = " ".join(name for name in levels if name not in ("hold", "ovr_en", "ovr_up"))
+    conditions = " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items())
+    return f"""* noscal7 loop bench: {title}
+.include {corner.header}
+.include {corner.netlist}
+{corner.top()}
+
+* supply through the package, with on-chip decoupling
+vsupply vdd_pad 0 {{vdd}}
+rsupply vdd_pad vdd 1
+cdecap vdd 0 200p
+
+* reference through its source impedance
+{reference}
+rref ref_source ref_in 1k
+
+* controller outputs, static during the run
+{sources}
+
+xdut ref_in {ports} hold ovr_en ovr_up ck_out fcnt vdd 0 noscal7
+cload ck_out 0 {{50f}}
+cfcnt fcnt 0 {{1f + 0.2f*20*wire_scale}}
+
+.ic {conditions}
+.tran {STEP_TIME_PS:g}p {stop_ns:g}n
+.control
+set wr_singlescale
+set wr_vecnames
+save {' '.join(saves)}
+run
+{controls}
+.endc
+.end
+"""
+
+
+def simulate(corner, name, text):
+    """Run one deck in the corner's folder and return the log. A failed or aborted run raises."""
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(text)
+    begun = time.time()
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
+    seconds = time.time() - begun
+    output = log.read_text(errors="replace")
+    faults = SPICE_ERRORS.findall(output)
+    if done.returncode != 0 or faults:
+        raise SimulationFailed(f"{name}: ngspice exit {done.returncode}, {faults[:2]}; see {log}")
+    print(f"{name}_cpu_s = {seconds:.1f}")
+    return output
+
+
+def reference_pulse(vdd, first_edge_ns=None, period_ns=1e9 / F_REF):
+    """A 250 MHz reference with 100 ps edges, or a quiet line when no edge is wanted."""
+    if first_edge_ns is None:
+        return "vref ref_source 0 0"
+    width = period_ns / 2 - 0.1
+    delay = first_edge_ns - 0.05
+    return f"vref ref_source 0 pulse(0 {{vdd}} {delay:.6f}n 100p 100p {width:.6f}n {period_ns:.6f}n)"
+
+
+def held_frequency(corner, name, band, code, ovr_up, stop_ns, vctrl_start):
+    """Ring frequency with C1 held at vcm and the pump forced one way (code 0 leaves vctrl at vcm)."""
+    vcm = corner.vdd / 2
+    controls = f"wrdata {name}.txt v(ck_out) v(xdut.vctrl)\nquit"
+    text = deck(corner, name, controls, band, code, N_LOCK, hold=1, ovr_en=1, ovr_up=ovr_up,
+                reference=reference_pulse(corner.vdd), initial=ring_kick(corner, vctrl_start) | {"xdut.xlf.c1": vcm},
+                stop_ns=stop_ns, saves=["v(ck_out)", "v(xdut.vctrl)"])
+    simulate(corner, name, text)
+    wave = measure.read_wrdata(corner.folder / f"{name}.txt")
+    time_s = wave["time"]
+    settled = time_s > time_s[-1] * 0.5
+    edges = measure.crossings(time_s, wave["v(ck_out)"], corner.vdd / 2, "rise")
+    edges = edges[edges > time_s[-1] * 0.5]
+    return measure.frequency(edges), float(wave["v(xdut.vctrl)"][settled].mean())
+
+
+def ring_kick(corner, vctrl):
+    """Start values that break the ring's symmetric operating point and preset the filter."""
+    return {"xdut.vctrl": vctrl}
+
+
+def band_search(corner):
+    """Binary search at mid-rail, MSB first: keep a bit while the ring stays above the target."""
+    target = N_LOCK * F_REF
+    band, trials = 0, []
+    for bit in reversed(range(BAND_BITS)):
+        trial = band | (1 << bit)
+        frequency, _ = held_frequency(corner, f"band_{trial:02d}", trial, 0, 1, 12, corner.vdd / 2)
+        trials.append((trial, frequency))
+        if frequency > target:
+            band = trial
+    # The search ends one step above or below the target: take the nearer of the two bands
+    below = dict(trials).get(band) or held_frequency(corner, f"band_{band:02d}", band, 0, 1, 12, corner.vdd / 2)[0]
+    above_band = band + 1 if band < 2 ** BAND_BITS - 1 else band
+    above = dict(trials).get(above_band) or held_frequency(corner, f"band_{above_band:02d}", above_band, 0, 1, 12,
+                                                           corner.vdd / 2)[0]
+    chosen = band if abs(below - target) <= abs(above - target) else above_band
+    return chosen, dict(trials) | {band: below, above_band: above}
+
+
+def gain_estimate(corner, band):
+    """Two-point estimate: the pump drives R1 at +/- the test code with C1 held, and the counter reads both."""
+    f_plus, v_plus = held_frequency(corner, "gain_up", band, TEST_CODE, 1, 24, corner.vdd / 2)
+    f_minus, v_minus = held_frequency(corner, "gain_down", band, TEST_CODE, 0, 24, corner.vdd / 2)
+    window = GAIN_WINDOW_CYCLES / F_REF
+    count_plus = math.floor(f_plus * window / 8)
+    count_minus = math.floor(f_minus * window / 8)
+    difference = count_plus - count_minus
+    if difference <= 0:
+        raise SimulationFailed(f"gain estimate: D = {difference}, the ring does not follow vctrl")
+    code = round(TEST_CODE * K_TARGET * N_LOCK / difference)
+    return {"f_plus": f_plus, "f_minus": f_minus, "v_plus": v_plus, "v_minus": v_minus,
+            "count_plus": count_plus, "count_minus": count_minus, "difference": difference, "code": code}
+
+
+def lock_vctrl(gain, target):
+    """vctrl for the target frequency, from the straight line through the two held points."""
+    slope = (gain["f_plus"] - gain["f_minus"]) / (gain["v_plus"] - gain["v_minus"])
+    return gain["v_minus"] + (target - gain["f_minus"]) / slope, slope
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lock-ns", type=float, default=LOCK_NS, help="length of the lock run")
+    parser.add_argument("--step-ps", type=float, default=STEP_PS, help="reference phase lead at the start")
+    parser.add_argument("--behavioural", default="", metavar="BLOCKS",
+                        help="blocks, with commas between them, replaced by their stand-ins (bring-up only)")
+    args = parser.parse_args(argv)
+    corner = Corner(os.environ)
+    corner.behavioural = [block for block in args.behavioural.split(",") if block]
+    if unknown := [block for block in corner.behavioural if block not in BLOCKS]:
+        parser.error(f"no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
+    if corner.behavioural:
+        print(f"note: behavioural stand-ins for {', '.join(corner.behavioural)}; not a transistor run")
+    started = time.time()
+    target = N_LOCK * F_REF
+
+    band, table = band_search(corner)
+    for trial, frequency in sorted(table.items()):
+        print(f"band_trial_{trial:02d}_ghz = {frequency / 1e9:.4f}")
+    print(f"band = {band}")
+
+    gain = gain_estimate(corner, band)
+    code = gain["code"]
+    print(f"gain_f_plus_ghz = {gain['f_plus'] / 1e9:.4f}")
+    print(f"gain_f_minus_ghz = {gain['f_minus'] / 1e9:.4f}")
+    print(f"gain_vctrl_plus_v = {gain['v_plus']:.4f}")
+    print(f"gain_vctrl_minus_v = {gain['v_minus']:.4f}")
+    print(f"gain_count_plus = {gain['count_plus']}")
+    print(f"gain_count_minus = {gain['count_minus']}")
+    print(f"gain_d = {gain['difference']}")
+    print(f"pump_code = {code}")
+    if not 1 <= code < 2 ** CODE_BITS:
+        raise SimulationFailed(f"pump code {code} is outside the DAC; the calibration would flag cal_fail")
+
+    vctrl, slope = lock_vctrl(gain, target)
+    print(f"kvco_held_ghz_per_v = {slope / 1e9:.3f}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    preset = ring_kick(corner, vctrl) | {"xdut.xlf.c1": vctrl}
+
+    # Alignment: the first divider edge with no reference edge, so the lock run can start with a known lead
+    controls = "wrdata align.txt v(xdut.fdiv) v(xdut.ref)\nquit"
+    simulate(corner, "align", deck(corner, "alignment", controls, band, code, N_LOCK, 0, 0, 0,
+                                   reference_pulse(corner.vdd), preset, 12, ["v(xdut.fdiv)", "v(xdut.ref)"], CLEAR))
+    wave = measure.read_wrdata(corner.folder / "align.txt")
+    first = measure.crossings(wave["time"], wave["v(xdut.fdiv)"], corner.vdd / 2, "rise")
+    if len(first) == 0:
+        raise SimulationFailed("alignment: the divider gave no edge in 12 ns")
+    # The reference leads by the step where the first divider edge leaves room for it, and lags otherwise
+    lead = first[0] * 1e9 - (args.step_ps + REFBUF_DELAY_PS) / 1e3 > 0.15
+    first_edge_ns = first[0] * 1e9 + (-1 if lead else 1) * args.step_ps / 1e3 - REFBUF_DELAY_PS / 1e3
+
+    # Lock run
+    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(ck_out)", "v(xdut.ck_div)", "v(xdut.vctrl)", "v(xdut.xlf.c1)",
+             "i(vsupply)"]
+    controls = "wrdata lock.txt " + " ".join(saves) + "\nquit"
+    reference = reference_pulse(corner.vdd, first_edge_ns)
+    simulate(corner, "lock", deck(corner, "lock run", controls, band, code, N_LOCK, 0, 0, 0, reference, preset,
+                                  args.lock_ns, saves, CLEAR))
+    report(corner, measure.read_wrdata(corner.folder / "lock.txt"))
+    print(f"loop_bench_wall_s = {time.time() - started:.0f}")
+
+
+def report(corner, wave):
+    half = corner.vdd / 2
+    time_s = wave["time"]
+    ref = measure.crossings(time_s, wave["v(xdut.ref)"], half, "rise")
+    fdiv = measure.crossings(time_s, wave["v(xdut.fdiv)"], half, "rise")
+    vco = measure.crossings(time_s, wave["v(ck_out)"], half, "rise")
+    ck_div = measure.crossings(time_s, wave["v(xdut.ck_div)"], half, "rise")
+    print(f"lock_error_ps = {measure.lock_error_ps(ref, fdiv, SETTLED_CYCLES):.3f}")
+
+    window_start = ref[-SETTLED_CYCLES - 1]
+    window_stop = ref[-1]
+    counts = measure.cycles_between(ck_div[(ck_div > window_start) & (ck_div <= window_stop + 1e-9)],
+                                     ref[-SETTLED_CYCLES - 1:])
+    print(f"vco_cycles_per_ref_min = {min(counts)}")
+    print(f"vco_cycles_per_ref_max = {max(counts)}")
+    settled = vco[(vco > window_start) & (vco <= window_stop)]
+    print(f"f_settled_ghz = {measure.frequency(settled) / 1e9:.5f}")
+    print(f"spur_dbc = {measure.spur_dbc(settled, F_REF):.2f}")
+    print(f"power_mw = {measure.power_mw(time_s, wave['i(vsupply)'], corner.vdd, window_start, window_stop):.3f}")
+
+    # Settling history, where every reference edge has its divider edge
+    try:
+        errors = measure.phase_error(ref, fdiv)
+    except ValueError as error:
+        print(f"note: no settling time, the phase history has a slip ({error})")
+        return
+    print(f"step_ps = {errors[0] * 1e12:.2f}")
+    outside = [index for index, value in enumerate(errors) if abs(value) >= 5e-12]
+    settle_index = outside[-1] + 1 if outside else 0
+    if settle_index < len(ref):
+        print(f"settle_ns = {(ref[settle_index] - ref[0]) * 1e9:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationFailed, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,220 @@
+"""Waveform and edge-time measurements for the noscal7 benches."""
+
+import math
+
+import numpy as np
+
+
+def _trace(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinite values")
+    return array
+
+
+def _edges(values, name, minimum=1):
+    edges = _trace(values, name)
+    if edges.size < minimum:
+        raise ValueError(f"{name} holds {edges.size} edges, at least {minimum} needed")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} must be strictly increasing")
+    return edges
+
+
+def _find_fault(path, rows, width):
+    for number, line in rows:
+        fields = line.split()
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+        for field in fields:
+            try:
+                float(field)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: non-numeric field '{field}'") from None
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict from column name (as in the header, e.g. 'v(xdut.fdiv)') to array.
+    """
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    rows = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not rows:
+        raise ValueError(f"{path}: file is empty")
+
+    # Header
+    names = rows.pop(0)[1].split()
+    try:
+        float(names[0])
+    except ValueError:
+        pass
+    else:
+        raise ValueError(f"{path}: no header line, set wr_vecnames before wrdata")
+    if names[0] != "time":
+        raise ValueError(f"{path}: first column is '{names[0]}', expected 'time'")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated column names, set wr_singlescale before wrdata")
+    if not rows:
+        raise ValueError(f"{path}: header but no data")
+
+    # Parse in bulk, then rescan line by line only to report a fault
+    try:
+        table = np.loadtxt([line for _, line in rows], dtype=float, comments=None, ndmin=2)
+    except ValueError:
+        table = None
+    if table is None or table.shape[1] != len(names):
+        _find_fault(path, rows, len(names))
+        raise ValueError(f"{path}: unreadable data")
+
+    # Sanity
+    bad = ~np.isfinite(table)
+    if bad.any():
+        row = int(np.argmax(bad.any(axis=1)))
+        raise ValueError(f"{path}:{rows[row][0]}: NaN or infinite value")
+    steps = np.diff(table[:, 0])
+    if np.any(steps <= 0):
+        row = int(np.argmax(steps <= 0)) + 1
+        raise ValueError(f"{path}:{rows[row][0]}: time does not increase")
+
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def crossings(time, value, level, edge):
+    """Times where value crosses level, rising or falling, interpolated linearly."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    time = _trace(time, "time")
+    value = _trace(value, "value")
+    if time.size != value.size:
+        raise ValueError(f"time has {time.size} samples but value has {value.size}")
+
+    # A sample exactly on the level counts as above it, so a touch gives one rise and one fall.
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    start, end = value[index], value[index + 1]
+    fraction = (level - start) / (end - start)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycles_between(vco_edges, ref_edges):
+    """Number of VCO edges in each interval [ref_k, ref_k+1) between reference edges."""
+    vco = _edges(vco_edges, "vco_edges", minimum=0)
+    ref = _edges(ref_edges, "ref_edges", minimum=2)
+    return np.diff(np.searchsorted(vco, ref, side="left"))
+
+
+def phase_error(ref_edges, div_edges, period=None):
+    """Nearest divider edge minus each reference edge, in s (positive when the divider lags).
+
+    Every reference edge must find a divider edge within half a reference period. The period
+    is the median reference interval unless given.
+    """
+    ref = _edges(ref_edges, "ref_edges")
+    div = _edges(div_edges, "div_edges")
+    if period is None:
+        if ref.size < 2:
+            raise ValueError("one reference edge gives no period, pass period")
+        period = float(np.median(np.diff(ref)))
+    if not period > 0:
+        raise ValueError(f"period must be positive, got {period}")
+
+    # Nearest divider edge
+    after = np.minimum(np.searchsorted(div, ref), div.size - 1)
+    before = np.maximum(after - 1, 0)
+    pick = np.where(np.abs(div[before] - ref) <= np.abs(div[after] - ref), before, after)
+    error = div[pick] - ref
+
+    lost = np.abs(error) > period / 2
+    if lost.any():
+        first = int(np.argmax(lost))
+        raise ValueError(f"no divider edge within half a period of the reference edge at {ref[first]:.6g} s")
+    if np.unique(pick).size != pick.size:
+        raise ValueError("one divider edge pairs with two reference edges")
+    return error
+
+
+def lock_error_ps(ref_edges, div_edges, cycles=16):
+    """Peak-to-peak phase error over the last `cycles` reference edges, in ps."""
+    if cycles < 2:
+        raise ValueError(f"cycles must be at least 2, got {cycles}")
+    ref = _edges(ref_edges, "ref_edges")
+    if ref.size < cycles:
+        raise ValueError(f"{ref.size} reference edges, {cycles} needed")
+    error = phase_error(ref[-cycles:], div_edges)
+    return float(np.ptp(error) * 1e12)
+
+
+def spur_dbc(vco_edges, f_ref):
+    """Reference spur of the output clock in dBc, from its settled rising-edge times.
+
+    Edge index k is fitted by least squares, on the nonuniform edge times t_k, to
+    c0 + f_c*t + (a*cos(2*pi*f_ref*t) + b*sin(2*pi*f_ref*t)) / (2*pi). The line is the carrier
+    and the sinusoid is the phase modulation at f_ref, with beta = sqrt(a^2 + b^2) rad peak.
+    Fitting both together is the same as fitting the sinusoid to the residual phase of the
+    line fit, but a partial reference period does not leak into the estimate. Each first
+    sideband of narrowband PM is beta/2 of the carrier, so the spur is 20*log10(beta/2).
+    Tones at other frequencies leak in slightly unless the record holds a whole number of
+    their periods.
+    """
+    if not f_ref > 0:
+        raise ValueError(f"f_ref must be positive, got {f_ref}")
+    edges = _edges(vco_edges, "vco_edges", minimum=8)
+    span = edges[-1] - edges[0]
+    if span * f_ref < 2:
+        raise ValueError(f"record spans {span * f_ref:.2f} reference periods, at least 2 needed")
+
+    # Joint fit of carrier and tone
+    elapsed = edges - edges[0]
+    angle = 2 * np.pi * f_ref * elapsed
+    design = np.column_stack([np.ones_like(elapsed), elapsed / span, np.cos(angle), np.sin(angle)])
+    index = np.arange(edges.size, dtype=float)
+    solution, *_ = np.linalg.lstsq(design, index, rcond=None)
+
+    beta = 2 * np.pi * math.hypot(solution[2], solution[3])
+    if beta == 0:
+        return float("-inf")
+    return float(20 * np.log10(beta / 2))
+
+
+def power_mw(time, current, vdd, start, stop):
+    """Mean supply power in mW over [start, stop] from the supply source current.
+
+    ngspice reports the current of a source delivering power as negative, so power = -mean(i)*vdd.
+    """
+    time = _trace(time, "time")
+    current = _trace(current, "current")
+    if time.size != current.size:
+        raise ValueError(f"time has {time.size} samples but current has {current.size}")
+    if time.size < 2:
+        raise ValueError("need at least two samples")
+    if not start < stop:
+        raise ValueError(f"window start {start} must precede stop {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window [{start}, {stop}] lies outside the record [{time[0]}, {time[-1]}]")
+
+    # Trapezoidal mean over the window
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate([[start], time[inside], [stop]])
+    window_current = np.interp(window_time, time, current)
+    charge = np.sum(0.5 * (window_current[1:] + window_current[:-1]) * np.diff(window_time))
+    power = -charge / (stop - start) * vdd
+
+    if not power > 0:
+        raise ValueError(f"supply power is {power * 1e3:.4g} mW, check the probe and its sign")
+    return float(power * 1e3)
+
+
+def frequency(edges):
+    """Mean frequency in Hz from rising-edge times, as the least-squares slope of index against time."""
+    edges = _edges(edges, "edges", minimum=3)
+    elapsed = edges - edges.mean()
+    index = np.arange(edges.size) - (edges.size - 1) / 2
+    return float(np.dot(elapsed, index) / np.dot(elapsed, elapsed))

@@ -1,0 +1,73 @@
+"""Plots for the datasheet, from the waveforms and logs that the benches leave in their run folders."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from noscal7 import measure  # noqa: E402
+
+
+def lock(folder, output):
+    wave = measure.read_wrdata(folder / "lock.txt")
+    vdd = float(np.max(wave["v(xdut.ref)"]))
+    time_s = wave["time"]
+    ref = measure.crossings(time_s, wave["v(xdut.ref)"], vdd / 2, "rise")
+    fdiv = measure.crossings(time_s, wave["v(xdut.fdiv)"], vdd / 2, "rise")
+    errors = measure.phase_error(ref, fdiv)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    step = max(1, len(time_s) // 4000)
+    top.plot(time_s[::step] * 1e9, wave["v(xdut.vctrl)"][::step] * 1e3, lw=0.6, label="vctrl")
+    top.plot(time_s[::step] * 1e9, wave["v(xdut.xlf.c1)"][::step] * 1e3, lw=1.0, label="C1 node")
+    top.set_ylabel("mV")
+    top.legend(loc="best", fontsize=8)
+    bottom.plot(ref * 1e9, errors * 1e12, ".-", ms=3, lw=0.8)
+    bottom.axhline(0, color="grey", lw=0.5)
+    bottom.set_ylabel("divider - reference (ps)")
+    bottom.set_xlabel("time (ns)")
+    figure.suptitle(f"Lock transient on transistors, {folder.name}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def ring(folder, output):
+    """Tuning curves from the ring bench's log lines 'f_bBB_vK_ghz = F' and 'vctrl_offset_vK = V'."""
+    text = (folder / "run.log").read_text(errors="replace")
+    steps = {int(k): float(v) for k, v in re.findall(r"(?m)^vctrl_offset_v(\d+)\s*=\s*(\S+)", text)}
+    curves = {}
+    for band, k, value in re.findall(r"(?m)^f_b(\d+)_v(\d+)_ghz\s*=\s*(\S+)", text):
+        curves.setdefault(int(band), {})[int(k)] = float(value)
+    if not steps or not curves:
+        raise ValueError(f"{folder / 'run.log'} has no tuning table")
+    figure, axes = plt.subplots(figsize=(6.4, 4.8))
+    for band, points in sorted(curves.items()):
+        order = sorted(points)
+        axes.plot([steps[k] for k in order], [points[k] for k in order], lw=0.8, color=plt.cm.viridis(band / 31))
+    axes.axhspan(3.0, 4.0, color="grey", alpha=0.15)
+    axes.set_xlabel("vctrl - vcm (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Ring tuning curves, bands 0 to 31, {folder.name}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["lock", "ring"])
+    parser.add_argument("folder", type=pathlib.Path)
+    parser.add_argument("output", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    if not args.folder.is_dir():
+        sys.exit(f"plots: {args.folder} is not a run folder")
+    {"lock": lock, "ring": ring}[args.kind](args.folder, args.output)
+
+
+if __name__ == "__main__":
+    main()

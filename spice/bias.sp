@@ -1,0 +1,58 @@
+* noscal7 constant-gm bias and vcm buffer
+.subckt bias ibias_pump ibias_ldo vcm vdd vss
+
+* beta multiplier core
+Nmir_a ng pg vdd vdd pmos_slvt l=40n nfin=4 $ 40n for output resistance, slvt for headroom at 0.665 V
+Nmir_b pg pg vdd vdd pmos_slvt l=40n nfin=4 $ matches the output mirrors
+Nref_a ng ng vss vss nmos_lvt l=100n nfin=1 $ long and narrow for strong inversion, where I*R1 drifts least with temperature
+Nref_b pg ng sr vss nmos_lvt l=100n nfin=2 $ ratio 2
+Rgm sr vss {7.7k*res_scale} $ sets 10 uA at tt
+
+* start-up
+Rstart vdd st {2meg*res_scale} $ 0.35 uA once running
+Nstart_sense st ng vss vss nmos_lvt l=20n nfin=2 $ holds st near vss with the core running
+Nstart_kick pg st vss vss nmos_rvt l=20n nfin=1 $ rvt for low leakage into pg when off
+
+* current outputs
+Nout_pump ibias_pump pg vdd vdd pmos_slvt l=40n nfin=4 $ 10 uA
+Nout_ldo ibias_ldo pg vdd vdd pmos_slvt l=40n nfin=4 $ 10 uA
+
+* vdd/2 reference
+Rref_top vdd ref {1meg*res_scale}
+Rref_bot ref vss {1meg*res_scale}
+Cref ref vss {1p*cap_scale} $ filters divider noise above 300 kHz
+
+* error amplifier
+Ntail_ref tb pg vdd vdd pmos_slvt l=40n nfin=1 $ 2.5 uA
+Ntail_diode tb tb vss vss nmos_lvt l=40n nfin=1 $ weak inversion lets the tail saturate at 0.1 V
+Ntail tail tb vss vss nmos_lvt l=40n nfin=4 $ 9 uA tail
+Nin_fb od vcm tail vss nmos_slvt l=100n nfin=8 $ slvt in weak inversion leaves the tail 0.12 V
+Nin_ref g ref tail vss nmos_slvt l=100n nfin=8
+Nload_d od od vdd vdd pmos_slvt l=100n nfin=4 $ long load for gain, about 35 with the pair
+Nload_g g od vdd vdd pmos_slvt l=100n nfin=4
+
+* lag network
+* The series R-C lowers the amplifier gain above a few MHz, so the loop stays stable with
+* or without C1 on vcm while the full DC gain sets the 20 ohm output resistance.
+Rlag g z {80k*res_scale}
+Clag z vss {0.1p*cap_scale}
+
+* class-AB output
+* The inverter is biased at its own trip point by the loop. rvt keeps it near weak inversion,
+* which gives the most gm per uA and an idle current of 80 to 100 uA across corners.
+Nout_p vcm g vdd vdd pmos_rvt l=20n nfin=53 $ 2.6 mS with the nmos at ss
+Nout_n vcm g vss vss nmos_rvt l=20n nfin=47
+Cvcm vcm vss {15p*cap_scale} $ keeps 50 deg phase margin with the switch open
+
+* wiring
+Cw_pg pg vss {0.2f*10*wire_scale} $ 10 um
+Cw_ng ng vss {0.15f*wire_scale}
+Cw_sr sr vss {0.15f*wire_scale}
+Cw_st st vss {0.15f*wire_scale}
+Cw_ref ref vss {0.15f*wire_scale}
+Cw_tb tb vss {0.15f*wire_scale}
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_od od vss {0.15f*wire_scale}
+Cw_g g vss {0.2f*6*wire_scale} $ 6 um
+Cw_z z vss {0.15f*wire_scale}
+.ends

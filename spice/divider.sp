@@ -1,0 +1,103 @@
+* divider: programmable divide-by-8 to 31 with divide-by-16 tap
+.subckt divider ck_div n4 n3 n2 n1 n0 fdiv fcnt vdd vss
+
+* 2/3 chain
+x0 ck_div mod1 n0 mod0 ck1 vdd vss divcell
+x1 ck1 mod2 n1 mod1 ck2 vdd vss divcell
+x2 ck2 mod2x n2 mod2 ck3 vdd vss divcell
+x3 ck3 vss n3 mod3 ck4 vdd vss divcell
+
+* range extension
+* With n4 low, mod2x is held active and the chain ends at x2 (N = 8 to 15). x3 keeps
+* toggling, which costs little at ck_div/8.
+Np9a ext n4 vdd vdd pmos_lvt l=20n nfin=1 $ runs at ck_div/8 or slower
+Np9b ext mod3 vdd vdd pmos_lvt l=20n nfin=1 $ as above
+Nn9a ext n4 z9 vss nmos_lvt l=20n nfin=1 $ as above
+Nn9b z9 mod3 vss vss nmos_lvt l=20n nfin=1 $ as above
+Np10 mod2x ext vdd vdd pmos_lvt l=20n nfin=1 $ one modulus input
+Nn10 mod2x ext vss vss nmos_lvt l=20n nfin=1 $ one modulus input
+
+* output to the PFD
+* fdiv rises one flip-flop delay after ck_div whatever N is, because m of x0 is
+* clocked by ck_div itself. The pulse is one ck_div period wide.
+Np11 fdiv mod0 vdd vdd pmos_lvt l=20n nfin=2 $ PFD input and 10 um of wire
+Nn11 fdiv mod0 vss vss nmos_lvt l=20n nfin=2 $ as above
+
+* divide-by-16 ripple
+* Each stage toggles on the rising edge of the one before, so fcnt keeps 50% duty at every N.
+Np12c ra1 ck_div ru1 vdd pmos_lvt l=20n nfin=1 $ light load on ck_div
+Np12d ru1 r1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nn12d ra1 r1 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Np13c rb1 ck_div vdd vdd pmos_lvt l=20n nfin=1 $ light load on ck_div
+Nn13a rb1 ra1 rs1 vss nmos_lvt l=20n nfin=1 $ minimum
+Nn13c rs1 ck_div vss vss nmos_lvt l=20n nfin=1 $ light load on ck_div
+Np14b r1 rb1 vdd vdd pmos_lvt l=20n nfin=2 $ next stage clock
+Nn14c r1 ck_div rt1 vss nmos_lvt l=20n nfin=2 $ next stage clock
+Nn14b rt1 rb1 vss vss nmos_lvt l=20n nfin=2 $ next stage clock
+
+Np15c ra2 r1 ru2 vdd pmos_lvt l=20n nfin=1 $ minimum
+Np15d ru2 r2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nn15d ra2 r2 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Np16c rb2 r1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nn16a rb2 ra2 rs2 vss nmos_lvt l=20n nfin=1 $ minimum
+Nn16c rs2 r1 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Np17b r2 rb2 vdd vdd pmos_lvt l=20n nfin=2 $ next stage clock
+Nn17c r2 r1 rt2 vss nmos_lvt l=20n nfin=2 $ next stage clock
+Nn17b rt2 rb2 vss vss nmos_lvt l=20n nfin=2 $ next stage clock
+
+Np18c ra3 r2 ru3 vdd pmos_lvt l=20n nfin=1 $ minimum
+Np18d ru3 r3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nn18d ra3 r3 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Np19c rb3 r2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nn19a rb3 ra3 rs3 vss nmos_lvt l=20n nfin=1 $ minimum
+Nn19c rs3 r2 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Np20b r3 rb3 vdd vdd pmos_lvt l=20n nfin=2 $ next stage clock
+Nn20c r3 r2 rt3 vss nmos_lvt l=20n nfin=2 $ next stage clock
+Nn20b rt3 rb3 vss vss nmos_lvt l=20n nfin=2 $ next stage clock
+
+Np21c ra4 r3 ru4 vdd pmos_lvt l=20n nfin=1 $ minimum
+Np21d ru4 fcnt vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nn21d ra4 fcnt vss vss nmos_lvt l=20n nfin=1 $ minimum
+Np22c rb4 r3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nn22a rb4 ra4 rs4 vss nmos_lvt l=20n nfin=1 $ minimum
+Nn22c rs4 r3 vss vss nmos_lvt l=20n nfin=1 $ minimum
+Np23b fcnt rb4 vdd vdd pmos_lvt l=20n nfin=2 $ fcnt load and 10 um of wire
+Nn23c fcnt r3 rt4 vss nmos_lvt l=20n nfin=2 $ fcnt load and 10 um of wire
+Nn23b rt4 rb4 vss vss nmos_lvt l=20n nfin=2 $ fcnt load and 10 um of wire
+
+* wiring
+Cw_ck1 ck1 vss {0.2f*2*wire_scale} $ 2 um
+Cw_ck2 ck2 vss {0.2f*2*wire_scale} $ 2 um
+Cw_ck3 ck3 vss {0.2f*2*wire_scale} $ 2 um
+Cw_ck4 ck4 vss {0.15f*wire_scale}
+Cw_mod0 mod0 vss {0.15f*wire_scale}
+Cw_mod1 mod1 vss {0.2f*2*wire_scale} $ 2 um
+Cw_mod2 mod2 vss {0.2f*2*wire_scale} $ 2 um
+Cw_mod3 mod3 vss {0.15f*wire_scale}
+Cw_mod2x mod2x vss {0.2f*2*wire_scale} $ 2 um
+Cw_ext ext vss {0.15f*wire_scale}
+Cw_z9 z9 vss {0.15f*wire_scale}
+Cw_ra1 ra1 vss {0.15f*wire_scale}
+Cw_rb1 rb1 vss {0.15f*wire_scale}
+Cw_ru1 ru1 vss {0.15f*wire_scale}
+Cw_rs1 rs1 vss {0.15f*wire_scale}
+Cw_rt1 rt1 vss {0.15f*wire_scale}
+Cw_r1 r1 vss {0.15f*wire_scale}
+Cw_ra2 ra2 vss {0.15f*wire_scale}
+Cw_rb2 rb2 vss {0.15f*wire_scale}
+Cw_ru2 ru2 vss {0.15f*wire_scale}
+Cw_rs2 rs2 vss {0.15f*wire_scale}
+Cw_rt2 rt2 vss {0.15f*wire_scale}
+Cw_r2 r2 vss {0.15f*wire_scale}
+Cw_ra3 ra3 vss {0.15f*wire_scale}
+Cw_rb3 rb3 vss {0.15f*wire_scale}
+Cw_ru3 ru3 vss {0.15f*wire_scale}
+Cw_rs3 rs3 vss {0.15f*wire_scale}
+Cw_rt3 rt3 vss {0.15f*wire_scale}
+Cw_r3 r3 vss {0.15f*wire_scale}
+Cw_ra4 ra4 vss {0.15f*wire_scale}
+Cw_rb4 rb4 vss {0.15f*wire_scale}
+Cw_ru4 ru4 vss {0.15f*wire_scale}
+Cw_rs4 rs4 vss {0.15f*wire_scale}
+Cw_rt4 rt4 vss {0.15f*wire_scale}
+.ends divider
