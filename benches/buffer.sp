@@ -3,6 +3,8 @@
 .include ../spice/ldo.sp
 .include ../spice/ring.sp
 .include ../spice/buffer.sp
+.include ../spice/divcell.sp
+.include ../spice/divider.sp
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -30,8 +32,15 @@ Cw_ck_out ck_out 0 {0.2f*10*wire_scale} $ 10 um
 Cadc ck_out 0 50f
 Cw_ck_div ck_div 0 {0.2f*15*wire_scale} $ 15 um
 
-* divider clock input, stand-in
-Cdiv ck_div 0 1.5f $ divcell clock pins and the first divide-by-16 stage
+* divider at N = 16, its outputs loaded by the detector and counter inputs
+Xdiv ck_div vdd 0 0 0 0 fdiv fcnt vdd 0 divider
+Cw_fdiv fdiv 0 {0.2f*30*wire_scale} $ 30 um
+Cpfd fdiv 0 1f $ detector input
+Cfcnt fcnt 0 1f $ counter flip-flop input
+
+* The divider's dynamic stages have no unique DC state with their clock at mid-rail, and at 125 C the
+* operating point fails there. Holding ck_div low for the operating point only gives it one.
+.ic v(ck_div)=0
 
 .tran 1p 7n
 

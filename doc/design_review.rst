@@ -48,8 +48,9 @@ First round
      - serious
      - Count both edges (D about 61, at least 37), hold Kvco within 6 to 12 GHz/V, keep switch plus vcm
        resistance under 45 Ohm, and recount the budget to 24% worst case.
-     - Partly built: the ring bench prints ``kvco_min`` and ``kvco_max``, and the loop bench prints D. The logic
-       bench case at the lowest gain and the bandwidth rows are not built yet.
+     - Partly built: the ring bench prints ``kvco_min`` and ``kvco_max``, and the loop bench prints D. The ring's
+       gain at the lock point is 12 to 15 GHz/V, above the planned span, which is open in the design notes. The
+       logic bench case at the lowest gain and the bandwidth rows are not built yet.
    * - R5
      - The relock sum left out the band check and counted the lock windows wrongly, 3.9 to 4.7 us instead of the
        stated figure.
@@ -74,13 +75,15 @@ First round
      - moderate
      - ``minutes`` set on the loop bench, one transient a band in the ring bench, doubled-wire rows at the
        temperature ends only, and the two-run scheme if the lock run passes 20 minutes.
-     - Built: the CPU times of the lock run at tt and of the whole CI run are recorded in the design notes.
+     - Built: the CPU times of the lock run at tt (493 s) and of the whole CI run are recorded in the design
+       notes. The lock run is well under 20 minutes at tt, so the two-run scheme is not used there.
    * - R9
      - The duty-cycle budget summed to exactly 3% and gave mismatch to the merger alone.
      - moderate
      - Self-biased restorer that cancels its own offset, 1.8% systematic plus 1% whole-chain mismatch.
-     - Partly built: the buffer bench prints ``duty_pct`` (rows ``duty`` and ``duty_wire2x``). The 30-seed
-       mismatch bench (``duty_mismatch``) is not built yet.
+     - Partly built: the buffer bench, with the ring, LDO and divider, prints ``duty_pct`` (rows ``duty`` and
+       ``duty_wire2x``, 49.9 to 50.9% over every corner). The 30-seed mismatch bench (``duty_mismatch``) is not
+       built yet.
    * - R10
      - At N = 16 and half the nominal gain the code is 55, and at ff and -40 C it reaches 62 to 70 and raises
        ``cal_fail``.
@@ -118,10 +121,12 @@ Second round
      - With 4% band steps the bank may not cover 3.0 and 4.0 GHz at mid-rail at the slow and fast corners, and the
        range rows, measured at vcm plus or minus 0.1 V, do not show it.
      - serious
-     - Under study with the ring's own figures: the ring bench prints the mid-rail frequencies of bands 0 and 31
-       at every corner. The band search takes the nearer of the two bands around the target.
-     - Partly built: ring bench figures ``midrail_low_ghz`` and ``midrail_high_ghz``. A project row on them is
-       listed in ``signoff/pending``.
+     - Held: 4% steps cannot cover both corners. The bank now steps 6.5% at band 0 (8.2% at ss) and 4 to 4.7%
+       between 3 and 4 GHz, and the band search takes the nearer of the two bands around the target, so the
+       residual stays within half a step.
+     - Built: project rows ``midrail_cover_high`` (band 0 at vcm at least 4.4 GHz) and ``midrail_cover_low``
+       (band 31 at vcm at most 2.7 GHz) on the ring bench at every corner and temperature, met at 4.75 GHz (ss,
+       125 C) and 2.68 GHz (ff, -40 C).
    * - S4
      - A window enable synchronised into the ``fcnt`` domain lasts a whole number of ``fcnt`` periods, so counting
        both edges always gives an even count, which doubles the quantisation error of D and makes the lock

@@ -9,6 +9,8 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 from noscal7 import measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -28,14 +30,15 @@ GAIN_WINDOW_CYCLES = 128
 
 # Lock run
 STEP_PS = 50.0
-LOCK_NS = 260.0
+LOCK_NS = 210.0
 STEP_TIME_PS = 4.0
 SETTLED_CYCLES = 16
 REFBUF_DELAY_PS = 25.0
 
-# Release: the detector's flip-flops start in any state, so the override clears them for 0.4 ns,
-# half of it as UP and half as DN so that the pump's net charge is near zero
-CLEAR = {"ovr_en": "pwl(0 {vdd} 0.4n {vdd} 0.42n 0)", "ovr_up": "pwl(0 {vdd} 0.2n {vdd} 0.22n 0)"}
+# Release: the lock run starts with the override on, which holds the detector's flip-flops clear, and with the
+# pump at code 0. Both are released this long before the first reference edge.
+RELEASE_LEAD_NS = 0.5
+ALIGN_NS = 20.0
 
 SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
                           r"^Undefined parameter|Unable to open", re.I | re.M)
@@ -152,6 +155,23 @@ def simulate(corner, name, text):
     return output
 
 
+def release(release_ns, code):
+    """PWL levels of the controller outputs that change at the release."""
+    waves = {"ovr_en": f"pwl(0 {{vdd}} {release_ns:.4f}n {{vdd}} {release_ns + 0.02:.4f}n 0)"}
+    for bit, level in zip(reversed(range(CODE_BITS)), bits(code, CODE_BITS)):
+        if level:
+            waves[f"code{bit}"] = f"pwl(0 0 {release_ns:.4f}n 0 {release_ns + 0.02:.4f}n {{vdd}})"
+    return waves
+
+
+def first_regular_edge(edges, period):
+    """The first divider edge after a whole period of regular division (the chain starts from any state)."""
+    for index in range(2, len(edges)):
+        if abs(edges[index] - edges[index - 1] - period) < 0.03 * period and edges[index] > 2 * period:
+            return edges[index]
+    raise SimulationFailed(f"alignment: no regular divider period among {len(edges)} edges")
+
+
 def reference_pulse(vdd, first_edge_ns=None, period_ns=1e9 / F_REF):
     """A 250 MHz reference with 100 ps edges, or a quiet line when no edge is wanted."""
     if first_edge_ns is None:
@@ -205,15 +225,19 @@ def gain_estimate(corner, band):
     """Two-point estimate: the pump drives R1 at +/- the test code with C1 held, and the counter reads both."""
     f_plus, v_plus = held_frequency(corner, "gain_up", band, TEST_CODE, 1, 24, corner.vdd / 2)
     f_minus, v_minus = held_frequency(corner, "gain_down", band, TEST_CODE, 0, 24, corner.vdd / 2)
+    return {"f_plus": f_plus, "f_minus": f_minus, "v_plus": v_plus, "v_minus": v_minus} | pump_code(f_plus, f_minus)
+
+
+def pump_code(f_plus, f_minus, n=N_LOCK):
+    """The counts that the counter reads over its window, their difference D, and the code test_code * K * N / D."""
     window = GAIN_WINDOW_CYCLES / F_REF
     count_plus = math.floor(f_plus * window / 8)
     count_minus = math.floor(f_minus * window / 8)
     difference = count_plus - count_minus
     if difference <= 0:
         raise SimulationFailed(f"gain estimate: D = {difference}, the ring does not follow vctrl")
-    code = round(TEST_CODE * K_TARGET * N_LOCK / difference)
-    return {"f_plus": f_plus, "f_minus": f_minus, "v_plus": v_plus, "v_minus": v_minus,
-            "count_plus": count_plus, "count_minus": count_minus, "difference": difference, "code": code}
+    code = round(TEST_CODE * K_TARGET * n / difference)
+    return {"count_plus": count_plus, "count_minus": count_minus, "difference": difference, "code": code}
 
 
 def lock_vctrl(gain, target):
@@ -224,7 +248,7 @@ def lock_vctrl(gain, target):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lock-ns", type=float, default=LOCK_NS, help="length of the lock run")
+    parser.add_argument("--lock-ns", type=float, default=LOCK_NS, help="length of the lock run after the release")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="reference phase lead at the start")
     parser.add_argument("--behavioural", default="", metavar="BLOCKS",
                         help="blocks, with commas between them, replaced by their stand-ins (bring-up only)")
@@ -258,28 +282,39 @@ def main(argv=None):
 
     vctrl, slope = lock_vctrl(gain, target)
     print(f"kvco_held_ghz_per_v = {slope / 1e9:.3f}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    preset = ring_kick(corner, vctrl) | {"xdut.xlf.c1": vctrl}
+    print(f"vctrl_line_v = {vctrl:.5f}")
 
-    # Alignment: the first divider edge with no reference edge, so the lock run can start with a known lead
-    controls = "wrdata align.txt v(xdut.fdiv) v(xdut.ref)\nquit"
-    simulate(corner, "align", deck(corner, "alignment", controls, band, code, N_LOCK, 0, 0, 0,
-                                   reference_pulse(corner.vdd), preset, 12, ["v(xdut.fdiv)", "v(xdut.ref)"], CLEAR))
-    wave = measure.read_wrdata(corner.folder / "align.txt")
-    first = measure.crossings(wave["time"], wave["v(xdut.fdiv)"], corner.vdd / 2, "rise")
-    if len(first) == 0:
-        raise SimulationFailed("alignment: the divider gave no edge in 12 ns")
-    # The reference leads by the step where the first divider edge leaves room for it, and lags otherwise
-    lead = first[0] * 1e9 - (args.step_ps + REFBUF_DELAY_PS) / 1e3 > 0.15
-    first_edge_ns = first[0] * 1e9 + (-1 if lead else 1) * args.step_ps / 1e3 - REFBUF_DELAY_PS / 1e3
+    # Alignment: the divider runs from its operating point with the pump idle (override on, code 0), and its
+    # first regular edge is found. The lock run is the same deck up to the release, so its edges fall there too.
+    # The straight line misses the curved tuning law by tens of MHz, so the first alignment also reads the
+    # free-running frequency and the preset is corrected once along the held slope.
+    for attempt in (1, 2):
+        preset = ring_kick(corner, vctrl) | {"xdut.xlf.c1": vctrl}
+        name = f"align{attempt}"
+        controls = f"wrdata {name}.txt v(xdut.fdiv) v(xdut.ck_div)\nquit"
+        simulate(corner, name, deck(corner, "alignment", controls, band, 0, N_LOCK, 0, 1, 1, reference_pulse(corner.vdd),
+                                    preset, ALIGN_NS, ["v(xdut.fdiv)", "v(xdut.ck_div)"]))
+        wave = measure.read_wrdata(corner.folder / f"{name}.txt")
+        ck_div = measure.crossings(wave["time"], wave["v(xdut.ck_div)"], corner.vdd / 2, "rise")
+        free = measure.frequency(ck_div[ck_div > ALIGN_NS * 0.5e-9])
+        print(f"{name}_vctrl_v = {vctrl:.5f}")
+        print(f"{name}_free_ghz = {free / 1e9:.5f}")
+        if attempt == 1:
+            vctrl += (target - free) / slope
+    print(f"vctrl_preset_v = {vctrl:.5f}")
+    edges = measure.crossings(wave["time"], wave["v(xdut.fdiv)"], corner.vdd / 2, "rise")
+    edge_ns = first_regular_edge(edges, N_LOCK / target) * 1e9
+    release_ns = edge_ns - args.step_ps / 1e3 - RELEASE_LEAD_NS
+    print(f"release_ns = {release_ns:.3f}")
 
-    # Lock run
+    # Lock run: at the release the override drops and the pump takes its code, as the controller does it, and
+    # the first reference edge leads the divider by the step
     saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(ck_out)", "v(xdut.ck_div)", "v(xdut.vctrl)", "v(xdut.xlf.c1)",
              "i(vsupply)"]
     controls = "wrdata lock.txt " + " ".join(saves) + "\nquit"
-    reference = reference_pulse(corner.vdd, first_edge_ns)
-    simulate(corner, "lock", deck(corner, "lock run", controls, band, code, N_LOCK, 0, 0, 0, reference, preset,
-                                  args.lock_ns, saves, CLEAR))
+    reference = reference_pulse(corner.vdd, edge_ns - (args.step_ps + REFBUF_DELAY_PS) / 1e3)
+    simulate(corner, "lock", deck(corner, "lock run", controls, band, 0, N_LOCK, 0, 1, 1, reference, preset,
+                                  release_ns + args.lock_ns, saves, release(release_ns, code)))
     report(corner, measure.read_wrdata(corner.folder / "lock.txt"))
     print(f"loop_bench_wall_s = {time.time() - started:.0f}")
 
@@ -310,11 +345,19 @@ def report(corner, wave):
     except ValueError as error:
         print(f"note: no settling time, the phase history has a slip ({error})")
         return
+    for index, value in enumerate(errors):
+        print(f"phase_error_{index:03d}_ps = {value * 1e12:.2f}")
     print(f"step_ps = {errors[0] * 1e12:.2f}")
-    outside = [index for index, value in enumerate(errors) if abs(value) >= 5e-12]
-    settle_index = outside[-1] + 1 if outside else 0
-    if settle_index < len(ref):
-        print(f"settle_ns = {(ref[settle_index] - ref[0]) * 1e9:.1f}")
+    print(f"lock_mean_ps = {errors[-SETTLED_CYCLES:].mean() * 1e12:.2f}")
+
+    # Settled from the first 16-cycle window whose peak-to-peak stays under the lock row's 10 ps from there on
+    spans = [np.ptp(errors[start:start + SETTLED_CYCLES]) for start in range(len(errors) - SETTLED_CYCLES + 1)]
+    late = [start for start, span in enumerate(spans) if span >= 10e-12]
+    first = late[-1] + 1 if late else 0
+    if first < len(spans):
+        print(f"settle_ns = {(ref[first + SETTLED_CYCLES - 1] - ref[0]) * 1e9:.1f}")
+    else:
+        print("note: the 16-cycle peak-to-peak error never stays under 10 ps")
 
 
 if __name__ == "__main__":

@@ -65,13 +65,13 @@ Bout vss vctrl I = v(code)*v(unit)*(sigmoid((v(up,vss) - v(vdd,vss)/2)/{width})*
 .ends pump_behavioural
 
 .subckt loopfilter_behavioural vctrl vcm hold holdb vdd vss
-+ params: r1=1.5k c1=62p c2=3.2p ron=100 width=0.05
-R1 vctrl c1_plate {r1}
-C1 c1_plate vss {c1}
++ params: r1=1.5k c1=62p c2=3.2p ron=20 width=0.05
+R1 vctrl c1 {r1}
+C1 c1 vss {c1}
 C2 vctrl vss {c2}
 
 * hold switch and its inverter
-Bhold c1_plate vcm I = v(c1_plate,vcm)*(sigmoid((v(hold,vss) - v(vdd,vss)/2)/{width})/{ron} + 1e-12)
+Bhold c1 vcm I = v(c1,vcm)*(sigmoid((v(hold,vss) - v(vdd,vss)/2)/{width})/{ron} + 1e-12)
 Bholdb holdb vss V = v(vdd,vss)*(1 - sigmoid((v(hold,vss) - v(vdd,vss)/2)/{width}))
 .ends loopfilter_behavioural
 
@@ -86,10 +86,13 @@ Bout vreg vss V = v(pole,vss)
 .ends ldo_behavioural
 
 .subckt ring_behavioural vreg band4 band3 band2 band1 band0 n1 n2 n3 vss
-+ params: vdd=0.7 fcenter=4g band_center=16 band_step=0.04 kvco=6.4g vcenter=0.4375 fmin=0.5g sharpness=3
++ params: vdd=0.7 fcenter=4g band_center=16 band_step=0.04 kvco=6.4g vcenter=0.4375 fmin=0.5g sharpness=3 rload=180
 * The band bits are sliced against the vdd parameter because the ring has no vdd port.
 Bband band 0 V = 16*u(v(band4,vss) - {vdd/2}) + 8*u(v(band3,vss) - {vdd/2}) + 4*u(v(band2,vss) - {vdd/2})
 + + 2*u(v(band1,vss) - {vdd/2}) + u(v(band0,vss) - {vdd/2})
+* the ring's supply current, so that a regulator on vreg sees a load
+Rload vreg vss {rload}
+
 Bfreq freq 0 V = max({fmin}, {fcenter}*pow(1 - {band_step}, v(band) - {band_center}) + {kvco}*(v(vreg,vss) - {vcenter}))
 
 * Phase is integrated in cycles (1 V per cycle) and grows without bound, which double
@@ -124,19 +127,20 @@ Bratio ratio 0 V = 16*u(v(n4,vss) - v(vdd,vss)/2) + 8*u(v(n3,vss) - v(vdd,vss)/2
 * master chase the slave and corrupts the wrap to zero.
 Bck_low ck_low 0 V = sigmoid((0.3*v(vdd,vss) - v(ck_div,vss))/{width})
 Bck_high ck_high 0 V = sigmoid((v(ck_div,vss) - 0.7*v(vdd,vss))/{width})
-Bcount_master 0 count_master I = {gstate}*v(ck_low)
-+ *((nint(v(count)) + 1 > v(ratio) - 0.5 ? 0 : nint(v(count)) + 1) - v(count_master))
-Bcount 0 count I = {gstate}*v(ck_high)*(v(count_master) - v(count))
+Bcount_master 0 count_master I = time > 0 ? {gstate}*v(ck_low)
++ *((nint(v(count)) + 1 > v(ratio) - 0.5 ? 0 : nint(v(count)) + 1) - v(count_master)) : 0
+Bcount 0 count I = time > 0 ? {gstate}*v(ck_high)*(v(count_master) - v(count)) : 0
 Ccount_master count_master 0 1p
 Ccount count 0 1p
 
-Bsixteen_master 0 sixteen_master I = {gstate}*v(ck_low)
-+ *((nint(v(sixteen)) + 1 > 15.5 ? 0 : nint(v(sixteen)) + 1) - v(sixteen_master))
-Bsixteen 0 sixteen I = {gstate}*v(ck_high)*(v(sixteen_master) - v(sixteen))
+Bsixteen_master 0 sixteen_master I = time > 0 ? {gstate}*v(ck_low)
++ *((nint(v(sixteen)) + 1 > 15.5 ? 0 : nint(v(sixteen)) + 1) - v(sixteen_master)) : 0
+Bsixteen 0 sixteen I = time > 0 ? {gstate}*v(ck_high)*(v(sixteen_master) - v(sixteen)) : 0
 Csixteen_master sixteen_master 0 1p
 Csixteen sixteen 0 1p
 
-* leaks give the held counts a DC path for the operating point
+* The counters stand still at the operating point, where a clock at mid-rail would open both
+* gates at once and leave Newton a discontinuous loop. The leaks give them a DC path.
 Rcount_master count_master 0 1g
 Rcount count 0 1g
 Rsixteen_master sixteen_master 0 1g
@@ -151,7 +155,7 @@ Rfcnt fcnt_raw fcnt 1k
 Cfcnt fcnt vss {tedge/1k}
 .ends divider_behavioural
 
-.subckt bias_behavioural ibias_pump ibias_ldo vcm vdd vss params: ibias=10u rout=100
+.subckt bias_behavioural ibias_pump ibias_ldo vcm vdd vss params: ibias=10u rout=10
 Ipump vdd ibias_pump {ibias}
 Ildo vdd ibias_ldo {ibias}
 Bvcm midpoint vss V = v(vdd,vss)/2

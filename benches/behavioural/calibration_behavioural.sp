@@ -43,7 +43,7 @@ Xbuffer n1 ck_out ck_div vdd 0 buffer_behavioural
 Xdivider ck_div ratio4 ratio3 ratio2 ratio1 ratio0 fdiv fcnt vdd 0 divider_behavioural
 Xbias ibias_pump ibias_ldo vcm vdd 0 bias_behavioural rout={rout_vcm}
 
-.ic v(vctrl)=0.35 v(xfilter.c1_plate)=0.35 v(xring.phase)=-0.1
+.ic v(vctrl)=0.35 v(xfilter.c1)=0.35 v(xring.phase)=-0.1
 .ic v(xdivider.count)=15 v(xdivider.count_master)=0
 .ic v(xdivider.sixteen)=0 v(xdivider.sixteen_master)=1
 

@@ -41,16 +41,16 @@ Bref ref_in 0 V = time < {step_time} ? v(ref_early) : v(ref_late)
 Xrefbuf ref_in ref vdd 0 refbuf_behavioural
 Xpfd ref fdiv ovr_en ovr_up up upb dn dnb vdd 0 pfd_behavioural
 Xpump up upb dn dnb code5 code4 code3 code2 code1 code0 vctrl ibias_pump vdd 0 pump_behavioural
-Xfilter vctrl vcm hold holdb vdd 0 loopfilter_behavioural
+Xfilter vctrl vcm hold holdb vdd 0 loopfilter_behavioural ron=100
 Xldo vctrl vreg ibias_ldo vdd 0 ldo_behavioural
 Xring vreg band4 band3 band2 band1 band0 n1 n2 n3 0 ring_behavioural
 Xbuffer n1 ck_out ck_div vdd 0 buffer_behavioural
 Xdivider ck_div ratio4 ratio3 ratio2 ratio1 ratio0 fdiv fcnt vdd 0 divider_behavioural
-Xbias ibias_pump ibias_ldo vcm vdd 0 bias_behavioural
+Xbias ibias_pump ibias_ldo vcm vdd 0 bias_behavioural rout=100
 
 * Locked state at 4.0 GHz. The ring starts 4.1 cycles before the divider wraps,
 * and ref_delay puts the first reference edge on that first divider edge.
-.ic v(vctrl)=0.35 v(xfilter.c1_plate)=0.35 v(xring.phase)=-4.1
+.ic v(vctrl)=0.35 v(xfilter.c1)=0.35 v(xring.phase)=-4.1
 .ic v(xdivider.count)=11 v(xdivider.count_master)=12
 .ic v(xdivider.sixteen)=0 v(xdivider.sixteen_master)=1
 

@@ -13,14 +13,48 @@ ref 250 MHz -> refbuf -> PFD -UP/DN-> pump -> vctrl -+- R1 - C1 -+      +-----> 
                           ^  ^ override    6-bit code |  hold sw -> vcm  |  C2          ^ band[4:0]   |
                           |  +----------+             +------------------+                            v
                           +---- fdiv <--+---- divider (4 x TSPC 2/3, N = 12..16) <------------ ck_div -+
-                                              +-- fcnt = f/16 -> controller: sequencer, band search,
+                                              +-- fcnt = f/16 -> controller (not built yet): sequencer, band search,
                                                                  gain calibration, lock detect, registers
 bias (constant-gm): I_LSB and amplifier currents, vcm = VDD/2 buffered
 ```
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic: ASAP7 FinFETs with ideal R and C scaled per corner and estimated wire
+loads, no layout. The ring and buffer figures are the worst over tt, ss and ff at -40, 25 and 125 C, from
+`signoff sim signoff/noscal7.toml ring --corner tt` and `--corner ss,ff` (and the same for `buffer`). The loop
+figures are from `make loop` at tt, the whole transistor top closed on itself. Random jitter is not estimated
+yet, and no figure here is one.
+
+| Row | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| lowest frequency reached | at most 3.0 GHz | 1.80 GHz | ff, 125 C | ring bench |
+| highest frequency reached | at least 4.0 GHz | 5.84 GHz | ss, 125 C | ring bench |
+| smallest overlap of adjacent bands | at least 1 MHz | 856 MHz | ss, 125 C | ring bench |
+| the same three, wire loads doubled | as above | 1.79, 5.79 and 0.855 GHz | ff or ss, 125 C | ring bench |
+| highest band at mid-rail (project row) | at least 4.4 GHz | 4.75 GHz | ss, 125 C | ring bench |
+| lowest band at mid-rail (project row) | at most 2.7 GHz | 2.68 GHz | ff, -40 C | ring bench |
+| supply pushing (stretch) | at most 0.1 %/% | 0.001 %/% | ff | ring bench |
+| output duty cycle, no trim | 47 to 53% | 49.9 to 50.8% | every corner | buffer bench |
+| output duty cycle, wire loads doubled | 47 to 53% | 49.9 to 50.9% | every corner | buffer bench |
+| lock error, last 16 reference cycles | at most 10 ps | 4.47 ps peak-to-peak | tt | loop bench |
+| reference spur | at most -35 dBc | -68.7 dBc | tt | loop bench |
+| power at 4.0 GHz | at most 20 mW | 2.23 mW | tt | loop bench |
+| lock error at ss and ff | at most 10 ps | no value, the top finds no operating point at ss and stops at ff | ss, ff | loop bench |
+| bandwidth, phase margin, relock, jitter, model agreement | | not built yet (loop model) | | |
+| duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
+| logic bench and flow slack | | not built yet (controller) | | |
+
+In the tt lock run the band search picks band 6 (3.905 GHz at mid-rail), the two-point estimate reads 4.721 and
+2.964 GHz at vctrl 0.407 and 0.288 V, so D = 113 counts and the pump code is 17. The run starts 42.7 ps off, the
+16-cycle peak-to-peak error stays under 10 ps from 100 ns on, and every reference cycle of the last 16 holds
+exactly 16 VCO cycles. `doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error, and
+`doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt. `doc/loop.md` describes the loop bench and the
+bring-up on behavioural stand-ins, `doc/design_review.rst` the review findings and the tests that cover them, and
+`doc/design_notes.md` the failures met on the way.
+
+The ring's gain from vctrl is 12 to 15 GHz/V at the lock point, above the 6 to 12 GHz/V that the plan assumes,
+and its band step is 6.5% at band 0 where the plan asks for 4%. Both are explained in the design notes.
 
 ## Running it
 

@@ -3,6 +3,28 @@
 Each entry is a failure met while designing, with its cause and the fix. Figures come from the schematic (pre-layout
 transistors with estimated wire loads) unless a line says otherwise.
 
+## Run time
+
+The lock run at tt (218 ns of the whole transistor top at a 4 ps maximum step) took 493 CPU seconds in
+`make loop`, and the whole loop bench (band search, gain estimate, two alignment runs and the lock run) 844 s.
+That is well under 20 minutes, so the two-run scheme is not needed at tt. A 2 ps step costs 4.4 s a nanosecond
+against about 2 s at 4 ps, and the ring's frequency agreed within 0.03% between the two. The whole `.ci/run` on a
+clean clone took CI_MINUTES minutes on this 8-core machine.
+
+## Open against the plan
+
+**Kvco is 12 to 15 GHz/V at the 4 GHz lock point**, against the plan's 6 to 12. The slvt ring follows roughly
+f = k (vreg - 0.2 V), so with the LDO's gain of 1.25 the gain from vctrl comes out near 3.6 f per volt. The MOS
+base load, minimum length and wide bank switches were the lowest-gain choices found. The gain calibration absorbs
+it (D = 113 and code 17 at tt, where the plan expected D near 61), but the jitter budget rests on 12 GHz/V at most,
+so this stays open for the model and jitter work.
+
+**Band step is 6.5% at band 0** (8.2% at ss), falling to 2.2% at band 31 and 4 to 4.7% between 3 and 4 GHz. With
+4% steps the bank could not cover 3.0 and 4.0 GHz at mid-rail at both ss and ff, because the ring's speed spreads
+by 1.4 to 1.5 times between them and the bank capacitors move another 20% each way. The band search takes the
+nearer of the two bands around the target, so the residual stays within half a step, inside the 8% band check.
+Two project rows hold the mid-rail cover at every corner and temperature.
+
 ## Loop
 
 **Behavioural divider stand-in lost its count at the wrap.** Its master and slave stages switched at the same
@@ -20,10 +42,37 @@ added 1 GOhm leaks on the held states and a weak pin on the ring phase that acts
 buffer sit in series with R1. With 100 Ohm each, D rose by 13%. The transistor switch (16.5 Ohm at tt, 23.6 Ohm at
 ss) and vcm buffer (8 Ohm at tt, 17.7 Ohm at ss) keep the sum under the 45 Ohm that the bandwidth budget allows.
 
+**Whole top had no operating point.** The TSPC nodes of the divider float at DC, and the OSDI BSIM-CMG model
+returned NaN in every operating-point method, even with a 1 TOhm shunt. `rshunt=1e9` on every node, set once in the
+configuration's ngspice options, converged in every case tried. It loads no node measurably.
+
+**First divider period after the operating point is short.** The chain starts from whatever state the operating
+point leaves, so its first output period was about 1 ns short. Aligned to that first edge, the lock run began with a
+1 ns error in place of the intended 43 ps, and after 260 ns it was still on the slow tail of the zero (6.6 ps
+peak-to-peak, still falling). The lock run now starts like the controller's release: override on and pump at code 0,
+then both released 0.5 ns before the first reference edge, which leads the first regular divider edge by the step.
+
+**Preset vctrl missed 4 GHz by 73 MHz.** The straight line through the two held points misses the ring's curved
+tuning law. With a behavioural divider, the phase ran 394 ps away before the loop caught it. The alignment run now
+reads the free-running frequency at the line's vctrl, corrects the preset once along the held slope, and repeats
+the alignment there (4.073 GHz, then 4.002 GHz at tt).
+
+**Stand-in divider stopped the operating point with a transistor ring.** With the ring's nodes at mid-rail, the
+clock opened both counter gates at once and the rounded count made a discontinuous loop for Newton. The stand-in's
+counters now stand still at the operating point.
+
+**Stand-in ring drew no current.** Against the transistor LDO the unloaded regulator ran high, the band search
+picked band 18 and the gain estimate asked for code 72. The stand-in now has a 180 Ohm load on vreg, about the
+ring's current.
+
 **Detector state at release.** The weak keepers that give the detector its operating point make that point
-bistable, so a run could start with the UP flip-flop set and slip one cycle. The loop bench asserts the override for
-0.4 ns at the start, 0.2 ns as UP and 0.2 ns as DN, so the flip-flops are cleared and the pump's net charge is near
-zero. The controller must do the same at every release.
+bistable, so a run could start with the UP flip-flop set and slip one cycle. The override also holds both
+flip-flops clear, so the lock run keeps it on until the release, and the controller must do the same.
+
+**Buffer bench lost its operating point at 125 C with the real divider.** The divider's dynamic stages have no
+unique DC state with their clock at mid-rail. Holding ck_div low for the operating point only (`.ic`) fixes the
+buffer bench at every corner. The same hold does not rescue the whole top at ss, which still finds no operating
+point, and at ff the first band run stops on a time step too small at vdd. Both keep `lock_corners` open.
 
 ## Charge pump
 

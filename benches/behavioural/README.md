@@ -11,7 +11,7 @@ The stand-ins carry the design-point values as subcircuit parameters. The ring r
 band step. The LDO gives vreg = 1.25 vctrl with a 150 MHz pole, the pump sources or sinks
 code times 1.65 uA, and the loop filter is R1 = 1.5 kOhm, C1 = 62 pF and C2 = 3.2 pF. The PFD
 holds both outputs high for the 60 ps reset delay, the divider divides by the n bits and gives
-fcnt = ck_div/16, and the bias block sources 10 uA and sets vcm = vdd/2 behind 100 Ohm.
+fcnt = ck_div/16, and the bias block sources 10 uA and sets vcm = vdd/2 behind 10 Ohm. The hold switch defaults to 20 Ohm, near the transistor figures at tt.
 
 Note that the ring phase and the divider counters have no DC path, so a top level must set
 them with `.ic` (see `loop_behavioural.sp`). The ring outputs swing from vss to vreg and the
