@@ -9,9 +9,14 @@ The lock run at tt (218 ns of the whole transistor top at a 4 ps maximum step) t
 `make loop`, and the whole loop bench (band search, gain estimate, two alignment runs and the lock run) 844 s.
 That is well under 20 minutes, so the two-run scheme is not needed at tt. A 2 ps step costs 4.4 s a nanosecond
 against about 2 s at 4 ps, and the ring's frequency agreed within 0.03% between the two. The whole `.ci/run` on a
-clean clone took CI_MINUTES minutes on this 8-core machine.
+clean clone took 22 minutes of wall time on this 8-core machine (the loop bench at tt is the last and longest job).
 
 ## Open against the plan
+
+**The transistor phase-step response rings more than the stand-ins'.** From a 42.7 ps start the error swings to
+-19 ps (44%) and then creeps back on the 93 ns time constant of R1 and C1, so the last 16 cycles still sit 10 ps
+below zero, with 4.5 ps peak-to-peak. On the stand-ins the same step overshoots 19%, as the 57-degree design
+predicts. The cause is not found yet. The loop model, fitted to the block benches, is the place to find it.
 
 **Kvco is 12 to 15 GHz/V at the 4 GHz lock point**, against the plan's 6 to 12. The slvt ring follows roughly
 f = k (vreg - 0.2 V), so with the LDO's gain of 1.25 the gain from vctrl comes out near 3.6 f per volt. The MOS
@@ -44,7 +49,8 @@ ss) and vcm buffer (8 Ohm at tt, 17.7 Ohm at ss) keep the sum under the 45 Ohm t
 
 **Whole top had no operating point.** The TSPC nodes of the divider float at DC, and the OSDI BSIM-CMG model
 returned NaN in every operating-point method, even with a 1 TOhm shunt. `rshunt=1e9` on every node, set once in the
-configuration's ngspice options, converged in every case tried. It loads no node measurably.
+configuration's ngspice options, converged in every divider case tried and for the whole top at tt. It loads no
+node measurably. It does not rescue the whole top at ss (below).
 
 **First divider period after the operating point is short.** The chain starts from whatever state the operating
 point leaves, so its first output period was about 1 ns short. Aligned to that first edge, the lock run began with a
