@@ -32,6 +32,9 @@ GAIN_WINDOW_CYCLES = 128
 STEP_PS = 50.0
 LOCK_NS = 210.0
 STEP_TIME_PS = 4.0
+# At ff and -40 C a Newton iterate in the divider cell overflows the FinFET model with 4 ps steps (NaN at the first
+# falling clock edge, reproduced with one divcell); 2 ps steps run clean
+STEP_TIME_PS_BY_PROCESS = {"ff": 2.0}
 SETTLED_CYCLES = 16
 REFBUF_DELAY_PS = 25.0
 
@@ -87,6 +90,7 @@ class Corner:
         self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
         self.vdd = float(environment["SIGNOFF_VDD"])
         self.name = environment.get("SIGNOFF_CORNER", "unnamed")
+        self.time_step_ps = STEP_TIME_PS_BY_PROCESS.get(environment.get("SIGNOFF_PROCESS", ""), STEP_TIME_PS)
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SystemExit(f"loop bench: {path} does not exist")
@@ -126,7 +130,7 @@ cload ck_out 0 {{50f}}
 cfcnt fcnt 0 {{1f + 0.2f*20*wire_scale}}
 
 .ic {conditions}
-.tran {STEP_TIME_PS:g}p {stop_ns:g}n
+.tran {corner.time_step_ps:g}p {stop_ns:g}n
 .control
 set wr_singlescale
 set wr_vecnames
@@ -198,8 +202,10 @@ def held_frequency(corner, name, band, code, ovr_up, stop_ns, vctrl_start):
 
 
 def ring_kick(corner, vctrl):
-    """Start values that break the ring's symmetric operating point and preset the filter."""
-    return {"xdut.vctrl": vctrl}
+    """Operating-point values: the filter's preset, and ck_div held low until the run starts."""
+    # With ck_div high the divider's cells sit in evaluate with floating dynamic nodes, and the operating point
+    # at ss does not converge. Held low, they precharge.
+    return {"xdut.vctrl": vctrl, "xdut.ck_div": 0.0}
 
 
 def band_search(corner):

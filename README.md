@@ -23,8 +23,9 @@ bias (constant-gm): I_LSB and amplifier currents, vcm = VDD/2 buffered
 All figures below come from the schematic: ASAP7 FinFETs with ideal R and C scaled per corner and estimated wire
 loads, no layout. The ring and buffer figures are the worst over tt, ss and ff at -40, 25 and 125 C, from
 `signoff sim signoff/noscal7.toml ring --corner tt` and `--corner ss,ff` (and the same for `buffer`). The loop
-figures are from `make loop` at tt, the whole transistor top closed on itself. Random jitter is not estimated
-yet, and no figure here is one.
+figures are from `signoff sim signoff/noscal7.toml loop --corner tt` (what `make loop` runs) and `--corner ss`,
+`--corner ff`, the whole transistor top closed on itself. Random jitter is not estimated yet, and no figure here
+is one.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
@@ -37,18 +38,19 @@ yet, and no figure here is one.
 | supply pushing (stretch) | at most 0.1 %/% | 0.001 %/% | ff | ring bench |
 | output duty cycle, no trim | 47 to 53% | 49.9 to 50.8% | every corner | buffer bench |
 | output duty cycle, wire loads doubled | 47 to 53% | 49.9 to 50.9% | every corner | buffer bench |
-| lock error, last 16 reference cycles | at most 10 ps | 4.47 ps peak-to-peak | tt | loop bench |
-| reference spur | at most -35 dBc | -68.7 dBc | tt | loop bench |
+| lock error, last 16 reference cycles | at most 10 ps | 4.65 ps peak-to-peak | tt | loop bench |
+| the same at ss | at most 10 ps | 1.57 ps peak-to-peak | ss | loop bench |
+| the same at ff | at most 10 ps | 4.26 ps peak-to-peak | ff | loop bench |
+| reference spur | at most -35 dBc | -68.3 dBc (tt), -76.5 dBc (ss), -72.7 dBc (ff) | tt, ss, ff | loop bench |
 | power at 4.0 GHz | at most 20 mW | 2.23 mW | tt | loop bench |
-| lock error at ss and ff | at most 10 ps | no value, the top finds no operating point at ss and stops at ff | ss, ff | loop bench |
 | bandwidth, phase margin, relock, jitter, model agreement | | not built yet (loop model) | | |
 | duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
 | logic bench and flow slack | | not built yet (controller) | | |
 
-In the tt lock run the band search picks band 6 (3.905 GHz at mid-rail), the two-point estimate reads 4.721 and
-2.964 GHz at vctrl 0.407 and 0.288 V, so D = 113 counts and the pump code is 17. The run starts 42.7 ps off, the
-16-cycle peak-to-peak error stays under 10 ps from 100 ns on, and every reference cycle of the last 16 holds
-exactly 16 VCO cycles. `doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error, and
+In the tt lock run the band search picks band 6 (3.903 GHz at mid-rail), the two-point estimate reads 4.719 and
+2.962 GHz at vctrl 0.407 and 0.288 V, so D = 113 counts and the pump code is 17. The run starts 43.6 ps off, the
+16-cycle peak-to-peak error stays under 10 ps from 104 ns on, and every reference cycle of the last 16 holds
+exactly 16 VCO cycles. At ss the search picks band 2, D = 89 and code 21, and at ff band 14, D = 106 and code 18. `doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error, and
 `doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt. `doc/loop.md` describes the loop bench and the
 bring-up on behavioural stand-ins, `doc/design_review.rst` the review findings and the tests that cover them, and
 `doc/design_notes.md` the failures met on the way.

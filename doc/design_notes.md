@@ -5,15 +5,17 @@ transistors with estimated wire loads) unless a line says otherwise.
 
 ## Run time
 
-The lock run at tt (218 ns of the whole transistor top at a 4 ps maximum step) took 493 CPU seconds in
-`make loop`, and the whole loop bench (band search, gain estimate, two alignment runs and the lock run) 844 s.
+The lock run at tt (about 220 ns of the whole transistor top at a 4 ps maximum step) took 493 CPU seconds in
+`make loop` alone on the machine, and the whole loop bench (band search, gain estimate, two alignment runs and the
+lock run) 844 s. With two other corners running beside it, the same run took 557 s and 977 s. At ss the lock run
+took 565 s, and at ff, with 2 ps steps, the whole bench took 1660 s.
 That is well under 20 minutes, so the two-run scheme is not needed at tt. A 2 ps step costs 4.4 s a nanosecond
 against about 2 s at 4 ps, and the ring's frequency agreed within 0.03% between the two. The whole `.ci/run` on a
 clean clone took 22 minutes of wall time on this 8-core machine (the loop bench at tt is the last and longest job).
 
 ## Open against the plan
 
-**The transistor phase-step response rings more than the stand-ins'.** From a 42.7 ps start the error swings to
+**The transistor phase-step response rings more than the stand-ins'.** From a 43 ps start the error swings to
 -19 ps (44%) and then creeps back on the 93 ns time constant of R1 and C1, so the last 16 cycles still sit 10 ps
 below zero, with 4.5 ps peak-to-peak. On the stand-ins the same step overshoots 19%, as the 57-degree design
 predicts. The cause is not found yet. The loop model, fitted to the block benches, is the place to find it.
@@ -50,7 +52,7 @@ ss) and vcm buffer (8 Ohm at tt, 17.7 Ohm at ss) keep the sum under the 45 Ohm t
 **Whole top had no operating point.** The TSPC nodes of the divider float at DC, and the OSDI BSIM-CMG model
 returned NaN in every operating-point method, even with a 1 TOhm shunt. `rshunt=1e9` on every node, set once in the
 configuration's ngspice options, converged in every divider case tried and for the whole top at tt. It loads no
-node measurably. It does not rescue the whole top at ss (below).
+node measurably. At ss the whole top also needs the ck_div hold described below.
 
 **First divider period after the operating point is short.** The chain starts from whatever state the operating
 point leaves, so its first output period was about 1 ns short. Aligned to that first edge, the lock run began with a
@@ -75,10 +77,15 @@ ring's current.
 bistable, so a run could start with the UP flip-flop set and slip one cycle. The override also holds both
 flip-flops clear, so the lock run keeps it on until the release, and the controller must do the same.
 
-**Buffer bench lost its operating point at 125 C with the real divider.** The divider's dynamic stages have no
-unique DC state with their clock at mid-rail. Holding ck_div low for the operating point only (`.ic`) fixes the
-buffer bench at every corner. The same hold does not rescue the whole top at ss, which still finds no operating
-point, and at ff the first band run stops on a time step too small at vdd. Both keep `lock_corners` open.
+**Buffer bench and the whole top at ss lost their operating point.** At DC the buffer's self-biased slicer leaves
+ck_div high, which is the evaluate phase of the divider's TSPC cells, so their dynamic nodes float with only the
+shunt holding them. The buffer bench failed at 125 C and the whole top at ss. Holding ck_div low for the operating
+point only (`.ic`) lets the cells precharge, and both converge. The loop bench sets it in every deck.
+
+**NaN at ff and -40 C.** The first band run at ff stopped on "time step too small" at vdd, which was only the first
+free node after the solution had turned to NaN. One divcell clocked by an ideal source reproduces it at its first
+falling clock edge with ff models at -40 C, and not at tt or at 0 C. A Newton iterate overflows inside the FinFET
+model at the 4 ps maximum step. At 2 ps it runs clean, so the loop bench uses 2 ps steps at ff.
 
 ## Charge pump
 

@@ -42,7 +42,7 @@ from the first divider edge, before the release sequence above was added, with a
 | + ldo | 16 | 60 | 31 | 43.1 | 2.9 |
 | + ring | 6 | 113 | 17 | 275.1 | 19.9 |
 | + buffer | 6 | 113 | 17 | -506.8 | 248.7 |
-| + divider (every block) | 6 | 113 | 17 | 42.7 | 4.5 |
+| + divider (every block) | 6 | 113 | 17 | 43.6 | 4.7 |
 
 The stand-in ring has the design gain (8 GHz/V from vctrl), so those runs read D near 61 and code 31. The
 transistor ring reads D = 113 (14.7 GHz/V between the held points) and code 17, which keeps the product of code
