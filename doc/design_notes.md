@@ -11,7 +11,8 @@ lock run) 844 s. With two other corners running beside it, the same run took 557
 took 565 s, and at ff, with 2 ps steps, the whole bench took 1660 s.
 That is well under 20 minutes, so the two-run scheme is not needed at tt. A 2 ps step costs 4.4 s a nanosecond
 against about 2 s at 4 ps, and the ring's frequency agreed within 0.03% between the two. The whole `.ci/run` on a
-clean clone took 22 minutes of wall time on this 8-core machine (the loop bench at tt is the last and longest job).
+clean clone took 31 minutes of wall time on this 8-core machine. The loop bench at ff, with its 2 ps steps, is the
+last and longest job.
 
 ## Open against the plan
 
