@@ -218,3 +218,20 @@ def frequency(edges):
     elapsed = edges - edges.mean()
     index = np.arange(edges.size) - (edges.size - 1) / 2
     return float(np.dot(elapsed, index) / np.dot(elapsed, elapsed))
+
+
+def agreement_pct(reference_errors, other_errors, step=None):
+    """Largest difference of two phase-error histories, edge by edge, in percent of the step.
+
+    Both histories start at the same reference edge. The step is the first error of the reference history
+    unless given. Only the edges that both histories hold are compared.
+    """
+    first = _trace(reference_errors, "reference_errors")
+    second = _trace(other_errors, "other_errors")
+    length = min(first.size, second.size)
+    if length < 2:
+        raise ValueError(f"histories of {first.size} and {second.size} edges, at least 2 each needed")
+    step = first[0] if step is None else float(step)
+    if not np.isfinite(step) or step == 0:
+        raise ValueError(f"step must be finite and non-zero, got {step}")
+    return float(np.max(np.abs(first[:length] - second[:length])) / abs(step) * 100)

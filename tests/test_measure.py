@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from noscal7.measure import (
+    agreement_pct,
     crossings,
     cycles_between,
     frequency,
@@ -359,3 +360,32 @@ def test_frequency_bad_input():
         frequency([0.0, 1e-9])
     with pytest.raises(ValueError):
         frequency([0.0, 2e-9, 1e-9, 3e-9])
+
+
+# agreement_pct
+
+def test_agreement_known_difference():
+    time = np.arange(40) / F_REF
+    transistor = 50e-12 * np.exp(-time / 40e-9)
+    model = transistor.copy()
+    model[10] += 4e-12
+    assert agreement_pct(transistor, model) == pytest.approx(8.0)
+    assert agreement_pct(model, transistor, step=50e-12) == pytest.approx(8.0)
+
+
+def test_agreement_sign_and_length():
+    transistor = np.array([-50e-12, -20e-12, -5e-12, 0.0])
+    model = np.array([-50e-12, -30e-12, -5e-12])
+    assert agreement_pct(transistor, model) == pytest.approx(20.0)
+    assert agreement_pct(transistor, -transistor) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("first, second, step", [
+    ([1e-12], [1e-12], None),
+    ([0.0, 1e-12], [0.0, 1e-12], None),
+    ([1e-12, float("nan")], [1e-12, 0.0], None),
+    ([1e-12, 2e-12], [1e-12, 2e-12], 0.0),
+])
+def test_agreement_bad_input(first, second, step):
+    with pytest.raises(ValueError):
+        agreement_pct(first, second, step)
