@@ -1,0 +1,336 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from noscal7.model import (
+    DEFAULT_FREQUENCIES,
+    Band,
+    LoopModel,
+    Parameters,
+    band_for,
+    bandwidth_3db,
+    closed_loop_response,
+    design_point,
+    kvco,
+    lock_vctrl,
+    open_loop_gain,
+    phase_margin,
+)
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+
+
+def flat_pump(parameters, unit):
+    """Pump tables with no vctrl dependence and no leak, so the filter sees exact steps."""
+    codes = np.asarray(parameters.pump_codes)
+    table = np.outer(codes * unit, np.ones(len(parameters.pump_vctrl)))
+    return dict(pump_up=table, pump_dn=table.copy(), leak=0.0)
+
+
+def linear_band(f_centre, slope, vcm=0.35):
+    vctrl = np.linspace(0.0, 0.7, 15)
+    return Band(vctrl, f_centre + slope * (vctrl - vcm))
+
+
+# bandwidth_3db
+
+def second_order(frequencies, natural, damping):
+    s = 2j * np.pi * frequencies
+    omega = 2 * np.pi * natural
+    response = (2 * damping * omega * s + omega ** 2) / (s ** 2 + 2 * damping * omega * s + omega ** 2)
+    return 20 * np.log10(np.abs(response))
+
+
+@pytest.mark.parametrize("damping", [0.5, 0.9])
+def test_bandwidth_of_type_two_response(damping):
+    # |H| of the type-II closed loop falls through -3 dB at wn sqrt(1 + 2z^2 + sqrt((1 + 2z^2)^2 + 1))
+    natural = 4e6
+    expected = natural * math.sqrt(1 + 2 * damping ** 2 + math.sqrt((1 + 2 * damping ** 2) ** 2 + 1))
+    frequencies = np.geomspace(1e5, 1e8, 300)
+    gain = second_order(frequencies, natural, damping)
+    assert gain.max() > 0.5
+    assert bandwidth_3db(frequencies, gain) == pytest.approx(expected, rel=2e-3)
+
+
+def test_bandwidth_takes_the_crossing_above_the_peak():
+    # A dip below -3 dB ahead of the peak is not the bandwidth
+    frequencies = np.array([1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6])
+    gain = np.array([0.0, -3.5, 0.0, 2.0, 0.0, -2.0, -4.0])
+    assert bandwidth_3db(frequencies, gain) == pytest.approx(6e6 * (8 / 6) ** 0.5, rel=1e-9)
+
+
+def test_bandwidth_rejects_garbled_input():
+    frequencies = np.geomspace(1e5, 1e8, 50)
+    gain = second_order(frequencies, 4e6, 0.7)
+    with pytest.raises(ValueError):
+        bandwidth_3db(frequencies, np.where(np.arange(50) == 20, np.nan, gain))
+    with pytest.raises(ValueError):
+        bandwidth_3db(frequencies[::-1], gain[::-1])
+    with pytest.raises(ValueError):
+        bandwidth_3db(frequencies[:10], gain[:10])
+    with pytest.raises(ValueError):
+        bandwidth_3db(frequencies, gain[:-1])
+    with pytest.raises(ValueError):
+        bandwidth_3db([1e6], [0.0])
+
+
+# Loop filter
+
+def test_filter_follows_the_exact_step_response():
+    # Hold open, UP forced at 10 x 2 uA: the charge ramps while vctrl - C1 settles through R1 Cs
+    parameters = design_point(**flat_pump(design_point(), 2e-6))
+    model = LoopModel(parameters, vctrl=0.2, c1=0.2)
+    model.ovr_en, model.ovr_up, model.code = True, True, 10
+    trace = model.advance(40e-9)
+
+    current, r1, c1, c2 = 20e-6, parameters.r1, parameters.c1, parameters.c2
+    series = c1 * c2 / (c1 + c2)
+    time = trace.reference
+    difference = current * r1 * series / c2 * (1 - np.exp(-time / (r1 * series)))
+    vctrl = 0.2 + (current * time + c1 * difference) / (c1 + c2)
+    node = vctrl - difference
+    assert time.size == 10
+    assert np.max(np.abs(trace.vctrl - vctrl)) < 1e-9
+    assert np.max(np.abs(trace.c1 - node)) < 1e-9
+    assert trace.vctrl[-1] - 0.2 == pytest.approx(0.0382, abs=2e-4)
+
+
+def test_hold_pulls_c1_to_vcm():
+    # Pump idle, hold closed, both nodes 50 mV low and the buffer unlimited: compared with RK4 at 1 ps
+    parameters = design_point(vcm_current_limit=1.0, **flat_pump(design_point(), 1e-6))
+    model = LoopModel(parameters, vctrl=0.30, c1=0.30)
+    model.hold = True
+    trace = model.advance(12e-9)
+
+    r1, c1, c2, r_hold, vcm = parameters.r1, parameters.c1, parameters.c2, parameters.r_hold, parameters.vcm
+
+    def slope(state):
+        v2, v1 = state
+        through = (v2 - v1) / r1
+        return np.array([-through / c2, (through + (vcm - v1) / r_hold) / c1])
+
+    state, step, time, expected = np.array([0.30, 0.30]), 1e-12, 0.0, []
+    for edge in trace.reference:
+        while time < edge - step / 2:
+            k1 = slope(state)
+            k2 = slope(state + step / 2 * k1)
+            k3 = slope(state + step / 2 * k2)
+            k4 = slope(state + step * k3)
+            state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            time += step
+        expected.append(state.copy())
+    expected = np.array(expected)
+    assert np.max(np.abs(trace.vctrl - expected[:, 0])) < 1e-7
+    assert np.max(np.abs(trace.c1 - expected[:, 1])) < 1e-7
+    assert trace.c1[-1] == pytest.approx(vcm, abs=2e-3)
+
+
+def test_cold_start_slews_c1_at_the_buffer_limit():
+    # vcm at once, so the buffer stays at its 40 uA limit while C1 and C2 charge together
+    parameters = design_point(vcm_settling=([0.0, 1e-6], [0.35, 0.35]))
+    model = LoopModel.cold_start(parameters)
+    assert model.vctrl == 0.0 and model.c1 == 0.0 and not model.ck_en
+    trace = model.advance(600e-9)
+    rate = parameters.vcm_current_limit / (parameters.c1 + parameters.c2)
+    crossing = trace.reference[np.argmax(trace.c1 > 0.2)]
+    assert crossing == pytest.approx(0.2 / rate, rel=0.03)
+    assert trace.c1[-1] == pytest.approx(0.35, abs=1e-3)
+    assert trace.divider.size == 0 and trace.fcnt.size == 0
+    assert any("clamped" in note for note in model.notes)
+
+
+# Linear loop
+
+def textbook_parameters(**changes):
+    band = linear_band(14 * F_REF, 8e9)
+    values = dict(bands={0: band}, ldo_poles=(), c2=1e-18, buffer_delay=0.0, divider_delay=0.0)
+    values.update(flat_pump(design_point(), 1.5e-6))
+    values.update(changes)
+    return design_point(**values)
+
+
+def test_phase_margin_of_a_textbook_type_two_loop():
+    # Icp 45 uA, Kvco 8 GHz/V, N 14, R1 1.5 k, C1 62 p, C2 negligible. |A| = 1 is a quadratic in w^2, and
+    # the margin is atan(wc/wz) less half a reference period of delay.
+    parameters = textbook_parameters()
+    gain = 45e-6 * 8e9 / (14 * 62e-12)
+    zero = 1 / (1.5e3 * 62e-12)
+    square = (gain ** 2 / zero ** 2 + math.sqrt(gain ** 4 / zero ** 4 + 4 * gain ** 2)) / 2
+    crossover = math.sqrt(square) / (2 * math.pi)
+    expected = math.degrees(math.atan(2 * math.pi * crossover / zero)) - 180 * crossover / F_REF
+
+    margin, found = phase_margin(parameters, 0, 30, 14)
+    assert found == pytest.approx(crossover, rel=1e-4)
+    assert crossover == pytest.approx(6.357e6, rel=1e-3)
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert margin == pytest.approx(70.36, abs=0.05)
+
+
+def test_phase_margin_loses_the_ldo_pole_and_the_delays():
+    plain, crossover = phase_margin(textbook_parameters(), 0, 30, 14)
+    delayed, _ = phase_margin(textbook_parameters(buffer_delay=50e-12, divider_delay=150e-12), 0, 30, 14)
+    assert plain - delayed == pytest.approx(360 * crossover * 200e-12, rel=1e-3)
+    slowed, moved = phase_margin(textbook_parameters(ldo_poles=(100e6,)), 0, 30, 14)
+    assert plain - slowed == pytest.approx(math.degrees(math.atan(moved / 100e6)), abs=0.05)
+
+
+def test_open_loop_gain_scales_with_code_and_n():
+    parameters = textbook_parameters()
+    base = open_loop_gain(parameters, 0, 30, 14, [5e6])[0]
+    assert open_loop_gain(parameters, 0, 15, 14, [5e6])[0] == pytest.approx(base / 2)
+    assert abs(open_loop_gain(parameters, 0, 30, 7, [5e6])[0]) == pytest.approx(2 * abs(base), rel=0.01)
+
+
+def test_design_point_tuning():
+    parameters = design_point()
+    band = band_for(parameters, 14)
+    vctrl = lock_vctrl(parameters, band, 14)
+    assert abs(vctrl - 0.35) < 0.02
+    assert kvco(parameters, band, vctrl) == pytest.approx(8e9, rel=0.05)
+    assert kvco(design_point(kvco_scale=0.55), band, 0.35) == pytest.approx(0.55 * kvco(parameters, band, 0.35))
+    with pytest.raises(ValueError):
+        lock_vctrl(parameters, 31, 16)
+    with pytest.raises(ValueError):
+        lock_vctrl(parameters, 32, 16)
+    with pytest.raises(TypeError):
+        design_point(kvco_gain=2)
+
+
+# Closed loop in the time domain
+
+@pytest.fixture(scope="module")
+def response_n14():
+    parameters = design_point()
+    band = band_for(parameters, 14)
+    return parameters, band, closed_loop_response(parameters, band, 27, 14)
+
+
+def test_time_domain_bandwidth_agrees_with_the_linear_loop(response_n14):
+    parameters, band, gain = response_n14
+    frequencies = np.geomspace(1e5, 1e8, 2000)
+    loop = open_loop_gain(parameters, band, 27, 14, frequencies)
+    linear = bandwidth_3db(frequencies, 20 * np.log10(np.abs(loop / (1 + loop))))
+    measured = bandwidth_3db(DEFAULT_FREQUENCIES, gain)
+    assert measured == pytest.approx(linear, rel=0.10)
+    assert 7.5e6 < measured < 12.5e6
+
+
+def test_time_domain_response_follows_the_unsampled_loop(response_n14):
+    # Without the half-period sampling delay the linear loop matches the edge model closely
+    parameters, band, gain = response_n14
+    loop = open_loop_gain(parameters, band, 27, 14, DEFAULT_FREQUENCIES, sampling_delay=False)
+    linear = 20 * np.log10(np.abs(loop / (1 + loop)))
+    assert np.max(np.abs(gain - linear)[DEFAULT_FREQUENCIES <= 25e6]) < 0.3
+    assert gain[:3].max() > 1.0
+
+
+def phase_step(step):
+    parameters = design_point()
+    band = band_for(parameters, 16)
+    model = LoopModel.locked(parameters, band, 31, 16)
+    before = model.advance(200e-9)
+    model.reference_offset = lambda t: step if t > 199e-9 else 0.0
+    after = model.advance(2.2e-6)
+    error = after.divider[: after.reference.size] - after.reference[: after.divider.size]
+    return before, after, error
+
+
+def test_reference_leading_charges_vctrl_and_the_error_decays():
+    before, after, error = phase_step(-50e-12)
+    assert abs(before.divider[-1] - before.reference[-1]) < 0.2e-12
+    assert error[0] == pytest.approx(50e-12, abs=1e-12)
+    assert after.vctrl[1] > before.vctrl[-1] + 1e-4
+    assert np.min(np.diff(after.divider[:6])) < T_REF - 1e-12
+    assert np.all(np.abs(error[-50:]) < 0.5e-12)
+
+
+def test_reference_lagging_discharges_vctrl():
+    before, after, error = phase_step(50e-12)
+    assert error[0] == pytest.approx(-50e-12, abs=1e-12)
+    assert after.vctrl[1] < before.vctrl[-1] - 1e-4
+    assert np.max(np.diff(after.divider[:6])) > T_REF + 1e-12
+    assert np.all(np.abs(error[-50:]) < 0.5e-12)
+
+
+# Divider and counter tap
+
+@pytest.mark.parametrize("n", [12, 16])
+def test_fcnt_counts_f_over_8_in_lock(n):
+    parameters = design_point()
+    model = LoopModel.locked(parameters, band_for(parameters, n), 27, n)
+    model.advance(100e-9)
+    trace = model.advance(1.1e-6)
+    assert trace.fcnt.size == pytest.approx(n * F_REF * 1e-6 / 8, abs=1)
+    assert np.diff(trace.divider) == pytest.approx(T_REF, abs=1e-12)
+
+
+def test_fcnt_counts_a_free_running_ring():
+    # Held at vcm with the pump idle, band 20 runs at its mid-rail frequency
+    parameters = design_point()
+    model = LoopModel(parameters)
+    model.band, model.hold, model.ovr_en, model.code = 20, True, True, 0
+    trace = model.advance(2e-6)
+    frequency = np.interp(parameters.vcm, parameters.bands[20].vctrl, parameters.bands[20].frequency)
+    assert frequency < 2.2e9
+    assert trace.fcnt.size == pytest.approx(frequency * 2e-6 / 8, abs=1)
+    assert np.diff(trace.divider) == pytest.approx(16 / frequency, rel=1e-6)
+
+
+def test_ck_en_low_holds_divider_and_fcnt():
+    parameters = design_point()
+    model = LoopModel(parameters)
+    model.hold, model.ovr_en = True, True
+    first = model.advance(100e-9)
+    model.ck_en = False
+    held = model.advance(200e-9)
+    model.ck_en = True
+    resumed = model.advance(300e-9)
+    assert first.fcnt.size > 20 and resumed.fcnt.size > 20
+    assert held.divider.size == 0 and held.fcnt.size == 0
+    assert resumed.fcnt.size == pytest.approx(first.fcnt.size, abs=1)
+
+
+# Parameter files
+
+def test_json_round_trip(tmp_path):
+    parameters = design_point(notes=["round trip"])
+    path = tmp_path / "tt.json"
+    parameters.to_json(path)
+    again = Parameters.from_json(path)
+    assert again.notes == ["round trip"]
+    assert sorted(again.bands) == list(range(32))
+    assert np.array_equal(again.bands[7].frequency, parameters.bands[7].frequency)
+    assert np.array_equal(again.pump_up, parameters.pump_up)
+    assert again.ldo_poles == parameters.ldo_poles
+    for name in ("vdd", "f_ref", "r1", "c1", "c2", "reset_pulse", "divider_delay", "leak"):
+        assert getattr(again, name) == getattr(parameters, name)
+    assert phase_margin(again, 6, 24, 14) == phase_margin(parameters, 6, 24, 14)
+
+
+def test_garbled_parameter_files_raise(tmp_path):
+    path = tmp_path / "tt.json"
+    design_point().to_json(path)
+    record = json.loads(path.read_text())
+
+    with pytest.raises(ValueError, match="missing.json"):
+        Parameters.from_json(tmp_path / "missing.json")
+
+    broken = tmp_path / "broken.json"
+    broken.write_text(path.read_text()[:-200])
+    with pytest.raises(ValueError, match="broken.json"):
+        Parameters.from_json(broken)
+
+    for change in ({"c1": "62p"}, {"pump_up": [[1.0, 2.0]]}, {"bands": {}}, {"r1": -1.0}, {"extra": 1}):
+        garbled = dict(record, **change)
+        target = tmp_path / "garbled.json"
+        target.write_text(json.dumps(garbled))
+        with pytest.raises(ValueError, match="garbled.json"):
+            Parameters.from_json(target)
+
+    del record["ldo_poles"]
+    target.write_text(json.dumps(record))
+    with pytest.raises(ValueError, match="ldo_poles"):
+        Parameters.from_json(target)
