@@ -124,9 +124,13 @@ def check(parameters):
         value = getattr(p, name)
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive, got {value}")
-    for name in ("vcm", "leak", "up_dn_skew", "refbuf_delay", "buffer_delay", "divider_delay"):
+    for name in ("vcm", "leak", "up_dn_skew"):
         if not math.isfinite(getattr(p, name)):
             raise ValueError(f"{name} is not finite")
+    for name in ("refbuf_delay", "buffer_delay", "divider_delay"):
+        value = getattr(p, name)
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"{name} must be 0 or more, got {value}")
     if not p.bands:
         raise ValueError("no bands")
     for code, band in p.bands.items():
@@ -437,12 +441,12 @@ class LoopModel:
             # Events at this instant
             if self._pending_divider and self._pending_divider[0] <= self.time:
                 divider.append(self._pending_divider.pop(0))
-                self._edge(up=False)
+                self._edge(reference=False)
             if reference_time <= self.time:
                 reference.append(reference_time)
                 vctrl.append(self.state[0])
                 c1.append(self.state[1])
-                self._edge(up=True)
+                self._edge(reference=True)
                 self.next_reference += 1
                 reference_time = self._reference_time()
             if self._reset_at <= self.time:
@@ -479,7 +483,7 @@ class LoopModel:
 
         # Override holds the detector clear
         if self.ovr_en and not self._overridden:
-            self._up_set = self._dn_set = False
+            self._up_set = self._dn_set = self._up_out = self._dn_out = False
             self._reset_at = math.inf
             self._switches = []
         self._overridden = bool(self.ovr_en)
@@ -515,11 +519,11 @@ class LoopModel:
         self._switches.append((time, which, level))
         self._switches.sort(key=lambda item: item[0])
 
-    def _edge(self, up):
-        """A reference (up) or divider edge at the detector."""
+    def _edge(self, reference):
+        """A reference or divider edge at the detector."""
         if self.ovr_en or self._reset_at < math.inf:
             return
-        if up:
+        if reference:
             if self._up_set:
                 return
             self._up_set = True

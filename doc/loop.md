@@ -50,3 +50,89 @@ and gain, and so the bandwidth, within 2% of the stand-in runs. With the transis
 the stand-in counted its first cycles differently in the alignment and the lock runs, so the lock runs started
 one and two VCO cycles off (275 and -507 ps) and had not settled in 210 ns. These two runs show that the blocks
 work together, not the settling. The last line is the all-transistor run that `make loop` repeats.
+
+## Loop model
+
+The loop model (`noscal7/model.py`) steps the loop from one edge to the next, the way the detector sees it. The
+events are the reference edges, the divider edges, the detector's reset and the switching of its two outputs.
+Between two events every current is constant, so we solve the filter exactly. Vctrl, the C1 node and one lag for
+each fitted LDO pole form one linear network, which is diagonalised once per hold state, and a segment is then a
+sum of exponentials in each mode. No time step enters the filter.
+
+The ring sees the LDO's output u, which follows vctrl through the LDO poles at unity DC gain. Its frequency is the
+band's static curve f(u), measured from vctrl with the LDO in the path, so the DC point is right. The ring phase
+is the integral of f(u), taken by the trapezoid rule on 25 ps sub-steps, and an edge time is solved inside its
+sub-step rather than rounded to it. A divider edge follows every N ring cycles, and fcnt toggles every 8, each
+after the buffer and divider delays. Reference edges reach the detector at k/f_ref plus the reference buffer's
+delay, plus `reference_offset(t)` when one is set. Halving the sub-step to 1 ps moves no divider edge of a 50 ps
+phase step by more than 0.001 ps.
+
+The detector is a NAND-reset PFD. The earlier of the two edges turns its output on, both outputs stay on for
+`reset_pulse` after the later edge, and an edge that arrives during the reset is lost. The UP output is shifted by
+`up_dn_skew` against DN. The pump current comes from the UP and DN tables, interpolated in code and in vctrl. We
+read it at the start of each segment, because vctrl moves by microvolts during a pulse.
+
+### What it takes from the blocks
+
+| Parameter | Meaning | Block |
+|---|---|---|
+| `bands` | f against vctrl for each band, LDO included | ring |
+| `ldo_poles` | real poles of vreg over vctrl | ldo |
+| `pump_up`, `pump_dn` | currents against code and vctrl | pump |
+| `leak` | current into vctrl with the pump idle | pump, loopfilter |
+| `reset_pulse`, `up_dn_skew` | both-on time, UP minus DN turn-on | pfd |
+| `refbuf_delay`, `buffer_delay`, `divider_delay` | edge delays | refbuf, buffer, divider |
+| `r1`, `c1`, `c2`, `r_hold` | filter and hold path | loopfilter, bias |
+| `vcm`, `vcm_settling`, `vcm_current_limit` | vcm from a cold supply and the buffer's current limit | bias |
+
+The parameters are saved and read with `Parameters.to_json` and `Parameters.from_json`. A missing or garbled file
+raises `ValueError` with its path. `design_point()` gives synthetic parameters of the plan's design point for
+benches without a corner. Keywords override any field, and `kvco_scale`, `frequency_scale` and `i_lsb` scale the
+tuning slope, the band frequencies and the pump's unit current.
+
+### Controls
+
+The controls are plain attributes of `LoopModel`, read at the start of each call to `advance(t_stop)`.
+
+| Attribute | Meaning | `LoopModel(...)` | `cold_start` |
+|---|---|---|---|
+| `band` | ring band | middle band | middle band |
+| `code` | pump code | 0 | 0 |
+| `n` | divider ratio, taken at the next divider edge | 16 | 16 |
+| `hold` | C1 node to vcm through `r_hold` | off | on |
+| `ovr_en`, `ovr_up` | pump forced UP (1) or DN (0), detector held clear | off | on, UP |
+| `ck_en` | divider clock enable | on | off |
+
+`advance` returns the reference and divider edges, the fcnt toggles (fcnt starts low, so even toggles rise) and
+vctrl and C1 at each reference edge. `LoopModel.locked(parameters, band, code, n)` starts at the lock vctrl with
+the next divider edge on the next reference edge. `cold_start` begins with both filter nodes at 0 V and vcm
+following its measured settling. While vcm is more than `vcm_current_limit * r_hold` away from C1, the buffer
+delivers its limit and C1 slews. While `ck_en` is low the divider and fcnt keep their state and give no edges.
+When u leaves the measured range of a band's curve the frequency is clamped to the curve's end, and the model says
+so once in `model.notes`.
+
+### Loop gain and bandwidth
+
+`open_loop_gain` and `phase_margin` linearise the same parameters at the lock point. Icp is the mean of the UP and
+DN currents at the code and the lock vctrl, Kvco is the curve's local slope there, and the filter is taken with
+hold open. The detector's sampling enters as half a reference period of delay, and the buffer and divider delays
+as pure delay. The reference buffer lies outside the loop and is left out.
+
+`closed_loop_response` modulates the reference phase by 5 ps in the edge model, started in lock, and fits the
+divider edges at each modulation frequency over a whole number of periods. `bandwidth_3db` reads the first -3 dB
+crossing above the peak. The edge model follows the linear loop without the half-period delay within 0.2 dB up to
+25 MHz (0.4 dB at 40 MHz), so that delay is pessimistic. It raises the linear bandwidth by about 9% and takes about
+4 degrees off the margin.
+
+The figures below come from the model with the synthetic `design_point()` parameters, from
+`closed_loop_response(p, band, 27, n)` on the default grid of 16 frequencies and from `phase_margin`. The band is
+the one that locks nearest vcm.
+
+| N | Band | Kvco (GHz/V) | Bandwidth, edge model (MHz) | Bandwidth, linear (MHz) | Peaking (dB) | PM at code 27 | PM at code 24 |
+|---|---|---|---|---|---|---|---|
+| 12 | 10 | 6.67 | 8.68 | 9.44 | 1.7 | 58.5° | 58.2° |
+| 14 | 6 | 8.09 | 9.03 | 9.86 | 1.7 | 58.5° | 58.4° |
+| 16 | 4 | 8.81 | 8.63 | 9.36 | 1.7 | 58.5° | 58.2° |
+
+One bandwidth measurement takes about 4 s of CPU, and 2000 calls of `advance`, one per reference cycle in lock,
+take about 2.2 s.
