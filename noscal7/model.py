@@ -275,7 +275,6 @@ class _Network:
         self.keep = (rates == 0.0).astype(float)
         self.reciprocal = np.divide(1.0, rates, out=np.zeros_like(rates), where=rates != 0.0)
         self.output = vectors[-1].copy()
-        self.size = size
 
     def modes(self, state, inputs):
         """Per mode: final value, decaying amplitude and ramp rate."""
@@ -761,8 +760,9 @@ def design_point(**overrides):
 
     vdd, vcm = 0.7, 0.35
 
-    # Bands: the bank adds capacitance in equal steps, so f falls as 1/(1 + x b), 6.5 % at band 0 and 2.2 % at 31.
-    # The slope is 8 GHz/V at 3.5 GHz and mid-rail and falls by 15 % at 0.1 V above it.
+    # Bands
+    # The bank adds capacitance in equal steps, so f falls as 1/(1 + x b), by 6.5 % at band 0 and 2.2 % at band 31.
+    # The slope is 8 GHz/V at 3.5 GHz and mid-rail, and 15 % lower 0.1 V above mid-rail.
     step = 1 / (1 - 0.065) - 1
     vctrl = np.linspace(0.15, 0.55, 81)
     offset = vctrl - vcm
@@ -770,13 +770,15 @@ def design_point(**overrides):
     shape = 1 + slope * offset - 0.75 * slope * offset ** 2
     bands = {band: Band(vctrl.copy(), frequency_scale * 5.0e9 / (1 + step * band) * shape) for band in range(32)}
 
-    # Pump: binary-weighted, each side losing 1 % per 0.1 V towards its own rail and collapsing near it
+    # Pump
+    # Each side loses 1 % per 0.1 V towards its own rail and collapses within about 0.1 V of it.
     codes = np.arange(64, dtype=float)
     pump_vctrl = np.linspace(0.0, vdd, 36)
     up_shape = (1 - 0.1 * (pump_vctrl - vcm)) * (1 - np.exp(-(vdd - pump_vctrl) / 0.05))
     dn_shape = (1 + 0.1 * (pump_vctrl - vcm)) * (1 - np.exp(-pump_vctrl / 0.05))
 
-    # vcm from a cold supply: the ramp takes 1 us and vcm follows vdd/2 through 100 ns
+    # Cold vcm
+    # The supply ramps in 1 us and vcm follows vdd/2 with a 100 ns lag.
     times = np.linspace(0.0, 2e-6, 201)
     supply = vcm * np.minimum(times / 1e-6, 1.0)
     levels = np.empty_like(times)

@@ -334,3 +334,47 @@ def test_garbled_parameter_files_raise(tmp_path):
     target.write_text(json.dumps(record))
     with pytest.raises(ValueError, match="ldo_poles"):
         Parameters.from_json(target)
+
+
+# Detector and pump
+
+def static_error(**changes):
+    parameters = design_point(**changes)
+    model = LoopModel.locked(parameters, band_for(parameters, 14), 27, 14)
+    model.advance(3e-6)
+    trace = model.advance(3.2e-6)
+    return np.mean(trace.divider[: trace.reference.size] - trace.reference[: trace.divider.size])
+
+
+def test_pump_mismatch_sets_the_static_phase_error():
+    # In lock the charges balance, so the divider lags by t_reset (Idn/Iup - 1) or leads by t_reset (Iup/Idn - 1)
+    base = design_point()
+    pump = flat_pump(base, 1.65e-6)
+    strong_dn = static_error(**dict(pump, pump_dn=pump["pump_dn"] * 1.1))
+    strong_up = static_error(**dict(pump, pump_up=pump["pump_up"] * 1.1))
+    assert strong_dn == pytest.approx(60e-12 * 0.1, abs=0.1e-12)
+    assert strong_up == pytest.approx(-60e-12 * 0.1, abs=0.1e-12)
+
+
+def test_leak_makes_the_divider_lead():
+    # A leak charging vctrl is cancelled by a longer DN pulse, leak T / Idn
+    pump = flat_pump(design_point(), 1.65e-6)
+    error = static_error(**dict(pump, leak=100e-9))
+    assert error == pytest.approx(-100e-9 * T_REF / (27 * 1.65e-6), abs=0.1e-12)
+    assert static_error(**dict(pump, leak=100e-9, up_dn_skew=-10e-12)) == pytest.approx(error, abs=0.1e-12)
+
+
+def test_override_drives_r1_against_held_c1():
+    # Test code 24 each way: vctrl sits I R1 from vcm, and C1 I r_hold the other way
+    parameters = design_point(**flat_pump(design_point(), 1.65e-6))
+    model = LoopModel(parameters)
+    model.hold, model.ovr_en, model.code = True, True, 24
+    current = 24 * 1.65e-6
+    for up, sign in ((True, 1), (False, -1)):
+        model.ovr_up = up
+        trace = model.advance(model.time + 200e-9)
+        assert trace.vctrl[-1] - 0.35 == pytest.approx(sign * current * (1.5e3 + 25), abs=1e-5)
+        assert trace.c1[-1] - 0.35 == pytest.approx(sign * current * 25, abs=1e-5)
+        band = parameters.bands[model.band]
+        ring = np.interp(trace.vctrl[-1], band.vctrl, band.frequency)
+        assert np.diff(trace.divider[-10:]) == pytest.approx(16 / ring, rel=1e-6)
