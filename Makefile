@@ -6,7 +6,7 @@ BLOCK ?= ring
 PYTHON ?= python3
 SIM_OUT = build/signoff/noscal7.sim.$(1)
 
-.PHONY: setup loop bench test pytest signoff cal wire2x datasheet clean
+.PHONY: setup loop bench test pytest signoff lint cal wire2x datasheet clean
 
 setup: build/.setup
 
@@ -36,6 +36,16 @@ signoff: setup
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
+
+# controller RTL: Verilator lint and a Yosys synthesis, both with warnings as errors
+RTL := $(wildcard rtl/*.sv)
+
+lint:
+	@test -n "$(RTL)" || { echo "make lint: no RTL in rtl/"; exit 1; }
+	verilator --lint-only -Wall $(RTL) --top-module noscal7_ctrl
+	@mkdir -p build/lint
+	TMPDIR=/tmp yosys -q -e "." -l build/lint/yosys.log -p "read_slang $(RTL) -Wextra -Werror --top noscal7_ctrl; hierarchy -top noscal7_ctrl; synth -top noscal7_ctrl; tee -o build/lint/stat.txt stat"
+	@grep -E "cells$$" build/lint/stat.txt | head -1
 
 cal wire2x datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

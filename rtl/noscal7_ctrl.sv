@@ -1,0 +1,480 @@
+// noscal7 loop controller
+//
+// After reset, a write of N or a start command we hold C1 at vcm, wait for it to settle, and find the band by a
+// binary search on fcnt counts, taking the nearer of the two bands around the target and checking it. In mode
+// cal the pump is then run up and down at the test code to measure the loop gain, and a divider turns the count
+// difference into the pump code. Then the loop is released and a running count of fcnt against N decides lock.
+
+module noscal7_ctrl (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       fcnt,
+
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+
+    output logic [4:0] band,
+    output logic [5:0] pump_code,
+    output logic [4:0] n_div,
+    output logic       hold,
+    output logic       ovr_en,
+    output logic       ovr_up,
+    output logic       ck_en,
+    output logic       locked,
+    output logic       lol,
+    output logic       cal_fail
+);
+
+    localparam logic [3:0] ADDR_CTRL          = 4'h0;
+    localparam logic [3:0] ADDR_N_DIV         = 4'h1;
+    localparam logic [3:0] ADDR_FIXED_CODE    = 4'h2;
+    localparam logic [3:0] ADDR_TEST_CODE     = 4'h3;
+    localparam logic [3:0] ADDR_K_TARGET      = 4'h4;
+    localparam logic [3:0] ADDR_BAND_OVERRIDE = 4'h5;
+    localparam logic [3:0] ADDR_STATUS        = 4'h8;
+    localparam logic [3:0] ADDR_BAND          = 4'h9;
+    localparam logic [3:0] ADDR_PUMP_CODE     = 4'hA;
+    localparam logic [3:0] ADDR_GAIN_COUNT    = 4'hB;
+
+    localparam logic [7:0] WAIT_LONG      = 8'd160;
+    localparam logic [7:0] WAIT_SHORT     = 8'd24;
+    localparam logic [7:0] BAND_SETTLE    = 8'd8;
+    localparam logic [7:0] GAIN_SETTLE    = 8'd16;
+    localparam logic [7:0] SEARCH_WINDOW  = 8'd32;
+    localparam logic [7:0] CHECK_WINDOW   = 8'd64;
+    localparam logic [7:0] GAIN_WINDOW    = 8'd128;
+
+    typedef enum logic [3:0] {
+        WAIT, SEARCH_SETTLE, SEARCH_COUNT, SEARCH_CHOOSE, CHECK_SETTLE, CHECK_COUNT,
+        UP_SETTLE, UP_COUNT, DOWN_SETTLE, DOWN_COUNT, DIVIDE, RELEASED
+    } state_t;
+
+    state_t      state;
+    logic [7:0]  timer;
+    logic [2:0]  bit_index;
+    logic [10:0] kept_count;
+    logic [10:0] rejected_count;
+    logic        have_kept;
+    logic        have_rejected;
+    logic [10:0] up_count;
+    logic        have_up;
+
+    logic        mode_fixed;
+    logic        auto_relock;
+    logic [5:0]  fixed_code;
+    logic [5:0]  test_code;
+    logic [7:0]  k_target;
+    logic        override_enable;
+    logic [4:0]  override_band;
+    logic [7:0]  gain_count;
+
+    logic [1:0]  reset_sync;
+    logic        reset_n;
+
+    // reset
+    // ck_en is the first synchroniser stage, so the divider starts one cycle ahead of the logic. A late release
+    // can leave it metastable for a moment, which only shifts the divider's first edge.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign ck_en   = reset_sync[0];
+    assign reset_n = reset_sync[1];
+
+    // register writes
+    logic write_ctrl;
+    logic write_n;
+    logic start_request;
+    logic lost_lock;
+    logic restart;
+    logic [7:0] restart_wait;
+
+    assign write_ctrl    = reg_we && reg_addr == ADDR_CTRL;
+    assign write_n       = reg_we && reg_addr == ADDR_N_DIV;
+    assign start_request = write_ctrl && reg_wdata[0];
+    assign restart       = start_request || write_n || (lost_lock && auto_relock);
+
+    // The short wait is only safe when C1 sat at vcm in lock, and a restart never shortens a running wait.
+    always_comb begin
+        restart_wait = (locked && !lost_lock) ? WAIT_SHORT : WAIT_LONG;
+        if (state == WAIT && timer > restart_wait) restart_wait = timer;
+    end
+
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            mode_fixed      <= 1'b0;
+            auto_relock     <= 1'b0;
+            n_div           <= 5'd16;
+            fixed_code      <= 6'd24;
+            test_code       <= 6'd24;
+            k_target        <= 8'd78;
+            override_enable <= 1'b0;
+            override_band   <= '0;
+        end else if (reg_we) begin
+            case (reg_addr)
+                ADDR_CTRL: begin
+                    mode_fixed  <= reg_wdata[1];
+                    auto_relock <= reg_wdata[2];
+                end
+                ADDR_N_DIV:         n_div      <= reg_wdata[4:0];
+                ADDR_FIXED_CODE:    fixed_code <= reg_wdata[5:0];
+                ADDR_TEST_CODE:     test_code  <= reg_wdata[5:0];
+                ADDR_K_TARGET:      k_target   <= reg_wdata;
+                ADDR_BAND_OVERRIDE: begin
+                    override_enable <= reg_wdata[7];
+                    override_band   <= reg_wdata[4:0];
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // fcnt counter
+    logic        measure_start;
+    logic [7:0]  measure_cycles;
+    logic        measure_done;
+    logic [10:0] measure_count;
+    logic        released;
+    logic        sample_start;
+    logic        sample_done;
+    logic        sample_valid;
+    logic [9:0]  sample_count;
+
+    assign released = state == RELEASED;
+
+    noscal7_fcnt_counter #(.WIDTH(10)) counter (
+        .clk_ref        (clk_ref),
+        .rst_n          (reset_n),
+        .fcnt           (fcnt),
+        .measure_start  (measure_start),
+        .measure_cycles (measure_cycles),
+        .abort          (restart),
+        .measure_done   (measure_done),
+        .measure_count  (measure_count),
+        .track          (released),
+        .sample_start   (sample_start),
+        .sample_done    (sample_done),
+        .sample_valid   (sample_valid),
+        .sample_count   (sample_count)
+    );
+
+    always_comb begin
+        measure_start  = 1'b0;
+        measure_cycles = SEARCH_WINDOW;
+        case (state)
+            SEARCH_SETTLE: measure_start = timer == 0;
+            CHECK_SETTLE: begin
+                measure_start  = timer == 0;
+                measure_cycles = CHECK_WINDOW;
+            end
+            UP_SETTLE: begin
+                measure_start  = timer == 0;
+                measure_cycles = GAIN_WINDOW;
+            end
+            DOWN_SETTLE: begin
+                measure_start  = timer == 0 && have_up;
+                measure_cycles = GAIN_WINDOW;
+            end
+            default: ;
+        endcase
+        if (restart) measure_start = 1'b0;
+    end
+
+    // band decisions
+    logic [6:0]  search_target;
+    logic [7:0]  check_target;
+    logic        above_target;
+    logic [4:0]  search_next;
+    logic        take_upper;
+    logic [11:0] check_error;
+    logic [11:0] check_distance;
+    logic        check_miss;
+
+    assign search_target = {n_div, 2'b00};
+    assign check_target  = {n_div, 3'b000};
+    assign above_target  = measure_count > {4'b0, search_target};
+
+    always_comb begin
+        search_next = band;
+        if (!above_target) search_next[bit_index] = 1'b0;
+        if (bit_index != 0) search_next[bit_index - 1'b1] = 1'b1;
+    end
+
+    // The count of the band found is the last kept trial and that of the band above is the last rejected one.
+    // Without a rejected trial we are at band 31, and without a kept one band 0 was never counted.
+    assign take_upper = have_kept && have_rejected
+                        && ({4'b0, search_target} - rejected_count) < (kept_count - {4'b0, search_target});
+
+    // A miss of more than 8 % is 25 * |count - 8N| > 16 N.
+    assign check_error    = {1'b0, measure_count} - {4'b0, check_target};
+    assign check_distance = check_error[11] ? -check_error : check_error;
+    assign check_miss     = ({4'b0, check_distance} << 4) + ({4'b0, check_distance} << 3)
+                            + {4'b0, check_distance} > {7'b0, n_div, 4'b0000};
+
+    // gain
+    logic [11:0] gain_difference;
+    logic        divide_start;
+    logic        divide_done;
+    logic [13:0] test_gain;
+    logic [18:0] product;
+    logic [18:0] quotient;
+    logic [18:0] rounded;
+
+    assign gain_difference = {1'b0, up_count} - {1'b0, measure_count};
+    assign test_gain       = test_code * k_target;
+    assign product         = test_gain * n_div;
+    assign divide_start    = state == DOWN_COUNT && measure_done && !restart
+                             && !gain_difference[11] && gain_difference != 0;
+    assign rounded         = (quotient + 1'b1) >> 1;
+
+    // The divider yields floor(product / 8D), and rounding that up by half gives round(product / 16D).
+    noscal7_divider #(.DIVIDEND_WIDTH(19), .DIVISOR_WIDTH(14)) divider (
+        .clk      (clk_ref),
+        .rst_n    (reset_n),
+        .start    (divide_start),
+        .dividend (product),
+        .divisor  ({gain_difference[10:0], 3'b000}),
+        .done     (divide_done),
+        .quotient (quotient)
+    );
+
+    // sequencer
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            state          <= WAIT;
+            timer          <= WAIT_LONG - 1'b1;
+            bit_index      <= '0;
+            kept_count     <= '0;
+            rejected_count <= '0;
+            have_kept      <= 1'b0;
+            have_rejected  <= 1'b0;
+            up_count       <= '0;
+            have_up        <= 1'b0;
+            gain_count     <= '0;
+            cal_fail       <= 1'b0;
+            band           <= '0;
+            pump_code      <= '0;
+            hold           <= 1'b1;
+            ovr_en         <= 1'b1;
+            ovr_up         <= 1'b1;
+        end else if (restart) begin
+            state      <= WAIT;
+            timer      <= restart_wait - 1'b1;
+            gain_count <= '0;
+            cal_fail   <= 1'b0;
+            pump_code  <= '0;
+            hold       <= 1'b1;
+            ovr_en     <= 1'b1;
+            ovr_up     <= 1'b1;
+        end else begin
+            if (timer != 0) timer <= timer - 1'b1;
+
+            case (state)
+                WAIT: if (timer == 0) begin
+                    if (override_enable) begin
+                        state <= CHECK_SETTLE;
+                        band  <= override_band;
+                    end else begin
+                        state         <= SEARCH_SETTLE;
+                        band          <= 5'b10000;
+                        bit_index     <= 3'd4;
+                        have_kept     <= 1'b0;
+                        have_rejected <= 1'b0;
+                    end
+                    timer <= BAND_SETTLE - 1'b1;
+                end
+
+                SEARCH_SETTLE: if (timer == 0) state <= SEARCH_COUNT;
+
+                SEARCH_COUNT: if (measure_done) begin
+                    if (above_target) begin
+                        kept_count <= measure_count;
+                        have_kept  <= 1'b1;
+                    end else begin
+                        rejected_count <= measure_count;
+                        have_rejected  <= 1'b1;
+                    end
+                    band <= search_next;
+                    if (bit_index == 0) begin
+                        state <= SEARCH_CHOOSE;
+                    end else begin
+                        state     <= SEARCH_SETTLE;
+                        bit_index <= bit_index - 1'b1;
+                        timer     <= BAND_SETTLE - 1'b1;
+                    end
+                end
+
+                SEARCH_CHOOSE: begin
+                    if (take_upper) band <= band + 1'b1;
+                    state <= CHECK_SETTLE;
+                    timer <= BAND_SETTLE - 1'b1;
+                end
+
+                CHECK_SETTLE: if (timer == 0) state <= CHECK_COUNT;
+
+                CHECK_COUNT: if (measure_done) begin
+                    if (check_miss || mode_fixed) begin
+                        state     <= RELEASED;
+                        cal_fail  <= check_miss;
+                        pump_code <= fixed_code;
+                        hold      <= 1'b0;
+                        ovr_en    <= 1'b0;
+                    end else begin
+                        state     <= UP_SETTLE;
+                        pump_code <= test_code;
+                        ovr_up    <= 1'b1;
+                        have_up   <= 1'b0;
+                        timer     <= GAIN_SETTLE - 1'b1;
+                    end
+                end
+
+                UP_SETTLE: if (timer == 0) begin
+                    state <= UP_COUNT;
+                    timer <= GAIN_WINDOW - 1'b1;
+                end
+
+                // We turn the pump round on the edge that closes the window, so the down settling overlaps the
+                // handshake of the up count.
+                UP_COUNT: if (timer == 0) begin
+                    state  <= DOWN_SETTLE;
+                    ovr_up <= 1'b0;
+                    timer  <= GAIN_SETTLE - 1'b1;
+                end
+
+                DOWN_SETTLE: begin
+                    if (measure_done) begin
+                        up_count <= measure_count;
+                        have_up  <= 1'b1;
+                    end
+                    if (timer == 0 && have_up) state <= DOWN_COUNT;
+                end
+
+                DOWN_COUNT: if (measure_done) begin
+                    gain_count <= gain_difference[11] ? 8'd0
+                                : gain_difference[10:8] != 0 ? 8'd255 : gain_difference[7:0];
+                    pump_code  <= '0;
+                    ovr_up     <= 1'b1;
+                    if (divide_start) begin
+                        state <= DIVIDE;
+                    end else begin
+                        state     <= RELEASED;
+                        cal_fail  <= 1'b1;
+                        pump_code <= fixed_code;
+                        hold      <= 1'b0;
+                        ovr_en    <= 1'b0;
+                    end
+                end
+
+                DIVIDE: if (divide_done) begin
+                    state  <= RELEASED;
+                    hold   <= 1'b0;
+                    ovr_en <= 1'b0;
+                    if (rounded == 0 || rounded > 19'd63) begin
+                        cal_fail  <= 1'b1;
+                        pump_code <= fixed_code;
+                    end else begin
+                        pump_code <= rounded[5:0];
+                    end
+                end
+
+                RELEASED: ;
+
+                default: state <= WAIT;
+            endcase
+        end
+    end
+
+    // lock detection
+    logic [4:0] lock_timer;
+    logic [9:0] lock_line;
+    logic [9:0] lock_error;
+    logic [2:0] good_windows;
+    logic       within_one;
+    logic       within_two;
+
+    assign lock_error = sample_count - lock_line;
+    assign within_one = sample_valid && (lock_error == 10'd0 || lock_error == 10'd1 || lock_error == 10'h3FF);
+    assign within_two = sample_valid && (within_one || lock_error == 10'd2 || lock_error == 10'h3FE);
+    assign lost_lock  = released && sample_done && locked && !within_two;
+
+    // The first snapshot request must leave 32 cycles after the counter enable, which rises one cycle after the
+    // release, so the start pulse is registered.
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            lock_timer   <= '0;
+            sample_start <= 1'b0;
+            lock_line    <= '0;
+            good_windows <= '0;
+            locked       <= 1'b0;
+            lol          <= 1'b0;
+        end else begin
+            sample_start <= released && !restart && lock_timer == 5'd31;
+
+            if (!released || restart) begin
+                lock_timer   <= '0;
+                lock_line    <= '0;
+                good_windows <= '0;
+                locked       <= 1'b0;
+            end else begin
+                lock_timer <= lock_timer + 1'b1;
+                if (sample_start) lock_line <= lock_line + {3'b0, n_div, 2'b00};
+
+                // Before lock a window off the line moves the line to it, because the release carries an
+                // unknown phase of up to one fdiv period (N/8 counts) that the loop takes out by slipping.
+                if (sample_done) begin
+                    if (locked) begin
+                        if (!within_two) begin
+                            locked       <= 1'b0;
+                            good_windows <= '0;
+                            lock_line    <= sample_count;
+                        end
+                    end else if (within_one) begin
+                        good_windows <= good_windows + 1'b1;
+                        if (good_windows == 3'd3) locked <= 1'b1;
+                    end else begin
+                        good_windows <= '0;
+                        if (sample_valid) lock_line <= sample_count;
+                    end
+                end
+            end
+
+            if (lost_lock) lol <= 1'b1;
+            else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[1]) lol <= 1'b0;
+        end
+    end
+
+    // register reads
+    logic [2:0] phase;
+
+    always_comb begin
+        case (state)
+            WAIT:                                      phase = 3'd0;
+            SEARCH_SETTLE, SEARCH_COUNT, SEARCH_CHOOSE: phase = 3'd1;
+            CHECK_SETTLE, CHECK_COUNT:                 phase = 3'd2;
+            UP_SETTLE, UP_COUNT, DOWN_SETTLE, DOWN_COUNT: phase = 3'd3;
+            DIVIDE:                                    phase = 3'd4;
+            RELEASED:                                  phase = 3'd5;
+            default:                                   phase = 3'd0;
+        endcase
+    end
+
+    always_comb begin
+        case (reg_addr)
+            ADDR_CTRL:          reg_rdata = {5'b0, auto_relock, mode_fixed, 1'b0};
+            ADDR_N_DIV:         reg_rdata = {3'b0, n_div};
+            ADDR_FIXED_CODE:    reg_rdata = {2'b0, fixed_code};
+            ADDR_TEST_CODE:     reg_rdata = {2'b0, test_code};
+            ADDR_K_TARGET:      reg_rdata = k_target;
+            ADDR_BAND_OVERRIDE: reg_rdata = {override_enable, 2'b0, override_band};
+            ADDR_STATUS:        reg_rdata = {1'b0, phase, 1'b0, cal_fail, lol, locked};
+            ADDR_BAND:          reg_rdata = {3'b0, band};
+            ADDR_PUMP_CODE:     reg_rdata = {2'b0, pump_code};
+            ADDR_GAIN_COUNT:    reg_rdata = gain_count;
+            default:            reg_rdata = 8'h00;
+        endcase
+    end
+
+endmodule
