@@ -24,8 +24,9 @@ First round
      - serious
      - Count both edges of ``fcnt`` in its own domain, with a synchronised window enable and the frozen count
        returned by handshake. ``fcnt`` is a second asynchronous clock in the SDC.
-     - Not built yet: logic bench cases at N = 12 and 16 with ``fcnt`` from the model, and the flow's timing of
-       the ``fcnt`` domain.
+     - Partly built: the controller counts both edges in the ``fcnt`` domain with the handshake described in the
+       controller document (section Counting), and ``make lint`` checks it. The logic bench cases at N = 12 and
+       16 with ``fcnt`` from the model and the flow's timing of the ``fcnt`` domain are not built yet.
    * - R2
      - At code 24, N = 14 and 8 GHz/V the closed-loop bandwidth with the C2 pole, LDO pole and sampling delay is
        14 MHz, so calibration would put both bandwidth rows above 12.5 MHz.
@@ -40,8 +41,9 @@ First round
      - serious
      - ``hold`` asserted in reset, a 160-cycle wait after reset or loss of lock and 24 cycles after a change of N,
        and a class-AB vcm buffer sized for 74 pF.
-     - Partly built: the bias block's bench loads vcm with 74 pF and prints its slew and settling. The model's
-       and the logic bench's cold-start cases are not built yet.
+     - Partly built: the bias block's bench loads vcm with 74 pF and prints its slew and settling, and the
+       controller holds ``hold`` in reset and waits 160 cycles (controller document, section Sequence). The
+       model's and the logic bench's cold-start cases are not built yet.
    * - R4
      - Single-edge counting leaves D at 12 to 18 counts at low gain, so count quantisation alone takes 6 to 17% of
        the bandwidth budget, and the vcm buffer and switch resistance add 12.5%.
@@ -56,12 +58,16 @@ First round
        stated figure.
      - moderate
      - Lock windows of 32 cycles counted from release, budget recounted to 918 cycles (3.7 us).
-     - Not built yet: the ``relock`` row from the model, with the sequence's phases printed.
+     - Partly built: the controller's sequence is 641 to 647 cycles from a write of N to the release and uses
+       32-cycle lock windows from the release (controller document, section Relock time). The ``relock`` row
+       from the model, with the sequence's phases printed, is not built yet.
    * - R6
      - A 15% band check passed a band that the loop cannot pull to the target within the control range.
      - moderate
      - Band check over 64 cycles with ``cal_fail`` beyond 8%, band step at most 4% and bank cover with 10% spare.
-     - Not built yet: logic bench case with the target beyond the best band's reach.
+     - Partly built: the controller's band check counts 64 cycles and raises ``cal_fail`` beyond 8%, then
+       releases at the fixed code. The logic bench case with the target beyond the best band's reach is not
+       built yet.
    * - R7
      - R1 noise was under-budgeted, and at ss, 125 C and 16 GHz/V the jitter reaches 4.5 ps.
      - serious
@@ -89,7 +95,8 @@ First round
        ``cal_fail``.
      - serious
      - I_LSB and the design point re-centred so that codes span 12 to 55, and fixed code 24 keeps 41 degrees.
-     - Not built yet: logic bench cases at codes 12, 55 and beyond 63, and the ``phase_margin_fixed`` row.
+     - Partly built: the controller raises ``cal_fail`` and uses the fixed code for a code outside 1 to 63. The
+       logic bench cases at codes 12, 55 and beyond 63, and the ``phase_margin_fixed`` row, are not built yet.
 
 Second round
 ------------
@@ -109,14 +116,16 @@ Second round
      - serious
      - The lock detector keeps a running total since release and compares it with 4N per window, so any lasting
        frequency error accumulates and clears or blocks ``locked``.
-     - Not built yet: logic bench case with the VCO held 2.7% slow.
+     - Partly built: the controller keeps the running total (controller document, section Lock detection). The
+       logic bench case with the VCO held 2.7% slow is not built yet.
    * - S2
      - A write of N soon after reset or after a lost lock starts the search after the 24-cycle wait, while C1 is
        still far from vcm, so the MSB decision is wrong and ``cal_fail`` follows.
      - serious
      - The short wait applies only when ``locked`` was high at the write. Otherwise the full 160 cycles are
        waited, and a write never shortens a wait in progress.
-     - Not built yet: logic bench case writing N ten cycles after reset with C1 from 0 V.
+     - Partly built: the controller chooses the wait from ``locked`` at the write and never shortens a running
+       wait. The logic bench case writing N ten cycles after reset with C1 from 0 V is not built yet.
    * - S3
      - With 4% band steps the bank may not cover 3.0 and 4.0 GHz at mid-rail at the slow and fast corners, and the
        range rows, measured at vcm plus or minus 0.1 V, do not show it.
@@ -134,4 +143,5 @@ Second round
      - serious
      - One counter on rising and one on falling edges, each with its own synchronised enable, added together, and a
        logic bench sweep of the ``fcnt`` phase reporting the worst bandwidth.
-     - Not built yet: logic bench sweep of the ``fcnt`` phase.
+     - Partly built: the controller has one counter and one synchronised enable for each edge. The logic bench
+       sweep of the ``fcnt`` phase is not built yet.

@@ -13,7 +13,7 @@ ref 250 MHz -> refbuf -> PFD -UP/DN-> pump -> vctrl -+- R1 - C1 -+      +-----> 
                           ^  ^ override    6-bit code |  hold sw -> vcm  |  C2          ^ band[4:0]   |
                           |  +----------+             +------------------+                            v
                           +---- fdiv <--+---- divider (4 x TSPC 2/3, N = 12..16) <------------ ck_div -+
-                                              +-- fcnt = f/16 -> controller (not built yet): sequencer, band search,
+                                              +-- fcnt = f/16 -> controller (rtl/): sequencer, band search,
                                                                  gain calibration, lock detect, registers
 bias (constant-gm): I_LSB and amplifier currents, vcm = VDD/2 buffered
 ```
@@ -45,7 +45,7 @@ is one.
 | power at 4.0 GHz | at most 20 mW | 2.23 mW | tt | loop bench |
 | bandwidth, phase margin, relock, jitter, model agreement | | not built yet (loop model) | | |
 | duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
-| logic bench and flow slack | | not built yet (controller) | | |
+| logic bench and flow slack | | not built yet (the controller RTL is built, `make lint` is clean) | | |
 
 In the tt lock run the band search picks band 6 (3.903 GHz at mid-rail), the two-point estimate reads 4.719 and
 2.962 GHz at vctrl 0.407 and 0.288 V, so D = 113 counts and the pump code is 17. The run starts 43.6 ps off, the
@@ -72,6 +72,7 @@ On a fresh machine two commands do all the set-up:
 | `make loop` | band search, gain estimate and the transistor lock run at `CORNER=tt` (the default), then `doc/lock_transient_tt.png` |
 | `make test` | the unit tests, then `signoff run signoff/noscal7.toml` and the open items |
 | `make bench BLOCK=ring CORNER=tt` | one block bench at one corner (for the ring, also `doc/ring_tuning_tt.png`) |
+| `make lint` | Verilator lint and a Yosys synthesis of the controller RTL, failing on any warning |
 
 The specification's other targets (`make cal`, `make wire2x`, `make datasheet`) are not built yet and say so.
 
@@ -84,4 +85,5 @@ The specification's other targets (`make cal`, `make wire2x`, `make datasheet`) 
 | `noscal7/` | the loop bench (`loop.py`), the measurements (`measure.py`) and the plots |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design review, design notes, controller rules and plots |
+| `rtl/` | the controller `noscal7_ctrl` in SystemVerilog |
+| `doc/` | design review, design notes, controller and plots |

@@ -1,45 +1,185 @@
 # Controller
 
-The controller `noscal7_ctrl` is not built yet. This page holds the rules that its RTL and its bench must follow, so
-that the cases found in review are designed in from the start. Until the RTL exists, the loop bench plays the
-controller's part at the start of the lock run: it runs the band search and the two-point gain estimate on the
-transistor deck and hands the chosen band and pump code to the lock run as preset codes.
+The controller `noscal7_ctrl` (`rtl/noscal7_ctrl.sv`) runs on `clk_ref` at 250 MHz and drives the analog top.
+Every time it starts, it holds the C1 node at vcm, searches the band by counting `fcnt`, measures the loop gain
+with the pump forced up and then down, turns that measurement into a pump code and releases the loop. It then
+watches a running count of `fcnt` to decide lock. The counter lives in the `fcnt` domain
+(`rtl/noscal7_fcnt_counter.sv` and `rtl/noscal7_edge_counter.sv`) and the code is computed by a restoring divider
+(`rtl/noscal7_divider.sv`). `make lint` runs Verilator with `-Wall` and a Yosys synthesis with warnings as errors
+on these files.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | reference clock, 250 MHz |
+| rst_n | in | 1 | reset, asserted asynchronously and released through a two-flop synchroniser |
+| fcnt | in | 1 | f_VCO/16 from the divider, counted in its own domain |
+| reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register write port, written on the rising edge of `clk_ref` while `reg_we` is high |
+| reg_rdata | out | 8 | register read data, combinational from `reg_addr` |
+| band | out | 5 | ring band |
+| pump_code | out | 6 | pump DAC code |
+| n_div | out | 5 | divider ratio, straight from the `n_div` register |
+| hold, ovr_en, ovr_up | out | 1 each | C1 to vcm, detector override and its sign |
+| ck_en | out | 1 | divider clock enable, low in reset and high from the first `clk_ref` edge after `rst_n` rises |
+| locked, lol, cal_fail | out | 1 each | status |
+
+Every output comes from a flip-flop or from a multiplexer of flip-flops, so none is unknown once reset has been
+applied. The logic leaves reset on the second rising edge after `rst_n` rises (one edge after `ck_en`), so the
+first register write that takes effect is the one presented at the third edge. Writes during those two cycles are
+lost. Reads are combinational, and an address that is not driven reads 0 in simulation.
 
 ## Sequence
 
-After reset, or a write of N, the sequencer runs the band search, then the gain calibration (mode cal) or loads the
-fixed code (mode fixed), then releases the loop and waits for lock. `hold` is asserted during reset.
+After reset the sequence runs by itself. It runs again after a write of N, after a write of 1 to `start`, and
+after a loss of lock when `auto_relock` is set. The outputs in each phase are these:
+
+| Phase | Code | hold | ovr_en | ovr_up | pump_code | Cycles |
+|---|---|---|---|---|---|---|
+| wait | 0 | 1 | 1 | 1 | 0 | 160 or 24 |
+| band search | 1 | 1 | 1 | 1 | 0 | 5 trials of about 45, then 1 |
+| band check | 2 | 1 | 1 | 1 | 0 | about 77 |
+| gain calibration | 3 | 1 | 1 | 1, then 0 | test_code | about 293 |
+| code division | 4 | 1 | 1 | 1 | 0 | 20 |
+| released | 5 | 0 | 0 | 1 | new or fixed code | until the next start |
+
+A trial, the band check and each gain direction end with the crossing of the count into `clk_ref` (see
+Counting), which takes 4 to 6 cycles, so their lengths vary by a cycle or two. The phase code is readable in
+`status`. In reset the outputs are those of the wait phase, with `band` at 0 and
+`ck_en` low.
 
 | Wait before the first band trial | When |
 |---|---|
-| 160 reference cycles | after reset, after a loss of lock, and after a write of N while `locked` was low |
-| 24 reference cycles | after a write of N while `locked` was high |
+| 160 reference cycles | after reset, after a loss of lock, and after a write of N or `start` while `locked` was low |
+| 24 reference cycles | after a write of N or `start` while `locked` was high |
 
 A write of N never shortens a wait that is already running. The short wait is only safe when C1 was sitting near
-vcm in lock; after reset or a lost lock C1 may start from 0 V or a rail, and the vcm buffer needs most of the
-160 cycles to bring it back to mid-rail.
+vcm in lock. After reset or a lost lock C1 may start from 0 V or a rail, and the vcm buffer needs most of the
+160 cycles to bring it back to mid-rail. A restart in the middle of a measurement drops that measurement, and
+`locked` falls at once without setting `lol`.
+
+**Band search.** For each band bit, MSB first, the bit is set, the ring settles for 8 reference cycles and `fcnt`
+is counted over 32 cycles. The target is 4N (N·32/8), so one count is 62.5 MHz. The bit is kept while the count
+is above the target, since a larger code adds capacitance and lowers the frequency. The search then takes the
+nearer of the two bands around the target. Both were counted during the search, because the band found is the
+last trial that was kept and the band above it is the last trial that was rejected. If the count of the band
+above is closer to the target (strictly), the band is stepped up by one. When every trial was rejected, band 0
+is taken without a comparison, since band 0 itself was never counted. When every trial was kept, band 31 is taken.
+
+**Band check.** The chosen band settles for 8 cycles and is counted over 64 cycles against 8N. A miss of more
+than 8% (25·|count − 8N| > 16N) raises `cal_fail`, skips the gain calibration and releases the loop at the fixed
+code. For example, at N = 16 the check passes counts from 118 to 138.
+
+**Gain calibration.** In mode cal the pump is forced at `test_code`, first UP (`ovr_up` = 1) and then DN. Each
+direction settles for 16 cycles and is counted over 128 cycles. The pump is turned round on the edge that closes
+the UP window, so the 16 cycles of DN settling overlap the crossing of the UP count. With D = count⁺ − count⁻
+the new code is
+
+    code = round(test_code · k_target · N / (16 · D))
+
+where `k_target` is K with four fractional bits (78 is K = 4.875). The divider computes q = floor(test_code ·
+k_target · N / (8D)) in 19 cycles, one quotient bit a cycle, and the code is (q + 1)/2 rounded down, which is
+the rounded quotient by 16D. A D of zero or less skips the division. Either that, or a code outside 1 to 63,
+raises `cal_fail` and the loop is released at `fixed_code`. At the design point (test code 24, K = 4.875, N = 14,
+D = 61) the code is 27. In mode fixed the gain calibration is skipped and `fixed_code` is loaded right after the
+band check. During the division the pump code is 0 and `ovr_up` is 1, so vctrl returns to vcm before the release.
+
+**Release.** `hold` and `ovr_en` fall and the pump takes its code on the same edge. The override stays on until
+then because it also holds the detector's flip-flops clear.
 
 ## Counting
 
-`fcnt` (f_VCO/16, 187 to 275 MHz) is counted in its own clock domain. Two counters are used, one on the rising and
-one on the falling edge, each with its own window enable synchronised from `clk_ref`, and their frozen counts are
-added and returned by handshake. A single enable would open the window for a whole number of `fcnt` periods, so a
-count of both edges would always be even and the resolution would drop to two counts.
+`fcnt` (187 to 275 MHz) is counted in its own clock domain. Two counters are used, one on the rising and
+one on the falling edge, each with its own window enable synchronised from `clk_ref` by two flip-flops clocked on
+its own edge, and their frozen counts are added and returned by handshake. A single enable would open the window
+for a whole number of `fcnt` periods, so a count of both edges would always be even and the resolution would drop
+to two counts. With two enables both counters count the edges that fall within the same `clk_ref` window, so the
+sum is f_VCO·T/8 within one count and odd counts occur. For example, band 5 at 4.00 GHz over 32 cycles reads 63
+or 64.
 
-The logic bench sweeps the phase of `fcnt` against `clk_ref` and reports the worst bandwidth over the sweep.
+The crossing works as follows.
 
-## Band search
+1. The enable is a `clk_ref` flip-flop that is high for exactly W cycles (32, 64 or 128).
+2. Each counter sees it after its two synchroniser stages and counts every edge while its synchronised enable is
+   high. The first edge with the enable high loads 1, so the counter clears itself at the start of each window.
+   It stops on the same edge that drops its synchronised enable, and holds its count.
+3. Both synchronised enables return to `clk_ref` through two flip-flops each. When both read low, the counts are
+   frozen, and the sum is captured on the next `clk_ref` edge.
 
-For each band bit, MSB first, the bit is tried, the ring settles for 8 reference cycles and `fcnt` is counted over
-32 cycles against the target 4N. The bit is kept while the count is above the target. After the last bit the
-search compares the two bands around the target and takes the nearer one, then checks it over 64 cycles and raises
-`cal_fail` when the count misses the target by more than 8%.
+The counts are therefore stable for at least two `clk_ref` cycles (8 ns) before they are captured, and that is
+the only timing the paths from the `fcnt` domain into `clk_ref` need. The close of a window to its count in
+`clk_ref` takes 4 to 6 cycles at 187 to 275 MHz. A counter whose enable never came back high during the window
+reads 0, and so does a window whose enables have not fallen 24 cycles after it closed. Both cases would come
+from a stopped `fcnt`, and they stop the sequence from hanging.
+
+The `fcnt` flip-flops are reset by the synchronised reset. Its release is asynchronous to `fcnt`, which starts
+one cycle earlier with `ck_en`, but every one of those flip-flops loads its reset value until the first window
+opens 160 cycles later. Each counter is 10 bits wide, which holds 128 cycles of `fcnt` up to 2 GHz.
 
 ## Lock detection
 
-The lock counter runs without restarting from the release of the loop. At the end of every 32-cycle window its
-total is compared with 4N times the number of windows since release. Four windows in a row within one count assert
-`locked`. A total that drifts more than two counts from that line clears `locked`, sets the sticky `lol` and, with
-`auto_relock`, restarts the sequence. A locked loop never drifts, so a VCO that is stuck a few percent off
-frequency at the end of its range is caught within a few windows, where a per-window comparison with a two-count
-tolerance would pass it.
+The lock counter runs without restarting from the release of the loop. In this phase both counter enables stay
+high, and every 32 cycles `clk_ref` requests a snapshot of the running counts by toggling a request line that is
+synchronised into each `fcnt` edge domain. Each counter copies its count on the edge that acknowledges the
+request, and the acknowledge returns through two flip-flops, so the snapshot is read under the same rule as a
+frozen count. The first request leaves 32 cycles after the counter enable rises, and the sum is compared with 4N
+times the number of windows since release. The arithmetic is modulo 1024, which is far beyond any drift that
+matters.
+
+Four windows in a row within one count assert `locked`. A total that drifts more than two counts from that line
+clears `locked`, sets the sticky `lol` and, with `auto_relock`, restarts the sequence with the 160-cycle wait.
+A locked loop never drifts, so a VCO that is stuck a few percent off frequency at the end of its range is caught
+within a few windows, where a per-window comparison with a two-count tolerance would pass it. For example, a VCO
+held 2.7% slow at N = 16 loses 1.7 counts a window and never asserts `locked`.
+
+Before `locked` rises, a window that is more than one count off the line moves the line to that window's total
+and restarts the run of good windows. We need this because the release carries an unknown phase between `fdiv`
+and the reference of up to one `fdiv` period. The loop takes it out by gaining or losing up to N VCO cycles,
+which is up to N/8 counts (2 at N = 16), so a line fixed at the release would leave about half of all
+releases a count or two off for good. After `locked` rises, the line is never moved while it holds. Without
+`auto_relock`, a loss of lock moves the line to the present total, so a loop that recovers asserts `locked`
+again while `lol` keeps the record.
+
+A snapshot that is not acknowledged within 24 cycles counts as a window off the line. `lol` is cleared by reset
+or by writing 1 to bit 1 of `status`. `cal_fail` is cleared when a sequence starts.
+
+## Registers
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | ctrl | 0 start | 0 | W | writing 1 reruns the sequence, reads 0 |
+| | | 1 mode | 0 | RW | 0 is mode cal, 1 is mode fixed |
+| | | 2 auto_relock | 0 | RW | restart the sequence on a loss of lock |
+| 0x1 | n_div | 4:0 | 16 | RW | N, drives `n_div`, and every write restarts the sequence |
+| 0x2 | fixed_code | 5:0 | 24 | RW | code used in mode fixed and after `cal_fail` |
+| 0x3 | test_code | 5:0 | 24 | RW | pump code during the gain calibration |
+| 0x4 | k_target | 7:0 | 78 | RW | K with four fractional bits (78 is 4.875) |
+| 0x5 | band_override | 7 enable | 0 | RW | skip the band search and take the band below |
+| | | 4:0 band | 0 | RW | band used when enabled (still checked against 8N) |
+| 0x8 | status | 0 locked | 0 | R | |
+| | | 1 lol | 0 | R, W1C | sticky loss of lock |
+| | | 2 cal_fail | 0 | R | last band check or gain calibration failed |
+| | | 6:4 phase | 0 | R | phase code of the sequence table |
+| 0x9 | band | 4:0 | 0 | R | present `band` output |
+| 0xA | pump_code | 5:0 | 0 | R | present `pump_code` output |
+| 0xB | gain_count | 7:0 | 0 | R | D of the last gain calibration, 0 when D ≤ 0 and 255 above 255 |
+
+Unlisted bits and addresses read 0 and ignore writes. Writes to `ctrl` other than `start`, and to `fixed_code`,
+`test_code`, `k_target` and `band_override`, take effect when the sequence next uses them and do not restart it.
+N should be 12 to 16 (the divider divides from 8 to 31). `gain_count` is cleared when a sequence starts.
+
+## Relock time
+
+From a write of N while `locked` is high, the loop is released after 641 to 647 cycles. That is the 24-cycle
+wait, about 228 cycles of band search, the band check (77), the gain calibration (293) and the division (20). If the loop is
+on its line from 150 cycles after the release, the windows ending 161, 193, 225 and 257 cycles after the release
+are the four good ones, and `locked` rises 263 or 264 cycles after the release. The relock from a write of N to
+`locked` is therefore 904 to 911 cycles, or 3.6 µs. After reset the wait is 160 cycles, so the first lock
+takes about 136 cycles more.
+
+These counts come from a directed Icarus run of the RTL with an ideal `fcnt` whose frequency follows the band,
+the override and N, and which runs 2% above N·f_ref until 150 cycles after the release and exactly on it
+afterwards (N = 16 to 12 and back, 911 and 904 cycles). The same run checked 300 windows of 64 cycles with
+random `fcnt` frequencies from 1.5 to 6 GHz of VCO, which read within 0.96 count of f_VCO·T/8 with 147 odd
+counts, and 40 relocks at random N and release phase, each of which held `locked` for 1500 cycles without `lol`.
+The project's logic bench runs the controller around the loop model, and its cases are the ones that count.

@@ -151,3 +151,17 @@ one-way merger (p drives n) failed in none of 120.
 
 **Duty of 47% with an equal-fin output stage.** The drivers were upsized with two extra PMOS fins on the last stage,
 which also made the duty change less over the corners.
+
+## Controller
+
+**A lock line fixed at the release missed lock.** At the release the divider's phase against the reference is
+arbitrary, and the loop removes it by gaining or losing up to N VCO cycles, which is up to N/8 counts of the lock
+counter (2 at N = 16). With the line fixed at the release, the running total could settle more than one count off
+it and `locked` never rose. In a directed Icarus run with an ideal `fcnt` that slips up to one `fdiv` period in the
+first 40 cycles after the release, 6 of 40 relocks at random N from 12 to 16 did not lock within 3000 cycles. Before
+`locked` rises, a window off the line by more than one count now moves the line to its total, and the same run
+locked in all 40. Once `locked` is high the line stays put, so a lasting frequency error still accumulates.
+
+**Register writes right after reset are lost.** The logic leaves reset two `clk_ref` edges after `rst_n` rises,
+through its synchroniser, so a write in those two cycles does nothing. We kept the synchronous release, because a
+write of N in that window is still covered by the 160-cycle wait that follows reset.
