@@ -1,6 +1,6 @@
 // noscal7 loop controller
 //
-// After reset, a write of N or a start command we hold C1 at vcm, wait for it to settle, and find the band by a
+// After reset, a write of N or a start command, we hold C1 at vcm, wait for it to settle and find the band by a
 // binary search on fcnt counts, taking the nearer of the two bands around the target and checking it. In mode
 // cal the pump is then run up and down at the test code to measure the loop gain, and a divider turns the count
 // difference into the pump code. Then the loop is released and a running count of fcnt against N decides lock.

@@ -106,8 +106,8 @@ The crossing works as follows.
 3. Both synchronised enables return to `clk_ref` through two flip-flops each. When both read low, the counts are
    frozen, and the sum is captured on the next `clk_ref` edge.
 
-The counts are therefore stable for at least two `clk_ref` cycles (8 ns) before they are captured, and that is
-the only timing the paths from the `fcnt` domain into `clk_ref` need. The close of a window to its count in
+The counts are therefore stable for about two `clk_ref` cycles (8 ns) before they are captured, so the paths
+from the `fcnt` domain into `clk_ref` need only a maximum delay of one `clk_ref` period. The close of a window to its count in
 `clk_ref` takes 4 to 6 cycles at 187 to 275 MHz. A counter whose enable never came back high during the window
 reads 0, and so does a window whose enables have not fallen 24 cycles after it closed. Both cases would come
 from a stopped `fcnt`, and they stop the sequence from hanging.

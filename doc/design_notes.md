@@ -161,7 +161,3 @@ it and `locked` never rose. In a directed Icarus run with an ideal `fcnt` that s
 first 40 cycles after the release, 6 of 40 relocks at random N from 12 to 16 did not lock within 3000 cycles. Before
 `locked` rises, a window off the line by more than one count now moves the line to its total, and the same run
 locked in all 40. Once `locked` is high the line stays put, so a lasting frequency error still accumulates.
-
-**Register writes right after reset are lost.** The logic leaves reset two `clk_ref` edges after `rst_n` rises,
-through its synchroniser, so a write in those two cycles does nothing. We kept the synchronous release, because a
-write of N in that window is still covered by the 160-cycle wait that follows reset.
