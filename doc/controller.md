@@ -45,8 +45,7 @@ after a loss of lock when `auto_relock` is set. The outputs in each phase are th
 
 A trial, the band check and each gain direction end with the crossing of the count into `clk_ref` (see
 Counting), which takes 4 to 6 cycles, so their lengths vary by a cycle or two. The phase code is readable in
-`status`. In reset the outputs are those of the wait phase, with `band` at 0 and
-`ck_en` low.
+`status`. In reset the outputs are those of the wait phase, with `band` at 0 and `ck_en` low.
 
 | Wait before the first band trial | When |
 |---|---|
