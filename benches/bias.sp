@@ -6,12 +6,12 @@
 Vdd_bias vdd_bias 0 {vdd}
 Vdd_lf vdd_lf 0 {vdd}
 
-* bias into diode loads
+* bias into the pump and ldo input devices
 Xbias ibias_pump ibias_ldo vcm vdd_bias 0 bias
 Vsense_pump ibias_pump pump_diode 0
-Npump_diode pump_diode pump_diode 0 0 nmos_lvt l=20n nfin=3
+Npump_diode pump_diode pump_diode 0 0 nmos_lvt l=40n nfin=6
 Vsense_ldo ibias_ldo ldo_diode 0
-Nldo_diode ldo_diode ldo_diode 0 0 nmos_lvt l=20n nfin=3
+Nldo_diode ldo_diode ldo_diode 0 0 nmos_slvt l=40n nfin=4
 Cw_pump ibias_pump 0 {0.2f*60*wire_scale} $ 60 um
 Cw_ldo ibias_ldo 0 {0.2f*60*wire_scale} $ 60 um
 Cw_vcm vcm 0 {0.2f*40*wire_scale} $ 40 um
@@ -35,31 +35,70 @@ Istep vctrl 0 pulse(0 20u 1.05u 1n 1n {step_width} 10u)
 * load steps of +40 uA and -40 uA drawn from vcm
 Iload vcm 0 pwl(0 0 2.2u 0 2.201u 40u 3.2u 40u 3.201u -40u)
 
+* cold start
+* A second copy sees the supply ramp from 0 V in 1 us with hold asserted throughout, as in
+* reset and the wait that follows it. Reset is released at 1 us and the first band trial is
+* counted 168 reference cycles later, at 1.672 us.
+Vdd_ramp vdd_ramp 0 pwl(0 0 1u {vdd})
+Xbias_cold cold_pump cold_ldo vcm_cold vdd_ramp 0 bias
+Ncold_pump cold_pump cold_pump 0 0 nmos_lvt l=40n nfin=6
+Ncold_ldo cold_ldo cold_ldo 0 0 nmos_slvt l=40n nfin=4
+Cw_cold_pump cold_pump 0 {0.2f*60*wire_scale} $ 60 um
+Cw_cold_ldo cold_ldo 0 {0.2f*60*wire_scale} $ 60 um
+Cw_vcm_cold vcm_cold 0 {0.2f*40*wire_scale} $ 40 um
+Nhold_cold_p hold_cold 0 vdd_ramp vdd_ramp pmos_lvt l=20n nfin=4
+Nhold_cold_n hold_cold 0 0 0 nmos_lvt l=20n nfin=3
+Cw_hold_cold hold_cold 0 {0.2f*20*wire_scale} $ 20 um
+Xlf_cold vctrl_cold vcm_cold hold_cold holdb_cold vdd_ramp 0 loopfilter
+Cvctrl_cold vctrl_cold 0 20f
+Cw_vctrl_cold vctrl_cold 0 {0.2f*30*wire_scale} $ 30 um
+
 .csparam vdd={vdd}
 .csparam res_scale={res_scale}
 .tran 100p 4.2u
 
 .control
 run
+
+* currents and I_LSB*R1
 meas tran vcm_v find v(vcm) at=2.1u
 meas tran ibias_pump_ua_raw find i(Vsense_pump) at=2.1u
 meas tran ibias_ldo_ua_raw find i(Vsense_ldo) at=2.1u
+let ibias_pump_ua = ibias_pump_ua_raw*1e6
+let ibias_ldo_ua = ibias_ldo_ua_raw*1e6
+let ibias_r1_mv = ibias_pump_ua_raw*1.5k*res_scale*1e3
+* The pump mirrors ibias_pump at 1:6 a fin, so I_LSB*R1 is 2.5 mV at the design value of 10 uA.
+let ilsb_r1_mv = ibias_r1_mv/6
+let ir1_ratio = ilsb_r1_mv/2.5
+
+* slew and settling into C1
 meas tran vcm_final find v(vcm) at=0.95u
 let slew_error = abs(v(xlf.c1) - vcm_final)
 meas tran slew_t when slew_error=10m cross=LAST from=0 to=0.95u
 meas tran vcm_settled find v(vcm) at=2.15u
 let settle_error = abs(v(xlf.c1) - vcm_settled)
 meas tran settle_t when settle_error=1m cross=LAST from=1.6u to=2.15u
+let vcm_slew_ns = slew_t*1e9
+let vcm_settle_ns = (settle_t - 1.6u)*1e9
+
+* output resistance and power
 meas tran vcm_plus find v(vcm) at=3.15u
 meas tran vcm_minus find v(vcm) at=4.15u
 meas tran idd_avg avg i(Vdd_bias) from=1.9u to=2.1u
-let ibias_pump_ua = ibias_pump_ua_raw*1e6
-let ibias_ldo_ua = ibias_ldo_ua_raw*1e6
-let vcm_slew_ns = slew_t*1e9
-let vcm_settle_ns = (settle_t - 1.6u)*1e9
 let vcm_rout_ohm = (vcm_minus - vcm_plus)/80u
 let power_uw = -idd_avg*vdd*1e6
-let ibias_r1_mv = ibias_pump_ua_raw*1.5k*res_scale*1e3
-print ibias_pump_ua ibias_ldo_ua ibias_r1_mv vcm_v vcm_slew_ns vcm_settle_ns vcm_rout_ohm power_uw
+
+* cold start, judged on vctrl and on vcm
+meas tran cold_final find v(vctrl_cold) at=4.1u
+meas tran cold_vcm_trial find v(vcm_cold) at=1.672u
+meas tran cold_vctrl_trial find v(vctrl_cold) at=1.672u
+let cold_error = abs(v(vctrl_cold) - cold_final)
+meas tran cold_t when cold_error=5m cross=LAST from=0 to=4.1u
+let vcm_error_first_trial_mv = max(abs(cold_vcm_trial - cold_final), abs(cold_vctrl_trial - cold_final))*1e3
+let vcm_cold_settle_ns = cold_t*1e9
+let vcm_cold_offset_mv = (cold_final - vcm_v)*1e3
+
+print ibias_pump_ua ibias_ldo_ua ibias_r1_mv ir1_ratio vcm_v vcm_slew_ns vcm_settle_ns vcm_rout_ohm power_uw
+print vcm_error_first_trial_mv vcm_cold_settle_ns vcm_cold_offset_mv
 .endc
 .end

@@ -20,7 +20,11 @@ Nout_ldo ibias_ldo pg vdd vdd pmos_slvt l=40n nfin=4 $ 10 uA
 * vdd/2 reference
 Rref_top vdd ref {1meg*res_scale}
 Rref_bot ref vss {1meg*res_scale}
-Cref ref vss {1p*cap_scale} $ filters divider noise above 300 kHz
+* Equal capacitors on both sides make the divider follow vdd/2 through a supply ramp with no
+* RC lag, which the band search needs 168 cycles after reset. They also filter the resistors'
+* noise above 160 kHz.
+Cref_top vdd ref {1p*cap_scale}
+Cref_bot ref vss {1p*cap_scale}
 
 * error amplifier
 Ntail_ref tb pg vdd vdd pmos_slvt l=40n nfin=1 $ 2.5 uA
