@@ -4,7 +4,7 @@
 * beta multiplier core
 Nmir_a ng pg vdd vdd pmos_slvt l=40n nfin=4 $ 40n for output resistance, slvt for headroom at 0.665 V
 Nmir_b pg pg vdd vdd pmos_slvt l=40n nfin=4 $ matches the output mirrors
-Nref_a ng ng vss vss nmos_lvt l=100n nfin=1 $ long and narrow for strong inversion, where I*R1 drifts least with temperature
+Nref_a ng ng vss vss nmos_lvt l=100n nfin=1 $ long and narrow for strong inversion
 Nref_b pg ng sr vss nmos_lvt l=100n nfin=2 $ ratio 2
 Rgm sr vss {7.7k*res_scale} $ sets 10 uA at tt
 
@@ -13,8 +13,7 @@ Rstart vdd st {2meg*res_scale} $ 0.35 uA once running
 Nstart_sense st ng vss vss nmos_lvt l=20n nfin=2 $ holds st near vss with the core running
 Nstart_kick pg st vss vss nmos_rvt l=20n nfin=1 $ rvt for low leakage into pg when off
 
-* current outputs
-Nout_pump ibias_pump pg vdd vdd pmos_slvt l=40n nfin=4 $ 10 uA
+* ldo current
 Nout_ldo ibias_ldo pg vdd vdd pmos_slvt l=40n nfin=4 $ 10 uA
 
 * vdd/2 reference
@@ -26,7 +25,22 @@ Rref_bot ref vss {1meg*res_scale}
 Cref_top vdd ref {1p*cap_scale}
 Cref_bot ref vss {1p*cap_scale}
 
-* error amplifier
+* pump current
+* The pump gets vdd/2 across Rvr instead of the constant-gm current. Rvr tracks R1, so I*R1
+* and with it the loop gain follow vdd alone and not temperature or process.
+Nvr_src fb pv vdd vdd pmos_slvt l=100n nfin=4 $ 100n for matching with the pump diode's lower drain voltage
+Nout_pump ibias_pump pv vdd vdd pmos_slvt l=100n nfin=4 $ 10 uA
+Rvr fb vss {35.5k*res_scale} $ 10 uA at tt
+Cvr pv vdd {1p*cap_scale} $ dominant pole of the current loop
+
+* current loop amplifier
+Nvr_tail vtail tb vss vss nmos_lvt l=40n nfin=2 $ 4.5 uA
+Nvr_in_fb vd fb vtail vss nmos_slvt l=100n nfin=4
+Nvr_in_ref pv ref vtail vss nmos_slvt l=100n nfin=4
+Nvr_load_d vd vd vdd vdd pmos_slvt l=100n nfin=1
+Nvr_load_o pv vd vdd vdd pmos_slvt l=100n nfin=1
+
+* vcm error amplifier
 Ntail_ref tb pg vdd vdd pmos_slvt l=40n nfin=1 $ 2.5 uA
 Ntail_diode tb tb vss vss nmos_lvt l=40n nfin=1 $ weak inversion lets the tail saturate at 0.1 V
 Ntail tail tb vss vss nmos_lvt l=40n nfin=4 $ 9 uA tail
@@ -59,4 +73,8 @@ Cw_tail tail vss {0.15f*wire_scale}
 Cw_od od vss {0.15f*wire_scale}
 Cw_g g vss {0.2f*6*wire_scale} $ 6 um
 Cw_z z vss {0.15f*wire_scale}
+Cw_fb fb vss {0.15f*wire_scale}
+Cw_pv pv vss {0.2f*10*wire_scale} $ 10 um
+Cw_vtail vtail vss {0.15f*wire_scale}
+Cw_vd vd vss {0.15f*wire_scale}
 .ends
