@@ -41,7 +41,8 @@ Iload vcm 0 pwl(0 0 2.2u 0 2.201u 40u 3.2u 40u 3.201u -40u)
 * counted 168 reference cycles later, at 1.672 us.
 Vdd_ramp vdd_ramp 0 pwl(0 0 1u {vdd})
 Xbias_cold cold_pump cold_ldo vcm_cold vdd_ramp 0 bias
-Ncold_pump cold_pump cold_pump 0 0 nmos_lvt l=40n nfin=6
+Vsense_cold cold_pump cold_diode 0
+Ncold_pump cold_diode cold_diode 0 0 nmos_lvt l=40n nfin=6
 Ncold_ldo cold_ldo cold_ldo 0 0 nmos_slvt l=40n nfin=4
 Cw_cold_pump cold_pump 0 {0.2f*60*wire_scale} $ 60 um
 Cw_cold_ldo cold_ldo 0 {0.2f*60*wire_scale} $ 60 um
@@ -97,8 +98,10 @@ meas tran cold_t when cold_error=5m cross=LAST from=0 to=4.1u
 let vcm_error_first_trial_mv = max(abs(cold_vcm_trial - cold_final), abs(cold_vctrl_trial - cold_final))*1e3
 let vcm_cold_settle_ns = cold_t*1e9
 let vcm_cold_offset_mv = (cold_final - vcm_v)*1e3
+meas tran cold_pump_trial find i(Vsense_cold) at=1.672u
+let ibias_pump_cold_ua = cold_pump_trial*1e6
 
 print ibias_pump_ua ibias_ldo_ua ibias_r1_mv ir1_ratio vcm_v vcm_slew_ns vcm_settle_ns vcm_rout_ohm power_uw
-print vcm_error_first_trial_mv vcm_cold_settle_ns vcm_cold_offset_mv
+print vcm_error_first_trial_mv vcm_cold_settle_ns vcm_cold_offset_mv ibias_pump_cold_ua
 .endc
 .end
