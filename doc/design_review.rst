@@ -135,3 +135,42 @@ Second round
      - One counter on rising and one on falling edges, each with its own synchronised enable, added together, and a
        logic bench sweep of the ``fcnt`` phase reporting the worst bandwidth.
      - Not built yet: logic bench sweep of the ``fcnt`` phase.
+
+Review of the first loop
+------------------------
+
+A second review read the netlists, benches and the tt lock waveform after the first loop locked on transistors at
+tt, ss and ff, and reran short block decks at one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L4
+     - vcm came from a vdd/2 divider of two 1 MOhm resistors and 1 pF (0.5 us at tt, 0.72 us at ss). After a 1 us
+       supply ramp with reset released at its end, vcm was 39 mV low at tt and 71 mV low at ss when the first
+       band trial is counted 168 cycles later.
+     - serious
+     - An equal capacitor from the reference to vdd compensates the divider, so it follows vdd/2 through the ramp
+       and the buffer slews C1 while vdd rises.
+     - Built: the bias testbench's cold-start case (C1 from 0 V through the hold switch) prints
+       ``vcm_error_first_trial_mv``, held at 5 mV by the project row ``vcm_cold_start`` at every corner. It reads
+       0.01 to 0.06 mV at tt, ss, ff and both crossings (``signoff sim signoff/noscal7.toml bias``, schematic).
+       The model's and the logic bench's cold-start cases with the measured settling are not built yet.
+   * - L5
+     - The constant-gm current was 6.56 uA at ss, -40 C and 13.4 to 16.4 uA at ff, 125 C, so I_LSB*R1 spanned
+       about -21% to +31% against the 25% that the code span and the fixed-code phase margin rest on. The ring
+       and buffer benches fed the LDO from an ideal 10 uA, and the bias bench ran only ss hot and ff cold.
+     - serious
+     - Bias side: the pump current is vdd/2 across a resistor that tracks R1, so I_LSB*R1 follows vdd alone. The
+       LDO and the vcm amplifier stay on the constant-gm core.
+     - Bias side built: the bias testbench prints ``ir1_ratio``, held within 0.75 to 1.25 by the project row
+       ``ilsb_r1_spread`` at every corner at -40 and 125 C. Over the corners, both temperature ends and both
+       crossings it reads 0.937 to 1.070 (``signoff sim signoff/noscal7.toml bias``, with ``--corner ss --at
+       temp=-40`` and ``--corner ff --at temp=125 --at vdd=0.665`` for the crossings, schematic). The ring and
+       buffer benches on the real bias, and the bandwidth and phase-margin rows, are not built yet.

@@ -137,6 +137,66 @@ same on-resistance, and 480 fins give 0.55 mV/us.
 
 **vcm phase margin with the switch open.** 42 degrees at ff with 10 pF on vcm. 15 pF gives 49 degrees.
 
+**vcm was 39 to 71 mV low at the first band trial after a cold start.** The vdd/2 reference was two 1 MOhm
+resistors with 1 pF to vss, a time constant of 0.5 us at tt and 0.72 us at ss. With the supply ramped in 1 us and
+reset released at its end, the first trial is counted 168 cycles (672 ns) later, and the divider was still
+lagging then. The 160-cycle wait had been sized for the buffer's slew of C1 alone. We put an equal 1 pF from the
+reference to vdd. The compensated divider follows vdd/2 through the ramp with no lag, and its resistor noise is
+now filtered above 160 kHz instead of 320 kHz. The buffer slews C1 from 0 V while vdd is still rising. In the
+testbench's cold-start case the error at the first trial is at most 0.06 mV, and vcm enters 5 mV of its final
+value 0.99 us after the ramp starts, at every corner and crossing (table below). Note that vcm now carries half of
+any supply ripple up to the buffer's bandwidth, so a block that wants vcm as a quiet reference must filter it.
+
+**I_LSB times R1 spread from -21% to +31%.** In strong inversion the beta multiplier's current goes as
+1/(mu R^2), so I*R1 goes as 1/(mu R). It does not cancel the resistor scale, and it rises with temperature as the
+mobility falls. Weak inversion would cancel R, but then I*R1 is proportional to absolute temperature, which alone
+is -22% to +34% over -40 to 125 C. The core also multiplies an error of its mirror by about 2.4 at a ratio of 2,
+and its 40 nm mirror runs with drain voltages 0.09 V apart, so the current moved by 10% for 5% of supply.
+We tried three changes of the core and then gave the pump its own current (table). Ratios of 4 and 8 make the
+mirror matter less but spread the current more over temperature. A 100 nm mirror centres the corners but leaves
++22% at ff, 125 C and 0.735 V. The design now holds vdd/2 across Rvr (35.5 kOhm times res_scale) with a small
+amplifier, and the pump mirrors that current. Rvr and R1 scale together, so I*R1 follows vdd alone. The LDO's
+current and the vcm amplifier's stay on the constant-gm core, where a steady gm is what they need. In a short
+transient of the block, the current loop settles a 0.5 uA step at its resistor with no overshoot at tt, ss, ff
+and both crossings (6 to 38 ns to 90%).
+
+I_LSB*R1 against its nominal (2.5 mV at tt), schematic. Each core variant had Rgm re-tuned to 10 uA at tt. The
+first four rows come from operating points of the bias block with the testbench's diode loads, which agree with
+the testbench to 0.1% where both were run. The last row comes from the bias testbench.
+
+| Pump current | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | ff, 125 C, 0.735 V |
+|---|---|---|---|---|---|---|
+| constant-gm, ratio 2, 40 nm mirror | 1.003 | 1.019 | 0.879 | 0.789 | 1.075 | 1.319 |
+| ratio 4 | 1.000 | 1.107 | 0.815 | 0.795 | 1.141 | 1.338 |
+| ratio 8 | 1.000 | 1.149 | 0.801 | 0.799 | 1.174 | 1.343 |
+| ratio 2, 100 nm mirror | 0.999 | 0.914 | 0.985 | 0.825 | 0.981 | 1.217 |
+| vdd/2 across Rvr | 0.999 | 0.954 | 1.047 | 0.937 | 0.960 | 1.070 |
+
+The bias testbench at the corners and at the slow-cold and fast-hot crossings gives the figures below. The
+crossings were run with `signoff sim signoff/noscal7.toml bias --corner ss --at temp=-40` and
+`signoff sim signoff/noscal7.toml bias --corner ff --at temp=125 --at vdd=0.665`, and the corners with
+`--corner tt`, `ss` and `ff`. The power includes the vcm buffer's class-AB idle current.
+
+| Figure | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V |
+|---|---|---|---|---|---|
+| `ibias_pump_ua` | 9.99 | 7.95 | 13.08 | 7.81 | 12.00 |
+| `ibias_ldo_ua` | 10.13 | 8.59 | 11.09 | 6.65 | 13.58 |
+| `ir1_ratio` | 0.999 | 0.954 | 1.047 | 0.937 | 0.960 |
+| `vcm_v` (V) | 0.348 | 0.329 | 0.366 | 0.332 | 0.329 |
+| `vcm_error_first_trial_mv` | 0.035 | 0.058 | 0.013 | 0.058 | 0.010 |
+| `vcm_cold_settle_ns` | 991 | 993 | 989 | 993 | 988 |
+| `vcm_slew_ns` | 36 | 66 | 20 | 58 | 26 |
+| `vcm_settle_ns` | 34 | 60 | 19 | 58 | 25 |
+| `vcm_rout_ohm` | 8.0 | 17.6 | 3.9 | 13.9 | 11.2 |
+| `power_uw` | 107 | 95 | 136 | 43 | 161 |
+
+The row `ilsb_r1_spread` also runs every corner at -40 and 125 C. At tt the ratio is 0.993 at -40 C and 1.014 at
+125 C, and at ff, 125 C and 0.735 V it is 1.070, with 259 uW of power there.
+
+With the hold switch in series, from the loopfilter testbench at the same conditions, the resistance from vcm to
+C1 is 41.2 Ohm at ss (23.6 Ohm of switch), 39.4 Ohm at ss, -40 C (25.5 Ohm) and 25.7 Ohm at ff, 125 C, 0.665 V
+(14.5 Ohm), within the 45 Ohm of the bandwidth budget.
+
 ## Output buffer
 
 **Duty moved 4% when the slicer was resized.** Its bias came from a separate replica inverter that had to match the
