@@ -1,0 +1,846 @@
+"""Loop-model parameters measured from the transistor blocks at one corner."""
+
+import copy
+import json
+import os
+import re
+import resource
+import sys
+
+import numpy as np
+
+from noscal7 import loop, measure, model
+
+ROOT = loop.ROOT
+F_REF = loop.F_REF
+
+# Instances, with the top level's net names
+REFBUF = "xrefbuf ref_in ref vdd 0 refbuf"
+PFD = "xpfd ref fdiv ovr_en ovr_up up upb dn dnb vdd 0 pfd"
+PUMP = "xpump up upb dn dnb code5 code4 code3 code2 code1 code0 vctrl ibias_pump vdd 0 pump"
+LOOPFILTER = "xlf vctrl vcm hold holdb vdd 0 loopfilter"
+BIAS = "xbias ibias_pump ibias_ldo vcm vdd 0 bias"
+LDO = "xldo vctrl vreg ibias_ldo vdd 0 ldo"
+RING = "xring vreg band4 band3 band2 band1 band0 ring_n1 ring_n2 ring_n3 0 ring"
+BUFFER = "xbuf ring_n1 ck_out ck_div vdd 0 buffer"
+DIVIDER = "xdiv ck_div n4 n3 n2 n1 n0 fdiv fcnt vdd 0 divider"
+
+# Wire loads between blocks, as in the top level
+WIRES = {
+    "ref": "Cw_ref ref 0 {0.2f*20*wire_scale}",
+    "fdiv": "Cw_fdiv fdiv 0 {0.2f*30*wire_scale}",
+    "up": "Cw_up up 0 {0.2f*8*wire_scale}\nCw_upb upb 0 {0.2f*8*wire_scale}",
+    "dn": "Cw_dn dn 0 {0.2f*8*wire_scale}\nCw_dnb dnb 0 {0.2f*8*wire_scale}",
+    "vctrl": "Cw_vctrl vctrl 0 {0.2f*40*wire_scale}",
+    "vcm": "Cw_vcm vcm 0 {0.2f*30*wire_scale}",
+    "ibias_pump": "Cw_ibp ibias_pump 0 {0.2f*30*wire_scale}",
+    "ibias_ldo": "Cw_ibl ibias_ldo 0 {0.2f*30*wire_scale}",
+    "vreg": "Cw_vreg vreg 0 {0.2f*10*wire_scale}",
+    "ring": "Cw_n1 ring_n1 0 {0.2f*5*wire_scale}\nCw_n2 ring_n2 0 {0.15f*wire_scale}\n"
+            "Cw_n3 ring_n3 0 {0.15f*wire_scale}",
+    "ck_div": "Cw_ckdiv ck_div 0 {0.2f*15*wire_scale}",
+}
+
+# Ring tuning
+CURVE_OFFSETS = (-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12)
+CURVE_RANGE = (2.8e9, 4.3e9)
+FIRST_SETTLE_NS = 3.0
+# The LDO rings for about a nanosecond after each level step, and at the top level it runs near dropout and
+# settles with a time constant of about 0.5 ns, so that level gets the long settling time
+LEVEL_SETTLE_NS = 1.5
+LEVEL_PERIODS = 3.2
+BAND_SETTLE_NS = 1.0
+BAND_WINDOW_NS = 0.55
+DELAY_BAND_TARGET = 4.0e9
+
+# LDO step
+LDO_STEP_V = 0.01
+LDO_STEP_NS = 3.0
+LDO_STOP_NS = 6.0
+
+# Pump
+PUMP_CODES = np.array([1, 2, 4, 8, 12, 16, 17, 20, 24, 27, 31, 32, 40, 48, 55, 63])
+PUMP_VCTRL = np.array([0.25, 0.30, 0.35, 0.40, 0.45])
+LEAK_CODE = 27
+
+# Detector: the divider edge alternates late and early by this much
+DETECTOR_OFFSET_PS = 50.0
+DETECTOR_CYCLES = 2
+
+# Hold path
+HOLD_PROBE_A = 10e-6
+SLEW_LOAD_F = 74e-12
+SLEW_NS = 150.0
+RAMP_US = 1.0
+# The vdd/2 reference is still some 20 mV low 2 us into a cold start, so the record runs on until it settles
+SETTLING_US = 5.0
+SETTLING_STEP_NS = 50.0
+
+GRID = 20e-12
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class CharacterisationFailed(RuntimeError):
+    pass
+
+
+# Netlist values
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5k, 62p, 2meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def header_parameters(text):
+    """The .param values of the corner header."""
+    values = {}
+    for name, value in re.findall(r"(?im)^\s*\.param\s+(\w+)\s*=\s*(\S+)", text):
+        values[name.lower()] = spice_number(value)
+    return values
+
+
+def element_value(text, parameters):
+    """Value of a product such as {1.5k*res_scale}."""
+    expression = text.strip()
+    if expression.startswith("{") and expression.endswith("}"):
+        expression = expression[1:-1]
+    value = 1.0
+    for factor in expression.split("*"):
+        factor = factor.strip().lower()
+        if factor in parameters:
+            value *= parameters[factor]
+        else:
+            value *= spice_number(factor)
+    return value
+
+
+def filter_values(netlist, parameters):
+    """R1, C1 and C2 of the loopfilter subcircuit in the corner's netlist."""
+    block = re.search(r"(?ims)^\.subckt\s+loopfilter\b(.*?)^\.ends", netlist)
+    if not block:
+        raise ValueError("the netlist holds no loopfilter subcircuit")
+    values = {}
+    for name in ("r1", "c1", "c2"):
+        line = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)", block.group(1))
+        if not line:
+            raise ValueError(f"the loopfilter subcircuit has no {name.upper()}")
+        values[name] = element_value(line.group(1), parameters)
+    return values
+
+
+# Waveforms
+
+def read_sweep(path):
+    """A wrdata table of a dc sweep (first column v-sweep or i-sweep)."""
+    try:
+        lines = [line.split() for line in open(path).read().splitlines() if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no data")
+    names = lines[0]
+    if names[0] not in ("v-sweep", "i-sweep"):
+        raise ValueError(f"{path}: first column is '{names[0]}', expected a dc sweep")
+    try:
+        table = np.array([[float(field) for field in row] for row in lines[1:]])
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric data") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise ValueError(f"{path}: rows do not match the {len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinite value")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def window_frequencies(edges, windows, spread=0.003):
+    """Mean frequency of the rising edges inside each (start, stop) window.
+
+    Every window needs three edges, and its periods must agree within the spread, so a stalled or
+    unsettled level fails rather than borrowing edges from its neighbour.
+    """
+    edges = np.asarray(edges, dtype=float)
+    result = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 3:
+            raise ValueError(f"{inside.size} edges in the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        periods = np.diff(inside)
+        if periods.max() > periods.min() * (1 + spread):
+            raise ValueError(f"periods from {periods.min() * 1e12:.2f} to {periods.max() * 1e12:.2f} ps in the "
+                             f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        result.append(measure.frequency(inside))
+    return np.array(result)
+
+
+def edge_delays(causes, effects, longest):
+    """For every effect edge, its delay after the latest cause edge before it."""
+    causes = np.asarray(causes, dtype=float)
+    effects = np.asarray(effects, dtype=float)
+    if causes.size == 0 or effects.size == 0:
+        raise ValueError("no edges to pair")
+    index = np.searchsorted(causes, effects, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError(f"an effect edge at {effects[index < 0][0]:.6g} s has no cause edge before it")
+    delays = effects - causes[index]
+    if np.any(delays > longest):
+        raise ValueError(f"a delay of {delays.max() * 1e12:.1f} ps exceeds {longest * 1e12:.1f} ps")
+    return delays
+
+
+def detector_cycles(ref, fdiv, up_rise, up_fall, dn_rise, dn_fall, period):
+    """Per reference edge: the divider offset, the time both outputs are on, and the UP minus DN delay.
+
+    Each reference edge is paired with the edges within a quarter period of it.
+    """
+    ref = np.asarray(ref, dtype=float)
+    rows = []
+    for edge in ref:
+        window = (edge - period / 4, edge + period / 4)
+
+        def one(edges, name):
+            edges = np.asarray(edges, dtype=float)
+            found = edges[(edges > window[0]) & (edges < window[1])]
+            if found.size != 1:
+                raise ValueError(f"{found.size} {name} edges around the reference edge at {edge:.6g} s")
+            return found[0]
+
+        divider = one(fdiv, "fdiv")
+        first = min(edge, divider)
+        up_on, dn_on = one(up_rise, "UP rising"), one(dn_rise, "DN rising")
+        up_off, dn_off = one(up_fall, "UP falling"), one(dn_fall, "DN falling")
+        if min(up_on, dn_on) < first or up_off < up_on or dn_off < dn_on:
+            raise ValueError(f"detector edges out of order around the reference edge at {edge:.6g} s")
+        both = min(up_off, dn_off) - max(up_on, dn_on)
+        if both <= 0:
+            raise ValueError(f"UP and DN are never on together around the reference edge at {edge:.6g} s")
+        rows.append((divider - edge, both, (up_on - edge) - (dn_on - divider)))
+    return np.array(rows)
+
+
+def cycle_means(time, value, edges):
+    """Mean of value over each interval between successive edges, and the interval bounds."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    area = np.interp(edges, time, cumulative)
+    return np.diff(area) / np.diff(edges)
+
+
+def _integrated_step(elapsed, poles):
+    """Integral over time of the unit step response of real poles (Hz) at elapsed seconds."""
+    elapsed = np.maximum(np.asarray(elapsed, dtype=float), 0.0)
+    if len(poles) == 1:
+        omega = 2 * np.pi * poles[0]
+        return elapsed - (1 - np.exp(-omega * elapsed)) / omega
+    first, second = sorted(2 * np.pi * np.asarray(poles, dtype=float))
+    if second < first * (1 + 1e-6):
+        second = first * (1 + 1e-6)
+    tail = (second * (1 - np.exp(-first * elapsed)) / first
+            - first * (1 - np.exp(-second * elapsed)) / second) / (second - first)
+    return elapsed - tail
+
+
+def _step_fit(starts, stops, values, step_time, poles):
+    """Least-squares offset and height of a step through the poles, averaged over each interval."""
+    shape = (_integrated_step(stops - step_time, poles) - _integrated_step(starts - step_time, poles)) / (stops - starts)
+    design = np.column_stack([np.ones_like(shape), shape])
+    solution, *_ = np.linalg.lstsq(design, values, rcond=None)
+    residual = values - design @ solution
+    return float(np.sqrt(np.mean(residual ** 2))), solution
+
+
+def fit_poles(edges, values, step_time, lowest=20e6, highest=100e9):
+    """One or two real poles of a step response sampled as averages between successive edges.
+
+    values[k] is the mean over edges[k] to edges[k+1]. Returns (poles in Hz, rms residual over the step height).
+    The second pole is kept only when it lowers the residual by a quarter and sits within 20 times the first.
+    """
+    edges = np.asarray(edges, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if edges.size != values.size + 1:
+        raise ValueError(f"{edges.size} edges for {values.size} intervals")
+    if values.size < 8:
+        raise ValueError(f"{values.size} intervals are too few for a fit")
+    if not edges[0] < step_time < edges[-1]:
+        raise ValueError("the step lies outside the record")
+    if np.sum(edges[1:] <= step_time) < 2:
+        raise ValueError("fewer than two intervals before the step")
+    starts, stops = edges[:-1], edges[1:]
+
+    # One pole, coarse grid then a finer one around the best
+    def best_single(grid):
+        scores = [(_step_fit(starts, stops, values, step_time, (pole,))[0], pole) for pole in grid]
+        return min(scores)
+
+    grid = np.geomspace(lowest, highest, 121)
+    residual, pole = best_single(grid)
+    residual, pole = best_single(pole * np.geomspace(0.93, 1.075, 41))
+    single = (residual, (pole,))
+
+    # Two poles
+    best = (np.inf, None)
+    grid = np.geomspace(lowest, highest, 61)
+    for index, first in enumerate(grid):
+        for second in grid[index:]:
+            score = _step_fit(starts, stops, values, step_time, (first, second))[0]
+            if score < best[0]:
+                best = (score, (first, second))
+    for _ in range(2):
+        first, second = best[1]
+        for a in first * np.geomspace(0.85, 1.18, 15):
+            for b in second * np.geomspace(0.85, 1.18, 15):
+                score = _step_fit(starts, stops, values, step_time, (a, b))[0]
+                if score < best[0]:
+                    best = (score, tuple(sorted((a, b))))
+    double = best
+
+    residual, poles = single
+    if double[0] < 0.75 * single[0] and double[1][1] < 20 * double[1][0]:
+        residual, poles = double
+    height = _step_fit(starts, stops, values, step_time, poles)[1][1]
+    if height == 0:
+        raise ValueError("the record holds no step")
+    return tuple(float(pole) for pole in poles), float(residual / abs(height))
+
+
+def settling_pairs(time, value, spacing):
+    """(time, value) samples every spacing seconds over the record."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise ValueError("settling record is empty or ragged")
+    samples = np.arange(time[0], time[-1] + spacing / 2, spacing)
+    samples = samples[samples <= time[-1]]
+    return tuple((float(at), float(np.interp(at, time, value))) for at in samples)
+
+
+# Decks
+
+def bits(value, width):
+    return dict(zip(range(width - 1, -1, -1), loop.bits(value, width)))
+
+
+def deck(corner, title, body, analysis, controls, divider=False):
+    include = f".include {ROOT}/spice/divider.sp\n" if divider else ""
+    return f"""* noscal7 characterisation: {title}
+.include {corner.header}
+.include {corner.netlist}
+{include}
+{body}
+
+{analysis}
+.control
+set wr_singlescale
+set wr_vecnames
+{controls}
+quit
+.endc
+.end
+"""
+
+
+def run(corner, name, text, ledger):
+    """Run one deck and charge its CPU time to the ledger."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        loop.simulate(corner, name, text)
+    except loop.SimulationFailed as error:
+        raise CharacterisationFailed(str(error)) from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    ledger[name] = seconds
+    print(f"{name}_ngspice_cpu_s = {seconds:.1f}")
+
+
+def wave(corner, name):
+    path = corner.folder / f"{name}.txt"
+    if not path.is_file():
+        raise CharacterisationFailed(f"{name}: ngspice wrote no {path.name}")
+    try:
+        return measure.read_wrdata(path)
+    except ValueError as error:
+        raise CharacterisationFailed(str(error)) from None
+
+
+def control_sources(levels):
+    """Controller outputs through 1 kOhm, each a level or a PWL given in volts."""
+    lines = []
+    for net, level in levels.items():
+        value = level if isinstance(level, str) else f"{{vdd*{level}}}"
+        lines.append(f"v{net} {net}_drive 0 {value}\nr{net} {net}_drive {net} 1k")
+    return "\n".join(lines)
+
+
+def supply(ramp=None):
+    if ramp:
+        return f"vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})"
+    return "vsupply vdd_pad 0 {vdd}\nrsupply vdd_pad vdd 1\ncdecap vdd 0 200p"
+
+
+def oscillator_body(band_levels, vctrl_wave, divider=False):
+    """LDO, ring and buffer on the bias block, ck_div loaded by the divider or its input stand-in."""
+    lines = [supply(), BIAS, LDO, RING, BUFFER,
+             "Nbias_pump ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ the pump's bias input",
+             f"vctrl vctrl 0 {vctrl_wave}", control_sources(band_levels), "cload ck_out 0 50f"]
+    lines += [WIRES[net] for net in ("vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg", "ring", "ck_div")]
+    if divider:
+        lines += [DIVIDER, control_sources({"n4": 1, "n3": 0, "n2": 0, "n1": 0, "n0": 0}),
+                  WIRES["fdiv"], "cpfd fdiv 0 1f", "cfcnt fcnt 0 {1f+0.2f*20*wire_scale}"]
+    else:
+        # The divider costs three quarters of the run time, so the tuning decks load ck_div with its clock
+        # input only. The delay deck runs the real divider and checks the frequency against these decks.
+        lines.append("cdivider ck_div 0 2f")
+    # The operating point leaves the ring at its balance point, so a short pulse starts it
+    lines.append("ikick 0 ring_n1 pulse(0 500u 0 10p 10p 40p 1)")
+    return "\n".join(lines)
+
+
+def pwl(points):
+    """A PWL source with its corners on the 20 ps grid, because corners off the grid of the time step made
+    steps so short that wrdata printed the same time twice."""
+    corners = [(round(time / GRID) * GRID, value) for time, value in points]
+    return "pwl(" + " ".join(f"{time * 1e9:.3f}n {value:.6f}" for time, value in corners) + ")"
+
+
+def band_levels(band):
+    return {f"band{bit}": level for bit, level in bits(band, 5).items()}
+
+
+RING_SAVES = "v(ring_n1) v(ring_n2) v(vreg)"
+
+
+def ring_edges(data):
+    """Rising crossings of ring_n1 over ring_n2, which do not move with the ring's swing."""
+    return measure.crossings(data["time"], data["v(ring_n1)"] - data["v(ring_n2)"], 0.0, "rise")
+
+
+def band_sweep(corner, vcm, ledger):
+    """Every band at vcm, stepped through in one run as the band search does."""
+    name = "bands_vcm"
+    start, windows, waves = 0.0, [], {f"band{bit}": [] for bit in range(5)}
+    for band in range(32):
+        settle = FIRST_SETTLE_NS if band == 0 else BAND_SETTLE_NS
+        begin = start + settle * 1e-9
+        # Higher bands run slower, so their windows stretch to hold four periods
+        window = BAND_WINDOW_NS * 1e-9 * (1 + 0.075 * band)
+        windows.append((begin, begin + window))
+        for bit, level in bits(band, 5).items():
+            waves[f"band{bit}"].append((start, level))
+        start = begin + window
+    levels = {}
+    for net, steps in waves.items():
+        points = []
+        for time, level in steps:
+            volts = level * corner.vdd
+            if points and points[-1][1] != volts:
+                points.append((time, points[-1][1]))
+                points.append((time + 20e-12, volts))
+            elif not points:
+                points.append((0.0, volts))
+        points.append((start + 0.1e-9, points[-1][1]))
+        levels[net] = pwl(points)
+    body = oscillator_body(levels, f"{vcm:.6f}")
+    text = deck(corner, "every band at vcm", body, f".tran {corner.time_step_ps:g}p {start * 1e9 + 0.05:.3f}n",
+                f"save {RING_SAVES}\nrun\nwrdata {name}.txt {RING_SAVES}")
+    run(corner, name, text, ledger)
+    edges = ring_edges(wave(corner, name))
+    try:
+        return window_frequencies(edges, windows)
+    except ValueError as error:
+        raise CharacterisationFailed(f"{name}: {error}") from None
+
+
+def expected_frequency(midrail, vcm, vctrl):
+    """A cautious guess of the ring frequency at vctrl, used only to size the windows.
+
+    It takes the ring as f = k (1.25 vctrl - 0.25 V) below vcm, and never less than a quarter of the mid-rail
+    value. Above vcm the LDO runs into dropout, so the guess stays at the mid-rail value.
+    """
+    ratio = (1.25 * vctrl - 0.25) / (1.25 * vcm - 0.25)
+    return midrail * min(max(ratio, 0.25), 1.0)
+
+
+def tuning_curve(corner, band, vcm, midrail, ledger):
+    """f(vctrl) of one band, the levels stepped upwards in one run."""
+    name = f"curve_{band:02d}"
+    points, windows, start = [], [], 0.0
+    levels = [vcm + offset for offset in CURVE_OFFSETS]
+    for index, level in enumerate(levels):
+        settle = FIRST_SETTLE_NS if index in (0, len(levels) - 1) else LEVEL_SETTLE_NS
+        if points:
+            points.append((start + GRID, level))
+        else:
+            points.append((0.0, level))
+        begin = start + settle * 1e-9
+        window = LEVEL_PERIODS / expected_frequency(midrail, vcm, level)
+        windows.append((begin, begin + window))
+        start = begin + window
+        points.append((start, level))
+    body = oscillator_body(band_levels(band), pwl(points))
+    text = deck(corner, f"band {band} tuning", body, f".tran {corner.time_step_ps:g}p {start * 1e9 + 0.05:.3f}n",
+                f"save {RING_SAVES} v(vctrl)\nrun\nwrdata {name}.txt {RING_SAVES} v(vctrl)")
+    run(corner, name, text, ledger)
+    data = wave(corner, name)
+    edges = ring_edges(data)
+    try:
+        frequency = window_frequencies(edges, windows)
+    except ValueError as error:
+        raise CharacterisationFailed(f"{name}: {error}") from None
+    vctrl = np.array([np.interp(0.5 * (a + b), data["time"], data["v(vctrl)"]) for a, b in windows])
+    return model.Band(vctrl=vctrl, frequency=frequency)
+
+
+def ldo_response(corner, band, vcm, ledger):
+    """Poles of the ring frequency's response to a small vctrl step, the LDO loaded by the running ring."""
+    name = "ldo_step"
+    step = LDO_STEP_NS * 1e-9
+    wave_text = pwl([(0.0, vcm), (step, vcm), (step + GRID, vcm + LDO_STEP_V)])
+    body = oscillator_body(band_levels(band), wave_text)
+    text = deck(corner, f"vctrl step at band {band}", body, f".tran {corner.time_step_ps:g}p {LDO_STOP_NS:g}n",
+                f"save {RING_SAVES}\nrun\nwrdata {name}.txt {RING_SAVES}")
+    run(corner, name, text, ledger)
+    edges = ring_edges(wave(corner, name))
+    edges = edges[edges > step - 1.0e-9]
+    frequency = 1 / np.diff(edges)
+    try:
+        poles, residual = fit_poles(edges, frequency, step + GRID / 2)
+    except ValueError as error:
+        raise CharacterisationFailed(f"{name}: {error}") from None
+    before = frequency[edges[1:] <= step]
+    after = frequency[edges[:-1] >= step + 1.5e-9]
+    gain = (after.mean() - before.mean()) / LDO_STEP_V
+    peak = (frequency.max() - before.mean()) / (after.mean() - before.mean()) - 1
+    return poles, residual, gain, peak
+
+
+def delays(corner, band, vcm, ledger):
+    """Buffer and divider delays, and the ring frequency with the real divider on ck_div."""
+    name = "delays"
+    stop = FIRST_SETTLE_NS + 2.5
+    body = oscillator_body(band_levels(band), f"{vcm:.6f}", divider=True)
+    body += "\n.ic v(ck_div)=0"
+    saves = RING_SAVES.split() + ["v(ck_div)", "v(fdiv)"]
+    text = deck(corner, f"buffer and divider delays at band {band}", body,
+                f".tran {corner.time_step_ps:g}p {stop:g}n", f"save {' '.join(saves)}\nrun\nwrdata {name}.txt {' '.join(saves)}",
+                divider=True)
+    run(corner, name, text, ledger)
+    data = wave(corner, name)
+    time = data["time"]
+    late = time > FIRST_SETTLE_NS * 1e-9
+    node = data["v(ring_n1)"]
+    ring = measure.crossings(time, node, float(node[late].mean()), "rise")
+    ck_div = measure.crossings(time, data["v(ck_div)"], corner.vdd / 2, "rise")
+    fdiv = measure.crossings(time, data["v(fdiv)"], corner.vdd / 2, "rise")
+    ck_div = ck_div[ck_div > FIRST_SETTLE_NS * 1e-9]
+    ring = ring[ring > FIRST_SETTLE_NS * 1e-9]
+    fdiv = fdiv[fdiv > 0.5e-9]
+    # The run still settles from its operating point by about 100 ppm a nanosecond, so the comparison with
+    # the tuning deck takes the last nanosecond
+    window = ((stop - 1.0) * 1e-9, stop * 1e-9)
+    try:
+        frequency = window_frequencies(ring_edges(data), [window])[0]
+        period = 1 / frequency
+        buffer_delay = edge_delays(ring, ck_div, period).mean()
+        if fdiv.size < 1:
+            raise ValueError("no fdiv edge after the settling time")
+        divider_delay = edge_delays(measure.crossings(time, data["v(ck_div)"], corner.vdd / 2, "rise"), fdiv,
+                                    period).mean()
+    except ValueError as error:
+        raise CharacterisationFailed(f"{name}: {error}") from None
+    return float(buffer_delay), float(divider_delay), frequency
+
+
+def detector(corner, vcm, ledger):
+    """Reset pulse and UP/DN skew, the divider edge alternately late and early."""
+    name = "detector"
+    period = 1 / F_REF
+    first = 1.5e-9
+    offsets = [DETECTOR_OFFSET_PS * 1e-12 * (1 if cycle % 2 == 0 else -1) for cycle in range(DETECTOR_CYCLES)]
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(offsets):
+        edge = first + cycle * period + offset - 50e-12
+        points += [(edge, 0.0), (edge + 100e-12, corner.vdd), (edge + 350e-12, corner.vdd),
+                   (edge + 450e-12, 0.0)]
+    stop = first + (DETECTOR_CYCLES - 1) * period + 1e-9
+    code = {f"code{bit}": level for bit, level in bits(27, 6).items()}
+    code |= {"ovr_en": f"pwl(0 {{vdd}} 0.4n {{vdd}} 0.43n 0)", "ovr_up": 0}
+    body = "\n".join([
+        supply(), REFBUF, "xdivbuf div_in fdiv vdd 0 refbuf $ the divider's output inverter", PFD, PUMP, BIAS,
+        f"vref ref_source 0 pulse(0 {{vdd}} {(first - 50e-12) * 1e9:.4f}n 100p 100p {period * 0.5e9 - 0.1:.4f}n "
+        f"{period * 1e9:.4f}n)",
+        "rref ref_source ref_in 1k",
+        f"vdiv div_source 0 {pwl(points)}",
+        "rdiv div_source div_in 1k",
+        control_sources(code),
+        f"vctrl vctrl 0 {vcm:.6f}",
+        "Nbias_ldo ibias_ldo ibias_ldo 0 0 nmos_slvt l=40n nfin=4 $ the LDO's bias input",
+        *[WIRES[net] for net in ("ref", "fdiv", "up", "dn", "vctrl", "vcm", "ibias_pump", "ibias_ldo")]])
+    saves = ["v(ref_in)", "v(ref)", "v(fdiv)", "v(up)", "v(dn)"]
+    text = deck(corner, "detector reset pulse and skew", body, f".tran 2p {stop * 1e9:.3f}n",
+                f"save {' '.join(saves)}\nrun\nwrdata {name}.txt {' '.join(saves)}")
+    run(corner, name, text, ledger)
+    data = wave(corner, name)
+    time, half = data["time"], corner.vdd / 2
+    edges = {net: {edge: measure.crossings(time, data[f"v({net})"], half, edge) for edge in ("rise", "fall")}
+             for net in ("ref_in", "ref", "fdiv", "up", "dn")}
+    try:
+        rows = detector_cycles(edges["ref"]["rise"], edges["fdiv"]["rise"], edges["up"]["rise"],
+                               edges["up"]["fall"], edges["dn"]["rise"], edges["dn"]["fall"], period)
+        if rows.shape[0] != DETECTOR_CYCLES:
+            raise ValueError(f"{rows.shape[0]} detector cycles, {DETECTOR_CYCLES} expected")
+        if not (np.all(rows[::2, 0] > 0) and np.all(rows[1::2, 0] < 0)):
+            raise ValueError("the divider edge is not late and early in turn")
+        refbuf_delay = edge_delays(edges["ref_in"]["rise"], edges["ref"]["rise"], period / 4).mean()
+    except ValueError as error:
+        raise CharacterisationFailed(f"{name}: {error}") from None
+    return rows, float(refbuf_delay)
+
+
+def pump_tables(corner, ledger):
+    """UP and DN currents on the code and vctrl grid, from dc sweeps of vctrl."""
+    name = "pump"
+    directions = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "dn": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
+    controls = ["save i(vset)"]
+    for direction, levels in directions.items():
+        for net, level in levels.items():
+            controls.append(f"alter v{net} dc={level * corner.vdd:.6f}")
+        for code in PUMP_CODES:
+            for bit, level in bits(int(code), 6).items():
+                controls.append(f"alter vcode{bit} dc={level * corner.vdd:.6f}")
+            step = PUMP_VCTRL[1] - PUMP_VCTRL[0]
+            controls.append(f"dc vset {PUMP_VCTRL[0]:.4f} {PUMP_VCTRL[-1] + step / 4:.4f} {step:.4f}")
+            controls.append(f"wrdata {name}_{direction}_{code:02d}.txt i(vset)")
+            controls.append("destroy all")
+    sources = {net: 0 for net in ("up", "upb", "dn", "dnb")} | {f"code{bit}": 0 for bit in range(6)}
+    body = "\n".join([supply(), PUMP, BIAS, control_sources(sources), "vset vctrl 0 0.35",
+                      "Nbias_ldo ibias_ldo ibias_ldo 0 0 nmos_slvt l=40n nfin=4 $ the LDO's bias input",
+                      *[WIRES[net] for net in ("up", "dn", "vctrl", "ibias_pump", "ibias_ldo")]])
+    run(corner, name, deck(corner, "pump currents against code and vctrl", body, "", "\n".join(controls)), ledger)
+    tables = {}
+    for direction in directions:
+        rows = []
+        for code in PUMP_CODES:
+            try:
+                sweep = read_sweep(corner.folder / f"{name}_{direction}_{code:02d}.txt")
+            except ValueError as error:
+                raise CharacterisationFailed(f"{name}: {error}") from None
+            if sweep["v-sweep"].size != PUMP_VCTRL.size or np.any(np.abs(sweep["v-sweep"] - PUMP_VCTRL) > 1e-6):
+                raise CharacterisationFailed(f"{name}: code {code} swept {sweep['v-sweep']}, not {PUMP_VCTRL}")
+            current = sweep["i(vset)"]
+            rows.append(current if direction == "up" else -current)
+        tables[direction] = np.array(rows)
+    return tables
+
+
+def leak(corner, vcm, ledger):
+    """Current into vctrl with the pump idle at the leak code, the switch open and the LDO input attached."""
+    name = "leak"
+    sources = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0}
+    sources |= {f"code{bit}": level for bit, level in bits(LEAK_CODE, 6).items()}
+    sources |= {f"band{bit}": 0 for bit in range(5)}
+    body = "\n".join([supply(), PUMP, LOOPFILTER, BIAS, LDO, RING, control_sources(sources), f"vset vctrl 0 {vcm:.6f}",
+                      *[WIRES[net] for net in ("up", "dn", "vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg", "ring")]])
+    controls = f"save i(vset)\ndc vset {vcm:.6f} {vcm + 0.0015:.6f} 0.001\nwrdata {name}.txt i(vset)"
+    run(corner, name, deck(corner, "leak into vctrl", body, "", controls), ledger)
+    try:
+        sweep = read_sweep(corner.folder / f"{name}.txt")
+    except ValueError as error:
+        raise CharacterisationFailed(f"{name}: {error}") from None
+    return float(sweep["i(vset)"][0])
+
+
+def hold_path(corner, ledger):
+    """Settled vcm and the resistance from the C1 node to it with hold on, from a dc sweep of a probe current."""
+    name = "hold_dc"
+    body = "\n".join([supply(), LOOPFILTER, BIAS, control_sources({"hold": 1}),
+                      "iprobe 0 vctrl 0", "Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6",
+                      "Nldo_in ibias_ldo ibias_ldo 0 0 nmos_slvt l=40n nfin=4",
+                      *[WIRES[net] for net in ("vctrl", "vcm", "ibias_pump", "ibias_ldo")]])
+    controls = (f"save v(xlf.c1) v(vcm)\ndc iprobe {-HOLD_PROBE_A:g} {HOLD_PROBE_A * 1.01:g} {HOLD_PROBE_A / 2:g}\n"
+                f"wrdata {name}.txt v(xlf.c1) v(vcm)")
+    run(corner, name, deck(corner, "hold path resistance and vcm", body, "", controls), ledger)
+    try:
+        sweep = read_sweep(corner.folder / f"{name}.txt")
+    except ValueError as error:
+        raise CharacterisationFailed(f"{name}: {error}") from None
+    current, c1 = sweep["i-sweep"], sweep["v(xlf.c1)"]
+    middle = int(np.argmin(np.abs(current)))
+    if current.size != 5 or abs(current[middle]) > 1e-12:
+        raise CharacterisationFailed(f"{name}: the probe swept {current}")
+    r_hold = float(np.polyfit(current, c1, 1)[0])
+    return r_hold, float(sweep["v(vcm)"][middle]), float(c1[middle])
+
+
+def vcm_slew(corner, c1, ledger):
+    """Peak current from the vcm buffer into C1 at +20 %, the C1 node starting at 0 V."""
+    name = "vcm_slew"
+    extra = max(SLEW_LOAD_F - c1, 0.0)
+    body = "\n".join([supply(), LOOPFILTER.replace(" vcm ", " vcm_filter "), BIAS, "vsense vcm vcm_filter 0",
+                      control_sources({"hold": 1}), f"cextra xlf.c1 0 {extra:.6e}",
+                      "Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6",
+                      "Nldo_in ibias_ldo ibias_ldo 0 0 nmos_slvt l=40n nfin=4",
+                      *[WIRES[net] for net in ("vctrl", "vcm", "ibias_pump", "ibias_ldo")],
+                      ".ic v(xlf.c1)=0 v(vctrl)=0"])
+    controls = f"save v(xlf.c1) v(vcm) i(vsense)\nrun\nwrdata {name}.txt v(xlf.c1) v(vcm) i(vsense)"
+    run(corner, name, deck(corner, "vcm slewing C1", body, f".tran 20p {SLEW_NS:g}n", controls), ledger)
+    data = wave(corner, name)
+    current = data["i(vsense)"]
+    final = data["v(xlf.c1)"][-1]
+    if abs(final - data["v(vcm)"][-1]) > 5e-3:
+        raise CharacterisationFailed(f"{name}: C1 reached {final:.4f} V but vcm is {data['v(vcm)'][-1]:.4f} V "
+                                     f"after {SLEW_NS:g} ns")
+    near = measure.crossings(data["time"], data["v(xlf.c1)"], final - 0.01, "rise")
+    if near.size == 0:
+        raise CharacterisationFailed(f"{name}: C1 never comes within 10 mV of its final value")
+    return float(np.max(np.abs(current))), float(near[-1])
+
+
+def vcm_cold_start(corner, ledger):
+    """vcm from a supply ramp of 1 us, the switch open."""
+    name = "vcm_ramp"
+    body = "\n".join([supply(f"{RAMP_US:g}u"), LOOPFILTER, BIAS, "vhold hold 0 0",
+                      "Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6",
+                      "Nldo_in ibias_ldo ibias_ldo 0 0 nmos_slvt l=40n nfin=4",
+                      *[WIRES[net] for net in ("vctrl", "vcm", "ibias_pump", "ibias_ldo")]])
+    controls = f"save v(vcm)\nrun\nwrdata {name}.txt v(vcm)"
+    run(corner, name, deck(corner, "vcm from a cold supply", body, f".tran 1n {SETTLING_US:g}u", controls), ledger)
+    data = wave(corner, name)
+    return settling_pairs(data["time"], data["v(vcm)"], SETTLING_STEP_NS * 1e-9)
+
+
+# Whole characterisation
+
+def characterise(corner):
+    """Parameters of the loop model at the corner, every value from a deck of the blocks."""
+    ledger, notes = {}, []
+    folder = corner.folder / "characterise"
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = copy.copy(corner)
+    corner.folder = folder
+
+    # Netlist values at the corner
+    try:
+        scales = header_parameters(corner.header.read_text())
+        filter_at_corner = filter_values(corner.netlist.read_text(), scales)
+    except ValueError as error:
+        raise CharacterisationFailed(f"netlist: {error}") from None
+
+    # Hold path and vcm
+    r_hold, vcm, _ = hold_path(corner, ledger)
+    current_limit, slew_time = vcm_slew(corner, filter_at_corner["c1"], ledger)
+    settling = vcm_cold_start(corner, ledger)
+    notes.append(f"vcm slews 74 pF to within 10 mV in {slew_time * 1e9:.1f} ns")
+    if abs(settling[-1][1] - vcm) > 2e-3:
+        notes.append(f"vcm is {settling[-1][1]:.4f} V at {settling[-1][0] * 1e6:.1f} us of the cold start, "
+                     f"{(settling[-1][1] - vcm) * 1e3:.1f} mV from its settled value")
+
+    # Pump
+    tables = pump_tables(corner, ledger)
+    leak_current = leak(corner, vcm, ledger)
+
+    # Detector and reference buffer
+    rows, refbuf_delay = detector(corner, vcm, ledger)
+
+    # Ring: every band at vcm, then the curves of the bands near the target range
+    midrail = band_sweep(corner, vcm, ledger)
+    bands = {band: model.Band(vctrl=np.array([vcm]), frequency=np.array([frequency]))
+             for band, frequency in enumerate(midrail)}
+    for band, frequency in enumerate(midrail):
+        if CURVE_RANGE[0] <= frequency <= CURVE_RANGE[1]:
+            bands[band] = tuning_curve(corner, band, vcm, frequency, ledger)
+            stepped = frequency / np.interp(vcm, bands[band].vctrl, bands[band].frequency) - 1
+            if abs(stepped) > 2e-3:
+                notes.append(f"band {band}: the band sweep reads {stepped * 100:+.2f} % against its own curve at vcm")
+
+    # LDO and delays at the band nearest 4 GHz
+    nearest = int(np.argmin(np.abs(midrail - DELAY_BAND_TARGET)))
+    poles, residual, gain, peak = ldo_response(corner, nearest, vcm, ledger)
+    notes.append(f"LDO fit at band {nearest}: residual {residual * 100:.1f} % of the step, "
+                 f"peak {peak * 100:.1f} % over the final value, Kvco {gain / 1e9:.2f} GHz/V from the step")
+    buffer_delay, divider_delay, with_divider = delays(corner, nearest, vcm, ledger)
+    pull = with_divider / np.interp(vcm, bands[nearest].vctrl, bands[nearest].frequency) - 1
+    notes.append(f"band {nearest} with the real divider runs {pull * 1e6:+.0f} ppm from the tuning deck")
+
+    print(f"characterise_cpu_s = {sum(ledger.values()):.1f}")
+    return model.Parameters(
+        corner=corner.name, vdd=corner.vdd, f_ref=F_REF,
+        r1=filter_at_corner["r1"], c1=filter_at_corner["c1"], c2=filter_at_corner["c2"],
+        r_hold=r_hold, vcm=vcm, vcm_current_limit=current_limit, vcm_settling=settling,
+        bands=bands, ldo_poles=poles,
+        pump_codes=PUMP_CODES.copy(), pump_vctrl=PUMP_VCTRL.copy(), pump_up=tables["up"], pump_dn=tables["dn"],
+        leak=leak_current,
+        reset_pulse=float(rows[:, 1].mean()), up_dn_skew=float(rows[:, 2].mean()),
+        refbuf_delay=refbuf_delay, buffer_delay=buffer_delay, divider_delay=divider_delay,
+        notes=notes)
+
+
+# Output
+
+def figures(parameters):
+    """model_<name> = <number> lines, arrays flattened with their indices."""
+    lines = []
+    for name in ("vdd", "f_ref", "r1", "c1", "c2", "r_hold", "vcm", "vcm_current_limit", "leak", "reset_pulse",
+                 "up_dn_skew", "refbuf_delay", "buffer_delay", "divider_delay"):
+        lines.append(f"model_{name} = {getattr(parameters, name):.6g}")
+    for index, (time, value) in enumerate(parameters.vcm_settling):
+        lines.append(f"model_vcm_settling_{index:03d}_time = {time:.6g}")
+        lines.append(f"model_vcm_settling_{index:03d}_vcm = {value:.6g}")
+    for index, pole in enumerate(parameters.ldo_poles):
+        lines.append(f"model_ldo_poles_{index} = {pole:.6g}")
+    for band, curve in sorted(parameters.bands.items()):
+        for index, (vctrl, frequency) in enumerate(zip(curve.vctrl, curve.frequency)):
+            lines.append(f"model_band_{band:02d}_vctrl_{index:03d}_v = {vctrl:.6f}")
+            lines.append(f"model_band_{band:02d}_f_{index:03d}_ghz = {frequency / 1e9:.6f}")
+    for index, vctrl in enumerate(parameters.pump_vctrl):
+        lines.append(f"model_pump_vctrl_{index} = {vctrl:.6g}")
+    for row, code in enumerate(parameters.pump_codes):
+        lines.append(f"model_pump_codes_{row:02d} = {code}")
+        for column in range(len(parameters.pump_vctrl)):
+            lines.append(f"model_pump_up_{code:02d}_{column} = {parameters.pump_up[row, column]:.6g}")
+            lines.append(f"model_pump_dn_{code:02d}_{column} = {parameters.pump_dn[row, column]:.6g}")
+    return lines
+
+
+def as_plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, (np.floating, np.integer)):
+        return value.item()
+    if isinstance(value, model.Band):
+        return {"vctrl": as_plain(value.vctrl), "frequency": as_plain(value.frequency)}
+    if isinstance(value, dict):
+        return {str(key): as_plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [as_plain(item) for item in value]
+    return value
+
+
+def write_parameters(parameters, path):
+    if hasattr(parameters, "to_json"):
+        parameters.to_json(path)
+        return
+    fields = {name: as_plain(getattr(parameters, name)) for name in parameters.__dataclass_fields__}
+    path.write_text(json.dumps(fields, indent=1) + "\n")
+
+
+def main():
+    corner = loop.Corner(os.environ)
+    parameters = characterise(corner)
+    for line in figures(parameters):
+        print(line)
+    for note in parameters.notes:
+        print(f"note: {note}")
+    write_parameters(parameters, corner.folder / "parameters.json")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CharacterisationFailed, ValueError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,255 @@
+import json
+import pathlib
+
+import numpy as np
+import pytest
+
+from noscal7 import characterise, measure, model
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+# Netlist values
+
+def test_spice_numbers():
+    assert characterise.spice_number("1.5k") == pytest.approx(1500)
+    assert characterise.spice_number("62p") == pytest.approx(62e-12)
+    assert characterise.spice_number("2meg") == pytest.approx(2e6)
+    assert characterise.spice_number("1m") == pytest.approx(1e-3)
+    assert characterise.spice_number("0.8") == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        characterise.spice_number("res_scale")
+
+
+FILTER = """.subckt loopfilter vctrl vcm hold holdb vdd vss
+R1 vctrl c1 {1.5k*res_scale}
+C1 c1 vss {62p*cap_scale}
+C2 vctrl vss {3.2p*cap_scale}
+Cw_c1 c1 vss {0.2f*40*wire_scale}
+.ends loopfilter
+"""
+
+
+def test_filter_values_scale_with_the_corner():
+    scales = characterise.header_parameters("* ff\n.param vdd=0.7\n.param res_scale=1.2\n.param cap_scale=0.8\n")
+    values = characterise.filter_values(FILTER, scales)
+    assert values["r1"] == pytest.approx(1800)
+    assert values["c1"] == pytest.approx(49.6e-12)
+    assert values["c2"] == pytest.approx(2.56e-12)
+
+
+def test_filter_values_fail_without_the_block_or_an_element():
+    scales = {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}
+    with pytest.raises(ValueError, match="no loopfilter"):
+        characterise.filter_values(FILTER.replace("loopfilter", "filter"), scales)
+    with pytest.raises(ValueError, match="no C2"):
+        characterise.filter_values(FILTER.replace("C2 vctrl", "Cx vctrl"), scales)
+    with pytest.raises(ValueError):
+        characterise.filter_values(FILTER, {"res_scale": 1.0})
+
+
+# Sweeps
+
+def test_read_sweep_of_a_pump_run():
+    sweep = characterise.read_sweep(CASES / "pump_sweep.txt")
+    assert sweep["v-sweep"] == pytest.approx([0.25, 0.30, 0.35, 0.40, 0.45])
+    assert sweep["i(vset)"][2] == pytest.approx(45.34e-6, rel=1e-3)
+
+
+def test_read_sweep_rejects_bad_files(tmp_path):
+    with pytest.raises(ValueError, match="missing.txt"):
+        characterise.read_sweep(tmp_path / "missing.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text((CASES / "pump_sweep.txt").read_text().replace("4.5341332623e-05", "nan"))
+    with pytest.raises(ValueError, match="NaN"):
+        characterise.read_sweep(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text(" v-sweep i(vset)\n 0.25 1e-6 2e-6\n")
+    with pytest.raises(ValueError, match="columns"):
+        characterise.read_sweep(short)
+    transient = tmp_path / "transient.txt"
+    transient.write_text(" time v(a)\n 0 1\n 1e-9 2\n")
+    with pytest.raises(ValueError, match="dc sweep"):
+        characterise.read_sweep(transient)
+
+
+# Ring windows
+
+def test_window_frequencies_read_each_level():
+    # 4 GHz up to 5 ns, then 3 GHz
+    edges = np.concatenate([np.arange(0.1e-9, 5e-9, 0.25e-9), 5e-9 + np.arange(0, 5e-9, 1 / 3e9)])
+    result = characterise.window_frequencies(edges, [(2e-9, 3e-9), (6e-9, 8e-9)])
+    assert result == pytest.approx([4e9, 3e9], rel=1e-9)
+
+
+def test_window_frequencies_fail_on_a_stalled_or_moving_level():
+    edges = np.arange(0.1e-9, 5e-9, 0.25e-9)
+    with pytest.raises(ValueError, match="0 edges"):
+        characterise.window_frequencies(edges, [(6e-9, 7e-9)])
+    with pytest.raises(ValueError, match="2 edges"):
+        characterise.window_frequencies(edges, [(1.0e-9, 1.4e-9)])
+    moving = np.concatenate([np.arange(0.1e-9, 2e-9, 0.25e-9), 2e-9 + np.arange(0, 2e-9, 1 / 3e9)])
+    with pytest.raises(ValueError, match="periods"):
+        characterise.window_frequencies(moving, [(1e-9, 3e-9)])
+
+    # A level still creeping by 0.5 % over its window fails too
+    creeping = np.cumsum(0.25e-9 * (1 + 0.001 * np.arange(12)))
+    with pytest.raises(ValueError, match="periods"):
+        characterise.window_frequencies(creeping, [(0, 3.5e-9)])
+    assert characterise.window_frequencies(creeping[:3], [(0, 1e-9)]) == pytest.approx([1 / 0.25025e-9], rel=1e-3)
+
+
+# Delays
+
+def test_edge_delays_pair_each_effect_with_its_cause():
+    causes = np.arange(10) * 250e-12
+    assert characterise.edge_delays(causes, causes[2:] + 30e-12, 250e-12) == pytest.approx(np.full(8, 30e-12))
+    with pytest.raises(ValueError, match="no cause"):
+        characterise.edge_delays(causes + 1e-9, causes[2:], 250e-12)
+    with pytest.raises(ValueError, match="exceeds"):
+        characterise.edge_delays(causes[::4], causes[1::4] + 30e-12, 250e-12)
+    with pytest.raises(ValueError):
+        characterise.edge_delays([], causes, 250e-12)
+
+
+def square(time, rises, falls, vdd=0.7, edge=10e-12):
+    """A two-level wave with linear edges of the given length centred on the given times."""
+    value = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - fall) / edge + 0.5, 0, 1)
+        value += up - down
+    return vdd * value
+
+
+def detector_edges(up_delay=20e-12, dn_delay=25e-12, reset=60e-12):
+    time = np.arange(0, 10e-9, 1e-12)
+    ref = np.array([1e-9, 5e-9])
+    divider = ref + np.array([50e-12, -50e-12])
+    up_on, dn_on = ref + up_delay, divider + dn_delay
+    off = np.maximum(up_on, dn_on) + reset
+    waves = {"ref": square(time, ref, ref + 1e-9), "fdiv": square(time, divider, divider + 0.3e-9),
+             "up": square(time, up_on, off), "dn": square(time, dn_on, off)}
+    return {name: {edge: measure.crossings(time, wave, 0.35, edge) for edge in ("rise", "fall")}
+            for name, wave in waves.items()}
+
+
+def cycles(edges, swap=False):
+    up, dn = ("dn", "up") if swap else ("up", "dn")
+    return characterise.detector_cycles(edges["ref"]["rise"], edges["fdiv"]["rise"], edges[up]["rise"],
+                                        edges[up]["fall"], edges[dn]["rise"], edges[dn]["fall"], 4e-9)
+
+
+def test_detector_cycles_known_answer():
+    rows = cycles(detector_edges())
+    assert rows[:, 0] == pytest.approx([50e-12, -50e-12], abs=0.1e-12)
+    assert rows[:, 1] == pytest.approx([60e-12, 60e-12], abs=0.1e-12)
+    assert rows[:, 2] == pytest.approx([-5e-12, -5e-12], abs=0.1e-12)
+
+
+def test_detector_cycles_see_swapped_outputs():
+    # Swapped outputs are timed from the wrong inputs, so the divider offset shows up twice in the skew
+    assert cycles(detector_edges(), swap=True)[:, 2] == pytest.approx([105e-12, -95e-12], abs=0.1e-12)
+    rows = cycles(detector_edges(up_delay=25e-12, dn_delay=20e-12))
+    assert rows[:, 2] == pytest.approx([5e-12, 5e-12], abs=0.1e-12)
+
+
+def test_detector_cycles_fail_on_a_missing_edge():
+    edges = detector_edges()
+    edges["fdiv"]["rise"] = edges["fdiv"]["rise"][:1]
+    with pytest.raises(ValueError, match="0 fdiv"):
+        cycles(edges)
+    edges = detector_edges()
+    edges["dn"]["fall"] = edges["dn"]["fall"][1:]
+    with pytest.raises(ValueError, match="DN falling"):
+        cycles(edges)
+
+
+# LDO fit
+
+def sampled_step(poles, step=2e-9, period=0.25e-9, stop=8e-9, height=0.14e9):
+    """Per-period means of f0 + height times the step response of the poles, on a fine grid."""
+    time = np.arange(0, stop, 0.2e-12)
+    elapsed = np.maximum(time - step, 0)
+    if len(poles) == 1:
+        response = 1 - np.exp(-2 * np.pi * poles[0] * elapsed)
+    else:
+        a, b = 2 * np.pi * np.asarray(poles)
+        response = 1 - (b * np.exp(-a * elapsed) - a * np.exp(-b * elapsed)) / (b - a)
+    value = 3.9e9 + height * response
+    edges = np.arange(0.1e-9, stop - period, period)
+    return edges, characterise.cycle_means(time, value, edges), step
+
+
+def test_cycle_means_of_a_ramp():
+    time = np.linspace(0, 1, 1001)
+    assert characterise.cycle_means(time, 2 * time, [0.1, 0.3, 0.6]) == pytest.approx([0.4, 0.9])
+
+
+def test_fit_finds_a_single_pole():
+    poles, residual = characterise.fit_poles(*sampled_step((1.5e9,)))
+    assert len(poles) == 1
+    assert poles[0] == pytest.approx(1.5e9, rel=0.02)
+    assert residual < 1e-3
+
+
+def test_fit_finds_two_poles():
+    poles, residual = characterise.fit_poles(*sampled_step((0.6e9, 2.4e9), stop=12e-9))
+    assert len(poles) == 2
+    assert poles[0] == pytest.approx(0.6e9, rel=0.05)
+    assert poles[1] == pytest.approx(2.4e9, rel=0.15)
+
+
+def test_fit_rejects_short_or_misplaced_records():
+    edges, values, step = sampled_step((1.5e9,))
+    with pytest.raises(ValueError, match="edges for"):
+        characterise.fit_poles(edges[:-2], values, step)
+    with pytest.raises(ValueError, match="too few"):
+        characterise.fit_poles(edges[:5], values[:4], step)
+    with pytest.raises(ValueError, match="outside"):
+        characterise.fit_poles(edges, values, 20e-9)
+    with pytest.raises(ValueError, match="before the step"):
+        characterise.fit_poles(edges, values, edges[1])
+
+
+# Cold start and output
+
+def test_settling_pairs_sample_the_record():
+    time = np.linspace(0, 1e-6, 101)
+    pairs = characterise.settling_pairs(time, 0.35 * time / 1e-6, 0.25e-6)
+    assert [round(at * 1e6, 3) for at, _ in pairs] == [0, 0.25, 0.5, 0.75, 1.0]
+    assert pairs[2][1] == pytest.approx(0.175)
+    with pytest.raises(ValueError):
+        characterise.settling_pairs(time[:1], time[:1], 0.25e-6)
+
+
+def small_parameters():
+    return model.Parameters(
+        corner="tt", vdd=0.7, f_ref=250e6, r1=1.5e3, c1=62e-12, c2=3.2e-12, r_hold=25.0, vcm=0.35,
+        vcm_current_limit=1.6e-3, vcm_settling=((0.0, 0.0), (1e-6, 0.3)),
+        bands={6: model.Band(vctrl=np.array([0.31, 0.35]), frequency=np.array([3.6e9, 4.0e9])),
+               7: model.Band(vctrl=np.array([0.35]), frequency=np.array([3.8e9]))},
+        ldo_poles=(1.9e9,), pump_codes=np.array([1, 27]), pump_vctrl=np.array([0.25, 0.45]),
+        pump_up=np.array([[1.6e-6, 1.7e-6], [44e-6, 46e-6]]), pump_dn=np.array([[1.7e-6, 1.6e-6], [46e-6, 44e-6]]),
+        leak=-2e-9, reset_pulse=60e-12, up_dn_skew=-2e-12, refbuf_delay=31e-12, buffer_delay=25e-12,
+        divider_delay=57e-12)
+
+
+def test_figures_flatten_arrays_with_indices():
+    lines = characterise.figures(small_parameters())
+    assert "model_band_06_f_000_ghz = 3.600000" in lines
+    assert "model_band_07_vctrl_000_v = 0.350000" in lines
+    assert "model_pump_up_27_1 = 4.6e-05" in lines
+    assert "model_pump_dn_01_0 = 1.7e-06" in lines
+    assert "model_ldo_poles_0 = 1.9e+09" in lines
+    assert "model_vcm_settling_001_vcm = 0.3" in lines
+    assert all(" = " in line and line.startswith("model_") for line in lines)
+
+
+def test_parameters_written_as_json(tmp_path):
+    path = tmp_path / "parameters.json"
+    characterise.write_parameters(small_parameters(), path)
+    data = json.loads(path.read_text())
+    assert data["r_hold"] == 25.0
+    assert data["pump_up"][1] == [44e-6, 46e-6]
+    assert data["bands"]["6"]["frequency"] == [3.6e9, 4.0e9]
