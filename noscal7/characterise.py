@@ -45,13 +45,15 @@ WIRES = {
 CURVE_OFFSETS = (-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12)
 CURVE_RANGE = (2.8e9, 4.3e9)
 FIRST_SETTLE_NS = 3.0
-# The LDO rings for about a nanosecond after each level step, and at the top level it runs near dropout and
-# settles with a time constant of about 0.5 ns, so that level gets the long settling time
+# The LDO rings for about a nanosecond after each level step. At the top level it runs near dropout and settles
+# with a time constant of 0.5 ns at tt and slower at ss, so that level gets a settling time of its own.
 LEVEL_SETTLE_NS = 1.5
+TOP_SETTLE_NS = 4.5
 LEVEL_PERIODS = 3.2
 BAND_SETTLE_NS = 1.0
-BAND_WINDOW_NS = 0.55
+BAND_WINDOW_NS = 0.9
 DELAY_BAND_TARGET = 4.0e9
+RING_SAVES = "v(ring_n1) v(ring_n2) v(vreg)"
 
 # LDO step
 LDO_STEP_V = 0.01
@@ -156,22 +158,22 @@ def read_sweep(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
-def window_frequencies(edges, windows, spread=0.003):
-    """Mean frequency of the rising edges inside each (start, stop) window.
+def window_frequencies(edges, windows, periods=3, spread=0.003):
+    """Mean frequency over the last periods of the rising edges inside each (start, stop) window.
 
-    Every window needs three edges, and its periods must agree within the spread, so a stalled or
+    Every window needs three edges, and the periods used must agree within the spread, so a stalled or
     unsettled level fails rather than borrowing edges from its neighbour.
     """
     edges = np.asarray(edges, dtype=float)
     result = []
     for start, stop in windows:
-        inside = edges[(edges >= start) & (edges <= stop)]
+        inside = edges[(edges >= start) & (edges <= stop)][-(periods + 1):]
         if inside.size < 3:
             raise ValueError(f"{inside.size} edges in the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
-        periods = np.diff(inside)
-        if periods.max() > periods.min() * (1 + spread):
-            raise ValueError(f"periods from {periods.min() * 1e12:.2f} to {periods.max() * 1e12:.2f} ps in the "
-                             f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        intervals = np.diff(inside)
+        if intervals.max() > intervals.min() * (1 + spread):
+            raise ValueError(f"periods from {intervals.min() * 1e12:.2f} to {intervals.max() * 1e12:.2f} ps in "
+                             f"the window {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
         result.append(measure.frequency(inside))
     return np.array(result)
 
@@ -219,16 +221,6 @@ def detector_cycles(ref, fdiv, up_rise, up_fall, dn_rise, dn_fall, period):
             raise ValueError(f"UP and DN are never on together around the reference edge at {edge:.6g} s")
         rows.append((divider - edge, both, (up_on - edge) - (dn_on - divider)))
     return np.array(rows)
-
-
-def cycle_means(time, value, edges):
-    """Mean of value over each interval between successive edges, and the interval bounds."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    edges = np.asarray(edges, dtype=float)
-    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
-    area = np.interp(edges, time, cumulative)
-    return np.diff(area) / np.diff(edges)
 
 
 def _integrated_step(elapsed, poles):
@@ -382,11 +374,11 @@ def supply(ramp=None):
     return "vsupply vdd_pad 0 {vdd}\nrsupply vdd_pad vdd 1\ncdecap vdd 0 200p"
 
 
-def oscillator_body(band_levels, vctrl_wave, divider=False):
+def oscillator_body(band_controls, vctrl_wave, divider=False):
     """LDO, ring and buffer on the bias block, ck_div loaded by the divider or its input stand-in."""
     lines = [supply(), BIAS, LDO, RING, BUFFER,
              "Nbias_pump ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ the pump's bias input",
-             f"vctrl vctrl 0 {vctrl_wave}", control_sources(band_levels), "cload ck_out 0 50f"]
+             f"vctrl vctrl 0 {vctrl_wave}", control_sources(band_controls), "cload ck_out 0 50f"]
     lines += [WIRES[net] for net in ("vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg", "ring", "ck_div")]
     if divider:
         lines += [DIVIDER, control_sources({"n4": 1, "n3": 0, "n2": 0, "n1": 0, "n0": 0}),
@@ -411,9 +403,6 @@ def band_levels(band):
     return {f"band{bit}": level for bit, level in bits(band, 5).items()}
 
 
-RING_SAVES = "v(ring_n1) v(ring_n2) v(vreg)"
-
-
 def ring_edges(data):
     """Rising crossings of ring_n1 over ring_n2, which do not move with the ring's swing."""
     return measure.crossings(data["time"], data["v(ring_n1)"] - data["v(ring_n2)"], 0.0, "rise")
@@ -426,7 +415,7 @@ def band_sweep(corner, vcm, ledger):
     for band in range(32):
         settle = FIRST_SETTLE_NS if band == 0 else BAND_SETTLE_NS
         begin = start + settle * 1e-9
-        # Higher bands run slower, so their windows stretch to hold four periods
+        # Higher bands run slower, so the windows stretch with the code and hold three periods at ss
         window = BAND_WINDOW_NS * 1e-9 * (1 + 0.075 * band)
         windows.append((begin, begin + window))
         for bit, level in bits(band, 5).items():
@@ -471,7 +460,7 @@ def tuning_curve(corner, band, vcm, midrail, ledger):
     points, windows, start = [], [], 0.0
     levels = [vcm + offset for offset in CURVE_OFFSETS]
     for index, level in enumerate(levels):
-        settle = FIRST_SETTLE_NS if index in (0, len(levels) - 1) else LEVEL_SETTLE_NS
+        settle = {0: FIRST_SETTLE_NS, len(levels) - 1: TOP_SETTLE_NS}.get(index, LEVEL_SETTLE_NS)
         if points:
             points.append((start + GRID, level))
         else:
@@ -539,7 +528,7 @@ def delays(corner, band, vcm, ledger):
     ck_div = ck_div[ck_div > FIRST_SETTLE_NS * 1e-9]
     ring = ring[ring > FIRST_SETTLE_NS * 1e-9]
     fdiv = fdiv[fdiv > 0.5e-9]
-    # The run still settles from its operating point by about 100 ppm a nanosecond, so the comparison with
+    # The run still settles from its operating point by about 150 ppm a nanosecond, so the comparison with
     # the tuning deck takes the last nanosecond
     window = ((stop - 1.0) * 1e-9, stop * 1e-9)
     try:

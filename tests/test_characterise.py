@@ -90,13 +90,20 @@ def test_window_frequencies_fail_on_a_stalled_or_moving_level():
         characterise.window_frequencies(edges, [(1.0e-9, 1.4e-9)])
     moving = np.concatenate([np.arange(0.1e-9, 2e-9, 0.25e-9), 2e-9 + np.arange(0, 2e-9, 1 / 3e9)])
     with pytest.raises(ValueError, match="periods"):
-        characterise.window_frequencies(moving, [(1e-9, 3e-9)])
+        characterise.window_frequencies(moving, [(1e-9, 2.5e-9)])
 
-    # A level still creeping by 0.5 % over its window fails too
-    creeping = np.cumsum(0.25e-9 * (1 + 0.001 * np.arange(12)))
+    # A level still creeping by 0.2 % a period fails too
+    creeping = np.cumsum(0.25e-9 * (1 + 0.002 * np.arange(12)))
     with pytest.raises(ValueError, match="periods"):
         characterise.window_frequencies(creeping, [(0, 3.5e-9)])
-    assert characterise.window_frequencies(creeping[:3], [(0, 1e-9)]) == pytest.approx([1 / 0.25025e-9], rel=1e-3)
+
+
+def test_window_frequencies_use_the_last_periods():
+    # 1 % slow for four periods, then settled at 4 GHz
+    periods = np.concatenate([np.full(4, 0.2525e-9), np.full(3, 0.25e-9)])
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert characterise.window_frequencies(edges, [(0, 2e-9)]) == pytest.approx([4e9], rel=1e-9)
+    assert characterise.window_frequencies(edges, [(0, 2e-9)], periods=7, spread=0.02)[0] < 3.98e9
 
 
 # Delays
@@ -167,6 +174,13 @@ def test_detector_cycles_fail_on_a_missing_edge():
 
 # LDO fit
 
+def cycle_means(time, value, edges):
+    """Mean of value over each interval between successive edges."""
+    cumulative = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    area = np.interp(edges, time, cumulative)
+    return np.diff(area) / np.diff(edges)
+
+
 def sampled_step(poles, step=2e-9, period=0.25e-9, stop=8e-9, height=0.14e9):
     """Per-period means of f0 + height times the step response of the poles, on a fine grid."""
     time = np.arange(0, stop, 0.2e-12)
@@ -178,12 +192,7 @@ def sampled_step(poles, step=2e-9, period=0.25e-9, stop=8e-9, height=0.14e9):
         response = 1 - (b * np.exp(-a * elapsed) - a * np.exp(-b * elapsed)) / (b - a)
     value = 3.9e9 + height * response
     edges = np.arange(0.1e-9, stop - period, period)
-    return edges, characterise.cycle_means(time, value, edges), step
-
-
-def test_cycle_means_of_a_ramp():
-    time = np.linspace(0, 1, 1001)
-    assert characterise.cycle_means(time, 2 * time, [0.1, 0.3, 0.6]) == pytest.approx([0.4, 0.9])
+    return edges, cycle_means(time, value, edges), step
 
 
 def test_fit_finds_a_single_pole():

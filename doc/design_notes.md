@@ -88,6 +88,25 @@ free node after the solution had turned to NaN. One divcell clocked by an ideal 
 falling clock edge with ff models at -40 C, and not at tt or at 0 C. A Newton iterate overflows inside the FinFET
 model at the 4 ps maximum step. At 2 ps it runs clean, so the loop bench uses 2 ps steps at ff.
 
+## Characterisation
+
+**Ring frequency moved with the buffer's self-bias.** Timed at `ck_out`, band 5 read 4.165 GHz just after the band
+step and 4.129 GHz a nanosecond later, because the AC-coupled slicer re-settles with every change of the ring's
+swing. The characterisation now times the ring on the crossings of ring_n1 over ring_n2, which settle within a
+cycle of the LDO.
+
+**wrdata printed the same time twice.** PWL corners a fraction of a picosecond off the time step's grid forced
+steps of about 1e-20 s, and the file then failed its own monotonic check. Every PWL corner is placed on a 20 ps grid.
+
+**Windows too short near dropout.** Above vcm + 0.08 V the LDO nears dropout, so the ring gains less than a linear
+guess and a window sized by that guess held two edges. The guess is held at the mid-rail frequency above vcm, and
+the top level settles for 4.5 ns, because it moves with a time constant of about 0.5 ns there at tt and still
+moved 0.34 % across its window after 3 ns at ss.
+
+**Slow drift after the operating point.** At tt the ring still drifts by about 150 ppm a nanosecond 5 ns after its
+operating point, and at ss the lowest level of band 1 drifted 0.7 % across a 3 ns window. We take the
+last three periods of each window, and the spread check (0.3 %) stops a level that moves more than that.
+
 ## Charge pump
 
 **Long devices gave no output resistance.** Going from 40 nm to 320 nm left the UP/DN drift at about 8% over the
