@@ -45,9 +45,10 @@ WIRES = {
 CURVE_OFFSETS = (-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12)
 CURVE_RANGE = (2.8e9, 4.3e9)
 FIRST_SETTLE_NS = 3.0
-# The LDO rings for about a nanosecond after each level step. At the top level it runs near dropout and settles
-# with a time constant of 0.5 ns at tt and slower at ss, so that level gets a settling time of its own.
+# The LDO rings for about a nanosecond after each level step. Above vcm it nears dropout and settles with a time
+# constant of 0.5 ns at tt and slower at ss, so those levels settle longer.
 LEVEL_SETTLE_NS = 1.5
+ABOVE_SETTLE_NS = 3.0
 TOP_SETTLE_NS = 4.5
 LEVEL_PERIODS = 3.2
 BAND_SETTLE_NS = 1.0
@@ -460,7 +461,8 @@ def tuning_curve(corner, band, vcm, midrail, ledger):
     points, windows, start = [], [], 0.0
     levels = [vcm + offset for offset in CURVE_OFFSETS]
     for index, level in enumerate(levels):
-        settle = {0: FIRST_SETTLE_NS, len(levels) - 1: TOP_SETTLE_NS}.get(index, LEVEL_SETTLE_NS)
+        settle = LEVEL_SETTLE_NS if level <= vcm else ABOVE_SETTLE_NS
+        settle = {0: FIRST_SETTLE_NS, len(levels) - 1: TOP_SETTLE_NS}.get(index, settle)
         if points:
             points.append((start + GRID, level))
         else:
@@ -525,8 +527,7 @@ def delays(corner, band, vcm, ledger):
     ring = measure.crossings(time, node, float(node[late].mean()), "rise")
     ck_div = measure.crossings(time, data["v(ck_div)"], corner.vdd / 2, "rise")
     fdiv = measure.crossings(time, data["v(fdiv)"], corner.vdd / 2, "rise")
-    ck_div = ck_div[ck_div > FIRST_SETTLE_NS * 1e-9]
-    ring = ring[ring > FIRST_SETTLE_NS * 1e-9]
+    late_ck_div = ck_div[ck_div > FIRST_SETTLE_NS * 1e-9]
     fdiv = fdiv[fdiv > 0.5e-9]
     # The run still settles from its operating point by about 150 ppm a nanosecond, so the comparison with
     # the tuning deck takes the last nanosecond
@@ -534,11 +535,10 @@ def delays(corner, band, vcm, ledger):
     try:
         frequency = window_frequencies(ring_edges(data), [window])[0]
         period = 1 / frequency
-        buffer_delay = edge_delays(ring, ck_div, period).mean()
+        buffer_delay = edge_delays(ring, late_ck_div, period).mean()
         if fdiv.size < 1:
-            raise ValueError("no fdiv edge after the settling time")
-        divider_delay = edge_delays(measure.crossings(time, data["v(ck_div)"], corner.vdd / 2, "rise"), fdiv,
-                                    period).mean()
+            raise ValueError("no fdiv edge after the first half nanosecond")
+        divider_delay = edge_delays(ck_div, fdiv, period).mean()
     except ValueError as error:
         raise CharacterisationFailed(f"{name}: {error}") from None
     return float(buffer_delay), float(divider_delay), frequency

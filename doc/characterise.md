@@ -61,4 +61,34 @@ Schematic, pre-layout, from `signoff sim signoff/noscal7.toml characterise --cor
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
-RESULTS
+| vdd | 0.700 | 0.665 | 0.735 | V |
+| R1, C1, C2 | 1500, 62.0, 3.20 | 1800, 74.4, 3.84 | 1200, 49.6, 2.56 | Ohm, pF, pF |
+| r_hold | 24.7 | 41.4 | 15.1 | Ohm |
+| vcm | 0.3481 | 0.3294 | 0.3658 | V |
+| vcm_current_limit | 1.67 | 1.03 | 2.69 | mA |
+| vcm 2 us into the cold start | 0.3277 | 0.2847 | 0.3610 | V |
+| leak | -2.30 | -2.09 | -2.55 | nA |
+| pump UP, DN at code 27, vctrl 0.35 V | 45.34, 45.10 | 38.27, 38.26 | 49.74, 49.54 | uA |
+| largest UP/DN mismatch | 0.79 | 3.20 | 0.85 | % |
+| reset_pulse | 59.9 | 81.8 | 45.7 | ps |
+| up_dn_skew | -1.72 | -1.25 | -1.48 | ps |
+| refbuf_delay | 31.4 | 44.7 | 22.0 | ps |
+| buffer_delay | 24.9 | 34.6 | 17.3 | ps |
+| divider_delay | 56.8 | 82.0 | 40.0 | ps |
+| ldo_poles | 1.88, 1.88 | 0.68, 0.68 | 2.02 | GHz |
+| band 0 and band 31 at vcm | 5.585, 1.740 | 4.689, 1.192 | 6.618, 2.660 | GHz |
+| bands with curves | 5 to 14 | 1 to 7 | 12 to 28 |  |
+| Kvco at vcm, band nearest 4 GHz | 14.7 (band 6) | 12.2 (band 2) | 15.2 (band 14) | GHz/V |
+| CPU time of the whole characterisation | 276 | 178 | 650 | s |
+
+The corners are the configuration's own: tt at 25 C, ss at 125 C and ff at -40 C. ff runs at a 2 ps time step
+(the others at 4 ps), which doubles its cost. The full band
+tables and pump grids are in each run's `parameters.json` and in its log.
+
+A few of these figures matter outside the model. vcm is still 20 mV (tt) and 45 mV (ss) below its settled value
+2 us into a cold start, which is the slow vdd/2 reference. `r_hold` reaches 41 Ohm at ss, against 25 Ohm for the
+switch and 20 Ohm for the buffer in the plan. The LDO step overshoots by 14.5 % at tt and 27.8 % at ff, so the
+fitted poles (residual 4.8 % and 7.7 % of the step) stand in for an underdamped response, and at ss it is
+overdamped (0.1 % overshoot, residual 1.0 %). The `delays` deck's frequency lies within +352, +864 and -117 ppm of
+the tuning decks at tt, ss and ff, which bounds the effect of the divider stand-in together with the drift after
+the operating point.

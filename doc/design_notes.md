@@ -100,8 +100,8 @@ steps of about 1e-20 s, and the file then failed its own monotonic check. Every 
 
 **Windows too short near dropout.** Above vcm + 0.08 V the LDO nears dropout, so the ring gains less than a linear
 guess and a window sized by that guess held two edges. The guess is held at the mid-rail frequency above vcm, and
-the top level settles for 4.5 ns, because it moves with a time constant of about 0.5 ns there at tt and still
-moved 0.34 % across its window after 3 ns at ss.
+the levels above vcm settle for 3 ns and the top one for 4.5 ns. There the frequency moves with a time constant
+of about 0.5 ns at tt, and at ss the level at vcm + 0.08 V still moved 0.34 % across its window after 1.5 ns.
 
 **Slow drift after the operating point.** At tt the ring still drifts by about 150 ppm a nanosecond 5 ns after its
 operating point, and at ss the lowest level of band 1 drifted 0.7 % across a 3 ns window. We take the
