@@ -2,6 +2,7 @@
 
 import copy
 import json
+import math
 import os
 import re
 import resource
@@ -400,6 +401,11 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time * 1e9:.3f}n {value:.6f}" for time, value in corners) + ")"
 
 
+def stop_time(last_corner):
+    """Stop time in ns, a little after the last PWL corner and on the same grid."""
+    return (math.ceil(last_corner / GRID - 1e-6) + 3) * GRID * 1e9
+
+
 def band_levels(band):
     return {f"band{bit}": level for bit, level in bits(band, 5).items()}
 
@@ -435,7 +441,7 @@ def band_sweep(corner, vcm, ledger):
         points.append((start + 0.1e-9, points[-1][1]))
         levels[net] = pwl(points)
     body = oscillator_body(levels, f"{vcm:.6f}")
-    text = deck(corner, "every band at vcm", body, f".tran {corner.time_step_ps:g}p {start * 1e9 + 0.05:.3f}n",
+    text = deck(corner, "every band at vcm", body, f".tran {corner.time_step_ps:g}p {stop_time(start):.3f}n",
                 f"save {RING_SAVES}\nrun\nwrdata {name}.txt {RING_SAVES}")
     run(corner, name, text, ledger)
     edges = ring_edges(wave(corner, name))
@@ -473,7 +479,7 @@ def tuning_curve(corner, band, vcm, midrail, ledger):
         start = begin + window
         points.append((start, level))
     body = oscillator_body(band_levels(band), pwl(points))
-    text = deck(corner, f"band {band} tuning", body, f".tran {corner.time_step_ps:g}p {start * 1e9 + 0.05:.3f}n",
+    text = deck(corner, f"band {band} tuning", body, f".tran {corner.time_step_ps:g}p {stop_time(start):.3f}n",
                 f"save {RING_SAVES} v(vctrl)\nrun\nwrdata {name}.txt {RING_SAVES} v(vctrl)")
     run(corner, name, text, ledger)
     data = wave(corner, name)
@@ -718,6 +724,10 @@ def characterise(corner):
         filter_at_corner = filter_values(corner.netlist.read_text(), scales)
     except ValueError as error:
         raise CharacterisationFailed(f"netlist: {error}") from None
+    for name in ("res_scale", "cap_scale"):
+        stated = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if stated and abs(float(stated) - scales.get(name, math.nan)) > 1e-9:
+            raise CharacterisationFailed(f"the header sets {name} = {scales.get(name)}, the environment {stated}")
 
     # Hold path and vcm
     r_hold, vcm, _ = hold_path(corner, ledger)

@@ -262,3 +262,8 @@ def test_parameters_written_as_json(tmp_path):
     assert data["r_hold"] == 25.0
     assert data["pump_up"][1] == [44e-6, 46e-6]
     assert data["bands"]["6"]["frequency"] == [3.6e9, 4.0e9]
+
+
+def test_stop_time_lies_on_the_grid_after_the_last_corner():
+    assert characterise.stop_time(1.0e-9) == pytest.approx(1.06)
+    assert characterise.stop_time(1.005e-9) == pytest.approx(1.08)
