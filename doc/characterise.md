@@ -79,7 +79,7 @@ Schematic, pre-layout, from `signoff sim signoff/noscal7.toml characterise --cor
 | band 0 and band 31 at vcm | 5.585, 1.740 | 4.689, 1.192 | 6.618, 2.660 | GHz |
 | bands with curves | 5 to 14 | 1 to 7 | 12 to 28 |  |
 | Kvco at vcm, band nearest 4 GHz | 14.7 (band 6) | 12.2 (band 2) | 15.2 (band 14) | GHz/V |
-| CPU time of the whole characterisation | 276 | 178 | 650 | s |
+| CPU time of the whole characterisation | 243 | 178 | 650 | s |
 
 The corners are the configuration's own: tt at 25 C, ss at 125 C and ff at -40 C. ff runs at a 2 ps time step
 (the others at 4 ps), which doubles its cost. The full band
