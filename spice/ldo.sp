@@ -1,38 +1,55 @@
 * noscal7 PMOS regulator for the ring supply
-.subckt ldo vctrl vreg ibias vdd vss
+.subckt ldo vctrl vcm vreg ibias vdd vss
+
+* vreg = vcm + 85 mV + G*(vctrl - vcm), with G near 0.78 set by the 10:3 tail ratio of two input pairs.
+* The level shift is the threshold step from slvt to lvt in the vctrl pair (61 mV) and from slvt to rvt in
+* the vcm pair (129 mV). Both hold within 1 mV at tt, ss and ff and over the tail current, so no feedback
+* divider is needed. Unequal fin counts would add a shift that follows the bias current and its noise.
 
 * bias
-Nbias ibias ibias vss vss nmos_slvt l=40n nfin=4 $ 2.5 uA a fin, same density as the tail
-Ntail tail ibias vss vss nmos_slvt l=40n nfin=108 $ 27:1, about 250 uA with the tail near 0.15 V
+* The RC keeps the bias block's current noise out of the tails, which would otherwise move the level shift.
+* Its 200 ns time constant is short enough for the tails to settle within the wait after reset.
+Nbias ibias ibias vss vss nmos_slvt l=40n nfin=4 $ 2.5 uA a fin
+Rtail ibias tail_bias {20k*res_scale}
+Ctail tail_bias vss {10p*cap_scale}
+Ntail_ctrl tail_ctrl tail_bias vss vss nmos_slvt l=40n nfin=256 $ 640 uA
+Ntail_cm tail_cm tail_bias vss vss nmos_slvt l=40n nfin=78 $ 195 uA
 
-* error amplifier
-* Input noise, 25 C: gm = 3.7 mS a side at gm/Id = 29 and gamma = 0.68, loads at 0.38 of that gm,
-* gives 2*4kT*gamma*(1 + 0.38)/gm = (2.9 nV)^2 per Hz above the 1/f corner.
-Nin_fb d1 fb tail vss nmos_slvt l=40n nfin=240 $ weak inversion for gm/Id and for tail headroom at vctrl = 0.23 V
-Nin_ctrl gate vctrl tail vss nmos_slvt l=40n nfin=240
-Nload_d d1 d1 vdd vdd pmos_slvt l=40n nfin=32 $ low gm for noise, and d1 stays above 0.3 V at ss
-Nload_o gate d1 vdd vdd pmos_slvt l=40n nfin=32
+* vcm input filter
+* vcm carries tens of nV/rtHz from the bias block, and a quarter of it would reach vreg.
+Rvcm vcm vcm_filtered {2k*res_scale}
+Cvcm vcm_filtered vss {100p*cap_scale}
+
+* vctrl pair
+Nin_ctrl gate vctrl tail_ctrl vss nmos_slvt l=40n nfin=640 $ weak inversion for gm/Id and tail headroom
+Nfb_ctrl d1 sense tail_ctrl vss nmos_lvt l=40n nfin=640
+
+* vcm pair
+Nin_cm gate vcm_filtered tail_cm vss nmos_slvt l=40n nfin=196
+Nfb_cm d1 sense tail_cm vss nmos_rvt l=40n nfin=196
+
+* load mirror
+Nload_d d1 d1 vdd vdd pmos_slvt l=40n nfin=104 $ strong inversion, low gm for noise
+Nload_o gate d1 vdd vdd pmos_slvt l=40n nfin=104
 
 * Rgain lowers the amplifier gain so the gate pole stays well above the loop crossover.
-* Without it the vreg step overshoots by 30 to 50 percent at tt and ff.
-Rgain gate d1 {12k*res_scale}
+Rgain gate d1 {3k*res_scale}
 
 * pass device
 Npass vreg gate vdd vdd pmos_slvt l=20n nfin=800 $ 5 mA with 0.1 V dropout and the gate at 0.3 V
 
-* feedback divider, G = 1.25
-* The capacitors keep the divider flat at high frequency and shunt its 8 nV/rtHz above 4 MHz.
-Rtop vreg fb {5k*res_scale}
-Rbot fb vss {20k*res_scale}
-Ctop vreg fb {8p*cap_scale}
-Cbot fb vss {2p*cap_scale}
+* Separate sense line from vreg to the feedback gates. The ldo testbench opens it to measure the loop gain.
+Rsense vreg sense {1*res_scale}
 
 * output decoupling, sets the dominant pole
 Cdec vreg vss {60p*cap_scale}
 
 * wires
-Cw_tail tail vss {0.15f*wire_scale}
+Cw_tail_ctrl tail_ctrl vss {0.15f*wire_scale}
+Cw_tail_cm tail_cm vss {0.15f*wire_scale}
+Cw_tail_bias tail_bias vss {0.15f*wire_scale}
+Cw_vcm_filtered vcm_filtered vss {0.15f*wire_scale}
 Cw_d1 d1 vss {0.15f*wire_scale}
-Cw_fb fb vss {0.15f*wire_scale}
+Cw_sense sense vss {0.2f*10*wire_scale} $ 10 um
 Cw_gate gate vss {0.2f*10*wire_scale} $ 10 um to the pass device
 .ends ldo

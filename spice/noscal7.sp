@@ -12,7 +12,7 @@ xlf vctrl vcm hold holdb vdd vss loopfilter
 xbias ibias_pump ibias_ldo vcm vdd vss bias
 
 * oscillator
-xldo vctrl vreg ibias_ldo vdd vss ldo
+xldo vctrl vcm vreg ibias_ldo vdd vss ldo
 xring vreg band4 band3 band2 band1 band0 ring_n1 ring_n2 ring_n3 vss ring
 xbuf ring_n1 ck_out ck_div vdd vss buffer
 
