@@ -33,7 +33,7 @@ Xldo vctrl vcm1 vreg ibias1 vdd_ldo 0 ldo
 Vsense vreg vreg_ring 0
 Xring vreg_ring 0 vdd 0 0 0 n1 n2 n3 0 ring
 Cbuf n1 0 3f $ stand-in for the buffer input
-Iprobe 0 vreg dc 0 ac 0
+Iprobe 0 vreg dc 0 ac 0 $ drives vreg for the ring's admittance
 
 * wires
 Cw_vctrl vctrl 0 {0.2f*40*wire_scale} $ 40 um

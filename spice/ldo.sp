@@ -1,7 +1,8 @@
 * noscal7 PMOS regulator for the ring supply
 .subckt ldo vctrl vcm vreg ibias vdd vss
 
-* vreg = vcm + 85 mV + G*(vctrl - vcm), with G near 0.78 set by the 10:3 tail ratio of two input pairs.
+* vreg = vcm + 85 mV + G*(vctrl - vcm). G is 0.78 to 0.85 over the corners, set mostly by the 10:3 tail ratio
+* of the two input pairs.
 * The level shift is the threshold step from slvt to lvt in the vctrl pair (61 mV) and from slvt to rvt in
 * the vcm pair (129 mV). Both hold within 1 mV at tt, ss and ff and over the tail current, so no feedback
 * divider is needed. Unequal fin counts would add a shift that follows the bias current and its noise.
