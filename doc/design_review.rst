@@ -135,3 +135,38 @@ Second round
      - One counter on rising and one on falling edges, each with its own synchronised enable, added together, and a
        logic bench sweep of the ``fcnt`` phase reporting the worst bandwidth.
      - Not built yet: logic bench sweep of the ``fcnt`` phase.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The LDO's noise referred to vctrl was 8.4 to 10.3 nV/rtHz at 1 MHz at 125 C, with the 5 kOhm and 20 kOhm
+       divider shunted only above 4 MHz and the amplifier alone at 4.2 to 4.6 nV/rtHz. Kvco was 12 to 15 GHz/V at
+       the lock point because the LDO's gain was 1.25.
+     - serious
+     - The regulator takes vctrl and vcm on two input pairs, so its gain from vctrl is about 0.8 and vreg at vcm stays
+       near 0.44 V. The divider is gone, the level shift comes from device thresholds, the amplifier runs at 0.8 mA,
+       and the tail bias and the vcm input are filtered.
+     - ldo bench, rows ``ldo_noise_1mhz``, ``ldo_noise_3mhz`` and ``ldo_noise_10mhz`` at 125 C at every corner, and
+       ``kvco_ghz_per_v`` at band 8. Kvco scaled to 3.5 GHz is 7.6 to 9.3 GHz/V at tt, ss and ff. The 10 MHz row is
+       met at tt and ff (2.7 and 2.5 nV/rtHz) and missed at ss (3.1). The 1 and 3 MHz rows are missed at every corner
+       (at best 7.0 and 3.7 nV/rtHz), mostly from the bias block's vcm noise, and stay open in ``signoff/pending``.
+   * - L3
+     - The LDO's loop had 39 degrees of phase margin at ff and 32 at ff with resistors +20% and capacitors -20%, and
+       its bench fitted a pole to a step delay.
+     - moderate
+     - A lower-impedance gate node (more amplifier current, 3 kOhm gain resistor) moves the gate pole out. The bench
+       opens the sense line and reads the loop gain with a 1 H inductor and 1 F injection, and prints the
+       closed-loop -3 dB bandwidth of vreg over vctrl in place of the fitted pole.
+     - ldo bench, rows ``ldo_phase_margin`` (every corner) and ``ldo_phase_margin_passive`` (ff with resistors +20%
+       and capacitors -20%). Met at 76, 88 and 60 degrees at tt, ss and ff and 51.9 degrees at the crossing,
+       with a closed-loop bandwidth of 300 MHz or more.

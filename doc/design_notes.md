@@ -21,11 +21,10 @@ last and longest job.
 below zero, with 4.5 ps peak-to-peak. On the stand-ins the same step overshoots 19%, as the 57-degree design
 predicts. The cause is not found yet. The loop model, fitted to the block benches, is the place to find it.
 
-**Kvco is 12 to 15 GHz/V at the 4 GHz lock point**, against the plan's 6 to 12. The slvt ring follows roughly
-f = k (vreg - 0.2 V), so with the LDO's gain of 1.25 the gain from vctrl comes out near 3.6 f per volt. The MOS
-base load, minimum length and wide bank switches were the lowest-gain choices found. The gain calibration absorbs
-it (D = 113 and code 17 at tt, where the plan expected D near 61), but the jitter budget rests on 12 GHz/V at most,
-so this stays open for the model and jitter work.
+**Kvco was 12 to 15 GHz/V at the 4 GHz lock point** with the first regulator, against the plan's 6 to 12. The slvt
+ring follows roughly f = k (vreg - 0.2 V), so with the LDO's gain of 1.25 the gain from vctrl came out near 3.6 f
+per volt. The regulator now has a gain of about 0.8 from vctrl (see the LDO section below). The ring bench, which
+still instantiates the old regulator, has to be rerun on it.
 
 **Band step is 6.5% at band 0** (8.2% at ss), falling to 2.2% at band 31 and 4 to 4.7% between 3 and 4 GHz. With
 4% steps the bank could not cover 3.0 and 4.0 GHz at mid-rail at both ss and ff, because the ring's speed spreads
@@ -87,6 +86,84 @@ point only (`.ic`) lets the cells precharge, and both converge. The loop bench s
 free node after the solution had turned to NaN. One divcell clocked by an ideal source reproduces it at its first
 falling clock edge with ff models at -40 C, and not at tt or at 0 C. A Newton iterate overflows inside the FinFET
 model at the 4 ps maximum step. At 2 ps it runs clean, so the loop bench uses 2 ps steps at ff.
+
+## LDO
+
+The regulator compares vreg with a weighted mean of vctrl and vcm. Two NMOS pairs share one PMOS mirror load. The
+vctrl pair (640 uA tail) and the vcm pair (195 uA tail) each have an slvt device on their input and a higher-threshold
+device on the sense line, which carries vreg. The balance point is
+
+vreg = vcm + 85 mV + G (vctrl - vcm), with G = gm(vctrl pair) / (gm(vctrl pair) + gm(vcm pair)).
+
+G comes out at 0.81 at tt, 0.78 at ss and 0.85 at ff, because the rvt devices of the vcm pair have a little less
+gm per current than the lvt devices of the vctrl pair, more so when hot. The level shift is the threshold step from
+slvt to lvt (61 mV) in the vctrl pair and from slvt to rvt (129 mV) in the vcm pair, both within 1 mV over tt, ss,
+ff and a 7:1 range of current density. So vreg at vcm stays near the first cut's 0.44 V (0.432 V at tt) without a
+feedback divider. The regulator draws 0.8 mA (0.56 mW at tt, 0.95 mA at 125 C), four times the first cut.
+
+Figures from `signoff sim signoff/noscal7.toml ldo --corner C -j 2` on the schematic, with the LDO fed from the bias
+block and the ring at band 8 as load. Noise is read at 125 C at every corner (the `temp=125` runs). Kvco is the
+secant over vcm +/- 25 mV with the ring running, and Kvco at 3.5 GHz scales the band 8 figure by 3.5 GHz over the
+band 8 frequency, because a band change scales frequency and gain together at the same vreg. The ASAP7 model cards
+carry no noise parameters, so flicker comes from BSIM-CMG's defaults.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| gain from vctrl, DC | 0.811 | 0.777 | 0.848 | |
+| vreg at vcm (V) | 0.432 | 0.423 | 0.445 | about 0.44 |
+| band 8 frequency at vcm (GHz) | 3.47 | 2.67 | 4.58 | |
+| Kvco at band 8 (GHz/V) | 9.13 | 5.81 | 12.16 | |
+| Kvco scaled to 3.5 GHz (GHz/V) | 9.2 | 7.6 | 9.3 | 6 to 12 |
+| loop phase margin (deg) | 76.2 | 88.2 | 59.8 | at least 45 |
+| loop crossover (MHz) | 820 | 263 | 1812 | |
+| closed-loop -3 dB bandwidth (MHz) | 1144 | 300 | 2992 | at least 150 |
+| step overshoot, 25 mV on vctrl (%) | 0.4 | 0.1 | 3.4 | |
+| dropout at the top of the control range (mV) | 65 | 58 | 83 | at most 100 |
+| ring current at the top of the range (mA) | 3.47 | 2.63 | 4.89 | |
+| bias current from the bias block (uA) | 10.1 | 8.6 | 11.1 | |
+| noise referred to vctrl at 1 MHz, 125 C (nV/rtHz) | 8.73 | 7.01 | 11.68 | at most 3 |
+| same at 3 MHz | 3.67 | 3.67 | 4.25 | at most 3 |
+| same at 10 MHz | 2.73 | 3.13 | 2.49 | at most 3 |
+| same at 30 MHz | 2.63 | 3.06 | 2.29 | at most 3 |
+
+At ff with resistors +20% and capacitors -20% the loop has 51.9 degrees at a crossover of 1527 MHz, with 1.3 dB of
+peaking, 11.6% step overshoot and 99 mV of dropout, because the bias current falls to 5.7 uA there. Kvco at band 8
+reads 12.7 GHz/V there (9.7 at 3.5 GHz). Hot, Kvco falls further: at tt and 125 C band 8 gives 6.6 GHz/V at 3.53 GHz and at ff and 125 C 6.9 GHz/V at 4.43 GHz, which is
+6.5 and 5.5 GHz/V scaled to 3.5 GHz. That is the ring's own temperature coefficient and is left to the ring bench.
+
+**Kvco from the regulator's gain.** A regulator with one input pair and a divider has a gain of at least 1, and the
+divider that lifted vreg to 0.44 V at vcm made it 1.25. We feed vcm into a second pair, so the gain from vctrl drops
+to the vctrl pair's share of the total gm and vcm sets the fixed point. The ldo bench prints `kvco_ghz_per_v`.
+
+**Divider noise.** The 5 kOhm and 20 kOhm divider sat in the band where the loop passes VCO-input noise. The level
+shift now comes from device thresholds, so there is no divider.
+
+**Bias noise moved vreg.** The first two-pair cut ran the lvt sense devices at twice the current density of the slvt
+inputs, for 25 mV of extra level shift. That shift follows the current (8 mV per factor e), so the bias block's
+current noise reached vreg, 3.9 nV/rtHz of 4.5 at 1 MHz at 25 C. Equal densities shift by only 0.35 mV per factor e.
+The rest of the level shift now comes from rvt devices in the vcm pair, and 20 kOhm with 10 pF filters the tail gates.
+
+**vcm noise.** The vcm input carries the bias block's vcm noise, about 30 nV/rtHz at 1 MHz, and a share (1 - G)/G of
+it appears at vctrl. 2 kOhm and 100 pF filter it, but their 200 ns time constant cannot grow much, because vcm comes
+up with the supply and the band search reads vreg at vcm 640 ns after reset. With 400 ns a 0.35 V start would still
+be 70 mV out at the first trial. A copy of the tt bench with vcm from an ideal source read 4.9 nV/rtHz at 1 MHz and 2.6 nV/rtHz
+at 10 MHz at 25 C, against 10.0 and 2.6 with the bias block (third attempt below). The 1 and 3 MHz rows stay open with
+these attempts, each run at tt, ss and ff where the figures say so:
+
+| Attempt | Change | 1 MHz | 3 MHz | 10 MHz | Kvco, band 8 |
+|---|---|---|---|---|---|
+| 1 | pairs 4:1, lvt sense devices at twice the density, tail and vcm filters | 8.4 | 3.4 | 2.3 | 8.8 (tt) |
+| 2 | equal densities, rvt in the vcm pair, 4:1 | 5.3 | 2.6 | 2.1 | 9.6 (tt), 12.7 (ff) |
+| 3 | tails 2:1 (G = 0.70) | 13.5 | 4.9 | 3.3 | 4.9 (ss) to 10.3 (ff) |
+| 4 | tails 10:3 (G = 0.81), as built | 8.7 | 3.7 | 2.7 | 5.8 (ss) to 12.2 (ff) |
+
+Attempts 1 and 2 were read at tt and 25 C, attempts 3 and 4 at tt and 125 C (nV/rtHz referred to vctrl). Attempt 2
+had the least noise, but its gain of 0.88 at ff took Kvco over 12 GHz/V. Meeting 3 nV/rtHz at 1 MHz needs a quieter
+vcm from the bias block (under about 5 nV/rtHz at 1 MHz) as well as less amplifier flicker.
+
+**Loop gain run crawled.** With the sense line opened for the loop gain, the transient at ff ran at 70 s a
+nanosecond, because the amplifier then runs open loop in the time domain. The bench opens it only after the
+transient, for the AC runs.
 
 ## Charge pump
 
