@@ -128,7 +128,7 @@ carry no noise parameters, so flicker comes from BSIM-CMG's defaults.
 
 At ff with resistors +20% and capacitors -20% the loop has 51.9 degrees at a crossover of 1527 MHz, with 1.3 dB of
 peaking, 11.6% step overshoot and 99 mV of dropout, because the bias current falls to 5.7 uA there. Kvco at band 8
-reads 12.7 GHz/V there (9.7 at 3.5 GHz). Hot, Kvco falls further: at tt and 125 C band 8 gives 6.6 GHz/V at 3.53 GHz and at ff and 125 C 6.9 GHz/V at 4.43 GHz, which is
+reads 12.7 GHz/V there (9.8 at 3.5 GHz). Hot, Kvco falls further: at tt and 125 C band 8 gives 6.6 GHz/V at 3.53 GHz and at ff and 125 C 6.9 GHz/V at 4.43 GHz, which is
 6.5 and 5.5 GHz/V scaled to 3.5 GHz. That is the ring's own temperature coefficient and is left to the ring bench.
 
 **Kvco from the regulator's gain.** A regulator with one input pair and a divider has a gain of at least 1, and the
