@@ -128,8 +128,8 @@ carry no noise parameters, so flicker comes from BSIM-CMG's defaults.
 
 At ff with resistors +20% and capacitors -20% the loop has 51.9 degrees at a crossover of 1527 MHz, with 1.3 dB of
 peaking, 11.6% step overshoot and 99 mV of dropout, because the bias current falls to 5.7 uA there. Kvco at band 8
-reads 12.7 GHz/V there (9.8 at 3.5 GHz). Hot, Kvco falls further: at tt and 125 C band 8 gives 6.6 GHz/V at 3.53 GHz and at ff and 125 C 6.9 GHz/V at 4.43 GHz, which is
-6.5 and 5.5 GHz/V scaled to 3.5 GHz. That is the ring's own temperature coefficient and is left to the ring bench.
+reads 12.7 GHz/V there (9.8 at 3.5 GHz). Hot, Kvco falls further. At tt and 125 C band 8 gives 6.6 GHz/V at 3.53 GHz, and at ff and 125 C
+6.9 GHz/V at 4.43 GHz, which is 6.5 and 5.5 GHz/V scaled to 3.5 GHz. That is the ring's own temperature coefficient and is left to the ring bench.
 
 **Kvco from the regulator's gain.** A regulator with one input pair and a divider has a gain of at least 1, and the
 divider that lifted vreg to 0.44 V at vcm made it 1.25. We feed vcm into a second pair, so the gain from vctrl drops
@@ -138,17 +138,20 @@ to the vctrl pair's share of the total gm and vcm sets the fixed point. The ldo 
 **Divider noise.** The 5 kOhm and 20 kOhm divider sat in the band where the loop passes VCO-input noise. The level
 shift now comes from device thresholds, so there is no divider.
 
-**Bias noise moved vreg.** The first two-pair cut ran the lvt sense devices at twice the current density of the slvt
-inputs, for 25 mV of extra level shift. That shift follows the current (8 mV per factor e), so the bias block's
-current noise reached vreg, 3.9 nV/rtHz of 4.5 at 1 MHz at 25 C. Equal densities shift by only 0.35 mV per factor e.
-The rest of the level shift now comes from rvt devices in the vcm pair, and 20 kOhm with 10 pF filters the tail gates.
+**Bias noise moved vreg.** In the first two-pair cut, with no filter on the tail gates, the bias block's current
+noise gave 3.9 of the 4.5 nV/rtHz at vreg at 1 MHz at 25 C (a copy of the tt bench with an ideal 10 uA source and an
+ideal vcm read 2.1). Part of it comes through the gain resistor, whose current follows the load mirror's gate
+voltage. 20 kOhm and 10 pF on the tail gates took most of it out. Running the lvt sense devices at twice the current
+density of the slvt inputs, for 25 mV more level shift, made the shift follow the current (8 mV per factor e against
+0.35 mV at equal density) and left 4.3 nV/rtHz of bias noise at vreg. So the densities are equal, which leaves
+2.2 nV/rtHz, and the rest of the level shift comes from rvt devices in the vcm pair.
 
-**vcm noise.** The vcm input carries the bias block's vcm noise, about 30 nV/rtHz at 1 MHz, and a share (1 - G)/G of
-it appears at vctrl. 2 kOhm and 100 pF filter it, but their 200 ns time constant cannot grow much, because vcm comes
+**vcm noise.** The vcm input carries the bias block's vcm noise, and a share (1 - G)/G of it appears at vctrl. From
+the difference between the runs with the real and an ideal vcm we estimate it at about 30 nV/rtHz at 1 MHz. 2 kOhm and 100 pF filter it, but their 200 ns time constant cannot grow much, because vcm comes
 up with the supply and the band search reads vreg at vcm 640 ns after reset. With 400 ns a 0.35 V start would still
-be 70 mV out at the first trial. A copy of the tt bench with vcm from an ideal source read 4.9 nV/rtHz at 1 MHz and 2.6 nV/rtHz
-at 10 MHz at 25 C, against 10.0 and 2.6 with the bias block (third attempt below). The 1 and 3 MHz rows stay open with
-these attempts, each run at tt, ss and ff where the figures say so:
+be 70 mV out at the first trial. A copy of the tt bench with vcm from an ideal source read 4.9 nV/rtHz at 1 MHz and
+2.6 nV/rtHz at 10 MHz at 25 C, against 10.0 and 2.6 with the bias block (third attempt below). The 1 and 3 MHz rows stay open after
+these attempts:
 
 | Attempt | Change | 1 MHz | 3 MHz | 10 MHz | Kvco, band 8 |
 |---|---|---|---|---|---|
