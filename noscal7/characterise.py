@@ -1,7 +1,6 @@
 """Loop-model parameters measured from the transistor blocks at one corner."""
 
 import copy
-import json
 import math
 import os
 import re
@@ -805,28 +804,6 @@ def figures(parameters):
     return lines
 
 
-def as_plain(value):
-    if isinstance(value, np.ndarray):
-        return value.tolist()
-    if isinstance(value, (np.floating, np.integer)):
-        return value.item()
-    if isinstance(value, model.Band):
-        return {"vctrl": as_plain(value.vctrl), "frequency": as_plain(value.frequency)}
-    if isinstance(value, dict):
-        return {str(key): as_plain(item) for key, item in value.items()}
-    if isinstance(value, (list, tuple)):
-        return [as_plain(item) for item in value]
-    return value
-
-
-def write_parameters(parameters, path):
-    if hasattr(parameters, "to_json"):
-        parameters.to_json(path)
-        return
-    fields = {name: as_plain(getattr(parameters, name)) for name in parameters.__dataclass_fields__}
-    path.write_text(json.dumps(fields, indent=1) + "\n")
-
-
 def main():
     corner = loop.Corner(os.environ)
     parameters = characterise(corner)
@@ -834,7 +811,7 @@ def main():
         print(line)
     for note in parameters.notes:
         print(f"note: {note}")
-    write_parameters(parameters, corner.folder / "parameters.json")
+    parameters.to_json(corner.folder / "parameters.json")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import json
 import pathlib
 
 import numpy as np
@@ -253,15 +252,6 @@ def test_figures_flatten_arrays_with_indices():
     assert "model_ldo_poles_0 = 1.9e+09" in lines
     assert "model_vcm_settling_001_vcm = 0.3" in lines
     assert all(" = " in line and line.startswith("model_") for line in lines)
-
-
-def test_parameters_written_as_json(tmp_path):
-    path = tmp_path / "parameters.json"
-    characterise.write_parameters(small_parameters(), path)
-    data = json.loads(path.read_text())
-    assert data["r_hold"] == 25.0
-    assert data["pump_up"][1] == [44e-6, 46e-6]
-    assert data["bands"]["6"]["frequency"] == [3.6e9, 4.0e9]
 
 
 def test_stop_time_lies_on_the_grid_after_the_last_corner():

@@ -1,0 +1,73 @@
+"""Model bench: the loop model at one corner, calibrated and relocked by the controller RTL."""
+
+from noscal7 import characterise, controller, model
+
+FIXED_CODE = 24
+BANDWIDTH_N = (12, 16)
+
+
+def parameters_at(corner):
+    """Characterise the blocks at the corner, print what the model takes from them and keep a copy in the run."""
+    parameters = characterise.characterise(corner)
+    for line in characterise.figures(parameters):
+        print(line)
+    for note in parameters.notes:
+        print(f"note: {note}")
+    parameters.to_json(corner.folder / "parameters.json")
+    return parameters
+
+
+def calibrated_bandwidth(parameters, n, folder):
+    """Band search and gain calibration by the controller at N, then the -3 dB bandwidth at its code."""
+    result = controller.run_calibration(parameters, n, "cal", folder / f"calibration_n{n}")
+    print(f"cal_n{n}_band = {result['band']}")
+    print(f"cal_n{n}_d = {result['d']}")
+    print(f"cal_n{n}_code = {result['code']}")
+    print(f"cal_n{n}_fail = {int(result['cal_fail'])}")
+    if result["lock_time_s"] is not None:
+        print(f"cal_n{n}_lock_us = {result['lock_time_s'] * 1e6:.3f}")
+    if result["cal_fail"] or not result["locked"]:
+        print(f"note: no calibrated bandwidth at N = {n}, the calibration failed or the loop did not lock")
+        return result, None
+
+    gain_db = model.closed_loop_response(parameters, result["band"], result["code"], n)
+    for frequency, gain in zip(model.DEFAULT_FREQUENCIES, gain_db):
+        print(f"response_n{n}_{frequency / 1e6:07.3f}mhz_db = {gain:.3f}")
+    bandwidth = model.bandwidth_3db(model.DEFAULT_FREQUENCIES, gain_db)
+    print(f"bw_n{n}_mhz = {bandwidth / 1e6:.3f}")
+    return result, bandwidth
+
+
+def fixed_phase_margin(parameters, bands):
+    """Worst phase margin at the fixed code over the bands that the search picked at each N."""
+    margins = []
+    for n, band in bands.items():
+        margin, crossover = model.phase_margin(parameters, band, FIXED_CODE, n)
+        print(f"pm_fixed_n{n}_deg = {margin:.2f}")
+        print(f"pm_fixed_n{n}_crossover_mhz = {crossover / 1e6:.3f}")
+        margins.append(margin)
+    print(f"pm_fixed_deg = {min(margins):.2f}")
+
+
+def relock(parameters, folder):
+    """Lock at N = 12, write N = 16 and time the relock, printing when each phase of the sequence starts."""
+    result = controller.run_relock(parameters, folder / "relock", n_from=12, n_to=16)
+    for index, entry in enumerate(result["phases"]):
+        print(f"relock_phase_{index:02d}_{entry['phase']}_us = {entry['start_s'] * 1e6:.3f}")
+    print(f"relock_band = {result['band']}")
+    print(f"relock_code = {result['code']}")
+    if result["relock_s"] is None:
+        print("note: the loop did not relock at N = 16")
+        return
+    print(f"relock_us = {result['relock_s'] * 1e6:.3f}")
+
+
+def run(corner):
+    parameters = parameters_at(corner)
+    bands = {}
+    for n in BANDWIDTH_N:
+        result, _ = calibrated_bandwidth(parameters, n, corner.folder)
+        bands[n] = result["band"]
+    fixed_phase_margin(parameters, bands)
+    relock(parameters, corner.folder)
+    return parameters
