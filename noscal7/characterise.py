@@ -709,6 +709,25 @@ def vcm_cold_start(corner, ledger):
 
 # Whole characterisation
 
+def scale_far_bands(bands, midrail, vcm):
+    """Fill the bands measured at vcm alone with the nearest measured curve, scaled to their mid-rail frequency.
+
+    A band change adds capacitance at the same vreg, so frequency and gain scale together. These bands are only
+    visited by the band search, which holds vctrl at vcm, where the scaled curve is the measured value.
+    """
+    measured = sorted(bands)
+    scaled = []
+    for band, frequency in enumerate(midrail):
+        if band in bands:
+            continue
+        nearest = min(measured, key=lambda other: abs(other - band))
+        curve = bands[nearest]
+        ratio = frequency / np.interp(vcm, curve.vctrl, curve.frequency)
+        bands[band] = model.Band(vctrl=curve.vctrl.copy(), frequency=curve.frequency * ratio)
+        scaled.append(band)
+    return scaled or [None]
+
+
 def characterise(corner):
     """Parameters of the loop model at the corner, every value from a deck of the blocks."""
     ledger, notes = {}, []
@@ -746,14 +765,19 @@ def characterise(corner):
 
     # Ring: every band at vcm, then the curves of the bands near the target range
     midrail = band_sweep(corner, vcm, ledger)
-    bands = {band: model.Band(vctrl=np.array([vcm]), frequency=np.array([frequency]))
-             for band, frequency in enumerate(midrail)}
+    bands = {}
     for band, frequency in enumerate(midrail):
         if CURVE_RANGE[0] <= frequency <= CURVE_RANGE[1]:
             bands[band] = tuning_curve(corner, band, vcm, frequency, ledger)
             stepped = frequency / np.interp(vcm, bands[band].vctrl, bands[band].frequency) - 1
             if abs(stepped) > 2e-3:
                 notes.append(f"band {band}: the band sweep reads {stepped * 100:+.2f} % against its own curve at vcm")
+    if not bands:
+        raise CharacterisationFailed(f"no band lies within {CURVE_RANGE[0] / 1e9:.1f} to "
+                                     f"{CURVE_RANGE[1] / 1e9:.1f} GHz at vcm")
+    scaled = scale_far_bands(bands, midrail, vcm)
+    notes.append(f"bands {scaled[0]} to {scaled[-1]} outside the curve range: the nearest measured curve scaled to "
+                 f"their own mid-rail frequency")
 
     # LDO and delays at the band nearest 4 GHz
     nearest = int(np.argmin(np.abs(midrail - DELAY_BAND_TARGET)))

@@ -257,3 +257,15 @@ def test_figures_flatten_arrays_with_indices():
 def test_stop_time_lies_on_the_grid_after_the_last_corner():
     assert characterise.stop_time(1.0e-9) == pytest.approx(1.06)
     assert characterise.stop_time(1.005e-9) == pytest.approx(1.08)
+
+
+def test_far_bands_take_the_nearest_curve_scaled_to_their_own_midrail():
+    vcm = 0.35
+    bands = {5: model.Band(vctrl=np.array([0.25, 0.35, 0.45]), frequency=np.array([3.0e9, 4.0e9, 4.8e9])),
+             6: model.Band(vctrl=np.array([0.25, 0.35, 0.45]), frequency=np.array([2.8e9, 3.8e9, 4.5e9]))}
+    midrail = [5.0e9, 4.5e9, 4.0e9, 3.8e9, 3.7e9, 4.0e9, 3.8e9, 3.1e9]
+    scaled = characterise.scale_far_bands(bands, midrail, vcm)
+    assert scaled == [0, 1, 2, 3, 4, 7]
+    assert bands[0].frequency == pytest.approx([3.75e9, 5.0e9, 6.0e9])
+    assert bands[7].frequency == pytest.approx(np.array([2.8e9, 3.8e9, 4.5e9]) * 3.1 / 3.8)
+    assert bands[5].frequency[1] == 4.0e9
