@@ -225,6 +225,8 @@ def pump_current(parameters, code, vctrl):
 def _pump_row(parameters, table, code):
     codes = np.asarray(parameters.pump_codes, dtype=float)
     table = np.asarray(table, dtype=float)
+    if code == 0:
+        return np.zeros(table.shape[1])
     if not codes[0] <= code <= codes[-1]:
         raise ValueError(f"pump code {code} lies outside the table ({codes[0]:g} to {codes[-1]:g})")
     upper = min(int(np.searchsorted(codes, code, side="right")), codes.size - 1)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from noscal7.model import (
+    pump_current,
     DEFAULT_FREQUENCIES,
     Band,
     LoopModel,
@@ -378,3 +379,12 @@ def test_override_drives_r1_against_held_c1():
         band = parameters.bands[model.band]
         ring = np.interp(trace.vctrl[-1], band.vctrl, band.frequency)
         assert np.diff(trace.divider[-10:]) == pytest.approx(16 / ring, rel=1e-6)
+
+
+def test_pump_code_zero_is_off_and_codes_beyond_the_table_fail():
+    parameters = design_point()
+    assert pump_current(parameters, 0, parameters.vcm) == (0.0, 0.0)
+    up, dn = pump_current(parameters, 27, parameters.vcm)
+    assert up > 40e-6 and dn > 40e-6
+    with pytest.raises(ValueError):
+        pump_current(parameters, 64, parameters.vcm)
