@@ -1,0 +1,287 @@
+"""The controller RTL in Icarus around the loop model: calibration, relock and their records."""
+
+import argparse
+import json
+import math
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "noscal7_ctrl"
+
+OUTPUTS = ("band", "pump_code", "n_div", "hold", "ovr_en", "ovr_up", "ck_en", "locked", "lol", "cal_fail")
+
+REGISTERS = {
+    "ctrl": 0x0,
+    "n_div": 0x1,
+    "fixed_code": 0x2,
+    "test_code": 0x3,
+    "k_target": 0x4,
+    "band_override": 0x5,
+    "status": 0x8,
+    "band": 0x9,
+    "pump_code": 0xA,
+    "gain_count": 0xB,
+}
+
+# ctrl and status fields
+CTRL_START = 0x01
+CTRL_MODE_FIXED = 0x02
+CTRL_AUTO_RELOCK = 0x04
+STATUS_PHASES = ("wait", "search", "check", "gain", "divide", "released")
+
+MODES = ("cal", "fixed")
+FREQUENCIES = np.logspace(5, 9, 401)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# Record of a run
+
+def phase_of(outputs):
+    """Sequencer phase from the status register's phase field where it was read, else from the outputs alone."""
+    if any(outputs.get(name) is None for name in OUTPUTS):
+        return "unknown"
+    if not outputs["ck_en"]:
+        return "reset"
+    status = outputs.get("status")
+    if status is not None:
+        field = (status >> 4) & 0x7
+        if field >= len(STATUS_PHASES):
+            return "unknown"
+        name = STATUS_PHASES[field]
+        if name == "gain":
+            return "gain_up" if outputs["ovr_up"] else "gain_down"
+        if name == "released":
+            return "locked" if outputs["locked"] else "acquire"
+        return name
+    if outputs["hold"] and outputs["ovr_en"]:
+        if outputs["pump_code"] == 0:
+            return "search"
+        return "gain_up" if outputs["ovr_up"] else "gain_down"
+    if not outputs["hold"] and not outputs["ovr_en"]:
+        return "locked" if outputs["locked"] else "acquire"
+    return "other"
+
+
+def phases(record):
+    """Phases of a run's record, each with the case time at which it starts, in order."""
+    try:
+        columns = record["columns"]
+        rows = record["rows"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"record has no columns or rows ({error!r})") from None
+    sequence = []
+    for row in rows:
+        if len(row) != len(columns):
+            raise ValueError(f"record row {row!r} does not match columns {columns!r}")
+        name = phase_of(dict(zip(columns, row)))
+        if not sequence or sequence[-1]["phase"] != name:
+            sequence.append({"phase": name, "start_s": row[0]})
+    return sequence
+
+
+def first_phase(sequence, name, after=0.0):
+    """Start of the first phase called name at or after a case time, or None."""
+    for entry in sequence:
+        if entry["phase"] == name and entry["start_s"] >= after:
+            return entry["start_s"]
+    return None
+
+
+def read_result(path, keys=()):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"no result from the simulation: {path} ({error.strerror})") from None
+    try:
+        result = json.loads(text)
+    except ValueError as error:
+        raise SimulationError(f"garbled result {path}: {error}") from None
+    if not isinstance(result, dict):
+        raise SimulationError(f"garbled result {path}: not a JSON object")
+    if "error" in result:
+        raise SimulationError(f"the simulation failed: {result['error']} ({path})")
+    missing = [key for key in keys if key not in result]
+    if missing:
+        raise SimulationError(f"result {path} lacks {', '.join(missing)}")
+    return result
+
+
+# Simulation
+
+def rtl_sources():
+    listing = ROOT / "rtl" / "files.f"
+    if listing.exists():
+        names = [line.strip() for line in listing.read_text().splitlines() if line.strip() and not line.startswith("#")]
+        sources = [ROOT / "rtl" / name for name in names]
+    else:
+        sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources or not all(source.exists() for source in sources):
+        raise SimulationError(f"controller RTL not found under {ROOT / 'rtl'}")
+    return sources
+
+
+def simulate(test_module, folder, environment, testcase=None):
+    """Build the controller in folder and run cocotb tests on it; raises SimulationError if the run fails."""
+    from cocotb_tools.runner import get_runner
+
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    build_dir = folder / "sim_build"
+    log = folder / "sim.log"
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=build_dir, always=True,
+                     timescale=("1ps", "1ps"), log_file=folder / "build.log")
+    except (SystemExit, RuntimeError) as error:
+        raise SimulationError(f"Icarus could not build {TOP} ({error}), see {folder / 'build.log'}") from None
+    try:
+        runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder,
+                    testcase=testcase, extra_env=environment, log_file=log,
+                    results_xml=str(folder / "results.xml"))
+    except (SystemExit, RuntimeError) as error:
+        raise SimulationError(f"the simulation of {test_module} failed ({error}), see {log}") from None
+    return log
+
+
+def run_job(kind, parameters, folder, **settings):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parameter_file = folder / "parameters.json"
+    job_file = folder / "job.json"
+    result_file = folder / "result.json"
+    result_file.unlink(missing_ok=True)
+    parameters.to_json(parameter_file)
+    job_file.write_text(json.dumps({"kind": kind, "result": str(result_file), **settings}))
+    simulate("tb.jobs", folder, {"NOSCAL7_PARAMETERS": str(parameter_file), "NOSCAL7_JOB": str(job_file)},
+             testcase=kind)
+    return read_result(result_file)
+
+
+def run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True):
+    """Cold start, calibration in mode cal or fixed at N, and lock.
+
+    Returns band, d (gain_count, None in fixed mode), code, cal_fail, locked, lock_time_s (from reset release to
+    locked, None when the loop did not lock), phases and the record of the run.
+    """
+    if mode not in MODES:
+        raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
+    if not 12 <= n <= 16:
+        raise ValueError(f"N must be 12 to 16, not {n}")
+    result = run_job("calibration", parameters, folder, n=n, mode=mode, offset_s=offset_s, cold=cold)
+    for key in ("band", "d", "code", "cal_fail", "locked", "lock_time_s", "phases"):
+        if key not in result:
+            raise SimulationError(f"calibration result in {folder} lacks {key}")
+    return result
+
+
+def run_relock(parameters, folder, n_from=12, n_to=16):
+    """Lock at n_from, write n_to and time the relock.
+
+    Returns relock_s (from the clk_ref edge that takes the write to locked, None when it did not relock), phases
+    with their times from that edge, and band, d, code and cal_fail after the relock.
+    """
+    result = run_job("relock", parameters, folder, n_from=n_from, n_to=n_to)
+    for key in ("relock_s", "phases", "band", "d", "code", "cal_fail"):
+        if key not in result:
+            raise SimulationError(f"relock result in {folder} lacks {key}")
+    return result
+
+
+# Figures
+
+def ideal_code(test_code, k_target, n, d):
+    """Pump code from an exact gain difference d; k_target has four fractional bits."""
+    return test_code * k_target * n / (16.0 * d)
+
+
+def closed_loop_db(open_loop):
+    open_loop = np.asarray(open_loop)
+    return 20 * np.log10(np.abs(open_loop / (1 + open_loop)))
+
+
+def linear_bandwidth(parameters, band, code, n):
+    """-3 dB bandwidth of the linearised loop at the lock point."""
+    from noscal7 import model
+
+    gain = model.open_loop_gain(parameters, band, code, n, FREQUENCIES)
+    return model.bandwidth_3db(FREQUENCIES, closed_loop_db(gain))
+
+
+def load_parameters(path):
+    from noscal7 import model
+
+    if path is None:
+        return model.design_point()
+    return model.Parameters.from_json(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m noscal7.controller",
+                                     description="calibrate and lock the controller around the loop model")
+    parser.add_argument("--n", type=int, default=16)
+    parser.add_argument("--mode", choices=MODES, default="cal")
+    parser.add_argument("--parameters", help="model parameters (JSON); the design point when omitted")
+    parser.add_argument("--folder", help="run folder (default: a new folder under build/cal)")
+    parser.add_argument("--time-domain", action="store_true",
+                        help="read the bandwidth from the swept closed-loop response instead of the linear model")
+    arguments = parser.parse_args(argv)
+
+    try:
+        parameters = load_parameters(arguments.parameters)
+    except ValueError as error:
+        parser.error(str(error))
+    folder = arguments.folder
+    if folder is None:
+        (ROOT / "build" / "cal").mkdir(parents=True, exist_ok=True)
+        folder = tempfile.mkdtemp(prefix=f"n{arguments.n}_{arguments.mode}_", dir=ROOT / "build" / "cal")
+
+    try:
+        result = run_calibration(parameters, arguments.n, arguments.mode, folder)
+    except (SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"parameters: {arguments.parameters or 'design point'}")
+    print(f"band = {result['band']}")
+    print(f"d = {result['d'] if result['d'] is not None else 'n/a'}")
+    print(f"code = {result['code']}")
+    print(f"cal_fail = {int(result['cal_fail'])}")
+    if result["lock_time_s"] is None:
+        print("lock_time_us = n/a (not locked)")
+    else:
+        print(f"lock_time_us = {result['lock_time_s'] * 1e6:.3f}")
+
+    from noscal7 import model
+
+    try:
+        if arguments.time_domain:
+            gain_db = model.closed_loop_response(parameters, result["band"], result["code"], arguments.n, FREQUENCIES)
+            bandwidth = model.bandwidth_3db(FREQUENCIES, gain_db)
+            source = "swept closed-loop response"
+        else:
+            bandwidth = linear_bandwidth(parameters, result["band"], result["code"], arguments.n)
+            source = "linear model"
+    except ValueError as error:
+        print(f"error: no bandwidth at band {result['band']}, code {result['code']}: {error}", file=sys.stderr)
+        return 1
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.2f} ({source})")
+    for entry in result["phases"]:
+        print(f"  {entry['start_s'] * 1e6:8.3f} us  {entry['phase']}")
+    print(f"run folder: {folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
