@@ -10,6 +10,7 @@ from noscal7 import model
 from noscal7.controller import CTRL_MODE_FIXED, OUTPUTS, REGISTERS
 
 PERIOD_PS = 4000
+RELEASE_CYCLES = 3
 
 # controller output -> LoopModel attribute
 CONTROLS = {
@@ -38,7 +39,7 @@ class Harness:
         self.cold = cold
         self.offset_ps = round(offset_s * 1e12)
         if not 0 <= self.offset_ps < PERIOD_PS:
-            raise ValueError(f"model offset {offset_s} s is outside one reference period")
+            raise ValueError(f"analog offset {offset_s} s is outside one reference period")
         self.loop = None
         self.start_ps = None
         self.origin_ps = None
@@ -51,8 +52,11 @@ class Harness:
         self.vctrl = []
         self.c1 = []
         self.status_idle = True
+        self.tasks = []
 
-    # Time bases: case time starts at the first clk_ref edge of the case, model time at that edge plus the offset
+    # Time bases: case time starts at the first clk_ref edge of the case, model time at that edge plus the offset.
+    # The model takes the controls sampled at each edge from its own time of that edge, so the analog side, fcnt
+    # included, lags clk_ref by the offset as a clock tree would make it.
 
     def now_s(self):
         return (get_sim_time("ps") - self.start_ps) * 1e-12
@@ -63,6 +67,9 @@ class Harness:
     def model_to_case_s(self, t):
         return t + self.offset_ps * 1e-12
 
+    def case_to_model_s(self, t):
+        return t - self.offset_ps * 1e-12
+
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
@@ -70,7 +77,7 @@ class Harness:
         dut.reg_we.value = 0
         dut.reg_wdata.value = 0
         dut.reg_addr.value = REGISTERS["status"]
-        Clock(dut.clk_ref, PERIOD_PS, unit="ps").start()
+        self.tasks.append(Clock(dut.clk_ref, PERIOD_PS, unit="ps").start())
         await RisingEdge(dut.clk_ref)
 
         self.start_ps = get_sim_time("ps")
@@ -79,7 +86,14 @@ class Harness:
             self.loop = model.LoopModel.cold_start(self.parameters)
         else:
             self.loop = model.LoopModel(self.parameters)
-        cocotb.start_soon(self._run())
+        self.tasks.append(cocotb.start_soon(self._run()))
+
+    def stop(self):
+        """Stop the clock, the model and fcnt, so that another harness can take the controller."""
+        for task in self.tasks:
+            if not task.done():
+                task.cancel()
+        self.tasks = []
 
     async def _run(self):
         while True:
@@ -111,7 +125,7 @@ class Harness:
             if outputs[port] is not None:
                 setattr(self.loop, attribute, outputs[port])
 
-        stop = (now_ps + PERIOD_PS - self.origin_ps) * 1e-12
+        stop = (now_ps + PERIOD_PS - self.start_ps) * 1e-12
         trace = self.loop.advance(stop)
         self.reference.extend(trace.reference)
         self.vctrl.extend(trace.vctrl)
@@ -121,7 +135,8 @@ class Harness:
         if len(toggles):
             first = len(self.toggles)
             self.toggles.extend(toggles)
-            cocotb.start_soon(self._drive_fcnt(toggles, first))
+            self.tasks = [task for task in self.tasks if not task.done()]
+            self.tasks.append(cocotb.start_soon(self._drive_fcnt(toggles, first)))
 
     async def _drive_fcnt(self, toggles, first):
         for index, t in enumerate(toggles, first):
@@ -134,11 +149,16 @@ class Harness:
     # Reset and register port
 
     async def reset(self, cycles):
+        """Hold reset for a number of cycles, release it, and return once the controller takes writes."""
         for _ in range(cycles):
             await RisingEdge(self.dut.clk_ref)
         await FallingEdge(self.dut.clk_ref)
         self.dut.rst_n.value = 1
         self.release_s = self.now_s()
+
+        # The reset release passes two synchroniser stages, and writes before it are lost.
+        for _ in range(RELEASE_CYCLES):
+            await RisingEdge(self.dut.clk_ref)
 
     async def write(self, name, value):
         """Write a register; returns the case time of the clk_ref edge that takes it."""
