@@ -201,6 +201,11 @@ def run_relock(parameters, folder, n_from=12, n_to=16):
 
 # Figures
 
+def count_for(frequency, cycles, f_ref=250e6):
+    """Count of both edges of f/16 over a window of reference cycles."""
+    return frequency * cycles / (8 * f_ref)
+
+
 def ideal_code(test_code, k_target, n, d):
     """Pump code from an exact gain difference d; k_target has four fractional bits."""
     return test_code * k_target * n / (16.0 * d)

@@ -12,6 +12,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from noscal7 import model
 from noscal7.controller import (
     OUTPUTS,
+    count_for,
     first_phase,
     ideal_code,
     linear_bandwidth,
@@ -64,7 +65,7 @@ def predicted_code(parameters, n):
     swing = [parameters.vcm + sign * model.pump_current(parameters, TEST_CODE, parameters.vcm)[index] * total
              for sign, index in ((1, 0), (-1, 1))]
     high, low = np.interp(swing, grid, table)
-    d = (high - low) * 128 / (8 * parameters.f_ref)
+    d = count_for(high - low, 128, parameters.f_ref)
     return ideal_code(TEST_CODE, K_TARGET, n, d)
 
 
@@ -94,7 +95,7 @@ def gain_figures(harness, n, d_read):
         raise RuntimeError(f"no complete gain calibration in the record ({[e['phase'] for e in sequence]})")
     f_up = harness.frequency(up + 20 * PERIOD, down - 2 * PERIOD)
     f_down = harness.frequency(down + 20 * PERIOD, divide - 2 * PERIOD)
-    d_exact = (f_up - f_down) * 128 / (8 / PERIOD)
+    d_exact = count_for(f_up - f_down, 128)
     ideal = ideal_code(TEST_CODE, K_TARGET, n, d_exact)
     arithmetic = int(np.floor(ideal_code(TEST_CODE, K_TARGET, n, d_read) + 0.5)) if d_read else None
     return {"f_up_ghz": f_up / 1e9, "f_down_ghz": f_down / 1e9, "d_exact": d_exact, "code_ideal": ideal,

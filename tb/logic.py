@@ -25,7 +25,7 @@ def read_cases(path):
     return entries
 
 
-def test_names(results_xml):
+def case_names(results_xml):
     """Names of the cocotb tests that the simulator ran, from its xUnit file."""
     try:
         tree = ElementTree.parse(results_xml)
@@ -62,7 +62,7 @@ def main(argv=None):
     results.unlink(missing_ok=True)
     try:
         simulate("tb.cases", folder, {"NOSCAL7_CASES": str(results)}, testcase=selected or None)
-        names = test_names(folder / "results.xml")
+        names = case_names(folder / "results.xml")
         entries = read_cases(results)
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)

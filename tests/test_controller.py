@@ -1,0 +1,222 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from noscal7 import model
+from noscal7.controller import (
+    FREQUENCIES,
+    OUTPUTS,
+    SimulationError,
+    closed_loop_db,
+    count_for,
+    first_phase,
+    ideal_code,
+    phase_of,
+    phases,
+    read_result,
+    run_calibration,
+    run_relock,
+)
+from tb.harness import Harness
+from tb.logic import case_names, judge, read_cases
+
+CASES = Path(__file__).parent / "cases"
+COLUMNS = ["time_s", *OUTPUTS, "status"]
+
+
+def row(time_s, band=0, code=0, n=16, hold=1, ovr_en=1, ovr_up=1, ck_en=1, locked=0, lol=0, cal_fail=0,
+        status=None):
+    return [time_s, band, code, n, hold, ovr_en, ovr_up, ck_en, locked, lol, cal_fail, status]
+
+
+def status(phase, locked=0):
+    return (phase << 4) | locked
+
+
+# Phases
+
+def test_phases_from_outputs():
+    record = {"columns": COLUMNS, "rows": [
+        row(0.0, ck_en=0),
+        row(1e-6),
+        row(1.6e-6, band=16),
+        row(2.9e-6, band=4, code=24),
+        row(3.5e-6, band=4, code=24, ovr_up=0),
+        row(4.1e-6, band=4, code=27, hold=0, ovr_en=0),
+        row(4.8e-6, band=4, code=27, hold=0, ovr_en=0, locked=1),
+    ]}
+    sequence = phases(record)
+    assert [entry["phase"] for entry in sequence] == \
+        ["reset", "search", "gain_up", "gain_down", "acquire", "locked"]
+    assert first_phase(sequence, "gain_down") == pytest.approx(3.5e-6)
+    assert first_phase(sequence, "locked") == pytest.approx(4.8e-6)
+    assert first_phase(sequence, "divide") is None
+
+
+def test_phases_from_status():
+    record = {"columns": COLUMNS, "rows": [
+        row(0.0, ck_en=0, status=status(0)),
+        row(1e-6, status=status(0)),
+        row(1.6e-6, band=16, status=status(1)),
+        row(2.5e-6, band=4, status=status(2)),
+        row(2.8e-6, band=4, code=24, status=status(3)),
+        row(3.4e-6, band=4, code=24, ovr_up=0, status=status(3)),
+        row(4.0e-6, band=4, status=status(4)),
+        row(4.1e-6, band=4, code=27, hold=0, ovr_en=0, status=status(5)),
+        row(4.8e-6, band=4, code=27, hold=0, ovr_en=0, locked=1, status=status(5, 1)),
+    ]}
+    assert [entry["phase"] for entry in phases(record)] == \
+        ["reset", "wait", "search", "check", "gain_up", "gain_down", "divide", "acquire", "locked"]
+
+
+def test_phase_of_unknown_output():
+    outputs = dict(zip(COLUMNS, row(0.0)))
+    outputs["band"] = None
+    assert phase_of(outputs) == "unknown"
+    outputs = dict(zip(COLUMNS, row(0.0, status=0x70)))
+    assert phase_of(outputs) == "unknown"
+
+
+def test_phases_of_a_recorded_run():
+    # N = 16 from a cold start at the design point; the relock case starts the same way
+    record = json.loads((CASES / "calibration_n16_record.json").read_text())
+    sequence = phases(record)
+    names = [entry["phase"] for entry in sequence]
+    assert names == ["reset", "wait", "search", "check", "gain_up", "gain_down", "divide", "acquire", "locked"]
+    times = [entry["start_s"] for entry in sequence]
+    assert times == sorted(times)
+    wait = first_phase(sequence, "search") - first_phase(sequence, "wait")
+    assert round(wait / 4e-9) >= 160
+
+
+@pytest.mark.parametrize("record", [
+    {},
+    {"columns": COLUMNS},
+    {"columns": COLUMNS, "rows": [[0.0, 1, 2]]},
+    [1, 2, 3],
+])
+def test_garbled_record(record):
+    with pytest.raises(ValueError):
+        phases(record)
+
+
+# Result files
+
+def test_result_read(tmp_path):
+    path = tmp_path / "result.json"
+    path.write_text(json.dumps({"band": 4, "code": 27}))
+    assert read_result(path, ("band", "code")) == {"band": 4, "code": 27}
+
+
+def test_result_missing(tmp_path):
+    with pytest.raises(SimulationError, match="no result"):
+        read_result(tmp_path / "result.json")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"band": 4, "code"', "garbled"),
+    ("[4, 27]", "garbled"),
+    ('{"error": "RuntimeError: no lock"}', "failed"),
+    ('{"band": 4}', "lacks code"),
+])
+def test_result_garbled(tmp_path, text, message):
+    path = tmp_path / "result.json"
+    path.write_text(text)
+    with pytest.raises(SimulationError, match=message):
+        read_result(path, ("band", "code"))
+
+
+def test_case_results(tmp_path):
+    path = tmp_path / "cases.jsonl"
+    path.write_text(
+        json.dumps({"case": "a", "finding": "R1", "pass": True, "figures": {"band": 4, "lock_us": 3.5}}) + "\n"
+        + json.dumps({"case": "b", "finding": "R6", "pass": False, "figures": {}, "note": "no cal_fail"}) + "\n")
+    lines, failures = judge(read_cases(path), ["a", "b", "c"])
+    assert failures == 2
+    assert "a_pass = 1" in lines and "a_band = 4" in lines and "a_lock_us = 3.5" in lines
+    assert "b_pass = 0" in lines and "c_pass = 0" in lines
+    assert any(line.startswith("note: c") and "no result" in line for line in lines)
+
+
+@pytest.mark.parametrize("text", ['{"case": "a", "pass": true', '{"case": "a"}'])
+def test_case_results_garbled(tmp_path, text):
+    path = tmp_path / "cases.jsonl"
+    path.write_text(text + "\n")
+    with pytest.raises(SimulationError):
+        read_cases(path)
+
+
+def test_case_names(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite name="all"><testcase name="tb.cases.relock"/>'
+                    '<testcase name="tb.cases.fixed_mode"/></testsuite></testsuites>')
+    assert case_names(path) == ["tb.cases.relock", "tb.cases.fixed_mode"]
+    path.write_text("<testsuites><testsuite")
+    with pytest.raises(SimulationError):
+        case_names(path)
+    with pytest.raises(SimulationError):
+        case_names(tmp_path / "none.xml")
+
+
+# Figures
+
+def test_count_for():
+    # in lock at N = 16 a 32-cycle window counts 4N, and the design point's gain estimate D is about 61
+    assert count_for(16 * 250e6, 32) == pytest.approx(64)
+    assert count_for(2 * 24 * 1.65e-6 * 1.5e3 * 8e9, 128) == pytest.approx(60.8, abs=0.05)
+
+
+def test_ideal_code():
+    assert ideal_code(24, 78, 14, 60.8) == pytest.approx(26.9, abs=0.05)
+    assert ideal_code(24, 78, 16, 37) > ideal_code(24, 78, 12, 37)
+    assert ideal_code(24, 78, 16, 74) == pytest.approx(ideal_code(24, 78, 16, 37) / 2)
+
+
+def test_closed_loop_bandwidth():
+    # a first-order loop G = fc / (j f) closes with its -3 dB point at fc
+    for crossover in (5e6, 10e6):
+        gain_db = closed_loop_db(crossover / (1j * FREQUENCIES))
+        assert model.bandwidth_3db(FREQUENCIES, gain_db) == pytest.approx(crossover, rel=0.01)
+
+
+def test_toggle_frequency():
+    harness = Harness(None, None, offset_s=1e-9)
+    f_vco = 3.9e9
+    harness.toggles = list(8 / f_vco * np.arange(400))
+    assert harness.frequency(100e-9, 500e-9) == pytest.approx(f_vco, rel=1e-9)
+    with pytest.raises(ValueError):
+        harness.frequency(900e-9, 901e-9)
+
+
+def test_offset_limits():
+    with pytest.raises(ValueError):
+        Harness(None, None, offset_s=4e-9)
+    with pytest.raises(ValueError):
+        Harness(None, None, offset_s=-1e-12)
+
+
+# Whole runs in Icarus
+
+def test_calibration_run(tmp_path):
+    parameters = model.design_point()
+    result = run_calibration(parameters, 16, "cal", tmp_path)
+    assert result["band"] == model.band_for(parameters, 16)
+    assert result["locked"] and not result["cal_fail"]
+    assert 55 <= result["d"] <= 80
+    assert result["code"] == round(ideal_code(24, 78, 16, result["d"]))
+    assert 2e-6 < result["lock_time_s"] < 5e-6
+
+
+def test_relock_run(tmp_path):
+    result = run_relock(model.design_point(), tmp_path)
+    assert result["relock_s"] < 5e-6
+    assert [entry["phase"] for entry in result["phases"]][-1] == "locked"
+
+
+def test_calibration_bad_mode(tmp_path):
+    with pytest.raises(ValueError):
+        run_calibration(model.design_point(), 16, "auto", tmp_path)
+    with pytest.raises(ValueError):
+        run_calibration(model.design_point(), 17, "cal", tmp_path)
