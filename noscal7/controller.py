@@ -224,6 +224,14 @@ def linear_bandwidth(parameters, band, code, n):
     return model.bandwidth_3db(FREQUENCIES, closed_loop_db(gain))
 
 
+def time_domain_bandwidth(parameters, band, code, n):
+    """-3 dB bandwidth from the model's swept phase modulation of the reference."""
+    from noscal7 import model
+
+    gain_db = model.closed_loop_response(parameters, band, code, n)
+    return model.bandwidth_3db(model.DEFAULT_FREQUENCIES, gain_db)
+
+
 def load_parameters(path):
     from noscal7 import model
 
@@ -239,8 +247,6 @@ def main(argv=None):
     parser.add_argument("--mode", choices=MODES, default="cal")
     parser.add_argument("--parameters", help="model parameters (JSON); the design point when omitted")
     parser.add_argument("--folder", help="run folder (default: a new folder under build/cal)")
-    parser.add_argument("--time-domain", action="store_true",
-                        help="read the bandwidth from the swept closed-loop response instead of the linear model")
     arguments = parser.parse_args(argv)
 
     try:
@@ -271,17 +277,13 @@ def main(argv=None):
     from noscal7 import model
 
     try:
-        if arguments.time_domain:
-            gain_db = model.closed_loop_response(parameters, result["band"], result["code"], arguments.n, FREQUENCIES)
-            bandwidth = model.bandwidth_3db(FREQUENCIES, gain_db)
-            source = "swept closed-loop response"
-        else:
-            bandwidth = linear_bandwidth(parameters, result["band"], result["code"], arguments.n)
-            source = "linear model"
+        linear = linear_bandwidth(parameters, result["band"], result["code"], arguments.n)
+        swept = time_domain_bandwidth(parameters, result["band"], result["code"], arguments.n)
     except ValueError as error:
         print(f"error: no bandwidth at band {result['band']}, code {result['code']}: {error}", file=sys.stderr)
         return 1
-    print(f"bandwidth_mhz = {bandwidth / 1e6:.2f} ({source})")
+    print(f"bandwidth_mhz = {swept / 1e6:.2f}")
+    print(f"bandwidth_linear_mhz = {linear / 1e6:.2f}")
     for entry in result["phases"]:
         print(f"  {entry['start_s'] * 1e6:8.3f} us  {entry['phase']}")
     print(f"run folder: {folder}")

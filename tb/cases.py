@@ -17,6 +17,7 @@ from noscal7.controller import (
     ideal_code,
     linear_bandwidth,
     phases,
+    time_domain_bandwidth,
 )
 from tb.harness import PERIOD_PS, RELEASE_CYCLES, Harness, bring_up, value_of, wait_locked
 
@@ -358,7 +359,7 @@ async def fcnt_phase_sweep(dut):
     """fcnt phase against clk_ref swept over one reference period at N = 12 and 16: worst bandwidth from the
     calibrated code."""
     parameters = model.design_point()
-    counts, codes, bandwidths = {}, {}, []
+    counts, codes, settings = {}, {}, {}
     for n in (12, 16):
         for step in range(8):
             harness = Harness(dut, parameters, cold=False, offset_s=step * PERIOD / 8)
@@ -369,14 +370,22 @@ async def fcnt_phase_sweep(dut):
             harness.stop()
             counts.setdefault(n, []).append(values["gain_count"])
             codes.setdefault(n, []).append(values["pump_code"])
-            bandwidths.append(linear_bandwidth(parameters, values["band"], values["pump_code"], n))
-    worst = max(bandwidths, key=lambda value: abs(value - 10e6))
-    figures = {"runs": len(bandwidths), "bandwidth_min_mhz": min(bandwidths) / 1e6,
-               "bandwidth_max_mhz": max(bandwidths) / 1e6, "bandwidth_worst_mhz": worst / 1e6}
+            key = (n, values["band"], values["pump_code"])
+            if key not in settings:
+                settings[key] = linear_bandwidth(parameters, *key[1:], n)
+
+    # The swept response takes seconds a setting, so only the two extremes get it.
+    linear = sorted(settings.values())
+    low = min(settings, key=settings.get)
+    high = max(settings, key=settings.get)
+    swept = [time_domain_bandwidth(parameters, key[1], key[2], key[0]) for key in (low, high)]
+    figures = {"runs": sum(map(len, counts.values())), "settings": len(settings),
+               "bandwidth_linear_min_mhz": linear[0] / 1e6, "bandwidth_linear_max_mhz": linear[-1] / 1e6,
+               "bandwidth_min_mhz": min(swept) / 1e6, "bandwidth_max_mhz": max(swept) / 1e6}
     for n in counts:
         figures.update({f"n{n}_d_min": min(counts[n]), f"n{n}_d_max": max(counts[n]),
                         f"n{n}_code_min": min(codes[n]), f"n{n}_code_max": max(codes[n])})
-    passed = all(BANDWIDTH_LIMITS[0] <= value <= BANDWIDTH_LIMITS[1] for value in bandwidths)
+    passed = all(BANDWIDTH_LIMITS[0] <= value <= BANDWIDTH_LIMITS[1] for value in linear + swept)
     note = "; ".join(f"D at N = {n} by phase " + " ".join(map(str, counts[n])) for n in counts)
     return passed, round_figures(figures), note
 
