@@ -47,7 +47,15 @@ lint:
 	TMPDIR=/tmp yosys -q -e "." -l build/lint/yosys.log -p "read_slang $(RTL) -Wextra -Werror --top noscal7_ctrl; hierarchy -top noscal7_ctrl; synth -top noscal7_ctrl; tee -o build/lint/stat.txt stat"
 	@grep -E "cells$$" build/lint/stat.txt | head -1
 
-cal wire2x datasheet:
+# controller in Icarus around the model: calibration and lock at one N and mode
+N ?= 16
+MODE ?= cal
+PARAMETERS ?=
+
+cal: setup
+	$(PYTHON) -m noscal7.controller --n $(N) --mode $(MODE) $(if $(PARAMETERS),--parameters $(PARAMETERS))
+
+wire2x datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

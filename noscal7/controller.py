@@ -2,10 +2,7 @@
 
 import argparse
 import json
-import math
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -246,17 +243,14 @@ def main(argv=None):
     parser.add_argument("--n", type=int, default=16)
     parser.add_argument("--mode", choices=MODES, default="cal")
     parser.add_argument("--parameters", help="model parameters (JSON); the design point when omitted")
-    parser.add_argument("--folder", help="run folder (default: a new folder under build/cal)")
+    parser.add_argument("--folder", help="run folder (default: build/cal/nN_MODE)")
     arguments = parser.parse_args(argv)
 
     try:
         parameters = load_parameters(arguments.parameters)
     except ValueError as error:
         parser.error(str(error))
-    folder = arguments.folder
-    if folder is None:
-        (ROOT / "build" / "cal").mkdir(parents=True, exist_ok=True)
-        folder = tempfile.mkdtemp(prefix=f"n{arguments.n}_{arguments.mode}_", dir=ROOT / "build" / "cal")
+    folder = arguments.folder or ROOT / "build" / "cal" / f"n{arguments.n}_{arguments.mode}"
 
     try:
         result = run_calibration(parameters, arguments.n, arguments.mode, folder)
@@ -284,6 +278,8 @@ def main(argv=None):
         return 1
     print(f"bandwidth_mhz = {swept / 1e6:.2f}")
     print(f"bandwidth_linear_mhz = {linear / 1e6:.2f}")
+    print("phases, from the start of the supply ramp (reset is released at "
+          f"{result['release_s'] * 1e6:.3f} us):")
     for entry in result["phases"]:
         print(f"  {entry['start_s'] * 1e6:8.3f} us  {entry['phase']}")
     print(f"run folder: {folder}")
