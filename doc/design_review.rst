@@ -24,8 +24,8 @@ First round
      - serious
      - Count both edges of ``fcnt`` in its own domain, with a synchronised window enable and the frozen count
        returned by handshake. ``fcnt`` is a second asynchronous clock in the SDC.
-     - Not built yet: logic bench cases at N = 12 and 16 with ``fcnt`` from the model, and the flow's timing of
-       the ``fcnt`` domain.
+     - Logic bench cases ``cold_start_n12`` and ``cold_start_n16``, with ``fcnt`` driven as a clock from the model
+       (``signoff sim signoff/noscal7.toml logic``). The flow's timing of the ``fcnt`` domain is not built yet.
    * - R2
      - At code 24, N = 14 and 8 GHz/V the closed-loop bandwidth with the C2 pole, LDO pole and sampling delay is
        14 MHz, so calibration would put both bandwidth rows above 12.5 MHz.
@@ -40,8 +40,9 @@ First round
      - serious
      - ``hold`` asserted in reset, a 160-cycle wait after reset or loss of lock and 24 cycles after a change of N,
        and a class-AB vcm buffer sized for 74 pF.
-     - Partly built: the bias block's bench loads vcm with 74 pF and prints its slew and settling. The model's
-       and the logic bench's cold-start cases are not built yet.
+     - Partly built: the bias block's bench loads vcm with 74 pF and prints its slew and settling, and the logic
+       bench's ``cold_start_n12`` and ``cold_start_n16`` start from C1 = 0 V with the model's vcm settling. The
+       model's own cold-start case is not built yet.
    * - R4
      - Single-edge counting leaves D at 12 to 18 counts at low gain, so count quantisation alone takes 6 to 17% of
        the bandwidth budget, and the vcm buffer and switch resistance add 12.5%.
@@ -50,18 +51,20 @@ First round
        resistance under 45 Ohm, and recount the budget to 24% worst case.
      - Partly built: the ring bench prints ``kvco_min`` and ``kvco_max``, and the loop bench prints D. The ring's
        gain at the lock point is 12 to 15 GHz/V, above the planned span, which is open in the design notes. The
-       logic bench case at the lowest gain and the bandwidth rows are not built yet.
+       logic bench case ``lowest_gain`` (D near 37) holds the code within 6% of the ideal. The bandwidth rows
+       are not built yet.
    * - R5
      - The relock sum left out the band check and counted the lock windows wrongly, 3.9 to 4.7 us instead of the
        stated figure.
      - moderate
      - Lock windows of 32 cycles counted from release, budget recounted to 918 cycles (3.7 us).
-     - Not built yet: the ``relock`` row from the model, with the sequence's phases printed.
+     - Partly built: the logic bench case ``relock`` times N = 12 to 16 at the design point and prints the
+       phases. The ``relock`` row from the model bench at each corner is not built yet.
    * - R6
      - A 15% band check passed a band that the loop cannot pull to the target within the control range.
      - moderate
      - Band check over 64 cycles with ``cal_fail`` beyond 8%, band step at most 4% and bank cover with 10% spare.
-     - Not built yet: logic bench case with the target beyond the best band's reach.
+     - Logic bench case ``out_of_reach``: every band 30% slow, ``cal_fail`` raised and the fixed code used.
    * - R7
      - R1 noise was under-budgeted, and at ss, 125 C and 16 GHz/V the jitter reaches 4.5 ps.
      - serious
@@ -89,7 +92,9 @@ First round
        ``cal_fail``.
      - serious
      - I_LSB and the design point re-centred so that codes span 12 to 55, and fixed code 24 keeps 41 degrees.
-     - Not built yet: logic bench cases at codes 12, 55 and beyond 63, and the ``phase_margin_fixed`` row.
+     - Logic bench cases ``code_12``, ``code_55`` and ``code_beyond_63`` (``cal_fail`` and the fixed code). The
+       case ``code_12_high_pump`` (I_LSB 25% high) misses, because the test current then exceeds what the vcm
+       buffer holds (design notes). The ``phase_margin_fixed`` row is not built yet.
 
 Second round
 ------------
@@ -109,14 +114,14 @@ Second round
      - serious
      - The lock detector keeps a running total since release and compares it with 4N per window, so any lasting
        frequency error accumulates and clears or blocks ``locked``.
-     - Not built yet: logic bench case with the VCO held 2.7% slow.
+     - Logic bench case ``stuck_slow``: the VCO capped 2.7% slow after lock clears ``locked`` and sets ``lol``.
    * - S2
      - A write of N soon after reset or after a lost lock starts the search after the 24-cycle wait, while C1 is
        still far from vcm, so the MSB decision is wrong and ``cal_fail`` follows.
      - serious
      - The short wait applies only when ``locked`` was high at the write. Otherwise the full 160 cycles are
        waited, and a write never shortens a wait in progress.
-     - Not built yet: logic bench case writing N ten cycles after reset with C1 from 0 V.
+     - Logic bench case ``early_n_write``: N written ten cycles after reset, the search waits 160 cycles.
    * - S3
      - With 4% band steps the bank may not cover 3.0 and 4.0 GHz at mid-rail at the slow and fast corners, and the
        range rows, measured at vcm plus or minus 0.1 V, do not show it.
@@ -134,4 +139,5 @@ Second round
      - serious
      - One counter on rising and one on falling edges, each with its own synchronised enable, added together, and a
        logic bench sweep of the ``fcnt`` phase reporting the worst bandwidth.
-     - Not built yet: logic bench sweep of the ``fcnt`` phase.
+     - Logic bench case ``fcnt_phase_sweep``: eight phases of ``fcnt`` against ``clk_ref`` at N = 12 and 16,
+       with the worst bandwidth from the calibrated codes.

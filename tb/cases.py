@@ -185,7 +185,7 @@ async def cold_start(dut, n):
         "cal_fail": values["cal_fail"], "locked": int(values["locked_s"] is not None),
         "lock_time_us": (values["locked_s"] - harness.release_s) * 1e6 if values["locked_s"] else float("nan"),
         "vcm_error_first_trial_mv": vcm_error * 1e3,
-        "bandwidth_mhz": linear_bandwidth(parameters, values["band"], values["pump_code"], n) / 1e6,
+        "bandwidth_linear_mhz": linear_bandwidth(parameters, values["band"], values["pump_code"], n) / 1e6,
     }
     passed = abs(values["band"] - ideal) <= 1 and values["locked_s"] is not None and not values["cal_fail"]
     return passed, round_figures(figures), ""

@@ -217,6 +217,11 @@ class Harness:
             "unknown": self.unknown,
         }
 
+    def waveform(self):
+        """vctrl and the C1 node at each reference edge, against case time."""
+        return {"time_s": [self.model_to_case_s(t) for t in self.reference],
+                "vctrl": [float(v) for v in self.vctrl], "c1": [float(v) for v in self.c1]}
+
     def frequency(self, start_s, stop_s):
         """Mean VCO frequency from the fcnt toggles between two case times."""
         toggles = np.array([self.model_to_case_s(t) for t in self.toggles])

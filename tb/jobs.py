@@ -51,6 +51,7 @@ async def calibrate(dut, job, parameters):
         "release_s": harness.release_s,
         "phases": phases(record),
         "record": record,
+        "waveform": harness.waveform(),
     }
 
 
@@ -83,7 +84,9 @@ async def change_n(dut, job, parameters):
         "code": registers["pump_code"],
         "cal_fail": bool(harness.outputs["cal_fail"]),
         "phases": after,
+        "write_s": written,
         "record": record,
+        "waveform": harness.waveform(),
     }
 
 

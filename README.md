@@ -45,7 +45,9 @@ is one.
 | power at 4.0 GHz | at most 20 mW | 2.23 mW | tt | loop bench |
 | bandwidth, phase margin, relock, jitter, model agreement | | not built yet (loop model) | | |
 | duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
-| logic bench and flow slack | | not built yet (controller) | | |
+| logic bench failures (model, design point) | 0 | 1 of 14 cases (`code_12_high_pump`, see the design notes) | no corner | logic bench |
+| relock N = 12 to 16 (model, design point) | at most 5 us | 3.10 us | no corner | logic bench |
+| flow slack | | not built yet | | |
 
 In the tt lock run the band search picks band 6 (3.903 GHz at mid-rail), the two-point estimate reads 4.719 and
 2.962 GHz at vctrl 0.407 and 0.288 V, so D = 113 counts and the pump code is 17. The run starts 43.6 ps off, the
@@ -72,8 +74,10 @@ On a fresh machine two commands do all the set-up:
 | `make loop` | band search, gain estimate and the transistor lock run at `CORNER=tt` (the default), then `doc/lock_transient_tt.png` |
 | `make test` | the unit tests, then `signoff run signoff/noscal7.toml` and the open items |
 | `make bench BLOCK=ring CORNER=tt` | one block bench at one corner (for the ring, also `doc/ring_tuning_tt.png`) |
+| `make cal N=16 MODE=cal` | the controller RTL in Icarus around the loop model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time |
 
-The specification's other targets (`make cal`, `make wire2x`, `make datasheet`) are not built yet and say so.
+The specification's other targets (`make wire2x`, `make datasheet`) are not built yet and say so. The logic bench
+and `make cal` are described in `doc/logic_bench.md`.
 
 ## Layout of the repository
 
@@ -81,7 +85,8 @@ The specification's other targets (`make cal`, `make wire2x`, `make datasheet`) 
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `noscal7` that only wires them |
 | `benches/` | ngspice testbenches, one a block, and `behavioural/` with the stand-ins used to bring the loop up |
-| `noscal7/` | the loop bench (`loop.py`), the measurements (`measure.py`) and the plots |
+| `noscal7/` | the loop bench (`loop.py`), the measurements (`measure.py`), the plots, and the runs of the controller around the model (`controller.py`) |
+| `tb/` | the cocotb harness and the logic bench's cases |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | design review, design notes, controller rules and plots |

@@ -151,3 +151,14 @@ one-way merger (p drives n) failed in none of 120.
 
 **Duty of 47% with an equal-fin output stage.** The drivers were upsized with two extra PMOS fins on the last stage,
 which also made the duty change less over the corners.
+
+## Controller around the model
+
+**The test current can exceed what the vcm buffer holds.** In the logic bench case `code_12_high_pump` (model at
+the design point, I_LSB 25% high, N = 12) the test code 24 draws 49.5 uA, while the vcm buffer holds C1 only up
+to 40 uA. The C1 node then slews away from vcm during each gain phase, the two held frequencies spread to 4.39 and
+1.57 GHz, D reads 178 instead of about 122 and the code is 8 instead of 12. At nominal I_LSB the test current is
+39.6 uA, with no margin, and the measured constant-gm spread reaches +31%. The fix is a vcm buffer that holds at
+least 55 uA, or a smaller test code with a longer gain window so that D stays at 37 or more at the lowest gain.
+The case stays in the bench as a miss until one of them is made.
+
