@@ -137,9 +137,10 @@ def simulate(test_module, folder, environment, testcase=None):
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
 
+    sources = rtl_sources()
     runner = get_runner("icarus")
     try:
-        runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=build_dir, always=True,
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True,
                      timescale=("1ps", "1ps"), log_file=folder / "build.log")
     except (SystemExit, RuntimeError) as error:
         raise SimulationError(f"Icarus could not build {TOP} ({error}), see {folder / 'build.log'}") from None

@@ -12,6 +12,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from noscal7 import model
 from noscal7.controller import (
     OUTPUTS,
+    REGISTERS,
     count_for,
     first_phase,
     ideal_code,
@@ -135,7 +136,7 @@ async def reset_outputs(dut):
     dut.rst_n.value = 0
     dut.fcnt.value = 0
     dut.reg_we.value = 0
-    dut.reg_addr.value = 8
+    dut.reg_addr.value = REGISTERS["status"]
     dut.reg_wdata.value = 0
     await Timer(1, unit="ns")
 
@@ -158,7 +159,8 @@ async def reset_outputs(dut):
         await FallingEdge(dut.clk_ref)
         check("in reset")
         await RisingEdge(dut.clk_ref)
-    await harness.reset(0)
+    await FallingEdge(dut.clk_ref)
+    dut.rst_n.value = 1
     for _ in range(400):
         await RisingEdge(dut.clk_ref)
         check("after release")

@@ -11,8 +11,12 @@ from noscal7.controller import ROOT, SimulationError, simulate
 
 
 def read_cases(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"no case results from the simulation: {path} ({error.strerror})") from None
     entries = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
         try:
@@ -65,7 +69,7 @@ def main(argv=None):
         names = case_names(folder / "results.xml")
         entries = read_cases(results)
     except SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"error: {error} (simulator log: {folder / 'sim.log'})", file=sys.stderr)
         return 1
     if not names:
         print(f"error: the simulation ran no case (see {folder / 'sim.log'})", file=sys.stderr)

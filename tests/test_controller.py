@@ -140,6 +140,11 @@ def test_case_results(tmp_path):
     assert any(line.startswith("note: c") and "no result" in line for line in lines)
 
 
+def test_case_results_missing(tmp_path):
+    with pytest.raises(SimulationError, match="no case results"):
+        read_cases(tmp_path / "cases.jsonl")
+
+
 @pytest.mark.parametrize("text", ['{"case": "a", "pass": true', '{"case": "a"}'])
 def test_case_results_garbled(tmp_path, text):
     path = tmp_path / "cases.jsonl"
