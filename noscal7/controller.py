@@ -26,9 +26,7 @@ REGISTERS = {
 }
 
 # ctrl and status fields
-CTRL_START = 0x01
 CTRL_MODE_FIXED = 0x02
-CTRL_AUTO_RELOCK = 0x04
 STATUS_PHASES = ("wait", "search", "check", "gain", "divide", "released")
 
 MODES = ("cal", "fixed")
@@ -115,13 +113,8 @@ def read_result(path, keys=()):
 # Simulation
 
 def rtl_sources():
-    listing = ROOT / "rtl" / "files.f"
-    if listing.exists():
-        names = [line.strip() for line in listing.read_text().splitlines() if line.strip() and not line.startswith("#")]
-        sources = [ROOT / "rtl" / name for name in names]
-    else:
-        sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources or not all(source.exists() for source in sources):
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
         raise SimulationError(f"controller RTL not found under {ROOT / 'rtl'}")
     return sources
 
@@ -146,14 +139,14 @@ def simulate(test_module, folder, environment, testcase=None):
         raise SimulationError(f"Icarus could not build {TOP} ({error}), see {folder / 'build.log'}") from None
     try:
         runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder,
-                    testcase=testcase, extra_env=environment, log_file=log,
+                    testcase=testcase, extra_env=environment, log_file=log, seed=1,
                     results_xml=str(folder / "results.xml"))
     except (SystemExit, RuntimeError) as error:
         raise SimulationError(f"the simulation of {test_module} failed ({error}), see {log}") from None
     return log
 
 
-def run_job(kind, parameters, folder, **settings):
+def run_job(kind, parameters, folder, keys, **settings):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameter_file = folder / "parameters.json"
@@ -164,11 +157,11 @@ def run_job(kind, parameters, folder, **settings):
     job_file.write_text(json.dumps({"kind": kind, "result": str(result_file), **settings}))
     simulate("tb.jobs", folder, {"NOSCAL7_PARAMETERS": str(parameter_file), "NOSCAL7_JOB": str(job_file)},
              testcase=kind)
-    return read_result(result_file)
+    return read_result(result_file, keys)
 
 
 def run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True):
-    """Cold start, calibration in mode cal or fixed at N, and lock.
+    """Start from power-up (or from vcm with cold=False), calibrate in mode cal or fixed at N, and lock.
 
     Returns band, d (gain_count, None in fixed mode), code, cal_fail, locked, lock_time_s (from reset release to
     locked, None when the loop did not lock), phases and the record of the run.
@@ -177,11 +170,8 @@ def run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True):
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
     if not 12 <= n <= 16:
         raise ValueError(f"N must be 12 to 16, not {n}")
-    result = run_job("calibration", parameters, folder, n=n, mode=mode, offset_s=offset_s, cold=cold)
-    for key in ("band", "d", "code", "cal_fail", "locked", "lock_time_s", "phases"):
-        if key not in result:
-            raise SimulationError(f"calibration result in {folder} lacks {key}")
-    return result
+    keys = ("band", "d", "code", "cal_fail", "locked", "lock_time_s", "phases")
+    return run_job("calibration", parameters, folder, keys, n=n, mode=mode, offset_s=offset_s, cold=cold)
 
 
 def run_relock(parameters, folder, n_from=12, n_to=16):
@@ -190,11 +180,8 @@ def run_relock(parameters, folder, n_from=12, n_to=16):
     Returns relock_s (from the clk_ref edge that takes the write to locked, None when it did not relock), phases
     with their times from that edge, and band, d, code and cal_fail after the relock.
     """
-    result = run_job("relock", parameters, folder, n_from=n_from, n_to=n_to)
-    for key in ("relock_s", "phases", "band", "d", "code", "cal_fail"):
-        if key not in result:
-            raise SimulationError(f"relock result in {folder} lacks {key}")
-    return result
+    keys = ("relock_s", "phases", "band", "d", "code", "cal_fail")
+    return run_job("relock", parameters, folder, keys, n_from=n_from, n_to=n_to)
 
 
 # Figures

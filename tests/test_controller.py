@@ -1,8 +1,10 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from cocotb.types import Logic, LogicArray
 
 from noscal7 import model
 from noscal7.controller import (
@@ -19,7 +21,7 @@ from noscal7.controller import (
     run_calibration,
     run_relock,
 )
-from tb.harness import Harness
+from tb.harness import Harness, value_of
 from tb.logic import case_names, judge, read_cases
 
 CASES = Path(__file__).parent / "cases"
@@ -193,6 +195,13 @@ def test_toggle_frequency():
     assert harness.frequency(100e-9, 500e-9) == pytest.approx(f_vco, rel=1e-9)
     with pytest.raises(ValueError):
         harness.frequency(900e-9, 901e-9)
+
+
+def test_value_of():
+    assert value_of(SimpleNamespace(value=LogicArray("10110"))) == 22
+    assert value_of(SimpleNamespace(value=Logic("1"))) == 1
+    for unknown in (LogicArray("10X10"), LogicArray("Z0000"), Logic("X"), Logic("Z")):
+        assert value_of(SimpleNamespace(value=unknown)) is None
 
 
 def test_offset_limits():
