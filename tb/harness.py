@@ -53,6 +53,7 @@ class Harness:
         self.c1 = []
         self.status_idle = True
         self.tasks = []
+        self.error = None
 
     # Time bases: case time starts at the first clk_ref edge of the case, model time at that edge plus the offset.
     # The model takes the controls sampled at each edge from its own time of that edge, so the analog side, fcnt
@@ -96,10 +97,21 @@ class Harness:
         self.tasks = []
 
     async def _run(self):
+        # A model error stops the stepping and is raised in the case at its next clock edge, so that the case
+        # fails with the model's message instead of the whole test being torn down.
         while True:
             await ReadOnly()
-            self._step()
+            try:
+                self._step()
+            except Exception as error:
+                self.error = error
+                return
             await RisingEdge(self.dut.clk_ref)
+
+    async def edge(self):
+        await RisingEdge(self.dut.clk_ref)
+        if self.error is not None:
+            raise RuntimeError(f"the loop model stopped: {type(self.error).__name__}: {self.error}")
 
     def sample(self):
         outputs = {name: value_of(getattr(self.dut, name)) for name in OUTPUTS}
@@ -150,15 +162,13 @@ class Harness:
 
     async def reset(self, cycles):
         """Hold reset for a number of cycles, release it, and return once the controller takes writes."""
-        for _ in range(cycles):
-            await RisingEdge(self.dut.clk_ref)
+        await self.cycles(cycles)
         await FallingEdge(self.dut.clk_ref)
         self.dut.rst_n.value = 1
         self.release_s = self.now_s()
 
         # The reset release passes two synchroniser stages, and writes before it are lost.
-        for _ in range(RELEASE_CYCLES):
-            await RisingEdge(self.dut.clk_ref)
+        await self.cycles(RELEASE_CYCLES)
 
     async def write(self, name, value):
         """Write a register; returns the case time of the clk_ref edge that takes it."""
@@ -196,7 +206,7 @@ class Harness:
     async def wait_until(self, condition, cycles):
         """Case time of the first clk_ref edge at which condition(outputs) holds, or None."""
         for _ in range(cycles):
-            await RisingEdge(self.dut.clk_ref)
+            await self.edge()
             await ReadOnly()
             if condition(self.sample()):
                 return self.now_s()
@@ -204,7 +214,7 @@ class Harness:
 
     async def cycles(self, count):
         for _ in range(count):
-            await RisingEdge(self.dut.clk_ref)
+            await self.edge()
 
     # Record
 

@@ -3,6 +3,7 @@
 import json
 import os
 import traceback
+from pathlib import Path
 
 import cocotb
 
@@ -12,14 +13,13 @@ from tb.harness import Harness, bring_up, settings, wait_locked
 
 
 def load_job():
-    job = json.loads(open(os.environ["NOSCAL7_JOB"]).read())
+    job = json.loads(Path(os.environ["NOSCAL7_JOB"]).read_text())
     parameters = model.Parameters.from_json(os.environ["NOSCAL7_PARAMETERS"])
     return job, parameters
 
 
 def write_result(job, result):
-    with open(job["result"], "w") as stream:
-        json.dump(result, stream)
+    Path(job["result"]).write_text(json.dumps(result))
 
 
 async def run_and_write(dut, body):
@@ -27,8 +27,10 @@ async def run_and_write(dut, body):
     try:
         result = await body(dut, job, parameters)
     except Exception as error:
-        write_result(job, {"error": f"{type(error).__name__}: {error}", "traceback": traceback.format_exc()})
-        raise
+        # The result file carries the error, and noscal7.controller raises it.
+        dut._log.error(traceback.format_exc())
+        write_result(job, {"error": f"{type(error).__name__}: {error}"})
+        return
     write_result(job, result)
 
 

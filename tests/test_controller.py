@@ -234,3 +234,11 @@ def test_calibration_bad_mode(tmp_path):
         run_calibration(model.design_point(), 16, "auto", tmp_path)
     with pytest.raises(ValueError):
         run_calibration(model.design_point(), 17, "cal", tmp_path)
+
+
+def test_calibration_model_error(tmp_path):
+    # the search tries band 16 first, which these parameters lack
+    parameters = model.design_point()
+    parameters.bands = {band: curve for band, curve in parameters.bands.items() if band < 8}
+    with pytest.raises(SimulationError, match="band 16"):
+        run_calibration(parameters, 16, "cal", tmp_path)
