@@ -296,7 +296,7 @@ async def relock(dut):
     locked = await wait_locked(harness)
     band = await harness.read("band")
     code = await harness.read("pump_code")
-    sequence = [entry for entry in phases(harness.record()) if entry["start_s"] >= written]
+    sequence = [entry for entry in phases(harness.record()) if entry["start_s"] > written]
     figures = {"relock_us": (locked - written) * 1e6 if locked else float("nan"), "band": band,
                "band_ideal": model.band_for(parameters, 16), "code": code, "cal_fail": harness.outputs["cal_fail"]}
     for entry in sequence:

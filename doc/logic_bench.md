@@ -71,12 +71,15 @@ round(24 x 78 x N / (16 D)) with D taken from the exact frequencies of the two g
 The sweep's bandwidths come from the linearised loop (`model.open_loop_gain`) for every setting the sweep reaches,
 and from the model's swept closed-loop response (`model.closed_loop_response`) for the lowest and the highest of
 them, because the swept response takes about 5 s a setting. Both must hold. The cold-start cases print the linear
-figure only.
+figure only. Note that the linear figure includes half a reference period of sampling delay, so it reads about 8%
+above the swept response (9.36 against 8.63 MHz at N = 16 and code 27), which the linear loop without that delay
+matches within 1%.
 
 ## Results
 
 From `signoff sim signoff/noscal7.toml logic`, on the model at the design point (synthetic parameters, not
-measured). The bench took 49 CPU seconds.
+measured). The bench took 49 to 73 CPU seconds over four runs, depending on the load of the shared machine, and
+the sweep takes about half of it.
 
 | Case | Key figures | Result |
 |---|---|---|
@@ -95,7 +98,7 @@ measured). The bench took 49 CPU seconds.
 | `fcnt_phase_sweep` | D 51 to 53 at N = 12 and 68 to 69 at N = 16, codes 26 to 28, 9.07 to 9.82 MHz (linear), 8.37 to 9.00 MHz (swept) | pass |
 | `fixed_mode` | band 4, code 24, locked 2.55 us after release, phase margin 58.2 degrees | pass |
 
-In the relock case the phases start, from the write of N = 16: wait at 0, search at 0.10 us (the short wait, since
+In the relock case the phases start, from the write of N = 16: wait at 4 ns, search at 0.10 us (the short wait, since
 the loop was locked), check at 1.00 us, gain at 1.31 us, divide at 2.48 us, acquire at 2.56 us and locked at
 3.10 us.
 
