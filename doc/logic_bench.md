@@ -49,8 +49,9 @@ or garbled result, raises `SimulationError` with the log to read.
 ## Cases
 
 The ideal band is the model's `band_for`, which is the band that locks nearest vcm. The ideal code is
-round(24 x 78 x N / (16 D)) with D taken from the exact frequencies of the two gain phases, measured from the
-`fcnt` toggles, so it carries no count quantisation.
+24 x 78 x N / (16 D), unrounded, with D taken from the exact frequencies of the two gain phases. Those are measured
+from the `fcnt` toggles, so the ideal carries no count quantisation. The code from its own count is the same
+formula with the controller's `gain_count`, rounded, which checks the divider.
 
 | Case | Finding | Setup | Pass when |
 |---|---|---|---|
