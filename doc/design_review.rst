@@ -114,7 +114,8 @@ Second round
      - serious
      - The lock detector keeps a running total since release and compares it with 4N per window, so any lasting
        frequency error accumulates and clears or blocks ``locked``.
-     - Logic bench case ``stuck_slow``: the VCO capped 2.7% slow after lock clears ``locked`` and sets ``lol``.
+     - Logic bench cases ``stuck_slow`` (the VCO capped 2.7% slow after lock clears ``locked`` and sets ``lol``)
+       and ``stuck_at_release`` (capped at 3.95 GHz from the release, ``locked`` never asserted).
    * - S2
      - A write of N soon after reset or after a lost lock starts the search after the 24-cycle wait, while C1 is
        still far from vcm, so the MSB decision is wrong and ``cal_fail`` follows.

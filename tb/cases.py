@@ -323,13 +323,37 @@ async def stuck_slow(dut):
     stuck_at = harness.now_s()
 
     lost = await harness.wait_until(lambda outputs: outputs["locked"] == 0 and outputs["lol"] == 1, 1000)
-    await harness.cycles(64)
-    measured = harness.frequency(stuck_at + 400 * PERIOD if lost is None else lost - 32 * PERIOD, harness.now_s())
+    relocked = await harness.wait_until(lambda outputs: outputs["locked"] == 1, 640)
+    measured = harness.frequency(harness.now_s() - 600 * PERIOD, harness.now_s())
     figures = {"stuck_error_pct": (measured / (n * parameters.f_ref) - 1) * 100,
                "lol_after_us": (lost - stuck_at) * 1e6 if lost else float("nan"),
-               "locked": harness.outputs["locked"], "lol": harness.outputs["lol"]}
+               "relocked": int(relocked is not None), "lol": harness.outputs["lol"]}
     override_took = abs(measured / stuck - 1) < 0.003
-    passed = lost is not None and override_took and harness.outputs["lol"] == 1 and harness.outputs["locked"] == 0
+    passed = lost is not None and relocked is None and override_took and harness.outputs["lol"] == 1
+    return passed, round_figures(figures), "" if override_took else "the frequency cap did not take"
+
+
+@case("S1")
+async def stuck_at_release(dut):
+    """The band's curve capped at 3.95 GHz from the release at N = 16: locked must never be asserted."""
+    n = 16
+    parameters = model.design_point()
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal")
+    released = await harness.wait_until(lambda outputs: outputs["hold"] == 0, 2000)
+    if released is None:
+        return False, {}, "the loop was never released"
+
+    stuck = 3.95e9
+    frequency = parameters.bands[harness.outputs["band"]].frequency
+    np.minimum(frequency, stuck, out=frequency)
+
+    locked = await harness.wait_until(lambda outputs: outputs["locked"] == 1, 1000)
+    measured = harness.frequency(harness.now_s() - 600 * PERIOD, harness.now_s())
+    figures = {"stuck_error_pct": (measured / (n * parameters.f_ref) - 1) * 100,
+               "watched_us": 1000 * PERIOD * 1e6, "locked": int(locked is not None)}
+    override_took = abs(measured / stuck - 1) < 0.003
+    passed = locked is None and override_took
     return passed, round_figures(figures), "" if override_took else "the frequency cap did not take"
 
 

@@ -64,7 +64,8 @@ formula with the controller's `gain_count`, rounded, which checks the divider.
 | `code_beyond_63` | R10 | `kvco_scale` for code 70, N = 16, `fixed_code` written to 20 | `cal_fail` and code 20 |
 | `out_of_reach` | R6 | every band 30% slow (`frequency_scale=0.7`), N = 16, `fixed_code` 20 | band 0, `cal_fail` and code 20 |
 | `relock` | R5 | lock at N = 12, then N = 16 written | locked within 5 us of the write, band within one step, no `cal_fail` |
-| `stuck_slow` | S1 | lock at N = 16, then the band's curve capped 2.7% below 4.0 GHz | `locked` low and `lol` set, with `fcnt` measured 2.7% slow |
+| `stuck_slow` | S1 | lock at N = 16, then the band's curve capped 2.7% below 4.0 GHz | `locked` low and `lol` set, `locked` not asserted again in the next 640 cycles, with `fcnt` measured 2.7% slow |
+| `stuck_at_release` | S1 | N = 16, the band's curve capped at 3.95 GHz when the loop is released | `locked` never asserted in 1000 cycles, with `fcnt` measured 1.25% slow |
 | `early_n_write` | S2 | N = 16 written ten cycles after reset release, C1 from 0 V | first band trial at least 160 cycles after the write and after the release, band within one step, `locked` |
 | `fcnt_phase_sweep` | S4 | analog offset 0 to 3.5 ns in eight steps, N = 12 and 16, from vcm | every bandwidth 7.5 to 12.5 MHz |
 | `fixed_mode` | mode fixed | N = 16, mode fixed | no gain phase, code 24 (the register default), `locked`, no `cal_fail` |
@@ -94,7 +95,8 @@ the sweep takes about half of it.
 | `code_beyond_63` | D 27 (code 70 expected), `cal_fail`, code 20 | pass |
 | `out_of_reach` | band 0 at 3.5 GHz, `cal_fail` after the band check, code 20 | pass |
 | `relock` | 3.10 us from the write, band 4, code 27 | pass |
-| `stuck_slow` | fcnt 2.70% slow, `lol` 0.35 us after the fault | pass |
+| `stuck_slow` | fcnt 2.70% slow, `lol` 0.35 us after the fault, no relock | pass |
+| `stuck_at_release` | fcnt 1.25% slow, `locked` low over 4 us | pass |
 | `early_n_write` | write at cycle 9, search 160 cycles after it and 168 after the release, band 4 | pass |
 | `fcnt_phase_sweep` | D 51 to 53 at N = 12 and 68 to 69 at N = 16, codes 26 to 28, 9.07 to 9.82 MHz (linear), 8.37 to 9.00 MHz (swept) | pass |
 | `fixed_mode` | band 4, code 24, locked 2.55 us after release, phase margin 58.2 degrees | pass |
