@@ -56,7 +56,8 @@ def case(finding):
 # Helpers
 
 def cycles(seconds):
-    return int(round(seconds / PERIOD))
+    """Reference cycles in a time, rounded half up, so that an edge half a cycle after the release counts as 1."""
+    return int(np.floor(seconds / PERIOD + 0.5))
 
 
 def predicted_code(parameters, n):
@@ -365,7 +366,7 @@ async def early_n_write(dut):
     harness = Harness(dut, parameters)
     await harness.start()
     await harness.reset(250)
-    await harness.cycles(10 - RELEASE_CYCLES - 2)
+    await harness.cycles(10 - RELEASE_CYCLES - 1)
     written = await harness.write("n_div", n)
     locked = await wait_locked(harness)
     band = await harness.read("band")

@@ -97,7 +97,7 @@ took 49 to 73 s at lower loads. The sweep takes about 40% of it.
 | `relock` | 3.10 us from the write, band 4, code 27 | pass |
 | `stuck_slow` | fcnt 2.70% slow, `lol` 0.35 us after the fault, no relock | pass |
 | `stuck_at_release` | fcnt 1.25% slow, `locked` low over 4 us | pass |
-| `early_n_write` | write at cycle 9, search 160 cycles after it and 168 after the release, band 4 | pass |
+| `early_n_write` | write taken at cycle 10, search 160 cycles after it and 170 after the release, band 4 | pass |
 | `fcnt_phase_sweep` | D 51 to 53 at N = 12 and 68 to 69 at N = 16, codes 26 to 28, 9.07 to 9.82 MHz (linear), 8.37 to 9.00 MHz (swept) | pass |
 | `fixed_mode` | band 4, code 24, locked 2.55 us after release, phase margin 58.2 degrees | pass |
 
