@@ -80,8 +80,8 @@ matches within 1%.
 ## Results
 
 From `signoff sim signoff/noscal7.toml logic`, on the model at the design point (synthetic parameters, not
-measured). With 15 cases the bench took 75 and 81 CPU seconds at load averages of 11 and 14 on the shared 8-core
-machine, and 14 cases took 49 to 73 s at lower loads. The sweep takes about 40% of it.
+measured). With 15 cases the bench took 63 to 81 CPU seconds over three runs, at load averages of 9 to 14 on the
+shared 8-core machine. The sweep takes about 40% of it.
 
 | Case | Key figures | Result |
 |---|---|---|
