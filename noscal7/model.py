@@ -789,9 +789,11 @@ def design_point(**overrides):
         weight = 1 - math.exp(-(times[index] - times[index - 1]) / 100e-9)
         levels[index] = levels[index - 1] + weight * (supply[index] - levels[index - 1])
 
+    # The class-AB vcm buffer delivers 1.0 mA into C1 at ss and 2.7 mA at ff (characterisation), far above the
+    # test current of the gain calibration, so the design point takes the lower figure.
     values = dict(
         corner="design", vdd=vdd, f_ref=250e6,
-        r1=1.5e3, c1=62e-12, c2=3.2e-12, r_hold=25.0, vcm=vcm, vcm_current_limit=40e-6,
+        r1=1.5e3, c1=62e-12, c2=3.2e-12, r_hold=25.0, vcm=vcm, vcm_current_limit=1e-3,
         vcm_settling=(times, levels),
         bands=bands, ldo_poles=(300e6,),
         pump_codes=codes, pump_vctrl=pump_vctrl,

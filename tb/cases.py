@@ -238,8 +238,7 @@ async def code_12(dut):
 
 @case("R10 L5")
 async def code_12_high_pump(dut):
-    """The same, with the pump's unit current 25 % high instead of R1. The test code then asks the vcm buffer
-    for more than its current limit."""
+    """The same, with the pump's unit current 25 % high instead of R1."""
     passed, figures, note = await gain_case(dut, 12, 12, i_lsb=1.25 * 1.65e-6)
     return passed and figures["code"] == 12, figures, note
 

@@ -130,8 +130,8 @@ def test_hold_pulls_c1_to_vcm():
 
 
 def test_cold_start_slews_c1_at_the_buffer_limit():
-    # vcm at once, so the buffer stays at its 40 uA limit while C1 and C2 charge together
-    parameters = design_point(vcm_settling=([0.0, 1e-6], [0.35, 0.35]))
+    # vcm at once, so a buffer limited to 40 uA stays at its limit while C1 and C2 charge together
+    parameters = design_point(vcm_settling=([0.0, 1e-6], [0.35, 0.35]), vcm_current_limit=40e-6)
     model = LoopModel.cold_start(parameters)
     assert model.vctrl == 0.0 and model.c1 == 0.0 and not model.ck_en
     trace = model.advance(600e-9)

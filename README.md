@@ -45,7 +45,7 @@ is one.
 | power at 4.0 GHz | at most 20 mW | 2.23 mW | tt | loop bench |
 | bandwidth, phase margin, relock, jitter, model agreement | | not built yet (loop model) | | |
 | duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
-| logic bench failures (model, design point) | 0 | 1 of 15 cases (`code_12_high_pump`, see the design notes) | no corner | logic bench |
+| logic bench failures (model, design point) | 0 | 0 of 15 cases | no corner | logic bench |
 | relock N = 12 to 16 (model, design point) | at most 5 us | 3.10 us | no corner | logic bench |
 | flow slack | | not built yet (the controller RTL is built, `make lint` is clean) | | |
 

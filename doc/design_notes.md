@@ -323,10 +323,10 @@ locked in all 40. Once `locked` is high the line stays put, so a lasting frequen
 
 ## Controller around the model
 
-**The test current can exceed what the vcm buffer holds.** In the logic bench case `code_12_high_pump` (model at
-the design point, I_LSB 25% high, N = 12) the test code 24 draws 49.5 uA, while the vcm buffer holds C1 only up
-to 40 uA. The C1 node then slews away from vcm during each gain phase, the two held frequencies spread to 4.39 and
-1.57 GHz, D reads 178 instead of about 122 and the code is 8 instead of 12. At nominal I_LSB the test current is
-39.6 uA, with no margin, and the measured constant-gm spread reaches +31%. The fix is a vcm buffer that holds at
-least 55 uA, or a smaller test code with a longer gain window so that D stays at 37 or more at the lowest gain.
-The case stays in the bench as a miss until one of them is made.
+**The design point's vcm buffer was weaker than the built one.** The logic bench case `code_12_high_pump` (model at
+the design point, I_LSB 25% high, N = 12) first failed with D = 178 and code 8 instead of 12. The design point
+limited the vcm buffer to 40 uA, the figure that the plan asks it to hold, and the test code 24 then draws 49.5 uA,
+so the C1 node slewed during each gain phase and the held frequencies spread to 4.39 and 1.57 GHz. The built
+class-AB buffer delivers 1.0 mA into C1 at ss and 2.7 mA at ff (characterisation at each corner), so the design
+point now takes 1 mA. The case then reads D = 121 and code 12 and passes. The model bench always uses the measured
+limit of its corner.

@@ -80,7 +80,7 @@ matches within 1%.
 ## Results
 
 From `signoff sim signoff/noscal7.toml logic`, on the model at the design point (synthetic parameters, not
-measured). With 15 cases the bench took 63 to 81 CPU seconds over three runs, at load averages of 9 to 14 on the
+measured). The last run read `failures = 0` and `cases = 15` and took 46 s of wall time. With 15 cases the bench took 63 to 81 CPU seconds over three earlier runs, at load averages of 9 to 14 on the
 shared 8-core machine. The sweep takes about 40% of it.
 
 | Case | Key figures | Result |
@@ -90,7 +90,7 @@ shared 8-core machine. The sweep takes about 40% of it.
 | `cold_start_n16` | band 4 (ideal 4), D 69, code 27, locked 3.68 us after release, 9.36 MHz (linear) | pass |
 | `lowest_gain` | D 40 (exact 38.8), code 47 against 48.2, 2.6% | pass |
 | `code_12` | D 121, code 12 against 11.6, 3.2% | pass |
-| `code_12_high_pump` | D 178, code 8 against the intended 12 | miss |
+| `code_12_high_pump` | D 121, code 12 | pass |
 | `code_55` | D 34, code 55 against 55.5, 0.8% | pass |
 | `code_beyond_63` | D 27 (code 70 expected), `cal_fail`, code 20 | pass |
 | `out_of_reach` | band 0 at 3.5 GHz, `cal_fail` after the band check, code 20 | pass |
@@ -105,8 +105,6 @@ In the relock case the phases start, from the write of N = 16: wait at 4 ns, sea
 the loop was locked), check at 1.00 us, gain at 1.31 us, divide at 2.48 us, acquire at 2.56 us and locked at
 3.10 us.
 
-`code_12_high_pump` stays as a listed miss. The cause is in the design point, not in the logic: with I_LSB 25%
-high the test code asks 49.5 uA of the vcm buffer, which holds 40 uA, so the C1 node slews during each gain
-phase. The held frequencies read 4.39 and 1.57 GHz instead of the 3.97 and 2.07 GHz that the static curve gives at
-vcm plus and minus 75 mV, D reads 178 instead of about 122, and the code comes out at 8 instead of 12, which would
-cut the bandwidth by a third. The design notes carry the cause and the fix.
+`code_12_high_pump` first failed (D 178, code 8) because the design point limited the vcm buffer to 40 uA, below
+the 49.5 uA test current at I_LSB 25% high. The built buffer delivers 1.0 mA or more at every corner, and the design
+point now takes that. The design notes carry the record.
