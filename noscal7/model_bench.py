@@ -1,6 +1,10 @@
 """Model bench: the loop model at one corner, calibrated and relocked by the controller RTL."""
 
-from noscal7 import characterise, controller, model
+import math
+
+import numpy as np
+
+from noscal7 import characterise, controller, measure, model
 
 FIXED_CODE = 24
 BANDWIDTH_N = (12, 16)
@@ -71,3 +75,42 @@ def run(corner):
     fixed_phase_margin(parameters, bands)
     relock(parameters, corner.folder)
     return parameters
+
+
+def from_release(parameters, state, first_reference):
+    """A model in the transistor run's release state: same band, code and N, the vctrl that gives the same
+    free-running frequency on the model's curve, the same C1 offset, and the first reference and divider edges at
+    the same instants."""
+    period = 1 / parameters.f_ref
+    n = state["n"]
+    frequency = n * parameters.f_ref + state["frequency_error_hz"]
+    vctrl = model.lock_vctrl(parameters, state["band"], frequency / parameters.f_ref)
+    loop = model.LoopModel(parameters, vctrl=vctrl, c1=vctrl + state["c1"] - state["vctrl"], time=state["time_s"])
+    loop.band, loop.code, loop.n = state["band"], state["code"], n
+
+    # Reference edge k of the model falls on the transistor run's edge
+    index = math.ceil((state["time_s"] - parameters.refbuf_delay) / period)
+    offset = first_reference - index * period - parameters.refbuf_delay
+    loop.reference_offset = lambda _nominal: offset
+    loop.next_reference = index
+
+    # Ring phase so that the first divider edge comes the same phase error after it
+    crossing = first_reference + state["phase_error_s"] - loop._output_delay
+    if crossing <= state["time_s"]:
+        raise ValueError("the first divider edge lies too close to the release to place the ring phase")
+    loop.phase = n - frequency * (crossing - state["time_s"])
+    loop.next_divide = float(n)
+    loop.next_toggle = 8.0 * math.floor(loop.phase / 8) + 8.0
+    return loop
+
+
+def agreement(parameters, state, history):
+    """The model's phase-step response from the release state, against the transistor run's, edge by edge."""
+    reference = np.asarray(history["reference_s"], dtype=float)
+    transistor = np.asarray(history["error_s"], dtype=float)
+    loop = from_release(parameters, state, reference[0])
+    trace = loop.advance(reference[-1] + 0.5 / parameters.f_ref)
+    errors = measure.phase_error(trace.reference, trace.divider, period=1 / parameters.f_ref)
+    if not np.allclose(trace.reference[:reference.size], reference, atol=1e-13, rtol=0):
+        raise ValueError("the model's reference edges do not fall on the transistor run's")
+    return errors[:reference.size], measure.agreement_pct(transistor, errors, step=transistor[0])
