@@ -258,8 +258,15 @@ def main(argv=None):
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="reference phase lead at the start")
     parser.add_argument("--behavioural", default="", metavar="BLOCKS",
                         help="blocks, with commas between them, replaced by their stand-ins (bring-up only)")
+    parser.add_argument("--bench", choices=("loop", "model"), default="loop",
+                        help="model: characterisation, calibration and relock on the model alone")
     args = parser.parse_args(argv)
     corner = Corner(os.environ)
+    if args.bench == "model":
+        from noscal7 import model_bench
+
+        model_bench.run(corner)
+        return
     corner.behavioural = [block for block in args.behavioural.split(",") if block]
     if unknown := [block for block in corner.behavioural if block not in BLOCKS]:
         parser.error(f"no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
@@ -369,6 +376,6 @@ def report(corner, wave):
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationFailed, ValueError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
