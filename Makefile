@@ -26,8 +26,8 @@ bench: setup
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) || echo "make bench: rows still open at $(CORNER), see above"
 	@if [ "$(BLOCK)" = ring ]; then $(PYTHON) -m noscal7.plots ring $(call SIM_OUT,ring)/spec/ring/$(CORNER) doc/ring_tuning_$(CORNER).png; fi
 
-# unit tests, then the whole sign-off and the open items
-test: pytest signoff
+# RTL lint, unit tests, then the whole sign-off and the open items
+test: lint pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -47,13 +47,22 @@ lint:
 	TMPDIR=/tmp yosys -q -e "." -l build/lint/yosys.log -p "read_slang $(RTL) -Wextra -Werror --top noscal7_ctrl; hierarchy -top noscal7_ctrl; synth -top noscal7_ctrl; tee -o build/lint/stat.txt stat"
 	@grep -E "cells$$" build/lint/stat.txt | head -1
 
-# controller in Icarus around the model: calibration and lock at one N and mode
+# controller in Icarus around the model of one corner (the blocks characterised there first): calibration and
+# lock at one N and mode. PARAMETERS=file takes a parameter set that is already made, design for the design point.
 N ?= 16
 MODE ?= cal
 PARAMETERS ?=
+CHARACTERISED = build/characterise.$(CORNER)/spec/characterise/$(CORNER)/parameters.json
 
 cal: setup
-	$(PYTHON) -m noscal7.controller --n $(N) --mode $(MODE) $(if $(PARAMETERS),--parameters $(PARAMETERS))
+	@if [ -z "$(PARAMETERS)" ]; then \
+	    rm -rf build/characterise.$(CORNER); \
+	    signoff sim $(CONFIG) characterise --corner $(CORNER) --out build/characterise.$(CORNER) >/dev/null || \
+	        { echo "make cal: the characterisation at $(CORNER) failed, see build/characterise.$(CORNER)"; exit 1; }; \
+	fi
+	$(PYTHON) -m noscal7.controller --n $(N) --mode $(MODE) \
+	    $(if $(filter design,$(PARAMETERS)),,--parameters $(or $(PARAMETERS),$(CHARACTERISED))) \
+	    --folder build/cal/$(CORNER)_n$(N)_$(MODE)
 
 wire2x datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
