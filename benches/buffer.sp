@@ -1,5 +1,6 @@
 * noscal7 buffer duty-cycle testbench
 
+.include ../spice/bias.sp
 .include ../spice/ldo.sp
 .include ../spice/ring.sp
 .include ../spice/buffer.sp
@@ -10,15 +11,20 @@
 Vdd vdd 0 {vdd}
 Vbuf vdd_buf 0 {vdd}
 Vctrl vctrl 0 {vdd/2}
-Ibias vdd ibias 10u $ stand-in for the bias block mirror
 Rhalf1 vdd half 10k
 Rhalf2 half 0 10k
 
+* bias block, its pump output into the pump's input diode
+Xbias ibias_pump ibias_ldo vcm vdd 0 bias
+Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ pump bias input
+Cw_ibias_pump ibias_pump 0 {0.2f*60*wire_scale} $ 60 um
+Cw_vcm vcm 0 {0.2f*40*wire_scale} $ 40 um
+
 * oscillator near 4 GHz, band 6
-Xldo vctrl vreg ibias vdd 0 ldo
+Xldo vctrl vreg ibias_ldo vdd 0 ldo
 Xring vreg 0 0 vdd vdd 0 n1 n2 n3 0 ring
 Cw_vreg vreg 0 {0.2f*10*wire_scale} $ 10 um
-Cw_ibias ibias 0 {0.2f*30*wire_scale} $ 30 um
+Cw_ibias_ldo ibias_ldo 0 {0.2f*60*wire_scale} $ 60 um
 Cw_n1 n1 0 {0.2f*5*wire_scale} $ 5 um
 Cw_n2 n2 0 {0.15f*wire_scale}
 Cw_n3 n3 0 {0.15f*wire_scale}
@@ -45,34 +51,12 @@ Cfcnt fcnt 0 1f $ counter flip-flop input
 .tran 1p 7n
 
 .control
+set wr_singlescale
+set wr_vecnames
 run
 
-* ten whole cycles after 3 ns of settling
-let high = 0
-let period = 0
-let cycle = 1
-while cycle < 11
-  meas tran t_rise when v(ck_out)=v(half) rise=$&cycle td=3n
-  meas tran t_fall when v(ck_out)=v(half) fall=$&cycle td=3n
-  if t_fall < t_rise
-    let next = cycle + 1
-    meas tran t_fall when v(ck_out)=v(half) fall=$&next td=3n
-  end
-  let next = cycle + 1
-  meas tran t_next when v(ck_out)=v(half) rise=$&next td=3n
-  let high = high + t_fall - t_rise
-  let period = period + t_next - t_rise
-  let cycle = cycle + 1
-end
-let duty_pct = 100 * high / period
-let f_ghz = 10 / period / 1e9
-
-* buffer supply power over the same cycles
-meas tran t_first when v(ck_out)=v(half) rise=1 td=3n
-meas tran t_last when v(ck_out)=v(half) rise=11 td=3n
-meas tran i_buf avg i(vbuf) from=t_first to=t_last
-let power_mw = -1000 * i_buf * v(vdd_buf)[0]
-print duty_pct f_ghz power_mw
+* The post script times ten whole cycles after 3 ns of settling and fails on missing edges.
+wrdata buffer.txt v(ck_out) v(half) v(vdd_buf) i(vbuf)
 .endc
 
 .end

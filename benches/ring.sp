@@ -1,20 +1,28 @@
 * noscal7 ring, band bank and regulator testbench
 
+.include ../spice/bias.sp
 .include ../spice/ldo.sp
 .include ../spice/ring.sp
 .include ../spice/buffer.sp
+.include ../spice/divcell.sp
+.include ../spice/divider.sp
 
-.param b4=0 b3=0 b2=0 b1=0 b0=0 push=0
-.param end1=6n end2=10n end3=14n
+.param b4=0 b3=0 b2=0 b1=0 b0=0
+.param off0=0 off1=0 off2=0 off3=0 off4=0
+.param end0=6n end1=9n end2=12n end3=15n tpush=1
 
 * supplies and bias
-Vdd vdd 0 pwl(0 {vdd} {end2} {vdd} {end2+0.1n} {vdd*(1+0.01*push)})
-Ibias vdd ibias 10u $ stand-in for the bias block mirror
+Vdd vdd 0 pwl(0 {vdd} {tpush} {vdd} {tpush+0.1n} {1.01*vdd})
+Xbias ibias_pump ibias_ldo vcm vdd 0 bias
+Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ pump bias input
+Cw_ibias_pump ibias_pump 0 {0.2f*60*wire_scale} $ 60 um
+Cw_ibias_ldo ibias_ldo 0 {0.2f*60*wire_scale} $ 60 um
+Cw_vcm vcm 0 {0.2f*40*wire_scale} $ 40 um
 
-* control voltage, four levels a run, held at vcm when push = 1
-.param swing={0.1*(1-push)}
-Vctrl vctrl 0 pwl(0 {vdd/2-swing} {end1} {vdd/2-swing} {end1+0.1n} {vdd/2} {end2} {vdd/2}
-+ {end2+0.1n} {vdd/2+swing/2} {end3} {vdd/2+swing/2} {end3+0.1n} {vdd/2+swing})
+* control voltage, five levels a run
+Vctrl vctrl 0 pwl(0 {vdd/2+off0} {end0} {vdd/2+off0} {end0+0.1n} {vdd/2+off1} {end1} {vdd/2+off1}
++ {end1+0.1n} {vdd/2+off2} {end2} {vdd/2+off2} {end2+0.1n} {vdd/2+off3} {end3} {vdd/2+off3}
++ {end3+0.1n} {vdd/2+off4})
 
 * band code
 Vb4 band4 0 {vdd*b4}
@@ -24,11 +32,15 @@ Vb1 band1 0 {vdd*b1}
 Vb0 band0 0 {vdd*b0}
 
 * regulator, ring and buffer
-Xldo vctrl vreg ibias vdd 0 ldo
+Xldo vctrl vreg ibias_ldo vdd 0 ldo
 Xring vreg band4 band3 band2 band1 band0 n1 n2 n3 0 ring
 Xbuf n1 ck_out ck_div vdd 0 buffer
 Cadc ck_out 0 50f
-Cdiv ck_div 0 2f $ stand-in for the divider input
+
+* divider at N = 16, its outputs loaded by the detector and counter inputs
+Xdiv ck_div vdd 0 0 0 0 fdiv fcnt vdd 0 divider
+Cpfd fdiv 0 1f
+Cfcnt fcnt 0 1f
 
 * wires
 Cw_vctrl vctrl 0 {0.2f*40*wire_scale} $ 40 um
@@ -38,37 +50,62 @@ Cw_n2 n2 0 {0.15f*wire_scale}
 Cw_n3 n3 0 {0.15f*wire_scale}
 Cw_ck_out ck_out 0 {0.2f*10*wire_scale} $ 10 um
 Cw_ck_div ck_div 0 {0.2f*15*wire_scale} $ 15 um
+Cw_fdiv fdiv 0 {0.2f*30*wire_scale} $ 30 um
 
 * The operating point leaves the ring at its balance point, so a short pulse starts it.
 Ikick 0 n1 pulse(0 500u 0 10p 10p 40p 1)
 
-.control
-* Each level settles, then one period is timed from the first crossing of either sign.
-* The windows grow with the band code and hold 1.5 periods of the slowest case (ss, -40 C).
-* Level ends sit on a 20 ps grid, a multiple of the time step, because a stop time off that
-* grid once aborted a run with a too-small time step at the very end.
-let settle = vector(4)
-let settle[0] = 3.3e-9
-let settle[1] = 3.2e-9
-let settle[2] = 2.5e-9
-let settle[3] = 2.5e-9
-let window = vector(4)
-let window[0] = 1.1e-9
-let window[1] = 0.45e-9
-let window[2] = 0.38e-9
-let window[3] = 0.34e-9
-let start = vector(4)
-let finish = vector(4)
-let f_bot = vector(32)
-let f_mid = vector(32)
-let f_hi = vector(32)
-let f_top = vector(32)
-let f = vector(4)
+* The divider's dynamic stages have no DC state with ck_div at mid-rail, so ck_div is held
+* low for the operating point only.
+.ic v(ck_div)=0
 
-echo vctrl_offset_v0 = -0.1
-echo vctrl_offset_v1 = 0
-echo vctrl_offset_v2 = 0.05
-echo vctrl_offset_v3 = 0.1
+.control
+* The deck only writes waveforms and level windows, and the post script measures them, so a
+* stalled level fails there instead of borrowing edges from the next level.
+* Each window holds 1.5 periods of the slowest case (ss, -40 C) and grows with the band code.
+* Level ends sit on a 12 ps grid, a multiple of both time steps, because a stop time off that
+* grid once aborted a run with a too-small time step at the very end.
+set wr_singlescale
+set wr_vecnames
+echo band offset start stop > levels.txt
+let offset = vector(5)
+let offset[0] = -0.1
+let offset[1] = -0.06
+let offset[2] = 0
+let offset[3] = 0.06
+let offset[4] = 0.1
+let value = offset[0]
+alterparam off0 = $&value
+let value = offset[1]
+alterparam off1 = $&value
+let value = offset[2]
+alterparam off2 = $&value
+let value = offset[3]
+alterparam off3 = $&value
+let value = offset[4]
+alterparam off4 = $&value
+let settle = vector(5)
+let settle[0] = 3.3e-9
+let settle[1] = 2.5e-9
+let settle[2] = 2.8e-9
+let settle[3] = 2.8e-9
+let settle[4] = 2.5e-9
+let window = vector(5)
+let window[0] = 1.1e-9
+let window[1] = 0.6e-9
+let window[2] = 0.45e-9
+let window[3] = 0.36e-9
+let window[4] = 0.34e-9
+let start = vector(5)
+let finish = vector(5)
+let f_mid = vector(32)
+
+* A 4 ps step keeps every frequency within 0.2 % of a 1 ps run. Below 0 C we use 3 ps, because
+* at ff and -40 C a Newton iterate overflows inside a divider cell at 4 ps.
+let step = 4e-12
+if $temp < 0
+  let step = 3e-12
+end
 
 let code = 0
 while code < 32
@@ -83,80 +120,56 @@ while code < 32
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
 
+  * level windows
   let stretch = 1 + 0.075*code
-  let slot = 0
+  let level = 0
   let elapsed = 0
-  while slot < 4
-    let start[slot] = elapsed + settle[slot]
-    let finish[slot] = ceil((start[slot] + window[slot]*stretch)/2e-11)*2e-11
-    let elapsed = finish[slot] + 0.1e-9
-    let slot = slot + 1
+  while level < 5
+    let start[level] = elapsed + settle[level]
+    let finish[level] = ceil((start[level] + window[level]*stretch)/1.2e-11)*1.2e-11
+    let elapsed = finish[level] + 0.1e-9
+    let level = level + 1
   end
-  let end1 = finish[0]
-  let end2 = finish[1]
-  let end3 = finish[2]
-  let stop = finish[3] + 0.06e-9
+  let end0 = finish[0]
+  let end1 = finish[1]
+  let end2 = finish[2]
+  let end3 = finish[3]
+  let stop = finish[4] + 0.06e-9
+  alterparam end0 = $&end0
   alterparam end1 = $&end1
   alterparam end2 = $&end2
   alterparam end3 = $&end3
   reset
 
-  * A 4 ps step keeps every frequency within 0.2 % of a 1 ps run and the 33 runs within 5 CPU-minutes.
-  tran 4p $&stop
+  tran $&step $&stop
 
-  let slot = 0
-  while slot < 4
-    let from = start[slot]
-    meas tran t_first when v(n1)=v(n2) cross=1 td=$&from
-    meas tran t_second when v(n1)=v(n2) cross=3 td=$&from
-    let f[slot] = 1e-9/(t_second - t_first)
-    let slot = slot + 1
+  * waveform and windows for the post script
+  let level = 0
+  while level < 5
+    let value = offset[level]
+    let from = start[level]
+    let to = finish[level]
+    echo $&code $&value $&from $&to >> levels.txt
+    let level = level + 1
   end
-  let f_bot[code] = f[0]
-  let f_mid[code] = f[1]
-  let f_hi[code] = f[2]
-  let f_top[code] = f[3]
-  let fm = f[1]
   if code < 10
-    echo band_0{$&code}_ghz = $&fm
+    wrdata band0{$&code}.txt v(n1) v(n2) v(vctrl)
   else
-    echo band_{$&code}_ghz = $&fm
+    wrdata band{$&code}.txt v(n1) v(n2) v(vctrl)
   end
 
-  * tuning table for the plot
-  let slot = 0
-  while slot < 4
-    let fs = f[slot]
-    if code < 10
-      echo f_b0{$&code}_v{$&slot}_ghz = $&fs
-    else
-      echo f_b{$&code}_v{$&slot}_ghz = $&fs
-    end
-    let slot = slot + 1
-  end
+  * mid-rail frequency, only to pick the pushing band below
+  let from = start[2]
+  let to = finish[2]
+  meas tran pick_first when v(n1)=v(n2) cross=1 from=$&from to=$&to
+  meas tran pick_third when v(n1)=v(n2) cross=3 from=$&from to=$&to
+  let f_mid[code] = 1e-9/(pick_third - pick_first)
   destroy all
   let code = code + 1
 end
 
-* range, overlap and gain
-let f_low_ghz = f_bot[31]
-let f_high_ghz = f_top[0]
-let midrail_low_ghz = f_mid[31]
-let midrail_high_ghz = f_mid[0]
-let overlap = vector(31)
-let code = 0
-while code < 31
-  let overlap[code] = f_top[code+1] - f_bot[code]
-  let code = code + 1
-end
-let overlap_min_ghz = vecmin(overlap)
-* Kvco is the secant from vcm to vcm + 50 mV, so it includes the regulator gain
-let kvco = (f_hi - f_mid)/0.05
-let kvco_min = vecmin(kvco)
-let kvco_max = vecmax(kvco)
-
 * supply pushing at the band nearest 3.5 GHz
-let pushing_pct_per_pct = vector(1)
+* vctrl stays at vcm and vdd steps up by 1 % between the first and second levels.
 let distance = abs(f_mid - 3.5)
 let nearest = 0
 let code = 0
@@ -176,37 +189,29 @@ alterparam b3 = $&bit3
 alterparam b2 = $&bit2
 alterparam b1 = $&bit1
 alterparam b0 = $&bit0
-alterparam push = 1
+alterparam off0 = 0
+alterparam off1 = 0
+alterparam off2 = 0
+alterparam off3 = 0
+alterparam off4 = 0
 let stretch = 1 + 0.075*nearest
-let slot = 0
-let elapsed = 0
-while slot < 4
-  let start[slot] = elapsed + settle[slot]
-  let finish[slot] = ceil((start[slot] + window[slot]*stretch)/2e-11)*2e-11
-  let elapsed = finish[slot] + 0.1e-9
-  let slot = slot + 1
-end
-let end1 = finish[0]
-let end2 = finish[1]
-let end3 = finish[2]
-alterparam end1 = $&end1
-alterparam end2 = $&end2
-alterparam end3 = $&end3
+let start[0] = settle[0]
+let finish[0] = ceil((start[0] + window[2]*stretch)/1.2e-11)*1.2e-11
+let start[1] = finish[0] + 0.1e-9 + settle[1]
+let finish[1] = ceil((start[1] + window[2]*stretch)/1.2e-11)*1.2e-11
+let tpush = finish[0]
+let stop = finish[1] + 0.06e-9
+alterparam tpush = $&tpush
 reset
-tran 4p $&end3
-
-* vdd steps up by 1 % between the second and third levels, vctrl stays at vcm
+tran $&step $&stop
+wrdata pushing.txt v(n1) v(n2) v(vdd)
+let from = start[0]
+let to = finish[0]
+echo band step start stop > pushing_levels.txt
+echo $&nearest 0 $&from $&to >> pushing_levels.txt
 let from = start[1]
-meas tran t_first when v(n1)=v(n2) cross=1 td=$&from
-meas tran t_second when v(n1)=v(n2) cross=3 td=$&from
-let from = start[2]
-meas tran t_third when v(n1)=v(n2) cross=1 td=$&from
-meas tran t_fourth when v(n1)=v(n2) cross=3 td=$&from
-let pushing_pct_per_pct[0] = 100*((t_second - t_first)/(t_fourth - t_third) - 1)
-destroy all
-
-echo pushing_band = $&nearest
-print f_low_ghz f_high_ghz overlap_min_ghz kvco_min kvco_max midrail_low_ghz midrail_high_ghz pushing_pct_per_pct
+let to = finish[1]
+echo $&nearest 0.01 $&from $&to >> pushing_levels.txt
 .endc
 
 .end

@@ -218,3 +218,102 @@ def frequency(edges):
     elapsed = edges - edges.mean()
     index = np.arange(edges.size) - (edges.size - 1) / 2
     return float(np.dot(elapsed, index) / np.dot(elapsed, elapsed))
+
+
+def window_frequency(time, value, start, stop, swing=0.1):
+    """Frequency in Hz of an oscillation inside [start, stop], from the zero crossings of value.
+
+    value is a difference of two ring nodes, so it crosses zero twice a period. The period is
+    taken over a whole number of periods from the first crossing in the window. Each crossing
+    must be followed by a swing of at least swing/2, the half periods must lie within a quarter
+    period of half, and neither end of the window may go three quarters of a period without a
+    crossing. A ring that stalls or stops inside the window raises ValueError instead of
+    returning the period of whatever edges remain.
+    """
+    time = _trace(time, "time")
+    value = _trace(value, "value")
+    if time.size != value.size:
+        raise ValueError(f"time has {time.size} samples but value has {value.size}")
+    if not start < stop:
+        raise ValueError(f"window start {start:.6g} s must precede stop {stop:.6g} s")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window [{start:.6g}, {stop:.6g}] s lies outside the record [{time[0]:.6g}, {time[-1]:.6g}] s")
+
+    # Crossings of both signs inside the window
+    edges = np.sort(np.concatenate([crossings(time, value, 0.0, "rise"), crossings(time, value, 0.0, "fall")]))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ValueError(f"window [{start:.6g}, {stop:.6g}] s holds {edges.size} crossings, a full period needs 3")
+
+    # Whole periods only, because the two half periods of a ring node pair need not be equal
+    last = 2 * ((edges.size - 1) // 2)
+    period = (edges[last] - edges[0]) / (last // 2)
+
+    # Stall checks
+    if edges[0] - start > 0.75 * period or stop - edges[-1] > 0.75 * period:
+        raise ValueError(f"window [{start:.6g}, {stop:.6g}] s goes most of a period without a crossing at one end")
+    halves = np.diff(edges)
+    if np.any(halves < 0.25 * period) or np.any(halves > 0.75 * period):
+        raise ValueError(f"half periods of {halves.min():.4g} to {halves.max():.4g} s against a period of {period:.4g} s")
+    for left, right in zip(edges[:-1], edges[1:]):
+        inside = (time > left) & (time < right)
+        if not inside.any() or np.max(np.abs(value[inside])) < swing / 2:
+            raise ValueError(f"swing after the crossing at {left:.6g} s stays under {swing / 2:.3g} V")
+    return float(1 / period)
+
+
+def nearest_band(midrail, target):
+    """Index of the band whose mid-rail frequency is nearest the target, the lower index on a tie."""
+    midrail = _trace(midrail, "midrail")
+    if midrail.size == 0:
+        raise ValueError("no bands")
+    return int(np.argmin(np.abs(midrail - target)))
+
+
+def lock_slope(offsets, frequencies, target):
+    """Control offset where one band's tuning curve meets the target, and the curve's slope there.
+
+    offsets are the control levels (rising), frequencies the band's frequency at each. The
+    curve is the parabola through the three levels nearest the crossing, and the slope is its
+    derivative at the crossing, in frequency units per offset unit. Raises ValueError when the
+    band does not reach the target or the curve does not rise through it.
+    """
+    offsets = _trace(offsets, "offsets")
+    frequencies = _trace(frequencies, "frequencies")
+    if offsets.size != frequencies.size or offsets.size < 3:
+        raise ValueError(f"need equal lengths of at least 3, got {offsets.size} and {frequencies.size}")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets must be strictly increasing")
+
+    # Rising segment that holds the target
+    above = np.nonzero((frequencies[:-1] <= target) & (frequencies[1:] >= target))[0]
+    if above.size == 0:
+        raise ValueError(
+            f"the band spans {frequencies.min():.4g} to {frequencies.max():.4g} and does not rise through {target:.4g}"
+        )
+    segment = int(above[0])
+
+    # Three levels around the segment, the outer one on the side nearer the target
+    low, high = segment, segment + 1
+    if low == 0:
+        pick = [0, 1, 2]
+    elif high == offsets.size - 1:
+        pick = [high - 2, high - 1, high]
+    else:
+        share = (target - frequencies[low]) / (frequencies[high] - frequencies[low])
+        pick = [low - 1, low, high] if share < 0.5 else [low, high, high + 1]
+    a, b, c = np.polyfit(offsets[pick], frequencies[pick], 2)
+
+    # Root of the parabola inside the segment
+    roots = np.roots([a, b, c - target])
+    roots = roots[np.isreal(roots)].real
+    lo, hi = offsets[low], offsets[high]
+    span = hi - lo
+    roots = roots[(roots >= lo - 1e-9 * span) & (roots <= hi + 1e-9 * span)]
+    if roots.size == 0:
+        raise ValueError(f"the fitted curve does not meet {target:.4g} between {lo:.4g} and {hi:.4g}")
+    offset = float(roots[0])
+    slope = float(2 * a * offset + b)
+    if not slope > 0:
+        raise ValueError(f"the curve falls at the lock point ({slope:.4g})")
+    return offset, slope

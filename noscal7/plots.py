@@ -38,14 +38,14 @@ def lock(folder, output):
 
 
 def ring(folder, output):
-    """Tuning curves from the ring bench's log lines 'f_bBB_vK_ghz = F' and 'vctrl_offset_vK = V'."""
-    text = (folder / "run.log").read_text(errors="replace")
+    """Tuning curves from the ring bench's post log lines 'f_bBB_vK_ghz = F' and 'vctrl_offset_vK = V'."""
+    text = (folder / "post.log").read_text(errors="replace")
     steps = {int(k): float(v) for k, v in re.findall(r"(?m)^vctrl_offset_v(\d+)\s*=\s*(\S+)", text)}
     curves = {}
     for band, k, value in re.findall(r"(?m)^f_b(\d+)_v(\d+)_ghz\s*=\s*(\S+)", text):
         curves.setdefault(int(band), {})[int(k)] = float(value)
     if not steps or not curves:
-        raise ValueError(f"{folder / 'run.log'} has no tuning table")
+        raise ValueError(f"{folder / 'post.log'} has no tuning table")
     figure, axes = plt.subplots(figsize=(6.4, 4.8))
     for band, points in sorted(curves.items()):
         order = sorted(points)

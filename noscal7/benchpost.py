@@ -1,0 +1,196 @@
+"""Measurements of the ring and buffer benches, from the waveforms their decks leave in the run folder."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from noscal7 import measure
+
+BANDS = 32
+TARGETS_GHZ = (3.0, 3.5, 4.0)
+PUSHING_TARGET_GHZ = 3.5
+OFFSET_SIGMA3_V = 0.06
+KVCO_OFFSET_V = 0.06
+SEARCH_STEP_GHZ = 0.0625
+
+
+def read_levels(path):
+    """Rows 'band value start stop' after a header line, grouped by band in file order."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not rows or rows[0][1][0] != "band":
+        raise ValueError(f"{path}: no header line")
+    levels = {}
+    for number, fields in rows[1:]:
+        if len(fields) != 4:
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected 4")
+        try:
+            band, value, start, stop = (float(field) for field in fields)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric field") from None
+        if band != int(band) or not start < stop:
+            raise ValueError(f"{path}:{number}: bad band or window")
+        levels.setdefault(int(band), []).append((value, start, stop))
+    return levels
+
+
+def level_frequencies(wave, levels, reference, name):
+    """Frequency in GHz of each level, after checking that the reference column sits on the level."""
+    time = wave["time"]
+    difference = wave["v(n1)"] - wave["v(n2)"]
+    base = None
+    result = []
+    for value, start, stop in levels:
+        inside = (time >= start) & (time <= stop)
+        held = wave[reference][inside]
+        if held.size == 0 or np.ptp(held) > 1e-4 * max(1.0, abs(held.mean())):
+            raise ValueError(f"{name}: {reference} is not steady in the window [{start:.6g}, {stop:.6g}] s")
+        if base is None:
+            base = held.mean() - value if reference == "v(vctrl)" else held.mean() / (1 + value)
+        expected = base + value if reference == "v(vctrl)" else base * (1 + value)
+        if abs(held.mean() - expected) > 2e-4:
+            raise ValueError(f"{name}: {reference} reads {held.mean():.5g} V in a window meant for {expected:.5g} V")
+        try:
+            frequency = measure.window_frequency(time, difference, start, stop)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
+        result.append(frequency / 1e9)
+    return result
+
+
+def ring(folder):
+    levels = read_levels(folder / "levels.txt")
+    if sorted(levels) != list(range(BANDS)):
+        raise ValueError(f"{folder / 'levels.txt'}: bands {sorted(levels)}, expected 0 to {BANDS - 1}")
+    offsets = np.array([value for value, _, _ in levels[0]])
+    for band, rows in levels.items():
+        if not np.array_equal([value for value, _, _ in rows], offsets):
+            raise ValueError(f"{folder / 'levels.txt'}: band {band} has other levels than band 0")
+    if np.any(np.diff(offsets) <= 0) or 0.0 not in offsets:
+        raise ValueError(f"{folder / 'levels.txt'}: levels {offsets} must rise through 0")
+    for needed in (-0.1, 0.1, -OFFSET_SIGMA3_V, OFFSET_SIGMA3_V, KVCO_OFFSET_V):
+        if not np.any(np.isclose(offsets, needed)):
+            raise ValueError(f"{folder / 'levels.txt'}: no level at {needed:+g} V")
+
+    def column(offset):
+        return int(np.argmin(np.abs(offsets - offset)))
+
+    # Tuning table
+    table = np.array(
+        [
+            level_frequencies(measure.read_wrdata(folder / f"band{band:02d}.txt"), levels[band], "v(vctrl)", f"band {band}")
+            for band in range(BANDS)
+        ]
+    )
+    for level, offset in enumerate(offsets):
+        print(f"vctrl_offset_v{level} = {offset:g}")
+    for band in range(BANDS):
+        print(f"band_{band:02d}_ghz = {table[band, column(0)]:.6g}")
+        for level in range(offsets.size):
+            print(f"f_b{band:02d}_v{level}_ghz = {table[band, level]:.6g}")
+
+    # Range, overlap and band steps
+    bottom, top = table[:, column(-0.1)], table[:, column(0.1)]
+    midrail = table[:, column(0)]
+    overlap = top[1:] - bottom[:-1]
+    step = midrail[:-1] - midrail[1:]
+    figures = {
+        "f_low_ghz": bottom[-1],
+        "f_high_ghz": top[0],
+        "overlap_min_ghz": overlap.min(),
+        "overlap_margin_min_ghz": (overlap - step - SEARCH_STEP_GHZ).min(),
+        "band_step_max_pct": 100 * (step / midrail[1:]).max(),
+        "midrail_low_ghz": midrail[-1],
+        "midrail_high_ghz": midrail[0],
+        "midrail_low_offset_ghz": table[-1, column(OFFSET_SIGMA3_V)],
+        "midrail_high_offset_ghz": table[0, column(-OFFSET_SIGMA3_V)],
+    }
+
+    # Gain above mid-rail, and at the lock point of the band the search picks
+    kvco = (table[:, column(KVCO_OFFSET_V)] - midrail) / KVCO_OFFSET_V
+    figures["kvco_min"] = kvco.min()
+    figures["kvco_max"] = kvco.max()
+    slopes = []
+    for target in TARGETS_GHZ:
+        band = measure.nearest_band(midrail, target)
+        try:
+            offset, slope = measure.lock_slope(offsets, table[band], target)
+        except ValueError as error:
+            raise ValueError(f"band {band} at {target} GHz: {error}") from None
+        tag = f"{target:.1f}".replace(".", "p")
+        print(f"lock_band_{tag} = {band}")
+        print(f"lock_offset_{tag}_mv = {1e3 * offset:.4g}")
+        print(f"kvco_lock_{tag} = {slope:.5g}")
+        slopes.append(slope)
+    figures["kvco_lock_min"] = min(slopes)
+    figures["kvco_lock_max"] = max(slopes)
+
+    # Supply pushing at the band nearest 3.5 GHz
+    pushing = read_levels(folder / "pushing_levels.txt")
+    nearest = measure.nearest_band(midrail, PUSHING_TARGET_GHZ)
+    if list(pushing) != [nearest] or len(pushing[nearest]) != 2:
+        raise ValueError(f"pushing ran in band {list(pushing)}, but band {nearest} is nearest {PUSHING_TARGET_GHZ} GHz")
+    before, after = level_frequencies(measure.read_wrdata(folder / "pushing.txt"), pushing[nearest], "v(vdd)", "pushing")
+    supply_pct = 100 * pushing[nearest][1][0]
+    print(f"pushing_band = {nearest}")
+    figures["pushing_pct_per_pct"] = 100 * (after / before - 1) / supply_pct
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def buffer(folder, cycles=10, settle=3e-9):
+    wave = measure.read_wrdata(folder / "buffer.txt")
+    time = wave["time"]
+    half = wave["v(half)"]
+    if np.ptp(half) > 1e-3:
+        raise ValueError("v(half) is not steady")
+    level = float(half.mean())
+
+    # Ten whole cycles from the first rising edge after the settling time
+    rises = measure.crossings(time, wave["v(ck_out)"], level, "rise")
+    falls = measure.crossings(time, wave["v(ck_out)"], level, "fall")
+    rises = rises[rises > settle]
+    if rises.size < cycles + 1:
+        raise ValueError(f"{rises.size} rising edges of ck_out after {settle:.3g} s, {cycles + 1} needed")
+    first, last = rises[0], rises[cycles]
+    falls = falls[(falls > first) & (falls < last)]
+    if falls.size != cycles:
+        raise ValueError(f"{falls.size} falling edges of ck_out in {cycles} cycles")
+    if np.any(falls > rises[1 : cycles + 1]) or np.any(falls < rises[:cycles]):
+        raise ValueError("falling edges of ck_out do not alternate with the rising edges")
+
+    period = last - first
+    duty = 100 * np.sum(falls - rises[:cycles]) / period
+    supply = float(wave["v(vdd_buf)"].mean())
+    power = measure.power_mw(time, wave["i(vbuf)"], supply, first, last)
+    print(f"duty_pct = {duty:.6g}")
+    print(f"f_ghz = {cycles / period / 1e9:.6g}")
+    print(f"power_mw = {power:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["ring", "buffer"])
+    parser.add_argument("folder", nargs="?", type=pathlib.Path, help="run folder, default $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("benchpost: no run folder given and SIGNOFF_DIR is not set")
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        sys.exit(f"benchpost: {folder} is not a run folder")
+    try:
+        {"ring": ring, "buffer": buffer}[args.bench](folder)
+    except (ValueError, OSError) as error:
+        sys.exit(f"benchpost {args.bench}: {error}")
+
+
+if __name__ == "__main__":
+    main()
