@@ -14,66 +14,135 @@ Nmn3 n3 n2 vss vss nmos_slvt l=20n nfin=250
 * fixed MOS load
 * The base load is gate capacitance rather than an ideal capacitor, so it tracks the inverters
 * over process and temperature and narrows the ss-to-ff spread the bank has to cover.
-Ncp1 vreg n1 vreg vreg pmos_slvt l=40n nfin=2200 $ 0.2 pF when inverted, paired for equal rise and fall
-Ncn1 vss n1 vss vss nmos_slvt l=40n nfin=2200
-Ncp2 vreg n2 vreg vreg pmos_slvt l=40n nfin=2200
-Ncn2 vss n2 vss vss nmos_slvt l=40n nfin=2200
-Ncp3 vreg n3 vreg vreg pmos_slvt l=40n nfin=2200
-Ncn3 vss n3 vss vss nmos_slvt l=40n nfin=2200
+Ncp1 vreg n1 vreg vreg pmos_slvt l=40n nfin=1500 $ sets band 0, paired for equal rise and fall
+Ncn1 vss n1 vss vss nmos_slvt l=40n nfin=1500
+Ncp2 vreg n2 vreg vreg pmos_slvt l=40n nfin=1500
+Ncn2 vss n2 vss vss nmos_slvt l=40n nfin=1500
+Ncp3 vreg n3 vreg vreg pmos_slvt l=40n nfin=1500
+Ncn3 vss n3 vss vss nmos_slvt l=40n nfin=1500
 
-* band bank on n1
-Cb4_1 n1 b4_1 {384f*cap_scale} $ 24 fF unit, 6.5 % band 0 step at tt
-Cb3_1 n1 b3_1 {192f*cap_scale}
-Cb2_1 n1 b2_1 {96f*cap_scale}
-Cb1_1 n1 b1_1 {48f*cap_scale}
-Cb0_1 n1 b0_1 {24f*cap_scale}
-Nsw4_1 b4_1 band4 vss vss nmos_slvt l=20n nfin=960 $ 60 fins a unit, Ron*C = 2 ps
-Nsw3_1 b3_1 band3 vss vss nmos_slvt l=20n nfin=480
-Nsw2_1 b2_1 band2 vss vss nmos_slvt l=20n nfin=240
-Nsw1_1 b1_1 band1 vss vss nmos_slvt l=20n nfin=120
-Nsw0_1 b0_1 band0 vss vss nmos_slvt l=20n nfin=60
+* band code on the ring supply
+* The PMOS bank switches need the code inverted and at vreg, so their gates swing exactly to their
+* sources. The inputs come from the controller at vdd, which is above vreg, so these stay off or on fully.
+Nip4 bandb4 band4 vreg vreg pmos_slvt l=20n nfin=4 $ static
+Nin4 bandb4 band4 vss vss nmos_slvt l=20n nfin=4
+Nip3 bandb3 band3 vreg vreg pmos_slvt l=20n nfin=4 $ static
+Nin3 bandb3 band3 vss vss nmos_slvt l=20n nfin=4
+Nip2 bandb2 band2 vreg vreg pmos_slvt l=20n nfin=4 $ static
+Nin2 bandb2 band2 vss vss nmos_slvt l=20n nfin=4
+Nip1 bandb1 band1 vreg vreg pmos_slvt l=20n nfin=4 $ static
+Nin1 bandb1 band1 vss vss nmos_slvt l=20n nfin=4
+Nip0 bandb0 band0 vreg vreg pmos_slvt l=20n nfin=4 $ static
+Nin0 bandb0 band0 vss vss nmos_slvt l=20n nfin=4
 
-* band bank on n2
-Cb4_2 n2 b4_2 {384f*cap_scale}
-Cb3_2 n2 b3_2 {192f*cap_scale}
-Cb2_2 n2 b2_2 {96f*cap_scale}
-Cb1_2 n2 b1_2 {48f*cap_scale}
-Cb0_2 n2 b0_2 {24f*cap_scale}
-Nsw4_2 b4_2 band4 vss vss nmos_slvt l=20n nfin=960
-Nsw3_2 b3_2 band3 vss vss nmos_slvt l=20n nfin=480
-Nsw2_2 b2_2 band2 vss vss nmos_slvt l=20n nfin=240
-Nsw1_2 b1_2 band1 vss vss nmos_slvt l=20n nfin=120
-Nsw0_2 b0_2 band0 vss vss nmos_slvt l=20n nfin=60
+* band bank
+* The bank is gate capacitance too, paired like the base load and switched to its own rail on each
+* side. An ideal bank moved 20 % with the passive corner on top of the ring's own spread, so band 31 at
+* ff, -40 C sat 50 % above its tt value while band 0 moved 18 %, and the cover with the vcm offset
+* could not hold at both ends within 8 % steps.
+* on n1
+Nbn4_1 bn4_1 n1 bn4_1 vss nmos_slvt l=40n nfin=3040 $ 190 fins a unit, 7.5 % step at band 0
+Nbp4_1 bp4_1 n1 bp4_1 vreg pmos_slvt l=40n nfin=3040
+Nsn4_1 bn4_1 band4 vss vss nmos_slvt l=20n nfin=960 $ 60 fins a unit
+Nsp4_1 bp4_1 bandb4 vreg vreg pmos_slvt l=20n nfin=1920 $ twice the NMOS, because its gate drive is only vreg
+Nbn3_1 bn3_1 n1 bn3_1 vss nmos_slvt l=40n nfin=1520
+Nbp3_1 bp3_1 n1 bp3_1 vreg pmos_slvt l=40n nfin=1520
+Nsn3_1 bn3_1 band3 vss vss nmos_slvt l=20n nfin=480
+Nsp3_1 bp3_1 bandb3 vreg vreg pmos_slvt l=20n nfin=960
+Nbn2_1 bn2_1 n1 bn2_1 vss nmos_slvt l=40n nfin=760
+Nbp2_1 bp2_1 n1 bp2_1 vreg pmos_slvt l=40n nfin=760
+Nsn2_1 bn2_1 band2 vss vss nmos_slvt l=20n nfin=240
+Nsp2_1 bp2_1 bandb2 vreg vreg pmos_slvt l=20n nfin=480
+Nbn1_1 bn1_1 n1 bn1_1 vss nmos_slvt l=40n nfin=380
+Nbp1_1 bp1_1 n1 bp1_1 vreg pmos_slvt l=40n nfin=380
+Nsn1_1 bn1_1 band1 vss vss nmos_slvt l=20n nfin=120
+Nsp1_1 bp1_1 bandb1 vreg vreg pmos_slvt l=20n nfin=240
+Nbn0_1 bn0_1 n1 bn0_1 vss nmos_slvt l=40n nfin=190
+Nbp0_1 bp0_1 n1 bp0_1 vreg pmos_slvt l=40n nfin=190
+Nsn0_1 bn0_1 band0 vss vss nmos_slvt l=20n nfin=60
+Nsp0_1 bp0_1 bandb0 vreg vreg pmos_slvt l=20n nfin=120
 
-* band bank on n3
-Cb4_3 n3 b4_3 {384f*cap_scale}
-Cb3_3 n3 b3_3 {192f*cap_scale}
-Cb2_3 n3 b2_3 {96f*cap_scale}
-Cb1_3 n3 b1_3 {48f*cap_scale}
-Cb0_3 n3 b0_3 {24f*cap_scale}
-Nsw4_3 b4_3 band4 vss vss nmos_slvt l=20n nfin=960
-Nsw3_3 b3_3 band3 vss vss nmos_slvt l=20n nfin=480
-Nsw2_3 b2_3 band2 vss vss nmos_slvt l=20n nfin=240
-Nsw1_3 b1_3 band1 vss vss nmos_slvt l=20n nfin=120
-Nsw0_3 b0_3 band0 vss vss nmos_slvt l=20n nfin=60
+* on n2
+Nbn4_2 bn4_2 n2 bn4_2 vss nmos_slvt l=40n nfin=3040
+Nbp4_2 bp4_2 n2 bp4_2 vreg pmos_slvt l=40n nfin=3040
+Nsn4_2 bn4_2 band4 vss vss nmos_slvt l=20n nfin=960
+Nsp4_2 bp4_2 bandb4 vreg vreg pmos_slvt l=20n nfin=1920
+Nbn3_2 bn3_2 n2 bn3_2 vss nmos_slvt l=40n nfin=1520
+Nbp3_2 bp3_2 n2 bp3_2 vreg pmos_slvt l=40n nfin=1520
+Nsn3_2 bn3_2 band3 vss vss nmos_slvt l=20n nfin=480
+Nsp3_2 bp3_2 bandb3 vreg vreg pmos_slvt l=20n nfin=960
+Nbn2_2 bn2_2 n2 bn2_2 vss nmos_slvt l=40n nfin=760
+Nbp2_2 bp2_2 n2 bp2_2 vreg pmos_slvt l=40n nfin=760
+Nsn2_2 bn2_2 band2 vss vss nmos_slvt l=20n nfin=240
+Nsp2_2 bp2_2 bandb2 vreg vreg pmos_slvt l=20n nfin=480
+Nbn1_2 bn1_2 n2 bn1_2 vss nmos_slvt l=40n nfin=380
+Nbp1_2 bp1_2 n2 bp1_2 vreg pmos_slvt l=40n nfin=380
+Nsn1_2 bn1_2 band1 vss vss nmos_slvt l=20n nfin=120
+Nsp1_2 bp1_2 bandb1 vreg vreg pmos_slvt l=20n nfin=240
+Nbn0_2 bn0_2 n2 bn0_2 vss nmos_slvt l=40n nfin=190
+Nbp0_2 bp0_2 n2 bp0_2 vreg pmos_slvt l=40n nfin=190
+Nsn0_2 bn0_2 band0 vss vss nmos_slvt l=20n nfin=60
+Nsp0_2 bp0_2 bandb0 vreg vreg pmos_slvt l=20n nfin=120
+
+* on n3
+Nbn4_3 bn4_3 n3 bn4_3 vss nmos_slvt l=40n nfin=3040
+Nbp4_3 bp4_3 n3 bp4_3 vreg pmos_slvt l=40n nfin=3040
+Nsn4_3 bn4_3 band4 vss vss nmos_slvt l=20n nfin=960
+Nsp4_3 bp4_3 bandb4 vreg vreg pmos_slvt l=20n nfin=1920
+Nbn3_3 bn3_3 n3 bn3_3 vss nmos_slvt l=40n nfin=1520
+Nbp3_3 bp3_3 n3 bp3_3 vreg pmos_slvt l=40n nfin=1520
+Nsn3_3 bn3_3 band3 vss vss nmos_slvt l=20n nfin=480
+Nsp3_3 bp3_3 bandb3 vreg vreg pmos_slvt l=20n nfin=960
+Nbn2_3 bn2_3 n3 bn2_3 vss nmos_slvt l=40n nfin=760
+Nbp2_3 bp2_3 n3 bp2_3 vreg pmos_slvt l=40n nfin=760
+Nsn2_3 bn2_3 band2 vss vss nmos_slvt l=20n nfin=240
+Nsp2_3 bp2_3 bandb2 vreg vreg pmos_slvt l=20n nfin=480
+Nbn1_3 bn1_3 n3 bn1_3 vss nmos_slvt l=40n nfin=380
+Nbp1_3 bp1_3 n3 bp1_3 vreg pmos_slvt l=40n nfin=380
+Nsn1_3 bn1_3 band1 vss vss nmos_slvt l=20n nfin=120
+Nsp1_3 bp1_3 bandb1 vreg vreg pmos_slvt l=20n nfin=240
+Nbn0_3 bn0_3 n3 bn0_3 vss nmos_slvt l=40n nfin=190
+Nbp0_3 bp0_3 n3 bp0_3 vreg pmos_slvt l=40n nfin=190
+Nsn0_3 bn0_3 band0 vss vss nmos_slvt l=20n nfin=60
+Nsp0_3 bp0_3 bandb0 vreg vreg pmos_slvt l=20n nfin=120
 
 * wires
 Cw_n1 n1 vss {0.2f*10*wire_scale} $ 10 um along the bank
 Cw_n2 n2 vss {0.2f*10*wire_scale} $ 10 um along the bank
 Cw_n3 n3 vss {0.2f*10*wire_scale} $ 10 um along the bank
-Cw_b4_1 b4_1 vss {0.15f*wire_scale}
-Cw_b3_1 b3_1 vss {0.15f*wire_scale}
-Cw_b2_1 b2_1 vss {0.15f*wire_scale}
-Cw_b1_1 b1_1 vss {0.15f*wire_scale}
-Cw_b0_1 b0_1 vss {0.15f*wire_scale}
-Cw_b4_2 b4_2 vss {0.15f*wire_scale}
-Cw_b3_2 b3_2 vss {0.15f*wire_scale}
-Cw_b2_2 b2_2 vss {0.15f*wire_scale}
-Cw_b1_2 b1_2 vss {0.15f*wire_scale}
-Cw_b0_2 b0_2 vss {0.15f*wire_scale}
-Cw_b4_3 b4_3 vss {0.15f*wire_scale}
-Cw_b3_3 b3_3 vss {0.15f*wire_scale}
-Cw_b2_3 b2_3 vss {0.15f*wire_scale}
-Cw_b1_3 b1_3 vss {0.15f*wire_scale}
-Cw_b0_3 b0_3 vss {0.15f*wire_scale}
+Cw_bandb4 bandb4 vss {0.2f*30*wire_scale} $ 30 um to the switches
+Cw_bandb3 bandb3 vss {0.2f*30*wire_scale} $ 30 um to the switches
+Cw_bandb2 bandb2 vss {0.2f*30*wire_scale} $ 30 um to the switches
+Cw_bandb1 bandb1 vss {0.2f*30*wire_scale} $ 30 um to the switches
+Cw_bandb0 bandb0 vss {0.2f*30*wire_scale} $ 30 um to the switches
+Cw_bn4_1 bn4_1 vss {0.15f*wire_scale}
+Cw_bp4_1 bp4_1 vss {0.15f*wire_scale}
+Cw_bn3_1 bn3_1 vss {0.15f*wire_scale}
+Cw_bp3_1 bp3_1 vss {0.15f*wire_scale}
+Cw_bn2_1 bn2_1 vss {0.15f*wire_scale}
+Cw_bp2_1 bp2_1 vss {0.15f*wire_scale}
+Cw_bn1_1 bn1_1 vss {0.15f*wire_scale}
+Cw_bp1_1 bp1_1 vss {0.15f*wire_scale}
+Cw_bn0_1 bn0_1 vss {0.15f*wire_scale}
+Cw_bp0_1 bp0_1 vss {0.15f*wire_scale}
+Cw_bn4_2 bn4_2 vss {0.15f*wire_scale}
+Cw_bp4_2 bp4_2 vss {0.15f*wire_scale}
+Cw_bn3_2 bn3_2 vss {0.15f*wire_scale}
+Cw_bp3_2 bp3_2 vss {0.15f*wire_scale}
+Cw_bn2_2 bn2_2 vss {0.15f*wire_scale}
+Cw_bp2_2 bp2_2 vss {0.15f*wire_scale}
+Cw_bn1_2 bn1_2 vss {0.15f*wire_scale}
+Cw_bp1_2 bp1_2 vss {0.15f*wire_scale}
+Cw_bn0_2 bn0_2 vss {0.15f*wire_scale}
+Cw_bp0_2 bp0_2 vss {0.15f*wire_scale}
+Cw_bn4_3 bn4_3 vss {0.15f*wire_scale}
+Cw_bp4_3 bp4_3 vss {0.15f*wire_scale}
+Cw_bn3_3 bn3_3 vss {0.15f*wire_scale}
+Cw_bp3_3 bp3_3 vss {0.15f*wire_scale}
+Cw_bn2_3 bn2_3 vss {0.15f*wire_scale}
+Cw_bp2_3 bp2_3 vss {0.15f*wire_scale}
+Cw_bn1_3 bn1_3 vss {0.15f*wire_scale}
+Cw_bp1_3 bp1_3 vss {0.15f*wire_scale}
+Cw_bn0_3 bn0_3 vss {0.15f*wire_scale}
+Cw_bp0_3 bp0_3 vss {0.15f*wire_scale}
 .ends ring
