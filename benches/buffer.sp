@@ -20,9 +20,9 @@ Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ pump bias input
 Cw_ibias_pump ibias_pump 0 {0.2f*60*wire_scale} $ 60 um
 Cw_vcm vcm 0 {0.2f*40*wire_scale} $ 40 um
 
-* oscillator near 4 GHz, band 6
-Xldo vctrl vreg ibias_ldo vdd 0 ldo
-Xring vreg 0 0 vdd vdd 0 n1 n2 n3 0 ring
+* oscillator near 4 GHz, band 10
+Xldo vctrl vcm vreg ibias_ldo vdd 0 ldo
+Xring vreg 0 vdd 0 vdd 0 n1 n2 n3 0 ring
 Cw_vreg vreg 0 {0.2f*10*wire_scale} $ 10 um
 Cw_ibias_ldo ibias_ldo 0 {0.2f*60*wire_scale} $ 60 um
 Cw_n1 n1 0 {0.2f*5*wire_scale} $ 5 um
