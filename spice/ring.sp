@@ -41,7 +41,7 @@ Nin0 bandb0 band0 vss vss nmos_slvt l=20n nfin=4
 * ff, -40 C sat 50 % above its tt value while band 0 moved 18 %, and the cover with the vcm offset
 * could not hold at both ends within 8 % steps.
 * on n1
-Nbn4_1 bn4_1 n1 bn4_1 vss nmos_slvt l=40n nfin=2848 $ 182 fins a unit, STEP % step at band 0
+Nbn4_1 bn4_1 n1 bn4_1 vss nmos_slvt l=40n nfin=2848 $ 178 fins a unit, 7 to 7.9 % step at band 0
 Nbp4_1 bp4_1 n1 bp4_1 vreg pmos_slvt l=40n nfin=2848
 Nsn4_1 bn4_1 band4 vss vss nmos_slvt l=20n nfin=960 $ 60 fins a unit
 Nsp4_1 bp4_1 bandb4 vreg vreg pmos_slvt l=20n nfin=1920 $ twice the NMOS, because its gate drive is only vreg
