@@ -205,5 +205,37 @@ tt, ss and ff, and reran short block decks at one corner at a time.
      - Bias side built: the bias testbench prints ``ir1_ratio``, held within 0.75 to 1.25 by the project row
        ``ilsb_r1_spread`` at every corner at -40 and 125 C. Over the corners, both temperature ends and both
        crossings it reads 0.937 to 1.070 (``signoff sim signoff/noscal7.toml bias``, with ``--corner ss --at
-       temp=-40`` and ``--corner ff --at temp=125 --at vdd=0.665`` for the crossings, schematic). The ring and
-       buffer benches on the real bias, and the bandwidth and phase-margin rows, are not built yet.
+       temp=-40`` and ``--corner ff --at temp=125 --at vdd=0.665`` for the crossings, schematic). Ring and
+       buffer side built: both testbenches feed the LDO from the bias block's ``ibias_ldo`` and its ``vcm``, and the
+       ring testbench loads ``ck_div`` with the divider at N = 16. On the real bias, duty reads 50.00 to 50.78%
+       over tt, ss and ff at -40, 25 and 125 C and 50.19 to 50.78% with doubled wires (``signoff sim
+       signoff/noscal7.toml buffer --corner tt``, then ss and ff, schematic). The ring's own figures are under L6.
+       The bandwidth and phase-margin rows are not built yet.
+   * - L6
+     - Mid-rail cover had almost no margin. ``midrail_cover_low`` read 2.68 GHz at ff, -40 C against 2.7, a small
+       part of the three-sigma vcm and LDO input offset (about 20 mV sigma of vctrl).
+     - moderate
+     - The bank is gate capacitance switched to vss and vreg, so it tracks the ring over process and temperature
+       instead of moving another 20% with the passive corner. Base load and unit were then set for cover with
+       vctrl 60 mV off mid-rail at both ends, with band steps of at most 8%.
+     - Project rows ``midrail_cover_high_offset`` (band 0 at vcm - 60 mV, at least 4.4 GHz) and
+       ``midrail_cover_low_offset`` (band 31 at vcm + 60 mV, at most 2.7 GHz) beside the mid-rail rows, at every
+       corner and temperature on the ring testbench. With the gate-capacitance bank and
+       the new regulator, band 0 at vcm - 60 mV reads 4.48 GHz at ss, -40 C, the tightest case (ring testbench,
+       schematic), and band 31 at vcm + 60 mV reads 2.62 GHz at ff, -40 C (ring testbench with the divider left
+       out, which moves no frequency measurably). Band steps are at most 7.9% and the smallest adjacent overlap
+       exceeds a band step plus 62.5 MHz by 0.86 GHz or more. Other corners and temperatures of the final bank are
+       not run yet. Mismatch samples of the vcm and LDO input pairs are not built yet.
+   * - L7
+     - The ``meas ... when ... cross=N td=`` lines inside the loops of the ring and buffer benches had no upper
+       bound, so a stalled or slow level took its edges from the next one and a failed measure kept the previous
+       band's value.
+     - moderate
+     - Both decks only write waveforms and level windows. A post script times whole periods inside each window,
+       checks that the window sits on its vctrl level, and fails the run on a missing period, a gap of most of a
+       period at either end, uneven half periods or a collapsed swing.
+     - Built: ``tests/test_benchpost.py`` runs a short recorded case in which the ring stops for one level (it must
+       fail there while the levels on either side read 3.0 and 4.0 GHz within 0.02%), a whole synthetic run folder
+       with one stalled band, a ring that stops inside its window, and the buffer's duty with known answers. Every
+       ring and buffer run above went through the same script.
+

@@ -14,6 +14,12 @@ against about 2 s at 4 ps, and the ring's frequency agreed within 0.03% between 
 clean clone took 31 minutes of wall time on this 8-core machine. The loop bench at ff, with its 2 ps steps, is the
 last and longest job.
 
+**The divider load costs the ring bench four times its run time.** Bands 0 and 31 at tt, 25 C took 22 s without
+the divider on ck_div and 84 s with it, and their ten frequencies agreed to five digits, because the buffer runs
+from vdd and shields the ring from the divider. The whole ring bench with the ideal bank took 25 minutes of wall time at
+tt, 25 C and 36 at ff, -40 C with its 3 ps step, on the shared machine. The gate-capacitance bank adds 70 devices,
+and the bench took 31 minutes at ss, -40 C, so its limit is now 45 minutes.
+
 ## Open against the plan
 
 **The transistor phase-step response rings more than the stand-ins'.** From a 43 ps start the error swings to
@@ -23,14 +29,54 @@ predicts. The cause is not found yet. The loop model, fitted to the block benche
 
 **Kvco was 12 to 15 GHz/V at the 4 GHz lock point** with the first regulator, against the plan's 6 to 12. The slvt
 ring follows roughly f = k (vreg - 0.2 V), so with the LDO's gain of 1.25 the gain from vctrl came out near 3.6 f
-per volt. The regulator now has a gain of about 0.8 from vctrl (see the LDO section below). The ring bench, which
-still instantiates the old regulator, has to be rerun on it.
+per volt. The regulator now has a gain of about 0.8 from vctrl (see the LDO section below). The ring bench prints
+the slope where the band that the search picks meets 3.0, 3.5 and 4.0 GHz (`kvco_lock_min`, `kvco_lock_max`), and
+the figures on the new regulator and bank are in the ring section below.
 
-**Band step is 6.5% at band 0** (8.2% at ss), falling to 2.2% at band 31 and 4 to 4.7% between 3 and 4 GHz. With
-4% steps the bank could not cover 3.0 and 4.0 GHz at mid-rail at both ss and ff, because the ring's speed spreads
-by 1.4 to 1.5 times between them and the bank capacitors move another 20% each way. The band search takes the
-nearer of the two bands around the target, so the residual stays within half a step, inside the 8% band check.
-Two project rows hold the mid-rail cover at every corner and temperature.
+**Band step is 7 to 7.9% at band 0** at every corner, falling to about 2% at band 31. With 4% steps the bank could
+not cover 3.0 and 4.0 GHz at mid-rail at both ss and ff, because the ring's speed spreads by 1.4 to 1.5 times
+between them. The band search takes the nearer of the two bands around the target, so the residual stays within
+half a step, inside the 8% band check. Four project rows hold the mid-rail cover at every corner and temperature,
+two of them with vctrl 60 mV off mid-rail.
+
+## Ring and band bank
+
+**Level measurements could borrow edges from the next level.** The ring bench timed each vctrl level with
+`meas ... cross=N td=T` and no upper bound, so a stalled or slow level took its crossings from the next one, and a
+failed measure kept the previous band's value. The deck now writes each band's waveform and the window of every
+level, and the bench's post script (`python3 -m noscal7.benchpost ring`) times whole periods of v(n1) - v(n2)
+inside each window. It fails the run when a window holds less than one period, goes three quarters of a period
+without a crossing at either end, has a half period off by more than a quarter period, or swings less than 50 mV,
+and it checks that vctrl sits on the level meant for the window. The buffer bench's duty and power are timed the
+same way over ten cycles. A short record in which the ring stops for one level must fail (tests/cases), and so
+must a whole synthetic run folder with one stalled band.
+
+**Time step too small at ff and -40 C.** With the divider loading ck_div, the ring bench stopped in band 0 at
+2.5 ns and in band 31 at 3.6 ns at a 4 ps step, the Newton overflow in a divider cell that the loop bench met. At
+3 ps all 33 transients ran clean at ff, -40 C, so the bench steps at 3 ps below 0 C and puts the level ends on a
+12 ps grid, a multiple of both steps.
+
+**Offset cover missed at both ends with the ideal bank.** With vctrl 60 mV off mid-rail (three sigma of the vcm and
+LDO input offset), band 0 read 3.88 GHz at ss, 125 C against at least 4.4, and band 31 read 3.30 GHz at ff, -40 C
+against at most 2.7 (first regulator, real bias). The bank's ideal capacitors move 20% with the passive corner on
+top of the ring's own spread, so band 31 ran 1.53 times faster at ff, -40 C than at tt while band 0 ran only 1.18
+times faster. No 5-bit bank with steps of at most 8% spans that. The bank is now gate capacitance like the base
+load, an NMOS switched to vss and a PMOS switched to vreg on each node and bit, so every band moves with the ring
+(band 31 1.17 and band 0 1.20 times faster at ff, -40 C than at tt). The PMOS switches get the code inverted by small
+inverters on vreg. The gate-capacitance bank also lowers Kvco in the upper bands, because its capacitance grows with
+vreg. The base load went from 2200 to 1350 fins and the unit is 178 fins.
+
+**Offset cover at ss, -40 C.** At ss, -40 C the ring is steepest (about 19 GHz/V at band 0 on the new regulator),
+so band 0 at vcm - 60 mV is the tightest figure. On the first regulator it read 3.85 GHz with the gate-capacitance
+bank. On the new regulator, with the base load at 1350 fins, it reads 4.48 GHz against 4.4, and band 31 at
+vcm + 60 mV reads 2.62 GHz at ff, -40 C against 2.7. Steps are 7.1% at ss, -40 C and 7.9% at ff, -40 C at band 0,
+so there is little room left on either side.
+
+**Kvco at the lock point is above 12 GHz/V at ss, -40 C.** The band that the search picks for 4.0 GHz (band 7)
+has 13.3 GHz/V where it meets the target, and the span over 3.0 to 4.0 GHz is 9.5 to 13.3 GHz/V at ss, -40 C and
+6.4 to 9.4 GHz/V at ff, -40 C. With the ideal bank on the first regulator it was 12.2 to 14.4 at tt and 12.5 to
+15.1 at ff, -40 C. The gate-capacitance bank lowers Kvco in the upper bands, which helps at ff, but ss at -40 C
+reaches 4.0 GHz in a low band where the ring alone is steep. This stays open.
 
 ## Loop
 
