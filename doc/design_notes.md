@@ -72,11 +72,11 @@ bank. On the new regulator, with the base load at 1350 fins, it reads 4.48 GHz a
 vcm + 60 mV reads 2.62 GHz at ff, -40 C against 2.7. Steps are 7.1% at ss, -40 C and 7.9% at ff, -40 C at band 0,
 so there is little room left on either side.
 
-**Kvco at the lock point is above 12 GHz/V at ss, -40 C.** The band that the search picks for 4.0 GHz (band 7)
-has 13.3 GHz/V where it meets the target, and the span over 3.0 to 4.0 GHz is 9.5 to 13.3 GHz/V at ss, -40 C and
-6.4 to 9.4 GHz/V at ff, -40 C. With the ideal bank on the first regulator it was 12.2 to 14.4 at tt and 12.5 to
-15.1 at ff, -40 C. The gate-capacitance bank lowers Kvco in the upper bands, which helps at ff, but ss at -40 C
-reaches 4.0 GHz in a low band where the ring alone is steep. This stays open.
+**Kvco at the lock point spans 5.6 to 13.3 GHz/V.** Over 3.0 to 4.0 GHz it reads 9.5 to 13.3 GHz/V at ss, -40 C,
+5.6 to 7.3 at ss, 125 C and 6.4 to 9.4 at ff, -40 C, against 6 to 12. The band that the search picks for 4.0 GHz
+at ss, -40 C (band 7) is the steep end, and the band for 3.0 GHz at ss, 125 C (band 13) the flat end. With the
+ideal bank on the first regulator it was 12.2 to 14.4 at tt and 12.5 to 15.1 at ff, -40 C. The spread now comes
+from the ring's own temperature dependence at ss, which the bank moves little. It stays open.
 
 ## Loop
 
