@@ -223,7 +223,7 @@ tt, ss and ff, and reran short block decks at one corner at a time.
        corner and temperature on the ring testbench. With the gate-capacitance bank and
        the new regulator, band 0 at vcm - 60 mV reads 4.48 GHz at ss, -40 C, the tightest case (ring testbench,
        schematic), and band 31 at vcm + 60 mV reads 2.62 GHz at ff, -40 C (ring testbench with the divider left
-       out, which moves no frequency measurably). At ss, 125 C (same deck) they read 5.24 and 1.92 GHz. Band steps
+       out, which moves no frequency measurably). At ss, 125 C and tt, 25 C (same deck) they read 5.24 and 1.92 GHz and 5.87 and 2.28 GHz. Band steps
        are at most 7.9% and the smallest adjacent overlap exceeds a band step plus 62.5 MHz by 0.49 GHz or more in
        these runs. The other corners and temperatures of the final bank are not run yet. Mismatch samples of the vcm and LDO input pairs are not built yet.
    * - L7
