@@ -33,14 +33,15 @@ Cadc ck_out 0 50f
 Cw_ck_div ck_div 0 {0.2f*15*wire_scale} $ 15 um
 
 * divider at N = 16, its outputs loaded by the detector and counter inputs
-Xdiv ck_div vdd 0 0 0 0 fdiv fcnt vdd 0 divider
+Xdiv ck_div ck_en vdd 0 0 0 0 fdiv fcnt vdd 0 divider
 Cw_fdiv fdiv 0 {0.2f*30*wire_scale} $ 30 um
 Cpfd fdiv 0 1f $ detector input
 Cfcnt fcnt 0 1f $ counter flip-flop input
 
-* The divider's dynamic stages have no unique DC state with their clock at mid-rail, and at 125 C the
-* operating point fails there. Holding ck_div low for the operating point only gives it one.
-.ic v(ck_div)=0
+* divider clock enable, low at the operating point as in reset and released early
+Vck_en ck_en_drive 0 pwl(0 0 0.5n 0 0.52n {vdd})
+Rck_en ck_en_drive ck_en 1k
+Cw_ck_en ck_en 0 {0.2f*30*wire_scale} $ 30 um from the controller
 
 .tran 1p 7n
 

@@ -27,7 +27,11 @@ vn1 n1 0 pwl(0 0 {209*tper} 0 {209*tper+20p} {vdd} {340*tper} {vdd} {340*tper+20
 vn0 n0 0 pwl(0 0 {150*tper} 0 {150*tper+20p} {vdd} {209*tper} {vdd} {209*tper+20p} 0
 + {272*tper} 0 {272*tper+20p} {vdd} {340*tper} {vdd} {340*tper+20p} 0)
 
-xdiv ck_div n4 n3 n2 n1 n0 fdiv fcnt vdd 0 divider
+* clock enable, released in the low phase of the third clock period as the controller leaves reset
+vck_en ck_en_drive 0 pwl(0 0 {2.1*tper} 0 {2.1*tper+20p} {vdd})
+rck_en ck_en_drive ck_en 1k
+
+xdiv ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd 0 divider
 
 * loads, the PFD with its reference held low and a controller flip-flop stand-in
 vref ref 0 0
@@ -39,6 +43,7 @@ cflop fcnt 0 1f
 Cw_drive0 drive0 0 {0.15f*wire_scale}
 Cw_drive1 drive1 0 {0.15f*wire_scale}
 Cw_ck_div ck_div 0 {0.2f*5*wire_scale} $ 5 um
+Cw_ck_en ck_en 0 {0.2f*30*wire_scale} $ 30 um from the controller
 Cw_fdiv fdiv 0 {0.2f*10*wire_scale} $ 10 um
 Cw_fcnt fcnt 0 {0.2f*10*wire_scale} $ 10 um
 

@@ -135,3 +135,69 @@ Second round
      - One counter on rising and one on falling edges, each with its own synchronised enable, added together, and a
        logic bench sweep of the ``fcnt`` phase reporting the worst bandwidth.
      - Not built yet: logic bench sweep of the ``fcnt`` phase.
+
+Review of the first loop
+------------------------
+
+The first transistor loop and its block benches were reviewed by reading the netlists, logs and waveforms of the
+runs at tt, ss and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The LDO's noise referred to vctrl is 8 to 10 nV/rtHz at 1 MHz, well above the planned 3 nV/rtHz, because
+       its feedback divider is filtered only above 4 MHz. Kvco at lock is 12 to 15 GHz/V against 6 to 12.
+     - serious
+     - Open.
+     - Open.
+   * - L2
+     - The tt lock run was read before it settled. The preset ran 1.7 MHz off 4.0 GHz, the 210 ns run ended with
+       C1 still moving, and the last 16 cycles were mostly the slope of the tail.
+     - serious
+     - Open.
+     - Open.
+   * - L3
+     - The LDO's own loop has 32 to 59 degrees of phase margin over the corners, and its pole figure is a fitted
+       delay, not a pole.
+     - moderate
+     - Open.
+     - Open.
+   * - L4
+     - vcm from a 1 MOhm divider is still 39 to 71 mV low when the first band trial is counted after a cold start.
+     - serious
+     - Open.
+     - Open.
+   * - L5
+     - The bias current spreads about -21% to +31% in I_LSB times R1, and the ring and buffer benches feed the LDO
+       from an ideal 10 uA.
+     - serious
+     - Open.
+     - Open.
+   * - L6
+     - Mid-rail cover at ff, -40 C misses its limit by 20 MHz only, far less than the expected vcm offset.
+     - moderate
+     - Open.
+     - Open.
+   * - L7
+     - The looped ``meas`` lines of the ring and buffer benches have no upper bound, so a slow level can be judged on
+       a neighbour's crossings.
+     - moderate
+     - Open.
+     - Open.
+   * - L8
+     - The divider had no defined state with ck_div high at power-up. The benches hid this with an ``.ic`` on
+       ck_div.
+     - low
+     - A divider input ``ck_en``, low in reset, holds the internal clock of every TSPC cell and of the
+       divide-by-16 ripple low through a NAND2 and an inverter. The ``.ic`` is gone from every bench. The gate
+       costs 12.5 ps of ck_div to fdiv delay at tt.
+     - Built: the buffer bench without the ``.ic`` meets ``duty`` and ``duty_wire2x`` at tt, ss and ff (49.9 to
+       50.9%), the divider bench at tt divides exactly at every N, and the loop bench releases ``ck_en`` 0.5 ns
+       into every deck.

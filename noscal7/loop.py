@@ -1,13 +1,14 @@
 """Loop bench: band search, two-point loop-gain estimate and the transistor lock run at one corner."""
 
 import argparse
+import json
 import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -30,18 +31,23 @@ GAIN_WINDOW_CYCLES = 128
 
 # Lock run
 STEP_PS = 50.0
-LOCK_NS = 210.0
+LOCK_NS = 360.0
+MINIMUM_RUN_NS = 350.0
 STEP_TIME_PS = 4.0
-# At ff and -40 C a Newton iterate in the divider cell overflows the FinFET model with 4 ps steps (NaN at the first
-# falling clock edge, reproduced with one divcell); 2 ps steps run clean
-STEP_TIME_PS_BY_PROCESS = {"ff": 2.0}
+STEP_TIME_PS_BY_PROCESS = {}
 SETTLED_CYCLES = 16
+SETTLE_TOLERANCE_PS = 1.0
 REFBUF_DELAY_PS = 25.0
+
+# Preset: the free-running frequency must be this close to N f_ref before the release
+PRESET_TOLERANCE_HZ = 0.3e6
+ALIGN_ATTEMPTS = 4
 
 # Release: the lock run starts with the override on, which holds the detector's flip-flops clear, and with the
 # pump at code 0. Both are released this long before the first reference edge.
 RELEASE_LEAD_NS = 0.5
 ALIGN_NS = 20.0
+CK_EN_RELEASE_NS = 0.5
 
 SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
                           r"^Undefined parameter|Unable to open", re.I | re.M)
@@ -98,15 +104,15 @@ class Corner:
 
 def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference, initial, stop_ns, saves, clear=None):
     """The whole transistor top at fixed controller outputs. clear maps an output to a PWL that replaces its level."""
-    clear = clear or {}
+    clear = {"ck_en": enable_wave()} | (clear or {})
     levels = dict(zip([f"band{bit}" for bit in reversed(range(BAND_BITS))], bits(band, BAND_BITS)))
     levels |= dict(zip([f"code{bit}" for bit in reversed(range(CODE_BITS))], bits(code, CODE_BITS)))
     levels |= dict(zip([f"n{bit}" for bit in reversed(range(5))], bits(n, 5)))
-    levels |= {"hold": hold, "ovr_en": ovr_en, "ovr_up": ovr_up}
+    levels |= {"hold": hold, "ovr_en": ovr_en, "ovr_up": ovr_up, "ck_en": 1}
     sources = "\n".join(f"v{name} {name}_drive 0 {{vdd*{level}}}\nr{name} {name}_drive {name} 1k"
                          for name, level in levels.items() if name not in clear)
     sources += "".join(f"\nv{name} {name}_drive 0 {wave}\nr{name} {name}_drive {name} 1k" for name, wave in clear.items())
-    ports = " ".join(name for name in levels if name not in ("hold", "ovr_en", "ovr_up"))
+    ports = " ".join(name for name in levels if name not in ("hold", "ovr_en", "ovr_up", "ck_en"))
     conditions = " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items())
     return f"""* noscal7 loop bench: {title}
 .include {corner.header}
@@ -122,10 +128,10 @@ cdecap vdd 0 200p
 {reference}
 rref ref_source ref_in 1k
 
-* controller outputs, static during the run
+* controller outputs
 {sources}
 
-xdut ref_in {ports} hold ovr_en ovr_up ck_out fcnt vdd 0 noscal7
+xdut ref_in {ports} hold ovr_en ovr_up ck_en ck_out fcnt vdd 0 noscal7
 cload ck_out 0 {{50f}}
 cfcnt fcnt 0 {{1f + 0.2f*20*wire_scale}}
 
@@ -147,16 +153,27 @@ def simulate(corner, name, text):
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(text)
-    begun = time.time()
+    begun = child_cpu_seconds()
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
-    seconds = time.time() - begun
+    seconds = child_cpu_seconds() - begun
     output = log.read_text(errors="replace")
     faults = SPICE_ERRORS.findall(output)
     if done.returncode != 0 or faults:
         raise SimulationFailed(f"{name}: ngspice exit {done.returncode}, {faults[:2]}; see {log}")
     print(f"{name}_cpu_s = {seconds:.1f}")
     return output
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds():
+    """CPU time of this bench so far, its own and that of every finished ngspice run."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
 
 
 def release(release_ns, code):
@@ -190,7 +207,7 @@ def held_frequency(corner, name, band, code, ovr_up, stop_ns, vctrl_start):
     vcm = corner.vdd / 2
     controls = f"wrdata {name}.txt v(ck_out) v(xdut.vctrl)\nquit"
     text = deck(corner, name, controls, band, code, N_LOCK, hold=1, ovr_en=1, ovr_up=ovr_up,
-                reference=reference_pulse(corner.vdd), initial=ring_kick(corner, vctrl_start) | {"xdut.xlf.c1": vcm},
+                reference=reference_pulse(corner.vdd), initial=filter_preset(vctrl_start, vcm),
                 stop_ns=stop_ns, saves=["v(ck_out)", "v(xdut.vctrl)"])
     simulate(corner, name, text)
     wave = measure.read_wrdata(corner.folder / f"{name}.txt")
@@ -201,11 +218,14 @@ def held_frequency(corner, name, band, code, ovr_up, stop_ns, vctrl_start):
     return measure.frequency(edges), float(wave["v(xdut.vctrl)"][settled].mean())
 
 
-def ring_kick(corner, vctrl):
-    """Operating-point values: the filter's preset, and ck_div held low until the run starts."""
-    # With ck_div high the divider's cells sit in evaluate with floating dynamic nodes, and the operating point
-    # at ss does not converge. Held low, they precharge.
-    return {"xdut.vctrl": vctrl, "xdut.ck_div": 0.0}
+def filter_preset(vctrl, c1):
+    """Operating-point voltages of the loop filter's two nodes."""
+    return {"xdut.vctrl": vctrl, "xdut.xlf.c1": c1}
+
+
+def enable_wave():
+    """ck_en as the controller drives it: low in reset, so the divider's clock is held low at the operating point."""
+    return f"pwl(0 0 {CK_EN_RELEASE_NS:.4f}n 0 {CK_EN_RELEASE_NS + 0.02:.4f}n {{vdd}})"
 
 
 def band_search(corner):
@@ -252,6 +272,67 @@ def lock_vctrl(gain, target):
     return gain["v_minus"] + (target - gain["f_minus"]) / slope, slope
 
 
+def align(corner, band, vctrl, slope):
+    """Alignment runs: correct the preset along the held slope until the free-running frequency is on target.
+
+    The divider runs from its operating point with the pump idle (override on, code 0). The lock run is the same
+    deck up to the release, so it starts from the last alignment's frequency and divider edges.
+    """
+    target = N_LOCK * F_REF
+    for attempt in range(1, ALIGN_ATTEMPTS + 1):
+        name = f"align{attempt}"
+        controls = f"wrdata {name}.txt v(xdut.fdiv) v(xdut.ck_div)\nquit"
+        simulate(corner, name, deck(corner, "alignment", controls, band, 0, N_LOCK, 0, 1, 1, reference_pulse(corner.vdd),
+                                    filter_preset(vctrl, vctrl), ALIGN_NS, ["v(xdut.fdiv)", "v(xdut.ck_div)"]))
+        wave = measure.read_wrdata(corner.folder / f"{name}.txt")
+        ck_div = measure.crossings(wave["time"], wave["v(xdut.ck_div)"], corner.vdd / 2, "rise")
+        error = measure.frequency(ck_div[ck_div > ALIGN_NS * 0.5e-9]) - target
+        print(f"{name}_vctrl_v = {vctrl:.6f}")
+        print(f"{name}_error_mhz = {error / 1e6:.3f}")
+        if abs(error) <= PRESET_TOLERANCE_HZ:
+            return vctrl, error, wave
+        vctrl -= error / slope
+    raise SimulationFailed(f"preset: the free-running frequency is still {error / 1e6:+.3f} MHz from "
+                           f"{target / 1e9:g} GHz after {ALIGN_ATTEMPTS} alignment runs, "
+                           f"{PRESET_TOLERANCE_HZ / 1e6:g} MHz needed")
+
+
+def lock_stage(corner, band, code, vctrl, frequency_error, alignment, step_ps, lock_ns):
+    """The lock run from the aligned preset. Returns the release state, the phase-error history and the waveform.
+
+    The release state and history are what the loop model needs to start from the same point.
+    """
+    edges = measure.crossings(alignment["time"], alignment["v(xdut.fdiv)"], corner.vdd / 2, "rise")
+    edge_ns = first_regular_edge(edges, N_LOCK / (N_LOCK * F_REF)) * 1e9
+    release_ns = edge_ns - step_ps / 1e3 - RELEASE_LEAD_NS
+
+    # At the release the override drops and the pump takes its code, as the controller does it, and the first
+    # reference edge leads the divider by the step
+    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(ck_out)", "v(xdut.ck_div)", "v(xdut.vctrl)", "v(xdut.xlf.c1)",
+             "i(vsupply)"]
+    controls = "wrdata lock.txt " + " ".join(saves) + "\nquit"
+    reference = reference_pulse(corner.vdd, edge_ns - (step_ps + REFBUF_DELAY_PS) / 1e3)
+    simulate(corner, "lock", deck(corner, "lock run", controls, band, 0, N_LOCK, 0, 1, 1, reference,
+                                  filter_preset(vctrl, vctrl), release_ns + lock_ns, saves, release(release_ns, code)))
+    wave = measure.read_wrdata(corner.folder / "lock.txt")
+
+    # Every reference edge must find its divider edge, or the loop slipped a cycle
+    time_s = wave["time"]
+    ref = measure.crossings(time_s, wave["v(xdut.ref)"], corner.vdd / 2, "rise")
+    fdiv = measure.crossings(time_s, wave["v(xdut.fdiv)"], corner.vdd / 2, "rise")
+    errors = measure.phase_error(ref, fdiv, period=1 / F_REF)
+
+    released = release_ns * 1e-9
+    state = {"band": band, "code": code, "n": N_LOCK,
+             "vctrl": float(np.interp(released, time_s, wave["v(xdut.vctrl)"])),
+             "c1": float(np.interp(released, time_s, wave["v(xdut.xlf.c1)"])),
+             "frequency_error_hz": float(frequency_error), "phase_error_s": float(errors[0]), "time_s": released}
+    history = {"reference_s": ref, "error_s": errors}
+    record = state | {"reference_s": ref.tolist(), "error_s": errors.tolist()}
+    (corner.folder / "release_state.json").write_text(json.dumps(record, indent=1) + "\n")
+    return state, history, wave
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lock-ns", type=float, default=LOCK_NS, help="length of the lock run after the release")
@@ -265,8 +346,8 @@ def main(argv=None):
         parser.error(f"no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
     if corner.behavioural:
         print(f"note: behavioural stand-ins for {', '.join(corner.behavioural)}; not a transistor run")
-    started = time.time()
     target = N_LOCK * F_REF
+    print(f"time_step_ps = {corner.time_step_ps:g}")
 
     band, table = band_search(corner)
     for trial, frequency in sorted(table.items()):
@@ -290,80 +371,71 @@ def main(argv=None):
     print(f"kvco_held_ghz_per_v = {slope / 1e9:.3f}")
     print(f"vctrl_line_v = {vctrl:.5f}")
 
-    # Alignment: the divider runs from its operating point with the pump idle (override on, code 0), and its
-    # first regular edge is found. The lock run is the same deck up to the release, so its edges fall there too.
-    # The straight line misses the curved tuning law by tens of MHz, so the first alignment also reads the
-    # free-running frequency and the preset is corrected once along the held slope.
-    for attempt in (1, 2):
-        preset = ring_kick(corner, vctrl) | {"xdut.xlf.c1": vctrl}
-        name = f"align{attempt}"
-        controls = f"wrdata {name}.txt v(xdut.fdiv) v(xdut.ck_div)\nquit"
-        simulate(corner, name, deck(corner, "alignment", controls, band, 0, N_LOCK, 0, 1, 1, reference_pulse(corner.vdd),
-                                    preset, ALIGN_NS, ["v(xdut.fdiv)", "v(xdut.ck_div)"]))
-        wave = measure.read_wrdata(corner.folder / f"{name}.txt")
-        ck_div = measure.crossings(wave["time"], wave["v(xdut.ck_div)"], corner.vdd / 2, "rise")
-        free = measure.frequency(ck_div[ck_div > ALIGN_NS * 0.5e-9])
-        print(f"{name}_vctrl_v = {vctrl:.5f}")
-        print(f"{name}_free_ghz = {free / 1e9:.5f}")
-        if attempt == 1:
-            vctrl += (target - free) / slope
-    print(f"vctrl_preset_v = {vctrl:.5f}")
-    edges = measure.crossings(wave["time"], wave["v(xdut.fdiv)"], corner.vdd / 2, "rise")
-    edge_ns = first_regular_edge(edges, N_LOCK / target) * 1e9
-    release_ns = edge_ns - args.step_ps / 1e3 - RELEASE_LEAD_NS
-    print(f"release_ns = {release_ns:.3f}")
-
-    # Lock run: at the release the override drops and the pump takes its code, as the controller does it, and
-    # the first reference edge leads the divider by the step
-    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(ck_out)", "v(xdut.ck_div)", "v(xdut.vctrl)", "v(xdut.xlf.c1)",
-             "i(vsupply)"]
-    controls = "wrdata lock.txt " + " ".join(saves) + "\nquit"
-    reference = reference_pulse(corner.vdd, edge_ns - (args.step_ps + REFBUF_DELAY_PS) / 1e3)
-    simulate(corner, "lock", deck(corner, "lock run", controls, band, 0, N_LOCK, 0, 1, 1, reference, preset,
-                                  release_ns + args.lock_ns, saves, release(release_ns, code)))
-    report(corner, measure.read_wrdata(corner.folder / "lock.txt"))
-    print(f"loop_bench_wall_s = {time.time() - started:.0f}")
+    vctrl, frequency_error, alignment = align(corner, band, vctrl, slope)
+    print(f"vctrl_preset_v = {vctrl:.6f}")
+    state, history, wave = lock_stage(corner, band, code, vctrl, frequency_error, alignment, args.step_ps, args.lock_ns)
+    for key, value in state.items():
+        print(release_figure(key, value))
+    settled = report(corner, wave, state, history)
+    print(f"loop_bench_cpu_s = {cpu_seconds():.0f}")
+    if not settled:
+        raise SimulationFailed("the lock run has not settled by its end (see settled and the window means above)")
 
 
-def report(corner, wave):
+def release_figure(key, value):
+    """One line of the release state, in the units the log uses."""
+    scale, unit = {"vctrl": (1, "_v"), "c1": (1, "_v"), "frequency_error_hz": (1e-6, "_mhz"),
+                   "phase_error_s": (1e12, "_ps"), "time_s": (1e9, "_ns")}.get(key, (1, ""))
+    name = re.sub(r"_(hz|s)$", "", key)
+    if unit:
+        return f"release_{name}{unit} = {value * scale:.6g}"
+    return f"release_{name} = {value}"
+
+
+def report(corner, wave, state, history):
+    """Settling, then the lock figures on the settled part. Returns whether the run settled."""
     half = corner.vdd / 2
     time_s = wave["time"]
-    ref = measure.crossings(time_s, wave["v(xdut.ref)"], half, "rise")
-    fdiv = measure.crossings(time_s, wave["v(xdut.fdiv)"], half, "rise")
-    vco = measure.crossings(time_s, wave["v(ck_out)"], half, "rise")
-    ck_div = measure.crossings(time_s, wave["v(xdut.ck_div)"], half, "rise")
-    print(f"lock_error_ps = {measure.lock_error_ps(ref, fdiv, SETTLED_CYCLES):.3f}")
-
-    window_start = ref[-SETTLED_CYCLES - 1]
-    window_stop = ref[-1]
-    counts = measure.cycles_between(ck_div[(ck_div > window_start) & (ck_div <= window_stop + 1e-9)],
-                                     ref[-SETTLED_CYCLES - 1:])
-    print(f"vco_cycles_per_ref_min = {min(counts)}")
-    print(f"vco_cycles_per_ref_max = {max(counts)}")
-    settled = vco[(vco > window_start) & (vco <= window_stop)]
-    print(f"f_settled_ghz = {measure.frequency(settled) / 1e9:.5f}")
-    print(f"spur_dbc = {measure.spur_dbc(settled, F_REF):.2f}")
-    print(f"power_mw = {measure.power_mw(time_s, wave['i(vsupply)'], corner.vdd, window_start, window_stop):.3f}")
-
-    # Settling history, where every reference edge has its divider edge
-    try:
-        errors = measure.phase_error(ref, fdiv)
-    except ValueError as error:
-        print(f"note: no settling time, the phase history has a slip ({error})")
-        return
+    ref, errors = history["reference_s"], history["error_s"]
     for index, value in enumerate(errors):
         print(f"phase_error_{index:03d}_ps = {value * 1e12:.2f}")
-    print(f"step_ps = {errors[0] * 1e12:.2f}")
-    print(f"lock_mean_ps = {errors[-SETTLED_CYCLES:].mean() * 1e12:.2f}")
 
-    # Settled from the first 16-cycle window whose peak-to-peak stays under the lock row's 10 ps from there on
-    spans = [np.ptp(errors[start:start + SETTLED_CYCLES]) for start in range(len(errors) - SETTLED_CYCLES + 1)]
-    late = [start for start, span in enumerate(spans) if span >= 10e-12]
-    first = late[-1] + 1 if late else 0
-    if first < len(spans):
-        print(f"settle_ns = {(ref[first + SETTLED_CYCLES - 1] - ref[0]) * 1e9:.1f}")
+    # Settling: successive 16-cycle window means within 1 ps, and a run of at least 350 ns
+    run_ns = (time_s[-1] - state["time_s"]) * 1e9
+    print(f"run_after_release_ns = {run_ns:.1f}")
+    settling = measure.settling(ref, errors, SETTLED_CYCLES, SETTLE_TOLERANCE_PS * 1e-12)
+    print(f"window_mean_a_ps = {settling['mean_a'] * 1e12:.3f}")
+    print(f"window_mean_b_ps = {settling['mean_b'] * 1e12:.3f}")
+    settled = settling["settled"] and run_ns >= MINIMUM_RUN_NS
+    print(f"settled = {int(settled)}")
+    if settling["settled"]:
+        print(f"settle_ns = {(settling['time'] - state['time_s']) * 1e9:.1f}")
+        first = min(settling["index"], len(ref) - SETTLED_CYCLES - 1)
     else:
-        print("note: the 16-cycle peak-to-peak error never stays under 10 ps")
+        print("note: the last two 16-cycle window means differ by more than 1 ps; the run has not settled, and the "
+              "figures below come from its last 16 cycles")
+        first = len(ref) - SETTLED_CYCLES - 1
+    if run_ns < MINIMUM_RUN_NS:
+        print(f"note: the run ends {run_ns:.1f} ns after the release, {MINIMUM_RUN_NS:g} ns needed")
+
+    # Lock figures: peak-to-peak over the last 16 cycles, the rest over the settled part
+    print(f"lock_error_ps = {measure.lock_error_ps(ref, wave_edges(wave, 'v(xdut.fdiv)', half), SETTLED_CYCLES):.3f}")
+    print(f"lock_mean_ps = {errors[-SETTLED_CYCLES:].mean() * 1e12:.3f}")
+    start, stop = ref[first], ref[-1]
+    print(f"settled_from_ns = {(start - state['time_s']) * 1e9:.1f}")
+    counts = measure.cycles_between(wave_edges(wave, "v(xdut.ck_div)", half), ref[first:])
+    print(f"vco_cycles_per_ref_min = {min(counts)}")
+    print(f"vco_cycles_per_ref_max = {max(counts)}")
+    vco = wave_edges(wave, "v(ck_out)", half)
+    vco = vco[(vco > start) & (vco <= stop)]
+    print(f"f_settled_ghz = {measure.frequency(vco) / 1e9:.5f}")
+    print(f"spur_dbc = {measure.spur_dbc(vco, F_REF):.2f}")
+    print(f"power_mw = {measure.power_mw(time_s, wave['i(vsupply)'], corner.vdd, start, stop):.3f}")
+    return settled
+
+
+def wave_edges(wave, column, level):
+    return measure.crossings(wave["time"], wave[column], level, "rise")
 
 
 if __name__ == "__main__":

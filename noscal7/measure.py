@@ -218,3 +218,36 @@ def frequency(edges):
     elapsed = edges - edges.mean()
     index = np.arange(edges.size) - (edges.size - 1) / 2
     return float(np.dot(elapsed, index) / np.dot(elapsed, elapsed))
+
+
+def settling(times, errors, window=16, tolerance=1e-12):
+    """Where the phase-error history stops moving, judged on successive window means.
+
+    At each reference edge k the pair is the window of `window` errors ending at k and the window before it. The
+    history is settled from the first edge from which every pair up to the end agrees within `tolerance`, so a
+    pair that agrees only while the error turns back does not count. Returns settled, index and time of that edge
+    (None when the last pair disagrees), and mean_a, mean_b of the last two windows, earlier first.
+    """
+    if window < 2:
+        raise ValueError(f"window must be at least 2, got {window}")
+    if not tolerance > 0:
+        raise ValueError(f"tolerance must be positive, got {tolerance}")
+    times = _edges(times, "times", minimum=2 * window)
+    errors = _trace(errors, "errors")
+    if errors.size != times.size:
+        raise ValueError(f"{times.size} edge times but {errors.size} errors")
+
+    # Means of every window, and the pair ending at each edge
+    sums = np.concatenate([[0.0], np.cumsum(errors)])
+    means = (sums[window:] - sums[:-window]) / window
+    earlier, later = means[:-window], means[window:]
+    agree = np.abs(later - earlier) <= tolerance
+
+    result = {"settled": bool(agree[-1]), "index": None, "time": None,
+              "mean_a": float(earlier[-1]), "mean_b": float(later[-1])}
+    if result["settled"]:
+        moving = np.nonzero(~agree)[0]
+        first = int(moving[-1]) + 1 if moving.size else 0
+        result["index"] = first + 2 * window - 1
+        result["time"] = float(times[result["index"]])
+    return result

@@ -1,8 +1,18 @@
 * divider: programmable divide-by-8 to 31 with divide-by-16 tap
-.subckt divider ck_div n4 n3 n2 n1 n0 fdiv fcnt vdd vss
+.subckt divider ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd vss
+
+* clock gate
+* While ck_en is low the internal clock is held low, so every TSPC cell sits in precharge and its dynamic
+* nodes have a defined state. The gate costs two stage delays between ck_div and fdiv.
+Np24a ck_b ck_div vdd vdd pmos_lvt l=20n nfin=2 $ NAND2, ck_div next to the output for speed
+Np24b ck_b ck_en vdd vdd pmos_lvt l=20n nfin=1 $ static
+Nn24a ck_b ck_div z24 vss nmos_lvt l=20n nfin=3 $ series pair, about one inverter of 1.5 fins
+Nn24b z24 ck_en vss vss nmos_lvt l=20n nfin=3 $ as above
+Np25 ck ck_b vdd vdd pmos_lvt l=20n nfin=4 $ 21 clock fins of the chain and ripple, 4.4 GHz edges
+Nn25 ck ck_b vss vss nmos_lvt l=20n nfin=3 $ as above
 
 * 2/3 chain
-x0 ck_div mod1 n0 mod0 ck1 vdd vss divcell
+x0 ck mod1 n0 mod0 ck1 vdd vss divcell
 x1 ck1 mod2 n1 mod1 ck2 vdd vss divcell
 x2 ck2 mod2x n2 mod2 ck3 vdd vss divcell
 x3 ck3 vss n3 mod3 ck4 vdd vss divcell
@@ -18,21 +28,21 @@ Np10 mod2x ext vdd vdd pmos_lvt l=20n nfin=1 $ one modulus input
 Nn10 mod2x ext vss vss nmos_lvt l=20n nfin=1 $ one modulus input
 
 * output to the PFD
-* fdiv rises one flip-flop delay after ck_div whatever N is, because m of x0 is
-* clocked by ck_div itself. The pulse is one ck_div period wide.
+* fdiv rises one flip-flop delay after the gated clock whatever N is, because m of x0 is
+* clocked by it directly. The pulse is one ck_div period wide.
 Np11 fdiv mod0 vdd vdd pmos_lvt l=20n nfin=2 $ PFD input and 10 um of wire
 Nn11 fdiv mod0 vss vss nmos_lvt l=20n nfin=2 $ as above
 
 * divide-by-16 ripple
 * Each stage toggles on the rising edge of the one before, so fcnt keeps 50% duty at every N.
-Np12c ra1 ck_div ru1 vdd pmos_lvt l=20n nfin=1 $ light load on ck_div
+Np12c ra1 ck ru1 vdd pmos_lvt l=20n nfin=1 $ light load on the clock
 Np12d ru1 r1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
 Nn12d ra1 r1 vss vss nmos_lvt l=20n nfin=1 $ minimum
-Np13c rb1 ck_div vdd vdd pmos_lvt l=20n nfin=1 $ light load on ck_div
+Np13c rb1 ck vdd vdd pmos_lvt l=20n nfin=1 $ light load on the clock
 Nn13a rb1 ra1 rs1 vss nmos_lvt l=20n nfin=1 $ minimum
-Nn13c rs1 ck_div vss vss nmos_lvt l=20n nfin=1 $ light load on ck_div
+Nn13c rs1 ck vss vss nmos_lvt l=20n nfin=1 $ light load on the clock
 Np14b r1 rb1 vdd vdd pmos_lvt l=20n nfin=2 $ next stage clock
-Nn14c r1 ck_div rt1 vss nmos_lvt l=20n nfin=2 $ next stage clock
+Nn14c r1 ck rt1 vss nmos_lvt l=20n nfin=2 $ next stage clock
 Nn14b rt1 rb1 vss vss nmos_lvt l=20n nfin=2 $ next stage clock
 
 Np15c ra2 r1 ru2 vdd pmos_lvt l=20n nfin=1 $ minimum
@@ -66,6 +76,9 @@ Nn23c fcnt r3 rt4 vss nmos_lvt l=20n nfin=2 $ fcnt load and 10 um of wire
 Nn23b rt4 rb4 vss vss nmos_lvt l=20n nfin=2 $ fcnt load and 10 um of wire
 
 * wiring
+Cw_ck ck vss {0.2f*4*wire_scale} $ 4 um, gate to x0 and the ripple
+Cw_ck_b ck_b vss {0.15f*wire_scale}
+Cw_z24 z24 vss {0.15f*wire_scale}
 Cw_ck1 ck1 vss {0.2f*2*wire_scale} $ 2 um
 Cw_ck2 ck2 vss {0.2f*2*wire_scale} $ 2 um
 Cw_ck3 ck3 vss {0.2f*2*wire_scale} $ 2 um

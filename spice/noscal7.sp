@@ -1,6 +1,6 @@
 * noscal7 top level
 .subckt noscal7 ref_in band4 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0
-+ n4 n3 n2 n1 n0 hold ovr_en ovr_up ck_out fcnt vdd vss
++ n4 n3 n2 n1 n0 hold ovr_en ovr_up ck_en ck_out fcnt vdd vss
 
 * reference path and detector
 xrefbuf ref_in ref vdd vss refbuf
@@ -17,7 +17,7 @@ xring vreg band4 band3 band2 band1 band0 ring_n1 ring_n2 ring_n3 vss ring
 xbuf ring_n1 ck_out ck_div vdd vss buffer
 
 * feedback
-xdiv ck_div n4 n3 n2 n1 n0 fdiv fcnt vdd vss divider
+xdiv ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd vss divider
 
 * estimated wire loads between blocks
 Cw_ref ref vss {0.2f*20*wire_scale} $ 20 um, refbuf to pfd
@@ -36,4 +36,5 @@ Cw_n1 ring_n1 vss {0.2f*5*wire_scale} $ 5 um, ring to buffer
 Cw_n2 ring_n2 vss {0.15f*wire_scale}
 Cw_n3 ring_n3 vss {0.15f*wire_scale}
 Cw_ckdiv ck_div vss {0.2f*15*wire_scale} $ 15 um, buffer to divider
+Cw_cken ck_en vss {0.2f*30*wire_scale} $ 30 um, controller to divider
 .ends noscal7

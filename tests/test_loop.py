@@ -1,6 +1,9 @@
+import math
+
+import numpy as np
 import pytest
 
-from noscal7 import loop
+from noscal7 import loop, measure
 
 
 def test_bits_msb_first():
@@ -71,3 +74,88 @@ def test_release_switches_only_the_set_code_bits():
     assert set(waves) == {"ovr_en", "code4", "code0"}
     assert waves["ovr_en"].startswith("pwl(0 {vdd} 10.0000n {vdd}")
     assert waves["code4"].endswith("10.0200n {vdd})")
+
+
+# Settling of the phase-error history
+
+def decay(cycles=120, amplitude=50e-12, tau=10.0):
+    index = np.arange(cycles)
+    return index * 4e-9, amplitude * np.exp(-index / tau)
+
+
+def test_settles_where_the_window_means_first_agree_within_1_ps():
+    # The pair ending at edge k differs by A r^(k-31) (1 - r^16)^2 / (16 (1 - r)) with r = exp(-1/10), which
+    # falls below 1 ps between edges 61 and 62
+    times, errors = decay()
+    ratio = math.exp(-0.1)
+    bound = 31 + math.log(16 * (1 - ratio) * 1e-12 / (50e-12 * (1 - ratio ** 16) ** 2)) / math.log(ratio)
+    assert 61 < bound < 62
+    result = measure.settling(times, errors)
+    assert result["settled"]
+    assert result["index"] == 62
+    assert result["time"] == pytest.approx(248e-9)
+    assert result["mean_b"] == pytest.approx(np.mean(errors[-16:]))
+    assert result["mean_a"] == pytest.approx(np.mean(errors[-32:-16]))
+
+    # Half the window or twice the tolerance settle elsewhere
+    assert measure.settling(times, errors, window=8)["index"] != 62
+    assert measure.settling(times, errors, tolerance=2e-12)["index"] < 62
+
+
+def test_a_moving_tail_is_not_settled():
+    times, errors = decay()
+    drifting = errors + np.where(np.arange(errors.size) >= 80, 0.2e-12 * (np.arange(errors.size) - 80), 0.0)
+    result = measure.settling(times, drifting)
+    assert not result["settled"]
+    assert result["index"] is None and result["time"] is None
+    assert result["mean_b"] - result["mean_a"] == pytest.approx(16 * 0.2e-12)
+
+    ramp = 20e-12 - 0.07e-12 * np.arange(120)
+    assert not measure.settling(times, ramp)["settled"]
+
+
+def test_a_pair_that_agrees_only_at_the_turn_does_not_count():
+    # A hump centred between edges 29 and 30 gives equal means for the pair ending at edge 45
+    index = np.arange(120)
+    times = index * 4e-9
+    errors = 30e-12 * np.exp(-((index - 29.5) / 12.0) ** 2)
+    assert errors[30:46].mean() == pytest.approx(errors[14:30].mean())
+    result = measure.settling(times, errors)
+    assert result["settled"]
+    assert result["index"] > 46
+
+
+def test_window_means_keep_their_order():
+    times = np.arange(64) * 4e-9
+    rising = np.concatenate([np.zeros(32), np.full(16, 3e-12), np.full(16, 5e-12)])
+    result = measure.settling(times, rising, tolerance=2.5e-12)
+    assert (result["mean_a"], result["mean_b"]) == pytest.approx((3e-12, 5e-12))
+    assert result["settled"]
+    falling = np.concatenate([np.zeros(32), np.full(16, 5e-12), np.full(16, 3e-12)])
+    result = measure.settling(times, falling, tolerance=2.5e-12)
+    assert (result["mean_a"], result["mean_b"]) == pytest.approx((5e-12, 3e-12))
+    assert not measure.settling(times, falling)["settled"]
+
+
+def test_settling_rejects_garbled_input():
+    times, errors = decay()
+    with pytest.raises(ValueError, match="NaN"):
+        measure.settling(times, np.where(np.arange(errors.size) == 50, np.nan, errors))
+    with pytest.raises(ValueError, match="errors"):
+        measure.settling(times, errors[:-1])
+    with pytest.raises(ValueError, match="at least 32"):
+        measure.settling(times[:31], errors[:31])
+    with pytest.raises(ValueError, match="increasing"):
+        measure.settling(times[::-1], errors)
+    with pytest.raises(ValueError, match="window"):
+        measure.settling(times, errors, window=1)
+    with pytest.raises(ValueError, match="tolerance"):
+        measure.settling(times, errors, tolerance=0)
+
+
+def test_release_figures_carry_their_units():
+    assert loop.release_figure("vctrl", 0.3125) == "release_vctrl_v = 0.3125"
+    assert loop.release_figure("frequency_error_hz", -1.7e6) == "release_frequency_error_mhz = -1.7"
+    assert loop.release_figure("phase_error_s", 43e-12) == "release_phase_error_ps = 43"
+    assert loop.release_figure("time_s", 29.5e-9) == "release_time_ns = 29.5"
+    assert loop.release_figure("band", 6) == "release_band = 6"

@@ -116,7 +116,7 @@ Rdiv sliced ck_div 1k
 Cdiv ck_div vss {tedge/1k}
 .ends buffer_behavioural
 
-.subckt divider_behavioural ck_div n4 n3 n2 n1 n0 fdiv fcnt vdd vss params: tau=4p width=0.05 tedge=10p
+.subckt divider_behavioural ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd vss params: tau=4p width=0.05 tedge=10p
 .param gstate = {1p/tau}
 Bratio ratio 0 V = 16*u(v(n4,vss) - v(vdd,vss)/2) + 8*u(v(n3,vss) - v(vdd,vss)/2) + 4*u(v(n2,vss) - v(vdd,vss)/2)
 + + 2*u(v(n1,vss) - v(vdd,vss)/2) + u(v(n0,vss) - v(vdd,vss)/2)
@@ -124,9 +124,10 @@ Bratio ratio 0 V = 16*u(v(n4,vss) - v(vdd,vss)/2) + 8*u(v(n3,vss) - v(vdd,vss)/2
 * Counters hold an integer in volts. The master loads the next count while ck_div is
 * low and the slave copies it while ck_div is high. The two gates use thresholds at 30 %
 * and 70 % of vdd so that they never conduct together, because an overlap lets the
-* master chase the slave and corrupts the wrap to zero.
-Bck_low ck_low 0 V = sigmoid((0.3*v(vdd,vss) - v(ck_div,vss))/{width})
-Bck_high ck_high 0 V = sigmoid((v(ck_div,vss) - 0.7*v(vdd,vss))/{width})
+* master chase the slave and corrupts the wrap to zero. ck_en low holds the clock low.
+Bck ck 0 V = min(v(ck_div,vss), v(ck_en,vss))
+Bck_low ck_low 0 V = sigmoid((0.3*v(vdd,vss) - v(ck))/{width})
+Bck_high ck_high 0 V = sigmoid((v(ck) - 0.7*v(vdd,vss))/{width})
 Bcount_master 0 count_master I = time > 0 ? {gstate}*v(ck_low)
 + *((nint(v(count)) + 1 > v(ratio) - 0.5 ? 0 : nint(v(count)) + 1) - v(count_master)) : 0
 Bcount 0 count I = time > 0 ? {gstate}*v(ck_high)*(v(count_master) - v(count)) : 0

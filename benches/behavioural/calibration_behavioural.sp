@@ -40,7 +40,7 @@ Xfilter vctrl vcm hold holdb vdd 0 loopfilter_behavioural ron={ron_hold}
 Xldo vctrl vreg ibias_ldo vdd 0 ldo_behavioural
 Xring vreg band4 band3 band2 band1 band0 n1 n2 n3 0 ring_behavioural
 Xbuffer n1 ck_out ck_div vdd 0 buffer_behavioural
-Xdivider ck_div ratio4 ratio3 ratio2 ratio1 ratio0 fdiv fcnt vdd 0 divider_behavioural
+Xdivider ck_div vdd ratio4 ratio3 ratio2 ratio1 ratio0 fdiv fcnt vdd 0 divider_behavioural
 Xbias ibias_pump ibias_ldo vcm vdd 0 bias_behavioural rout={rout_vcm}
 
 .ic v(vctrl)=0.35 v(xfilter.c1)=0.35 v(xring.phase)=-0.1

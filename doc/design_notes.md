@@ -53,7 +53,7 @@ ss) and vcm buffer (8 Ohm at tt, 17.7 Ohm at ss) keep the sum under the 45 Ohm t
 **Whole top had no operating point.** The TSPC nodes of the divider float at DC, and the OSDI BSIM-CMG model
 returned NaN in every operating-point method, even with a 1 TOhm shunt. `rshunt=1e9` on every node, set once in the
 configuration's ngspice options, converged in every divider case tried and for the whole top at tt. It loads no
-node measurably. At ss the whole top also needs the ck_div hold described below.
+node measurably. At ss the whole top also needs the divider's clock held low, as described below.
 
 **First divider period after the operating point is short.** The chain starts from whatever state the operating
 point leaves, so its first output period was about 1 ns short. Aligned to that first edge, the lock run began with a
@@ -80,8 +80,15 @@ flip-flops clear, so the lock run keeps it on until the release, and the control
 
 **Buffer bench and the whole top at ss lost their operating point.** At DC the buffer's self-biased slicer leaves
 ck_div high, which is the evaluate phase of the divider's TSPC cells, so their dynamic nodes float with only the
-shunt holding them. The buffer bench failed at 125 C and the whole top at ss. Holding ck_div low for the operating
-point only (`.ic`) lets the cells precharge, and both converge. The loop bench sets it in every deck.
+shunt holding them. The buffer bench failed at 125 C and the whole top at ss. We first held ck_div low with an
+`.ic`, but that only fixes the simulator's starting point, and the real divider would wake up in the same undefined
+state. The divider now has an enable input, `ck_en`, which the controller holds low in reset. A NAND2 and an
+inverter in front of the chain hold the internal clock of every 2/3 cell and of the divide-by-16 ripple low while
+`ck_en` is low, so every cell sits in precharge. No bench sets an `.ic` on ck_div any more. The gate adds 12.5 ps
+between ck_div and fdiv (31.3 to 43.8 ps) and 5.5 uW (10.7 to 16.2 uW) at 4.4 GHz in the divider bench at tt, and
+the divider still divides exactly at every N. The extra delay is inside the loop, so it only moves the edge that
+the detector sees. The buffer bench, which now releases `ck_en` 0.5 ns into the run, reads a duty of 49.9 to 50.9%
+at tt, ss and ff over every temperature and both wire scales.
 
 **NaN at ff and -40 C.** The first band run at ff stopped on "time step too small" at vdd, which was only the first
 free node after the solution had turned to NaN. One divcell clocked by an ideal source reproduces it at its first
