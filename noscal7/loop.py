@@ -34,7 +34,9 @@ STEP_PS = 50.0
 LOCK_NS = 360.0
 MINIMUM_RUN_NS = 350.0
 STEP_TIME_PS = 4.0
-STEP_TIME_PS_BY_PROCESS = {}
+# At ff and -40 C a Newton iterate in a divider cell overflows the FinFET model at 4 ps steps (NaN, then "timestep
+# too small" at vdd), with or without ck_en; 3 ps runs clean
+STEP_TIME_PS_BY_PROCESS = {"ff": 3.0}
 SETTLED_CYCLES = 16
 SETTLE_TOLERANCE_PS = 1.0
 REFBUF_DELAY_PS = 25.0
@@ -48,6 +50,11 @@ ALIGN_ATTEMPTS = 4
 RELEASE_LEAD_NS = 0.5
 ALIGN_NS = 20.0
 CK_EN_RELEASE_NS = 0.5
+
+# The ring's operating point is its unstable balance point, and left there it starts from numerical noise at a
+# time that depends on each deck's time steps. That moved the lock run's divider edges 310 ps away from its
+# alignment run, so one ring node starts at vss in every deck.
+RING_START = {"xdut.ring_n1": 0.0}
 
 SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
                           r"^Undefined parameter|Unable to open", re.I | re.M)
@@ -113,7 +120,7 @@ def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference
                          for name, level in levels.items() if name not in clear)
     sources += "".join(f"\nv{name} {name}_drive 0 {wave}\nr{name} {name}_drive {name} 1k" for name, wave in clear.items())
     ports = " ".join(name for name in levels if name not in ("hold", "ovr_en", "ovr_up", "ck_en"))
-    conditions = " ".join(f"v({node})={volts:.6f}" for node, volts in initial.items())
+    conditions = " ".join(f"v({node})={volts:.6f}" for node, volts in (initial | RING_START).items())
     return f"""* noscal7 loop bench: {title}
 .include {corner.header}
 .include {corner.netlist}
@@ -158,7 +165,7 @@ def simulate(corner, name, text):
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
     seconds = child_cpu_seconds() - begun
     output = log.read_text(errors="replace")
-    faults = SPICE_ERRORS.findall(output)
+    faults = [match.group(0).strip() for match in SPICE_ERRORS.finditer(output)]
     if done.returncode != 0 or faults:
         raise SimulationFailed(f"{name}: ngspice exit {done.returncode}, {faults[:2]}; see {log}")
     print(f"{name}_cpu_s = {seconds:.1f}")

@@ -10,21 +10,53 @@ controller's part, because the controller RTL is not built yet, and it does so i
    DN, at test code 24, so R1 carries the test current into the held C1 node and vctrl moves about 60 mV each way.
    Each frequency is turned into the count that the counter reads over 128 reference cycles on both edges of
    f/16, and the pump code is round(24 K N / D), with D the difference of the two counts.
-3. Preset. vctrl for 4.0 GHz is read off the line through the two held points, then corrected once from the
-   free-running frequency of an alignment run (the tuning law is curved, and the line alone missed by 73 MHz).
-4. Release and lock. The lock run starts with the override on and the pump at code 0, C1 and C2 preset, and the
-   first regular divider edge found by the alignment run. The override drops and the pump takes its code 0.5 ns
-   before the first reference edge, which leads that divider edge by 50 ps. The run goes on for 210 ns.
+3. Preset. vctrl for 4.0 GHz is read off the line through the two held points. An alignment run (20 ns, pump
+   idle, C1 and C2 at the preset) then reads the free-running frequency, and the preset is moved along the held
+   slope by the error. This repeats until the free-running frequency is within 0.3 MHz of 4.0 GHz, for at most
+   four alignment runs, and the bench fails if it is not reached. The tuning law is curved, so the line alone
+   misses by about 73 MHz and one correction leaves about 1.6 MHz.
+4. Release and lock. The lock run is the last alignment deck continued. The override drops and the pump takes
+   its code 0.5 ns before the first reference edge, which leads the first regular divider edge by 50 ps. The run
+   goes on for 360 ns after the release.
 
 K is set so that the design point (N = 14, 8 GHz/V, code 27 at 1.65 uA, D = 60.8) keeps its code:
 K = 27 x 60.8 / (24 x 14) = 4.886. The code then scales as N / Kvco, which holds Icp R1 Kvco / N and with it the
 bandwidth. At N = 16 and the nominal gain it gives code 31.
 
-The bench prints every step: the band trials, both held frequencies and vctrl levels, both counts, D and the pump
-code, the preset, the release time, the phase error of every reference cycle, and from the last 16 reference cycles
-`lock_error_ps` (peak-to-peak), `lock_mean_ps`, the VCO cycles per reference cycle, `spur_dbc` and `power_mw`.
-The supply comes through 1 Ohm with 200 pF of on-chip decoupling, so the divider's supply coupling shows in the
-spur. The reference enters through 1 kOhm with 100 ps edges, and every controller output through 1 kOhm.
+Every deck drives `ck_en` low at the operating point and releases it 0.5 ns into the run, as the controller does
+when it leaves reset, so the divider starts from precharge. The supply comes through 1 Ohm with 200 pF of on-chip
+decoupling, so the divider's supply coupling shows in the spur. The reference enters through 1 kOhm with 100 ps
+edges, and every controller output through 1 kOhm.
+
+## Settling
+
+The phase error is the divider edge minus the reference edge at the detector, one value a reference cycle. We
+call the loop settled at the first reference edge from which the means of the two 16-cycle windows ending there
+agree within 1 ps, and keep agreeing at every later edge to the end of the run. The second condition matters,
+because the two windows on either side of an overshoot peak can have equal means. `settle_ns` counts from the
+release. A run whose last two windows differ by more than 1 ps, or which ends less than 350 ns after the
+release, is not settled: the bench prints `settled = 0` with both window means and fails.
+
+The lock figures come from the settled part, from the settle edge to the end (at least the last 16 cycles).
+`lock_error_ps` is the peak-to-peak error over the last 16 cycles, which is what the lock rows hold.
+
+| Figure | Meaning |
+|---|---|
+| `alignN_error_mhz` | free-running frequency minus 4.0 GHz in alignment run N |
+| `release_band`, `release_code`, `release_n` | controls at the release |
+| `release_vctrl_v`, `release_c1_v` | both filter nodes at the release |
+| `release_frequency_error_mhz` | free-running error of the last alignment |
+| `release_phase_error_ps` | error at the first reference edge |
+| `release_time_ns` | release time from the start of the deck |
+| `phase_error_NNN_ps` | error at every reference edge after the release |
+| `settle_ns`, `settled` | settling as defined above |
+| `window_mean_a_ps`, `window_mean_b_ps` | means of the last two 16-cycle windows, earlier first |
+| `lock_error_ps`, `lock_mean_ps` | peak-to-peak and mean over the last 16 cycles |
+| `vco_cycles_per_ref_min`, `_max`, `f_settled_ghz`, `spur_dbc`, `power_mw` | over the settled part |
+| `NAME_cpu_s`, `loop_bench_cpu_s` | CPU time of each deck and of the whole bench |
+
+The release state and the phase-error history are also written to `release_state.json` in the run folder, so the
+loop model can start from the same band, code, filter voltages, frequency error and phase error.
 
 ## Bring-up on behavioural stand-ins
 
@@ -49,4 +81,4 @@ transistor ring reads D = 113 (14.7 GHz/V between the held points) and code 17, 
 and gain, and so the bandwidth, within 2% of the stand-in runs. With the transistor ring and the stand-in divider,
 the stand-in counted its first cycles differently in the alignment and the lock runs, so the lock runs started
 one and two VCO cycles off (275 and -507 ps) and had not settled in 210 ns. These two runs show that the blocks
-work together, not the settling. The last line is the all-transistor run that `make loop` repeats.
+work together, not the settling. The last line is the first all-transistor run, made with a single preset correction and a 210 ns run, before the settling rule above.
