@@ -75,8 +75,9 @@ First round
      - moderate
      - ``minutes`` set on the loop bench, one transient a band in the ring bench, doubled-wire rows at the
        temperature ends only, and the two-run scheme if the lock run passes 20 minutes.
-     - Built: the CPU times of the lock run at tt (493 s) and of the whole CI run are recorded in the design
-       notes. The lock run is well under 20 minutes at tt, so the two-run scheme is not used there.
+     - Built: the CPU times of the loop bench at every corner are recorded in the design notes. With the 360 ns
+       lock run the whole bench takes 25 minutes at tt and ss and 31 minutes at ff, where the two-run scheme is
+       not built yet.
    * - R9
      - The duty-cycle budget summed to exactly 3% and gave mismatch to the merger alone.
      - moderate
@@ -161,8 +162,13 @@ runs at tt, ss and ff.
      - The tt lock run was read before it settled. The preset ran 1.7 MHz off 4.0 GHz, the 210 ns run ended with
        C1 still moving, and the last 16 cycles were mostly the slope of the tail.
      - serious
-     - Open.
-     - Open.
+     - The preset is corrected along the held slope until the alignment run reads under 0.3 MHz (at most four
+       runs, or the bench fails). The lock run lasts 360 ns after the release and is settled only when the means
+       of the last two 16-cycle windows agree within 1 ps. The bench returns and prints the release state.
+     - Built: ``signoff sim signoff/noscal7.toml loop`` at tt, ss and ff prints ``settle_ns`` (344.5, 288.5 and
+       300.5 ns), both window means and the ``release_*`` figures, and meets ``lock_typical``,
+       ``lock_corners``, ``reference_spur`` and ``power`` on the settled part. ``model_agreement`` waits for the
+       model. Unit tests in ``tests/test_loop.py`` hold the settling rule.
    * - L3
      - The LDO's own loop has 32 to 59 degrees of phase margin over the corners, and its pole figure is a fitted
        delay, not a pole.

@@ -5,21 +5,26 @@ transistors with estimated wire loads) unless a line says otherwise.
 
 ## Run time
 
-The lock run at tt (about 220 ns of the whole transistor top at a 4 ps maximum step) took 493 CPU seconds in
-`make loop` alone on the machine, and the whole loop bench (band search, gain estimate, two alignment runs and the
-lock run) 844 s. With two other corners running beside it, the same run took 557 s and 977 s. At ss the lock run
-took 565 s, and at ff, with 2 ps steps, the whole bench took 1660 s.
-That is well under 20 minutes, so the two-run scheme is not needed at tt. A 2 ps step costs 4.4 s a nanosecond
-against about 2 s at 4 ps, and the ring's frequency agreed within 0.03% between the two. The whole `.ci/run` on a
-clean clone took 31 minutes of wall time on this 8-core machine. The loop bench at ff, with its 2 ps steps, is the
-last and longest job.
+The first lock run at tt (about 220 ns of the whole transistor top at a 4 ps maximum step) took 493 CPU seconds in
+`make loop` alone on the machine, and the whole loop bench 844 s. At ff, with 2 ps steps, the whole bench took
+1660 s. A 2 ps step costs 4.4 s a nanosecond against about 2 s at 4 ps, and the ring's frequency agreed within 0.03%
+between the two.
+
+The bench now runs 360 ns after the release and up to four alignment runs. Run one corner at a time, each through
+`signoff sim signoff/noscal7.toml loop --corner C`, with the three corners in parallel on a fully loaded machine,
+it took these CPU times:
+
+| Corner | Step | Lock run (s) | Whole bench (s) |
+|---|---|---|---|
+| tt | 4 ps | 927 | 1527 |
+| ss | 4 ps | 938 | 1495 |
+| ff | 3 ps | 1132 | 1868 |
+
+ff is 31 minutes, just over the 30 minutes at which the two-run scheme should take over. That scheme is not built,
+so ff stays on the whole transistor run and the overrun is listed as open. The whole `.ci/run` on a clean clone
+took 31 minutes of wall time before these changes and has not been timed since.
 
 ## Open against the plan
-
-**The transistor phase-step response rings more than the stand-ins'.** From a 43 ps start the error swings to
--19 ps (44%) and then creeps back on the 93 ns time constant of R1 and C1, so the last 16 cycles still sit 10 ps
-below zero, with 4.5 ps peak-to-peak. On the stand-ins the same step overshoots 19%, as the 57-degree design
-predicts. The cause is not found yet. The loop model, fitted to the block benches, is the place to find it.
 
 **Kvco is 12 to 15 GHz/V at the 4 GHz lock point**, against the plan's 6 to 12. The slvt ring follows roughly
 f = k (vreg - 0.2 V), so with the LDO's gain of 1.25 the gain from vctrl comes out near 3.6 f per volt. The MOS
@@ -63,8 +68,34 @@ then both released 0.5 ns before the first reference edge, which leads the first
 
 **Preset vctrl missed 4 GHz by 73 MHz.** The straight line through the two held points misses the ring's curved
 tuning law. With a behavioural divider, the phase ran 394 ps away before the loop caught it. The alignment run now
-reads the free-running frequency at the line's vctrl, corrects the preset once along the held slope, and repeats
-the alignment there (4.073 GHz, then 4.002 GHz at tt).
+reads the free-running frequency at the line's vctrl and corrects the preset along the held slope. One correction
+still leaves 1.6 MHz at tt (73.1 MHz, then 1.597 MHz), so the bench repeats it until the error is under 0.3 MHz,
+for at most four runs. Three runs are enough at tt and ff (0.029 and 0.024 MHz) and two at ss (-0.062 MHz).
+
+**Phase-step response overshot 44%.** In the first tt lock run the error went from 43 ps to -19 ps and still sat
+near -8.5 ps after 210 ns, against the 19% that the stand-ins and the 57-degree design give. Two things made it
+look worse than it was. The release carried a frequency error, because the single preset correction left the
+ring 1.66 MHz fast (4.00166 GHz), and a fast ring walks the divider edge earlier by 1.7 ps a reference cycle
+until the loop has moved C1. The second is that the loop settles to a static offset of -5.3 ps at tt, not to zero,
+and the 44% was read against zero. With the preset iterated to 0.028 MHz, the tt run goes from 43.5 ps to a
+trough of -15.4 ps and settles at -5.3 ps, which is 20.6% of the 48.8 ps step, close to the stand-ins. ff gives
+23.7% (52.6 to -16.6 ps, settling at -3.4 ps). The static offset (-3.4 to -7.9 ps over the corners) is not
+investigated yet. The leak into vctrl is under 1 nA at tt, so it is more likely a skew between the reference and
+divider paths inside the detector.
+
+**Release at ss carried a frequency step.** While the override forces UP at code 0, about 0.1 uA flows into vctrl
+at ss and 125 C, which holds vctrl 0.19 mV above C1 across R1 (1.8 kOhm at ss) until the release. We take it for
+leakage of the pump's off code switches, but have not traced it. At the release the current stops and vctrl falls
+toward C1, which is about 2.2 MHz at 12 GHz/V. The alignment measures the ring with the offset in place, so its
+-0.039 MHz does not show this. The ss response has no overshoot and falls from 30.3 ps straight to -7.9 ps while C1
+charges by 0.21 mV. The release state hands both vctrl and C1 to the model for this reason.
+
+**Lock run started 310 ps away from its alignment.** The `.ic` on ck_div used to pull the ring off its balance
+point at the operating point, so it also started the ring at the same instant in every deck. Without it the ring
+starts from numerical noise, at a time that depends on each deck's time steps, and the first lock runs after the
+change began at -271 ps (tt) and +276 ps (ss) in place of the intended 50 ps. Every loop deck now starts one ring
+node at vss, which starts the ring at once, and the lock run's divider edges then match the alignment run within
+1 ps up to the release.
 
 **Stand-in divider stopped the operating point with a transistor ring.** With the ring's nodes at mid-rail, the
 clock opened both counter gates at once and the rounded count made a discontinuous loop for Newton. The stand-in's
@@ -93,7 +124,8 @@ at tt, ss and ff over every temperature and both wire scales.
 **NaN at ff and -40 C.** The first band run at ff stopped on "time step too small" at vdd, which was only the first
 free node after the solution had turned to NaN. One divcell clocked by an ideal source reproduces it at its first
 falling clock edge with ff models at -40 C, and not at tt or at 0 C. A Newton iterate overflows inside the FinFET
-model at the 4 ps maximum step. At 2 ps it runs clean, so the loop bench uses 2 ps steps at ff.
+model at the 4 ps maximum step. The divider's clock enable did not change this, and the whole top still failed at
+3.4 ns with 4 ps steps. At 3 ps it runs clean, so the loop bench uses 3 ps steps at ff.
 
 ## Charge pump
 

@@ -58,6 +58,31 @@ The lock figures come from the settled part, from the settle edge to the end (at
 The release state and the phase-error history are also written to `release_state.json` in the run folder, so the
 loop model can start from the same band, code, filter voltages, frequency error and phase error.
 
+## Results
+
+Schematic runs of `signoff sim signoff/noscal7.toml loop --corner C` at each corner, 360 ns after the release. The
+initial error is the intended 50 ps less the difference of the reference buffer's delay from the 25 ps that the
+bench allows for, so it moves with the corner. Every reference cycle of the settled part holds exactly 16 VCO
+cycles.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, code | 5, 16 | 2, 21 | 13, 18 |
+| alignment errors (MHz) | 80.666, -0.862, 0.028 | 41.920, -0.039 | 80.481, 0.323, -0.002 |
+| release vctrl, C1 (V) | 0.339457, 0.339456 | 0.332403, 0.332217 | 0.360509, 0.360513 |
+| initial error (ps) | 43.46 | 30.28 | 52.61 |
+| trough (ps) | -15.41 | none | -16.59 |
+| settle_ns | 344.5 | 288.5 | 300.5 |
+| window means (ps) | -6.043, -5.344 | -7.311, -7.766 | -3.106, -3.326 |
+| lock_error_ps | 0.254 | 0.308 | 0.274 |
+| f_settled_ghz | 3.99998 | 4.00002 | 4.00002 |
+| spur_dbc | -82.97 | -81.04 | -82.05 |
+| power_mw | 2.061 | 1.660 | 3.037 |
+
+Note that the tail still moves by 0.016 to 0.020 ps a cycle at the end of every run, which is inside the 1 ps
+rule and puts about 0.26 ps of slope into `lock_error_ps`. At ss the error approaches its offset from above without
+overshoot, because the release also steps the frequency there (see the design notes).
+
 ## Bring-up on behavioural stand-ins
 
 The loop was first closed with every block replaced by its stand-in from `benches/behavioural/blocks.sp`, then the
