@@ -24,8 +24,10 @@ First round
      - serious
      - Count both edges of ``fcnt`` in its own domain, with a synchronised window enable and the frozen count
        returned by handshake. ``fcnt`` is a second asynchronous clock in the SDC.
-     - Not built yet: logic bench cases at N = 12 and 16 with ``fcnt`` from the model, and the flow's timing of
-       the ``fcnt`` domain.
+     - The controller counts both edges in the ``fcnt`` domain with the handshake described in the controller
+       document (section Counting), and ``make lint`` checks it. Logic bench cases ``cold_start_n12`` and
+       ``cold_start_n16`` drive ``fcnt`` as a clock from the model (``signoff sim signoff/noscal7.toml logic``).
+       The flow's timing of the ``fcnt`` domain is not built yet.
    * - R2
      - At code 24, N = 14 and 8 GHz/V the closed-loop bandwidth with the C2 pole, LDO pole and sampling delay is
        14 MHz, so calibration would put both bandwidth rows above 12.5 MHz.
@@ -40,8 +42,10 @@ First round
      - serious
      - ``hold`` asserted in reset, a 160-cycle wait after reset or loss of lock and 24 cycles after a change of N,
        and a class-AB vcm buffer sized for 74 pF.
-     - Partly built: the bias block's bench loads vcm with 74 pF and prints its slew and settling. The model's
-       and the logic bench's cold-start cases are not built yet.
+     - Partly built: the bias block's bench loads vcm with 74 pF and prints its slew and settling, and the
+       controller holds ``hold`` in reset and waits 160 cycles (controller document, section Sequence). The logic
+       bench's ``cold_start_n12`` and ``cold_start_n16`` start from C1 = 0 V with the model's vcm settling. The
+       model's own cold-start case is not built yet.
    * - R4
      - Single-edge counting leaves D at 12 to 18 counts at low gain, so count quantisation alone takes 6 to 17% of
        the bandwidth budget, and the vcm buffer and switch resistance add 12.5%.
@@ -50,18 +54,23 @@ First round
        resistance under 45 Ohm, and recount the budget to 24% worst case.
      - Partly built: the ring bench prints ``kvco_min`` and ``kvco_max``, and the loop bench prints D. The ring's
        gain at the lock point is 12 to 15 GHz/V, above the planned span, which is open in the design notes. The
-       logic bench case at the lowest gain and the bandwidth rows are not built yet.
+       logic bench case ``lowest_gain`` (D near 37) holds the code within 6% of the ideal. The bandwidth rows
+       are not built yet.
    * - R5
      - The relock sum left out the band check and counted the lock windows wrongly, 3.9 to 4.7 us instead of the
        stated figure.
      - moderate
      - Lock windows of 32 cycles counted from release, budget recounted to 918 cycles (3.7 us).
-     - Not built yet: the ``relock`` row from the model, with the sequence's phases printed.
+     - Partly built: the controller's sequence is 641 to 647 cycles from a write of N to the release and uses
+       32-cycle lock windows from the release (controller document, section Relock time). The logic bench case
+       ``relock`` times N = 12 to 16 at the design point and prints the phases. The ``relock`` row from the model
+       bench at each corner is not built yet.
    * - R6
      - A 15% band check passed a band that the loop cannot pull to the target within the control range.
      - moderate
      - Band check over 64 cycles with ``cal_fail`` beyond 8%, band step at most 4% and bank cover with 10% spare.
-     - Not built yet: logic bench case with the target beyond the best band's reach.
+     - The controller's band check counts 64 cycles and raises ``cal_fail`` beyond 8%, then releases at the fixed
+       code. Logic bench case ``out_of_reach``: every band 30% slow, ``cal_fail`` raised and the fixed code used.
    * - R7
      - R1 noise was under-budgeted, and at ss, 125 C and 16 GHz/V the jitter reaches 4.5 ps.
      - serious
@@ -90,7 +99,10 @@ First round
        ``cal_fail``.
      - serious
      - I_LSB and the design point re-centred so that codes span 12 to 55, and fixed code 24 keeps 41 degrees.
-     - Not built yet: logic bench cases at codes 12, 55 and beyond 63, and the ``phase_margin_fixed`` row.
+     - The controller raises ``cal_fail`` and uses the fixed code for a code outside 1 to 63. Logic bench cases
+       ``code_12``, ``code_55`` and ``code_beyond_63`` (``cal_fail`` and the fixed code). The case
+       ``code_12_high_pump`` (I_LSB 25% high) misses, because the test current then exceeds what the vcm buffer
+       holds (design notes). The ``phase_margin_fixed`` row is not built yet.
 
 Second round
 ------------
@@ -110,14 +122,18 @@ Second round
      - serious
      - The lock detector keeps a running total since release and compares it with 4N per window, so any lasting
        frequency error accumulates and clears or blocks ``locked``.
-     - Not built yet: logic bench case with the VCO held 2.7% slow.
+     - The controller keeps the running total (controller document, section Lock detection). Logic bench cases
+       ``stuck_slow`` (the VCO capped 2.7% slow after lock clears ``locked`` and sets ``lol``) and
+       ``stuck_at_release`` (capped at 3.95 GHz from the release, ``locked`` never asserted).
    * - S2
      - A write of N soon after reset or after a lost lock starts the search after the 24-cycle wait, while C1 is
        still far from vcm, so the MSB decision is wrong and ``cal_fail`` follows.
      - serious
      - The short wait applies only when ``locked`` was high at the write. Otherwise the full 160 cycles are
        waited, and a write never shortens a wait in progress.
-     - Not built yet: logic bench case writing N ten cycles after reset with C1 from 0 V.
+     - The controller chooses the wait from ``locked`` at the write and never shortens a running wait. Logic
+       bench case ``early_n_write``: N written ten cycles after reset with C1 from 0 V, the search waits 160
+       cycles.
    * - S3
      - With 4% band steps the bank may not cover 3.0 and 4.0 GHz at mid-rail at the slow and fast corners, and the
        range rows, measured at vcm plus or minus 0.1 V, do not show it.
@@ -135,13 +151,15 @@ Second round
      - serious
      - One counter on rising and one on falling edges, each with its own synchronised enable, added together, and a
        logic bench sweep of the ``fcnt`` phase reporting the worst bandwidth.
-     - Not built yet: logic bench sweep of the ``fcnt`` phase.
+     - The controller has one counter and one synchronised enable for each edge. Logic bench case
+       ``fcnt_phase_sweep``: eight phases of ``fcnt`` against ``clk_ref`` at N = 12 and 16, with the worst
+       bandwidth from the calibrated codes.
 
 Review of the first loop
 ------------------------
 
-The first transistor loop and its block benches were reviewed by reading the netlists, logs and waveforms of the
-runs at tt, ss and ff.
+A second review read the netlists, benches and the tt lock waveform after the first loop locked on transistors at
+tt, ss and ff, and reran short block decks at one corner at a time.
 
 .. list-table::
    :header-rows: 1
@@ -153,11 +171,17 @@ runs at tt, ss and ff.
      - Fix
      - Test or run
    * - L1
-     - The LDO's noise referred to vctrl is 8 to 10 nV/rtHz at 1 MHz, well above the planned 3 nV/rtHz, because
-       its feedback divider is filtered only above 4 MHz. Kvco at lock is 12 to 15 GHz/V against 6 to 12.
+     - The LDO's noise referred to vctrl was 8.4 to 10.3 nV/rtHz at 1 MHz at 125 C, with the 5 kOhm and 20 kOhm
+       divider shunted only above 4 MHz and the amplifier alone at 4.2 to 4.6 nV/rtHz. Kvco was 12 to 15 GHz/V at
+       the lock point because the LDO's gain was 1.25.
      - serious
-     - Open.
-     - Open.
+     - The regulator takes vctrl and vcm on two input pairs, so its gain from vctrl is about 0.8 and vreg at vcm stays
+       near 0.44 V. The divider is gone, the level shift comes from device thresholds, the amplifier runs at 0.8 mA,
+       and the tail bias and the vcm input are filtered.
+     - ldo bench, rows ``ldo_noise_1mhz``, ``ldo_noise_3mhz`` and ``ldo_noise_10mhz`` at 125 C at every corner, and
+       ``kvco_ghz_per_v`` at band 8. Kvco scaled to 3.5 GHz is 7.6 to 9.3 GHz/V at tt, ss and ff. The 10 MHz row is
+       met at tt and ff (2.7 and 2.5 nV/rtHz) and missed at ss (3.1). The 1 and 3 MHz rows are missed at every corner
+       (at best 7.0 and 3.7 nV/rtHz), mostly from the bias block's vcm noise, and stay open in ``signoff/pending``.
    * - L2
      - The tt lock run was read before it settled. The preset ran 1.7 MHz off 4.0 GHz, the 210 ns run ended with
        C1 still moving, and the last 16 cycles were mostly the slope of the tail.
@@ -170,33 +194,39 @@ runs at tt, ss and ff.
        ``lock_corners``, ``reference_spur`` and ``power`` on the settled part. ``model_agreement`` waits for the
        model. Unit tests in ``tests/test_loop.py`` hold the settling rule.
    * - L3
-     - The LDO's own loop has 32 to 59 degrees of phase margin over the corners, and its pole figure is a fitted
-       delay, not a pole.
+     - The LDO's loop had 39 degrees of phase margin at ff and 32 at ff with resistors +20% and capacitors -20%, and
+       its bench fitted a pole to a step delay.
      - moderate
-     - Open.
-     - Open.
+     - A lower-impedance gate node (more amplifier current, 3 kOhm gain resistor) moves the gate pole out. The bench
+       opens the sense line and reads the loop gain with a 1 H inductor and 1 F injection, and prints the
+       closed-loop -3 dB bandwidth of vreg over vctrl in place of the fitted pole.
+     - ldo bench, rows ``ldo_phase_margin`` (every corner) and ``ldo_phase_margin_passive`` (ff with resistors +20%
+       and capacitors -20%). Met at 76, 88 and 60 degrees at tt, ss and ff and 51.9 degrees at the crossing,
+       with a closed-loop bandwidth of 300 MHz or more.
+
    * - L4
-     - vcm from a 1 MOhm divider is still 39 to 71 mV low when the first band trial is counted after a cold start.
+     - vcm came from a vdd/2 divider of two 1 MOhm resistors and 1 pF (0.5 us at tt, 0.72 us at ss). After a 1 us
+       supply ramp with reset released at its end, vcm was 39 mV low at tt and 71 mV low at ss when the first
+       band trial is counted 168 cycles later.
      - serious
-     - Open.
-     - Open.
+     - An equal capacitor from the reference to vdd compensates the divider, so it follows vdd/2 through the ramp
+       and the buffer slews C1 while vdd rises.
+     - Built: the bias testbench's cold-start case (C1 from 0 V through the hold switch) prints
+       ``vcm_error_first_trial_mv``, held at 5 mV by the project row ``vcm_cold_start`` at every corner. It reads
+       0.01 to 0.06 mV at tt, ss, ff and both crossings (``signoff sim signoff/noscal7.toml bias``, schematic).
+       The model's and the logic bench's cold-start cases with the measured settling are not built yet.
    * - L5
-     - The bias current spreads about -21% to +31% in I_LSB times R1, and the ring and buffer benches feed the LDO
-       from an ideal 10 uA.
+     - The constant-gm current was 6.56 uA at ss, -40 C and 13.4 to 16.4 uA at ff, 125 C, so I_LSB*R1 spanned
+       about -21% to +31% against the 25% that the code span and the fixed-code phase margin rest on. The ring
+       and buffer benches fed the LDO from an ideal 10 uA, and the bias bench ran only ss hot and ff cold.
      - serious
-     - Open.
-     - Open.
-   * - L6
-     - Mid-rail cover at ff, -40 C misses its limit by 20 MHz only, far less than the expected vcm offset.
-     - moderate
-     - Open.
-     - Open.
-   * - L7
-     - The looped ``meas`` lines of the ring and buffer benches have no upper bound, so a slow level can be judged on
-       a neighbour's crossings.
-     - moderate
-     - Open.
-     - Open.
+     - Bias side: the pump current is vdd/2 across a resistor that tracks R1, so I_LSB*R1 follows vdd alone. The
+       LDO and the vcm amplifier stay on the constant-gm core.
+     - Bias side built: the bias testbench prints ``ir1_ratio``, held within 0.75 to 1.25 by the project row
+       ``ilsb_r1_spread`` at every corner at -40 and 125 C. Over the corners, both temperature ends and both
+       crossings it reads 0.937 to 1.070 (``signoff sim signoff/noscal7.toml bias``, with ``--corner ss --at
+       temp=-40`` and ``--corner ff --at temp=125 --at vdd=0.665`` for the crossings, schematic). The ring and
+       buffer benches on the real bias, and the bandwidth and phase-margin rows, are not built yet.
    * - L8
      - The divider had no defined state with ck_div high at power-up. The benches hid this with an ``.ic`` on
        ck_div.

@@ -26,11 +26,10 @@ took 31 minutes of wall time before these changes and has not been timed since.
 
 ## Open against the plan
 
-**Kvco is 12 to 15 GHz/V at the 4 GHz lock point**, against the plan's 6 to 12. The slvt ring follows roughly
-f = k (vreg - 0.2 V), so with the LDO's gain of 1.25 the gain from vctrl comes out near 3.6 f per volt. The MOS
-base load, minimum length and wide bank switches were the lowest-gain choices found. The gain calibration absorbs
-it (D = 113 and code 17 at tt, where the plan expected D near 61), but the jitter budget rests on 12 GHz/V at most,
-so this stays open for the model and jitter work.
+**Kvco was 12 to 15 GHz/V at the 4 GHz lock point** with the first regulator, against the plan's 6 to 12. The slvt
+ring follows roughly f = k (vreg - 0.2 V), so with the LDO's gain of 1.25 the gain from vctrl came out near 3.6 f
+per volt. The regulator now has a gain of about 0.8 from vctrl (see the LDO section below). The ring bench, which
+still instantiates the old regulator, has to be rerun on it.
 
 **Band step is 6.5% at band 0** (8.2% at ss), falling to 2.2% at band 31 and 4 to 4.7% between 3 and 4 GHz. With
 4% steps the bank could not cover 3.0 and 4.0 GHz at mid-rail at both ss and ff, because the ring's speed spreads
@@ -127,6 +126,106 @@ falling clock edge with ff models at -40 C, and not at tt or at 0 C. A Newton it
 model at the 4 ps maximum step. The divider's clock enable did not change this, and the whole top still failed at
 3.4 ns with 4 ps steps. At 3 ps it runs clean, so the loop bench uses 3 ps steps at ff.
 
+## Characterisation
+
+**Ring frequency moved with the buffer's self-bias.** Timed at `ck_out`, band 5 read 4.165 GHz just after the band
+step and 4.129 GHz a nanosecond later, because the AC-coupled slicer re-settles with every change of the ring's
+swing. The characterisation now times the ring on the crossings of ring_n1 over ring_n2, which settle within a
+cycle of the LDO.
+
+**wrdata printed the same time twice.** PWL corners a fraction of a picosecond off the time step's grid forced
+steps of about 1e-20 s, and the file then failed its own monotonic check. Every PWL corner is placed on a 20 ps grid.
+
+**Windows too short near dropout.** Above vcm + 0.08 V the LDO nears dropout, so the ring gains less than a linear
+guess and a window sized by that guess held two edges. The guess is held at the mid-rail frequency above vcm, and
+the levels above vcm settle for 3 ns and the top one for 4.5 ns. There the frequency moves with a time constant
+of about 0.5 ns at tt, and at ss the level at vcm + 0.08 V still moved 0.34 % across its window after 1.5 ns.
+
+**Slow drift after the operating point.** At tt the ring still drifts by about 150 ppm a nanosecond 5 ns after its
+operating point, and at ss the lowest level of band 1 drifted 0.7 % across a 3 ns window. We take the
+last three periods of each window, and the spread check (0.3 %) stops a level that moves more than that.
+
+## LDO
+
+The regulator compares vreg with a weighted mean of vctrl and vcm. Two NMOS pairs share one PMOS mirror load. The
+vctrl pair (640 uA tail) and the vcm pair (195 uA tail) each have an slvt device on their input and a higher-threshold
+device on the sense line, which carries vreg. The balance point is
+
+vreg = vcm + 85 mV + G (vctrl - vcm), with G = gm(vctrl pair) / (gm(vctrl pair) + gm(vcm pair)).
+
+G comes out at 0.81 at tt, 0.78 at ss and 0.85 at ff, because the rvt devices of the vcm pair have a little less
+gm per current than the lvt devices of the vctrl pair, more so when hot. The level shift is the threshold step from
+slvt to lvt (61 mV) in the vctrl pair and from slvt to rvt (129 mV) in the vcm pair, both within 1 mV over tt, ss,
+ff and a 7:1 range of current density. So vreg at vcm stays near the first cut's 0.44 V (0.432 V at tt) without a
+feedback divider. The regulator draws 0.8 mA (0.56 mW at tt, 0.95 mA at 125 C), four times the first cut.
+
+Figures from `signoff sim signoff/noscal7.toml ldo --corner C -j 2` on the schematic, with the LDO fed from the bias
+block and the ring at band 8 as load. Noise is read at 125 C at every corner (the `temp=125` runs). Kvco is the
+secant over vcm +/- 25 mV with the ring running, and Kvco at 3.5 GHz scales the band 8 figure by 3.5 GHz over the
+band 8 frequency, because a band change scales frequency and gain together at the same vreg. The ASAP7 model cards
+carry no noise parameters, so flicker comes from BSIM-CMG's defaults.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| gain from vctrl, DC | 0.811 | 0.777 | 0.848 | |
+| vreg at vcm (V) | 0.432 | 0.423 | 0.445 | about 0.44 |
+| band 8 frequency at vcm (GHz) | 3.47 | 2.67 | 4.58 | |
+| Kvco at band 8 (GHz/V) | 9.13 | 5.81 | 12.16 | |
+| Kvco scaled to 3.5 GHz (GHz/V) | 9.2 | 7.6 | 9.3 | 6 to 12 |
+| loop phase margin (deg) | 76.2 | 88.2 | 59.8 | at least 45 |
+| loop crossover (MHz) | 820 | 263 | 1812 | |
+| closed-loop -3 dB bandwidth (MHz) | 1144 | 300 | 2992 | at least 150 |
+| step overshoot, 25 mV on vctrl (%) | 0.4 | 0.1 | 3.4 | |
+| dropout at the top of the control range (mV) | 65 | 58 | 83 | at most 100 |
+| ring current at the top of the range (mA) | 3.47 | 2.63 | 4.89 | |
+| bias current from the bias block (uA) | 10.1 | 8.6 | 11.1 | |
+| noise referred to vctrl at 1 MHz, 125 C (nV/rtHz) | 8.73 | 7.01 | 11.68 | at most 3 |
+| same at 3 MHz | 3.67 | 3.67 | 4.25 | at most 3 |
+| same at 10 MHz | 2.73 | 3.13 | 2.49 | at most 3 |
+| same at 30 MHz | 2.63 | 3.06 | 2.29 | at most 3 |
+
+At ff with resistors +20% and capacitors -20% the loop has 51.9 degrees at a crossover of 1527 MHz, with 1.3 dB of
+peaking, 11.6% step overshoot and 99 mV of dropout, because the bias current falls to 5.7 uA there. Kvco at band 8
+reads 12.7 GHz/V there (9.8 at 3.5 GHz). Hot, Kvco falls further. At tt and 125 C band 8 gives 6.6 GHz/V at 3.53 GHz, and at ff and 125 C
+6.9 GHz/V at 4.43 GHz, which is 6.5 and 5.5 GHz/V scaled to 3.5 GHz. That is the ring's own temperature coefficient and is left to the ring bench.
+
+**Kvco from the regulator's gain.** A regulator with one input pair and a divider has a gain of at least 1, and the
+divider that lifted vreg to 0.44 V at vcm made it 1.25. We feed vcm into a second pair, so the gain from vctrl drops
+to the vctrl pair's share of the total gm and vcm sets the fixed point. The ldo bench prints `kvco_ghz_per_v`.
+
+**Divider noise.** The 5 kOhm and 20 kOhm divider sat in the band where the loop passes VCO-input noise. The level
+shift now comes from device thresholds, so there is no divider.
+
+**Bias noise moved vreg.** In the first two-pair cut, with no filter on the tail gates, the bias block's current
+noise gave 3.9 of the 4.5 nV/rtHz at vreg at 1 MHz at 25 C (a copy of the tt bench with an ideal 10 uA source and an
+ideal vcm read 2.1). Part of it comes through the gain resistor, whose current follows the load mirror's gate
+voltage. 20 kOhm and 10 pF on the tail gates took most of it out. Running the lvt sense devices at twice the current
+density of the slvt inputs, for 25 mV more level shift, made the shift follow the current (8 mV per factor e against
+0.35 mV at equal density) and left 4.3 nV/rtHz of bias noise at vreg. So the densities are equal, which leaves
+2.2 nV/rtHz, and the rest of the level shift comes from rvt devices in the vcm pair.
+
+**vcm noise.** The vcm input carries the bias block's vcm noise, and a share (1 - G)/G of it appears at vctrl. From
+the difference between the runs with the real and an ideal vcm we estimate it at about 30 nV/rtHz at 1 MHz. 2 kOhm and 100 pF filter it, but their 200 ns time constant cannot grow much, because vcm comes
+up with the supply and the band search reads vreg at vcm 640 ns after reset. With 400 ns a 0.35 V start would still
+be 70 mV out at the first trial. A copy of the tt bench with vcm from an ideal source read 4.9 nV/rtHz at 1 MHz and
+2.6 nV/rtHz at 10 MHz at 25 C, against 10.0 and 2.6 with the bias block (third attempt below). The 1 and 3 MHz rows stay open after
+these attempts:
+
+| Attempt | Change | 1 MHz | 3 MHz | 10 MHz | Kvco, band 8 |
+|---|---|---|---|---|---|
+| 1 | pairs 4:1, lvt sense devices at twice the density, tail and vcm filters | 8.4 | 3.4 | 2.3 | 8.8 (tt) |
+| 2 | equal densities, rvt in the vcm pair, 4:1 | 5.3 | 2.6 | 2.1 | 9.6 (tt), 12.7 (ff) |
+| 3 | tails 2:1 (G = 0.70) | 13.5 | 4.9 | 3.3 | 4.9 (ss) to 10.3 (ff) |
+| 4 | tails 10:3 (G = 0.81), as built | 8.7 | 3.7 | 2.7 | 5.8 (ss) to 12.2 (ff) |
+
+Attempts 1 and 2 were read at tt and 25 C, attempts 3 and 4 at tt and 125 C (nV/rtHz referred to vctrl). Attempt 2
+had the least noise, but its gain of 0.88 at ff took Kvco over 12 GHz/V. Meeting 3 nV/rtHz at 1 MHz needs a quieter
+vcm from the bias block (under about 5 nV/rtHz at 1 MHz) as well as less amplifier flicker.
+
+**Loop gain run crawled.** With the sense line opened for the loop gain, the transient at ff ran at 70 s a
+nanosecond, because the amplifier then runs open loop in the time domain. The bench opens it only after the
+transient, for the AC runs.
+
 ## Charge pump
 
 **Long devices gave no output resistance.** Going from 40 nm to 320 nm left the UP/DN drift at about 8% over the
@@ -176,6 +275,66 @@ same on-resistance, and 480 fins give 0.55 mV/us.
 
 **vcm phase margin with the switch open.** 42 degrees at ff with 10 pF on vcm. 15 pF gives 49 degrees.
 
+**vcm was 39 to 71 mV low at the first band trial after a cold start.** The vdd/2 reference was two 1 MOhm
+resistors with 1 pF to vss, a time constant of 0.5 us at tt and 0.72 us at ss. With the supply ramped in 1 us and
+reset released at its end, the first trial is counted 168 cycles (672 ns) later, and the divider was still
+lagging then. The 160-cycle wait had been sized for the buffer's slew of C1 alone. We put an equal 1 pF from the
+reference to vdd. The compensated divider follows vdd/2 through the ramp with no lag, and its resistor noise is
+now filtered above 160 kHz instead of 320 kHz. The buffer slews C1 from 0 V while vdd is still rising. In the
+testbench's cold-start case the error at the first trial is at most 0.06 mV, and vcm enters 5 mV of its final
+value 0.99 us after the ramp starts, at every corner and crossing (table below). Note that vcm now carries half of
+any supply ripple up to the buffer's bandwidth, so a block that wants vcm as a quiet reference must filter it.
+
+**I_LSB times R1 spread from -21% to +31%.** In strong inversion the beta multiplier's current goes as
+1/(mu R^2), so I*R1 goes as 1/(mu R). It does not cancel the resistor scale, and it rises with temperature as the
+mobility falls. Weak inversion would cancel R, but then I*R1 is proportional to absolute temperature, which alone
+is -22% to +34% over -40 to 125 C. The core also multiplies an error of its mirror by about 2.4 at a ratio of 2,
+and its 40 nm mirror runs with drain voltages 0.09 V apart, so the current moved by 10% for 5% of supply.
+We tried three changes of the core and then gave the pump its own current (table). Ratios of 4 and 8 make the
+mirror matter less but spread the current more over temperature. A 100 nm mirror centres the corners but leaves
++22% at ff, 125 C and 0.735 V. The design now holds vdd/2 across Rvr (35.5 kOhm times res_scale) with a small
+amplifier, and the pump mirrors that current. Rvr and R1 scale together, so I*R1 follows vdd alone. The LDO's
+current and the vcm amplifier's stay on the constant-gm core, where a steady gm is what they need. In a short
+transient of the block, the current loop settles a 0.5 uA step at its resistor with no overshoot at tt, ss, ff
+and both crossings (6 to 38 ns to 90%).
+
+I_LSB*R1 against its nominal (2.5 mV at tt), schematic. Each core variant had Rgm re-tuned to 10 uA at tt. The
+first four rows come from operating points of the bias block with the testbench's diode loads, which agree with
+the testbench to 0.1% where both were run. The last row comes from the bias testbench.
+
+| Pump current | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V | ff, 125 C, 0.735 V |
+|---|---|---|---|---|---|---|
+| constant-gm, ratio 2, 40 nm mirror | 1.003 | 1.019 | 0.879 | 0.789 | 1.075 | 1.319 |
+| ratio 4 | 1.000 | 1.107 | 0.815 | 0.795 | 1.141 | 1.338 |
+| ratio 8 | 1.000 | 1.149 | 0.801 | 0.799 | 1.174 | 1.343 |
+| ratio 2, 100 nm mirror | 0.999 | 0.914 | 0.985 | 0.825 | 0.981 | 1.217 |
+| vdd/2 across Rvr | 0.999 | 0.954 | 1.047 | 0.937 | 0.960 | 1.070 |
+
+The bias testbench at the corners and at the slow-cold and fast-hot crossings gives the figures below. The
+crossings were run with `signoff sim signoff/noscal7.toml bias --corner ss --at temp=-40` and
+`signoff sim signoff/noscal7.toml bias --corner ff --at temp=125 --at vdd=0.665`, and the corners with
+`--corner tt`, `ss` and `ff`. The power includes the vcm buffer's class-AB idle current.
+
+| Figure | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V |
+|---|---|---|---|---|---|
+| `ibias_pump_ua` | 9.99 | 7.95 | 13.08 | 7.81 | 12.00 |
+| `ibias_ldo_ua` | 10.13 | 8.59 | 11.09 | 6.65 | 13.58 |
+| `ir1_ratio` | 0.999 | 0.954 | 1.047 | 0.937 | 0.960 |
+| `vcm_v` (V) | 0.348 | 0.329 | 0.366 | 0.332 | 0.329 |
+| `vcm_error_first_trial_mv` | 0.035 | 0.058 | 0.013 | 0.058 | 0.010 |
+| `vcm_cold_settle_ns` | 991 | 993 | 989 | 993 | 988 |
+| `vcm_slew_ns` | 36 | 66 | 20 | 58 | 26 |
+| `vcm_settle_ns` | 34 | 60 | 19 | 58 | 25 |
+| `vcm_rout_ohm` | 8.0 | 17.6 | 3.9 | 13.9 | 11.2 |
+| `power_uw` | 107 | 95 | 136 | 43 | 161 |
+
+The row `ilsb_r1_spread` also runs every corner at -40 and 125 C. At tt the ratio is 0.993 at -40 C and 1.014 at
+125 C, and at ff, 125 C and 0.735 V it is 1.070, with 259 uW of power there.
+
+With the hold switch in series, from the loopfilter testbench at the same conditions, the resistance from vcm to
+C1 is 41.2 Ohm at ss (23.6 Ohm of switch), 39.4 Ohm at ss, -40 C (25.5 Ohm) and 25.7 Ohm at ff, 125 C, 0.665 V
+(14.5 Ohm), within the 45 Ohm of the bandwidth budget.
+
 ## Output buffer
 
 **Duty moved 4% when the slicer was resized.** Its bias came from a separate replica inverter that had to match the
@@ -190,3 +349,23 @@ one-way merger (p drives n) failed in none of 120.
 
 **Duty of 47% with an equal-fin output stage.** The drivers were upsized with two extra PMOS fins on the last stage,
 which also made the duty change less over the corners.
+
+## Controller
+
+**A lock line fixed at the release missed lock.** At the release the divider's phase against the reference is
+arbitrary, and the loop removes it by gaining or losing up to N VCO cycles, which is up to N/8 counts of the lock
+counter (2 at N = 16). With the line fixed at the release, the running total could settle more than one count off
+it and `locked` never rose. In a directed Icarus run with an ideal `fcnt` that slips up to one `fdiv` period in the
+first 40 cycles after the release, 6 of 40 relocks at random N from 12 to 16 did not lock within 3000 cycles. Before
+`locked` rises, a window off the line by more than one count now moves the line to its total, and the same run
+locked in all 40. Once `locked` is high the line stays put, so a lasting frequency error still accumulates.
+
+## Controller around the model
+
+**The design point's vcm buffer was weaker than the built one.** The logic bench case `code_12_high_pump` (model at
+the design point, I_LSB 25% high, N = 12) first failed with D = 178 and code 8 instead of 12. The design point
+limited the vcm buffer to 40 uA, the figure that the plan asks it to hold, and the test code 24 then draws 49.5 uA,
+so the C1 node slewed during each gain phase and the held frequencies spread to 4.39 and 1.57 GHz. The built
+class-AB buffer delivers 1.0 mA into C1 at ss and 2.7 mA at ff (characterisation at each corner), so the design
+point now takes 1 mA. The case then reads D = 121 and code 12 and passes. The model bench always uses the measured
+limit of its corner.
