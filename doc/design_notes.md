@@ -72,17 +72,17 @@ still leaves 1.6 MHz at tt (73.1 MHz, then 1.597 MHz), so the bench repeats it u
 for at most four runs. Three runs are enough at tt and ff (0.029 and 0.024 MHz) and two at ss (-0.062 MHz).
 
 **Phase-step response overshot 44%.** In the first tt lock run the error went from 43 ps to -19 ps and still sat
-near -8.5 ps after 210 ns, against the 19% that the stand-ins and the 57-degree design give. Two things made it
-look worse than it was. The release carried a frequency error, because the single preset correction left the
-ring 1.66 MHz fast (4.00166 GHz), and a fast ring walks the divider edge earlier by 1.7 ps a reference cycle
-until the loop has moved C1. The second is that the loop settles to a static offset of -5.3 ps at tt, not to zero,
-and the 44% was read against zero. With the preset iterated to 0.028 MHz, the tt run goes from 43.5 ps to a
-trough of -15.4 ps and settles at -5.3 ps, which is 20.6% of the 48.8 ps step, close to the stand-ins. ff gives
-23.7% (52.6 to -16.6 ps, settling at -3.4 ps). To show the cause we reran the same tt lock deck by hand with both
-filter nodes 0.107 mV higher, which puts the ring 1.64 MHz fast as in the first loop. It starts at 38.3 ps, reaches
--22.2 ps and reads -8.6 ps after 210 ns, much as the first loop did, and then settles to the same -5.3 ps. The static offset (-3.4 to -7.9 ps over the corners) is not
-investigated yet. The leak into vctrl is under 1 nA at tt, so it is more likely a skew between the reference and
-divider paths inside the detector.
+near -8.5 ps after 210 ns, against the 19% that the stand-ins and the 57-degree design give. Two things made it look
+worse than it was. The release carried a frequency error, because the single preset correction left the ring 1.66
+MHz fast (4.00166 GHz), and a fast ring walks the divider edge earlier by 1.7 ps a reference cycle until the loop
+has moved C1. The second is that the loop settles to a static offset of -5.3 ps at tt, not to zero, and the 44% was
+read against zero. With the preset iterated to 0.028 MHz, the tt run goes from 43.5 ps to a trough of -15.4 ps and
+settles at -5.3 ps, which is 20.6% of the 48.8 ps step, close to the stand-ins. ff gives 23.7% (52.6 to -16.6 ps,
+settling at -3.4 ps). To show the cause we reran the same tt lock deck by hand with both filter nodes 0.107 mV
+higher, which puts the ring 1.64 MHz fast as in the first loop. It starts at 38.3 ps, reaches -22.2 ps and reads
+-8.6 ps after 210 ns, much as the first loop did, and then settles to the same -5.3 ps. The static offset (-3.4 to
+-7.9 ps over the corners) is not investigated yet. The leak into vctrl is under 1 nA at tt, so it is more likely a
+skew between the reference and divider paths inside the detector.
 
 **Release at ss carried a frequency step.** While the override forces UP at code 0, about 0.1 uA flows into vctrl
 at ss and 125 C, which holds vctrl 0.19 mV above C1 across R1 (1.8 kOhm at ss) until the release. We take it for
