@@ -84,8 +84,9 @@ First round
      - moderate
      - ``minutes`` set on the loop bench, one transient a band in the ring bench, doubled-wire rows at the
        temperature ends only, and the two-run scheme if the lock run passes 20 minutes.
-     - Built: the CPU times of the lock run at tt (493 s) and of the whole CI run are recorded in the design
-       notes. The lock run is well under 20 minutes at tt, so the two-run scheme is not used there.
+     - Built: the CPU times of the loop bench at every corner are recorded in the design notes. With the 360 ns
+       lock run the whole bench takes 25 minutes at tt and ss and 31 minutes at ff, where the two-run scheme is
+       not built yet.
    * - R9
      - The duty-cycle budget summed to exactly 3% and gave mismatch to the merger alone.
      - moderate
@@ -181,6 +182,17 @@ tt, ss and ff, and reran short block decks at one corner at a time.
        ``kvco_ghz_per_v`` at band 8. Kvco scaled to 3.5 GHz is 7.6 to 9.3 GHz/V at tt, ss and ff. The 10 MHz row is
        met at tt and ff (2.7 and 2.5 nV/rtHz) and missed at ss (3.1). The 1 and 3 MHz rows are missed at every corner
        (at best 7.0 and 3.7 nV/rtHz), mostly from the bias block's vcm noise, and stay open in ``signoff/pending``.
+   * - L2
+     - The tt lock run was read before it settled. The preset ran 1.7 MHz off 4.0 GHz, the 210 ns run ended with
+       C1 still moving, and the last 16 cycles were mostly the slope of the tail.
+     - serious
+     - The preset is corrected along the held slope until the alignment run reads under 0.3 MHz (at most four
+       runs, or the bench fails). The lock run lasts 360 ns after the release and is settled only when the means
+       of the last two 16-cycle windows agree within 1 ps. The bench returns and prints the release state.
+     - Built: ``signoff sim signoff/noscal7.toml loop`` at tt, ss and ff prints ``settle_ns`` (344.5, 288.5 and
+       300.5 ns), both window means and the ``release_*`` figures, and meets ``lock_typical``,
+       ``lock_corners``, ``reference_spur`` and ``power`` on the settled part. ``model_agreement`` waits for the
+       model. Unit tests in ``tests/test_loop.py`` hold the settling rule.
    * - L3
      - The LDO's loop had 39 degrees of phase margin at ff and 32 at ff with resistors +20% and capacitors -20%, and
        its bench fitted a pole to a step delay.
@@ -246,4 +258,13 @@ tt, ss and ff, and reran short block decks at one corner at a time.
        fail there while the levels on either side read 3.0 and 4.0 GHz within 0.02%), a whole synthetic run folder
        with one stalled band, a ring that stops inside its window, and the buffer's duty with known answers. Every
        ring and buffer run above went through the same script.
-
+   * - L8
+     - The divider had no defined state with ck_div high at power-up. The benches hid this with an ``.ic`` on
+       ck_div.
+     - low
+     - A divider input ``ck_en``, low in reset, holds the internal clock of every TSPC cell and of the
+       divide-by-16 ripple low through a NAND2 and an inverter. The ``.ic`` is gone from every bench. The gate
+       costs 12.5 ps of ck_div to fdiv delay at tt.
+     - Built: the buffer bench without the ``.ic`` meets ``duty`` and ``duty_wire2x`` at tt, ss and ff (49.9 to
+       50.9%), the divider bench at tt divides exactly at every N, and the loop bench releases ``ck_en`` 0.5 ns
+       into every deck.
