@@ -37,8 +37,10 @@ Xring vreg band4 band3 band2 band1 band0 n1 n2 n3 0 ring
 Xbuf n1 ck_out ck_div vdd 0 buffer
 Cadc ck_out 0 50f
 
-* divider at N = 16, its outputs loaded by the detector and counter inputs
-Xdiv ck_div vdd 0 0 0 0 fdiv fcnt vdd 0 divider
+* Divider at N = 16, held by its clock enable. Its input gate loads ck_div as in operation, while its cells
+* stay in precharge, because a clocked divider quadruples the run time and moved no frequency by 1e-5.
+Xdiv ck_div ck_en vdd 0 0 0 0 fdiv fcnt vdd 0 divider
+Vck_en ck_en 0 0
 Cpfd fdiv 0 1f
 Cfcnt fcnt 0 1f
 
@@ -54,10 +56,6 @@ Cw_fdiv fdiv 0 {0.2f*30*wire_scale} $ 30 um
 
 * The operating point leaves the ring at its balance point, so a short pulse starts it.
 Ikick 0 n1 pulse(0 500u 0 10p 10p 40p 1)
-
-* The divider's dynamic stages have no DC state with ck_div at mid-rail, so ck_div is held
-* low for the operating point only.
-.ic v(ck_div)=0
 
 .control
 * The deck only writes waveforms and level windows, and the post script measures them, so a
