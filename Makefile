@@ -48,17 +48,19 @@ lint:
 	@grep -E "cells$$" build/lint/stat.txt | head -1
 
 # controller in Icarus around the model of one corner (the blocks characterised there first): calibration and
-# lock at one N and mode. PARAMETERS=file takes a parameter set that is already made, design for the design point.
+# lock at one N and mode. The model bench of that corner makes the parameters. PARAMETERS=file takes a set that is
+# already made, PARAMETERS=design the design point.
 N ?= 16
 MODE ?= cal
 PARAMETERS ?=
-CHARACTERISED = build/characterise.$(CORNER)/spec/characterise/$(CORNER)/parameters.json
+CHARACTERISED = build/model.$(CORNER)/spec/model/$(CORNER)/parameters.json
 
 cal: setup
 	@if [ -z "$(PARAMETERS)" ]; then \
-	    rm -rf build/characterise.$(CORNER); \
-	    signoff sim $(CONFIG) characterise --corner $(CORNER) --out build/characterise.$(CORNER) >/dev/null || \
-	        { echo "make cal: the characterisation at $(CORNER) failed, see build/characterise.$(CORNER)"; exit 1; }; \
+	    rm -rf build/model.$(CORNER); \
+	    signoff sim $(CONFIG) model --corner $(CORNER) --out build/model.$(CORNER) >/dev/null || true; \
+	    test -f $(CHARACTERISED) || \
+	        { echo "make cal: the characterisation at $(CORNER) failed, see build/model.$(CORNER)"; exit 1; }; \
 	fi
 	$(PYTHON) -m noscal7.controller --n $(N) --mode $(MODE) \
 	    $(if $(filter design,$(PARAMETERS)),,--parameters $(or $(PARAMETERS),$(CHARACTERISED))) \

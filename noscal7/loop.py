@@ -391,9 +391,23 @@ def main(argv=None):
     for key, value in state.items():
         print(release_figure(key, value))
     settled = report(corner, wave, state, history)
+    compare_with_model(corner, state, history)
     print(f"loop_bench_cpu_s = {cpu_seconds():.0f}")
     if not settled:
         raise SimulationFailed("the lock run has not settled by its end (see settled and the window means above)")
+
+
+def compare_with_model(corner, state, history):
+    """The blocks characterised at this corner, then the model's step response from the same release state."""
+    from noscal7 import model_bench
+
+    parameters = model_bench.parameters_at(corner)
+    model_errors, percent = model_bench.agreement(parameters, state, history)
+    for index, value in enumerate(model_errors):
+        print(f"model_phase_error_{index:03d}_ps = {value * 1e12:.2f}")
+    print(f"agreement_pct = {percent:.2f}")
+    record = {"reference_s": list(map(float, history["reference_s"])), "error_s": list(map(float, model_errors))}
+    (corner.folder / "model_history.json").write_text(json.dumps(record) + "\n")
 
 
 def release_figure(key, value):

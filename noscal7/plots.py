@@ -1,6 +1,7 @@
 """Plots for the datasheet, from the waveforms and logs that the benches leave in their run folders."""
 
 import argparse
+import json
 import pathlib
 import re
 import sys
@@ -28,7 +29,13 @@ def lock(folder, output):
     top.plot(time_s[::step] * 1e9, wave["v(xdut.xlf.c1)"][::step] * 1e3, lw=1.0, label="C1 node")
     top.set_ylabel("mV")
     top.legend(loc="best", fontsize=8)
-    bottom.plot(ref * 1e9, errors * 1e12, ".-", ms=3, lw=0.8)
+    bottom.plot(ref * 1e9, errors * 1e12, ".-", ms=3, lw=0.8, label="transistors")
+    modelled = folder / "model_history.json"
+    if modelled.is_file():
+        record = json.loads(modelled.read_text())
+        bottom.plot(np.asarray(record["reference_s"]) * 1e9, np.asarray(record["error_s"]) * 1e12, "-", lw=1.0,
+                    label="model, same release state")
+        bottom.legend(loc="best", fontsize=8)
     bottom.axhline(0, color="grey", lw=0.5)
     bottom.set_ylabel("divider - reference (ps)")
     bottom.set_xlabel("time (ns)")
