@@ -1,15 +1,16 @@
 # Characterisation
 
 The loop model knows the blocks only through `model.Parameters`, and every one of its numbers is measured at the
-corner by short decks of the transistor blocks. `python3 -m noscal7.characterise` (bench `characterise`) reads the
-corner's header and netlist from signoff, runs the decks one after another, prints every parameter as a
+corner by short decks of the transistor blocks. `characterise(corner)` in `noscal7/characterise.py` reads the
+corner's header and netlist from signoff, runs the decks one after another, and the model and loop benches print
+every parameter as a
 `model_<name> = <number>` line (arrays flattened with their indices, for example `model_band_06_f_003_ghz` or
-`model_pump_up_27_2`, which is code 27 at the third vctrl point) and writes `parameters.json` in the run folder.
-A bench that runs the model calls `characterise(corner)` for the same parameters. Any deck that fails, a window without
+`model_pump_up_27_2`, which is code 27 at the third vctrl point) and write `parameters.json` in the run folder.
+Any deck that fails, a window without
 enough edges, or a level that has not settled stops the run with a message that names the deck.
 
 ```
-signoff sim signoff/noscal7.toml characterise --corner tt
+signoff sim signoff/noscal7.toml model --corner tt
 ```
 
 ## Decks
@@ -57,7 +58,9 @@ taken at the calibrated code of the design point (27) with the LDO input and the
 
 ## Results
 
-Schematic, pre-layout, from `signoff sim signoff/noscal7.toml characterise --corner CORNER`.
+Schematic, pre-layout, from a design-time bench that ran `python3 -m noscal7.characterise` alone at each corner,
+before the gate-capacitance band bank, the new regulator and the bias repairs were merged. The model and loop benches
+print the figures of the present blocks in their logs.
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
