@@ -23,8 +23,9 @@ CODE_BITS = 6
 TEST_CODE = 24
 
 # Gain target. The design point (N = 14, Kvco = 8 GHz/V, code 27) reads D = 60.8 counts at test code 24,
-# so K = 27 * 60.8 / (24 * 14) keeps Icp * R1 * Kvco / N, and with it the bandwidth, at the design value.
-K_TARGET = 27 * 60.8 / (24 * 14)
+# so K = 27 * 60.8 / (24 * 14) = 4.886 keeps Icp * R1 * Kvco / N, and with it the bandwidth, at the design value.
+# The controller holds K with four fractional bits (k_target = 78), and the bench uses the same value.
+K_TARGET = 78 / 16
 
 # Counter: both edges of f_vco/16 over 128 reference cycles
 GAIN_WINDOW_CYCLES = 128
