@@ -34,8 +34,10 @@ First round
      - serious
      - Design point moved to 10 MHz: R1 = 1.5 kOhm, C1 = 62 pF, C2 = 3.2 pF, code 27 at 1.65 uA (45 uA).
      - Built: the loop bench at tt runs the two-point estimate on transistors, computes the code with the gain
-       target set for this design point, and locks the transistor loop with it (row ``lock_typical``). The
-       bandwidth rows and the known-answer test of the bandwidth fit come with the model, not built yet.
+       target set for this design point, and locks the transistor loop with it (row ``lock_typical``). The model
+       bench reads the calibrated bandwidth at every corner (rows ``bandwidth_n12`` and ``bandwidth_n16``), and
+       ``tests/test_model.py`` checks the bandwidth fit on a second-order response with peaking whose -3 dB point
+       is known.
    * - R3
      - At power-up a 25 uA vcm buffer takes about 500 ns to charge C1 from 0 V, but the first band bit is counted
        after 8 cycles, so the search lands half the bank away.
@@ -45,17 +47,18 @@ First round
      - Partly built: the bias block's bench loads vcm with 74 pF and prints its slew and settling, and the
        controller holds ``hold`` in reset and waits 160 cycles (controller document, section Sequence). The logic
        bench's ``cold_start_n12`` and ``cold_start_n16`` start from C1 = 0 V with the model's vcm settling. The
-       model's own cold-start case is not built yet.
+       model bench calibrates at N = 12 and 16 from a cold start at every corner, with C1 at 0 V and the vcm
+       settling and buffer current measured at that corner.
    * - R4
      - Single-edge counting leaves D at 12 to 18 counts at low gain, so count quantisation alone takes 6 to 17% of
        the bandwidth budget, and the vcm buffer and switch resistance add 12.5%.
      - serious
      - Count both edges (D about 61, at least 37), hold Kvco within 6 to 12 GHz/V, keep switch plus vcm
        resistance under 45 Ohm, and recount the budget to 24% worst case.
-     - Partly built: the ring bench prints ``kvco_min`` and ``kvco_max``, and the loop bench prints D. The ring's
-       gain at the lock point is 12 to 15 GHz/V, above the planned span, which is open in the design notes. The
-       logic bench case ``lowest_gain`` (D near 37) holds the code within 6% of the ideal. The bandwidth rows
-       are not built yet.
+     - The ring bench prints Kvco at the lock point (rows ``kvco_lock_low`` and ``kvco_lock_high``, still missed at
+       ss and the temperature ends, see L1), and the loop bench prints D. The logic bench case ``lowest_gain`` (D
+       near 37) holds the code within 6% of the ideal, and the model bench reads the calibrated bandwidth at every
+       corner (rows ``bandwidth_n12`` and ``bandwidth_n16``).
    * - R5
      - The relock sum left out the band check and counted the lock windows wrongly, 3.9 to 4.7 us instead of the
        stated figure.
@@ -63,8 +66,8 @@ First round
      - Lock windows of 32 cycles counted from release, budget recounted to 918 cycles (3.7 us).
      - Partly built: the controller's sequence is 641 to 647 cycles from a write of N to the release and uses
        32-cycle lock windows from the release (controller document, section Relock time). The logic bench case
-       ``relock`` times N = 12 to 16 at the design point and prints the phases. The ``relock`` row from the model
-       bench at each corner is not built yet.
+       ``relock`` times N = 12 to 16 at the design point and prints the phases, and the model bench does the same
+       at every corner (row ``relock``, with each phase printed as ``relock_phase_*``).
    * - R6
      - A 15% band check passed a band that the loop cannot pull to the target within the control range.
      - moderate
@@ -100,9 +103,8 @@ First round
      - serious
      - I_LSB and the design point re-centred so that codes span 12 to 55, and fixed code 24 keeps 41 degrees.
      - The controller raises ``cal_fail`` and uses the fixed code for a code outside 1 to 63. Logic bench cases
-       ``code_12``, ``code_55`` and ``code_beyond_63`` (``cal_fail`` and the fixed code). The case
-       ``code_12_high_pump`` (I_LSB 25% high) misses, because the test current then exceeds what the vcm buffer
-       holds (design notes). The ``phase_margin_fixed`` row is not built yet.
+       ``code_12``, ``code_12_high_pump``, ``code_55`` and ``code_beyond_63`` (``cal_fail`` and the fixed code).
+       The model bench reads the phase margin at code 24 at every corner (row ``phase_margin_fixed``).
 
 Second round
 ------------
@@ -214,7 +216,9 @@ tt, ss and ff, and reran short block decks at one corner at a time.
      - Built: the bias testbench's cold-start case (C1 from 0 V through the hold switch) prints
        ``vcm_error_first_trial_mv``, held at 5 mV by the project row ``vcm_cold_start`` at every corner. It reads
        0.01 to 0.06 mV at tt, ss, ff and both crossings (``signoff sim signoff/noscal7.toml bias``, schematic).
-       The model's and the logic bench's cold-start cases with the measured settling are not built yet.
+       The logic bench's ``cold_start_n12`` and ``cold_start_n16`` and the model bench's calibrations at every
+       corner start from C1 = 0 V with the vcm settling of the model's parameters (measured at the corner for the
+       model bench).
    * - L5
      - The constant-gm current was 6.56 uA at ss, -40 C and 13.4 to 16.4 uA at ff, 125 C, so I_LSB*R1 spanned
        about -21% to +31% against the 25% that the code span and the fixed-code phase margin rest on. The ring
@@ -227,10 +231,12 @@ tt, ss and ff, and reran short block decks at one corner at a time.
        crossings it reads 0.937 to 1.070 (``signoff sim signoff/noscal7.toml bias``, with ``--corner ss --at
        temp=-40`` and ``--corner ff --at temp=125 --at vdd=0.665`` for the crossings, schematic). Ring and
        buffer side built: both testbenches feed the LDO from the bias block's ``ibias_ldo`` and its ``vcm``, and the
-       ring testbench loads ``ck_div`` with the divider at N = 16. On the real bias, duty reads 50.00 to 50.78%
+       ring testbench loads ``ck_div`` with the divider at N = 16, held by its clock enable so that its input
+       gate is the load while its cells stay still. On the real bias, duty reads 50.00 to 50.78%
        over tt, ss and ff at -40, 25 and 125 C and 50.19 to 50.78% with doubled wires (``signoff sim
        signoff/noscal7.toml buffer --corner tt``, then ss and ff, schematic). The ring's own figures are under L6.
-       The bandwidth and phase-margin rows are not built yet.
+       The model bench holds the bandwidth and fixed-code phase-margin rows at every corner on the pump currents
+       measured there.
    * - L6
      - Mid-rail cover had almost no margin. ``midrail_cover_low`` read 2.68 GHz at ff, -40 C against 2.7, a small
        part of the three-sigma vcm and LDO input offset (about 20 mV sigma of vctrl).
