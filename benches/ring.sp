@@ -4,7 +4,6 @@
 .include ../spice/ldo.sp
 .include ../spice/ring.sp
 .include ../spice/buffer.sp
-.include ../spice/divcell.sp
 .include ../spice/divider.sp
 
 .param b4=0 b3=0 b2=0 b1=0 b0=0
@@ -37,12 +36,14 @@ Xring vreg band4 band3 band2 band1 band0 n1 n2 n3 0 ring
 Xbuf n1 ck_out ck_div vdd 0 buffer
 Cadc ck_out 0 50f
 
-* Divider at N = 16, held by its clock enable. Its input gate loads ck_div as in operation, while its cells
-* stay in precharge, because a clocked divider quadruples the run time and moved no frequency by 1e-5.
-Xdiv ck_div ck_en vdd 0 0 0 0 fdiv fcnt vdd 0 divider
-Vck_en ck_en 0 0
-Cpfd fdiv 0 1f
-Cfcnt fcnt 0 1f
+* Divider input. ck_div drives only the divider's clock gate, which is instantiated here, with the 21 clock
+* fins of the chain and ripple behind it as gate load. The whole divider quadrupled the run time and moved no
+* frequency by 1e-5, and the buffer bench runs it clocked.
+Xdivclk ck_div ck_en ck_int vdd 0 divider_clock
+Vck_en ck_en 0 {vdd}
+Nck_load_p vdd ck_int vdd vdd pmos_lvt l=20n nfin=10 $ clock fins of the chain, as gate load
+Nck_load_n 0 ck_int 0 0 nmos_lvt l=20n nfin=11 $ as above
+Cw_ck_int ck_int 0 {0.2f*4*wire_scale} $ 4 um, as in the divider
 
 * wires
 Cw_vctrl vctrl 0 {0.2f*40*wire_scale} $ 40 um
@@ -52,7 +53,6 @@ Cw_n2 n2 0 {0.15f*wire_scale}
 Cw_n3 n3 0 {0.15f*wire_scale}
 Cw_ck_out ck_out 0 {0.2f*10*wire_scale} $ 10 um
 Cw_ck_div ck_div 0 {0.2f*15*wire_scale} $ 15 um
-Cw_fdiv fdiv 0 {0.2f*30*wire_scale} $ 30 um
 
 * The operating point leaves the ring at its balance point, so a short pulse starts it.
 Ikick 0 n1 pulse(0 500u 0 10p 10p 40p 1)

@@ -1,15 +1,21 @@
 * divider: programmable divide-by-8 to 31 with divide-by-16 tap
-.subckt divider ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd vss
-
-* clock gate
-* While ck_en is low the internal clock is held low, so every TSPC cell sits in precharge and its dynamic
-* nodes have a defined state. The gate costs two stage delays between ck_div and fdiv.
+.subckt divider_clock ck_div ck_en ck vdd vss
 Np24a ck_b ck_div vdd vdd pmos_lvt l=20n nfin=2 $ NAND2, ck_div next to the output for speed
 Np24b ck_b ck_en vdd vdd pmos_lvt l=20n nfin=1 $ static
 Nn24a ck_b ck_div z24 vss nmos_lvt l=20n nfin=3 $ series pair, about one inverter of 1.5 fins
 Nn24b z24 ck_en vss vss nmos_lvt l=20n nfin=3 $ as above
 Np25 ck ck_b vdd vdd pmos_lvt l=20n nfin=4 $ 21 clock fins of the chain and ripple, 4.4 GHz edges
 Nn25 ck ck_b vss vss nmos_lvt l=20n nfin=3 $ as above
+Cw_ck_b ck_b vss {0.15f*wire_scale}
+Cw_z24 z24 vss {0.15f*wire_scale}
+.ends divider_clock
+
+.subckt divider ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd vss
+
+* clock gate
+* While ck_en is low the internal clock is held low, so every TSPC cell sits in precharge and its dynamic
+* nodes have a defined state. The gate costs two stage delays between ck_div and fdiv.
+xclock ck_div ck_en ck vdd vss divider_clock
 
 * 2/3 chain
 x0 ck mod1 n0 mod0 ck1 vdd vss divcell
@@ -77,8 +83,6 @@ Nn23b rt4 rb4 vss vss nmos_lvt l=20n nfin=2 $ fcnt load and 10 um of wire
 
 * wiring
 Cw_ck ck vss {0.2f*4*wire_scale} $ 4 um, gate to x0 and the ripple
-Cw_ck_b ck_b vss {0.15f*wire_scale}
-Cw_z24 z24 vss {0.15f*wire_scale}
 Cw_ck1 ck1 vss {0.2f*2*wire_scale} $ 2 um
 Cw_ck2 ck2 vss {0.2f*2*wire_scale} $ 2 um
 Cw_ck3 ck3 vss {0.2f*2*wire_scale} $ 2 um
