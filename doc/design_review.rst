@@ -85,8 +85,8 @@ First round
      - ``minutes`` set on the loop bench, one transient a band in the ring bench, doubled-wire rows at the
        temperature ends only, and the two-run scheme if the lock run passes 20 minutes.
      - Built: the CPU times of the loop bench at every corner are recorded in the design notes. With the 360 ns
-       lock run the whole bench takes 25 minutes at tt and ss and 31 minutes at ff, where the two-run scheme is
-       not built yet.
+       lock run and the current regulator the whole bench takes 29, 30 and 39 minutes at tt, ss and ff. The
+       two-run scheme is not built yet.
    * - R9
      - The duty-cycle budget summed to exactly 3% and gave mismatch to the merger alone.
      - moderate
@@ -189,10 +189,12 @@ tt, ss and ff, and reran short block decks at one corner at a time.
      - The preset is corrected along the held slope until the alignment run reads under 0.3 MHz (at most four
        runs, or the bench fails). The lock run lasts 360 ns after the release and is settled only when the means
        of the last two 16-cycle windows agree within 1 ps. The bench returns and prints the release state.
-     - Built: ``signoff sim signoff/noscal7.toml loop`` at tt, ss and ff prints ``settle_ns`` (344.5, 288.5 and
-       300.5 ns), both window means and the ``release_*`` figures, and meets ``lock_typical``,
-       ``lock_corners``, ``reference_spur`` and ``power`` on the settled part. ``model_agreement`` waits for the
-       model. Unit tests in ``tests/test_loop.py`` hold the settling rule.
+     - Built: ``signoff sim signoff/noscal7.toml loop`` prints ``settle_ns``, both window means and the
+       ``release_*`` figures, and unit tests in ``tests/test_loop.py`` hold the settling rule. With the earlier
+       regulator the runs settled at 344.5, 288.5 and 300.5 ns (tt, ss, ff) and met ``lock_typical``,
+       ``lock_corners``, ``reference_spur`` and ``power``. With the current regulator ss and ff settle (220.5 and
+       340.5 ns) and meet them, but tt ends with window means 1.38 ps apart, so the bench fails there and the
+       rows stay open at tt. ``model_agreement`` waits for the model.
    * - L3
      - The LDO's loop had 39 degrees of phase margin at ff and 32 at ff with resistors +20% and capacitors -20%, and
        its bench fitted a pole to a step delay.

@@ -14,15 +14,16 @@ The bench now runs 360 ns after the release and up to four alignment runs. Run o
 `signoff sim signoff/noscal7.toml loop --corner C`, with the three corners in parallel on a fully loaded machine,
 it took these CPU times:
 
-| Corner | Step | Lock run (s) | Whole bench (s) |
-|---|---|---|---|
-| tt | 4 ps | 927 | 1527 |
-| ss | 4 ps | 938 | 1495 |
-| ff | 3 ps | 1132 | 1868 |
+| Corner | Step | Lock run (s), earlier regulator | Whole bench (s), earlier regulator | Lock run (s) | Whole bench (s) |
+|---|---|---|---|---|---|
+| tt | 4 ps | 927 | 1527 | 1159 | 1721 |
+| ss | 4 ps | 938 | 1495 | 1269 | 1815 |
+| ff | 3 ps | 1132 | 1868 | 1613 | 2333 |
 
-ff is 31 minutes, just over the 30 minutes at which the two-run scheme should take over. That scheme is not built,
-so ff stays on the whole transistor run and the overrun is listed as open. The whole `.ci/run` on a clean clone
-took 31 minutes of wall time before these changes and has not been timed since.
+With the current regulator the bench takes 29 minutes at tt, 30 at ss and 39 at ff, so ss and ff are over the 30
+minutes at which the two-run scheme should take over. That scheme is not built, so both stay on the whole
+transistor run and the overrun is listed as open. The whole `.ci/run` on a clean clone took 31 minutes of wall
+time before these changes and has not been timed since.
 
 ## Open against the plan
 

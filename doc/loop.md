@@ -60,10 +60,32 @@ loop model can start from the same band, code, filter voltages, frequency error 
 
 ## Results
 
-Schematic runs of `signoff sim signoff/noscal7.toml loop --corner C` at each corner, 360 ns after the release. The
-initial error is the intended 50 ps less the difference of the reference buffer's delay from the 25 ps that the
-bench allows for, so it moves with the corner. Every reference cycle of the settled part holds exactly 16 VCO
-cycles.
+Schematic runs of `signoff sim signoff/noscal7.toml loop --corner C`, 360 ns after the release. The initial error
+is the intended 50 ps less the difference of the reference buffer's delay from the 25 ps that the bench allows
+for, so it moves with the corner. Every reference cycle of the settled part holds exactly 16 VCO cycles.
+
+The first table is the current design, with the regulator that takes vctrl and vcm on two input pairs (gain
+about 0.8).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, code | 5, 24 | 2, 35 | 12, 20 |
+| alignment errors (MHz) | 56.197, 1.945, 0.056 | 14.693, 0.376, 0.017 | 95.526, 5.153, 0.167 |
+| release vctrl, C1 (V) | 0.348565, 0.348558 | 0.341572, 0.341373 | 0.366783, 0.366786 |
+| initial error (ps) | 43.66 | 30.31 | 52.50 |
+| trough (ps) | -18.44 | -9.72 | -21.54 |
+| settled, settle_ns | no | 220.5 | 340.5 |
+| window means (ps) | -8.622, -7.239 | -9.651, -9.437 | -4.822, -4.228 |
+| lock_error_ps | 0.935 | 0.236 | 0.109 |
+| f_settled_ghz | 3.99993 | 3.99999 | 3.99999 |
+| spur_dbc | -75.57 | -80.11 | -82.57 |
+| power_mw | 2.444 | 1.973 | 3.348 |
+| CPU time of the bench (s) | 1721 | 1815 | 2333 (3 ps steps) |
+
+At tt the last two window means still differ by 1.38 ps when the run ends, so the bench reports it as not settled
+and fails, and the tt figures above come from the last 16 cycles. The tail falls by about 0.05 ps a cycle there.
+
+The earlier regulator (gain 1.25 from vctrl) gave these runs, which the design notes refer to.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -79,9 +101,9 @@ cycles.
 | spur_dbc | -82.97 | -81.04 | -82.05 |
 | power_mw | 2.061 | 1.660 | 3.037 |
 
-Note that the tail still moves by 0.016 to 0.020 ps a cycle at the end of every run, which is inside the 1 ps
-rule and puts about 0.26 ps of slope into `lock_error_ps`. At ss the error approaches its offset from above without
-overshoot, because the release also steps the frequency there (see the design notes).
+Note that in every settled run the tail still moves by 0.016 to 0.020 ps a cycle at the end, which is inside the
+1 ps rule and puts about 0.26 ps of slope into `lock_error_ps`. At ss the error approaches its offset from above
+with little or no overshoot, because the release also steps the frequency there (see the design notes).
 
 ## Bring-up on behavioural stand-ins
 
