@@ -30,9 +30,10 @@ K_TARGET = 78 / 16
 # Counter: both edges of f_vco/16 over 128 reference cycles
 GAIN_WINDOW_CYCLES = 128
 
-# Lock run
+# Lock run. With the two-pair regulator the tt tail still closed by 1.4 ps between the last two 16-cycle windows at
+# 360 ns and by about 0.56 times that a window later, so the run lasts 460 ns.
 STEP_PS = 50.0
-LOCK_NS = 360.0
+LOCK_NS = 460.0
 MINIMUM_RUN_NS = 350.0
 STEP_TIME_PS = 4.0
 # At ff and -40 C a Newton iterate in a divider cell overflows the FinFET model at 4 ps steps (NaN, then "timestep
