@@ -62,23 +62,23 @@ and its band step is 6.5% at band 0 where the plan asks for 4%. Both are explain
 
 ## Running it
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Python 3 with the packages in
-`requirements.txt`, and the sign-off command `signoff`, which runs every bench at its corners and judges the figures
-against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stay open the
-run ends SIGNOFF OPEN, and the open rows are listed in `signoff/pending`.
-
-On a fresh machine two commands do all the set-up:
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT/asap7`, Icarus Verilog 13, Verilator and
+Yosys with `read_slang`, Python 3 with the packages in `requirements.txt` (cocotb among them), and the sign-off
+command `signoff`, which runs every bench at its corners and judges the figures against the specification. Only a
+run whose last line reads SIGNOFF PASS is signed off. While rows stay open the run ends SIGNOFF OPEN, and the open
+rows are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | band search, gain estimate and the transistor lock run at `CORNER=tt` (the default), then `doc/lock_transient_tt.png` |
-| `make test` | the unit tests, then `signoff run signoff/noscal7.toml` and the open items |
-| `make bench BLOCK=ring CORNER=tt` | one block bench at one corner (for the ring, also `doc/ring_tuning_tt.png`) |
-| `make cal N=16 MODE=cal` | the controller RTL in Icarus around the loop model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time |
+| `make test` | RTL lint, the unit tests, then `signoff run signoff/noscal7.toml` and the open items (what CI runs) |
+| `make loop CORNER=ss` | band search, gain estimate and the transistor lock run at one corner, the model from the same release state, then `doc/lock_transient_ss.png` |
+| `make bench BLOCK=ring CORNER=ff` | one block bench at one corner (for the ring, also `doc/ring_tuning_ff.png`) |
+| `make cal N=16 MODE=cal` | the blocks characterised at `CORNER` (default tt) by the model bench, then the controller RTL in Icarus around that model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time |
 | `make lint` | Verilator lint and a Yosys synthesis of the controller RTL, failing on any warning |
 
 The specification's other targets (`make wire2x`, `make datasheet`) are not built yet and say so. The logic bench
-and `make cal` are described in `doc/logic_bench.md`.
+and `make cal` are described in `doc/logic_bench.md`, the controller in `doc/controller.md`, the loop model and
+the loop bench in `doc/loop.md`, and the characterisation that feeds the model in `doc/characterise.md`.
 
 ## Layout of the repository
 
@@ -86,9 +86,9 @@ and `make cal` are described in `doc/logic_bench.md`.
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `noscal7` that only wires them |
 | `benches/` | ngspice testbenches, one a block, and `behavioural/` with the stand-ins used to bring the loop up |
-| `noscal7/` | the loop bench (`loop.py`), the measurements (`measure.py`), the plots, and the runs of the controller around the model (`controller.py`) |
-| `tb/` | the cocotb harness and the logic bench's cases |
-| `signoff/` | the configuration, the locked limits and the list of open items |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
 | `rtl/` | the controller `noscal7_ctrl` in SystemVerilog |
-| `doc/` | design review, design notes, controller and plots |
+| `tb/` | the cocotb harness and the logic bench's cases |
+| `noscal7/` | the loop model (`model.py`), the characterisation of the blocks (`characterise.py`), the loop and model benches (`loop.py`, `model_bench.py`), the runs of the controller around the model (`controller.py`), the measurements, the ring and buffer post script and the plots |
+| `signoff/` | the configuration, the locked limits and the list of open items |
+| `tests/` | pytest tests of the model and the measurement code, with their inputs in `tests/cases/` |
+| `doc/` | design review, design notes, controller, loop and logic bench notes, and plots |
