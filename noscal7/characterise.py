@@ -23,7 +23,7 @@ BIAS = "xbias ibias_pump ibias_ldo vcm vdd 0 bias"
 LDO = "xldo vctrl vcm vreg ibias_ldo vdd 0 ldo"
 RING = "xring vreg band4 band3 band2 band1 band0 ring_n1 ring_n2 ring_n3 0 ring"
 BUFFER = "xbuf ring_n1 ck_out ck_div vdd 0 buffer"
-DIVIDER = "xdiv ck_div n4 n3 n2 n1 n0 fdiv fcnt vdd 0 divider"
+DIVIDER = "xdiv ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd 0 divider"
 
 # Wire loads between blocks, as in the top level
 WIRES = {
@@ -382,7 +382,9 @@ def oscillator_body(band_controls, vctrl_wave, divider=False):
              f"vctrl vctrl 0 {vctrl_wave}", control_sources(band_controls), "cload ck_out 0 50f"]
     lines += [WIRES[net] for net in ("vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg", "ring", "ck_div")]
     if divider:
-        lines += [DIVIDER, control_sources({"n4": 1, "n3": 0, "n2": 0, "n1": 0, "n0": 0}),
+        # ck_en low at the operating point, as in reset, so the divider's dynamic nodes start precharged
+        lines += [DIVIDER, control_sources({"n4": 1, "n3": 0, "n2": 0, "n1": 0, "n0": 0,
+                                            "ck_en": "pwl(0 0 0.5n 0 0.52n {vdd})"}),
                   WIRES["fdiv"], "cpfd fdiv 0 1f", "cfcnt fcnt 0 {1f+0.2f*20*wire_scale}"]
     else:
         # The divider costs three quarters of the run time, so the tuning decks load ck_div with its clock
@@ -519,7 +521,6 @@ def delays(corner, band, vcm, ledger):
     name = "delays"
     stop = FIRST_SETTLE_NS + 2.5
     body = oscillator_body(band_levels(band), f"{vcm:.6f}", divider=True)
-    body += "\n.ic v(ck_div)=0"
     saves = RING_SAVES.split() + ["v(ck_div)", "v(fdiv)"]
     text = deck(corner, f"buffer and divider delays at band {band}", body,
                 f".tran {corner.time_step_ps:g}p {stop:g}n", f"save {' '.join(saves)}\nrun\nwrdata {name}.txt {' '.join(saves)}",
