@@ -31,6 +31,17 @@ from vdd and shields the ring from the divider. The whole ring bench with the id
 tt, 25 C and 36 at ff, -40 C with its 3 ps step, on the shared machine. The gate-capacitance bank adds 70 devices,
 and the bench took 31 minutes at ss, -40 C, so its limit is now 45 minutes.
 
+**A divider held by its clock enable cost as much.** With L8 the divider's only load on ck_div is its clock gate,
+so the ring bench first held the whole divider with ck_en low. The tt run still took about 45 s a band, because the
+matrix, not the switching, sets the time. The clock gate is now its own subcircuit (`divider_clock`), and the ring
+bench instantiates it with the 21 clock fins of the chain behind it as gate load, at about 20 s a band. The buffer
+bench keeps the whole divider, clocked.
+
+**The lock run at tt did not settle in 360 ns on the two-pair regulator.** The last two 16-cycle window means were
+-8.62 and -7.24 ps apart by 1.38 ps, and the means a window apart closed by 3.2, 4.0 and 2.2 ps before that, which
+is a decay of about 110 ns. One more window brings the pair under 1 ps, so the lock run now lasts 460 ns after the
+release at every corner. The cost is about 28% more CPU time in the lock run.
+
 ## Open against the plan
 
 **Kvco was 12 to 15 GHz/V at the 4 GHz lock point** with the first regulator, against the plan's 6 to 12. The slvt
@@ -410,6 +421,19 @@ first 40 cycles after the release, 6 of 40 relocks at random N from 12 to 16 did
 locked in all 40. Once `locked` is high the line stays put, so a lasting frequency error still accumulates.
 
 ## Controller around the model
+
+**The model stopped at pump code 0.** The controller holds the pump at code 0 during the band search, and the
+model's pump table starts at code 1, so the first cold start raised an error. Code 0 now turns every source off in
+the model, which is what the DAC does with no bit set.
+
+**Bands outside the curve range had one point.** The characterisation measures every band at vcm but full tuning
+curves only between 2.8 and 4.3 GHz, and the model needs a curve for every band that the search visits. The other
+bands now take the nearest measured curve scaled to their own mid-rail frequency, because a band change adds
+capacitance at the same vreg and scales frequency and gain together. The search only reads them at vcm, where the
+scaled value is the measured one.
+
+**Characterisation broke on the divider's new port.** The delay deck still instantiated the divider without
+`ck_en` and held ck_div with an `.ic`. It now releases ck_en after the operating point, as the controller does.
 
 **The design point's vcm buffer was weaker than the built one.** The logic bench case `code_12_high_pump` (model at
 the design point, I_LSB 25% high, N = 12) first failed with D = 178 and code 8 instead of 12. The design point
