@@ -729,8 +729,11 @@ def scale_far_bands(bands, midrail, vcm):
     return scaled or [None]
 
 
-def characterise(corner):
-    """Parameters of the loop model at the corner, every value from a deck of the blocks."""
+def characterise(corner, lock_band=None):
+    """Parameters of the loop model at the corner, every value from a deck of the blocks.
+
+    With lock_band, only that band's tuning curve is measured, which is all that a run from a lock state needs.
+    """
     ledger, notes = {}, []
     folder = corner.folder / "characterise"
     folder.mkdir(parents=True, exist_ok=True)
@@ -765,6 +768,8 @@ def characterise(corner):
     rows, refbuf_delay = detector(corner, vcm, ledger)
 
     # Ring: every band at vcm, then the curves of the bands near the target range
+    if lock_band is not None:
+        return lock_state_parameters(corner, lock_band, vcm, ledger, notes, locals())
     midrail = band_sweep(corner, vcm, ledger)
     bands = {}
     for band, frequency in enumerate(midrail):
@@ -789,17 +794,34 @@ def characterise(corner):
     pull = with_divider / np.interp(vcm, bands[nearest].vctrl, bands[nearest].frequency) - 1
     notes.append(f"band {nearest} with the real divider runs {pull * 1e6:+.0f} ppm from the tuning deck")
 
+    return assemble(corner, ledger, notes, locals())
+
+
+def lock_state_parameters(corner, band, vcm, ledger, notes, measured):
+    """The lock band's curve, and the LDO and delays at that band."""
+    bands = {band: tuning_curve(corner, band, vcm, DELAY_BAND_TARGET, ledger)}
+    poles, residual, gain, peak = ldo_response(corner, band, vcm, ledger)
+    notes.append(f"LDO fit at band {band}: residual {residual * 100:.1f} % of the step, "
+                 f"peak {peak * 100:.1f} % over the final value, Kvco {gain / 1e9:.2f} GHz/V from the step")
+    buffer_delay, divider_delay, _ = delays(corner, band, vcm, ledger)
+    notes.append(f"only band {band} characterised, for a run from the lock state")
+    return assemble(corner, ledger, notes, dict(measured, bands=bands, poles=poles, buffer_delay=buffer_delay,
+                                                divider_delay=divider_delay))
+
+
+def assemble(corner, ledger, notes, measured):
     print(f"characterise_cpu_s = {sum(ledger.values()):.1f}")
+    filter_at_corner, rows, tables = measured["filter_at_corner"], measured["rows"], measured["tables"]
     return model.Parameters(
         corner=corner.name, vdd=corner.vdd, f_ref=F_REF,
         r1=filter_at_corner["r1"], c1=filter_at_corner["c1"], c2=filter_at_corner["c2"],
-        r_hold=r_hold, vcm=vcm, vcm_current_limit=current_limit, vcm_settling=settling,
-        bands=bands, ldo_poles=poles,
+        r_hold=measured["r_hold"], vcm=measured["vcm"], vcm_current_limit=measured["current_limit"],
+        vcm_settling=measured["settling"], bands=measured["bands"], ldo_poles=measured["poles"],
         pump_codes=PUMP_CODES.copy(), pump_vctrl=PUMP_VCTRL.copy(), pump_up=tables["up"], pump_dn=tables["dn"],
-        leak=leak_current,
+        leak=measured["leak_current"],
         reset_pulse=float(rows[:, 1].mean()), up_dn_skew=float(rows[:, 2].mean()),
-        refbuf_delay=refbuf_delay, buffer_delay=buffer_delay, divider_delay=divider_delay,
-        notes=notes)
+        refbuf_delay=measured["refbuf_delay"], buffer_delay=measured["buffer_delay"],
+        divider_delay=measured["divider_delay"], notes=notes)
 
 
 # Output

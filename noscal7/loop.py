@@ -403,7 +403,7 @@ def compare_with_model(corner, state, history):
     """The blocks characterised at this corner, then the model's step response from the same release state."""
     from noscal7 import model_bench
 
-    parameters = model_bench.parameters_at(corner)
+    parameters = model_bench.parameters_at(corner, lock_band=state["band"])
     model_errors, percent = model_bench.agreement(parameters, state, history)
     for index, value in enumerate(model_errors):
         print(f"model_phase_error_{index:03d}_ps = {value * 1e12:.2f}")

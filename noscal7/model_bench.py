@@ -10,9 +10,9 @@ FIXED_CODE = 24
 BANDWIDTH_N = (12, 16)
 
 
-def parameters_at(corner):
+def parameters_at(corner, lock_band=None):
     """Characterise the blocks at the corner, print what the model takes from them and keep a copy in the run."""
-    parameters = characterise.characterise(corner)
+    parameters = characterise.characterise(corner, lock_band)
     for line in characterise.figures(parameters):
         print(line)
     for note in parameters.notes:
