@@ -189,7 +189,7 @@ tt, ss and ff, and reran short block decks at one corner at a time.
        C1 still moving, and the last 16 cycles were mostly the slope of the tail.
      - serious
      - The preset is corrected along the held slope until the alignment run reads under 0.3 MHz (at most four
-       runs, or the bench fails). The lock run lasts 360 ns after the release and is settled only when the means
+       runs, or the bench fails). The lock run lasts 460 ns after the release and is settled only when the means
        of the last two 16-cycle windows agree within 1 ps. The bench returns and prints the release state.
      - Built: ``signoff sim signoff/noscal7.toml loop`` prints ``settle_ns``, both window means and the
        ``release_*`` figures, and unit tests in ``tests/test_loop.py`` hold the settling rule. With the earlier

@@ -17,10 +17,16 @@ controller's part, because the controller RTL is not built yet, and it does so i
    misses by about 73 MHz and one correction leaves about 1.6 MHz.
 4. Release and lock. The lock run is the last alignment deck continued. The override drops and the pump takes
    its code 0.5 ns before the first reference edge, which leads the first regular divider edge by 50 ps. The run
-   goes on for 360 ns after the release.
+   goes on for 460 ns after the release.
+5. Model comparison. The lock band, the pump, the detector, the LDO and the delays are characterised at the same
+   corner, and the model starts from the release state: band, code, the vctrl that gives the same free-running
+   frequency on the model's curve, the same C1 offset, and the first reference and divider edges at the same
+   instants. `agreement_pct` is the largest difference of the two phase-error histories, edge by edge, in percent
+   of the initial error, and `model_history.json` in the run folder keeps the model's history for the plot.
 
 K is set so that the design point (N = 14, 8 GHz/V, code 27 at 1.65 uA, D = 60.8) keeps its code:
-K = 27 x 60.8 / (24 x 14) = 4.886. The code then scales as N / Kvco, which holds Icp R1 Kvco / N and with it the
+K = 27 x 60.8 / (24 x 14) = 4.886, which the controller holds as k_target = 78 (4.875) with four fractional bits,
+and the bench uses the same value. The code then scales as N / Kvco, which holds Icp R1 Kvco / N and with it the
 bandwidth. At N = 16 and the nominal gain it gives code 31.
 
 Every deck drives `ck_en` low at the operating point and releases it 0.5 ns into the run, as the controller does
