@@ -22,8 +22,22 @@ it took these CPU times:
 
 With the current regulator the bench takes 29 minutes at tt, 30 at ss and 39 at ff, so ss and ff are over the 30
 minutes at which the two-run scheme should take over. That scheme is not built, so both stay on the whole
-transistor run and the overrun is listed as open. The whole `.ci/run` on a clean clone took 31 minutes of wall
-time before these changes and has not been timed since.
+transistor run and the overrun is listed as open. The lock run now lasts 460 ns (see below), which adds about 28%
+to the lock run.
+
+The whole `.ci/run` took 31 minutes of wall time on a clean clone before this round and has not completed on the
+present tree. Three runs were started on a clean clone. The first was stopped after a few minutes to mend the
+characterisation's divider instance, the second stopped at once because stray processes of the first had written
+into its build folder, and the third was stopped after 32 minutes to free the cores for the loop runs below. In
+the third, signoff ran up to eight jobs at once, and each ring variant took 15 to 20 minutes of wall time on the
+loaded machine, with eighteen variants (nine corner-temperatures, four with doubled wires and the three plain
+corners). From the block runs, the whole run is estimated at 75 to 100 minutes on 8 cores, so it misses the
+30-minute aim and stays inside the 120-minute limit with little room. The ring bench (18 variants) and the loop
+bench at ff (3 ps steps, 460 ns) are the two to shorten first.
+
+CPU time of the model bench on this tree: the characterisation took about 4 minutes at tt and up to 11 at ff
+(more bands fall inside the curve range with the gate-capacitance bank), and the two calibrations, the two
+bandwidth sweeps and the relock about one more minute. The logic bench took 46 s of wall time.
 
 **The divider load costs the ring bench four times its run time.** Bands 0 and 31 at tt, 25 C took 22 s without
 the divider on ck_div and 84 s with it, and their ten frequencies agreed to five digits, because the buffer runs
