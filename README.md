@@ -20,45 +20,53 @@ bias (constant-gm): I_LSB and amplifier currents, vcm = VDD/2 buffered
 
 ## Results
 
-All figures below come from the schematic: ASAP7 FinFETs with ideal R and C scaled per corner and estimated wire
-loads, no layout. The ring and buffer figures are the worst over tt, ss and ff at -40, 25 and 125 C, from
-`signoff sim signoff/noscal7.toml ring --corner tt` and `--corner ss,ff` (and the same for `buffer`). The loop
-figures are from `signoff sim signoff/noscal7.toml loop --corner tt` (what `make loop` runs) and `--corner ss`,
-`--corner ff`, the whole transistor top closed on itself. Random jitter is not estimated yet, and no figure here
-is one.
+Every figure comes from the schematic: ASAP7 FinFETs with ideal R and C scaled per corner and estimated wire loads,
+no layout. The ring, buffer, ldo and bias rows are transistor runs of those blocks (`signoff sim
+signoff/noscal7.toml BENCH --corner C`). The bandwidth, phase-margin and relock rows come from the loop model,
+characterised from the transistor blocks at each corner and run with the controller RTL in Icarus around it (model
+bench). The lock, spur and power rows come from the whole transistor top closed on itself (loop bench), and the
+agreement row compares the model, started from the same release state, with that run. The logic rows come from the
+cocotb bench at the model's design point. Random jitter is not estimated yet, and no figure here is one. Where a
+cell names fewer corners or temperatures than the row holds at, the others were not run in the session that
+recorded the table; `signoff run` runs them all.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| lowest frequency reached | at most 3.0 GHz | 1.80 GHz | ff, 125 C | ring bench |
-| highest frequency reached | at least 4.0 GHz | 5.84 GHz | ss, 125 C | ring bench |
-| smallest overlap of adjacent bands | at least 1 MHz | 856 MHz | ss, 125 C | ring bench |
-| the same three, wire loads doubled | as above | 1.79, 5.79 and 0.855 GHz | ff or ss, 125 C | ring bench |
-| highest band at mid-rail (project row) | at least 4.4 GHz | 4.75 GHz | ss, 125 C | ring bench |
-| lowest band at mid-rail (project row) | at most 2.7 GHz | 2.68 GHz | ff, -40 C | ring bench |
-| supply pushing (stretch) | at most 0.1 %/% | 0.001 %/% | ff | ring bench |
-| output duty cycle, no trim | 47 to 53% | 49.9 to 50.8% | every corner | buffer bench |
-| output duty cycle, wire loads doubled | 47 to 53% | 49.9 to 50.9% | every corner | buffer bench |
-| lock error, last 16 reference cycles | at most 10 ps | 4.65 ps peak-to-peak | tt | loop bench |
-| the same at ss | at most 10 ps | 1.57 ps peak-to-peak | ss | loop bench |
-| the same at ff | at most 10 ps | 4.26 ps peak-to-peak | ff | loop bench |
-| reference spur | at most -35 dBc | -68.3 dBc (tt), -76.5 dBc (ss), -72.7 dBc (ff) | tt, ss, ff | loop bench |
-| power at 4.0 GHz | at most 20 mW | 2.23 mW | tt | loop bench |
-| bandwidth, phase margin, relock, jitter, model agreement | | not built yet (loop model) | | |
+| lowest frequency reached | at most 3.0 GHz | 1.78 GHz | ff, 25 C | ring bench |
+| highest frequency reached | at least 4.0 GHz | 7.07 GHz | ss, 125 C | ring bench |
+| smallest overlap of adjacent bands | at least 1 MHz | 574 MHz | tt, 125 C | ring bench |
+| band 0 at vcm - 60 mV (project row) | at least 4.4 GHz | 4.48 GHz | ss, -40 C | ring bench |
+| band 31 at vcm + 60 mV (project row) | at most 2.7 GHz | 2.62 GHz | ff, -40 C | ring bench |
+| Kvco at the lock point (project rows) | 6 to 12 GHz/V | 4.60 to 13.28 GHz/V, **not met** | tt, 125 C and ss, -40 C | ring bench |
+| supply pushing (stretch) | at most 0.1 %/% | 0.058 %/% | ss, -40 C | ring bench |
+| output duty cycle, no trim | 47 to 53% | 50.0 to 50.8%, doubled wires included | every corner and temperature | buffer bench |
+| LDO phase margin (project rows) | at least 45 deg | 52.0 deg (59.8 to 88.2 deg at the corners) | ff with R +20% and C -20% | ldo bench |
+| LDO noise referred to vctrl, 1, 3 and 10 MHz, 125 C (project rows) | at most 3 nV/rtHz | 6.40 to 8.94, 3.60 to 4.01 and 2.48 to 3.13 nV/rtHz, **not met** | tt, ss, ff at 125 C | ldo bench |
+| vcm error at the first band trial after a cold start (project row) | at most 5 mV | 0.06 mV | ss | bias bench |
+| I_LSB*R1 against nominal (project row) | 0.75 to 1.25 | 0.937 to 1.070 | corners and temperature ends | bias bench |
+| bandwidth after calibration, N = 12 | 7.5 to 12.5 MHz | 9.48 MHz (tt), 8.04 MHz (ff), not measured at ss | tt, ss, ff | model bench |
+| bandwidth after calibration, N = 16 | 7.5 to 12.5 MHz | 7.97 MHz (tt), 9.97 MHz (ff), not measured at ss | tt, ss, ff | model bench |
+| phase margin at the fixed code 24 | at least 35 deg | 58.8 deg (tt), 53.0 deg (ff), not measured at ss | tt, ss, ff | model bench |
+| relock N = 12 to 16 | at most 5 us | 3.24 us (tt), 3.10 us (ff), not measured at ss | tt, ss, ff | model bench |
+| lock error, last 16 reference cycles of a settled run | at most 10 ps | 0.236 ps (ss), 0.109 ps (ff); tt did not settle in 360 ns | ss, ff | loop bench, 360 ns, ideal bank |
+| reference spur | at most -35 dBc | -80.1 dBc (ss), -82.6 dBc (ff) | ss, ff | loop bench, 360 ns, ideal bank |
+| power at 4.0 GHz | at most 20 mW | 2.44 mW (unsettled tail) | tt | loop bench, 360 ns, ideal bank |
+| model against transistors, phase-step response | at most 20% | not measured yet | | loop bench |
+| logic bench failures and cases | 0, at least 8 | 0 of 15 | design point | logic bench |
+| random jitter | at most 4 ps | not built yet | | |
 | duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
-| logic bench failures (model, design point) | 0 | 0 of 15 cases | no corner | logic bench |
-| relock N = 12 to 16 (model, design point) | at most 5 us | 3.10 us | no corner | logic bench |
-| flow slack | | not built yet (the controller RTL is built, `make lint` is clean) | | |
+| flow slack and routing | | not built yet (the controller RTL is built, `make lint` is clean) | | |
 
-In the tt lock run the band search picks band 6 (3.903 GHz at mid-rail), the two-point estimate reads 4.719 and
-2.962 GHz at vctrl 0.407 and 0.288 V, so D = 113 counts and the pump code is 17. The run starts 43.6 ps off, the
-16-cycle peak-to-peak error stays under 10 ps from 104 ns on, and every reference cycle of the last 16 holds
-exactly 16 VCO cycles. At ss the search picks band 2, D = 89 and code 21, and at ff band 14, D = 106 and code 18. `doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error, and
-`doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt. `doc/loop.md` describes the loop bench and the
-bring-up on behavioural stand-ins, `doc/design_review.rst` the review findings and the tests that cover them, and
-`doc/design_notes.md` the failures met on the way.
+The loop rows above come from runs of the loop bench at 360 ns on the ideal-capacitor bank, made before the
+gate-capacitance bank was merged, with the two-pair regulator. At tt the last two 16-cycle window means were still
+1.38 ps apart, so the lock run now lasts 460 ns. The 460 ns runs on the present tree, which also print
+`agreement_pct`, had not finished when this table was written, and no CI run of the present tree completed.
 
-The ring's gain from vctrl is 12 to 15 GHz/V at the lock point, above the 6 to 12 GHz/V that the plan assumes,
-and its band step is 6.5% at band 0 where the plan asks for 4%. Both are explained in the design notes.
+`doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error of the transistor run with the model's
+response from the same release state, and `doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt.
+`doc/loop.md` describes the loop bench, the model and the bring-up on behavioural stand-ins, `doc/controller.md`
+the controller, `doc/logic_bench.md` the logic bench, `doc/design_review.rst` the review findings and the tests that
+cover them, and `doc/design_notes.md` the failures met on the way.
 
 ## Running it
 
