@@ -48,19 +48,20 @@ recorded the table; `signoff run` runs them all.
 | bandwidth after calibration, N = 16 | 7.5 to 12.5 MHz | 7.97 MHz (tt), 9.97 MHz (ff), not measured at ss | tt, ss, ff | model bench |
 | phase margin at the fixed code 24 | at least 35 deg | 58.8 deg (tt), 53.0 deg (ff), not measured at ss | tt, ss, ff | model bench |
 | relock N = 12 to 16 | at most 5 us | 3.24 us (tt), 3.10 us (ff), not measured at ss | tt, ss, ff | model bench |
-| lock error, last 16 reference cycles of a settled run | at most 10 ps | 0.236 ps (ss), 0.109 ps (ff); tt did not settle in 360 ns | ss, ff | loop bench, 360 ns, ideal bank |
-| reference spur | at most -35 dBc | -80.1 dBc (ss), -82.6 dBc (ff) | ss, ff | loop bench, 360 ns, ideal bank |
-| power at 4.0 GHz | at most 20 mW | 2.44 mW (unsettled tail) | tt | loop bench, 360 ns, ideal bank |
-| model against transistors, phase-step response | at most 20% | not measured yet | | loop bench |
+| lock error, last 16 reference cycles of a settled run | at most 10 ps | 0.253 ps (tt, settled at 368.5 ns), 0.147 ps (ss, settled at 248.5 ns) | tt, ss | loop bench, 460 ns |
+| reference spur | at most -35 dBc | -82.0 dBc (tt), -83.2 dBc (ss) | tt, ss | loop bench, 460 ns |
+| power at 4.0 GHz | at most 20 mW | 2.35 mW | tt | loop bench, 460 ns |
+| model against transistors, phase-step response | at most 20% | 19.2% | tt | loop bench, 460 ns |
 | logic bench failures and cases | 0, at least 8 | 0 of 15 | design point | logic bench |
 | random jitter | at most 4 ps | not built yet | | |
 | duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
 | flow slack and routing | | not built yet (the controller RTL is built, `make lint` is clean) | | |
 
-The loop rows above come from runs of the loop bench at 360 ns on the ideal-capacitor bank, made before the
-gate-capacitance bank was merged, with the two-pair regulator. At tt the last two 16-cycle window means were still
-1.38 ps apart, so the lock run now lasts 460 ns. The 460 ns runs on the present tree, which also print
-`agreement_pct`, had not finished when this table was written, and no CI run of the present tree completed.
+The loop rows above come from `signoff sim signoff/noscal7.toml loop --corner tt` and `--corner ss` on the present
+tree (460 ns after the release). At tt the band search picks band 9 and the gain estimate code 26, the run starts
+43.6 ps off and settles at 368.5 ns with window means of -5.93 and -5.56 ps. At ss it picks band 6 and code 34. The
+ff run and the model comparison at ss had not finished when this table was written, and no CI run of the present
+tree completed.
 
 `doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error of the transistor run with the model's
 response from the same release state, and `doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt.
