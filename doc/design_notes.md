@@ -446,6 +446,14 @@ bands now take the nearest measured curve scaled to their own mid-rail frequency
 capacitance at the same vreg and scales frequency and gain together. The search only reads them at vcm, where the
 scaled value is the measured one.
 
+**The model misses the transistor loop's static offset.** In the 460 ns tt run (`signoff sim
+signoff/noscal7.toml loop --corner tt`) the transistor phase error falls from 43.6 ps to a trough near -15 ps and
+settles at -5.6 ps, while the model from the same release state follows the first 40 ns, troughs near -6 ps and
+settles at 0 (`doc/lock_transient_tt.png`). The largest difference is 19.2% of the step, just inside the 20% row.
+The measured leak (-2.3 nA) and UP/DN skew (-1.7 ps) account for well under 1 ps of offset, so the cause of the
+-5.6 ps is not found yet. The hold switch's leakage into C1 and the detector's input paths are the first places
+to look.
+
 **Characterisation broke on the divider's new port.** The delay deck still instantiated the divider without
 `ck_en` and held ck_div with an `.ic`. It now releases ck_en after the operating point, as the controller does.
 
