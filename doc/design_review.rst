@@ -194,9 +194,10 @@ tt, ss and ff, and reran short block decks at one corner at a time.
      - Built: ``signoff sim signoff/noscal7.toml loop`` prints ``settle_ns``, both window means and the
        ``release_*`` figures, and unit tests in ``tests/test_loop.py`` hold the settling rule. With the earlier
        regulator the runs settled at 344.5, 288.5 and 300.5 ns (tt, ss, ff) and met ``lock_typical``,
-       ``lock_corners``, ``reference_spur`` and ``power``. With the current regulator ss and ff settle (220.5 and
-       340.5 ns) and meet them, but tt ends with window means 1.38 ps apart, so the bench fails there and the
-       rows stay open at tt. ``model_agreement`` waits for the model.
+       ``lock_corners``, ``reference_spur`` and ``power``. With the two-pair regulator tt did not settle in
+       360 ns, so the run lasts 460 ns. On the present tree tt settles at 368.5 ns (0.253 ps, -82.0 dBc,
+       2.35 mW) and ss at 248.5 ns (0.147 ps, -83.2 dBc). The ff run at 460 ns was not finished when this was
+       written. ``model_agreement`` reads 19.2% at tt from the same release state.
    * - L3
      - The LDO's loop had 39 degrees of phase margin at ff and 32 at ff with resistors +20% and capacitors -20%, and
        its bench fitted a pole to a step delay.
