@@ -197,7 +197,7 @@ tt, ss and ff, and reran short block decks at one corner at a time.
        ``lock_corners``, ``reference_spur`` and ``power``. With the two-pair regulator tt did not settle in
        360 ns, so the run lasts 460 ns. On the present tree tt settles at 368.5 ns (0.253 ps, -82.0 dBc,
        2.35 mW) and ss at 248.5 ns (0.147 ps, -83.2 dBc). The ff run at 460 ns was not finished when this was
-       written. ``model_agreement`` reads 19.2% at tt from the same release state.
+       written. ``model_agreement`` reads 19.2% at tt and 28.9% at ss from the same release state, so it stays open.
    * - L3
      - The LDO's loop had 39 degrees of phase margin at ff and 32 at ff with resistors +20% and capacitors -20%, and
        its bench fitted a pole to a step delay.

@@ -51,7 +51,7 @@ recorded the table; `signoff run` runs them all.
 | lock error, last 16 reference cycles of a settled run | at most 10 ps | 0.253 ps (tt, settled at 368.5 ns), 0.147 ps (ss, settled at 248.5 ns) | tt, ss | loop bench, 460 ns |
 | reference spur | at most -35 dBc | -82.0 dBc (tt), -83.2 dBc (ss) | tt, ss | loop bench, 460 ns |
 | power at 4.0 GHz | at most 20 mW | 2.35 mW | tt | loop bench, 460 ns |
-| model against transistors, phase-step response | at most 20% | 19.2% | tt | loop bench, 460 ns |
+| model against transistors, phase-step response | at most 20% | 28.9% (ss), 19.2% (tt), **not met** | ss | loop bench, 460 ns |
 | logic bench failures and cases | 0, at least 8 | 0 of 15 | design point | logic bench |
 | random jitter | at most 4 ps | not built yet | | |
 | duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
@@ -60,8 +60,7 @@ recorded the table; `signoff run` runs them all.
 The loop rows above come from `signoff sim signoff/noscal7.toml loop --corner tt` and `--corner ss` on the present
 tree (460 ns after the release). At tt the band search picks band 9 and the gain estimate code 26, the run starts
 43.6 ps off and settles at 368.5 ns with window means of -5.93 and -5.56 ps. At ss it picks band 6 and code 34. The
-ff run and the model comparison at ss had not finished when this table was written, and no CI run of the present
-tree completed.
+ff run had not finished when this table was written, and no CI run of the present tree completed.
 
 `doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error of the transistor run with the model's
 response from the same release state, and `doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt.
