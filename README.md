@@ -27,8 +27,8 @@ characterised from the transistor blocks at each corner and run with the control
 bench). The lock, spur and power rows come from the whole transistor top closed on itself (loop bench), and the
 agreement row compares the model, started from the same release state, with that run. The logic rows come from the
 cocotb bench at the model's design point. Random jitter is not estimated yet, and no figure here is one. Where a
-cell names fewer corners or temperatures than the row holds at, the others were not run in the session that
-recorded the table; `signoff run` runs them all.
+cell names fewer corners or temperatures than the row holds at, the others were not run for this table;
+`signoff run` runs them all.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
