@@ -99,7 +99,8 @@ let finish = vector(5)
 let f_mid = vector(32)
 
 * A 4 ps step keeps every frequency within 0.2 % of a 1 ps run. Below 0 C we use 3 ps, because
-* at ff and -40 C a Newton iterate overflows inside a divider cell at 4 ps.
+* at ff and -40 C a Newton iterate overflowed inside a divider cell at 4 ps while the whole divider
+* loaded ck_div. Only its clock gate is here now, and 4 ps has not been tried again.
 let step = 4e-12
 if $temp < 0
   let step = 3e-12

@@ -5,7 +5,6 @@ import math
 import os
 import re
 import resource
-import sys
 
 import numpy as np
 
@@ -849,21 +848,3 @@ def figures(parameters):
             lines.append(f"model_pump_up_{code:02d}_{column} = {parameters.pump_up[row, column]:.6g}")
             lines.append(f"model_pump_dn_{code:02d}_{column} = {parameters.pump_dn[row, column]:.6g}")
     return lines
-
-
-def main():
-    corner = loop.Corner(os.environ)
-    parameters = characterise(corner)
-    for line in figures(parameters):
-        print(line)
-    for note in parameters.notes:
-        print(f"note: {note}")
-    parameters.to_json(corner.folder / "parameters.json")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (CharacterisationFailed, ValueError) as error:
-        print(f"characterisation failed: {error}", file=sys.stderr)
-        sys.exit(1)
