@@ -50,6 +50,8 @@ LEVEL_SETTLE_NS = 1.5
 ABOVE_SETTLE_NS = 3.0
 TOP_SETTLE_NS = 4.5
 LEVEL_PERIODS = 3.2
+# A band step switches the gate capacitance of every bit that flips, and the LDO's output recovers from that
+# charge kick in about a nanosecond a bit: 15 to 16 flips all five and settled in 2.7 ns at ss (bands_vcm, ss).
 BAND_SETTLE_NS = 1.0
 BAND_WINDOW_NS = 0.9
 DELAY_BAND_TARGET = 4.0e9
@@ -420,7 +422,8 @@ def band_sweep(corner, vcm, ledger):
     name = "bands_vcm"
     start, windows, waves = 0.0, [], {f"band{bit}": [] for bit in range(5)}
     for band in range(32):
-        settle = FIRST_SETTLE_NS if band == 0 else BAND_SETTLE_NS
+        flipped = bin(band ^ (band - 1)).count("1")
+        settle = FIRST_SETTLE_NS if band == 0 else BAND_SETTLE_NS * flipped
         begin = start + settle * 1e-9
         # Higher bands run slower, so the windows stretch with the code and hold three periods at ss
         window = BAND_WINDOW_NS * 1e-9 * (1 + 0.075 * band)
