@@ -1,4 +1,10 @@
-"""Loop bench: band search, two-point loop-gain estimate and the transistor lock run at one corner."""
+"""Loop bench: band search, two-point loop-gain estimate and the lock runs at one corner.
+
+The whole transistor top took 38 to 51 CPU minutes a corner for a settled 460 ns lock run, over the specification's
+30 minutes, so the bench uses its two-run scheme at every corner: a settling run with the fitted oscillator and
+divider (noscal7/fitted.py) around the transistor detector, pump, loop filter and bias, and ten reference cycles
+of the whole transistor top, started at the same preset, that show the count and the sign of the correction.
+"""
 
 import argparse
 import json
@@ -12,7 +18,7 @@ import sys
 
 import numpy as np
 
-from noscal7 import measure
+from noscal7 import fitted, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -34,6 +40,7 @@ GAIN_WINDOW_CYCLES = 128
 # 360 ns and by about 0.56 times that a window later, so the run lasts 460 ns.
 STEP_PS = 50.0
 LOCK_NS = 460.0
+TRANSISTOR_CYCLES = 10
 MINIMUM_RUN_NS = 350.0
 STEP_TIME_PS = 4.0
 # At ff and -40 C a Newton iterate in a divider cell overflows the FinFET model at 4 ps steps (NaN, then "timestep
@@ -111,8 +118,11 @@ class Corner:
                 raise SystemExit(f"loop bench: {path} does not exist")
 
 
-def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference, initial, stop_ns, saves, clear=None):
-    """The whole transistor top at fixed controller outputs. clear maps an output to a PWL that replaces its level."""
+def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference, initial, stop_ns, saves, clear=None,
+         top=None):
+    """The whole transistor top at fixed controller outputs. clear maps an output to a PWL that replaces its level.
+
+    top replaces the top level's text, as the settling run does with the fitted oscillator."""
     clear = {"ck_en": enable_wave()} | (clear or {})
     levels = dict(zip([f"band{bit}" for bit in reversed(range(BAND_BITS))], bits(band, BAND_BITS)))
     levels |= dict(zip([f"code{bit}" for bit in reversed(range(CODE_BITS))], bits(code, CODE_BITS)))
@@ -126,7 +136,7 @@ def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference
     return f"""* noscal7 loop bench: {title}
 .include {corner.header}
 .include {corner.netlist}
-{corner.top()}
+{top or corner.top()}
 
 * supply through the package, with on-chip decoupling
 vsupply vdd_pad 0 {{vdd}}
@@ -306,40 +316,122 @@ def align(corner, band, vctrl, slope):
                            f"{PRESET_TOLERANCE_HZ / 1e6:g} MHz needed")
 
 
-def lock_stage(corner, band, code, vctrl, frequency_error, alignment, step_ps, lock_ns):
-    """The lock run from the aligned preset. Returns the release state, the phase-error history and the waveform.
+def release_timing(corner, alignment, step_ps):
+    """First divider edge of the alignment, the release before it and the first reference edge at the source.
 
-    The release state and history are what the loop model needs to start from the same point.
+    At the release the override drops and the pump takes its code, as the controller does it, and the first
+    reference edge at the detector leads the divider by the step.
     """
     edges = measure.crossings(alignment["time"], alignment["v(xdut.fdiv)"], corner.vdd / 2, "rise")
     edge_ns = first_regular_edge(edges, N_LOCK / (N_LOCK * F_REF)) * 1e9
     release_ns = edge_ns - step_ps / 1e3 - RELEASE_LEAD_NS
+    return edge_ns, release_ns, edge_ns - (step_ps + REFBUF_DELAY_PS) / 1e3
 
-    # At the release the override drops and the pump takes its code, as the controller does it, and the first
-    # reference edge leads the divider by the step
-    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(ck_out)", "v(xdut.ck_div)", "v(xdut.vctrl)", "v(xdut.xlf.c1)",
-             "i(vsupply)"]
-    controls = "wrdata lock.txt " + " ".join(saves) + "\nquit"
-    reference = reference_pulse(corner.vdd, edge_ns - (step_ps + REFBUF_DELAY_PS) / 1e3)
-    simulate(corner, "lock", deck(corner, "lock run", controls, band, 0, N_LOCK, 0, 1, 1, reference,
-                                  filter_preset(vctrl, vctrl), release_ns + lock_ns, saves, release(release_ns, code)))
-    wave = measure.read_wrdata(corner.folder / "lock.txt")
 
-    # Every reference edge must find its divider edge, or the loop slipped a cycle
+def phase_history(corner, wave, release_ns):
+    """Reference edges and phase errors of a run. Every reference edge must find its divider edge."""
     time_s = wave["time"]
     ref = measure.crossings(time_s, wave["v(xdut.ref)"], corner.vdd / 2, "rise")
     fdiv = measure.crossings(time_s, wave["v(xdut.fdiv)"], corner.vdd / 2, "rise")
-    errors = measure.phase_error(ref, fdiv, period=1 / F_REF)
+    ref = ref[ref > release_ns * 1e-9]
+    return ref, measure.phase_error(ref, fdiv, period=1 / F_REF)
 
+
+def settling_stage(corner, parameters, band, code, alignment, step_ps, lock_ns):
+    """The settling run: the fitted oscillator and divider around the transistor detector, pump, filter and bias.
+
+    The fitted divider's first edge falls where the transistor alignment put it, and vctrl starts where the fitted
+    curve gives N f_ref, so the run starts from the same timing as the transistor run with no frequency error.
+    Returns the release state, the phase-error history, the waveform and the fitted ring's edges.
+    """
+    from noscal7 import model
+
+    edge_ns, release_ns, reference_ns = release_timing(corner, alignment, step_ps)
+    vctrl = model.lock_vctrl(parameters, band, N_LOCK)
+    curve = parameters.bands[band]
+    block = fitted.subcircuit(curve.vctrl, curve.frequency, parameters.ldo_poles, N_LOCK, F_REF, edge_ns * 1e-9)
+    path = corner.folder / "oscillator_fitted.sp"
+    path.write_text(block)
+    top = f".include {path}\n" + fitted.swap_top((ROOT / "spice" / "noscal7.sp").read_text())
+    (corner.folder / "noscal7_fitted.sp").write_text(top)
+    print(f"settling_preset_vctrl_v = {vctrl:.6f}")
+
+    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(xdut.vctrl)", "v(xdut.xlf.c1)", "v(xdut.xosc.x)"]
+    controls = "wrdata settling.txt " + " ".join(saves) + "\nquit"
+    initial = filter_preset(vctrl, vctrl) | {"xdut.xosc.x": 0.0}
+    simulate(corner, "settling", deck(corner, "settling run, fitted oscillator and divider", controls, band, 0,
+                                      N_LOCK, 0, 1, 1, reference_pulse(corner.vdd, reference_ns), initial,
+                                      release_ns + lock_ns, saves, release(release_ns, code),
+                                      top=f".include {corner.folder / 'noscal7_fitted.sp'}"))
+    wave = measure.read_wrdata(corner.folder / "settling.txt")
+    ref, errors = phase_history(corner, wave, release_ns)
+    time_s = wave["time"]
     released = release_ns * 1e-9
     state = {"band": band, "code": code, "n": N_LOCK,
              "vctrl": float(np.interp(released, time_s, wave["v(xdut.vctrl)"])),
              "c1": float(np.interp(released, time_s, wave["v(xdut.xlf.c1)"])),
-             "frequency_error_hz": float(frequency_error), "phase_error_s": float(errors[0]), "time_s": released}
+             "frequency_error_hz": float(np.interp(vctrl, curve.vctrl, curve.frequency) - N_LOCK * F_REF),
+             "phase_error_s": float(errors[0]), "time_s": released}
     history = {"reference_s": ref, "error_s": errors}
-    record = state | {"reference_s": ref.tolist(), "error_s": errors.tolist()}
+    record = state | {"run": "settling", "reference_s": ref.tolist(), "error_s": errors.tolist()}
     (corner.folder / "release_state.json").write_text(json.dumps(record, indent=1) + "\n")
-    return state, history, wave
+    ring = fitted.ring_edges(time_s, wave["v(xdut.xosc.x)"], N_LOCK, F_REF, edge_ns * 1e-9)
+    return state, history, wave, ring
+
+
+def transistor_stage(corner, band, code, vctrl, alignment, step_ps):
+    """Ten reference cycles of the whole transistor top from the aligned preset, with the same step.
+
+    Returns the phase-error history, the waveform and the release time.
+    """
+    edge_ns, release_ns, reference_ns = release_timing(corner, alignment, step_ps)
+    stop_ns = edge_ns + (TRANSISTOR_CYCLES - 0.5) * 1e9 / F_REF
+    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(ck_out)", "v(xdut.ck_div)", "v(xdut.vctrl)", "i(vsupply)"]
+    controls = "wrdata transistor.txt " + " ".join(saves) + "\nquit"
+    simulate(corner, "transistor", deck(corner, "ten cycles on transistors", controls, band, 0, N_LOCK, 0, 1, 1,
+                                        reference_pulse(corner.vdd, reference_ns), filter_preset(vctrl, vctrl),
+                                        stop_ns, saves, release(release_ns, code)))
+    wave = measure.read_wrdata(corner.folder / "transistor.txt")
+    ref, errors = phase_history(corner, wave, release_ns)
+    if ref.size < TRANSISTOR_CYCLES:
+        raise SimulationFailed(f"transistor run: {ref.size} reference edges after the release, "
+                               f"{TRANSISTOR_CYCLES} needed")
+    return {"reference_s": ref, "error_s": errors}, wave, release_ns * 1e-9
+
+
+def transistor_report(corner, history, wave, released, settling_history):
+    """Count, sign of the correction and power of the ten transistor cycles; their difference from the settling run.
+
+    Returns whether the count and the correction are right.
+    """
+    half = corner.vdd / 2
+    ref, errors = history["reference_s"], history["error_s"]
+    for index, value in enumerate(errors):
+        print(f"transistor_phase_error_{index:03d}_ps = {value * 1e12:.2f}")
+    counts = measure.cycles_between(wave_edges(wave, "v(xdut.ck_div)", half), ref)
+    print(f"vco_cycles_per_ref_min = {min(counts)}")
+    print(f"vco_cycles_per_ref_max = {max(counts)}")
+    time_s = wave["time"]
+    moved = np.interp(ref[-1], time_s, wave["v(xdut.vctrl)"]) - np.interp(released, time_s, wave["v(xdut.vctrl)"])
+    print(f"transistor_vctrl_move_mv = {moved * 1e3:.3f}")
+    # The divider lags when the error is positive, so the ring must speed up: vctrl rises, and the error shrinks
+    right = bool(np.sign(moved) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0]))
+    count_right = bool(min(counts) == max(counts) == N_LOCK)
+    print(f"transistor_correction_right = {int(right)}")
+    print(f"transistor_count_right = {int(count_right)}")
+    print(f"power_mw = {measure.power_mw(time_s, wave['i(vsupply)'], corner.vdd, ref[0], ref[-1]):.3f}")
+    print(f"transistor_f_ghz = {measure.frequency(wave_edges(wave, 'v(ck_out)', half)[-33:]) / 1e9:.5f}")
+
+    # The same cycles of the settling run, edge by edge
+    settled_ref = np.asarray(settling_history["reference_s"])
+    shared = min(ref.size, settled_ref.size)
+    if not np.allclose(settled_ref[:shared], ref[:shared], atol=2e-12, rtol=0):
+        print("note: the settling run's reference edges do not fall on the transistor run's; no difference printed")
+    else:
+        difference = np.abs(np.asarray(settling_history["error_s"])[:shared] - errors[:shared])
+        print(f"ten_cycle_difference_ps = {difference.max() * 1e12:.3f}")
+        print(f"ten_cycle_difference_pct = {difference.max() / abs(errors[0]) * 100:.2f}")
+    return right and count_right
 
 
 def main(argv=None):
@@ -389,21 +481,33 @@ def main(argv=None):
 
     vctrl, frequency_error, alignment = align(corner, band, vctrl, slope)
     print(f"vctrl_preset_v = {vctrl:.6f}")
-    state, history, wave = lock_stage(corner, band, code, vctrl, frequency_error, alignment, args.step_ps, args.lock_ns)
-    for key, value in state.items():
-        print(release_figure(key, value))
-    settled = report(corner, wave, state, history)
-    compare_with_model(corner, state, history)
-    print(f"loop_bench_cpu_s = {cpu_seconds():.0f}")
-    if not settled:
-        raise SimulationFailed("the lock run has not settled by its end (see settled and the window means above)")
 
-
-def compare_with_model(corner, state, history):
-    """The blocks characterised at this corner, then the model's step response from the same release state."""
+    # Run 1, settling: the lock band's blocks characterised at this corner feed the fitted oscillator
     from noscal7 import model_bench
 
-    parameters = model_bench.parameters_at(corner, lock_band=state["band"])
+    parameters = model_bench.parameters_at(corner, lock_band=band)
+    state, history, wave, ring = settling_stage(corner, parameters, band, code, alignment, args.step_ps,
+                                                args.lock_ns)
+    print(f"settling_preset_offset_mv = {(state['vctrl'] - vctrl) * 1e3:.3f}")
+    for key, value in state.items():
+        print(release_figure(key, value))
+    settled = report(corner, wave, state, history, ring)
+    compare_with_model(corner, parameters, state, history)
+
+    # Run 2: ten cycles of the whole transistor top
+    transistor, transistor_wave, released = transistor_stage(corner, band, code, vctrl, alignment, args.step_ps)
+    right = transistor_report(corner, transistor, transistor_wave, released, history)
+    print(f"loop_bench_cpu_s = {cpu_seconds():.0f}")
+    if not settled:
+        raise SimulationFailed("the settling run has not settled by its end (see settled and the window means above)")
+    if not right:
+        raise SimulationFailed("the transistor run miscounts or corrects the wrong way (see transistor_* above)")
+
+
+def compare_with_model(corner, parameters, state, history):
+    """The model's step response from the settling run's release state, with the parameters of this corner."""
+    from noscal7 import model_bench
+
     model_errors, percent = model_bench.agreement(parameters, state, history)
     for index, value in enumerate(model_errors):
         print(f"model_phase_error_{index:03d}_ps = {value * 1e12:.2f}")
@@ -422,8 +526,11 @@ def release_figure(key, value):
     return f"release_{name} = {value}"
 
 
-def report(corner, wave, state, history):
-    """Settling, then the lock figures on the settled part. Returns whether the run settled."""
+def report(corner, wave, state, history, ring):
+    """Settling of the settling run, then its lock figures. ring holds the fitted ring's edges.
+
+    Returns whether the run settled.
+    """
     half = corner.vdd / 2
     time_s = wave["time"]
     ref, errors = history["reference_s"], history["error_s"]
@@ -448,19 +555,14 @@ def report(corner, wave, state, history):
     if run_ns < MINIMUM_RUN_NS:
         print(f"note: the run ends {run_ns:.1f} ns after the release, {MINIMUM_RUN_NS:g} ns needed")
 
-    # Lock figures: peak-to-peak over the last 16 cycles, the rest over the settled part
+    # Lock figures: peak-to-peak over the last 16 cycles, the spur over the settled part
     print(f"lock_error_ps = {measure.lock_error_ps(ref, wave_edges(wave, 'v(xdut.fdiv)', half), SETTLED_CYCLES):.3f}")
     print(f"lock_mean_ps = {errors[-SETTLED_CYCLES:].mean() * 1e12:.3f}")
     start, stop = ref[first], ref[-1]
     print(f"settled_from_ns = {(start - state['time_s']) * 1e9:.1f}")
-    counts = measure.cycles_between(wave_edges(wave, "v(xdut.ck_div)", half), ref[first:])
-    print(f"vco_cycles_per_ref_min = {min(counts)}")
-    print(f"vco_cycles_per_ref_max = {max(counts)}")
-    vco = wave_edges(wave, "v(ck_out)", half)
-    vco = vco[(vco > start) & (vco <= stop)]
+    vco = ring[(ring > start) & (ring <= stop)]
     print(f"f_settled_ghz = {measure.frequency(vco) / 1e9:.5f}")
     print(f"spur_dbc = {measure.spur_dbc(vco, F_REF):.2f}")
-    print(f"power_mw = {measure.power_mw(time_s, wave['i(vsupply)'], corner.vdd, start, stop):.3f}")
     return settled
 
 

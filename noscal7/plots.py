@@ -15,13 +15,19 @@ import numpy as np  # noqa: E402
 from noscal7 import measure  # noqa: E402
 
 
-def lock(folder, output):
-    wave = measure.read_wrdata(folder / "lock.txt")
+def _errors(wave):
     vdd = float(np.max(wave["v(xdut.ref)"]))
     time_s = wave["time"]
     ref = measure.crossings(time_s, wave["v(xdut.ref)"], vdd / 2, "rise")
     fdiv = measure.crossings(time_s, wave["v(xdut.fdiv)"], vdd / 2, "rise")
-    errors = measure.phase_error(ref, fdiv)
+    return ref, measure.phase_error(ref, fdiv)
+
+
+def lock(folder, output):
+    """The settling run's vctrl and phase error, with the ten transistor cycles and the model on top."""
+    wave = measure.read_wrdata(folder / "settling.txt")
+    time_s = wave["time"]
+    ref, errors = _errors(wave)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     step = max(1, len(time_s) // 4000)
@@ -29,17 +35,22 @@ def lock(folder, output):
     top.plot(time_s[::step] * 1e9, wave["v(xdut.xlf.c1)"][::step] * 1e3, lw=1.0, label="C1 node")
     top.set_ylabel("mV")
     top.legend(loc="best", fontsize=8)
-    bottom.plot(ref * 1e9, errors * 1e12, ".-", ms=3, lw=0.8, label="transistors")
+    bottom.plot(ref * 1e9, errors * 1e12, ".-", ms=3, lw=0.8,
+                label="settling run: fitted oscillator, transistor detector, pump, filter")
+    transistor = folder / "transistor.txt"
+    if transistor.is_file():
+        ten_ref, ten_errors = _errors(measure.read_wrdata(transistor))
+        bottom.plot(ten_ref * 1e9, ten_errors * 1e12, "x", ms=5, label="whole transistor top, ten cycles")
     modelled = folder / "model_history.json"
     if modelled.is_file():
         record = json.loads(modelled.read_text())
         bottom.plot(np.asarray(record["reference_s"]) * 1e9, np.asarray(record["error_s"]) * 1e12, "-", lw=1.0,
                     label="model, same release state")
-        bottom.legend(loc="best", fontsize=8)
+    bottom.legend(loc="best", fontsize=7)
     bottom.axhline(0, color="grey", lw=0.5)
     bottom.set_ylabel("divider - reference (ps)")
     bottom.set_xlabel("time (ns)")
-    figure.suptitle(f"Lock transient on transistors, {folder.name}", fontsize=10)
+    figure.suptitle(f"Lock transient, two-run scheme, {folder.name}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 
