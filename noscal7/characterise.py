@@ -8,7 +8,7 @@ import resource
 
 import numpy as np
 
-from noscal7 import loop, measure, model
+from noscal7 import fitted, loop, measure, model
 
 ROOT = loop.ROOT
 F_REF = loop.F_REF
@@ -69,6 +69,8 @@ LEAK_CODE = 27
 
 # Detector: the divider edge alternates late and early by this much
 DETECTOR_OFFSET_PS = 50.0
+DETECTOR_CODE = 27
+EDGE_SEARCH_S = 300e-12
 DETECTOR_CYCLES = 2
 
 # Hold path
@@ -223,6 +225,26 @@ def detector_cycles(ref, fdiv, up_rise, up_fall, dn_rise, dn_fall, period):
             raise ValueError(f"UP and DN are never on together around the reference edge at {edge:.6g} s")
         rows.append((divider - edge, both, (up_on - edge) - (dn_on - divider)))
     return np.array(rows)
+
+
+def width_offset(offsets, charges, up, dn, reset_pulse):
+    """UP pulse minus DN pulse width, beyond the detector's timing, that the pump's charge per cycle shows.
+
+    With the divider offset d (divider minus reference), the detector holds UP for max(d, 0) + reset and DN for
+    max(-d, 0) + reset, so each cycle's charge gives (charge - that) / UP current. Returns the mean over the
+    cycles and the largest difference between them.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.shape != charges.shape:
+        raise ValueError("width offset needs a charge for each of two or more cycles")
+    if not (offsets.max() > 0 > offsets.min()):
+        raise ValueError("width offset needs cycles with the divider both late and early")
+    if not (up > 0 and dn > 0 and reset_pulse > 0):
+        raise ValueError("width offset needs positive pump currents and reset pulse")
+    expected = up * (np.maximum(offsets, 0) + reset_pulse) - dn * (np.maximum(-offsets, 0) + reset_pulse)
+    widths = (charges - expected) / up
+    return float(widths.mean()), float(np.ptp(widths))
 
 
 def _integrated_step(elapsed, poles):
@@ -384,9 +406,10 @@ def oscillator_body(band_controls, vctrl_wave, divider=False):
     lines += [WIRES[net] for net in ("vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg", "ring", "ck_div")]
     if divider:
         # ck_en low at the operating point, as in reset, so the divider's dynamic nodes start precharged
+        # fdiv loaded by the detector, held clear by its override, so that its edge is the one the loop sees
         lines += [DIVIDER, control_sources({"n4": 1, "n3": 0, "n2": 0, "n1": 0, "n0": 0,
-                                            "ck_en": "pwl(0 0 0.5n 0 0.52n {vdd})"}),
-                  WIRES["fdiv"], "cpfd fdiv 0 1f", "cfcnt fcnt 0 {1f+0.2f*20*wire_scale}"]
+                                            "ck_en": "pwl(0 0 0.5n 0 0.52n {vdd})", "ovr_en": 1, "ovr_up": 0}),
+                  PFD, "vref_idle ref 0 0", WIRES["fdiv"], "cfcnt fcnt 0 {1f+0.2f*20*wire_scale}"]
     else:
         # The divider costs three quarters of the run time, so the tuning decks load ck_div with its clock
         # input only. The delay deck runs the real divider and checks the frequency against these decks.
@@ -536,6 +559,10 @@ def delays(corner, band, vcm, ledger):
     ck_div = measure.crossings(time, data["v(ck_div)"], corner.vdd / 2, "rise")
     fdiv = measure.crossings(time, data["v(fdiv)"], corner.vdd / 2, "rise")
     late_ck_div = ck_div[ck_div > FIRST_SETTLE_NS * 1e-9]
+    try:
+        edge = fitted.fit_edge(*edge_times(time, data["v(fdiv)"], corner.vdd, fdiv[fdiv > 0.5e-9]))
+    except ValueError as error:
+        raise CharacterisationFailed(f"{name}: fdiv edge: {error}") from None
     fdiv = fdiv[fdiv > 0.5e-9]
     # The run still settles from its operating point by about 150 ppm a nanosecond, so the comparison with
     # the tuning deck takes the last nanosecond
@@ -549,35 +576,57 @@ def delays(corner, band, vcm, ledger):
         divider_delay = edge_delays(ck_div, fdiv, period).mean()
     except ValueError as error:
         raise CharacterisationFailed(f"{name}: {error}") from None
-    return float(buffer_delay), float(divider_delay), frequency
+    return float(buffer_delay), float(divider_delay), frequency, edge
 
 
-def detector(corner, vcm, ledger):
+def edge_times(time, value, vdd, middles):
+    """Mean 10-50% and 50-90% times of the rising edges whose 50% crossings are given."""
+    time = np.asarray(time, dtype=float)
+    lows = measure.crossings(time, value, 0.1 * vdd, "rise")
+    highs = measure.crossings(time, value, 0.9 * vdd, "rise")
+    if len(middles) < 1:
+        raise ValueError("no rising edge to time")
+    lower, upper = [], []
+    for middle in middles:
+        low = lows[(lows < middle) & (lows > middle - EDGE_SEARCH_S)]
+        high = highs[(highs > middle) & (highs < middle + EDGE_SEARCH_S)]
+        if low.size != 1 or high.size != 1:
+            raise ValueError(f"the edge at {middle:.6g} s has {low.size} 10% and {high.size} 90% crossings near it")
+        lower.append(middle - low[0])
+        upper.append(high[0] - middle)
+    return float(np.mean(lower)), float(np.mean(upper))
+
+
+def detector(corner, vcm, edge, tables, ledger):
     """Reset pulse and UP/DN skew, the divider edge alternately late and early."""
     name = "detector"
     period = 1 / F_REF
     first = 1.5e-9
     offsets = [DETECTOR_OFFSET_PS * 1e-12 * (1 if cycle % 2 == 0 else -1) for cycle in range(DETECTOR_CYCLES)]
-    points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(offsets):
-        edge = first + cycle * period + offset - 50e-12
-        points += [(edge, 0.0), (edge + 100e-12, corner.vdd), (edge + 350e-12, corner.vdd),
-                   (edge + 450e-12, 0.0)]
-    stop = first + (DETECTOR_CYCLES - 1) * period + 1e-9
-    code = {f"code{bit}": level for bit, level in bits(27, 6).items()}
+
+    # fdiv with the divider's fitted edge. Each cycle's offset takes over while fdiv is high, a quarter period
+    # after the edge before, so that no edge moves while it switches.
+    points = [(0.0, offsets[0])]
+    for cycle in range(1, DETECTOR_CYCLES):
+        change = first + (cycle - 0.75) * period + offsets[cycle - 1]
+        points += [(change, offsets[cycle - 1]), (change + 20e-12, offsets[cycle])]
+    shift = "vshift shift 0 pwl(" + " ".join(f"{time * 1e9:.4f}n {value * 1e12:.3f}" for time, value in points) + ")"
+    start = first - fitted.edge_delay(*edge)
+    divider = fitted.edge_lines("fdiv", f"{F_REF:.6e} * (time - {start:.6e} - v(shift) * 1e-12)", F_REF, edge,
+                                ground="0")
+    stop = first + (DETECTOR_CYCLES - 0.25) * period
+    code = {f"code{bit}": level for bit, level in bits(DETECTOR_CODE, 6).items()}
     code |= {"ovr_en": f"pwl(0 {{vdd}} 0.4n {{vdd}} 0.43n 0)", "ovr_up": 0}
     body = "\n".join([
-        supply(), REFBUF, "xdivbuf div_in fdiv vdd 0 refbuf $ the divider's output inverter", PFD, PUMP, BIAS,
+        supply(), REFBUF, PFD, PUMP, BIAS, shift, *divider,
         f"vref ref_source 0 pulse(0 {{vdd}} {(first - 50e-12) * 1e9:.4f}n 100p 100p {period * 0.5e9 - 0.1:.4f}n "
         f"{period * 1e9:.4f}n)",
         "rref ref_source ref_in 1k",
-        f"vdiv div_source 0 {pwl(points)}",
-        "rdiv div_source div_in 1k",
         control_sources(code),
         f"vctrl vctrl 0 {vcm:.6f}",
         "Nbias_ldo ibias_ldo ibias_ldo 0 0 nmos_slvt l=40n nfin=4 $ the LDO's bias input",
         *[WIRES[net] for net in ("ref", "fdiv", "up", "dn", "vctrl", "vcm", "ibias_pump", "ibias_ldo")]])
-    saves = ["v(ref_in)", "v(ref)", "v(fdiv)", "v(up)", "v(dn)"]
+    saves = ["v(ref_in)", "v(ref)", "v(fdiv)", "v(up)", "v(dn)", "i(vctrl)"]
     text = deck(corner, "detector reset pulse and skew", body, f".tran 2p {stop * 1e9:.3f}n",
                 f"save {' '.join(saves)}\nrun\nwrdata {name}.txt {' '.join(saves)}")
     run(corner, name, text, ledger)
@@ -593,9 +642,20 @@ def detector(corner, vcm, ledger):
         if not (np.all(rows[::2, 0] > 0) and np.all(rows[1::2, 0] < 0)):
             raise ValueError("the divider edge is not late and early in turn")
         refbuf_delay = edge_delays(edges["ref_in"]["rise"], edges["ref"]["rise"], period / 4).mean()
+
+        # Charge into vctrl over each cycle, from a quarter period before its reference edge
+        charges = []
+        for edge in edges["ref"]["rise"]:
+            inside = (time >= edge - period / 4) & (time <= min(edge + 0.75 * period, time[-1]))
+            if time[inside][-1] - time[inside][0] < 0.95 * period:
+                raise ValueError(f"the run ends {(time[-1] - edge) * 1e12:.0f} ps after a reference edge")
+            charges.append(np.trapezoid(data["i(vctrl)"][inside], time[inside]))
+        up = np.interp(vcm, PUMP_VCTRL, tables["up"][list(PUMP_CODES).index(DETECTOR_CODE)])
+        dn = np.interp(vcm, PUMP_VCTRL, tables["dn"][list(PUMP_CODES).index(DETECTOR_CODE)])
+        offset, spread = width_offset(rows[:, 0], charges, up, dn, rows[:, 1].mean())
     except ValueError as error:
         raise CharacterisationFailed(f"{name}: {error}") from None
-    return rows, float(refbuf_delay)
+    return rows, float(refbuf_delay), offset, spread
 
 
 def pump_tables(corner, ledger):
@@ -766,9 +826,6 @@ def characterise(corner, lock_band=None):
     tables = pump_tables(corner, ledger)
     leak_current = leak(corner, vcm, ledger)
 
-    # Detector and reference buffer
-    rows, refbuf_delay = detector(corner, vcm, ledger)
-
     # Ring: every band at vcm, then the curves of the bands near the target range
     if lock_band is not None:
         return lock_state_parameters(corner, lock_band, vcm, ledger, notes, locals())
@@ -792,9 +849,14 @@ def characterise(corner, lock_band=None):
     poles, residual, gain, peak = ldo_response(corner, nearest, vcm, ledger)
     notes.append(f"LDO fit at band {nearest}: residual {residual * 100:.1f} % of the step, "
                  f"peak {peak * 100:.1f} % over the final value, Kvco {gain / 1e9:.2f} GHz/V from the step")
-    buffer_delay, divider_delay, with_divider = delays(corner, nearest, vcm, ledger)
+    buffer_delay, divider_delay, with_divider, edge = delays(corner, nearest, vcm, ledger)
     pull = with_divider / np.interp(vcm, bands[nearest].vctrl, bands[nearest].frequency) - 1
     notes.append(f"band {nearest} with the real divider runs {pull * 1e6:+.0f} ppm from the tuning deck")
+
+    # Detector and reference buffer, fdiv with the divider's own edge
+    rows, refbuf_delay, offset, spread = detector(corner, vcm, edge, tables, ledger)
+    notes.append(f"UP pulse {offset * 1e12:+.2f} ps wider than its timing, by the pump's charge "
+                 f"({spread * 1e12:.2f} ps between the late and early cycles)")
 
     return assemble(corner, ledger, notes, locals())
 
@@ -805,10 +867,14 @@ def lock_state_parameters(corner, band, vcm, ledger, notes, measured):
     poles, residual, gain, peak = ldo_response(corner, band, vcm, ledger)
     notes.append(f"LDO fit at band {band}: residual {residual * 100:.1f} % of the step, "
                  f"peak {peak * 100:.1f} % over the final value, Kvco {gain / 1e9:.2f} GHz/V from the step")
-    buffer_delay, divider_delay, _ = delays(corner, band, vcm, ledger)
+    buffer_delay, divider_delay, _, edge = delays(corner, band, vcm, ledger)
+    rows, refbuf_delay, offset, spread = detector(corner, vcm, edge, measured["tables"], ledger)
+    notes.append(f"UP pulse {offset * 1e12:+.2f} ps wider than its timing, by the pump's charge "
+                 f"({spread * 1e12:.2f} ps between the late and early cycles)")
     notes.append(f"only band {band} characterised, for a run from the lock state")
     return assemble(corner, ledger, notes, dict(measured, bands=bands, poles=poles, buffer_delay=buffer_delay,
-                                                divider_delay=divider_delay))
+                                                divider_delay=divider_delay, edge=edge, rows=rows,
+                                                refbuf_delay=refbuf_delay, offset=offset))
 
 
 def assemble(corner, ledger, notes, measured):
@@ -823,7 +889,8 @@ def assemble(corner, ledger, notes, measured):
         leak=measured["leak_current"],
         reset_pulse=float(rows[:, 1].mean()), up_dn_skew=float(rows[:, 2].mean()),
         refbuf_delay=measured["refbuf_delay"], buffer_delay=measured["buffer_delay"],
-        divider_delay=measured["divider_delay"], notes=notes)
+        divider_delay=measured["divider_delay"], divider_edge=measured["edge"], up_width_offset=measured["offset"],
+        notes=notes)
 
 
 # Output
@@ -832,13 +899,15 @@ def figures(parameters):
     """model_<name> = <number> lines, arrays flattened with their indices."""
     lines = []
     for name in ("vdd", "f_ref", "r1", "c1", "c2", "r_hold", "vcm", "vcm_current_limit", "leak", "reset_pulse",
-                 "up_dn_skew", "refbuf_delay", "buffer_delay", "divider_delay"):
+                 "up_dn_skew", "up_width_offset", "refbuf_delay", "buffer_delay", "divider_delay"):
         lines.append(f"model_{name} = {getattr(parameters, name):.6g}")
     for index, (time, value) in enumerate(parameters.vcm_settling):
         lines.append(f"model_vcm_settling_{index:03d}_time = {time:.6g}")
         lines.append(f"model_vcm_settling_{index:03d}_vcm = {value:.6g}")
     for index, pole in enumerate(parameters.ldo_poles):
         lines.append(f"model_ldo_poles_{index} = {pole:.6g}")
+    lines.append(f"model_divider_edge_rise = {parameters.divider_edge[0]:.6g}")
+    lines.append(f"model_divider_edge_tau = {parameters.divider_edge[1]:.6g}")
     for band, curve in sorted(parameters.bands.items()):
         for index, (vctrl, frequency) in enumerate(zip(curve.vctrl, curve.frequency)):
             lines.append(f"model_band_{band:02d}_vctrl_{index:03d}_v = {vctrl:.6f}")

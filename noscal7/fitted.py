@@ -12,7 +12,9 @@ The block is the model's oscillator written as a SPICE subcircuit, with the same
     x(t) = integral of (f - N f_ref) dt                        excess ring phase, in ring cycles
     theta(t) = f_ref (t - t_0) + x(t) / N                      divider phase, in fdiv cycles
 
-fdiv rises where theta crosses an integer. The excess phase is integrated instead of the whole phase, so the node
+fdiv rises where theta crosses an integer, with the edge of the transistor divider: a tanh of sin(2 pi theta)
+through one RC, both fitted to the divider's measured 10-50% and 50-90% times (fit_edge). The detector deck of the
+characterisation drives the detector with the same edge. The excess phase is integrated instead of the whole phase, so the node
 stays within a few cycles and keeps its resolution over the whole run. Fixed delays of the buffer and divider only
 shift the edges by a constant, and the run sets its first edge directly, so they do not appear.
 """
@@ -24,10 +26,10 @@ import numpy as np
 # Excess phase: 1 nF integrates 1 nA per Hz of frequency error into 1 V per ring cycle, so a 1 kHz error is still a
 # microampere, well above the simulator's current tolerance
 PHASE_FARADS = 1e-9
-# fdiv edge: tanh of this many times sin(2 pi theta) rises from 10% to 90% in about 14 ps at 250 MHz
-EDGE_GAIN = 100.0
-# Source resistance of fdiv, about the divider's output drive into the wire and detector input
-DRIVE_OHMS = 200.0
+# Edge fit: time grid, and the ratio of the 50-90% to the 10-50% time of a plain RC edge, ln(5) / ln(1.8)
+EDGE_GRID_S = 0.25e-12
+RC_RATIO = math.log(5) / math.log(1.8)
+EDGE_OHMS = 1e3
 # Clamp points of the curve, this far outside its measured ends, so that F is flat beyond them as in the model
 CLAMP_V = 1.0
 LAG_OHMS = 1e3
@@ -35,7 +37,7 @@ LAG_OHMS = 1e3
 REPLACED = ("ldo", "ring", "buffer", "divider")
 
 
-def subcircuit(curve_vctrl, curve_frequency, ldo_poles, n, f_ref, first_edge_s):
+def subcircuit(curve_vctrl, curve_frequency, ldo_poles, n, f_ref, first_edge_s, edge):
     """SPICE text of `oscillator_fitted vctrl fdiv fcnt ck_out ck_div vdd vss`."""
     vctrl = np.asarray(curve_vctrl, dtype=float)
     frequency = np.asarray(curve_frequency, dtype=float)
@@ -71,16 +73,96 @@ def subcircuit(curve_vctrl, curve_frequency, ldo_poles, n, f_ref, first_edge_s):
     lines += ["* excess ring phase x in ring cycles: (F(v) - N f_ref) into the phase capacitor",
               f"Bphase vss x I = pwl(v({previous}, vss), {table})",
               f"Cphase x vss {PHASE_FARADS:g}",
-              "* divider: fdiv rises where f_ref (t - t0) + x / N crosses an integer",
-              f"Bdiv fdiv_ideal vss V = v(vdd, vss) * 0.5 * (1 + tanh({EDGE_GAIN:g} * sin(2 * pi * "
-              f"({f_ref:.9e} * (time - {first_edge_s:.9e}) + v(x, vss) / {n}))))",
-              f"Rdiv fdiv_ideal fdiv {DRIVE_OHMS:g}",
-              "* outputs that the settling run does not use, held low",
+              "* divider: fdiv rises where f_ref (t - t0) + x / N crosses an integer"]
+    # The RC delays the 50% crossing, so the tanh's middle comes that much earlier
+    start = first_edge_s - edge_delay(*edge)
+    lines += edge_lines("fdiv", f"{f_ref:.9e} * (time - {start:.9e}) + v(x, vss) / {n}", f_ref, edge)
+    lines += ["* outputs that the settling run does not use, held low",
               "Rfcnt fcnt vss 1k",
               "Rck_out ck_out vss 1k",
               "Rck_div ck_div vss 1k",
               ".ends oscillator_fitted"]
     return "\n".join(lines) + "\n"
+
+
+def edge_intervals(rise_s, tau_s):
+    """10-50% and 50-90% times of a tanh edge of 10-90% time rise_s through an RC of tau_s."""
+    lower, upper, _ = _edge(rise_s, tau_s)
+    return lower, upper
+
+
+def edge_delay(rise_s, tau_s):
+    """Time from the tanh's middle to the 50% crossing of the edge after the RC."""
+    return _edge(rise_s, tau_s)[2]
+
+
+def _edge(rise_s, tau_s):
+    if not (rise_s > 0 and tau_s >= 0):
+        raise ValueError(f"the edge needs a positive rise and a time constant of 0 or more, got {rise_s}, {tau_s}")
+    slope = 2 * math.atanh(0.8) / rise_s
+    time_s = np.arange(-3 * rise_s, 3 * rise_s + 8 * tau_s, EDGE_GRID_S)
+    level = 0.5 * (1 + np.tanh(slope * time_s))
+    if tau_s > 0:
+        kernel = np.exp(-np.arange(0, 10 * tau_s, EDGE_GRID_S) / tau_s)
+        level = np.convolve(level, kernel / kernel.sum())[:time_s.size]
+
+    def cross(fraction):
+        index = int(np.argmax(level >= fraction))
+        return time_s[index - 1] + (fraction - level[index - 1]) / (level[index] - level[index - 1]) * EDGE_GRID_S
+
+    return cross(0.5) - cross(0.1), cross(0.9) - cross(0.5), cross(0.5)
+
+
+def fit_edge(lower_s, upper_s):
+    """(rise, tau) whose edge has the measured 10-50% and 50-90% times.
+
+    A symmetric edge is a bare tanh, and the RC stretches the upper half up to ln(5) / ln(1.8) times the lower.
+    """
+    if not (math.isfinite(lower_s) and math.isfinite(upper_s) and lower_s > 0 and upper_s > 0):
+        raise ValueError(f"edge times must be positive, got {lower_s} and {upper_s}")
+    ratio = upper_s / lower_s
+    if not 0.9 <= ratio < RC_RATIO * 0.98:
+        raise ValueError(f"a 50-90% time {ratio:.2f} times the 10-50% time fits no tanh and RC edge")
+
+    def rise_for(tau_s):
+        low, high = 0.05e-12, 2 * (lower_s + upper_s)
+        for _ in range(50):
+            middle = 0.5 * (low + high)
+            if sum(edge_intervals(middle, tau_s)) < lower_s + upper_s:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    if ratio <= 1.0:
+        return rise_for(0.0), 0.0
+    low, high = 0.0, 4 * upper_s
+    for _ in range(40):
+        tau_s = 0.5 * (low + high)
+        lower, upper = edge_intervals(rise_for(tau_s), tau_s)
+        if upper / lower < ratio:
+            low = tau_s
+        else:
+            high = tau_s
+    tau_s = 0.5 * (low + high)
+    return rise_for(tau_s), tau_s
+
+
+def edge_lines(node, phase, f_ref, edge, ground="vss"):
+    """SPICE lines that drive node with the fitted edge wherever the phase expression, in cycles, is an integer."""
+    rise_s, tau_s = edge
+    gain = 2 * math.atanh(0.8) / (rise_s * 2 * math.pi * f_ref)
+    if gain < 5:
+        raise ValueError(f"a {rise_s * 1e12:.0f} ps edge is too slow for a tanh of a sine at {f_ref / 1e6:g} MHz")
+    supply = f"v(vdd, {ground})" if ground != "0" else "v(vdd)"
+    lines = [f"B{node}_edge {node}_tanh {ground} V = {supply} * 0.5 * (1 + tanh({gain:.4f} * sin(2 * pi * ({phase}))))"]
+    if tau_s > 0:
+        lines += [f"R{node}_edge {node}_tanh {node}_rc {EDGE_OHMS:g}",
+                  f"C{node}_edge {node}_rc {ground} {tau_s / EDGE_OHMS:.6e} $ tau {tau_s * 1e12:.2f} ps",
+                  f"E{node}_edge {node} {ground} {node}_rc {ground} 1"]
+    else:
+        lines.append(f"E{node}_edge {node} {ground} {node}_tanh {ground} 1")
+    return lines
 
 
 def swap_top(text):

@@ -349,7 +349,8 @@ def settling_stage(corner, parameters, band, code, alignment, step_ps, lock_ns):
     edge_ns, release_ns, reference_ns = release_timing(corner, alignment, step_ps)
     vctrl = model.lock_vctrl(parameters, band, N_LOCK)
     curve = parameters.bands[band]
-    block = fitted.subcircuit(curve.vctrl, curve.frequency, parameters.ldo_poles, N_LOCK, F_REF, edge_ns * 1e-9)
+    block = fitted.subcircuit(curve.vctrl, curve.frequency, parameters.ldo_poles, N_LOCK, F_REF, edge_ns * 1e-9,
+                              parameters.divider_edge)
     path = corner.folder / "oscillator_fitted.sp"
     path.write_text(block)
     top = f".include {path}\n" + fitted.swap_top((ROOT / "spice" / "noscal7.sp").read_text())

@@ -48,9 +48,11 @@ class Parameters:
     # detector, divider and buffer
     reset_pulse: float  # both outputs on after the later edge
     up_dn_skew: float  # UP turn-on minus DN turn-on delay
+    up_width_offset: float  # UP pulse minus DN pulse width at coincident edges, in charge, beyond the timing above
     refbuf_delay: float
     buffer_delay: float  # ring node to ck_div
     divider_delay: float  # ck_div edge to fdiv edge
+    divider_edge: tuple  # fdiv rising edge as (10-90% time of a tanh, RC time constant), which the detector sees
 
     notes: list = field(default_factory=list)
 
@@ -106,10 +108,11 @@ def _from_record(cls, record):
     times, levels = record["vcm_settling"]
     values["vcm_settling"] = (np.array(times, dtype=float), np.array(levels, dtype=float))
     values["ldo_poles"] = tuple(float(pole) for pole in record["ldo_poles"])
+    values["divider_edge"] = tuple(float(value) for value in record["divider_edge"])
     for name in ("pump_codes", "pump_vctrl", "pump_up", "pump_dn"):
         values[name] = np.array(record[name], dtype=float)
     for name in ("vdd", "f_ref", "r1", "c1", "c2", "r_hold", "vcm", "vcm_current_limit", "leak", "reset_pulse",
-                 "up_dn_skew", "refbuf_delay", "buffer_delay", "divider_delay"):
+                 "up_dn_skew", "up_width_offset", "refbuf_delay", "buffer_delay", "divider_delay"):
         if isinstance(record[name], bool) or not isinstance(record[name], (int, float)):
             raise ValueError(f"{name} is not a number")
         values[name] = float(record[name])
@@ -124,7 +127,7 @@ def check(parameters):
         value = getattr(p, name)
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive, got {value}")
-    for name in ("vcm", "leak", "up_dn_skew"):
+    for name in ("vcm", "leak", "up_dn_skew", "up_width_offset"):
         if not math.isfinite(getattr(p, name)):
             raise ValueError(f"{name} is not finite")
     for name in ("refbuf_delay", "buffer_delay", "divider_delay"):
@@ -146,6 +149,10 @@ def check(parameters):
             raise ValueError(f"band {code}: frequency must be positive")
     if any(not (math.isfinite(pole) and pole > 0) for pole in p.ldo_poles):
         raise ValueError(f"ldo_poles must be positive, got {p.ldo_poles}")
+    if len(p.divider_edge) != 2 or not (p.divider_edge[0] > 0 and p.divider_edge[1] >= 0) \
+            or not all(math.isfinite(value) for value in p.divider_edge):
+        raise ValueError(f"divider_edge must be a positive rise time and a time constant of 0 or more, "
+                         f"got {p.divider_edge}")
     codes = np.asarray(p.pump_codes, dtype=float)
     vctrl = np.asarray(p.pump_vctrl, dtype=float)
     for name in ("pump_up", "pump_dn"):
@@ -353,6 +360,9 @@ class LoopModel:
         self._overridden = False
         self._up_delay = max(parameters.up_dn_skew, 0.0)
         self._dn_delay = max(-parameters.up_dn_skew, 0.0)
+        # The offset holds one output beyond the reset, UP when positive and DN when negative
+        self._up_extra = max(parameters.up_width_offset, 0.0)
+        self._dn_extra = max(-parameters.up_width_offset, 0.0)
 
         # Reference
         period = 1 / parameters.f_ref
@@ -453,8 +463,8 @@ class LoopModel:
             if self._reset_at <= self.time:
                 self._up_set = self._dn_set = False
                 self._reset_at = math.inf
-                self._schedule(self.time + self._up_delay, "up", False)
-                self._schedule(self.time + self._dn_delay, "dn", False)
+                self._schedule(self.time + self._up_delay + self._up_extra, "up", False)
+                self._schedule(self.time + self._dn_delay + self._dn_extra, "dn", False)
             while self._switches and self._switches[0][0] <= self.time:
                 _, which, level = self._switches.pop(0)
                 if which == "up":
@@ -798,8 +808,8 @@ def design_point(**overrides):
         bands=bands, ldo_poles=(300e6,),
         pump_codes=codes, pump_vctrl=pump_vctrl,
         pump_up=np.outer(codes * i_lsb, up_shape), pump_dn=np.outer(codes * i_lsb, dn_shape), leak=1e-9,
-        reset_pulse=60e-12, up_dn_skew=2e-12, refbuf_delay=25e-12, buffer_delay=30e-12, divider_delay=140e-12,
-        notes=["synthetic design point, not measured"],
+        reset_pulse=60e-12, up_dn_skew=2e-12, up_width_offset=0.0, refbuf_delay=25e-12, buffer_delay=30e-12, divider_delay=140e-12,
+        divider_edge=(35e-12, 28e-12), notes=["synthetic design point, not measured"],
     )
     values.update(overrides)
     parameters = Parameters(**values)

@@ -239,8 +239,8 @@ def small_parameters():
                7: model.Band(vctrl=np.array([0.35]), frequency=np.array([3.8e9]))},
         ldo_poles=(1.9e9,), pump_codes=np.array([1, 27]), pump_vctrl=np.array([0.25, 0.45]),
         pump_up=np.array([[1.6e-6, 1.7e-6], [44e-6, 46e-6]]), pump_dn=np.array([[1.7e-6, 1.6e-6], [46e-6, 44e-6]]),
-        leak=-2e-9, reset_pulse=60e-12, up_dn_skew=-2e-12, refbuf_delay=31e-12, buffer_delay=25e-12,
-        divider_delay=57e-12)
+        leak=-2e-9, reset_pulse=60e-12, up_dn_skew=-2e-12, up_width_offset=-3e-12, refbuf_delay=31e-12, buffer_delay=25e-12,
+        divider_delay=57e-12, divider_edge=(34e-12, 28e-12))
 
 
 def test_figures_flatten_arrays_with_indices():
@@ -269,3 +269,52 @@ def test_far_bands_take_the_nearest_curve_scaled_to_their_own_midrail():
     assert bands[0].frequency == pytest.approx([3.75e9, 5.0e9, 6.0e9])
     assert bands[7].frequency == pytest.approx(np.array([2.8e9, 3.8e9, 4.5e9]) * 3.1 / 3.8)
     assert bands[5].frequency[1] == 4.0e9
+
+
+def test_edge_times_of_a_ramp_and_an_rc_edge():
+    # A 100 ps ramp of 0.7 V: 40 ps from 10% to 50%, 40 ps from 50% to 90%
+    time = np.linspace(0, 2e-9, 20001)
+    ramp = np.clip((time - 0.5e-9) / 100e-12, 0, 1) * 0.7
+    middles = measure.crossings(time, ramp, 0.35, "rise")
+    assert characterise.edge_times(time, ramp, 0.7, middles) == pytest.approx((40e-12, 40e-12), abs=0.2e-12)
+
+    # An RC edge of 30 ps: ln(1.8) tau below the middle and ln(5) tau above, so the order of the two matters
+    rc = np.where(time > 0.5e-9, 0.7 * (1 - np.exp(-(time - 0.5e-9) / 30e-12)), 0.0)
+    middles = measure.crossings(time, rc, 0.35, "rise")
+    lower, upper = characterise.edge_times(time, rc, 0.7, middles)
+    assert lower == pytest.approx(30e-12 * np.log(1.8), abs=0.2e-12)
+    assert upper == pytest.approx(30e-12 * np.log(5), abs=0.2e-12)
+
+
+def test_edge_times_needs_whole_edges():
+    time = np.linspace(0, 2e-9, 20001)
+    stalled = np.clip((time - 0.5e-9) / 100e-12, 0, 0.8) * 0.7
+    middles = measure.crossings(time, stalled, 0.35, "rise")
+    with pytest.raises(ValueError, match="90%"):
+        characterise.edge_times(time, stalled, 0.7, middles)
+    with pytest.raises(ValueError, match="no rising edge"):
+        characterise.edge_times(time, stalled, 0.7, [])
+
+
+def test_width_offset_known_answer():
+    # 40 uA each way, 60 ps reset: a 3 ps wider UP shows in both cycles, in either order
+    up = dn = 40e-6
+    offsets = np.array([50e-12, -50e-12])
+    charges = np.array([up * (50e-12 + 60e-12 + 3e-12) - dn * 60e-12, up * (60e-12 + 3e-12) - dn * 110e-12])
+    offset, spread = characterise.width_offset(offsets, charges, up, dn, 60e-12)
+    assert offset == pytest.approx(3e-12, abs=1e-16) and spread == pytest.approx(0, abs=1e-16)
+    offset, _ = characterise.width_offset(offsets[::-1], charges[::-1], up, dn, 60e-12)
+    assert offset == pytest.approx(3e-12, abs=1e-16)
+    # Narrower UP, and DN stronger than UP
+    charges = np.array([41e-6 * (110e-12 - 2e-12) - 42e-6 * 60e-12, 41e-6 * (60e-12 - 2e-12) - 42e-6 * 110e-12])
+    offset, _ = characterise.width_offset(offsets, charges, 41e-6, 42e-6, 60e-12)
+    assert offset == pytest.approx(-2e-12, abs=1e-16)
+
+
+def test_width_offset_bad_input():
+    with pytest.raises(ValueError, match="late and early"):
+        characterise.width_offset([50e-12, 40e-12], [1e-15, 1e-15], 40e-6, 40e-6, 60e-12)
+    with pytest.raises(ValueError, match="two or more"):
+        characterise.width_offset([50e-12], [1e-15], 40e-6, 40e-6, 60e-12)
+    with pytest.raises(ValueError, match="positive"):
+        characterise.width_offset([50e-12, -50e-12], [1e-15, 1e-15], 0.0, 40e-6, 60e-12)

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -42,7 +41,6 @@ def test_wrdata_sample():
     assert data["v(in)"].max() == pytest.approx(0.7)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 def test_wrdata_from_ngspice(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text(

@@ -357,6 +357,13 @@ def test_pump_mismatch_sets_the_static_phase_error():
     assert strong_up == pytest.approx(-60e-12 * 0.1, abs=0.1e-12)
 
 
+def test_wider_up_pulse_makes_the_divider_lead():
+    # The charges balance when the divider leads by the extra UP width, and a narrower UP makes it lag
+    pump = flat_pump(design_point(), 1.65e-6)
+    assert static_error(**dict(pump, up_width_offset=4e-12)) == pytest.approx(-4e-12, abs=0.1e-12)
+    assert static_error(**dict(pump, up_width_offset=-3e-12)) == pytest.approx(3e-12, abs=0.1e-12)
+
+
 def test_leak_makes_the_divider_lead():
     # A leak charging vctrl is cancelled by a longer DN pulse, leak T / Idn
     pump = flat_pump(design_point(), 1.65e-6)

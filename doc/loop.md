@@ -1,7 +1,7 @@
 # Loop bench
 
-The loop bench (`noscal7/loop.py`, bench `loop`) runs the whole transistor top level at one corner. It plays the
-controller's part, because the controller RTL is not built yet, and it does so in the order the controller will:
+The loop bench (`noscal7/loop.py`, bench `loop`) closes the loop at one corner with every analog block as
+transistors. It plays the controller's part with fixed controller outputs, in the order the controller uses:
 
 1. Band search. With `hold` high and the pump idle (override on, code 0), C1 sits at vcm and the ring runs at
    mid-rail. Each band bit is tried MSB first and kept while the ring stays above N x 250 MHz. The two bands
@@ -14,15 +14,33 @@ controller's part, because the controller RTL is not built yet, and it does so i
    idle, C1 and C2 at the preset) then reads the free-running frequency, and the preset is moved along the held
    slope by the error. This repeats until the free-running frequency is within 0.3 MHz of 4.0 GHz, for at most
    four alignment runs, and the bench fails if it is not reached. The tuning law is curved, so the line alone
-   misses by about 73 MHz and one correction leaves about 1.6 MHz.
-4. Release and lock. The lock run is the last alignment deck continued. The override drops and the pump takes
-   its code 0.5 ns before the first reference edge, which leads the first regular divider edge by 50 ps. The run
-   goes on for 460 ns after the release.
-5. Model comparison. The lock band, the pump, the detector, the LDO and the delays are characterised at the same
-   corner, and the model starts from the release state: band, code, the vctrl that gives the same free-running
-   frequency on the model's curve, the same C1 offset, and the first reference and divider edges at the same
-   instants. `agreement_pct` is the largest difference of the two phase-error histories, edge by edge, in percent
-   of the initial error, and `model_history.json` in the run folder keeps the model's history for the plot.
+   misses by about 60 MHz.
+4. Characterisation of the lock band, the pump, the detector, the LDO and the delays at the same corner, as the
+   model bench does it (`noscal7/characterise.py`).
+5. Settling run. The whole transistor top took 38 to 51 CPU minutes a corner for a settled 460 ns run, over the
+   30 minutes at which the specification's two-run scheme takes over, so the bench uses that scheme at every
+   corner. The settling run keeps the reference buffer, detector, pump, loop filter and bias block as transistors
+   and replaces the LDO, ring, buffer and divider by a fitted block (`noscal7/fitted.py`): the LDO's fitted poles,
+   the lock band's measured f(vctrl), an ideal divide by N, and the divider's own output edge. The release is the
+   same as in the transistor run below. The override drops and the pump takes its code 0.5 ns before the first
+   reference edge, which leads the first divider edge by 50 ps, and the run lasts 460 ns after the release.
+6. Ten cycles on transistors. The last alignment deck is continued through the same release for ten reference
+   cycles of the whole transistor top. The bench checks that every reference cycle holds 16 VCO cycles and that
+   the correction has the right sign (vctrl rises while the divider lags, and the error shrinks), and it fails
+   otherwise. It also prints how far the settling run's first ten errors lie from these.
+7. Model comparison. The model starts from the settling run's release state: band, code, the same filter
+   voltages, and the first reference and divider edges at the same instants. `agreement_pct` is the largest
+   difference of the two phase-error histories, edge by edge, in percent of the initial error, and
+   `model_history.json` in the run folder keeps the model's history for the plot.
+
+The fitted block is the model's own oscillator written in SPICE, so the settling run and the model share the
+tuning curve and the LDO poles, and differ in the detector, the pump, the filter and the bias, which are
+transistors in the run. The block integrates the excess phase x = integral of (F(v) - N f_ref), in ring cycles,
+on a capacitor, so the node keeps its resolution over the whole run, and fdiv rises where f_ref (t - t0) + x / N
+crosses an integer. Its edge is a tanh through one RC, fitted to the 10-50% and 50-90% times of the transistor
+divider's fdiv edge into the detector input (at tt a tanh of 34.7 ps from 10% to 90% through 26.9 ps). An edge of 15 ps instead shifted the static
+phase error by about 12 ps and slowed the first cycles, because the detector's flip-flops switch on the slow
+divider edge before its 50% point.
 
 K is set so that the design point (N = 14, 8 GHz/V, code 27 at 1.65 uA, D = 60.8) keeps its code:
 K = 27 x 60.8 / (24 x 14) = 4.886, which the controller holds as k_target = 78 (4.875) with four fractional bits,
@@ -54,15 +72,24 @@ The lock figures come from the settled part, from the settle edge to the end (at
 | `release_frequency_error_mhz` | free-running error of the last alignment |
 | `release_phase_error_ps` | error at the first reference edge |
 | `release_time_ns` | release time from the start of the deck |
-| `phase_error_NNN_ps` | error at every reference edge after the release |
-| `settle_ns`, `settled` | settling as defined above |
-| `window_mean_a_ps`, `window_mean_b_ps` | means of the last two 16-cycle windows, earlier first |
-| `lock_error_ps`, `lock_mean_ps` | peak-to-peak and mean over the last 16 cycles |
-| `vco_cycles_per_ref_min`, `_max`, `f_settled_ghz`, `spur_dbc`, `power_mw` | over the settled part |
+| `settling_preset_vctrl_v`, `settling_preset_offset_mv` | preset of the settling run on the fitted curve, and its offset from the transistor preset |
+| `phase_error_NNN_ps` | settling run: error at every reference edge after the release |
+| `settle_ns`, `settled` | settling run: settling as defined above |
+| `window_mean_a_ps`, `window_mean_b_ps` | settling run: means of the last two 16-cycle windows, earlier first |
+| `lock_error_ps`, `lock_mean_ps` | settling run: peak-to-peak and mean over the last 16 cycles |
+| `f_settled_ghz`, `spur_dbc` | settling run, over the settled part, from the fitted ring's edges |
+| `transistor_phase_error_NNN_ps` | transistor run: error at each of the ten reference edges |
+| `vco_cycles_per_ref_min`, `_max`, `transistor_count_right` | transistor run: ck_div edges in each reference cycle, and whether all are 16 |
+| `transistor_vctrl_move_mv`, `transistor_correction_right` | transistor run: vctrl change over the ten cycles, and whether the correction has the right sign |
+| `power_mw`, `transistor_f_ghz` | transistor run: supply power over the ten cycles, output frequency over the last 32 edges |
+| `ten_cycle_difference_ps`, `_pct` | largest difference of the settling run's first ten errors from the transistor run's |
+| `agreement_pct` | model against the settling run, as above |
 | `NAME_cpu_s`, `loop_bench_cpu_s` | CPU time of each deck and of the whole bench |
 
-The release state and the phase-error history are also written to `release_state.json` in the run folder, so the
-loop model can start from the same band, code, filter voltages, frequency error and phase error.
+So `lock_error_ps` and `spur_dbc`, which the lock and spur rows hold, come from the settling run, and `power_mw`
+from the ten transistor cycles. The release state and the settling run's phase-error history are also written to
+`release_state.json` in the run folder, so the loop model can start from the same band, code, filter voltages,
+frequency error and phase error.
 
 ## Results
 
