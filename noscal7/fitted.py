@@ -13,10 +13,11 @@ The block is the model's oscillator written as a SPICE subcircuit, with the same
     theta(t) = f_ref (t - t_0) + x(t) / N                      divider phase, in fdiv cycles
 
 fdiv rises where theta crosses an integer, with the edge of the transistor divider: a tanh of sin(2 pi theta)
-through one RC, both fitted to the divider's measured 10-50% and 50-90% times (fit_edge). The detector deck of the
-characterisation drives the detector with the same edge. The excess phase is integrated instead of the whole phase, so the node
-stays within a few cycles and keeps its resolution over the whole run. Fixed delays of the buffer and divider only
-shift the edges by a constant, and the run sets its first edge directly, so they do not appear.
+through one RC, both fitted to the divider's measured 10-50% and 50-90% times (fit_edge). The detector deck of
+the characterisation drives the detector with the same edge. The excess phase is integrated instead of the whole
+phase, so the node stays within a few cycles and keeps its resolution over the whole run. Fixed delays of the
+buffer and divider only shift the edges by a constant, and the run sets its first edge directly, so they do not
+appear.
 """
 
 import math

@@ -337,17 +337,14 @@ def phase_history(corner, wave, release_ns):
     return ref, measure.phase_error(ref, fdiv, period=1 / F_REF)
 
 
-def settling_stage(corner, parameters, band, code, alignment, step_ps, lock_ns):
+def settling_stage(corner, parameters, band, code, alignment, frequency_error, step_ps, lock_ns):
     """The settling run: the fitted oscillator and divider around the transistor detector, pump, filter and bias.
 
-    The fitted divider's first edge falls where the transistor alignment put it, and vctrl starts where the fitted
-    curve gives N f_ref, so the run starts from the same timing as the transistor run with no frequency error.
+    The fitted divider's first edge falls where the transistor alignment put it, and vctrl sits where the fitted
+    curve gives the transistor run's free-running frequency, so both runs start from the same timing and frequency.
     Returns the release state, the phase-error history, the waveform and the fitted ring's edges.
     """
-    from noscal7 import model
-
     edge_ns, release_ns, reference_ns = release_timing(corner, alignment, step_ps)
-    vctrl = model.lock_vctrl(parameters, band, N_LOCK)
     curve = parameters.bands[band]
     block = fitted.subcircuit(curve.vctrl, curve.frequency, parameters.ldo_poles, N_LOCK, F_REF, edge_ns * 1e-9,
                               parameters.divider_edge)
@@ -355,24 +352,37 @@ def settling_stage(corner, parameters, band, code, alignment, step_ps, lock_ns):
     path.write_text(block)
     top = f".include {path}\n" + fitted.swap_top((ROOT / "spice" / "noscal7.sp").read_text())
     (corner.folder / "noscal7_fitted.sp").write_text(top)
+    top = f".include {corner.folder / 'noscal7_fitted.sp'}"
+    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(xdut.vctrl)", "v(xdut.xlf.c1)", "v(xdut.xosc.x)"]
+
+    def run(name, title, vctrl, stop_ns):
+        controls = f"wrdata {name}.txt " + " ".join(saves) + "\nquit"
+        initial = filter_preset(vctrl, vctrl) | {"xdut.xosc.x": 0.0}
+        simulate(corner, name, deck(corner, title, controls, band, 0, N_LOCK, 0, 1, 1,
+                                    reference_pulse(corner.vdd, reference_ns), initial, stop_ns, saves,
+                                    release(release_ns, code), top=top))
+        return measure.read_wrdata(corner.folder / f"{name}.txt")
+
+    # While the override holds the pump, its off-state leakage lifts vctrl above C1 (0.2 mV at ss and 125 C). The
+    # transistor alignment measured the ring with that lift in place, so a short run to the release reads it here
+    # and the preset is lowered by the same amount.
+    target = N_LOCK * F_REF + frequency_error
+    vctrl = float(np.interp(target, curve.frequency, curve.vctrl))
+    wave = run("settling_preset", "settling run up to the release", vctrl, release_ns)
+    lift = float(np.interp(release_ns * 1e-9, wave["time"], wave["v(xdut.vctrl)"])) - vctrl
+    vctrl -= lift
+    print(f"settling_override_lift_mv = {lift * 1e3:.3f}")
     print(f"settling_preset_vctrl_v = {vctrl:.6f}")
 
-    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(xdut.vctrl)", "v(xdut.xlf.c1)", "v(xdut.xosc.x)"]
-    controls = "wrdata settling.txt " + " ".join(saves) + "\nquit"
-    initial = filter_preset(vctrl, vctrl) | {"xdut.xosc.x": 0.0}
-    simulate(corner, "settling", deck(corner, "settling run, fitted oscillator and divider", controls, band, 0,
-                                      N_LOCK, 0, 1, 1, reference_pulse(corner.vdd, reference_ns), initial,
-                                      release_ns + lock_ns, saves, release(release_ns, code),
-                                      top=f".include {corner.folder / 'noscal7_fitted.sp'}"))
-    wave = measure.read_wrdata(corner.folder / "settling.txt")
+    wave = run("settling", "settling run, fitted oscillator and divider", vctrl, release_ns + lock_ns)
     ref, errors = phase_history(corner, wave, release_ns)
     time_s = wave["time"]
     released = release_ns * 1e-9
     state = {"band": band, "code": code, "n": N_LOCK,
              "vctrl": float(np.interp(released, time_s, wave["v(xdut.vctrl)"])),
              "c1": float(np.interp(released, time_s, wave["v(xdut.xlf.c1)"])),
-             "frequency_error_hz": float(np.interp(vctrl, curve.vctrl, curve.frequency) - N_LOCK * F_REF),
              "phase_error_s": float(errors[0]), "time_s": released}
+    state["frequency_error_hz"] = float(np.interp(state["vctrl"], curve.vctrl, curve.frequency) - N_LOCK * F_REF)
     history = {"reference_s": ref, "error_s": errors}
     record = state | {"run": "settling", "reference_s": ref.tolist(), "error_s": errors.tolist()}
     (corner.folder / "release_state.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -409,9 +419,11 @@ def transistor_report(corner, history, wave, released, settling_history):
     ref, errors = history["reference_s"], history["error_s"]
     for index, value in enumerate(errors):
         print(f"transistor_phase_error_{index:03d}_ps = {value * 1e12:.2f}")
-    counts = measure.cycles_between(wave_edges(wave, "v(xdut.ck_div)", half), ref)
-    print(f"vco_cycles_per_ref_min = {min(counts)}")
-    print(f"vco_cycles_per_ref_max = {max(counts)}")
+    # Counted between divider edges, because a ck_div edge can fall within picoseconds of a reference edge
+    fdiv = wave_edges(wave, "v(xdut.fdiv)", half)
+    counts = measure.cycles_between(wave_edges(wave, "v(xdut.ck_div)", half), fdiv[fdiv > released])
+    print(f"vco_cycles_per_fdiv_min = {min(counts)}")
+    print(f"vco_cycles_per_fdiv_max = {max(counts)}")
     time_s = wave["time"]
     moved = np.interp(ref[-1], time_s, wave["v(xdut.vctrl)"]) - np.interp(released, time_s, wave["v(xdut.vctrl)"])
     print(f"transistor_vctrl_move_mv = {moved * 1e3:.3f}")
@@ -487,9 +499,9 @@ def main(argv=None):
     from noscal7 import model_bench
 
     parameters = model_bench.parameters_at(corner, lock_band=band)
-    state, history, wave, ring = settling_stage(corner, parameters, band, code, alignment, args.step_ps,
-                                                args.lock_ns)
-    print(f"settling_preset_offset_mv = {(state['vctrl'] - vctrl) * 1e3:.3f}")
+    state, history, wave, ring = settling_stage(corner, parameters, band, code, alignment, frequency_error,
+                                                args.step_ps, args.lock_ns)
+    print(f"settling_preset_offset_mv = {(state['c1'] - vctrl) * 1e3:.3f}")
     for key, value in state.items():
         print(release_figure(key, value))
     settled = report(corner, wave, state, history, ring)

@@ -808,8 +808,8 @@ def design_point(**overrides):
         bands=bands, ldo_poles=(300e6,),
         pump_codes=codes, pump_vctrl=pump_vctrl,
         pump_up=np.outer(codes * i_lsb, up_shape), pump_dn=np.outer(codes * i_lsb, dn_shape), leak=1e-9,
-        reset_pulse=60e-12, up_dn_skew=2e-12, up_width_offset=0.0, refbuf_delay=25e-12, buffer_delay=30e-12, divider_delay=140e-12,
-        divider_edge=(35e-12, 28e-12), notes=["synthetic design point, not measured"],
+        reset_pulse=60e-12, up_dn_skew=2e-12, up_width_offset=0.0, refbuf_delay=25e-12, buffer_delay=30e-12,
+        divider_delay=140e-12, divider_edge=(35e-12, 28e-12), notes=["synthetic design point, not measured"],
     )
     values.update(overrides)
     parameters = Parameters(**values)

@@ -26,11 +26,11 @@ supplies the pump and LDO currents and vcm in every deck.
 | `vcm_ramp` | bias, loopfilter | supply from 0 to vdd in 1 us, switch open, 5 us | `vcm_settling` (every 50 ns) |
 | `pump` | pump, bias | vctrl held by a source, dc sweep from 0.25 to 0.45 V at each code, UP then DN | `pump_up`, `pump_dn` |
 | `leak` | pump, loopfilter, bias, LDO, ring | pump idle at code 27, switch open, vctrl at vcm | `leak` |
-| `detector` | two refbufs, PFD, pump, bias | 250 MHz with 100 ps edges through 1 kOhm, divider edge 50 ps late then early | `reset_pulse`, `up_dn_skew`, `refbuf_delay` |
+| `detector` | refbuf, PFD, pump, bias | 250 MHz with 100 ps edges through 1 kOhm, fdiv with the divider's fitted edge 50 ps late then early, vctrl held by a source | `reset_pulse`, `up_dn_skew`, `refbuf_delay`, `up_width_offset` |
 | `bands_vcm` | bias, LDO, ring, buffer | vctrl at vcm, the band code stepped from 0 to 31 in one run | every band at vcm |
 | `curve_NN` | bias, LDO, ring, buffer | seven vctrl levels from vcm - 0.12 V to vcm + 0.12 V in one run | tuning curve of band NN |
 | `ldo_step` | bias, LDO, ring, buffer | 10 mV step of vctrl at the band nearest 4 GHz | `ldo_poles` |
-| `delays` | bias, LDO, ring, buffer, divider | vctrl at vcm, same band, N = 16 | `buffer_delay`, `divider_delay` |
+| `delays` | bias, LDO, ring, buffer, divider, PFD as fdiv's load | vctrl at vcm, same band, N = 16 | `buffer_delay`, `divider_delay`, `divider_edge` |
 
 R1, C1 and C2 are read from the loopfilter subcircuit of the corner's netlist and scaled by the header's
 `res_scale` and `cap_scale`.
@@ -47,6 +47,16 @@ between 2.8 and 4.3 GHz, and the other bands keep their single point at vcm, whi
 The divider takes three quarters of the run time of an oscillator deck, so the tuning decks load `ck_div` with 2 fF
 in place of its clock input. The `delays` deck runs the real divider at the band nearest 4 GHz and prints how far
 its frequency lies from that band's curve at vcm.
+
+The divider's output edge is slow (about 26 ps from 10% to 50% and 47 ps from 50% to 90% at tt, into the
+detector's input), and the detector's flip-flops switch on it before its 50% point. The `delays` deck therefore
+loads fdiv with the real detector, held clear by its override, and fits its rising edge with a tanh through one
+RC (`divider_edge`). The `detector` deck drives fdiv with that fitted edge, and the loop bench's settling run uses
+the same edge. In the `detector` deck the pump's charge into the vctrl source is also integrated over each cycle.
+Against what the detector's timing and the pump's dc currents give, it shows the UP pulse carrying the charge of a
+few picoseconds more width than DN, which the model applies as `up_width_offset`. It sets most of the loop's
+static phase error. Its source inside the pump is not traced yet; switching charge at the pump's outputs is the
+likely one.
 
 The LDO is characterised by the ring frequency itself, because that is what the model integrates. The frequency of
 each ring cycle after a 10 mV step of vctrl is fitted with the cycle means of a step through one or two real poles,

@@ -10,34 +10,23 @@ The first lock run at tt (about 220 ns of the whole transistor top at a 4 ps max
 1660 s. A 2 ps step costs 4.4 s a nanosecond against about 2 s at 4 ps, and the ring's frequency agreed within 0.03%
 between the two.
 
-The bench now runs 360 ns after the release and up to four alignment runs. Run one corner at a time, each through
-`signoff sim signoff/noscal7.toml loop --corner C`, with the three corners in parallel on a fully loaded machine,
-it took these CPU times:
+**The settled lock run on the whole transistor top took 38 to 51 CPU minutes a corner.** With the two-pair
+regulator, the gate-capacitance bank and the 460 ns run that the settling rule needs, the lock run alone took
+2261 s at tt, and the whole bench 3044 s (51 minutes) at tt and about 30 at ss. That is over the 30 minutes a corner
+at which the specification's two-run scheme takes over, at every corner, so the loop bench now uses it everywhere.
+The settling run replaces the regulator, ring, buffer and divider by a fitted block, and ten reference cycles run on
+the whole transistor top. On the first version of the scheme the whole bench took 1014 s at tt, 1240 s at ss and
+1673 s at ff (3 ps steps), of which the settling run took 232 to 342 s and the ten transistor cycles 166 to 207 s
+(`signoff sim signoff/noscal7.toml loop`, each corner, with up to nine benches sharing the eight cores).
 
-| Corner | Step | Lock run (s), earlier regulator | Whole bench (s), earlier regulator | Lock run (s) | Whole bench (s) |
-|---|---|---|---|---|---|
-| tt | 4 ps | 927 | 1527 | 1159 | 1721 |
-| ss | 4 ps | 938 | 1495 | 1269 | 1815 |
-| ff | 3 ps | 1132 | 1868 | 1613 | 2333 |
+CPU time of the model bench: the characterisation took 705 s at tt, 525 s at ss and 874 s at ff in the runs
+that met the model rows at every corner (`signoff sim signoff/noscal7.toml model`, each corner, on the same loaded
+machine), and the two calibrations, the two bandwidth sweeps and the relock about one more minute. The bench now
+prints its whole CPU time as `model_bench_cpu_s`. The logic bench took 46 s of wall time.
 
-With the current regulator the bench takes 29 minutes at tt, 30 at ss and 39 at ff, so ss and ff are over the 30
-minutes at which the two-run scheme should take over. That scheme is not built, so both stay on the whole
-transistor run and the overrun is listed as open. The lock run now lasts 460 ns (see below), which adds about 28%
-to the lock run.
-
-The whole `.ci/run` took 31 minutes of wall time on a clean clone before this round and has not completed on the
-present tree. Three runs were started on a clean clone. The first was stopped after a few minutes to mend the
-characterisation's divider instance, the second stopped at once because stray processes of the first had written
-into its build folder, and the third was stopped after 32 minutes to free the cores for the loop runs below. In
-the third, signoff ran up to eight jobs at once, and each ring variant took 15 to 20 minutes of wall time on the
-loaded machine, with eighteen variants (nine corner-temperatures, four with doubled wires and the three plain
-corners). From the block runs, the whole run is estimated at 75 to 100 minutes on 8 cores, so it misses the
-30-minute aim and stays inside the 120-minute limit with little room. The ring bench (18 variants) and the loop
-bench at ff (3 ps steps, 460 ns) are the two to shorten first.
-
-CPU time of the model bench on this tree: the characterisation took about 4 minutes at tt and up to 11 at ff
-(more bands fall inside the curve range with the gate-capacitance bank), and the two calibrations, the two
-bandwidth sweeps and the relock about one more minute. The logic bench took 46 s of wall time.
+The whole `.ci/run` of the previous landing took 4629 s (77 minutes) of wall time, with the whole transistor lock
+run at every corner and the ring bench at 15 to 20 minutes a variant. The ring bench (18 variants) and the loop
+bench were the two to shorten.
 
 **The divider load costs the ring bench four times its run time.** Bands 0 and 31 at tt, 25 C took 22 s without
 the divider on ck_div and 84 s with it, and their ten frequencies agreed to five digits, because the buffer runs

@@ -79,7 +79,7 @@ The lock figures come from the settled part, from the settle edge to the end (at
 | `lock_error_ps`, `lock_mean_ps` | settling run: peak-to-peak and mean over the last 16 cycles |
 | `f_settled_ghz`, `spur_dbc` | settling run, over the settled part, from the fitted ring's edges |
 | `transistor_phase_error_NNN_ps` | transistor run: error at each of the ten reference edges |
-| `vco_cycles_per_ref_min`, `_max`, `transistor_count_right` | transistor run: ck_div edges in each reference cycle, and whether all are 16 |
+| `vco_cycles_per_fdiv_min`, `_max`, `transistor_count_right` | transistor run: ck_div edges in each divider cycle, and whether all are 16 |
 | `transistor_vctrl_move_mv`, `transistor_correction_right` | transistor run: vctrl change over the ten cycles, and whether the correction has the right sign |
 | `power_mw`, `transistor_f_ghz` | transistor run: supply power over the ten cycles, output frequency over the last 32 edges |
 | `ten_cycle_difference_ps`, `_pct` | largest difference of the settling run's first ten errors from the transistor run's |
