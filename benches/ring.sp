@@ -60,9 +60,9 @@ Ikick 0 n1 pulse(0 500u 0 10p 10p 40p 1)
 .control
 * The deck only writes waveforms and level windows, and the post script measures them, so a
 * stalled level fails there instead of borrowing edges from the next level.
-* Each window holds 1.5 periods of the slowest case (ss, -40 C) and grows with the band code.
-* Level ends sit on a 12 ps grid, a multiple of both time steps, because a stop time off that
-* grid once aborted a run with a too-small time step at the very end.
+* Each window holds about 1.8 periods of the slowest case (ss, -40 C) and grows with the band code.
+* Level ends sit on a 12 ps grid, a multiple of every time step below, because a stop time off
+* that grid once aborted a run with a too-small time step at the very end.
 set wr_singlescale
 set wr_vecnames
 echo band offset start stop > levels.txt
@@ -82,28 +82,39 @@ let value = offset[3]
 alterparam off3 = $&value
 let value = offset[4]
 alterparam off4 = $&value
+* The first level starts from the operating point, where the balanced ring draws more current
+* than the running one, so the regulator takes longer to recover than after a vctrl step. The
+* regulator is slowest at ss and 125 C, where band 31 is still 0.06 % off 2.5 ns after a step.
+* Below 0 C a step settles within 1.2 ns at ss and ff.
 let settle = vector(5)
 let settle[0] = 3.3e-9
 let settle[1] = 2.5e-9
-let settle[2] = 2.8e-9
-let settle[3] = 2.8e-9
-let settle[4] = 2.5e-9
+let settle[2] = 2.5e-9
+let settle[3] = 2.4e-9
+let settle[4] = 2.3e-9
+if $temp < 0
+  let settle[0] = 3.0e-9
+  let settle[1] = 1.2e-9
+  let settle[2] = 1.0e-9
+  let settle[3] = 0.9e-9
+  let settle[4] = 0.7e-9
+end
 let window = vector(5)
-let window[0] = 1.1e-9
-let window[1] = 0.6e-9
-let window[2] = 0.45e-9
-let window[3] = 0.36e-9
-let window[4] = 0.34e-9
+let window[0] = 0.53e-9
+let window[1] = 0.42e-9
+let window[2] = 0.32e-9
+let window[3] = 0.25e-9
+let window[4] = 0.24e-9
 let start = vector(5)
 let finish = vector(5)
 let f_mid = vector(32)
 
-* A 4 ps step keeps every frequency within 0.2 % of a 1 ps run. Below 0 C we use 3 ps, because
-* at ff and -40 C a Newton iterate overflowed inside a divider cell at 4 ps while the whole divider
-* loaded ck_div. Only its clock gate is here now, and 4 ps has not been tried again.
-let step = 4e-12
+* The step sets the frequency error, which grows as (step x frequency) squared, about 3 ppm for
+* each (ps GHz) squared. Band 0 keeps the 4 ps step, and 3 ps below 0 C, where ff runs fastest.
+* Slower bands take longer steps, so that no frequency moves by more than about 0.1 %.
+let base = 4e-12
 if $temp < 0
-  let step = 3e-12
+  let base = 3e-12
 end
 
 let code = 0
@@ -140,6 +151,23 @@ while code < 32
   alterparam end3 = $&end3
   reset
 
+  * Source stepping finds the operating point in a quarter of the iterations of gmin stepping,
+  * and the looser reltol moves no frequency by more than 40 ppm. The pushing run below keeps
+  * the defaults, because its figure rests on a few ppm between two windows.
+  option reltol=1e-2 gminsteps=0
+  let step = base
+  if $temp < 0
+    if code >= 12
+      let step = 4e-12
+    end
+    if code >= 28
+      let step = 6e-12
+    end
+  else
+    if code >= 20
+      let step = 6e-12
+    end
+  end
   tran $&step $&stop
 
   * waveform and windows for the post script
@@ -193,16 +221,29 @@ alterparam off1 = 0
 alterparam off2 = 0
 alterparam off3 = 0
 alterparam off4 = 0
+* The two levels settle for 3.3 and 2.5 ns at every temperature, because the figure rests on a
+* few ppm between them.
 let stretch = 1 + 0.075*nearest
-let start[0] = settle[0]
-let finish[0] = ceil((start[0] + window[2]*stretch)/1.2e-11)*1.2e-11
-let start[1] = finish[0] + 0.1e-9 + settle[1]
-let finish[1] = ceil((start[1] + window[2]*stretch)/1.2e-11)*1.2e-11
+let start[0] = 3.3e-9
+let finish[0] = ceil((start[0] + 0.45e-9*stretch)/1.2e-11)*1.2e-11
+let start[1] = finish[0] + 0.1e-9 + 2.5e-9
+let finish[1] = ceil((start[1] + 0.45e-9*stretch)/1.2e-11)*1.2e-11
 let tpush = finish[0]
 let stop = finish[1] + 0.06e-9
 alterparam tpush = $&tpush
+
+* vctrl is flat here, but its corners from band 31 still added time points. One of them fell
+* inside the second window and moved the figure by half at tt, so they go past the stop time.
+let corner = stop + 1e-9
+alterparam end0 = $&corner
+let corner = stop + 2e-9
+alterparam end1 = $&corner
+let corner = stop + 3e-9
+alterparam end2 = $&corner
+let corner = stop + 4e-9
+alterparam end3 = $&corner
 reset
-tran $&step $&stop
+tran $&base $&stop
 wrdata pushing.txt v(n1) v(n2) v(vdd)
 let from = start[0]
 let to = finish[0]
