@@ -196,7 +196,9 @@ while code < 32
 end
 
 * supply pushing at the band nearest 3.5 GHz
-* vctrl stays at vcm and vdd steps up by 1 % between the first and second levels.
+* vctrl stays at vcm and vdd steps up by 1 % between the two windows. The ring drifts by about
+* 30 ppm between them at tt, more than the step moves it, so a second run without the step gives
+* the drift and the post script takes the ratio of the two.
 let distance = abs(f_mid - 3.5)
 let nearest = 0
 let code = 0
@@ -221,16 +223,16 @@ alterparam off1 = 0
 alterparam off2 = 0
 alterparam off3 = 0
 alterparam off4 = 0
-* The two levels settle for 3.3 and 2.5 ns at every temperature, because the figure rests on a
-* few ppm between them.
+* The two windows settle for 3.3 and 2.5 ns at every temperature and hold five to ten periods,
+* because the figure rests on a few ppm between them. Both runs step at 4 ps, also below 0 C,
+* because the error of the step is common to all four windows.
+let step = 4e-12
 let stretch = 1 + 0.075*nearest
 let start[0] = 3.3e-9
-let finish[0] = ceil((start[0] + 0.45e-9*stretch)/1.2e-11)*1.2e-11
+let finish[0] = ceil((start[0] + 1.5e-9*stretch)/1.2e-11)*1.2e-11
 let start[1] = finish[0] + 0.1e-9 + 2.5e-9
-let finish[1] = ceil((start[1] + 0.45e-9*stretch)/1.2e-11)*1.2e-11
-let tpush = finish[0]
+let finish[1] = ceil((start[1] + 1.5e-9*stretch)/1.2e-11)*1.2e-11
 let stop = finish[1] + 0.06e-9
-alterparam tpush = $&tpush
 
 * vctrl is flat here, but its corners from band 31 still added time points. One of them fell
 * inside the second window and moved the figure by half at tt, so they go past the stop time.
@@ -242,8 +244,18 @@ let corner = stop + 3e-9
 alterparam end2 = $&corner
 let corner = stop + 4e-9
 alterparam end3 = $&corner
+
+let tpush = stop + 1e-9
+alterparam tpush = $&tpush
 reset
-tran $&base $&stop
+tran $&step $&stop
+wrdata pushing_ref.txt v(n1) v(n2) v(vdd)
+destroy all
+
+let tpush = finish[0]
+alterparam tpush = $&tpush
+reset
+tran $&step $&stop
 wrdata pushing.txt v(n1) v(n2) v(vdd)
 let from = start[0]
 let to = finish[0]

@@ -137,9 +137,15 @@ def ring(folder):
     if list(pushing) != [nearest] or len(pushing[nearest]) != 2:
         raise ValueError(f"pushing ran in band {list(pushing)}, but band {nearest} is nearest {PUSHING_TARGET_GHZ} GHz")
     before, after = level_frequencies(measure.read_wrdata(folder / "pushing.txt"), pushing[nearest], "v(vdd)", "pushing")
+
+    # Drift, from the run without the step
+    held = [(0.0, start, stop) for _, start, stop in pushing[nearest]]
+    drift_before, drift_after = level_frequencies(
+        measure.read_wrdata(folder / "pushing_ref.txt"), held, "v(vdd)", "pushing reference"
+    )
     supply_pct = 100 * pushing[nearest][1][0]
     print(f"pushing_band = {nearest}")
-    figures["pushing_pct_per_pct"] = 100 * (after / before - 1) / supply_pct
+    figures["pushing_pct_per_pct"] = 100 * ((after / before) / (drift_after / drift_before) - 1) / supply_pct
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -150,7 +150,7 @@ def synthetic_bank(bands=32):
     return midrail, gain
 
 
-def write_ring_folder(folder, stall=None, pushing_band=None):
+def write_ring_folder(folder, stall=None, pushing_band=None, reference_step=0.0):
     midrail, gain = synthetic_bank()
     levels_text = ["band offset start stop"]
     for band in range(32):
@@ -163,14 +163,16 @@ def write_ring_folder(folder, stall=None, pushing_band=None):
         levels_text += [f"{band} {value:g} {start:.6e} {stop:.6e}" for value, start, stop in levels]
     (folder / "levels.txt").write_text("\n".join(levels_text) + "\n")
 
-    # Pushing run: 0.05 % up for 1 % of supply
+    # Pushing runs: the ring drifts 0.03 % down between the windows, and the supply step adds 0.05 % for 1 %
     band = int(np.argmin(np.abs(midrail - 3.5))) if pushing_band is None else pushing_band
-    wave, levels = ring_record(
-        [1e9 * midrail[band], 1e9 * midrail[band] * 1.0005], step=4e-12, settle=0.1e-9, window=1.5e-9, offsets=[0, 0]
-    )
-    wave["v(vdd)"] = np.where(wave["time"] < levels[1][1] - 0.05e-9, 0.7, 0.707)
-    del wave["v(vctrl)"]
-    write_wave(folder / "pushing.txt", wave)
+    drifted = 1e9 * midrail[band] * (1 - 3e-4)
+    for name, after, step in [("pushing.txt", drifted * 1.0005, 0.007), ("pushing_ref.txt", drifted, reference_step)]:
+        wave, levels = ring_record(
+            [1e9 * midrail[band], after], step=4e-12, settle=0.1e-9, window=1.5e-9, offsets=[0, 0]
+        )
+        wave["v(vdd)"] = np.where(wave["time"] < levels[1][1] - 0.05e-9, 0.7, 0.7 + step)
+        del wave["v(vctrl)"]
+        write_wave(folder / name, wave)
     (folder / "pushing_levels.txt").write_text(
         "band step start stop\n" + "".join(f"{band} {value} {start:.6e} {stop:.6e}\n" for value, (_, start, stop) in zip([0, 0.01], levels))
     )
@@ -233,6 +235,19 @@ def test_ring_stalled_band(tmp_path):
 def test_ring_pushing_in_wrong_band(tmp_path):
     write_ring_folder(tmp_path, pushing_band=3)
     with pytest.raises(ValueError, match="nearest"):
+        benchpost.ring(tmp_path)
+
+
+def test_ring_pushing_without_reference(tmp_path):
+    write_ring_folder(tmp_path)
+    (tmp_path / "pushing_ref.txt").unlink()
+    with pytest.raises((ValueError, FileNotFoundError)):
+        benchpost.ring(tmp_path)
+
+
+def test_ring_pushing_reference_stepped(tmp_path):
+    write_ring_folder(tmp_path, reference_step=0.007)
+    with pytest.raises(ValueError, match="pushing reference"):
         benchpost.ring(tmp_path)
 
 
