@@ -89,7 +89,9 @@ First round
        temperature ends only, and the two-run scheme if the lock run passes 20 minutes.
      - Built: the CPU times of the loop bench at every corner are recorded in the design notes. With the 360 ns
        lock run and the current regulator the whole bench takes 29, 30 and 39 minutes at tt, ss and ff. The
-       two-run scheme is not built yet.
+       two-run scheme is not built yet. The ring testbench now takes 280 to 490 CPU seconds a variant
+       in the runs made, 1.4 to 2.5 times less than before, and the halving is met below 0 C only (Design notes,
+       Run time).
    * - R9
      - The duty-cycle budget summed to exactly 3% and gave mismatch to the merger alone.
      - moderate

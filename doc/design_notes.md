@@ -51,6 +51,60 @@ matrix, not the switching, sets the time. The clock gate is now its own subcircu
 bench instantiates it with the 21 clock fins of the chain behind it as gate load, at about 20 s a band. The buffer
 bench keeps the whole divider, clocked.
 
+**The ring bench spent two thirds of its time waiting for levels to settle.** Each band ran 13.9 ns of settling
+and 2.85 ns times (1 + 0.075 code) of windows at a 4 ps step (3 ps below 0 C), so a variant took 10 to 17 CPU
+minutes. We read the waveforms of bands 0, 15 and 30 at ss and ff, -40 C and of bands 0 and 31 at ss, 25 C and
+ss, 125 C, and changed four things:
+
+- The windows hold about 1.8 periods of the slowest case (ss, -40 C) in place of 2.6 to 4.
+- Below 0 C a vctrl step settles within 1.2 ns at ss and ff, so the levels settle for 3.0, 1.2, 1.0, 0.9 and
+  0.7 ns. The regulator is much slower at ss and 125 C (band 31 is still 0.06% off 2.5 ns after a step), so at 25
+  and 125 C they settle for 3.3, 2.5, 2.5, 2.4 and 2.3 ns, close to the old 3.3, 2.5, 2.8, 2.8 and 2.5 ns.
+- The frequency error of the step grows as (step x frequency) squared, about 3 ppm for each (ps GHz) squared
+  (bands 0, 15 and 30 at ff, -40 C, run at 2, 3 and 6 ps). Band 0 keeps its step, and slower bands take longer
+  ones: 4 ps from band 12 and 6 ps from band 28 below 0 C, 6 ps from band 20 above. No frequency moves by more
+  than about 0.1% for it.
+- The band runs find their operating point by source stepping (251 Newton iterations against 1201 for gmin
+  stepping, and the same node voltages within 5 uV at ff, -40 C). It converged in all 32 bands at every corner
+  and temperature, with and without doubled wires. The band runs also use reltol = 1e-2, which saves 7% of the
+  iterations and moved no frequency by more than 34 ppm at ff, -40 C.
+
+We tried and dropped a 6 ps step in every band (band 0 read 0.55% low at ff, -40 C against 3 ps) and a 4 ps step
+in every band below 0 C (about 0.17% low at band 0, scaling the 2 and 3 ps runs by the square law, too close to
+the 0.2% that we allowed). A faster solver cannot help, because the device evaluations take 92% of the
+analysis time. One continuous transient over all bands was not built. We estimate that it would save only the
+first level's extra settling after the operating point, about 0.8 ns a band at 25 and 125 C, because a band step
+would need the same settling as a vctrl step.
+
+The CPU times below are for the ring testbench on the schematic. The runs were made with `signoff sim
+signoff/noscal7.toml ring --corner C --at temp=T` on the shared machine, and the user time was read while they
+ran. For the two rows marked "same time", the decks that signoff wrote for the old and the new bench were run
+by hand side by side, so that both met the same load. Separate runs of the same decks took up to 25% more. The
+new tt, 25 C run with doubled wires is also the deck that signoff wrote, run by hand.
+
+| Corner, temperature | Wires | Before (s) | After (s) | Ratio |
+|---|---|---|---|---|
+| tt, 25 C, same time | 1x | 634 | 450 | 1.41 |
+| tt, 25 C | 2x | 657 | 395 | 1.66 |
+| ff, -40 C, same time | 1x | 755 | 342 | 2.21 |
+| ff, -40 C | 2x | 995 | 393 | 2.53 |
+| ss, 125 C | 1x | 790 | 493 | 1.60 |
+| ss, -40 C | 1x | not run | 276 | |
+
+The ss, 125 C run was made before the pushing reference run was added (see Ring and band bank), which costs
+about 10 s more. The time is halved below 0 C only. At 25 and 125 C the settling at ss sets the length of every
+level, and the bench runs about 1.4 to 1.7 times faster.
+
+On the same runs, no frequency moved by more than 0.092% (band 0 at vcm + 0.1 V, ff, -40 C, doubled wires), no
+Kvco figure by more than 0.26% (`kvco_lock_max`, same run), the smallest overlap by at most 1.3 MHz (0.14%, ff,
+-40 C), the largest band step by at most 0.02 points (7.558 to 7.578% at tt, 25 C) and the lock offsets by at
+most 0.22 mV. No band picked for a target changed. The pushing figure moved by far more, because the old one was
+mostly drift: 0.0015 to 0.0031 %/% at tt, 25 C, 0.0031 to 0.0031 with doubled wires, 0.035 to 0.0078 at ff,
+-40 C, 0.037 to 0.0082 with doubled wires, and -0.0047 to -0.0079 at ss, 125 C (the last from the pushing runs
+of the new deck alone). At ss, -40 C the new deck reads 0.0036 %/%. At ss, 125 C a higher vdd slows the ring in
+both decks. The ring testbench's time-out stays at 45 minutes, because no whole CI run was made with the new
+deck.
+
 **The lock run at tt did not settle in 360 ns on the two-pair regulator.** The last two 16-cycle window means were
 -8.62 and -7.24 ps apart by 1.38 ps, and the means a window apart closed by 3.2, 4.0 and 2.2 ps before that, which
 is a decay of about 110 ns. One more window brings the pair under 1 ps, so the lock run now lasts 460 ns after the
@@ -82,10 +136,21 @@ and it checks that vctrl sits on the level meant for the window. The buffer benc
 same way over ten cycles. A short record in which the ring stops for one level must fail (tests/cases), and so
 must a whole synthetic run folder with one stalled band.
 
+**Supply pushing read the ring's drift.** The pushing run compared two windows 3 ns apart, the second after vdd
+steps up by 1%. At tt, 25 C the ring drifts by about -30 ppm over that time with vdd held (band 13), while the
+step moves it by about +20 ppm, so the figure was mostly drift. The drift is largest in band 0 and nearly zero in
+band 31, which points at the nodes that the open bank switches leave floating. The run also kept the vctrl
+corners of band 31, and one of them fell inside the second window and moved the figure from 0.0017 to 0.0031 %/%
+at tt, 25 C with doubled wires. The deck now runs the pushing band twice, once without the step, with windows of
+five to ten periods and the vctrl corners past the stop time, and the post script divides the frequency ratio of
+the two windows by that of the run without the step. A synthetic run folder with a common drift of -0.03% must
+still read 0.05 %/%, and a folder without the reference run, or with a step in it, must fail.
+
 **Time step too small at ff and -40 C.** With the divider loading ck_div, the ring bench stopped in band 0 at
 2.5 ns and in band 31 at 3.6 ns at a 4 ps step, the Newton overflow in a divider cell that the loop bench met. At
 3 ps all 33 transients ran clean at ff, -40 C, so the bench steps at 3 ps below 0 C and puts the level ends on a
-12 ps grid, a multiple of both steps.
+12 ps grid, a multiple of both steps. With only the clock gate on ck_div, the slower bands now run at 4 and 6 ps
+below 0 C (see Run time) and ran clean at ff and ss, -40 C.
 
 **Offset cover missed at both ends with the ideal bank.** With vctrl 60 mV off mid-rail (three sigma of the vcm and
 LDO input offset), band 0 read 3.88 GHz at ss, 125 C against at least 4.4, and band 31 read 3.30 GHz at ff, -40 C
