@@ -59,7 +59,9 @@ ss, 125 C, and changed four things:
 - The windows hold about 1.8 periods of the slowest case (ss, -40 C) in place of 2.6 to 4.
 - Below 0 C a vctrl step settles within 1.2 ns at ss and ff, so the levels settle for 3.0, 1.2, 1.0, 0.9 and
   0.7 ns. The regulator is much slower at ss and 125 C (band 31 is still 0.06% off 2.5 ns after a step), so at 25
-  and 125 C they settle for 3.3, 2.5, 2.5, 2.4 and 2.3 ns, close to the old 3.3, 2.5, 2.8, 2.8 and 2.5 ns.
+  and 125 C they settle for 3.3, 2.5, 2.5, 2.4 and 2.3 ns, close to the old 3.3, 2.5, 2.8, 2.8 and 2.5 ns. Even
+  so, the first level of band 31 at ss, 125 C still moves by about 0.05% across its window, in the old deck as in
+  the new one.
 - The frequency error of the step grows as (step x frequency) squared, about 3 ppm for each (ps GHz) squared
   (bands 0, 15 and 30 at ff, -40 C, run at 2, 3 and 6 ps). Band 0 keeps its step, and slower bands take longer
   ones: 4 ps from band 12 and 6 ps from band 28 below 0 C, 6 ps from band 20 above. No frequency moves by more
