@@ -16,15 +16,17 @@ build/.setup: requirements.txt
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@mkdir -p build && touch $@
 
-# lock run at one corner, and its plot
+# lock runs at one corner and their plot; a missed row or a failed bench still fails the target after the plot
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER) || echo "make loop: rows still open at $(CORNER), see above"
-	$(PYTHON) -m noscal7.plots lock $(call SIM_OUT,loop)/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png
+	signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
+	$(PYTHON) -m noscal7.plots lock $(call SIM_OUT,loop)/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png \
+	&& exit $$status
 
 # one block bench at one corner
 bench: setup
-	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER) || echo "make bench: rows still open at $(CORNER), see above"
-	@if [ "$(BLOCK)" = ring ]; then $(PYTHON) -m noscal7.plots ring $(call SIM_OUT,ring)/spec/ring/$(CORNER) doc/ring_tuning_$(CORNER).png; fi
+	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER); status=$$?; \
+	if [ "$(BLOCK)" = ring ]; then $(PYTHON) -m noscal7.plots ring $(call SIM_OUT,ring)/spec/ring/$(CORNER) \
+	doc/ring_tuning_$(CORNER).png || exit 1; fi; exit $$status
 
 # RTL lint, unit tests, then the whole sign-off and the open items
 test: lint pytest signoff

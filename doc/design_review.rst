@@ -87,11 +87,11 @@ First round
      - moderate
      - ``minutes`` set on the loop bench, one transient a band in the ring bench, doubled-wire rows at the
        temperature ends only, and the two-run scheme if the lock run passes 20 minutes.
-     - Built: the CPU times of the loop bench at every corner are recorded in the design notes. With the 360 ns
-       lock run and the current regulator the whole bench takes 29, 30 and 39 minutes at tt, ss and ff. The
-       two-run scheme is not built yet. The ring testbench now takes 280 to 490 CPU seconds a variant
-       in the runs made, 1.4 to 2.5 times less than before, and the halving is met below 0 C only (Design notes,
-       Run time).
+     - Built: the CPU times are recorded in the design notes (Run time). The settled 460 ns lock run on the whole
+       transistor top took 51 minutes at tt, so the loop bench uses the two-run scheme at every corner: a settling
+       run with the fitted oscillator and divider around the transistor detector, pump, filter and bias, and ten
+       reference cycles of the whole transistor top. The whole bench then took 1045, 1087 and 1418 CPU seconds at tt, ss and ff. The ring testbench now
+       takes 280 to 490 CPU seconds a variant in the runs made, 1.4 to 2.5 times less than before.
    * - R9
      - The duty-cycle budget summed to exactly 3% and gave mismatch to the merger alone.
      - moderate
@@ -194,12 +194,14 @@ tt, ss and ff, and reran short block decks at one corner at a time.
        runs, or the bench fails). The lock run lasts 460 ns after the release and is settled only when the means
        of the last two 16-cycle windows agree within 1 ps. The bench returns and prints the release state.
      - Built: ``signoff sim signoff/noscal7.toml loop`` prints ``settle_ns``, both window means and the
-       ``release_*`` figures, and unit tests in ``tests/test_loop.py`` hold the settling rule. With the earlier
-       regulator the runs settled at 344.5, 288.5 and 300.5 ns (tt, ss, ff) and met ``lock_typical``,
-       ``lock_corners``, ``reference_spur`` and ``power``. With the two-pair regulator tt did not settle in
-       360 ns, so the run lasts 460 ns. On the present tree tt settles at 368.5 ns (0.253 ps, -82.0 dBc,
-       2.35 mW) and ss at 248.5 ns (0.147 ps, -83.2 dBc). The ff run at 460 ns was not finished when this was
-       written. ``model_agreement`` reads 19.2% at tt and 28.9% at ss from the same release state, so it stays open.
+       ``release_*`` figures, and unit tests in ``tests/test_loop.py`` hold the settling rule. The whole transistor
+       top took 51 CPU minutes at tt for a settled 460 ns run, so the bench uses the two-run scheme at every
+       corner (settling run on a fitted oscillator and divider, ``tests/test_fitted.py``, and ten transistor
+       cycles that must count 16 and correct the right way). The settling runs settle at 316.5, 212.5 and
+       296.5 ns at tt, ss and ff, with lock errors of 0.040, 0.031 and 0.011 ps, spurs of -87.2, -84.4 and
+       -86.3 dBc, and 2.36 mW at tt over the ten transistor cycles. ``model_agreement`` reads 4.1%, 13.2% and
+       7.6%, met, after the divider's edge and the pump's extra UP charge were put into the characterisation
+       (design notes, Controller around the model).
    * - L3
      - The LDO's loop had 39 degrees of phase margin at ff and 32 at ff with resistors +20% and capacitors -20%, and
        its bench fitted a pole to a step delay.

@@ -15,9 +15,10 @@ regulator, the gate-capacitance bank and the 460 ns run that the settling rule n
 2261 s at tt, and the whole bench 3044 s (51 minutes) at tt and about 30 at ss. That is over the 30 minutes a corner
 at which the specification's two-run scheme takes over, at every corner, so the loop bench now uses it everywhere.
 The settling run replaces the regulator, ring, buffer and divider by a fitted block, and ten reference cycles run on
-the whole transistor top. On the first version of the scheme the whole bench took 1014 s at tt, 1240 s at ss and
-1673 s at ff (3 ps steps), of which the settling run took 232 to 342 s and the ten transistor cycles 166 to 207 s
-(`signoff sim signoff/noscal7.toml loop`, each corner, with up to nine benches sharing the eight cores).
+the whole transistor top. The whole bench now takes 1045 s at tt, 1087 s at ss and 1418 s at ff (3 ps steps), of
+which the settling run takes about 245 s and the ten transistor cycles 153 to 200 s (`signoff sim
+signoff/noscal7.toml loop`, each corner, three benches sharing the eight cores). The settling run could not take
+a longer step: at 10 and 20 ps it stopped at the release with "time step too small" at vdd.
 
 CPU time of the model bench: the characterisation took 705 s at tt, 525 s at ss and 874 s at ff in the runs
 that met the model rows at every corner (`signoff sim signoff/noscal7.toml model`, each corner, on the same loaded
@@ -209,8 +210,7 @@ settles at -5.3 ps, which is 20.6% of the 48.8 ps step, close to the stand-ins. 
 settling at -3.4 ps). To show the cause we reran the same tt lock deck by hand with both filter nodes 0.107 mV
 higher, which puts the ring 1.64 MHz fast as in the first loop. It starts at 38.3 ps, reaches -22.2 ps and reads
 -8.6 ps after 210 ns, much as the first loop did, and then settles to the same -5.3 ps. The static offset (-3.4 to
--7.9 ps over the corners) is not investigated yet. The leak into vctrl is under 1 nA at tt, so it is more likely a
-skew between the reference and divider paths inside the detector.
+-7.9 ps over the corners) comes from the divider's slow edge and the pump's extra UP charge (see below).
 
 **Release at ss carried a frequency step.** While the override forces UP at code 0, about 0.1 uA flows into vctrl
 at ss and 125 C, which holds vctrl 0.19 mV above C1 across R1 (1.8 kOhm at ss) until the release. We take it for
@@ -502,13 +502,34 @@ bands now take the nearest measured curve scaled to their own mid-rail frequency
 capacitance at the same vreg and scales frequency and gain together. The search only reads them at vcm, where the
 scaled value is the measured one.
 
-**The model misses the transistor loop's static offset.** In the 460 ns tt run (`signoff sim
-signoff/noscal7.toml loop --corner tt`) the transistor phase error falls from 43.6 ps to a trough near -15 ps and
-settles at -5.6 ps, while the model from the same release state follows the first 40 ns, troughs near -6 ps and
-settles at 0 (`doc/lock_transient_tt.png`). The largest difference is 19.2% of the step, just inside the 20% row.
-The measured leak (-2.3 nA) and UP/DN skew (-1.7 ps) account for well under 1 ps of offset, so the cause of the
--5.6 ps is not found yet. The hold switch's leakage into C1 and the detector's input paths are the first places
-to look.
+**The model missed the transistor loop's static offset.** In the 460 ns tt run on the whole transistor top the
+phase error settled at -5.6 ps, while the model from the same release state settled at 0, and the largest
+difference was 19.2% of the step at tt and 28.9% at ss. The measured leak (-2.3 nA) and UP/DN skew (-1.7 ps)
+account for well under 1 ps. Two causes were found. The divider's output edge into the detector is slow (26 ps
+from 10% to 50% and 47 ps from 50% to 90% at tt), and the detector's flip-flops switch before its 50% point, so
+the detector sees the divider earlier than the crossing that the bench times. The detector deck drove fdiv from a
+reference buffer with a 50 ps edge, and the first settling run drove it with a 15 ps edge. That run settled at
++8.8 ps, 14 ps away from the whole transistor top, and fell more slowly in its first cycles. Second, the pump
+delivers more charge with UP than its dc current and the pulse widths give, the charge of about 2.7 ps of extra UP
+width at tt and 6.3 ps at ss, which the dc tables cannot hold. The delay deck now fits the divider's own edge with
+the real detector as its load, the detector deck and the settling run drive fdiv with that edge, and the detector
+deck integrates the pump's charge per cycle into `up_width_offset`, which the model applies. Its late and early
+cycles give widths 2.4 to 3.7 ps apart, so the offset is a mean, not an exact law. On the same tt release state the
+agreement went from 23.7% (15 ps edge, no width offset) to 8.9% (fitted edge) and 4.1% (with the width offset),
+in runs of the loop bench's steps by hand on the tt run folder.
+
+**Settling run at ss started 2 MHz fast.** The transistor alignment reads the ring with the override on, when the
+pump's off-state leakage lifts vctrl about 0.19 mV above C1 at ss and 125 C. The first settling run put C1 where the
+fitted curve gives 4.0 GHz, so the same lift made its ring about 1.5 MHz fast, and its first ten errors ran up to
+11.3 ps (37% of the step) from the transistor run's, while tt matched within 1 ps. A short run of the settling deck
+up to the release now reads the lift, and the preset is lowered by it, so both runs start at the transistor
+alignment's frequency error. The ss difference then fell to about 2 ps over the ten cycles (hand run on the ss run
+folder).
+
+**The transistor run counted 17 cycles at ff.** At ff the ck_div edge that makes a divider edge falls within 5 ps
+of the reference edge at the start of the ten transistor cycles, so counting ck_div edges between reference edges
+put one edge on the wrong side and read 17 and then 16. The divider itself divided by 16 throughout. The bench now
+counts ck_div edges between divider edges.
 
 **Characterisation broke on the divider's new port.** The delay deck still instantiated the divider without
 `ck_en` and held ck_div with an `.ic`. It now releases ck_en after the operating point, as the controller does.

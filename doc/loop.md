@@ -93,32 +93,33 @@ frequency error and phase error.
 
 ## Results
 
-Schematic runs of `signoff sim signoff/noscal7.toml loop --corner C`, 360 ns after the release. The initial error
-is the intended 50 ps less the difference of the reference buffer's delay from the 25 ps that the bench allows
-for, so it moves with the corner. Every reference cycle of the settled part holds exactly 16 VCO cycles.
-
-The first table is the current design, with the regulator that takes vctrl and vcm on two input pairs (gain
-about 0.8).
+Schematic runs of `signoff sim signoff/noscal7.toml loop --corner C` on the present tree, with the two-run scheme
+and 460 ns of settling run after the release. The initial error is the intended 50 ps less the difference of the
+reference buffer's delay from the 25 ps that the bench allows for, so it moves with the corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, code | 5, 24 | 2, 35 | 12, 20 |
-| alignment errors (MHz) | 56.197, 1.945, 0.056 | 14.693, 0.376, 0.017 | 95.526, 5.153, 0.167 |
-| release vctrl, C1 (V) | 0.348565, 0.348558 | 0.341572, 0.341373 | 0.366783, 0.366786 |
-| initial error (ps) | 43.66 | 30.31 | 52.50 |
-| trough (ps) | -18.44 | -9.72 | -21.54 |
-| settled, settle_ns | no | 220.5 | 340.5 |
-| window means (ps) | -8.622, -7.239 | -9.651, -9.437 | -4.822, -4.228 |
-| lock_error_ps | 0.935 | 0.236 | 0.109 |
-| f_settled_ghz | 3.99993 | 3.99999 | 3.99999 |
-| spur_dbc | -75.57 | -80.11 | -82.57 |
-| power_mw | 2.444 | 1.973 | 3.348 |
-| CPU time of the bench (s) | 1721 | 1815 | 2333 (3 ps steps) |
+| band, code | 9, 26 | 6, 34 | 13, 25 |
+| alignment errors (MHz) | 60.347, -0.240 | 21.624, -0.274 | 95.022, 3.684, 0.022 |
+| override lift of vctrl (mV) | -0.002 | 0.186 | -0.006 |
+| initial error, settling run (ps) | 43.91 | 32.31 | 52.28 |
+| settle_ns | 316.5 | 212.5 | 296.5 |
+| window means (ps) | -3.535, -3.449 | -5.023, -5.070 | -2.170, -2.230 |
+| lock_error_ps | 0.040 | 0.031 | 0.011 |
+| spur_dbc | -87.22 | -84.41 | -86.34 |
+| agreement_pct | 4.12 | 13.18 | 7.58 |
+| ten transistor cycles: count, correction | 16, right | 16, right | 16, right |
+| ten_cycle_difference_ps | 0.80 | 2.04 | 2.05 |
+| power_mw, ten transistor cycles | 2.357 | 1.875 | 3.287 |
+| CPU time of the bench (s) | 1045 | 1087 | 1418 (3 ps steps) |
 
-At tt the last two window means still differ by 1.38 ps when the run ends, so the bench reports it as not settled
-and fails, and the tt figures above come from the last 16 cycles. The tail falls by about 0.05 ps a cycle there.
+The static phase error of -2.2 to -5.1 ps comes from the pump's extra UP charge and the divider's slow edge, and
+the model holds it through `up_width_offset` (see the design notes). Before the two-run scheme, the whole
+transistor top settled at 368.5 ns at tt (0.253 ps, -82.0 dBc) and at 248.5 ns at ss (0.147 ps, -83.2 dBc), with
+static errors of -5.6 and -7.7 ps, and its bench took 3044 s at tt.
 
-The earlier regulator (gain 1.25 from vctrl) gave these runs, which the design notes refer to.
+With the earlier regulator (gain 1.25 from vctrl), the whole transistor top gave these runs 360 ns after the
+release, which the design notes refer to.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
