@@ -21,7 +21,9 @@ bias (constant-gm): I_LSB and amplifier currents, vcm = VDD/2 buffered
 ## Results
 
 Every figure comes from the schematic: ASAP7 FinFETs with ideal R and C scaled per corner and estimated wire loads,
-no layout. The ring, buffer, ldo and bias rows are transistor runs of those blocks (`signoff sim
+no layout. The table gives the worst figure of each row over the corners and temperatures that `signoff run
+signoff/noscal7.toml` ran in the CI run of the present circuits and benches (on a clean clone, 43 minutes), or
+the figure of each corner where the cell lists them. The ring, buffer, ldo and bias rows are transistor runs of those blocks (`signoff sim
 signoff/noscal7.toml BENCH --corner C`). The bandwidth, phase-margin and relock rows come from the loop model,
 characterised from the transistor blocks at each corner and run with the controller RTL in Icarus around it (model
 bench). The lock and spur rows come from the loop bench's settling run, in which the reference buffer, detector,
@@ -29,20 +31,18 @@ pump, loop filter and bias are transistors and the regulator, ring, buffer and d
 benches at the same corner. The power row comes from ten reference cycles of the whole transistor top, which also
 show the divider's count and the sign of the correction (the specification's two-run scheme, used at every
 corner because the whole top took 51 CPU minutes at tt). The agreement row compares the model, started from the
-same release state, with the settling run. The logic rows come from the
-cocotb bench at the model's design point. Random jitter is not estimated yet, and no figure here is one. Where a
-cell names fewer corners or temperatures than the row holds at, the others were not run for this table;
-`signoff run` runs them all.
+same release state, with the settling run. The logic rows come from the cocotb bench at the model's design point.
+Random jitter is not estimated yet, and no figure here is one.
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| lowest frequency reached | at most 3.0 GHz | 1.78 GHz | ff, 25 C | ring bench |
+| lowest frequency reached | at most 3.0 GHz | 1.85 GHz | ff, 125 C | ring bench |
 | highest frequency reached | at least 4.0 GHz | 7.07 GHz | ss, 125 C | ring bench |
-| smallest overlap of adjacent bands | at least 1 MHz | 574 MHz | tt, 125 C | ring bench |
+| smallest overlap of adjacent bands | at least 1 MHz | 519 MHz | ff, 125 C | ring bench |
 | band 0 at vcm - 60 mV (project row) | at least 4.4 GHz | 4.48 GHz | ss, -40 C | ring bench |
 | band 31 at vcm + 60 mV (project row) | at most 2.7 GHz | 2.62 GHz | ff, -40 C | ring bench |
-| Kvco at the lock point (project rows) | 6 to 12 GHz/V | 4.60 to 13.28 GHz/V, **not met** | tt, 125 C and ss, -40 C | ring bench |
-| supply pushing (stretch) | at most 0.1 %/% | 0.0031 to 0.0082 %/%, and -0.0079 %/% at ss, 125 C | tt, 25 C, ff, -40 C and ss, 125 C, doubled wires included | ring bench |
+| Kvco at the lock point (project rows) | 6 to 12 GHz/V | 4.12 to 13.27 GHz/V, **not met** | ff, 125 C and ss, -40 C | ring bench |
+| supply pushing (stretch) | at most 0.1 %/% | -0.0079 to 0.0078 %/% | tt, ss, ff | ring bench |
 | output duty cycle, no trim | 47 to 53% | 50.0 to 50.8%, doubled wires included | every corner and temperature | buffer bench |
 | LDO phase margin (project rows) | at least 45 deg | 52.0 deg (59.8 to 88.2 deg at the corners) | ff with R +20% and C -20% | ldo bench |
 | LDO noise referred to vctrl, 1, 3 and 10 MHz, 125 C (project rows) | at most 3 nV/rtHz | 6.40 to 8.94, 3.60 to 4.01 and 2.48 to 3.13 nV/rtHz, **not met** | tt, ss, ff at 125 C | ldo bench |

@@ -26,8 +26,10 @@ machine), and the two calibrations, the two bandwidth sweeps and the relock abou
 prints its whole CPU time as `model_bench_cpu_s`. The logic bench took 46 s of wall time.
 
 The whole `.ci/run` of the previous landing took 4629 s (77 minutes) of wall time, with the whole transistor lock
-run at every corner and the ring bench at 15 to 20 minutes a variant. The ring bench (18 variants) and the loop
-bench were the two to shorten.
+run at every corner and the ring bench at 15 to 20 minutes a variant. With the two-run scheme and the faster ring
+bench, `.ci/run` on a clean clone with an empty HOME took 42 minutes 50 s of wall time and 259 CPU minutes on the
+eight cores, inside the 45-minute aim and over the specification's 30. The ff loop bench (about 24 minutes, 3 ps
+steps) started late in signoff's pool and set the end of the run.
 
 **The divider load costs the ring bench four times its run time.** Bands 0 and 31 at tt, 25 C took 22 s without
 the divider on ck_div and 84 s with it, and their ten frequencies agreed to five digits, because the buffer runs
