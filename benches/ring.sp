@@ -225,7 +225,9 @@ alterparam off3 = 0
 alterparam off4 = 0
 * The two windows settle for 3.3 and 2.5 ns at every temperature and hold five to ten periods,
 * because the figure rests on a few ppm between them. Both runs step at 4 ps, also below 0 C,
-* because the error of the step is common to all four windows.
+* because the error of the step is common to all four windows. The band runs' options persist,
+* so the simulator's default tolerance and gmin stepping come back here.
+option reltol=1e-3 gminsteps=10
 let step = 4e-12
 let stretch = 1 + 0.075*nearest
 let start[0] = 3.3e-9

@@ -645,10 +645,10 @@ def detector(corner, vcm, edge, tables, ledger):
 
         # Charge into vctrl over each cycle, from a quarter period before its reference edge
         charges = []
-        for edge in edges["ref"]["rise"]:
-            inside = (time >= edge - period / 4) & (time <= min(edge + 0.75 * period, time[-1]))
+        for reference in edges["ref"]["rise"]:
+            inside = (time >= reference - period / 4) & (time <= min(reference + 0.75 * period, time[-1]))
             if time[inside][-1] - time[inside][0] < 0.95 * period:
-                raise ValueError(f"the run ends {(time[-1] - edge) * 1e12:.0f} ps after a reference edge")
+                raise ValueError(f"the run ends {(time[-1] - reference) * 1e12:.0f} ps after a reference edge")
             charges.append(np.trapezoid(data["i(vctrl)"][inside], time[inside]))
         up = np.interp(vcm, PUMP_VCTRL, tables["up"][list(PUMP_CODES).index(DETECTOR_CODE)])
         dn = np.interp(vcm, PUMP_VCTRL, tables["dn"][list(PUMP_CODES).index(DETECTOR_CODE)])

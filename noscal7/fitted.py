@@ -24,6 +24,8 @@ import math
 
 import numpy as np
 
+from noscal7 import model
+
 # Excess phase: 1 nF integrates 1 nA per Hz of frequency error into 1 V per ring cycle, so a 1 kHz error is still a
 # microampere, well above the simulator's current tolerance
 PHASE_FARADS = 1e-9
@@ -40,16 +42,9 @@ REPLACED = ("ldo", "ring", "buffer", "divider")
 
 def subcircuit(curve_vctrl, curve_frequency, ldo_poles, n, f_ref, first_edge_s, edge):
     """SPICE text of `oscillator_fitted vctrl fdiv fcnt ck_out ck_div vdd vss`."""
+    model.check_curve(curve_vctrl, curve_frequency, "fitted oscillator")
     vctrl = np.asarray(curve_vctrl, dtype=float)
     frequency = np.asarray(curve_frequency, dtype=float)
-    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 2:
-        raise ValueError("the curve needs two or more points of vctrl and frequency")
-    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
-        raise ValueError("the curve holds a NaN or infinite value")
-    if np.any(np.diff(vctrl) <= 0):
-        raise ValueError("the curve's vctrl must increase")
-    if np.any(frequency <= 0):
-        raise ValueError("the curve's frequencies must be positive")
     if not ldo_poles or any(not (math.isfinite(pole) and pole > 0) for pole in ldo_poles):
         raise ValueError(f"the regulator poles must be positive, got {ldo_poles}")
     if not (isinstance(n, int) and 1 <= n <= 31):

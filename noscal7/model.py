@@ -137,16 +137,7 @@ def check(parameters):
     if not p.bands:
         raise ValueError("no bands")
     for code, band in p.bands.items():
-        vctrl = np.asarray(band.vctrl, dtype=float)
-        frequency = np.asarray(band.frequency, dtype=float)
-        if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 2:
-            raise ValueError(f"band {code}: vctrl and frequency must be equal 1-D arrays of 2 or more points")
-        if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
-            raise ValueError(f"band {code}: NaN in the tuning curve")
-        if np.any(np.diff(vctrl) <= 0):
-            raise ValueError(f"band {code}: vctrl must increase")
-        if np.any(frequency <= 0):
-            raise ValueError(f"band {code}: frequency must be positive")
+        check_curve(band.vctrl, band.frequency, f"band {code}")
     if any(not (math.isfinite(pole) and pole > 0) for pole in p.ldo_poles):
         raise ValueError(f"ldo_poles must be positive, got {p.ldo_poles}")
     if len(p.divider_edge) != 2 or not (p.divider_edge[0] > 0 and p.divider_edge[1] >= 0) \
@@ -167,6 +158,20 @@ def check(parameters):
     times, levels = settling(p)
     if times.size < 1 or times.shape != levels.shape or np.any(np.diff(times) <= 0):
         raise ValueError("vcm_settling must hold increasing times and one vcm for each")
+
+
+def check_curve(vctrl, frequency, label):
+    """Raise ValueError unless the tuning curve is usable: equal arrays, finite, vctrl rising, frequency positive."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 2:
+        raise ValueError(f"{label}: vctrl and frequency must be equal 1-D arrays of 2 or more points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise ValueError(f"{label}: NaN in the tuning curve")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError(f"{label}: vctrl must increase")
+    if np.any(frequency <= 0):
+        raise ValueError(f"{label}: frequency must be positive")
 
 
 def settling(parameters):

@@ -55,7 +55,7 @@ RC (`divider_edge`). The `detector` deck drives fdiv with that fitted edge, and 
 the same edge. In the `detector` deck the pump's charge into the vctrl source is also integrated over each cycle.
 Against what the detector's timing and the pump's dc currents give, it shows the UP pulse carrying the charge of a
 few picoseconds more width than DN, which the model applies as `up_width_offset`. It sets most of the loop's
-static phase error. Its source inside the pump is not traced yet; switching charge at the pump's outputs is the
+static phase error. It is measured at code 27 and applied as the same width at every code, which is exact only if the extra charge grows with the code. Its source inside the pump is not traced yet; switching charge at the pump's outputs is the
 likely one.
 
 The LDO is characterised by the ring frequency itself, because that is what the model integrates. The frequency of

@@ -49,7 +49,7 @@ bandwidth. At N = 16 and the nominal gain it gives code 31.
 
 Every deck drives `ck_en` low at the operating point and releases it 0.5 ns into the run, as the controller does
 when it leaves reset, so the divider starts from precharge. The supply comes through 1 Ohm with 200 pF of on-chip
-decoupling, so the divider's supply coupling shows in the spur. The reference enters through 1 kOhm with 100 ps
+decoupling. In the settling run the ring's frequency is a function of vctrl alone, so its spur shows the pump's ripple on vctrl but not the divider's coupling through the supply, which only the ten transistor cycles carry. The reference enters through 1 kOhm with 100 ps
 edges, and every controller output through 1 kOhm.
 
 ## Settling
