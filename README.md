@@ -52,10 +52,10 @@ Random jitter is not estimated yet, and no figure here is one.
 | bandwidth after calibration, N = 16 | 7.5 to 12.5 MHz | 7.95 MHz (tt), 8.87 MHz (ss), 9.97 MHz (ff) | tt, ss, ff | model bench |
 | phase margin at the fixed code 24 | at least 35 deg | 58.8 deg (tt), 60.5 deg (ss), 53.0 deg (ff) | tt, ss, ff | model bench |
 | relock N = 12 to 16 | at most 5 us | 3.24 us (tt), 3.23 us (ss), 3.10 us (ff) | tt, ss, ff | model bench |
-| lock error, last 16 reference cycles of a settled run | at most 10 ps | 0.040 ps (tt, settled at 316.5 ns), 0.031 ps (ss, 212.5 ns), 0.011ROW | tt, ss, ff | loop bench, settling run, 460 ns |
-| reference spur | at most -35 dBc | -87.2 dBc (tt), -84.4 dBc (ss), -86.34ROW | tt, ss, ff | loop bench, settling run |
+| lock error, last 16 reference cycles of a settled run | at most 10 ps | 0.040 ps (tt, settled at 316.5 ns), 0.031 ps (ss, 212.5 ns), 0.011 ps (ff, 296.5 ns) | tt, ss, ff | loop bench, settling run, 460 ns |
+| reference spur | at most -35 dBc | -87.2 dBc (tt), -84.4 dBc (ss), -86.3 dBc (ff) | tt, ss, ff | loop bench, settling run |
 | power at 4.0 GHz | at most 20 mW | 2.36 mW | tt | loop bench, ten transistor cycles |
-| model against the settling run, phase-step response | at most 20% | 4.1% (tt), 13.2% (ss), 7.58ROW | tt, ss, ff | loop bench |
+| model against the settling run, phase-step response | at most 20% | 4.1% (tt), 13.2% (ss), 7.6% (ff) | tt, ss, ff | loop bench |
 | logic bench failures and cases | 0, at least 8 | 0 of 15 | design point | logic bench |
 | random jitter | at most 4 ps | not built yet | | |
 | duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
@@ -64,7 +64,7 @@ Random jitter is not estimated yet, and no figure here is one.
 The loop and model rows above come from `signoff sim signoff/noscal7.toml loop --corner C` and `model --corner C`
 on the present tree. At tt the band search picks band 9 and the gain estimate code 26, and the settling run starts
 43.9 ps off and settles to a static error of -3.4 ps. The first ten errors of the settling run lie within 0.8 ps
-(tt), 2.0 ps (ss) and 2.05ROW of the whole transistor top's over the same cycles.
+(tt), 2.0 ps (ss) and 2.05 ps (ff) of the whole transistor top's over the same cycles.
 
 `doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error of the settling run, with the ten
 transistor cycles and the model's response from the same release state, and `doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt.
