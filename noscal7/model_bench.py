@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from noscal7 import characterise, controller, loop, measure, model
+from noscal7 import characterise, controller, jitter, loop, measure, model
 
 FIXED_CODE = 24
 BANDWIDTH_N = (12, 16)
@@ -74,6 +74,10 @@ def run(corner):
         bands[n] = result["band"]
     fixed_phase_margin(parameters, bands)
     relock(parameters, corner.folder)
+    try:
+        jitter.estimate(corner, parameters)
+    except (jitter.JitterFailed, ValueError) as error:
+        print(f"note: no jitter estimate: {error}")
     print(f"model_bench_cpu_s = {loop.cpu_seconds():.0f}")
     return parameters
 

@@ -76,15 +76,47 @@ def ring(folder, output):
     figure.savefig(output, dpi=90)
 
 
+def phase_noise(folder, output):
+    """L(f) of every jitter source and their total, from phase_noise.csv of a model run."""
+    path = folder / "phase_noise.csv"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    names = lines[0].split(",") if lines else []
+    if len(names) < 3 or names[0] != "offset_hz":
+        raise ValueError(f"{path} is not a phase-noise table")
+    table = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+    if table.ndim != 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} has ragged or non-finite rows")
+    figure, axes = plt.subplots(figsize=(6.4, 4.8))
+    for column, name in enumerate(names[1:], start=1):
+        label = name.removesuffix("_dbc_hz")
+        axes.semilogx(table[:, 0], table[:, column], lw=2.0 if label == "total" else 0.9,
+                      color="black" if label == "total" else None, label=label)
+    axes.set_ylim(max(table[:, 1:].min(), table[:, 1].max() - 80), table[:, 1].max() + 5)
+    axes.set_xlabel("offset from 3.5 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(loc="lower left", fontsize=7, ncol=2)
+    axes.set_title(f"Phase noise by source, estimate from .noise and the ring ISF, model, {folder.name}",
+                   fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["lock", "ring"])
+    parser.add_argument("kind", choices=["lock", "ring", "phase_noise"])
     parser.add_argument("folder", type=pathlib.Path)
     parser.add_argument("output", type=pathlib.Path)
     args = parser.parse_args(argv)
     if not args.folder.is_dir():
         sys.exit(f"plots: {args.folder} is not a run folder")
-    {"lock": lock, "ring": ring}[args.kind](args.folder, args.output)
+    try:
+        {"lock": lock, "ring": ring, "phase_noise": phase_noise}[args.kind](args.folder, args.output)
+    except (OSError, ValueError) as error:
+        sys.exit(f"plots: {error}")
 
 
 if __name__ == "__main__":
