@@ -222,8 +222,7 @@ EDGE_DRIVERS = {
     "detector": ("up", [characterise.PFD, "vforce xpfd.yu_d 0 0", *_sources({"ref": 0, "fdiv": 0, "ovr_en": 0,
                                                                              "ovr_up": 0})],
                  [characterise.PUMP, characterise.BIAS, LDO_BIAS, "vctrl vctrl 0 {vdd/2}",
-                  *_sources({"dn": 0, "dnb": 1} | _code(27)), *_wires("up", "dn", "vctrl", "ibias_pump",
-                                                                        "ibias_ldo")]),
+                  *_sources(_code(27)), *_wires("up", "dn", "vctrl", "ibias_pump", "ibias_ldo")]),
     "divider": ("fdiv", [characterise.DIVIDER, "vforce xdiv.mod0 0 0", "cfcnt fcnt 0 1f",
                          *_sources({"ck_div": 0, "ck_en": 0}
                                    | dict(zip(("n4", "n3", "n2", "n1", "n0"), loop.bits(N_LOCK, 5))))],
@@ -368,8 +367,6 @@ def write_csv(path, spectra):
 
 def estimate(corner, parameters):
     """Calibrate at N = 14, measure every source at the lock point and print the integrated jitter."""
-    from noscal7 import ringnoise
-
     begun = loop.cpu_seconds()
     folder = corner.folder / "jitter"
     folder.mkdir(parents=True, exist_ok=True)
@@ -388,6 +385,7 @@ def estimate(corner, parameters):
     print(f"jitter_kvco_ghz_per_v = {model.kvco(parameters, band, vctrl) / 1e9:.3f}")
 
     measured = block_noise(local, band, code, vctrl, ledger)
+    from noscal7 import ringnoise
     try:
         ring = ringnoise.ring_phase_noise(local, band, vctrl, ledger)
     except characterise.CharacterisationFailed as error:
