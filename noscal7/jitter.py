@@ -200,7 +200,8 @@ def filter_deck(vctrl, code, ring_r, ring_c):
     is 60 MOhm at 10 kHz, far above the filter's impedance."""
     body = [SPARSE, SUPPLY, characterise.BIAS, characterise.PUMP, characterise.LOOPFILTER, characterise.LDO,
             f"rring vreg 0 {ring_r:.6g}", f"cring vreg 0 {ring_c:.6g}", f"vlevel level 0 dc {vctrl:.6f} ac 0",
-            "lset level vctrl 1e6", *_sources({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0} | _code(code)),
+            "lset level vctrl 1e6",
+            characterise.control_sources({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0} | _code(code)),
             *_wires("up", "dn", "vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg")]
     return body, spectrum_controls("v(vctrl)", "vlevel", "noise_filter")
 
@@ -208,7 +209,7 @@ def filter_deck(vctrl, code, ring_r, ring_c):
 def pump_deck(vctrl, code):
     """Output noise current with both currents on at the lock code and vctrl."""
     body = [SPARSE, SUPPLY, characterise.BIAS, characterise.PUMP, LDO_BIAS, *probe("vctrl", f"{vctrl:.6f}"),
-            *_sources({"up": 1, "upb": 0, "dn": 1, "dnb": 0} | _code(code)),
+            characterise.control_sources({"up": 1, "upb": 0, "dn": 1, "dnb": 0} | _code(code)),
             *_wires("up", "dn", "ibias_pump", "ibias_ldo")]
     return body, ["op", "print i(vhold)", *spectrum_controls("v(sense)", "vhold", "noise_pump")]
 
