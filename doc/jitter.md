@@ -1,0 +1,80 @@
+# Random jitter
+
+The random jitter of the output at 3.5 GHz is an estimate, not a measurement. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so we take each block's device noise from `.noise` at its own
+operating point and shape it by the model's linearised loop. The ASAP7 model cards carry no noise parameters, so
+every flicker figure here comes from BSIM-CMG's default flicker coefficients. The 250 MHz reference source itself
+is taken as noiseless, and only the reference buffer's own noise is counted on that side.
+
+The model bench prints the estimate at every corner (`noscal7/jitter.py`, called from `noscal7/model_bench.py`),
+and the locked row holds `jitter_ps` to at most 4 ps rms, integrated from 10 kHz to 100 MHz. The stretch goal is
+3 ps.
+
+```
+signoff sim signoff/noscal7.toml model --corner tt
+python3 -m noscal7.plots phase_noise build/signoff/noscal7.sim.model/spec/model/tt doc/phase_noise_tt.png
+```
+
+## Lock point
+
+The controller calibrates the model at N = 14 (3.5 GHz) from a cold start, exactly as the bench does at 12 and
+16, and we take its band and pump code. vctrl is the point of that band's measured curve at 3.5 GHz, and Kvco is
+the curve's slope there. The loop gain G(f) is the model's open-loop gain at that band, code and N, with the
+filter, the LDO's fitted poles, the divider and detector delays and half a reference period of sampling delay.
+
+## Sources and their transfer
+
+Each source becomes a one-sided phase spectrum S_phi(f) at the output, and L(f) = S_phi / 2. We sum the sources,
+integrate from 10 kHz to 100 MHz and divide by 2 pi f_out.
+
+| Source | Deck at the lock point | Transfer to the output phase |
+|---|---|---|
+| ring | charge kicks and `.noise` at the ring's bias points (`noscal7/ringnoise.py`) | 1 / \|1 + G\|^2 |
+| filter (R1, C1, C2) | vctrl's open-circuit noise, pump off, hold switch open | \|H_LDO Kvco / f\|^2 / \|1 + G\|^2 |
+| LDO | vreg noise with the bias block's vcm, the ring as its measured R and C, divided by the LDO's gain | \|Kvco / f\|^2 / \|1 + G\|^2 |
+| pump | output noise current with UP and DN both on at the lock code and vctrl | as timing noise i / (I_cp f_ref) |
+| reference buffer | driver of `ref` | (2 pi f_out)^2 \|G / (1 + G)\|^2 |
+| detector | driver of `up`, counted for UP and DN | same |
+| divider | driver of `fdiv` | same |
+| ck_div | buffer's divider clock driver | same |
+| ck_out | buffer's output driver | (2 pi f_out)^2, outside the loop |
+
+The LDO's own noise is read at vreg, so its frequency response is already in the spectrum and its poles are not
+applied a second time. The filter's noise reaches vreg through the LDO, so there the fitted poles are applied.
+The vcm noise enters the LDO deck through the bias block that feeds it. While the loop is locked the hold switch
+is open, so vcm does not reach the filter.
+
+The pump conducts for only the reset pulse of every reference period (duty d = reset pulse x f_ref, about 1.5%).
+Slow noise (flicker) is averaged like a signal and scaled by d^2, while the white part adds its power for the
+on-time only and is scaled by d. The white floor is read at 5 GHz. The average noise current i then stands for a
+timing error i / (I_cp f_ref) at the detector.
+
+### Edges
+
+For a logic edge we integrate the driver's noise charge over its transition. The driver's input is held low with a
+source, so its PMOS pulls the output, which a second source holds at vdd/2, and `.noise` gives the short-circuit
+noise current S_i(f) and the drive current I. A second copy with the real load (the detector's clock input, the
+pump's switch gates, the divider's clock input or 50 fF) gives the node capacitance C from its admittance at 1 GHz.
+The edge takes t = C vdd / 2I to cross, and:
+
+- noise faster than the edge gives each edge its own error of variance S_white t / 2I^2, which we spread over
+  the band as a sampled white sequence (f_ref for the loop's edges, f_out for ck_out);
+- slower noise shifts every edge by t i / I, so it adds (t / I)^2 (S_i - S_white) directly.
+
+We count every active stage of the path as noisy as its driver: two in the reference buffer, two on each of the
+UP and DN paths of the detector, five from ck_div to fdiv in the divider (clock gate, flip-flop and driver), four
+from the slicer to ck_div and six from the slicer to ck_out. We chose the charge method over the output noise
+at a static switching point because the static point holds every stage of a chain at its trip point at once,
+which multiplies the low-frequency noise by the whole chain's DC gain, and because a flip-flop has no static
+switching point. Our stage count is coarse, but these sources are a small part of the total.
+
+## Results
+
+Figures from the model bench (`signoff sim signoff/noscal7.toml model --corner CORNER`), model with block
+`.noise`, in ps rms from 10 kHz to 100 MHz at 3.5 GHz.
+
+RESULTS_TABLE
+
+The phase noise by source at tt is in `doc/phase_noise_tt.png`, made from `phase_noise.csv` of the tt run.
+
+![Phase noise by source at tt](phase_noise_tt.png)
