@@ -391,8 +391,6 @@ def estimate(corner, parameters):
         ring = ringnoise.ring_phase_noise(local, band, vctrl, ledger)
     except characterise.CharacterisationFailed as error:
         raise JitterFailed(f"ring: {error}") from None
-    for note in ring.notes:
-        print(f"note: ring noise: {note}")
     print(f"jitter_ldo_gain = {measured['ldo_gain']:.4f}")
     for name in ("pump", "refbuf", "detector", "divider", "ck_div", "ck_out"):
         print(f"jitter_{name}_white_pa_rthz = {math.sqrt(measured[name]['white']) * 1e12:.3f}")
