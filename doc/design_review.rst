@@ -79,8 +79,11 @@ First round
      - serious
      - R1 halved with C1 and C2 doubled, Kvco capped at 12 GHz/V, LDO amplifier at most 3 nV/rtHz, ring at least
        2 mW, budget set at 12 GHz/V and 125 C.
-     - Not built yet: the ``jitter`` row from the model, the phase-noise-by-source plot and a known-answer test of
-       the jitter integral.
+     - Row ``jitter`` (and ``jitter_stretch``) from the model bench at every corner, ss at 125 C, estimated from
+       the ring's ISF and each block's ``.noise`` at the N = 14 lock point (jitter document). The phase noise by
+       source is plotted from the tt run in ``doc/phase_noise_tt.png``. ``tests/test_jitter.py`` checks the
+       integral on a flat -100 dBc/Hz (0.141 rad, 6.43 ps) and a 1/f^2 spectrum, rejects bad grids, and checks
+       each transfer to the output.
    * - R8
      - The transistor lock run and the repeated characterisation may take 10 to 40 minutes a corner, beyond the
        default time-out of a bench.
