@@ -83,7 +83,7 @@ First round
        the ring's ISF and each block's ``.noise`` at the N = 14 lock point (jitter document). The phase noise by
        source is plotted from the tt run in ``doc/phase_noise_tt.png``. ``tests/test_jitter.py`` checks the
        integral on a flat -100 dBc/Hz (0.141 rad, 6.43 ps) and a 1/f^2 spectrum, rejects bad grids, and checks
-       each transfer to the output.
+       each transfer to the output. Met at tt, ss and ff (1.28, 1.66 and 1.02 ps, stretch goal included).
    * - R8
      - The transistor lock run and the repeated characterisation may take 10 to 40 minutes a corner, beyond the
        default time-out of a bench.

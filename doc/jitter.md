@@ -17,8 +17,8 @@ python3 -m noscal7.plots phase_noise build/signoff/noscal7.sim.model/spec/model/
 
 ## Lock point
 
-The controller calibrates the model at N = 14 (3.5 GHz) from a cold start, exactly as the bench does at 12 and
-16, and we take its band and pump code. vctrl is the point of that band's measured curve at 3.5 GHz, and Kvco is
+The controller calibrates the model at N = 14 (3.5 GHz) from a cold start, as the bench does at 12 and 16,
+and we take its band and pump code. vctrl is the point of that band's measured curve at 3.5 GHz, and Kvco is
 the curve's slope there. The loop gain G(f) is the model's open-loop gain at that band, code and N, with the
 filter, the LDO's fitted poles, the divider and detector delays and half a reference period of sampling delay.
 
@@ -39,6 +39,14 @@ integrate from 10 kHz to 100 MHz and divide by 2 pi f_out.
 | ck_div | buffer's divider clock driver | same |
 | ck_out | buffer's output driver | (2 pi f_out)^2, outside the loop |
 
+Every deck instantiates the blocks with the top level's net names and wire loads, runs on the sparse solver
+because KLU returns wrong `.noise` results in this ngspice, and leaves its spectrum and log in `jitter/` of the run
+folder. A 6 ns transient of the ring on its LDO at the lock point gives the ring's mean current and, from its
+admittance, its capacitance at vreg, and the LDO and filter decks load vreg with that resistance and capacitance.
+In the filter deck a 1 MH inductor from a source sets vctrl's DC level without adding noise, because vctrl has no
+DC path of its own with the pump off and the switch open. The spectra by source and their total go to
+`phase_noise.csv` in the run folder as L(f) in dBc/Hz.
+
 The LDO's own noise is read at vreg, so its frequency response is already in the spectrum and its poles are not
 applied a second time. The filter's noise reaches vreg through the LDO, so there the fitted poles are applied.
 The vcm noise enters the LDO deck through the bias block that feeds it. While the loop is locked the hold switch
@@ -53,8 +61,8 @@ timing error i / (I_cp f_ref) at the detector.
 
 For a logic edge we integrate the driver's noise charge over its transition. The driver's input is held low with a
 source, so its PMOS pulls the output, which a second source holds at vdd/2, and `.noise` gives the short-circuit
-noise current S_i(f) and the drive current I. A second copy with the real load (the detector's clock input, the
-pump's switch gates, the divider's clock input or 50 fF) gives the node capacitance C from its admittance at 1 GHz.
+noise current S_i(f) and the drive current I. A second copy with the real load (the detector for ref and fdiv, the
+pump's switch gates for up, the divider's clock input for ck_div and 50 fF for ck_out) gives the node capacitance C from its admittance at 1 GHz.
 The edge takes t = C vdd / 2I to cross, and:
 
 - noise faster than the edge gives each edge its own error of variance S_white t / 2I^2, which we spread over
@@ -73,7 +81,35 @@ switching point. Our stage count is coarse, but these sources are a small part o
 Figures from the model bench (`signoff sim signoff/noscal7.toml model --corner CORNER`), model with block
 `.noise`, in ps rms from 10 kHz to 100 MHz at 3.5 GHz.
 
-RESULTS_TABLE
+| Source | tt, 25 C | ss, 125 C | ff, -40 C |
+|---|---|---|---|
+| ring | 0.672 | 0.939 | 0.512 |
+| filter (R1) | 0.903 | 1.093 | 0.719 |
+| LDO with vcm | 0.513 | 0.713 | 0.404 |
+| pump | 0.286 | 0.346 | 0.286 |
+| reference buffer | 0.052 | 0.093 | 0.033 |
+| detector | 0.025 | 0.045 | 0.016 |
+| divider | 0.100 | 0.179 | 0.064 |
+| ck_div | 0.035 | 0.062 | 0.023 |
+| ck_out | 0.014 | 0.024 | 0.008 |
+| **total (`jitter_ps`)** | **1.276** | **1.659** | **1.015** |
+
+The sources add in power, so the total is the root of the sum of squares. The lock point and the cost of each
+estimate were:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, code | 13, 27 | 9, 32 | 17, 26 |
+| vctrl (V) | 0.3524 | 0.3280 | 0.3663 |
+| Kvco at the lock point (GHz/V) | 7.07 | 7.12 | 7.17 |
+| L(f) of the total at 1 MHz (dBc/Hz) | -106.9 | -103.8 | -111.1 |
+| `jitter_cpu_s`, calibration and ngspice included | 245 | 180 | 165 |
+
+The row is met at every corner, and so is the 3 ps stretch goal. R1 of the loop filter is the largest source at
+every corner, followed by the ring. Both peak near the loop's crossover (about 2 to 3 MHz in the plot), where the
+loop neither tracks the ring nor filters vctrl. The model bench runs ss only at 125 C and ff only at -40 C. The
+ring bench reads a higher Kvco at the lock point at ss and -40 C (see the open Kvco rows), where the filter and LDO
+terms grow about in proportion to Kvco at a calibrated bandwidth, and the model has not been run there.
 
 The phase noise by source at tt is in `doc/phase_noise_tt.png`, made from `phase_noise.csv` of the tt run.
 
