@@ -14,10 +14,10 @@ BAND_LIMITS = (10e3, 100e6)
 OFFSETS = np.geomspace(BAND_LIMITS[0], BAND_LIMITS[1], 161)
 POINTS_PER_DECADE = 40
 WHITE_HZ = 5e9
-BOLTZMANN = 1.380649e-23
 
-# Active stages from the block's input edge to its output, each taken as noisy as the output driver
-STAGES = {"refbuf": 2, "detector": 2, "divider": 5, "ck_div": 4, "ck_out": 6}
+# Active stages from the block's input edge to its output, each taken as noisy as the output driver. The
+# detector's count covers both the UP and the DN path, whose edges the loop compares.
+STAGES = {"refbuf": 2, "detector": 4, "divider": 5, "ck_div": 4, "ck_out": 6}
 
 SOURCES = ("ring", "filter", "ldo", "pump", "refbuf", "detector", "divider", "ck_div", "ck_out")
 
