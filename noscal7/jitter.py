@@ -178,9 +178,9 @@ def ring_load_deck(band, vctrl, time_step_ps):
             "ikick 0 ring_n1 pulse(0 500u 0 10p 10p 40p 1)",
             *_sources({f"band{bit}": level for bit, level in characterise.bits(band, 5).items()}),
             *_wires("vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg", "ring", "ck_div")]
-    controls = ["save v(vreg) v(vring) i(vring) v(ring_n1) v(ring_n2)", f"tran {time_step_ps:g}p 6n", "meas tran ring_current avg i(vring) from=3n to=6n",
-                "meas tran ring_vreg avg v(vreg) from=3n to=6n", "let ring_r = ring_vreg/ring_current",
-                "print ring_r", "wrdata ring_load.txt v(vreg) v(ring_n1) v(ring_n2)", "alter iprobe acmag = 1",
+    controls = ["save v(vreg) v(vring) i(vring) v(ring_n1) v(ring_n2)", f"tran {time_step_ps:g}p 6n",
+                "meas tran ring_current avg i(vring) from=3n to=6n", "meas tran ring_vreg avg v(vreg) from=3n to=6n",
+                "let ring_r = ring_vreg/ring_current", "print ring_r", "wrdata ring_load.txt v(vreg) v(ring_n1) v(ring_n2)", "alter iprobe acmag = 1",
                 "ac lin 1 100Meg 100Meg", "let ring_c = imag(i(vring)/v(vring))/(2*pi*100e6)", "print ring_c"]
     return body, controls
 
@@ -223,7 +223,8 @@ EDGE_DRIVERS = {
     "detector": ("up", [characterise.PFD, "vforce xpfd.yu_d 0 0", *_sources({"ref": 0, "fdiv": 0, "ovr_en": 0,
                                                                              "ovr_up": 0})],
                  [characterise.PUMP, characterise.BIAS, LDO_BIAS, "vctrl vctrl 0 {vdd/2}",
-                  *_sources(_code(27)), *_wires("up", "dn", "vctrl", "ibias_pump", "ibias_ldo")]),
+                  *_sources(_code(characterise.DETECTOR_CODE)),
+                  *_wires("up", "dn", "vctrl", "ibias_pump", "ibias_ldo")]),
     "divider": ("fdiv", [characterise.DIVIDER, "vforce xdiv.mod0 0 0", "cfcnt fcnt 0 1f",
                          *_sources({"ck_div": 0, "ck_en": 0}
                                    | dict(zip(("n4", "n3", "n2", "n1", "n0"), loop.bits(N_LOCK, 5))))],
