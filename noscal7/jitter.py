@@ -180,7 +180,8 @@ def ring_load_deck(band, vctrl, time_step_ps):
             *_wires("vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg", "ring", "ck_div")]
     controls = ["save v(vreg) v(vring) i(vring) v(ring_n1) v(ring_n2)", f"tran {time_step_ps:g}p 6n",
                 "meas tran ring_current avg i(vring) from=3n to=6n", "meas tran ring_vreg avg v(vreg) from=3n to=6n",
-                "let ring_r = ring_vreg/ring_current", "print ring_r", "wrdata ring_load.txt v(vreg) v(ring_n1) v(ring_n2)", "alter iprobe acmag = 1",
+                "let ring_r = ring_vreg/ring_current", "print ring_r",
+                "wrdata ring_load.txt v(vreg) v(ring_n1) v(ring_n2)", "alter iprobe acmag = 1",
                 "ac lin 1 100Meg 100Meg", "let ring_c = imag(i(vring)/v(vring))/(2*pi*100e6)", "print ring_c"]
     return body, controls
 
