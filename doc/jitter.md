@@ -79,7 +79,9 @@ switching point. Our stage count is coarse, but these sources are a small part o
 ## Results
 
 Figures from the model bench (`signoff sim signoff/noscal7.toml model --corner CORNER`), model with block
-`.noise`, in ps rms from 10 kHz to 100 MHz at 3.5 GHz.
+`.noise`, in ps rms from 10 kHz to 100 MHz at 3.5 GHz. The ff run was made before the detector counted its DN
+path as well as its UP path. It printed 0.016 ps for the UP path alone, and the table gives that figure times
+the square root of two. The ff total does not change in its third decimal.
 
 | Source | tt, 25 C | ss, 125 C | ff, -40 C |
 |---|---|---|---|
@@ -88,7 +90,7 @@ Figures from the model bench (`signoff sim signoff/noscal7.toml model --corner C
 | LDO with vcm | 0.513 | 0.713 | 0.404 |
 | pump | 0.286 | 0.346 | 0.286 |
 | reference buffer | 0.052 | 0.093 | 0.033 |
-| detector | 0.025 | 0.045 | 0.016 |
+| detector | 0.035 | 0.063 | 0.023 |
 | divider | 0.100 | 0.179 | 0.064 |
 | ck_div | 0.035 | 0.062 | 0.023 |
 | ck_out | 0.014 | 0.024 | 0.008 |
@@ -103,7 +105,7 @@ estimate were:
 | vctrl (V) | 0.3524 | 0.3280 | 0.3663 |
 | Kvco at the lock point (GHz/V) | 7.07 | 7.12 | 7.17 |
 | L(f) of the total at 1 MHz (dBc/Hz) | -106.9 | -103.8 | -111.1 |
-| `jitter_cpu_s`, calibration and ngspice included | 245 | 180 | 165 |
+| `jitter_cpu_s`, calibration and ngspice included | 215 | 235 | 165 |
 
 The row is met at every corner, and so is the 3 ps stretch goal. R1 of the loop filter is the largest source at
 every corner, followed by the ring. Both peak near the loop's crossover (about 2 to 3 MHz in the plot), where the
