@@ -16,7 +16,7 @@ STAGES = 3
 # next two. The negative kicks check that the response is linear.
 KICKS = 24
 CHECK_KICKS = 6
-KICK_CHARGE = 1e-15
+KICK_CHARGE = 0.5e-15
 KICK_HALF_WIDTH = 2e-12
 SLOT_PERIODS = 3
 QUIET_SLOTS = 2
@@ -260,6 +260,17 @@ def read_noise_table(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
+def merge_tables(parts):
+    """One table from the runs at one bias point, which must hold the same columns."""
+    if not parts:
+        raise NoiseTableError("no noise tables to merge")
+    columns = list(parts[0])
+    for part in parts[1:]:
+        if list(part) != columns:
+            raise NoiseTableError("the noise tables of one bias point hold different columns")
+    return {column: np.concatenate([part[column] for part in parts]) for column in columns}
+
+
 def device_noise(table, devices, frequency):
     """White density at the ring frequency and flicker coefficient of each device, in A^2/Hz and A^2.
 
@@ -410,8 +421,8 @@ def noise_run(corner, band, frequency, levels, devices, ledger):
                                                      "\n".join(controls)), ledger)
     tables = []
     for index in range(count):
-        parts = [read_noise_table(corner.folder / f"{name}_{index:02d}_{part}.txt") for part in sweeps]
-        tables.append({column: np.concatenate([part[column] for part in parts]) for column in parts[0]})
+        tables.append(merge_tables([read_noise_table(corner.folder / f"{name}_{index:02d}_{part}.txt")
+                                    for part in sweeps]))
     return tables
 
 
@@ -467,11 +478,12 @@ def ring_phase_noise(corner, band, vctrl, ledger):
     own = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     seconds = own + cpu_seconds(ledger, ("ring_kicks", "ring_bias_noise"))
     result = RingNoise(frequency=float(frequency), thermal=thermal, flicker=flicker_total, kicks=int(theta.size))
-    h_rms = float(np.sqrt(np.mean(np.interp(np.linspace(0, 2 * np.pi, GRID_POINTS, endpoint=False), theta, h,
-                                            period=2 * np.pi) ** 2)))
+    grid = np.linspace(0, 2 * np.pi, GRID_POINTS, endpoint=False)
+    h_grid = np.interp(grid, theta, h, period=2 * np.pi)
+    h_rms, h_mean = float(np.sqrt(np.mean(h_grid ** 2))), float(np.mean(h_grid))
     result.notes += [
         f"ring ISF at band {band}, vctrl {vctrl:.4f} V: {theta.size} kicks of {KICK_CHARGE * 1e15:g} fC on ring_n1, "
-        f"rms {h_rms * 1e-12:.3f} rad/pC, mean {np.mean(h) * 1e-12:+.3f} rad/pC",
+        f"rms {h_rms * 1e-12:.3f} rad/pC, mean {h_mean * 1e-12:+.3f} rad/pC",
         f"kick checks against the rms shift: linearity {checks['linearity'] * 100:.1f} %, recovery "
         f"{checks['recovery'] * 100:.1f} %, quiet drift {checks['floor'] * 100:.1f} %; the quiet copy's frequency "
         f"drifts {drift * 1e6:+.0f} ppm over the kicks",
@@ -483,7 +495,7 @@ def ring_phase_noise(corner, band, vctrl, ledger):
         print(f"note: {line}")
     print(f"ring_noise_frequency_ghz = {frequency / 1e9:.4f}")
     print(f"ring_isf_rms_rad_per_pc = {h_rms * 1e-12:.4f}")
-    print(f"ring_isf_mean_rad_per_pc = {np.mean(h) * 1e-12:.4f}")
+    print(f"ring_isf_mean_rad_per_pc = {h_mean * 1e-12:.4f}")
     print(f"ring_white_current_a2_per_hz = {np.mean(white):.4e}")
     print(f"ring_thermal_rad2_hz = {thermal:.4e}")
     print(f"ring_flicker_rad2_hz2 = {flicker_total:.4e}")
