@@ -6,7 +6,7 @@ BLOCK ?= ring
 PYTHON ?= python3
 SIM_OUT = build/signoff/noscal7.sim.$(1)
 
-.PHONY: setup loop bench test pytest signoff lint cal wire2x datasheet clean
+.PHONY: setup loop bench test pytest signoff lint cal ringcheck wire2x datasheet clean
 
 setup: build/.setup
 
@@ -67,6 +67,10 @@ cal: setup
 	$(PYTHON) -m noscal7.controller --n $(N) --mode $(MODE) \
 	    $(if $(filter design,$(PARAMETERS)),,--parameters $(or $(PARAMETERS),$(CHARACTERISED))) \
 	    --folder build/cal/$(CORNER)_n$(N)_$(MODE)
+
+# the ring's ISF noise estimate against a transient with seeded noise currents, at tt
+ringcheck: setup
+	signoff sim $(CONFIG) ringcheck --corner tt
 
 wire2x datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -356,10 +356,6 @@ def noise_devices(netlist):
     return names
 
 
-def cpu_seconds(ledger, names):
-    return sum(ledger.get(name, 0.0) for name in names)
-
-
 def isf_run(corner, band, vctrl, ledger):
     """One transient of two copies of the oscillator, one kicked on ring_n1 and one not."""
     name = "ring_kicks"
@@ -426,13 +422,22 @@ def noise_run(corner, band, frequency, levels, devices, ledger):
     return tables
 
 
-def ring_phase_noise(corner, band, vctrl, ledger):
-    """Phase noise of the free-running ring at band and vctrl, from its ISF and the .noise of its devices."""
-    corner = copy.copy(corner)
-    corner.folder = corner.folder / "ringnoise"
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_SELF)
-    notes = []
+@dataclass
+class Sensitivity:
+    """What the kicks and the bias points give, before the noise is combined."""
+
+    frequency: float
+    theta: np.ndarray
+    h: np.ndarray
+    bias_theta: np.ndarray
+    white: np.ndarray
+    flicker: dict
+    checks: dict
+    drift: float
+
+
+def measure_ring(corner, band, vctrl, ledger):
+    """ISF of ring_n1 and the noise into it at the cycle's bias points, run in corner.folder."""
     try:
         devices = noise_devices(corner.netlist.read_text())
 
@@ -442,19 +447,19 @@ def ring_phase_noise(corner, band, vctrl, ledger):
         edges = {}
         for copy_name in ("kicked", "quiet"):
             difference = data[f"v({copy_name}_ring_n1)"] - data[f"v({copy_name}_ring_n2)"]
-            edges[copy_name] = {edge: precise_crossings(time, difference, edge) for edge in ("rise", "fall")}
-            for edge in edges[copy_name]:
-                found = edges[copy_name][edge]
+            edges[copy_name] = {}
+            for edge in ("rise", "fall"):
+                found = precise_crossings(time, difference, edge)
                 edges[copy_name][edge] = found[found > SETTLE_S / 2]
-        rising = edges["quiet"]["rise"]
-        late = rising[rising > SETTLE_S]
+        late = edges["quiet"]["rise"][edges["quiet"]["rise"] > SETTLE_S]
+        if late.size < 12:
+            raise ValueError(f"the quiet copy has {late.size} rising edges after settling")
         frequency = 1 / np.median(np.diff(late))
         thirds = np.array_split(late, 3)
-        drift = (1 / np.mean(np.diff(thirds[-1]))) / (1 / np.mean(np.diff(thirds[0]))) - 1
+        drift = np.mean(np.diff(thirds[0])) / np.mean(np.diff(thirds[-1])) - 1
         phase, shift, charge, recovery = kick_response(edges["kicked"], edges["quiet"], schedule, 1 / frequency)
         theta, h, checks = isf(phase, shift, charge)
-        scale = float(np.sqrt(np.mean(shift[charge > 0] ** 2)))
-        checks["recovery"] = abs(recovery) / scale
+        checks["recovery"] = abs(recovery) / float(np.sqrt(np.mean(shift[charge > 0] ** 2)))
         for check, limit in (("linearity", LINEARITY_LIMIT), ("recovery", RECOVERY_LIMIT), ("floor", FLOOR_LIMIT)):
             if checks[check] > limit:
                 raise ValueError(f"kick {check} error {checks[check] * 100:.1f} % of the rms shift, over "
@@ -470,35 +475,61 @@ def ring_phase_noise(corner, band, vctrl, ledger):
             white[index] = sum(device_white.values())
             for device in devices:
                 flicker[device][index] = device_flicker[device]
-        thermal, flicker_total = combine(theta, h, bias_theta, white, flicker)
     except (ValueError, OSError) as error:
         raise characterise.CharacterisationFailed(f"ring noise: {error}") from None
+    return Sensitivity(frequency=float(frequency), theta=theta, h=h, bias_theta=bias_theta, white=white,
+                       flicker=flicker, checks=checks, drift=float(drift))
 
-    after = resource.getrusage(resource.RUSAGE_SELF)
-    own = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    seconds = own + cpu_seconds(ledger, ("ring_kicks", "ring_bias_noise"))
-    result = RingNoise(frequency=float(frequency), thermal=thermal, flicker=flicker_total, kicks=int(theta.size))
+
+def isf_statistics(theta, h):
+    """rms and mean of h over the period, on the phase grid."""
     grid = np.linspace(0, 2 * np.pi, GRID_POINTS, endpoint=False)
-    h_grid = np.interp(grid, theta, h, period=2 * np.pi)
-    h_rms, h_mean = float(np.sqrt(np.mean(h_grid ** 2))), float(np.mean(h_grid))
+    values = np.interp(grid, theta, h, period=2 * np.pi)
+    return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+
+
+def ring_phase_noise(corner, band, vctrl, ledger):
+    """Phase noise of the free-running ring at band and vctrl, from its ISF and the .noise of its devices."""
+    corner = copy.copy(corner)
+    corner.folder = corner.folder / "ringnoise"
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    sensitivity = measure_ring(corner, band, vctrl, ledger)
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    seconds = (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+               + sum(ledger.get(name, 0.0) for name in ("ring_kicks", "ring_bias_noise")))
+    return summarise(sensitivity, band, vctrl, seconds)
+
+
+def summarise(sensitivity, band, vctrl, seconds):
+    """Combine the ISF with the noise, print the ring's figures and return them."""
+    try:
+        thermal, flicker = combine(sensitivity.theta, sensitivity.h, sensitivity.bias_theta, sensitivity.white,
+                                   sensitivity.flicker)
+    except ValueError as error:
+        raise characterise.CharacterisationFailed(f"ring noise: {error}") from None
+    result = RingNoise(frequency=sensitivity.frequency, thermal=thermal, flicker=flicker,
+                       kicks=int(sensitivity.theta.size))
+    h_rms, h_mean = isf_statistics(sensitivity.theta, sensitivity.h)
+    checks = sensitivity.checks
     result.notes += [
-        f"ring ISF at band {band}, vctrl {vctrl:.4f} V: {theta.size} kicks of {KICK_CHARGE * 1e15:g} fC on ring_n1, "
-        f"rms {h_rms * 1e-12:.3f} rad/pC, mean {h_mean * 1e-12:+.3f} rad/pC",
-        f"kick checks against the rms shift: linearity {checks['linearity'] * 100:.1f} %, recovery "
-        f"{checks['recovery'] * 100:.1f} %, quiet drift {checks['floor'] * 100:.1f} %; the quiet copy's frequency "
-        f"drifts {drift * 1e6:+.0f} ppm over the kicks",
-        f"ring noise from ring_n1 times {STAGES} stages; white density read at the ring frequency, flicker from "
+        f"ring ISF at band {band} and vctrl {vctrl:.4f} V from {result.kicks} kicks of {KICK_CHARGE * 1e15:g} fC "
+        f"on ring_n1, rms {h_rms * 1e-12:.3f} rad/pC and mean {h_mean * 1e-12:+.3f} rad/pC",
+        f"kick checks against the rms shift are linearity {checks['linearity'] * 100:.1f} %, recovery "
+        f"{checks['recovery'] * 100:.1f} % and quiet drift {checks['floor'] * 100:.1f} %, and the quiet copy's "
+        f"frequency moves {sensitivity.drift * 1e6:+.0f} ppm over the kicks",
+        f"ring noise is ring_n1's times {STAGES} stages, white density read at the ring frequency, flicker from "
         "BSIM-CMG's default parameters because the ASAP7 cards carry none",
-        f"flicker corner of the ring's phase noise {flicker_total / thermal / 1e3:.0f} kHz",
+        f"the ring's flicker corner is {flicker / thermal / 1e3:.0f} kHz",
     ]
     for line in result.notes:
         print(f"note: {line}")
-    print(f"ring_noise_frequency_ghz = {frequency / 1e9:.4f}")
+    print(f"ring_noise_frequency_ghz = {result.frequency / 1e9:.4f}")
     print(f"ring_isf_rms_rad_per_pc = {h_rms * 1e-12:.4f}")
     print(f"ring_isf_mean_rad_per_pc = {h_mean * 1e-12:.4f}")
-    print(f"ring_white_current_a2_per_hz = {np.mean(white):.4e}")
+    print(f"ring_white_current_a2_per_hz = {np.mean(sensitivity.white):.4e}")
     print(f"ring_thermal_rad2_hz = {thermal:.4e}")
-    print(f"ring_flicker_rad2_hz2 = {flicker_total:.4e}")
+    print(f"ring_flicker_rad2_hz2 = {flicker:.4e}")
     for offset in (1e6, 10e6):
         print(f"ring_pn_{offset / 1e6:.0f}mhz_dbc = {single_sideband_dbc(result, offset):.2f}")
     print(f"ring_noise_cpu_s = {seconds:.1f}")
