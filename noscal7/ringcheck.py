@@ -18,10 +18,10 @@ N_CHECK = 14
 SEED = 20261221
 
 # The noise is raised 10 times in power over the ring's own, so that numerical noise stays far below it while
-# the edge wander (6 ps rms after 600 cycles at tt) stays small against the period
+# the edge wander (9 ps rms after 1000 cycles at tt) stays small against the period
 NOISE_SCALE = 10.0
 SAMPLE_S = 5e-12
-CYCLES = 600
+CYCLES = 1000
 SETTLE_S = 3e-9
 STEP_PS = 2.0
 LAG = 4

@@ -36,7 +36,6 @@ FLOOR_LIMIT = 0.05
 # Noise at the cycle's bias points
 BIAS_POINTS = 16
 FLICKER_FREQUENCIES = (1e6, 1e7, 1e8)
-DEVICE_GROUPS = ("xring", "xbuf")
 
 RING_NODES = ("ring_n1", "ring_n2", "ring_n3", "vreg")
 GRID_POINTS = 720
