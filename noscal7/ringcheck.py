@@ -1,9 +1,4 @@
-"""Ring jitter from seeded noise currents in a transient, against the prediction from the ring's ISF.
-
-The ring runs free at the band and vctrl of N = 14. A white current source sits on each ring node, as loud as the
-mean white noise that .noise finds into ring_n1 times NOISE_SCALE, drawn from a fixed seed. The rising edges then
-wander as a random walk, and its variance per cycle must agree with what the ISF and the same sources predict.
-"""
+"""Ring jitter from seeded noise currents in a transient, against the prediction from the ring's ISF."""
 
 import copy
 import math
@@ -12,10 +7,10 @@ import sys
 
 import numpy as np
 
-from noscal7 import characterise, loop, measure, model, ringnoise
+from noscal7 import characterise, loop, measure, ringnoise
 
 N_CHECK = 14
-SEED = 20261221
+SEED = 1
 
 # The noise is raised 10 times in power over the ring's own, so that numerical noise stays far below it while
 # the edge wander (9 ps rms after 1000 cycles at tt) stays small against the period
