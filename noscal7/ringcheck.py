@@ -111,7 +111,8 @@ def main():
         print(f"check_band = {band}")
         print(f"check_vctrl_v = {vctrl:.5f}")
         sensitivity = ringnoise.measure_ring(work, band, vctrl, ledger)
-        ringnoise.summarise(sensitivity, band, vctrl, ledger["ring_kicks"] + ledger["ring_bias_noise"])
+        ringnoise.summarise(sensitivity, band, vctrl,
+                            sum(ledger[name] for name in ("ring_probe", "ring_kicks", "ring_bias_noise")))
 
         # Seeded sources as loud as the mean white noise into ring_n1, scaled up
         density = float(np.mean(sensitivity.white)) * NOISE_SCALE

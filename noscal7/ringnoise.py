@@ -22,7 +22,10 @@ SLOT_PERIODS = 3
 QUIET_SLOTS = 2
 SETTLE_S = 2e-9
 ISF_STEP_PS = 2.0
-TARGET_FREQUENCY = 3.5e9
+
+# A short run of one copy gives the period for the schedule. The phase of the last kick moves by 90 periods times
+# the error of that guess, so 1 % off would leave gaps in the period.
+PROBE_S = 3.6e-9
 
 # Edges read after a kick: from this many periods after it to just before the next
 RECOVERY_PERIODS = 1.0
@@ -110,8 +113,7 @@ def precise_crossings(time, value, edge):
 def kick_schedule(start, period, kicks=KICKS, checks=CHECK_KICKS, quiet=QUIET_SLOTS):
     """(time, charge) of every slot in order, charge None for a quiet slot, and the end of the last slot.
 
-    Each kick comes a whole number of periods after the one before plus the step to its own phase, so a
-    frequency some percent off the guess stretches the phases a little but keeps them in order. The positive
+    Each kick comes a whole number of periods after the one before plus the step to its own phase. The positive
     kicks step through the period, the negative ones repeat every few of their phases, and the quiet slots at
     the end carry no kick and show how far the two copies drift apart on their own.
     """
@@ -355,10 +357,27 @@ def noise_devices(netlist):
     return names
 
 
+def probe_frequency(corner, band, vctrl, ledger):
+    """Frequency of one copy over the last nanoseconds before the first kick would come."""
+    name = "ring_probe"
+    saves = "v(probe_ring_n1) v(probe_ring_n2)"
+    body = "\n".join([oscillator_subcircuit(band, vctrl),
+                      "xprobe " + " ".join(f"probe_{node}" for node in RING_NODES) + " isf_oscillator"])
+    characterise.run(corner, name, characterise.deck(corner, "ring frequency before the kicks", body,
+                                                     f".tran {ISF_STEP_PS:g}p {PROBE_S * 1e9:g}n",
+                                                     f"save {saves}\nrun\nwrdata {name}.txt {saves}"), ledger)
+    data = characterise.wave(corner, name)
+    rising = precise_crossings(data["time"], data["v(probe_ring_n1)"] - data["v(probe_ring_n2)"], "rise")
+    rising = rising[rising > SETTLE_S - 0.5e-9]
+    if rising.size < 4:
+        raise ValueError(f"{rising.size} rising edges in the probe run after {SETTLE_S * 1e9 - 0.5:g} ns")
+    return 1 / np.mean(np.diff(rising))
+
+
 def isf_run(corner, band, vctrl, ledger):
     """One transient of two copies of the oscillator, one kicked on ring_n1 and one not."""
     name = "ring_kicks"
-    period = 1 / TARGET_FREQUENCY
+    period = 1 / probe_frequency(corner, band, vctrl, ledger)
     schedule, stop = kick_schedule(SETTLE_S, period)
     saves = [f"v(kicked_{node})" for node in RING_NODES[:2]] + [f"v(quiet_{node})" for node in RING_NODES]
     body = "\n".join([
@@ -496,7 +515,7 @@ def ring_phase_noise(corner, band, vctrl, ledger):
     sensitivity = measure_ring(corner, band, vctrl, ledger)
     after = resource.getrusage(resource.RUSAGE_SELF)
     seconds = (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-               + sum(ledger.get(name, 0.0) for name in ("ring_kicks", "ring_bias_noise")))
+               + sum(ledger.get(name, 0.0) for name in ("ring_probe", "ring_kicks", "ring_bias_noise")))
     return summarise(sensitivity, band, vctrl, seconds)
 
 
