@@ -73,7 +73,7 @@ defaults.
 | ff | -40 | 17 | 0.3663 | 3.25 | 307 | 1.84e8 | -96.1 | -117.9 | 601 | 229 |
 
 The CPU column is the function alone, as the model bench runs it, and it varies by a third with the load of the
-machine (the same decks took 175 to 261 s at tt). The white density into ring_n1, averaged over the cycle, is
+machine (between 163 and 261 s at tt in these runs). The white density into ring_n1, averaged over the cycle, is
 3.8e-22 A^2/Hz at tt. In the kick runs the negative kicks agree with the positive ISF within 2 %, the amplitude has
 recovered to within 1 % of a kick's shift when the phase is read, and a slot with no kick moves the copies apart by
 at most 1.1 % of a kick's shift. With doubled wire loads at the tt lock point the ring ran at 3.4825 GHz and the
