@@ -16,13 +16,16 @@ STAGES = 3
 # next two. The negative kicks check that the response is linear.
 KICKS = 24
 CHECK_KICKS = 6
-KICK_CHARGE = 1e-15
+KICK_CHARGE = 0.5e-15
 KICK_HALF_WIDTH = 2e-12
 SLOT_PERIODS = 3
 QUIET_SLOTS = 2
 SETTLE_S = 2e-9
 ISF_STEP_PS = 2.0
-TARGET_FREQUENCY = 3.5e9
+
+# A short run of one copy gives the period for the schedule. The phase of the last kick moves by 90 periods times
+# the error of that guess, so 1 % off would leave gaps in the period.
+PROBE_S = 3.6e-9
 
 # Edges read after a kick: from this many periods after it to just before the next
 RECOVERY_PERIODS = 1.0
@@ -36,7 +39,6 @@ FLOOR_LIMIT = 0.05
 # Noise at the cycle's bias points
 BIAS_POINTS = 16
 FLICKER_FREQUENCIES = (1e6, 1e7, 1e8)
-DEVICE_GROUPS = ("xring", "xbuf")
 
 RING_NODES = ("ring_n1", "ring_n2", "ring_n3", "vreg")
 GRID_POINTS = 720
@@ -111,8 +113,7 @@ def precise_crossings(time, value, edge):
 def kick_schedule(start, period, kicks=KICKS, checks=CHECK_KICKS, quiet=QUIET_SLOTS):
     """(time, charge) of every slot in order, charge None for a quiet slot, and the end of the last slot.
 
-    Each kick comes a whole number of periods after the one before plus the step to its own phase, so a
-    frequency some percent off the guess stretches the phases a little but keeps them in order. The positive
+    Each kick comes a whole number of periods after the one before plus the step to its own phase. The positive
     kicks step through the period, the negative ones repeat every few of their phases, and the quiet slots at
     the end carry no kick and show how far the two copies drift apart on their own.
     """
@@ -260,6 +261,17 @@ def read_noise_table(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
+def merge_tables(parts):
+    """One table from the runs at one bias point, which must hold the same columns."""
+    if not parts:
+        raise NoiseTableError("no noise tables to merge")
+    columns = list(parts[0])
+    for part in parts[1:]:
+        if list(part) != columns:
+            raise NoiseTableError("the noise tables of one bias point hold different columns")
+    return {column: np.concatenate([part[column] for part in parts]) for column in columns}
+
+
 def device_noise(table, devices, frequency):
     """White density at the ring frequency and flicker coefficient of each device, in A^2/Hz and A^2.
 
@@ -345,14 +357,27 @@ def noise_devices(netlist):
     return names
 
 
-def cpu_seconds(ledger, names):
-    return sum(ledger.get(name, 0.0) for name in names)
+def probe_frequency(corner, band, vctrl, ledger):
+    """Frequency of one copy over the last nanoseconds before the first kick would come."""
+    name = "ring_probe"
+    saves = "v(probe_ring_n1) v(probe_ring_n2)"
+    body = "\n".join([oscillator_subcircuit(band, vctrl),
+                      "xprobe " + " ".join(f"probe_{node}" for node in RING_NODES) + " isf_oscillator"])
+    characterise.run(corner, name, characterise.deck(corner, "ring frequency before the kicks", body,
+                                                     f".tran {ISF_STEP_PS:g}p {PROBE_S * 1e9:g}n",
+                                                     f"save {saves}\nrun\nwrdata {name}.txt {saves}"), ledger)
+    data = characterise.wave(corner, name)
+    rising = precise_crossings(data["time"], data["v(probe_ring_n1)"] - data["v(probe_ring_n2)"], "rise")
+    rising = rising[rising > SETTLE_S - 0.5e-9]
+    if rising.size < 4:
+        raise ValueError(f"{rising.size} rising edges in the probe run after {SETTLE_S * 1e9 - 0.5:g} ns")
+    return 1 / np.mean(np.diff(rising))
 
 
 def isf_run(corner, band, vctrl, ledger):
     """One transient of two copies of the oscillator, one kicked on ring_n1 and one not."""
     name = "ring_kicks"
-    period = 1 / TARGET_FREQUENCY
+    period = 1 / probe_frequency(corner, band, vctrl, ledger)
     schedule, stop = kick_schedule(SETTLE_S, period)
     saves = [f"v(kicked_{node})" for node in RING_NODES[:2]] + [f"v(quiet_{node})" for node in RING_NODES]
     body = "\n".join([
@@ -410,18 +435,27 @@ def noise_run(corner, band, frequency, levels, devices, ledger):
                                                      "\n".join(controls)), ledger)
     tables = []
     for index in range(count):
-        parts = [read_noise_table(corner.folder / f"{name}_{index:02d}_{part}.txt") for part in sweeps]
-        tables.append({column: np.concatenate([part[column] for part in parts]) for column in parts[0]})
+        tables.append(merge_tables([read_noise_table(corner.folder / f"{name}_{index:02d}_{part}.txt")
+                                    for part in sweeps]))
     return tables
 
 
-def ring_phase_noise(corner, band, vctrl, ledger):
-    """Phase noise of the free-running ring at band and vctrl, from its ISF and the .noise of its devices."""
-    corner = copy.copy(corner)
-    corner.folder = corner.folder / "ringnoise"
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_SELF)
-    notes = []
+@dataclass
+class Sensitivity:
+    """What the kicks and the bias points give, before the noise is combined."""
+
+    frequency: float
+    theta: np.ndarray
+    h: np.ndarray
+    bias_theta: np.ndarray
+    white: np.ndarray
+    flicker: dict
+    checks: dict
+    drift: float
+
+
+def measure_ring(corner, band, vctrl, ledger):
+    """ISF of ring_n1 and the noise into it at the cycle's bias points, run in corner.folder."""
     try:
         devices = noise_devices(corner.netlist.read_text())
 
@@ -431,19 +465,19 @@ def ring_phase_noise(corner, band, vctrl, ledger):
         edges = {}
         for copy_name in ("kicked", "quiet"):
             difference = data[f"v({copy_name}_ring_n1)"] - data[f"v({copy_name}_ring_n2)"]
-            edges[copy_name] = {edge: precise_crossings(time, difference, edge) for edge in ("rise", "fall")}
-            for edge in edges[copy_name]:
-                found = edges[copy_name][edge]
+            edges[copy_name] = {}
+            for edge in ("rise", "fall"):
+                found = precise_crossings(time, difference, edge)
                 edges[copy_name][edge] = found[found > SETTLE_S / 2]
-        rising = edges["quiet"]["rise"]
-        late = rising[rising > SETTLE_S]
+        late = edges["quiet"]["rise"][edges["quiet"]["rise"] > SETTLE_S]
+        if late.size < 12:
+            raise ValueError(f"the quiet copy has {late.size} rising edges after settling")
         frequency = 1 / np.median(np.diff(late))
         thirds = np.array_split(late, 3)
-        drift = (1 / np.mean(np.diff(thirds[-1]))) / (1 / np.mean(np.diff(thirds[0]))) - 1
+        drift = np.mean(np.diff(thirds[0])) / np.mean(np.diff(thirds[-1])) - 1
         phase, shift, charge, recovery = kick_response(edges["kicked"], edges["quiet"], schedule, 1 / frequency)
         theta, h, checks = isf(phase, shift, charge)
-        scale = float(np.sqrt(np.mean(shift[charge > 0] ** 2)))
-        checks["recovery"] = abs(recovery) / scale
+        checks["recovery"] = abs(recovery) / float(np.sqrt(np.mean(shift[charge > 0] ** 2)))
         for check, limit in (("linearity", LINEARITY_LIMIT), ("recovery", RECOVERY_LIMIT), ("floor", FLOOR_LIMIT)):
             if checks[check] > limit:
                 raise ValueError(f"kick {check} error {checks[check] * 100:.1f} % of the rms shift, over "
@@ -459,34 +493,61 @@ def ring_phase_noise(corner, band, vctrl, ledger):
             white[index] = sum(device_white.values())
             for device in devices:
                 flicker[device][index] = device_flicker[device]
-        thermal, flicker_total = combine(theta, h, bias_theta, white, flicker)
     except (ValueError, OSError) as error:
         raise characterise.CharacterisationFailed(f"ring noise: {error}") from None
+    return Sensitivity(frequency=float(frequency), theta=theta, h=h, bias_theta=bias_theta, white=white,
+                       flicker=flicker, checks=checks, drift=float(drift))
 
+
+def isf_statistics(theta, h):
+    """rms and mean of h over the period, on the phase grid."""
+    grid = np.linspace(0, 2 * np.pi, GRID_POINTS, endpoint=False)
+    values = np.interp(grid, theta, h, period=2 * np.pi)
+    return float(np.sqrt(np.mean(values ** 2))), float(np.mean(values))
+
+
+def ring_phase_noise(corner, band, vctrl, ledger):
+    """Phase noise of the free-running ring at band and vctrl, from its ISF and the .noise of its devices."""
+    corner = copy.copy(corner)
+    corner.folder = corner.folder / "ringnoise"
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    sensitivity = measure_ring(corner, band, vctrl, ledger)
     after = resource.getrusage(resource.RUSAGE_SELF)
-    own = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    seconds = own + cpu_seconds(ledger, ("ring_kicks", "ring_bias_noise"))
-    result = RingNoise(frequency=float(frequency), thermal=thermal, flicker=flicker_total, kicks=int(theta.size))
-    h_rms = float(np.sqrt(np.mean(np.interp(np.linspace(0, 2 * np.pi, GRID_POINTS, endpoint=False), theta, h,
-                                            period=2 * np.pi) ** 2)))
+    seconds = (after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+               + sum(ledger.get(name, 0.0) for name in ("ring_probe", "ring_kicks", "ring_bias_noise")))
+    return summarise(sensitivity, band, vctrl, seconds)
+
+
+def summarise(sensitivity, band, vctrl, seconds):
+    """Combine the ISF with the noise, print the ring's figures and return them."""
+    try:
+        thermal, flicker = combine(sensitivity.theta, sensitivity.h, sensitivity.bias_theta, sensitivity.white,
+                                   sensitivity.flicker)
+    except ValueError as error:
+        raise characterise.CharacterisationFailed(f"ring noise: {error}") from None
+    result = RingNoise(frequency=sensitivity.frequency, thermal=thermal, flicker=flicker,
+                       kicks=int(sensitivity.theta.size))
+    h_rms, h_mean = isf_statistics(sensitivity.theta, sensitivity.h)
+    checks = sensitivity.checks
     result.notes += [
-        f"ring ISF at band {band}, vctrl {vctrl:.4f} V: {theta.size} kicks of {KICK_CHARGE * 1e15:g} fC on ring_n1, "
-        f"rms {h_rms * 1e-12:.3f} rad/pC, mean {np.mean(h) * 1e-12:+.3f} rad/pC",
-        f"kick checks against the rms shift: linearity {checks['linearity'] * 100:.1f} %, recovery "
-        f"{checks['recovery'] * 100:.1f} %, quiet drift {checks['floor'] * 100:.1f} %; the quiet copy's frequency "
-        f"drifts {drift * 1e6:+.0f} ppm over the kicks",
-        f"ring noise from ring_n1 times {STAGES} stages; white density read at the ring frequency, flicker from "
+        f"ring ISF at band {band} and vctrl {vctrl:.4f} V from {result.kicks} kicks of {KICK_CHARGE * 1e15:g} fC "
+        f"on ring_n1, rms {h_rms * 1e-12:.3f} rad/pC and mean {h_mean * 1e-12:+.3f} rad/pC",
+        f"kick checks against the rms shift are linearity {checks['linearity'] * 100:.1f} %, recovery "
+        f"{checks['recovery'] * 100:.1f} % and quiet drift {checks['floor'] * 100:.1f} %, and the quiet copy's "
+        f"frequency moves {sensitivity.drift * 1e6:+.0f} ppm over the kicks",
+        f"ring noise is ring_n1's times {STAGES} stages, white density read at the ring frequency, flicker from "
         "BSIM-CMG's default parameters because the ASAP7 cards carry none",
-        f"flicker corner of the ring's phase noise {flicker_total / thermal / 1e3:.0f} kHz",
+        f"the ring's flicker corner is {flicker / thermal / 1e3:.0f} kHz",
     ]
     for line in result.notes:
         print(f"note: {line}")
-    print(f"ring_noise_frequency_ghz = {frequency / 1e9:.4f}")
+    print(f"ring_noise_frequency_ghz = {result.frequency / 1e9:.4f}")
     print(f"ring_isf_rms_rad_per_pc = {h_rms * 1e-12:.4f}")
-    print(f"ring_isf_mean_rad_per_pc = {np.mean(h) * 1e-12:.4f}")
-    print(f"ring_white_current_a2_per_hz = {np.mean(white):.4e}")
+    print(f"ring_isf_mean_rad_per_pc = {h_mean * 1e-12:.4f}")
+    print(f"ring_white_current_a2_per_hz = {np.mean(sensitivity.white):.4e}")
     print(f"ring_thermal_rad2_hz = {thermal:.4e}")
-    print(f"ring_flicker_rad2_hz2 = {flicker_total:.4e}")
+    print(f"ring_flicker_rad2_hz2 = {flicker:.4e}")
     for offset in (1e6, 10e6):
         print(f"ring_pn_{offset / 1e6:.0f}mhz_dbc = {single_sideband_dbc(result, offset):.2f}")
     print(f"ring_noise_cpu_s = {seconds:.1f}")
