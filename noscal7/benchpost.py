@@ -151,29 +151,23 @@ def ring(folder):
         print(f"{name} = {value:.6g}")
 
 
-def buffer(folder, cycles=10, settle=3e-9):
-    wave = measure.read_wrdata(folder / "buffer.txt")
-    time = wave["time"]
+def buffer_duty(wave, cycles=10, settle=3e-9):
+    """Duty cycle of ck_out about v(half) over whole cycles after the settling time, with its edges."""
     half = wave["v(half)"]
     if np.ptp(half) > 1e-3:
         raise ValueError("v(half) is not steady")
-    level = float(half.mean())
+    try:
+        return measure.duty_cycle(wave["time"], wave["v(ck_out)"], float(half.mean()), settle, cycles)
+    except ValueError as error:
+        raise ValueError(f"ck_out: {error}") from None
 
-    # Ten whole cycles from the first rising edge after the settling time
-    rises = measure.crossings(time, wave["v(ck_out)"], level, "rise")
-    falls = measure.crossings(time, wave["v(ck_out)"], level, "fall")
-    rises = rises[rises > settle]
-    if rises.size < cycles + 1:
-        raise ValueError(f"{rises.size} rising edges of ck_out after {settle:.3g} s, {cycles + 1} needed")
-    first, last = rises[0], rises[cycles]
-    falls = falls[(falls > first) & (falls < last)]
-    if falls.size != cycles:
-        raise ValueError(f"{falls.size} falling edges of ck_out in {cycles} cycles")
-    if np.any(falls > rises[1 : cycles + 1]) or np.any(falls < rises[:cycles]):
-        raise ValueError("falling edges of ck_out do not alternate with the rising edges")
 
+def buffer(folder, cycles=10, settle=3e-9):
+    wave = measure.read_wrdata(folder / "buffer.txt")
+    duty, rises, _ = buffer_duty(wave, cycles, settle)
+    first, last = rises[0], rises[-1]
     period = last - first
-    duty = 100 * np.sum(falls - rises[:cycles]) / period
+    time = wave["time"]
     supply = float(wave["v(vdd_buf)"].mean())
     power = measure.power_mw(time, wave["i(vbuf)"], supply, first, last)
     print(f"duty_pct = {duty:.6g}")

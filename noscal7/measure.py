@@ -212,6 +212,27 @@ def power_mw(time, current, vdd, start, stop):
     return float(power * 1e3)
 
 
+def duty_cycle(time, value, level, settle, cycles):
+    """Duty cycle in % of value about level over whole cycles from the first rising edge after settle.
+
+    Returns the duty cycle with the rising edges (cycles + 1) and falling edges (cycles) it was taken from.
+    A missing edge or falling edges that do not alternate with the rising ones raise ValueError.
+    """
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[rises > settle]
+    if rises.size < cycles + 1:
+        raise ValueError(f"{rises.size} rising edges after {settle:.3g} s, {cycles + 1} needed")
+    rises = rises[: cycles + 1]
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != cycles:
+        raise ValueError(f"{falls.size} falling edges in {cycles} cycles")
+    if np.any(falls > rises[1:]) or np.any(falls < rises[:-1]):
+        raise ValueError("falling edges do not alternate with the rising edges")
+    duty = 100 * np.sum(falls - rises[:-1]) / (rises[-1] - rises[0])
+    return float(duty), rises, falls
+
+
 def frequency(edges):
     """Mean frequency in Hz from rising-edge times, as the least-squares slope of index against time."""
     edges = _edges(edges, "edges", minimum=3)

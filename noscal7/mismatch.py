@@ -1,0 +1,630 @@
+"""Threshold mismatch by BSIM-CMG's delvtrand: the output duty cycle and the vctrl offset at mid-rail.
+
+ASAP7 has no mismatch models, so each sample is a copy of the corner's netlist in which every drawn transistor
+gets its own Gaussian delvtrand. A positive delvtrand lowers |Vth| of nmos and pmos alike.
+"""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import zlib
+
+import numpy as np
+
+from noscal7 import benchpost, characterise, loop, measure
+
+ROOT = loop.ROOT
+
+SIGMA_V = 0.010
+SAMPLES = 30
+FIRST_SEED = 1
+WORKERS = 2
+
+# Duty cycle. The slicer's operating point settles with a time constant of about 1 ns, and single cycles moved by at
+# most 0.08 % after 3 ns in 29 mismatch samples at tt, so four cycles after 3 ns are read. The regulator's offset
+# moves the ring to between 3.2 and 4.1 GHz at the fixed vctrl, and the run is long enough for four cycles at 3 GHz.
+DUTY_DECK = "benches/buffer.sp"
+DUTY_STOP_NS = 4.7
+DUTY_SETTLE_S = 3e-9
+DUTY_CYCLES = 4
+DUTY_DRIFT_PCT = 0.1
+
+# Offset at mid-rail
+OFFSET_BLOCKS = ("bias", "loopfilter", "ldo")
+GAIN_SPAN_V = 0.02
+GAIN_STEP_V = 0.005
+
+# Bias start-up from a supply ramp, with 180 Ohm (about 2.4 mA) in place of the ring. The operating point must find
+# the bias current that the ramp reaches, or it is not the state the chip powers up in.
+START_RAMP_US = 1.0
+START_STOP_US = 3.0
+START_LOAD_OHM = 180
+START_AGREEMENT = 0.02
+
+# Known-answer check of delvtrand on one device of each kind
+CHECK_DEVICES = ("nmos_slvt", "nmos_lvt", "nmos_rvt", "pmos_slvt", "pmos_lvt", "pmos_rvt")
+CHECK_CURRENT_A = 1e-6
+CHECK_TOLERANCE_V = 0.5e-3
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)(\s.*)?$")
+
+
+class MismatchFailed(RuntimeError):
+    pass
+
+
+# Netlist rewrite
+
+def logical_lines(text):
+    """Lines with SPICE continuations ('+') joined onto the line they continue."""
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line opens the netlist")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def split_comment(line):
+    match = re.search(r"\s[$;]", line)
+    if not match:
+        return line.rstrip(), ""
+    return line[: match.start()].rstrip(), line[match.start():]
+
+
+def parse(text, source):
+    """Subcircuits (name: header after the name, body lines) and the lines outside every subcircuit."""
+    subcircuits, top, current = {}, [], None
+    for number, line in enumerate(logical_lines(text), start=1):
+        opening = SUBCKT.match(line)
+        if opening:
+            if current:
+                raise ValueError(f"{source}:{number}: .subckt inside {current}")
+            current = opening.group(1).lower()
+            if current in subcircuits:
+                raise ValueError(f"{source}: subcircuit {current} is defined twice")
+            subcircuits[current] = (opening.group(2).rstrip(), [])
+        elif ENDS.match(line):
+            if not current:
+                raise ValueError(f"{source}:{number}: .ends with no .subckt")
+            current = None
+        elif current:
+            subcircuits[current][1].append(line)
+        else:
+            top.append(line)
+    if current:
+        raise ValueError(f"{source}: subcircuit {current} has no .ends")
+    return subcircuits, top
+
+
+def merge(*libraries):
+    merged = {}
+    for library in libraries:
+        for name, definition in library.items():
+            if name in merged:
+                raise ValueError(f"subcircuit {name} is defined twice")
+            merged[name] = definition
+    return merged
+
+
+def _walk(subcircuits, lines, path, drawn, inside, blocks, offset, emitted, seen):
+    result = []
+    for line in lines:
+        body, comment = split_comment(line)
+        fields = body.split()
+        if not fields or fields[0][0] in "*.":
+            result.append(line)
+            continue
+        name = fields[0].lower()
+        where = f"{path}.{name}" if path else name
+
+        # Transistor
+        if name[0] == "n":
+            if any(field.lower().startswith("delvtrand") for field in fields):
+                raise ValueError(f"{where} already sets delvtrand")
+            if where in seen:
+                raise ValueError(f"{where} appears twice")
+            seen.add(where)
+            if drawn:
+                body = f"{body} delvtrand={offset(where):.6g}"
+
+        # Instance, given its own copy of the subcircuit
+        elif name[0] == "x":
+            positions = [index for index, field in enumerate(fields) if index and "=" not in field]
+            target = fields[positions[-1]].lower() if positions else ""
+            if target not in subcircuits:
+                raise ValueError(f"{where} instantiates {target or 'nothing'}, which is not defined")
+            unique = f"{target}__{where.replace('.', '__')}"
+            header, inner = subcircuits[target]
+            below = inside or target in blocks
+            inner = _walk(subcircuits, inner, where, below, below, blocks, offset, emitted, seen)
+            emitted.append("\n".join([f".subckt {unique}{header}", *inner, f".ends {unique}"]))
+            fields[positions[-1]] = unique
+            body = " ".join(fields)
+        result.append(body + comment)
+    return result
+
+
+def rewrite(subcircuits, top, blocks, top_drawn, offset):
+    """The top lines with every instance given its own subcircuit copy, and that copy's transistors their offset.
+
+    offset(path) gives the delvtrand in volts of the transistor at a hierarchical path (xbuf.nn1). A transistor
+    draws when it sits in one of blocks at any depth, or at the top with top_drawn. Returns the subcircuit text,
+    the top lines, and the paths of the transistors that drew and that did not.
+    """
+    blocks = {block.lower() for block in blocks}
+    unknown = blocks - set(subcircuits)
+    if unknown:
+        raise ValueError(f"no subcircuit {', '.join(sorted(unknown))} in the netlist")
+    drawn_paths = []
+
+    def record(path):
+        drawn_paths.append(path)
+        return offset(path)
+
+    emitted, seen = [], set()
+    lines = _walk(subcircuits, top, "", top_drawn, False, blocks, record, emitted, seen)
+    return "\n\n".join(emitted), lines, drawn_paths, sorted(seen - set(drawn_paths))
+
+
+def draw(paths, seed, sigma=SIGMA_V):
+    """One Gaussian offset a transistor, fixed by the seed and the transistor's own path.
+
+    A device keeps its offset from deck to deck of the same seed, whatever else the deck holds.
+    """
+    if len(set(paths)) != len(paths):
+        raise ValueError("a transistor path appears twice")
+    return {path: float(np.random.default_rng([seed, zlib.crc32(path.encode())]).normal(0.0, sigma))
+            for path in paths}
+
+
+def sample_netlist(subcircuits, top, blocks, top_drawn, seed, sigma=SIGMA_V):
+    """Text and top lines of one sample, with the offsets that were drawn (none for seed None)."""
+    _, _, paths, _ = rewrite(subcircuits, top, blocks, top_drawn, lambda path: 0.0)
+    offsets = draw(paths, seed, sigma) if seed is not None else dict.fromkeys(paths, 0.0)
+    text, lines, _, _ = rewrite(subcircuits, top, blocks, top_drawn, offsets.__getitem__)
+    return text, lines, offsets
+
+
+# Figures
+
+def worst_duty(duties):
+    """The seed and duty cycle furthest from 50 %, from a mapping of seed to duty in %."""
+    if not duties:
+        raise ValueError("no duty cycles")
+    seed = max(sorted(duties), key=lambda key: abs(duties[key] - 50.0))
+    return seed, duties[seed]
+
+
+def settled(rises, falls, limit_pct=DUTY_DRIFT_PCT):
+    """Change of duty cycle from the first to the second half of the cycles read, which must stay within limit."""
+    cycles = falls.size
+    if cycles < 2 or rises.size != cycles + 1:
+        raise ValueError(f"{rises.size} rising and {falls.size} falling edges do not make two or more cycles")
+    duties = 100 * (falls - rises[:-1]) / np.diff(rises)
+    half = cycles // 2
+    drift = float(duties[cycles - half:].mean() - duties[:half].mean())
+    if abs(drift) > limit_pct:
+        raise ValueError(f"the duty cycle moves by {drift:+.3f} % across the cycles read, more than {limit_pct} %")
+    return drift
+
+
+def threshold_shift(gate, reference, shifted, current=CHECK_CURRENT_A):
+    """Change of |Vgs| at one drain current between two transfer curves (|Vgs| rising, currents in A)."""
+    gate, reference, shifted = (np.abs(np.asarray(values, dtype=float)) for values in (gate, reference, shifted))
+    if gate.size < 2 or gate.size != reference.size or gate.size != shifted.size:
+        raise ValueError("the transfer curves must have the same two or more points")
+    if np.any(np.diff(gate) <= 0):
+        raise ValueError("the gate voltage must rise along the curves")
+    found = []
+    for values in (reference, shifted):
+        if np.any(np.diff(values) <= 0) or not values[0] < current < values[-1]:
+            raise ValueError(f"a transfer curve does not rise through {current:.3g} A")
+        found.append(np.interp(np.log(current), np.log(values), gate))
+    return float(found[1] - found[0])
+
+
+def vctrl_offsets(vreg, reference, gain):
+    """Offsets of vctrl in V that give each sample's vreg in the circuit without mismatch."""
+    if not gain > 0:
+        raise ValueError(f"the regulator gain is {gain:.4g}, it must be positive")
+    return (np.asarray(vreg, dtype=float) - reference) / gain
+
+
+def offset_statistics(offsets, nominal):
+    """Sigma of the offsets about the circuit without mismatch, in V, so a shift of the mean counts too."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise ValueError("offset statistics need two or more finite samples")
+    return float(np.sqrt(np.mean((offsets - nominal) ** 2)))
+
+
+def gain(vctrl, vreg):
+    """Slope of vreg against vctrl by a straight-line fit."""
+    vctrl, vreg = np.asarray(vctrl, dtype=float), np.asarray(vreg, dtype=float)
+    if vctrl.size < 3 or vctrl.size != vreg.size or np.ptp(vctrl) == 0:
+        raise ValueError("the gain needs three or more points of vctrl")
+    slope, _ = np.polyfit(vctrl, vreg, 1)
+    return float(slope)
+
+
+def read_printed(text, names):
+    """Values that ngspice printed as 'name = value' lines, every name exactly once."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match and match.group(1).lower() in names:
+            name = match.group(1).lower()
+            if name in values:
+                raise ValueError(f"{name} is printed twice")
+            try:
+                values[name] = float(match.group(2))
+            except ValueError:
+                values[name] = math.nan
+            if not math.isfinite(values[name]):
+                raise ValueError(f"{name} = {match.group(2)} is not a finite number")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"no value printed for {', '.join(missing)}")
+    return values
+
+
+# Runs
+
+class Corner:
+    """The header, netlist and folder that signoff gives a command bench."""
+
+    def __init__(self, environment):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not environment.get(name)]
+        if missing:
+            raise MismatchFailed(f"{', '.join(missing)} not set; run it through "
+                                 "'signoff sim signoff/noscal7.toml buffer_mismatch --corner tt'")
+        self.header = pathlib.Path(environment["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(environment["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
+        self.vdd = float(environment["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MismatchFailed(f"{path} does not exist")
+        try:
+            self.library = parse(self.netlist.read_text(), str(self.netlist))[0]
+        except ValueError as error:
+            raise MismatchFailed(str(error)) from None
+
+
+def simulate(folder, name, text):
+    """Run one deck in its folder and return its log and CPU seconds. A failed or aborted run raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    faults = [match.group(0).strip() for match in loop.SPICE_ERRORS.finditer(output)]
+    if process.returncode != 0 or faults:
+        raise MismatchFailed(f"{name}: ngspice exit {process.returncode}, {faults[:2]}; see {log}")
+    return output, usage.ru_utime + usage.ru_stime
+
+
+def library_for(corner, deck_lines):
+    """The corner's cells, plus the project's files that a deck includes for the levels above them."""
+    extra = {}
+    for line in deck_lines:
+        match = INCLUDE.match(line)
+        if not match:
+            continue
+        path = (ROOT / "benches" / match.group(1)).resolve()
+        if path.stem in corner.library:
+            continue
+        if not path.is_file():
+            raise MismatchFailed(f"{DUTY_DECK} includes {match.group(1)}, which does not exist")
+        extra = merge(extra, parse(path.read_text(), str(path))[0])
+    return merge(corner.library, extra)
+
+
+def duty_deck(corner, seed):
+    """The buffer testbench for one sample, every transistor drawn, run to DUTY_STOP_NS."""
+    lines = logical_lines((ROOT / DUTY_DECK).read_text())
+    subcircuits = library_for(corner, lines)
+    body = [line for line in lines[1:] if not INCLUDE.match(line)]
+    stops = [index for index, line in enumerate(body) if re.match(r"^\s*\.tran\s", line, re.I)]
+    if len(stops) != 1 or not any("wrdata buffer.txt" in line for line in body):
+        raise MismatchFailed(f"{DUTY_DECK} must hold one .tran and write buffer.txt")
+    step = body[stops[0]].split()[1]
+    body[stops[0]] = f".tran {step} {DUTY_STOP_NS}n"
+    text, body, offsets = sample_netlist(subcircuits, body, subcircuits, True, seed)
+    title = f"* noscal7 buffer duty cycle, mismatch seed {seed}"
+    return "\n".join([title, f".include {corner.header}", "", text, "", *body, ""]), offsets
+
+
+def duty_sample(corner, seed):
+    folder = corner.folder / f"duty_seed_{seed:02d}"
+    deck, offsets = duty_deck(corner, seed)
+    _, seconds = simulate(folder, "buffer", deck)
+    path = folder / "buffer.txt"
+    if not path.is_file():
+        raise MismatchFailed("ngspice wrote no buffer.txt")
+    try:
+        wave = measure.read_wrdata(path)
+        duty, rises, falls = benchpost.buffer_duty(wave, DUTY_CYCLES, DUTY_SETTLE_S)
+        drift = settled(rises, falls)
+    except ValueError as error:
+        raise MismatchFailed(str(error)) from None
+    frequency = DUTY_CYCLES / (rises[-1] - rises[0])
+    return {"duty": duty, "frequency": frequency, "drift": drift, "cpu": seconds} | summary(offsets)
+
+
+def offset_deck(corner, seed, sweep=False, blocks=OFFSET_BLOCKS):
+    """Bias, loop filter with hold asserted, regulator and ring at the operating point.
+
+    With sweep, vctrl comes from an ideal source around vdd/2 in place of the hold path.
+    """
+    control = ("Vctrl vctrl 0 {vdd/2}" if sweep else
+               "Vhold hold_drive 0 {vdd}\nRhold hold_drive hold 1k\nXlf vctrl vcm hold holdb vdd 0 loopfilter")
+    top = f"""Vdd vdd 0 {{vdd}}
+Xbias ibias_pump ibias_ldo_out vcm vdd 0 bias
+Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6
+Vibias ibias_ldo_out ibias_ldo 0
+{control}
+Xldo vctrl vcm vreg ibias_ldo vdd 0 ldo
+Xring vreg 0 0 0 0 0 n1 n2 n3 0 ring
+""".splitlines()
+    text, top, offsets = sample_netlist(corner.library, top, blocks, False, seed)
+    if sweep:
+        analysis = (f"dc Vctrl {corner.vdd / 2 - GAIN_SPAN_V:.6f} {corner.vdd / 2 + GAIN_SPAN_V + 1e-9:.6f} "
+                    f"{GAIN_STEP_V}\nwrdata gain.txt v(vreg)\nop")
+    else:
+        analysis = "op"
+    title = f"* noscal7 vctrl offset at mid-rail, {'no mismatch' if seed is None else f'mismatch seed {seed}'}"
+    return "\n".join([title, f".include {corner.header}", "", text, "", *top, ".control", "set wr_singlescale",
+                      "set wr_vecnames", analysis, "print v(vreg) v(vcm) v(vctrl) i(vibias)", "quit", ".endc",
+                      ".end", ""]), offsets
+
+
+def offset_sample(corner, seed, sweep=False, blocks=OFFSET_BLOCKS):
+    name = "gain" if sweep else ("nominal" if seed is None else f"seed_{seed:02d}")
+    folder = corner.folder / f"offset_{name}"
+    deck, offsets = offset_deck(corner, seed, sweep, blocks)
+    output, seconds = simulate(folder, "offset", deck)
+    try:
+        values = read_printed(output, ["v(vreg)", "v(vcm)", "v(vctrl)", "i(vibias)"])
+    except ValueError as error:
+        raise MismatchFailed(f"offset {name}: {error}") from None
+    if sweep:
+        try:
+            wave = characterise.read_sweep(folder / "gain.txt")
+        except ValueError as error:
+            raise MismatchFailed(f"offset gain: {error}") from None
+        values["gain"] = gain(wave["v-sweep"], wave["v(vreg)"])
+        values["vreg_midrail"] = float(np.interp(corner.vdd / 2, wave["v-sweep"], wave["v(vreg)"]))
+    return values | {"cpu": seconds} | summary(offsets)
+
+
+def start_deck(corner, seed, blocks=OFFSET_BLOCKS):
+    """Bias block and regulator from a supply ramp, with the draws of the offset deck."""
+    top = f"""Vdd vdd 0 pwl(0 0 {START_RAMP_US}u {{vdd}})
+Xbias ibias_pump ibias_ldo_out vcm vdd 0 bias
+Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6
+Vibias ibias_ldo_out ibias_ldo 0
+Xldo vcm vcm vreg ibias_ldo vdd 0 ldo
+Rload vreg 0 {START_LOAD_OHM}
+""".splitlines()
+    text, top, _ = sample_netlist(corner.library, top, blocks, False, seed)
+    title = f"* noscal7 bias start-up, {'no mismatch' if seed is None else f'mismatch seed {seed}'}"
+    stop = START_STOP_US
+    return "\n".join([title, f".include {corner.header}", "", text, "", *top, ".control",
+                      f"tran 1n {stop}u", f"meas tran ibias_end avg i(vibias) from={stop - 0.5}u to={stop}u",
+                      f"meas tran vcm_end avg v(vcm) from={stop - 0.5}u to={stop}u", "quit", ".endc", ".end", ""])
+
+
+def started(corner, seed, blocks=OFFSET_BLOCKS):
+    """Bias current into the regulator at the end of a supply ramp, in A."""
+    name = "nominal" if seed is None else f"seed_{seed:02d}"
+    output, seconds = simulate(corner.folder / f"start_{name}", "start", start_deck(corner, seed, blocks))
+    try:
+        return read_printed(output, ["ibias_end", "vcm_end"])["ibias_end"], seconds
+    except ValueError as error:
+        raise MismatchFailed(f"start-up {name}: {error}") from None
+
+
+def check_delvtrand(corner):
+    """Transfer curves of one device of each kind with and without +SIGMA_V of delvtrand."""
+    lines = ["* noscal7 delvtrand check", f".include {corner.header}", "Vdd vdd 0 {vdd}", "Vg g 0 0",
+             "* the pmos gates sit at vdd - v(g), so |Vgs| is v(g) for both kinds", "Egp gp 0 vdd g 1"]
+    for index, model in enumerate(CHECK_DEVICES):
+        for shifted in (0, 1):
+            drain = f"d{index}_{shifted}"
+            extra = f" delvtrand={SIGMA_V}" if shifted else ""
+            if model.startswith("p"):
+                lines.append(f"Vm{index}_{shifted} {drain} 0 0")
+                lines.append(f"Ncheck{index}_{shifted} {drain} gp vdd vdd {model} l=20n nfin=2{extra}")
+            else:
+                lines.append(f"Vm{index}_{shifted} vdd {drain} 0")
+                lines.append(f"Ncheck{index}_{shifted} {drain} g 0 0 {model} l=20n nfin=2{extra}")
+    saves = " ".join(f"i(vm{index}_{shifted})" for index in range(len(CHECK_DEVICES)) for shifted in (0, 1))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc Vg 0 {corner.vdd:.4f} 0.001",
+              f"wrdata check.txt {saves}", "quit", ".endc", ".end", ""]
+    folder = corner.folder / "delvtrand_check"
+    _, seconds = simulate(folder, "check", "\n".join(lines))
+
+    try:
+        wave = characterise.read_sweep(folder / "check.txt")
+        shifts = {model: threshold_shift(wave["v-sweep"], wave[f"i(vm{index}_0)"], wave[f"i(vm{index}_1)"])
+                  for index, model in enumerate(CHECK_DEVICES)}
+    except (ValueError, KeyError) as error:
+        raise MismatchFailed(f"delvtrand check: {error}") from None
+    for model, shift in shifts.items():
+        print(f"delvtrand_shift_{model}_mv = {shift * 1e3:.3f}")
+        if abs(shift + SIGMA_V) > CHECK_TOLERANCE_V:
+            raise MismatchFailed(f"delvtrand of {SIGMA_V * 1e3:g} mV moves |Vgs| of {model} by {shift * 1e3:.3f} mV "
+                                 f"at {CHECK_CURRENT_A:g} A, expected {-SIGMA_V * 1e3:g} mV")
+    return seconds
+
+
+# Benches
+
+def in_parallel(job, seeds, workers):
+    """job(seed) for every seed, workers at a time. Returns the results by seed and the failures."""
+    results, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(job, seed): seed for seed in seeds}
+        for future in concurrent.futures.as_completed(futures):
+            seed = futures[future]
+            try:
+                results[seed] = future.result()
+            except (MismatchFailed, ValueError, OSError) as error:
+                failures.append(f"seed {seed}: {error}")
+    return results, sorted(failures)
+
+
+def summary(offsets):
+    drawn = np.array(list(offsets.values()))
+    return {"devices": drawn.size, "squares": float(np.sum(drawn ** 2))}
+
+
+def drawn_sigma(results):
+    """Check that every sample drew the same transistors at the stated sigma, and return the pooled sigma.
+
+    The pooled sigma of n draws has a relative standard error of 1/sqrt(2n), and four of those are allowed.
+    """
+    counts = {result["devices"] for result in results.values()}
+    if len(counts) != 1:
+        raise MismatchFailed(f"the samples drew {sorted(counts)} transistors")
+    total = sum(result["devices"] for result in results.values())
+    pooled = math.sqrt(sum(result["squares"] for result in results.values()) / total)
+    if abs(pooled / SIGMA_V - 1) > 4 / math.sqrt(2 * total):
+        raise MismatchFailed(f"the offsets drawn have a sigma of {pooled * 1e3:.2f} mV, stated {SIGMA_V * 1e3:g} mV")
+    return counts.pop(), pooled
+
+
+def duty_bench(corner, workers):
+    check_delvtrand(corner)
+    seeds = range(FIRST_SEED, FIRST_SEED + SAMPLES)
+    results, failures = in_parallel(lambda seed: duty_sample(corner, seed), seeds, workers)
+    duties = {seed: result["duty"] for seed, result in results.items()}
+    for seed in sorted(duties):
+        print(f"duty_pct_seed_{seed:02d} = {duties[seed]:.5g}")
+        print(f"f_ghz_seed_{seed:02d} = {results[seed]['frequency'] / 1e9:.4g}")
+    for seed in sorted(duties):
+        print(f"duty_pct = {duties[seed]:.5g}")
+    if failures:
+        raise MismatchFailed("; ".join(failures))
+
+    devices, pooled = drawn_sigma(results)
+    seed, worst = worst_duty(duties)
+    values = np.array(list(duties.values()))
+    print(f"samples = {len(duties)}")
+    print(f"sigma_mv = {SIGMA_V * 1e3:g}")
+    print(f"drawn_sigma_mv = {pooled * 1e3:.4g}")
+    print(f"transistors_drawn = {devices}")
+    print(f"duty_worst_pct = {worst:.5g}")
+    print(f"duty_worst_seed = {seed}")
+    print(f"duty_min_pct = {values.min():.5g}")
+    print(f"duty_max_pct = {values.max():.5g}")
+    print(f"duty_mean_pct = {values.mean():.5g}")
+    print(f"duty_sigma_pct = {values.std(ddof=1):.4g}")
+    print(f"duty_drift_max_pct = {max(abs(result['drift']) for result in results.values()):.3g}")
+
+
+def offset_job(corner, seed, blocks=OFFSET_BLOCKS):
+    current, _ = started(corner, seed, blocks)
+    return offset_sample(corner, seed, blocks=blocks) | {"start": current}
+
+
+def offset_bench(corner, workers, blocks=OFFSET_BLOCKS):
+    check_delvtrand(corner)
+    sweep = offset_sample(corner, None, sweep=True)
+    nominal = offset_job(corner, None)
+    if not (nominal["start"] > 0 and nominal["i(vibias)"] > 0):
+        raise MismatchFailed(f"the bias current into the regulator reads {nominal['start']:.3g} A after the ramp and "
+                             f"{nominal['i(vibias)']:.3g} A at the operating point without mismatch")
+    seeds = range(FIRST_SEED, FIRST_SEED + SAMPLES)
+    results, failures = in_parallel(lambda seed: offset_job(corner, seed, blocks), seeds, workers)
+    if failures:
+        raise MismatchFailed("; ".join(failures))
+
+    for seed, result in sorted(results.items()) + [("nominal", nominal)]:
+        if abs(result["i(vibias)"] / result["start"] - 1) > START_AGREEMENT:
+            failures.append(f"{seed}: the bias current is {result['i(vibias)'] * 1e6:.4g} uA at the operating point "
+                            f"and {result['start'] * 1e6:.4g} uA after the supply ramp")
+        if abs(result["v(vctrl)"] - result["v(vcm)"]) > 1e-4:
+            failures.append(f"{seed}: vctrl is {result['v(vctrl)']:.5f} V with hold asserted, vcm "
+                            f"{result['v(vcm)']:.5f} V")
+    if failures:
+        raise MismatchFailed("; ".join(failures))
+
+    # Offsets referred to vctrl, zero where the ring testbench puts mid-rail (vdd/2 from an ideal source)
+    seeds = sorted(results)
+    offsets = vctrl_offsets([results[seed]["v(vreg)"] for seed in seeds], sweep["vreg_midrail"], sweep["gain"])
+    own = float(vctrl_offsets([nominal["v(vreg)"]], sweep["vreg_midrail"], sweep["gain"])[0])
+    sigma = offset_statistics(offsets, own)
+    vcm = offset_statistics([results[seed]["v(vcm)"] for seed in seeds], nominal["v(vcm)"])
+    worst = int(np.argmax(np.abs(offsets)))
+    devices, pooled = drawn_sigma(results)
+    currents = np.array([results[seed]["start"] for seed in seeds])
+    for seed, offset, current in zip(seeds, offsets, currents):
+        print(f"vctrl_offset_seed_{seed:02d}_mv = {offset * 1e3:.4g}")
+        print(f"bias_current_seed_{seed:02d}_ua = {current * 1e6:.4g}")
+    print(f"bias_current_nominal_ua = {nominal['start'] * 1e6:.4g}")
+    print(f"bias_current_min_ua = {currents.min() * 1e6:.4g}")
+    print(f"bias_current_max_ua = {currents.max() * 1e6:.4g}")
+    print(f"regulator_gain = {sweep['gain']:.4g}")
+    print(f"vcm_nominal_v = {nominal['v(vcm)']:.5f}")
+    print(f"vctrl_offset_nominal_mv = {own * 1e3:.4g}")
+    print(f"vctrl_offset_mean_mv = {offsets.mean() * 1e3:.4g}")
+    print(f"vcm_sigma_mv = {vcm * 1e3:.4g}")
+    print(f"vctrl_offset_sigma_mv = {sigma * 1e3:.4g}")
+    print(f"vctrl_offset_3sigma_mv = {3 * sigma * 1e3:.4g}")
+    print(f"vctrl_offset_worst_mv = {offsets[worst] * 1e3:.4g}")
+    print(f"vctrl_offset_worst_seed = {seeds[worst]}")
+    print(f"offset_samples = {len(seeds)}")
+    print(f"sigma_mv = {SIGMA_V * 1e3:g}")
+    print(f"drawn_sigma_mv = {pooled * 1e3:.4g}")
+    print(f"transistors_drawn = {devices}")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["duty", "offset"])
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
+    parser.add_argument("--blocks", nargs="+", default=list(OFFSET_BLOCKS),
+                        help="blocks whose transistors draw in the offset bench")
+    args = parser.parse_args(argv)
+    if args.workers < 1:
+        parser.error("--workers must be at least 1")
+    try:
+        corner = Corner(os.environ)
+        if args.bench == "duty":
+            duty_bench(corner, args.workers)
+        else:
+            offset_bench(corner, args.workers, args.blocks)
+    except MismatchFailed as error:
+        print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+        sys.exit(f"mismatch {args.bench}: {error}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,280 @@
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from noscal7 import benchpost, mismatch
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LIBRARY = """
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_slvt l=20n nfin=2 $ pull-down
+Np y a vdd vdd pmos_slvt l=20n nfin=3
+.ends inv
+.subckt pair a y vdd vss
+x1 a m vdd vss inv
+x2 m y vdd vss inv
+Nkeep m y vss vss nmos_lvt l=20n nfin=1
+C1 m vss 1f
+.ends
+.subckt other a vdd vss
+Nq a a vss vss nmos_rvt l=40n nfin=1
+.ends other
+"""
+
+TOP = """Vdd vdd 0 0.7
+Xa in mid vdd 0 pair
+Xb mid out vdd 0 pair
+Xc out vdd 0 other
+Ntop out out 0 0 nmos_lvt l=20n nfin=1
+""".splitlines()
+
+PAIR_DEVICES = {"nkeep", "x1.nn", "x1.np", "x2.nn", "x2.np"}
+
+
+def library():
+    return mismatch.parse(LIBRARY, "library")[0]
+
+
+def device_lines(text):
+    return [line for line in text.splitlines() if line.strip().lower().startswith("n")]
+
+
+# netlist rewrite
+
+def test_every_transistor_of_the_named_blocks_draws_once():
+    text, lines, drawn, undrawn = mismatch.rewrite(library(), TOP, {"pair"}, False, lambda path: 0.004)
+    expected = {f"{instance}.{device}" for instance in ("xa", "xb") for device in PAIR_DEVICES}
+    assert sorted(drawn) == sorted(expected)
+    assert undrawn == ["ntop", "xc.nq"]
+
+    # Ten copies of the pair's devices carry one offset each, the rest none
+    devices = device_lines(text + "\n" + "\n".join(lines))
+    assert len(devices) == 12
+    assert sum(line.count("delvtrand=") for line in devices) == 10
+    for line in devices:
+        assert line.count("delvtrand") == (0 if line.split()[0] in ("Nq", "Ntop") else 1)
+
+    # Each instance has its own copy, and the comment stays after the offset
+    assert len(re.findall(r"(?m)^\.subckt inv__", text)) == 4
+    assert "nfin=2 delvtrand=0.004 $ pull-down" in text
+    assert "Xa in mid vdd 0 pair__xa" in lines
+
+
+def test_top_devices_draw_when_asked():
+    _, _, drawn, undrawn = mismatch.rewrite(library(), TOP, set(), True, lambda path: 0.0)
+    assert drawn == ["ntop"]
+    assert len(undrawn) == 11
+
+
+def test_draws_follow_seed_and_path():
+    paths = [f"x{index}.n{index}" for index in range(4000)]
+    first = mismatch.draw(paths, 7)
+    assert first == mismatch.draw(list(reversed(paths)), 7)
+    assert first != mismatch.draw(paths, 8)
+    assert mismatch.draw(paths[:10], 7) == {path: first[path] for path in paths[:10]}
+
+    # 10 mV sigma in volts, so a factor of 2 or a millivolt slip shows
+    values = np.array(list(first.values()))
+    assert values.std() == pytest.approx(0.010, rel=0.05)
+    assert abs(values.mean()) < 0.001
+
+
+def test_sample_netlist_uses_the_drawn_values():
+    text, lines, offsets = mismatch.sample_netlist(library(), TOP, {"pair"}, False, 3)
+    assert len(offsets) == 10
+    for path, value in offsets.items():
+        assert f"delvtrand={value:.6g}" in text
+    _, _, nominal = mismatch.sample_netlist(library(), TOP, {"pair"}, False, None)
+    assert set(nominal.values()) == {0.0}
+
+
+@pytest.mark.parametrize("text, top, message", [
+    (LIBRARY.replace("nfin=3", "nfin=3 delvtrand=0.01"), TOP, "already sets delvtrand"),
+    (LIBRARY, TOP + ["Xd out vdd 0 missing"], "not defined"),
+    (LIBRARY.replace(".ends other", ""), TOP, "no .ends"),
+    (LIBRARY + LIBRARY, TOP, "defined twice"),
+    (LIBRARY.replace("Np y", "Nn y"), TOP, "appears twice"),
+])
+def test_bad_netlists_fail(text, top, message):
+    with pytest.raises(ValueError, match=message):
+        mismatch.rewrite(mismatch.parse(text, "library")[0], top, {"pair"}, False, lambda path: 0.0)
+
+
+def test_unknown_block_fails():
+    with pytest.raises(ValueError, match="no subcircuit ldo"):
+        mismatch.rewrite(library(), TOP, {"ldo"}, False, lambda path: 0.0)
+
+
+# decks built from the project's own files
+
+def project_corner(tmp_path, cells):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells))
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    return SimpleNamespace(header=header, netlist=netlist, folder=tmp_path, vdd=0.7,
+                           library=mismatch.parse(netlist.read_text(), "cells")[0])
+
+
+def count_devices(cell):
+    return len(device_lines((ROOT / "spice" / f"{cell}.sp").read_text()))
+
+
+def test_duty_deck_draws_on_every_transistor(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
+    deck, offsets = mismatch.duty_deck(corner, 7)
+    expected = (sum(count_devices(cell) for cell in ("bias", "ldo", "ring", "buffer")) + 4 * count_devices("divcell")
+                + count_devices("divider") + 1)
+    assert len(offsets) == expected
+    devices = device_lines(deck)
+    assert len(devices) == expected
+    assert all(line.count("delvtrand=") == 1 for line in devices)
+    assert re.findall(r"(?m)^\.tran.*$", deck) == [".tran 1p 4.7n"]
+    assert "wrdata buffer.txt" in deck
+
+
+def test_offset_deck_draws_on_bias_switch_and_regulator_only(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "loopfilter", "ldo", "ring"])
+    deck, offsets = mismatch.offset_deck(corner, 4)
+    assert len(offsets) == sum(count_devices(cell) for cell in ("bias", "loopfilter", "ldo"))
+    assert {path.split(".")[0] for path in offsets} == {"xbias", "xlf", "xldo"}
+    ring = re.search(r"(?ms)^\.subckt ring__xring.*?^\.ends", deck).group(0)
+    assert "delvtrand" not in ring
+    assert "Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6\n" in deck
+
+
+# duty cycle
+
+def clock(duty, stop=4.3e-9, frequency=4.0e9, invert=False):
+    time = np.arange(0, stop, 1e-12)
+    shape = np.tanh((np.cos(2 * np.pi * frequency * time) - np.cos(np.pi * duty)) / 0.05)
+    return {"time": time, "v(ck_out)": 0.35 - 0.35 * shape if invert else 0.35 + 0.35 * shape,
+            "v(half)": np.full(time.size, 0.35)}
+
+
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_duty_known(duty):
+    found, rises, falls = benchpost.buffer_duty(clock(duty), mismatch.DUTY_CYCLES, mismatch.DUTY_SETTLE_S)
+    assert found == pytest.approx(100 * duty, abs=0.05)
+    assert rises.size == 5 and falls.size == 4
+    assert mismatch.settled(rises, falls) == pytest.approx(0, abs=0.01)
+
+
+def test_duty_swapped_edges():
+    found, _, _ = benchpost.buffer_duty(clock(0.47, invert=True), mismatch.DUTY_CYCLES, mismatch.DUTY_SETTLE_S)
+    assert found == pytest.approx(53.0, abs=0.05)
+
+
+def test_duty_record_too_short():
+    with pytest.raises(ValueError, match="rising edges"):
+        benchpost.buffer_duty(clock(0.5, stop=3.9e-9), mismatch.DUTY_CYCLES, mismatch.DUTY_SETTLE_S)
+
+
+def edges(duties, period=250e-12):
+    rises = np.arange(len(duties) + 1) * period
+    return rises, rises[:-1] + np.array(duties) / 100 * period
+
+
+def test_settled_drift_sign_and_limit():
+    assert mismatch.settled(*edges([50.0, 50.02, 50.06, 50.08])) == pytest.approx(0.06)
+    assert mismatch.settled(*edges([50.08, 50.06, 50.02, 50.0])) == pytest.approx(-0.06)
+    with pytest.raises(ValueError, match="moves"):
+        mismatch.settled(*edges([50.0, 50.0, 50.3, 50.3]))
+    with pytest.raises(ValueError, match="cycles"):
+        mismatch.settled(*edges([50.0]))
+
+
+def test_worst_duty_both_orders():
+    assert mismatch.worst_duty({1: 48.0, 2: 52.5}) == (2, 52.5)
+    assert mismatch.worst_duty({1: 52.5, 2: 48.0}) == (1, 52.5)
+    assert mismatch.worst_duty({1: 47.2, 2: 52.5}) == (1, 47.2)
+    assert mismatch.worst_duty({5: 52.5, 2: 47.2}) == (2, 47.2)
+    with pytest.raises(ValueError):
+        mismatch.worst_duty({})
+
+
+# threshold check and offsets
+
+def transfer(shift=0.0, slope=0.028):
+    gate = np.linspace(0.0, 0.7, 701)
+    return gate, 1e-8 * np.exp((gate + shift) / slope) / (1 + np.exp((gate + shift - 0.25) / 0.05))
+
+
+def test_threshold_shift_known():
+    gate, reference = transfer()
+    _, stronger = transfer(0.010)
+    assert mismatch.threshold_shift(gate, reference, stronger) == pytest.approx(-0.010, abs=2e-5)
+    assert mismatch.threshold_shift(gate, stronger, reference) == pytest.approx(0.010, abs=2e-5)
+    assert mismatch.threshold_shift(gate, -reference, -stronger) == pytest.approx(-0.010, abs=2e-5)
+
+
+def test_threshold_shift_out_of_range():
+    gate, reference = transfer()
+    with pytest.raises(ValueError, match="does not rise through"):
+        mismatch.threshold_shift(gate, reference, reference, current=1.0)
+    with pytest.raises(ValueError, match="same"):
+        mismatch.threshold_shift(gate[:-1], reference, reference)
+
+
+def test_offsets_referred_to_vctrl():
+    # 16 mV more vreg at a gain of 0.8 is 20 mV more vctrl
+    assert mismatch.vctrl_offsets([0.436, 0.404], 0.42, 0.8) == pytest.approx([0.020, -0.020])
+    with pytest.raises(ValueError, match="gain"):
+        mismatch.vctrl_offsets([0.43], 0.42, -0.8)
+
+
+def test_gain_known():
+    vctrl = np.linspace(0.33, 0.37, 9)
+    assert mismatch.gain(vctrl, 0.1 + 0.82 * vctrl) == pytest.approx(0.82)
+    with pytest.raises(ValueError):
+        mismatch.gain([0.35, 0.36], [0.4, 0.41])
+
+
+def test_offset_sigma_about_the_nominal():
+    offsets = np.array([0.01, -0.01, 0.03, -0.03])
+    assert mismatch.offset_statistics(offsets, 0.0) == pytest.approx(np.sqrt(5) * 0.01)
+    assert mismatch.offset_statistics(offsets + 0.004, 0.004) == pytest.approx(np.sqrt(5) * 0.01)
+
+    # A shifted mean counts
+    assert mismatch.offset_statistics([0.02, 0.02, 0.02], 0.0) == pytest.approx(0.02)
+    with pytest.raises(ValueError):
+        mismatch.offset_statistics([0.01, np.nan], 0.0)
+    with pytest.raises(ValueError):
+        mismatch.offset_statistics([0.01], 0.0)
+
+
+# ngspice output
+
+PRINTOUT = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+v(vreg) = 4.3550285734e-01
+v(vcm) = 3.4814161624e-01
+ibias_end           =  1.013559e-05 from=  2.500000e-06 to=  3.000000e-06
+"""
+
+
+def test_read_printed():
+    values = mismatch.read_printed(PRINTOUT, ["v(vreg)", "v(vcm)", "ibias_end"])
+    assert values == {"v(vreg)": 0.43550285734, "v(vcm)": 0.34814161624, "ibias_end": 1.013559e-05}
+
+
+@pytest.mark.parametrize("text, message", [
+    (PRINTOUT.replace("v(vcm) = 3.4814161624e-01\n", ""), "no value printed for v\\(vcm\\)"),
+    (PRINTOUT.replace("3.4814161624e-01", "3.48x"), "not a finite number"),
+    (PRINTOUT.replace("3.4814161624e-01", "nan"), "not a finite number"),
+    (PRINTOUT + "v(vreg) = 0.1\n", "printed twice"),
+    ("", "no value printed"),
+])
+def test_read_printed_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        mismatch.read_printed(text, ["v(vreg)", "v(vcm)", "ibias_end"])
+
+
+def test_bench_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="not set"):
+        mismatch.main(["duty"])
