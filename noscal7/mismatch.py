@@ -41,7 +41,8 @@ GAIN_SPAN_V = 0.02
 GAIN_STEP_V = 0.005
 
 # Bias start-up from a supply ramp, with 180 Ohm (about 2.4 mA) in place of the ring. The operating point must find
-# the bias current that the ramp reaches, or it is not the state the chip powers up in.
+# the bias current that the ramp reaches, within 2% of the nominal current, or it is not the state the chip powers up
+# in. The two loads differ, so the current of a starved sample agrees only in absolute terms.
 START_RAMP_US = 1.0
 START_STOP_US = 3.0
 START_LOAD_OHM = 180
@@ -222,7 +223,10 @@ def settled(rises, falls, limit_pct=DUTY_DRIFT_PCT):
 
 
 def threshold_shift(gate, reference, shifted, current=CHECK_CURRENT_A):
-    """Change of |Vgs| at one drain current between two transfer curves (|Vgs| rising, currents in A)."""
+    """Change of |Vgs| at one drain current between two transfer curves (|Vgs| rising, currents in A).
+
+    Each curve is read where it first reaches the current, because leakage gives it a flat floor at low |Vgs|.
+    """
     gate, reference, shifted = (np.abs(np.asarray(values, dtype=float)) for values in (gate, reference, shifted))
     if gate.size < 2 or gate.size != reference.size or gate.size != shifted.size:
         raise ValueError("the transfer curves must have the same two or more points")
@@ -230,9 +234,12 @@ def threshold_shift(gate, reference, shifted, current=CHECK_CURRENT_A):
         raise ValueError("the gate voltage must rise along the curves")
     found = []
     for values in (reference, shifted):
-        if np.any(np.diff(values) <= 0) or not values[0] < current < values[-1]:
-            raise ValueError(f"a transfer curve does not rise through {current:.3g} A")
-        found.append(np.interp(np.log(current), np.log(values), gate))
+        above = np.nonzero(values >= current)[0]
+        if above.size == 0 or above[0] == 0 or np.any(values[above[0]:] < current):
+            raise ValueError(f"a transfer curve does not rise through {current:.3g} A once")
+        index = above[0]
+        low, high = np.log(np.maximum(values[index - 1:index + 1], 1e-30))
+        found.append(gate[index - 1] + (np.log(current) - low) / (high - low) * (gate[index] - gate[index - 1]))
     return float(found[1] - found[0])
 
 
@@ -338,8 +345,8 @@ def library_for(corner, deck_lines):
     return merge(corner.library, extra)
 
 
-def duty_deck(corner, seed):
-    """The buffer testbench for one sample, every transistor drawn, run to DUTY_STOP_NS."""
+def duty_deck(corner, seed, blocks=None, nodeset=""):
+    """The buffer testbench for one sample, run to DUTY_STOP_NS. Every transistor draws unless blocks are named."""
     lines = logical_lines((ROOT / DUTY_DECK).read_text())
     subcircuits = library_for(corner, lines)
     body = [line for line in lines[1:] if not INCLUDE.match(line)]
@@ -348,14 +355,62 @@ def duty_deck(corner, seed):
         raise MismatchFailed(f"{DUTY_DECK} must hold one .tran and write buffer.txt")
     step = body[stops[0]].split()[1]
     body[stops[0]] = f".tran {step} {DUTY_STOP_NS}n"
-    text, body, offsets = sample_netlist(subcircuits, body, subcircuits, True, seed)
-    title = f"* noscal7 buffer duty cycle, mismatch seed {seed}"
+    everything = blocks is None
+    text, body, offsets = sample_netlist(subcircuits, body, subcircuits if everything else blocks, everything, seed)
+    if nodeset:
+        body.insert(stops[0], nodeset)
+    title = f"* noscal7 buffer duty cycle, {'no mismatch' if seed is None else f'mismatch seed {seed}'}"
     return "\n".join([title, f".include {corner.header}", "", text, "", *body, ""]), offsets
 
 
-def duty_sample(corner, seed):
+def read_raw_voltages(path):
+    """Node voltages of one operating point in an ngspice ascii raw file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path}: not an ascii raw file") from None
+    names = [line.split() for line in lines[start:start + count]]
+    numbers = [line.split()[-1] for line in lines[values:values + count]]
+    if len(numbers) != count or any(len(fields) < 3 for fields in names):
+        raise ValueError(f"{path}: {len(numbers)} values for {count} variables")
+    voltages = {}
+    for fields, number in zip(names, numbers):
+        if fields[2] == "voltage":
+            voltages[fields[1]] = float(number)
+    if not voltages or not all(math.isfinite(value) for value in voltages.values()):
+        raise ValueError(f"{path}: no finite node voltage")
+    return voltages
+
+
+def duty_nodeset(corner, blocks=None):
+    """A .nodeset of every node from the operating point of the deck without mismatch.
+
+    With mismatch, gmin and source stepping failed to find the operating point of 7 of 30 samples at ss, so every
+    sample starts its Newton iterations from the circuit without mismatch.
+    """
+    deck, _ = duty_deck(corner, None, blocks)
+    control = ".control\nset filetype=ascii\nop\nwrite nominal.raw\nquit\n.endc\n.end\n"
+    deck = re.sub(r"(?ms)^\.tran\s.*", control, deck)
+    folder = corner.folder / "duty_nominal"
+    simulate(folder, "nominal", deck)
+    try:
+        voltages = read_raw_voltages(folder / "nominal.raw")
+    except ValueError as error:
+        raise MismatchFailed(f"operating point without mismatch: {error}") from None
+    nodes = [(name, value) for name, value in sorted(voltages.items()) if "#" not in name]
+    lines = [f".nodeset v({name[2:-1] if name.startswith('v(') else name})={value:.6g}" for name, value in nodes]
+    return "\n".join(lines)
+
+
+def duty_sample(corner, seed, blocks=None, nodeset=""):
     folder = corner.folder / f"duty_seed_{seed:02d}"
-    deck, offsets = duty_deck(corner, seed)
+    deck, offsets = duty_deck(corner, seed, blocks, nodeset)
     _, seconds = simulate(folder, "buffer", deck)
     path = folder / "buffer.txt"
     if not path.is_file():
@@ -513,10 +568,11 @@ def drawn_sigma(results):
     return counts.pop(), pooled
 
 
-def duty_bench(corner, workers):
+def duty_bench(corner, workers, blocks=None):
     check_delvtrand(corner)
     seeds = range(FIRST_SEED, FIRST_SEED + SAMPLES)
-    results, failures = in_parallel(lambda seed: duty_sample(corner, seed), seeds, workers)
+    nodeset = duty_nodeset(corner, blocks)
+    results, failures = in_parallel(lambda seed: duty_sample(corner, seed, blocks, nodeset), seeds, workers)
     duties = {seed: result["duty"] for seed, result in results.items()}
     for seed in sorted(duties):
         print(f"duty_pct_seed_{seed:02d} = {duties[seed]:.5g}")
@@ -560,7 +616,7 @@ def offset_bench(corner, workers, blocks=OFFSET_BLOCKS):
         raise MismatchFailed("; ".join(failures))
 
     for seed, result in sorted(results.items()) + [("nominal", nominal)]:
-        if abs(result["i(vibias)"] / result["start"] - 1) > START_AGREEMENT:
+        if abs(result["i(vibias)"] - result["start"]) > START_AGREEMENT * nominal["start"]:
             failures.append(f"{seed}: the bias current is {result['i(vibias)'] * 1e6:.4g} uA at the operating point "
                             f"and {result['start'] * 1e6:.4g} uA after the supply ramp")
         if abs(result["v(vctrl)"] - result["v(vcm)"]) > 1e-4:
@@ -609,17 +665,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["duty", "offset"])
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once")
-    parser.add_argument("--blocks", nargs="+", default=list(OFFSET_BLOCKS),
-                        help="blocks whose transistors draw in the offset bench")
+    parser.add_argument("--blocks", nargs="+", help="draw on these blocks only, for a breakdown by hand; by default "
+                        "every transistor of the duty deck and the bias, hold switch and regulator of the offset deck")
     args = parser.parse_args(argv)
     if args.workers < 1:
         parser.error("--workers must be at least 1")
     try:
         corner = Corner(os.environ)
         if args.bench == "duty":
-            duty_bench(corner, args.workers)
+            duty_bench(corner, args.workers, args.blocks)
         else:
-            offset_bench(corner, args.workers, args.blocks)
+            offset_bench(corner, args.workers, args.blocks or OFFSET_BLOCKS)
     except MismatchFailed as error:
         print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
         sys.exit(f"mismatch {args.bench}: {error}")

@@ -212,6 +212,14 @@ def test_threshold_shift_known():
     assert mismatch.threshold_shift(gate, -reference, -stronger) == pytest.approx(-0.010, abs=2e-5)
 
 
+def test_threshold_shift_past_a_leakage_floor():
+    gate, reference = transfer()
+    _, stronger = transfer(0.010)
+    floor = 3e-8
+    assert mismatch.threshold_shift(gate, np.maximum(reference, floor), np.maximum(stronger, floor)) == \
+        pytest.approx(-0.010, abs=2e-5)
+
+
 def test_threshold_shift_out_of_range():
     gate, reference = transfer()
     with pytest.raises(ValueError, match="does not rise through"):
@@ -278,3 +286,11 @@ def test_bench_needs_signoff_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="not set"):
         mismatch.main(["duty"])
+
+
+def test_duty_deck_breakdown_by_block(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
+    _, offsets = mismatch.duty_deck(corner, 7, blocks={"ring", "buffer", "divider"})
+    assert {path.split(".")[0] for path in offsets} == {"xring", "xbuf", "xdiv"}
+    assert len(offsets) == (count_devices("ring") + count_devices("buffer") + 4 * count_devices("divcell")
+                            + count_devices("divider"))
