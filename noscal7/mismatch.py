@@ -35,6 +35,11 @@ DUTY_SETTLE_S = 3e-9
 DUTY_CYCLES = 4
 DUTY_DRIFT_PCT = 0.1
 
+# With mismatch, gmin and source stepping failed to find the operating point of 7 of 30 samples at ss. Every sample
+# now starts from a .nodeset of the circuit without mismatch, and a sample that still fails is retried with its
+# offsets raised from zero in steps, each step starting from the last.
+OP_STEPS = 4
+
 # Offset at mid-rail
 OFFSET_BLOCKS = ("bias", "loopfilter", "ldo")
 GAIN_SPAN_V = 0.02
@@ -121,11 +126,13 @@ def merge(*libraries):
 
 
 def _walk(subcircuits, lines, path, drawn, inside, blocks, offset, emitted, seen):
-    result = []
+    result, control = [], False
     for line in lines:
         body, comment = split_comment(line)
         fields = body.split()
-        if not fields or fields[0][0] in "*.":
+        if fields and fields[0].lower() in (".control", ".endc"):
+            control = fields[0].lower() == ".control"
+        if control or not fields or fields[0][0] in "*.":
             result.append(line)
             continue
         name = fields[0].lower()
@@ -345,7 +352,7 @@ def library_for(corner, deck_lines):
     return merge(corner.library, extra)
 
 
-def duty_deck(corner, seed, blocks=None, nodeset=""):
+def duty_deck(corner, seed, blocks=None, nodeset="", sigma=SIGMA_V):
     """The buffer testbench for one sample, run to DUTY_STOP_NS. Every transistor draws unless blocks are named."""
     lines = logical_lines((ROOT / DUTY_DECK).read_text())
     subcircuits = library_for(corner, lines)
@@ -356,7 +363,8 @@ def duty_deck(corner, seed, blocks=None, nodeset=""):
     step = body[stops[0]].split()[1]
     body[stops[0]] = f".tran {step} {DUTY_STOP_NS}n"
     everything = blocks is None
-    text, body, offsets = sample_netlist(subcircuits, body, subcircuits if everything else blocks, everything, seed)
+    text, body, offsets = sample_netlist(subcircuits, body, subcircuits if everything else blocks, everything, seed,
+                                         sigma)
     if nodeset:
         body.insert(stops[0], nodeset)
     title = f"* noscal7 buffer duty cycle, {'no mismatch' if seed is None else f'mismatch seed {seed}'}"
@@ -388,30 +396,36 @@ def read_raw_voltages(path):
     return voltages
 
 
-def duty_nodeset(corner, blocks=None):
-    """A .nodeset of every node from the operating point of the deck without mismatch.
-
-    With mismatch, gmin and source stepping failed to find the operating point of 7 of 30 samples at ss, so every
-    sample starts its Newton iterations from the circuit without mismatch.
-    """
-    deck, _ = duty_deck(corner, None, blocks)
-    control = ".control\nset filetype=ascii\nop\nwrite nominal.raw\nquit\n.endc\n.end\n"
-    deck = re.sub(r"(?ms)^\.tran\s.*", control, deck)
-    folder = corner.folder / "duty_nominal"
-    simulate(folder, "nominal", deck)
+def operating_point(corner, seed, blocks, folder, nodeset="", sigma=SIGMA_V):
+    """A .nodeset of every node from the operating point of the duty deck."""
+    deck, _ = duty_deck(corner, seed, blocks, nodeset, sigma)
+    control = ".control\nset filetype=ascii\nop\nwrite operating_point.raw\nquit\n.endc\n.end\n"
+    simulate(folder, "operating_point", re.sub(r"(?ms)^\.tran\s.*", control, deck))
     try:
-        voltages = read_raw_voltages(folder / "nominal.raw")
+        voltages = read_raw_voltages(folder / "operating_point.raw")
     except ValueError as error:
-        raise MismatchFailed(f"operating point without mismatch: {error}") from None
+        raise MismatchFailed(f"operating point: {error}") from None
     nodes = [(name, value) for name, value in sorted(voltages.items()) if "#" not in name]
-    lines = [f".nodeset v({name[2:-1] if name.startswith('v(') else name})={value:.6g}" for name, value in nodes]
-    return "\n".join(lines)
+    return "\n".join(f".nodeset v({name[2:-1] if name.startswith('v(') else name})={value:.6g}" for name, value in nodes)
+
+
+def stepped_nodeset(corner, seed, blocks, nodeset, folder):
+    """The sample's operating point, reached by raising its offsets from zero in steps."""
+    for step in range(1, OP_STEPS + 1):
+        nodeset = operating_point(corner, seed, blocks, folder / f"step_{step}", nodeset, SIGMA_V * step / OP_STEPS)
+    return nodeset
 
 
 def duty_sample(corner, seed, blocks=None, nodeset=""):
     folder = corner.folder / f"duty_seed_{seed:02d}"
     deck, offsets = duty_deck(corner, seed, blocks, nodeset)
-    _, seconds = simulate(folder, "buffer", deck)
+    try:
+        _, seconds = simulate(folder, "buffer", deck)
+    except MismatchFailed:
+        if "could not be simulated" not in (folder / "buffer.log").read_text(errors="replace"):
+            raise
+        deck, offsets = duty_deck(corner, seed, blocks, stepped_nodeset(corner, seed, blocks, nodeset, folder))
+        _, seconds = simulate(folder, "buffer", deck)
     path = folder / "buffer.txt"
     if not path.is_file():
         raise MismatchFailed("ngspice wrote no buffer.txt")
@@ -571,7 +585,7 @@ def drawn_sigma(results):
 def duty_bench(corner, workers, blocks=None):
     check_delvtrand(corner)
     seeds = range(FIRST_SEED, FIRST_SEED + SAMPLES)
-    nodeset = duty_nodeset(corner, blocks)
+    nodeset = operating_point(corner, None, blocks, corner.folder / "duty_nominal")
     results, failures = in_parallel(lambda seed: duty_sample(corner, seed, blocks, nodeset), seeds, workers)
     duties = {seed: result["duty"] for seed, result in results.items()}
     for seed in sorted(duties):

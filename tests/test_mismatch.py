@@ -64,6 +64,13 @@ def test_every_transistor_of_the_named_blocks_draws_once():
     assert "Xa in mid vdd 0 pair__xa" in lines
 
 
+def test_control_section_is_left_alone():
+    top = TOP + [".control", "noise v(out) vdd dec 10 1 1g", "xgraph out.txt v(out)", ".endc"]
+    _, lines, drawn, _ = mismatch.rewrite(library(), top, {"pair"}, True, lambda path: 0.001)
+    assert lines[-3:] == top[-3:]
+    assert "ntop" in drawn and len(drawn) == 11
+
+
 def test_top_devices_draw_when_asked():
     _, _, drawn, undrawn = mismatch.rewrite(library(), TOP, set(), True, lambda path: 0.0)
     assert drawn == ["ntop"]
