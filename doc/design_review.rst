@@ -96,9 +96,13 @@ First round
      - The duty-cycle budget summed to exactly 3% and gave mismatch to the merger alone.
      - moderate
      - Self-biased restorer that cancels its own offset, 1.8% systematic plus 1% whole-chain mismatch.
-     - Partly built: the buffer bench, with the ring, LDO and divider, prints ``duty_pct`` (rows ``duty`` and
-       ``duty_wire2x``, 49.9 to 50.9% over every corner). The 30-seed mismatch bench (``duty_mismatch``) is not
-       built yet.
+     - Built: the buffer bench, with the ring, LDO and divider, prints ``duty_pct`` (rows ``duty`` and
+       ``duty_wire2x``, 49.9 to 50.9% over every corner). The mismatch bench ``buffer_mismatch`` runs the same
+       testbench for 30 seeds with 10 mV on every transistor (rows ``duty_mismatch``, ``mismatch_samples`` and
+       ``mismatch_sigma``). Its measured samples read 49.22 to 51.85% at tt, 49.04 to 51.75% at ss and 48.33 to 52.16% at ff,
+       but it fails at every corner because the bias current collapses in seed 21 (and seed 7 at ff), which starves
+       the regulator and slows the ring below 3 GHz, and at ss seeds 17, 24 and 30 find no operating point
+       (``signoff sim signoff/noscal7.toml buffer_mismatch --corner C``, schematic, design notes, Mismatch).
    * - R10
      - At N = 16 and half the nominal gain the code is 55, and at ff and -40 C it reaches 62 to 70 and raises
        ``cal_fail``.
@@ -258,7 +262,12 @@ tt, ss and ff, and reran short block decks at one corner at a time.
        schematic), and band 31 at vcm + 60 mV reads 2.62 GHz at ff, -40 C (ring testbench with the divider left
        out, which moves no frequency measurably). At ss, 125 C and tt, 25 C (same deck) they read 5.24 and 1.92 GHz and 5.87 and 2.28 GHz. Band steps
        are at most 7.9% and the smallest adjacent overlap exceeds a band step plus 62.5 MHz by 0.49 GHz or more in
-       these runs. The other corners and temperatures of the final bank are not run yet. Mismatch samples of the vcm and LDO input pairs are not built yet.
+       these runs. The other corners and temperatures of the final bank are not run yet. The mismatch bench
+       ``vctrl_offset`` (30 seeds, 10 mV on every transistor of the bias block, hold switch and regulator) reads the
+       offset of vctrl at mid-rail, and the project row ``vctrl_offset_3sigma`` holds its three sigma to the 60 mV of
+       the offset rows. It reads 122 mV at tt, 155 mV at ss and 112 mV at ff (``signoff sim signoff/noscal7.toml
+       vctrl_offset --corner C``, schematic), so the cover is not shown under mismatch. The cause is in the bias
+       block's current and the offsets of the vcm buffer and the regulator's input pairs (design notes, Mismatch).
    * - L7
      - The ``meas ... when ... cross=N td=`` lines inside the loops of the ring and buffer benches had no upper
        bound, so a stalled or slow level took its edges from the next one and a failed measure kept the previous

@@ -320,20 +320,18 @@ class Corner:
 
 
 def simulate(folder, name, text):
-    """Run one deck in its folder and return its log and CPU seconds. A failed or aborted run raises."""
+    """Run one deck in its folder and return its log. A failed or aborted run raises."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
     faults = [match.group(0).strip() for match in loop.SPICE_ERRORS.finditer(output)]
-    if process.returncode != 0 or faults:
-        raise MismatchFailed(f"{name}: ngspice exit {process.returncode}, {faults[:2]}; see {log}")
-    return output, usage.ru_utime + usage.ru_stime
+    if done.returncode != 0 or faults:
+        raise MismatchFailed(f"{name}: ngspice exit {done.returncode}, {faults[:2]}; see {log}")
+    return output
 
 
 def library_for(corner, deck_lines):
@@ -420,12 +418,12 @@ def duty_sample(corner, seed, blocks=None, nodeset=""):
     folder = corner.folder / f"duty_seed_{seed:02d}"
     deck, offsets = duty_deck(corner, seed, blocks, nodeset)
     try:
-        _, seconds = simulate(folder, "buffer", deck)
+        simulate(folder, "buffer", deck)
     except MismatchFailed:
         if "could not be simulated" not in (folder / "buffer.log").read_text(errors="replace"):
             raise
         deck, offsets = duty_deck(corner, seed, blocks, stepped_nodeset(corner, seed, blocks, nodeset, folder))
-        _, seconds = simulate(folder, "buffer", deck)
+        simulate(folder, "buffer", deck)
     path = folder / "buffer.txt"
     if not path.is_file():
         raise MismatchFailed("ngspice wrote no buffer.txt")
@@ -436,7 +434,7 @@ def duty_sample(corner, seed, blocks=None, nodeset=""):
     except ValueError as error:
         raise MismatchFailed(str(error)) from None
     frequency = DUTY_CYCLES / (rises[-1] - rises[0])
-    return {"duty": duty, "frequency": frequency, "drift": drift, "cpu": seconds} | summary(offsets)
+    return {"duty": duty, "frequency": frequency, "drift": drift} | summary(offsets)
 
 
 def offset_deck(corner, seed, sweep=False, blocks=OFFSET_BLOCKS):
@@ -470,7 +468,7 @@ def offset_sample(corner, seed, sweep=False, blocks=OFFSET_BLOCKS):
     name = "gain" if sweep else ("nominal" if seed is None else f"seed_{seed:02d}")
     folder = corner.folder / f"offset_{name}"
     deck, offsets = offset_deck(corner, seed, sweep, blocks)
-    output, seconds = simulate(folder, "offset", deck)
+    output = simulate(folder, "offset", deck)
     try:
         values = read_printed(output, ["v(vreg)", "v(vcm)", "v(vctrl)", "i(vibias)"])
     except ValueError as error:
@@ -482,7 +480,7 @@ def offset_sample(corner, seed, sweep=False, blocks=OFFSET_BLOCKS):
             raise MismatchFailed(f"offset gain: {error}") from None
         values["gain"] = gain(wave["v-sweep"], wave["v(vreg)"])
         values["vreg_midrail"] = float(np.interp(corner.vdd / 2, wave["v-sweep"], wave["v(vreg)"]))
-    return values | {"cpu": seconds} | summary(offsets)
+    return values | summary(offsets)
 
 
 def start_deck(corner, seed, blocks=OFFSET_BLOCKS):
@@ -505,9 +503,9 @@ Rload vreg 0 {START_LOAD_OHM}
 def started(corner, seed, blocks=OFFSET_BLOCKS):
     """Bias current into the regulator at the end of a supply ramp, in A."""
     name = "nominal" if seed is None else f"seed_{seed:02d}"
-    output, seconds = simulate(corner.folder / f"start_{name}", "start", start_deck(corner, seed, blocks))
+    output = simulate(corner.folder / f"start_{name}", "start", start_deck(corner, seed, blocks))
     try:
-        return read_printed(output, ["ibias_end", "vcm_end"])["ibias_end"], seconds
+        return read_printed(output, ["ibias_end", "vcm_end"])["ibias_end"]
     except ValueError as error:
         raise MismatchFailed(f"start-up {name}: {error}") from None
 
@@ -530,7 +528,7 @@ def check_delvtrand(corner):
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc Vg 0 {corner.vdd:.4f} 0.001",
               f"wrdata check.txt {saves}", "quit", ".endc", ".end", ""]
     folder = corner.folder / "delvtrand_check"
-    _, seconds = simulate(folder, "check", "\n".join(lines))
+    simulate(folder, "check", "\n".join(lines))
 
     try:
         wave = characterise.read_sweep(folder / "check.txt")
@@ -543,7 +541,6 @@ def check_delvtrand(corner):
         if abs(shift + SIGMA_V) > CHECK_TOLERANCE_V:
             raise MismatchFailed(f"delvtrand of {SIGMA_V * 1e3:g} mV moves |Vgs| of {model} by {shift * 1e3:.3f} mV "
                                  f"at {CHECK_CURRENT_A:g} A, expected {-SIGMA_V * 1e3:g} mV")
-    return seconds
 
 
 # Benches
@@ -613,7 +610,7 @@ def duty_bench(corner, workers, blocks=None):
 
 
 def offset_job(corner, seed, blocks=OFFSET_BLOCKS):
-    current, _ = started(corner, seed, blocks)
+    current = started(corner, seed, blocks)
     return offset_sample(corner, seed, blocks=blocks) | {"start": current}
 
 

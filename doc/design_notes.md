@@ -543,3 +543,33 @@ so the C1 node slewed during each gain phase and the held frequencies spread to 
 class-AB buffer delivers 1.0 mA into C1 at ss and 2.7 mA at ff (characterisation at each corner), so the design
 point now takes 1 mA. The case then reads D = 121 and code 12 and passes. The model bench always uses the measured
 limit of its corner.
+
+## Mismatch
+
+**The constant-gm bias current spreads from 0.1 to 27 uA under mismatch.** In 30 samples of 10 mV sigma on the bias
+block, the current into the regulator ranged from 0.10 to 17.7 uA at tt (10.1 uA without mismatch), 0.13 to 12.1 uA
+at ss and 0.10 to 26.9 uA at ff (vctrl offset bench). The beta multiplier sets its current by the difference of the
+gate-source voltages of `Nref_a` and `Nref_b`, about 78 mV at tt across `Rgm`, and the 1:1 mirror `Nmir_a`/`Nmir_b`
+sets the ratio of the branch currents. Offsets of a few tens of mV on those four devices leave almost no difference
+to work with. In seed 21, `Nref_a` is 19 mV stronger, `Nref_b` 5 mV weaker and `Nmir_a` 28 mV weaker than `Nmir_b`,
+and the only operating point left is the zero-current state, from a supply ramp too. The regulator's tails, which
+mirror this current, then starve. At tt its vreg falls to 0.29 V, and in the buffer testbench the ring runs at
+1.7 GHz and keeps slowing, so that sample has no duty cycle. At ff seed 7 starves as well. The fix belongs in the bias
+block and is not made yet: a larger gate-source difference (a higher ratio and a larger resistor), so that 10 mV is
+a small part of it, and tail currents for the regulator that do not vanish with it.
+
+**The vctrl offset at mid-rail is twice what the cover rows assume.** Three sigma of the offset referred to vctrl is
+122 mV at tt, 155 mV at ss and 112 mV at ff against the 60 mV at which the offset cover rows are read. A breakdown at
+tt with draws on one block at a time (the offset bench with `--blocks`, by hand on the tt run folder) gives a sigma of
+40.0 mV from the bias block, 17.6 mV from the regulator and 0.003 mV from the hold switch. Without the starved seed 21
+the bias block gives 19.9 mV, most of it the vcm buffer's own offset (16 mV sigma of vcm, which moves vreg one for
+one while vctrl is held at vcm), and all three blocks together give 22.4 mV, or 67 mV at three sigma. So even with
+the bias current mended, the vcm buffer and the regulator's input pairs need less offset before the cover rows hold.
+
+**The operating point of the mismatch samples failed at ss.** In 7 of 30 duty-cycle samples at ss, gmin and source
+stepping failed ("trouble with node xldo.tail_ctrl"). More iterations and gmin steps did not help on seed 15. A
+`.nodeset` of every node from the operating point of the same deck without mismatch found 3 of the 7 (seeds 5, 15
+and 16), and left seeds 1, 17, 24 and 30 failing at other nodes. A sample that still fails is now retried with its
+offsets raised from zero in four steps, each operating point starting from the last. That found seed 1 (49.84%),
+but seeds 17, 24 and 30 still fail at the third or fourth step, so the bench fails on them at ss. The tt figures did
+not move with the `.nodeset`.
