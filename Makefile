@@ -6,7 +6,7 @@ BLOCK ?= ring
 PYTHON ?= python3
 SIM_OUT = build/signoff/noscal7.sim.$(1)
 
-.PHONY: setup loop bench test pytest signoff lint cal wire2x datasheet clean
+.PHONY: setup loop bench test pytest signoff lint cal wire2x datasheet crossings clean
 
 setup: build/.setup
 
@@ -67,6 +67,30 @@ cal: setup
 	$(PYTHON) -m noscal7.controller --n $(N) --mode $(MODE) \
 	    $(if $(filter design,$(PARAMETERS)),,--parameters $(or $(PARAMETERS),$(CHARACTERISED))) \
 	    --folder build/cal/$(CORNER)_n$(N)_$(MODE)
+
+# Each block's shortest bench once at the crossings of the ranges, outside CI. A run that exists is kept, so an
+# interrupted sweep picks up where it stopped (rm -r build/crossings to start again). The typical runs come
+# last and serve as the reference column. Run it with -j2.
+CROSSING_BENCHES := model ring ldo buffer bias pump pfd divider loopfilter
+CROSSINGS := slow_cold fast_hot_low_supply slow_passives_low fast_passives_high
+CROSSING_slow_cold := --corner ss --at temp=-40 --at vdd=0.665
+CROSSING_fast_hot_low_supply := --corner ff --at temp=125 --at vdd=0.665
+CROSSING_slow_passives_low := --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8
+CROSSING_fast_passives_high := --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
+CROSSING_typical := --corner tt --at temp=25
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(crossing)/$(bench).status))
+CROSSING_RUNS += $(foreach bench,$(CROSSING_BENCHES),build/crossings/typical/$(bench).status)
+
+crossings: setup $(CROSSING_RUNS)
+	$(PYTHON) -m noscal7.crossings build/crossings doc/crossings.md
+
+# the exit status is kept and the target goes on, because a failed run is a result of the sweep
+build/crossings/%.status:
+	@mkdir -p $(@D)
+	@echo "signoff sim $(CONFIG) $(*F) $(CROSSING_$(*D)) -j 1 --out build/crossings/$*" > build/crossings/$*.command
+	/usr/bin/time -f "%U %S" -o build/crossings/$*.time \
+	    signoff sim $(CONFIG) $(*F) $(CROSSING_$(*D)) -j 1 --out build/crossings/$* > build/crossings/$*.out 2>&1; \
+	    echo $$? > $@
 
 wire2x datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -1,0 +1,111 @@
+import pytest
+
+from noscal7 import crossings
+
+CONFIG = crossings.pathlib.Path(__file__).parent / "cases" / "crossings_config.toml"
+COMMAND = "signoff sim signoff/noscal7.toml buffer --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out x"
+
+
+def lay_run(folder, log, status=0, command=COMMAND, out="Not a sign-off. Schematic of buffer; runs in x/spec"):
+    stem = folder / "slow_cold" / "buffer"
+    run_folder = stem / "spec" / "buffer" / "ss_temp_-40.0_vdd_0.665"
+    run_folder.mkdir(parents=True)
+    stem.with_suffix(".command").write_text(command + "\n")
+    stem.with_suffix(".status").write_text(f"{status}\n")
+    stem.with_suffix(".time").write_text("12.5 0.5\n")
+    stem.with_suffix(".out").write_text(out + "\n")
+    if log is not None:
+        (run_folder / "run.log").write_text("Circuit: * buffer testbench\n" + log)
+
+
+def results(folder, pending=frozenset()):
+    corners, rows = crossings.read_config(CONFIG)
+    [(run, verdicts)] = crossings.evaluate(folder, ["slow_cold"], ["buffer"], corners, rows, pending)
+    return run, {verdict.row.name: verdict for verdict in verdicts}
+
+
+def test_pass_and_rows_that_apply(tmp_path):
+    lay_run(tmp_path, "duty_pct = 5.02e+01\nf_ghz = 3.5\npower_mw = 2.5\n")
+    run, verdicts = results(tmp_path)
+    assert list(verdicts) == ["duty"]
+    assert verdicts["duty"].result == "pass" and verdicts["duty"].value == 50.2
+    assert run.cpu_s == 13.0
+    assert crossings.outcome(run, list(verdicts.values())) == "pass"
+
+
+@pytest.mark.parametrize("duty", [46.9, 53.1])
+def test_miss_on_either_side(tmp_path, duty):
+    lay_run(tmp_path, f"duty_pct = {duty}\n", status=1, out="row duty, missed on the schematic")
+    run, verdicts = results(tmp_path)
+    assert verdicts["duty"].result == "miss" and verdicts["duty"].value == duty
+    assert crossings.outcome(run, list(verdicts.values())) == "miss"
+
+
+@pytest.mark.parametrize("values, expected", [((50.0, 53.5), 53.5), ((53.5, 50.0), 53.5), ((46.5, 52.9), 46.5),
+                                              ((52.9, 46.5), 46.5)])
+def test_worst_of_several_values(tmp_path, values, expected):
+    lay_run(tmp_path, "".join(f"duty_pct = {value}\n" for value in values))
+    _, verdicts = results(tmp_path)
+    assert verdicts["duty"].result == "miss" and verdicts["duty"].value == expected
+
+
+def test_row_at_one_temperature_applies_there_only(tmp_path):
+    lay_run(tmp_path, "duty_pct = 50\nnoise_nv = 3.2\n", command="signoff sim c buffer --corner ss --out x")
+    _, verdicts = results(tmp_path)
+    assert verdicts["noise_hot"].result == "miss" and verdicts["duty"].result == "pass"
+    assert "duty_wire2x" not in verdicts and "power_typical" not in verdicts
+
+
+def test_missing_run_fails(tmp_path):
+    run, verdicts = results(tmp_path)
+    assert run.problems == ["not run"]
+    assert crossings.outcome(run, list(verdicts.values())) == "failed"
+
+
+@pytest.mark.parametrize("log", [None, "", "duty_pct = 5o.2\n", "note: ngspice stopped\n"])
+def test_crash_or_garbled_log_fails(tmp_path, log):
+    lay_run(tmp_path, log, status=1, out="SIGNOFF FAIL")
+    run, verdicts = results(tmp_path)
+    assert crossings.outcome(run, list(verdicts.values())) == "failed"
+    assert verdicts["duty"].result == "failed"
+
+
+def test_figure_not_a_number_fails(tmp_path):
+    lay_run(tmp_path, "duty_pct = nan\nf_ghz = 3.5\n")
+    run, verdicts = results(tmp_path)
+    assert verdicts["duty"].result == "failed"
+    assert crossings.outcome(run, list(verdicts.values())) == "miss"
+
+
+def test_exit_without_a_judged_row_fails(tmp_path):
+    lay_run(tmp_path, "duty_pct = 50\n", status=1, out="ngspice ended early")
+    run, _ = results(tmp_path)
+    assert crossings.outcome(run, []) == "failed"
+    assert "ngspice ended early" in run.problems[0]
+
+
+def test_interrupted_run_fails(tmp_path):
+    lay_run(tmp_path, "duty_pct = 50\n")
+    (tmp_path / "slow_cold" / "buffer.status").unlink()
+    run, verdicts = results(tmp_path)
+    assert crossings.outcome(run, list(verdicts.values())) == "failed"
+
+
+def test_document_keeps_prose(tmp_path):
+    lay_run(tmp_path, "duty_pct = 53.1\n")
+    document = tmp_path / "crossings.md"
+    document.write_text("# Crossings\n\nWhat we found.\n\n" + crossings.MARKER + "\nold table\n")
+    run, verdicts = results(tmp_path)
+    crossings.write(document, crossings.render([(run, list(verdicts.values()))]))
+    text = document.read_text()
+    assert text.startswith("# Crossings\n\nWhat we found.") and "old table" not in text
+    assert "| buffer | miss (duty) |" in text and "| duty | 47 to 53 | 53.1 % | miss |" in text
+
+
+def test_pending_row_still_misses(tmp_path):
+    lay_run(tmp_path, "duty_pct = 53.1\n")
+    pending = tmp_path / "pending"
+    pending.write_text("# open rows\nnoscal7:spec:duty   53.1 % at ss\ncrossing_runs   not run yet\n")
+    run, verdicts = results(tmp_path, crossings.read_pending(pending))
+    assert verdicts["duty"].result == "miss" and verdicts["duty"].note == "listed in signoff/pending"
+    assert crossings.outcome(run, list(verdicts.values())) == "miss"
