@@ -84,6 +84,22 @@ CROSSING_RUNS += $(foreach bench,$(CROSSING_BENCHES),build/crossings/typical/$(b
 crossings: setup $(CROSSING_RUNS)
 	$(PYTHON) -m noscal7.crossings build/crossings doc/crossings.md
 
+# signoff refuses res_scale and cap_scale for a testbench whose deck never names them, even where the cells inside
+# use both (the ring's LDO and bias, the buffer, the pump). At the passive crossings those decks are rerun from the
+# copy that signoff wrote at slow and cold, with only the header changed, and with the bench's own post script.
+RERUN_BENCHES := ring buffer pump divider
+RERUN_POST_ring := --post '$(PYTHON) -m noscal7.benchpost ring'
+RERUN_POST_buffer := --post '$(PYTHON) -m noscal7.benchpost buffer'
+RERUNS := $(foreach bench,$(RERUN_BENCHES),$(foreach crossing,slow_passives_low fast_passives_high,\
+    build/crossings/$(crossing)/$(bench).status))
+
+.SECONDEXPANSION:
+$(RERUNS): build/crossings/%.status: | build/crossings/slow_cold/$$(*F).status
+	@echo "$(PYTHON) -m noscal7.crossings rerun build/crossings/slow_cold/$(*F)/spec/$(*F)/ss_temp_-40.0_vdd_0.665" \
+	    "$(CROSSING_$(*D)) --out build/crossings/$* $(RERUN_POST_$(*F))" > build/crossings/$*.command
+	/usr/bin/time -f "%U %S" -o build/crossings/$*.time sh -c "$$(cat build/crossings/$*.command)" \
+	    > build/crossings/$*.out 2>&1; echo $$? > $@
+
 # the exit status is kept and the target goes on, because a failed run is a result of the sweep
 build/crossings/%.status:
 	@mkdir -p $(@D)

@@ -4,9 +4,12 @@ import argparse
 import dataclasses
 import fnmatch
 import math
+import os
 import pathlib
 import re
 import shlex
+import shutil
+import subprocess
 import sys
 import tomllib
 
@@ -59,13 +62,20 @@ class Row:
 
 
 @dataclasses.dataclass
+class Variant:
+    conditions: dict
+    label: str = ""
+    figures: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass
 class Run:
     crossing: str
     bench: str
     command: str = ""
     status: int | None = None
     cpu_s: float | None = None
-    figures: dict = dataclasses.field(default_factory=dict)
+    variants: list = dataclasses.field(default_factory=list)
     problems: list = dataclasses.field(default_factory=list)
 
     @property
@@ -79,6 +89,7 @@ class Verdict:
     result: str
     value: float | None = None
     note: str = ""
+    label: str = ""
 
 
 def read_config(path=CONFIG):
@@ -158,7 +169,23 @@ def parse_figures(text):
     return figures
 
 
-def read_run(folder, crossing, bench):
+def deck_conditions(folder):
+    """Temperature, supply and parameters from the header that signoff wrote into a run folder."""
+    for name in ("run.sp", "header.spice"):
+        path = folder / name
+        if path.is_file():
+            values = {}
+            for line in path.read_text(errors="replace").splitlines()[:40]:
+                if match := re.match(r"\.temp\s+(\S+)", line):
+                    values["temp"] = float(match[1])
+                elif match := re.match(r"\.param\s+(\w+)\s*=\s*([-+.\deE]+)\s*$", line):
+                    values[match[1]] = float(match[2])
+            if "temp" in values and "vdd" in values:
+                return values
+    raise CrossingError(f"{folder}: no deck header with .temp and vdd")
+
+
+def read_run(folder, crossing, bench, expected=None):
     run = Run(crossing, bench)
     stem = folder / crossing / bench
     try:
@@ -176,15 +203,25 @@ def read_run(folder, crossing, bench):
     except (OSError, ValueError):
         pass
 
-    # Figures from the logs of the run itself
-    logs = sorted(stem.glob("spec/*/*/*.log"))
-    for log in logs:
-        for name, values in parse_figures(log.read_text(errors="replace")).items():
-            run.figures.setdefault(name, []).extend(values)
-    if not logs:
-        run.problems.append("no log")
-    elif not run.figures:
-        run.problems.append("the bench printed no figure")
+    # One variant a run folder, figures from its own logs
+    folders = sorted(path for path in stem.glob(f"spec/{bench}/*") if path.is_dir())
+    if not folders:
+        run.problems.append("no run folder")
+    for path in folders:
+        try:
+            variant = Variant(deck_conditions(path))
+        except CrossingError as error:
+            run.problems.append(str(error))
+            continue
+        if expected:
+            variant.label = ", ".join(f"{key} = {value:g}" for key, value in sorted(variant.conditions.items())
+                                      if key in expected and not math.isclose(value, expected[key]))
+        for log in sorted(path.glob("*.log")):
+            for name, values in parse_figures(log.read_text(errors="replace")).items():
+                variant.figures.setdefault(name, []).extend(values)
+        if not variant.figures:
+            run.problems.append(f"{path.name}: the bench printed no figure")
+        run.variants.append(variant)
 
     # signoff's own words on a run that could not be judged
     try:
@@ -215,27 +252,27 @@ def worst(row, values):
     return max(values, key=excess)
 
 
-def judge(row, run):
+def judge(row, run, variant):
     if run.failed:
-        return Verdict(row, "failed", note=run.problems[0])
-    values = run.figures.get(row.figure)
+        return Verdict(row, "failed", note=run.problems[0], label=variant.label)
+    values = variant.figures.get(row.figure)
     if not values:
-        return Verdict(row, "failed", note=f"{row.figure} not printed")
+        return Verdict(row, "failed", note=f"{row.figure} not printed", label=variant.label)
     value = worst(row, values)
     if math.isnan(value):
-        return Verdict(row, "failed", note=f"{row.figure} is not a number")
+        return Verdict(row, "failed", note=f"{row.figure} is not a number", label=variant.label)
     low = row.minimum is not None and value < row.minimum
     high = row.maximum is not None and value > row.maximum
     if low or high:
-        return Verdict(row, "stretch miss" if row.stretch else "miss", value)
-    return Verdict(row, "pass", value)
+        return Verdict(row, "stretch miss" if row.stretch else "miss", value, label=variant.label)
+    return Verdict(row, "pass", value, label=variant.label)
 
 
-def key_figures(run):
+def key_figures(bench, variant):
     shown = {}
-    for pattern in KEY_FIGURES.get(run.bench, []):
-        for name in sorted(name for name in run.figures if fnmatch.fnmatchcase(name, pattern)):
-            values = run.figures[name]
+    for pattern in KEY_FIGURES.get(bench, []):
+        for name in sorted(name for name in variant.figures if fnmatch.fnmatchcase(name, pattern)):
+            values = variant.figures[name]
             shown[name] = values[0] if len(values) == 1 else (min(values), max(values))
     return shown
 
@@ -266,18 +303,27 @@ def evaluate(folder, crossings, benches, corners, rows, pending=frozenset()):
     results = []
     for crossing in crossings:
         for bench in benches:
-            run = read_run(folder, crossing, bench)
+            expected, corner = None, None
+            try:
+                command = (folder / crossing / f"{bench}.command").read_text()
+                corner, expected = conditions(command, corners)
+            except OSError:
+                pass
+            except CrossingError as error:
+                run = read_run(folder, crossing, bench)
+                run.problems.append(str(error))
+                results.append((run, []))
+                continue
+            run = read_run(folder, crossing, bench, expected)
             verdicts = []
-            if run.command:
-                try:
-                    corner, values = conditions(run.command, corners)
-                except CrossingError as error:
-                    run.problems.append(str(error))
-                    corner, values = None, {}
-                verdicts = [judge(row, run) for row in rows if applies(row, bench, corner, values)]
-                for verdict in verdicts:
-                    if verdict.result != "pass" and verdict.row.name in pending:
-                        verdict.note = "; ".join(filter(None, [verdict.note, "listed in signoff/pending"]))
+            for variant in run.variants or ([Variant(expected or {})] if run.command else []):
+                verdicts += [judge(row, run, variant) for row in rows
+                             if applies(row, bench, corner, variant.conditions)]
+            if run.variants and not any(variant.label == "" for variant in run.variants):
+                run.problems.append("no run at the crossing's own conditions")
+            for verdict in verdicts:
+                if verdict.result != "pass" and verdict.row.name in pending:
+                    verdict.note = "; ".join(filter(None, [verdict.note, "listed in signoff/pending"]))
             results.append((run, verdicts))
     return results
 
@@ -305,8 +351,8 @@ def render(results):
         for crossing in crossings:
             run, verdicts = by_key[(crossing, bench)]
             word = outcome(run, verdicts)
-            misses = [verdict.row.name for verdict in verdicts
-                      if verdict.result in ("miss", "failed") and not verdict.row.stretch]
+            misses = list(dict.fromkeys(verdict.row.name for verdict in verdicts
+                                        if verdict.result in ("miss", "failed") and not verdict.row.stretch))
             cells.append(word + (f" ({', '.join(misses)})" if misses and not run.failed else ""))
         lines.append(f"| {bench} | " + " | ".join(cells) + " |")
     lines += ["", "A bench marked ran has no row at that crossing, and its key figures below show whether it works.",
@@ -328,15 +374,18 @@ def render(results):
             if verdicts:
                 lines += ["| Row | Limit | Figure | Result |", "|---|---|---|---|"]
                 for verdict in verdicts:
+                    name = verdict.row.name + (f" ({verdict.label})" if verdict.label else "")
                     value = "none" if verdict.value is None else f"{verdict.value:.4g} {verdict.row.unit}".strip()
                     result = verdict.result + (f" ({verdict.note})" if verdict.note else "")
-                    lines.append(f"| {verdict.row.name} | {limit_text(verdict.row)} | {value} | {result} |")
+                    lines.append(f"| {name} | {limit_text(verdict.row)} | {value} | {result} |")
                 lines.append("")
-            shown = key_figures(run)
-            if shown:
-                lines.append("Key figures: " + ", ".join(f"{name} = {number_text(value)}"
-                                                         for name, value in shown.items()) + ".")
-                lines.append("")
+            for variant in run.variants:
+                shown = key_figures(bench, variant)
+                if shown:
+                    where = f" with {variant.label}" if variant.label else ""
+                    lines.append(f"Key figures{where}: " + ", ".join(f"{name} = {number_text(value)}"
+                                                                     for name, value in shown.items()) + ".")
+                    lines.append("")
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -348,7 +397,84 @@ def write(document, generated):
     document.write_text(prose + generated)
 
 
+def rewrite_header(text, process, values):
+    """The deck with its model file, temperature, supply and parameters set anew; every one must be found."""
+    found = set()
+
+    def model(match):
+        found.add("model")
+        return f"{match[1]}7nm_{process.upper()}.pm"
+
+    text = re.sub(r"(?m)^(\.include\s+\S*/)7nm_[A-Z]+\.pm", model, text)
+    for key, value in values.items():
+        pattern = r"(?m)^\.temp\s+\S+\s*$" if key == "temp" else rf"(?m)^\.param\s+{key}\s*=\s*\S+\s*$"
+        replacement = f".temp {value:g}" if key == "temp" else f".param {key}={value:g}"
+        text, count = re.subn(pattern, replacement, text)
+        if count:
+            found.add(key)
+    missing = {"model", *values} - found
+    if missing:
+        raise CrossingError(f"the deck has no line for {', '.join(sorted(missing))}")
+    title = f"* run at {process}, " + ", ".join(f"{key} = {value:g}" for key, value in values.items())
+    return title + "\n" + text.split("\n", 1)[1]
+
+
+def rerun(source, out, command, corners, post):
+    """Run a deck that signoff wrote at other conditions, for a crossing that signoff refuses for that bench."""
+    corner, values = conditions(command, corners)
+    bench = source.parent.name
+    try:
+        text = (source / "run.sp").read_text()
+        spiceinit = (source.parents[2] / "spice" / ".spiceinit").read_text()
+        cells = (source / "cells.spice").read_text()
+    except OSError as error:
+        raise CrossingError(f"{source}: {error.strerror}: {error.filename}") from None
+    numbers = {key: value for key, value in values.items() if key != "process"}
+    folder = out / "spec" / bench / "_".join([corner] + [f"{key}_{numbers[key]:g}" for key in sorted(numbers)])
+    if out.exists():
+        shutil.rmtree(out)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(rewrite_header(text, corners[corner]["process"], numbers))
+    (folder / "cells.spice").write_text(cells)
+    (folder / ".spiceinit").write_text(spiceinit)
+
+    # Deck, then the bench's own post script on the same folder
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status:
+        raise CrossingError(f"ngspice exited with {status}, see {folder / 'run.log'}")
+    if post:
+        with open(folder / "post.log", "w") as log:
+            status = subprocess.run(post, shell=True, stdout=log, stderr=subprocess.STDOUT,
+                                    env=os.environ | {"SIGNOFF_DIR": str(folder.resolve())}).returncode
+        if status:
+            raise CrossingError(f"the post script exited with {status}, see {folder / 'post.log'}")
+
+
 def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv[:1] == ["rerun"]:
+        parser = argparse.ArgumentParser(prog="python3 -m noscal7.crossings rerun",
+                                         description=rerun.__doc__)
+        parser.add_argument("source", type=pathlib.Path, help="run folder that signoff wrote for the bench")
+        parser.add_argument("--corner", required=True)
+        parser.add_argument("--at", action="append", default=[], help="NAME=VALUE, as for signoff sim")
+        parser.add_argument("--out", type=pathlib.Path, required=True)
+        parser.add_argument("--post", default="")
+        parser.add_argument("--config", type=pathlib.Path, default=CONFIG)
+        args = parser.parse_args(argv[1:])
+        command = " ".join(["--corner", args.corner] + [f"--at {item}" for item in args.at] + ["--out", "x"])
+        try:
+            corners, _ = read_config(args.config)
+            rerun(args.source, args.out, command, corners, args.post)
+        except CrossingError as error:
+            sys.exit(f"crossings rerun: {error}")
+        return
+    report(argv)
+
+
+def report(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=pathlib.Path, help="folder of the crossing runs, as make crossings leaves it")
     parser.add_argument("document", type=pathlib.Path, help="markdown file to write, prose above the marker is kept")

@@ -6,10 +6,15 @@ CONFIG = crossings.pathlib.Path(__file__).parent / "cases" / "crossings_config.t
 COMMAND = "signoff sim signoff/noscal7.toml buffer --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out x"
 
 
-def lay_run(folder, log, status=0, command=COMMAND, out="Not a sign-off. Schematic of buffer; runs in x/spec"):
+HEADER = "* run at ss\n.include 7nm_SS.pm\n.temp {temp}\n.param vdd=0.665\n.param wire_scale={wire}\n"
+
+
+def lay_run(folder, log, status=0, command=COMMAND, out="Not a sign-off. Schematic of buffer; runs in x/spec",
+            temp=-40.0, wire=1.0, variant="ss_temp_-40.0_vdd_0.665"):
     stem = folder / "slow_cold" / "buffer"
-    run_folder = stem / "spec" / "buffer" / "ss_temp_-40.0_vdd_0.665"
+    run_folder = stem / "spec" / "buffer" / variant
     run_folder.mkdir(parents=True)
+    (run_folder / "run.sp").write_text(HEADER.format(temp=temp, wire=wire))
     stem.with_suffix(".command").write_text(command + "\n")
     stem.with_suffix(".status").write_text(f"{status}\n")
     stem.with_suffix(".time").write_text("12.5 0.5\n")
@@ -50,7 +55,8 @@ def test_worst_of_several_values(tmp_path, values, expected):
 
 
 def test_row_at_one_temperature_applies_there_only(tmp_path):
-    lay_run(tmp_path, "duty_pct = 50\nnoise_nv = 3.2\n", command="signoff sim c buffer --corner ss --out x")
+    lay_run(tmp_path, "duty_pct = 50\nnoise_nv = 3.2\n", command="signoff sim c buffer --corner ss --out x",
+            temp=125.0)
     _, verdicts = results(tmp_path)
     assert verdicts["noise_hot"].result == "miss" and verdicts["duty"].result == "pass"
     assert "duty_wire2x" not in verdicts and "power_typical" not in verdicts
@@ -109,3 +115,34 @@ def test_pending_row_still_misses(tmp_path):
     run, verdicts = results(tmp_path, crossings.read_pending(pending))
     assert verdicts["duty"].result == "miss" and verdicts["duty"].note == "listed in signoff/pending"
     assert crossings.outcome(run, list(verdicts.values())) == "miss"
+
+
+def test_each_variant_judged_on_its_own(tmp_path):
+    lay_run(tmp_path, "duty_pct = 50\n")
+    (tmp_path / "slow_cold" / "buffer" / "spec" / "buffer" / "wide").mkdir()
+    wide = tmp_path / "slow_cold" / "buffer" / "spec" / "buffer" / "wide"
+    (wide / "run.sp").write_text(HEADER.format(temp=-40.0, wire=2.0))
+    (wide / "run.log").write_text("duty_pct = 53.4\n")
+    corners, rows = crossings.read_config(CONFIG)
+    [(run, verdicts)] = crossings.evaluate(tmp_path, ["slow_cold"], ["buffer"], corners, rows)
+    found = {(verdict.row.name, verdict.label): (verdict.result, verdict.value) for verdict in verdicts}
+    assert found == {("duty", ""): ("pass", 50.0), ("duty", "wire_scale = 2"): ("miss", 53.4),
+                     ("duty_wire2x", "wire_scale = 2"): ("miss", 53.4)}
+
+
+def test_run_folder_without_header_fails(tmp_path):
+    lay_run(tmp_path, "duty_pct = 50\n")
+    (tmp_path / "slow_cold" / "buffer" / "spec" / "buffer" / "ss_temp_-40.0_vdd_0.665" / "run.sp").write_text("* x\n")
+    run, verdicts = results(tmp_path)
+    assert crossings.outcome(run, list(verdicts.values())) == "failed"
+
+
+def test_header_rewritten_for_a_rerun():
+    deck = ("* run at ss, 0.665 V, -40 C\n.include /kit/7nm_SS.pm\n.temp -40.0\n.param vdd=0.665\n"
+            ".param res_scale=1.2\n.param cap_scale=1.2\nXring a b ring\n.param vdd=0.665\n.param cap_scale=1.2\n")
+    text = crossings.rewrite_header(deck, "ff", {"temp": 125.0, "vdd": 0.735, "res_scale": 0.8, "cap_scale": 0.8})
+    assert text.splitlines()[1:6] == [".include /kit/7nm_FF.pm", ".temp 125", ".param vdd=0.735",
+                                      ".param res_scale=0.8", ".param cap_scale=0.8"]
+    assert text.count(".param cap_scale=0.8") == 2 and "1.2" not in text and "Xring a b ring" in text
+    with pytest.raises(crossings.CrossingError, match="wire_scale"):
+        crossings.rewrite_header(deck, "ff", {"wire_scale": 2.0})
