@@ -70,7 +70,8 @@ cal: setup
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI. A run that exists is kept, so an
 # interrupted sweep picks up where it stopped (rm -r build/crossings to start again). The typical runs come
-# last and serve as the reference column. Run it with -j2.
+# last and serve as the reference column for the benches without rows. The model and ring testbenches are left out
+# there, because CI runs both at tt. Run it with -j2.
 CROSSING_BENCHES := model ring ldo buffer bias pump pfd divider loopfilter
 CROSSINGS := slow_cold fast_hot_low_supply slow_passives_low fast_passives_high
 CROSSING_slow_cold := --corner ss --at temp=-40 --at vdd=0.665
@@ -79,15 +80,15 @@ CROSSING_slow_passives_low := --corner ss --at temp=125 --at res_scale=0.8 --at 
 CROSSING_fast_passives_high := --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
 CROSSING_typical := --corner tt --at temp=25
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(crossing)/$(bench).status))
-CROSSING_RUNS += $(foreach bench,$(CROSSING_BENCHES),build/crossings/typical/$(bench).status)
+CROSSING_RUNS += $(foreach bench,$(filter-out model ring,$(CROSSING_BENCHES)),build/crossings/typical/$(bench).status)
 
 crossings: setup $(CROSSING_RUNS)
 	$(PYTHON) -m noscal7.crossings build/crossings doc/crossings.md
 
 # signoff refuses res_scale and cap_scale for a testbench whose deck never names them, even where the cells inside
-# use both (the ring's LDO and bias, the buffer, the pump). At the passive crossings those decks are rerun from the
+# use both (the LDO and bias inside the ring testbench, the buffer, the pump, the filter). At the passive crossings those decks are rerun from the
 # copy that signoff wrote at slow and cold, with only the header changed, and with the bench's own post script.
-RERUN_BENCHES := ring buffer pump divider
+RERUN_BENCHES := ring buffer pump pfd divider loopfilter
 RERUN_POST_ring := --post '$(PYTHON) -m noscal7.benchpost ring'
 RERUN_POST_buffer := --post '$(PYTHON) -m noscal7.benchpost buffer'
 RERUNS := $(foreach bench,$(RERUN_BENCHES),$(foreach crossing,slow_passives_low fast_passives_high,\

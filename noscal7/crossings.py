@@ -39,7 +39,7 @@ KEY_FIGURES = {
     "pump": ["i_lsb_ua", "mismatch_pct", "net_charge_fc", "power_uw"],
     "pfd": ["reset_pulse_ps", "pfd_delay_ps", "offset_check_ps", "pump_charge_0_fc", "dead_zone_ps",
             "ovr_up_ok", "ovr_dn_ok"],
-    "divider": ["ratio_error_max_*", "delay_ps", "fcnt_ratio", "fcnt_duty_pct", "power_uw"],
+    "divider": ["ratio_n*", "ratio_error_max_*", "delay_ps", "fcnt_ratio", "fcnt_duty_pct", "power_uw"],
     "loopfilter": ["switch_ron_ohm", "c1_step_uv", "c1_droop_high_uv", "c1_droop_low_uv"],
 }
 
@@ -350,7 +350,7 @@ def render(results):
         cells = []
         for crossing in crossings:
             run, verdicts = by_key[(crossing, bench)]
-            word = outcome(run, verdicts)
+            word = "failed, not run" if run.problems == ["not run"] else outcome(run, verdicts)
             misses = list(dict.fromkeys(verdict.row.name for verdict in verdicts
                                         if verdict.result in ("miss", "failed") and not verdict.row.stretch))
             cells.append(word + (f" ({', '.join(misses)})" if misses and not run.failed else ""))

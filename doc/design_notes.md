@@ -543,3 +543,18 @@ so the C1 node slewed during each gain phase and the held frequencies spread to 
 class-AB buffer delivers 1.0 mA into C1 at ss and 2.7 mA at ff (characterisation at each corner), so the design
 point now takes 1 mA. The case then reads D = 121 and code 12 and passes. The model bench always uses the measured
 limit of its corner.
+
+## Crossings
+
+**LDO noise rose with the passives low.** At ss and 125 C with resistors and capacitors at 0.8 (0.665 V), the noise
+referred to vctrl read 10.56, 4.90 and 3.18 nV/rtHz at 1, 3 and 10 MHz, against 6.40, 3.65 and 3.13 at the ss corner,
+where the passives sit at 1.2 (`make crossings`, ldo testbench). The 1 MHz figure grew by 1.65. A single pole on the
+vcm input predicts 1.61 when the 2 kOhm and 100 pF filter drops from 1.44 to 0.64 of its nominal 200 ns (its corner
+moves from 0.55 to 1.24 MHz), so we read the rise as the bias block's vcm noise passing the filter. The slow and
+cold run backs this up. Its second ldo variant changes only the capacitors (1.2 to 0.8) at the same 6.65 uA of bias
+current, and the 1 MHz figure rose from 3.57 to 4.53 nV/rtHz, by 1.27 against 1.32 predicted. At 10 MHz the
+figure hardly moved, because the amplifier's own noise dominates there. The rows were already open, and this is now
+their worst case. Scaling the filter up can't fix it, because the band search reads vreg at vcm 640 ns after reset.
+We think the fix is the one named under LDO, a quieter vcm from the bias block, or a filter whose resistor is
+shorted during the cold start and released before the first band trial, so that its time constant can grow several
+times. Neither was tried.
