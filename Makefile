@@ -79,15 +79,18 @@ CROSSING_fast_hot_low_supply := --corner ff --at temp=125 --at vdd=0.665
 CROSSING_slow_passives_low := --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8
 CROSSING_fast_passives_high := --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2
 CROSSING_typical := --corner tt --at temp=25
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(crossing)/$(bench).status))
-CROSSING_RUNS += $(foreach bench,$(filter-out model ring,$(CROSSING_BENCHES)),build/crossings/typical/$(bench).status)
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),\
+    build/crossings/$(crossing)/$(bench).status))
+CROSSING_RUNS += $(foreach bench,$(filter-out model ring,$(CROSSING_BENCHES)),\
+    build/crossings/typical/$(bench).status)
 
 crossings: setup $(CROSSING_RUNS)
 	$(PYTHON) -m noscal7.crossings build/crossings doc/crossings.md
 
 # signoff refuses res_scale and cap_scale for a testbench whose deck never names them, even where the cells inside
-# use both (the LDO and bias inside the ring testbench, the buffer, the pump, the filter). At the passive crossings those decks are rerun from the
-# copy that signoff wrote at slow and cold, with only the header changed, and with the bench's own post script.
+# use both (the LDO and bias in the ring testbench, the buffer, the pump, the filter). At the passive crossings
+# those decks are rerun from the copy that signoff wrote at slow and cold, with only the header changed, and with
+# the bench's own post script.
 RERUN_BENCHES := ring buffer pump pfd divider loopfilter
 RERUN_POST_ring := --post '$(PYTHON) -m noscal7.benchpost ring'
 RERUN_POST_buffer := --post '$(PYTHON) -m noscal7.benchpost buffer'

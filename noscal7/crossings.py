@@ -217,8 +217,14 @@ def read_run(folder, crossing, bench, expected=None):
             variant.label = ", ".join(f"{key} = {value:g}" for key, value in sorted(variant.conditions.items())
                                       if key in expected and not math.isclose(value, expected[key]))
         for log in sorted(path.glob("*.log")):
-            for name, values in parse_figures(log.read_text(errors="replace")).items():
+            text = log.read_text(errors="replace")
+            for name, values in parse_figures(text).items():
                 variant.figures.setdefault(name, []).extend(values)
+
+            # ngspice can exit 0 after an error, so the log itself is searched
+            for line in text.splitlines():
+                if re.match(r"\s*(error|fatal)\b", line, re.I):
+                    run.problems.append(f"{path.name}/{log.name}: {line.strip()}")
         if not variant.figures:
             run.problems.append(f"{path.name}: the bench printed no figure")
         run.variants.append(variant)
@@ -440,7 +446,8 @@ def rerun(source, out, command, corners, post):
 
     # Deck, then the bench's own post script on the same folder
     with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
     if status:
         raise CrossingError(f"ngspice exited with {status}, see {folder / 'run.log'}")
     if post:

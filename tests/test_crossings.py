@@ -68,7 +68,8 @@ def test_missing_run_fails(tmp_path):
     assert crossings.outcome(run, list(verdicts.values())) == "failed"
 
 
-@pytest.mark.parametrize("log", [None, "", "duty_pct = 5o.2\n", "note: ngspice stopped\n"])
+@pytest.mark.parametrize("log", [None, "", "duty_pct = 5o.2\n", "note: ngspice stopped\n",
+                                 "Error: no such vector v(n9)\nduty_pct = 50\n"])
 def test_crash_or_garbled_log_fails(tmp_path, log):
     lay_run(tmp_path, log, status=1, out="SIGNOFF FAIL")
     run, verdicts = results(tmp_path)
@@ -146,3 +147,10 @@ def test_header_rewritten_for_a_rerun():
     assert text.count(".param cap_scale=0.8") == 2 and "1.2" not in text and "Xring a b ring" in text
     with pytest.raises(crossings.CrossingError, match="wire_scale"):
         crossings.rewrite_header(deck, "ff", {"wire_scale": 2.0})
+
+
+def test_error_in_a_log_fails_despite_exit_zero(tmp_path):
+    lay_run(tmp_path, "Error: no such vector v(n9)\nduty_pct = 50\n")
+    run, verdicts = results(tmp_path)
+    assert crossings.outcome(run, list(verdicts.values())) == "failed"
+    assert "no such vector" in run.problems[0]

@@ -558,3 +558,11 @@ their worst case. Scaling the filter up can't fix it, because the band search re
 We think the fix is the one named under LDO, a quieter vcm from the bias block, or a filter whose resistor is
 shorted during the cold start and released before the first band trial, so that its time constant can grow several
 times. Neither was tried.
+
+**Kvco at the crossings stayed inside the open rows' range.** The slow and cold run is the ss corner's own -40 C
+case and reads the same 13.27 GHz/V at the 4.0 GHz lock band (band 7 rises 15 GHz/V just below vcm). At ff and
+125 C at 0.665 V the 3.0 GHz lock band reads 4.90 GHz/V, better than the 4.12 at 0.735 V, and at ss and 125 C with
+the passives at 0.8 it reads 5.50 against 5.60 with them at 1.2. In the fast and hot run band 17's swing at n1 rises
+from 0.35 to 0.44 V over vcm +/- 60 mV while its frequency rises only from 2.73 to 3.29 GHz, so the low gain is the
+hot ring's own, and the LDO's gain of about 0.8 adds nothing to it. The fix stays with the Kvco rows (a band bank
+with finer steps at the low end, or a regulator gain that rises with temperature).
