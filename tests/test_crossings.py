@@ -154,3 +154,10 @@ def test_error_in_a_log_fails_despite_exit_zero(tmp_path):
     run, verdicts = results(tmp_path)
     assert crossings.outcome(run, list(verdicts.values())) == "failed"
     assert "no such vector" in run.problems[0]
+
+
+def test_missing_reference_run_is_not_a_crossing_failure():
+    missing = crossings.Run("typical", "ring", problems=["not run"])
+    assert crossings.summary_word(missing, []) == "not run"
+    missing.crossing = "slow_cold"
+    assert crossings.summary_word(missing, []) == "failed, not run"
