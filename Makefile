@@ -99,6 +99,7 @@ RERUNS := $(foreach bench,$(RERUN_BENCHES),$(foreach crossing,slow_passives_low 
 
 .SECONDEXPANSION:
 $(RERUNS): build/crossings/%.status: | build/crossings/slow_cold/$$(*F).status
+	@mkdir -p $(@D)
 	@echo "$(PYTHON) -m noscal7.crossings rerun build/crossings/slow_cold/$(*F)/spec/$(*F)/ss_temp_-40.0_vdd_0.665" \
 	    "$(CROSSING_$(*D)) --out build/crossings/$* $(RERUN_POST_$(*F))" > build/crossings/$*.command
 	/usr/bin/time -f "%U %S" -o build/crossings/$*.time sh -c "$$(cat build/crossings/$*.command)" \

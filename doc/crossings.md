@@ -15,8 +15,8 @@ at four crossings that no corner covers. These runs are outside CI.
 The rows of the ring, buffer and bias testbenches already sweep the temperature at every corner, so for those three
 the slow and cold crossing repeats a case that CI runs (ss at -40 C at its own 0.665 V), and the fast and hot
 crossing differs from CI's ff at 125 C only in the supply. The typical corner at 25 C runs with them as a reference
-column. Wire loads stay at 1x except where a row asks for
-2x (see below).
+column for the testbenches that have no rows. The model and ring testbenches are left out of that column, because
+CI runs both at tt. Wire loads stay at 1x except where a row asks for 2x (see below).
 
 ## Running them
 
@@ -27,7 +27,9 @@ make -j2 crossings
 Each run is one `signoff sim` call with `--corner` and `--at` overrides and its own `--out` folder under
 `build/crossings/CROSSING/BENCH`. The overrides reach the deck, and we checked this in the headers that signoff
 writes (`.temp`, `.param vdd` and the scale parameters) and in the `SIGNOFF_*` variables that the model bench reads.
-A run that exists is kept, so the target picks up where an interrupted sweep stopped. When the runs are done,
+A run that exists is kept, so the target picks up where an interrupted sweep stopped. The whole sweep took
+3.8 CPU hours (13,795 s), a little over two hours on two cores. The longest runs were the ring testbench at ff and
+125 C with its doubled-wire variant (1173 s) and the model bench (401 to 776 s a crossing). When the runs are done,
 `python3 -m noscal7.crossings build/crossings doc/crossings.md` rewrites the part of this file below the marker
 from the run folders.
 
@@ -40,25 +42,28 @@ missing or not a number fails too. Rows already open in `signoff/pending` are ma
 misses.
 
 Note that `signoff sim` adds the variants that the bench's own rows ask for. The ring and buffer testbenches also
-run with doubled wire loads at -40 and 125 C, and the ldo testbench runs a second time at resistors 1.2 and
-capacitors 0.8. These variants are labelled in the tables.
+run with doubled wire loads at -40 and 125 C, and where the crossing leaves the passives alone the ldo testbench
+runs a second time at resistors 1.2 and capacitors 0.8. These variants are labelled in the tables.
 
-The ring and buffer testbenches cannot run at the two passive crossings. Their decks never use `{cap_scale}`, and
-signoff refuses an override of a parameter that a deck does not use. In those benches the passives sit only in the
-LDO (its bench runs at every crossing) and in the bias and filter blocks. The model bench's characterisation runs the
-regulator, ring and band bank at the passive crossings with the scaled passives, and its band sweep and tuning
-curves stand in for the ring testbench there.
+Six testbenches (ring, buffer, pump, pfd, divider and loopfilter) cannot go through `signoff sim` at the two passive
+crossings. Their deck text never names `{cap_scale}` or `{res_scale}`, and signoff refuses to override a parameter
+that a deck does not use, even though the cells inside (LDO, bias, buffer, pump, filter) use both. For those twelve
+runs `python3 -m noscal7.crossings rerun` takes the deck that signoff wrote at slow and cold, changes only its
+header (model file, temperature, supply and scale parameters), runs it with signoff's own `.spiceinit` and then
+runs the bench's post script. The decks that signoff writes for one bench at different conditions are otherwise
+identical, which we checked with a diff of the slow and cold and the fast and hot ring decks. A log line that starts
+with `Error` fails a run, because ngspice can exit with 0 after one.
 
 ## What we found
 
 Every block kept working at every crossing that was run. The loop model, characterised from the transistor blocks
 at each crossing, calibrated and locked at N = 12 and 16 with bandwidths of 7.78 to 9.84 MHz, a fixed-code phase
 margin of at least 49.9 degrees and a relock of 3.11 us or less. The divider divided by 12 to 16 at 4.4 GHz, the
-detector showed no dead zone, and the bias rows held (I_LSB*R1 at 0.937 to 1.047 of nominal). Its jitter row fails
-everywhere, because the jitter estimate is not built yet.
+detector showed no dead zone, and the bias rows held (I_LSB*R1 at 0.937 to 1.047 of nominal). The model's jitter row
+fails everywhere, because the jitter estimate is not built yet.
 
-No row that was met at the corners was missed. The misses are rows that are already open, and two of them read
-worse at a crossing than at any corner:
+No row that was met at the corners was missed. The misses are rows that are already open, and the three LDO noise
+rows read worse at a crossing than at any corner:
 
 | Row | Crossing | Figure | Worst at the corners |
 |---|---|---|---|
@@ -81,14 +86,18 @@ saved time step, so both Kvco figures are real. At ss and -40 C band 7 runs 3.04
 vcm and vcm + 60 mV, which is 15 GHz/V below vcm. At ff and 125 C band 17 runs 2.73, 3.05 and 3.29 GHz, with the
 swing at n1 rising from 0.35 to 0.44 V, because the hot fast ring gains little frequency per volt of vreg.
 
+The regulator's loop kept at least 60.3 degrees of phase margin at every crossing. Its dropout at the top of the
+control range reached 96 mV at ff and -40 C with the passives at 1.2, close to the 100 mV that it was designed for,
+with 9.2% overshoot on a 25 mV step.
+
+The pump's UP/DN current mismatch over vcm +/- 0.1 V grows from 0.91% at tt to 3.87% at slow and cold and 4.72% at
+ff and 125 C at 0.665 V. No row covers it, and the model takes the pump's measured tables at each crossing.
+
 At ff and 125 C the hold switch leaks more. The loop filter testbench droops 1.30 mV/us with C1 200 mV above vcm
 (about 65 nA into 50 pF), against 0.55 mV/us at the ss corner. No row covers it, and the model bench at that crossing
 measured -2.2 nA into vctrl near vcm and still met every loop row.
 
-At the passive crossings the ring testbench runs from the deck that signoff wrote at slow and cold, with only the
-header changed (model file, temperature, supply and scale parameters). The decks that signoff writes for the ring at
-different conditions are otherwise identical, as a diff of the slow and cold and the fast and hot decks shows. With
-the passives at 0.8 at ss and 125 C, `kvco_lock_low` reads 5.50 GHz/V against 5.60 at the ss corner, and every
+With the passives at 0.8 at ss and 125 C, `kvco_lock_low` reads 5.50 GHz/V against 5.60 at the ss corner, and every
 other ring row is met. With the passives at 1.2 at ff and -40 C, every ring row is met, Kvco included (6.47 to
 9.53 GHz/V).
 
@@ -98,55 +107,83 @@ other ring row is met. With the passives at 1.2 at ff and -40 C, every ring row 
 
 | Bench | Typical (reference) | Slow and cold | Fast and hot at low supply | Slow transistors, passives low | Fast transistors, passives high |
 |---|---|---|---|---|---|
-| ring | failed, not run | miss (kvco_lock_high) | miss (kvco_lock_low) | failed | failed |
-| ldo | failed, not run | pass | miss (ldo_noise_1mhz, ldo_noise_3mhz) | miss (ldo_noise_1mhz, ldo_noise_3mhz, ldo_noise_10mhz) | pass |
-| buffer | failed, not run | pass | pass | failed | failed |
-| bias | failed, not run | pass | pass | pass | pass |
-| pump | failed, not run | ran | ran | failed | failed |
-| pfd | failed, not run | ran | ran | failed | failed |
-| divider | failed, not run | ran | ran | failed | failed |
-| loopfilter | failed, not run | ran | ran | failed | failed |
-| model | failed, not run | miss (jitter) | miss (jitter) | miss (jitter) | miss (jitter) |
+| ring | not run | miss (kvco_lock_high) | miss (kvco_lock_low) | miss (kvco_lock_low) | pass |
+| ldo | pass | pass | miss (ldo_noise_1mhz, ldo_noise_3mhz) | miss (ldo_noise_1mhz, ldo_noise_3mhz, ldo_noise_10mhz) | pass |
+| buffer | pass | pass | pass | pass | pass |
+| bias | pass | pass | pass | pass | pass |
+| pump | ran | ran | ran | ran | ran |
+| pfd | ran | ran | ran | ran | ran |
+| divider | ran | ran | ran | ran | ran |
+| loopfilter | ran | ran | ran | ran | ran |
+| model | not run | miss (jitter) | miss (jitter) | miss (jitter) | miss (jitter) |
 
 A bench marked ran has no row at that crossing, and its key figures below show whether it works.
 
 ### Typical (reference)
 
-**ring**: failed, CPU time not recorded.
+**ring**: not run.
 
-- not run
+**ldo**: pass, 951 s of CPU.
 
-**ldo**: failed, CPU time not recorded.
+    signoff sim signoff/noscal7.toml ldo --corner tt --at temp=25 -j 1 --out build/crossings/typical/ldo
 
-- not run
+| Row | Limit | Figure | Result |
+|---|---|---|---|
+| ldo_phase_margin (cap_scale = 0.8, res_scale = 1.2) | ≥ 45 | 68.9 deg | pass |
+| ldo_phase_margin | ≥ 45 | 76.22 deg | pass |
 
-**buffer**: failed, CPU time not recorded.
+Key figures with cap_scale = 0.8, res_scale = 1.2: f_mid = 4.289, kvco_ghz_per_v = 9.807, ldo_step_gain = 0.7804, overshoot_pct = 3.303, dropout = 0.08094, ldo_pm_deg = 68.9, ldo_crossover_mhz = 1013, noise_1mhz_nv = 5.685, noise_10mhz_nv = 2.364.
 
-- not run
+Key figures: f_mid = 4.315, kvco_ghz_per_v = 9.635, ldo_step_gain = 0.7741, overshoot_pct = 0.3597, dropout = 0.06511, ldo_pm_deg = 76.22, ldo_crossover_mhz = 816.9, noise_1mhz_nv = 5.129, noise_10mhz_nv = 2.161.
 
-**bias**: failed, CPU time not recorded.
+**buffer**: pass, 169 s of CPU.
 
-- not run
+    signoff sim signoff/noscal7.toml buffer --corner tt --at temp=25 -j 1 --out build/crossings/typical/buffer
 
-**pump**: failed, CPU time not recorded.
+| Row | Limit | Figure | Result |
+|---|---|---|---|
+| duty | 47 to 53 | 50.34 % | pass |
+| duty (wire_scale = 2) | 47 to 53 | 50.42 % | pass |
 
-- not run
+Key figures: duty_pct = 50.34, f_ghz = 3.947, power_mw = 0.1338.
 
-**pfd**: failed, CPU time not recorded.
+Key figures with wire_scale = 2: duty_pct = 50.42, f_ghz = 3.919, power_mw = 0.1445.
 
-- not run
+**bias**: pass, 62 s of CPU.
 
-**divider**: failed, CPU time not recorded.
+    signoff sim signoff/noscal7.toml bias --corner tt --at temp=25 -j 1 --out build/crossings/typical/bias
 
-- not run
+| Row | Limit | Figure | Result |
+|---|---|---|---|
+| vcm_cold_start | ≤ 5 | 0.035 mV | pass |
 
-**loopfilter**: failed, CPU time not recorded.
+Key figures: ibias_pump_ua = 9.988, ibias_ldo_ua = 10.13, vcm_v = 0.3482 to 0.3482, ir1_ratio = 0.9988, vcm_error_first_trial_mv = 0.035, power_uw = 106.9.
 
-- not run
+**pump**: ran, 25 s of CPU.
 
-**model**: failed, CPU time not recorded.
+    signoff sim signoff/noscal7.toml pump --corner tt --at temp=25 -j 1 --out build/crossings/typical/pump
 
-- not run
+Key figures: i_lsb_ua = 1.671, mismatch_pct = 0.9099, net_charge_fc = 0.01528, power_uw = 84.41.
+
+**pfd**: ran, 444 s of CPU.
+
+    signoff sim signoff/noscal7.toml pfd --corner tt --at temp=25 -j 1 --out build/crossings/typical/pfd
+
+Key figures: reset_pulse_ps = 59.38, pfd_delay_ps = 31.43, offset_check_ps = -0.001, pump_charge_0_fc = 0.03569, dead_zone_ps = 0, ovr_up_ok = 1, ovr_dn_ok = 1.
+
+**divider**: ran, 562 s of CPU.
+
+    signoff sim signoff/noscal7.toml divider --corner tt --at temp=25 -j 1 --out build/crossings/typical/divider
+
+Key figures: ratio_n12_f2800 = 12, ratio_n12_f4400 = 12, ratio_n13_f4400 = 13, ratio_n14_f4400 = 14, ratio_n15_f4400 = 15, ratio_n16_f2800 = 16, ratio_n16_f4400 = 16, ratio_n8_f4400 = 8, ratio_error_max_f2800 = 1.6e-05, ratio_error_max_f4400 = 0.000724, delay_ps = 43.83, fcnt_ratio = 16, fcnt_duty_pct = 49.8, power_uw = 16.24.
+
+**loopfilter**: ran, 29 s of CPU.
+
+    signoff sim signoff/noscal7.toml loopfilter --corner tt --at temp=25 -j 1 --out build/crossings/typical/loopfilter
+
+Key figures: switch_ron_ohm = 16.45, c1_step_uv = -1.2, c1_droop_high_uv = 54.7, c1_droop_low_uv = -6.7.
+
+**model**: not run.
 
 ### Slow and cold
 
@@ -238,7 +275,7 @@ Key figures: reset_pulse_ps = 68.5, pfd_delay_ps = 37.4, offset_check_ps = -0.00
 
     signoff sim signoff/noscal7.toml divider --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out build/crossings/slow_cold/divider
 
-Key figures: ratio_error_max_f2800 = 1.6e-05, ratio_error_max_f4400 = 0.000752, delay_ps = 51.35, fcnt_ratio = 16, fcnt_duty_pct = 49.78, power_uw = 13.4.
+Key figures: ratio_n12_f2800 = 12, ratio_n12_f4400 = 12, ratio_n13_f4400 = 13, ratio_n14_f4400 = 14, ratio_n15_f4400 = 15, ratio_n16_f2800 = 16, ratio_n16_f4400 = 16, ratio_n8_f4400 = 8, ratio_error_max_f2800 = 1.6e-05, ratio_error_max_f4400 = 0.000752, delay_ps = 51.35, fcnt_ratio = 16, fcnt_duty_pct = 49.78, power_uw = 13.4.
 
 **loopfilter**: ran, 26 s of CPU.
 
@@ -358,7 +395,7 @@ Key figures: reset_pulse_ps = 58.73, pfd_delay_ps = 30.85, offset_check_ps = -0.
 
     signoff sim signoff/noscal7.toml divider --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/fast_hot_low_supply/divider
 
-Key figures: ratio_error_max_f2800 = 1.6e-05, ratio_error_max_f4400 = 0.000812, delay_ps = 42.22, fcnt_ratio = 16, fcnt_duty_pct = 49.8, power_uw = 16.6.
+Key figures: ratio_n12_f2800 = 12, ratio_n12_f4400 = 12, ratio_n13_f4400 = 13, ratio_n14_f4400 = 14, ratio_n15_f4400 = 15, ratio_n16_f2800 = 16, ratio_n16_f4400 = 16, ratio_n8_f4400 = 8, ratio_error_max_f2800 = 1.6e-05, ratio_error_max_f4400 = 0.000812, delay_ps = 42.22, fcnt_ratio = 16, fcnt_duty_pct = 49.8, power_uw = 16.6.
 
 **loopfilter**: ran, 21 s of CPU.
 
@@ -383,25 +420,24 @@ Key figures: cal_n12_band = 17, cal_n12_code = 38, cal_n12_fail = 0, cal_n16_ban
 
 ### Slow transistors, passives low
 
-**ring**: failed, 1 s of CPU.
+**ring**: miss, 504 s of CPU.
 
-    signoff sim signoff/noscal7.toml ring --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 -j 1 --out build/crossings/slow_passives_low/ring
-
-- no run folder
-- SIGNOFF ERROR: the deck of bench ring never uses {cap_scale}, which this row or its corners set
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/ring/spec/ring/ss_temp_-40.0_vdd_0.665 --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/crossings/slow_passives_low/ring --post 'python3 -m noscal7.benchpost ring'
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| range_low | ≤ 3 | none | failed (no run folder) |
-| range_high | ≥ 4 | none | failed (no run folder) |
-| band_overlap | ≥ 0.001 | none | failed (no run folder) |
-| supply_pushing | ≤ 0.1 | none | failed (no run folder) |
-| midrail_cover_high | ≥ 4.4 | none | failed (no run folder) |
-| midrail_cover_low | ≤ 2.7 | none | failed (no run folder) |
-| midrail_cover_high_offset | ≥ 4.4 | none | failed (no run folder) |
-| midrail_cover_low_offset | ≤ 2.7 | none | failed (no run folder) |
-| kvco_lock_low | ≥ 6 | none | failed (no run folder; listed in signoff/pending) |
-| kvco_lock_high | ≤ 12 | none | failed (no run folder; listed in signoff/pending) |
+| range_low | ≤ 3 | 1.456 GHz | pass |
+| range_high | ≥ 4 | 7.185 GHz | pass |
+| band_overlap | ≥ 0.001 | 0.5718 GHz | pass |
+| supply_pushing | ≤ 0.1 | -0.01967 %/% | pass |
+| midrail_cover_high | ≥ 4.4 | 6.105 GHz | pass |
+| midrail_cover_low | ≤ 2.7 | 1.775 GHz | pass |
+| midrail_cover_high_offset | ≥ 4.4 | 5.386 GHz | pass |
+| midrail_cover_low_offset | ≤ 2.7 | 1.948 GHz | pass |
+| kvco_lock_low | ≥ 6 | 5.5 GHz/V | miss (listed in signoff/pending) |
+| kvco_lock_high | ≤ 12 | 7.19 GHz/V | pass |
+
+Key figures: f_low_ghz = 1.456, f_high_ghz = 7.185, overlap_min_ghz = 0.5718, midrail_low_ghz = 1.775, midrail_high_ghz = 6.105, kvco_lock_min = 5.5, kvco_lock_max = 7.19, pushing_pct_per_pct = -0.01967.
 
 **ldo**: miss, 81 s of CPU.
 
@@ -416,16 +452,15 @@ Key figures: cal_n12_band = 17, cal_n12_code = 38, cal_n12_fail = 0, cal_n16_ban
 
 Key figures: f_mid = 3.764, kvco_ghz_per_v = 6.813, ldo_step_gain = 0.7319, overshoot_pct = 0.07104, dropout = 0.05942, ldo_pm_deg = 89.32, ldo_crossover_mhz = 322.3, noise_1mhz_nv = 10.56, noise_10mhz_nv = 3.176.
 
-**buffer**: failed, 2 s of CPU.
+**buffer**: pass, 83 s of CPU.
 
-    signoff sim signoff/noscal7.toml buffer --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 -j 1 --out build/crossings/slow_passives_low/buffer
-
-- no run folder
-- SIGNOFF ERROR: the deck of bench buffer never uses {cap_scale}, which this row or its corners set
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/buffer/spec/buffer/ss_temp_-40.0_vdd_0.665 --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/crossings/slow_passives_low/buffer --post 'python3 -m noscal7.benchpost buffer'
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| duty | 47 to 53 | none | failed (no run folder) |
+| duty | 47 to 53 | 50.23 % | pass |
+
+Key figures: duty_pct = 50.23, f_ghz = 3.44, power_mw = 0.1069.
 
 **bias**: pass, 58 s of CPU.
 
@@ -438,33 +473,29 @@ Key figures: f_mid = 3.764, kvco_ghz_per_v = 6.813, ldo_step_gain = 0.7319, over
 
 Key figures: ibias_pump_ua = 11.74, ibias_ldo_ua = 10.79, vcm_v = 0.3301 to 0.3301, ir1_ratio = 0.9392, vcm_error_first_trial_mv = 0.0107, power_uw = 105.2.
 
-**pump**: failed, 2 s of CPU.
+**pump**: ran, 24 s of CPU.
 
-    signoff sim signoff/noscal7.toml pump --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 -j 1 --out build/crossings/slow_passives_low/pump
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/pump/spec/pump/ss_temp_-40.0_vdd_0.665 --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/crossings/slow_passives_low/pump
 
-- no run folder
-- SIGNOFF ERROR: the deck of bench pump never uses {cap_scale}, which this row or its corners set
+Key figures: i_lsb_ua = 1.652, mismatch_pct = 2.94, net_charge_fc = 0.01565, power_uw = 79.58.
 
-**pfd**: failed, 2 s of CPU.
+**pfd**: ran, 574 s of CPU.
 
-    signoff sim signoff/noscal7.toml pfd --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 -j 1 --out build/crossings/slow_passives_low/pfd
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/pfd/spec/pfd/ss_temp_-40.0_vdd_0.665 --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/crossings/slow_passives_low/pfd
 
-- no run folder
-- SIGNOFF ERROR: the deck of bench pfd never uses {cap_scale}, which this row or its corners set
+Key figures: reset_pulse_ps = 81.26, pfd_delay_ps = 41.81, offset_check_ps = -0.002, pump_charge_0_fc = 0.1174, dead_zone_ps = 0, ovr_up_ok = 1, ovr_dn_ok = 1.
 
-**divider**: failed, 1 s of CPU.
+**divider**: ran, 537 s of CPU.
 
-    signoff sim signoff/noscal7.toml divider --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 -j 1 --out build/crossings/slow_passives_low/divider
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/divider/spec/divider/ss_temp_-40.0_vdd_0.665 --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/crossings/slow_passives_low/divider
 
-- no run folder
-- SIGNOFF ERROR: the deck of bench divider never uses {cap_scale}, which this row or its corners set
+Key figures: ratio_n12_f2800 = 12, ratio_n12_f4400 = 12, ratio_n13_f4400 = 13, ratio_n14_f4400 = 14, ratio_n15_f4400 = 15, ratio_n16_f2800 = 16, ratio_n16_f4400 = 16, ratio_n8_f4400 = 8, ratio_error_max_f2800 = 1.6e-05, ratio_error_max_f4400 = 0.0009, delay_ps = 60.43, fcnt_ratio = 16, fcnt_duty_pct = 49.71, power_uw = 14.26.
 
-**loopfilter**: failed, 1 s of CPU.
+**loopfilter**: ran, 34 s of CPU.
 
-    signoff sim signoff/noscal7.toml loopfilter --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 -j 1 --out build/crossings/slow_passives_low/loopfilter
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/loopfilter/spec/loopfilter/ss_temp_-40.0_vdd_0.665 --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/crossings/slow_passives_low/loopfilter
 
-- no run folder
-- SIGNOFF ERROR: the deck of bench loopfilter never uses {res_scale}, which this row or its corners set
+Key figures: switch_ron_ohm = 23.62, c1_step_uv = 2.8, c1_droop_high_uv = 874.5, c1_droop_low_uv = 382.3.
 
 **model**: miss, 401 s of CPU.
 
@@ -483,25 +514,24 @@ Key figures: cal_n12_band = 13, cal_n12_code = 36, cal_n12_fail = 0, cal_n16_ban
 
 ### Fast transistors, passives high
 
-**ring**: failed, 2 s of CPU.
+**ring**: pass, 395 s of CPU.
 
-    signoff sim signoff/noscal7.toml ring --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 -j 1 --out build/crossings/fast_passives_high/ring
-
-- no run folder
-- SIGNOFF ERROR: the deck of bench ring never uses {cap_scale}, which this row or its corners set
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/ring/spec/ring/ss_temp_-40.0_vdd_0.665 --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/crossings/fast_passives_high/ring --post 'python3 -m noscal7.benchpost ring'
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| range_low | ≤ 3 | none | failed (no run folder) |
-| range_high | ≥ 4 | none | failed (no run folder) |
-| band_overlap | ≥ 0.001 | none | failed (no run folder) |
-| supply_pushing | ≤ 0.1 | none | failed (no run folder) |
-| midrail_cover_high | ≥ 4.4 | none | failed (no run folder) |
-| midrail_cover_low | ≤ 2.7 | none | failed (no run folder) |
-| midrail_cover_high_offset | ≥ 4.4 | none | failed (no run folder) |
-| midrail_cover_low_offset | ≤ 2.7 | none | failed (no run folder) |
-| kvco_lock_low | ≥ 6 | none | failed (no run folder; listed in signoff/pending) |
-| kvco_lock_high | ≤ 12 | none | failed (no run folder; listed in signoff/pending) |
+| range_low | ≤ 3 | 1.681 GHz | pass |
+| range_high | ≥ 4 | 9.896 GHz | pass |
+| band_overlap | ≥ 0.001 | 1.019 GHz | pass |
+| supply_pushing | ≤ 0.1 | 0.008177 %/% | pass |
+| midrail_cover_high | ≥ 4.4 | 8.224 GHz | pass |
+| midrail_cover_low | ≤ 2.7 | 2.348 GHz | pass |
+| midrail_cover_high_offset | ≥ 4.4 | 6.718 GHz | pass |
+| midrail_cover_low_offset | ≤ 2.7 | 2.602 GHz | pass |
+| kvco_lock_low | ≥ 6 | 6.471 GHz/V | pass |
+| kvco_lock_high | ≤ 12 | 9.534 GHz/V | pass |
+
+Key figures: f_low_ghz = 1.681, f_high_ghz = 9.896, overlap_min_ghz = 1.019, midrail_low_ghz = 2.348, midrail_high_ghz = 8.224, kvco_lock_min = 6.471, kvco_lock_max = 9.534, pushing_pct_per_pct = 0.008177.
 
 **ldo**: pass, 93 s of CPU.
 
@@ -513,16 +543,15 @@ Key figures: cal_n12_band = 13, cal_n12_code = 36, cal_n12_fail = 0, cal_n16_ban
 
 Key figures: f_mid = 5.008, kvco_ghz_per_v = 12.08, ldo_step_gain = 0.8281, overshoot_pct = 9.157, dropout = 0.09642, ldo_pm_deg = 60.33, ldo_crossover_mhz = 1121, noise_1mhz_nv = 3.821, noise_10mhz_nv = 2.097.
 
-**buffer**: failed, 2 s of CPU.
+**buffer**: pass, 85 s of CPU.
 
-    signoff sim signoff/noscal7.toml buffer --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 -j 1 --out build/crossings/fast_passives_high/buffer
-
-- no run folder
-- SIGNOFF ERROR: the deck of bench buffer never uses {cap_scale}, which this row or its corners set
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/buffer/spec/buffer/ss_temp_-40.0_vdd_0.665 --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/crossings/fast_passives_high/buffer --post 'python3 -m noscal7.benchpost buffer'
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| duty | 47 to 53 | none | failed (no run folder) |
+| duty | 47 to 53 | 50.55 % | pass |
+
+Key figures: duty_pct = 50.55, f_ghz = 4.567, power_mw = 0.174.
 
 **bias**: pass, 61 s of CPU.
 
@@ -535,33 +564,29 @@ Key figures: f_mid = 5.008, kvco_ghz_per_v = 12.08, ldo_step_gain = 0.8281, over
 
 Key figures: ibias_pump_ua = 8.725, ibias_ldo_ua = 5.69, vcm_v = 0.3656 to 0.3656, ir1_ratio = 1.047, vcm_error_first_trial_mv = 0.0662, power_uw = 111.5.
 
-**pump**: failed, 2 s of CPU.
+**pump**: ran, 23 s of CPU.
 
-    signoff sim signoff/noscal7.toml pump --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 -j 1 --out build/crossings/fast_passives_high/pump
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/pump/spec/pump/ss_temp_-40.0_vdd_0.665 --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/crossings/fast_passives_high/pump
 
-- no run folder
-- SIGNOFF ERROR: the deck of bench pump never uses {cap_scale}, which this row or its corners set
+Key figures: i_lsb_ua = 1.686, mismatch_pct = 0.9294, net_charge_fc = 0.01986, power_uw = 89.4.
 
-**pfd**: failed, 2 s of CPU.
+**pfd**: ran, 574 s of CPU.
 
-    signoff sim signoff/noscal7.toml pfd --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 -j 1 --out build/crossings/fast_passives_high/pfd
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/pfd/spec/pfd/ss_temp_-40.0_vdd_0.665 --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/crossings/fast_passives_high/pfd
 
-- no run folder
-- SIGNOFF ERROR: the deck of bench pfd never uses {cap_scale}, which this row or its corners set
+Key figures: reset_pulse_ps = 45.27, pfd_delay_ps = 24.39, offset_check_ps = 0.005, pump_charge_0_fc = -0.0141, dead_zone_ps = 0, ovr_up_ok = 1, ovr_dn_ok = 1.
 
-**divider**: failed, 1 s of CPU.
+**divider**: ran, 554 s of CPU.
 
-    signoff sim signoff/noscal7.toml divider --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 -j 1 --out build/crossings/fast_passives_high/divider
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/divider/spec/divider/ss_temp_-40.0_vdd_0.665 --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/crossings/fast_passives_high/divider
 
-- no run folder
-- SIGNOFF ERROR: the deck of bench divider never uses {cap_scale}, which this row or its corners set
+Key figures: ratio_n12_f2800 = 12, ratio_n12_f4400 = 12, ratio_n13_f4400 = 13, ratio_n14_f4400 = 14, ratio_n15_f4400 = 15, ratio_n16_f2800 = 16, ratio_n16_f4400 = 16, ratio_n8_f4400 = 8, ratio_error_max_f2800 = 1.6e-05, ratio_error_max_f4400 = 0.000684, delay_ps = 32.85, fcnt_ratio = 16, fcnt_duty_pct = 49.86, power_uw = 19.37.
 
-**loopfilter**: failed, 2 s of CPU.
+**loopfilter**: ran, 34 s of CPU.
 
-    signoff sim signoff/noscal7.toml loopfilter --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 -j 1 --out build/crossings/fast_passives_high/loopfilter
+    python3 -m noscal7.crossings rerun build/crossings/slow_cold/loopfilter/spec/loopfilter/ss_temp_-40.0_vdd_0.665 --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/crossings/fast_passives_high/loopfilter
 
-- no run folder
-- SIGNOFF ERROR: the deck of bench loopfilter never uses {res_scale}, which this row or its corners set
+Key figures: switch_ron_ohm = 11.01, c1_step_uv = -4, c1_droop_high_uv = 52.9, c1_droop_low_uv = -8.6.
 
 **model**: miss, 776 s of CPU.
 
