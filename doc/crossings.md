@@ -90,7 +90,7 @@ The regulator's loop kept at least 60.3 degrees of phase margin at every crossin
 control range reached 96 mV at ff and -40 C with the passives at 1.2, close to the 100 mV that it was designed for,
 with 9.2% overshoot on a 25 mV step.
 
-The pump's UP/DN current mismatch over vcm +/- 0.1 V grows from 0.91% at tt to 3.87% at slow and cold and 4.72% at
+The pump's UP/DN current mismatch over vdd/2 +/- 0.1 V grows from 0.91% at tt to 3.87% at slow and cold and 4.72% at
 ff and 125 C at 0.665 V. No row covers it, and the model takes the pump's measured tables at each crossing.
 
 At ff and 125 C the hold switch leaks more. The loop filter testbench droops 1.30 mV/us with C1 200 mV above vcm
