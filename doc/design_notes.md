@@ -573,3 +573,26 @@ and 16), and left seeds 1, 17, 24 and 30 failing at other nodes. A sample that s
 offsets raised from zero in four steps, each operating point starting from the last. That found seed 1 (49.84%),
 but seeds 17, 24 and 30 still fail at the third or fourth step, so the bench fails on them at ss. The tt figures did
 not move with the `.nodeset`.
+
+## Crossings
+
+**LDO noise rose with the passives low.** At ss and 125 C with resistors and capacitors at 0.8 (0.665 V), the noise
+referred to vctrl read 10.56, 4.90 and 3.18 nV/rtHz at 1, 3 and 10 MHz, against 6.40, 3.65 and 3.13 at the ss corner,
+where the passives sit at 1.2 (`make crossings`, ldo testbench). The 1 MHz figure grew by 1.65. A single pole on the
+vcm input predicts 1.61 when the 2 kOhm and 100 pF filter drops from 1.44 to 0.64 of its nominal 200 ns (its corner
+moves from 0.55 to 1.24 MHz), so we read the rise as the bias block's vcm noise passing the filter. The slow and
+cold run backs this up. Its second ldo variant changes only the capacitors (1.2 to 0.8) at the same 6.65 uA of bias
+current, and the 1 MHz figure rose from 3.57 to 4.53 nV/rtHz, by 1.27 against 1.32 predicted. At 10 MHz the
+figure hardly moved, because the amplifier's own noise dominates there. The rows were already open, and this is now
+their worst case. Scaling the filter up can't fix it, because the band search reads vreg at vcm 640 ns after reset.
+We think the fix is the one named under LDO, a quieter vcm from the bias block, or a filter whose resistor is
+shorted during the cold start and released before the first band trial, so that its time constant can grow several
+times. Neither was tried.
+
+**Kvco at the crossings stayed inside the open rows' range.** The slow and cold run is the ss corner's own -40 C
+case and reads the same 13.27 GHz/V at the 4.0 GHz lock band (band 7 rises 15 GHz/V just below vcm). At ff and
+125 C at 0.665 V the 3.0 GHz lock band reads 4.90 GHz/V, better than the 4.12 at 0.735 V, and at ss and 125 C with
+the passives at 0.8 it reads 5.50 against 5.60 with them at 1.2. In the fast and hot run band 17's swing at n1 rises
+from 0.35 to 0.44 V over vcm +/- 60 mV while its frequency rises only from 2.73 to 3.29 GHz, so the low gain is the
+hot ring's own, and the LDO's gain of about 0.8 adds nothing to it. The fix stays with the Kvco rows (a band bank
+with finer steps at the low end, or a regulator gain that rises with temperature).
