@@ -68,7 +68,32 @@ cal: setup
 	    $(if $(filter design,$(PARAMETERS)),,--parameters $(or $(PARAMETERS),$(CHARACTERISED))) \
 	    --folder build/cal/$(CORNER)_n$(N)_$(MODE)
 
-wire2x datasheet:
+# doubled wire loads: the benches of the wire2x rows at wire_scale = 2, one run folder a bench and corner, then the
+# margin table against the report of the last signoff run. A run is made again only when a circuit, deck or bench
+# script is newer than its figures; rm -r build/wire2x/RUN to force one.
+REPORT ?= build/signoff/noscal7/report.json
+WIRE2X_RUNS := model_tt model_ss model_ff loop_tt buffer_tt buffer_ss buffer_ff ring_tt ring_ss ring_ff
+WIRE2X_AT_ring := --at temp=-40,125
+WIRE2X_AT_buffer := --at temp=-40,125
+WIRE2X_SOURCES := $(CONFIG) signoff/noscal7.limits.toml $(wildcard spice/*.sp benches/*.sp benches/behavioural/*.sp) \
+	$(filter-out noscal7/margins.py noscal7/plots.py,$(wildcard noscal7/*.py))
+
+wire2x: $(WIRE2X_RUNS:%=build/wire2x/%/spec/values.csv)
+	$(PYTHON) -m noscal7.margins --report $(REPORT) --runs $(WIRE2X_RUNS:%=build/wire2x/%) --out doc/wire2x.md
+
+# A missed row makes signoff sim exit 1, and the table shows the miss, so only a run with no figures stops here.
+build/wire2x/%/spec/values.csv: $(WIRE2X_SOURCES) | build/.setup
+	@mkdir -p build/wire2x
+	signoff sim $(CONFIG) $(word 1,$(subst _, ,$*)) --corner $(word 2,$(subst _, ,$*)) \
+	    $(WIRE2X_AT_$(word 1,$(subst _, ,$*))) --at wire_scale=2 -j 1 --out build/wire2x/$* \
+	    > build/wire2x/$*.log 2>&1 || true
+	@test -f $@ || { echo "make wire2x: no figures from $*, see build/wire2x/$*.log"; exit 1; }
+	@for run in build/wire2x/$*/spec/*/*/; do \
+	    grep -qs '^\.param wire_scale=2' $$run/header.spice $$run/run.sp || \
+	        { echo "make wire2x: $$run was not simulated with wire_scale = 2"; exit 1; }; \
+	done
+
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -597,9 +597,11 @@ def edge_times(time, value, vdd, middles):
     return float(np.mean(lower)), float(np.mean(upper))
 
 
-def detector(corner, vcm, edge, tables, ledger):
-    """Reset pulse and UP/DN skew, the divider edge alternately late and early."""
-    name = "detector"
+def detector(corner, vcm, edge, tables, ledger, lag=0.0):
+    """Reset pulse and UP/DN skew, the divider edge alternately late and early.
+
+    lag moves every divider edge later, so that they straddle a slow reference buffer's output."""
+    name = "detector" if lag == 0 else "detector_lagged"
     period = 1 / F_REF
     first = 1.5e-9
     offsets = [DETECTOR_OFFSET_PS * 1e-12 * (1 if cycle % 2 == 0 else -1) for cycle in range(DETECTOR_CYCLES)]
@@ -608,13 +610,13 @@ def detector(corner, vcm, edge, tables, ledger):
     # after the edge before, so that no edge moves while it switches.
     points = [(0.0, offsets[0])]
     for cycle in range(1, DETECTOR_CYCLES):
-        change = first + (cycle - 0.75) * period + offsets[cycle - 1]
+        change = first + lag + (cycle - 0.75) * period + offsets[cycle - 1]
         points += [(change, offsets[cycle - 1]), (change + 20e-12, offsets[cycle])]
     shift = "vshift shift 0 pwl(" + " ".join(f"{time * 1e9:.4f}n {value * 1e12:.3f}" for time, value in points) + ")"
-    start = first - fitted.edge_delay(*edge)
+    start = first + lag - fitted.edge_delay(*edge)
     divider = fitted.edge_lines("fdiv", f"{F_REF:.6e} * (time - {start:.6e} - v(shift) * 1e-12)", F_REF, edge,
                                 ground="0")
-    stop = first + (DETECTOR_CYCLES - 0.25) * period
+    stop = first + lag + (DETECTOR_CYCLES - 0.25) * period
     code = {f"code{bit}": level for bit, level in bits(DETECTOR_CODE, 6).items()}
     code |= {"ovr_en": f"pwl(0 {{vdd}} 0.4n {{vdd}} 0.43n 0)", "ovr_up": 0}
     body = "\n".join([
@@ -639,9 +641,14 @@ def detector(corner, vcm, edge, tables, ledger):
                                edges["up"]["fall"], edges["dn"]["rise"], edges["dn"]["fall"], period)
         if rows.shape[0] != DETECTOR_CYCLES:
             raise ValueError(f"{rows.shape[0]} detector cycles, {DETECTOR_CYCLES} expected")
-        if not (np.all(rows[::2, 0] > 0) and np.all(rows[1::2, 0] < 0)):
-            raise ValueError("the divider edge is not late and early in turn")
         refbuf_delay = edge_delays(edges["ref_in"]["rise"], edges["ref"]["rise"], period / 4).mean()
+
+        # With doubled wires at tt the reference buffer takes 54 ps, more than the divider's 50 ps lead, so the
+        # deck is run once more with the divider edges moved by the buffer's measured delay.
+        if not (np.all(rows[::2, 0] > 0) and np.all(rows[1::2, 0] < 0)):
+            if lag == 0 and refbuf_delay > 0:
+                return detector(corner, vcm, edge, tables, ledger, lag=float(refbuf_delay))
+            raise ValueError("the divider edge is not late and early in turn")
 
         # Charge into vctrl over each cycle, from a quarter period before its reference edge
         charges = []
