@@ -34,19 +34,20 @@ INTRO = """\
 
 Nothing analog is drawn on ASAP7, so every block stays a schematic with estimated wire loads, and we stand in for
 the layout step by doubling all of them. Each internal net of a block carries 0.15 fF times `wire_scale`, and each
-net longer than a cell carries 0.2 fF per um of its estimated length times `wire_scale` (for example the 40 um of
-vctrl across C1 in `spice/loopfilter.sp`, or the 30 um of fdiv between the divider and the detector in the top
-level and in the characterisation decks). Transistors, resistors and capacitors of the design are untouched.
-A run with `--at wire_scale=2` therefore doubles exactly the estimated wiring, and its header carries
+net longer than a cell carries 0.2 fF per um of its estimated length times `wire_scale`. Examples are the 40 um
+across C1 in the loop filter, the 30 um of fdiv from the divider to the detector in the top level, and the 60 um
+bias lines in the ring testbench. The characterisation decks of the model and loop benches place the top level's
+wires between the blocks with the same factor. Transistors and the design's own resistors and capacitors are not
+touched, so a run with `--at wire_scale=2` doubles the estimated wiring and nothing else. Its header carries
 `.param wire_scale=2.0`.
 
 The table gives the worst figure of each row over its corners and temperatures, at normal and at doubled wires,
 and the margin left to the specification's limit with doubled wires. A negative margin is a miss. The ring,
-buffer and loop figures come from transistor runs of the schematic (the loop's lock figure from its settling run,
-in which the regulator, ring, buffer and divider are a block fitted to their own benches at the same corner), and
-the bandwidth, phase-margin and jitter figures from the loop model characterised from the transistor blocks.
-Random jitter is an estimate from simulated sensitivities and device noise, and is shown here as not measured
-until it is built.
+buffer and loop figures come from transistor runs of the schematic. The loop's lock figure is read from its
+settling run, in which the regulator, ring, buffer and divider are a block fitted to their own benches at the
+same corner. The bandwidth, phase-margin and jitter figures come from the loop model, characterised from the
+transistor blocks. Random jitter will be an estimate from simulated sensitivities and device noise, and it is
+shown as not measured until that estimate is built.
 """
 
 
@@ -200,20 +201,23 @@ def worst(values, low=None, high=None):
 
 
 def row_figures(name, row, corners, values, pending):
-    """The row's worst (place, value), or None where signoff/pending lists the row and nothing was measured."""
+    """The row's worst (place, value) and the places with no figure, or None where nothing was measured.
+
+    A row with no figure at some of its places must be listed in signoff/pending, because a run that failed
+    there is a miss."""
     found = {where: value for (key, where), value in values.items() if key == name}
-    if not found:
-        if name in pending:
-            return None
-        raise MarginError(f"{name}: no figure in the inputs, and signoff/pending does not list it")
     places = {place_key(where): where for where in expected_places(row, corners)}
     seen = {place_key(where): where for where in found}
-    if len(seen) != len(found) or set(seen) != set(places):
-        missing = sorted(places[key] for key in set(places) - set(seen))
-        extra = sorted(seen[key] for key in set(seen) - set(places))
+    extra = sorted(seen[key] for key in set(seen) - set(places))
+    if len(seen) != len(found) or extra:
         raise MarginError(f"{name}: figures at {sorted(found)}, expected {sorted(places.values())}"
-                          + f" (missing {missing})" * bool(missing) + f" (unexpected {extra})" * bool(extra))
-    return worst(found, row.get("min"), row.get("max"))
+                          + f" (unexpected {extra})" * bool(extra))
+    missing = sorted(places[key] for key in set(places) - set(seen))
+    if missing and name not in pending:
+        raise MarginError(f"{name}: no figure at {', '.join(missing)}, and signoff/pending does not list the row")
+    if not found:
+        return None
+    return (*worst(found, row.get("min"), row.get("max")), missing)
 
 
 def limit_text(row):
@@ -256,15 +260,20 @@ def build_table(config, pending, normal, doubled):
         cells = [row.get("about", doubled_name).replace(", wire loads doubled", ""), limit_text(row)]
         for name, values in ((normal_name, normal), (doubled_name, doubled)):
             figure = row_figures(name, rows[name], corners, values, pending)
-            cells += ["not measured yet", ""] if figure is None else [number(figure[1]) + unit, place(figure[0])]
+            if figure is None:
+                cells += ["not measured yet", ""]
+                continue
+            gaps = ", ".join(place(where) for where in figure[2])
+            cells += [number(figure[1]) + unit, place(figure[0]) + f" (no figure at {gaps})" * bool(gaps)]
         if figure is None:
             cells.append("")
         else:
             left = margin(figure[1], row.get("min"), row.get("max"))
-            cells.append(f"{left:+.4g}{unit}" + " (**missed**)" * (left < 0))
-            if left < 0:
-                misses.append(f"{doubled_name}: {number(figure[1])}{unit} at {place(figure[0])}, limit "
-                              f"{limit_text(row)}")
+            verdict = "**missed**" if left < 0 else "**not met**, a run failed" if gaps else ""
+            cells.append(f"{left:+.4g}{unit}" + f" ({verdict})" * bool(verdict))
+            if verdict:
+                misses.append(f"{doubled_name}: {number(figure[1])}{unit} at {place(figure[0])}"
+                              + f", no figure at {gaps}" * bool(gaps) + f", limit {limit_text(row)}")
         cells.append(run)
         lines.append("| " + " | ".join(cells) + " |")
     return lines, misses

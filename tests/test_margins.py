@@ -145,7 +145,21 @@ def test_missing_corner_fails(project, capsys):
     (project / "wire2x" / "spec").rmdir()
     write_values(project / "wire2x", values)
     assert run(project) == 2
-    assert "missing ['ff temp=125 wire_scale=2']" in capsys.readouterr().err
+    assert "no figure at ff temp=125 wire_scale=2" in capsys.readouterr().err
+
+
+def test_missing_corner_of_pending_row_is_a_miss(project, capsys):
+    values = {key: value for key, value in passing_values(True).items() if key != ("bandwidth_n12_wire2x",
+                                                                                   "ss wire_scale=2")}
+    (project / "wire2x" / "spec" / "values.csv").unlink()
+    (project / "wire2x" / "spec").rmdir()
+    write_values(project / "wire2x", values)
+    with open(project / "pending", "a") as stream:
+        stream.write("noscal7:spec:bandwidth_n12_wire2x   no figure at ss\n")
+    assert run(project) == 1
+    line = next(line for line in (project / "wire2x.md").read_text().splitlines() if "N = 12" in line)
+    assert "(no figure at ss) |" in line and "(**not met**, a run failed)" in line
+    assert "bandwidth_n12_wire2x" in capsys.readouterr().err
 
 
 def test_normal_run_in_place_of_doubled_fails(project, capsys):

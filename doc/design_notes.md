@@ -543,3 +543,24 @@ so the C1 node slewed during each gain phase and the held frequencies spread to 
 class-AB buffer delivers 1.0 mA into C1 at ss and 2.7 mA at ff (characterisation at each corner), so the design
 point now takes 1 mA. The case then reads D = 121 and code 12 and passes. The model bench always uses the measured
 limit of its corner.
+
+## Doubled wire loads
+
+**fdiv is a runt pulse at ss with doubled wires.** The divider's output inverter (Np11 and Nn11, two fins each) was
+sized for the detector's input and 10 um of wire, but the top level puts 30 um (6 fF) on fdiv, and the pulse is only
+one ck_div period wide. At ss and 125 C with doubled wires, fdiv in the model bench's delay deck rises from 10% to
+50% in 76 ps (38 ps with normal wires) and turns back at 0.593 V, 89% of the 0.665 V supply, before its 90%
+crossing. The pulse still crosses mid-rail, but the edge fit needs the 90% crossing, so the model bench stops
+there and the bandwidth and phase-margin rows have no figure at ss with doubled wires (`signoff sim
+signoff/noscal7.toml model --corner ss --at wire_scale=2`, 547 CPU seconds to the failure). The fix belongs in the
+divider: size the output stage for 30 um of doubled wire (four fins, for example) or widen the pulse to two ck_div
+periods, and run `make wire2x` again. It has not been made yet.
+
+**The detector deck lost its late cycle at tt with doubled wires.** The deck moves the divider edge 50 ps after and
+then 50 ps before the edge of the reference source, and the check wants it late and then early against the
+reference buffer's output. The buffer's delay is 31 ps at tt, 45 ps at ss and 23 ps at ff with normal wires, but
+54 ps at tt with doubled wires, so the late edge arrived 4 ps early and the model bench stopped. When the first run
+does not straddle the buffer's edge, the deck now runs once more with every divider edge moved by the measured
+delay (`detector_lagged` in the run folder). With normal wires the first run straddles it at every corner, so
+those decks and figures are unchanged. The buffer's delay is a fixed offset in the reference path, and the model
+takes it as `refbuf_delay`.
