@@ -113,6 +113,7 @@ def test_table_of_passing_runs(project):
     assert "| 36 deg |" in line and "| +1 deg |" in line
     jitter = next(line for line in text.splitlines() if line.startswith("| random jitter"))
     assert jitter.count("not measured yet") == 2
+    assert "- `jitter_wire2x`: not built\n" in text
 
 
 def test_doubled_miss_is_shown_and_fails(project):
