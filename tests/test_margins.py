@@ -202,3 +202,24 @@ def test_truncated_values_line_fails(project, capsys):
     path.write_text(path.read_text() + "duty_wire2x,tt temp=25\n")
     assert run(project) == 2
     assert "incomplete line" in capsys.readouterr().err
+
+
+def test_fill_from_report_names_its_source(project):
+    values = passing_values(True)
+    report_values = passing_values(False) | {key: 50.0 for key in values if key[0] == "duty_wire2x"}
+    (project / "run" / "spec" / "values.csv").unlink()
+    (project / "run" / "spec").rmdir()
+    write_values(project / "run", report_values)
+    (project / "wire2x" / "spec" / "values.csv").unlink()
+    (project / "wire2x" / "spec").rmdir()
+    # the runs write the temperature of a sweep as -40.0, the report as -40
+    kept = {key: value for key, value in values.items() if key[0] != "duty_wire2x"}
+    kept[("duty_wire2x", "tt temp=-40.0 wire_scale=2.0")] = 51.0
+    write_values(project / "wire2x", kept)
+    assert run(project) == 2
+    assert margins.main(["--report", str(project / "run" / "report.json"), "--runs", str(project / "wire2x"),
+                         "--pending", str(project / "pending"), "--out", str(project / "wire2x.md"),
+                         "--fill-from-report"]) == 0
+    line = next(line for line in (project / "wire2x.md").read_text().splitlines() if "duty" in line)
+    assert line.endswith("buffer bench, schematic (`wire2x`, last signoff run) |")
+    assert "| 51 % | tt, -40 C |" in line
