@@ -75,6 +75,8 @@ def read_config(path=CONFIG):
     for part in [data] + [read_toml(root / name) for name in ([included] if isinstance(included, str) else included)]:
         corners += [corner["name"] for corner in part.get("corner", [])]
         for row in part.get("spec", []):
+            if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):
+                raise MarginError(f"{path}: a [[spec]] row without its name or figure")
             rows[row["name"]] = row
     if not corners:
         raise MarginError(f"{path}: no corners")
