@@ -193,6 +193,10 @@ tt, ss and ff, and reran short block decks at one corner at a time.
        ``kvco_ghz_per_v`` at band 8. Kvco scaled to 3.5 GHz is 7.6 to 9.3 GHz/V at tt, ss and ff. The 10 MHz row is
        met at tt and ff (2.7 and 2.5 nV/rtHz) and missed at ss (3.1). The 1 and 3 MHz rows are missed at every corner
        (at best 7.0 and 3.7 nV/rtHz), mostly from the bias block's vcm noise, and stay open in ``signoff/pending``.
+       The ``jitter`` row carries the LDO's noise into the loop: the model bench prints its share as
+       ``jitter_ldo_ps``, 0.51 ps at tt, 0.71 ps at ss and 0.40 ps at ff of totals of 1.28, 1.66 and 1.02 ps
+       (``signoff sim signoff/noscal7.toml model --corner C``, an estimate from ``.noise``, jitter document), so the
+       open noise rows leave the jitter row met.
    * - L2
      - The tt lock run was read before it settled. The preset ran 1.7 MHz off 4.0 GHz, the 210 ns run ended with
        C1 still moving, and the last 16 cycles were mostly the slope of the tail.

@@ -228,6 +228,15 @@ def test_device_noise_refuses_flicker_that_is_not_one_over_f():
         ringnoise.device_noise(table, ["n.xring.nmp1", "n.xring.nmn1"], 3.5e9)
 
 
+def test_device_noise_takes_coupled_flicker_at_its_lowest_point():
+    table = noise_table()
+    coupled = table["onoise_n.xring.nmp1_1overf"] * np.sqrt(np.array([1, 100, 1e4, 0]) * 3e-6)
+    table["onoise_n.xring.nmn1_1overf"] = coupled
+    white, flicker = ringnoise.device_noise(table, ["n.xring.nmp1", "n.xring.nmn1"], 3.5e9)
+    assert flicker["n.xring.nmp1"] == pytest.approx(4e-16, rel=1e-6)
+    assert flicker["n.xring.nmn1"] == pytest.approx(4e-16 * 3e-6, rel=1e-6)
+
+
 @pytest.mark.parametrize("text", [
     "",
     "frequency onoise_a\n1e6 abc\n",

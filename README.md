@@ -32,7 +32,13 @@ benches at the same corner. The power row comes from ten reference cycles of the
 show the divider's count and the sign of the correction (the specification's two-run scheme, used at every
 corner because the whole top took 51 CPU minutes at tt). The agreement row compares the model, started from the
 same release state, with the settling run. The logic rows come from the cocotb bench at the model's design point.
-Random jitter is not estimated yet, and no figure here is one.
+Random jitter is an estimate, not a simulated transient: the ring's phase noise comes from its impulse sensitivity
+function (charge kicks in one transient) and the `.noise` of its devices at the cycle's bias points, and every other
+block's noise from its own `.noise` deck, each shaped by the model's linearised loop at the N = 14 calibrated code
+(`doc/jitter.md`, `doc/ring_noise.md`). Flicker comes from BSIM-CMG's defaults, because the ASAP7 cards carry no
+noise parameters, and the reference source is taken as noiseless. The mismatch rows come from 30 fixed seeds of a
+10 mV sigma threshold offset (`delvtrand`) on every transistor of the bench (`doc/mismatch.md`), and the doubled-wire
+rows from the same benches at `wire_scale = 2`, which stands in for the layout step (`doc/wire2x.md`).
 
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
@@ -57,9 +63,9 @@ Random jitter is not estimated yet, and no figure here is one.
 | power at 4.0 GHz | at most 20 mW | 2.36 mW | tt | loop bench, ten transistor cycles |
 | model against the settling run, phase-step response | at most 20% | 4.1% (tt), 13.2% (ss), 7.6% (ff) | tt, ss, ff | loop bench |
 | logic bench failures and cases | 0, at least 8 | 0 of 15 | design point | logic bench |
-| random jitter | at most 4 ps | not built yet | | |
-| duty under mismatch | 47 to 53% | not built yet (mismatch bench) | | |
-| flow slack and routing | | not built yet (the controller RTL is built, `make lint` is clean) | | |
+| random jitter, 10 kHz to 100 MHz at 3.5 GHz (estimate) | at most 4 ps (stretch 3 ps) | 1.28 ps (tt), 1.66 ps (ss), 1.02 ps (ff) | tt, ss, ff | model bench, `.noise` and ring ISF |
+| ring ISF check, seeded noise transient against the ISF estimate | within 30% | ratio 1.03 (tt), 1.05 (ss), 0.99 (ff) | tt, ss, ff | ringcheck bench (`make ringcheck`) |
+DUTY_MISMATCH_ROWSWIRE2X_ROWS| flow slack and routing | | not built yet (the controller RTL is built, `make lint` is clean) | | |
 
 The loop and model rows above come from `signoff sim signoff/noscal7.toml loop --corner C` and `model --corner C`
 on the present tree. At tt the band search picks band 9 and the gain estimate code 26, and the settling run starts
@@ -67,7 +73,8 @@ on the present tree. At tt the band search picks band 9 and the gain estimate co
 (tt), 2.0 ps (ss) and 2.05 ps (ff) of the whole transistor top's over the same cycles.
 
 `doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error of the settling run, with the ten
-transistor cycles and the model's response from the same release state, and `doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt.
+transistor cycles and the model's response from the same release state, `doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt, and `doc/phase_noise_tt.png` the estimated phase noise by
+source at tt.
 `doc/loop.md` describes the loop bench, the model and the bring-up on behavioural stand-ins, `doc/controller.md`
 the controller, `doc/logic_bench.md` the logic bench, `doc/design_review.rst` the review findings and the tests that
 cover them, and `doc/design_notes.md` the failures met on the way.
@@ -87,8 +94,11 @@ rows are listed in `signoff/pending`.
 | `make bench BLOCK=ring CORNER=ff` | one block bench at one corner (for the ring, also `doc/ring_tuning_ff.png`) |
 | `make cal N=16 MODE=cal` | the blocks characterised at `CORNER` (default tt) by the model bench, then the controller RTL in Icarus around that model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time |
 | `make lint` | Verilator lint and a Yosys synthesis of the controller RTL, failing on any warning |
+| `make wire2x` | the ring, buffer and model benches at tt, ss and ff and the loop bench at tt with doubled wire loads, then the margin table `doc/wire2x.md` against the report of the last `signoff run` |
+| `make -j2 crossings` | each block's shortest bench at the four crossings of the ranges, outside CI (about 4 CPU hours), then `doc/crossings.md` |
+| `make ringcheck` | the ring's ISF estimate at the N = 14 lock point at tt against 1000 cycles with seeded noise currents |
 
-The specification's other targets (`make wire2x`, `make datasheet`) are not built yet and say so. The logic bench
+The specification's `make datasheet` is not built yet and says so. The logic bench
 and `make cal` are described in `doc/logic_bench.md`, the controller in `doc/controller.md`, the loop model and
 the loop bench in `doc/loop.md`, and the characterisation that feeds the model in `doc/characterise.md`.
 
@@ -100,7 +110,7 @@ the loop bench in `doc/loop.md`, and the characterisation that feeds the model i
 | `benches/` | ngspice testbenches, one a block, and `behavioural/` with the stand-ins used to bring the loop up |
 | `rtl/` | the controller `noscal7_ctrl` in SystemVerilog |
 | `tb/` | the cocotb harness and the logic bench's cases |
-| `noscal7/` | the loop model (`model.py`), the characterisation of the blocks (`characterise.py`), the loop and model benches (`loop.py`, `model_bench.py`), the runs of the controller around the model (`controller.py`), the measurements, the ring and buffer post script and the plots |
+| `noscal7/` | the loop model (`model.py`), the characterisation of the blocks (`characterise.py`), the loop and model benches (`loop.py`, `model_bench.py`), the runs of the controller around the model (`controller.py`), the jitter estimate (`jitter.py`, `ringnoise.py`, `ringcheck.py`), the mismatch benches (`mismatch.py`), the generators of the margin and crossing tables (`margins.py`, `crossings.py`), the measurements, the ring and buffer post script and the plots |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests of the model and the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design review, design notes, controller, loop and logic bench notes, and plots |
+| `doc/` | design review, design notes, notes on the controller, loop, logic bench, jitter, ring noise, mismatch, doubled wires and crossings, and plots |

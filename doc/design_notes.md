@@ -597,6 +597,14 @@ from 0.35 to 0.44 V over vcm +/- 60 mV while its frequency rises only from 2.73 
 hot ring's own, and the LDO's gain of about 0.8 adds nothing to it. The fix stays with the Kvco rows (a band bank
 with finer steps at the low end, or a regulator gain that rises with temperature).
 
+**The ring's noise estimate stopped at slow and cold.** The model bench at ss, -40 C and 0.665 V printed no
+`jitter_ps`, because the ring's flicker check found the summed flicker coefficient into ring_n1 3.5% higher at
+100 MHz than at 1 and 10 MHz, at one of the 16 bias points. The rise came from the buffer's input device, whose
+flicker reaches ring_n1 only through its gate capacitance and so grows as f^2 (2% of the sum at 100 MHz, 0.02% at
+10 MHz). The estimate always took each device's flicker at 1 MHz, so the figure was never at risk, but the check
+held the 100 MHz point too. It now holds the sum to 1/f over 1 and 10 MHz, and a test with a coupled device that
+rises as f^2 keeps that case.
+
 ## Doubled wire loads
 
 **fdiv is a runt pulse at ss with doubled wires.** The divider's output inverter (Np11 and Nn11, two fins each) was
