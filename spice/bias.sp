@@ -2,19 +2,24 @@
 .subckt bias ibias_pump ibias_ldo vcm vdd vss
 
 * beta multiplier core
-Nmir_a ng pg vdd vdd pmos_slvt l=40n nfin=4 $ 40n for output resistance, slvt for headroom at 0.665 V
-Nmir_b pg pg vdd vdd pmos_slvt l=40n nfin=4 $ matches the output mirrors
-Nref_a ng ng vss vss nmos_lvt l=100n nfin=1 $ long and narrow for strong inversion
-Nref_b pg ng sr vss nmos_lvt l=100n nfin=2 $ ratio 2
-Rgm sr vss {7.7k*res_scale} $ sets 10 uA at tt
+* Every device carries a 10 mV threshold offset whatever its size, and the four core offsets add up
+* against the gate-source difference across Rgm. At a ratio of 2 they left no nonzero operating point
+* in some samples, so the ratio is 32 and the mirror runs in stronger inversion.
+Nmir_a ng pg vdd vdd pmos_slvt l=100n nfin=4 $ 100n so a mirror offset moves the current less
+Nmir_b pg pg vdd vdd pmos_slvt l=100n nfin=4 $ matches the output mirrors
+Nref_a ng ng vss vss nmos_lvt l=100n nfin=1
+Nref_b pg ng sr vss nmos_lvt l=100n nfin=32 $ ratio 32, about 90 mV of gate-source difference in weak inversion
+Rgm sr vss {23.3k*res_scale} $ sets 10 uA at tt
 
 * start-up
-Rstart vdd st {2meg*res_scale} $ 0.35 uA once running
-Nstart_sense st ng vss vss nmos_lvt l=20n nfin=2 $ holds st near vss with the core running
+* Nstart_sense copies Nref_a, so the kick lets go when the core carries more than the current of
+* Rstart (0.7 uA at tt) and not at the first few nA.
+Rstart vdd st {1meg*res_scale}
+Nstart_sense st ng vss vss nmos_lvt l=100n nfin=1 $ same as Nref_a
 Nstart_kick pg st vss vss nmos_rvt l=20n nfin=1 $ rvt for low leakage into pg when off
 
 * ldo current
-Nout_ldo ibias_ldo pg vdd vdd pmos_slvt l=40n nfin=4 $ 10 uA
+Nout_ldo ibias_ldo pg vdd vdd pmos_slvt l=100n nfin=4 $ 10 uA
 
 * vdd/2 reference
 Rref_top vdd ref {1meg*res_scale}
@@ -41,7 +46,7 @@ Nvr_load_d vd vd vdd vdd pmos_slvt l=100n nfin=1
 Nvr_load_o pv vd vdd vdd pmos_slvt l=100n nfin=1
 
 * vcm error amplifier
-Ntail_ref tb pg vdd vdd pmos_slvt l=40n nfin=1 $ 2.5 uA
+Ntail_ref tb pg vdd vdd pmos_slvt l=100n nfin=1 $ 2.5 uA
 Ntail_diode tb tb vss vss nmos_lvt l=40n nfin=1 $ weak inversion lets the tail saturate at 0.1 V
 Ntail tail tb vss vss nmos_lvt l=40n nfin=4 $ 9 uA tail
 Nin_fb od vcm tail vss nmos_slvt l=100n nfin=8 $ slvt in weak inversion leaves the tail 0.12 V
