@@ -546,25 +546,66 @@ limit of its corner.
 
 ## Mismatch
 
-**The constant-gm bias current spreads from 0.1 to 27 uA under mismatch.** In 30 samples of 10 mV sigma on the bias
-block, the current into the regulator ranged from 0.10 to 17.7 uA at tt (10.1 uA without mismatch), 0.13 to 12.1 uA
-at ss and 0.10 to 26.9 uA at ff (vctrl offset bench). The beta multiplier sets its current by the difference of the
-gate-source voltages of `Nref_a` and `Nref_b`, about 78 mV at tt across `Rgm`, and the 1:1 mirror `Nmir_a`/`Nmir_b`
-sets the ratio of the branch currents. Offsets of a few tens of mV on those four devices leave almost no difference
-to work with. In seed 21, `Nref_a` is 19 mV stronger, `Nref_b` 5 mV weaker and `Nmir_a` 28 mV weaker than `Nmir_b`,
-and the only operating point left is the zero-current state, from a supply ramp too. The regulator's tails, which
-mirror this current, then starve. At tt its vreg falls to 0.29 V, and in the buffer testbench the ring runs at
-1.7 GHz and keeps slowing, so that sample has no duty cycle. At ff seed 7 starves as well. The fix belongs in the bias
-block and is not made yet: a larger gate-source difference (a higher ratio and a larger resistor), so that 10 mV is
-a small part of it, and tail currents for the regulator that do not vanish with it.
+**The constant-gm core lost its operating point under mismatch.** In the first runs of the vctrl offset bench, the
+bias current into the regulator ranged from 0.10 to 17.7 uA at tt (10.1 uA without mismatch), 0.13 to 12.1 uA at ss
+and 0.10 to 26.9 uA at ff. The core was then a beta multiplier with a ratio of 2 between `Nref_b` and `Nref_a`, a
+40 nm mirror and 7.7 kOhm in `Rgm`. Every start begins in weak inversion, where a ratio of 2 is worth only
+nVt ln 2 (about 23 mV at tt), while the offsets of the four core devices add up with a sigma of 20 mV. In seed 21,
+`Nref_a` is 19 mV stronger, `Nref_b` 5 mV weaker, `Nmir_a` 17 mV weaker and `Nmir_b` 11 mV stronger, so 52 mV work
+against the loop. We opened the loop at `ng` in a small deck of the core with those draws (by hand, tt): the
+current that came back was at most 0.58 of the current put in, anywhere from 10 nA to 20 uA. So no nonzero
+operating point was left at all, and the core sat in its leakage state with `ng` at 0.19 V, `pg` at 0.60 V and
+0.4 mV across `Rgm` (operating point of the offset deck, seed 21, tt).
 
-**The vctrl offset at mid-rail is twice what the cover rows assume.** Three sigma of the offset referred to vctrl is
-122 mV at tt, 155 mV at ss and 112 mV at ff against the 60 mV at which the offset cover rows are read. A breakdown at
-tt with draws on one block at a time (the offset bench with `--blocks`, by hand on the tt run folder) gives a sigma of
-40.0 mV from the bias block, 17.6 mV from the regulator and 0.003 mV from the hold switch. Without the starved seed 21
-the bias block gives 19.9 mV, most of it the vcm buffer's own offset (16 mV sigma of vcm, which moves vreg one for
-one while vctrl is held at vcm), and all three blocks together give 22.4 mV, or 67 mV at three sigma. So even with
-the bias current mended, the vcm buffer and the regulator's input pairs need less offset before the cover rows hold.
+The start-up could not have helped. `Nstart_sense` (20 nm, 2 fins) is about ten times stronger than `Nref_a`, so at
+0.1 uA in the core it already sank the 0.23 uA left in `Rstart` and held `st` at 0.25 V, which keeps `Nstart_kick`
+off. A kick that stayed on longer would only have set the current by itself, because there was no crossing for
+the core to settle on.
+
+The core now has the margin in its ratio, since every device gets the same 10 mV whatever its size:
+
+- `Nref_b` has 32 fins (ratio 32), worth about 90 mV of gate-source difference in weak inversion at tt and 75 mV at
+  -40 C before any strong-inversion part. With the same opened loop, seed 21 returns 5.5 times the current put in
+  at low current at tt, 3.1 times at ff and 10.7 times at ss.
+- The mirror and its copies (`Nmir_a`, `Nmir_b`, `Nout_ldo`, `Ntail_ref`) are 100 nm long with the same fin counts,
+  so they run at a higher current density and an offset moves their currents less. The ratios to the LDO (10 uA)
+  and to the vcm amplifier's tail (2.5 uA) are unchanged.
+- `Rgm` is 23.3 kOhm, which gives 10.16 uA at tt.
+- `Nstart_sense` is a copy of `Nref_a` and `Rstart` is 1 MOhm, so the kick lets go when the core carries the current
+  of `Rstart` (about 0.7 uA at tt, 0.55 uA at ss and 0.9 uA at ff). That threshold is set by a ratio and not by the
+  strength of a short device, and it stays below the lowest current of any sample.
+
+We also tried a 2-fin mirror with a stacked `Ntail_ref`. At ss it left `Nref_b` too little drain voltage, so the
+nominal current fell to 7.3 uA, and at ff seed 28 found no operating point, so we kept 4 fins.
+
+Every sample of the offset bench now finds one operating point, and its current agrees with that of the supply ramp
+at tt, ss and ff. The bias testbench still meets its rows at tt, ss and ff. Seed 21 is still the weakest sample, at
+half the nominal current at tt and 30% at ff, but the regulator keeps working there (vctrl offset of 5.4 mV at tt
+and 21 mV at ff).
+
+| Corner | Nominal | Lowest (seed) | Highest (seed) |
+|---|---|---|---|
+| tt, 25 C | 10.16 uA | 5.05 uA (21) | 13.76 uA (28) |
+| ss, 125 C | 9.11 uA | 7.04 uA (21) | 10.81 uA (28) |
+| ff, -40 C | 10.48 uA | 3.12 uA (21) | 17.48 uA (18) |
+
+Bias current into the regulator after the supply ramp, 30 seeds, `signoff sim signoff/noscal7.toml vctrl_offset
+--corner C`, schematic.
+
+**The vctrl offset at mid-rail is larger than the cover rows assume.** With the core mended, three sigma of the
+offset referred to vctrl is 72 mV at tt, 70 mV at ss and 74 mV at ff (sigma 24.0, 23.3 and 24.7 mV) against the
+60 mV at which the offset cover rows are read. Before the fix it was 122, 155 and 112 mV, driven by the starved
+seed 21. What is left is mostly the vcm buffer's own offset (16 mV sigma of vcm at every corner, which moves vreg
+one for one while vctrl is held at vcm) and the regulator's input pairs. The worst sample is now seed 3 (-74 mV at
+tt), whose bias current is normal. A breakdown at tt with the ratio-2 core and draws on one block at a time (the
+offset bench with `--blocks`, by hand) gave 17.6 mV from the regulator and 0.003 mV from the hold switch, and,
+without seed 21, 19.9 mV from the bias block and 22.4 mV from all three, close to the 24.0 mV measured now. It was
+not repeated with the new core.
+
+To close the row, either the offset must come down in the vcm buffer and the regulator's input pairs, or the bank
+must cover three times the measured offset. The latter means more bank range at the low end, so that band 31 stays
+at or below 2.7 GHz with vctrl 75 mV above vcm (it reads 2.62 GHz at 60 mV at ff, -40 C), and band 0 must hold
+4.4 GHz at 75 mV below vcm (4.48 GHz at 60 mV at ss, -40 C). Neither has been tried.
 
 **The operating point of the mismatch samples failed at ss.** In 7 of 30 duty-cycle samples at ss, gmin and source
 stepping failed ("trouble with node xldo.tail_ctrl"). More iterations and gmin steps did not help on seed 15. A

@@ -62,21 +62,24 @@ operating point must agree with the ramp's within 2% of the nominal current. It 
 
 | Corner | Gain | Nominal offset | Sigma | Three sigma | Worst (seed) | vcm sigma | Bias current |
 |---|---|---|---|---|---|---|---|
-| tt, 25 C | 0.763 | -1.9 mV | 40.8 mV | 122 mV | -190 mV (21) | 16.1 mV | 0.10 to 17.7 uA (10.1 nominal) |
-| ss, 125 C | 0.722 | -3.1 mV | 51.8 mV | 155 mV | -258 mV (21) | 16.0 mV | 0.13 to 12.1 uA (8.6 nominal) |
-| ff, -40 C | 0.800 | -1.6 mV | 37.4 mV | 112 mV | -132 mV (7) | 16.3 mV | 0.10 to 26.9 uA (11.1 nominal) |
+| tt, 25 C | 0.763 | -1.9 mV | 24.0 mV | 72 mV | -73.6 mV (3) | 16.0 mV | 5.05 to 13.8 uA (10.2 nominal) |
+| ss, 125 C | 0.724 | -2.9 mV | 23.3 mV | 70 mV | -67.7 mV (3) | 15.7 mV | 7.04 to 10.8 uA (9.1 nominal) |
+| ff, -40 C | 0.800 | -1.6 mV | 24.7 mV | 74 mV | -76.6 mV (3) | 16.3 mV | 3.12 to 17.5 uA (10.5 nominal) |
 
 The project row `vctrl_offset_3sigma` holds the three sigma to at most 60 mV at every corner, so that the rows
 `midrail_cover_high_offset` and `midrail_cover_low_offset`, taken at 60 mV, show cover with three times the measured
-offset. It is missed at every corner (`signoff sim signoff/noscal7.toml vctrl_offset --corner C`, schematic).
+offset. It is missed at every corner (`signoff sim signoff/noscal7.toml vctrl_offset --corner C`, schematic, with the
+ratio-32 bias core). With the earlier ratio-2 core the three sigma was 122 mV at tt, 155 mV at ss and 112 mV at ff,
+because the core lost its current in seed 21 (design notes, Mismatch).
 
 ## What the cover rows would need
 
-Three sigma of 60 mV is a sigma of 20 mV of vctrl. To show cover at three times the measured offset, the offset rows
-would have to be read at vcm - 155 mV (band 0) and vcm + 155 mV (band 31) at ss, and 122 mV and 112 mV at tt and
-ff. That lies beyond the linear control range of vcm +/- 100 mV, so no bank setting can give it, and the offset
-itself must come down. The breakdown below has draws on one block at a time, at tt (`python3 -m noscal7.mismatch
-offset --blocks BLOCK` by hand on the tt run folder, schematic).
+Three sigma of 60 mV is a sigma of 20 mV of vctrl, and we measure 23.3 to 24.7 mV. To show cover at three times the
+measured offset, the offset rows would have to be read at vcm - 75 mV (band 0) and vcm + 75 mV (band 31). That lies
+inside the linear control range of vcm +/- 100 mV, so the bank could give it with more range. Otherwise the offset
+itself must come down in the vcm buffer and the regulator's input pairs. The breakdown below has draws on one block
+at a time, at tt, and was made with the ratio-2 core (`python3 -m noscal7.mismatch offset --blocks BLOCK` by hand on
+the tt run folder, schematic). It was not repeated with the ratio-32 core.
 
 | Draws on | Transistors | Sigma | Three sigma | Worst (seed) |
 |---|---|---|---|---|
@@ -85,7 +88,6 @@ offset --blocks BLOCK` by hand on the tt run folder, schematic).
 | hold switch and its driver | 4 | 0.003 mV | 0.008 mV | |
 | all three | 37 | 40.8 mV | 122 mV | -190 mV (21) |
 
-One sample dominates. In seed 21 the bias core's current collapses to 0.1 uA (design notes, Mismatch), the
-regulator's tails starve and vreg falls to 0.29 V. Without that sample the bias block gives 19.9 mV, mostly the vcm
-buffer's own offset, and all three blocks 22.4 mV (67 mV at three sigma). So the bias current must be made robust
-first, and then the vcm buffer and the regulator's input pairs need somewhat less offset.
+Seed 21 dominated those figures, because its bias current collapsed to 0.1 uA. Without it the bias block gave
+19.9 mV, mostly the vcm buffer's own offset, and all three blocks 22.4 mV, close to the 24.0 mV that the ratio-32
+core gives with every seed at tt.
