@@ -99,10 +99,10 @@ First round
      - Built: the buffer bench, with the ring, LDO and divider, prints ``duty_pct`` (rows ``duty`` and
        ``duty_wire2x``, 49.9 to 50.9% over every corner). The mismatch bench ``buffer_mismatch`` runs the same
        testbench for 30 seeds with 10 mV on every transistor (rows ``duty_mismatch``, ``mismatch_samples`` and
-       ``mismatch_sigma``). Its measured samples read 49.22 to 51.85% at tt, 49.04 to 51.75% at ss and 48.33 to 52.16% at ff,
-       but it fails at every corner because the bias current collapses in seed 21 (and seed 7 at ff), which starves
-       the regulator and slows the ring below 3 GHz, and at ss seeds 17, 24 and 30 find no operating point
-       (``signoff sim signoff/noscal7.toml buffer_mismatch --corner C``, schematic, design notes, Mismatch).
+       ``mismatch_sigma``). With the ratio-32 bias core it measures 30 of 30 samples at tt (49.22 to 51.85%) and
+       26 of 30 at ss (49.05 to 51.76%), where seeds 1, 17, 24 and 30 find no operating point at the ring and
+       regulator nodes. ff was not run again with the new core (``signoff sim signoff/noscal7.toml buffer_mismatch
+       --corner C``, schematic, design notes, Mismatch).
    * - R10
      - At N = 16 and half the nominal gain the code is 55, and at ff and -40 C it reaches 62 to 70 and raises
        ``cal_fail``.

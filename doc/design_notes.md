@@ -581,7 +581,8 @@ nominal current fell to 7.3 uA, and at ff seed 28 found no operating point, so w
 Every sample of the offset bench now finds one operating point, and its current agrees with that of the supply ramp
 at tt, ss and ff. The bias testbench still meets its rows at tt, ss and ff. Seed 21 is still the weakest sample, at
 half the nominal current at tt and 30% at ff, but the regulator keeps working there (vctrl offset of 5.4 mV at tt
-and 21 mV at ff).
+and 21 mV at ff). In the buffer testbench at tt, seed 21 now runs at 3.94 GHz with a duty cycle of 50.89%
+(`buffer_mismatch`).
 
 | Corner | Nominal | Lowest (seed) | Highest (seed) |
 |---|---|---|---|
@@ -613,4 +614,7 @@ stepping failed ("trouble with node xldo.tail_ctrl"). More iterations and gmin s
 and 16), and left seeds 1, 17, 24 and 30 failing at other nodes. A sample that still fails is now retried with its
 offsets raised from zero in four steps, each operating point starting from the last. That found seed 1 (49.84%),
 but seeds 17, 24 and 30 still fail at the third or fourth step, so the bench fails on them at ss. The tt figures did
-not move with the `.nodeset`.
+not move with the `.nodeset`. With the ratio-32 bias core, seeds 1, 17, 24 and 30 fail at ss (seed 1 at its fourth
+step too), stopping at the ring's node `n3` or at `xldo.tail_ctrl`, while every seed at tt now runs. These failures
+are not the bias core's, because the offset bench finds the operating point of every seed at ss with the same draws
+on the bias block and regulator. They are not mended yet.

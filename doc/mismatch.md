@@ -34,12 +34,16 @@ Note that vctrl is held at vdd/2, so the regulator's own offset moves the ring's
 
 | Corner | Measured | Duty cycle | Worst (seed) | Sigma | Ring | Failed samples | CPU |
 |---|---|---|---|---|---|---|---|
-| tt, 25 C | 29 of 30 | 49.22 to 51.85% | 51.85% (8) | 0.65% | 3.55 to 4.34 GHz | seed 21: ring at 1.7 GHz and slowing | 25.8 min |
-| ss, 125 C | 26 of 30 | 49.04 to 51.75% | 51.75% (20) | 0.66% | 3.13 to 3.70 GHz | seed 21 as at tt, and seeds 17, 24 and 30 found no operating point even in steps | 31.6 min |
-| ff, -40 C | 28 of 30 | 48.33 to 52.16% | 52.16% (8) | 0.86% | 3.14 to 5.06 GHz | seeds 7 and 21: ring at 2.3 GHz and below, slowing | 27.1 min |
+| tt, 25 C | 30 of 30 | 49.22 to 51.85% | 51.85% (8) | 0.64% | 3.55 to 4.33 GHz | none | 22.8 min |
+| ss, 125 C | 26 of 30 | 49.05 to 51.76% | 51.76% (20) | 0.67% | 3.14 to 3.70 GHz | seeds 1, 17, 24 and 30 found no operating point even in steps | 32.1 min |
+| ff, -40 C, ratio-2 core | 28 of 30 | 48.33 to 52.16% | 52.16% (8) | 0.86% | 3.14 to 5.06 GHz | seeds 7 and 21: ring at 2.3 GHz and below, slowing | 27.1 min |
 
 Every figure above comes from the schematic, in `signoff sim signoff/noscal7.toml buffer_mismatch --corner C`, with
-two ngspice runs at once. CPU is that of the whole bench, ngspice included, with the machine fully loaded.
+two ngspice runs at once. CPU is that of the whole bench, ngspice included, with the machine fully loaded. The tt and
+ss rows were run with the ratio-32 bias core (design notes, Mismatch). The ff row is from the ratio-2 core, whose
+current collapsed in seeds 7 and 21 (ring at 2.3 GHz and below, slowing), and was not run again. At ss the
+failing samples stop at the ring's node `n3` or at `xldo.tail_ctrl`. The offset bench below, which draws on the bias
+block, hold switch and regulator only, finds every operating point at ss.
 
 ## Offset of vctrl at mid-rail
 
