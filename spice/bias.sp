@@ -2,9 +2,8 @@
 .subckt bias ibias_pump ibias_ldo vcm vdd vss
 
 * beta multiplier core
-* Every device carries a 10 mV threshold offset whatever its size, and the four core offsets add up
-* against the gate-source difference across Rgm. At a ratio of 2 they left no nonzero operating point
-* in some samples, so the ratio is 32 and the mirror runs in stronger inversion.
+* The ratio is 32 because the four core devices carry 10 mV of offset each, whatever their size, and at
+* a ratio of 2 the offsets could cancel the whole gate-source difference and leave no nonzero operating point.
 Nmir_a ng pg vdd vdd pmos_slvt l=100n nfin=4 $ 100n so a mirror offset moves the current less
 Nmir_b pg pg vdd vdd pmos_slvt l=100n nfin=4 $ matches the output mirrors
 Nref_a ng ng vss vss nmos_lvt l=100n nfin=1

@@ -582,7 +582,10 @@ Every sample of the offset bench now finds one operating point, and its current 
 at tt, ss and ff. The bias testbench still meets its rows at tt, ss and ff. Seed 21 is still the weakest sample, at
 half the nominal current at tt and 30% at ff, but the regulator keeps working there (vctrl offset of 5.4 mV at tt
 and 21 mV at ff). In the buffer testbench at tt, seed 21 now runs at 3.94 GHz with a duty cycle of 50.89%
-(`buffer_mismatch`).
+(`buffer_mismatch`). The ldo testbench at tt (`signoff sim signoff/noscal7.toml ldo --corner tt`, schematic) still
+meets its phase-margin rows (76.2 deg, and 68.9 deg at the passive corner), and its noise at 125 C reads 6.51, 3.38
+and 2.70 nV/rtHz at 1, 3 and 10 MHz, against 7.38, 3.60 and 2.73 nV/rtHz with the ratio-2 core. The ldo bench was
+not run at ss and ff.
 
 | Corner | Nominal | Lowest (seed) | Highest (seed) |
 |---|---|---|---|
