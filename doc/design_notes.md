@@ -579,13 +579,15 @@ We also tried a 2-fin mirror with a stacked `Ntail_ref`. At ss it left `Nref_b` 
 nominal current fell to 7.3 uA, and at ff seed 28 found no operating point, so we kept 4 fins.
 
 Every sample of the offset bench now finds one operating point, and its current agrees with that of the supply ramp
-at tt, ss and ff. The bias testbench still meets its rows at tt, ss and ff. Seed 21 is still the weakest sample, at
-half the nominal current at tt and 30% at ff, but the regulator keeps working there (vctrl offset of 5.4 mV at tt
-and 21 mV at ff). In the buffer testbench at tt, seed 21 now runs at 3.94 GHz with a duty cycle of 50.89%
-(`buffer_mismatch`). The ldo testbench at tt (`signoff sim signoff/noscal7.toml ldo --corner tt`, schematic) still
-meets its phase-margin rows (76.2 deg, and 68.9 deg at the passive corner), and its noise at 125 C reads 6.51, 3.38
-and 2.70 nV/rtHz at 1, 3 and 10 MHz, against 7.38, 3.60 and 2.73 nV/rtHz with the ratio-2 core. The ldo bench was
-not run at ss and ff.
+at tt, ss and ff. The bias testbench still meets its rows at tt, ss and ff (`signoff sim signoff/noscal7.toml bias
+--corner C`, schematic): vcm_cold_start reads 0.035, 0.058 and 0.014 mV, and ilsb_r1_spread 0.993 to 1.014, 0.937 to
+0.955 and 1.047 to 1.069 at -40 and 125 C. The LDO current of the block without mismatch is 8.4 uA at -40 C and 12.0
+uA at 125 C at tt. Seed 21 is still the weakest sample, at half the nominal current at tt and 30% at ff, but the
+regulator keeps working there (vctrl offset of 5.4 mV at tt and 21 mV at ff). In the buffer testbench at tt, seed 21
+now runs at 3.94 GHz with a duty cycle of 50.89% (`buffer_mismatch`). The ldo testbench at tt (`signoff sim
+signoff/noscal7.toml ldo --corner tt`, schematic) still meets its phase-margin rows (76.2 deg, and 68.9 deg at the
+passive corner), and its noise at 125 C reads 6.51, 3.38 and 2.70 nV/rtHz at 1, 3 and 10 MHz, against 7.38, 3.60 and
+2.73 nV/rtHz with the ratio-2 core. The ldo bench was not run at ss and ff.
 
 | Corner | Nominal | Lowest (seed) | Highest (seed) |
 |---|---|---|---|
