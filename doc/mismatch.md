@@ -34,12 +34,16 @@ Note that vctrl is held at vdd/2, so the regulator's own offset moves the ring's
 
 | Corner | Measured | Duty cycle | Worst (seed) | Sigma | Ring | Failed samples | CPU |
 |---|---|---|---|---|---|---|---|
-| tt, 25 C | 29 of 30 | 49.22 to 51.85% | 51.85% (8) | 0.65% | 3.55 to 4.34 GHz | seed 21: ring at 1.7 GHz and slowing | 25.8 min |
-| ss, 125 C | 26 of 30 | 49.04 to 51.75% | 51.75% (20) | 0.66% | 3.13 to 3.70 GHz | seed 21 as at tt, and seeds 17, 24 and 30 found no operating point even in steps | 31.6 min |
-| ff, -40 C | 28 of 30 | 48.33 to 52.16% | 52.16% (8) | 0.86% | 3.14 to 5.06 GHz | seeds 7 and 21: ring at 2.3 GHz and below, slowing | 27.1 min |
+| tt, 25 C | 30 of 30 | 49.22 to 51.85% | 51.85% (8) | 0.64% | 3.55 to 4.33 GHz | none | 22.8 min |
+| ss, 125 C | 26 of 30 | 49.05 to 51.76% | 51.76% (20) | 0.67% | 3.14 to 3.70 GHz | seeds 1, 17, 24 and 30 found no operating point even in steps | 32.1 min |
+| ff, -40 C, ratio-2 core | 28 of 30 | 48.33 to 52.16% | 52.16% (8) | 0.86% | 3.14 to 5.06 GHz | seeds 7 and 21: ring at 2.3 GHz and below, slowing | 27.1 min |
 
 Every figure above comes from the schematic, in `signoff sim signoff/noscal7.toml buffer_mismatch --corner C`, with
-two ngspice runs at once. CPU is that of the whole bench, ngspice included, with the machine fully loaded.
+two ngspice runs at once. CPU is that of the whole bench, ngspice included, with the machine fully loaded. The tt and
+ss rows were run with the ratio-32 bias core (design notes, Mismatch). The ff row is from the ratio-2 core, whose
+current collapsed in seeds 7 and 21 (ring at 2.3 GHz and below, slowing), and was not run again. At ss the
+failing samples stop at the ring's node `n3` or at `xldo.tail_ctrl`. The offset bench below, which draws on the bias
+block, hold switch and regulator only, finds every operating point at ss.
 
 ## Offset of vctrl at mid-rail
 
@@ -62,21 +66,24 @@ operating point must agree with the ramp's within 2% of the nominal current. It 
 
 | Corner | Gain | Nominal offset | Sigma | Three sigma | Worst (seed) | vcm sigma | Bias current |
 |---|---|---|---|---|---|---|---|
-| tt, 25 C | 0.763 | -1.9 mV | 40.8 mV | 122 mV | -190 mV (21) | 16.1 mV | 0.10 to 17.7 uA (10.1 nominal) |
-| ss, 125 C | 0.722 | -3.1 mV | 51.8 mV | 155 mV | -258 mV (21) | 16.0 mV | 0.13 to 12.1 uA (8.6 nominal) |
-| ff, -40 C | 0.800 | -1.6 mV | 37.4 mV | 112 mV | -132 mV (7) | 16.3 mV | 0.10 to 26.9 uA (11.1 nominal) |
+| tt, 25 C | 0.763 | -1.9 mV | 24.0 mV | 72 mV | -73.6 mV (3) | 16.0 mV | 5.05 to 13.8 uA (10.2 nominal) |
+| ss, 125 C | 0.724 | -2.9 mV | 23.3 mV | 70 mV | -67.7 mV (3) | 15.7 mV | 7.04 to 10.8 uA (9.1 nominal) |
+| ff, -40 C | 0.800 | -1.6 mV | 24.7 mV | 74 mV | -76.6 mV (3) | 16.3 mV | 3.12 to 17.5 uA (10.5 nominal) |
 
 The project row `vctrl_offset_3sigma` holds the three sigma to at most 60 mV at every corner, so that the rows
 `midrail_cover_high_offset` and `midrail_cover_low_offset`, taken at 60 mV, show cover with three times the measured
-offset. It is missed at every corner (`signoff sim signoff/noscal7.toml vctrl_offset --corner C`, schematic).
+offset. It is missed at every corner (`signoff sim signoff/noscal7.toml vctrl_offset --corner C`, schematic, with the
+ratio-32 bias core). With the earlier ratio-2 core the three sigma was 122 mV at tt, 155 mV at ss and 112 mV at ff,
+because the core lost its current in seed 21 (design notes, Mismatch).
 
 ## What the cover rows would need
 
-Three sigma of 60 mV is a sigma of 20 mV of vctrl. To show cover at three times the measured offset, the offset rows
-would have to be read at vcm - 155 mV (band 0) and vcm + 155 mV (band 31) at ss, and 122 mV and 112 mV at tt and
-ff. That lies beyond the linear control range of vcm +/- 100 mV, so no bank setting can give it, and the offset
-itself must come down. The breakdown below has draws on one block at a time, at tt (`python3 -m noscal7.mismatch
-offset --blocks BLOCK` by hand on the tt run folder, schematic).
+Three sigma of 60 mV is a sigma of 20 mV of vctrl, and we measure 23.3 to 24.7 mV. To show cover at three times the
+measured offset, the offset rows would have to be read at vcm - 75 mV (band 0) and vcm + 75 mV (band 31). That lies
+inside the linear control range of vcm +/- 100 mV, so the bank could give it with more range. Otherwise the offset
+itself must come down in the vcm buffer and the regulator's input pairs. The breakdown below has draws on one block
+at a time, at tt, and was made with the ratio-2 core (`python3 -m noscal7.mismatch offset --blocks BLOCK` by hand on
+the tt run folder, schematic). It was not repeated with the ratio-32 core.
 
 | Draws on | Transistors | Sigma | Three sigma | Worst (seed) |
 |---|---|---|---|---|
@@ -85,7 +92,6 @@ offset --blocks BLOCK` by hand on the tt run folder, schematic).
 | hold switch and its driver | 4 | 0.003 mV | 0.008 mV | |
 | all three | 37 | 40.8 mV | 122 mV | -190 mV (21) |
 
-One sample dominates. In seed 21 the bias core's current collapses to 0.1 uA (design notes, Mismatch), the
-regulator's tails starve and vreg falls to 0.29 V. Without that sample the bias block gives 19.9 mV, mostly the vcm
-buffer's own offset, and all three blocks 22.4 mV (67 mV at three sigma). So the bias current must be made robust
-first, and then the vcm buffer and the regulator's input pairs need somewhat less offset.
+Seed 21 dominated those figures, because its bias current collapsed to 0.1 uA. Without it the bias block gave
+19.9 mV, mostly the vcm buffer's own offset, and all three blocks 22.4 mV, close to the 24.0 mV that the ratio-32
+core gives with every seed at tt.
