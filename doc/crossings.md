@@ -59,8 +59,13 @@ with `Error` fails a run, because ngspice can exit with 0 after one.
 Every block kept working at every crossing that was run. The loop model, characterised from the transistor blocks
 at each crossing, calibrated and locked at N = 12 and 16 with bandwidths of 7.78 to 9.84 MHz, a fixed-code phase
 margin of at least 49.9 degrees and a relock of 3.11 us or less. The divider divided by 12 to 16 at 4.4 GHz, the
-detector showed no dead zone, and the bias rows held (I_LSB*R1 at 0.937 to 1.047 of nominal). The model's jitter row
-fails everywhere, because the jitter estimate is not built yet.
+detector showed no dead zone, and the bias rows held (I_LSB*R1 at 0.937 to 1.047 of nominal). The estimated random
+jitter reads 1.21 to 1.92 ps, the largest at slow and cold, where Kvco at the N = 14 lock point is 13.3 GHz/V.
+
+The model bench's four runs were made again once the jitter estimate was built, and the slow and cold one a third
+time after its ring noise check was mended (design notes, Crossings). The other runs predate the ratio-32 bias core
+and the divider's three-stage fdiv buffer (design notes, Mismatch and Doubled wire loads), so the bias, ldo, divider
+and model figures here are those of the earlier circuits and should be read as such until the sweep is run again.
 
 No row that was met at the corners was missed. The misses are rows that are already open, and the three LDO noise
 rows read worse at a crossing than at any corner:
@@ -115,7 +120,7 @@ other ring row is met. With the passives at 1.2 at ff and -40 C, every ring row 
 | pfd | ran | ran | ran | ran | ran |
 | divider | ran | ran | ran | ran | ran |
 | loopfilter | ran | ran | ran | ran | ran |
-| model | not run | miss (jitter) | miss (jitter) | miss (jitter) | miss (jitter) |
+| model | not run | pass | pass | pass | pass |
 
 A bench marked ran has no row at that crossing, and its key figures below show whether it works.
 
@@ -283,7 +288,7 @@ Key figures: ratio_n12_f2800 = 12, ratio_n12_f4400 = 12, ratio_n13_f4400 = 13, r
 
 Key figures: switch_ron_ohm = 25.53, c1_step_uv = -1.2, c1_droop_high_uv = 37, c1_droop_low_uv = -6.7.
 
-**model**: miss, 555 s of CPU.
+**model**: pass, 975 s of CPU.
 
     signoff sim signoff/noscal7.toml model --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out build/crossings/slow_cold/model
 
@@ -293,8 +298,8 @@ Key figures: switch_ron_ohm = 25.53, c1_step_uv = -1.2, c1_droop_high_uv = 37, c
 | bandwidth_n16 | 7.5 to 12.5 | 7.778 MHz | pass |
 | phase_margin_fixed | ≥ 35 | 57.56 deg | pass |
 | relock | ≤ 5 | 3.108 us | pass |
-| jitter | ≤ 4 | none | failed (jitter_ps not printed; listed in signoff/pending) |
-| jitter_stretch | ≤ 3 | none | failed (jitter_ps not printed) |
+| jitter | ≤ 4 | 1.916 ps | pass |
+| jitter_stretch | ≤ 3 | 1.916 ps | pass |
 
 Key figures: cal_n12_band = 13, cal_n12_code = 19, cal_n12_fail = 0, cal_n16_band = 7, cal_n16_code = 19, cal_n16_fail = 0, bw_n12_mhz = 9.381, bw_n16_mhz = 7.778, pm_fixed_deg = 57.56, relock_us = 3.108.
 
@@ -403,7 +408,7 @@ Key figures: ratio_n12_f2800 = 12, ratio_n12_f4400 = 12, ratio_n13_f4400 = 13, r
 
 Key figures: switch_ron_ohm = 14.5, c1_step_uv = 1.2, c1_droop_high_uv = 1300, c1_droop_low_uv = 914.7.
 
-**model**: miss, 601 s of CPU.
+**model**: pass, 1017 s of CPU.
 
     signoff sim signoff/noscal7.toml model --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/fast_hot_low_supply/model
 
@@ -413,8 +418,8 @@ Key figures: switch_ron_ohm = 14.5, c1_step_uv = 1.2, c1_droop_high_uv = 1300, c
 | bandwidth_n16 | 7.5 to 12.5 | 9.342 MHz | pass |
 | phase_margin_fixed | ≥ 35 | 50.36 deg | pass |
 | relock | ≤ 5 | 3.108 us | pass |
-| jitter | ≤ 4 | none | failed (jitter_ps not printed; listed in signoff/pending) |
-| jitter_stretch | ≤ 3 | none | failed (jitter_ps not printed) |
+| jitter | ≤ 4 | 1.211 ps | pass |
+| jitter_stretch | ≤ 3 | 1.211 ps | pass |
 
 Key figures: cal_n12_band = 17, cal_n12_code = 38, cal_n12_fail = 0, cal_n16_band = 10, cal_n16_code = 37, cal_n16_fail = 0, bw_n12_mhz = 9.4, bw_n16_mhz = 9.342, pm_fixed_deg = 50.36, relock_us = 3.108.
 
@@ -497,7 +502,7 @@ Key figures: ratio_n12_f2800 = 12, ratio_n12_f4400 = 12, ratio_n13_f4400 = 13, r
 
 Key figures: switch_ron_ohm = 23.62, c1_step_uv = 2.8, c1_droop_high_uv = 874.5, c1_droop_low_uv = 382.3.
 
-**model**: miss, 401 s of CPU.
+**model**: pass, 833 s of CPU.
 
     signoff sim signoff/noscal7.toml model --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 -j 1 --out build/crossings/slow_passives_low/model
 
@@ -507,8 +512,8 @@ Key figures: switch_ron_ohm = 23.62, c1_step_uv = 2.8, c1_droop_high_uv = 874.5,
 | bandwidth_n16 | 7.5 to 12.5 | 8.748 MHz | pass |
 | phase_margin_fixed | ≥ 35 | 49.95 deg | pass |
 | relock | ≤ 5 | 3.112 us | pass |
-| jitter | ≤ 4 | none | failed (jitter_ps not printed; listed in signoff/pending) |
-| jitter_stretch | ≤ 3 | none | failed (jitter_ps not printed) |
+| jitter | ≤ 4 | 1.514 ps | pass |
+| jitter_stretch | ≤ 3 | 1.514 ps | pass |
 
 Key figures: cal_n12_band = 13, cal_n12_code = 36, cal_n12_fail = 0, cal_n16_band = 7, cal_n16_code = 35, cal_n16_fail = 0, bw_n12_mhz = 9.422, bw_n16_mhz = 8.748, pm_fixed_deg = 49.95, relock_us = 3.112.
 
@@ -588,7 +593,7 @@ Key figures: ratio_n12_f2800 = 12, ratio_n12_f4400 = 12, ratio_n13_f4400 = 13, r
 
 Key figures: switch_ron_ohm = 11.01, c1_step_uv = -4, c1_droop_high_uv = 52.9, c1_droop_low_uv = -8.6.
 
-**model**: miss, 776 s of CPU.
+**model**: pass, 1167 s of CPU.
 
     signoff sim signoff/noscal7.toml model --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 -j 1 --out build/crossings/fast_passives_high/model
 
@@ -598,7 +603,7 @@ Key figures: switch_ron_ohm = 11.01, c1_step_uv = -4, c1_droop_high_uv = 52.9, c
 | bandwidth_n16 | 7.5 to 12.5 | 9.644 MHz | pass |
 | phase_margin_fixed | ≥ 35 | 60.04 deg | pass |
 | relock | ≤ 5 | 3.112 us | pass |
-| jitter | ≤ 4 | none | failed (jitter_ps not printed; listed in signoff/pending) |
-| jitter_stretch | ≤ 3 | none | failed (jitter_ps not printed) |
+| jitter | ≤ 4 | 1.347 ps | pass |
+| jitter_stretch | ≤ 3 | 1.347 ps | pass |
 
 Key figures: cal_n12_band = 21, cal_n12_code = 25, cal_n12_fail = 0, cal_n16_band = 13, cal_n16_code = 24, cal_n16_fail = 0, bw_n12_mhz = 9.84, bw_n16_mhz = 9.644, pm_fixed_deg = 60.04, relock_us = 3.112.
