@@ -44,7 +44,7 @@ Cw_drive0 drive0 0 {0.15f*wire_scale}
 Cw_drive1 drive1 0 {0.15f*wire_scale}
 Cw_ck_div ck_div 0 {0.2f*5*wire_scale} $ 5 um
 Cw_ck_en ck_en 0 {0.2f*30*wire_scale} $ 30 um from the controller
-Cw_fdiv fdiv 0 {0.2f*10*wire_scale} $ 10 um
+Cw_fdiv fdiv 0 {0.2f*30*wire_scale} $ 30 um, as in the top level
 Cw_fcnt fcnt 0 {0.2f*10*wire_scale} $ 10 um
 
 .control
@@ -105,7 +105,17 @@ foreach frequency 4.4e9 2.8e9
       meas tran tap_rise2 when v(fcnt)=$&half rise=1 td=$&tap_fall
       let tap_ratio = (tap_rise2 - tap_rise1) / period
       let tap_duty = 100 * (tap_fall - tap_rise1) / (tap_rise2 - tap_rise1)
+      let low = 0.1 * v(vdd)[0]
+      let high = 0.9 * v(vdd)[0]
+      meas tran fdiv_low when v(fdiv)=$&low rise=1 td=$&before
+      meas tran fdiv_high when v(fdiv)=$&high rise=1 td=$&before
+      let fdiv_rise = (fdiv_high - fdiv_low) * 1e12
+      let after = edge1 + period
+      meas tran fdiv_peak max v(fdiv) from=$&edge1 to=$&after
+      let fdiv_swing = 100 * fdiv_peak / v(vdd)[0]
       echo "delay_ps = $&delay"
+      echo "fdiv_rise_ps = $&fdiv_rise"
+      echo "fdiv_peak_pct = $&fdiv_swing"
       echo "power_uw = $&power"
       echo "fcnt_ratio = $&tap_ratio"
       echo "fcnt_duty_pct = $&tap_duty"

@@ -35,9 +35,15 @@ Nn10 mod2x ext vss vss nmos_lvt l=20n nfin=1 $ one modulus input
 
 * output to the PFD
 * fdiv rises one flip-flop delay after the gated clock whatever N is, because m of x0 is
-* clocked by it directly. The pulse is one ck_div period wide.
-Np11 fdiv mod0 vdd vdd pmos_lvt l=20n nfin=2 $ PFD input and 10 um of wire
-Nn11 fdiv mod0 vss vss nmos_lvt l=20n nfin=2 $ as above
+* clocked by it directly. The pulse is one ck_div period wide, so fdiv must reach the rail
+* well within it. It drives 30 um of wire to the PFD (12 fF with doubled wires), which is
+* why it gets a three-stage buffer rather than a single inverter on mod0.
+Np11a drive1 mod0 vdd vdd pmos_lvt l=20n nfin=2 $ keeps mod0 light, because x0 feeds it back into its own prescaler
+Nn11a drive1 mod0 vss vss nmos_lvt l=20n nfin=2 $ as above
+Np11b drive2 drive1 vdd vdd pmos_lvt l=20n nfin=4 $ fanout 2.5 into the output stage
+Nn11b drive2 drive1 vss vss nmos_lvt l=20n nfin=4 $ as above
+Np11 fdiv drive2 vdd vdd pmos_lvt l=20n nfin=10 $ 30 um of doubled wire and the PFD, 45 ps 10-90% at ss
+Nn11 fdiv drive2 vss vss nmos_lvt l=20n nfin=10 $ as above
 
 * divide-by-16 ripple
 * Each stage toggles on the rising edge of the one before, so fcnt keeps 50% duty at every N.
@@ -88,6 +94,8 @@ Cw_ck2 ck2 vss {0.2f*2*wire_scale} $ 2 um
 Cw_ck3 ck3 vss {0.2f*2*wire_scale} $ 2 um
 Cw_ck4 ck4 vss {0.15f*wire_scale}
 Cw_mod0 mod0 vss {0.15f*wire_scale}
+Cw_drive1 drive1 vss {0.15f*wire_scale}
+Cw_drive2 drive2 vss {0.15f*wire_scale}
 Cw_mod1 mod1 vss {0.2f*2*wire_scale} $ 2 um
 Cw_mod2 mod2 vss {0.2f*2*wire_scale} $ 2 um
 Cw_mod3 mod3 vss {0.15f*wire_scale}
