@@ -546,15 +546,38 @@ limit of its corner.
 
 ## Doubled wire loads
 
-**fdiv is a runt pulse at ss with doubled wires.** The divider's output inverter (Np11 and Nn11, two fins each) was
-sized for the detector's input and 10 um of wire, but the top level puts 30 um (6 fF) on fdiv, and the pulse is only
-one ck_div period wide. At ss and 125 C with doubled wires, fdiv in the model bench's delay deck rises from 10% to
-50% in 76 ps (38 ps with normal wires) and turns back at 0.593 V, 89% of the 0.665 V supply, before its 90%
-crossing. The pulse still crosses mid-rail, but the edge fit needs the 90% crossing, so the model bench stops
-there and the bandwidth and phase-margin rows have no figure at ss with doubled wires (`signoff sim
-signoff/noscal7.toml model --corner ss --at wire_scale=2`, 547 CPU seconds to the failure). The fix belongs in the
-divider: size the output stage for 30 um of doubled wire (four fins, for example) or widen the pulse to two ck_div
-periods, and run `make wire2x` again. It has not been made yet.
+**fdiv was a runt pulse at ss with doubled wires.** The divider's output was one inverter on mod0 (Np11 and
+Nn11, two fins each), sized for the detector's input and 10 um of wire, but the top level puts 30 um (6 fF) on
+fdiv, and the pulse is only one ck_div period wide. At ss and 125 C with doubled wires, fdiv in the model bench's
+delay deck rose from 10% to 50% in 76 ps (38 ps with normal wires) and turned back at 0.593 V, 89% of the 0.665 V
+supply, before its 90% crossing. The pulse still crossed mid-rail, but the edge fit needs the 90% crossing, so the
+model bench stopped there and the bandwidth and phase-margin rows had no figure at ss with doubled wires. The
+divider bench did not see it, because it loaded fdiv with only 10 um and timed the 50% crossing alone.
+
+We now drive fdiv through three inverters of 2, 4 and 10 fins. The first one loads mod0 exactly as the old output
+inverter did, which matters because mod0 also feeds x0's own prescaler, so the 2/3 chain and its count are
+untouched. The 10-fin stage is sized for 12 fF of doubled wire plus the detector's input. The model takes the
+longer delay from ck_div to fdiv from its delay deck like any other delay. The divider bench now loads fdiv with the top level's 30 um and prints the 10-90% rise time and the peak of the
+pulse (`fdiv_rise_ps`, `fdiv_peak_pct`), so a runt shows up there first.
+
+| Run | fdiv 10-90% | fdiv peak | ck_div to fdiv |
+|---|---|---|---|
+| divider bench, tt, normal wires | 15.6 ps | 101.8% | 49.4 ps |
+| divider bench, ss, normal wires | 23.3 ps | 101.5% | 66.9 ps |
+| divider bench, ff, normal wires | 11.0 ps | 101.8% | 37.8 ps |
+| model bench delay deck, ss, doubled wires | 44.1 ps | 100.2% | 98.9 ps |
+
+The divider bench runs at 4.4 GHz with the count checked at N = 8 and 12 to 16, and every ratio came out exact at
+each corner. At tt the delay was 43.8 ps with the single inverter and 10 um of wire. The peak is above 100% because the
+output stage's input, rising at the end of the pulse, couples through its gate-drain capacitance. In the ss delay deck with doubled
+wires (`signoff sim signoff/noscal7.toml model --corner ss --at wire_scale=2`), fdiv rises from 10% to 50% in
+16.0 ps and from 50% to 90% in 28.1 ps, and it reaches 98% of the supply about 70 ps after its 10% point and stays there for 150 ps before it falls. It settles at 0.662 V, the supply less
+the drop across the deck's 1 Ohm supply resistor. The edge fit makes it a tanh of 21.9 ps from 10% to 90% through
+an RC of 16.9 ps. The three rows that had no figure are now met there (8.745 MHz at N = 12, 9.119 MHz at N = 16 and 60.48 degrees at code 24).
+
+Note that the settling run of the loop bench fits its divider edge to the same delay deck, and the Loop bench
+document (introduction) records that a faster edge moved its static phase error by about 12 ps. The loop bench
+has not been run since this change, so its figures in that document come from the single inverter.
 
 **The detector deck lost its late cycle at tt with doubled wires.** The deck moves the divider edge 50 ps after and
 then 50 ps before the edge of the reference source, and the check wants it late and then early against the
