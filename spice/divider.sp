@@ -42,7 +42,7 @@ Np11a drive1 mod0 vdd vdd pmos_lvt l=20n nfin=2 $ keeps mod0 light, because x0 f
 Nn11a drive1 mod0 vss vss nmos_lvt l=20n nfin=2 $ as above
 Np11b drive2 drive1 vdd vdd pmos_lvt l=20n nfin=4 $ fanout 2.5 into the output stage
 Nn11b drive2 drive1 vss vss nmos_lvt l=20n nfin=4 $ as above
-Np11 fdiv drive2 vdd vdd pmos_lvt l=20n nfin=10 $ 30 um of doubled wire and the PFD, 45 ps 10-90% at ss
+Np11 fdiv drive2 vdd vdd pmos_lvt l=20n nfin=10 $ 30 um of doubled wire and the PFD, 44 ps 10-90% at ss
 Nn11 fdiv drive2 vss vss nmos_lvt l=20n nfin=10 $ as above
 
 * divide-by-16 ripple

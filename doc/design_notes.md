@@ -573,7 +573,15 @@ output stage's input, rising at the end of the pulse, couples through its gate-d
 wires (`signoff sim signoff/noscal7.toml model --corner ss --at wire_scale=2`), fdiv rises from 10% to 50% in
 16.0 ps and from 50% to 90% in 28.1 ps, and it reaches 98% of the supply about 70 ps after its 10% point and stays there for 150 ps before it falls. It settles at 0.662 V, the supply less
 the drop across the deck's 1 Ohm supply resistor. The edge fit makes it a tanh of 21.9 ps from 10% to 90% through
-an RC of 16.9 ps. The three rows that had no figure are now met there (8.745 MHz at N = 12, 9.119 MHz at N = 16 and 60.48 degrees at code 24).
+an RC of 16.9 ps. The three rows that had no figure are now met at every corner with doubled wires. The model bench also
+still meets its rows at tt with normal wires, within 0.5% of the figures it gave with the single inverter.
+
+| Model bench run | N = 12 | N = 16 | Phase margin, code 24 |
+|---|---|---|---|
+| `model --corner tt`, normal wires | 9.501 MHz | 7.987 MHz | 58.80 deg |
+| `model --corner tt`, doubled wires | 8.151 MHz | 9.310 MHz | 58.67 deg |
+| `model --corner ss --at wire_scale=2` | 8.745 MHz | 9.119 MHz | 60.48 deg |
+| `model --corner ff --at wire_scale=2` | 8.055 MHz | 9.985 MHz | 52.96 deg |
 
 Note that the settling run of the loop bench fits its divider edge to the same delay deck, and the Loop bench
 document (introduction) records that a faster edge moved its static phase error by about 12 ps. The loop bench
