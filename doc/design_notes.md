@@ -556,9 +556,10 @@ divider bench did not see it, because it loaded fdiv with only 10 um and timed t
 
 We now drive fdiv through three inverters of 2, 4 and 10 fins. The first one loads mod0 exactly as the old output
 inverter did, which matters because mod0 also feeds x0's own prescaler, so the 2/3 chain and its count are
-untouched. The 10-fin stage is sized for 12 fF of doubled wire plus the detector's input. The model takes the
-longer delay from ck_div to fdiv from its delay deck like any other delay. The divider bench now loads fdiv with the top level's 30 um and prints the 10-90% rise time and the peak of the
-pulse (`fdiv_rise_ps`, `fdiv_peak_pct`), so a runt shows up there first.
+untouched. The 10-fin stage is sized for 12 fF of doubled wire plus the detector's input. The model takes the longer
+delay from ck_div to fdiv from its delay deck like any other delay. The divider bench now loads fdiv with the top
+level's 30 um and prints the 10-90% rise time and the peak of the pulse (`fdiv_rise_ps`, `fdiv_peak_pct`), so a runt
+shows up there first.
 
 | Run | fdiv 10-90% | fdiv peak | ck_div to fdiv |
 |---|---|---|---|
@@ -568,13 +569,14 @@ pulse (`fdiv_rise_ps`, `fdiv_peak_pct`), so a runt shows up there first.
 | model bench delay deck, ss, doubled wires | 44.1 ps | 100.2% | 98.9 ps |
 
 The divider bench runs at 4.4 GHz with the count checked at N = 8 and 12 to 16, and every ratio came out exact at
-each corner. At tt the delay was 43.8 ps with the single inverter and 10 um of wire. The peak is above 100% because the
-output stage's input, rising at the end of the pulse, couples through its gate-drain capacitance. In the ss delay deck with doubled
-wires (`signoff sim signoff/noscal7.toml model --corner ss --at wire_scale=2`), fdiv rises from 10% to 50% in
-16.0 ps and from 50% to 90% in 28.1 ps, and it reaches 98% of the supply about 70 ps after its 10% point and stays there for 150 ps before it falls. It settles at 0.662 V, the supply less
-the drop across the deck's 1 Ohm supply resistor. The edge fit makes it a tanh of 21.9 ps from 10% to 90% through
-an RC of 16.9 ps. The three rows that had no figure are now met at every corner with doubled wires. The model bench also
-still meets its rows at tt with normal wires, within 0.5% of the figures it gave with the single inverter.
+each corner. At tt the delay was 43.8 ps with the single inverter and 10 um of wire. The peak is above 100% because
+the output stage's input, rising at the end of the pulse, couples through its gate-drain capacitance. In the ss
+delay deck with doubled wires (`signoff sim signoff/noscal7.toml model --corner ss --at wire_scale=2`), fdiv rises
+from 10% to 50% in 16.0 ps and from 50% to 90% in 28.1 ps, and it reaches 98% of the supply about 70 ps after its
+10% point and stays there for 150 ps before it falls. It settles at 0.662 V, the supply less the drop across the
+deck's 1 Ohm supply resistor. The edge fit makes it a tanh of 21.9 ps from 10% to 90% through an RC of 16.9 ps. The
+three rows that had no figure are now met at every corner with doubled wires. The model bench also still meets its
+rows at tt with normal wires, within 0.5% of the figures it gave with the single inverter.
 
 | Model bench run | N = 12 | N = 16 | Phase margin, code 24 |
 |---|---|---|---|
