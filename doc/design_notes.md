@@ -582,6 +582,7 @@ rows at tt with normal wires, within 0.5% of the figures it gave with the single
 |---|---|---|---|
 | `model --corner tt`, normal wires | 9.501 MHz | 7.987 MHz | 58.80 deg |
 | `model --corner tt`, doubled wires | 8.151 MHz | 9.310 MHz | 58.67 deg |
+| `model --corner ff --at wire_scale=1` | 8.054 MHz | 9.993 MHz | 53.00 deg |
 | `model --corner ss --at wire_scale=2` | 8.745 MHz | 9.119 MHz | 60.48 deg |
 | `model --corner ff --at wire_scale=2` | 8.055 MHz | 9.985 MHz | 52.96 deg |
 
