@@ -22,8 +22,11 @@ bias (constant-gm): I_LSB and amplifier currents, vcm = VDD/2 buffered
 
 Every figure comes from the schematic: ASAP7 FinFETs with ideal R and C scaled per corner and estimated wire loads,
 no layout. The table gives the worst figure of each row over the corners and temperatures that `signoff run
-signoff/noscal7.toml` ran in the CI run of the present circuits and benches (on a clean clone, 43 minutes), or
-the figure of each corner where the cell lists them. The ring, buffer, ldo and bias rows are transistor runs of those blocks (`signoff sim
+signoff/noscal7.toml` ran in the CI run of 8db4b72 (on a clean clone, 49 minutes), or the figure of each corner
+where the cell lists them. Since that run the bias core went to a ratio of 32 and the divider's fdiv to a
+three-stage buffer (design notes, Mismatch and Doubled wire loads). The jitter, mismatch, offset and doubled-wire
+rows come from `signoff sim` runs of single benches, the mismatch rows on the new bias core and the doubled-wire
+model rows on the new divider. The ring, buffer, ldo and bias rows are transistor runs of those blocks (`signoff sim
 signoff/noscal7.toml BENCH --corner C`). The bandwidth, phase-margin and relock rows come from the loop model,
 characterised from the transistor blocks at each corner and run with the controller RTL in Icarus around it (model
 bench). The lock and spur rows come from the loop bench's settling run, in which the reference buffer, detector,
@@ -65,7 +68,13 @@ rows from the same benches at `wire_scale = 2`, which stands in for the layout s
 | logic bench failures and cases | 0, at least 8 | 0 of 15 | design point | logic bench |
 | random jitter, 10 kHz to 100 MHz at 3.5 GHz (estimate) | at most 4 ps (stretch 3 ps) | 1.28 ps (tt), 1.66 ps (ss), 1.02 ps (ff) | tt, ss, ff | model bench, `.noise` and ring ISF |
 | ring ISF check, seeded noise transient against the ISF estimate | within 30% | ratio 1.03 (tt), 1.05 (ss), 0.99 (ff) | tt, ss, ff | ringcheck bench (`make ringcheck`) |
-DUTY_MISMATCH_ROWSWIRE2X_ROWS| flow slack and routing | | not built yet (the controller RTL is built, `make lint` is clean) | | |
+| duty under mismatch, 30 seeds at 10 mV on every transistor | 47 to 53% | 49.22 to 51.85%, 30 of 30 (tt); **not met** at ss, where seeds 1, 17, 24 and 30 find no operating point (26 measured, 49.05 to 51.76%); ff not run on the present bias core (28 of 30 on the earlier one) | tt, ss | buffer_mismatch bench |
+| vctrl offset at mid-rail, three sigma (project row) | at most 60 mV | 72 mV (tt), 70 mV (ss), 74 mV (ff), **not met** | tt, ss, ff | vctrl_offset bench, 30 seeds |
+| bandwidth after calibration, doubled wires (project rows) | 7.5 to 12.5 MHz | N = 12: 8.15 (tt), 8.75 (ss), 8.06 MHz (ff); N = 16: 9.31, 9.12, 9.99 MHz | tt, ss, ff | model bench at `wire_scale = 2` |
+| phase margin at code 24, doubled wires (project row) | at least 35 deg | 58.7 (tt), 60.5 (ss), 53.0 deg (ff) | tt, ss, ff | model bench at `wire_scale = 2` |
+| lock error, doubled wires (project row) | at most 10 ps | 0.019 ps, settled at 292.5 ns, before the divider repair | tt | loop bench at `wire_scale = 2`, settling run |
+| random jitter, doubled wires (project row) | at most 4 ps | not run by hand yet, judged by `signoff run` | tt, ss, ff | model bench at `wire_scale = 2` |
+| flow slack and routing | | not built yet (the controller RTL is built, `make lint` is clean) | | |
 
 The loop and model rows above come from `signoff sim signoff/noscal7.toml loop --corner C` and `model --corner C`
 on the present tree. At tt the band search picks band 9 and the gain estimate code 26, and the settling run starts
