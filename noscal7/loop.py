@@ -101,12 +101,12 @@ class Corner:
         path.write_text(text)
         return f".include {ROOT}/spice/divider.sp\n.include {ROOT}/benches/behavioural/blocks.sp\n.include {path}"
 
-    def __init__(self, environment):
+    def __init__(self, environment, bench="loop"):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                    if not environment.get(name)]
         if missing:
-            raise SystemExit(f"loop bench: {', '.join(missing)} not set; run it through "
-                             "'signoff sim signoff/noscal7.toml loop --corner tt' or 'make loop'")
+            raise SystemExit(f"{bench} bench: {', '.join(missing)} not set; run it through "
+                             f"'signoff sim signoff/noscal7.toml {bench} --corner tt'")
         self.header = pathlib.Path(environment["SIGNOFF_HEADER"])
         self.netlist = pathlib.Path(environment["SIGNOFF_NETLIST"])
         self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
@@ -115,7 +115,7 @@ class Corner:
         self.time_step_ps = STEP_TIME_PS_BY_PROCESS.get(environment.get("SIGNOFF_PROCESS", ""), STEP_TIME_PS)
         for path in (self.header, self.netlist):
             if not path.is_file():
-                raise SystemExit(f"loop bench: {path} does not exist")
+                raise SystemExit(f"{bench} bench: {path} does not exist")
 
 
 def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference, initial, stop_ns, saves, clear=None,

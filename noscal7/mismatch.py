@@ -297,22 +297,14 @@ def read_printed(text, names):
 
 # Runs
 
-class Corner:
-    """The header, netlist and folder that signoff gives a command bench."""
+class Corner(loop.Corner):
+    """The header, netlist and folder that signoff gives a command bench, and the netlist's subcircuits."""
 
     def __init__(self, environment):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not environment.get(name)]
-        if missing:
-            raise MismatchFailed(f"{', '.join(missing)} not set; run it through "
-                                 "'signoff sim signoff/noscal7.toml buffer_mismatch --corner tt'")
-        self.header = pathlib.Path(environment["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(environment["SIGNOFF_NETLIST"])
-        self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
-        self.vdd = float(environment["SIGNOFF_VDD"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise MismatchFailed(f"{path} does not exist")
+        try:
+            super().__init__(environment, bench="buffer_mismatch")
+        except SystemExit as error:
+            raise MismatchFailed(str(error)) from None
         try:
             self.library = parse(self.netlist.read_text(), str(self.netlist))[0]
         except ValueError as error:
