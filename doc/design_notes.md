@@ -711,3 +711,13 @@ does not straddle the buffer's edge, the deck now runs once more with every divi
 delay (`detector_lagged` in the run folder). With normal wires the first run straddles it at every corner, so
 those decks and figures are unchanged. The buffer's delay is a fixed offset in the reference path, and the model
 takes it as `refbuf_delay`.
+
+**The delay deck found no operating point at ss after the fdiv buffer went in.** In the CI run of 9a27f5c the
+model and loop benches stopped at ss in the characterisation's delay deck (`Transient op failed, timestep too
+small`, singular-matrix warnings on ring nodes first), while tt, ff and the doubled-wire run at ss on the
+divider's own branch had passed. The same deck with the earlier single inverter on mod0 converged, so the three
+inverters from mod0 to fdiv, all near their trip points at the first guess, are what gmin and source stepping
+could not get through. The deck now gives them the reset state (`.nodeset` of mod0 low, drive1 high and drive2
+low, which is where the single inverter settled), and the deck's operating point then converges at ss, at ss with
+doubled wires, and at tt and ff (by hand on the CI run's decks). The whole-top decks of the loop bench converged at
+ss with the new buffer without it.
