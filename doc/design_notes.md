@@ -104,6 +104,11 @@ deck.
 is a decay of about 110 ns. One more window brings the pair under 1 ps, so the lock run now lasts 460 ns after the
 release at every corner. The cost is about 28% more CPU time in the lock run.
 
+The CI run of 9a27f5c, with the jitter estimate in every model run, the mismatch benches and the doubled-wire
+model and lock rows added, took 75 minutes 47 seconds and 477 CPU minutes on a clean clone (8 cores). The three
+`buffer_mismatch` runs took 25 to 31 CPU minutes each, the loop bench 1544 s at tt and 2060 s at ff, and the
+jitter part of a model run about 200 CPU seconds.
+
 ## Open against the plan
 
 **Kvco was 12 to 15 GHz/V at the 4 GHz lock point** with the first regulator, against the plan's 6 to 12. The slvt
@@ -625,6 +630,13 @@ not move with the `.nodeset`. With the ratio-32 bias core, seeds 1, 17, 24 and 3
 step too), stopping at the ring's node `n3` or at `xldo.tail_ctrl`, while every seed at tt now runs. These failures
 are not the bias core's, because the offset bench finds the operating point of every seed at ss with the same draws
 on the bias block and regulator. They are not mended yet.
+
+**The ldo bench's ring transient aborts at ff with the passives at the other extremes.** In the CI run of 9a27f5c
+the variant of `ldo_phase_margin_passive` (ff, resistors at 1.2, capacitors at 0.8) printed its phase margin (55.5
+deg) but its transient stopped at 1e-17 s (`Timestep too small ... trouble with node "vinject#branch"`), so the
+Kvco measures after it failed and signoff voided the run. The CI run of 8db4b72 passed it at 52.0 deg, and the
+only circuit change that reaches this bench since is the ratio-32 bias core. The cause is not found yet, and the
+row is not met until it is.
 
 ## Crossings
 
