@@ -81,7 +81,13 @@ Vinject inject 0 dc 0 ac 0
 
 .control
 * transient with the ring running
+* The open-loop copy's 1 H and 1 F stopped the transient at its first step at ff with the passives at the other
+* extremes, so they are made negligible for the transient and restored for the loop gain.
+alter lbreak 1e-12
+alter cinject 1e-18
 tran 2p 30n
+alter lbreak 1
+alter cinject 1
 meas tran t_low_start when v(n1)=v(n2) cross=1 td=2.5n
 meas tran t_low_end when v(n1)=v(n2) cross=9 td=2.5n
 meas tran t_mid_start when v(n1)=v(n2) cross=1 td=7.5n

@@ -635,8 +635,11 @@ on the bias block and regulator. They are not mended yet.
 the variant of `ldo_phase_margin_passive` (ff, resistors at 1.2, capacitors at 0.8) printed its phase margin (55.5
 deg) but its transient stopped at 1e-17 s (`Timestep too small ... trouble with node "vinject#branch"`), so the
 Kvco measures after it failed and signoff voided the run. The CI run of 8db4b72 passed it at 52.0 deg, and the
-only circuit change that reaches this bench since is the ratio-32 bias core. The cause is not found yet, and the
-row is not met until it is.
+only circuit change that reaches this bench since is the ratio-32 bias core. The transient simulates every copy
+of the regulator at once, and the open-loop copy's 1 H and 1 F (there only for the loop gain) made it stiff at its
+first step. The bench now makes them negligible for the transient and restores them for the loop gain, and the row
+reads 52.2 deg at ff with the passives at the other extremes (`signoff sim signoff/noscal7.toml ldo --corner ff`,
+schematic), against 52.0 deg in the CI run of 8db4b72.
 
 ## Crossings
 
