@@ -68,6 +68,20 @@ foreach frequency 4.4e9 2.8e9
   let half = 0.5 * v(vdd)[0]
   let error_max = 0
 
+  * held levels at the operating point and the first edges after the release
+  if $segments = 6
+    foreach node xdiv.ck1 xdiv.ck2 xdiv.ck3 xdiv.ck4 xdiv.x0.m xdiv.x1.m xdiv.x2.m xdiv.x3.m xdiv.r1 xdiv.r2 xdiv.r3 fcnt xdiv.mod0 fdiv
+      let level = v($node)[0]
+      echo "held_$node = $&level"
+    end
+    meas tran fdiv_first when v(fdiv)=$&half rise=1
+    meas tran fcnt_first when v(fcnt)=$&half rise=1
+    let fdiv_first_ns = fdiv_first * 1e9
+    let fcnt_first_ns = fcnt_first * 1e9
+    echo "fdiv_first_rise_ns = $&fdiv_first_ns"
+    echo "fcnt_first_rise_ns = $&fcnt_first_ns"
+  end
+
   * two output periods per ratio, after the start-up or the switch has settled
   let k = 1
   while k <= $segments

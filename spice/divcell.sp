@@ -1,5 +1,5 @@
 * divcell: TSPC 2/3 divider cell after Vaucher et al., IEEE JSSC, July 2000
-.subckt divcell ck mod_in p mod_out ck_out vdd vss
+.subckt divcell ck mod_in p mod_out ck_out reset vdd vss
 
 * The prescaler holds ck_out = not q1 and loads q1 = not(q1 or m and p) on each rising
 * edge of ck. The end-of-cycle flip-flop loads m = q1 and mod, and the modulus lines are
@@ -51,6 +51,12 @@ Nn7 mod_out m vss vss nmos_lvt l=20n nfin=2 $ as above
 * program inverse
 Np8 pb p vdd vdd pmos_lvt l=20n nfin=1 $ static
 Nn8 pb p vss vss nmos_lvt l=20n nfin=1 $ static
+
+* reset
+* ck_out and m are driven only while ck is high, so they have no DC path while the clock is held low. Both are
+* pulled low in reset, which holds the next cell in precharge and leaves the modulus lines inactive.
+Nn9 ck_out reset vss vss nmos_rvt l=20n nfin=1 $ rvt adds little leak to the held level, speed not needed
+Nn10 m reset vss vss nmos_rvt l=20n nfin=1 $ as above
 
 * wiring
 Cw_a1 a1 vss {0.15f*wire_scale}

@@ -12,16 +12,19 @@ Cw_z24 z24 vss {0.15f*wire_scale}
 
 .subckt divider ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd vss
 
-* clock gate
-* While ck_en is low the internal clock is held low, so every TSPC cell sits in precharge and its dynamic
-* nodes have a defined state. The gate costs two stage delays between ck_div and fdiv.
+* clock gate and reset
+* While ck_en is low the gated clock is held low, and reset pulls every hold node that the gated clock does
+* not reach (each cell's ck_out and m, the ripple outputs) low. Every stage then sits in precharge with its
+* clock low, so every node has a DC level. The gate costs two stage delays between ck_div and fdiv.
 xclock ck_div ck_en ck vdd vss divider_clock
+Np26 reset ck_en vdd vdd pmos_lvt l=20n nfin=2 $ 12 reset gates and the wire, off well before the first gated edge
+Nn26 reset ck_en vss vss nmos_lvt l=20n nfin=2 $ as above
 
 * 2/3 chain
-x0 ck mod1 n0 mod0 ck1 vdd vss divcell
-x1 ck1 mod2 n1 mod1 ck2 vdd vss divcell
-x2 ck2 mod2x n2 mod2 ck3 vdd vss divcell
-x3 ck3 vss n3 mod3 ck4 vdd vss divcell
+x0 ck mod1 n0 mod0 ck1 reset vdd vss divcell
+x1 ck1 mod2 n1 mod1 ck2 reset vdd vss divcell
+x2 ck2 mod2x n2 mod2 ck3 reset vdd vss divcell
+x3 ck3 vss n3 mod3 ck4 reset vdd vss divcell
 
 * range extension
 * With n4 low, mod2x is held active and the chain ends at x2 (N = 8 to 15). x3 keeps
@@ -56,6 +59,7 @@ Nn13c rs1 ck vss vss nmos_lvt l=20n nfin=1 $ light load on the clock
 Np14b r1 rb1 vdd vdd pmos_lvt l=20n nfin=2 $ next stage clock
 Nn14c r1 ck rt1 vss nmos_lvt l=20n nfin=2 $ next stage clock
 Nn14b rt1 rb1 vss vss nmos_lvt l=20n nfin=2 $ next stage clock
+Nn14r r1 reset vss vss nmos_rvt l=20n nfin=1 $ holds the next stage in precharge, rvt for little leak
 
 Np15c ra2 r1 ru2 vdd pmos_lvt l=20n nfin=1 $ minimum
 Np15d ru2 r2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
@@ -66,6 +70,7 @@ Nn16c rs2 r1 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Np17b r2 rb2 vdd vdd pmos_lvt l=20n nfin=2 $ next stage clock
 Nn17c r2 r1 rt2 vss nmos_lvt l=20n nfin=2 $ next stage clock
 Nn17b rt2 rb2 vss vss nmos_lvt l=20n nfin=2 $ next stage clock
+Nn17r r2 reset vss vss nmos_rvt l=20n nfin=1 $ as above
 
 Np18c ra3 r2 ru3 vdd pmos_lvt l=20n nfin=1 $ minimum
 Np18d ru3 r3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum
@@ -76,6 +81,7 @@ Nn19c rs3 r2 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Np20b r3 rb3 vdd vdd pmos_lvt l=20n nfin=2 $ next stage clock
 Nn20c r3 r2 rt3 vss nmos_lvt l=20n nfin=2 $ next stage clock
 Nn20b rt3 rb3 vss vss nmos_lvt l=20n nfin=2 $ next stage clock
+Nn20r r3 reset vss vss nmos_rvt l=20n nfin=1 $ as above
 
 Np21c ra4 r3 ru4 vdd pmos_lvt l=20n nfin=1 $ minimum
 Np21d ru4 fcnt vdd vdd pmos_lvt l=20n nfin=1 $ minimum
@@ -86,6 +92,7 @@ Nn22c rs4 r3 vss vss nmos_lvt l=20n nfin=1 $ minimum
 Np23b fcnt rb4 vdd vdd pmos_lvt l=20n nfin=2 $ fcnt load and 10 um of wire
 Nn23c fcnt r3 rt4 vss nmos_lvt l=20n nfin=2 $ fcnt load and 10 um of wire
 Nn23b rt4 rb4 vss vss nmos_lvt l=20n nfin=2 $ fcnt load and 10 um of wire
+Nn23r fcnt reset vss vss nmos_rvt l=20n nfin=1 $ fcnt low in reset, rvt for little leak
 
 * wiring
 Cw_ck ck vss {0.2f*4*wire_scale} $ 4 um, gate to x0 and the ripple
@@ -93,6 +100,7 @@ Cw_ck1 ck1 vss {0.2f*2*wire_scale} $ 2 um
 Cw_ck2 ck2 vss {0.2f*2*wire_scale} $ 2 um
 Cw_ck3 ck3 vss {0.2f*2*wire_scale} $ 2 um
 Cw_ck4 ck4 vss {0.15f*wire_scale}
+Cw_reset reset vss {0.2f*6*wire_scale} $ 6 um, along the chain and the ripple
 Cw_mod0 mod0 vss {0.15f*wire_scale}
 Cw_drive1 drive1 vss {0.15f*wire_scale}
 Cw_drive2 drive2 vss {0.15f*wire_scale}
