@@ -410,9 +410,6 @@ def oscillator_body(band_controls, vctrl_wave, divider=False):
         lines += [DIVIDER, control_sources({"n4": 1, "n3": 0, "n2": 0, "n1": 0, "n0": 0,
                                             "ck_en": "pwl(0 0 0.5n 0 0.52n {vdd})", "ovr_en": 1, "ovr_up": 0}),
                   PFD, "vref_idle ref 0 0", WIRES["fdiv"], "cfcnt fcnt 0 {1f+0.2f*20*wire_scale}"]
-        # The three inverters from mod0 to fdiv left no operating point at ss, so the guess gives them the
-        # reset state that the earlier single inverter settled to (mod0 low, fdiv high).
-        lines.append(".nodeset v(xdiv.mod0)=0 v(xdiv.drive1)={vdd} v(xdiv.drive2)=0")
     else:
         # The divider costs three quarters of the run time, so the tuning decks load ck_div with its clock
         # input only. The delay deck runs the real divider and checks the frequency against these decks.

@@ -8,7 +8,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import pathlib
 import re
 import resource
 import subprocess
@@ -34,11 +33,6 @@ DUTY_STOP_NS = 4.7
 DUTY_SETTLE_S = 3e-9
 DUTY_CYCLES = 4
 DUTY_DRIFT_PCT = 0.1
-
-# With mismatch, gmin and source stepping failed to find the operating point of 7 of 30 samples at ss. Every sample
-# now starts from a .nodeset of the circuit without mismatch, and a sample that still fails is retried with its
-# offsets raised from zero in steps, each step starting from the last.
-OP_STEPS = 4
 
 # Offset at mid-rail
 OFFSET_BLOCKS = ("bias", "loopfilter", "ldo")
@@ -342,7 +336,7 @@ def library_for(corner, deck_lines):
     return merge(corner.library, extra)
 
 
-def duty_deck(corner, seed, blocks=None, nodeset="", sigma=SIGMA_V):
+def duty_deck(corner, seed, blocks=None):
     """The buffer testbench for one sample, run to DUTY_STOP_NS. Every transistor draws unless blocks are named."""
     lines = logical_lines((ROOT / DUTY_DECK).read_text())
     subcircuits = library_for(corner, lines)
@@ -353,69 +347,15 @@ def duty_deck(corner, seed, blocks=None, nodeset="", sigma=SIGMA_V):
     step = body[stops[0]].split()[1]
     body[stops[0]] = f".tran {step} {DUTY_STOP_NS}n"
     everything = blocks is None
-    text, body, offsets = sample_netlist(subcircuits, body, subcircuits if everything else blocks, everything, seed,
-                                         sigma)
-    if nodeset:
-        body.insert(stops[0], nodeset)
+    text, body, offsets = sample_netlist(subcircuits, body, subcircuits if everything else blocks, everything, seed)
     title = f"* noscal7 buffer duty cycle, {'no mismatch' if seed is None else f'mismatch seed {seed}'}"
     return "\n".join([title, f".include {corner.header}", "", text, "", *body, ""]), offsets
 
 
-def read_raw_voltages(path):
-    """Node voltages of one operating point in an ngspice ascii raw file."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise ValueError(f"{path}: not an ascii raw file") from None
-    names = [line.split() for line in lines[start:start + count]]
-    numbers = [line.split()[-1] for line in lines[values:values + count]]
-    if len(numbers) != count or any(len(fields) < 3 for fields in names):
-        raise ValueError(f"{path}: {len(numbers)} values for {count} variables")
-    voltages = {}
-    for fields, number in zip(names, numbers):
-        if fields[2] == "voltage":
-            voltages[fields[1]] = float(number)
-    if not voltages or not all(math.isfinite(value) for value in voltages.values()):
-        raise ValueError(f"{path}: no finite node voltage")
-    return voltages
-
-
-def operating_point(corner, seed, blocks, folder, nodeset="", sigma=SIGMA_V):
-    """A .nodeset of every node from the operating point of the duty deck."""
-    deck, _ = duty_deck(corner, seed, blocks, nodeset, sigma)
-    control = ".control\nset filetype=ascii\nop\nwrite operating_point.raw\nquit\n.endc\n.end\n"
-    simulate(folder, "operating_point", re.sub(r"(?ms)^\.tran\s.*", control, deck))
-    try:
-        voltages = read_raw_voltages(folder / "operating_point.raw")
-    except ValueError as error:
-        raise MismatchFailed(f"operating point: {error}") from None
-    nodes = [(name, value) for name, value in sorted(voltages.items()) if "#" not in name]
-    return "\n".join(f".nodeset v({name[2:-1] if name.startswith('v(') else name})={value:.6g}" for name, value in nodes)
-
-
-def stepped_nodeset(corner, seed, blocks, nodeset, folder):
-    """The sample's operating point, reached by raising its offsets from zero in steps."""
-    for step in range(1, OP_STEPS + 1):
-        nodeset = operating_point(corner, seed, blocks, folder / f"step_{step}", nodeset, SIGMA_V * step / OP_STEPS)
-    return nodeset
-
-
-def duty_sample(corner, seed, blocks=None, nodeset=""):
+def duty_sample(corner, seed, blocks=None):
     folder = corner.folder / f"duty_seed_{seed:02d}"
-    deck, offsets = duty_deck(corner, seed, blocks, nodeset)
-    try:
-        simulate(folder, "buffer", deck)
-    except MismatchFailed:
-        if "could not be simulated" not in (folder / "buffer.log").read_text(errors="replace"):
-            raise
-        deck, offsets = duty_deck(corner, seed, blocks, stepped_nodeset(corner, seed, blocks, nodeset, folder))
-        simulate(folder, "buffer", deck)
+    deck, offsets = duty_deck(corner, seed, blocks)
+    simulate(folder, "buffer", deck)
     path = folder / "buffer.txt"
     if not path.is_file():
         raise MismatchFailed("ngspice wrote no buffer.txt")
@@ -574,8 +514,7 @@ def drawn_sigma(results):
 def duty_bench(corner, workers, blocks=None):
     check_delvtrand(corner)
     seeds = range(FIRST_SEED, FIRST_SEED + SAMPLES)
-    nodeset = operating_point(corner, None, blocks, corner.folder / "duty_nominal")
-    results, failures = in_parallel(lambda seed: duty_sample(corner, seed, blocks, nodeset), seeds, workers)
+    results, failures = in_parallel(lambda seed: duty_sample(corner, seed, blocks), seeds, workers)
     duties = {seed: result["duty"] for seed, result in results.items()}
     for seed in sorted(duties):
         print(f"duty_pct_seed_{seed:02d} = {duties[seed]:.5g}")

@@ -142,6 +142,7 @@ def test_duty_deck_draws_on_every_transistor(tmp_path):
     assert all(line.count("delvtrand=") == 1 for line in devices)
     assert re.findall(r"(?m)^\.tran.*$", deck) == [".tran 1p 4.7n"]
     assert "wrdata buffer.txt" in deck
+    assert ".nodeset" not in deck and ".ic" not in deck
 
 
 def test_offset_deck_draws_on_bias_switch_and_regulator_only(tmp_path):
@@ -193,6 +194,24 @@ def test_settled_drift_sign_and_limit():
         mismatch.settled(*edges([50.0, 50.0, 50.3, 50.3]))
     with pytest.raises(ValueError, match="cycles"):
         mismatch.settled(*edges([50.0]))
+
+
+def test_failing_sample_fails_the_duty_bench(monkeypatch):
+    calls = []
+
+    def sample(corner, seed, blocks=None):
+        calls.append(seed)
+        if seed == 5:
+            raise mismatch.MismatchFailed("buffer: ngspice exit 1, ['could not be simulated']")
+        return {"duty": 50.0 + 0.01 * seed, "frequency": 4e9, "drift": 0.0, "devices": 1000, "squares": 0.1}
+
+    monkeypatch.setattr(mismatch, "check_delvtrand", lambda corner: None)
+    monkeypatch.setattr(mismatch, "duty_sample", sample)
+    with pytest.raises(mismatch.MismatchFailed, match="seed 5: buffer"):
+        mismatch.duty_bench(SimpleNamespace(), 2)
+
+    # One run a seed, with no second attempt on the failing one
+    assert sorted(calls) == list(range(mismatch.FIRST_SEED, mismatch.FIRST_SEED + mismatch.SAMPLES))
 
 
 def test_worst_duty_both_orders():
