@@ -68,7 +68,7 @@ rows from the same benches at `wire_scale = 2`, which stands in for the layout s
 | logic bench failures and cases | 0, at least 8 | 0 of 15 | design point | logic bench |
 | random jitter, 10 kHz to 100 MHz at 3.5 GHz (estimate) | at most 4 ps (stretch 3 ps) | 1.28 ps (tt), 1.66 ps (ss), 1.02 ps (ff) | tt, ss, ff | model bench, `.noise` and ring ISF |
 | ring ISF check, seeded noise transient against the ISF estimate | within 30% | ratio 1.03 (tt), 1.05 (ss), 0.99 (ff) | tt, ss, ff | ringcheck bench (`make ringcheck`) |
-| duty under mismatch, 30 seeds at 10 mV on every transistor | 47 to 53% | 49.22 to 51.85%, 30 of 30 (tt); **not met** at ss, where seeds 1, 17, 24 and 30 find no operating point (26 measured, 49.05 to 51.76%); ff not run on the present bias core (28 of 30 on the earlier one) | tt, ss | buffer_mismatch bench |
+| duty under mismatch, 30 seeds at 10 mV on every transistor | 47 to 53% | 48.82 to 52.16%, 30 of 30 at each corner | tt, ss, ff | buffer_mismatch bench |
 | vctrl offset at mid-rail, three sigma (project row) | at most 60 mV | 72 mV (tt), 70 mV (ss), 74 mV (ff), **not met** | tt, ss, ff | vctrl_offset bench, 30 seeds |
 | bandwidth after calibration, doubled wires (project rows) | 7.5 to 12.5 MHz | N = 12: 8.15 (tt), 8.75 (ss), 8.06 MHz (ff); N = 16: 9.31, 9.12, 9.99 MHz | tt, ss, ff | model bench at `wire_scale = 2` |
 | phase margin at code 24, doubled wires (project row) | at least 35 deg | 58.7 (tt), 60.5 (ss), 53.0 deg (ff) | tt, ss, ff | model bench at `wire_scale = 2` |

@@ -250,12 +250,13 @@ ck_div high, which is the evaluate phase of the divider's TSPC cells, so their d
 shunt holding them. The buffer bench failed at 125 C and the whole top at ss. We first held ck_div low with an
 `.ic`, but that only fixes the simulator's starting point, and the real divider would wake up in the same undefined
 state. The divider now has an enable input, `ck_en`, which the controller holds low in reset. A NAND2 and an
-inverter in front of the chain hold the internal clock of every 2/3 cell and of the divide-by-16 ripple low while
-`ck_en` is low, so every cell sits in precharge. No bench sets an `.ic` on ck_div any more. The gate adds 12.5 ps
-between ck_div and fdiv (31.3 to 43.8 ps) and 5.5 uW (10.7 to 16.2 uW) at 4.4 GHz in the divider bench at tt, and
-the divider still divides exactly at every N. The extra delay is inside the loop, so it only moves the edge that
-the detector sees. The buffer bench, which now releases `ck_en` 0.5 ns into the run, reads a duty of 49.9 to 50.9%
-at tt, ss and ff over every temperature and both wire scales.
+inverter in front of the chain hold the clock of the first 2/3 cell and of the first ripple stage low while `ck_en`
+is low. That alone left the later stages undefined, and they now have reset devices on the same enable (see
+Mismatch). No bench sets an `.ic` on ck_div any more. The gate adds 12.5 ps between ck_div and fdiv (31.3 to 43.8
+ps) and 5.5 uW (10.7 to 16.2 uW) at 4.4 GHz in the divider bench at tt, and the divider still divides exactly at
+every N. The extra delay is inside the loop, so it only moves the edge that the detector sees. The buffer bench,
+which now releases `ck_en` 0.5 ns into the run, reads a duty of 49.9 to 50.9% at tt, ss and ff over every
+temperature and both wire scales.
 
 **NaN at ff and -40 C.** The first band run at ff stopped on "time step too small" at vdd, which was only the first
 free node after the solution had turned to NaN. One divcell clocked by an ideal source reproduces it at its first
@@ -621,15 +622,32 @@ at or below 2.7 GHz with vctrl 75 mV above vcm (it reads 2.62 GHz at 60 mV at ff
 4.4 GHz at 75 mV below vcm (4.48 GHz at 60 mV at ss, -40 C). Neither has been tried.
 
 **The operating point of the mismatch samples failed at ss.** In 7 of 30 duty-cycle samples at ss, gmin and source
-stepping failed ("trouble with node xldo.tail_ctrl"). More iterations and gmin steps did not help on seed 15. A
-`.nodeset` of every node from the operating point of the same deck without mismatch found 3 of the 7 (seeds 5, 15
-and 16), and left seeds 1, 17, 24 and 30 failing at other nodes. A sample that still fails is now retried with its
-offsets raised from zero in four steps, each operating point starting from the last. That found seed 1 (49.84%),
-but seeds 17, 24 and 30 still fail at the third or fourth step, so the bench fails on them at ss. The tt figures did
-not move with the `.nodeset`. With the ratio-32 bias core, seeds 1, 17, 24 and 30 fail at ss (seed 1 at its fourth
-step too), stopping at the ring's node `n3` or at `xldo.tail_ctrl`, while every seed at tt now runs. These failures
-are not the bias core's, because the offset bench finds the operating point of every seed at ss with the same draws
-on the bias block and regulator. They are not mended yet.
+stepping failed ("trouble with node xldo.tail_ctrl"). A `.nodeset` from the deck without mismatch, and then a retry
+with the offsets raised from zero in four steps, found some of them, but seeds 1, 17, 24 and 30 kept failing at
+the ring's node `n3` or at `xldo.tail_ctrl`, also with the ratio-32 bias core. The solver gave up in the ring and
+regulator, but the cause was in the divider. Drawing mismatch on the divider alone reproduced it, and drawing on
+the bias block and regulator alone did not.
+
+`ck_en` holds only the gated clock low, and that clock reaches the first 2/3 cell and the first ripple stage. Every
+cell's `ck_out` and `m` and every ripple output is driven only while its own clock is high, so with the clock held
+they had no DC path and sat wherever leakage put them. At ss the operating point of the divider bench without
+mismatch left them anywhere from 0 to 0.61 V (`ck1` 0.61 V, `ck2` 0.10 V, `ck4` 0.57 V), at tt and ff all within 70
+mV of vss. With 10 mV of offset on every device, gmin and source stepping found no way to a solution in four
+samples.
+
+The divider now makes `reset` from `ck_en` with one inverter, and a one-fin rvt nmos on each of those nodes (`ck_out`
+and `m` in each divcell, `r1` to `r3` and `fcnt`) pulls it low while `ck_en` is low. Low is where tt and ff settled
+before, and it holds every later stage in precharge with its clock low and leaves the modulus lines inactive. rvt
+keeps the added leakage on the held levels small. The divcell has a new port `reset` for it. The gated clock carries
+no new load, so the ring bench's `divider_clock` stand-in with its 21 clock fins still matches. The mismatch bench
+no longer sets a `.nodeset` or retries, and a sample whose operating point fails fails the bench.
+
+In the divider bench the ratios are exact at every N as before, and the delay from ck_div to fdiv grows by 0.07 to
+0.13 ps from the added drain load (49.44, 67.01 and 37.82 ps at tt, ss and ff, against 49.35, 66.88 and 37.75 ps).
+The first fdiv edge after the release is unchanged within 0.1 ps at tt and ff (3.825 and 3.811 ns), and at ss it
+moved from 2.255 ns to 3.846 ns, in line with the other corners (`signoff sim signoff/noscal7.toml divider --corner
+C`, schematic). With the reset devices every duty-cycle sample finds its operating point, 30 of 30 at tt, ss and ff
+with duty cycles of 48.82 to 52.16% (`signoff sim signoff/noscal7.toml buffer_mismatch --corner C`, schematic).
 
 **The ldo bench's ring transient aborts at ff with the passives at the other extremes.** In the CI run of 9a27f5c
 the variant of `ldo_phase_margin_passive` (ff, resistors at 1.2, capacitors at 0.8) printed its phase margin (55.5
@@ -732,7 +750,7 @@ model and loop benches stopped at ss in the characterisation's delay deck (`Tran
 small`, singular-matrix warnings on ring nodes first), while tt, ff and the doubled-wire run at ss on the
 divider's own branch had passed. The same deck with the earlier single inverter on mod0 converged, so the three
 inverters from mod0 to fdiv, all near their trip points at the first guess, are what gmin and source stepping
-could not get through. The deck now gives them the reset state (`.nodeset` of mod0 low, drive1 high and drive2
-low, which is where the single inverter settled), and the deck's operating point then converges at ss, at ss with
-doubled wires, and at tt and ff (by hand on the CI run's decks). The whole-top decks of the loop bench converged at
-ss with the new buffer without it.
+could not get through. The deck was then given a `.nodeset` of mod0 low, drive1 high and drive2 low. The real
+cause was the divider's undefined hold nodes (see Mismatch), and with the divider's reset devices the `.nodeset` is
+gone. The delay deck now converges at ss and at ss with doubled wires without it (`signoff sim signoff/noscal7.toml
+model --corner ss`, schematic).

@@ -15,16 +15,16 @@ of every kind it uses (nmos and pmos in slvt, lvt and rvt): at 1 uA, +10 mV of `
 ## Duty cycle
 
 Bench `buffer_mismatch` runs the buffer testbench (`benches/buffer.sp`) for every sample: the same bias block,
-regulator, ring at band 10, buffer, divider at N = 16 and loads, vctrl at vdd/2, and no trim. Every one of its 294
+regulator, ring at band 10, buffer, divider at N = 16 and loads, vctrl at vdd/2, and no trim. Every one of its 312
 transistors draws. The duty cycle of `ck_out` is read against `v(half)` by the same code as the buffer bench, over
 four whole cycles after 3 ns of settling. The deck stops at 4.7 ns instead of 7 ns, which leaves room for four
 cycles down to 3 GHz. The slicer's bias settles with a time constant of about 1 ns, and in 29 samples at tt single
 cycles moved by at most 0.08% after 3 ns. The bench also fails a sample whose duty cycle moves by more than 0.1%
 from the first two cycles read to the last two.
 
-Every sample starts its operating point from a `.nodeset` of the deck without mismatch, because gmin and source
-stepping alone failed in 7 of 30 samples at ss. A sample whose operating point still fails is run again with its
-offsets raised from zero in four steps, each operating point starting from the last.
+No sample gets a `.nodeset` or a second attempt. The divider's reset devices hold every node of the divider at a
+defined level while `ck_en` is low, and without them four samples at ss found no operating point (design notes,
+Mismatch).
 
 The bench prints `duty_pct` once for each sample, `duty_pct_seed_NN` and `f_ghz_seed_NN`, `samples` (the samples
 that ran and were measured), `sigma_mv` (10) and the pooled sigma of the offsets it drew. A sample whose run fails
@@ -34,16 +34,13 @@ Note that vctrl is held at vdd/2, so the regulator's own offset moves the ring's
 
 | Corner | Measured | Duty cycle | Worst (seed) | Sigma | Ring | Failed samples | CPU |
 |---|---|---|---|---|---|---|---|
-| tt, 25 C | 30 of 30 | 49.22 to 51.85% | 51.85% (8) | 0.64% | 3.55 to 4.33 GHz | none | 22.8 min |
-| ss, 125 C | 26 of 30 | 49.05 to 51.76% | 51.76% (20) | 0.67% | 3.14 to 3.70 GHz | seeds 1, 17, 24 and 30 found no operating point even in steps | 32.1 min |
-| ff, -40 C, ratio-2 core | 28 of 30 | 48.33 to 52.16% | 52.16% (8) | 0.86% | 3.14 to 5.06 GHz | seeds 7 and 21: ring at 2.3 GHz and below, slowing | 27.1 min |
+| tt, 25 C | 30 of 30 | 49.22 to 51.85% | 51.85% (8) | 0.64% | 3.55 to 4.33 GHz | none | 13.2 min |
+| ss, 125 C | 30 of 30 | 48.82 to 51.76% | 51.76% (20) | 0.68% | 3.14 to 3.70 GHz | none | 11.9 min |
+| ff, -40 C | 30 of 30 | 49.58 to 52.16% | 52.16% (8) | 0.66% | 4.12 to 5.05 GHz | none | 14.7 min |
 
 Every figure above comes from the schematic, in `signoff sim signoff/noscal7.toml buffer_mismatch --corner C`, with
-two ngspice runs at once. CPU is that of the whole bench, ngspice included, with the machine fully loaded. The tt and
-ss rows were run with the ratio-32 bias core (design notes, Mismatch). The ff row is from the ratio-2 core, whose
-current collapsed in seeds 7 and 21 (ring at 2.3 GHz and below, slowing), and was not run again. At ss the
-failing samples stop at the ring's node `n3` or at `xldo.tail_ctrl`. The offset bench below, which draws on the bias
-block, hold switch and regulator only, finds every operating point at ss.
+two ngspice runs at once. CPU is that of the whole bench, ngspice included, with the machine fully loaded. Every
+row was run with the ratio-32 bias core and the divider's reset devices (design notes, Mismatch).
 
 ## Offset of vctrl at mid-rail
 
