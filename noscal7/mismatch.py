@@ -265,6 +265,28 @@ def offset_statistics(offsets, nominal):
     return float(np.sqrt(np.mean((offsets - nominal) ** 2)))
 
 
+def linear_sigma(contributions):
+    """Sigma in V of a sum of independent offsets, from each device's share (path: V at one sigma of its own draw).
+
+    Returns the sigma and the (path, share) pairs ranked by the size of the share, largest first.
+    """
+    if not contributions:
+        raise ValueError("the linear sigma needs one or more devices")
+    bad = sorted(path for path, value in contributions.items() if not math.isfinite(value))
+    if bad:
+        raise ValueError(f"no finite share for {', '.join(bad)}")
+    ranked = sorted(contributions.items(), key=lambda item: (-abs(item[1]), item[0]))
+    return math.sqrt(sum(value ** 2 for _, value in ranked)), ranked
+
+
+def linear_prediction(contributions, draws, sigma=SIGMA_V):
+    """Offset in V that the shares predict for one sample's draws (path: delvtrand in V)."""
+    missing = sorted(set(contributions) ^ set(draws))
+    if missing:
+        raise ValueError(f"the shares and the draws differ in {', '.join(missing)}")
+    return sum(contributions[path] * draws[path] / sigma for path in contributions)
+
+
 def gain(vctrl, vreg):
     """Slope of vreg against vctrl by a straight-line fit."""
     vctrl, vreg = np.asarray(vctrl, dtype=float), np.asarray(vreg, dtype=float)
@@ -429,10 +451,11 @@ def duty_sample(corner, seed, blocks=None, nodeset=""):
     return {"duty": duty, "frequency": frequency, "drift": drift} | summary(offsets)
 
 
-def offset_deck(corner, seed, sweep=False, blocks=OFFSET_BLOCKS):
+def offset_deck(corner, seed, sweep=False, blocks=OFFSET_BLOCKS, shifted=None):
     """Bias, loop filter with hold asserted, regulator and ring at the operating point.
 
-    With sweep, vctrl comes from an ideal source around vdd/2 in place of the hold path.
+    With sweep, vctrl comes from an ideal source around vdd/2 in place of the hold path. With shifted, the
+    transistor at that path gets +SIGMA_V and every other drawn transistor none, in place of the seed's draws.
     """
     control = ("Vctrl vctrl 0 {vdd/2}" if sweep else
                "Vhold hold_drive 0 {vdd}\nRhold hold_drive hold 1k\nXlf vctrl vcm hold holdb vdd 0 loopfilter")
@@ -444,22 +467,34 @@ Vibias ibias_ldo_out ibias_ldo 0
 Xldo vctrl vcm vreg ibias_ldo vdd 0 ldo
 Xring vreg 0 0 0 0 0 n1 n2 n3 0 ring
 """.splitlines()
-    text, top, offsets = sample_netlist(corner.library, top, blocks, False, seed)
+    if shifted is None:
+        text, top, offsets = sample_netlist(corner.library, top, blocks, False, seed)
+        state = "no mismatch" if seed is None else f"mismatch seed {seed}"
+    else:
+        text, top, paths, _ = rewrite(corner.library, top, blocks, False,
+                                      lambda path: SIGMA_V if path == shifted else 0.0)
+        if shifted not in paths:
+            raise MismatchFailed(f"no drawn transistor {shifted} in the offset deck")
+        offsets = {path: SIGMA_V if path == shifted else 0.0 for path in paths}
+        state = f"{SIGMA_V * 1e3:+g} mV on {shifted} alone"
     if sweep:
         analysis = (f"dc Vctrl {corner.vdd / 2 - GAIN_SPAN_V:.6f} {corner.vdd / 2 + GAIN_SPAN_V + 1e-9:.6f} "
                     f"{GAIN_STEP_V}\nwrdata gain.txt v(vreg)\nop")
     else:
         analysis = "op"
-    title = f"* noscal7 vctrl offset at mid-rail, {'no mismatch' if seed is None else f'mismatch seed {seed}'}"
+    title = f"* noscal7 vctrl offset at mid-rail, {state}"
     return "\n".join([title, f".include {corner.header}", "", text, "", *top, ".control", "set wr_singlescale",
                       "set wr_vecnames", analysis, "print v(vreg) v(vcm) v(vctrl) i(vibias)", "quit", ".endc",
                       ".end", ""]), offsets
 
 
-def offset_sample(corner, seed, sweep=False, blocks=OFFSET_BLOCKS):
-    name = "gain" if sweep else ("nominal" if seed is None else f"seed_{seed:02d}")
+def offset_sample(corner, seed, sweep=False, blocks=OFFSET_BLOCKS, shifted=None):
+    if shifted is not None:
+        name = "shift_" + shifted.replace(".", "_")
+    else:
+        name = "gain" if sweep else ("nominal" if seed is None else f"seed_{seed:02d}")
     folder = corner.folder / f"offset_{name}"
-    deck, offsets = offset_deck(corner, seed, sweep, blocks)
+    deck, offsets = offset_deck(corner, seed, sweep, blocks, shifted)
     output = simulate(folder, "offset", deck)
     try:
         values = read_printed(output, ["v(vreg)", "v(vcm)", "v(vctrl)", "i(vibias)"])
@@ -537,7 +572,7 @@ def check_delvtrand(corner):
 
 # Benches
 
-def in_parallel(job, seeds, workers):
+def in_parallel(job, seeds, workers, what="seed"):
     """job(seed) for every seed, workers at a time. Returns the results by seed and the failures."""
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
@@ -547,7 +582,7 @@ def in_parallel(job, seeds, workers):
             try:
                 results[seed] = future.result()
             except (MismatchFailed, ValueError, OSError) as error:
-                failures.append(f"seed {seed}: {error}")
+                failures.append(f"{what} {seed}: {error}")
     return results, sorted(failures)
 
 
@@ -653,9 +688,38 @@ def offset_bench(corner, workers, blocks=OFFSET_BLOCKS):
     print(f"vctrl_offset_worst_mv = {offsets[worst] * 1e3:.4g}")
     print(f"vctrl_offset_worst_seed = {seeds[worst]}")
     print(f"offset_samples = {len(seeds)}")
+    linear_figures(corner, workers, blocks, sweep["gain"], nominal, seeds, offsets - own)
     print(f"sigma_mv = {SIGMA_V * 1e3:g}")
     print(f"drawn_sigma_mv = {pooled * 1e3:.4g}")
     print(f"transistors_drawn = {devices}")
+
+
+def linear_figures(corner, workers, blocks, regulator_gain, nominal, seeds, deviations):
+    """Each drawn transistor's share of the offset from +SIGMA_V on it alone, their sum in power, and the residual
+    of the seeds' offsets about the sum of the shares of their own draws."""
+    paths = list(offset_deck(corner, None, blocks=blocks)[1])
+    shifted, failures = in_parallel(lambda path: offset_sample(corner, None, blocks=blocks, shifted=path), paths,
+                                    workers, what="transistor")
+    if failures:
+        raise MismatchFailed("; ".join(failures))
+    shares = {path: float(vctrl_offsets([shifted[path]["v(vreg)"]], nominal["v(vreg)"], regulator_gain)[0])
+              for path in paths}
+    try:
+        sigma, ranked = linear_sigma(shares)
+        predicted = np.array([linear_prediction(shares, draw(paths, seed)) for seed in seeds])
+    except ValueError as error:
+        raise MismatchFailed(f"linear sigma: {error}") from None
+    residual = math.sqrt(float(np.mean((np.asarray(deviations) - predicted) ** 2)))
+
+    for path, share in ranked:
+        print(f"vctrl_offset_share {path} {share * 1e3:+.3f} mV")
+    for rank, (path, share) in enumerate(ranked[:3], start=1):
+        print(f"vctrl_offset_contributor_{rank}_device: {path}")
+        print(f"vctrl_offset_contributor_{rank}_mv = {share * 1e3:.4g}")
+    print(f"vctrl_offset_linear_sigma_mv = {sigma * 1e3:.4g}")
+    print(f"vctrl_offset_linear_3sigma_mv = {3 * sigma * 1e3:.4g}")
+    print(f"vctrl_offset_linear_residual_mv = {residual * 1e3:.3g}")
+    print(f"linear_transistors = {len(paths)}")
 
 
 def cpu_seconds():

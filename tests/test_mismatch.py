@@ -301,3 +301,54 @@ def test_duty_deck_breakdown_by_block(tmp_path):
     assert {path.split(".")[0] for path in offsets} == {"xring", "xbuf", "xdiv"}
     assert len(offsets) == (count_devices("ring") + count_devices("buffer") + 4 * count_devices("divcell")
                             + count_devices("divider"))
+
+
+# linear sigma
+
+def test_linear_sigma_known():
+    # 3 and 4 mV add in power to 5 mV, and the larger share ranks first whatever its sign
+    sigma, ranked = mismatch.linear_sigma({"xbias.nin_ref": 0.003, "xldo.nin_ctrl": -0.004, "xlf.nsw_n": 0.0})
+    assert sigma == pytest.approx(0.005)
+    assert ranked == [("xldo.nin_ctrl", -0.004), ("xbias.nin_ref", 0.003), ("xlf.nsw_n", 0.0)]
+
+
+def test_linear_sigma_ranks_in_both_orders():
+    shares = [("xbias.nload_g", -0.0075), ("xbias.nin_fb", -0.0124), ("xldo.nfb_ctrl", 0.0101), ("xldo.npass", 0.0015)]
+    expected = ["xbias.nin_fb", "xldo.nfb_ctrl", "xbias.nload_g", "xldo.npass"]
+    for order in (shares, shares[::-1]):
+        sigma, ranked = mismatch.linear_sigma(dict(order))
+        assert [path for path, _ in ranked] == expected
+        assert sigma == pytest.approx(0.017728, abs=1e-6)
+
+
+@pytest.mark.parametrize("shares, message", [
+    ({}, "one or more"),
+    ({"xbias.nin_fb": 0.01, "xldo.npass": float("nan")}, "no finite share for xldo.npass"),
+    ({"xbias.nin_fb": float("inf")}, "no finite share for xbias.nin_fb"),
+])
+def test_linear_sigma_fails(shares, message):
+    with pytest.raises(ValueError, match=message):
+        mismatch.linear_sigma(shares)
+
+
+def test_linear_prediction_known():
+    # A draw of -2 sigma on a device with a share of +3 mV gives -6 mV
+    shares = {"xbias.nin_fb": 0.003, "xldo.nin_ctrl": -0.001}
+    draws = {"xbias.nin_fb": -0.020, "xldo.nin_ctrl": 0.005}
+    assert mismatch.linear_prediction(shares, draws) == pytest.approx(-0.0065)
+    with pytest.raises(ValueError, match="differ in xldo.nin_ctrl"):
+        mismatch.linear_prediction(shares, {"xbias.nin_fb": 0.01})
+    with pytest.raises(ValueError, match="differ in xldo.npass"):
+        mismatch.linear_prediction(shares, draws | {"xldo.npass": 0.01})
+
+
+def test_offset_deck_shifts_one_transistor(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "loopfilter", "ldo", "ring"])
+    deck, offsets = mismatch.offset_deck(corner, None, shifted="xldo.nin_ctrl")
+    assert offsets["xldo.nin_ctrl"] == mismatch.SIGMA_V
+    assert sum(offsets.values()) == mismatch.SIGMA_V
+    shifted = [line for line in device_lines(deck) if "delvtrand=0.01" in line]
+    assert len(shifted) == 1 and shifted[0].startswith("Nin_ctrl gate vctrl")
+    assert len(offsets) == sum(count_devices(cell) for cell in ("bias", "loopfilter", "ldo"))
+    with pytest.raises(mismatch.MismatchFailed, match="no drawn transistor xring.nn1"):
+        mismatch.offset_deck(corner, None, shifted="xring.nn1")
