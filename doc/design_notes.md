@@ -608,17 +608,38 @@ Bias current into the regulator after the supply ramp, 30 seeds, `signoff sim si
 **The vctrl offset at mid-rail is larger than the cover rows assume.** With the core mended, three sigma of the
 offset referred to vctrl is 72 mV at tt, 70 mV at ss and 74 mV at ff (sigma 24.0, 23.3 and 24.7 mV) against the
 60 mV at which the offset cover rows are read. Before the fix it was 122, 155 and 112 mV, driven by the starved
-seed 21. What is left is mostly the vcm buffer's own offset (16 mV sigma of vcm at every corner, which moves vreg
-one for one while vctrl is held at vcm) and the regulator's input pairs. The worst sample is now seed 3 (-74 mV at
-tt), whose bias current is normal. A breakdown at tt with the ratio-2 core and draws on one block at a time (the
-offset bench with `--blocks`, by hand) gave 17.6 mV from the regulator and 0.003 mV from the hold switch, and,
-without seed 21, 19.9 mV from the bias block and 22.4 mV from all three, close to the 24.0 mV measured now. It was
-not repeated with the new core.
+seed 21. The bench now also prints a linearised sigma, from +10 mV on each of the 37 drawn transistors alone:
+26.35, 26.47 and 26.23 mV (79.1, 79.4 and 78.7 mV of three sigma) at tt, ss and ff, so the 30-seed figures are
+inside their own sampling error (`signoff sim signoff/noscal7.toml vctrl_offset --corner C -j 1`, schematic). The
+vcm buffer's input pair gives 17.6 mV of that at tt and its load mirror 10.4 mV, because while `hold` is asserted
+the buffer's offset moves both regulator inputs and reaches vreg one for one, 1/G times as much referred to vctrl.
+The regulator's vctrl pair gives 14.2 mV and its load mirror 7.3 mV. The two pairs alone come to 68 mV of three
+sigma, and under the flat 10 mV a device no resizing lowers a pair's share (Mismatch, Linearised sigma).
 
-To close the row, either the offset must come down in the vcm buffer and the regulator's input pairs, or the bank
-must cover three times the measured offset. The latter means more bank range at the low end, so that band 31 stays
-at or below 2.7 GHz with vctrl 75 mV above vcm (it reads 2.62 GHz at 60 mV at ff, -40 C), and band 0 must hold
-4.4 GHz at 75 mV below vcm (4.48 GHz at 60 mV at ss, -40 C). Neither has been tried.
+Feeding the regulator's second input from the divider node `ref` instead of vcm (so that the buffer's offset
+reaches vreg once, as G times itself) gave 65.4 mV over 30 seeds and 70.2 mV linearised at tt, and was not kept.
+Cancelling the buffer's offset in a phase of its own does meet the row. An auto-zeroed buffer that samples its
+offset on 2 pF at the end of the wait after reset and holds it through the band search and the gain calibration
+gave 53.2, 51.5 and 55.6 mV at tt, ss and ff (linearised 53.8, 54.2 and 54.5 mV), with the regulator's own
+pairs left as the floor. It needs two controller outputs and a transient offset bench, and it is not in the design
+yet. Each attempt has its own record with its figures (vctrl offset, attempts 1 to 3). The other way, more bank
+range so that cover holds at the measured three sigma, starts from band 31 at 2.62 GHz with vctrl 60 mV above vcm
+(ff, -40 C) and band 0 at 4.48 GHz 60 mV below (ss, -40 C).
+
+**The first auto-zeroed buffer kicked the divider.** With two states, the sampling capacitor sat between vcm and
+`ref` whenever the buffer was not holding, so vcm's swing while it slewed C1 from 0 V reached the 500 kOhm divider
+through it. In the bias testbench `ref` was still 20 mV high 1.1 us later and vcm overshot to 0.41 V (`signoff sim
+signoff/noscal7.toml bias --corner tt`, schematic, on the trial circuit). A third state that ties the capacitor's
+lower plate to vcm while tracking fixed it, so the divider sees the capacitor only while it samples.
+
+**The held node drifted in simulation.** The configuration's `rshunt=1e9` puts 1 GOhm from every node to ground,
+and on the floating feedback gate of the auto-zeroed buffer (with the model's internal nodes behind it) that drew
+about 1 nA. With 0.5 pF the held vcm drifted 2.1 mV/us, and `vcm_cold_start` read 5.42 mV against at most 5 at tt,
+because it compares the first trial with vcm at 4.1 us. The same deck run by hand outside signoff with
+`rshunt=1e12` held vcm within 0.02 mV of `ref` over 4 us, so the drift is the simulator's. 2 pF, with 5 pF a side on
+the divider to keep the sampling kick to a sixth of the offset, brought the row back to 1.26, 1.03 and 1.69 mV at
+tt, ss and ff. The same drift adds about 6 Ohm to `vcm_rout_ohm` by estimate, and the reading rose by 6.8 to 9.0
+Ohm, to 24.4 Ohm at ss.
 
 **The operating point of the mismatch samples failed at ss.** In 7 of 30 duty-cycle samples at ss, gmin and source
 stepping failed ("trouble with node xldo.tail_ctrl"). More iterations and gmin steps did not help on seed 15. A

@@ -76,22 +76,77 @@ offset. It is missed at every corner (`signoff sim signoff/noscal7.toml vctrl_of
 ratio-32 bias core). With the earlier ratio-2 core the three sigma was 122 mV at tt, 155 mV at ss and 112 mV at ff,
 because the core lost its current in seed 21 (design notes, Mismatch).
 
+## Linearised sigma
+
+Thirty seeds give the sigma to within about 13% (one standard error), which is too coarse to tell a 60 mV design
+from a 70 mV one. So the bench also finds each transistor's share of the offset. For every drawn transistor it runs
+the operating point once more with +10 mV of `delvtrand` on that transistor alone and nothing on the others, and
+refers the change of vreg to vctrl with the same gain. The share is that change, which is the device's offset at one
+sigma of its own draw. The shares add in power to the linearised sigma. That costs one operating point per
+transistor (37 here), 2 to 11 s of CPU.
+
+The bench prints each share (`vctrl_offset_share PATH VALUE mV`, not a figure), the three largest as
+`vctrl_offset_contributor_N_mv` with the device on the line `vctrl_offset_contributor_N_device`, and
+`vctrl_offset_linear_sigma_mv` and `vctrl_offset_linear_3sigma_mv`. As a check of linearity it also predicts every
+seed's offset from the shares and that seed's own draws, and prints the rms of the measured offset less the
+prediction as `vctrl_offset_linear_residual_mv`. A share that can't be read fails the bench.
+
+| Corner | Linearised sigma | Three sigma | Residual | 30 seeds, three sigma | CPU before | CPU with the shares |
+|---|---|---|---|---|---|---|
+| tt, 25 C | 26.35 mV | 79.1 mV | 2.4 mV | 72.0 mV | 41.9 s | 47.5 s |
+| ss, 125 C | 26.47 mV | 79.4 mV | 1.2 mV | 69.9 mV | 38.2 s | 40.5 s |
+| ff, -40 C | 26.23 mV | 78.7 mV | 4.7 mV | 74.1 mV | 36.5 s | 47.0 s |
+
+Figures from `signoff sim signoff/noscal7.toml vctrl_offset --corner C -j 1`, schematic. CPU is user plus system
+time of the whole command, ngspice included, with two ngspice runs at once on a loaded machine. The 30-seed figures
+lie within the sampling error of the linearised ones, and the small residual shows that the offset is linear in
+the draws at 10 mV sigma.
+
+The shares group by amplifier. Within each pair the two devices give equal and opposite shares, so a pair is worth
+1.41 times one device.
+
+| Devices | tt | ss | ff | Share of the variance at tt |
+|---|---|---|---|---|
+| vcm buffer input pair (`xbias.nin_fb`, `xbias.nin_ref`) | 17.6 mV | 18.2 mV | 16.8 mV | 44% |
+| regulator vctrl pair (`xldo.nin_ctrl`, `xldo.nfb_ctrl`) | 14.2 mV | 13.9 mV | 14.2 mV | 29% |
+| vcm buffer load mirror (`xbias.nload_d`, `xbias.nload_g`) | 10.4 mV | 9.9 mV | 10.7 mV | 16% |
+| regulator load mirror (`xldo.nload_d`, `xldo.nload_o`) | 7.3 mV | 6.4 mV | 8.2 mV | 8% |
+| regulator vcm pair (`xldo.nin_cm`, `xldo.nfb_cm`) | 3.3 mV | 3.9 mV | 2.6 mV | 2% |
+| the other 27 transistors | 3.7 mV | 4.7 mV | 4.0 mV | 2% |
+
+The three largest contributors are `xbias.nin_fb` (-12.4 mV at tt), `xbias.nin_ref` (+12.4 mV) and `xldo.nfb_ctrl`
+(-10.1 mV), with `xldo.nin_ctrl` (+10.0 mV) fourth. The order is the same at ff, and at ss the regulator's two
+vctrl devices swap places. None of the other 27 transistors gives more than 3 mV. The regulator's tails, bias diode
+and pass device give 1 to 3 mV each, the core's mirror up to 1.5 mV (`xbias.nmir_b`), and the pump current loop,
+the start-up, the hold switch and its driver nothing that the bench resolves.
+
+## Why the row is missed
+
+While `hold` is asserted vctrl equals vcm, and vcm is also the regulator's second input. The buffer's offset
+therefore moves both regulator inputs and reaches vreg about one for one, which is 1/G (1.25 to 1.38) times
+as much referred to vctrl. Every differential pair has a fixed 10 mV sigma per device whatever its size, so no resizing
+lowers a pair's own 14.1 mV. The buffer's pair alone gives 17.6 mV and the regulator's vctrl pair 14.2 mV, together
+22.6 mV of sigma or 68 mV of three sigma, which is over the 60 mV limit before any other device counts. The floor is
+set by the number of amplifiers between the vdd/2 divider and vreg, not by their sizes.
+
+Two ways remain: fewer uncancelled amplifiers in that path, or an offset that is cancelled in a phase of its own.
+The attempts are listed below, each with its own record.
+
+| Record | tt, three sigma (seeds / linearised) | Outcome |
+|---|---|---|
+| vctrl offset, attempt 1: ratio-32 bias core | 72.0 / 79.1 mV | core no longer collapses, row missed |
+| vctrl offset, attempt 2: regulator's second input from the vdd/2 divider | 65.4 / 70.2 mV | row missed, not kept |
+| vctrl offset, attempt 3: auto-zeroed vcm buffer | 53.2 / 53.8 mV | row met at tt, ss and ff, not in the design yet |
+
+The auto-zeroed buffer samples its own offset on 2 pF at the end of the wait after reset and holds it through the
+band search and the gain calibration, so vcm equals the divider node while `hold` is asserted. What is left is the
+regulator: 17.7 mV of sigma at tt, of which its vctrl pair gives 15.1 mV. To go into the design it needs two
+controller outputs, the ports tied low in every testbench that holds the bias block, and an offset bench that runs
+a transient, because a sampled charge has no DC operating point (record of attempt 3).
+
 ## What the cover rows would need
 
 Three sigma of 60 mV is a sigma of 20 mV of vctrl, and we measure 23.3 to 24.7 mV. To show cover at three times the
-measured offset, the offset rows would have to be read at vcm - 75 mV (band 0) and vcm + 75 mV (band 31). That lies
-inside the linear control range of vcm +/- 100 mV, so the bank could give it with more range. Otherwise the offset
-itself must come down in the vcm buffer and the regulator's input pairs. The breakdown below has draws on one block
-at a time, at tt, and was made with the ratio-2 core (`python3 -m noscal7.mismatch offset --blocks BLOCK` by hand on
-the tt run folder, schematic). It was not repeated with the ratio-32 core.
-
-| Draws on | Transistors | Sigma | Three sigma | Worst (seed) |
-|---|---|---|---|---|
-| bias block | 23 | 40.0 mV | 120 mV | -193 mV (21) |
-| regulator | 10 | 17.6 mV | 52.8 mV | -35.0 mV (17) |
-| hold switch and its driver | 4 | 0.003 mV | 0.008 mV | |
-| all three | 37 | 40.8 mV | 122 mV | -190 mV (21) |
-
-Seed 21 dominated those figures, because its bias current collapsed to 0.1 uA. Without it the bias block gave
-19.9 mV, mostly the vcm buffer's own offset, and all three blocks 22.4 mV, close to the 24.0 mV that the ratio-32
-core gives with every seed at tt.
+measured offset, the offset rows would have to be read at vcm - 75 mV (band 0) and vcm + 75 mV (band 31), or at
+vcm +/- 80 mV for the linearised figure. That lies inside the linear control range of vcm +/- 100 mV, so the bank
+could give it with more range.
