@@ -287,6 +287,16 @@ def linear_prediction(contributions, draws, sigma=SIGMA_V):
     return sum(contributions[path] * draws[path] / sigma for path in contributions)
 
 
+def linear_residual(measured, predicted):
+    """Rms in V of the measured offsets less those that the shares predict, sample by sample."""
+    measured, predicted = np.asarray(measured, dtype=float), np.asarray(predicted, dtype=float)
+    if measured.size == 0 or measured.shape != predicted.shape:
+        raise ValueError(f"{measured.size} measured and {predicted.size} predicted offsets")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(predicted))):
+        raise ValueError("the residual needs finite offsets")
+    return float(np.sqrt(np.mean((measured - predicted) ** 2)))
+
+
 def gain(vctrl, vreg):
     """Slope of vreg against vctrl by a straight-line fit."""
     vctrl, vreg = np.asarray(vctrl, dtype=float), np.asarray(vreg, dtype=float)
@@ -706,10 +716,10 @@ def linear_figures(corner, workers, blocks, regulator_gain, nominal, seeds, devi
               for path in paths}
     try:
         sigma, ranked = linear_sigma(shares)
-        predicted = np.array([linear_prediction(shares, draw(paths, seed)) for seed in seeds])
+        predicted = [linear_prediction(shares, draw(paths, seed)) for seed in seeds]
+        residual = linear_residual(deviations, predicted)
     except ValueError as error:
         raise MismatchFailed(f"linear sigma: {error}") from None
-    residual = math.sqrt(float(np.mean((np.asarray(deviations) - predicted) ** 2)))
 
     for path, share in ranked:
         print(f"vctrl_offset_share {path} {share * 1e3:+.3f} mV")

@@ -352,3 +352,16 @@ def test_offset_deck_shifts_one_transistor(tmp_path):
     assert len(offsets) == sum(count_devices(cell) for cell in ("bias", "loopfilter", "ldo"))
     with pytest.raises(mismatch.MismatchFailed, match="no drawn transistor xring.nn1"):
         mismatch.offset_deck(corner, None, shifted="xring.nn1")
+
+
+def test_linear_residual():
+    # Misses of +3 and -4 mV give an rms of 3.54 mV, whichever sample misses which way
+    assert mismatch.linear_residual([0.013, -0.004], [0.010, 0.0]) == pytest.approx(0.0035355, abs=1e-7)
+    assert mismatch.linear_residual([-0.004, 0.013], [0.0, 0.010]) == pytest.approx(0.0035355, abs=1e-7)
+    assert mismatch.linear_residual([0.02, -0.01], [0.02, -0.01]) == 0.0
+    with pytest.raises(ValueError, match="2 measured and 1 predicted"):
+        mismatch.linear_residual([0.01, 0.02], [0.01])
+    with pytest.raises(ValueError, match="0 measured"):
+        mismatch.linear_residual([], [])
+    with pytest.raises(ValueError, match="finite"):
+        mismatch.linear_residual([0.01, np.nan], [0.01, 0.0])
