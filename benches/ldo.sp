@@ -80,6 +80,8 @@ Cinject inject xldo3.sense 1
 Vinject inject 0 dc 0 ac 0
 
 .control
+* ascii rawfiles of the noise contributors for the post script
+set filetype=ascii
 * transient with the ring running
 * The open-loop copy's 1 H and 1 F stopped the transient at its first step at ff with the passives at the other
 * extremes, so they are made negligible for the transient and restored for the loop gain.
@@ -179,13 +181,16 @@ set dc_gain = $&ldo_gain
 
 * noise at vreg referred to vctrl through the DC gain
 alter vinject acmag = 0
-noise v(vreg2) vctrl2 lin 1 1Meg 1Meg
+noise v(vreg2) vctrl2 lin 1 1Meg 1Meg 1
+write contributors_1mhz.raw
 let noise_1mhz_nv = 1e9*onoise_spectrum/$dc_gain
 print noise_1mhz_nv
-noise v(vreg2) vctrl2 lin 1 3Meg 3Meg
+noise v(vreg2) vctrl2 lin 1 3Meg 3Meg 1
+write contributors_3mhz.raw
 let noise_3mhz_nv = 1e9*onoise_spectrum/$dc_gain
 print noise_3mhz_nv
-noise v(vreg2) vctrl2 lin 1 10Meg 10Meg
+noise v(vreg2) vctrl2 lin 1 10Meg 10Meg 1
+write contributors_10mhz.raw
 let noise_10mhz_nv = 1e9*onoise_spectrum/$dc_gain
 print noise_10mhz_nv
 noise v(vreg2) vctrl2 lin 1 30Meg 30Meg
