@@ -1,6 +1,7 @@
 * noscal7 bias testbench
 .include ../spice/bias.sp
 .include ../spice/loopfilter.sp
+.include ../spice/ldo.sp
 
 * supplies
 Vdd_bias vdd_bias 0 {vdd}
@@ -43,7 +44,6 @@ Vdd_ramp vdd_ramp 0 pwl(0 0 1u {vdd})
 Xbias_cold cold_pump cold_ldo vcm_cold vdd_ramp 0 bias
 Vsense_cold cold_pump cold_diode 0
 Ncold_pump cold_diode cold_diode 0 0 nmos_lvt l=40n nfin=6
-Ncold_ldo cold_ldo cold_ldo 0 0 nmos_slvt l=40n nfin=4
 Cw_cold_pump cold_pump 0 {0.2f*60*wire_scale} $ 60 um
 Cw_cold_ldo cold_ldo 0 {0.2f*60*wire_scale} $ 60 um
 Cw_vcm_cold vcm_cold 0 {0.2f*40*wire_scale} $ 40 um
@@ -51,6 +51,11 @@ Nhold_cold_p hold_cold 0 vdd_ramp vdd_ramp pmos_lvt l=20n nfin=4
 Nhold_cold_n hold_cold 0 0 0 nmos_lvt l=20n nfin=3
 Cw_hold_cold hold_cold 0 {0.2f*20*wire_scale} $ 20 um
 Xlf_cold vctrl_cold vcm_cold hold_cold holdb_cold vdd_ramp 0 loopfilter
+* The regulator's vcm filter is far slower than the wait, so its switch must bypass it while hold is high.
+* A resistor of the ring's mean current at vcm stands in for the ring.
+Xldo_cold vctrl_cold vcm_cold vreg_cold cold_ldo hold_cold vdd_ramp 0 ldo
+Rring_cold vreg_cold 0 190
+Cw_vreg_cold vreg_cold 0 {0.2f*10*wire_scale} $ 10 um
 Cvctrl_cold vctrl_cold 0 20f
 Cw_vctrl_cold vctrl_cold 0 {0.2f*30*wire_scale} $ 30 um
 
@@ -100,8 +105,11 @@ let vcm_cold_settle_ns = cold_t*1e9
 let vcm_cold_offset_mv = (cold_final - vcm_v)*1e3
 meas tran cold_pump_trial find i(Vsense_cold) at=1.672u
 let ibias_pump_cold_ua = cold_pump_trial*1e6
+meas tran cold_vreg_trial find v(vreg_cold) at=1.672u
+meas tran cold_vreg_final find v(vreg_cold) at=4.1u
+let vreg_error_first_trial_mv = abs(cold_vreg_trial - cold_vreg_final)*1e3
 
 print ibias_pump_ua ibias_ldo_ua ibias_r1_mv ir1_ratio vcm_v vcm_slew_ns vcm_settle_ns vcm_rout_ohm power_uw
-print vcm_error_first_trial_mv vcm_cold_settle_ns vcm_cold_offset_mv ibias_pump_cold_ua
+print vcm_error_first_trial_mv vcm_cold_settle_ns vcm_cold_offset_mv ibias_pump_cold_ua vreg_error_first_trial_mv
 .endc
 .end

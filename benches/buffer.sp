@@ -21,7 +21,7 @@ Cw_ibias_pump ibias_pump 0 {0.2f*60*wire_scale} $ 60 um
 Cw_vcm vcm 0 {0.2f*40*wire_scale} $ 40 um
 
 * oscillator near 4 GHz, band 10
-Xldo vctrl vcm vreg ibias_ldo vdd 0 ldo
+Xldo vctrl vcm vreg ibias_ldo 0 vdd 0 ldo $ hold low, in lock
 Xring vreg 0 vdd 0 vdd 0 n1 n2 n3 0 ring
 Cw_vreg vreg 0 {0.2f*10*wire_scale} $ 10 um
 Cw_ibias_ldo ibias_ldo 0 {0.2f*60*wire_scale} $ 60 um

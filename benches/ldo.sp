@@ -29,7 +29,7 @@ Npump3 ibias_pump3 ibias_pump3 0 0 nmos_lvt l=40n nfin=6
 Vctrl vctrl 0 pwl(0 {vdd/2-0.025} 5n {vdd/2-0.025} 5.01n {vdd/2} 10n {vdd/2} 10.01n {vdd/2+0.025}
 + 15n {vdd/2+0.025} 15.5n {vdd/2+0.1})
 Vdd_ldo vdd_ldo 0 pwl(0 {vdd} 18n {vdd} 30n {vdd-0.3})
-Xldo vctrl vcm1 vreg ibias1 vdd_ldo 0 ldo
+Xldo vctrl vcm1 vreg ibias1 0 vdd_ldo 0 ldo
 Vsense vreg vreg_ring 0
 Xring vreg_ring 0 vdd 0 0 0 n1 n2 n3 0 ring
 Cbuf n1 0 3f $ stand-in for the buffer input
@@ -59,7 +59,7 @@ Ikick 0 n1 pulse(0 500u 0 10p 10p 40p 1)
 * the transient and from the ring's admittance at its operating point.
 .param ring_r=180 ring_c=1p
 Vctrl2 vctrl2 0 dc {vdd/2} ac 0
-Xldo2 vctrl2 vcm2 vreg2 ibias2 vdd 0 ldo
+Xldo2 vctrl2 vcm2 vreg2 ibias2 0 vdd 0 ldo
 Rring2 vreg2 0 {ring_r}
 Cring2 vreg2 0 {ring_c}
 Cw_vctrl2 vctrl2 0 {0.2f*40*wire_scale}
@@ -70,7 +70,7 @@ Cw_vreg2 vreg2 0 {0.2f*10*wire_scale}
 * loop open. A 1 H inductor closes the loop at DC and 1 F injects the test signal at the feedback gates, so
 * the loop gain is -v(vreg3)/v(xldo3.sense).
 Vctrl3 vctrl3 0 dc {vdd/2}
-Xldo3 vctrl3 vcm3 vreg3 ibias3 vdd 0 ldo
+Xldo3 vctrl3 vcm3 vreg3 ibias3 0 vdd 0 ldo
 Rring3 vreg3 0 {ring_r}
 Cring3 vreg3 0 {ring_c}
 Cw_vctrl3 vctrl3 0 {0.2f*40*wire_scale}

@@ -31,7 +31,8 @@ Vb1 band1 0 {vdd*b1}
 Vb0 band0 0 {vdd*b0}
 
 * regulator, ring and buffer
-Xldo vctrl vcm vreg ibias_ldo vdd 0 ldo
+* hold low as in lock, because the filter on the regulator's vcm input only matters where vcm moves
+Xldo vctrl vcm vreg ibias_ldo 0 vdd 0 ldo
 Xring vreg band4 band3 band2 band1 band0 n1 n2 n3 0 ring
 Xbuf n1 ck_out ck_div vdd 0 buffer
 Cadc ck_out 0 50f

@@ -441,7 +441,7 @@ Xbias ibias_pump ibias_ldo_out vcm vdd 0 bias
 Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6
 Vibias ibias_ldo_out ibias_ldo 0
 {control}
-Xldo vctrl vcm vreg ibias_ldo vdd 0 ldo
+Xldo vctrl vcm vreg ibias_ldo vdd vdd 0 ldo
 Xring vreg 0 0 0 0 0 n1 n2 n3 0 ring
 """.splitlines()
     text, top, offsets = sample_netlist(corner.library, top, blocks, False, seed)
@@ -481,7 +481,7 @@ def start_deck(corner, seed, blocks=OFFSET_BLOCKS):
 Xbias ibias_pump ibias_ldo_out vcm vdd 0 bias
 Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6
 Vibias ibias_ldo_out ibias_ldo 0
-Xldo vcm vcm vreg ibias_ldo vdd 0 ldo
+Xldo vcm vcm vreg ibias_ldo vdd vdd 0 ldo
 Rload vreg 0 {START_LOAD_OHM}
 """.splitlines()
     text, top, _ = sample_netlist(corner.library, top, blocks, False, seed)

@@ -12,7 +12,7 @@ xlf vctrl vcm hold holdb vdd vss loopfilter
 xbias ibias_pump ibias_ldo vcm vdd vss bias
 
 * oscillator
-xldo vctrl vcm vreg ibias_ldo vdd vss ldo
+xldo vctrl vcm vreg ibias_ldo hold vdd vss ldo
 xring vreg band4 band3 band2 band1 band0 ring_n1 ring_n2 ring_n3 vss ring
 xbuf ring_n1 ck_out ck_div vdd vss buffer
 
@@ -29,6 +29,7 @@ Cw_dnb dnb vss {0.2f*8*wire_scale} $ 8 um
 Cw_vctrl vctrl vss {0.2f*40*wire_scale} $ 40 um, pump to filter and ldo
 Cw_vcm vcm vss {0.2f*30*wire_scale} $ 30 um, bias to filter switch
 Cw_holdb holdb vss {0.15f*wire_scale}
+Cw_hold hold vss {0.2f*30*wire_scale} $ 30 um, filter switch to ldo
 Cw_ibp ibias_pump vss {0.2f*30*wire_scale} $ 30 um
 Cw_ibl ibias_ldo vss {0.2f*30*wire_scale} $ 30 um
 Cw_vreg vreg vss {0.2f*10*wire_scale} $ 10 um, ldo to ring

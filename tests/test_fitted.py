@@ -81,7 +81,7 @@ def test_bad_curves_fail():
 
 
 TOP = """.subckt noscal7 a b vdd vss
-xldo vctrl vcm vreg ibias_ldo vdd vss ldo
+xldo vctrl vcm vreg ibias_ldo hold vdd vss ldo
 xring vreg band4 band3 band2 band1 band0 ring_n1 ring_n2 ring_n3 vss ring
 xbuf ring_n1 ck_out ck_div vdd vss buffer
 xdiv ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd vss divider
