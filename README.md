@@ -53,8 +53,8 @@ rows from the same benches at `wire_scale = 2`, which stands in for the layout s
 | Kvco at the lock point (project rows) | 6 to 12 GHz/V | 4.12 to 13.27 GHz/V, **not met** | ff, 125 C and ss, -40 C | ring bench |
 | supply pushing (stretch) | at most 0.1 %/% | -0.0079 to 0.0078 %/% | tt, ss, ff | ring bench |
 | output duty cycle, no trim | 47 to 53% | 50.0 to 50.8%, doubled wires included | every corner and temperature | buffer bench |
-| LDO phase margin (project rows) | at least 45 deg | 52.0 deg (59.8 to 88.2 deg at the corners) | ff with R +20% and C -20% | ldo bench |
-| LDO noise referred to vctrl, 1, 3 and 10 MHz, 125 C (project rows) | at most 3 nV/rtHz | 6.40 to 8.94, 3.60 to 4.01 and 2.48 to 3.13 nV/rtHz, **not met** | tt, ss, ff at 125 C | ldo bench |
+| LDO phase margin (project rows) | at least 45 deg | 61.7 deg (69.0 to 89.8 deg at the corners) | ff with R +20% and C -20% | ldo bench |
+| LDO noise referred to vctrl, 1, 3 and 10 MHz, 125 C (project rows, estimate from `.noise`) | at most 3 nV/rtHz | 2.21 to 2.42, 1.71 to 2.20 and 1.64 to 2.15 nV/rtHz | tt, ss, ff at 125 C | ldo bench |
 | vcm error at the first band trial after a cold start (project row) | at most 5 mV | 0.06 mV | ss | bias bench |
 | I_LSB*R1 against nominal (project row) | 0.75 to 1.25 | 0.937 to 1.070 | corners and temperature ends | bias bench |
 | bandwidth after calibration, N = 12 | 7.5 to 12.5 MHz | 9.46 MHz (tt), 9.08 MHz (ss), 8.03 MHz (ff) | tt, ss, ff | model bench |

@@ -285,8 +285,8 @@ last three periods of each window, and the spread check (0.3 %) stops a level th
 ## LDO
 
 The regulator compares vreg with a weighted mean of vctrl and vcm. Two NMOS pairs share one PMOS mirror load. The
-vctrl pair (640 uA tail) and the vcm pair (195 uA tail) each have an slvt device on their input and a higher-threshold
-device on the sense line, which carries vreg. The balance point is
+vctrl pair (1.28 mA tail) and the vcm pair (390 uA tail) each have an slvt device on their input and a
+higher-threshold device on the sense line, which carries vreg. The balance point is
 
 vreg = vcm + 85 mV + G (vctrl - vcm), with G = gm(vctrl pair) / (gm(vctrl pair) + gm(vcm pair)).
 
@@ -294,37 +294,49 @@ G comes out at 0.81 at tt, 0.78 at ss and 0.85 at ff, because the rvt devices of
 gm per current than the lvt devices of the vctrl pair, more so when hot. The level shift is the threshold step from
 slvt to lvt (61 mV) in the vctrl pair and from slvt to rvt (129 mV) in the vcm pair, both within 1 mV over tt, ss,
 ff and a 7:1 range of current density. So vreg at vcm stays near the first cut's 0.44 V (0.432 V at tt) without a
-feedback divider. The regulator draws 0.8 mA (0.56 mW at tt, 0.95 mA at 125 C), four times the first cut.
+feedback divider. The amplifier draws 1.6 mA (1.11 mW at tt, 1.9 mA at 125 C), twice the current of the build
+before the noise repair, with Rgain halved to 1.5 kOhm so that the gain and G stay the same.
 
-Figures from `signoff sim signoff/noscal7.toml ldo --corner C -j 2` on the schematic, with the LDO fed from the bias
-block and the ring at band 8 as load. Noise is read at 125 C at every corner (the `temp=125` runs). Kvco is the
-secant over vcm +/- 25 mV with the ring running, and Kvco at 3.5 GHz scales the band 8 figure by 3.5 GHz over the
-band 8 frequency, because a band change scales frequency and gain together at the same vreg. The ASAP7 model cards
-carry no noise parameters, so flicker comes from BSIM-CMG's defaults.
+Two filters in the regulator are far slower than the 160-cycle wait after reset: 20 kOhm and 100 pF on the vcm
+input (2 us) and 1 MOhm and 10 pF on the tail gates (10 us). A switch across each resistor is closed while `hold`
+is high, so both follow their inputs through the cold start, the band search and the gain calibration, and are
+settled when the loop is released. `hold` is the loop filter's own hold net, wired to the regulator's new port at
+the top level. Benches and characterisation decks that measure the loop in lock (ldo, ring, buffer, the model's
+characterisation and jitter decks) tie it low. Their steady levels at vcm do not depend on it. The mismatch bench's offset and start-up decks tie it high, because
+they stand for the band search and the reset. The bias testbench's cold-start copy now carries the regulator
+with a 190 Ohm ring stand-in and `hold` high, and prints `vreg_error_first_trial_mv`, the distance of vreg from
+its settled value at the first band trial.
+
+Figures from `signoff sim signoff/noscal7.toml ldo --corner C -j 1` on the schematic, with the LDO fed from the bias
+block and the ring at band 8 as load. Noise is read at 125 C at every corner (the `temp_125` runs). Kvco is the
+secant over vcm +/- 25 mV with the ring running. The ASAP7 model cards carry no noise parameters, so flicker comes
+from BSIM-CMG's defaults, and the noise figures are estimates from `.noise` on that basis.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| gain from vctrl, DC | 0.811 | 0.777 | 0.848 | |
-| vreg at vcm (V) | 0.432 | 0.423 | 0.445 | about 0.44 |
-| band 8 frequency at vcm (GHz) | 3.47 | 2.67 | 4.58 | |
-| Kvco at band 8 (GHz/V) | 9.13 | 5.81 | 12.16 | |
-| Kvco scaled to 3.5 GHz (GHz/V) | 9.2 | 7.6 | 9.3 | 6 to 12 |
-| loop phase margin (deg) | 76.2 | 88.2 | 59.8 | at least 45 |
-| loop crossover (MHz) | 820 | 263 | 1812 | |
-| closed-loop -3 dB bandwidth (MHz) | 1144 | 300 | 2992 | at least 150 |
-| step overshoot, 25 mV on vctrl (%) | 0.4 | 0.1 | 3.4 | |
-| dropout at the top of the control range (mV) | 65 | 58 | 83 | at most 100 |
-| ring current at the top of the range (mA) | 3.47 | 2.63 | 4.89 | |
-| bias current from the bias block (uA) | 10.1 | 8.6 | 11.1 | |
-| noise referred to vctrl at 1 MHz, 125 C (nV/rtHz) | 8.73 | 7.01 | 11.68 | at most 3 |
-| same at 3 MHz | 3.67 | 3.67 | 4.25 | at most 3 |
-| same at 10 MHz | 2.73 | 3.13 | 2.49 | at most 3 |
-| same at 30 MHz | 2.63 | 3.06 | 2.29 | at most 3 |
+| gain from vctrl, DC | 0.811 | 0.779 | 0.851 | |
+| vreg at vcm (V) | 0.432 | 0.424 | 0.445 | about 0.44 |
+| band 8 frequency at vcm (GHz) | 4.32 | 3.71 | 5.06 | |
+| Kvco at band 8 (GHz/V) | 9.64 | 7.03 | 11.58 | |
+| loop phase margin (deg) | 81.3 | 89.8 | 69.0 | at least 45 |
+| same with R +20% and C -20% (deg) | 75.9 | 88.4 | 61.7 | at least 45 (ff) |
+| loop crossover (MHz) | 832 | 266 | 1890 | |
+| closed-loop -3 dB bandwidth (MHz) | 1039 | 294 | 2958 | at least 150 |
+| step overshoot, 25 mV on vctrl (%) | 0.07 | 0.06 | 0.07 | |
+| dropout at the top of the control range (mV) | 65 | 57 | 86 | at most 100 |
+| ring current at the top of the range (mA) | 3.46 | 2.66 | 4.89 | |
+| bias current from the bias block (uA) | 10.2 | 9.1 | 10.5 | |
+| regulator current without the ring (mA) | 1.59 | 1.42 | 1.66 | |
+| regulator power without the ring (mW) | 1.11 | 0.95 | 1.22 | |
+| noise referred to vctrl at 1 MHz, 125 C (nV/rtHz) | 2.21 | 2.42 | 2.22 | at most 3 |
+| same at 3 MHz | 1.92 | 2.20 | 1.71 | at most 3 |
+| same at 10 MHz | 1.87 | 2.15 | 1.64 | at most 3 |
+| same at 30 MHz | 1.86 | 2.12 | 1.63 | at most 3 |
 
-At ff with resistors +20% and capacitors -20% the loop has 51.9 degrees at a crossover of 1527 MHz, with 1.3 dB of
-peaking, 11.6% step overshoot and 99 mV of dropout, because the bias current falls to 5.7 uA there. Kvco at band 8
-reads 12.7 GHz/V there (9.8 at 3.5 GHz). Hot, Kvco falls further. At tt and 125 C band 8 gives 6.6 GHz/V at 3.53 GHz, and at ff and 125 C
-6.9 GHz/V at 4.43 GHz, which is 6.5 and 5.5 GHz/V scaled to 3.5 GHz. That is the ring's own temperature coefficient and is left to the ring bench.
+Band 8 runs faster than when the regulator was first sized, because the ring's bank has changed since. At ff with
+resistors +20% and capacitors -20% the loop crosses at 1665 MHz with 2.7% step overshoot and 100.3 mV of dropout,
+because the bias current falls to 5.5 uA there (99 mV before the repair). Kvco at band 8 reads 12.1 GHz/V there. Hot, Kvco falls to 6.9 GHz/V at tt and 6.5 GHz/V at ff (band 8), which is the ring's own
+temperature coefficient and is left to the ring bench.
 
 **Kvco from the regulator's gain.** A regulator with one input pair and a divider has a gain of at least 1, and the
 divider that lifted vreg to 0.44 V at vcm made it 1.25. We feed vcm into a second pair, so the gain from vctrl drops
@@ -336,28 +348,73 @@ shift now comes from device thresholds, so there is no divider.
 **Bias noise moved vreg.** In the first two-pair cut, with no filter on the tail gates, the bias block's current
 noise gave 3.9 of the 4.5 nV/rtHz at vreg at 1 MHz at 25 C (a copy of the tt bench with an ideal 10 uA source and an
 ideal vcm read 2.1). Part of it comes through the gain resistor, whose current follows the load mirror's gate
-voltage. 20 kOhm and 10 pF on the tail gates took most of it out. Running the lvt sense devices at twice the current
+voltage. A filter on the tail gates took most of it out. Running the lvt sense devices at twice the current
 density of the slvt inputs, for 25 mV more level shift, made the shift follow the current (8 mV per factor e against
-0.35 mV at equal density) and left 4.3 nV/rtHz of bias noise at vreg. So the densities are equal, which leaves
-2.2 nV/rtHz, and the rest of the level shift comes from rvt devices in the vcm pair.
+0.35 mV at equal density) and left 4.3 nV/rtHz of bias noise at vreg. So the densities are equal, and the rest of
+the level shift comes from rvt devices in the vcm pair.
 
-**vcm noise.** The vcm input carries the bias block's vcm noise, and a share (1 - G)/G of it appears at vctrl. From
-the difference between the runs with the real and an ideal vcm we estimate it at about 30 nV/rtHz at 1 MHz. 2 kOhm and 100 pF filter it, but their 200 ns time constant cannot grow much, because vcm comes
-up with the supply and the band search reads vreg at vcm 640 ns after reset. With 400 ns a 0.35 V start would still
-be 70 mV out at the first trial. A copy of the tt bench with vcm from an ideal source read 4.9 nV/rtHz at 1 MHz and
-2.6 nV/rtHz at 10 MHz at 25 C, against 10.0 and 2.6 with the bias block (third attempt below). The 1 and 3 MHz rows stay open after
-these attempts:
+**Where the noise came from.** The ldo bench writes the contributions of every device at 1, 3 and 10 MHz, and
+`noscal7.noisepost` prints the three largest, referred to vctrl through the DC gain. Before the repair
+(20 kOhm and 10 pF on the tail gates, 2 kOhm and 100 pF on vcm, 1 pF on each side of the vdd/2 divider), the ss
+run at 125 C read 5.76, 3.48 and 3.05 nV/rtHz at 1, 3 and 10 MHz. At 1 MHz the tail-filter resistor gave 2.25, the
+vcm amplifier's pair and load in the bias block 1.80, 1.76, 1.49 and 1.43 (3.26 together), the regulator's output
+mirror device 1.74 and its vctrl input 1.54, and each 1 MOhm of the divider 1.20. At 10 MHz the regulator's
+amplifier gave about 3.0 of the 3.05 (vctrl input 1.52, output mirror 1.48, vctrl sense device 1.28), so no
+filter alone could meet the 10 MHz row at ss. The vcm filter could not simply be slowed, because vcm comes up with
+the supply and the band search reads vreg at vcm 672 ns after reset, and a larger tail capacitor could not be
+charged in time by the bias current alone (see below).
 
-| Attempt | Change | 1 MHz | 3 MHz | 10 MHz | Kvco, band 8 |
+**The repair (attempt 5).** The vcm filter is ten times slower and the tail filter fifty times slower, both
+bypassed while `hold` is high, and the amplifier runs at twice the current. After it the three largest
+contributors at every corner and frequency are the regulator's own output mirror, vctrl input and vctrl sense
+devices (at ss, 125 C and 1 MHz 1.23, 1.09 and 0.93 nV/rtHz), with the tail resistor third at ff, 125 C and 1 MHz
+(0.76). We tried the variants below, all read at 125 C in nV/rtHz referred to vctrl at 1, 3 and 10 MHz, with
+`signoff sim signoff/noscal7.toml ldo --corner C` (tt, ss and ff, or `--at temp=125` where only the hot run was
+made).
+
+| Variant | Change from the build before | tt | ss | ff | Regulator power, ss, 125 C |
 |---|---|---|---|---|---|
-| 1 | pairs 4:1, lvt sense devices at twice the density, tail and vcm filters | 8.4 | 3.4 | 2.3 | 8.8 (tt) |
-| 2 | equal densities, rvt in the vcm pair, 4:1 | 5.3 | 2.6 | 2.1 | 9.6 (tt), 12.7 (ff) |
-| 3 | tails 2:1 (G = 0.70) | 13.5 | 4.9 | 3.3 | 4.9 (ss) to 10.3 (ff) |
-| 4 | tails 10:3 (G = 0.81), as built | 8.7 | 3.7 | 2.7 | 5.8 (ss) to 12.2 (ff) |
+| before | | 6.51, 3.38, 2.70 | 5.76, 3.48, 3.05 | 7.91, 3.64, 2.45 | 0.48 mW |
+| 5a | vcm filter 20 kOhm and 100 pF, bypassed in hold; divider capacitors 10 pF; tail filter 2 kOhm and 100 pF; twice the current, Rgain 1.5 kOhm | 2.28, 1.93, 1.87 | 2.45, 2.20, 2.14 | 2.30, 1.73, 1.64 | 0.96 mW |
+| 5b | 5a with the divider capacitors left at 1 pF | not run | 2.46, 2.20, 2.14 | 2.43, 1.73, 1.64 | 0.96 mW |
+| 5c | 5b at 1.5 times the current, Rgain 2 kOhm | 2.57, 2.22, 2.15 | 2.79, 2.53, 2.47 | 2.62, 1.98, 1.88 | 0.72 mW |
+| 5d | 5b with the tail filter 200 kOhm and 10 pF, bypassed in hold | not run | 2.58, 2.22, 2.14 | not run | 0.95 mW |
+| 5e, as built | 5b with the tail filter 1 MOhm and 10 pF, bypassed in hold | 2.21, 1.92, 1.87 | 2.42, 2.20, 2.15 | 2.22, 1.71, 1.64 | 0.95 mW |
 
-Attempts 1 and 2 were read at tt and 25 C, attempts 3 and 4 at tt and 125 C (nV/rtHz referred to vctrl). Attempt 2
-had the least noise, but its gain of 0.88 at ff took Kvco over 12 GHz/V. Meeting 3 nV/rtHz at 1 MHz needs a quieter
-vcm from the bias block (under about 5 nV/rtHz at 1 MHz) as well as less amplifier flicker.
+The figures before the repair at tt and ff come from the earlier runs on the ratio-32 bias core, and those at ss
+were rerun with the contributor print. At tt and 25 C the regulator takes 1.11 mW as built, 0.84 mW in 5c and
+0.56 mW before the repair.
+
+The 10 pF divider capacitors of 5a took 0.12 nV/rtHz off at ff and 1 MHz and nothing at ss, so they were left at
+1 pF. Variant 5c meets the rows at the corners with a quarter of a milliwatt less, but it read 2.96 nV/rtHz at ss,
+125 C with R +20% and C -20%, where 5e reads 2.56, and its ldo run at ff with the passives at the other extremes
+lost the operating point of the ring-capacitance AC analysis (below). We kept twice the current for the margin at
+the passive crossings.
+
+At the two crossings where the noise rows missed before, the repaired regulator reads 2.81, 2.13 and 2.02 nV/rtHz
+at ss, 125 C and 0.665 V with R and C at 0.8 (`signoff sim signoff/noscal7.toml ldo --corner ss --at res_scale=0.8
+--at cap_scale=0.8`), against 10.56, 4.90 and 3.18 before, and 2.34, 1.83 and 1.76 at ff, 125 C and 0.665 V
+(`--corner ff --at temp=125 --at vdd=0.665`), against 9.03, 4.19 and 2.71. At the first of them the tail resistor
+is second at 1 MHz (1.02 nV/rtHz), because its noise above the filter corner grows as R and C fall. A 20 pF Ctail
+would halve it and double the charging time at a cold start, and was not tried.
+
+In the loop, the model bench at tt (`signoff sim signoff/noscal7.toml model --corner tt -j 1`) puts the
+regulator's share of the jitter estimate at 0.307 ps (0.513 ps before the repair) and the total at 1.202 ps, and
+1.186 ps with doubled wire loads.
+
+**The 2 kOhm and 100 pF tail filter stopped the regulator at a cold start.** With the tail filter of 5a to 5c, the
+bias testbench's cold-start copy read vreg at 0.0003 to 0.37 V at the first band trial against 0.42 to 0.45 V
+settled, an error of 66 to 422 mV (`signoff sim signoff/noscal7.toml bias --corner C -j 1` with variant 5c at tt,
+ss and ff). Only the 10 uA from the bias block charges the tail capacitor through the bias diode, and 100 pF to
+about 0.25 V takes 2.5 us. A bypassed 10 pF filter comes up with the bias current. With 5d the same bench read
+0.008 mV at ss and 0.001 mV at ss, -40 C. As built (5e) it reads at most 0.036 mV at tt, ss and ff and their
+temperature ends, and `vcm_cold_start` reads 0.036, 0.057 and 0.014 mV, as before the repair.
+
+**The ring's operating point failed once at ff with the passives at the other extremes.** In variant 5c the ldo
+bench's transient ran, but the operating point before the AC analysis of the ring's capacitance found no
+solution (singular matrix at the ring's bank nodes, gmin and source stepping failed), so `ldo_phase_margin_passive`
+had no value. Variants 5a and 5e converge there. The bank's switched nodes have no DC path when their switch is
+open (design review M5), which is the likely cause, and the ring, not the regulator, needs the fix.
 
 **Loop gain run crawled.** With the sense line opened for the loop gain, the transient at ff ran at 70 s a
 nanosecond, because the amplifier then runs open loop in the time domain. The bench opens it only after the
