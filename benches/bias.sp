@@ -108,8 +108,17 @@ let ibias_pump_cold_ua = cold_pump_trial*1e6
 meas tran cold_vreg_trial find v(vreg_cold) at=1.672u
 meas tran cold_vreg_final find v(vreg_cold) at=4.1u
 let vreg_error_first_trial_mv = abs(cold_vreg_trial - cold_vreg_final)*1e3
+let vreg_shift_settled_mv = (cold_vreg_final - cold_final)*1e3
+
+* At vctrl = vcm the regulator sits 75 to 95 mV above vcm. A regulator that has not come up by the end of the
+* run would make the error at the first trial look small, so it stops the run.
+if vreg_shift_settled_mv < 50 or vreg_shift_settled_mv > 120
+  echo error: the cold-start regulator is not regulating at 4.1 us
+  quit 1
+end
 
 print ibias_pump_ua ibias_ldo_ua ibias_r1_mv ir1_ratio vcm_v vcm_slew_ns vcm_settle_ns vcm_rout_ohm power_uw
 print vcm_error_first_trial_mv vcm_cold_settle_ns vcm_cold_offset_mv ibias_pump_cold_ua vreg_error_first_trial_mv
+print vreg_shift_settled_mv
 .endc
 .end
