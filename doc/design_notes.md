@@ -307,8 +307,8 @@ they stand for the band search and the reset. The bias testbench's cold-start co
 with a 190 Ohm ring stand-in and `hold` high, and prints `vreg_error_first_trial_mv`, the distance of vreg from
 its value at the end of the run (4.1 us) at the first band trial. The end value only counts if the regulator has
 come up by then, so the run stops unless vreg sits 50 to 120 mV above vcm at 4.1 us (it reads 77.5 to 95.1 mV at
-tt, ss, ff and their temperature ends). With both switches held open, a copy of the regulator in the bias bench at
-tt and 25 C had not come up at 4.1 us (vreg 11 mV), and the run stopped there.
+tt, ss, ff and their temperature ends). With both switches held open (a trial edit of the regulator, not kept), the
+bias bench at tt and 25 C read vreg at 11 mV at 4.1 us, and the run stopped there.
 
 Figures from `signoff sim signoff/noscal7.toml ldo --corner C -j 1` on the schematic, with the LDO fed from the bias
 block and the ring at band 8 as load. Noise is read at 125 C at every corner (the `temp_125` runs). Kvco is the
