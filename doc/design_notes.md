@@ -401,9 +401,11 @@ at ss, 125 C and 0.665 V with R and C at 0.8 (`signoff sim signoff/noscal7.toml 
 is second at 1 MHz (1.02 nV/rtHz), because its noise above the filter corner grows as R and C fall. A 20 pF Ctail
 would halve it and double the charging time at a cold start, and was not tried.
 
-In the loop, the model bench at tt (`signoff sim signoff/noscal7.toml model --corner tt -j 1`) puts the
-regulator's share of the jitter estimate at 0.307 ps (0.513 ps before the repair) and the total at 1.202 ps, and
-1.186 ps with doubled wire loads.
+In the loop, the model bench (`signoff sim signoff/noscal7.toml model --corner C -j 1`, an estimate from `.noise`
+and the ring's impulse sensitivity) puts the regulator's share of the jitter at 0.307 ps at tt and 0.440 ps at ss
+(0.513 and 0.713 ps before the repair), and the total at 1.202 ps at tt and 1.549 ps at ss (1.186 and 1.536 ps
+with doubled wire loads). The model's characterisation runs with the new port tied low. The ff model run was not
+made.
 
 **The 2 kOhm and 100 pF tail filter stopped the regulator at a cold start.** With the tail filter of 5a to 5c, the
 bias testbench's cold-start copy read vreg at 0.0003 to 0.37 V at the first band trial against 0.42 to 0.45 V
