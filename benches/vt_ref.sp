@@ -1,6 +1,7 @@
 * noscal7 slvt, lvt and rvt diodes on the bias block's regulator current, and the tracking regulator
 
 .include ../spice/bias.sp
+.include ../spice/ldo.sp
 .include ../spice/ldo_vt.sp
 
 Vdd vdd 0 {vdd}
@@ -46,6 +47,12 @@ Np10 p10 p10 0 0 nmos_lvt l=40n nfin=6
 Xldo120 vctrl c10 vreg120 ib10 vdd 0 ldo_vt ref_fins=120
 Rload120 vreg120 0 180
 
+* Regulator as built, for the settled supply pushing beside the tracking one
+Xb11 p11 ib11 c11 vdd 0 bias
+Np11 p11 p11 0 0 nmos_lvt l=40n nfin=6
+Xldo_built vctrl c11 vreg_built ib11 vdd 0 ldo
+Rload_built vreg_built 0 180
+
 .control
 op
 let lo = v(vdd)/2 - 0.1
@@ -60,6 +67,8 @@ let vreg_mid60 = v(vreg60)
 let vreg_mid90 = v(vreg90)
 let vreg_mid120 = v(vreg120)
 print vreg_mid60 vreg_mid90 vreg_mid120
+let vreg_built = v(vreg_built)
+print vreg_built
 print vreg_mid vref_v vshift_ref_mv tail_ref_v tail_ctrl_v gate_v
 let ibias_ua = 1e6*i(vsense)
 let vgs_s4 = v(d_s4)
@@ -77,5 +86,14 @@ let ldo_gain = (v(vreg)[11] - v(vreg)[9])/0.02
 let ldo_gain_secant = (v(vreg)[16] - v(vreg)[4])/0.12
 let ldo_gain_top = (v(vreg)[20] - v(vreg)[16])/0.04
 print ldo_gain ldo_gain_secant ldo_gain_top
+
+* Settled supply pushing at vreg, vctrl held where it was and vcm following vdd/2
+let supply = v(vdd)[0]
+let supply_high = 1.01*supply
+let supply_step = 0.01*supply
+dc vdd $&supply $&supply_high $&supply_step
+let push_vt_mv = 1e3*(v(vreg)[1] - v(vreg)[0])
+let push_built_mv = 1e3*(v(vreg_built)[1] - v(vreg_built)[0])
+print push_vt_mv push_built_mv
 .endc
 .end

@@ -1,5 +1,5 @@
 * noscal7 PMOS regulator for the ring supply, threshold-tracking variant
-.subckt ldo_vt vctrl vcm vreg ibias vdd vss params: ref_fins=100
+.subckt ldo_vt vctrl vcm vreg ibias vdd vss params: ref_fins=75
 
 * vreg = vref + 129 mV + G*(vctrl - vcm), with G = gm(control pair)/gm(reference pair).
 * The control pair compares vctrl with vcm and only injects current, so vcm sets the hold point and
@@ -15,13 +15,13 @@ Ntail_ctrl tail_ctrl tail_bias vss vss nmos_slvt l=40n nfin=145 $ 362 uA, 0.77 o
 Ntail_ref tail_ref tail_bias vss vss nmos_slvt l=40n nfin=189 $ 472 uA
 
 * threshold reference
-* A copy of the bias current into an rvt diode at about 0.1 uA a fin. In weak inversion its gate
+* A copy of the bias current into an rvt diode at about 0.13 uA a fin. In weak inversion its gate
 * voltage falls with temperature like the ring's threshold, and the constant-gm current cancels
 * most of the process shift of that threshold, as the ring's speed needs.
 Ncopy ref_d tail_bias vss vss nmos_slvt l=40n nfin=4 $ 10 uA, same as Nbias
 Nref_pd ref_d ref_d vdd vdd pmos_slvt l=100n nfin=4 $ long for mirror accuracy
 Nref_po vt ref_d vdd vdd pmos_slvt l=100n nfin=4
-Nvt vt vt vss vss nmos_rvt l=20n nfin={ref_fins} $ 0.1 uA a fin, for the temperature slope of the ring threshold
+Nvt vt vt vss vss nmos_rvt l=20n nfin={ref_fins} $ 0.13 uA a fin, for the temperature slope of the ring threshold
 Rref vt vref {20k*res_scale}
 Cref vref vss {10p*cap_scale}
 
