@@ -111,11 +111,12 @@ jitter part of a model run about 200 CPU seconds.
 
 ## Open against the plan
 
-**Kvco was 12 to 15 GHz/V at the 4 GHz lock point** with the first regulator, against the plan's 6 to 12. The slvt
-ring follows roughly f = k (vreg - 0.2 V), so with the LDO's gain of 1.25 the gain from vctrl came out near 3.6 f
-per volt. The regulator now has a gain of about 0.8 from vctrl (see the LDO section below). The ring bench prints
-the slope where the band that the search picks meets 3.0, 3.5 and 4.0 GHz (`kvco_lock_min`, `kvco_lock_max`), and
-the figures on the new regulator and bank are in the ring section below.
+**Kvco at the lock point is 4.12 to 13.27 GHz/V** on the built regulator, against the plan's 6 to 12. The first
+regulator (gain 1.25 from vctrl) gave 12 to 15 GHz/V, the two-pair regulator (gain 0.81) and the gate-capacitance
+bank brought the upper end down, and the spread between slow and cold and fast and hot stayed. A regulator whose
+hold point follows the ring's threshold meets both rows at every corner and temperature with normal wires, but it
+is not merged yet (see Kvco at the lock point below). The ring bench prints the slope where the band that the search picks meets 3.0, 3.5 and
+4.0 GHz (`kvco_lock_min`, `kvco_lock_max`).
 
 **Band step is 7 to 7.9% at band 0** at every corner, falling to about 2% at band 31. With 4% steps the bank could
 not cover 3.0 and 4.0 GHz at mid-rail at both ss and ff, because the ring's speed spreads by 1.4 to 1.5 times
@@ -171,7 +172,122 @@ so there is little room left on either side.
 5.6 to 7.3 at ss, 125 C and 6.4 to 9.4 at ff, -40 C, against 6 to 12. The band that the search picks for 4.0 GHz
 at ss, -40 C (band 7) is the steep end, and the band for 3.0 GHz at ss, 125 C (band 13) the flat end. With the
 ideal bank on the first regulator it was 12.2 to 14.4 at tt and 12.5 to 15.1 at ff, -40 C. The spread now comes
-from the ring's own temperature dependence at ss, which the bank moves little. It stays open.
+from the ring's own temperature dependence at ss, which the bank moves little. It stays open on the built
+regulator (see Kvco at the lock point).
+
+## Kvco at the lock point
+
+Kvco from vctrl is the regulator's gain G times the ring's slope at the lock band. At a lock frequency f it is G S
+f, with S = d(ln f)/d(vreg), so 6 to 12 GHz/V over 3.0 to 4.0 GHz needs G S between 2.0 and 3.0 per volt at every
+corner and temperature, a spread of 1.5 at most. The fixed-supply ring deck (`ring_vreg`) runs bands 0, 12 and 31 on
+an ideal vreg source from 0.36 to 0.60 V, and each regulator beside it with a ring of its own. For band 12 at the
+built regulator's vreg at vcm it gives the following (`signoff sim signoff/noscal7.toml ring_vreg --corner tt -j 1`
+and `--corner ss,ff --at temp=-40,125 -j 2`, schematic):
+
+| Corner | vreg at vcm | G | S | G S |
+|---|---|---|---|---|
+| tt, 25 C | 0.432 V | 0.795 | 2.79 /V | 2.22 /V |
+| ss, -40 C | 0.412 V | 0.825 | 4.07 /V | 3.36 /V |
+| ss, 125 C | 0.424 V | 0.746 | 2.55 /V | 1.90 /V |
+| ff, -40 C | 0.445 V | 0.834 | 2.67 /V | 2.23 /V |
+| ff, 125 C | 0.456 V | 0.751 | 1.81 /V | 1.36 /V |
+
+G is the secant over vcm +/- 60 mV with the ring running. G S spreads by 2.5 against the 1.5 allowed. S falls as
+vreg rises above the ring's threshold, and the built regulator moves vreg the wrong way for it: vreg at vcm is 44 mV
+higher at ff and 125 C, where the threshold is lowest, than at ss and -40 C, because vcm follows the supply and the
+level shift is a threshold step that stays put. No choice of G alone can fix a spread that comes from S.
+
+A hand fit of the three bands' curves (log frequency quadratic in the band code, not part of any bench) picks the
+nearest band at vcm as the search does and takes the slope where it meets each target. It reproduces the ring
+testbench within 8% (14.4 against 13.27 GHz/V at ss and -40 C, 4.41 against 4.12 at ff and 125 C). At the built G it
+puts Kvco inside 6 to 12 GHz/V for vreg at vcm between 0.42 and 0.48 V at ss and -40 C, 0.37 and 0.41 V at ss and
+125 C, 0.40 and 0.44 V at tt, 0.40 and 0.45 V at ff and -40 C, and 0.37 and 0.38 V at ff and 125 C. The supply
+allows it, because even 0.48 V at ss and -40 C leaves the top of the control range 0.1 V below vdd.
+
+**What the built span costs.** The gain estimate counts D = 61 at 8 GHz/V, so at 4.12 GHz/V (ff, 125 C, 3.0 GHz) D
+falls to about 31, under the 37 that the bandwidth budget assumed, and the count quantisation of 2 in D grows from
+5.4% to 6.5%. The linear loop calculation in the design review (Review of the controller, the model and the margins)
+gives calibrated codes of 19 to about 41, the top one at N = 16, and a fixed-code phase margin of at least 44 deg at
+4.12 and 13.27 GHz/V. The model bench at the crossings (Crossings of the ranges) calibrated to code 19 at ss, -40 C
+and 0.665 V, with 57.6 deg of fixed-code phase margin and 1.92 ps of jitter at a Kvco of 13.3 GHz/V (an estimate
+from simulated sensitivities and BSIM-CMG's default flicker, in runs that predate the ratio-32 bias core), and to
+codes 37 and 38 at ff, 125 C and 0.665 V (4.90 GHz/V at the lock band), with 50.4 deg. So the loop rows hold at the
+built span, and the Kvco rows fail on the plan's margin rather than on a loop figure.
+
+**Threshold-tracking regulator.** The variant `ldo_vt` (a cell of its own) rewires the two input pairs. The control
+pair compares vctrl with vcm on two equal slvt devices and only injects current into the mirror, and the reference
+pair closes the loop between a reference vref and the sense line, slvt on vref and rvt on the sense line. So
+
+vreg = vref + 140 mV + G (vctrl - vcm), with G = gm(control pair) / gm(reference pair),
+
+and vcm sets only the hold point of vctrl, not vreg there. vref is the gate voltage of an rvt diode (75 fins, 20 nm
+long) fed with a copy of the bias block's regulator current, about 0.13 uA a fin at tt, and filtered by 20 kOhm and
+10 pF like the tails. The diode deck (`vt_ref`) shows why this tracks. An slvt diode at 0.25 uA a fin on the
+constant-gm current falls by 66 mV from -40 to 125 C at ss and 61 mV at ff, while ss and ff differ by only 13 mV
+cold and 6 mV hot, because the constant-gm current is highest where the threshold is lowest. The windows above ask
+for about 60 mV less hot than cold and nearly the same vreg at ss and ff when hot. The rvt diode follows the slvt
+one to within 2 mV over temperature. The reference pair's slvt-to-rvt step grows from 133 mV at ss and -40 C to 165
+mV at ff and 125 C, which takes back part of the slope, so the diode runs at a lower density than the first estimate
+(30 fins) to steepen it. The pairs carry 362 uA and 472 uA, the same 835 uA in total as the built regulator.
+
+Figures from the ring testbench with `ldo_vt` in place of `ldo` (`signoff sim signoff/noscal7.toml ring_vt --corner
+ss,ff --at temp=125,-40 -j 1`, `--corner tt -j 1`, `--corner tt --at temp=-40,125 -j 1` and `--corner ss,ff --at
+temp=25 -j 1`), schematic, normal wires:
+
+| Case | Diode fins | `kvco_lock_min` | `kvco_lock_max` | band 0 at vcm - 60 mV | band 31 at vcm + 60 mV | overlap |
+|---|---|---|---|---|---|---|
+| tt, 25 C | 100 | 8.09 | 10.45 | 5.15 GHz | 2.14 GHz | 0.762 GHz |
+| ss, -40 C | 100 | 7.24 | 9.87 | 5.30 GHz | 2.19 GHz | 0.630 GHz |
+| ss, 125 C | 100 | 8.21 | 11.45 | 4.25 GHz | 1.77 GHz | 0.643 GHz |
+| ff, -40 C | 100 | 6.81 | 9.54 | 6.32 GHz | 2.45 GHz | 0.683 GHz |
+| ff, 125 C | 100 | 7.56 | 9.94 | 5.47 GHz | 2.07 GHz | 0.723 GHz |
+| tt, -40 C | 75 | 6.68 | 9.41 | 6.02 GHz | 2.38 GHz | 0.646 GHz |
+| tt, 25 C | 75 | 7.31 | 10.06 | 5.38 GHz | 2.17 GHz | 0.713 GHz |
+| tt, 125 C | 75 | 7.27 | 9.63 | 5.11 GHz | 1.97 GHz | 0.664 GHz |
+| ss, -40 C | 75 | 6.63 | 8.89 | 5.49 GHz | 2.22 GHz | 0.601 GHz |
+| ss, 25 C | 75 | 7.30 | 10.34 | 4.85 GHz | 2.01 GHz | 0.655 GHz |
+| ss, 125 C | 75 | 7.79 | 9.95 | 4.48 GHz | 1.80 GHz | 0.606 GHz |
+| ff, -40 C | 75 | 6.20 | 8.49 | 6.53 GHz | 2.48 GHz | 0.647 GHz |
+| ff, 25 C | 75 | 6.83 | 9.15 | 5.89 GHz | 2.27 GHz | 0.723 GHz |
+| ff, 125 C | 75 | 6.71 | 9.42 | 5.71 GHz | 2.09 GHz | 0.674 GHz |
+| limit | | at least 6 | at most 12 | at least 4.4 GHz | at most 2.7 GHz | at least 1 MHz |
+
+With 100 fins band 0 missed 4.4 GHz at vcm - 60 mV at ss and 125 C, so the diode went to 75 fins, which lifts vreg
+by about 10 mV when hot and 6 mV when cold. With 75 fins every row of the ring testbench is met at every corner and
+temperature with normal wires: `f_low_ghz` 1.28 to 1.86 GHz, `f_high_ghz` 6.59 to 9.06 GHz and mid-rail cover 1.58
+to 2.23 GHz and 5.36 to 7.72 GHz. The largest band step is 8.03% at ff and 125 C, just over the plan's 8% (no row
+holds it), against 7 to 7.9% on the built regulator. The doubled-wire variants were not run.
+
+The variant has three costs that keep it out of the design for now, and it changes the regulator's own loop.
+
+- The control pair runs in weak inversion and compresses beyond about 60 mV when cold. In the diode deck, with 180
+  Ohm standing in for the ring, the gain from vctrl at tt and -40 C is 0.82 at vcm, 0.72 over vcm +/- 60 mV and 0.35
+  from 60 to 100 mV above (`signoff sim signoff/noscal7.toml vt_ref --corner tt,ss,ff --at temp=-40,25,125 -j 1`).
+  At 125 C it stays linear (0.96, 0.94 and 0.90). In the ring bench at ff and -40 C, band 0 gains 8.8, 20.7, 18.3
+  and 7.4 GHz/V over the four vctrl steps. The bench's lock slope is a parabola through the levels at -60, 0 and +60
+  mV, so it reads close to the secant, and the slope at the lock point is about 13% higher when cold. The gain
+  calibration reads the same secant, so the loop would run about 13% above its calibrated bandwidth when cold,
+  against the 5% of curvature in the budget. Degenerating the control pair (split tails with a resistor between the
+  sources) would fix it, at about twice its current and with G about 11% higher when hot, because gm falls with
+  temperature. This was not tried.
+- vcm reaches vreg with weight G in place of 1 - G, so its noise referred to vctrl is one for one, against 0.23 on
+  the built regulator. `signoff sim signoff/noscal7.toml ldo_vt --corner tt --at temp=125 -j 1` reads 22.1, 8.65 and
+  4.69 nV/rtHz at 1, 3 and 10 MHz, against 6.51, 3.38 and 2.70 for the built regulator (estimates from BSIM-CMG's
+  default flicker, because the ASAP7 cards carry no noise parameters). The figure was not split by source, and the
+  diode and its filter add some of it. The vcm filter into the regulator would have to be several times slower,
+  bypassed while `hold` is high, as the LDO noise repair also needs.
+- With vctrl held, vreg now moves by -G times vcm's share of a supply step. The settled push at vreg for +1% of vdd
+  is -2.50 mV at tt against +0.69 mV for the built regulator (`vt_ref`, same run), about -0.73 %/% with S at tt. The
+  ring bench's pushing figure does not see it, because it reads 2.6 ns after the step, through the 200 ns vcm
+  filter. At the hold point, with vctrl at vcm, vreg no longer follows the supply.
+- Only the reference pair carries the loop gain, which is 21 dB at DC at tt and 125 C. The loop is slower and
+  steadier: 92.4 deg of phase margin at a 177 MHz crossover (202 MHz closed-loop bandwidth) at tt and 125 C, and
+  66.0 deg at 930 MHz at ff with resistors at 1.2 and capacitors at 0.8 (`ldo_vt --corner ff --at res_scale=1.2 --at
+  cap_scale=0.8`), against 52.2 deg for the built regulator. Dropout there is 88 mV.
+
+The variant should land once the vcm filter is bypassed during hold and slowed, and the control pair is linear, and
+then only after the ring bench has run at every corner and temperature with both wire scales. The Kvco records hold
+the figures of the three attempts at these rows.
 
 ## Loop
 
