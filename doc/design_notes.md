@@ -272,10 +272,11 @@ The variant has three costs that keep it out of the design for now, and it chang
   temperature. This was not tried.
 - vcm reaches vreg with weight G in place of 1 - G, so its noise referred to vctrl is one for one, against 0.23 on
   the built regulator. `signoff sim signoff/noscal7.toml ldo_vt --corner tt --at temp=125 -j 1` reads 22.1, 8.65 and
-  4.69 nV/rtHz at 1, 3 and 10 MHz, against 6.51, 3.38 and 2.70 for the built regulator (estimates from BSIM-CMG's
-  default flicker, because the ASAP7 cards carry no noise parameters). The figure was not split by source, and the
-  diode and its filter add some of it. The vcm filter into the regulator would have to be several times slower,
-  bypassed while `hold` is high, as the LDO noise repair also needs.
+  4.69 nV/rtHz at 1, 3 and 10 MHz, against 6.51, 3.38 and 2.70 for the built regulator, and `--corner ss,ff --at
+  temp=125` reads 18.1, 7.62 and 5.01 at ss and 28.2, 10.99 and 4.78 at ff, against 5.76, 3.48 and 3.05 and 7.91,
+  3.64 and 2.45 (estimates from BSIM-CMG's default flicker, because the ASAP7 cards carry no noise parameters). The
+  figure was not split by source, and the diode and its filter add some of it. The vcm filter into the regulator
+  would have to be several times slower, bypassed while `hold` is high, as the LDO noise repair also needs.
 - With vctrl held, vreg now moves by -G times vcm's share of a supply step. The settled push at vreg for +1% of vdd
   is -2.50 mV at tt against +0.69 mV for the built regulator (`vt_ref`, same run), about -0.73 %/% with S at tt. The
   ring bench's pushing figure does not see it, because it reads 2.6 ns after the step, through the 200 ns vcm
@@ -283,7 +284,8 @@ The variant has three costs that keep it out of the design for now, and it chang
 - Only the reference pair carries the loop gain, which is 21 dB at DC at tt and 125 C. The loop is slower and
   steadier: 92.4 deg of phase margin at a 177 MHz crossover (202 MHz closed-loop bandwidth) at tt and 125 C, and
   66.0 deg at 930 MHz at ff with resistors at 1.2 and capacitors at 0.8 (`ldo_vt --corner ff --at res_scale=1.2 --at
-  cap_scale=0.8`), against 52.2 deg for the built regulator. Dropout there is 88 mV.
+  cap_scale=0.8`), against 52.2 deg for the built regulator. Dropout there is 88 mV. At ss and ff at 125 C the phase
+  margin is 93.1 and 91.5 deg and the dropout 49 and 69 mV.
 
 The variant should land once the vcm filter is bypassed during hold and slowed, and the control pair is linear, and
 then only after the ring bench has run at every corner and temperature with both wire scales. The Kvco records hold

@@ -43,7 +43,8 @@ The variant is not merged, for three reasons measured in the same work. Its cont
 when cold, so the slope at the lock point is about 13% above what the ring bench and the gain calibration read (gain
 0.82 at vcm, 0.72 over +/- 60 mV at tt and -40 C, `vt_ref`). vcm noise now reaches vctrl one for one, and the
 regulator's noise referred to vctrl at tt and 125 C reads 22.1, 8.65 and 4.69 nV/rtHz at 1, 3 and 10 MHz against
-6.51, 3.38 and 2.70 (`signoff sim signoff/noscal7.toml ldo_vt --corner tt --at temp=125 -j 1`, estimates from
+6.51, 3.38 and 2.70 (`signoff sim signoff/noscal7.toml ldo_vt --corner tt --at temp=125 -j 1`), and 18.1 and 28.2
+nV/rtHz at 1 MHz at ss and ff at 125 C against 5.76 and 7.91 (`--corner ss,ff --at temp=125`, estimates from
 BSIM-CMG's default flicker, because the ASAP7 cards carry no noise parameters). The settled supply push at vreg with
 vctrl held is -2.50 mV for +1% of vdd at tt, against +0.69 mV (`vt_ref`). On the other hand the phase margin rose to
 92.4 deg at tt and 125 C and 66.0 deg at ff with the passives at the other extremes, with 88 mV of dropout there.
