@@ -256,7 +256,11 @@ With 100 fins band 0 missed 4.4 GHz at vcm - 60 mV at ss and 125 C, so the diode
 by about 10 mV when hot and 6 mV when cold. With 75 fins every row of the ring testbench is met at every corner and
 temperature with normal wires: `f_low_ghz` 1.28 to 1.86 GHz, `f_high_ghz` 6.59 to 9.06 GHz and mid-rail cover 1.58
 to 2.23 GHz and 5.36 to 7.72 GHz. The largest band step is 8.03% at ff and 125 C, just over the plan's 8% (no row
-holds it), against 7 to 7.9% on the built regulator. The doubled-wire variants were not run.
+holds it), against 7 to 7.9% on the built regulator. With doubled wires (`ring_vt --corner ss --at temp=-40 --at
+wire_scale=2` and `--corner ff --at temp=125 --at wire_scale=2`) Kvco reads 6.59 to 9.50 GHz/V at ss and -40 C and
+6.69 to 9.35 GHz/V at ff and 125 C, `f_low_ghz` 1.64 and 1.50 GHz, `f_high_ghz` 7.55 and 8.04 GHz and the smallest
+overlap 0.601 and 0.674 GHz. The other four doubled-wire variants (tt at -40 and 125 C, ss at 125 C, ff at -40 C)
+were not run.
 
 The variant has three costs that keep it out of the design for now, and it changes the regulator's own loop.
 
@@ -287,7 +291,7 @@ The variant has three costs that keep it out of the design for now, and it chang
   cap_scale=0.8`), against 52.2 deg for the built regulator. Dropout there is 88 mV. At ss and ff at 125 C the phase
   margin is 93.1 and 91.5 deg and the dropout 49 and 69 mV.
 
-The variant should land once the vcm filter is bypassed during hold and slowed, and the control pair is linear, and
+The variant should land once the vcm filter is bypassed during hold and slowed and the control pair is linear, and
 then only after the ring bench has run at every corner and temperature with both wire scales. The Kvco records hold
 the figures of the three attempts at these rows.
 

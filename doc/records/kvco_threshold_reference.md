@@ -36,8 +36,9 @@ normal wires:
 | limit | | at least 6 | at most 12 | at least 4.4 |
 
 Both Kvco rows are met in every case run. With 75 fins every cover, range and overlap row of the ring testbench is
-met too, at every corner and temperature. With 100 fins band 0 read 4.25 GHz at vcm - 60 mV at ss and 125 C. The
-doubled-wire variants were not run.
+met too, at every corner and temperature. With 100 fins band 0 read 4.25 GHz at vcm - 60 mV at ss and 125 C. With
+doubled wires and 75 fins, Kvco reads 6.59 to 9.50 GHz/V at ss and -40 C and 6.69 to 9.35 GHz/V at ff and 125 C
+(`--at wire_scale=2`), and the other four doubled-wire variants were not run.
 
 The variant is not merged, for three reasons measured in the same work. Its control pair compresses beyond 60 mV
 when cold, so the slope at the lock point is about 13% above what the ring bench and the gain calibration read (gain
