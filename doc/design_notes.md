@@ -292,8 +292,8 @@ The variant has three costs that keep it out of the design for now, and it chang
   margin is 93.1 and 91.5 deg and the dropout 49 and 69 mV.
 
 The variant should land once the vcm filter is bypassed during hold and slowed and the control pair is linear, and
-then only after the ring bench has run again at every corner and temperature with both wire scales. The Kvco records hold
-the figures of the three attempts at these rows.
+then only after the ring bench has run again at every corner and temperature with both wire scales. The Kvco records
+hold the figures of the three attempts at these rows.
 
 ## Loop
 
