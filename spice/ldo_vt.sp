@@ -1,7 +1,8 @@
 * noscal7 PMOS regulator for the ring supply, threshold-tracking variant
 .subckt ldo_vt vctrl vcm vreg ibias vdd vss params: ref_fins=75
 
-* vreg = vref + 129 mV + G*(vctrl - vcm), with G = gm(control pair)/gm(reference pair).
+* vreg = vref + 140 mV + G*(vctrl - vcm), with G = gm(control pair)/gm(reference pair). The step from slvt
+* to rvt in the reference pair grows from 133 to 165 mV between ss, -40 C and ff, 125 C.
 * The control pair compares vctrl with vcm and only injects current, so vcm sets the hold point and
 * no longer sets vreg there. The reference pair closes the loop on vref, the gate voltage of an rvt
 * diode at the ring's threshold plus the slvt-to-rvt step of the pair. Only the reference pair
@@ -11,7 +12,7 @@
 Nbias ibias ibias vss vss nmos_slvt l=40n nfin=4 $ 2.5 uA a fin
 Rtail ibias tail_bias {20k*res_scale}
 Ctail tail_bias vss {10p*cap_scale}
-Ntail_ctrl tail_ctrl tail_bias vss vss nmos_slvt l=40n nfin=145 $ 362 uA, 0.77 of the reference pair for G near 0.8
+Ntail_ctrl tail_ctrl tail_bias vss vss nmos_slvt l=40n nfin=145 $ 362 uA, 0.77 of the reference pair, G of 0.63 to 0.78
 Ntail_ref tail_ref tail_bias vss vss nmos_slvt l=40n nfin=189 $ 472 uA
 
 * threshold reference
