@@ -37,7 +37,7 @@ Ikick 0 n1 pulse(0 500u 0 10p 10p 40p 1)
 
 * Each regulator with a ring of its own at the same band, vctrl at vcm - 60 mV, vcm and vcm + 60 mV for 7.2 ns each
 Vctrl vctrl 0 pwl(0 {vdd/2-0.06} 7.2n {vdd/2-0.06} 7.3n {vdd/2} 14.4n {vdd/2} 14.5n {vdd/2+0.06})
-Xldo vctrl vcm vreg_ldo ibias_ldo vdd 0 ldo
+Xldo vctrl vcm vreg_ldo ibias_ldo 0 vdd 0 ldo $ hold low, as in lock
 Xring_ldo vreg_ldo band4 band3 band2 band1 band0 m1 m2 m3 0 ring
 Cm1 m1 0 3f $ stand-in for the buffer input
 Ikick_ldo 0 m1 pulse(0 500u 0 10p 10p 40p 1)

@@ -50,7 +50,7 @@ Rload120 vreg120 0 180
 * Regulator as built, for the settled supply pushing beside the tracking one
 Xb11 p11 ib11 c11 vdd 0 bias
 Np11 p11 p11 0 0 nmos_lvt l=40n nfin=6
-Xldo_built vctrl c11 vreg_built ib11 vdd 0 ldo
+Xldo_built vctrl c11 vreg_built ib11 0 vdd 0 ldo $ hold low, as in lock
 Rload_built vreg_built 0 180
 
 .control

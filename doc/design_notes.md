@@ -230,7 +230,7 @@ one to within 2 mV over temperature. The reference pair's slvt-to-rvt step grows
 mV at ff and 125 C, which takes back part of the slope, so the diode runs at a lower density than the first estimate
 (30 fins) to steepen it. The pairs carry 362 uA and 472 uA, the same 835 uA in total as the built regulator.
 
-Figures from the ring testbench with `ldo_vt` in place of `ldo` (`signoff sim signoff/noscal7.toml ring_vt --corner
+The benches `ring_vt` and `ldo_vt` were copies of the ring and ldo testbenches of that time (before the bank node and LDO noise repairs) with `ldo_vt` in place of `ldo`. They are not kept in the tree, because they repeated those testbenches line for line, while `ldo_vt`, the fixed-supply deck `ring_vreg` and the diode deck `vt_ref` are. Figures from the ring testbench with `ldo_vt` in place of `ldo` (`signoff sim signoff/noscal7.toml ring_vt --corner
 ss,ff --at temp=125,-40 -j 1`, `--corner tt -j 1`, `--corner tt --at temp=-40,125 -j 1` and `--corner ss,ff --at
 temp=25 -j 1`), schematic, normal wires:
 

@@ -12,7 +12,7 @@ copy of the constant-gm regulator current, at about 0.13 uA a fin, which falls a
 differs little between ss and ff (diode deck, `signoff sim signoff/noscal7.toml vt_ref --corner tt,ss,ff --at
 temp=-40,25,125 -j 1`). All figures come from the schematic.
 
-Ring testbench with `ldo_vt` in place of `ldo`, `signoff sim signoff/noscal7.toml ring_vt --corner ss,ff --at
+The benches `ring_vt` and `ldo_vt` below were copies of the ring and ldo testbenches of the time with `ldo_vt` in place of `ldo`, and are not kept in the tree. Ring testbench with `ldo_vt` in place of `ldo`, `signoff sim signoff/noscal7.toml ring_vt --corner ss,ff --at
 temp=125,-40 -j 1`, `--corner tt -j 1`, `--corner tt --at temp=-40,125 -j 1` and `--corner ss,ff --at temp=25 -j 1`,
 normal wires:
 
