@@ -22,11 +22,15 @@ loop: setup
 	$(PYTHON) -m noscal7.plots lock $(call SIM_OUT,loop)/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png \
 	&& exit $$status
 
-# one block bench at one corner
+# one block bench at one corner; the ring plot is drawn at the corner's own temperature
+RING_TEMP_tt := 25
+RING_TEMP_ss := 125
+RING_TEMP_ff := -40
 bench: setup
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER); status=$$?; \
-	if [ "$(BLOCK)" = ring ]; then $(PYTHON) -m noscal7.plots ring $(call SIM_OUT,ring)/spec/ring/$(CORNER) \
-	doc/ring_tuning_$(CORNER).png || exit 1; fi; exit $$status
+	if [ "$(BLOCK)" = ring ]; then $(PYTHON) -m noscal7.plots ring \
+	$(call SIM_OUT,ring)/spec/ring/$(CORNER)_temp_$(RING_TEMP_$(CORNER)) doc/ring_tuning_$(CORNER).png || exit 1; fi; \
+	exit $$status
 
 # RTL lint, unit tests, then the whole sign-off and the open items
 test: lint pytest signoff

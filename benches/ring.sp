@@ -8,10 +8,10 @@
 
 .param b4=0 b3=0 b2=0 b1=0 b0=0
 .param off0=0 off1=0 off2=0 off3=0 off4=0
-.param end0=6n end1=9n end2=12n end3=15n tpush=1
+.param end0=6n end1=9n end2=12n end3=15n tpush=1 supply=1
 
 * supplies and bias
-Vdd vdd 0 pwl(0 {vdd} {tpush} {vdd} {tpush+0.1n} {1.01*vdd})
+Vdd vdd 0 pwl(0 {supply*vdd} {tpush} {supply*vdd} {tpush+0.1n} {1.01*vdd})
 Xbias ibias_pump ibias_ldo vcm vdd 0 bias
 Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ pump bias input
 Cw_ibias_pump ibias_pump 0 {0.2f*60*wire_scale} $ 60 um
@@ -68,9 +68,9 @@ set wr_vecnames
 echo band offset start stop > levels.txt
 let offset = vector(5)
 let offset[0] = -0.1
-let offset[1] = -0.06
+let offset[1] = -0.075
 let offset[2] = 0
-let offset[3] = 0.06
+let offset[3] = 0.075
 let offset[4] = 0.1
 let value = offset[0]
 alterparam off0 = $&value
@@ -111,7 +111,8 @@ let f_mid = vector(32)
 
 * The step sets the frequency error, which grows as (step x frequency) squared, about 3 ppm for
 * each (ps GHz) squared. Band 0 keeps the 4 ps step, and 3 ps below 0 C, where ff runs fastest.
-* Slower bands take longer steps, so that no frequency moves by more than about 0.1 %.
+* Slower bands take longer steps, 4 ps from band 10 and 6 ps from band 24 below 0 C and 6 ps from
+* band 16 above, which keeps their error to about 0.15 % at ff.
 let base = 4e-12
 if $temp < 0
   let base = 3e-12
@@ -157,14 +158,14 @@ while code < 32
   option reltol=1e-2 gminsteps=0
   let step = base
   if $temp < 0
-    if code >= 12
+    if code >= 10
       let step = 4e-12
     end
-    if code >= 28
+    if code >= 24
       let step = 6e-12
     end
   else
-    if code >= 20
+    if code >= 16
       let step = 6e-12
     end
   end
@@ -196,9 +197,12 @@ while code < 32
 end
 
 * supply pushing at the band nearest 3.5 GHz
-* vctrl stays at vcm and vdd steps up by 1 % between the two windows. The ring drifts by about
-* 30 ppm between them at tt, more than the step moves it, so a second run without the step gives
-* the drift and the post script takes the ratio of the two.
+* The supply reaches vreg through vcm, whose filter into the regulator takes hundreds of ns, so the
+* settled figure compares the first windows of two runs that each start from their own operating
+* point, one at vdd and one at 1.01 vdd. vctrl stays at vdd/2 of the nominal supply in both, the level
+* vcm takes at vdd, because in the loop vctrl is held by the filter and pump while vcm follows the
+* supply. The run at vdd steps to 1.01 vdd between its windows for the fast figure, and the run at
+* 1.01 vdd gives the drift between the windows, which the fast figure is divided by.
 let distance = abs(f_mid - 3.5)
 let nearest = 0
 let code = 0
@@ -223,10 +227,10 @@ alterparam off1 = 0
 alterparam off2 = 0
 alterparam off3 = 0
 alterparam off4 = 0
-* The two windows settle for 3.3 and 2.5 ns at every temperature and hold five to ten periods,
-* because the figure rests on a few ppm between them. Both runs step at 4 ps, also below 0 C,
-* because the error of the step is common to all four windows. The band runs' options persist,
-* so the simulator's default tolerance and gmin stepping come back here.
+* The windows settle for 3.3 and 2.5 ns at every temperature and hold five to ten periods, because
+* the fast figure rests on a few ppm between them. Every run steps at 4 ps, also below 0 C, because
+* the error of the step is common to the windows it compares. The band runs' options persist, so
+* the simulator's default tolerance and gmin stepping come back here.
 option reltol=1e-3 gminsteps=10
 let step = 4e-12
 let stretch = 1 + 0.075*nearest
@@ -247,13 +251,17 @@ alterparam end2 = $&corner
 let corner = stop + 4e-9
 alterparam end3 = $&corner
 
+* at 1.01 vdd from its own operating point
 let tpush = stop + 1e-9
 alterparam tpush = $&tpush
+alterparam supply = 1.01
 reset
 tran $&step $&stop
-wrdata pushing_ref.txt v(n1) v(n2) v(vdd)
+wrdata pushing_high.txt v(n1) v(n2) v(vdd)
 destroy all
 
+* vdd stepped between the windows
+alterparam supply = 1
 let tpush = finish[0]
 alterparam tpush = $&tpush
 reset

@@ -12,8 +12,8 @@ from noscal7 import measure
 BANDS = 32
 TARGETS_GHZ = (3.0, 3.5, 4.0)
 PUSHING_TARGET_GHZ = 3.5
-OFFSET_SIGMA3_V = 0.06
-KVCO_OFFSET_V = 0.06
+OFFSET_SIGMA3_V = 0.075
+KVCO_OFFSET_V = 0.075
 SEARCH_STEP_GHZ = 0.0625
 
 
@@ -62,6 +62,13 @@ def level_frequencies(wave, levels, reference, name):
             raise ValueError(f"{name}: {error}") from None
         result.append(frequency / 1e9)
     return result
+
+
+def window_mean(wave, name, start, stop):
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    if not inside.any():
+        raise ValueError(f"{name} has no samples in the window [{start:.6g}, {stop:.6g}] s")
+    return float(wave[name][inside].mean())
 
 
 def ring(folder):
@@ -131,21 +138,35 @@ def ring(folder):
     figures["kvco_lock_min"] = min(slopes)
     figures["kvco_lock_max"] = max(slopes)
 
-    # Supply pushing at the band nearest 3.5 GHz
+    # Supply pushing at the band nearest 3.5 GHz, windows from the stepped run
     pushing = read_levels(folder / "pushing_levels.txt")
     nearest = measure.nearest_band(midrail, PUSHING_TARGET_GHZ)
     if list(pushing) != [nearest] or len(pushing[nearest]) != 2:
         raise ValueError(f"pushing ran in band {list(pushing)}, but band {nearest} is nearest {PUSHING_TARGET_GHZ} GHz")
-    before, after = level_frequencies(measure.read_wrdata(folder / "pushing.txt"), pushing[nearest], "v(vdd)", "pushing")
-
-    # Drift, from the run without the step
+    supply_step = pushing[nearest][1][0]
+    if pushing[nearest][0][0] != 0 or not supply_step > 0:
+        raise ValueError(f"{folder / 'pushing_levels.txt'}: supply steps {[row[0] for row in pushing[nearest]]}")
     held = [(0.0, start, stop) for _, start, stop in pushing[nearest]]
-    drift_before, drift_after = level_frequencies(
-        measure.read_wrdata(folder / "pushing_ref.txt"), held, "v(vdd)", "pushing reference"
-    )
-    supply_pct = 100 * pushing[nearest][1][0]
+
+    # Run at 1.01 vdd from its own operating point, with no step, which also gives the drift between the windows
+    raised = measure.read_wrdata(folder / "pushing_high.txt")
+    raised_first, raised_second = level_frequencies(raised, held, "v(vdd)", "pushing at the raised supply")
+
+    # Run at vdd, stepped to 1.01 vdd between its windows
+    stepped = measure.read_wrdata(folder / "pushing.txt")
+    before, after = level_frequencies(stepped, pushing[nearest], "v(vdd)", "pushing")
+    supplies = [window_mean(run, "v(vdd)", *held[0][1:]) for run in (stepped, raised)]
+    if abs(supplies[1] / supplies[0] - 1 - supply_step) > 1e-4:
+        raise ValueError(
+            f"pushing at the raised supply: vdd reads {supplies[1]:.5g} V against {supplies[0]:.5g} V, not a step of {supply_step:g}"
+        )
+
+    supply_pct = 100 * supply_step
     print(f"pushing_band = {nearest}")
-    figures["pushing_pct_per_pct"] = 100 * ((after / before) / (drift_after / drift_before) - 1) / supply_pct
+    drift = raised_second / raised_first
+    figures["pushing_pct_per_pct"] = 100 * (raised_first / before - 1) / supply_pct
+    figures["pushing_fast_pct_per_pct"] = 100 * (after / before / drift - 1) / supply_pct
+    figures["drift_ppm"] = 1e6 * (drift - 1)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

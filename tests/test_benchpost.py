@@ -120,7 +120,7 @@ def test_nearest_band():
         nearest_band([], 3.5)
 
 
-OFFSETS = np.array([-0.1, -0.06, 0.0, 0.06, 0.1])
+OFFSETS = np.array([-0.1, -0.075, 0.0, 0.075, 0.1])
 
 
 @pytest.mark.parametrize("gain, curvature, target", [(8.0, -20.0, 3.55), (12.0, 15.0, 3.2), (6.0, 0.0, 3.43)])
@@ -150,7 +150,7 @@ def synthetic_bank(bands=32):
     return midrail, gain
 
 
-def write_ring_folder(folder, stall=None, pushing_band=None, reference_step=0.0):
+def write_ring_folder(folder, stall=None, pushing_band=None, raised_step=0.0, raised_supply=1.01, settled=2.2e-3):
     midrail, gain = synthetic_bank()
     levels_text = ["band offset start stop"]
     for band in range(32):
@@ -163,14 +163,18 @@ def write_ring_folder(folder, stall=None, pushing_band=None, reference_step=0.0)
         levels_text += [f"{band} {value:g} {start:.6e} {stop:.6e}" for value, start, stop in levels]
     (folder / "levels.txt").write_text("\n".join(levels_text) + "\n")
 
-    # Pushing runs: the ring drifts 0.03 % down between the windows, and the supply step adds 0.05 % for 1 %
+    # Pushing runs: the ring drifts 0.03 % down between the windows, the supply step adds 0.05 % for 1 % at
+    # once, and a run from its own operating point at 1.01 vdd runs 0.22 % faster
     band = int(np.argmin(np.abs(midrail - 3.5))) if pushing_band is None else pushing_band
-    drifted = 1e9 * midrail[band] * (1 - 3e-4)
-    for name, after, step in [("pushing.txt", drifted * 1.0005, 0.007), ("pushing_ref.txt", drifted, reference_step)]:
-        wave, levels = ring_record(
-            [1e9 * midrail[band], after], step=4e-12, settle=0.1e-9, window=1.5e-9, offsets=[0, 0]
-        )
-        wave["v(vdd)"] = np.where(wave["time"] < levels[1][1] - 0.05e-9, 0.7, 0.7 + step)
+    start = 1e9 * midrail[band]
+    drifted = start * (1 - 3e-4)
+    runs = [
+        ("pushing.txt", start, drifted * 1.0005, 1.0, 0.007),
+        ("pushing_high.txt", start * (1 + settled), drifted * (1 + settled), raised_supply, raised_step),
+    ]
+    for name, first, second, supply, step in runs:
+        wave, levels = ring_record([first, second], step=4e-12, settle=0.1e-9, window=1.5e-9, offsets=[0, 0])
+        wave["v(vdd)"] = np.where(wave["time"] < levels[1][1] - 0.05e-9, 0.7 * supply, 0.7 * supply + step)
         del wave["v(vctrl)"]
         write_wave(folder / name, wave)
     (folder / "pushing_levels.txt").write_text(
@@ -199,19 +203,21 @@ def test_ring_figures(ring_folder, capsys):
 
     assert found["midrail_high_ghz"] == pytest.approx(midrail[0], rel=3e-4)
     assert found["midrail_low_ghz"] == pytest.approx(midrail[31], rel=3e-4)
-    assert found["midrail_high_offset_ghz"] == pytest.approx(curve(0, -0.06), rel=3e-4)
-    assert found["midrail_low_offset_ghz"] == pytest.approx(curve(31, 0.06), rel=3e-4)
+    assert found["midrail_high_offset_ghz"] == pytest.approx(curve(0, -0.075), rel=3e-4)
+    assert found["midrail_low_offset_ghz"] == pytest.approx(curve(31, 0.075), rel=3e-4)
     assert found["f_high_ghz"] == pytest.approx(curve(0, 0.1), rel=3e-4)
     assert found["f_low_ghz"] == pytest.approx(curve(31, -0.1), rel=3e-4)
     overlap = [curve(band + 1, 0.1) - curve(band, -0.1) for band in range(31)]
     assert found["overlap_min_ghz"] == pytest.approx(min(overlap), abs=2e-3)
     assert found["band_step_max_pct"] == pytest.approx(4.0, abs=0.05)
-    assert found["kvco_min"] == pytest.approx(gain[31] - 10 * 0.06, rel=1e-3)
-    assert found["kvco_max"] == pytest.approx(gain[0] - 10 * 0.06, rel=1e-3)
-    assert found["pushing_pct_per_pct"] == pytest.approx(0.05, abs=0.005)
+    assert found["kvco_min"] == pytest.approx(gain[31] - 10 * 0.075, rel=1e-3)
+    assert found["kvco_max"] == pytest.approx(gain[0] - 10 * 0.075, rel=1e-3)
+    assert found["pushing_pct_per_pct"] == pytest.approx(0.22, abs=0.005)
+    assert found["pushing_fast_pct_per_pct"] == pytest.approx(0.05, abs=0.005)
+    assert found["drift_ppm"] == pytest.approx(-300, abs=10)
     assert found["band_07_ghz"] == pytest.approx(midrail[7], rel=3e-4)
     assert found["f_b07_v4_ghz"] == pytest.approx(curve(7, 0.1), rel=3e-4)
-    assert found["vctrl_offset_v1"] == -0.06
+    assert found["vctrl_offset_v1"] == -0.075
 
     # Lock slopes at the three targets, each in the band nearest at mid-rail
     slopes = []
@@ -238,16 +244,41 @@ def test_ring_pushing_in_wrong_band(tmp_path):
         benchpost.ring(tmp_path)
 
 
-def test_ring_pushing_without_reference(tmp_path):
+def test_ring_pushing_raised_run_stepped(tmp_path):
+    write_ring_folder(tmp_path, raised_step=0.007)
+    with pytest.raises(ValueError, match="raised supply"):
+        benchpost.ring(tmp_path)
+
+
+def test_ring_pushing_settled_slower(tmp_path, capsys):
+    write_ring_folder(tmp_path, settled=-1.3e-3)
+    benchpost.ring(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["pushing_pct_per_pct"] == pytest.approx(-0.13, abs=0.005)
+    assert found["pushing_fast_pct_per_pct"] == pytest.approx(0.05, abs=0.005)
+
+
+def test_ring_pushing_without_raised_run(tmp_path):
     write_ring_folder(tmp_path)
-    (tmp_path / "pushing_ref.txt").unlink()
+    (tmp_path / "pushing_high.txt").unlink()
     with pytest.raises((ValueError, FileNotFoundError)):
         benchpost.ring(tmp_path)
 
 
-def test_ring_pushing_reference_stepped(tmp_path):
-    write_ring_folder(tmp_path, reference_step=0.007)
-    with pytest.raises(ValueError, match="pushing reference"):
+def test_ring_pushing_raised_run_garbled(tmp_path):
+    write_ring_folder(tmp_path)
+    path = tmp_path / "pushing_high.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = " ".join(lines[40].split()[:2])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        benchpost.ring(tmp_path)
+
+
+@pytest.mark.parametrize("supply", [1.0, 1.02, 0.99])
+def test_ring_pushing_raised_run_at_wrong_supply(tmp_path, supply):
+    write_ring_folder(tmp_path, raised_supply=supply)
+    with pytest.raises(ValueError, match="not a step"):
         benchpost.ring(tmp_path)
 
 
