@@ -153,9 +153,12 @@ while code < 32
   reset
 
   * Source stepping finds the operating point in a quarter of the iterations of gmin stepping,
-  * and the looser reltol moves no frequency by more than 40 ppm. The pushing run below keeps
-  * the defaults, because its figure rests on a few ppm between two windows.
-  option reltol=1e-2 gminsteps=0
+  * and the looser reltol moves no frequency by more than 40 ppm. The pushing runs below keep
+  * the defaults, because the fast figure rests on a few ppm between two windows.
+  * With the default abstol and vntol, source stepping met a NaN from the device model in band
+  * 29 at ss, -40 C, and so did gmin stepping. Both are raised to 100 pA and 10 uV, far below
+  * reltol's share of the ring's currents and voltages.
+  option reltol=1e-2 gminsteps=0 abstol=1e-10 vntol=1e-5
   let step = base
   if $temp < 0
     if code >= 10
@@ -231,7 +234,7 @@ alterparam off4 = 0
 * the fast figure rests on a few ppm between them. Every run steps at 4 ps, also below 0 C, because
 * the error of the step is common to the windows it compares. The band runs' options persist, so
 * the simulator's default tolerance and gmin stepping come back here.
-option reltol=1e-3 gminsteps=10
+option reltol=1e-3 gminsteps=10 abstol=1e-12 vntol=1e-6
 let step = 4e-12
 let stretch = 1 + 0.075*nearest
 let start[0] = 3.3e-9
