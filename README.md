@@ -46,12 +46,12 @@ rows from the same benches at `wire_scale = 2`, which stands in for the layout s
 | Row | Limit | Result | Where | Run |
 |---|---|---|---|---|
 | lowest frequency reached | at most 3.0 GHz | 1.85 GHz | ff, 125 C | ring bench |
-| highest frequency reached | at least 4.0 GHz | 7.07 GHz | ss, 125 C | ring bench |
-| smallest overlap of adjacent bands | at least 1 MHz | 519 MHz | ff, 125 C | ring bench |
-| band 0 at vcm - 60 mV (project row) | at least 4.4 GHz | 4.48 GHz | ss, -40 C | ring bench |
-| band 31 at vcm + 60 mV (project row) | at most 2.7 GHz | 2.62 GHz | ff, -40 C | ring bench |
-| Kvco at the lock point (project rows) | 6 to 12 GHz/V | 4.12 to 13.27 GHz/V, **not met** | ff, 125 C and ss, -40 C | ring bench |
-| supply pushing (stretch) | at most 0.1 %/% | -0.0079 to 0.0078 %/% | tt, ss, ff | ring bench |
+| highest frequency reached | at least 4.0 GHz | 7.84 GHz | ss, 125 C | ring bench |
+| smallest overlap of adjacent bands | at least 1 MHz | 521 MHz | ff, 125 C | ring bench |
+| band 0 at vcm - 75 mV (project row) | at least 4.4 GHz | 4.51 GHz | ss, -40 C | ring bench |
+| band 31 at vcm + 75 mV (project row) | at most 2.7 GHz | 2.66 GHz | ff, -40 C | ring bench |
+| Kvco at the lock point (project rows) | 6 to 12 GHz/V | 3.77 to 13.33 GHz/V, **not met** | ff, 125 C and ss, -40 C | ring bench |
+| supply pushing, settled (stretch) | at most 0.1 %/% | 0.136 to 0.222 %/%, **not met** (-0.010 to 0.0083 %/% read 2.6 ns after a step) | ff, -40 C and ss, 25 C | ring bench |
 | output duty cycle, no trim | 47 to 53% | 50.0 to 50.8%, doubled wires included | every corner and temperature | buffer bench |
 | LDO phase margin (project rows) | at least 45 deg | 52.0 deg (59.8 to 88.2 deg at the corners) | ff with R +20% and C -20% | ldo bench |
 | LDO noise referred to vctrl, 1, 3 and 10 MHz, 125 C (project rows) | at most 3 nV/rtHz | 6.40 to 8.94, 3.60 to 4.01 and 2.48 to 3.13 nV/rtHz, **not met** | tt, ss, ff at 125 C | ldo bench |

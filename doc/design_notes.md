@@ -117,11 +117,12 @@ per volt. The regulator now has a gain of about 0.8 from vctrl (see the LDO sect
 the slope where the band that the search picks meets 3.0, 3.5 and 4.0 GHz (`kvco_lock_min`, `kvco_lock_max`), and
 the figures on the new regulator and bank are in the ring section below.
 
-**Band step is 7 to 7.9% at band 0** at every corner, falling to about 2% at band 31. With 4% steps the bank could
-not cover 3.0 and 4.0 GHz at mid-rail at both ss and ff, because the ring's speed spreads by 1.4 to 1.5 times
-between them. The band search takes the nearer of the two bands around the target, so the residual stays within
-half a step, inside the 8% band check. Four project rows hold the mid-rail cover at every corner and temperature,
-two of them with vctrl 60 mV off mid-rail.
+**Band step is 8.1 to 9.5% at band 0** over the corners, falling to about 2% at band 31, against the plan's 8%.
+With 4% steps the bank could not cover 3.0 and 4.0 GHz at mid-rail at both ss and ff, because the ring's speed
+spreads by 1.4 to 1.5 times between them, and the cover at the measured vctrl offset took the step at band 0 from
+7 to 7.9% up to its present value (see Ring and band bank). The band search takes the nearer of the two bands
+around the target, so the residual stays within half a step, inside the 8% band check. Four project rows hold the
+mid-rail cover at every corner and temperature, two of them with vctrl 75 mV off mid-rail.
 
 ## Ring and band bank
 
@@ -138,12 +139,68 @@ must a whole synthetic run folder with one stalled band.
 **Supply pushing read the ring's drift.** The pushing run compared two windows 3 ns apart, the second after vdd
 steps up by 1%. At tt, 25 C the ring drifts by about -30 ppm over that time with vdd held (band 13), while the
 step moves it by about +20 ppm, so the figure was mostly drift. The drift is largest in band 0 and nearly zero in
-band 31, which points at the nodes that the open bank switches leave floating. The run also kept the vctrl
-corners of band 31, and one of them fell inside the second window and moved the figure from 0.0017 to 0.0031 %/%
-at tt, 25 C with doubled wires. The deck now runs the pushing band twice, once without the step, with windows of
-five to ten periods and the vctrl corners past the stop time, and the post script divides the frequency ratio of
-the two windows by that of the run without the step. A synthetic run folder with a common drift of -0.03% must
-still read 0.05 %/%, and a folder without the reference run, or with a step in it, must fail.
+band 31, which points at the nodes that the open bank switches leave floating (see the hold devices below). The
+run also kept the vctrl corners of band 31, and one of them fell inside the second window and moved the figure
+from 0.0017 to 0.0031 %/% at tt, 25 C with doubled wires. The windows now hold five to ten periods, the vctrl
+corners lie past the stop time, and a run without the step gives the drift that the stepped figure is divided by.
+
+**Pushing read 2.6 ns after the step missed the path through vcm.** The supply reaches vreg through vcm = vdd/2,
+and the regulator's vcm filter has a time constant of 200 to 290 ns, so the stepped run saw only the fast paths
+and printed 0.0078 %/% at ff, -40 C against the stretch limit of 0.1 %/%. Waiting microseconds in one transient
+would cost hours, so the bench now runs the pushing band (the band nearest 3.5 GHz) twice, each from its own
+operating point, once at vdd and once at 1.01 vdd. vctrl sits at vdd/2 of the nominal supply in both runs, the
+level that vcm takes at vdd, because in the loop the filter and pump hold vctrl while vcm follows the supply.
+`pushing_pct_per_pct` compares the first windows of the two runs, and that is the stretch row's figure. The run
+at vdd still steps to 1.01 vdd between its windows. Its ratio, divided by the drift of the run at 1.01 vdd, is
+printed as `pushing_fast_pct_per_pct`, which is the figure for supply noise above the loop bandwidth, and the
+drift itself is printed as `drift_ppm`. Both figures are in the table below. The settled figure misses the
+stretch limit at every corner and temperature, close to the 0.22 %/% that an operating-point estimate at tt gave.
+Lowering vcm's share of vreg (a gain from vctrl nearer 1, or a reference for the regulator that does not follow
+the supply) is the repair, and it is not made here. The tests build a synthetic run folder that must read
+0.22 %/% settled, 0.05 %/% fast and -300 ppm of drift, and a folder whose raised run is missing, garbled, at the
+wrong supply or stepped must fail.
+
+**Bank nodes floated with their switch open.** An open switch left its bank node with no DC path, so the node sat
+where leakage put it at the operating point and then charged from the ring's swing. In a 20 ns run of band 0 at ss,
+-40 C and vcm - 0.1 V (a sizing deck that is not kept in the project), bn4 rose from 0 to 0.08 V and bp4 fell from
+0.34 to 0.25 V, and the frequency crept up by about 0.1% between 4 and 18 ns, still 80 ppm from its end value after
+16 ns. Each switched node now has a one-fin hold device that is on exactly when its switch is off: a PMOS from bn
+to vreg gated by the band bit, and an NMOS from bp to vss gated by its inverse. Both take the node to the level that
+keeps its MOS capacitor out of inversion over the ring's swing, and a single fin is weak enough that the node still
+floats at the ring frequency. In the same deck the frequency then stays within 35 ppm of its end value from 7 ns on.
+Before that the held nodes are still settling from their operating-point level, because one fin at ss, -40 C with vreg
+at 0.33 V is only just on. The bench's drift between the pushing windows (band nearest 3.5 GHz, windows 3.3 ns and
+about 9 ns after the operating point) compares as follows. The figures before come from the bench's run without the
+step on the old bank (`signoff sim signoff/noscal7.toml ring --corner tt`), the figures after are the printed
+`drift_ppm` (run at 1.01 vdd). The rows at ss and ff, 25 C come from `signoff sim signoff/noscal7.toml ring --corner C
+--at temp=25 --at wire_scale=1.0` on the old bank, where the pushing band was band 9 at ss and 16 at ff (band 10 and
+16 now).
+
+| Corner, temperature | Wires | Drift before (ppm) | Drift after (ppm) |
+|---|---|---|---|
+| tt, -40 C | 1x | +377.1 | -5.8 |
+| tt, 25 C | 1x | -12.1 | -11.3 |
+| tt, 125 C | 1x | +0.8 | -5.7 |
+| tt, -40 C | 2x | +396.8 | -0.9 |
+| tt, 125 C | 2x | +0.1 | -9.0 |
+| ss, 25 C | 1x | -14.0 | -33.8 |
+| ff, 25 C | 1x | -3.8 | -3.0 |
+
+The hold devices remove the drift at tt, -40 C, where the floating nodes moved the pushing band most. At 25 and
+125 C the drift was small before, and it stays within -34 to +3 ppm over every corner and temperature (table
+below), largest at ss. That part remains with every bank node held, so it comes from elsewhere, most likely the
+regulator, which is slowest at ss. We have not traced it.
+
+Sharing one switched node between the three ring nodes of a bit would have saved 40 devices, but the shared node
+stays still at the ring frequency, because the three phases cancel on it, so every open unit loads its ring node
+in full. Band 0 fell from 4.5 to 2.0 GHz at ss, -40 C and vcm - 75 mV in the sizing deck, and the nodes stay
+separate.
+
+**No operating point in band 29 at ss, -40 C.** With the hold devices in place, source stepping met a NaN from
+the device model in band 29 at ss, -40 C and vcm - 0.1 V, and gmin stepping failed as well. The band runs now use
+abstol = 100 pA and vntol = 10 uV, which are far below reltol's share of the ring's currents and voltages. All 32
+bands then found their operating point at every corner and temperature, and the ff, -40 C figures agreed with the
+run before the change to four digits.
 
 **Time step too small at ff and -40 C.** With the divider loading ck_div, the ring bench stopped in band 0 at
 2.5 ns and in band 31 at 3.6 ns at a 4 ps step, the Newton overflow in a divider cell that the loop bench met. At
@@ -162,16 +219,99 @@ inverters on vreg. The gate-capacitance bank also lowers Kvco in the upper bands
 vreg. The base load went from 2200 to 1350 fins and the unit is 178 fins.
 
 **Offset cover at ss, -40 C.** At ss, -40 C the ring is steepest (about 19 GHz/V at band 0 on the new regulator),
-so band 0 at vcm - 60 mV is the tightest figure. On the first regulator it read 3.85 GHz with the gate-capacitance
-bank. On the new regulator, with the base load at 1350 fins, it reads 4.48 GHz against 4.4, and band 31 at
-vcm + 60 mV reads 2.62 GHz at ff, -40 C against 2.7. Steps are 7.1% at ss, -40 C and 7.9% at ff, -40 C at band 0,
-so there is little room left on either side.
+so band 0 at vcm - 60 mV was the tightest figure. On the first regulator it read 3.85 GHz with the gate-capacitance
+bank. On the new regulator, with the base load at 1350 fins, it read 4.48 GHz against 4.4, and band 31 at
+vcm + 60 mV read 2.62 GHz at ff, -40 C against 2.7.
 
-**Kvco at the lock point spans 5.6 to 13.3 GHz/V.** Over 3.0 to 4.0 GHz it reads 9.5 to 13.3 GHz/V at ss, -40 C,
-5.6 to 7.3 at ss, 125 C and 6.4 to 9.4 at ff, -40 C, against 6 to 12. The band that the search picks for 4.0 GHz
-at ss, -40 C (band 7) is the steep end, and the band for 3.0 GHz at ss, 125 C (band 13) the flat end. With the
-ideal bank on the first regulator it was 12.2 to 14.4 at tt and 12.5 to 15.1 at ff, -40 C. The spread now comes
-from the ring's own temperature dependence at ss, which the bank moves little. It stays open.
+**Offset cover missed at the measured offset.** The vctrl offset at mid-rail measured 72, 70 and 74 mV three sigma
+at tt, ss and ff (30 seeds, `vctrl_offset`, CI run of 9a27f5c), above the 60 mV at which the cover rows were read,
+and band 0 at ss, -40 C read 4.13 GHz at vcm - 74 mV. The offset rows are now read at 75 mV, the larger of 60 mV
+and the measured three sigma rounded up, so the bench's levels are vcm - 0.1, - 0.075, 0, + 0.075 and + 0.1 V, and
+`kvco_min` and `kvco_max` are now the secants to vcm + 75 mV. Band 0 had to rise by about 7% at ss, -40 C while
+band 31 at ff, -40 C and vcm + 75 mV stayed under 2.7 GHz, so the base load went down and the bank unit up. A
+sizing deck of bands 0, 1 and 31 with the hold devices in place, not kept in the project, gave these figures.
+
+| Base load (fins) | Unit (fins) | Band 0, ss, -40 C, vcm - 75 mV (GHz) | Band 31, ff, -40 C, vcm + 75 mV (GHz) | Step at band 0, ss / ff, -40 C (%) |
+|---|---|---|---|---|
+| 1350 | 178 | 4.14 | 2.669 | 7.0 / 7.9 |
+| 1170 | 184 | 4.45 | 2.668 | 7.9 / 8.9 |
+| 1150 | 185 | 4.48 | 2.664 | 8.0 / 9.0 |
+| 1130 | 186 | 4.52 | 2.660 | 8.1 / 9.2 |
+| 1000 | 190 | 4.78 | 2.662 | 8.8 / 10.1 |
+
+We took 1130 and 186 fins (switches 63 fins a unit), which leaves about 5 mV of vctrl at band 0 (slope near
+25 GHz/V there) and about 12 mV at band 31. The price is a larger step at band 0, 8.1 to 9.5% over the corners and
+temperatures in place of 7 to 7.9%, which is above the plan's 8%. The search still takes the nearer band, so the
+residual stays within half a step, inside the 8% band check. The figures of the whole ring bench are in the table
+below.
+
+**Kvco at the lock point spans 3.8 to 13.3 GHz/V.** Over 3.0 to 4.0 GHz it reads 10.1 to 13.3 GHz/V at ss, -40 C,
+5.9 to 8.0 at ss, 125 C, 6.6 to 9.1 at ff, -40 C and 3.8 to 5.6 at ff, 125 C, against 6 to 12 (table below). The
+band that the search picks for 4.0 GHz at ss, -40 C (band 8) is the steep end, and the band for 3.0 GHz at
+ff, 125 C (band 20, locking 13 mV above vcm) the flat end. Before the bank was resized for the 75 mV cover, the
+flat end read 4.12 GHz/V at the same corner. The larger unit gives the voltage-dependent bank capacitance a larger
+share of the bands used near 3 GHz, and the levels around vcm moved from 60 to 75 mV, which changes the parabola
+that the slope is read from. We have not separated the two. With the ideal bank on the first regulator Kvco was
+12.2 to 14.4 at tt and 12.5 to 15.1 at ff, -40 C. The spread comes from the ring's own temperature dependence,
+which the bank moves little. It stays open.
+
+The ring testbench on the resized bank with the hold devices gave the figures below, in GHz unless marked
+(`signoff sim signoff/noscal7.toml ring --corner C` at tt, ss and ff, each with its three temperatures and the
+doubled wires at -40 and 125 C, schematic). The cover rows are read with 1x wires only. `kvco_lock_high` is
+missed at ss, -40 C, `kvco_lock_low` at 125 C at every corner and at ff, 25 C, and the pushing row, a stretch
+row, misses everywhere. Every other row is met.
+
+| Corner, temperature | Wires | f_low | f_high | Overlap | Mid-rail 31 / 0 | Band 31 at +75 mV | Band 0 at -75 mV | Largest step (%) | Kvco at lock (GHz/V) | Pushing settled / fast (%/%) | Drift (ppm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C | 1x | 1.442 | 10.106 | 1.097 | 2.127 / 8.038 | 2.468 | 5.832 | 8.59 | 8.03 to 11.74 | 0.166 / 0.0059 | -5.8 |
+| tt, 25 C | 1x | 1.531 | 9.553 | 0.842 | 2.041 / 7.866 | 2.319 | 6.195 | 8.84 | 6.35 to 8.63 | 0.184 / 0.0035 | -11.3 |
+| tt, 125 C | 1x | 1.649 | 9.036 | 0.575 | 1.985 / 7.804 | 2.193 | 6.693 | 9.04 | 4.77 to 6.66 | 0.175 / -0.0057 | -5.7 |
+| tt, -40 C | 2x | 1.437 | 9.962 | 1.096 | 2.120 / 7.914 | 2.461 | 5.734 | 8.38 | 7.94 to 11.58 | 0.167 / 0.0049 | -0.9 |
+| tt, 125 C | 2x | 1.644 | 8.917 | 0.575 | 1.980 / 7.694 | 2.188 | 6.593 | 8.85 | 4.72 to 6.58 | 0.175 / -0.0055 | -9.0 |
+| ss, -40 C | 1x | 1.152 | 8.678 | 1.120 | 1.822 / 6.592 | 2.186 | 4.509 | 8.11 | 10.08 to 13.33 | 0.207 / 0.0030 | -17.1 |
+| ss, 25 C | 1x | 1.259 | 8.220 | 0.862 | 1.764 / 6.531 | 2.056 | 4.939 | 8.39 | 7.56 to 11.36 | 0.222 / -0.0002 | -33.8 |
+| ss, 125 C | 1x | 1.408 | 7.841 | 0.592 | 1.743 / 6.612 | 1.959 | 5.530 | 8.64 | 5.90 to 8.02 | 0.205 / -0.0100 | -22.1 |
+| ss, -40 C | 2x | 1.147 | 8.536 | 1.118 | 1.815 / 6.474 | 2.179 | 4.423 | 7.86 | 9.97 to 13.08 | 0.210 / 0.0024 | -13.8 |
+| ss, 125 C | 2x | 1.403 | 7.721 | 0.591 | 1.738 / 6.505 | 1.954 | 5.434 | 8.45 | 5.84 to 7.91 | 0.206 / -0.0096 | -25.8 |
+| ff, -40 C | 1x | 1.722 | 11.321 | 0.987 | 2.360 / 9.385 | 2.658 | 7.200 | 9.16 | 6.65 to 9.08 | 0.136 / 0.0083 | -2.2 |
+| ff, 25 C | 1x | 1.773 | 10.683 | 0.763 | 2.250 / 9.085 | 2.499 | 7.430 | 9.37 | 5.24 to 7.52 | 0.156 / 0.0066 | -3.0 |
+| ff, 125 C | 1x | 1.846 | 10.035 | 0.521 | 2.160 / 8.855 | 2.348 | 7.763 | 9.52 | 3.77 to 5.64 | 0.150 / -0.0014 | -0.4 |
+| ff, -40 C | 2x | 1.717 | 11.186 | 0.987 | 2.354 / 9.262 | 2.652 | 7.096 | 8.99 | 6.58 to 8.97 | 0.136 / 0.0076 | 2.9 |
+| ff, 125 C | 2x | 1.841 | 9.924 | 0.521 | 2.156 / 8.749 | 2.344 | 7.664 | 9.34 | 4.22 to 5.58 | 0.151 / -0.0014 | -1.6 |
+
+**The hold devices and the resized bank cost the ring bench about 17%.** Run side by side on the shared machine,
+`signoff sim signoff/noscal7.toml ring --corner ss --at temp=25 --at wire_scale=1.0` took 253 CPU seconds of
+ngspice (user and system) on the old bank and deck and 296 s on the new ones. The 30 hold devices add about a fifth
+to the testbench's devices, and the resized bank runs the low bands about 10% faster at the same time step. Part
+of that is won back by longer steps in the middle bands: below 0 C the band runs step at 4 ps from band 10 and 6 ps
+from band 24 (before from band 12 and 28), and above 0 C at 6 ps from band 16 (before band 20), which keeps the step
+error of those bands to about 0.15% at ff. The pushing still takes two runs. The CPU time of each variant of the
+final runs is below, next to the old deck's where it was run. The variants ran two at a time beside other jobs, and
+the same deck took 296 s beside the old one and 347 s in the full ss run, so only the side-by-side pair compares
+fairly.
+
+| Variant | Old bank and deck (s) | New (s) |
+|---|---|---|
+| tt, -40 C | | 238 |
+| tt, 25 C | 285 | 292 |
+| tt, 125 C | 259 | 347 |
+| tt, -40 C, 2x wires | 241 | 285 |
+| tt, 125 C, 2x wires | 270 | 348 |
+| ss, -40 C | | 209 |
+| ss, 25 C | 238 alone, 253 side by side | 347 in the full run, 296 side by side |
+| ss, 125 C | | 301 |
+| ss, -40 C, 2x wires | | 253 |
+| ss, 125 C, 2x wires | | 299 |
+| ff, -40 C | | 218 |
+| ff, 25 C | 256 | 360 |
+| ff, 125 C | | 348 |
+| ff, -40 C, 2x wires | | 218 |
+| ff, 125 C, 2x wires | | 297 |
+
+The new figures come from `signoff sim signoff/noscal7.toml ring --corner C -j 2` at tt and `-j 1` at ss and ff,
+the old ones from the same command at tt on the previous commit and from single variants at ss and ff, 25 C. The
+whole runs took 1525, 1425 and 1456 CPU seconds at tt, ss and ff with signoff and the post script, and 16, 24 and
+25 minutes of wall time.
 
 ## Loop
 
