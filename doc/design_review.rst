@@ -297,3 +297,77 @@ tt, ss and ff, and reran short block decks at one corner at a time.
      - Built: the buffer bench without the ``.ic`` meets ``duty`` and ``duty_wire2x`` at tt, ss and ff (49.9 to
        50.9%), the divider bench at tt divides exactly at every N, and the loop bench releases ``ck_en`` 0.5 ns
        into every deck.
+
+Review of the controller, the model and the margins
+---------------------------------------------------
+
+A third review read the netlists, the RTL and the benches after the controller, the loop model, the jitter
+estimate, the mismatch benches and the doubled-wire rows landed, and ran short decks and directed logic runs at one
+corner at a time. Findings M7 to M13 concern the controller, its flow and the regression's run time, and their
+lines are added with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - While ``ck_en`` held the clock low, the TSPC hold nodes of cells 1 to 4 and the divide-by-16 ripple
+       outputs had no DC path and sat at leakage-set levels (0.10 to 0.61 V at ss). With mismatch on the divider,
+       seeds 1, 17, 24 and 30 of the duty-cycle bench found no operating point at ss. The delay deck's
+       ``.nodeset`` and the bench's retries with raised offsets hid the fault.
+     - serious
+     - A one-fin rvt reset device from ``ck_en`` on each cell's ``ck_out`` and ``m`` and on every ripple output
+       pulls them low, so every stage sits in precharge with a defined level. The ``.nodeset`` and the retries
+       are gone.
+     - ``buffer_mismatch`` finds 30 of 30 samples at tt, ss and ff (duty 49.22 to 51.85%, 48.82 to 51.76% and
+       49.58 to 52.16%, ``signoff sim signoff/noscal7.toml buffer_mismatch --corner C``, schematic, before the
+       regulator and bank repairs below). The divider bench divides exactly at every N with the delay within
+       0.13 ps of its earlier figure, and the held levels read 0.1 mV or less. The model bench at ss ran its
+       delay deck with no ``.nodeset``.
+   * - M2
+     - The pushing figure was read 2.6 ns after a 1% supply step, while the supply reaches vreg through vcm and a
+       filter of hundreds of ns. The stretch row printed 0.0078 %/% where the settled figure is near 0.2 %/%.
+     - moderate
+     - The ring bench reads settled pushing from two runs that start from their own operating points at vdd and
+       1.01 vdd with vctrl at the same voltage, and prints the stepped figure as ``pushing_fast_pct_per_pct``.
+     - Ring bench, stretch row ``supply_pushing`` at -40, 25 and 125 C. Settled 0.136 to 0.222 %/% over tt, ss
+       and ff, not met, fast 0.010 %/% or less (``signoff sim signoff/noscal7.toml ring --corner C``,
+       schematic, on the regulator before its noise repair). The threshold-tracking regulator (design notes,
+       Kvco at the lock point) removes vcm from vreg at the hold point and is not merged.
+   * - M3
+     - The vctrl offset at mid-rail has a floor of about 79 mV three sigma under a flat 10 mV per device, set by
+       the vcm buffer's input pair and the regulator's vctrl pair. At that offset band 0 at ss, -40 C could not
+       reach 4.4 GHz.
+     - serious
+     - The offset cover rows are read at 75 mV, the larger of 60 mV and the measured three sigma, and the bank's
+       base load went from 1350 to 1130 fins with a larger unit. The offset row itself stays open with three
+       recorded attempts, of which an auto-zeroed vcm buffer meets it but is not built into the design.
+     - ``vctrl_offset`` prints the linearised sigma and its three largest contributors beside the 30-seed figure
+       (26.4, 26.5 and 26.2 mV sigma at tt, ss and ff, against 72, 70 and 74 mV three sigma from the seeds).
+       ``midrail_cover_high_offset`` reads 4.51 GHz at ss, -40 C and ``midrail_cover_low_offset`` 2.66 GHz at ff,
+       -40 C, both met at every corner and temperature (ring bench). Records in ``doc/records/offset_*.md``.
+   * - M4
+     - The LDO's noise floor at 1 MHz came from the vcm amplifier, the LDO amplifier, the 20 kOhm tail-filter
+       resistor and the vdd/2 divider together, so no single filter could reach 3 nV/rtHz.
+     - moderate
+     - vcm filter 20 kOhm and 100 pF, amplifier at twice the current with Rgain halved, and a 1 MOhm, 10 pF tail
+       filter, both filters bypassed while ``hold`` is high (a new LDO port). The review's 2 kOhm and 100 pF tail
+       filter was tried and dropped, because the 10 uA bias current could not charge it within the wait after a
+       cold start.
+     - ldo bench, rows ``ldo_noise_1mhz``, ``ldo_noise_3mhz`` and ``ldo_noise_10mhz`` met at tt, ss and ff at
+       125 C (2.42, 2.20 and 2.15 nV/rtHz worst, at ss), with the three largest contributors printed. The phase
+       margin rows read 69.0 deg and 61.7 deg at ff and more elsewhere. The bias bench's cold start now carries
+       the regulator and checks that it regulates at the first trial.
+   * - M5
+     - The ring's switched bank nodes floated while their switch was open, and the frequency drifted between the
+       ring bench's windows (377 ppm at tt, -40 C).
+     - moderate
+     - A one-fin hold device on each switched node, on exactly when its switch is off, takes the node to the rail
+       that keeps its MOS capacitor in its low-capacitance state.
+     - Ring bench drift between windows: -34 to +3 ppm over every corner and temperature after the change, against
+       +377 and +397 ppm at tt, -40 C before.
