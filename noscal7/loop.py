@@ -18,7 +18,7 @@ import sys
 
 import numpy as np
 
-from noscal7 import fitted, measure
+from noscal7 import fitted, measure, model
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -345,7 +345,7 @@ def settling_stage(corner, parameters, band, code, alignment, frequency_error, s
     Returns the release state, the phase-error history, the waveform and the fitted ring's edges.
     """
     edge_ns, release_ns, reference_ns = release_timing(corner, alignment, step_ps)
-    curve = parameters.bands[band]
+    curve = model.Band(*model.curve(parameters, band))
     block = fitted.subcircuit(curve.vctrl, curve.frequency, parameters.ldo_poles, N_LOCK, F_REF, edge_ns * 1e-9,
                               parameters.divider_edge)
     path = corner.folder / "oscillator_fitted.sp"

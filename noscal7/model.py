@@ -186,12 +186,70 @@ def settling(parameters):
 
 # Tuning curves
 
+# The characterisation measures each curve every 40 mV, and the loop locks within a few mV of vcm, which is one of
+# those points. Joined by straight lines, Kvco at lock was the slope of the segment above or below vcm, which differ
+# by up to 27% at ss and -40 C, so we join them by a monotone cubic and sample it finely enough for np.interp.
+CURVE_STEP_V = 1e-3
+
+
 def curve(parameters, band):
+    """The band's tuning curve as (vctrl, frequency), the measured points joined smoothly."""
     try:
         found = parameters.bands[band]
     except KeyError:
         raise ValueError(f"band {band} is not in the tuning table ({len(parameters.bands)} bands)") from None
-    return np.asarray(found.vctrl, dtype=float), np.asarray(found.frequency, dtype=float)
+    return smooth_curve(found.vctrl, found.frequency)
+
+
+def smooth_curve(vctrl, frequency, step=CURVE_STEP_V):
+    """Monotone piecewise cubic through the points (Fritsch and Carlson), sampled at least every step volts.
+
+    The slope at each point is the three-point derivative, which is exact on a parabola, cut back only where it
+    would make a segment overshoot. Every measured point is kept and the curve rises wherever the points rise, so
+    the lock point stays unique.
+    """
+    x = np.asarray(vctrl, dtype=float)
+    y = np.asarray(frequency, dtype=float)
+    check_curve(x, y, "smooth curve")
+    h = np.diff(x)
+    secant = np.diff(y) / h
+
+    # Slopes at the points
+    slope = np.empty_like(x)
+    if x.size == 2:
+        slope[:] = secant[0]
+    else:
+        slope[1:-1] = (h[1:] * secant[:-1] + h[:-1] * secant[1:]) / (h[1:] + h[:-1])
+        slope[0] = ((2 * h[0] + h[1]) * secant[0] - h[0] * secant[1]) / (h[0] + h[1])
+        slope[-1] = ((2 * h[-1] + h[-2]) * secant[-1] - h[-1] * secant[-2]) / (h[-1] + h[-2])
+    for index, value in enumerate(secant):
+        if value == 0:
+            slope[index] = slope[index + 1] = 0.0
+            continue
+        alpha, beta = slope[index] / value, slope[index + 1] / value
+        if alpha < 0:
+            slope[index] = alpha = 0.0
+        if beta < 0:
+            slope[index + 1] = beta = 0.0
+        if alpha * alpha + beta * beta > 9:
+            scale = 3 / math.hypot(alpha, beta)
+            slope[index], slope[index + 1] = scale * alpha * value, scale * beta * value
+
+    # Hermite segments
+    pieces = np.maximum(1, np.ceil(h / step - 1e-9).astype(int))
+    grid, values = [], []
+    for index, count in enumerate(pieces):
+        t = np.arange(count) / count
+        h00 = (1 + 2 * t) * (1 - t) ** 2
+        h10 = t * (1 - t) ** 2
+        h01 = t * t * (3 - 2 * t)
+        h11 = t * t * (t - 1)
+        grid.append(x[index] + t * h[index])
+        values.append(h00 * y[index] + h10 * h[index] * slope[index] + h01 * y[index + 1]
+                      + h11 * h[index] * slope[index + 1])
+    grid.append(x[-1:])
+    values.append(y[-1:])
+    return np.concatenate(grid), np.concatenate(values)
 
 
 def kvco(parameters, band, vctrl, step=1e-3):
@@ -209,6 +267,20 @@ def lock_vctrl(parameters, band, n):
         raise ValueError(f"band {band} spans {frequency[0] / 1e9:.3f} to {frequency[-1] / 1e9:.3f} GHz "
                          f"and cannot reach {target / 1e9:.3f} GHz")
     return float(np.interp(target, frequency, grid))
+
+
+def gain_slopes(parameters, band, n, test_code):
+    """(Kvco at the lock point, the secant that the two-point estimate measures) in Hz/V.
+
+    The estimate holds C1 at vcm and drives R1 and the hold path at plus and minus the test code, so its secant
+    spans vcm - I_dn (R1 + r_hold) to vcm + I_up (R1 + r_hold), wherever the loop then locks.
+    """
+    p = parameters
+    grid, frequency = curve(p, band)
+    up, dn = pump_current(p, test_code, p.vcm)
+    high, low = p.vcm + up * (p.r1 + p.r_hold), p.vcm - dn * (p.r1 + p.r_hold)
+    secant = (np.interp(high, grid, frequency) - np.interp(low, grid, frequency)) / (high - low)
+    return kvco(p, band, lock_vctrl(p, band, n)), float(secant)
 
 
 def band_for(parameters, n):
@@ -493,9 +565,13 @@ class LoopModel:
             self._pump_up = _pump_row(self.parameters, self.parameters.pump_up, self.code)
             self._pump_dn = _pump_row(self.parameters, self.parameters.pump_dn, self.code)
             self._pump_key = self.code
-        if self.band != self._curve_key:
+        # A test may rewrite a band's table in place, so the key holds its values, not only the band
+        found = self.parameters.bands.get(self.band)
+        key = (self.band,) if found is None else (self.band, np.asarray(found.vctrl).tobytes(),
+                                                  np.asarray(found.frequency).tobytes())
+        if key != self._curve_key:
             self._curve = curve(self.parameters, self.band)
-            self._curve_key = self.band
+            self._curve_key = key
 
         # Override holds the detector clear
         if self.ovr_en and not self._overridden:

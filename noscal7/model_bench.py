@@ -34,6 +34,12 @@ def calibrated_bandwidth(parameters, n, folder):
         print(f"note: no calibrated bandwidth at N = {n}, the calibration failed or the loop did not lock")
         return result, None
 
+    vctrl = model.lock_vctrl(parameters, result["band"], n)
+    at_lock, secant = model.gain_slopes(parameters, result["band"], n, loop.TEST_CODE)
+    print(f"cal_n{n}_lock_offset_mv = {(vctrl - parameters.vcm) * 1e3:.2f}")
+    print(f"cal_n{n}_kvco_lock_ghz_per_v = {at_lock / 1e9:.3f}")
+    print(f"cal_n{n}_kvco_secant_ghz_per_v = {secant / 1e9:.3f}")
+
     gain_db = model.closed_loop_response(parameters, result["band"], result["code"], n)
     for frequency, gain in zip(model.DEFAULT_FREQUENCIES, gain_db):
         print(f"response_n{n}_{frequency / 1e6:07.3f}mhz_db = {gain:.3f}")

@@ -11,6 +11,7 @@ from noscal7.model import (
     LoopModel,
     Parameters,
     band_for,
+    gain_slopes,
     bandwidth_3db,
     closed_loop_response,
     design_point,
@@ -18,6 +19,7 @@ from noscal7.model import (
     lock_vctrl,
     open_loop_gain,
     phase_margin,
+    smooth_curve,
 )
 
 F_REF = 250e6
@@ -198,6 +200,74 @@ def test_design_point_tuning():
         lock_vctrl(parameters, 32, 16)
     with pytest.raises(TypeError):
         design_point(kvco_gain=2)
+
+
+# Tuning curve between its measured points
+
+def measured_points(vcm=0.35):
+    """Seven points 40 mV apart on a curve that bends over by 25% across vcm, as at ss and -40 C."""
+    vctrl = vcm + np.array([-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12])
+    offset = vctrl - vcm
+    return vctrl, 4e9 + 13.5e9 * offset - 40e9 * offset ** 2
+
+
+def slope(grid, frequency, vctrl, step=1e-3):
+    return (np.interp(vctrl + step, grid, frequency) - np.interp(vctrl - step, grid, frequency)) / (2 * step)
+
+
+def test_smooth_curve_keeps_kvco_continuous_across_a_measured_point():
+    vctrl, frequency = measured_points()
+    grid, smooth = smooth_curve(vctrl, frequency)
+    assert np.allclose(np.interp(vctrl, grid, smooth), frequency, rtol=0, atol=1.0)
+    # The true slope at vcm is 13.5 GHz/V; straight segments give 15.1 below and 11.9 above
+    assert slope(vctrl, frequency, 0.347) == pytest.approx(15.1e9, rel=0.01)
+    assert slope(vctrl, frequency, 0.353) == pytest.approx(11.9e9, rel=0.01)
+    assert slope(grid, smooth, 0.347) == pytest.approx(13.5e9 + 2 * 40e9 * 0.003, rel=0.005)
+    assert slope(grid, smooth, 0.353) == pytest.approx(13.5e9 - 2 * 40e9 * 0.003, rel=0.005)
+
+
+def test_smooth_curve_is_exact_on_a_line_and_rises_where_the_points_rise():
+    vctrl = np.linspace(0.23, 0.47, 7)
+    grid, smooth = smooth_curve(vctrl, 3e9 + 8e9 * (vctrl - 0.35))
+    assert np.allclose(smooth, 3e9 + 8e9 * (grid - 0.35), rtol=1e-12)
+    assert np.max(np.diff(grid)) <= 1e-3 + 1e-12
+    # A curve that flattens into dropout stays monotone, with no overshoot above its top point
+    frequency = np.array([2.0, 2.9, 3.6, 4.0, 4.2, 4.25, 4.26]) * 1e9
+    grid, smooth = smooth_curve(vctrl, frequency)
+    assert np.all(np.diff(smooth) > 0)
+    assert smooth.max() == frequency[-1]
+
+
+def test_model_locks_on_the_smooth_curve():
+    vctrl, frequency = measured_points()
+    parameters = design_point(bands={0: Band(vctrl, frequency)})
+    assert lock_vctrl(parameters, 0, 16) == pytest.approx(0.35, abs=1e-9)
+    assert kvco(parameters, 0, 0.35) == pytest.approx(13.5e9, rel=0.005)
+
+
+def test_gain_slopes_take_the_lock_point_and_the_test_swing():
+    # Pump 20 uA at code 24 into 1.5 kOhm and 25 Ohm: the swing is +/- 30.5 mV about vcm
+    vctrl, frequency = measured_points()
+    parameters = design_point(bands={0: Band(vctrl, frequency + 0.1e9)}, **flat_pump(design_point(), 20e-6 / 24))
+    at_lock, secant = gain_slopes(parameters, 0, 16, 24)
+    # The ring is 100 MHz fast at vcm, so the loop locks 7.5 mV below it, where the curve is steeper
+    below = 0.35 + (13.5 - math.sqrt(13.5 ** 2 + 4 * 40 * 0.1)) / (2 * 40)
+    assert lock_vctrl(parameters, 0, 16) == pytest.approx(below, abs=2e-5)
+    assert at_lock == pytest.approx(13.5e9 - 2 * 40e9 * (below - 0.35), rel=0.005)
+    assert secant == pytest.approx(13.5e9, rel=0.005)
+    assert at_lock > secant
+    with pytest.raises(ValueError):
+        gain_slopes(parameters, 1, 16, 24)
+
+
+def test_smooth_curve_rejects_garbled_points():
+    vctrl, frequency = measured_points()
+    with pytest.raises(ValueError):
+        smooth_curve(vctrl[::-1], frequency[::-1])
+    with pytest.raises(ValueError):
+        smooth_curve(vctrl, np.where(np.arange(7) == 3, np.nan, frequency))
+    with pytest.raises(ValueError):
+        smooth_curve(vctrl[:1], frequency[:1])
 
 
 # Closed loop in the time domain
