@@ -28,10 +28,10 @@ BAND_BITS = 5
 CODE_BITS = 6
 TEST_CODE = 24
 
-# Gain target. The design point (N = 14, Kvco = 8 GHz/V, code 27) reads D = 60.8 counts at test code 24,
-# so K = 27 * 60.8 / (24 * 14) = 4.886 keeps Icp * R1 * Kvco / N, and with it the bandwidth, at the design value.
-# The controller holds K with four fractional bits (k_target = 78), and the bench uses the same value.
-K_TARGET = 78 / 16
+# Gain target, held by the controller with four fractional bits (k_target = 90). The design point's K of 4.886
+# (code 27 at D = 60.8 and N = 14) left the model's calibrated bandwidth near 8.8 MHz over the corners and
+# crossings, so K is raised to 5.625, which centres the spread on 10 MHz.
+K_TARGET = 90 / 16
 
 # Counter: both edges of f_vco/16 over 128 reference cycles
 GAIN_WINDOW_CYCLES = 128

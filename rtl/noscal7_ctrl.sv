@@ -110,7 +110,7 @@ module noscal7_ctrl (
             n_div           <= 5'd16;
             fixed_code      <= 6'd24;
             test_code       <= 6'd24;
-            k_target        <= 8'd78;
+            k_target        <= 8'd90;
             override_enable <= 1'b0;
             override_band   <= '0;
         end else if (reg_we) begin

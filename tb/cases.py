@@ -24,7 +24,7 @@ from tb.harness import PERIOD_PS, RELEASE_CYCLES, Harness, bring_up, value_of, w
 
 PERIOD = PERIOD_PS * 1e-12
 TEST_CODE = 24
-K_TARGET = 78
+K_TARGET = 90
 FIXED_CODE = 20
 DEFAULT_FIXED_CODE = 24
 RELOCK_LIMIT = 5e-6
@@ -230,16 +230,16 @@ async def lowest_gain(dut):
 
 @case("R10")
 async def code_12(dut):
-    """Highest gain at N = 12, code 12 expected. R1 is 20 % high, because the design point's curves turn
+    """Highest gain at N = 12, code 12 expected. R1 is 50 % high, because the design point's curves turn
     negative at the low end before Kvco alone gets there."""
-    passed, figures, note = await gain_case(dut, 12, 12, r1=1.2 * 1.5e3)
+    passed, figures, note = await gain_case(dut, 12, 12, r1=1.5 * 1.5e3)
     return passed and figures["code"] == 12, figures, note
 
 
 @case("R10 L5")
 async def code_12_high_pump(dut):
-    """The same, with the pump's unit current 25 % high instead of R1."""
-    passed, figures, note = await gain_case(dut, 12, 12, i_lsb=1.25 * 1.65e-6)
+    """The same, with the pump's unit current 50 % high instead of R1."""
+    passed, figures, note = await gain_case(dut, 12, 12, i_lsb=1.5 * 1.65e-6)
     return passed and figures["code"] == 12, figures, note
 
 

@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -6,7 +7,7 @@ import numpy as np
 import pytest
 from cocotb.types import Logic, LogicArray
 
-from noscal7 import model
+from noscal7 import loop, model
 from noscal7.controller import (
     FREQUENCIES,
     OUTPUTS,
@@ -181,6 +182,16 @@ def test_ideal_code():
     assert ideal_code(24, 78, 16, 74) == pytest.approx(ideal_code(24, 78, 16, 37) / 2)
 
 
+def test_gain_target_is_the_same_everywhere():
+    # The RTL's reset value of k_target against the model bench's K and the logic bench's ideal codes
+    from tb.cases import K_TARGET
+
+    rtl = (Path(__file__).parents[1] / "rtl" / "noscal7_ctrl.sv").read_text()
+    reset = re.findall(r"k_target\s*<=\s*8'd(\d+);", rtl)
+    assert len(reset) == 1
+    assert int(reset[0]) == K_TARGET == loop.K_TARGET * 16
+
+
 def test_closed_loop_bandwidth():
     # a first-order loop G = fc / (j f) closes with its -3 dB point at fc
     for crossover in (5e6, 10e6):
@@ -219,7 +230,7 @@ def test_calibration_run(tmp_path):
     assert result["band"] == model.band_for(parameters, 16)
     assert result["locked"] and not result["cal_fail"]
     assert 55 <= result["d"] <= 80
-    assert result["code"] == round(ideal_code(24, 78, 16, result["d"]))
+    assert result["code"] == round(ideal_code(24, loop.K_TARGET * 16, 16, result["d"]))
     assert 2e-6 < result["lock_time_s"] < 5e-6
 
 

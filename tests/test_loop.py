@@ -15,13 +15,13 @@ def test_bits_msb_first():
         loop.bits(-1, 5)
 
 
-def test_gain_target_puts_design_point_on_code_27():
-    # Kvco 8 GHz/V, 24 x 1.65 uA into 1.5 kOhm each way: 950 MHz apart, about 60.8 counts
+def test_gain_target_puts_design_point_on_code_31():
+    # Kvco 8 GHz/V, 24 x 1.65 uA into 1.5 kOhm each way: 950 MHz apart, about 60.8 counts, and K = 5.625
     swing = 8e9 * 2 * 24 * 1.65e-6 * 1.5e3
     centre = 3.5e9
     result = loop.pump_code(centre + swing / 2, centre - swing / 2, n=14)
     assert result["difference"] in (60, 61)
-    assert result["code"] == 27
+    assert result["code"] == 31
 
 
 def test_code_follows_n_over_gain():
@@ -29,7 +29,7 @@ def test_code_follows_n_over_gain():
     base = loop.pump_code(4.0e9 + 475e6, 4.0e9 - 475e6, n=14)["code"]
     double = loop.pump_code(4.0e9 + 950e6, 4.0e9 - 950e6, n=14)["code"]
     assert double in (base // 2, base // 2 + 1)
-    assert loop.pump_code(4.0e9 + 475e6, 4.0e9 - 475e6, n=16)["code"] == 31
+    assert loop.pump_code(4.0e9 + 475e6, 4.0e9 - 475e6, n=16)["code"] == 35
 
 
 def test_counts_are_whole_and_signed():
