@@ -188,7 +188,7 @@ def settling(parameters):
 
 # The characterisation measures each curve every 40 mV, and the loop locks within a few mV of vcm, which is one of
 # those points. Joined by straight lines, Kvco at lock was the slope of the segment above or below vcm, which differ
-# by up to 27% at ss and -40 C, so we join them by a monotone cubic and sample it finely enough for np.interp.
+# by about 20% at ss and -40 C, so we join them by a monotone cubic and sample it finely enough for np.interp.
 CURVE_STEP_V = 1e-3
 
 

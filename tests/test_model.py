@@ -205,7 +205,7 @@ def test_design_point_tuning():
 # Tuning curve between its measured points
 
 def measured_points(vcm=0.35):
-    """Seven points 40 mV apart on a curve that bends over by 25% across vcm, as at ss and -40 C."""
+    """Seven points 40 mV apart on a curve whose segments beside vcm differ by 24%, a little more than at ss, -40 C."""
     vctrl = vcm + np.array([-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12])
     offset = vctrl - vcm
     return vctrl, 4e9 + 13.5e9 * offset - 40e9 * offset ** 2
