@@ -76,11 +76,11 @@ the new code is
 
     code = round(test_code · k_target · N / (16 · D))
 
-where `k_target` is K with four fractional bits (78 is K = 4.875). The divider computes q = floor(test_code ·
+where `k_target` is K with four fractional bits (90 is K = 5.625). The divider computes q = floor(test_code ·
 k_target · N / (8D)) in 19 cycles, one quotient bit a cycle, and the code is (q + 1)/2 rounded down, which is
 the rounded quotient by 16D. A D of zero or less skips the division. Either that, or a code outside 1 to 63,
-raises `cal_fail` and the loop is released at `fixed_code`. At the design point (test code 24, K = 4.875, N = 14,
-D = 61) the code is 27. In mode fixed the gain calibration is skipped and `fixed_code` is loaded right after the
+raises `cal_fail` and the loop is released at `fixed_code`. At the design point (test code 24, K = 5.625, N = 14,
+D = 61) the code is 31. In mode fixed the gain calibration is skipped and `fixed_code` is loaded right after the
 band check. During the division the pump code is 0 and `ovr_up` is 1, so vctrl returns to vcm before the release.
 
 **Release.** `hold` and `ovr_en` fall and the pump takes its code on the same edge. The override stays on until
@@ -152,7 +152,7 @@ or by writing 1 to bit 1 of `status`. `cal_fail` is cleared when a sequence star
 | 0x1 | n_div | 4:0 | 16 | RW | N, drives `n_div`, and every write restarts the sequence |
 | 0x2 | fixed_code | 5:0 | 24 | RW | code used in mode fixed and after `cal_fail` |
 | 0x3 | test_code | 5:0 | 24 | RW | pump code during the gain calibration |
-| 0x4 | k_target | 7:0 | 78 | RW | K with four fractional bits (78 is 4.875) |
+| 0x4 | k_target | 7:0 | 90 | RW | K with four fractional bits (90 is 5.625) |
 | 0x5 | band_override | 7 enable | 0 | RW | skip the band search and take the band below |
 | | | 4:0 band | 0 | RW | band used when enabled (still checked against 8N) |
 | 0x8 | status | 0 locked | 0 | R | |

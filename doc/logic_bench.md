@@ -49,7 +49,7 @@ or garbled result, raises `SimulationError` with the log to read.
 ## Cases
 
 The ideal band is the model's `band_for`, which is the band that locks nearest vcm. The ideal code is
-24 x 78 x N / (16 D), unrounded, with D taken from the exact frequencies of the two gain phases. Those are measured
+24 x 90 x N / (16 D), unrounded, with D taken from the exact frequencies of the two gain phases. Those are measured
 from the `fcnt` toggles, so the ideal carries no count quantisation. The code from its own count is the same
 formula with the controller's `gain_count`, rounded, which checks the divider.
 
@@ -58,8 +58,8 @@ formula with the controller's `gain_count`, rounded, which checks the divider.
 | `reset_outputs` | reset test | reset asserted 1 ns before the first sample, 32 cycles in reset, 400 after | no output and no `reg_rdata` bit is X or Z at any clock edge |
 | `cold_start_n12`, `cold_start_n16` | R1, R3, L4 | design point, N = 12 and 16 | band within one step of the ideal, `locked`, no `cal_fail` |
 | `lowest_gain` | R4 | `kvco_scale` set for D near 37, N = 16 | code within 6% of the ideal and equal to the code from its own count, `locked` |
-| `code_12` | R10 | R1 20% high, `kvco_scale` for code 12, N = 12 | code 12, and as for `lowest_gain` |
-| `code_12_high_pump` | R10, L5 | I_LSB 25% high, `kvco_scale` for code 12, N = 12 | as for `code_12` |
+| `code_12` | R10 | R1 50% high, `kvco_scale` for code 12, N = 12 | code 12, and as for `lowest_gain` |
+| `code_12_high_pump` | R10, L5 | I_LSB 50% high, `kvco_scale` for code 12, N = 12 | as for `code_12` |
 | `code_55` | R10 | `kvco_scale` for code 55, N = 16 | code 55, and as for `lowest_gain` |
 | `code_beyond_63` | R10 | `kvco_scale` for code 70, N = 16, `fixed_code` written to 20 | `cal_fail` and code 20 |
 | `out_of_reach` | R6 | every band 30% slow (`frequency_scale=0.7`), N = 16, `fixed_code` 20 | band 0, `cal_fail` and code 20 |
@@ -80,30 +80,31 @@ matches within 1%.
 ## Results
 
 From `signoff sim signoff/noscal7.toml logic`, on the model at the design point (synthetic parameters, not
-measured). The last run read `failures = 0` and `cases = 15` and took 46 s of wall time. With 15 cases the bench took 63 to 81 CPU seconds over three earlier runs, at load averages of 9 to 14 on the
+measured). The last run, with k_target at 90, read `failures = 0` and `cases = 15` and took 41 CPU seconds (44 s of wall
+time). With 15 cases the bench took 63 to 81 CPU seconds over three earlier runs, at load averages of 9 to 14 on the
 shared 8-core machine. The sweep takes about 40% of it.
 
 | Case | Key figures | Result |
 |---|---|---|
 | `reset_outputs` | 865 samples, none X or Z | pass |
-| `cold_start_n12` | band 9 (ideal 10), D 53, code 26, locked 3.70 us after release, 9.78 MHz (linear) | pass |
-| `cold_start_n16` | band 4 (ideal 4), D 69, code 27, locked 3.68 us after release, 9.36 MHz (linear) | pass |
-| `lowest_gain` | D 40 (exact 38.8), code 47 against 48.2, 2.6% | pass |
-| `code_12` | D 121, code 12 against 11.6, 3.2% | pass |
-| `code_12_high_pump` | D 121, code 12 | pass |
-| `code_55` | D 34, code 55 against 55.5, 0.8% | pass |
-| `code_beyond_63` | D 27 (code 70 expected), `cal_fail`, code 20 | pass |
+| `cold_start_n12` | band 9 (ideal 10), D 53, code 31, locked 3.70 us after release, 11.87 MHz (linear) | pass |
+| `cold_start_n16` | band 4 (ideal 4), D 69, code 31, locked 3.67 us after release, 10.88 MHz (linear) | pass |
+| `lowest_gain` | D 40 (exact 38.8), code 54 against 55.7, 3.0% | pass |
+| `code_12` | D 139, code 12 against 11.7, 2.9% | pass |
+| `code_12_high_pump` | D 134, code 12 against 12.2, 1.3% | pass |
+| `code_55` | D 39, code 55 against 55.5, 0.8% | pass |
+| `code_beyond_63` | D 31 (code 70 expected), `cal_fail`, code 20 | pass |
 | `out_of_reach` | band 0 at 3.5 GHz, `cal_fail` after the band check, code 20 | pass |
-| `relock` | 3.10 us from the write, band 4, code 27 | pass |
+| `relock` | 3.11 us from the write, band 4, code 32 | pass |
 | `stuck_slow` | fcnt 2.70% slow, `lol` 0.35 us after the fault, no relock | pass |
 | `stuck_at_release` | fcnt 1.25% slow, `locked` low over 4 us | pass |
 | `early_n_write` | write taken at cycle 10, search 160 cycles after it and 170 after the release, band 4 | pass |
-| `fcnt_phase_sweep` | D 51 to 53 at N = 12 and 68 to 69 at N = 16, codes 26 to 28, 9.07 to 9.82 MHz (linear), 8.37 to 9.00 MHz (swept) | pass |
+| `fcnt_phase_sweep` | D 51 to 53 at N = 12 and 68 to 69 at N = 16, codes 31 to 32, 10.88 to 11.87 MHz (linear), 9.88 to 10.69 MHz (swept) | pass |
 | `fixed_mode` | band 4, code 24, locked 2.55 us after release, phase margin 58.2 degrees | pass |
 
 In the relock case the phases start, from the write of N = 16: wait at 4 ns, search at 0.10 us (the short wait, since
-the loop was locked), check at 1.00 us, gain at 1.31 us, divide at 2.48 us, acquire at 2.56 us and locked at
-3.10 us.
+the loop was locked), check at 1.01 us, gain at 1.32 us, divide at 2.49 us, acquire at 2.57 us and locked at
+3.11 us.
 
 `code_12_high_pump` first failed (D 178, code 8) because the design point limited the vcm buffer to 40 uA, below
 the 49.5 uA test current at I_LSB 25% high. The built buffer delivers 1.0 mA or more at every corner, and the design

@@ -42,10 +42,11 @@ divider's fdiv edge into the detector input (at tt a tanh of 34.7 ps from 10% to
 phase error by about 12 ps and slowed the first cycles, because the detector's flip-flops switch on the slow
 divider edge before its 50% point.
 
-K is set so that the design point (N = 14, 8 GHz/V, code 27 at 1.65 uA, D = 60.8) keeps its code:
-K = 27 x 60.8 / (24 x 14) = 4.886, which the controller holds as k_target = 78 (4.875) with four fractional bits,
-and the bench uses the same value. The code then scales as N / Kvco, which holds Icp R1 Kvco / N and with it the
-bandwidth. At N = 16 and the nominal gain it gives code 31.
+The code scales as N / Kvco, which holds Icp R1 Kvco / N and with it the bandwidth. The design point (N = 14,
+8 GHz/V, code 27 at 1.65 uA, D = 60.8) first set K = 27 x 60.8 / (24 x 14) = 4.886, but the model's calibrated
+bandwidth then sat near 8.8 MHz over the corners and crossings, so K was raised to 5.625 (k_target = 90 with four
+fractional bits), which centres it on 10 MHz (design notes, Controller around the model). The bench uses the same
+value. At the design point it gives code 31 at N = 14 and 35 at N = 16.
 
 Every deck drives `ck_en` low at the operating point and releases it 0.5 ns into the run, as the controller does
 when it leaves reset, so the divider starts from precharge. The supply comes through 1 Ohm with 200 pF of on-chip
