@@ -549,6 +549,94 @@ class-AB buffer delivers 1.0 mA into C1 at ss and 2.7 mA at ff (characterisation
 point now takes 1 mA. The case then reads D = 121 and code 12 and passes. The model bench always uses the measured
 limit of its corner.
 
+**Calibrated bandwidth depended on N.** At ss, -40 C and 0.665 V the model bench read 9.40 MHz at N = 12 and 7.80 MHz
+at N = 16 (`signoff sim signoff/noscal7.toml model --corner ss --at temp=-40 --at vdd=0.665`, before the change),
+although the calibration is meant to make the bandwidth independent of N. The estimate measures the secant of the
+tuning curve over vcm +/- I_test (R1 + R_hold), which was +/- 57 mV there, and the code makes Icp proportional to N
+over that secant, so the calibrated loop gain goes as Kvco at the lock point over the secant. The characterisation
+measures each curve at seven points 40 mV apart, one of them at vcm, and the model joined them with straight lines.
+Its Kvco at lock was therefore the slope of the segment just above or just below vcm, and those two differ by about
+20% on the cold curves. At this crossing band 13 (N = 12) locked 5.1 mV below vcm on a segment of 11.10 GHz/V against
+a secant of 10.14 GHz/V, and band 7 (N = 16) locked 4.9 mV above vcm on 12.33 against 13.49 GHz/V. The ratios of 1.095
+and 0.914 make up the whole difference. The model now joins the measured points by a monotone cubic (Fritsch and
+Carlson) whose slope at each point is the three-point derivative, and the same two locks read 10.48 and 13.16 GHz/V
+(ratios 1.029 and 0.972). On that run's parameters the bandwidths moved to 8.87 and 8.36 MHz with the old K, read with
+`python3 -m noscal7.controller` at each N and the run's parameters. The fitted
+oscillator of the loop bench's settling run takes the same curve, so the model and the settling run still share it.
+The loop bench itself was not rerun after the change. The model bench now prints the lock point's offset from vcm and
+both slopes (`cal_n12_lock_offset_mv`, `cal_n12_kvco_lock_ghz_per_v`, `cal_n12_kvco_secant_ghz_per_v` and the same for
+N = 16).
+
+The rest of the N dependence is real, and a two-point estimate about vcm can't see it. The band search leaves the
+lock point where the chosen band meets N f_ref, which was between -11.0 and +16.0 mV from vcm in the runs below, and
+Kvco falls by 0.25 to 0.6% per mV as vctrl rises on these curves. The loop gain at lock therefore lands up to about
+5% above or below what the estimate predicts (tt at N = 16: 8.66 mV above vcm, 8.43 against 8.86 GHz/V). Code
+rounding adds up to 2.4% at the smallest codes (21 at slow and cold). Both stay inside the 5% and 4% that the
+bandwidth budget allows for Kvco curvature and rounding. The curvature part could only be removed by taking the
+estimate about the lock point, for example with C1 held at the level where the chosen band meets N f_ref, and the
+controller does not do that.
+
+**Calibrated bandwidth centred near 8.8 MHz.** With K = 4.875 (k_target = 78) the calibrated bandwidths over tt, ss,
+ff and the four crossings ran from 7.78 to 9.97 MHz in the earlier runs. K came from the design point (code 27 at N =
+14 and D = 60.8), where the plan's linear estimate gives 10.0 MHz, but the model's swept response at that point reads
+9.05 MHz (synthetic design point), and the measured blocks read lower still. To choose K we ran the model bench at
+slow and cold and at fast and hot, stopped one at each other corner and crossing once it had written its parameters
+for one wire scale, ran the controller's calibration on those parameters in Icarus for D, and read the swept bandwidth
+at each code that k_target from 78 to 99 gives. With the smooth curves those 18 cases ran from 8.28 to 9.24 MHz at 78,
+and the midpoint of the smallest and largest bandwidth came to 9.93 MHz at 88, 10.00 at 90 and 10.22 at 91. k_target
+is now 90 (K = 5.625) in the RTL's reset value, the model bench and the logic bench. The model bench at every corner
+and crossing with the new value:
+
+| Corner or crossing | Wires | N = 12: band, D, code | BW N = 12 | N = 16: band, D, code | BW N = 16 | PM, fixed code | Relock | Jitter |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1x | 17, 50, 32 | 10.08 MHz | 10, 69, 31 | 9.46 MHz | 59.0 deg | 3.11 us | 1.20 ps |
+| tt | 2x | 17, 51, 32 | 9.92 MHz | 9, 73, 30 | 10.28 MHz | 59.0 deg | 3.24 us | 1.21 ps |
+| ss | 1x | 13, 43, 38 | 9.83 MHz | 7, 57, 38 | 9.57 MHz | 60.5 deg | 3.10 us | 1.53 ps |
+| ss | 2x | 12, 44, 37 | 10.33 MHz | 6, 60, 36 | 10.01 MHz | 60.5 deg | 3.23 us | 1.52 ps |
+| ff | 1x | 22, 53, 31 | 10.28 MHz | 13, 75, 29 | 10.65 MHz | 54.2 deg | 3.10 us | 0.95 ps |
+| ff | 2x | 22, 53, 31 | 10.14 MHz | 13, 74, 29 | 10.53 MHz | 54.0 deg | 3.10 us | 1.01 ps |
+| ss, -40 C, 0.665 V | 1x | 13, 74, 22 | 10.33 MHz | 7, 98, 22 | 9.73 MHz | 58.3 deg | 3.11 us | 1.78 ps |
+| ss, -40 C, 0.665 V | 2x | 13, 73, 22 | 10.15 MHz | 6, 104, 21 | 10.39 MHz | 57.6 deg | 3.11 us | none |
+| ff, 125 C, 0.665 V | 1x | 17, 37, 44 | 10.30 MHz | 10, 49, 44 | 10.41 MHz | 49.8 deg | 3.11 us | 1.11 ps |
+| ff, 125 C, 0.665 V | 2x | 17, 37, 44 | 10.24 MHz | 10, 50, 43 | 10.13 MHz | 49.7 deg | 3.10 us | 1.11 ps |
+| ss, 125 C, R and C at 0.8 | 1x | 13, 40, 41 | 10.48 MHz | 7, 55, 39 | 9.93 MHz | 50.4 deg | 3.10 us | none |
+| ss, 125 C, R and C at 0.8 | 2x | 13, 41, 40 | 10.21 MHz | 7, 53, 41 | 10.26 MHz | 50.2 deg | 3.24 us | 1.38 ps |
+| ff, -40 C, R and C at 1.2 | 1x | 21, 58, 28 | 10.20 MHz | 13, 78, 28 | 10.13 MHz | 60.5 deg | 3.10 us | 1.24 ps |
+| ff, -40 C, R and C at 1.2 | 2x | 21, 57, 28 | 10.14 MHz | 13, 77, 28 | 9.97 MHz | 60.5 deg | 3.10 us | 1.22 ps |
+
+The bandwidths run from 9.46 MHz (tt, N = 16) to 10.65 MHz (ff, N = 16), so the midpoint of the extremes is 10.06 MHz
+and their geometric mean 10.04 MHz, with 26% to the 7.5 MHz limit and 17% to 12.5 MHz. N = 12 and N = 16 now differ by
+at most 6.2% of the larger (tt), against 17% at slow and cold before. D and the codes are those of the controller in
+Icarus. The fixed-code phase margin and the relock do not depend on K. Jitter is an estimate from simulated
+sensitivities and device noise (BSIM-CMG default flicker, because the ASAP7 cards carry no noise parameters). Two runs
+printed none, which is noted under Crossings. The runs, each `-j 1` with its own `--out`, took 693 to 1107 CPU seconds
+for both wire scales:
+
+| Run | Command | CPU |
+|---|---|---|
+| tt | `signoff sim signoff/noscal7.toml model --corner tt` | 844 s |
+| ss | `signoff sim signoff/noscal7.toml model --corner ss` | 795 s |
+| ff | `signoff sim signoff/noscal7.toml model --corner ff` | 1089 s |
+| slow and cold | `signoff sim signoff/noscal7.toml model --corner ss --at temp=-40 --at vdd=0.665` | 693 s |
+| fast and hot, low supply | `signoff sim signoff/noscal7.toml model --corner ff --at temp=125 --at vdd=0.665` | 872 s |
+| slow, passives low | `signoff sim signoff/noscal7.toml model --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8` | 762 s |
+| fast, passives high | `signoff sim signoff/noscal7.toml model --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2` | 1107 s |
+
+Codes now run from 21 to 44 and D from 37 to 104. The code leaves the DAC, which raises `cal_fail`, when D falls to 34
+at N = 16 or 25 at N = 12. The lowest Kvco measured so far (4.12 GHz/V at ff, 125 C and 0.735 V, ring bench, in the
+3.0 GHz band) gives D of about 31 at N = 12 and code 52. The 4.0 GHz band at the same corner is not measured, and
+scaled by the two bands' ratio at 0.665 V (D of 37 and 49) it gives D of about 41 at N = 16 and code 53. Note that the
+plan's worst case for the code span (Kvco 6 GHz/V, N = 16 and I_LSB R1 25% low) now reads code 63, at the top of the
+DAC, where it read 55 with K = 4.875. The bias rows keep I_LSB R1 within 0.94 to 1.05 of nominal at the crossings, far
+inside that 25%. The logic bench's two code 12 cases now take R1 or I_LSB 50% high (20% and 25% before), because with
+the new K and the old factors the design point's curves turn negative at the low end before the code reaches 12. With
+that, `signoff sim signoff/noscal7.toml logic` read 0 failures in 15 cases (41 CPU seconds).
+
+The centre moves with the loop gain at lock. From the parameters above, 1% more code moved the bandwidth by 0.85%
+to 1.0%, so a later change to the LDO's gain or poles, the bank or the divider's delay shifts the centre by about as
+much as it shifts Icp R1 Kvco / N. One step of k_target is 1.1%, and code rounding is 1.1 to 2.4% a half step at
+codes of 21 to 44.
+
 ## Mismatch
 
 **The constant-gm core lost its operating point under mismatch.** In the first runs of the vctrl offset bench, the
@@ -671,6 +759,26 @@ flicker reaches ring_n1 only through its gate capacitance and so grows as f^2 (2
 10 MHz). The estimate always took each device's flicker at 1 MHz, so the figure was never at risk, but the check
 held the 100 MHz point too. It now holds the sum to 1/f over 1 and 10 MHz, and a test with a coupled device that
 rises as f^2 keeps that case.
+
+**Model bench at the crossings with the new gain target.** The model bench was run again at the four crossings with
+k_target = 90 and the smooth tuning curves, and its figures are in the table under Controller around the model. Every
+bandwidth, phase-margin and relock row was met at both wire scales. The generated model rows of Crossings of the
+ranges still show the earlier runs (K = 4.875, straight segments, and the blocks before the bias and divider repairs),
+because the generator rewrites every bench's table from a whole sweep, which was not run again.
+
+**No ring noise estimate at two crossings.** The jitter estimate printed no `jitter_ps` in two of those runs, so their
+jitter rows have no figure. At ss, -40 C and 0.665 V with doubled wires, the ring's kick deck (band 9, vctrl at 0.3271
+V) found no operating point: gmin and source stepping failed, and the transient's own operating point stopped at
+"timestep too small" with NaN on the first nodes. At ss and 125 C with the passives at 0.8 and normal wires (band 10,
+0.3401 V), the same deck ran, but its wrdata file held one time twice at 30.2294 ns, which the reader refuses. Both
+decks are the jitter estimate's own, and the only change that reaches them is their bias point, which the smooth curve
+moved by 0.31 and 0.16 mV. The same two runs with the curves joined by straight segments again (a copy of the model
+changed in `curve` alone, `--at wire_scale=2` and `--at wire_scale=1` respectively, 469 and 386 CPU seconds) put the
+bias at 0.3274 and 0.3403 V and printed 1.822 and 1.298 ps, so the deck fails at particular bias points rather than at
+these crossings. The same straight-segment run at slow and cold read 10.93 and 9.04 MHz at N = 12 and 16 with K =
+5.625, against 10.15 and 10.39 MHz with the smooth curves. We have not traced either deck failure. A retry of the kick
+deck at a bias moved by a fraction of a millivolt, or a reader that drops a repeated time row, are the likely fixes,
+and both belong to the jitter estimate.
 
 ## Doubled wire loads
 
