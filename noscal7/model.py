@@ -580,7 +580,8 @@ class LoopModel:
             self._switches = []
         self._overridden = bool(self.ovr_en)
 
-        # ck_en low stops the divider clock, so the chain keeps its count and fcnt its level
+        # ck_en low stops the divider clock. The circuit also clears the chain and fcnt then, while the model keeps
+        # the count, which makes no difference because ck_en is low only in reset, before any count is used.
         if not self.ck_en and self._clocked:
             self._held_at = self.phase
             self._clocked = False

@@ -83,7 +83,12 @@ def precise_crossings(time, value, edge):
         raise ValueError("crossings need matching time and value records of four samples or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise ValueError("crossings need finite samples")
-    if np.any(np.diff(time) <= 0):
+    # ngspice now and then writes a breakpoint's sample twice, which would leave the cubic no span to fit. A
+    # repeated time with another value is a step in the record, and is refused below.
+    swing = np.ptp(value) if value.size else 0.0
+    repeated = np.concatenate([[False], (np.diff(time) == 0) & (np.abs(np.diff(value)) <= 1e-6 * swing)])
+    time, value = time[~repeated], value[~repeated]
+    if time.size < 4 or np.any(np.diff(time) <= 0):
         raise ValueError("time does not increase")
     above = value >= 0
     if edge == "rise":

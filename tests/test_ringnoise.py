@@ -34,8 +34,17 @@ def test_crossings_beat_linear_interpolation():
     assert np.max(np.abs(cubic - exact)) < np.max(np.abs(linear - exact)) / 20
 
 
+def test_crossings_pass_a_sample_written_twice():
+    time, value = sine(0, 2e-9, 7e-12)
+    after = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0][1] + 1
+    twice = np.insert(time, after, time[after]), np.insert(value, after, value[after])
+    assert ringnoise.precise_crossings(*twice, "rise") == pytest.approx(
+        ringnoise.precise_crossings(time, value, "rise"), abs=1e-18)
+
+
 @pytest.mark.parametrize("time, value", [
     (np.array([0.0, 1.0, 1.0, 2.0, 3.0]), np.array([-1.0, -0.5, 0.5, 1.0, 0.5])),
+    (np.array([0.0, 1.0, 2.0, 1.5, 3.0, 4.0]), np.array([-1.0, -0.5, 0.5, 0.6, 1.0, 0.5])),
     (np.arange(5.0), np.array([-1.0, np.nan, 0.5, 1.0, 0.5])),
     (np.arange(3.0), np.array([-1.0, 1.0, -1.0])),
     (np.arange(5.0), np.arange(4.0)),
