@@ -371,3 +371,16 @@ lines are added with that work.
        that keeps its MOS capacitor in its low-capacitance state.
      - Ring bench drift between windows: -34 to +3 ppm over every corner and temperature after the change, against
        +377 and +397 ppm at tt, -40 C before.
+   * - M6
+     - The calibrated bandwidth sat at 7.78 to 9.84 MHz over the corners and crossings, centred near 8.8 MHz, and at
+       ss, -40 C and 0.665 V N = 12 and N = 16 read 9.38 and 7.78 MHz.
+     - moderate
+     - The N dependence was the model's own: it joined the measured tuning points by straight lines, so its Kvco at
+       lock was the slope of the segment on one side of vcm, 20% apart on the cold curves. The curves are now a
+       monotone cubic. ``k_target`` went from 78 to 90 (K = 5.625), which centres the bandwidth on 10 MHz. What
+       remains of the N dependence is the tuning curve's real curvature between vcm and the lock point, up to
+       about 5%, inside the budget.
+     - Model bench at tt, ss, ff and the four crossings at both wire scales: 9.46 to 10.65 MHz, N = 12 and 16
+       within 6.2% of each other, codes 21 to 44 (``signoff sim signoff/noscal7.toml model`` with the crossing
+       settings in the design notes, Controller around the model, schematic blocks and the model, before the
+       regulator and bank repairs above). Logic bench 0 failures in 15 cases with the new value.

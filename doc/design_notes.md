@@ -1145,9 +1145,11 @@ moved by 0.31 and 0.16 mV. The same two runs with the curves joined by straight 
 changed in `curve` alone, `--at wire_scale=2` and `--at wire_scale=1` respectively, 469 and 386 CPU seconds) put the
 bias at 0.3274 and 0.3403 V and printed 1.822 and 1.298 ps, so the deck fails at particular bias points rather than at
 these crossings. The same straight-segment run at slow and cold read 10.93 and 9.04 MHz at N = 12 and 16 with K =
-5.625, against 10.15 and 10.39 MHz with the smooth curves. We have not traced either deck failure. A retry of the kick
-deck at a bias moved by a fraction of a millivolt, or a reader that drops a repeated time row, are the likely fixes,
-and both belong to the jitter estimate.
+5.625, against 10.15 and 10.39 MHz with the smooth curves. The crossing finder of the jitter estimate now drops a
+sample that ngspice writes twice (same time and value), and still refuses a repeated time with another value, which
+mends the second case (tests/test_ringnoise.py). The model bench was not run again at that crossing since. The
+first case, the kick deck with no operating point at one bias point, is not traced or mended, and a retry at a
+bias moved by a fraction of a millivolt is the likely fix.
 
 ## Doubled wire loads
 
