@@ -157,9 +157,10 @@ while code < 32
   * and the looser reltol moves no frequency by more than 40 ppm. The pushing runs below keep
   * the defaults, because the fast figure rests on a few ppm between two windows.
   * With the default abstol and vntol, source stepping met a NaN from the device model in band
-  * 29 at ss, -40 C, and so did gmin stepping. Both are raised to 100 pA and 10 uV, far below
-  * reltol's share of the ring's currents and voltages.
-  option reltol=1e-2 gminsteps=0 abstol=1e-10 vntol=1e-5
+  * 29 at ss, -40 C, and so did gmin stepping. At 100 pA and 10 uV band 16 at ss, -40 C did the
+  * same once the regulator's pairs doubled. 1 nA and 100 uV are still far below reltol's share
+  * of the ring's currents and voltages.
+  option reltol=1e-2 gminsteps=0 abstol=1e-9 vntol=1e-4
   let step = base
   if $temp < 0
     if code >= 10

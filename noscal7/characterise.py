@@ -417,6 +417,7 @@ def oscillator_body(band_controls, vctrl_wave, divider=False):
         lines.append("cdivider ck_div 0 2f")
     # The operating point leaves the ring at its balance point, so a short pulse starts it
     lines.append("ikick 0 ring_n1 pulse(0 500u 0 10p 10p 40p 1)")
+    lines.append(loop.OSCILLATOR_TOLERANCES)
     return "\n".join(lines)
 
 

@@ -118,6 +118,12 @@ class Corner:
                 raise SystemExit(f"{bench} bench: {path} does not exist")
 
 
+# Every stepping method met a NaN from the device model in band 16 at ff, -40 C with the default abstol and
+# vntol, as the ring testbench did in band 29 at ss, -40 C. 100 pA and 10 uV are far below reltol's share of
+# the ring's milliamperes and its swing.
+OSCILLATOR_TOLERANCES = ".option abstol=1e-10 vntol=1e-5"
+
+
 def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference, initial, stop_ns, saves, clear=None,
          top=None):
     """The whole transistor top at fixed controller outputs. clear maps an output to a PWL that replaces its level.
@@ -154,6 +160,7 @@ xdut ref_in {ports} hold ovr_en ovr_up ck_en ck_out fcnt vdd 0 noscal7
 cload ck_out 0 {{50f}}
 cfcnt fcnt 0 {{1f + 0.2f*20*wire_scale}}
 
+{OSCILLATOR_TOLERANCES}
 .ic {conditions}
 .tran {corner.time_step_ps:g}p {stop_ns:g}n
 .control

@@ -298,12 +298,13 @@ def device_noise(table, devices, frequency):
             raise NoiseTableError(f"the noise table has no column for {device}")
         coefficients[device] = table[flicker_name][low] ** 2 * frequencies[low]
         white[device] = max(float(table[total_name][at_ring] ** 2 - table[flicker_name][at_ring] ** 2), 0.0)
-    # A device on another node reaches ring_n1 only through capacitance, so its flicker there rises as f^2.
-    # Each device keeps its value at the lowest frequency, and the sum must fall as 1/f over the two lowest
-    # points. At 100 MHz the buffer's input device alone reached 2% of the sum at ss, -40 C, so that point
-    # is not held to it.
-    total = sum(coefficients.values())[:2]
-    if total.max() <= 0 or np.ptp(total) > 0.01 * total.max():
+    # A device on another node reaches ring_n1 only through capacitance, so its flicker there rises as f^2
+    # (the buffer's input device, the bank's hold devices). Each device keeps its value at the lowest
+    # frequency, which bounds a rising one from above at the offsets where flicker counts. Between the two
+    # lowest points the devices that depart from 1/f by more than 1% must stay under 1% of the sum.
+    total = sum(coefficients.values())[0]
+    departing = sum(value[0] for value in coefficients.values() if abs(value[1] - value[0]) > 0.01 * value[0])
+    if total <= 0 or departing > 0.01 * total:
         raise NoiseTableError("the flicker into ring_n1 does not fall as 1/f")
     for device, value in coefficients.items():
         flicker[device] = float(value[0])

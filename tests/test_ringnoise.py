@@ -237,6 +237,23 @@ def test_device_noise_refuses_flicker_that_is_not_one_over_f():
         ringnoise.device_noise(table, ["n.xring.nmp1", "n.xring.nmn1"], 3.5e9)
 
 
+def test_device_noise_passes_a_small_coupled_device_that_lifts_the_sum():
+    # a hold device at 0.05% of the sum at 1 MHz that rises 80 times by 10 MHz lifts the sum by 4%
+    table = noise_table()
+    table["onoise_n.xring.nmn1_1overf"] = table["onoise_n.xring.nmp1_1overf"] * np.sqrt(np.array([5e-4, 4e-2, 1, 0]))
+    white, flicker = ringnoise.device_noise(table, ["n.xring.nmp1", "n.xring.nmn1"], 3.5e9)
+    assert flicker["n.xring.nmn1"] == pytest.approx(4e-16 * 5e-4, rel=1e-6)
+
+
+@pytest.mark.parametrize("share, rise", [(0.02, 100.0), (0.02, 0.5)])
+def test_device_noise_refuses_a_large_coupled_or_a_falling_device(share, rise):
+    table = noise_table()
+    table["onoise_n.xring.nmn1_1overf"] = table["onoise_n.xring.nmp1_1overf"] * np.sqrt(
+        np.array([share, share * rise, share * rise, 0]))
+    with pytest.raises(ringnoise.NoiseTableError):
+        ringnoise.device_noise(table, ["n.xring.nmp1", "n.xring.nmn1"], 3.5e9)
+
+
 def test_device_noise_takes_coupled_flicker_at_its_lowest_point():
     table = noise_table()
     coupled = table["onoise_n.xring.nmp1_1overf"] * np.sqrt(np.array([1, 100, 1e4, 0]) * 3e-6)
