@@ -203,6 +203,17 @@ abstol = 100 pA and vntol = 10 uV, which are far below reltol's share of the rin
 bands then found their operating point at every corner and temperature, and the ff, -40 C figures agreed with the
 run before the change to four digits.
 
+**No operating point in band 16 at -40 C after the regulator's repair.** The clean-clone CI run of 5fffb84, the
+first with the bank's hold devices and the regulator's doubled pairs together, lost band 16 at ss, -40 C in the ring
+testbench (both wire scales) and in the characterisation's tuning deck and the loop bench's band deck at ff, -40 C.
+Every stepping method met the same NaN from the device model as band 29 had, and the transient operating point
+stopped at "timestep too small". Band 16 is the first band with only the largest bit on. A copy of the failing band
+run passed with abstol and vntol at 1 nA and 100 uV, with reltol back at 1e-3, with gmin stepping at the default
+tolerances, and with a transient operating point from a supply ramp. The band runs now take 1 nA and 100 uV, and
+all 32 bands at ss, -40 C passed with both wire scales (copies of that run's decks). The characterisation's oscillator
+decks and the loop bench's decks, which kept ngspice's defaults, now take 100 pA and 10 uV, with which the failing
+tuning and band decks at ff, -40 C ran.
+
 **Time step too small at ff and -40 C.** With the divider loading ck_div, the ring bench stopped in band 0 at
 2.5 ns and in band 31 at 3.6 ns at a 4 ps step, the Newton overflow in a divider cell that the loop bench met. At
 3 ps all 33 transients ran clean at ff, -40 C, so the bench steps at 3 ps below 0 C and puts the level ends on a
@@ -1128,6 +1139,15 @@ flicker reaches ring_n1 only through its gate capacitance and so grows as f^2 (2
 10 MHz). The estimate always took each device's flicker at 1 MHz, so the figure was never at risk, but the check
 held the 100 MHz point too. It now holds the sum to 1/f over 1 and 10 MHz, and a test with a coupled device that
 rises as f^2 keeps that case.
+
+**The ring's noise estimate stopped at ss after the bank's hold devices.** In the clean-clone CI run of 5fffb84 the
+model bench at ss printed no `jitter_ps` at either wire scale, because the flicker check found the sum at 10 MHz up
+to 3.7% above its value at 1 MHz. The rise came from the bank's one-fin hold devices (`Nhn4_1` rose 80 times from 1
+to 10 MHz), which reach ring_n1 only through the bank's capacitors, as the buffer's input device does. At 1 MHz they
+were under 0.001% of the sum. The check now lets devices that depart from 1/f by more than 1% carry at most 1% of
+the sum at 1 MHz, and each device still keeps its 1 MHz value, which bounds a rising one from above at the offsets
+where flicker counts. All 16 bias points of that run's ss and tt tables pass it, and tests/test_ringnoise.py
+keeps a small rising device that lifts the sum by 4%, and a large rising and a large falling one that must fail.
 
 **Model bench at the crossings with the new gain target.** The model bench was run again at the four crossings with
 k_target = 90 and the smooth tuning curves, and its figures are in the table under Controller around the model. Every
