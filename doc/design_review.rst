@@ -324,21 +324,21 @@ lines are added with that work.
      - A one-fin rvt reset device from ``ck_en`` on each cell's ``ck_out`` and ``m`` and on every ripple output
        pulls them low, so every stage sits in precharge with a defined level. The ``.nodeset`` and the retries
        are gone.
-     - ``buffer_mismatch`` finds 30 of 30 samples at tt, ss and ff (duty 49.22 to 51.85%, 48.82 to 51.76% and
-       49.58 to 52.16%, ``signoff sim signoff/noscal7.toml buffer_mismatch --corner C``, schematic, before the
-       regulator and bank repairs below). The divider bench divides exactly at every N with the delay within
-       0.13 ps of its earlier figure, and the held levels read 0.1 mV or less. The model bench at ss ran its
-       delay deck with no ``.nodeset``.
+     - ``buffer_mismatch`` finds 30 of 30 samples at tt, ss and ff, duty 49.24 to 51.89%, 48.75 to 51.72% and
+       49.62 to 52.22% (CI run of e3df42f, schematic), rows ``duty_mismatch``, ``mismatch_samples`` and
+       ``mismatch_sigma`` met. The divider bench divides exactly at every N with the delay within 0.13 ps of its
+       earlier figure, and the held levels read 0.1 mV or less. The model bench's delay deck runs with no
+       ``.nodeset`` at every corner.
    * - M2
      - The pushing figure was read 2.6 ns after a 1% supply step, while the supply reaches vreg through vcm and a
        filter of hundreds of ns. The stretch row printed 0.0078 %/% where the settled figure is near 0.2 %/%.
      - moderate
      - The ring bench reads settled pushing from two runs that start from their own operating points at vdd and
        1.01 vdd with vctrl at the same voltage, and prints the stepped figure as ``pushing_fast_pct_per_pct``.
-     - Ring bench, stretch row ``supply_pushing`` at -40, 25 and 125 C. Settled 0.136 to 0.222 %/% over tt, ss
-       and ff, not met, fast 0.010 %/% or less (``signoff sim signoff/noscal7.toml ring --corner C``,
-       schematic, on the regulator before its noise repair). The threshold-tracking regulator (design notes,
-       Kvco at the lock point) removes vcm from vreg at the hold point and is not merged.
+     - Ring bench, stretch row ``supply_pushing`` at -40, 25 and 125 C. Settled 0.136 to 0.219 %/% over tt, ss
+       and ff, not met, and 0.011 %/% or less read after the step (CI run of e3df42f, schematic). The
+       threshold-tracking regulator (design notes, Kvco at the lock point) removes vcm from vreg at the hold
+       point and is not merged.
    * - M3
      - The vctrl offset at mid-rail has a floor of about 79 mV three sigma under a flat 10 mV per device, set by
        the vcm buffer's input pair and the regulator's vctrl pair. At that offset band 0 at ss, -40 C could not
@@ -348,9 +348,10 @@ lines are added with that work.
        base load went from 1350 to 1130 fins with a larger unit. The offset row itself stays open with three
        recorded attempts, of which an auto-zeroed vcm buffer meets it but is not built into the design.
      - ``vctrl_offset`` prints the linearised sigma and its three largest contributors beside the 30-seed figure
-       (26.4, 26.5 and 26.2 mV sigma at tt, ss and ff, against 72, 70 and 74 mV three sigma from the seeds).
-       ``midrail_cover_high_offset`` reads 4.51 GHz at ss, -40 C and ``midrail_cover_low_offset`` 2.66 GHz at ff,
-       -40 C, both met at every corner and temperature (ring bench). Records in ``doc/records/offset_*.md``.
+       (79.0, 79.2 and 78.7 mV three sigma at tt, ss and ff, against 71.9, 69.8 and 74.1 mV from the seeds).
+       ``midrail_cover_high_offset`` reads 4.50 GHz at ss, -40 C and ``midrail_cover_low_offset`` 2.66 GHz at ff,
+       -40 C, both met at every corner and temperature (CI run of e3df42f, ring bench). Records in
+       ``doc/records/offset_*.md``.
    * - M4
      - The LDO's noise floor at 1 MHz came from the vcm amplifier, the LDO amplifier, the 20 kOhm tail-filter
        resistor and the vdd/2 divider together, so no single filter could reach 3 nV/rtHz.
@@ -360,17 +361,18 @@ lines are added with that work.
        filter was tried and dropped, because the 10 uA bias current could not charge it within the wait after a
        cold start.
      - ldo bench, rows ``ldo_noise_1mhz``, ``ldo_noise_3mhz`` and ``ldo_noise_10mhz`` met at tt, ss and ff at
-       125 C (2.42, 2.20 and 2.15 nV/rtHz worst, at ss), with the three largest contributors printed. The phase
-       margin rows read 69.0 deg and 61.7 deg at ff and more elsewhere. The bias bench's cold start now carries
-       the regulator and checks that it regulates at the first trial.
+       125 C (2.41, 2.19 and 2.14 nV/rtHz worst, at ss, CI run of e3df42f), with the three largest contributors
+       printed. The phase margin rows read 69.0 deg and 61.8 deg at ff and more elsewhere, and jitter 0.96 to
+       1.41 ps. The bias bench's cold start now carries the regulator and checks that it regulates at the first
+       trial.
    * - M5
      - The ring's switched bank nodes floated while their switch was open, and the frequency drifted between the
        ring bench's windows (377 ppm at tt, -40 C).
      - moderate
      - A one-fin hold device on each switched node, on exactly when its switch is off, takes the node to the rail
        that keeps its MOS capacitor in its low-capacitance state.
-     - Ring bench drift between windows: -34 to +3 ppm over every corner and temperature after the change, against
-       +377 and +397 ppm at tt, -40 C before.
+     - Ring bench drift between windows (``drift_ppm``): -29 to +0.2 ppm over every corner and temperature in the CI
+       run of e3df42f, against +377 and +397 ppm at tt, -40 C before.
    * - M6
      - The calibrated bandwidth sat at 7.78 to 9.84 MHz over the corners and crossings, centred near 8.8 MHz, and at
        ss, -40 C and 0.665 V N = 12 and N = 16 read 9.38 and 7.78 MHz.
@@ -382,5 +384,6 @@ lines are added with that work.
        about 5%, inside the budget.
      - Model bench at tt, ss, ff and the four crossings at both wire scales: 9.46 to 10.65 MHz, N = 12 and 16
        within 6.2% of each other, codes 21 to 44 (``signoff sim signoff/noscal7.toml model`` with the crossing
-       settings in the design notes, Controller around the model, schematic blocks and the model, before the
-       regulator and bank repairs above). Logic bench 0 failures in 15 cases with the new value.
+       settings in the design notes, Controller around the model, before the regulator and bank repairs above).
+       With those repairs the CI run of e3df42f reads 9.94 to 10.47 MHz at tt, ss and ff at both wire scales.
+       Logic bench 0 failures in 15 cases with the new value.

@@ -109,6 +109,39 @@ model and lock rows added, took 75 minutes 47 seconds and 477 CPU minutes on a c
 `buffer_mismatch` runs took 25 to 31 CPU minutes each, the loop bench 1544 s at tt and 2060 s at ff, and the
 jitter part of a model run about 200 CPU seconds.
 
+The CI run of e3df42f, with the divider reset, the regulator's noise repair, the bank's hold devices, the settled
+pushing runs and k_target = 90, took 32 minutes 18 seconds of wall time and 206 CPU minutes (12325 s user and 28 s
+system for the whole `.ci/run`) on a clean clone with an empty HOME on eight cores, and ended SIGNOFF OPEN. The run
+before it, of 5fffb84, took 38 minutes and 231 CPU minutes and ended SIGNOFF FAIL on two operating points at -40 C
+and the ring noise's flicker check (Ring and band bank, and Crossings). The whole run is still over the 160
+CPU-minute share that the regression budget leaves before the flow and the faults.
+
+CPU time by bench. The command benches print their own (`loop_bench_cpu_s`, `model_bench_cpu_s`, `cpu_minutes`),
+read from the CI run of e3df42f. signoff prints no time for a deck bench, so those come from separate `signoff sim
+signoff/noscal7.toml BENCH --corner C` runs timed with `/usr/bin/time` on the shared machine while the changes were
+made, which can read up to 40% apart between runs of the same deck.
+
+| Bench | tt | ss | ff | Before the changes | Source |
+|---|---|---|---|---|---|
+| loop | 679 s (645 s, 2x wires) | 625 s | 982 s | 1381 s at tt | CI run |
+| model | 340 s (400 s) | 346 s (348 s) | 488 s (501 s) | 838 s at tt | CI run |
+| buffer_mismatch | 12.2 min | 12.2 min | 12.9 min | 25 to 31 min | CI run |
+| vctrl_offset | 47 s | 43 s | 52 s | 42, 38 and 37 s | CI run |
+| ring, each variant | 238 to 347 s | 209 to 347 s | 218 to 360 s | 253 s at ss, 25 C | separate runs |
+| ldo | 160 s | 153 s | 187 s | 97 s at ss, 125 C alone (98 s after) | separate runs |
+| bias | 125 s | 96 s | 90 s | 94, 84 and 82 s | separate runs |
+| divider (no rows, not in CI) | 305 s | 299 s | 297 s | 281, 288 and 275 s | separate runs |
+| logic | 41 s | | | 46 s | separate run |
+
+Three benches grew by more than a fifth somewhere. The ring bench takes 17% more a variant side by side at ss,
+25 C (296 s against 253 s), for the 30 hold devices and the second pushing run from its own operating point, and
+the looser band-run tolerances came after that measurement. The bias bench takes 33% more at tt, because its
+cold-start copy now carries the regulator with a ring stand-in and checks that it regulates at the first band
+trial (the bypass of M4). The offset bench takes up to 40% more at ff for the 37 operating points of the
+linearised sigma. The loop and model benches take half their earlier time, most of it from the looser tolerances
+of the oscillator decks (the loop bench read 845 s at tt with the default tolerances in the run of 5fffb84), and the
+duty-mismatch bench lost its retries.
+
 ## Open against the plan
 
 **Kvco at the lock point is 4.12 to 13.27 GHz/V** on the built regulator, against the plan's 6 to 12. The first
@@ -686,6 +719,22 @@ and the ring's impulse sensitivity) puts the regulator's share of the jitter at 
 (0.513 and 0.713 ps before the repair), and the total at 1.202 ps at tt and 1.549 ps at ss (1.186 and 1.536 ps
 with doubled wire loads). The model's characterisation runs with the new port tied low. The ff model run was not
 made.
+
+With the bank's hold devices merged as well, the CI run of e3df42f (clean clone, schematic) shows the regulator's
+rows again at every corner:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| noise referred to vctrl at 1, 3 and 10 MHz, 125 C (nV/rtHz, estimate) | 2.20, 1.92, 1.86 | 2.41, 2.19, 2.14 | 2.21, 1.70, 1.63 | at most 3 |
+| loop phase margin (deg) | 81.2 | 89.6 | 69.0 (61.8 with R +20%, C -20%) | at least 45 |
+| dropout at the top of the control range (mV) | 67 | 64 | 87 (101 with R +20%, C -20%) | about 100 |
+| Kvco at band 8 (GHz/V) | 10.4 | 7.4 | 12.3 | |
+| vcm error at the first band trial, cold start (mV) | 0.036 | 0.057 | 0.014 | at most 5 |
+| jitter at 3.5 GHz, model bench (ps, estimate) | 1.22 | 1.41 | 0.96 | at most 4 |
+
+The dropout at ff with the passives at the other extremes is 1 mV over the plan's 100 mV, as it was before the
+repair (99 mV), because the bias current falls there. No row holds it, and the regulator still regulates (its
+phase-margin row is read in the same run).
 
 **The 2 kOhm and 100 pF tail filter stopped the regulator at a cold start.** With the tail filter of 5a to 5c, the
 bias testbench's cold-start copy read vreg at 0.0003 to 0.37 V at the first band trial against 0.42 to 0.45 V
