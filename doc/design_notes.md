@@ -1204,6 +1204,20 @@ bandwidth, phase-margin and relock row was met at both wire scales. The generate
 ranges still show the earlier runs (K = 4.875, straight segments, and the blocks before the bias and divider repairs),
 because the generator rewrites every bench's table from a whole sweep, which was not run again.
 
+**Model bench at the crossings on the repaired blocks.** After the divider reset, the regulator's noise repair and
+the bank resize were merged, the model bench ran again at the crossings (`signoff sim signoff/noscal7.toml model`
+with the crossing settings above, `-j 1`, tree of 86b0ec4, schematic blocks and the model). Three crossings met
+every row at both wire scales: 10.53 and 10.24 MHz at N = 12 and 16, 49.4 deg and 1.02 ps at ff, 125 C and
+0.665 V, 10.14 and 10.02 MHz, 50.2 deg and 1.25 ps at ss, 125 C with R and C at 0.8, and 9.66 and 9.58 MHz, 60.9 deg
+and 1.15 ps at ff, -40 C with R and C at 1.2 (doubled wires within 0.3 MHz, 0.2 deg and 0.01 ps of these, 786 to
+1147 CPU seconds a crossing). With the corners of the CI run of e3df42f, the calibrated bandwidth then spans 9.41 to
+10.53 MHz. At ss, -40 C and 0.665 V the characterisation stopped in the band 11 tuning deck at both wire scales,
+whose operating point failed in every stepping method even with the 100 pA and 10 uV of the oscillator decks (352
+CPU seconds). A copy of that deck ran with 1 nA and 100 uV, the ring testbench's band-run tolerances, and with gmin
+stepping at ngspice's defaults. The oscillator decks keep 100 pA and 10 uV for now, because the CI runs were made
+with them, so this crossing has no model figures on the present blocks, and an operating-point fallback belongs in
+the deck runner.
+
 **No ring noise estimate at two crossings.** The jitter estimate printed no `jitter_ps` in two of those runs, so their
 jitter rows have no figure. At ss, -40 C and 0.665 V with doubled wires, the ring's kick deck (band 9, vctrl at 0.3271
 V) found no operating point: gmin and source stepping failed, and the transient's own operating point stopped at
