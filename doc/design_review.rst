@@ -385,5 +385,7 @@ lines are added with that work.
      - Model bench at tt, ss, ff and the four crossings at both wire scales: 9.46 to 10.65 MHz, N = 12 and 16
        within 6.2% of each other, codes 21 to 44 (``signoff sim signoff/noscal7.toml model`` with the crossing
        settings in the design notes, Controller around the model, before the regulator and bank repairs above).
-       With those repairs the CI run of e3df42f reads 9.94 to 10.47 MHz at tt, ss and ff at both wire scales.
+       With those repairs the CI run of e3df42f reads 9.94 to 10.47 MHz at tt, ss and ff at both wire scales,
+       and three crossings read 9.41 to 10.53 MHz. The slow-and-cold crossing stops at an operating point in its
+       characterisation and is listed in ``signoff/pending``.
        Logic bench 0 failures in 15 cases with the new value.
