@@ -114,7 +114,9 @@ pushing runs and k_target = 90, took 32 minutes 18 seconds of wall time and 206 
 system for the whole `.ci/run`) on a clean clone with an empty HOME on eight cores, and ended SIGNOFF OPEN. The run
 before it, of 5fffb84, took 38 minutes and 231 CPU minutes and ended SIGNOFF FAIL on two operating points at -40 C
 and the ring noise's flicker check (Ring and band bank, and Crossings). The whole run is still over the 160
-CPU-minute share that the regression budget leaves before the flow and the faults.
+CPU-minute share that the regression budget leaves before the flow and the faults. The CI run of 86b0ec4, which
+changed only documents, took 41 minutes 27 seconds and 224 CPU minutes while four model bench runs of the crossings
+shared the machine, and ended SIGNOFF OPEN on the same items.
 
 CPU time by bench. The command benches print their own (`loop_bench_cpu_s`, `model_bench_cpu_s`, `cpu_minutes`),
 read from the CI run of e3df42f. signoff prints no time for a deck bench, so those come from separate `signoff sim
