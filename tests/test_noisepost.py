@@ -9,27 +9,35 @@ CASE = pathlib.Path(__file__).parent / "cases" / "ldo_noise"
 
 
 def test_largest_first_over_gain():
-    pairs = noisepost.read_raw(CASE / "contributors_1mhz.raw")
+    pairs = noisepost.read_raw(CASE / "contributors_1mhz.txt")
     found = noisepost.contributors(pairs, 0.5)
     assert [name for name, _ in found] == ["r.xldo2.rtail", "n.xbias2.nin_ref", "n.xldo2.nin_ctrl", "r.xldo2.rgain"]
     assert [value for _, value in found] == pytest.approx([12e-9, 6e-9, 4e-9, 2e-9])
 
 
 def test_file_order_does_not_matter():
-    forward = noisepost.contributors(noisepost.read_raw(CASE / "contributors_1mhz.raw"), 0.5)
-    backward = noisepost.contributors(noisepost.read_raw(CASE / "contributors_3mhz.raw"), 0.5)
+    forward = noisepost.contributors(noisepost.read_raw(CASE / "contributors_1mhz.txt"), 0.5)
+    backward = noisepost.contributors(noisepost.read_raw(CASE / "contributors_3mhz.txt"), 0.5)
     assert forward == backward
 
 
 def test_generators_are_not_devices():
     # nin_ctrl's drain generator (9 nV) is larger than any device total
-    found = dict(noisepost.contributors(noisepost.read_raw(CASE / "contributors_1mhz.raw"), 1.0))
+    found = dict(noisepost.contributors(noisepost.read_raw(CASE / "contributors_1mhz.txt"), 1.0))
     assert "n.xldo2.nin_ctrl_id" not in found
     assert found["n.xldo2.nin_ctrl"] == pytest.approx(2e-9)
 
 
-def test_report():
-    lines = noisepost.report(CASE)
+def run_folder(folder):
+    """The cases laid out as the ldo bench leaves its run folder, which names the rawfiles .raw."""
+    shutil.copytree(CASE, folder)
+    for case in folder.glob("contributors_*.txt"):
+        case.rename(case.with_suffix(".raw"))
+    return folder
+
+
+def test_report(tmp_path):
+    lines = noisepost.report(run_folder(tmp_path / "run"))
     assert lines[0] == ("largest noise at 1 MHz: r.xldo2.rtail 12.00, n.xbias2.nin_ref 6.00, n.xldo2.nin_ctrl 4.00 "
                         "nV/rtHz referred to vctrl")
     assert lines[2].startswith("largest noise at 10 MHz: n.xldo2.nload_o 10.00, r.xldo2.rgain 9.00, "
@@ -37,13 +45,13 @@ def test_report():
 
 
 def test_missing_device_fails():
-    pairs = [pair for pair in noisepost.read_raw(CASE / "contributors_1mhz.raw") if pair[0] != "onoise_r.xldo2.rgain"]
+    pairs = [pair for pair in noisepost.read_raw(CASE / "contributors_1mhz.txt") if pair[0] != "onoise_r.xldo2.rgain"]
     with pytest.raises(ValueError, match="add up"):
         noisepost.contributors(pairs, 0.5)
 
 
 def test_bad_gain_or_totals_fail():
-    pairs = noisepost.read_raw(CASE / "contributors_1mhz.raw")
+    pairs = noisepost.read_raw(CASE / "contributors_1mhz.txt")
     with pytest.raises(ValueError, match="not positive"):
         noisepost.contributors(pairs, 0.0)
     with pytest.raises(ValueError, match="entries of onoise_spectrum"):
@@ -53,7 +61,7 @@ def test_bad_gain_or_totals_fail():
 
 
 def test_garbled_raw_fails(tmp_path):
-    text = (CASE / "contributors_1mhz.raw").read_text()
+    text = (CASE / "contributors_1mhz.txt").read_text()
     cases = {
         "missing": None,
         "number": text.replace("6.000000000000000e-09", "6.0e-0x", 1),
@@ -83,7 +91,7 @@ def test_gain_line(tmp_path):
 
 
 def test_main_fails_on_missing_frequency(tmp_path):
-    shutil.copytree(CASE, tmp_path / "run")
+    run_folder(tmp_path / "run")
     (tmp_path / "run" / "contributors_10mhz.raw").unlink()
     with pytest.raises(SystemExit) as stop:
         noisepost.main([str(tmp_path / "run")])
