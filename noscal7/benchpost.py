@@ -172,20 +172,9 @@ def ring(folder):
         print(f"{name} = {value:.6g}")
 
 
-def buffer_duty(wave, cycles=10, settle=3e-9):
-    """Duty cycle of ck_out about v(half) over whole cycles after the settling time, with its edges."""
-    half = wave["v(half)"]
-    if np.ptp(half) > 1e-3:
-        raise ValueError("v(half) is not steady")
-    try:
-        return measure.duty_cycle(wave["time"], wave["v(ck_out)"], float(half.mean()), settle, cycles)
-    except ValueError as error:
-        raise ValueError(f"ck_out: {error}") from None
-
-
 def buffer(folder, cycles=10, settle=3e-9):
     wave = measure.read_wrdata(folder / "buffer.txt")
-    duty, rises, _ = buffer_duty(wave, cycles, settle)
+    duty, rises, _ = measure.buffer_duty(wave, cycles, settle)
     first, last = rises[0], rises[-1]
     period = last - first
     time = wave["time"]

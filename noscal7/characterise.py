@@ -8,10 +8,10 @@ import resource
 
 import numpy as np
 
-from noscal7 import fitted, loop, measure, model
+from noscal7 import fitted, measure, model, runner
 
-ROOT = loop.ROOT
-F_REF = loop.F_REF
+ROOT = runner.ROOT
+F_REF = runner.F_REF
 
 # Instances, with the top level's net names
 REFBUF = "xrefbuf ref_in ref vdd 0 refbuf"
@@ -339,14 +339,13 @@ def settling_pairs(time, value, spacing):
 # Decks
 
 def bits(value, width):
-    return dict(zip(range(width - 1, -1, -1), loop.bits(value, width)))
+    return dict(zip(range(width - 1, -1, -1), runner.bits(value, width)))
 
 
 def deck(corner, title, body, analysis, controls, divider=False):
     include = f".include {ROOT}/spice/divider.sp\n" if divider else ""
     return f"""* noscal7 characterisation: {title}
-.include {corner.header}
-.include {corner.netlist}
+{corner.includes()}
 {include}
 {body}
 
@@ -365,8 +364,8 @@ def run(corner, name, text, ledger):
     """Run one deck and charge its CPU time to the ledger."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        loop.simulate(corner, name, text)
-    except loop.SimulationFailed as error:
+        runner.simulate(corner, name, text)
+    except runner.SimulationFailed as error:
         raise CharacterisationFailed(str(error)) from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
@@ -417,7 +416,7 @@ def oscillator_body(band_controls, vctrl_wave, divider=False):
         lines.append("cdivider ck_div 0 2f")
     # The operating point leaves the ring at its balance point, so a short pulse starts it
     lines.append("ikick 0 ring_n1 pulse(0 500u 0 10p 10p 40p 1)")
-    lines.append(loop.OSCILLATOR_TOLERANCES)
+    lines.append(runner.OSCILLATOR_TOLERANCES)
     return "\n".join(lines)
 
 
@@ -929,3 +928,14 @@ def figures(parameters):
             lines.append(f"model_pump_up_{code:02d}_{column} = {parameters.pump_up[row, column]:.6g}")
             lines.append(f"model_pump_dn_{code:02d}_{column} = {parameters.pump_dn[row, column]:.6g}")
     return lines
+
+
+def parameters_at(corner, lock_band=None):
+    """Characterise the blocks at the corner, print what the model takes from them and keep a copy in the run."""
+    parameters = characterise(corner, lock_band)
+    for line in figures(parameters):
+        print(line)
+    for note in parameters.notes:
+        print(f"note: {note}")
+    parameters.to_json(corner.folder / "parameters.json")
+    return parameters

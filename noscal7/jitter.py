@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from noscal7 import characterise, controller, loop, model
+from noscal7 import characterise, controller, model, runner
 
 N_LOCK = 14
 BAND_LIMITS = (10e3, 100e6)
@@ -228,7 +228,7 @@ EDGE_DRIVERS = {
                   *_wires("up", "dn", "vctrl", "ibias_pump", "ibias_ldo")]),
     "divider": ("fdiv", [characterise.DIVIDER, "vforce xdiv.mod0 0 0", "cfcnt fcnt 0 1f",
                          *_sources({"ck_div": 0, "ck_en": 0}
-                                   | dict(zip(("n4", "n3", "n2", "n1", "n0"), loop.bits(N_LOCK, 5))))],
+                                   | dict(zip(("n4", "n3", "n2", "n1", "n0"), runner.bits(N_LOCK, 5))))],
                 [characterise.PFD, *_sources({"ref": 0, "ovr_en": 0, "ovr_up": 0}), *_wires("fdiv")]),
     "ck_div": ("ck_div", [characterise.BUFFER, "vforce xbuf.p 0 0", "vring ring_n1 0 {vdd/2}",
                           "vforce_out xbuf.d 0 0", "vout ck_out 0 {vdd/2}"],
@@ -370,7 +370,7 @@ def write_csv(path, spectra):
 
 def estimate(corner, parameters):
     """Calibrate at N = 14, measure every source at the lock point and print the integrated jitter."""
-    begun = loop.cpu_seconds()
+    begun = runner.cpu_seconds()
     folder = corner.folder / "jitter"
     folder.mkdir(parents=True, exist_ok=True)
     local = copy.copy(corner)
@@ -409,5 +409,5 @@ def estimate(corner, parameters):
         print(f"phase_noise_{offset / 1e6:g}mhz_dbc_hz = {float(dbc(_log_interp(offset, OFFSETS, total))):.2f}")
     write_csv(corner.folder / "phase_noise.csv", spectra)
     print(f"jitter_ps = {seconds(integrate(OFFSETS, total), f_out) * 1e12:.3f}")
-    print(f"jitter_cpu_s = {loop.cpu_seconds() - begun:.0f}")
+    print(f"jitter_cpu_s = {runner.cpu_seconds() - begun:.0f}")
     return spectra

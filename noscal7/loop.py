@@ -10,31 +10,17 @@ import argparse
 import json
 import math
 import os
-import pathlib
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
 
-from noscal7 import fitted, measure, model
+from noscal7 import characterise, fitted, measure, model
+from noscal7.runner import (BAND_BITS, CODE_BITS, F_REF, GAIN_WINDOW_CYCLES, K_TARGET, OSCILLATOR_TOLERANCES, ROOT,
+                            TEST_CODE, SimulationFailed, bits, cpu_seconds, simulate)
+from noscal7 import runner
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-F_REF = 250e6
 N_LOCK = 16
-BAND_BITS = 5
-CODE_BITS = 6
-TEST_CODE = 24
-
-# Gain target, held by the controller with four fractional bits (k_target = 90). The design point's K of 4.886
-# (code 27 at D = 60.8 and N = 14) left the model's calibrated bandwidth near 8.8 MHz over the corners and
-# crossings, so K is raised to 5.625, which centres the spread on 10 MHz.
-K_TARGET = 90 / 16
-
-# Counter: both edges of f_vco/16 over 128 reference cycles
-GAIN_WINDOW_CYCLES = 128
 
 # Lock run. With the two-pair regulator the tt tail still closed by 1.4 ps between the last two 16-cycle windows at
 # 360 ns and by about 0.56 times that a window later, so the run lasts 460 ns.
@@ -42,10 +28,6 @@ STEP_PS = 50.0
 LOCK_NS = 460.0
 TRANSISTOR_CYCLES = 10
 MINIMUM_RUN_NS = 350.0
-STEP_TIME_PS = 4.0
-# At ff and -40 C a Newton iterate in a divider cell overflows the FinFET model at 4 ps steps (NaN, then "timestep
-# too small" at vdd), with or without ck_en; 3 ps runs clean
-STEP_TIME_PS_BY_PROCESS = {"ff": 3.0}
 SETTLED_CYCLES = 16
 SETTLE_TOLERANCE_PS = 1.0
 REFBUF_DELAY_PS = 25.0
@@ -65,26 +47,11 @@ CK_EN_RELEASE_NS = 0.5
 # alignment run, so one ring node starts at vss in every deck.
 RING_START = {"xdut.ring_n1": 0.0}
 
-SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such command|"
-                          r"^Undefined parameter|Unable to open", re.I | re.M)
-
-
-class SimulationFailed(RuntimeError):
-    pass
-
-
-def bits(value, width):
-    """MSB first, as the ports are ordered."""
-    if not 0 <= value < 2 ** width:
-        raise ValueError(f"{value} does not fit in {width} bits")
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
-
-
 BLOCKS = ("refbuf", "pfd", "pump", "loopfilter", "bias", "ldo", "ring", "buffer", "divider")
 
 
-class Corner:
-    """Where the bench runs: the header and netlist that signoff wrote, and the folder to work in."""
+class Corner(runner.Corner):
+    """The corner, and the blocks that a bring-up run swaps for their behavioural stand-ins."""
 
     behavioural = ()
 
@@ -100,28 +67,6 @@ class Corner:
         path = self.folder / "noscal7_swapped.sp"
         path.write_text(text)
         return f".include {ROOT}/spice/divider.sp\n.include {ROOT}/benches/behavioural/blocks.sp\n.include {path}"
-
-    def __init__(self, environment, bench="loop"):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-                   if not environment.get(name)]
-        if missing:
-            raise SystemExit(f"{bench} bench: {', '.join(missing)} not set; run it through "
-                             f"'signoff sim signoff/noscal7.toml {bench} --corner tt'")
-        self.header = pathlib.Path(environment["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(environment["SIGNOFF_NETLIST"])
-        self.folder = pathlib.Path(environment["SIGNOFF_DIR"])
-        self.vdd = float(environment["SIGNOFF_VDD"])
-        self.name = environment.get("SIGNOFF_CORNER", "unnamed")
-        self.time_step_ps = STEP_TIME_PS_BY_PROCESS.get(environment.get("SIGNOFF_PROCESS", ""), STEP_TIME_PS)
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise SystemExit(f"{bench} bench: {path} does not exist")
-
-
-# Every stepping method met a NaN from the device model in band 16 at ff, -40 C with the default abstol and
-# vntol, as the ring testbench did in band 29 at ss, -40 C. 100 pA and 10 uV are far below reltol's share of
-# the ring's milliamperes and its swing.
-OSCILLATOR_TOLERANCES = ".option abstol=1e-10 vntol=1e-5"
 
 
 def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference, initial, stop_ns, saves, clear=None,
@@ -140,8 +85,7 @@ def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference
     ports = " ".join(name for name in levels if name not in ("hold", "ovr_en", "ovr_up", "ck_en"))
     conditions = " ".join(f"v({node})={volts:.6f}" for node, volts in (initial | RING_START).items())
     return f"""* noscal7 loop bench: {title}
-.include {corner.header}
-.include {corner.netlist}
+{corner.includes()}
 {top or corner.top()}
 
 * supply through the package, with on-chip decoupling
@@ -172,34 +116,6 @@ run
 .endc
 .end
 """
-
-
-def simulate(corner, name, text):
-    """Run one deck in the corner's folder and return the log. A failed or aborted run raises."""
-    path = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    path.write_text(text)
-    begun = child_cpu_seconds()
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, stdout=stream, stderr=subprocess.STDOUT)
-    seconds = child_cpu_seconds() - begun
-    output = log.read_text(errors="replace")
-    faults = [match.group(0).strip() for match in SPICE_ERRORS.finditer(output)]
-    if done.returncode != 0 or faults:
-        raise SimulationFailed(f"{name}: ngspice exit {done.returncode}, {faults[:2]}; see {log}")
-    print(f"{name}_cpu_s = {seconds:.1f}")
-    return output
-
-
-def child_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def cpu_seconds():
-    """CPU time of this bench so far, its own and that of every finished ngspice run."""
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
 
 
 def release(release_ns, code):
@@ -460,15 +376,8 @@ def main(argv=None):
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="reference phase lead at the start")
     parser.add_argument("--behavioural", default="", metavar="BLOCKS",
                         help="blocks, with commas between them, replaced by their stand-ins (bring-up only)")
-    parser.add_argument("--bench", choices=("loop", "model"), default="loop",
-                        help="model: characterisation, calibration and relock on the model alone")
     args = parser.parse_args(argv)
     corner = Corner(os.environ)
-    if args.bench == "model":
-        from noscal7 import model_bench
-
-        model_bench.run(corner)
-        return
     corner.behavioural = [block for block in args.behavioural.split(",") if block]
     if unknown := [block for block in corner.behavioural if block not in BLOCKS]:
         parser.error(f"no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
@@ -503,9 +412,7 @@ def main(argv=None):
     print(f"vctrl_preset_v = {vctrl:.6f}")
 
     # Run 1, settling: the lock band's blocks characterised at this corner feed the fitted oscillator
-    from noscal7 import model_bench
-
-    parameters = model_bench.parameters_at(corner, lock_band=band)
+    parameters = characterise.parameters_at(corner, lock_band=band)
     state, history, wave, ring = settling_stage(corner, parameters, band, code, alignment, frequency_error,
                                                 args.step_ps, args.lock_ns)
     print(f"settling_preset_offset_mv = {(state['c1'] - vctrl) * 1e3:.3f}")
@@ -526,9 +433,7 @@ def main(argv=None):
 
 def compare_with_model(corner, parameters, state, history):
     """The model's step response from the settling run's release state, with the parameters of this corner."""
-    from noscal7 import model_bench
-
-    model_errors, percent = model_bench.agreement(parameters, state, history)
+    model_errors, percent = model.agreement(parameters, state, history)
     for index, value in enumerate(model_errors):
         print(f"model_phase_error_{index:03d}_ps = {value * 1e12:.2f}")
     print(f"agreement_pct = {percent:.2f}")

@@ -387,3 +387,14 @@ def agreement_pct(reference_errors, other_errors, step=None):
     if not np.isfinite(step) or step == 0:
         raise ValueError(f"step must be finite and non-zero, got {step}")
     return float(np.max(np.abs(first[:length] - second[:length])) / abs(step) * 100)
+
+
+def buffer_duty(wave, cycles=10, settle=3e-9):
+    """Duty cycle of ck_out about v(half) over whole cycles after the settling time, with its edges."""
+    half = wave["v(half)"]
+    if np.ptp(half) > 1e-3:
+        raise ValueError("v(half) is not steady")
+    try:
+        return duty_cycle(wave["time"], wave["v(ck_out)"], float(half.mean()), settle, cycles)
+    except ValueError as error:
+        raise ValueError(f"ck_out: {error}") from None

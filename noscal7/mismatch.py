@@ -9,16 +9,14 @@ import concurrent.futures
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 import zlib
 
 import numpy as np
 
-from noscal7 import benchpost, characterise, loop, measure
+from noscal7 import characterise, measure, runner
 
-ROOT = loop.ROOT
+ROOT = runner.ROOT
 
 SIGMA_V = 0.010
 SAMPLES = 30
@@ -323,7 +321,7 @@ def read_printed(text, names):
 
 # Runs
 
-class Corner(loop.Corner):
+class Corner(runner.Corner):
     """The header, netlist and folder that signoff gives a command bench, and the netlist's subcircuits."""
 
     def __init__(self, environment):
@@ -340,16 +338,10 @@ class Corner(loop.Corner):
 def simulate(folder, name, text):
     """Run one deck in its folder and return its log. A failed or aborted run raises."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    faults = [match.group(0).strip() for match in loop.SPICE_ERRORS.finditer(output)]
-    if done.returncode != 0 or faults:
-        raise MismatchFailed(f"{name}: ngspice exit {done.returncode}, {faults[:2]}; see {log}")
-    return output
+    try:
+        return runner.run_ngspice(folder, name, text)[0]
+    except runner.SimulationFailed as error:
+        raise MismatchFailed(str(error)) from None
 
 
 def library_for(corner, deck_lines):
@@ -393,7 +385,7 @@ def duty_sample(corner, seed, blocks=None):
         raise MismatchFailed("ngspice wrote no buffer.txt")
     try:
         wave = measure.read_wrdata(path)
-        duty, rises, falls = benchpost.buffer_duty(wave, DUTY_CYCLES, DUTY_SETTLE_S)
+        duty, rises, falls = measure.buffer_duty(wave, DUTY_CYCLES, DUTY_SETTLE_S)
         drift = settled(rises, falls)
     except ValueError as error:
         raise MismatchFailed(str(error)) from None
@@ -671,12 +663,6 @@ def linear_figures(corner, workers, blocks, regulator_gain, nominal, seeds, devi
     print(f"linear_transistors = {len(paths)}")
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["duty", "offset"])
@@ -693,9 +679,9 @@ def main(argv=None):
         else:
             offset_bench(corner, args.workers, args.blocks or OFFSET_BLOCKS)
     except MismatchFailed as error:
-        print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+        print(f"cpu_minutes = {runner.cpu_seconds() / 60:.2f}")
         sys.exit(f"mismatch {args.bench}: {error}")
-    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    print(f"cpu_minutes = {runner.cpu_seconds() / 60:.2f}")
 
 
 if __name__ == "__main__":

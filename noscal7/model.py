@@ -8,6 +8,8 @@ from dataclasses import dataclass, field, fields
 
 import numpy as np
 
+from noscal7 import measure
+
 
 @dataclass
 class Band:
@@ -897,3 +899,44 @@ def design_point(**overrides):
     parameters = Parameters(**values)
     check(parameters)
     return parameters
+
+
+# The model from a transistor run's release state
+
+def from_release(parameters, state, first_reference):
+    """A model in the transistor run's release state: same band, code and N, the vctrl that gives the same
+    free-running frequency on the model's curve, the same C1 offset, and the first reference and divider edges at
+    the same instants."""
+    period = 1 / parameters.f_ref
+    n = state["n"]
+    frequency = n * parameters.f_ref + state["frequency_error_hz"]
+    vctrl = lock_vctrl(parameters, state["band"], frequency / parameters.f_ref)
+    placed = LoopModel(parameters, vctrl=vctrl, c1=vctrl + state["c1"] - state["vctrl"], time=state["time_s"])
+    placed.band, placed.code, placed.n = state["band"], state["code"], n
+
+    # Reference edge k of the model falls on the transistor run's edge
+    index = math.ceil((state["time_s"] - parameters.refbuf_delay) / period)
+    offset = first_reference - index * period - parameters.refbuf_delay
+    placed.reference_offset = lambda _nominal: offset
+    placed.next_reference = index
+
+    # Ring phase so that the first divider edge comes the same phase error after it
+    crossing = first_reference + state["phase_error_s"] - placed._output_delay
+    if crossing <= state["time_s"]:
+        raise ValueError("the first divider edge lies too close to the release to place the ring phase")
+    placed.phase = n - frequency * (crossing - state["time_s"])
+    placed.next_divide = float(n)
+    placed.next_toggle = 8.0 * math.floor(placed.phase / 8) + 8.0
+    return placed
+
+
+def agreement(parameters, state, history):
+    """The model's phase-step response from the release state, against the transistor run's, edge by edge."""
+    reference = np.asarray(history["reference_s"], dtype=float)
+    transistor = np.asarray(history["error_s"], dtype=float)
+    placed = from_release(parameters, state, reference[0])
+    trace = placed.advance(reference[-1] + 0.5 / parameters.f_ref)
+    errors = measure.phase_error(trace.reference, trace.divider, period=1 / parameters.f_ref)
+    if not np.allclose(trace.reference[:reference.size], reference, atol=1e-13, rtol=0):
+        raise ValueError("the model's reference edges do not fall on the transistor run's")
+    return errors[:reference.size], measure.agreement_pct(transistor, errors, step=transistor[0])

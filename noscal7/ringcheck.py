@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from noscal7 import characterise, loop, measure, ringnoise
+from noscal7 import characterise, measure, ringnoise, runner
 
 N_CHECK = 14
 SEED = 1
@@ -72,7 +72,7 @@ def lock_point(corner, ledger):
     """Band and vctrl where the ring runs at N_CHECK f_ref, from the band sweep and that band's curve."""
     _, vcm, _ = characterise.hold_path(corner, ledger)
     midrail = characterise.band_sweep(corner, vcm, ledger)
-    target = N_CHECK * loop.F_REF
+    target = N_CHECK * runner.F_REF
     band = measure.nearest_band(midrail, target)
     curve = characterise.tuning_curve(corner, band, vcm, midrail[band], ledger)
     if np.any(np.diff(curve.frequency) <= 0) or not curve.frequency[0] <= target <= curve.frequency[-1]:
@@ -82,7 +82,7 @@ def lock_point(corner, ledger):
 
 def noisy_run(corner, band, vctrl, sigma, ledger):
     name = "ring_seeded"
-    stop = SETTLE_S + (CYCLES + 2) / (N_CHECK * loop.F_REF)
+    stop = SETTLE_S + (CYCLES + 2) / (N_CHECK * runner.F_REF)
     count = int(math.ceil(stop / SAMPLE_S)) + 2
     values = noise_values(count) * sigma
     sources = [pwl_source(f"inoise_{node}", f"ring_n{node}", values[node - 1], SAMPLE_S) for node in (1, 2, 3)]
@@ -97,8 +97,7 @@ def noisy_run(corner, band, vctrl, sigma, ledger):
 
 
 def main():
-    corner = loop.Corner(os.environ)
-    corner.time_step_ps = loop.STEP_TIME_PS_BY_PROCESS.get(os.environ.get("SIGNOFF_PROCESS", ""), loop.STEP_TIME_PS)
+    corner = runner.Corner(os.environ, bench="ringcheck")
     ledger = {}
     folder = corner.folder / "ringcheck"
     folder.mkdir(parents=True, exist_ok=True)
@@ -132,7 +131,7 @@ def main():
     print(f"check_lag1_ratio = {wander_variance(edges, 1) / predicted:.3f}")
     print(f"check_lag16_ratio = {wander_variance(edges, 16) / predicted:.3f}")
     print(f"ring_isf_check_ratio = {ratio:.3f}")
-    print(f"ringcheck_cpu_s = {loop.cpu_seconds():.0f}")
+    print(f"ringcheck_cpu_s = {runner.cpu_seconds():.0f}")
     if not RATIO_LIMITS[0] <= ratio <= RATIO_LIMITS[1]:
         sys.exit(f"ringcheck: the seeded transient's jitter is {ratio:.3f} times the ISF estimate, outside "
                  f"{RATIO_LIMITS[0]} to {RATIO_LIMITS[1]}")

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from cocotb.types import Logic, LogicArray
 
-from noscal7 import loop, model
+from noscal7 import model, runner
 from noscal7.controller import (
     FREQUENCIES,
     OUTPUTS,
@@ -189,7 +189,7 @@ def test_gain_target_is_the_same_everywhere():
     rtl = (Path(__file__).parents[1] / "rtl" / "noscal7_ctrl.sv").read_text()
     reset = re.findall(r"k_target\s*<=\s*8'd(\d+);", rtl)
     assert len(reset) == 1
-    assert int(reset[0]) == K_TARGET == loop.K_TARGET * 16
+    assert int(reset[0]) == K_TARGET == runner.K_TARGET * 16
 
 
 def test_closed_loop_bandwidth():
@@ -230,7 +230,7 @@ def test_calibration_run(tmp_path):
     assert result["band"] == model.band_for(parameters, 16)
     assert result["locked"] and not result["cal_fail"]
     assert 55 <= result["d"] <= 80
-    assert result["code"] == round(ideal_code(24, loop.K_TARGET * 16, 16, result["d"]))
+    assert result["code"] == round(ideal_code(24, runner.K_TARGET * 16, 16, result["d"]))
     assert 2e-6 < result["lock_time_s"] < 5e-6
 
 

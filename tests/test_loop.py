@@ -6,15 +6,6 @@ import pytest
 from noscal7 import loop, measure
 
 
-def test_bits_msb_first():
-    assert loop.bits(6, 5) == [0, 0, 1, 1, 0]
-    assert loop.bits(17, 6) == [0, 1, 0, 0, 0, 1]
-    with pytest.raises(ValueError):
-        loop.bits(32, 5)
-    with pytest.raises(ValueError):
-        loop.bits(-1, 5)
-
-
 def test_gain_target_puts_design_point_on_code_31():
     # Kvco 8 GHz/V, 24 x 1.65 uA into 1.5 kOhm each way: 950 MHz apart, about 60.8 counts, and K = 5.625
     swing = 8e9 * 2 * 24 * 1.65e-6 * 1.5e3
@@ -49,15 +40,6 @@ def test_lock_vctrl_on_the_line_through_both_points():
     assert slope == pytest.approx(1e9 / 0.12)
     vctrl, _ = loop.lock_vctrl(gain, 4.25e9)
     assert vctrl == pytest.approx(0.38)
-
-
-def test_corner_needs_signoff_environment(tmp_path):
-    with pytest.raises(SystemExit, match="SIGNOFF_HEADER"):
-        loop.Corner({"SIGNOFF_DIR": str(tmp_path)})
-    missing = {"SIGNOFF_HEADER": str(tmp_path / "none.spice"), "SIGNOFF_NETLIST": str(tmp_path / "none.spice"),
-               "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7"}
-    with pytest.raises(SystemExit, match="does not exist"):
-        loop.Corner(missing)
 
 
 def test_first_regular_edge_skips_the_start_up_periods():

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from noscal7 import benchpost, mismatch
+from noscal7 import measure, mismatch
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -166,20 +166,20 @@ def clock(duty, stop=4.3e-9, frequency=4.0e9, invert=False):
 
 @pytest.mark.parametrize("duty", [0.47, 0.53])
 def test_duty_known(duty):
-    found, rises, falls = benchpost.buffer_duty(clock(duty), mismatch.DUTY_CYCLES, mismatch.DUTY_SETTLE_S)
+    found, rises, falls = measure.buffer_duty(clock(duty), mismatch.DUTY_CYCLES, mismatch.DUTY_SETTLE_S)
     assert found == pytest.approx(100 * duty, abs=0.05)
     assert rises.size == 5 and falls.size == 4
     assert mismatch.settled(rises, falls) == pytest.approx(0, abs=0.01)
 
 
 def test_duty_swapped_edges():
-    found, _, _ = benchpost.buffer_duty(clock(0.47, invert=True), mismatch.DUTY_CYCLES, mismatch.DUTY_SETTLE_S)
+    found, _, _ = measure.buffer_duty(clock(0.47, invert=True), mismatch.DUTY_CYCLES, mismatch.DUTY_SETTLE_S)
     assert found == pytest.approx(53.0, abs=0.05)
 
 
 def test_duty_record_too_short():
     with pytest.raises(ValueError, match="rising edges"):
-        benchpost.buffer_duty(clock(0.5, stop=3.9e-9), mismatch.DUTY_CYCLES, mismatch.DUTY_SETTLE_S)
+        measure.buffer_duty(clock(0.5, stop=3.9e-9), mismatch.DUTY_CYCLES, mismatch.DUTY_SETTLE_S)
 
 
 def edges(duties, period=250e-12):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from noscal7 import measure, model
-from noscal7.model_bench import agreement, from_release
+from noscal7.model import agreement, from_release
 
 F_REF = 250e6
 

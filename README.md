@@ -119,7 +119,7 @@ the loop bench in `doc/loop.md`, and the characterisation that feeds the model i
 | `benches/` | ngspice testbenches, one a block, and `behavioural/` with the stand-ins used to bring the loop up |
 | `rtl/` | the controller `noscal7_ctrl` in SystemVerilog |
 | `tb/` | the cocotb harness and the logic bench's cases |
-| `noscal7/` | the loop model (`model.py`), the characterisation of the blocks (`characterise.py`), the loop and model benches (`loop.py`, `model_bench.py`), the runs of the controller around the model (`controller.py`), the jitter estimate (`jitter.py`, `ringnoise.py`, `ringcheck.py`), the mismatch benches (`mismatch.py`), the generators of the margin and crossing tables (`margins.py`, `crossings.py`), the measurements, the ring and buffer post script and the plots |
+| `noscal7/` | the deck runner under every bench (`runner.py`), the loop model (`model.py`), the characterisation of the blocks (`characterise.py`), the loop and model benches (`loop.py`, `model_bench.py`), the runs of the controller around the model (`controller.py`), the jitter estimate (`jitter.py`, `ringnoise.py`, `ringcheck.py`), the mismatch benches (`mismatch.py`), the generators of the margin and crossing tables (`margins.py`, `crossings.py`), the measurements, the ring and buffer post script and the plots |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `tests/` | pytest tests of the model and the measurement code, with their inputs in `tests/cases/` |
 | `doc/` | design review, design notes, notes on the controller, loop, logic bench, jitter, ring noise, mismatch, doubled wires and crossings, and plots |
