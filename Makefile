@@ -38,10 +38,13 @@ test: lint pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The whole run is timed, and the CPU table by bench and corner is read from its run folders
 signoff: setup
-	signoff run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@grep -vE '^\s*(#|$$)' signoff/pending
+	$(PYTHON) -m noscal7.cputime run -- signoff run $(CONFIG); status=$$?; \
+	$(PYTHON) -m noscal7.cputime table build/signoff/noscal7/spec || status=1; \
+	echo "open items (signoff/pending):"; \
+	grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$status
 
 # controller RTL: Verilator lint and a Yosys synthesis, both with warnings as errors
 RTL := $(wildcard rtl/*.sv)

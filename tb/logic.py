@@ -8,6 +8,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from noscal7.controller import ROOT, SimulationError, simulate
+from noscal7.runner import cpu_seconds
 
 
 def read_cases(path):
@@ -79,6 +80,7 @@ def main(argv=None):
     print("\n".join(lines))
     print(f"failures = {failures}")
     print(f"cases = {len(names)}")
+    print(f"logic_cpu_s = {cpu_seconds():.0f}")
     return 0
 
 
