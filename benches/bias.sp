@@ -61,7 +61,11 @@ Cw_vctrl_cold vctrl_cold 0 {0.2f*30*wire_scale} $ 30 um
 
 .csparam vdd={vdd}
 .csparam res_scale={res_scale}
-.tran 100p 4.2u
+* A 1 ns maximum step moved no figure's voltage by more than 0.1 uV and no time by more than 0.03 ns
+* against 100 ps at tt, ss and ff, for an eighth of the CPU time.
+* The late reads stay where they are. The vdd/2 reference settles with a time constant of 1 us times
+* res_scale and cap_scale, and at ss the cold-start value still moves by 7 uV between 3.5 and 4.1 us.
+.tran 100p 4.2u 0 1n
 
 .control
 run
