@@ -144,6 +144,42 @@ linearised sigma. The loop and model benches take half their earlier time, most 
 of the oscillator decks (the loop bench read 845 s at tt with the default tolerances in the run of 5fffb84), and the
 duty-mismatch bench lost its retries.
 
+**The bias bench runs no variant twice, at an eighth of its CPU time.** The row `vcm_cold_start` ran at each
+corner's own temperature and `ilsb_r1_spread` at -40 and 125 C, so signoff ran nine variants, of which ss, 125 C
+and ff, -40 C ran twice. Both rows now run at -40, 25 and 125 C, which is still nine variants but none repeated,
+and both rows are judged at all nine. The transient's maximum step went from 100 ps to 1 ns. Against the 100 ps
+runs, at all nine variants, no voltage a figure is read from moved by more than 0.2 uV, no time by more than
+0.05 ns and `vcm_rout_ohm` by at most 0.002 Ohm. A 2 ns step moved `vcm_slew_ns` by 0.16 ns at ff, -40 C, more
+than the old step, and was not taken. The 4.2 us schedule stays. The vdd/2 reference settles with a time constant
+of 1 us times res_scale and cap_scale, so a run ending at 3.0 us, with the load steps and the settled cold-start
+reads 1.2 us earlier, moved `vcm_error_first_trial_mv` from 0.0571 to 0.0409 mV and `vcm_rout_ohm` by 0.1% at
+ss, 125 C, for about 1 s a variant.
+
+The times below are user plus system time of `signoff sim signoff/noscal7.toml bias --corner C -j 1` under
+`/usr/bin/time`, each running three variants on the schematic, at 4ac8a49 before and 0932d48 after, on the shared
+machine. The decks that signoff wrote took 25 to 36 s a variant before and 2.7 to 4.5 s after when run by hand.
+
+| Corner | Before (s) | After (s) |
+|---|---|---|
+| tt | 93.6 | 9.4 |
+| ss | 92.4 | 12.9 |
+| ff | 113.6 | 13.2 |
+| All three | 299.6 | 35.4 |
+
+The two rows at 0932d48 from the same runs, all met:
+
+| Corner, temperature | `vcm_error_first_trial_mv` (at most 5) | `ir1_ratio` (0.75 to 1.25) |
+|---|---|---|
+| tt, -40 C | 0.0366 | 0.9927 |
+| tt, 25 C | 0.0359 | 0.9988 |
+| tt, 125 C | 0.0352 | 1.0139 |
+| ss, -40 C | 0.0579 | 0.9373 |
+| ss, 25 C | 0.0576 | 0.9421 |
+| ss, 125 C | 0.0571 | 0.9554 |
+| ff, -40 C | 0.0141 | 1.0465 |
+| ff, 25 C | 0.0131 | 1.0532 |
+| ff, 125 C | 0.0118 | 1.0692 |
+
 ## Open against the plan
 
 **Kvco at the lock point is 4.12 to 13.27 GHz/V** on the built regulator, against the plan's 6 to 12. The first
