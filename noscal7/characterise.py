@@ -869,20 +869,167 @@ def characterise(corner, lock_band=None):
     return assemble(corner, ledger, notes, locals())
 
 
-def lock_state_parameters(corner, band, vcm, ledger, notes, measured):
-    """The lock band's curve, and the LDO and delays at that band."""
-    bands = {band: tuning_curve(corner, band, vcm, DELAY_BAND_TARGET, ledger)}
+def lock_state_parameters(corner, band, vcm, ledger, notes, measured, curves=None, midrail=None):
+    """The lock band's curve, and the LDO and delays at that band.
+
+    A curve already in curves is not measured again. With midrail, every band without a measured curve takes the
+    nearest measured one, scaled to its own mid-rail frequency.
+    """
+    bands = dict(curves or {})
+    if band not in bands:
+        bands[band] = tuning_curve(corner, band, vcm, DELAY_BAND_TARGET, ledger)
     poles, residual, gain, peak = ldo_response(corner, band, vcm, ledger)
     notes.append(f"LDO fit at band {band}: residual {residual * 100:.1f} % of the step, "
                  f"peak {peak * 100:.1f} % over the final value, Kvco {gain / 1e9:.2f} GHz/V from the step")
-    buffer_delay, divider_delay, _, edge = delays(corner, band, vcm, ledger)
+    buffer_delay, divider_delay, with_divider, edge = delays(corner, band, vcm, ledger)
+    pull = with_divider / np.interp(vcm, bands[band].vctrl, bands[band].frequency) - 1
+    notes.append(f"band {band} with the real divider runs {pull * 1e6:+.0f} ppm from the tuning deck")
     rows, refbuf_delay, offset, spread = detector(corner, vcm, edge, measured["tables"], ledger)
     notes.append(f"UP pulse {offset * 1e12:+.2f} ps wider than its timing, by the pump's charge "
                  f"({spread * 1e12:.2f} ps between the late and early cycles)")
-    notes.append(f"only band {band} characterised, for a run from the lock state")
+    if midrail is None:
+        notes.append(f"only band {band} characterised, for a run from the lock state")
+    else:
+        measured_bands = sorted(bands)
+        scaled = [band for band in scale_far_bands(bands, midrail, vcm) if band is not None]
+        plural = "s" if len(measured_bands) > 1 else ""
+        notes.append(f"tuning curve{plural} measured in band{plural} {band_ranges(measured_bands)}, and bands "
+                     f"{band_ranges(scaled)} take the nearest one scaled to their own mid-rail frequency")
     return assemble(corner, ledger, notes, dict(measured, bands=bands, poles=poles, buffer_delay=buffer_delay,
                                                 divider_delay=divider_delay, edge=edge, rows=rows,
                                                 refbuf_delay=refbuf_delay, offset=offset))
+
+
+# Light characterisation for a lock
+
+def band_ranges(bands):
+    """Band codes as runs: 0 to 9 and 12 to 31."""
+    runs = []
+    for band in sorted(bands):
+        if runs and band == runs[-1][1] + 1:
+            runs[-1][1] = band
+        else:
+            runs.append([band, band])
+    if not runs:
+        return "none"
+    text = []
+    for first, last in runs:
+        text += [f"{first} to {last}"] if last > first + 1 else [str(band) for band in range(first, last + 1)]
+    return text[0] if len(text) == 1 else ", ".join(text[:-1]) + " and " + text[-1]
+
+
+def bracketing_bands(midrail, target):
+    """The two neighbouring bands whose mid-rail frequencies lie either side of the target, faster band first.
+
+    The band search at the target ends on one of these two. The frequencies must fall with the band code.
+    """
+    frequency = np.asarray(midrail, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise ValueError("the band sweep holds fewer than two bands")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise ValueError("the band sweep holds a NaN, infinite or non-positive frequency")
+    rising = np.flatnonzero(np.diff(frequency) >= 0)
+    if rising.size:
+        raise ValueError(f"band {rising[0] + 1} runs no slower than band {rising[0]} at vcm")
+    faster = np.flatnonzero(frequency >= target)
+    if faster.size == 0 or faster[-1] == frequency.size - 1:
+        raise ValueError(f"the bands run from {frequency[-1] / 1e9:.3f} to {frequency[0] / 1e9:.3f} GHz at vcm, "
+                         f"not on both sides of {target / 1e9:.3f} GHz")
+    band = int(faster[-1])
+    return band, band + 1
+
+
+def nearer_band(midrail, bands, target):
+    """Of the bands, the one whose mid-rail frequency lies nearest the target, the first on a tie."""
+    if not bands:
+        raise ValueError("no band to choose from")
+    distances = [abs(float(midrail[band]) - target) for band in bands]
+    if not all(math.isfinite(distance) for distance in distances):
+        raise ValueError(f"a mid-rail frequency of bands {list(bands)} is not a number")
+    return bands[distances.index(min(distances))]
+
+
+class LockCharacterisation:
+    """The blocks at one corner as a lock at one target frequency needs them.
+
+    Every band is measured at vcm. Of the two bands either side of the target, where the band search ends, the
+    nearer one gets its tuning curve. The other bands take scaled curves, which the band search reads only at vcm.
+    parameters(band) adds the curve of a band not measured yet, and measures the LDO, delays and detector there.
+    """
+
+    def __init__(self, corner, target):
+        self.ledger, self.notes = {}, []
+        folder = corner.folder / "characterise"
+        folder.mkdir(parents=True, exist_ok=True)
+        self.corner = copy.copy(corner)
+        self.corner.folder = folder
+        self.target = target
+        self.block_band = None
+        self.last = None
+        corner, ledger = self.corner, self.ledger
+
+        # Netlist values at the corner
+        try:
+            scales = header_parameters(corner.header.read_text())
+            filter_at_corner = filter_values(corner.netlist.read_text(), scales)
+        except ValueError as error:
+            raise CharacterisationFailed(f"netlist: {error}") from None
+        for name in ("res_scale", "cap_scale"):
+            stated = os.environ.get(f"SIGNOFF_{name.upper()}")
+            if stated and abs(float(stated) - scales.get(name, math.nan)) > 1e-9:
+                raise CharacterisationFailed(f"the header sets {name} = {scales.get(name)}, the environment {stated}")
+
+        # Hold path, vcm and pump
+        r_hold, vcm, _ = hold_path(corner, ledger)
+        current_limit, slew_time = vcm_slew(corner, filter_at_corner["c1"], ledger)
+        settling = vcm_cold_start(corner, ledger)
+        self.notes.append(f"vcm slews 74 pF to within 10 mV in {slew_time * 1e9:.1f} ns")
+        if abs(settling[-1][1] - vcm) > 2e-3:
+            self.notes.append(f"vcm is {settling[-1][1]:.4f} V at {settling[-1][0] * 1e6:.1f} us of the cold start, "
+                              f"{(settling[-1][1] - vcm) * 1e3:.1f} mV from its settled value")
+        tables = pump_tables(corner, ledger)
+        leak_current = leak(corner, vcm, ledger)
+        self.vcm = vcm
+        self.measured = {"filter_at_corner": filter_at_corner, "r_hold": r_hold, "vcm": vcm,
+                         "current_limit": current_limit, "settling": settling, "tables": tables,
+                         "leak_current": leak_current}
+
+        # Every band at vcm. Only the nearer band of the pair around the target gets its curve now, because the
+        # other's curve goes unused unless the calibration ends there, and then parameters() measures it.
+        self.midrail = band_sweep(corner, vcm, ledger)
+        try:
+            self.pair = bracketing_bands(self.midrail, target)
+        except ValueError as error:
+            raise CharacterisationFailed(f"bands_vcm: {error}") from None
+        self.curves = {}
+        self.measure_curve(self.nearer())
+
+    def nearer(self):
+        """The band of the pair nearer the target at vcm."""
+        return nearer_band(self.midrail, self.pair, self.target)
+
+    def measure_curve(self, band):
+        curve = tuning_curve(self.corner, band, self.vcm, self.midrail[band], self.ledger)
+        stepped = self.midrail[band] / np.interp(self.vcm, curve.vctrl, curve.frequency) - 1
+        if abs(stepped) > 2e-3:
+            self.notes.append(f"band {band}: the band sweep reads {stepped * 100:+.2f} % against its own curve at vcm")
+        self.curves[band] = curve
+
+    def parameters(self, band):
+        """The model's parameters with the band's measured curve and the LDO, delays and detector at that band."""
+        if band == self.block_band:
+            return self.last
+        if band not in self.curves:
+            self.measure_curve(band)
+        # The LDO, delay and detector decks keep their names, so the CPU time of an earlier band is kept apart
+        if self.block_band is not None:
+            for name in ("ldo_step", "delays", "detector", "detector_lagged"):
+                if name in self.ledger:
+                    self.ledger[f"{name}_band_{self.block_band:02d}"] = self.ledger.pop(name)
+        self.last = lock_state_parameters(self.corner, band, self.vcm, self.ledger, list(self.notes), self.measured,
+                                          curves=self.curves, midrail=self.midrail)
+        self.block_band = band
+        return self.last
 
 
 def assemble(corner, ledger, notes, measured):

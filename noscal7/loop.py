@@ -1,4 +1,8 @@
-"""Loop bench: band search, two-point loop-gain estimate and the lock runs at one corner.
+"""Loop bench: the model's calibration at one corner, then the lock runs in its band and at its code.
+
+The band and pump code come from the controller RTL calibrating the loop model, characterised from the blocks at
+the corner. At tt with normal wires the band search and two-point gain estimate also run on the whole transistor
+top, to show the technique on transistors, and their band and code are printed beside the model's.
 
 The whole transistor top took 38 to 51 CPU minutes a corner for a settled 460 ns lock run, over the specification's
 30 minutes, so the bench uses its two-run scheme at every corner: a settling run with the fitted oscillator and
@@ -15,7 +19,7 @@ import sys
 
 import numpy as np
 
-from noscal7 import characterise, fitted, measure, model
+from noscal7 import characterise, controller, fitted, measure, model
 from noscal7.runner import (BAND_BITS, CODE_BITS, F_REF, GAIN_WINDOW_CYCLES, K_TARGET, OSCILLATOR_TOLERANCES, ROOT,
                             TEST_CODE, SimulationFailed, bits, cpu_seconds, simulate)
 from noscal7 import runner
@@ -46,6 +50,9 @@ CK_EN_RELEASE_NS = 0.5
 # time that depends on each deck's time steps. That moved the lock run's divider edges 310 ps away from its
 # alignment run, so one ring node starts at vss in every deck.
 RING_START = {"xdut.ring_n1": 0.0}
+
+# A calibration that picks a band other than the one measured in full is run again with that band measured
+CALIBRATION_ATTEMPTS = 3
 
 BLOCKS = ("refbuf", "pfd", "pump", "loopfilter", "bias", "ldo", "ring", "buffer", "divider")
 
@@ -370,6 +377,102 @@ def transistor_report(corner, history, wave, released, settling_history):
     return right and count_right
 
 
+def wire_scale(environment, header):
+    """The corner's wire scale, which the environment and the header's .param line must both give, alike."""
+    stated = environment.get("SIGNOFF_WIRE_SCALE", "").strip()
+    if not stated:
+        raise SimulationFailed("SIGNOFF_WIRE_SCALE is not set, so the bench cannot tell the wire loads")
+    try:
+        value = float(stated)
+    except ValueError:
+        raise SimulationFailed(f"SIGNOFF_WIRE_SCALE is {stated!r}, not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise SimulationFailed(f"SIGNOFF_WIRE_SCALE is {stated!r}, not a positive scale")
+    try:
+        in_header = characterise.header_parameters(header).get("wire_scale")
+    except ValueError as error:
+        raise SimulationFailed(f"corner header: {error}") from None
+    if in_header is None:
+        raise SimulationFailed("the corner header sets no wire_scale")
+    if abs(in_header - value) > 1e-9:
+        raise SimulationFailed(f"the corner header sets wire_scale = {in_header:g}, the environment {stated}")
+    return value
+
+
+def shows_transistor_calibration(process, wires):
+    """Whether the band search and gain estimate also run on transistors: at tt with normal wires only."""
+    if not process:
+        raise SimulationFailed("SIGNOFF_PROCESS is not set, so the bench cannot tell the corner")
+    return process == "tt" and wires == 1.0
+
+
+def model_calibration(corner, blocks):
+    """Band, D and code from the controller RTL calibrating the model at N = 16, as the model bench runs it.
+
+    The first calibration has the LDO, delays and detector measured at the band of the pair nearer the target. A
+    calibration that ends in another band is run again with that band's curve, LDO, delays and detector measured,
+    so the lock band never takes a scaled curve.
+    """
+    band = blocks.nearer()
+    for attempt in range(1, CALIBRATION_ATTEMPTS + 1):
+        parameters = blocks.parameters(band)
+        result = controller.run_calibration(parameters, N_LOCK, "cal", corner.folder / f"calibration_{attempt}")
+        if result["band"] == band:
+            return parameters, result
+        kind = "measured" if result["band"] in blocks.curves else "scaled"
+        print(f"note: the model's calibration ended in band {result['band']} (a {kind} curve), with the LDO and "
+              f"delays measured in band {band}; that band is measured and the calibration run again")
+        band = result["band"]
+    raise SimulationFailed(f"the model's calibration still ended in another band after {CALIBRATION_ATTEMPTS} runs")
+
+
+def check_calibration(result):
+    """Fail on cal_fail, on no lock, or on a code outside the DAC."""
+    if result["cal_fail"]:
+        raise SimulationFailed(f"the model's calibration flagged cal_fail in band {result['band']}: the band check "
+                               f"missed by more than 8 % or the gain count was not positive")
+    if not result["locked"]:
+        raise SimulationFailed(f"the loop model did not lock after its calibration (band {result['band']}, "
+                               f"code {result['code']})")
+    if not 1 <= result["code"] < 2 ** CODE_BITS:
+        raise SimulationFailed(f"the model's calibration set pump code {result['code']}, outside the DAC")
+
+
+def transistor_calibration(corner, model_band, model_code):
+    """Band search and two-point estimate on the whole transistor top, printed beside the model's calibration."""
+    band, table = band_search(corner)
+    for trial, frequency in sorted(table.items()):
+        print(f"band_trial_{trial:02d}_ghz = {frequency / 1e9:.4f}")
+    gain = gain_estimate(corner, band)
+    print(f"gain_f_plus_ghz = {gain['f_plus'] / 1e9:.4f}")
+    print(f"gain_f_minus_ghz = {gain['f_minus'] / 1e9:.4f}")
+    print(f"gain_vctrl_plus_v = {gain['v_plus']:.4f}")
+    print(f"gain_vctrl_minus_v = {gain['v_minus']:.4f}")
+    print(f"gain_count_plus = {gain['count_plus']}")
+    print(f"gain_count_minus = {gain['count_minus']}")
+    vctrl, slope = lock_vctrl(gain, N_LOCK * F_REF)
+    print(f"kvco_held_ghz_per_v = {slope / 1e9:.3f}")
+    print(f"vctrl_line_v = {vctrl:.5f}")
+    print(f"transistor_cal_band = {band}")
+    print(f"transistor_cal_d = {gain['difference']}")
+    print(f"transistor_cal_code = {gain['code']}")
+    if (band, gain["code"]) != (model_band, model_code):
+        print(f"note: the transistor calibration gives band {band} and code {gain['code']}, the model's band "
+              f"{model_band} and code {model_code}; the lock runs take the model's")
+    if not 1 <= gain["code"] < 2 ** CODE_BITS:
+        raise SimulationFailed(f"transistor pump code {gain['code']} is outside the DAC; the calibration would flag "
+                               f"cal_fail")
+
+
+def record_parameters(corner, parameters):
+    """Print what the model takes from the blocks and keep a copy in the run."""
+    for line in characterise.figures(parameters):
+        print(line)
+    for note in parameters.notes:
+        print(f"note: {note}")
+    parameters.to_json(corner.folder / "parameters.json")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lock-ns", type=float, default=LOCK_NS, help="length of the lock run after the release")
@@ -385,34 +488,40 @@ def main(argv=None):
         print(f"note: behavioural stand-ins for {', '.join(corner.behavioural)}; not a transistor run")
     target = N_LOCK * F_REF
     print(f"time_step_ps = {corner.time_step_ps:g}")
+    wires = wire_scale(os.environ, corner.header.read_text())
+    print(f"wire_scale = {wires:g}")
 
-    band, table = band_search(corner)
-    for trial, frequency in sorted(table.items()):
-        print(f"band_trial_{trial:02d}_ghz = {frequency / 1e9:.4f}")
-    print(f"band = {band}")
+    # Band and code from the model's calibration at this corner
+    blocks = characterise.LockCharacterisation(corner, target)
+    for band, frequency in enumerate(blocks.midrail):
+        print(f"band_vcm_{band:02d}_ghz = {frequency / 1e9:.4f}")
+    print(f"model_pair_fast_band = {blocks.pair[0]}")
+    print(f"model_pair_slow_band = {blocks.pair[1]}")
+    parameters, calibration = model_calibration(corner, blocks)
+    band, code = calibration["band"], calibration["code"]
+    record_parameters(corner, parameters)
+    print(f"model_cal_band = {band}")
+    print(f"model_cal_d = {calibration['d']}")
+    print(f"model_cal_code = {code}")
+    print(f"model_cal_fail = {int(calibration['cal_fail'])}")
+    if calibration["lock_time_s"] is not None:
+        print(f"model_cal_lock_us = {calibration['lock_time_s'] * 1e6:.3f}")
+    check_calibration(calibration)
 
-    gain = gain_estimate(corner, band)
-    code = gain["code"]
-    print(f"gain_f_plus_ghz = {gain['f_plus'] / 1e9:.4f}")
-    print(f"gain_f_minus_ghz = {gain['f_minus'] / 1e9:.4f}")
-    print(f"gain_vctrl_plus_v = {gain['v_plus']:.4f}")
-    print(f"gain_vctrl_minus_v = {gain['v_minus']:.4f}")
-    print(f"gain_count_plus = {gain['count_plus']}")
-    print(f"gain_count_minus = {gain['count_minus']}")
-    print(f"gain_d = {gain['difference']}")
-    print(f"pump_code = {code}")
-    if not 1 <= code < 2 ** CODE_BITS:
-        raise SimulationFailed(f"pump code {code} is outside the DAC; the calibration would flag cal_fail")
+    # The technique on transistors, which no longer sets the lock runs
+    if shows_transistor_calibration(corner.process, wires):
+        transistor_calibration(corner, band, code)
 
-    vctrl, slope = lock_vctrl(gain, target)
-    print(f"kvco_held_ghz_per_v = {slope / 1e9:.3f}")
-    print(f"vctrl_line_v = {vctrl:.5f}")
+    # Preset from the model's curve of the lock band
+    vctrl = model.lock_vctrl(parameters, band, N_LOCK)
+    slope = model.kvco(parameters, band, vctrl)
+    print(f"model_kvco_ghz_per_v = {slope / 1e9:.3f}")
+    print(f"model_preset_vctrl_v = {vctrl:.5f}")
 
     vctrl, frequency_error, alignment = align(corner, band, vctrl, slope)
     print(f"vctrl_preset_v = {vctrl:.6f}")
 
     # Run 1, settling: the lock band's blocks characterised at this corner feed the fitted oscillator
-    parameters = characterise.parameters_at(corner, lock_band=band)
     state, history, wave, ring = settling_stage(corner, parameters, band, code, alignment, frequency_error,
                                                 args.step_ps, args.lock_ns)
     print(f"settling_preset_offset_mv = {(state['c1'] - vctrl) * 1e3:.3f}")

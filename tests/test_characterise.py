@@ -318,3 +318,50 @@ def test_width_offset_bad_input():
         characterise.width_offset([50e-12], [1e-15], 40e-6, 40e-6, 60e-12)
     with pytest.raises(ValueError, match="positive"):
         characterise.width_offset([50e-12, -50e-12], [1e-15, 1e-15], 0.0, 40e-6, 60e-12)
+
+
+# Bands for a lock
+
+def test_the_pair_lies_either_side_of_the_target():
+    # 7.5 % steps from 6.5 GHz: band 7 runs at 3.906 GHz and band 6 at 4.199 GHz
+    midrail = 6.5e9 / 1.075 ** np.arange(32)
+    assert characterise.bracketing_bands(midrail, 4.0e9) == (6, 7)
+    assert characterise.bracketing_bands(midrail, 3.0e9) == (10, 11)
+    # a band exactly on the target counts as the faster one
+    assert characterise.bracketing_bands(midrail, midrail[9]) == (9, 10)
+
+
+def test_the_pair_fails_off_the_range_or_on_a_garbled_sweep():
+    midrail = 6.5e9 / 1.075 ** np.arange(32)
+    with pytest.raises(ValueError, match="not on both sides"):
+        characterise.bracketing_bands(midrail, 7.0e9)
+    with pytest.raises(ValueError, match="not on both sides"):
+        characterise.bracketing_bands(midrail, 0.5e9)
+    with pytest.raises(ValueError, match="band 5 runs no slower than band 4"):
+        characterise.bracketing_bands(np.where(np.arange(32) == 5, midrail[3], midrail), 4.0e9)
+    with pytest.raises(ValueError, match="NaN"):
+        characterise.bracketing_bands(np.where(np.arange(32) == 20, np.nan, midrail), 4.0e9)
+    with pytest.raises(ValueError, match="fewer than two"):
+        characterise.bracketing_bands(midrail[:1], 4.0e9)
+
+
+def test_the_nearer_band_in_both_orders():
+    midrail = {6: 4.20e9, 7: 3.95e9}
+    assert characterise.nearer_band(midrail, (6, 7), 4.0e9) == 7
+    assert characterise.nearer_band(midrail, (7, 6), 4.0e9) == 7
+    midrail = {6: 4.03e9, 7: 3.80e9}
+    assert characterise.nearer_band(midrail, (6, 7), 4.0e9) == 6
+    assert characterise.nearer_band(midrail, (7, 6), 4.0e9) == 6
+    assert characterise.nearer_band({6: 4.1e9, 7: 3.9e9}, (6, 7), 4.0e9) == 6
+    with pytest.raises(ValueError, match="not a number"):
+        characterise.nearer_band({6: np.nan, 7: 3.9e9}, (6, 7), 4.0e9)
+    with pytest.raises(ValueError, match="no band"):
+        characterise.nearer_band(midrail, (), 4.0e9)
+
+
+def test_band_ranges_join_neighbours():
+    assert characterise.band_ranges([12, 0, 1, 2, 13, 31]) == "0 to 2, 12, 13 and 31"
+    assert characterise.band_ranges([0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 12, 13, 14]) == "0 to 9 and 12 to 14"
+    assert characterise.band_ranges([10, 11]) == "10 and 11"
+    assert characterise.band_ranges([7]) == "7"
+    assert characterise.band_ranges([]) == "none"

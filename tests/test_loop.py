@@ -141,3 +141,113 @@ def test_release_figures_carry_their_units():
     assert loop.release_figure("phase_error_s", 43e-12) == "release_phase_error_ps = 43"
     assert loop.release_figure("time_s", 29.5e-9) == "release_time_ns = 29.5"
     assert loop.release_figure("band", 6) == "release_band = 6"
+
+
+# Wire scale and the transistor calibration
+
+HEADER = "* tt\n.include 7nm_TT.pm\n.param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale={}\n"
+
+
+def test_wire_scale_from_the_environment_and_the_header():
+    assert loop.wire_scale({"SIGNOFF_WIRE_SCALE": "1.0"}, HEADER.format("1.0")) == 1.0
+    assert loop.wire_scale({"SIGNOFF_WIRE_SCALE": "2.0"}, HEADER.format("2.0")) == 2.0
+
+
+def test_wire_scale_missing_garbled_or_disagreeing_fails():
+    with pytest.raises(loop.SimulationFailed, match="not set"):
+        loop.wire_scale({}, HEADER.format("1.0"))
+    with pytest.raises(loop.SimulationFailed, match="not a number"):
+        loop.wire_scale({"SIGNOFF_WIRE_SCALE": "two"}, HEADER.format("2.0"))
+    with pytest.raises(loop.SimulationFailed, match="positive"):
+        loop.wire_scale({"SIGNOFF_WIRE_SCALE": "nan"}, HEADER.format("1.0"))
+    with pytest.raises(loop.SimulationFailed, match="header sets no"):
+        loop.wire_scale({"SIGNOFF_WIRE_SCALE": "1.0"}, HEADER.replace(".param wire_scale={}\n", ""))
+    with pytest.raises(loop.SimulationFailed, match="header"):
+        loop.wire_scale({"SIGNOFF_WIRE_SCALE": "1.0"}, HEADER.format("one"))
+    with pytest.raises(loop.SimulationFailed, match="wire_scale = 2"):
+        loop.wire_scale({"SIGNOFF_WIRE_SCALE": "1.0"}, HEADER.format("2.0"))
+
+
+def test_transistor_calibration_only_at_tt_with_normal_wires():
+    assert loop.shows_transistor_calibration("tt", 1.0)
+    assert not loop.shows_transistor_calibration("tt", 2.0)
+    assert not loop.shows_transistor_calibration("ss", 1.0)
+    assert not loop.shows_transistor_calibration("ff", 1.0)
+    with pytest.raises(loop.SimulationFailed, match="SIGNOFF_PROCESS"):
+        loop.shows_transistor_calibration("", 1.0)
+
+
+def result(band=10, code=30, cal_fail=False, locked=True):
+    return {"band": band, "d": 73, "code": code, "cal_fail": cal_fail, "locked": locked}
+
+
+def test_calibration_fails_on_cal_fail_no_lock_or_a_code_outside_the_dac():
+    loop.check_calibration(result())
+    with pytest.raises(loop.SimulationFailed, match="cal_fail"):
+        loop.check_calibration(result(cal_fail=True))
+    with pytest.raises(loop.SimulationFailed, match="did not lock"):
+        loop.check_calibration(result(locked=False))
+    with pytest.raises(loop.SimulationFailed, match="outside the DAC"):
+        loop.check_calibration(result(code=0))
+    with pytest.raises(loop.SimulationFailed, match="outside the DAC"):
+        loop.check_calibration(result(code=64))
+
+
+class Blocks:
+    """A stand-in of the lock characterisation that records the bands it was asked for."""
+
+    def __init__(self, measured, nearer):
+        self.near, self.asked, self.curves = nearer, [], {band: None for band in measured}
+
+    def nearer(self):
+        return self.near
+
+    def parameters(self, band):
+        self.asked.append(band)
+        self.curves.setdefault(band, None)
+        return f"parameters at band {band}"
+
+
+def calibrating(monkeypatch, bands):
+    picks = iter(bands)
+    monkeypatch.setattr(loop.controller, "run_calibration",
+                        lambda parameters, n, mode, folder: result(band=next(picks)))
+
+
+class Folder:
+    folder = loop.ROOT / "build" / "unused"
+
+
+def test_model_calibration_in_the_nearer_band_runs_once(monkeypatch):
+    calibrating(monkeypatch, [10])
+    blocks = Blocks([10], 10)
+    parameters, found = loop.model_calibration(Folder, blocks)
+    assert (parameters, found["band"], blocks.asked) == ("parameters at band 10", 10, [10])
+
+
+def test_model_calibration_in_another_band_measures_it_and_runs_again(monkeypatch, capsys):
+    # A band whose curve was only scaled, either side of the nearer band
+    calibrating(monkeypatch, [11, 11])
+    blocks = Blocks([10], 10)
+    parameters, found = loop.model_calibration(Folder, blocks)
+    assert (parameters, found["band"], blocks.asked) == ("parameters at band 11", 11, [10, 11])
+    assert "a scaled curve" in capsys.readouterr().out
+
+    calibrating(monkeypatch, [9, 9])
+    blocks = Blocks([10], 10)
+    parameters, found = loop.model_calibration(Folder, blocks)
+    assert (parameters, found["band"], blocks.asked) == ("parameters at band 9", 9, [10, 9])
+
+    # A measured curve whose LDO and delays were measured at another band
+    calibrating(monkeypatch, [10, 10])
+    blocks = Blocks([10, 11], 11)
+    parameters, found = loop.model_calibration(Folder, blocks)
+    assert (parameters, blocks.asked) == ("parameters at band 10", [11, 10])
+    assert "a measured curve" in capsys.readouterr().out
+
+
+def test_model_calibration_that_keeps_moving_fails(monkeypatch):
+    calibrating(monkeypatch, [11, 10, 11])
+    with pytest.raises(loop.SimulationFailed, match="another band"):
+        loop.model_calibration(Folder, Blocks([10], 10))
+

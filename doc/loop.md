@@ -1,22 +1,36 @@
 # Loop bench
 
 The loop bench (`noscal7/loop.py`, bench `loop`) closes the loop at one corner with every analog block as
-transistors. It plays the controller's part with fixed controller outputs, in the order the controller uses:
+transistors. The band and pump code come from the controller RTL calibrating the loop model at the same corner,
+and the bench then plays the controller's part with fixed controller outputs, in the order the controller uses:
 
-1. Band search. With `hold` high and the pump idle (override on, code 0), C1 sits at vcm and the ring runs at
-   mid-rail. Each band bit is tried MSB first and kept while the ring stays above N x 250 MHz. The two bands
-   around the target are then compared and the nearer one is taken.
-2. Two-point gain estimate. `hold` stays high, the override forces the pump continuously, first as UP and then as
-   DN, at test code 24, so R1 carries the test current into the held C1 node and vctrl moves about 60 mV each way.
-   Each frequency is turned into the count that the counter reads over 128 reference cycles on both edges of
-   f/16, and the pump code is round(24 K N / D), with D the difference of the two counts.
-3. Preset. vctrl for 4.0 GHz is read off the line through the two held points. An alignment run (20 ns, pump
-   idle, C1 and C2 at the preset) then reads the free-running frequency, and the preset is moved along the held
-   slope by the error. This repeats until the free-running frequency is within 0.3 MHz of 4.0 GHz, for at most
-   four alignment runs, and the bench fails if it is not reached. The tuning law is curved, so the line alone
-   misses by about 60 MHz.
-4. Characterisation of the lock band, the pump, the detector, the LDO and the delays at the same corner, as the
-   model bench does it (`noscal7/characterise.py`).
+1. Characterisation for the lock (`LockCharacterisation` in `noscal7/characterise.py`). The hold path, vcm from
+   a cold start and its slew, the pump tables and the leak are measured as the model bench measures them
+   (`doc/characterise.md`), and every band at vcm in one run (`bands_vcm`). Of the two bands whose mid-rail
+   frequencies lie either side of 4.0 GHz, where the band search ends, the nearer one gets its tuning curve, and
+   the LDO step, the delays and the detector are measured in that band. Every other band takes the nearest measured
+   curve scaled to its own mid-rail frequency, which the band search reads only at vcm.
+2. The model's calibration. The controller RTL runs in Icarus around the model from power-up, at N = 16 in mode
+   `cal`, as the model bench runs it for its bandwidth rows (`controller.run_calibration`). If it ends in a band
+   other than the one measured in full, that band's curve, LDO step, delays and detector are measured and the
+   calibration runs again, so the lock band never takes a scaled curve. The bench prints `model_cal_band`,
+   `model_cal_d` and `model_cal_code`, and fails with a message if the controller flags `cal_fail`, if the model
+   does not lock, or if the code lies outside the DAC.
+3. The technique on transistors, at tt with normal wires only. With `hold` high and the pump idle (override on,
+   code 0), C1 sits at vcm and the whole transistor top runs at mid-rail. Each band bit is tried MSB first and
+   kept while the ring stays above N x 250 MHz, and the nearer of the two bands around the target is taken. Then
+   the override forces the pump continuously, first as UP and then as DN, at test code 24, so R1 carries the test
+   current into the held C1 node and vctrl moves about 60 mV each way. Each frequency is turned into the count
+   that the counter reads over 128 reference cycles on both edges of f/16, and the code is round(24 K N / D),
+   with D the difference of the two counts. The bench prints `transistor_cal_band`, `transistor_cal_d` and
+   `transistor_cal_code`, with a note where they differ from the model's, and the lock runs do not use them.
+   The bench reads the wire scale from `SIGNOFF_WIRE_SCALE` and from the `.param wire_scale` line of the corner's
+   header, and fails if either is missing or garbled or if they differ.
+4. Preset. vctrl for 4.0 GHz is read off the model's curve of the lock band. An alignment run (20 ns of the whole
+   transistor top, pump idle, C1 and C2 at the preset) then reads the free-running frequency, and the preset is
+   moved along the curve's local slope by the error. This repeats until the free-running frequency is within
+   0.3 MHz of 4.0 GHz, for at most four alignment runs, and the bench fails if it is not reached. The whole top
+   runs about 2.7 MHz below the tuning deck at the same vctrl, so the second run is usually the last.
 5. Settling run. The whole transistor top took 38 to 51 CPU minutes a corner for a settled 460 ns run, over the
    30 minutes at which the specification's two-run scheme takes over, so the bench uses that scheme at every
    corner. The settling run keeps the reference buffer, detector, pump, loop filter and bias block as transistors
@@ -67,6 +81,13 @@ The lock figures come from the settled part, from the settle edge to the end (at
 
 | Figure | Meaning |
 |---|---|
+| `wire_scale` | wire scale of the run, from the environment and the header |
+| `band_vcm_NN_ghz` | band NN at vcm, from the characterisation's band sweep |
+| `model_pair_fast_band`, `model_pair_slow_band` | the two bands either side of 4.0 GHz at vcm |
+| `model_cal_band`, `model_cal_d`, `model_cal_code`, `model_cal_fail`, `model_cal_lock_us` | the model's calibration by the controller RTL at N = 16, which sets the lock runs |
+| `transistor_cal_band`, `transistor_cal_d`, `transistor_cal_code` | band search and two-point estimate on the whole transistor top (tt, normal wires only) |
+| `band_trial_NN_ghz`, `gain_*`, `kvco_held_ghz_per_v`, `vctrl_line_v` | their band trials, held points and the line through them |
+| `model_preset_vctrl_v`, `model_kvco_ghz_per_v` | vctrl for 4.0 GHz on the model's curve of the lock band, and its slope there |
 | `alignN_error_mhz` | free-running frequency minus 4.0 GHz in alignment run N |
 | `release_band`, `release_code`, `release_n` | controls at the release |
 | `release_vctrl_v`, `release_c1_v` | both filter nodes at the release |
