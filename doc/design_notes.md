@@ -144,6 +144,35 @@ linearised sigma. The loop and model benches take half their earlier time, most 
 of the oscillator decks (the loop bench read 845 s at tt with the default tolerances in the run of 5fffb84), and the
 duty-mismatch bench lost its retries.
 
+**The loop bench spent a third of its time on a calibration the model could do.** Every corner ran the band search
+and the two-point estimate on the whole transistor top, five 12 ns trials and two 24 ns runs that took 284 s at tt
+on the loaded machine, and then three alignment runs, because the line through the two held points missed 4.0 GHz
+by about 60 MHz. The bench now characterises the blocks lightly at the corner and takes its band and code from the
+controller RTL calibrating the model (`doc/loop.md`). The light characterisation measures every band at vcm and
+one tuning curve, that of the nearer band of the pair around 4.0 GHz, because the other's curve goes unused unless
+the calibration ends there. It took 115 to 159 s, of which the band sweep over all 32 bands took 65 to 100 s. The
+preset read off the model's curve misses by 2.4 to 4.4 MHz, so two alignment runs now reach the 0.3 MHz. At tt
+with normal wires the transistor search and estimate still run, to show the technique on transistors, so that
+variant pays for both and takes longer than before.
+
+| Variant | Before, CI run of e3df42f (s) | Before, same machine (s) | After (s) |
+|---|---|---|---|
+| tt | 679 | 777 | 813 |
+| tt, doubled wires | 645 | 936 | 540 |
+| ss | 625 | not run | 468 |
+| ff | 982 | not run | 632 |
+
+The "same machine" column is the bench of 4ac8a49 run beside the new one, and "after" is commit 8e94da7 (`signoff
+sim signoff/noscal7.toml loop --corner C`). Both ran on the shared machine under a load that moved the CPU time
+of the same deck by up to 30% between runs (the five band trials read 160 s before and 193 s after).
+
+The settling run could not take a longer step at every corner. At 5 ps it ran clean at tt and ss with a fifth
+fewer time points, and moved lock_error_ps, spur_dbc and agreement_pct by 0.007 ps, 0.15 dB and 0.02 points at tt
+and by 0.008 ps, 0.03 dB and 0.19 points at ss, less than the ss figures moved between the CI run and this one
+(0.013 ps, 0.5 dB and 0.37 points). At ff it stopped 6.5 ns
+after the release with "time step too small" at vdd, and at 4 ps 2.5 ns after it, and at 6 ps the tt run stopped
+75 ns after the release. So the settling run keeps the corner's step, 4 ps and 3 ps at ff.
+
 ## Open against the plan
 
 **Kvco at the lock point is 4.12 to 13.27 GHz/V** on the built regulator, against the plan's 6 to 12. The first

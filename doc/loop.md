@@ -30,7 +30,7 @@ and the bench then plays the controller's part with fixed controller outputs, in
    transistor top, pump idle, C1 and C2 at the preset) then reads the free-running frequency, and the preset is
    moved along the curve's local slope by the error. This repeats until the free-running frequency is within
    0.3 MHz of 4.0 GHz, for at most four alignment runs, and the bench fails if it is not reached. The whole top
-   runs about 2.7 MHz below the tuning deck at the same vctrl, so the second run is usually the last.
+   runs 2.4 to 4.4 MHz off the model's curve at the same vctrl, so the second run has been the last.
 5. Settling run. The whole transistor top took 38 to 51 CPU minutes a corner for a settled 460 ns run, over the
    30 minutes at which the specification's two-run scheme takes over, so the bench uses that scheme at every
    corner. The settling run keeps the reference buffer, detector, pump, loop filter and bias block as transistors
@@ -115,29 +115,43 @@ frequency error and phase error.
 
 ## Results
 
-Schematic runs of `signoff sim signoff/noscal7.toml loop --corner C` on the present tree, with the two-run scheme
-and 460 ns of settling run after the release. The initial error is the intended 50 ps less the difference of the
-reference buffer's delay from the 25 ps that the bench allows for, so it moves with the corner.
+Schematic runs of `signoff sim signoff/noscal7.toml loop --corner C -j 2` at commit 8e94da7 (`--at
+wire_scale=1.0` at ss and ff, which leaves out the doubled-wire variant that CI runs at tt only), with the two-run
+scheme and 460 ns of settling run after the release. The band and code come from the model's calibration, and the
+lock, spur and agreement figures from the settling run, whose ring and divider are the fitted block. The initial
+error is the intended 50 ps less the difference of the reference buffer's delay from the 25 ps that the bench
+allows for, so it moves with the corner and the wires. CPU times come from a shared machine under a varying load.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| band, code | 9, 26 | 6, 34 | 13, 25 |
-| alignment errors (MHz) | 60.347, -0.240 | 21.624, -0.274 | 95.022, 3.684, 0.022 |
-| override lift of vctrl (mV) | -0.002 | 0.186 | -0.006 |
-| initial error, settling run (ps) | 43.91 | 32.31 | 52.28 |
-| settle_ns | 316.5 | 212.5 | 296.5 |
-| window means (ps) | -3.535, -3.449 | -5.023, -5.070 | -2.170, -2.230 |
-| lock_error_ps | 0.040 | 0.031 | 0.011 |
-| spur_dbc | -87.22 | -84.41 | -86.34 |
-| agreement_pct | 4.12 | 13.18 | 7.58 |
-| ten transistor cycles: count, correction | 16, right | 16, right | 16, right |
-| ten_cycle_difference_ps | 0.80 | 2.04 | 2.05 |
-| power_mw, ten transistor cycles | 2.357 | 1.875 | 3.287 |
-| CPU time of the bench (s) | 1045 | 1087 | 1418 (3 ps steps) |
+| Figure | tt | tt, doubled wires | ss | ff |
+|---|---|---|---|---|
+| pair of bands around 4.0 GHz at vcm | 10, 11 | 10, 11 | 7, 8 | 13, 14 |
+| model's calibration: band, D, code | 10, 73, 30 | 10, 73, 30 | 7, 59, 37 | 14, 74, 29 |
+| transistor search and estimate: band, D, code | 10, 71, 30 | not run | not run | not run |
+| alignment errors (MHz) | -2.680, -0.037 | -2.894, -0.037 | 2.381, 0.030 | -4.377, -0.070 |
+| override lift of vctrl (mV) | -0.002 | -0.001 | 0.201 | -0.005 |
+| initial error, settling run (ps) | 43.41 | 21.30 | 31.90 | 52.66 |
+| settle_ns | 288.5 | 148.5 | 220.5 | 288.5 |
+| window means (ps) | 7.586, 7.652 | 12.714, 12.729 | 8.648, 8.557 | 6.409, 6.365 |
+| lock_error_ps | 0.034 | 0.007 | 0.061 | 0.008 |
+| spur_dbc | -87.40 | -83.97 | -84.10 | -87.05 |
+| agreement_pct | 2.83 | 3.48 | 15.17 | 7.74 |
+| ten transistor cycles: count, correction | 16, right | 16, right | 16, right | 16, right |
+| ten_cycle_difference_ps | 0.52 | 0.69 | 2.45 | 0.60 |
+| power_mw, ten transistor cycles | 2.943 | 2.983 | 2.447 | 3.956 |
+| characterisation for the lock, CPU (s) | 115 | 116 | 119 | 159 |
+| CPU time of the bench (s) | 813 | 540 | 468 | 632 (3 ps steps) |
 
-The static phase error of -2.2 to -5.1 ps comes from the pump's extra UP charge and the divider's slow edge, and
-the model holds it through `up_width_offset` (see the design notes). Before the two-run scheme, the whole
-transistor top settled at 368.5 ns at tt (0.253 ps, -82.0 dBc) and at 248.5 ns at ss (0.147 ps, -83.2 dBc), with
+The CI run of e3df42f, in which the transistor band search and estimate set the lock runs at every corner, read
+0.034, 0.074 and 0.008 ps, -87.4, -83.6 and -87.0 dBc and 2.8, 14.8 and 7.7% at tt, ss and ff, 2.94 mW at tt, and
+0.009 ps at tt with doubled wires. At tt the model and the transistors pick the same band and code, so the lock
+runs start from the same preset within 2 uV, and every figure repeats except the spur, which moves by 0.05 dB
+from the old bench's run on the same machine. The model counts D = 73 and the
+transistor top D = 71, which round to the same code. The whole top runs 2.4 to 4.4 MHz off the model's curve at
+the same vctrl, which the second alignment run takes out.
+
+The static phase error, the mean of the last window, is +6.4 to +8.6 ps with normal wires and +12.7 ps with
+doubled wires. It was negative before the regulator's repair (see the design notes). Before the two-run scheme,
+the whole transistor top settled at 368.5 ns at tt (0.253 ps, -82.0 dBc) and at 248.5 ns at ss (0.147 ps, -83.2 dBc), with
 static errors of -5.6 and -7.7 ps, and its bench took 3044 s at tt.
 
 With the earlier regulator (gain 1.25 from vctrl), the whole transistor top gave these runs 360 ns after the
