@@ -49,7 +49,9 @@ Vck_en ck_en_drive 0 pwl(0 0 0.5n 0 0.52n {vdd})
 Rck_en ck_en_drive ck_en 1k
 Cw_ck_en ck_en 0 {0.2f*30*wire_scale} $ 30 um from the controller
 
-.tran 1p 7n
+* A 2 ps step reads the duty cycle 0.01 to 0.02 points above a 1 ps step (most at ff, 5.3 GHz) in half the run
+* time. Ten cycles after 3 ns end by 6.5 ns down to 3.1 GHz, and the slowest variant runs at 3.4 GHz.
+.tran 2p 6.5n
 
 .control
 set wr_singlescale

@@ -87,7 +87,9 @@ set filetype=ascii
 * extremes, so they are made negligible for the transient and restored for the loop gain.
 alter lbreak 1e-12
 alter cinject 1e-18
-tran 2p 30n
+* A 3.5 ps step keeps 50 steps a cycle up to 5.7 GHz (band 8 reads at most 5.6 GHz, ff at -40 C). The dropout
+* falls between 22.2 and 23.5 ns at every corner, so the run stops at 26 ns, partway down the supply ramp.
+tran 3.5p 26n
 alter lbreak 1
 alter cinject 1
 meas tran t_low_start when v(n1)=v(n2) cross=1 td=2.5n

@@ -140,7 +140,7 @@ def test_duty_deck_draws_on_every_transistor(tmp_path):
     devices = device_lines(deck)
     assert len(devices) == expected
     assert all(line.count("delvtrand=") == 1 for line in devices)
-    assert re.findall(r"(?m)^\.tran.*$", deck) == [".tran 1p 4.7n"]
+    assert re.findall(r"(?m)^\.tran.*$", deck) == [".tran 2p 4.7n"]
     assert "wrdata buffer.txt" in deck
     assert ".nodeset" not in deck and ".ic" not in deck
 
