@@ -30,6 +30,9 @@ WORKERS = 2
 # moves the ring to between 3.2 and 4.1 GHz at the fixed vctrl, and the run is long enough for four cycles at 3 GHz.
 DUTY_DECK = "benches/buffer.sp"
 DUTY_STOP_NS = 4.7
+# The deck's 2 ps step moved single samples at ff, whose rings run up to 5.3 GHz, by up to 0.04 points of duty
+# against 1 ps, so ff keeps at least as many steps a cycle as tt does at 2 ps.
+DUTY_STEP_BY_PROCESS = {"ff": "1.5p"}
 DUTY_SETTLE_S = 3e-9
 DUTY_CYCLES = 4
 DUTY_DRIFT_PCT = 0.1
@@ -368,15 +371,23 @@ def library_for(corner, deck_lines):
     return merge(corner.library, extra)
 
 
-def duty_deck(corner, seed, blocks=None):
-    """The buffer testbench for one sample, run to DUTY_STOP_NS. Every transistor draws unless blocks are named."""
+def duty_step(process):
+    """The time step of the duty deck at a process, None for the buffer deck's own."""
+    if not process:
+        raise MismatchFailed("SIGNOFF_PROCESS is not set, so the duty deck's time step is not known")
+    return DUTY_STEP_BY_PROCESS.get(process)
+
+
+def duty_deck(corner, seed, blocks=None, step=None):
+    """The buffer testbench for one sample, run to DUTY_STOP_NS at the deck's step or the one given. Every
+    transistor draws unless blocks are named."""
     lines = logical_lines((ROOT / DUTY_DECK).read_text())
     subcircuits = library_for(corner, lines)
     body = [line for line in lines[1:] if not INCLUDE.match(line)]
     stops = [index for index, line in enumerate(body) if re.match(r"^\s*\.tran\s", line, re.I)]
     if len(stops) != 1 or not any("wrdata buffer.txt" in line for line in body):
         raise MismatchFailed(f"{DUTY_DECK} must hold one .tran and write buffer.txt")
-    step = body[stops[0]].split()[1]
+    step = step or body[stops[0]].split()[1]
     body[stops[0]] = f".tran {step} {DUTY_STOP_NS}n"
     everything = blocks is None
     text, body, offsets = sample_netlist(subcircuits, body, subcircuits if everything else blocks, everything, seed)
@@ -384,9 +395,9 @@ def duty_deck(corner, seed, blocks=None):
     return "\n".join([title, f".include {corner.header}", "", text, "", *body, ""]), offsets
 
 
-def duty_sample(corner, seed, blocks=None):
+def duty_sample(corner, seed, blocks=None, step=None):
     folder = corner.folder / f"duty_seed_{seed:02d}"
-    deck, offsets = duty_deck(corner, seed, blocks)
+    deck, offsets = duty_deck(corner, seed, blocks, step)
     simulate(folder, "buffer", deck)
     path = folder / "buffer.txt"
     if not path.is_file():
@@ -557,9 +568,10 @@ def drawn_sigma(results):
 
 
 def duty_bench(corner, workers, blocks=None):
+    step = duty_step(os.environ.get("SIGNOFF_PROCESS", ""))
     check_delvtrand(corner)
     seeds = range(FIRST_SEED, FIRST_SEED + SAMPLES)
-    results, failures = in_parallel(lambda seed: duty_sample(corner, seed, blocks), seeds, workers)
+    results, failures = in_parallel(lambda seed: duty_sample(corner, seed, blocks, step), seeds, workers)
     duties = {seed: result["duty"] for seed, result in results.items()}
     for seed in sorted(duties):
         print(f"duty_pct_seed_{seed:02d} = {duties[seed]:.5g}")

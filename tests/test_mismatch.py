@@ -145,6 +145,23 @@ def test_duty_deck_draws_on_every_transistor(tmp_path):
     assert ".nodeset" not in deck and ".ic" not in deck
 
 
+def test_duty_deck_step_by_process(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
+    assert mismatch.duty_step("ff") == "1.5p"
+    assert mismatch.duty_step("tt") is None and mismatch.duty_step("ss") is None
+    deck, _ = mismatch.duty_deck(corner, 7, step=mismatch.duty_step("ff"))
+    assert re.findall(r"(?m)^\.tran.*$", deck) == [".tran 1.5p 4.7n"]
+    with pytest.raises(mismatch.MismatchFailed, match="SIGNOFF_PROCESS"):
+        mismatch.duty_step("")
+
+
+def test_duty_bench_needs_the_process(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    monkeypatch.setattr(mismatch, "check_delvtrand", lambda corner: pytest.fail("ran without a process"))
+    with pytest.raises(mismatch.MismatchFailed, match="SIGNOFF_PROCESS"):
+        mismatch.duty_bench(SimpleNamespace(), 2)
+
+
 def test_offset_deck_draws_on_bias_switch_and_regulator_only(tmp_path):
     corner = project_corner(tmp_path, ["bias", "loopfilter", "ldo", "ring"])
     deck, offsets = mismatch.offset_deck(corner, 4)
@@ -199,12 +216,13 @@ def test_settled_drift_sign_and_limit():
 def test_failing_sample_fails_the_duty_bench(monkeypatch):
     calls = []
 
-    def sample(corner, seed, blocks=None):
+    def sample(corner, seed, blocks=None, step=None):
         calls.append(seed)
         if seed == 5:
             raise mismatch.MismatchFailed("buffer: ngspice exit 1, ['could not be simulated']")
         return {"duty": 50.0 + 0.01 * seed, "frequency": 4e9, "drift": 0.0, "devices": 1000, "squares": 0.1}
 
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setattr(mismatch, "check_delvtrand", lambda corner: None)
     monkeypatch.setattr(mismatch, "duty_sample", sample)
     with pytest.raises(mismatch.MismatchFailed, match="seed 5: buffer"):
