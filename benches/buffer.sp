@@ -49,8 +49,8 @@ Vck_en ck_en_drive 0 pwl(0 0 0.5n 0 0.52n {vdd})
 Rck_en ck_en_drive ck_en 1k
 Cw_ck_en ck_en 0 {0.2f*30*wire_scale} $ 30 um from the controller
 
-* A 2 ps step reads the duty cycle 0.01 to 0.02 points above a 1 ps step (most at ff, 5.3 GHz) in half the run
-* time. Ten cycles after 3 ns end by 6.5 ns down to 3.1 GHz, and the slowest variant runs at 3.4 GHz.
+* A 2 ps step reads the duty cycle at most 0.016 points above a 1 ps step in every variant, in about half the
+* time. Ten cycles after 3 ns end by 6.5 ns down to 3.1 GHz, and the slowest variant runs at 3.47 GHz.
 .tran 2p 6.5n
 
 .control

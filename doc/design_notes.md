@@ -144,6 +144,57 @@ linearised sigma. The loop and model benches take half their earlier time, most 
 of the oscillator decks (the loop bench read 845 s at tt with the default tolerances in the run of 5fffb84), and the
 duty-mismatch bench lost its retries.
 
+**The ldo bench spent most of a run in its transient.** A hand run of the tt deck with `rusage` took 84 s, 69 s of
+them in the 30 ns transient at 2 ps with the ring running and most of the rest in the operating points of the AC
+and noise runs. The transient now steps at 3.5 ps, which keeps 50 steps a cycle up to 5.7 GHz (band 8 reads at
+most 5.6 GHz, at ff and -40 C), and stops at 26 ns, because the dropout falls between 22.2 and 23.5 ns in every
+variant. In the seven variants run both ways the phase margin moved by at most 0.008 deg, the noise by at most
+0.007%, f_mid by 0.07%, Kvco by 0.27% and the dropout by 0.06 mV. Every ldo row now names its temperatures, so ss
+no longer runs the same variant twice (folders `ss` and `ss_temp_125`), and the phase margin is judged at -40, 25
+and 125 C at every corner. The lowest of the six new points is 75.9 deg at tt and -40 C. A whole run now takes 10
+variants of the bench instead of 7.
+
+**The buffer deck steps at 2 ps and stops at 6.5 ns.** In all 15 variants its duty cycle read 0.002 to 0.016
+points higher than at 1 ps, the most at ff and -40 C with doubled wires (50.811% against 50.796%). Ten cycles after
+3 ns end by 6.5 ns for rings down to 3.1 GHz, and the slowest variant runs at 3.47 GHz (3.42 GHz at the
+crossings).
+
+**The duty-mismatch bench takes the buffer deck's step at tt and ss and 1.5 ps at ff.** Its 3 ns of settling stays,
+because single cycles still move by up to 0.05 points between 3 and 4.4 ns at tt (seed 11). Against 1 ps, the 2 ps
+step moved single samples by at most 0.020 points of duty at tt and 0.007 at ss, but by up to 0.041 points at ff
+(seed 20), where the rings run at up to 5.3 GHz. At 1.5 ps no ff sample moved by more than 0.013 points. Source
+stepping found the operating point in a quarter of the Newton iterations of gmin stepping, but met a NaN from the
+device model at ff (seed 3), so gmin stepping stays.
+
+| Corner | Duty cycle, 30 samples, before | After | Worst seed |
+|---|---|---|---|
+| tt, 25 C | 49.237 to 51.887% | 49.242 to 51.898% | 8 |
+| ss, 125 C | 48.750 to 51.718% | 48.757 to 51.723% | 20 |
+| ff, -40 C | 49.615 to 52.215% | 49.619 to 52.223% | 8 |
+
+The CPU times below are from `signoff sim signoff/noscal7.toml BENCH --corner C -j 2` (the ldo and buffer runs
+before the change at tt with `-j 1`) on the schematic, before at 4e45b94 and after at 7022719 (178c554 for
+buffer_mismatch at ff). The ldo run before the change at ff already had the new temperatures of the rows, with the
+old deck. The deck benches were timed with `/usr/bin/time` and the mismatch bench prints its own `cpu_minutes`.
+Other work shared the machine (load average 7 to 10 on eight cores), so the last column runs one old and one new
+deck by hand at the same time.
+
+| Bench | Corner | Before | After | Same time, before and after |
+|---|---|---|---|---|
+| ldo, a variant | tt | 57 s | 23 s | 60.5 and 26.3 s (25 C) |
+| ldo, a variant | ss | 66 s | 27 s | 64.2 and 34.6 s (125 C) |
+| ldo, a variant | ff | 62 s | 26 s | 48.5 and 27.6 s (-40 C) |
+| buffer, 5 variants | tt | 236 s | 74 s | 40.1 and 25.8 s (25 C) |
+| buffer, 5 variants | ss | 216 s | 100 s | |
+| buffer, 5 variants | ff | 230 s | 137 s | 37.1 and 18.9 s (-40 C) |
+| buffer_mismatch | tt | 13.95 min | 8.45 min | 27.4 and 15.0 s (seed 8) |
+| buffer_mismatch | ss | 12.81 min | 6.53 min | 24.6 and 17.2 s (seed 20) |
+| buffer_mismatch | ff | 15.25 min | 8.80 min | 28.8 and 20.5 s (seed 8) |
+
+The ldo bench's share of a whole run goes from 7 variants and about 430 s to 10 variants and 250 to 320 s (the
+second figure from the same-time ratios), the buffer bench's from about 11 to about 5 minutes, and the
+duty-mismatch bench's from 42 to 24 minutes.
+
 ## Open against the plan
 
 **Kvco at the lock point is 4.12 to 13.27 GHz/V** on the built regulator, against the plan's 6 to 12. The first
