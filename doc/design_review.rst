@@ -33,8 +33,9 @@ First round
        14 MHz, so calibration would put both bandwidth rows above 12.5 MHz.
      - serious
      - Design point moved to 10 MHz: R1 = 1.5 kOhm, C1 = 62 pF, C2 = 3.2 pF, code 27 at 1.65 uA (45 uA).
-     - Built: the loop bench at tt runs the two-point estimate on transistors, computes the code with the gain
-       target set for this design point, and locks the transistor loop with it (row ``lock_typical``). The model
+     - Built: the loop bench at tt runs the two-point estimate on transistors and computes the code with the gain
+       target set for this design point. The transistor loop locks with the code of the controller calibrating the
+       model at the same corner, which is the same code at tt (row ``lock_typical``). The model
        bench reads the calibrated bandwidth at every corner (rows ``bandwidth_n12`` and ``bandwidth_n16``), and
        ``tests/test_model.py`` checks the bandwidth fit on a second-order response with peaking whose -3 dB point
        is known.

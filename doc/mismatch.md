@@ -17,8 +17,8 @@ of every kind it uses (nmos and pmos in slvt, lvt and rvt): at 1 uA, +10 mV of `
 Bench `buffer_mismatch` runs the buffer testbench (`benches/buffer.sp`) for every sample: the same bias block,
 regulator, ring at band 10, buffer, divider at N = 16 and loads, vctrl at vdd/2, and no trim. Every one of its 312
 transistors draws. The duty cycle of `ck_out` is read against `v(half)` by the same code as the buffer bench, over
-four whole cycles after 3 ns of settling. The deck stops at 4.7 ns instead of 7 ns, which leaves room for four
-cycles down to 3 GHz. The slicer's bias settles with a time constant of about 1 ns, and in 29 samples at tt single
+four whole cycles after 3 ns of settling. The deck stops at 4.7 ns instead of the buffer bench's 6.5 ns, which leaves room for four
+cycles down to 3 GHz, and steps at most 2 ps as the buffer bench does (1.5 ps at ff, where 2 ps moved one sample's duty by 0.04 points). The slicer's bias settles with a time constant of about 1 ns, and in 29 samples at tt single
 cycles moved by at most 0.08% after 3 ns. The bench also fails a sample whose duty cycle moves by more than 0.1%
 from the first two cycles read to the last two.
 
