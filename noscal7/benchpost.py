@@ -15,29 +15,59 @@ PUSHING_TARGET_GHZ = 3.5
 OFFSET_SIGMA3_V = 0.075
 KVCO_OFFSET_V = 0.075
 SEARCH_STEP_GHZ = 0.0625
+LEVELS_V = (-0.1, -0.075, 0.0, 0.075, 0.1)
+RANGE_V = (-0.1, 0.0, 0.1)
+BITS = ("v(band4)", "v(band3)", "v(band2)", "v(band1)", "v(band0)")
 
 
-def read_levels(path):
-    """Rows 'band value start stop' after a header line, grouped by band in file order."""
+def read_rows(path, columns):
+    """Numeric rows under a header line as wide as columns and starting with its first name, with line numbers."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except OSError as error:
         raise ValueError(f"{path}: {error.strerror}") from None
     rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not rows or rows[0][1][0] != "band":
-        raise ValueError(f"{path}: no header line")
-    levels = {}
+    if not rows or rows[0][1][0] != columns[0] or len(rows[0][1]) != len(columns):
+        raise ValueError(f"{path}: no header line of {' '.join(columns)}")
+    result = []
     for number, fields in rows[1:]:
-        if len(fields) != 4:
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected 4")
+        if len(fields) != len(columns):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(columns)}")
         try:
-            band, value, start, stop = (float(field) for field in fields)
+            result.append((number, [float(field) for field in fields]))
         except ValueError:
             raise ValueError(f"{path}:{number}: non-numeric field") from None
+    return result
+
+
+def read_levels(path):
+    """Rows 'band value start stop' after a header line, grouped by band in file order."""
+    levels = {}
+    for number, (band, value, start, stop) in read_rows(path, ("band", "value", "start", "stop")):
         if band != int(band) or not start < stop:
             raise ValueError(f"{path}:{number}: bad band or window")
         levels.setdefault(int(band), []).append((value, start, stop))
     return levels
+
+
+def read_windows(path):
+    """Rows 'run band offset start stop' of the band sweeps, grouped by run in file order.
+
+    Each offset is returned as its index in LEVELS_V, and a band or level may appear only once.
+    """
+    runs, seen = {}, set()
+    for number, (run, band, offset, start, stop) in read_rows(path, ("run", "band", "offset", "start", "stop")):
+        if run != int(run) or band != int(band) or not 0 <= band < BANDS or not start < stop:
+            raise ValueError(f"{path}:{number}: bad run, band or window")
+        matches = np.nonzero(np.isclose(LEVELS_V, offset, rtol=0, atol=1e-6))[0]
+        if matches.size != 1:
+            raise ValueError(f"{path}:{number}: offset {offset:g} V is none of {LEVELS_V}")
+        level = int(matches[0])
+        if (int(band), level) in seen:
+            raise ValueError(f"{path}:{number}: band {int(band)} at {offset:+g} V appears twice")
+        seen.add((int(band), level))
+        runs.setdefault(int(run), []).append((int(band), level, start, stop))
+    return runs
 
 
 def level_frequencies(wave, levels, reference, name):
@@ -64,6 +94,19 @@ def level_frequencies(wave, levels, reference, name):
     return result
 
 
+def band_code(wave, start, stop, high, name):
+    """Band code read from the five bit columns, each steady at 0 or at the high level inside the window."""
+    inside = (wave["time"] >= start) & (wave["time"] <= stop)
+    code = 0
+    for column in BITS:
+        held = wave[column][inside]
+        level = held.mean()
+        if np.ptp(held) > 1e-3 or min(abs(level), abs(level - high)) > 1e-2 * high:
+            raise ValueError(f"{name}: {column} is not steady at 0 or {high:.4g} V in [{start:.6g}, {stop:.6g}] s")
+        code = 2 * code + int(level > high / 2)
+    return code
+
+
 def window_mean(wave, name, start, stop):
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
     if not inside.any():
@@ -71,40 +114,61 @@ def window_mean(wave, name, start, stop):
     return float(wave[name][inside].mean())
 
 
+def sweep_table(folder):
+    """Frequency in GHz of every band and level that the sweeps ran, NaN where they ran none."""
+    table = np.full((BANDS, len(LEVELS_V)), np.nan)
+    half = None
+    for run, windows in read_windows(folder / "levels.txt").items():
+        name = f"sweep{run:02d}"
+        try:
+            wave = measure.read_wrdata(folder / f"{name}.txt")
+        except OSError as error:
+            raise ValueError(f"{name}.txt: {error.strerror}") from None
+        missing = [column for column in ("v(n1)", "v(n2)", "v(vctrl)", *BITS) if column not in wave]
+        if missing:
+            raise ValueError(f"{name}: no column {', '.join(missing)}")
+
+        # Every run holds vctrl at vdd/2 plus its offset, and the bits at the band of the window
+        for band, level, start, stop in windows:
+            (frequency,) = level_frequencies(wave, [(LEVELS_V[level], start, stop)], "v(vctrl)", f"{name}, band {band}")
+            held = window_mean(wave, "v(vctrl)", start, stop) - LEVELS_V[level]
+            half = held if half is None else half
+            if abs(held - half) > 2e-4:
+                raise ValueError(f"{name}, band {band}: vctrl less its offset reads {held:.5g} V against {half:.5g} V in the first window")
+            code = band_code(wave, start, stop, 2 * half, f"{name}, band {band}")
+            if code != band:
+                raise ValueError(f"{name}: the window of band {band} holds band {code}")
+            table[band, level] = frequency
+    return table
+
+
+def needed(table, band, levels, why):
+    for level in levels:
+        if np.isnan(table[band, level]):
+            raise ValueError(f"band {band} ({why}) has no level at {LEVELS_V[level]:+g} V")
+    return table[band, levels]
+
+
 def ring(folder):
-    levels = read_levels(folder / "levels.txt")
-    if sorted(levels) != list(range(BANDS)):
-        raise ValueError(f"{folder / 'levels.txt'}: bands {sorted(levels)}, expected 0 to {BANDS - 1}")
-    offsets = np.array([value for value, _, _ in levels[0]])
-    for band, rows in levels.items():
-        if not np.array_equal([value for value, _, _ in rows], offsets):
-            raise ValueError(f"{folder / 'levels.txt'}: band {band} has other levels than band 0")
-    if np.any(np.diff(offsets) <= 0) or 0.0 not in offsets:
-        raise ValueError(f"{folder / 'levels.txt'}: levels {offsets} must rise through 0")
-    for needed in (-0.1, 0.1, -OFFSET_SIGMA3_V, OFFSET_SIGMA3_V, KVCO_OFFSET_V):
-        if not np.any(np.isclose(offsets, needed)):
-            raise ValueError(f"{folder / 'levels.txt'}: no level at {needed:+g} V")
+    table = sweep_table(folder)
 
     def column(offset):
-        return int(np.argmin(np.abs(offsets - offset)))
+        return LEVELS_V.index(offset)
 
-    # Tuning table
-    table = np.array(
-        [
-            level_frequencies(measure.read_wrdata(folder / f"band{band:02d}.txt"), levels[band], "v(vctrl)", f"band {band}")
-            for band in range(BANDS)
-        ]
-    )
-    for level, offset in enumerate(offsets):
+    # Every band on the range levels
+    for band in range(BANDS):
+        needed(table, band, [column(offset) for offset in RANGE_V], "range")
+    for level, offset in enumerate(LEVELS_V):
         print(f"vctrl_offset_v{level} = {offset:g}")
     for band in range(BANDS):
-        print(f"band_{band:02d}_ghz = {table[band, column(0)]:.6g}")
-        for level in range(offsets.size):
-            print(f"f_b{band:02d}_v{level}_ghz = {table[band, level]:.6g}")
+        print(f"band_{band:02d}_ghz = {table[band, column(0.0)]:.6g}")
+        for level in range(len(LEVELS_V)):
+            if not np.isnan(table[band, level]):
+                print(f"f_b{band:02d}_v{level}_ghz = {table[band, level]:.6g}")
 
     # Range, overlap and band steps
     bottom, top = table[:, column(-0.1)], table[:, column(0.1)]
-    midrail = table[:, column(0)]
+    midrail = table[:, column(0.0)]
     overlap = top[1:] - bottom[:-1]
     step = midrail[:-1] - midrail[1:]
     figures = {
@@ -115,19 +179,17 @@ def ring(folder):
         "band_step_max_pct": 100 * (step / midrail[1:]).max(),
         "midrail_low_ghz": midrail[-1],
         "midrail_high_ghz": midrail[0],
-        "midrail_low_offset_ghz": table[-1, column(OFFSET_SIGMA3_V)],
-        "midrail_high_offset_ghz": table[0, column(-OFFSET_SIGMA3_V)],
+        "midrail_low_offset_ghz": needed(table, BANDS - 1, [column(OFFSET_SIGMA3_V)], "offset cover")[0],
+        "midrail_high_offset_ghz": needed(table, 0, [column(-OFFSET_SIGMA3_V)], "offset cover")[0],
     }
 
-    # Gain above mid-rail, and at the lock point of the band the search picks
-    kvco = (table[:, column(KVCO_OFFSET_V)] - midrail) / KVCO_OFFSET_V
-    figures["kvco_min"] = kvco.min()
-    figures["kvco_max"] = kvco.max()
+    # Slope at the lock point of the band the search picks, on all five levels
     slopes = []
     for target in TARGETS_GHZ:
         band = measure.nearest_band(midrail, target)
+        frequencies = needed(table, band, list(range(len(LEVELS_V))), f"nearest {target} GHz at mid-rail")
         try:
-            offset, slope = measure.lock_slope(offsets, table[band], target)
+            offset, slope = measure.lock_slope(LEVELS_V, frequencies, target)
         except ValueError as error:
             raise ValueError(f"band {band} at {target} GHz: {error}") from None
         tag = f"{target:.1f}".replace(".", "p")
@@ -137,6 +199,12 @@ def ring(folder):
         slopes.append(slope)
     figures["kvco_lock_min"] = min(slopes)
     figures["kvco_lock_max"] = max(slopes)
+
+    # Only the lock bands and band 31 run at vcm + 75 mV, so the secant gain above mid-rail covers those bands
+    above = table[:, column(KVCO_OFFSET_V)]
+    kvco = ((above - midrail) / KVCO_OFFSET_V)[~np.isnan(above)]
+    figures["kvco_min"] = kvco.min()
+    figures["kvco_max"] = kvco.max()
 
     # Supply pushing at the band nearest 3.5 GHz, windows from the stepped run
     pushing = read_levels(folder / "pushing_levels.txt")

@@ -11,13 +11,17 @@ STALL = CASES / "ring_stall.txt"
 STALL_LEVELS = CASES / "ring_stall_levels.txt"
 
 
-def ring_record(frequencies, step=2e-12, settle=0.4e-9, window=0.6e-9, swing=0.2, base=0.35, offsets=None):
-    """Synthetic ring nodes n1 and n2 and vctrl, one level a frequency (None stops the ring)."""
+def ring_record(frequencies, step=2e-12, settle=0.4e-9, window=0.6e-9, swing=0.2, base=0.35, offsets=None, bands=None):
+    """Synthetic ring nodes n1 and n2 and vctrl, one level a frequency (None stops the ring).
+
+    With bands, one code a level, the five band bits follow at 0 or 2 base, the supply of the deck.
+    """
     offsets = np.linspace(-0.1, 0.1, len(frequencies)) if offsets is None else offsets
+    codes = [0] * len(frequencies) if bands is None else bands
     levels = []
-    time, phase, amplitude, vctrl = [], [], [], []
+    time, phase, amplitude, vctrl, code = [], [], [], [], []
     now, angle = 0.0, 0.3
-    for offset, frequency in zip(offsets, frequencies):
+    for offset, frequency, band in zip(offsets, frequencies, codes):
         stop = now + settle + window
         for t in np.arange(now, stop - step / 2, step):
             if frequency is not None:
@@ -26,15 +30,19 @@ def ring_record(frequencies, step=2e-12, settle=0.4e-9, window=0.6e-9, swing=0.2
             phase.append(angle)
             amplitude.append(0.0 if frequency is None else swing)
             vctrl.append(base + offset)
+            code.append(band)
         levels.append((offset, now + settle, stop - step))
         now = stop
-    time, phase, amplitude = np.array(time), np.array(phase), np.array(amplitude)
+    time, phase, amplitude, code = np.array(time), np.array(phase), np.array(amplitude), np.array(code)
     wave = {
         "time": time,
         "v(n1)": 0.3 + amplitude * np.sin(phase),
         "v(n2)": 0.3 + amplitude * np.sin(phase - 2 * np.pi / 3),
         "v(vctrl)": np.array(vctrl),
     }
+    if bands is not None:
+        for bit in range(4, -1, -1):
+            wave[f"v(band{bit})"] = 2 * base * ((code >> bit) & 1)
     return wave, levels
 
 
@@ -143,28 +151,51 @@ def test_lock_slope_outside_band():
 
 # whole ring run folder
 
-def synthetic_bank(bands=32):
-    """Mid-rail frequencies stepping 4 % from 5.0 GHz, gain 8 GHz/V times f/3.5 GHz, mild curvature."""
-    midrail = 5.0 / 1.04 ** np.arange(bands)
-    gain = 8.0 * midrail / 3.5
+def synthetic_bank(bands=32, rising=True):
+    """Mid-rail frequencies stepping 2.5 % from 5.0 GHz, and a gain of 8 GHz/V at 3.5 GHz that grows with the
+    frequency (rising) or falls with it."""
+    midrail = 5.0 / 1.025 ** np.arange(bands)
+    gain = 8.0 * (midrail / 3.5 if rising else 3.5 / midrail)
     return midrail, gain
 
 
-def write_ring_folder(folder, stall=None, pushing_band=None, raised_step=0.0, raised_supply=1.01, settled=2.2e-3):
-    midrail, gain = synthetic_bank()
-    levels_text = ["band offset start stop"]
-    for band in range(32):
-        frequencies = [
-            None if stall == (band, level) else 1e9 * (midrail[band] + gain[band] * offset - 10 * offset**2)
-            for level, offset in enumerate(OFFSETS)
+def curve(bank, band, offset):
+    midrail, gain = bank
+    return midrail[band] + gain[band] * offset - 10 * offset**2
+
+
+def sweep_plan(bank):
+    """Runs as the deck makes them: the range levels in two groups of bands, then the inner levels at the lock
+    bands, with band 0 below mid-rail and band 31 above."""
+    lock = {int(np.argmin(np.abs(bank[0] - target))) for target in (3.0, 3.5, 4.0)}
+    plan = [(level, list(bands)) for level in (2, 0, 4) for bands in (range(16), range(16, 32))]
+    plan += [(1, sorted(lock | {0})), (3, sorted(lock | {31}))]
+    return plan
+
+
+def write_ring_folder(
+    folder, stall=None, pushing_band=None, raised_step=0.0, raised_supply=1.01, settled=2.2e-3, rising=True, drop=None
+):
+    """A ring run folder. stall (band, level) stops the ring in that window, drop leaves it out of the levels file."""
+    bank = synthetic_bank(rising=rising)
+    levels_text = ["run band offset start stop"]
+    for run, (level, bands) in enumerate(sweep_plan(bank)):
+        offset = OFFSETS[level]
+        frequencies = [None if stall == (band, level) else 1e9 * curve(bank, band, offset) for band in bands]
+        wave, levels = ring_record(
+            frequencies, step=4e-12, settle=0.1e-9, window=2e-9, offsets=[offset] * len(bands), bands=bands
+        )
+        write_wave(folder / f"sweep{run:02d}.txt", wave)
+        levels_text += [
+            f"{run} {band} {value:g} {start:.6e} {stop:.6e}"
+            for band, (value, start, stop) in zip(bands, levels)
+            if drop != (band, level)
         ]
-        wave, levels = ring_record(frequencies, step=4e-12, settle=0.1e-9, window=1.5e-9, offsets=OFFSETS)
-        write_wave(folder / f"band{band:02d}.txt", wave)
-        levels_text += [f"{band} {value:g} {start:.6e} {stop:.6e}" for value, start, stop in levels]
     (folder / "levels.txt").write_text("\n".join(levels_text) + "\n")
 
     # Pushing runs: the ring drifts 0.03 % down between the windows, the supply step adds 0.05 % for 1 % at
     # once, and a run from its own operating point at 1.01 vdd runs 0.22 % faster
+    midrail = bank[0]
     band = int(np.argmin(np.abs(midrail - 3.5))) if pushing_band is None else pushing_band
     start = 1e9 * midrail[band]
     drifted = start * (1 - 3e-4)
@@ -186,55 +217,126 @@ def figures(text):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
 
 
-@pytest.fixture(scope="module")
-def ring_folder(tmp_path_factory):
+@pytest.fixture(scope="module", params=[True, False], ids=["gain_rising", "gain_falling"])
+def ring_folder(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp("ring")
-    write_ring_folder(folder)
-    return folder
+    write_ring_folder(folder, rising=request.param)
+    return folder, synthetic_bank(rising=request.param)
 
 
 def test_ring_figures(ring_folder, capsys):
-    benchpost.ring(ring_folder)
+    folder, bank = ring_folder
+    benchpost.ring(folder)
     found = figures(capsys.readouterr().out)
-    midrail, gain = synthetic_bank()
-
-    def curve(band, offset):
-        return midrail[band] + gain[band] * offset - 10 * offset**2
+    midrail, gain = bank
 
     assert found["midrail_high_ghz"] == pytest.approx(midrail[0], rel=3e-4)
     assert found["midrail_low_ghz"] == pytest.approx(midrail[31], rel=3e-4)
-    assert found["midrail_high_offset_ghz"] == pytest.approx(curve(0, -0.075), rel=3e-4)
-    assert found["midrail_low_offset_ghz"] == pytest.approx(curve(31, 0.075), rel=3e-4)
-    assert found["f_high_ghz"] == pytest.approx(curve(0, 0.1), rel=3e-4)
-    assert found["f_low_ghz"] == pytest.approx(curve(31, -0.1), rel=3e-4)
-    overlap = [curve(band + 1, 0.1) - curve(band, -0.1) for band in range(31)]
+    assert found["midrail_high_offset_ghz"] == pytest.approx(curve(bank, 0, -0.075), rel=3e-4)
+    assert found["midrail_low_offset_ghz"] == pytest.approx(curve(bank, 31, 0.075), rel=3e-4)
+    assert found["f_high_ghz"] == pytest.approx(curve(bank, 0, 0.1), rel=3e-4)
+    assert found["f_low_ghz"] == pytest.approx(curve(bank, 31, -0.1), rel=3e-4)
+    overlap = [curve(bank, band + 1, 0.1) - curve(bank, band, -0.1) for band in range(31)]
     assert found["overlap_min_ghz"] == pytest.approx(min(overlap), abs=2e-3)
-    assert found["band_step_max_pct"] == pytest.approx(4.0, abs=0.05)
-    assert found["kvco_min"] == pytest.approx(gain[31] - 10 * 0.075, rel=1e-3)
-    assert found["kvco_max"] == pytest.approx(gain[0] - 10 * 0.075, rel=1e-3)
+    assert found["band_step_max_pct"] == pytest.approx(2.5, abs=0.05)
     assert found["pushing_pct_per_pct"] == pytest.approx(0.22, abs=0.005)
     assert found["pushing_fast_pct_per_pct"] == pytest.approx(0.05, abs=0.005)
     assert found["drift_ppm"] == pytest.approx(-300, abs=10)
     assert found["band_07_ghz"] == pytest.approx(midrail[7], rel=3e-4)
-    assert found["f_b07_v4_ghz"] == pytest.approx(curve(7, 0.1), rel=3e-4)
+    assert found["f_b07_v4_ghz"] == pytest.approx(curve(bank, 7, 0.1), rel=3e-4)
+    assert "f_b07_v3_ghz" not in found
     assert found["vctrl_offset_v1"] == -0.075
 
     # Lock slopes at the three targets, each in the band nearest at mid-rail
-    slopes = []
+    slopes, lock = [], []
     for target in (3.0, 3.5, 4.0):
         band = int(np.argmin(np.abs(midrail - target)))
         # Solve the curve for the target: gain*v - 10 v^2 = target - midrail
         offset = np.roots([-10, gain[band], midrail[band] - target])
         offset = offset[np.abs(offset) < 0.1][0]
         slopes.append(gain[band] - 20 * offset)
+        lock.append(band)
         assert found[f"lock_band_{target:.1f}".replace(".", "p")] == band
+        assert found[f"f_b{band:02d}_v1_ghz"] == pytest.approx(curve(bank, band, -0.075), rel=3e-4)
     assert found["kvco_lock_min"] == pytest.approx(min(slopes), rel=2e-3)
     assert found["kvco_lock_max"] == pytest.approx(max(slopes), rel=2e-3)
+    assert slopes[0] != pytest.approx(slopes[2], rel=0.05)
+
+    # Secant gain above mid-rail, over the bands that run at vcm + 75 mV
+    secants = [gain[band] - 10 * 0.075 for band in (*lock, 31)]
+    assert found["kvco_min"] == pytest.approx(min(secants), rel=1e-3)
+    assert found["kvco_max"] == pytest.approx(max(secants), rel=1e-3)
 
 
-def test_ring_stalled_band(tmp_path):
-    write_ring_folder(tmp_path, stall=(17, 2))
-    with pytest.raises(ValueError, match="band 17"):
+@pytest.mark.parametrize("stall", [(17, 2), (0, 1), (31, 4)])
+def test_ring_stalled_band(tmp_path, stall):
+    write_ring_folder(tmp_path, stall=stall)
+    with pytest.raises(ValueError, match=f"band {stall[0]}"):
+        benchpost.ring(tmp_path)
+
+
+@pytest.mark.parametrize("drop", [(12, 2), (0, 0), (31, 4), (0, 1), (31, 3)])
+def test_ring_band_without_a_level(tmp_path, drop):
+    write_ring_folder(tmp_path, drop=drop)
+    with pytest.raises(ValueError, match=f"band {drop[0]} .* no level"):
+        benchpost.ring(tmp_path)
+
+
+@pytest.mark.parametrize("target", [3.0, 3.5, 4.0])
+@pytest.mark.parametrize("level", [1, 3])
+def test_ring_lock_band_without_an_inner_level(tmp_path, target, level):
+    band = int(np.argmin(np.abs(synthetic_bank()[0] - target)))
+    write_ring_folder(tmp_path, drop=(band, level))
+    with pytest.raises(ValueError, match=f"band {band} \\(nearest {target} GHz"):
+        benchpost.ring(tmp_path)
+
+
+def test_ring_window_holds_another_band(tmp_path):
+    write_ring_folder(tmp_path)
+    path = tmp_path / "levels.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[6].split()
+    assert fields[:2] == ["0", "5"]
+    lines = [line for line in lines if line.split()[:2] != ["0", "6"]]
+    lines[6] = " ".join(["0", "6", *fields[2:]])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="window of band 6 holds band 5"):
+        benchpost.ring(tmp_path)
+
+
+def test_ring_run_on_another_level(tmp_path):
+    # The top run of bands 16 to 31 claims the level below it
+    write_ring_folder(tmp_path)
+    path = tmp_path / "levels.txt"
+    text = path.read_text().replace("\n5 16 0.1 ", "\n5 16 0.075 ")
+    path.write_text(text)
+    with pytest.raises(ValueError, match="vctrl"):
+        benchpost.ring(tmp_path)
+
+
+def test_ring_missing_sweep(tmp_path):
+    write_ring_folder(tmp_path)
+    (tmp_path / "sweep03.txt").unlink()
+    with pytest.raises(ValueError, match="sweep03"):
+        benchpost.ring(tmp_path)
+
+
+def test_ring_garbled_sweep(tmp_path):
+    write_ring_folder(tmp_path)
+    path = tmp_path / "sweep01.txt"
+    lines = path.read_text().splitlines()
+    lines[300] = " ".join(lines[300].split()[:4])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="sweep01"):
+        benchpost.ring(tmp_path)
+
+
+def test_ring_sweep_without_bits(tmp_path):
+    write_ring_folder(tmp_path)
+    path = tmp_path / "sweep00.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:4]) for line in lines) + "\n")
+    with pytest.raises(ValueError, match="band4"):
         benchpost.ring(tmp_path)
 
 
@@ -282,10 +384,10 @@ def test_ring_pushing_raised_run_at_wrong_supply(tmp_path, supply):
         benchpost.ring(tmp_path)
 
 
-def test_ring_missing_band(tmp_path):
+def test_ring_missing_levels(tmp_path):
     write_ring_folder(tmp_path)
-    (tmp_path / "band30.txt").unlink()
-    with pytest.raises((ValueError, FileNotFoundError)):
+    (tmp_path / "levels.txt").unlink()
+    with pytest.raises(ValueError, match="levels.txt"):
         benchpost.ring(tmp_path)
 
 
@@ -309,6 +411,31 @@ def test_levels_garbled(tmp_path):
         benchpost.read_levels(path)
     with pytest.raises(ValueError):
         benchpost.read_levels(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("band offset start stop\n0 0 1e-9 2e-9\n", "header"),
+        ("run band offset start stop\n0 0 0 2e-9\n", "fields"),
+        ("run band offset start stop\n0 0 zero 1e-9 2e-9\n", "non-numeric"),
+        ("run band offset start stop\n0 32 0 1e-9 2e-9\n", "band"),
+        ("run band offset start stop\n0 3 0 2e-9 1e-9\n", "window"),
+        ("run band offset start stop\n0 3 0.05 1e-9 2e-9\n", "none of"),
+        ("run band offset start stop\n0 3 0.1 1e-9 2e-9\n1 3 0.1 1e-9 2e-9\n", "twice"),
+    ],
+)
+def test_windows_garbled(tmp_path, text, message):
+    path = tmp_path / "levels.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        benchpost.read_windows(path)
+
+
+def test_windows_known(tmp_path):
+    path = tmp_path / "levels.txt"
+    path.write_text("run band offset start stop\n0 4 -0.075 1e-9 2e-9\n0 5 -7.5e-02 3e-9 4e-9\n2 4 0.1 1e-9 2e-9\n")
+    assert benchpost.read_windows(path) == {0: [(4, 1, 1e-9, 2e-9), (5, 1, 3e-9, 4e-9)], 2: [(4, 4, 1e-9, 2e-9)]}
 
 
 # buffer duty
