@@ -85,10 +85,10 @@ Ikick 0 n1 pulse(0 500u 0 10p 10p 40p 1)
 .control
 * The deck only writes waveforms and windows, and the post script measures them, so a band that
 * stalls or sits on the wrong level fails there instead of borrowing edges from the next slot.
-* Each run holds one control level and steps through a list of bands, one slot a band, because a
-* band change settles much faster than a step of vctrl. Window ends sit on a 12 ps grid, a
-* multiple of every time step below, because a stop time off that grid once aborted a run with a
-* too-small time step at the very end.
+* Each run holds vctrl at one level and steps through a group of bands, one slot a band, which is
+* cheaper than a run for each band because a band change that moves one low bit settles in 0.3 to
+* 2.4 ns. Window ends sit on a 12 ps grid, a multiple of every time step below, because a stop time
+* off that grid once aborted a run with a too-small time step at the very end.
 set wr_singlescale
 set wr_vecnames
 echo run band offset start stop > levels.txt
@@ -130,6 +130,9 @@ end
 * vcm - 0.1 V). A bit switched off settles more slowly than one switched on, because its bank node
 * rises through the one-fin hold device while the ring still drives the capacitor, and bits 3 and 4
 * took 3 to 4 ns. The band order below never switches those two off within a range run.
+* The ring charges that node cycle by cycle, so a bit switched off also waits three periods of the
+* slowest case (1.7 windows). With 0.6 ns alone, bands 20 to 30 at vcm - 0.1 V still moved by up to
+* 0.1 % across their windows after bit 0 went off.
 * From vcm upwards a bit switched on settles in half the time or less, so those times are scaled.
 let settle_on = vector(5)
 let settle_on[0] = 1.3e-9
@@ -167,7 +170,6 @@ let on_scale[4] = 0.7
 * band 16 above, which keeps their error to about 0.15 % at ff. A run keeps one step, so each
 * group of bands sweeps in runs of its own. Within a group the bands follow a Gray code where the
 * group allows, so that most band changes move one low bit.
-let order = vector(32)
 compose warm values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 16 17 19 18 22 23 21 20 28 29 31 30 26 27 25 24
 compose cold values 0 1 3 2 6 7 5 4 8 9 10 11 15 14 12 13 16 17 19 18 22 23 21 20 24 25 27 26 30 31 29 28
 let order = warm
@@ -224,7 +226,6 @@ let f_mid = vector(32)
 let switch = vector(32)
 let start = vector(32)
 let finish = vector(32)
-let picked = 0
 let run = 0
 while run < runs
   let first = run_first[run]
@@ -254,6 +255,10 @@ while run < runs
         end
         if next < was
           let need = settle_off[bit]
+          let cycles = 1.7*window[level]*(1 + 0.075*code)
+          if cycles > need
+            let need = cycles
+          end
         end
         if need > settle
           let settle = need
