@@ -99,6 +99,79 @@ of the new deck alone). At ss, -40 C the new deck reads 0.0036 %/%. At ss, 125 C
 both decks. The ring testbench's time-out stays at 45 minutes, because no whole CI run was made with the new
 deck.
 
+**The ring bench now sweeps the bands at each control level.** Each band used to run a transient of its own
+through five vctrl levels, and most of its time went to the operating point and to settling after each vctrl
+step. Now each run holds vctrl at one level and steps through a group of bands that share a time step, one slot
+a band. Every band runs at vcm - 0.1 V, vcm and vcm + 0.1 V. The control script then picks the bands nearest
+3.0, 3.5 and 4.0 GHz at mid-rail, as the search does, and runs them at vcm - 75 mV with band 0 and at vcm + 75 mV
+with band 31, so the lock slope keeps its five levels and the offset cover rows keep their bands. The time steps
+are those of the old deck, and the pushing runs are unchanged. `kvco_min` and `kvco_max` feed no row and now
+cover only the bands that run at vcm + 75 mV. The post script reads the band code of every window from the five
+bit columns.
+
+We read the settling from hand runs that held one level and switched single bits on and off every 4 ns, at ss,
+125 C, ss, -40 C and ff, -40 C:
+
+- A bit switched on came within 0.03% in 0.4 to 2.8 ns, the longest for bit 4 at ss, 125 C and vcm - 0.1 V,
+  and in half that time or less from vcm upwards.
+- A bit switched off settles more slowly, because its bank node rises through the one-fin hold device while the
+  ring still drives the capacitor. Bit 2 took 2.2 to 2.5 ns and bits 3 and 4 took 3 to 4 ns. Within a group the
+  bands follow a Gray code, which never switches bits 3 and 4 off, and each slot settles for the slowest bit it
+  moves. The ring charges the bank node cycle by cycle, so a bit switched off also waits three periods of the
+  slowest case (1.7 windows).
+- From the operating point the first band at vcm - 0.1 V was still 0.09% fast after 3.3 ns at ss, 125 C and
+  0.11% fast after 3.0 ns at ss, -40 C, which is what the old deck read there. It came within 0.03% at about
+  4.3 ns at both, so the first slot at vcm - 0.1 V and vcm - 75 mV settles for 4.5 ns. At vcm and above it
+  settles for 3.3 ns, and 2.0 ns below 0 C.
+
+In the new runs no window's last period differs from its first by more than 0.04%, and the ten above 0.02% are
+bands 0 to 4 at 6 to 10 GHz, many periods after their band change, where a period spans only 25 to 45 time steps.
+The CPU times below are the ngspice user times of `signoff sim signoff/noscal7.toml ring --corner tt,ss,ff -j 3`
+at 4e45b94 (before) and 1b57c50 (after), schematic, read while the runs went on the shared machine. The whole
+bench took 4775 s of user time before and 2368 s after (50%). The same deck varied by up to 30% from run to run
+(the previous state of the new deck took 158, 203 and 138 s at ff, -40 C), so the last two rows are the decks that
+signoff wrote, run by hand side by side.
+
+| Corner, temperature | Wires | Before (s) | After (s) | Ratio |
+|---|---|---|---|---|
+| tt, -40 C | 1x | 265 | 149 | 0.56 |
+| tt, 25 C | 1x | 321 | 143 | 0.45 |
+| tt, 125 C | 1x | 319 | 139 | 0.44 |
+| ss, -40 C | 1x | 287 | 164 | 0.57 |
+| ss, 25 C | 1x | 359 | 156 | 0.43 |
+| ss, 125 C | 1x | 353 | 147 | 0.42 |
+| ff, -40 C | 1x | 290 | 167 | 0.58 |
+| ff, 25 C | 1x | 392 | 157 | 0.40 |
+| ff, 125 C | 1x | 387 | 152 | 0.39 |
+| tt, -40 C | 2x | 289 | 167 | 0.58 |
+| tt, 125 C | 2x | 308 | 154 | 0.50 |
+| ss, -40 C | 2x | 256 | 162 | 0.63 |
+| ss, 125 C | 2x | 317 | 146 | 0.46 |
+| ff, -40 C | 2x | 275 | 176 | 0.64 |
+| ff, 125 C | 2x | 333 | 169 | 0.51 |
+| ff, -40 C, same time | 1x | 254 | 173 | 0.68 |
+| ss, 125 C, same time | 1x | 300 | 144 | 0.48 |
+
+Counted in time points, which the load does not move, the new deck takes 0.50 of the old one at 25 and 125 C and
+0.67 below 0 C (ngspice's data rows at tt, 25 C, ss, 125 C, ff, 25 C, ss, -40 C and ff, -40 C). The saving is
+smallest below 0 C, where the old deck's levels settled for only 0.7 to 3.0 ns and its bands 0 to 9 ran at 3 ps,
+and where the new deck's first slot at vcm - 0.1 V needs 4.5 ns in each of four groups of bands. Every row's
+verdict is the same at every variant, the lock and pushing bands are the same, and the pushing figures are equal.
+The range and mid-rail figures moved by at most 0.17%, the smallest overlap by at most 1.4 MHz (0.23%) and the
+lock slopes by at most 0.43% (5.842 to 5.817 GHz/V at ss, 125 C with doubled wires). The larger moves are where
+the old deck read a level that had not settled. Band 0 at vcm - 75 mV at ss, -40 C read 4.5022 GHz in the old
+deck, 1.2 ns after a 25 mV step, and 4.5091 GHz in the new one, and a hand run that held it for 10 ns settled at
+4.5087 GHz. At ss, 125 C the old deck read vcm - 0.1 V 0.05 to 0.1% fast, and the lock slopes follow those levels.
+
+Three things went wrong on the way. The first full run let bit 0 settle for 0.6 ns after it went off, the time
+read on bands 0 to 2. In bands 20 to 30 at vcm - 0.1 V that is less than one period, and their windows still
+moved by up to 0.1% at ss, 25 C and ss, 125 C, so a bit switched off now also waits three periods. A pwl source
+altered from the control script (`alter @vb4[pwl] = [ ... ]`) stayed at zero in a trial deck without an error,
+so the band bits are pwl sources of parameters, which `alterparam` sets before a `reset`, as the vctrl levels
+were before. `signoff sim ... ring --at temp=25` also ran
+the doubled-wire variant at 25 C, because the wire rows keep their own `wire_scale`, so single variants need
+`--at wire_scale=1` as well.
+
 **The lock run at tt did not settle in 360 ns on the two-pair regulator.** The last two 16-cycle window means were
 -8.62 and -7.24 ps apart by 1.38 ps, and the means a window apart closed by 3.2, 4.0 and 2.2 ps before that, which
 is a decay of about 110 ns. One more window brings the pair under 1 ps, so the lock run now lasts 460 ns after the
