@@ -43,7 +43,8 @@ WIRES = {
 
 # Ring tuning
 CURVE_OFFSETS = (-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12)
-CURVE_RANGE = (2.8e9, 4.3e9)
+# Dividers at which the model bench locks: calibrations at 12 and 16, the relock to 16 and the noise estimate at 14
+SEARCH_N = (12, 14, 16)
 FIRST_SETTLE_NS = 3.0
 # The LDO rings for about a nanosecond after each level step. Above vcm it nears dropout and settles with a time
 # constant of 0.5 ns at tt and slower at ss, so those levels settle longer.
@@ -52,9 +53,14 @@ ABOVE_SETTLE_NS = 3.0
 TOP_SETTLE_NS = 4.5
 LEVEL_PERIODS = 3.2
 # A band step switches the gate capacitance of every bit that flips, and the LDO's output recovers from that
-# charge kick in about a nanosecond a bit: 15 to 16 flips all five and settled in 2.7 ns at ss (bands_vcm, ss).
-BAND_SETTLE_NS = 1.0
+# charge kick. The mean of the window's last three periods came within 0.03 % of its settled value 1.4 ns after
+# the step from 15 to 16, which flips all five bits, and 1.0 ns after four flips (bands_vcm, ss), so half a
+# nanosecond a bit leaves about a nanosecond to spare.
+BAND_SETTLE_NS = 0.5
 BAND_WINDOW_NS = 0.9
+# The upper half of the bank runs in a deck of its own, at a step set by the frequency of the last band below it
+SWEEP_SPLIT = 16
+STEPS_A_CYCLE = 50
 DELAY_BAND_TARGET = 4.0e9
 RING_SAVES = "v(ring_n1) v(ring_n2) v(vreg)"
 
@@ -441,34 +447,56 @@ def ring_edges(data):
     return measure.crossings(data["time"], data["v(ring_n1)"] - data["v(ring_n2)"], 0.0, "rise")
 
 
-def band_sweep(corner, vcm, ledger):
-    """Every band at vcm, stepped through in one run as the band search does."""
-    name = "bands_vcm"
-    start, windows, waves = 0.0, [], {f"band{bit}": [] for bit in range(5)}
-    for band in range(32):
-        flipped = bin(band ^ (band - 1)).count("1")
-        settle = FIRST_SETTLE_NS if band == 0 else BAND_SETTLE_NS * flipped
+def sweep_schedule(bands, vdd):
+    """Band-code waves that step through the bands in one run, the window in which each band is read, and the
+    time of the last step.
+
+    Every step starts on the 20 ps grid, so that the two corners of a step never fall on the same point of the PWL.
+    """
+    start, previous, windows, steps = 0.0, None, [], []
+    for band in bands:
+        if previous is None:
+            settle = FIRST_SETTLE_NS
+        else:
+            settle = BAND_SETTLE_NS * bin(band ^ previous).count("1")
+        start = math.ceil(start / GRID - 1e-6) * GRID
         begin = start + settle * 1e-9
         # Higher bands run slower, so the windows stretch with the code and hold three periods at ss
         window = BAND_WINDOW_NS * 1e-9 * (1 + 0.075 * band)
         windows.append((begin, begin + window))
-        for bit, level in bits(band, 5).items():
-            waves[f"band{bit}"].append((start, level))
-        start = begin + window
+        steps.append((start, bits(band, 5)))
+        start, previous = begin + window, band
     levels = {}
-    for net, steps in waves.items():
+    for bit in range(5):
         points = []
-        for time, level in steps:
-            volts = level * corner.vdd
-            if points and points[-1][1] != volts:
-                points.append((time, points[-1][1]))
-                points.append((time + 20e-12, volts))
-            elif not points:
+        for time, code in steps:
+            volts = code[bit] * vdd
+            if not points:
                 points.append((0.0, volts))
+            elif points[-1][1] != volts:
+                points.append((time, points[-1][1]))
+                points.append((time + GRID, volts))
         points.append((start + 0.1e-9, points[-1][1]))
-        levels[net] = pwl(points)
+        levels[f"band{bit}"] = pwl(points)
+    return levels, windows, start
+
+
+def sweep_step(frequency, shortest):
+    """Longest time step in ps, in tenths, that gives STEPS_A_CYCLE steps a cycle at the frequency, and never less
+    than the shortest step given."""
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"no time step for a ring at {frequency} Hz")
+    if not (math.isfinite(shortest) and shortest > 0):
+        raise ValueError(f"the shortest step is {shortest} ps")
+    return max(math.floor(1e13 / (STEPS_A_CYCLE * frequency) + 1e-9) / 10, shortest)
+
+
+def sweep_run(corner, vcm, bands, step_ps, name, ledger):
+    """Mid-rail frequencies of the bands stepped through in one run at the given time step."""
+    levels, windows, start = sweep_schedule(bands, corner.vdd)
     body = oscillator_body(levels, f"{vcm:.6f}")
-    text = deck(corner, "every band at vcm", body, f".tran {corner.time_step_ps:g}p {stop_time(start):.3f}n",
+    text = deck(corner, f"bands {bands[0]} to {bands[-1]} at vcm", body,
+                f".tran {step_ps:g}p {stop_time(start):.3f}n",
                 f"save {RING_SAVES}\nrun\nwrdata {name}.txt {RING_SAVES}")
     run(corner, name, text, ledger)
     edges = ring_edges(wave(corner, name))
@@ -476,6 +504,28 @@ def band_sweep(corner, vcm, ledger):
         return window_frequencies(edges, windows)
     except ValueError as error:
         raise CharacterisationFailed(f"{name}: {error}") from None
+
+
+def band_sweep(corner, vcm, ledger):
+    """Every band at vcm, stepped through as the band search does, each half of the bank in a run of its own.
+
+    The upper half runs at the longest step that gives 50 steps a cycle at the last band of the lower half, which
+    the bank's order makes faster than every band above it. Should a band of the upper half still run faster than
+    that, the upper half runs again at the corner's own step.
+    """
+    lower = list(range(SWEEP_SPLIT))
+    upper = list(range(SWEEP_SPLIT, 2 ** runner.BAND_BITS))
+    shortest = corner.time_step_ps
+    fast = sweep_run(corner, vcm, lower, shortest, f"bands_vcm_{lower[0]:02d}", ledger)
+    try:
+        step = sweep_step(float(fast[-1]), shortest)
+    except ValueError as error:
+        raise CharacterisationFailed(f"bands_vcm: {error}") from None
+    name = f"bands_vcm_{upper[0]:02d}"
+    slow = sweep_run(corner, vcm, upper, step, name, ledger)
+    if step > shortest and slow.max() * STEPS_A_CYCLE * step * 1e-12 > 1 + 1e-9:
+        slow = sweep_run(corner, vcm, upper, shortest, f"{name}_fine", ledger)
+    return np.concatenate([fast, slow])
 
 
 def expected_frequency(midrail, vcm, vctrl):
@@ -780,8 +830,40 @@ def vcm_cold_start(corner, ledger):
 
 # Whole characterisation
 
+class ScaledBand(model.Band):
+    """A band's tuning curve taken from a measured band's and scaled to its own mid-rail frequency."""
+
+
+def search_bands(midrail, targets):
+    """Bands that the band search can end on for each target frequency, in order.
+
+    The search keeps the slowest band that counts above the target and moves to the band below it when that one
+    counts nearer, and with counts a 62.5 MHz step apart either of the two bands whose mid-rail frequencies bracket
+    the target can win. A target beyond the bank gives the band at that end.
+    """
+    midrail = np.asarray(midrail, dtype=float)
+    if midrail.ndim != 1 or midrail.size < 2:
+        raise ValueError(f"mid-rail frequencies of shape {midrail.shape}, not a bank of bands")
+    if not np.all(np.isfinite(midrail)) or np.any(midrail <= 0):
+        raise ValueError("a mid-rail frequency is missing, zero or negative")
+    picks = set()
+    for target in targets:
+        if not (math.isfinite(target) and target > 0):
+            raise ValueError(f"target frequency {target}")
+        low = np.minimum(midrail[:-1], midrail[1:])
+        high = np.maximum(midrail[:-1], midrail[1:])
+        pairs = np.flatnonzero((low <= target) & (target <= high))
+        if pairs.size:
+            picks.update(int(band) for pair in pairs for band in (pair, pair + 1))
+        elif target > midrail.max():
+            picks.add(0)
+        else:
+            picks.add(midrail.size - 1)
+    return sorted(picks)
+
+
 def scale_far_bands(bands, midrail, vcm):
-    """Fill the bands measured at vcm alone with the nearest measured curve, scaled to their mid-rail frequency.
+    """Fill every band without a measured curve with the nearest measured curve, scaled to its mid-rail frequency.
 
     A band change adds capacitance at the same vreg, so frequency and gain scale together. These bands are only
     visited by the band search, which holds vctrl at vcm, where the scaled curve is the measured value.
@@ -794,9 +876,40 @@ def scale_far_bands(bands, midrail, vcm):
         nearest = min(measured, key=lambda other: abs(other - band))
         curve = bands[nearest]
         ratio = frequency / np.interp(vcm, curve.vctrl, curve.frequency)
-        bands[band] = model.Band(vctrl=curve.vctrl.copy(), frequency=curve.frequency * ratio)
+        bands[band] = ScaledBand(vctrl=curve.vctrl.copy(), frequency=curve.frequency * ratio)
         scaled.append(band)
-    return scaled or [None]
+    return scaled
+
+
+def scaled_bands(parameters):
+    """Bands whose tuning curve was scaled from another band's rather than measured."""
+    return sorted(band for band, curve in parameters.bands.items() if isinstance(curve, ScaledBand))
+
+
+def checked_curve(corner, band, vcm, midrail, ledger, notes):
+    """One band's tuning curve, with a note where the band sweep reads it differently at vcm."""
+    curve = tuning_curve(corner, band, vcm, midrail, ledger)
+    stepped = midrail / np.interp(vcm, curve.vctrl, curve.frequency) - 1
+    if abs(stepped) > 2e-3:
+        notes.append(f"band {band}: the band sweep reads {stepped * 100:+.2f} % against its own curve at vcm")
+    return curve
+
+
+def measure_curves(corner, parameters, bands):
+    """Measure the tuning curves of bands whose curve was scaled, in place of the scaled ones."""
+    local = copy.copy(corner)
+    local.folder = corner.folder / "characterise"
+    ledger = {}
+    for band in bands:
+        if not isinstance(parameters.bands.get(band), ScaledBand):
+            raise ValueError(f"band {band} holds no scaled curve to measure")
+        curve = parameters.bands[band]
+        midrail = float(np.interp(parameters.vcm, curve.vctrl, curve.frequency))
+        parameters.bands[band] = checked_curve(local, band, parameters.vcm, midrail, ledger, parameters.notes)
+    parameters.notes.append(f"tuning curve of band {' and '.join(str(band) for band in bands)} measured in "
+                            f"{sum(ledger.values()):.1f} CPU s after a lock ended on its scaled curve, and every "
+                            f"lock run again")
+    return sum(ledger.values())
 
 
 def characterise(corner, lock_band=None):
@@ -834,23 +947,19 @@ def characterise(corner, lock_band=None):
     tables = pump_tables(corner, ledger)
     leak_current = leak(corner, vcm, ledger)
 
-    # Ring: every band at vcm, then the curves of the bands near the target range
+    # Ring: every band at vcm, then the curves of the bands the search can pick
     if lock_band is not None:
         return lock_state_parameters(corner, lock_band, vcm, ledger, notes, locals())
     midrail = band_sweep(corner, vcm, ledger)
-    bands = {}
-    for band, frequency in enumerate(midrail):
-        if CURVE_RANGE[0] <= frequency <= CURVE_RANGE[1]:
-            bands[band] = tuning_curve(corner, band, vcm, frequency, ledger)
-            stepped = frequency / np.interp(vcm, bands[band].vctrl, bands[band].frequency) - 1
-            if abs(stepped) > 2e-3:
-                notes.append(f"band {band}: the band sweep reads {stepped * 100:+.2f} % against its own curve at vcm")
-    if not bands:
-        raise CharacterisationFailed(f"no band lies within {CURVE_RANGE[0] / 1e9:.1f} to "
-                                     f"{CURVE_RANGE[1] / 1e9:.1f} GHz at vcm")
-    scaled = scale_far_bands(bands, midrail, vcm)
-    notes.append(f"bands {scaled[0]} to {scaled[-1]} outside the curve range: the nearest measured curve scaled to "
-                 f"their own mid-rail frequency")
+    try:
+        picks = search_bands(midrail, [n * F_REF for n in SEARCH_N])
+    except ValueError as error:
+        raise CharacterisationFailed(f"band sweep: {error}") from None
+    bands = {band: checked_curve(corner, band, vcm, midrail[band], ledger, notes) for band in picks}
+    scale_far_bands(bands, midrail, vcm)
+    notes.append(f"tuning curves measured at bands {', '.join(str(band) for band in picks)}, which the search can "
+                 f"pick at N = {', '.join(str(n) for n in SEARCH_N)}. Every other band takes the nearest measured "
+                 f"curve, scaled to its own mid-rail frequency")
 
     # LDO and delays at the band nearest 4 GHz
     nearest = int(np.argmin(np.abs(midrail - DELAY_BAND_TARGET)))

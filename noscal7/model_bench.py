@@ -7,11 +7,44 @@ from noscal7 import characterise, controller, jitter, model, runner
 
 FIXED_CODE = 24
 BANDWIDTH_N = (12, 16)
+CURVE_ROUNDS = 4
 
 
-def calibrated_bandwidth(parameters, n, folder):
-    """Band search and gain calibration by the controller at N, then the -3 dB bandwidth at its code."""
-    result = controller.run_calibration(parameters, n, "cal", folder / f"calibration_n{n}")
+def lock_points(parameters, folder):
+    """The calibrations at each N of the bench, the relock from 12 to 16, and their results."""
+    calibrations = {n: controller.run_calibration(parameters, n, "cal", folder / f"calibration_n{n}")
+                    for n in (*BANDWIDTH_N, jitter.N_LOCK)}
+    relocked = controller.run_relock(parameters, folder / "relock", n_from=12, n_to=16)
+    return calibrations, relocked
+
+
+def measured_lock_points(corner, parameters):
+    """Lock points whose bands all have measured tuning curves.
+
+    A calibration or relock that ends on a band with a scaled curve has that curve measured, and every run is
+    made again on the new curve.
+    """
+    for _ in range(CURVE_ROUNDS):
+        calibrations, relocked = lock_points(parameters, corner.folder)
+        ended = {result["band"] for result in calibrations.values()} | {relocked["band"]}
+        scaled = sorted(ended & set(characterise.scaled_bands(parameters)))
+        if not scaled:
+            return calibrations, relocked
+        characterise.measure_curves(corner, parameters, scaled)
+    raise RuntimeError(f"the lock points still end on scaled curves after {CURVE_ROUNDS} rounds of measuring them")
+
+
+def report(corner, parameters):
+    """Print what the model takes from the blocks and keep a copy in the run."""
+    for line in characterise.figures(parameters):
+        print(line)
+    for note in parameters.notes:
+        print(f"note: {note}")
+    parameters.to_json(corner.folder / "parameters.json")
+
+
+def calibrated_bandwidth(parameters, n, result):
+    """The controller's band search and gain calibration at N, then the -3 dB bandwidth at its code."""
     print(f"cal_n{n}_band = {result['band']}")
     print(f"cal_n{n}_d = {result['d']}")
     print(f"cal_n{n}_code = {result['code']}")
@@ -20,7 +53,7 @@ def calibrated_bandwidth(parameters, n, folder):
         print(f"cal_n{n}_lock_us = {result['lock_time_s'] * 1e6:.3f}")
     if result["cal_fail"] or not result["locked"]:
         print(f"note: no calibrated bandwidth at N = {n}, the calibration failed or the loop did not lock")
-        return result, None
+        return None
 
     vctrl = model.lock_vctrl(parameters, result["band"], n)
     at_lock, secant = model.gain_slopes(parameters, result["band"], n, runner.TEST_CODE)
@@ -33,7 +66,7 @@ def calibrated_bandwidth(parameters, n, folder):
         print(f"response_n{n}_{frequency / 1e6:07.3f}mhz_db = {gain:.3f}")
     bandwidth = model.bandwidth_3db(model.DEFAULT_FREQUENCIES, gain_db)
     print(f"bw_n{n}_mhz = {bandwidth / 1e6:.3f}")
-    return result, bandwidth
+    return bandwidth
 
 
 def fixed_phase_margin(parameters, bands):
@@ -47,9 +80,8 @@ def fixed_phase_margin(parameters, bands):
     print(f"pm_fixed_deg = {min(margins):.2f}")
 
 
-def relock(parameters, folder):
-    """Lock at N = 12, write N = 16 and time the relock, printing when each phase of the sequence starts."""
-    result = controller.run_relock(parameters, folder / "relock", n_from=12, n_to=16)
+def relock(result):
+    """The relock from N = 12 to 16, with the time at which each phase of the sequence starts."""
     for index, entry in enumerate(result["phases"]):
         print(f"relock_phase_{index:02d}_{entry['phase']}_us = {entry['start_s'] * 1e6:.3f}")
     print(f"relock_band = {result['band']}")
@@ -60,18 +92,28 @@ def relock(parameters, folder):
     print(f"relock_us = {result['relock_s'] * 1e6:.3f}")
 
 
-def run(corner):
-    parameters = characterise.parameters_at(corner)
-    bands = {}
-    for n in BANDWIDTH_N:
-        result, _ = calibrated_bandwidth(parameters, n, corner.folder)
-        bands[n] = result["band"]
-    fixed_phase_margin(parameters, bands)
-    relock(parameters, corner.folder)
+def noise_estimate(corner, parameters, expected):
+    """The jitter estimate, which calibrates again at its own N and must end on the band checked before."""
     try:
         jitter.estimate(corner, parameters)
     except (jitter.JitterFailed, ValueError) as error:
         print(f"note: no jitter estimate: {error}")
+        return
+    ended = controller.read_result(corner.folder / "jitter" / f"calibration_n{jitter.N_LOCK}" / "result.json",
+                                   ("band",))["band"]
+    if ended != expected:
+        raise RuntimeError(f"the jitter estimate locked on band {ended}, the check before it on band {expected}")
+
+
+def run(corner):
+    parameters = characterise.characterise(corner)
+    calibrations, relocked = measured_lock_points(corner, parameters)
+    report(corner, parameters)
+    for n in BANDWIDTH_N:
+        calibrated_bandwidth(parameters, n, calibrations[n])
+    fixed_phase_margin(parameters, {n: calibrations[n]["band"] for n in BANDWIDTH_N})
+    relock(relocked)
+    noise_estimate(corner, parameters, calibrations[jitter.N_LOCK]["band"])
     print(f"model_bench_cpu_s = {runner.cpu_seconds():.0f}")
     return parameters
 

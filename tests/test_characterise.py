@@ -270,6 +270,99 @@ def test_far_bands_take_the_nearest_curve_scaled_to_their_own_midrail():
     assert bands[7].frequency == pytest.approx(np.array([2.8e9, 3.8e9, 4.5e9]) * 3.1 / 3.8)
     assert bands[5].frequency[1] == 4.0e9
 
+    parameters = small_parameters()
+    parameters.bands = bands
+    assert characterise.scaled_bands(parameters) == [0, 1, 2, 3, 4, 7]
+
+
+# Mid-rail frequencies of the tt bank (bands_vcm, tt)
+TT_MIDRAIL = np.array([7.816, 7.183, 6.622, 6.161, 5.734, 5.386, 5.055, 4.786, 4.517, 4.302, 4.084, 3.910, 3.718,
+                       3.574, 3.420, 3.300, 3.164, 3.061, 2.947, 2.859, 2.746, 2.671, 2.583, 2.518, 2.424, 2.367,
+                       2.298, 2.247, 2.172, 2.127, 2.072, 2.031]) * 1e9
+
+
+def test_search_bands_are_the_two_around_each_target():
+    assert characterise.search_bands(TT_MIDRAIL, [3.0e9, 3.5e9, 4.0e9]) == [10, 11, 13, 14, 17, 18]
+    assert characterise.search_bands(TT_MIDRAIL, [4.0e9]) == [10, 11]
+    # the pick does not follow the nearer of the two: 4.07 GHz lies next to band 10, 3.92 GHz next to band 11
+    assert characterise.search_bands(TT_MIDRAIL, [4.07e9]) == [10, 11]
+    assert characterise.search_bands(TT_MIDRAIL, [3.92e9]) == [10, 11]
+    # a bank with its order reversed gives the mirrored bands
+    assert characterise.search_bands(TT_MIDRAIL[::-1], [3.0e9, 4.0e9]) == sorted([31 - 17, 31 - 18, 31 - 10, 31 - 11])
+
+
+def test_search_bands_at_the_ends_and_out_of_order():
+    assert characterise.search_bands(TT_MIDRAIL, [8.0e9]) == [0]
+    assert characterise.search_bands(TT_MIDRAIL, [1.9e9]) == [31]
+    assert characterise.search_bands(TT_MIDRAIL, [TT_MIDRAIL[12]]) == [11, 12, 13]
+    # a band faster than the one below it brackets the target twice, and all four bands can win
+    bank = np.array([5.0, 4.1, 3.9, 4.05, 3.0]) * 1e9
+    assert characterise.search_bands(bank, [4.0e9]) == [1, 2, 3, 4]
+
+
+def test_search_bands_fail_on_a_garbled_bank_or_target():
+    with pytest.raises(ValueError, match="missing"):
+        characterise.search_bands(np.where(np.arange(32) == 12, np.nan, TT_MIDRAIL), [3.5e9])
+    with pytest.raises(ValueError, match="missing"):
+        characterise.search_bands(-TT_MIDRAIL, [3.5e9])
+    with pytest.raises(ValueError, match="shape"):
+        characterise.search_bands([], [3.5e9])
+    with pytest.raises(ValueError, match="shape"):
+        characterise.search_bands(TT_MIDRAIL.reshape(4, 8), [3.5e9])
+    with pytest.raises(ValueError, match="target"):
+        characterise.search_bands(TT_MIDRAIL, [float("nan")])
+    with pytest.raises(ValueError, match="target"):
+        characterise.search_bands(TT_MIDRAIL, [0.0])
+
+
+def test_measure_curves_takes_only_scaled_bands(tmp_path):
+    parameters = small_parameters()
+
+    class Corner:
+        folder = tmp_path
+
+    with pytest.raises(ValueError, match="band 6 holds no scaled curve"):
+        characterise.measure_curves(Corner(), parameters, [6])
+    with pytest.raises(ValueError, match="band 12 holds no scaled curve"):
+        characterise.measure_curves(Corner(), parameters, [12])
+
+
+# Band sweep
+
+def test_sweep_step_gives_fifty_steps_a_cycle():
+    assert characterise.sweep_step(3.300e9, 4.0) == pytest.approx(6.0)
+    assert characterise.sweep_step(2.0e9, 4.0) == pytest.approx(10.0)
+    assert characterise.sweep_step(2.0e9, 3.0) == pytest.approx(10.0)
+    # never shorter than the corner's own step
+    assert characterise.sweep_step(6.0e9, 4.0) == pytest.approx(4.0)
+    assert characterise.sweep_step(6.0e9, 3.0) == pytest.approx(3.3)
+    for frequency in (3.3e9, 2.81e9, 3.9e9):
+        assert characterise.sweep_step(frequency, 1.0) * 1e-12 * frequency * 50 <= 1
+
+
+def test_sweep_step_fails_without_a_frequency():
+    for frequency in (0.0, -3e9, float("nan"), float("inf")):
+        with pytest.raises(ValueError, match="no time step"):
+            characterise.sweep_step(frequency, 4.0)
+    with pytest.raises(ValueError, match="shortest"):
+        characterise.sweep_step(3e9, 0.0)
+
+
+def test_sweep_schedule_steps_on_the_grid():
+    levels, windows, last = characterise.sweep_schedule(range(16, 32), 0.7)
+    assert len(windows) == 16
+    # band 16 from the operating point, band 17 after one flip, band 24 after four
+    assert windows[0][0] == pytest.approx(characterise.FIRST_SETTLE_NS * 1e-9)
+    assert windows[1][0] - windows[0][1] == pytest.approx(characterise.BAND_SETTLE_NS * 1e-9, abs=20e-12)
+    assert windows[8][0] - windows[7][1] == pytest.approx(4 * characterise.BAND_SETTLE_NS * 1e-9, abs=20e-12)
+    assert windows[-1][1] - windows[-1][0] == pytest.approx(0.9e-9 * (1 + 0.075 * 31))
+    for text in levels.values():
+        times = [float(value[:-1]) for value in text[4:-1].split()[::2]]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert levels["band4"].startswith("pwl(0.000n 0.700000 ")
+    assert levels["band0"].startswith("pwl(0.000n 0.000000 ")
+    assert last > windows[-1][1] - 1e-15
+
 
 def test_edge_times_of_a_ramp_and_an_rc_edge():
     # A 100 ps ramp of 0.7 V: 40 ps from 10% to 50%, 40 ps from 50% to 90%
@@ -318,3 +411,87 @@ def test_width_offset_bad_input():
         characterise.width_offset([50e-12], [1e-15], 40e-6, 40e-6, 60e-12)
     with pytest.raises(ValueError, match="positive"):
         characterise.width_offset([50e-12, -50e-12], [1e-15, 1e-15], 0.0, 40e-6, 60e-12)
+
+
+# Lock points of the model bench on measured curves
+
+def bench_runs(monkeypatch, picks):
+    """Calibrations that end on picks[n] (the relock on picks[16]) and a curve measurement that records its bands."""
+    from noscal7 import controller, model_bench
+
+    measured = []
+
+    def calibration(parameters, n, mode, folder):
+        return {"band": picks[n], "code": 30}
+
+    def relocked(parameters, folder, n_from, n_to):
+        return {"band": picks[n_to], "code": 30}
+
+    def measure(corner, parameters, bands):
+        measured.append(list(bands))
+        for band in bands:
+            parameters.bands[band] = model.Band(parameters.bands[band].vctrl, parameters.bands[band].frequency)
+
+    monkeypatch.setattr(controller, "run_calibration", calibration)
+    monkeypatch.setattr(controller, "run_relock", relocked)
+    monkeypatch.setattr(characterise, "measure_curves", measure)
+    return model_bench, measured
+
+
+def scaled_bank():
+    parameters = small_parameters()
+    midrail = [4.4e9, 4.2e9, 4.0e9, 3.8e9, 3.6e9, 3.4e9, 3.6e9, 3.4e9]
+    characterise.scale_far_bands(parameters.bands, midrail, parameters.vcm)
+    return parameters
+
+
+def test_lock_points_on_measured_curves_run_once(monkeypatch, tmp_path):
+    model_bench, measured = bench_runs(monkeypatch, {12: 7, 14: 6, 16: 7})
+    parameters = scaled_bank()
+
+    class Corner:
+        folder = tmp_path
+
+    calibrations, relocked = model_bench.measured_lock_points(Corner(), parameters)
+    assert measured == []
+    assert {n: result["band"] for n, result in calibrations.items()} == {12: 7, 16: 7, 14: 6}
+    assert relocked["band"] == 7
+
+
+def test_a_lock_on_a_scaled_curve_measures_it_and_runs_again(monkeypatch, tmp_path):
+    parameters = scaled_bank()
+
+    class Corner:
+        folder = tmp_path
+
+    # the relock and N = 16 end on band 3, N = 14 on band 0, both scaled
+    model_bench, measured = bench_runs(monkeypatch, {12: 6, 14: 0, 16: 3})
+    model_bench.measured_lock_points(Corner(), parameters)
+    assert measured == [[0, 3]]
+    assert characterise.scaled_bands(parameters) == [1, 2, 4, 5]
+
+    # in the other order of the picks, the same bands
+    parameters = scaled_bank()
+    model_bench, measured = bench_runs(monkeypatch, {12: 3, 14: 6, 16: 0})
+    model_bench.measured_lock_points(Corner(), parameters)
+    assert measured == [[0, 3]]
+
+
+def test_lock_points_that_never_reach_a_measured_curve_fail(monkeypatch, tmp_path):
+    from noscal7 import model_bench
+
+    parameters = scaled_bank()
+
+    class Corner:
+        folder = tmp_path
+
+    monkeypatch.setattr(characterise, "measure_curves", lambda corner, parameters, bands: None)
+    monkeypatch.setattr(model_bench.controller, "run_calibration", lambda *args: {"band": 2, "code": 30})
+    monkeypatch.setattr(model_bench.controller, "run_relock", lambda *args, **kwargs: {"band": 2, "code": 30})
+    with pytest.raises(RuntimeError, match="scaled curves after 4 rounds"):
+        model_bench.measured_lock_points(Corner(), parameters)
+
+    # a result without its band is an error, not a pass
+    monkeypatch.setattr(model_bench.controller, "run_relock", lambda *args, **kwargs: {"code": 30})
+    with pytest.raises(KeyError):
+        model_bench.measured_lock_points(Corner(), parameters)
