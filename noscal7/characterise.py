@@ -43,8 +43,9 @@ WIRES = {
 
 # Ring tuning
 CURVE_OFFSETS = (-0.12, -0.08, -0.04, 0.0, 0.04, 0.08, 0.12)
-# Dividers at which the model bench locks: calibrations at 12 and 16, the relock to 16 and the noise estimate at 14
-SEARCH_N = (12, 14, 16)
+# One curve is measured first, at the band nearest the middle of the range (N = 14, where the noise estimate locks),
+# and the model bench measures the bands that its locks end on
+SEED_N = 14
 FIRST_SETTLE_NS = 3.0
 # The LDO rings for about a nanosecond after each level step. Above vcm it nears dropout and settles with a time
 # constant of 0.5 ns at tt and slower at ss, so those levels settle longer.
@@ -834,39 +835,24 @@ class ScaledBand(model.Band):
     """A band's tuning curve taken from a measured band's and scaled to its own mid-rail frequency."""
 
 
-def search_bands(midrail, targets):
-    """Bands that the band search can end on for each target frequency, in order.
-
-    The search keeps the slowest band that counts above the target and moves to the band below it when that one
-    counts nearer, and with counts a 62.5 MHz step apart either of the two bands whose mid-rail frequencies bracket
-    the target can win. A target beyond the bank gives the band at that end.
-    """
+def nearest_band(midrail, target):
+    """The band whose mid-rail frequency lies nearest the target."""
     midrail = np.asarray(midrail, dtype=float)
     if midrail.ndim != 1 or midrail.size < 2:
         raise ValueError(f"mid-rail frequencies of shape {midrail.shape}, not a bank of bands")
     if not np.all(np.isfinite(midrail)) or np.any(midrail <= 0):
         raise ValueError("a mid-rail frequency is missing, zero or negative")
-    picks = set()
-    for target in targets:
-        if not (math.isfinite(target) and target > 0):
-            raise ValueError(f"target frequency {target}")
-        low = np.minimum(midrail[:-1], midrail[1:])
-        high = np.maximum(midrail[:-1], midrail[1:])
-        pairs = np.flatnonzero((low <= target) & (target <= high))
-        if pairs.size:
-            picks.update(int(band) for pair in pairs for band in (pair, pair + 1))
-        elif target > midrail.max():
-            picks.add(0)
-        else:
-            picks.add(midrail.size - 1)
-    return sorted(picks)
+    if not (math.isfinite(target) and target > 0):
+        raise ValueError(f"target frequency {target}")
+    return int(np.argmin(np.abs(midrail - target)))
 
 
 def scale_far_bands(bands, midrail, vcm):
     """Fill every band without a measured curve with the nearest measured curve, scaled to its mid-rail frequency.
 
-    A band change adds capacitance at the same vreg, so frequency and gain scale together. These bands are only
-    visited by the band search, which holds vctrl at vcm, where the scaled curve is the measured value.
+    A band change adds capacitance at the same vreg, so frequency and gain scale together. These bands serve the
+    band search, which holds vctrl at vcm, where the scaled curve is the measured value. A band that a lock ends on
+    has its own curve measured (measure_curves).
     """
     measured = sorted(bands)
     scaled = []
@@ -897,6 +883,8 @@ def checked_curve(corner, band, vcm, midrail, ledger, notes):
 
 def measure_curves(corner, parameters, bands):
     """Measure the tuning curves of bands whose curve was scaled, in place of the scaled ones."""
+    if not bands:
+        return 0.0
     local = copy.copy(corner)
     local.folder = corner.folder / "characterise"
     ledger = {}
@@ -906,16 +894,20 @@ def measure_curves(corner, parameters, bands):
         curve = parameters.bands[band]
         midrail = float(np.interp(parameters.vcm, curve.vctrl, curve.frequency))
         parameters.bands[band] = checked_curve(local, band, parameters.vcm, midrail, ledger, parameters.notes)
-    parameters.notes.append(f"tuning curve of band {' and '.join(str(band) for band in bands)} measured in "
-                            f"{sum(ledger.values()):.1f} CPU s after a lock ended on its scaled curve, and every "
-                            f"lock run again")
+    named = " and ".join(str(band) for band in bands)
+    plural = "s" if len(bands) > 1 else ""
+    parameters.notes.append(f"tuning curve{plural} of band{plural} {named} measured in {sum(ledger.values()):.1f} CPU s "
+                            f"after a lock ended on a scaled curve, and every lock run again")
     return sum(ledger.values())
 
 
 def characterise(corner, lock_band=None):
     """Parameters of the loop model at the corner, every value from a deck of the blocks.
 
-    With lock_band, only that band's tuning curve is measured, which is all that a run from a lock state needs.
+    One band's tuning curve is measured, and every other band holds it scaled to its own mid-rail frequency, which
+    is exact at vcm, where the band search reads. A run that locks on such a band measures its curve first
+    (measure_curves). With lock_band, only that band's tuning curve is measured, which is all that a run from a
+    lock state needs.
     """
     ledger, notes = {}, []
     folder = corner.folder / "characterise"
@@ -947,19 +939,18 @@ def characterise(corner, lock_band=None):
     tables = pump_tables(corner, ledger)
     leak_current = leak(corner, vcm, ledger)
 
-    # Ring: every band at vcm, then the curves of the bands the search can pick
+    # Ring: every band at vcm, then one band's curve
     if lock_band is not None:
         return lock_state_parameters(corner, lock_band, vcm, ledger, notes, locals())
     midrail = band_sweep(corner, vcm, ledger)
     try:
-        picks = search_bands(midrail, [n * F_REF for n in SEARCH_N])
+        seed = nearest_band(midrail, SEED_N * F_REF)
     except ValueError as error:
         raise CharacterisationFailed(f"band sweep: {error}") from None
-    bands = {band: checked_curve(corner, band, vcm, midrail[band], ledger, notes) for band in picks}
+    bands = {seed: checked_curve(corner, seed, vcm, midrail[seed], ledger, notes)}
     scale_far_bands(bands, midrail, vcm)
-    notes.append(f"tuning curves measured at bands {', '.join(str(band) for band in picks)}, which the search can "
-                 f"pick at N = {', '.join(str(n) for n in SEARCH_N)}. Every other band takes the nearest measured "
-                 f"curve, scaled to its own mid-rail frequency")
+    notes.append(f"tuning curve measured at band {seed}, the nearest to {SEED_N * F_REF / 1e9:.1f} GHz at vcm, and "
+                 f"scaled to every other band's mid-rail frequency until a lock ends on that band")
 
     # LDO and delays at the band nearest 4 GHz
     nearest = int(np.argmin(np.abs(midrail - DELAY_BAND_TARGET)))

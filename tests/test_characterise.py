@@ -281,38 +281,34 @@ TT_MIDRAIL = np.array([7.816, 7.183, 6.622, 6.161, 5.734, 5.386, 5.055, 4.786, 4
                        2.298, 2.247, 2.172, 2.127, 2.072, 2.031]) * 1e9
 
 
-def test_search_bands_are_the_two_around_each_target():
-    assert characterise.search_bands(TT_MIDRAIL, [3.0e9, 3.5e9, 4.0e9]) == [10, 11, 13, 14, 17, 18]
-    assert characterise.search_bands(TT_MIDRAIL, [4.0e9]) == [10, 11]
-    # the pick does not follow the nearer of the two: 4.07 GHz lies next to band 10, 3.92 GHz next to band 11
-    assert characterise.search_bands(TT_MIDRAIL, [4.07e9]) == [10, 11]
-    assert characterise.search_bands(TT_MIDRAIL, [3.92e9]) == [10, 11]
-    # a bank with its order reversed gives the mirrored bands
-    assert characterise.search_bands(TT_MIDRAIL[::-1], [3.0e9, 4.0e9]) == sorted([31 - 17, 31 - 18, 31 - 10, 31 - 11])
+def test_nearest_band_known_answers():
+    assert characterise.nearest_band(TT_MIDRAIL, 3.5e9) == 13
+    assert characterise.nearest_band(TT_MIDRAIL, 4.0e9) == 10
+    assert characterise.nearest_band(TT_MIDRAIL, 3.0e9) == 18
+    # just above and just below the middle of bands 13 and 14
+    middle = (TT_MIDRAIL[13] + TT_MIDRAIL[14]) / 2
+    assert characterise.nearest_band(TT_MIDRAIL, middle + 1e6) == 13
+    assert characterise.nearest_band(TT_MIDRAIL, middle - 1e6) == 14
+    # a bank in the other order gives the mirrored band
+    assert characterise.nearest_band(TT_MIDRAIL[::-1], 3.5e9) == 31 - 13
+    # beyond the bank, the band at that end
+    assert characterise.nearest_band(TT_MIDRAIL, 9.0e9) == 0
+    assert characterise.nearest_band(TT_MIDRAIL, 1.0e9) == 31
 
 
-def test_search_bands_at_the_ends_and_out_of_order():
-    assert characterise.search_bands(TT_MIDRAIL, [8.0e9]) == [0]
-    assert characterise.search_bands(TT_MIDRAIL, [1.9e9]) == [31]
-    assert characterise.search_bands(TT_MIDRAIL, [TT_MIDRAIL[12]]) == [11, 12, 13]
-    # a band faster than the one below it brackets the target twice, and all four bands can win
-    bank = np.array([5.0, 4.1, 3.9, 4.05, 3.0]) * 1e9
-    assert characterise.search_bands(bank, [4.0e9]) == [1, 2, 3, 4]
-
-
-def test_search_bands_fail_on_a_garbled_bank_or_target():
+def test_nearest_band_fails_on_a_garbled_bank_or_target():
     with pytest.raises(ValueError, match="missing"):
-        characterise.search_bands(np.where(np.arange(32) == 12, np.nan, TT_MIDRAIL), [3.5e9])
+        characterise.nearest_band(np.where(np.arange(32) == 12, np.nan, TT_MIDRAIL), 3.5e9)
     with pytest.raises(ValueError, match="missing"):
-        characterise.search_bands(-TT_MIDRAIL, [3.5e9])
+        characterise.nearest_band(-TT_MIDRAIL, 3.5e9)
     with pytest.raises(ValueError, match="shape"):
-        characterise.search_bands([], [3.5e9])
+        characterise.nearest_band([], 3.5e9)
     with pytest.raises(ValueError, match="shape"):
-        characterise.search_bands(TT_MIDRAIL.reshape(4, 8), [3.5e9])
+        characterise.nearest_band(TT_MIDRAIL.reshape(4, 8), 3.5e9)
     with pytest.raises(ValueError, match="target"):
-        characterise.search_bands(TT_MIDRAIL, [float("nan")])
+        characterise.nearest_band(TT_MIDRAIL, float("nan"))
     with pytest.raises(ValueError, match="target"):
-        characterise.search_bands(TT_MIDRAIL, [0.0])
+        characterise.nearest_band(TT_MIDRAIL, 0.0)
 
 
 def test_measure_curves_takes_only_scaled_bands(tmp_path):
@@ -475,6 +471,28 @@ def test_a_lock_on_a_scaled_curve_measures_it_and_runs_again(monkeypatch, tmp_pa
     model_bench, measured = bench_runs(monkeypatch, {12: 3, 14: 6, 16: 0})
     model_bench.measured_lock_points(Corner(), parameters)
     assert measured == [[0, 3]]
+
+
+def test_a_lock_that_moves_after_a_measurement_is_measured_in_the_next_round(monkeypatch, tmp_path):
+    parameters = scaled_bank()
+
+    class Corner:
+        folder = tmp_path
+
+    model_bench, measured = bench_runs(monkeypatch, {12: 6, 14: 6, 16: 2})
+    from noscal7 import controller
+
+    # N = 16 ends on band 2 while band 2 is scaled, then on band 3
+    def calibration(parameters, n, mode, folder):
+        if n == 16 and not isinstance(parameters.bands[2], characterise.ScaledBand):
+            return {"band": 3, "code": 30}
+        return {"band": {12: 6, 14: 6, 16: 2}[n], "code": 30}
+
+    monkeypatch.setattr(controller, "run_calibration", calibration)
+    monkeypatch.setattr(controller, "run_relock", lambda parameters, folder, n_from, n_to: {"band": 6, "code": 30})
+    calibrations, _ = model_bench.measured_lock_points(Corner(), parameters)
+    assert measured == [[2], [3]]
+    assert calibrations[16]["band"] == 3
 
 
 def test_lock_points_that_never_reach_a_measured_curve_fail(monkeypatch, tmp_path):
