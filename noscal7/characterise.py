@@ -54,9 +54,9 @@ ABOVE_SETTLE_NS = 3.0
 TOP_SETTLE_NS = 4.5
 LEVEL_PERIODS = 3.2
 # A band step switches the gate capacitance of every bit that flips, and the LDO's output recovers from that
-# charge kick. The mean of the window's last three periods came within 0.03 % of its settled value 1.4 ns after
-# the step from 15 to 16, which flips all five bits, and 1.0 ns after four flips (bands_vcm, ss), so half a
-# nanosecond a bit leaves about a nanosecond to spare.
+# charge kick. The window's last three periods read within 0.03 % of the settled value with 1.6 ns of settling
+# before the window at the step from 15 to 16, which flips all five bits, and 1.2 ns at four flips (bands_vcm at
+# ss with doubled wires, the slowest), so half a nanosecond a bit leaves close to a nanosecond to spare.
 BAND_SETTLE_NS = 0.5
 BAND_WINDOW_NS = 0.9
 # The upper half of the bank runs in a deck of its own, at a step set by the frequency of the last band below it
