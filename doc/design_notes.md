@@ -144,6 +144,35 @@ linearised sigma. The loop and model benches take half their earlier time, most 
 of the oscillator decks (the loop bench read 845 s at tt with the default tolerances in the run of 5fffb84), and the
 duty-mismatch bench lost its retries.
 
+**The model bench measures three tuning curves a variant instead of nine to twelve.** The characterisation
+measures the curve of the band nearest 3.5 GHz at vcm and gives every other band that curve scaled to its own
+mid-rail frequency, which is exact at vcm, where the band search reads. The bench then runs the calibrations at
+N = 12, 14 and 16 and the relock, measures the curve of each band they end on that holds a scaled curve, and runs
+them all again, so no row comes from a scaled curve of the band that the loop locks on. The band sweep now settles
+0.5 ns for each flipped bit instead of 1 ns, which leaves close to a nanosecond over the slowest settling seen (ss,
+doubled wires), and runs bands 16 to 31 in a second deck at 50 steps a cycle of band 15's frequency (6.0 ps at tt,
+7.1 ps at ss, 5.1 ps at ff). Its mid-rail frequencies moved by at most 0.016 % in bands 0 to 15 and 0.07 % in bands
+16 to 31. The jitter estimate is unchanged.
+
+The CPU times below are `model_bench_cpu_s` of `signoff sim signoff/noscal7.toml model --corner C -j 1`, before on
+4ac8a49 and after on 0d1d27a, one run at a time on the shared machine (model figures).
+
+| Corner | Before | After | Characterisation, before and after | Bands at N = 12, 16, the relock and N = 14 |
+|---|---|---|---|---|
+| tt | 438 s (451 s, 2x wires) | 256 s (292 s) | 303 s to 100 s (323 s to 107 s) | 17, 10, 10, 13 |
+| ss | 499 s (427 s) | 262 s (255 s) | 358 s to 87 s (303 s to 106 s) | 13, 7, 7, 10 |
+| ff | 557 s (551 s) | 311 s (313 s) | 420 s to 119 s (437 s to 129 s) | 22, 14, 14, 17 |
+
+The six variants took 48.7 CPU minutes before and 28.2 after, against 40.4 in the CI run of e3df42f. Every row kept
+its verdict, and the bands picked did not change. Most figures came out the same to the last printed digit, the
+bandwidth at N = 12 at tt 1 kHz apart. Where one moved, the controller's gain count or the lock detector came out one
+step apart, and the baseline model does the same when every band is moved by 30 to 100 ppm, far inside the accuracy
+of the tuning decks. The bandwidth at N = 12 read 10.039 MHz against 10.309 MHz at ss (code 37 for 38), 10.577
+against 10.271 at ff and 10.173 against 10.474 at ff with doubled wires, and at N = 16 10.216 against 9.937 at ss.
+Each is what the baseline model's swept response gives at the new code. The jitter at tt with doubled wires read
+1.206 ps against 1.222 ps (code 31 for 30), and the relock at tt 3.236 us against 3.104 us, one 132 ns window of the
+lock detector later.
+
 ## Open against the plan
 
 **Kvco at the lock point is 4.12 to 13.27 GHz/V** on the built regulator, against the plan's 6 to 12. The first
