@@ -27,7 +27,7 @@ supplies the pump and LDO currents and vcm in every deck.
 | `pump` | pump, bias | vctrl held by a source, dc sweep from 0.25 to 0.45 V at each code, UP then DN | `pump_up`, `pump_dn` |
 | `leak` | pump, loopfilter, bias, LDO, ring | pump idle at code 27, switch open, vctrl at vcm | `leak` |
 | `detector` | refbuf, PFD, pump, bias | 250 MHz with 100 ps edges through 1 kOhm, fdiv with the divider's fitted edge 50 ps late then early, vctrl held by a source | `reset_pulse`, `up_dn_skew`, `refbuf_delay`, `up_width_offset` |
-| `bands_vcm` | bias, LDO, ring, buffer | vctrl at vcm, the band code stepped from 0 to 31 in one run | every band at vcm |
+| `bands_vcm_00`, `bands_vcm_16` | bias, LDO, ring, buffer | vctrl at vcm, the band code stepped from 0 to 15 and from 16 to 31, the slower half at 50 steps a cycle of band 15 | every band at vcm |
 | `curve_NN` | bias, LDO, ring, buffer | seven vctrl levels from vcm - 0.12 V to vcm + 0.12 V in one run | tuning curve of band NN |
 | `ldo_step` | bias, LDO, ring, buffer | 10 mV step of vctrl at the band nearest 4 GHz | `ldo_poles` |
 | `delays` | bias, LDO, ring, buffer, divider, PFD as fdiv's load | vctrl at vcm, same band, N = 16 | `buffer_delay`, `divider_delay`, `divider_edge` |
@@ -41,8 +41,11 @@ The ring is timed on the rising crossings of ring_n1 over ring_n2. The buffer's 
 about a nanosecond after every band or level step, and `ck_out` edges read through it moved the apparent frequency
 by up to 0.9 %. Each level is read over the last three periods of its window, and the run fails when the window
 holds fewer than three edges or when those periods differ by more than 0.3 %. The windows are sized from the band's
-mid-rail frequency, so a slow corner gets longer ones. Curves are run for the bands whose mid-rail frequency lies
-between 2.8 and 4.3 GHz, and the other bands keep their single point at vcm, which is all the band search uses.
+mid-rail frequency, so a slow corner gets longer ones. The model bench first runs the curve of the band nearest 3.5 GHz at vcm,
+and every other band takes that curve scaled to its own mid-rail frequency, which is exact at vcm, where the band
+search reads. A band that a calibration, the relock or the jitter estimate ends on then gets its own curve, and
+every lock runs again, so no row rests on a scaled curve of the band the loop locks on. The loop bench does
+the same for N = 16 alone.
 
 The divider takes three quarters of the run time of an oscillator deck, so the tuning decks load `ck_div` with 2 fF
 in place of its clock input. The `delays` deck runs the real divider at the band nearest 4 GHz and prints how far
