@@ -44,8 +44,9 @@ holds fewer than three edges or when those periods differ by more than 0.3 %. Th
 mid-rail frequency, so a slow corner gets longer ones. The model bench first runs the curve of the band nearest 3.5 GHz at vcm,
 and every other band takes that curve scaled to its own mid-rail frequency, which is exact at vcm, where the band
 search reads. A band that a calibration, the relock or the jitter estimate ends on then gets its own curve, and
-every lock runs again, so no row rests on a scaled curve of the band the loop locks on. The loop bench does
-the same for N = 16 alone.
+every lock runs again, so no row rests on a scaled curve of the band the loop locks on. The loop bench
+measures the curve of the nearer band of the pair around 4.0 GHz, and of any band that its N = 16 calibration
+ends on.
 
 The divider takes three quarters of the run time of an oscillator deck, so the tuning decks load `ck_div` with 2 fF
 in place of its clock input. The `delays` deck runs the real divider at the band nearest 4 GHz and prints how far
