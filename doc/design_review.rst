@@ -304,8 +304,8 @@ Review of the controller, the model and the margins
 
 A third review read the netlists, the RTL and the benches after the controller, the loop model, the jitter
 estimate, the mismatch benches and the doubled-wire rows landed, and ran short decks and directed logic runs at one
-corner at a time. Findings M7 to M13 concern the controller, its flow and the regression's run time, and their
-lines are added with that work.
+corner at a time. Findings M7 to M12 concern the controller and its flow, and their lines are added with that
+work. M13, the regression's run time, is below.
 
 .. list-table::
    :header-rows: 1
@@ -390,3 +390,20 @@ lines are added with that work.
        and three crossings read 9.41 to 10.53 MHz. The slow-and-cold crossing stops at an operating point in its
        characterisation and is listed in ``signoff/pending``.
        Logic bench 0 failures in 15 cases with the new value.
+   * - M13
+     - The clean-clone CI of 75329c3 took 78 minutes of wall time and 442 CPU minutes on eight cores, about four
+       hours on a two-core machine against the 120 minutes after which nothing lands, with the flow and the faults
+       still to come. The ring bench was 43% of it, the loop bench 22%, the model bench 17% and the duty-mismatch
+       bench 9%, and the ring, ldo and bias benches ran some variants twice.
+     - serious
+     - Every row of a bench has the same temperatures, so no variant runs twice (ldo and bias). The ring bench sweeps
+       the bands at each control level in one run and runs the inner levels only at the lock and cover bands. The
+       loop bench takes its band and code from the controller calibrating the model at the corner, and runs the band
+       search and gain estimate on transistors at tt alone. The model bench measures one tuning curve first and then
+       only those its locks end on. The ldo, buffer, duty-mismatch and bias decks step at 50 steps a cycle, the
+       buffer deck's 2 ps or 1 ns. The deck runner is a module of its own under every bench, and no module imports
+       a bench (``tests/test_layers.py``).
+     - The CPU table of the clean-clone CI run of fa2de7a (design notes, Run time), which ``make test`` prints:
+       130 CPU minutes and 20 minutes of wall time for the whole ``.ci/run`` on eight cores, with the same 39 of 48
+       rows met as the run of e3df42f. With the flow and the four faults estimated at 37 CPU minutes, the whole
+       run comes to about 167, under the 200 of the budget.

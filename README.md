@@ -22,8 +22,8 @@ bias (constant-gm): I_LSB and amplifier currents, vcm = VDD/2 buffered
 
 Every figure comes from the schematic: ASAP7 FinFETs with ideal R and C scaled per corner and estimated wire loads,
 no layout. The table gives the worst figure of each row over the corners and temperatures that `signoff run
-signoff/noscal7.toml` ran in the CI run of e3df42f (on a clean clone with an empty HOME, 32 minutes of wall time and
-206 CPU minutes on eight cores), or the figure of each corner where the cell lists them. The ring, buffer, ldo and
+signoff/noscal7.toml` ran in the CI run of fa2de7a (on a clean clone with an empty HOME, 20 minutes of wall time and
+130 CPU minutes on eight cores), or the figure of each corner where the cell lists them. The ring, buffer, ldo and
 bias rows are transistor runs of those blocks. The bandwidth, phase-margin and relock rows come from the loop model,
 characterised from the transistor blocks at each corner and run with the controller RTL in Icarus around it (model
 bench). The lock and spur rows come from the loop bench's settling run, in which the reference buffer, detector,
@@ -48,37 +48,37 @@ target outside CI and predates the bank and regulator repairs.
 | smallest overlap of adjacent bands | at least 1 MHz | 522 MHz | ff, 125 C | ring bench |
 | band 0 at vcm (project row) | at least 4.4 GHz | 6.53 GHz | ss, 25 C | ring bench |
 | band 31 at vcm (project row) | at most 2.7 GHz | 2.36 GHz | ff, -40 C | ring bench |
-| band 0 at vcm - 75 mV, the measured offset (project row) | at least 4.4 GHz | 4.50 GHz | ss, -40 C | ring bench |
+| band 0 at vcm - 75 mV, the measured offset (project row) | at least 4.4 GHz | 4.51 GHz | ss, -40 C | ring bench |
 | band 31 at vcm + 75 mV (project row) | at most 2.7 GHz | 2.66 GHz | ff, -40 C | ring bench |
 | Kvco at the lock point (project rows) | 6 to 12 GHz/V | 3.77 to 13.34 GHz/V, **not met** | ff, 125 C and ss, -40 C | ring bench |
 | supply pushing, settled (stretch) | at most 0.1 %/% | 0.136 to 0.219 %/%, **not met** (0.011 %/% or less read 2.6 ns after a step) | ff, -40 C and ss, 25 C | ring bench |
-| output duty cycle, no trim | 47 to 53% | 50.02 to 50.80%, doubled wires included | every corner and temperature | buffer bench |
-| LDO phase margin (project rows) | at least 45 deg | 61.8 deg (69.0 to 89.6 deg at the corners) | ff with R +20% and C -20% | ldo bench |
+| output duty cycle, no trim | 47 to 53% | 50.03 to 50.81%, doubled wires included | every corner and temperature | buffer bench |
+| LDO phase margin (project rows) | at least 45 deg | 61.8 deg (69.0 to 89.6 deg at every corner and temperature) | ff, -40 C with R +20% and C -20% | ldo bench |
 | LDO noise referred to vctrl, 1, 3 and 10 MHz, 125 C (project rows, estimate from `.noise`) | at most 3 nV/rtHz | 2.41, 2.19 and 2.14 nV/rtHz | ss, 125 C | ldo bench |
 | vcm error at the first band trial after a cold start (project row) | at most 5 mV | 0.057 mV | ss | bias bench |
 | I_LSB*R1 against nominal (project row) | 0.75 to 1.25 | 0.937 to 1.069 | corners and temperature ends | bias bench |
-| bandwidth after calibration, N = 12 | 7.5 to 12.5 MHz | 10.36 MHz (tt), 10.31 MHz (ss), 10.27 MHz (ff) | tt, ss, ff | model bench |
-| bandwidth after calibration, N = 16 | 7.5 to 12.5 MHz | 10.39 MHz (tt), 9.94 MHz (ss), 10.17 MHz (ff) | tt, ss, ff | model bench |
+| bandwidth after calibration, N = 12 | 7.5 to 12.5 MHz | 10.36 MHz (tt), 10.04 MHz (ss), 10.58 MHz (ff) | tt, ss, ff | model bench |
+| bandwidth after calibration, N = 16 | 7.5 to 12.5 MHz | 10.39 MHz (tt), 10.22 MHz (ss), 10.17 MHz (ff) | tt, ss, ff | model bench |
 | phase margin at the fixed code 24 | at least 35 deg | 59.4 deg (tt), 60.6 deg (ss), 54.6 deg (ff) | tt, ss, ff | model bench |
-| relock N = 12 to 16 | at most 5 us | 3.10 us (tt), 3.11 us (ss), 3.11 us (ff) | tt, ss, ff | model bench |
-| lock error, last 16 reference cycles of a settled run | at most 10 ps | 0.034 ps (tt, settled at 292.5 ns), 0.074 ps (ss, 220.5 ns), 0.008 ps (ff, 288.5 ns) | tt, ss, ff | loop bench, settling run, 460 ns |
-| reference spur | at most -35 dBc | -87.4 dBc (tt), -83.6 dBc (ss), -87.0 dBc (ff) | tt, ss, ff | loop bench, settling run |
+| relock N = 12 to 16 | at most 5 us | 3.24 us (tt), 3.11 us (ss), 3.11 us (ff) | tt, ss, ff | model bench |
+| lock error, last 16 reference cycles of a settled run | at most 10 ps | 0.034 ps (tt, settled at 288.5 ns), 0.061 ps (ss, 220.5 ns), 0.008 ps (ff, 288.5 ns) | tt, ss, ff | loop bench, settling run, 460 ns |
+| reference spur | at most -35 dBc | -87.4 dBc (tt), -84.1 dBc (ss), -87.1 dBc (ff) | tt, ss, ff | loop bench, settling run |
 | power at 4.0 GHz | at most 20 mW | 2.94 mW | tt | loop bench, ten transistor cycles |
-| model against the settling run, phase-step response | at most 20% | 2.8% (tt), 14.8% (ss), 7.7% (ff) | tt, ss, ff | loop bench |
+| model against the settling run, phase-step response | at most 20% | 2.8% (tt), 15.2% (ss), 7.7% (ff) | tt, ss, ff | loop bench |
 | logic bench failures and cases | 0, at least 8 | 0 of 15 | design point | logic bench |
 | random jitter, 10 kHz to 100 MHz at 3.5 GHz (estimate) | at most 4 ps (stretch 3 ps) | 1.22 ps (tt), 1.41 ps (ss), 0.96 ps (ff) | tt, ss, ff | model bench, `.noise` and ring ISF |
 | ring ISF check, seeded noise transient against the ISF estimate | within 30% | ratio 1.03 (tt), 1.05 (ss), 0.99 (ff), before the bank and regulator repairs | tt, ss, ff | ringcheck bench (`make ringcheck`) |
-| duty under mismatch, 30 seeds at 10 mV on every transistor | 47 to 53% | 48.75 to 52.22%, 30 of 30 at each corner | tt, ss, ff | buffer_mismatch bench |
+| duty under mismatch, 30 seeds at 10 mV on every transistor | 47 to 53% | 48.76 to 52.22%, 30 of 30 at each corner | tt, ss, ff | buffer_mismatch bench |
 | vctrl offset at mid-rail, three sigma (project row) | at most 60 mV | 71.9 mV (tt), 69.8 mV (ss), 74.1 mV (ff), **not met** (linearised 79.0, 79.2 and 78.7 mV) | tt, ss, ff | vctrl_offset bench, 30 seeds |
-| bandwidth after calibration, doubled wires (project rows) | 7.5 to 12.5 MHz | N = 12: 10.27 (tt), 10.18 (ss), 10.47 MHz (ff); N = 16: 10.26, 10.07, 10.03 MHz | tt, ss, ff | model bench at `wire_scale = 2` |
+| bandwidth after calibration, doubled wires (project rows) | 7.5 to 12.5 MHz | N = 12: 10.27 (tt), 10.18 (ss), 10.17 MHz (ff); N = 16: 10.26, 10.07, 10.03 MHz | tt, ss, ff | model bench at `wire_scale = 2` |
 | phase margin at code 24, doubled wires (project row) | at least 35 deg | 59.3 (tt), 60.5 (ss), 54.4 deg (ff) | tt, ss, ff | model bench at `wire_scale = 2` |
-| lock error, doubled wires (project row) | at most 10 ps | 0.009 ps, settled at 144.5 ns | tt | loop bench at `wire_scale = 2`, settling run |
-| random jitter, doubled wires (project row) | at most 4 ps | 1.22 (tt), 1.42 (ss), 0.96 ps (ff) | tt, ss, ff | model bench at `wire_scale = 2` |
+| lock error, doubled wires (project row) | at most 10 ps | 0.007 ps, settled at 148.5 ns | tt | loop bench at `wire_scale = 2`, settling run |
+| random jitter, doubled wires (project row) | at most 4 ps | 1.21 (tt), 1.42 (ss), 0.96 ps (ff) | tt, ss, ff | model bench at `wire_scale = 2` |
 | flow slack and routing | | not built yet (the controller RTL is built, `make lint` is clean) | | |
 
-At tt the band search of the loop bench picks band 10 and the gain estimate code 30 (k_target = 90), and the settling
-run starts about 43 ps off (read from the plot) and settles to a static error of +7.7 ps (it was -3.4 ps before the regulator's repair, see the
-design notes). The first ten errors of the settling run lie within 0.51 ps (tt), 2.90 ps (ss) and 0.77 ps (ff) of
+At tt the controller calibrating the model picks band 10 and code 30 (k_target = 90), as the band search and gain
+estimate on transistors do, and the settling run starts about 43 ps off (read from the plot) and settles to a static error of +7.7 ps (it was -3.4 ps before the regulator's repair, see the
+design notes). The first ten errors of the settling run lie within 0.52 ps (tt), 2.45 ps (ss) and 0.60 ps (ff) of
 the whole transistor top's over the same cycles.
 
 `doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error of the settling run, with the ten
@@ -98,8 +98,8 @@ rows are listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make test` | RTL lint, the unit tests, then `signoff run signoff/noscal7.toml` and the open items (what CI runs) |
-| `make loop CORNER=ss` | band search, gain estimate, the settling run and the ten transistor cycles at one corner, the model from the same release state, then `doc/lock_transient_ss.png` |
+| `make test` | RTL lint, the unit tests, then `signoff run signoff/noscal7.toml` timed, the CPU minutes of each bench at each corner read from its run folders, and the open items (what CI runs) |
+| `make loop CORNER=ss` | the blocks characterised for the lock, band and code from the controller calibrating the model at N = 16 (at tt also the band search and gain estimate on transistors), the settling run and the ten transistor cycles at one corner, the model from the same release state, then `doc/lock_transient_ss.png` |
 | `make bench BLOCK=ring CORNER=ff` | one block bench at one corner (for the ring, also `doc/ring_tuning_ff.png`) |
 | `make cal N=16 MODE=cal` | the blocks characterised at `CORNER` (default tt) by the model bench, then the controller RTL in Icarus around that model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time |
 | `make lint` | Verilator lint and a Yosys synthesis of the controller RTL, failing on any warning |

@@ -5,6 +5,48 @@ transistors with estimated wire loads) unless a line says otherwise.
 
 ## Run time
 
+**The regression budget.** The whole `signoff run`, with the layout flow and the four planted faults still to come,
+must cost at most 200 CPU minutes, so that CI lands within 120 minutes on a two-core machine, and at most 40
+minutes of wall time on eight cores. `make test` times the run and prints the CPU minutes of every bench at every
+corner from the run folders it leaves (`noscal7/cputime.py`). A command bench gives its own printed CPU time. A deck
+bench gives the time from its command file to its newest file, which is the CPU time of its single ngspice thread
+when the machine runs no more jobs than it has cores. The table below is what the clean-clone CI run of fa2de7a
+printed (`.ci/run` with an empty HOME on eight cores: 20 minutes 15 s of wall time, 130.1 CPU minutes for the whole
+`.ci/run` and 129.5 for `signoff run`, which took 19.7 minutes).
+
+| Bench | Variants | tt | ss | ff | All (CPU min) | From |
+|---|---|---|---|---|---|---|
+| ring | 15 | 12.2 | 11.6 | 12.4 | 36.1 | file times |
+| loop | 4 | 17.7 | 7.1 | 9.3 | 34.1 | printed |
+| model | 6 | 8.0 | 7.4 | 9.3 | 24.6 | printed |
+| buffer_mismatch | 3 | 7.1 | 6.9 | 9.2 | 23.2 | printed |
+| ldo | 10 | 1.4 | 1.5 | 1.8 | 4.7 | file times |
+| buffer | 15 | 1.3 | 1.3 | 1.4 | 3.9 | file times |
+| vctrl_offset | 3 | 0.8 | 0.8 | 0.8 | 2.4 | printed |
+| bias | 9 | 0.2 | 0.2 | 0.2 | 0.6 | file times |
+| logic | 1 | 0.6 | | | 0.6 | printed |
+| Benches | 66 | | | | 130.2 | |
+| flow, estimate | 1 | | | | 10.5 | trial run |
+| faults, estimate | 4 | | | | 26 | see below |
+| Whole run, estimate | | | | | 167 | |
+
+The loop bench's tt column holds both its normal and its doubled-wire variant, and the normal one also runs the
+band search and gain estimate on transistors. The flow's estimate is a trial of the stock ORFS flow on asap7 with
+the controller RTL and a first SDC, on one core of the shared machine: 585 CPU seconds from synthesis to the final
+report, 9.7 minutes, plus about a minute for the timing at two libraries and the picture. A fault reruns its row at
+every corner. The model fault reruns the model bench at tt, ss and ff with normal wires (12.4 minutes from the table),
+the flow fault the flow (10.5), the logic fault the logic bench (0.6), and the pump fault the pump bench at three
+corners (26.7 CPU seconds as it stands, `signoff sim signoff/noscal7.toml pump --corner tt,ss,ff`, taken as
+2 minutes for the row it will gain). The whole run is then about 167 CPU minutes, under 200, and on two cores about 85 minutes.
+
+The run before this work, the CI run of e3df42f, took 206 CPU minutes and 32 minutes, and one of 75329c3 before it
+442 CPU minutes and 78 minutes. The paragraphs below give the change of each bench with its own runs (the ring
+bench sweeps the bands at each control level, the loop bench takes its band and code from the model's calibration,
+the model bench measures one tuning curve first and only those its locks end on, the bias bench runs each
+temperature once at a 1 ns step, and the ldo, buffer and duty-mismatch decks take 50 steps a cycle or the buffer
+deck's 2 ps). No row, corner, temperature, sample or wire scale was dropped: the CI run of fa2de7a judged the same
+48 rows as the run of e3df42f, with the same 39 met.
+
 The first lock run at tt (about 220 ns of the whole transistor top at a 4 ps maximum step) took 493 CPU seconds in
 `make loop` alone on the machine, and the whole loop bench 844 s. At ff, with 2 ps steps, the whole bench took
 1660 s. A 2 ps step costs 4.4 s a nanosecond against about 2 s at 4 ps, and the ring's frequency agreed within 0.03%
@@ -191,7 +233,7 @@ CPU-minute share that the regression budget leaves before the flow and the fault
 changed only documents, took 41 minutes 27 seconds and 224 CPU minutes while four model bench runs of the crossings
 shared the machine, and ended SIGNOFF OPEN on the same items.
 
-CPU time by bench. The command benches print their own (`loop_bench_cpu_s`, `model_bench_cpu_s`, `cpu_minutes`),
+CPU time by bench before the regression work. The command benches print their own (`loop_bench_cpu_s`, `model_bench_cpu_s`, `cpu_minutes`),
 read from the CI run of e3df42f. signoff prints no time for a deck bench, so those come from separate `signoff sim
 signoff/noscal7.toml BENCH --corner C` runs timed with `/usr/bin/time` on the shared machine while the changes were
 made, which can read up to 40% apart between runs of the same deck.
@@ -1076,8 +1118,8 @@ crossings were run with `signoff sim signoff/noscal7.toml bias --corner ss --at 
 | `vcm_rout_ohm` | 8.0 | 17.6 | 3.9 | 13.9 | 11.2 |
 | `power_uw` | 107 | 95 | 136 | 43 | 161 |
 
-The row `ilsb_r1_spread` also runs every corner at -40 and 125 C. At tt the ratio is 0.993 at -40 C and 1.014 at
-125 C, and at ff, 125 C and 0.735 V it is 1.070, with 259 uW of power there.
+The row `ilsb_r1_spread` runs every corner at -40, 25 and 125 C. At tt the ratio is 0.993 at -40 C and 1.014 at
+125 C (0.999 at 25 C in the run of 0932d48), and at ff, 125 C and 0.735 V it is 1.070, with 259 uW of power there.
 
 With the hold switch in series, from the loopfilter testbench at the same conditions, the resistance from vcm to
 C1 is 41.2 Ohm at ss (23.6 Ohm of switch), 39.4 Ohm at ss, -40 C (25.5 Ohm) and 25.7 Ohm at ff, 125 C, 0.665 V
