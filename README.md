@@ -81,7 +81,7 @@ estimate on transistors do, and the settling run starts about 43 ps off (read fr
 design notes). The first ten errors of the settling run lie within 0.52 ps (tt), 2.45 ps (ss) and 0.60 ps (ff) of
 the whole transistor top's over the same cycles.
 
-`doc/lock_transient_tt.png` shows vctrl, the C1 node and the phase error of the settling run, with the ten
+`doc/lock_transient_tt.png` (CI run of fa2de7a) shows vctrl, the C1 node and the phase error of the settling run, with the ten
 transistor cycles and the model's response from the same release state, `doc/ring_tuning_tt.png` the ring's 32 tuning curves at tt, and `doc/phase_noise_tt.png` the estimated phase noise by
 source at tt.
 `doc/loop.md` describes the loop bench, the model and the bring-up on behavioural stand-ins, `doc/controller.md`
