@@ -901,21 +901,8 @@ def measure_curves(corner, parameters, bands):
     return sum(ledger.values())
 
 
-def characterise(corner, lock_band=None):
-    """Parameters of the loop model at the corner, every value from a deck of the blocks.
-
-    One band's tuning curve is measured, and every other band holds it scaled to its own mid-rail frequency, which
-    is exact at vcm, where the band search reads. A run that locks on such a band measures its curve first
-    (measure_curves). With lock_band, only that band's tuning curve is measured, which is all that a run from a
-    lock state needs.
-    """
-    ledger, notes = {}, []
-    folder = corner.folder / "characterise"
-    folder.mkdir(parents=True, exist_ok=True)
-    corner = copy.copy(corner)
-    corner.folder = folder
-
-    # Netlist values at the corner
+def block_figures(corner, ledger, notes):
+    """The loop filter's values at the corner, the hold path, vcm, the pump's tables and the leak into vctrl."""
     try:
         scales = header_parameters(corner.header.read_text())
         filter_at_corner = filter_values(corner.netlist.read_text(), scales)
@@ -938,10 +925,29 @@ def characterise(corner, lock_band=None):
     # Pump
     tables = pump_tables(corner, ledger)
     leak_current = leak(corner, vcm, ledger)
+    return {"filter_at_corner": filter_at_corner, "r_hold": r_hold, "vcm": vcm, "current_limit": current_limit,
+            "settling": settling, "tables": tables, "leak_current": leak_current}
+
+
+def characterise(corner, lock_band=None):
+    """Parameters of the loop model at the corner, every value from a deck of the blocks.
+
+    One band's tuning curve is measured, and every other band holds it scaled to its own mid-rail frequency, which
+    is exact at vcm, where the band search reads. A run that locks on such a band measures its curve first
+    (measure_curves). With lock_band, only that band's tuning curve is measured, which is all that a run from a
+    lock state needs.
+    """
+    ledger, notes = {}, []
+    folder = corner.folder / "characterise"
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = copy.copy(corner)
+    corner.folder = folder
+    measured = block_figures(corner, ledger, notes)
+    vcm = measured["vcm"]
 
     # Ring: every band at vcm, then one band's curve
     if lock_band is not None:
-        return lock_state_parameters(corner, lock_band, vcm, ledger, notes, locals())
+        return lock_state_parameters(corner, lock_band, vcm, ledger, notes, measured)
     midrail = band_sweep(corner, vcm, ledger)
     try:
         seed = nearest_band(midrail, SEED_N * F_REF)
@@ -962,11 +968,13 @@ def characterise(corner, lock_band=None):
     notes.append(f"band {nearest} with the real divider runs {pull * 1e6:+.0f} ppm from the tuning deck")
 
     # Detector and reference buffer, fdiv with the divider's own edge
-    rows, refbuf_delay, offset, spread = detector(corner, vcm, edge, tables, ledger)
+    rows, refbuf_delay, offset, spread = detector(corner, vcm, edge, measured["tables"], ledger)
     notes.append(f"UP pulse {offset * 1e12:+.2f} ps wider than its timing, by the pump's charge "
                  f"({spread * 1e12:.2f} ps between the late and early cycles)")
 
-    return assemble(corner, ledger, notes, locals())
+    return assemble(corner, ledger, notes, dict(measured, bands=bands, poles=poles, buffer_delay=buffer_delay,
+                                                divider_delay=divider_delay, edge=edge, rows=rows,
+                                                refbuf_delay=refbuf_delay, offset=offset))
 
 
 def lock_state_parameters(corner, band, vcm, ledger, notes, measured, curves=None, midrail=None):
@@ -1067,32 +1075,8 @@ class LockCharacterisation:
         self.block_band = None
         self.last = None
         corner, ledger = self.corner, self.ledger
-
-        # Netlist values at the corner
-        try:
-            scales = header_parameters(corner.header.read_text())
-            filter_at_corner = filter_values(corner.netlist.read_text(), scales)
-        except ValueError as error:
-            raise CharacterisationFailed(f"netlist: {error}") from None
-        for name in ("res_scale", "cap_scale"):
-            stated = os.environ.get(f"SIGNOFF_{name.upper()}")
-            if stated and abs(float(stated) - scales.get(name, math.nan)) > 1e-9:
-                raise CharacterisationFailed(f"the header sets {name} = {scales.get(name)}, the environment {stated}")
-
-        # Hold path, vcm and pump
-        r_hold, vcm, _ = hold_path(corner, ledger)
-        current_limit, slew_time = vcm_slew(corner, filter_at_corner["c1"], ledger)
-        settling = vcm_cold_start(corner, ledger)
-        self.notes.append(f"vcm slews 74 pF to within 10 mV in {slew_time * 1e9:.1f} ns")
-        if abs(settling[-1][1] - vcm) > 2e-3:
-            self.notes.append(f"vcm is {settling[-1][1]:.4f} V at {settling[-1][0] * 1e6:.1f} us of the cold start, "
-                              f"{(settling[-1][1] - vcm) * 1e3:.1f} mV from its settled value")
-        tables = pump_tables(corner, ledger)
-        leak_current = leak(corner, vcm, ledger)
-        self.vcm = vcm
-        self.measured = {"filter_at_corner": filter_at_corner, "r_hold": r_hold, "vcm": vcm,
-                         "current_limit": current_limit, "settling": settling, "tables": tables,
-                         "leak_current": leak_current}
+        self.measured = block_figures(corner, ledger, self.notes)
+        self.vcm = vcm = self.measured["vcm"]
 
         # Every band at vcm. Only the nearer band of the pair around the target gets its curve now, because the
         # other's curve goes unused unless the calibration ends there, and then parameters() measures it.
@@ -1177,12 +1161,10 @@ def figures(parameters):
     return lines
 
 
-def parameters_at(corner, lock_band=None):
-    """Characterise the blocks at the corner, print what the model takes from them and keep a copy in the run."""
-    parameters = characterise(corner, lock_band)
+def record(corner, parameters):
+    """Print what the model takes from the blocks and keep a copy in the run."""
     for line in figures(parameters):
         print(line)
     for note in parameters.notes:
         print(f"note: {note}")
     parameters.to_json(corner.folder / "parameters.json")
-    return parameters

@@ -464,15 +464,6 @@ def transistor_calibration(corner, model_band, model_code):
                                f"cal_fail")
 
 
-def record_parameters(corner, parameters):
-    """Print what the model takes from the blocks and keep a copy in the run."""
-    for line in characterise.figures(parameters):
-        print(line)
-    for note in parameters.notes:
-        print(f"note: {note}")
-    parameters.to_json(corner.folder / "parameters.json")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lock-ns", type=float, default=LOCK_NS, help="length of the lock run after the release")
@@ -499,7 +490,7 @@ def main(argv=None):
     print(f"model_pair_slow_band = {blocks.pair[1]}")
     parameters, calibration = model_calibration(corner, blocks)
     band, code = calibration["band"], calibration["code"]
-    record_parameters(corner, parameters)
+    characterise.record(corner, parameters)
     print(f"model_cal_band = {band}")
     print(f"model_cal_d = {calibration['d']}")
     print(f"model_cal_code = {code}")

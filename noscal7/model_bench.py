@@ -34,15 +34,6 @@ def measured_lock_points(corner, parameters):
     raise RuntimeError(f"the lock points still end on scaled curves after {CURVE_ROUNDS} rounds of measuring them")
 
 
-def report(corner, parameters):
-    """Print what the model takes from the blocks and keep a copy in the run."""
-    for line in characterise.figures(parameters):
-        print(line)
-    for note in parameters.notes:
-        print(f"note: {note}")
-    parameters.to_json(corner.folder / "parameters.json")
-
-
 def calibrated_bandwidth(parameters, n, result):
     """The controller's band search and gain calibration at N, then the -3 dB bandwidth at its code."""
     print(f"cal_n{n}_band = {result['band']}")
@@ -108,7 +99,7 @@ def noise_estimate(corner, parameters, expected):
 def run(corner):
     parameters = characterise.characterise(corner)
     calibrations, relocked = measured_lock_points(corner, parameters)
-    report(corner, parameters)
+    characterise.record(corner, parameters)
     for n in BANDWIDTH_N:
         calibrated_bandwidth(parameters, n, calibrations[n])
     fixed_phase_margin(parameters, {n: calibrations[n]["band"] for n in BANDWIDTH_N})
