@@ -403,7 +403,8 @@ work. M13, the regression's run time, is below.
        only those its locks end on. The ldo, buffer, duty-mismatch and bias decks step at 50 steps a cycle, the
        buffer deck's 2 ps or 1 ns. The deck runner is a module of its own under every bench, and no module imports
        a bench (``tests/test_layers.py``).
-     - The CPU table of the clean-clone CI run of fa2de7a (design notes, Run time), which ``make test`` prints:
-       130 CPU minutes and 20 minutes of wall time for the whole ``.ci/run`` on eight cores, with the same 39 of 48
-       rows met as the run of e3df42f. With the flow and the four faults estimated at 37 CPU minutes, the whole
-       run comes to about 167, under the 200 of the budget.
+     - The CPU table of the clean-clone CI runs of fa2de7a and eaf1ee4 (design notes, Run time), which ``make
+       test`` prints: 130 and 152 CPU minutes and 20 and 25 minutes of wall time for the whole ``.ci/run`` on eight
+       cores, the same decks reading 17% apart, with the same 39 of 48 rows met as the run of e3df42f. With the flow
+       and the four faults estimated at 37 to 39 CPU minutes, the whole run comes to 167 to 191, under the 200 of
+       the budget.

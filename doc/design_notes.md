@@ -10,42 +10,48 @@ must cost at most 200 CPU minutes, so that CI lands within 120 minutes on a two-
 minutes of wall time on eight cores. `make test` times the run and prints the CPU minutes of every bench at every
 corner from the run folders it leaves (`noscal7/cputime.py`). A command bench gives its own printed CPU time. A deck
 bench gives the time from its command file to its newest file, which is the CPU time of its single ngspice thread
-when the machine runs no more jobs than it has cores. The table below is what the clean-clone CI run of fa2de7a
-printed (`.ci/run` with an empty HOME on eight cores: 20 minutes 15 s of wall time, 130.1 CPU minutes for the whole
-`.ci/run` and 129.5 for `signoff run`, which took 19.7 minutes).
+when the machine runs no more jobs than it has cores. The table holds what the last two clean-clone CI runs printed
+(`.ci/run` with an empty HOME on eight cores). The run of eaf1ee4 took 24 minutes 32 s of wall time and 152.2 CPU
+minutes for the whole `.ci/run` (151.6 for `signoff run`, 24.0 minutes), and the run of fa2de7a, with the same
+benches and figures, 20 minutes 15 s and 130.1 CPU minutes (129.5 and 19.7 minutes). The same decks read 17% apart
+between the two runs on this machine, with nothing else running, so the table gives both.
 
-| Bench | Variants | tt | ss | ff | All (CPU min) | From |
-|---|---|---|---|---|---|---|
-| ring | 15 | 12.2 | 11.6 | 12.4 | 36.1 | file times |
-| loop | 4 | 17.7 | 7.1 | 9.3 | 34.1 | printed |
-| model | 6 | 8.0 | 7.4 | 9.3 | 24.6 | printed |
-| buffer_mismatch | 3 | 7.1 | 6.9 | 9.2 | 23.2 | printed |
-| ldo | 10 | 1.4 | 1.5 | 1.8 | 4.7 | file times |
-| buffer | 15 | 1.3 | 1.3 | 1.4 | 3.9 | file times |
-| vctrl_offset | 3 | 0.8 | 0.8 | 0.8 | 2.4 | printed |
-| bias | 9 | 0.2 | 0.2 | 0.2 | 0.6 | file times |
-| logic | 1 | 0.6 | | | 0.6 | printed |
-| Benches | 66 | | | | 130.2 | |
-| flow, estimate | 1 | | | | 10.5 | trial run |
-| faults, estimate | 4 | | | | 26 | see below |
-| Whole run, estimate | | | | | 167 | |
+| Bench | Variants | tt | ss | ff | All, eaf1ee4 (CPU min) | All, fa2de7a | From |
+|---|---|---|---|---|---|---|---|
+| ring | 15 | 13.1 | 13.4 | 14.1 | 40.6 | 36.1 | file times |
+| loop | 4 | 22.8 | 8.2 | 10.3 | 41.3 | 34.1 | printed |
+| model | 6 | 10.4 | 9.5 | 12.0 | 31.9 | 24.6 | printed |
+| buffer_mismatch | 3 | 7.6 | 7.0 | 9.6 | 24.2 | 23.2 | printed |
+| buffer | 15 | 1.9 | 1.9 | 2.0 | 5.8 | 3.9 | file times |
+| ldo | 10 | 1.5 | 1.7 | 1.9 | 5.1 | 4.7 | file times |
+| vctrl_offset | 3 | 0.8 | 0.7 | 0.8 | 2.4 | 2.4 | printed |
+| bias | 9 | 0.2 | 0.2 | 0.2 | 0.6 | 0.6 | file times |
+| logic | 1 | 0.6 | | | 0.6 | 0.6 | printed |
+| Benches | 66 | | | | 152.5 | 130.2 | |
+| flow, estimate | 1 | | | | 10.5 | 10.5 | trial run |
+| faults, estimate | 4 | | | | 28 | 26 | see below |
+| Whole run, estimate | | | | | 191 | 167 | |
 
-The loop bench's tt column holds both its normal and its doubled-wire variant, and the normal one also runs the
-band search and gain estimate on transistors. The flow's estimate is a trial of the stock ORFS flow on asap7 with
-the controller RTL and a first SDC, on one core of the shared machine: 585 CPU seconds from synthesis to the final
-report, 9.7 minutes, plus about a minute for the timing at two libraries and the picture. A fault reruns its row at
-every corner. The model fault reruns the model bench at tt, ss and ff with normal wires (12.4 minutes from the table),
-the flow fault the flow (10.5), the logic fault the logic bench (0.6), and the pump fault the pump bench at three
-corners (26.7 CPU seconds as it stands, `signoff sim signoff/noscal7.toml pump --corner tt,ss,ff`, taken as
-2 minutes for the row it will gain). The whole run is then about 167 CPU minutes, under 200, and on two cores about 85 minutes.
+The tt columns are of the run of eaf1ee4. The loop bench's tt column holds both its normal and its doubled-wire
+variant, and the normal one also runs the band search and gain estimate on transistors. The flow's estimate is a
+trial of the stock ORFS flow on asap7 with the controller RTL and a first SDC, on one core of the shared machine:
+585 CPU seconds from synthesis to the final report, 9.7 minutes, plus about a minute for the timing at two libraries
+and the picture. A fault reruns its row at every corner. The model fault reruns the model bench at tt, ss and ff
+with normal wires (15.4 and 12.4 minutes in the two runs), the flow fault the flow (10.5), the logic fault the
+logic bench (0.6), and the pump fault the pump bench at three corners (26.7 CPU seconds as it stands, `signoff sim
+signoff/noscal7.toml pump --corner tt,ss,ff`, taken as 2 minutes for the row it will gain). The whole run is then
+167 to 191 CPU minutes, under 200 with 5 to 17% to spare, and on two cores 85 to 97 minutes. That margin is thin, so
+the flow and the faults must be measured against this table when they land, and the loop bench's transistor
+calibration at tt (about 5 minutes) and the jitter estimate's ring kicks (about a minute a model run) are the next
+places to look.
 
 The run before this work, the CI run of e3df42f, took 206 CPU minutes and 32 minutes, and one of 75329c3 before it
 442 CPU minutes and 78 minutes. The paragraphs below give the change of each bench with its own runs (the ring
 bench sweeps the bands at each control level, the loop bench takes its band and code from the model's calibration,
 the model bench measures one tuning curve first and only those its locks end on, the bias bench runs each
 temperature once at a 1 ns step, and the ldo, buffer and duty-mismatch decks take 50 steps a cycle or the buffer
-deck's 2 ps). No row, corner, temperature, sample or wire scale was dropped: the CI run of fa2de7a judged the same
-48 rows as the run of e3df42f, with the same 39 met.
+deck's 2 ps). No row, corner, temperature, sample or wire scale was dropped: the CI runs of fa2de7a and eaf1ee4 judged the same
+48 rows as the run of e3df42f, with the same 39 met, and the two runs printed identical figures.
 
 The first lock run at tt (about 220 ns of the whole transistor top at a 4 ps maximum step) took 493 CPU seconds in
 `make loop` alone on the machine, and the whole loop bench 844 s. At ff, with 2 ps steps, the whole bench took
