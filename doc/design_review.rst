@@ -406,5 +406,5 @@ work. M13, the regression's run time, is below.
      - The CPU table of the clean-clone CI runs of fa2de7a and eaf1ee4 (design notes, Run time), which ``make
        test`` prints: 130 and 152 CPU minutes and 20 and 25 minutes of wall time for the whole ``.ci/run`` on eight
        cores, the same decks reading 17% apart, with the same 39 of 48 rows met as the run of e3df42f. With the flow
-       and the four faults estimated at 37 to 39 CPU minutes, the whole run comes to 167 to 191, under the 200 of
+       and the four faults estimated at 36 to 40 CPU minutes, the whole run comes to 167 to 192, under the 200 of
        the budget.

@@ -29,18 +29,18 @@ between the two runs on this machine, with nothing else running, so the table gi
 | logic | 1 | 0.6 | | | 0.6 | 0.6 | printed |
 | Benches | 66 | | | | 152.5 | 130.2 | |
 | flow, estimate | 1 | | | | 10.5 | 10.5 | trial run |
-| faults, estimate | 4 | | | | 28 | 26 | see below |
-| Whole run, estimate | | | | | 191 | 167 | |
+| faults, estimate | 4 | | | | 29 | 26 | see below |
+| Whole run, estimate | | | | | 192 | 167 | |
 
 The tt columns are of the run of eaf1ee4. The loop bench's tt column holds both its normal and its doubled-wire
 variant, and the normal one also runs the band search and gain estimate on transistors. The flow's estimate is a
 trial of the stock ORFS flow on asap7 with the controller RTL and a first SDC, on one core of the shared machine:
 585 CPU seconds from synthesis to the final report, 9.7 minutes, plus about a minute for the timing at two libraries
 and the picture. A fault reruns its row at every corner. The model fault reruns the model bench at tt, ss and ff
-with normal wires (15.4 and 12.4 minutes in the two runs), the flow fault the flow (10.5), the logic fault the
+with normal wires (16.3 and 12.8 minutes in the two runs), the flow fault the flow (10.5), the logic fault the
 logic bench (0.6), and the pump fault the pump bench at three corners (26.7 CPU seconds as it stands, `signoff sim
 signoff/noscal7.toml pump --corner tt,ss,ff`, taken as 2 minutes for the row it will gain). The whole run is then
-167 to 191 CPU minutes, under 200 with 5 to 17% to spare, and on two cores 85 to 97 minutes. That margin is thin, so
+167 to 192 CPU minutes, under 200 with 4 to 17% to spare, and on two cores 85 to 97 minutes. That margin is thin, so
 the flow and the faults must be measured against this table when they land, and the loop bench's transistor
 calibration at tt (about 5 minutes) and the jitter estimate's ring kicks (about a minute a model run) are the next
 places to look.
