@@ -403,8 +403,9 @@ work. M13, the regression's run time, is below.
        only those its locks end on. The ldo, buffer, duty-mismatch and bias decks step at 50 steps a cycle, the
        buffer deck's 2 ps or 1 ns. The deck runner is a module of its own under every bench, and no module imports
        a bench (``tests/test_layers.py``).
-     - The CPU table of the clean-clone CI runs of fa2de7a and eaf1ee4 (design notes, Run time), which ``make
-       test`` prints: 130 and 152 CPU minutes and 20 and 25 minutes of wall time for the whole ``.ci/run`` on eight
-       cores, the same decks reading 17% apart, with the same 39 of 48 rows met as the run of e3df42f. With the flow
-       and the four faults estimated at 36 to 40 CPU minutes, the whole run comes to 167 to 192, under the 200 of
-       the budget.
+     - The CPU table of the clean-clone CI runs of fa2de7a, eaf1ee4 and a104500 (design notes, Run time), which
+       ``make test`` prints: 130, 152 and 167 CPU minutes and 20 to 26 minutes of wall time for the whole
+       ``.ci/run`` on eight cores, the same decks on a machine whose speed varied, with the same 39 of 48 rows met
+       as the run of e3df42f. With the flow and the four faults estimated at 36 to 42 CPU minutes, the whole run
+       comes to 167 to 209, under the 200 of the budget in the two faster runs and 5% over it in the slowest,
+       which still lands on two cores in about 107 minutes.

@@ -10,40 +10,46 @@ must cost at most 200 CPU minutes, so that CI lands within 120 minutes on a two-
 minutes of wall time on eight cores. `make test` times the run and prints the CPU minutes of every bench at every
 corner from the run folders it leaves (`noscal7/cputime.py`). A command bench gives its own printed CPU time. A deck
 bench gives the time from its command file to its newest file, which is the CPU time of its single ngspice thread
-when the machine runs no more jobs than it has cores. The table holds what the last two clean-clone CI runs printed
-(`.ci/run` with an empty HOME on eight cores). The run of eaf1ee4 took 24 minutes 32 s of wall time and 152.2 CPU
-minutes for the whole `.ci/run` (151.6 for `signoff run`, 24.0 minutes), and the run of fa2de7a, with the same
-benches and figures, 20 minutes 15 s and 130.1 CPU minutes (129.5 and 19.7 minutes). The same decks read 17% apart
-between the two runs on this machine, with nothing else running, so the table gives both.
+when the machine runs no more jobs than it has cores. The table holds what the last three clean-clone CI runs
+printed (`.ci/run` with an empty HOME on eight cores). They ran the same decks and printed identical figures, but
+their CPU time grew from run to run with nothing else on the machine, which is a virtual machine whose speed
+varies: the unit tests alone took 28 s in the first and 47 s in the third.
 
-| Bench | Variants | tt | ss | ff | All, eaf1ee4 (CPU min) | All, fa2de7a | From |
-|---|---|---|---|---|---|---|---|
-| ring | 15 | 13.1 | 13.4 | 14.1 | 40.6 | 36.1 | file times |
-| loop | 4 | 22.8 | 8.2 | 10.3 | 41.3 | 34.1 | printed |
-| model | 6 | 10.4 | 9.5 | 12.0 | 31.9 | 24.6 | printed |
-| buffer_mismatch | 3 | 7.6 | 7.0 | 9.6 | 24.2 | 23.2 | printed |
-| buffer | 15 | 1.9 | 1.9 | 2.0 | 5.8 | 3.9 | file times |
-| ldo | 10 | 1.5 | 1.7 | 1.9 | 5.1 | 4.7 | file times |
-| vctrl_offset | 3 | 0.8 | 0.7 | 0.8 | 2.4 | 2.4 | printed |
-| bias | 9 | 0.2 | 0.2 | 0.2 | 0.6 | 0.6 | file times |
-| logic | 1 | 0.6 | | | 0.6 | 0.6 | printed |
-| Benches | 66 | | | | 152.5 | 130.2 | |
-| flow, estimate | 1 | | | | 10.5 | 10.5 | trial run |
-| faults, estimate | 4 | | | | 29 | 26 | see below |
-| Whole run, estimate | | | | | 192 | 167 | |
+| Run | Wall time of `.ci/run` | CPU minutes of `.ci/run` | of `signoff run` | Benches from their folders |
+|---|---|---|---|---|
+| fa2de7a | 20 min 15 s | 130.1 | 129.5 | 130.2 |
+| eaf1ee4 | 24 min 32 s | 152.2 | 151.6 | 152.5 |
+| a104500 | 25 min 38 s | 166.9 | 165.9 | 166.9 |
 
-The tt columns are of the run of eaf1ee4. The loop bench's tt column holds both its normal and its doubled-wire
+| Bench | Variants | tt | ss | ff | All, a104500 (CPU min) | eaf1ee4 | fa2de7a | From |
+|---|---|---|---|---|---|---|---|---|
+| ring | 15 | 15.5 | 15.0 | 15.8 | 46.3 | 40.6 | 36.1 | file times |
+| loop | 4 | 21.7 | 9.6 | 12.1 | 43.5 | 41.3 | 34.1 | printed |
+| model | 6 | 10.6 | 9.5 | 11.7 | 31.8 | 31.9 | 24.6 | printed |
+| buffer_mismatch | 3 | 8.2 | 8.1 | 11.2 | 27.5 | 24.2 | 23.2 | printed |
+| buffer | 15 | 2.4 | 2.1 | 2.5 | 7.0 | 5.8 | 3.9 | file times |
+| ldo | 10 | 2.0 | 2.0 | 2.3 | 6.2 | 5.1 | 4.7 | file times |
+| vctrl_offset | 3 | 1.0 | 1.0 | 1.2 | 3.2 | 2.4 | 2.4 | printed |
+| logic | 1 | 0.7 | | | 0.7 | 0.6 | 0.6 | printed |
+| bias | 9 | 0.2 | 0.2 | 0.2 | 0.6 | 0.6 | 0.6 | file times |
+| Benches | 66 | | | | 166.9 | 152.5 | 130.2 | |
+| flow, estimate | 1 | | | | 10.5 | 10.5 | 10.5 | trial run |
+| faults, estimate | 4 | | | | 31 | 29 | 26 | see below |
+| Whole run, estimate | | | | | 209 | 192 | 167 | |
+
+The tt, ss and ff columns are of the run of a104500. The loop bench's tt column holds both its normal and its doubled-wire
 variant, and the normal one also runs the band search and gain estimate on transistors. The flow's estimate is a
 trial of the stock ORFS flow on asap7 with the controller RTL and a first SDC, on one core of the shared machine:
 585 CPU seconds from synthesis to the final report, 9.7 minutes, plus about a minute for the timing at two libraries
 and the picture. A fault reruns its row at every corner. The model fault reruns the model bench at tt, ss and ff
-with normal wires (16.3 and 12.8 minutes in the two runs), the flow fault the flow (10.5), the logic fault the
+with normal wires (18.0, 16.3 and 12.8 minutes in the three runs), the flow fault the flow (10.5), the logic fault the
 logic bench (0.6), and the pump fault the pump bench at three corners (26.7 CPU seconds as it stands, `signoff sim
 signoff/noscal7.toml pump --corner tt,ss,ff`, taken as 2 minutes for the row it will gain). The whole run is then
-167 to 192 CPU minutes, under 200 with 4 to 17% to spare, and on two cores 85 to 97 minutes. That margin is thin, so
-the flow and the faults must be measured against this table when they land, and the loop bench's transistor
-calibration at tt (about 5 minutes) and the jitter estimate's ring kicks (about a minute a model run) are the next
-places to look.
+167 to 209 CPU minutes. The two faster runs are under 200, and the slowest is 5% over it, which still lands on two
+cores in about 107 minutes, inside the 120. What holds the rest is the machine's speed, not a bench. The slowest run's benches also took more than the 160
+minutes left before the flow and the faults, so `signoff/pending` lists the budget (`regression_budget`), and the
+flow and the faults must be measured against this table when they land. The next places to cut are the loop bench's
+transistor calibration at tt (about 5 minutes) and the jitter estimate's ring kicks (about a minute a model run).
 
 The run before this work, the CI run of e3df42f, took 206 CPU minutes and 32 minutes, and one of 75329c3 before it
 442 CPU minutes and 78 minutes. The paragraphs below give the change of each bench with its own runs (the ring
