@@ -26,7 +26,10 @@ REGISTERS = {
 }
 
 # ctrl and status fields
+CTRL_START = 0x01
 CTRL_MODE_FIXED = 0x02
+CTRL_AUTO_RELOCK = 0x04
+STATUS_LOL = 0x02
 STATUS_PHASES = ("wait", "search", "check", "gain", "divide", "released")
 
 MODES = ("cal", "fixed")

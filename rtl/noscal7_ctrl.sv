@@ -4,6 +4,7 @@
 // binary search on fcnt counts, taking the nearer of the two bands around the target and checking it. In mode
 // cal the pump is then run up and down at the test code to measure the loop gain, and a divider turns the count
 // difference into the pump code. Then the loop is released and a running count of fcnt against N decides lock.
+// A loop that drifts off that count, or has not locked 32 windows after the release, sets lol.
 
 module noscal7_ctrl (
     input  logic       clk_ref,
@@ -65,6 +66,7 @@ module noscal7_ctrl (
     logic        auto_relock;
     logic [5:0]  fixed_code;
     logic [5:0]  test_code;
+    logic [5:0]  pumped_code;
     logic [7:0]  k_target;
     logic        override_enable;
     logic [4:0]  override_band;
@@ -74,28 +76,35 @@ module noscal7_ctrl (
     logic        reset_n;
 
     // reset
-    // ck_en is the first synchroniser stage, so the divider starts one cycle ahead of the logic. A late release
-    // can leave it metastable for a moment, which only shifts the divider's first edge.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) reset_sync <= '0;
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
 
-    assign ck_en   = reset_sync[0];
     assign reset_n = reset_sync[1];
+
+    // ck_en reaches the analog clock gate, so it comes from a flop of the synchronised domain and never from the
+    // first synchroniser stage, which may be metastable. The divider and fcnt therefore start one cycle after the
+    // logic leaves reset.
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) ck_en <= 1'b0;
+        else          ck_en <= 1'b1;
+    end
 
     // register writes
     logic write_ctrl;
     logic write_n;
     logic start_request;
     logic lost_lock;
+    logic lock_timeout;
+    logic lock_failed;
     logic restart;
     logic [7:0] restart_wait;
 
     assign write_ctrl    = reg_we && reg_addr == ADDR_CTRL;
     assign write_n       = reg_we && reg_addr == ADDR_N_DIV;
     assign start_request = write_ctrl && reg_wdata[0];
-    assign restart       = start_request || write_n || (lost_lock && auto_relock);
+    assign restart       = start_request || write_n || (lock_failed && auto_relock);
 
     // The short wait is only safe when C1 sat at vcm in lock, and a restart never shortens a running wait.
     always_comb begin
@@ -224,7 +233,7 @@ module noscal7_ctrl (
     logic [18:0] rounded;
 
     assign gain_difference = {1'b0, up_count} - {1'b0, measure_count};
-    assign test_gain       = test_code * k_target;
+    assign test_gain       = pumped_code * k_target;
     assign product         = test_gain * n_div;
     assign divide_start    = state == DOWN_COUNT && measure_done && !restart
                              && !gain_difference[11] && gain_difference != 0;
@@ -253,6 +262,7 @@ module noscal7_ctrl (
             have_rejected  <= 1'b0;
             up_count       <= '0;
             have_up        <= 1'b0;
+            pumped_code    <= '0;
             gain_count     <= '0;
             cal_fail       <= 1'b0;
             band           <= '0;
@@ -323,11 +333,13 @@ module noscal7_ctrl (
                         hold      <= 1'b0;
                         ovr_en    <= 1'b0;
                     end else begin
-                        state     <= UP_SETTLE;
-                        pump_code <= test_code;
-                        ovr_up    <= 1'b1;
-                        have_up   <= 1'b0;
-                        timer     <= GAIN_SETTLE - 1'b1;
+                        // The division uses the code the pump took here, whatever is written to test_code later.
+                        state       <= UP_SETTLE;
+                        pump_code   <= test_code;
+                        pumped_code <= test_code;
+                        ovr_up      <= 1'b1;
+                        have_up     <= 1'b0;
+                        timer       <= GAIN_SETTLE - 1'b1;
                     end
                 end
 
@@ -392,35 +404,48 @@ module noscal7_ctrl (
     logic [9:0] lock_line;
     logic [9:0] lock_error;
     logic [2:0] good_windows;
+    logic [5:0] acquire_windows;
     logic       within_one;
     logic       within_two;
+    logic       locking;
 
     assign lock_error = sample_count - lock_line;
     assign within_one = sample_valid && (lock_error == 10'd0 || lock_error == 10'd1 || lock_error == 10'h3FF);
     assign within_two = sample_valid && (within_one || lock_error == 10'd2 || lock_error == 10'h3FE);
     assign lost_lock  = released && sample_done && locked && !within_two;
 
+    // A loop that has not locked by the end of the 32nd window after the release fails as a lost lock does.
+    assign locking      = sample_done && !locked && within_one && good_windows == 3'd3;
+    assign lock_timeout = released && sample_done && !locked && !locking && acquire_windows == 6'd31;
+    assign lock_failed  = lost_lock || lock_timeout;
+
     // The first snapshot request must leave 32 cycles after the counter enable, which rises one cycle after the
     // release, so the start pulse is registered.
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
-            lock_timer   <= '0;
-            sample_start <= 1'b0;
-            lock_line    <= '0;
-            good_windows <= '0;
-            locked       <= 1'b0;
-            lol          <= 1'b0;
+            lock_timer      <= '0;
+            sample_start    <= 1'b0;
+            lock_line       <= '0;
+            good_windows    <= '0;
+            acquire_windows <= '0;
+            locked          <= 1'b0;
+            lol             <= 1'b0;
         end else begin
             sample_start <= released && !restart && lock_timer == 5'd31;
 
             if (!released || restart) begin
-                lock_timer   <= '0;
-                lock_line    <= '0;
-                good_windows <= '0;
-                locked       <= 1'b0;
+                lock_timer      <= '0;
+                lock_line       <= '0;
+                good_windows    <= '0;
+                acquire_windows <= '0;
+                locked          <= 1'b0;
             end else begin
                 lock_timer <= lock_timer + 1'b1;
                 if (sample_start) lock_line <= lock_line + {3'b0, n_div, 2'b00};
+
+                // windows since the release, held at 32 once the loop has locked or timed out
+                if (locked) acquire_windows <= 6'd32;
+                else if (sample_done && !acquire_windows[5]) acquire_windows <= acquire_windows + 1'b1;
 
                 // Before lock a window off the line moves the line to it, because the release carries an
                 // unknown phase of up to one fdiv period (N/8 counts) that the loop takes out by slipping.
@@ -441,7 +466,7 @@ module noscal7_ctrl (
                 end
             end
 
-            if (lost_lock) lol <= 1'b1;
+            if (lock_failed) lol <= 1'b1;
             else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[1]) lol <= 1'b0;
         end
     end

@@ -11,16 +11,29 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from noscal7 import model
 from noscal7.controller import (
+    CTRL_AUTO_RELOCK,
+    CTRL_START,
     OUTPUTS,
     REGISTERS,
+    STATUS_LOL,
     count_for,
     first_phase,
     ideal_code,
     linear_bandwidth,
+    phase_of,
     phases,
     time_domain_bandwidth,
 )
-from tb.harness import PERIOD_PS, RELEASE_CYCLES, Harness, bring_up, value_of, wait_locked
+from tb.harness import (
+    PERIOD_PS,
+    RELEASE_CYCLES,
+    WINDOW_KINDS,
+    CountLog,
+    Harness,
+    bring_up,
+    value_of,
+    wait_locked,
+)
 
 PERIOD = PERIOD_PS * 1e-12
 TEST_CODE = 24
@@ -29,6 +42,10 @@ FIXED_CODE = 20
 DEFAULT_FIXED_CODE = 24
 RELOCK_LIMIT = 5e-6
 BANDWIDTH_LIMITS = (7.5e6, 12.5e6)
+WAIT_LONG = 160
+WAIT_SHORT = 24
+LOCK_WINDOW = 32
+TIMEOUT_WINDOWS = 32
 
 
 def report(name, finding, passed, figures, note=""):
@@ -131,9 +148,10 @@ def round_figures(figures):
 
 # Cases
 
-@case("reset test")
+@case("reset test M11")
 async def reset_outputs(dut):
-    """No output may be X or Z from 1 ns after reset is asserted, through reset and for 400 cycles after it."""
+    """No output may be X or Z from 1 ns after reset is asserted, through reset and for 400 cycles after it, and
+    ck_en rises after the logic has left reset, not from the first synchroniser stage."""
     dut.rst_n.value = 0
     dut.fcnt.value = 0
     dut.reg_we.value = 0
@@ -162,14 +180,20 @@ async def reset_outputs(dut):
         await RisingEdge(dut.clk_ref)
     await FallingEdge(dut.clk_ref)
     dut.rst_n.value = 1
-    for _ in range(400):
+    ck_en_edge = None
+    for edge in range(1, 401):
         await RisingEdge(dut.clk_ref)
         check("after release")
         await FallingEdge(dut.clk_ref)
         check("after release")
-    figures = {"samples": samples, "unknown_samples": len(seen)}
+        if ck_en_edge is None and value_of(dut.ck_en) == 1:
+            ck_en_edge = edge
+    figures = {"samples": samples, "unknown_samples": len(seen), "ck_en_edge": ck_en_edge or -1}
     note = "" if not seen else f"first X or Z {seen[0][1]} {seen[0][0]}"
-    return not seen and not harness.unknown, figures, note
+
+    # The logic leaves reset on the second edge after rst_n rises, and ck_en comes from a flop one edge behind.
+    passed = not seen and not harness.unknown and ck_en_edge == 3
+    return passed, figures, note
 
 
 async def cold_start(dut, n):
@@ -250,16 +274,19 @@ async def code_55(dut):
     return passed and figures["code"] == 55, figures, note
 
 
-async def fallback(dut, parameters, n):
+async def fallback(dut, parameters, n, writes=()):
     harness = Harness(dut, parameters)
     await bring_up(harness, n, "cal")
     await harness.write("fixed_code", FIXED_CODE)
+    for name, value in writes:
+        await harness.write(name, value)
     values = await settle_outputs(harness)
-    sequence = phases(harness.record())
+    sequence = [entry["phase"] for entry in phases(harness.record())]
     figures = {"band": values["band"], "d": values["gain_count"], "code": values["pump_code"],
-               "cal_fail": harness.outputs["cal_fail"], "fixed_code": FIXED_CODE}
+               "cal_fail": harness.outputs["cal_fail"], "fixed_code": FIXED_CODE,
+               "gain_run": int("gain_up" in sequence), "divided": int("divide" in sequence)}
     passed = harness.outputs["cal_fail"] == 1 and values["pump_code"] == FIXED_CODE
-    return passed, figures, " ".join(entry["phase"] for entry in sequence)
+    return passed, figures, " ".join(sequence)
 
 
 @case("R10")
@@ -380,10 +407,10 @@ async def early_n_write(dut):
     return passed, figures, ""
 
 
-@case("S4")
+@case("S4 M7")
 async def fcnt_phase_sweep(dut):
     """fcnt phase against clk_ref swept over one reference period at N = 12 and 16: worst bandwidth from the
-    calibrated code."""
+    calibrated code, an odd D among the runs and D within 2 at each N."""
     parameters = model.design_point()
     counts, codes, settings = {}, {}, {}
     for n in (12, 16):
@@ -410,8 +437,13 @@ async def fcnt_phase_sweep(dut):
                "bandwidth_min_mhz": min(swept) / 1e6, "bandwidth_max_mhz": max(swept) / 1e6}
     for n in counts:
         figures.update({f"n{n}_d_min": min(counts[n]), f"n{n}_d_max": max(counts[n]),
+                        f"n{n}_d_spread": max(counts[n]) - min(counts[n]),
                         f"n{n}_code_min": min(codes[n]), f"n{n}_code_max": max(codes[n])})
-    passed = all(BANDWIDTH_LIMITS[0] <= value <= BANDWIDTH_LIMITS[1] for value in linear + swept)
+
+    # Counts that are always even, or that wander with the phase, mean that the counter lost its resolution.
+    figures["d_odd_runs"] = sum(value % 2 for values in counts.values() for value in values)
+    passed = (all(BANDWIDTH_LIMITS[0] <= value <= BANDWIDTH_LIMITS[1] for value in linear + swept)
+              and figures["d_odd_runs"] > 0 and all(figures[f"n{n}_d_spread"] <= 2 for n in counts))
     note = "; ".join(f"D at N = {n} by phase " + " ".join(map(str, counts[n])) for n in counts)
     return passed, round_figures(figures), note
 
@@ -432,3 +464,303 @@ async def fixed_mode(dut):
     passed = (values["pump_code"] == DEFAULT_FIXED_CODE and "gain_up" not in sequence and not values["cal_fail"]
               and values["locked_s"] is not None)
     return passed, round_figures(figures), " ".join(sequence)
+
+
+# Count accuracy
+
+@case("M7")
+async def count_accuracy(dut):
+    """Every count of a calibration and of the lock detector's windows within one count of f T / 8: a cold start
+    at N = 16 and a start from vcm at N = 13 with the analog side 1.5 ns late, each to lock and 16 windows on."""
+    parameters = model.design_point()
+    errors = {kind: [] for kind in (*WINDOW_KINDS.values(), "lock")}
+    odd = invalid = locks = 0
+    runs = ((16, True, 0.0), (13, False, 1.5e-9))
+    for n, cold, offset in runs:
+        harness = Harness(dut, parameters, cold=cold, offset_s=offset)
+        if cold:
+            await bring_up(harness, n, "cal")
+        else:
+            await harness.start()
+            await harness.reset(4)
+            await harness.write("n_div", n)
+        log = CountLog(harness).start()
+        locked = await wait_locked(harness)
+        locks += locked is not None
+        await harness.cycles(16 * LOCK_WINDOW)
+        harness.stop()
+        found, odd_counts = log.errors()
+        for kind, values in found.items():
+            errors[kind].extend(values)
+        odd += odd_counts
+        invalid += log.invalid
+
+    figures = {"runs": len(runs), "locked_runs": locks, "odd_counts": odd, "invalid_snapshots": invalid}
+    for kind, values in errors.items():
+        figures[f"{kind}_counts"] = len(values)
+        figures[f"{kind}_worst"] = max(map(abs, values), default=float("nan"))
+    least = {"search": 5 * len(runs), "check": len(runs), "gain": 2 * len(runs), "lock": 8 * len(runs)}
+    passed = (locks == len(runs) and invalid == 0 and odd > 0
+              and all(len(errors[kind]) >= least[kind] for kind in least)
+              and all(abs(value) <= 1 for values in errors.values() for value in values))
+    return passed, round_figures(figures), ""
+
+
+# Test code
+
+def pumped_codes(record):
+    """pump_code values seen while the pump was forced for the gain calibration."""
+    columns = record["columns"]
+    codes = set()
+    for row in record["rows"]:
+        outputs = dict(zip(columns, row))
+        if phase_of(outputs) in ("gain_up", "gain_down"):
+            codes.add(outputs["pump_code"])
+    return sorted(codes)
+
+
+@case("M9")
+async def test_code_write(dut):
+    """test_code written to 48 during the gain calibration at N = 16: the code still comes from the 24 that the
+    pump ran at."""
+    n, written_code = 16, 48
+    parameters = model.design_point()
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal")
+    gain = await harness.wait_until(lambda outputs: outputs["hold"] == 1 and outputs["pump_code"] != 0, 2000)
+    if gain is None:
+        return False, {}, "no gain calibration"
+    await harness.cycles(100)
+    written = await harness.write("test_code", written_code)
+    values = await settle_outputs(harness)
+    locked = await wait_locked(harness)
+    register = await harness.read("test_code")
+
+    record = harness.record()
+    sequence = phases(record)
+    divide = first_phase(sequence, "divide")
+    d = values["gain_count"]
+    pumped = pumped_codes(record)
+    figures = {"d": d, "code": values["pump_code"],
+               "code_expected": int(np.floor(ideal_code(TEST_CODE, K_TARGET, n, d) + 0.5)) if d else -1,
+               "code_from_written": ideal_code(written_code, K_TARGET, n, d) if d else float("nan"),
+               "pumped_code_min": min(pumped, default=-1), "pumped_code_max": max(pumped, default=-1),
+               "write_before_divide_us": (divide - written) * 1e6 if divide else float("nan"),
+               "test_code_read": register, "cal_fail": harness.outputs["cal_fail"],
+               "locked": int(locked is not None)}
+    passed = (divide is not None and gain < written < divide and pumped == [TEST_CODE]
+              and values["pump_code"] == figures["code_expected"] and register == written_code
+              and not harness.outputs["cal_fail"] and locked is not None)
+    return passed, round_figures(figures), ""
+
+
+# Lock timeout
+
+async def cap_at_release(harness, stuck):
+    """Cap the chosen band's curve at the release; returns the release time and a copy of the curve."""
+    released = await harness.wait_until(lambda outputs: outputs["hold"] == 0, 2000)
+    if released is None:
+        raise RuntimeError("the loop was never released")
+    frequency = harness.parameters.bands[harness.outputs["band"]].frequency
+    saved = frequency.copy()
+    np.minimum(frequency, stuck, out=frequency)
+    return released, frequency, saved
+
+
+@case("lock timeout")
+async def lock_timeout(dut):
+    """The band's curve capped at 3.95 GHz from the release at N = 16, auto_relock clear: lol rises at the end of
+    the 32nd lock window, locked never, and the loop stays released."""
+    n = 16
+    parameters = model.design_point()
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal")
+    released, _, _ = await cap_at_release(harness, 3.95e9)
+    failed = await harness.wait_until(lambda outputs: outputs["lol"] == 1 or outputs["locked"] == 1, 1200)
+    after = await harness.wait_until(lambda outputs: outputs["locked"] == 1 or outputs["hold"] == 1, 500)
+    measured = harness.frequency(harness.now_s() - 600 * PERIOD, harness.now_s())
+    lol_cycles = cycles(failed - released) if failed else -1
+    figures = {"stuck_error_pct": (measured / (n * parameters.f_ref) - 1) * 100, "lol_cycles": lol_cycles,
+               "lol_windows": lol_cycles / LOCK_WINDOW, "lol": harness.outputs["lol"],
+               "locked": int(harness.outputs["locked"] == 1 or after is not None)}
+    passed = (failed is not None and harness.outputs["lol"] == 1 and after is None
+              and TIMEOUT_WINDOWS * LOCK_WINDOW <= lol_cycles <= (TIMEOUT_WINDOWS + 1) * LOCK_WINDOW)
+    return passed, round_figures(figures), ""
+
+
+@case("lock timeout")
+async def lock_timeout_relock(dut):
+    """As lock_timeout with auto_relock set: the sequence restarts with the 160-cycle wait, and with the cap
+    lifted at the timeout the loop locks again, on a band within one step of the ideal."""
+    n = 16
+    parameters = model.design_point()
+    ideal = model.band_for(parameters, n)
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal", auto_relock=True)
+    released, frequency, saved = await cap_at_release(harness, 3.95e9)
+    band = harness.outputs["band"]
+    failed = await harness.wait_until(lambda outputs: outputs["lol"] == 1 or outputs["locked"] == 1, 1200)
+    if failed is None or harness.outputs["locked"]:
+        return False, {"locked": harness.outputs["locked"]}, "no timeout"
+    frequency[:] = saved
+    locked = await wait_locked(harness)
+    relock_band = await harness.read("band")
+    search = first_phase(phases(harness.record()), "search", after=failed)
+    figures = {"lol_cycles": cycles(failed - released), "wait_cycles": cycles(search - failed) if search else -1,
+               "relock_us": (locked - failed) * 1e6 if locked else float("nan"), "band_first": band,
+               "band_relock": relock_band, "band_ideal": ideal, "lol": harness.outputs["lol"],
+               "cal_fail": harness.outputs["cal_fail"]}
+    passed = (TIMEOUT_WINDOWS * LOCK_WINDOW <= figures["lol_cycles"] <= (TIMEOUT_WINDOWS + 1) * LOCK_WINDOW
+              and figures["wait_cycles"] >= WAIT_LONG and locked is not None and abs(relock_band - ideal) <= 1
+              and harness.outputs["lol"] == 1 and not harness.outputs["cal_fail"])
+    return passed, round_figures(figures), ""
+
+
+# Loss of lock, start and lol
+
+def phase_field(outputs):
+    status = outputs.get("status")
+    return None if status is None else (status >> 4) & 0x7
+
+
+@case("M8")
+async def auto_relock_slow(dut):
+    """auto_relock set, lock at N = 16, then the band's curve capped 3 % slow: at least 160 cycles from lol to the
+    first band trial, and lock again once the cap is lifted at that trial."""
+    n = 16
+    parameters = model.design_point()
+    ideal = model.band_for(parameters, n)
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal", auto_relock=True)
+    first = await wait_locked(harness)
+    if first is None:
+        return False, {}, "no lock before the fault"
+    band = harness.outputs["band"]
+    frequency = parameters.bands[band].frequency
+    saved = frequency.copy()
+    np.minimum(frequency, 0.97 * n * parameters.f_ref, out=frequency)
+    stuck_at = harness.now_s()
+
+    lost = await harness.wait_until(lambda outputs: outputs["lol"] == 1, 1000)
+    if lost is None:
+        return False, {"locked": harness.outputs["locked"]}, "lol never set"
+    measured = harness.frequency(stuck_at + 8 * PERIOD, lost)
+    trial = await harness.wait_until(lambda outputs: phase_field(outputs) == 1, 400)
+    frequency[:] = saved
+    locked = await wait_locked(harness)
+    relock_band = await harness.read("band")
+    figures = {"stuck_error_pct": (measured / (n * parameters.f_ref) - 1) * 100,
+               "lol_after_us": (lost - stuck_at) * 1e6,
+               "wait_cycles": cycles(trial - lost) if trial else -1,
+               "relock_after_lol_us": (locked - lost) * 1e6 if locked else float("nan"),
+               "band_first": band, "band_relock": relock_band, "band_ideal": ideal, "lol": harness.outputs["lol"],
+               "cal_fail": harness.outputs["cal_fail"]}
+    passed = (figures["wait_cycles"] >= WAIT_LONG and locked is not None and abs(relock_band - ideal) <= 1
+              and abs(figures["stuck_error_pct"] + 3) < 0.3 and harness.outputs["lol"] == 1
+              and not harness.outputs["cal_fail"])
+    return passed, round_figures(figures), ""
+
+
+@case("M8")
+async def start_restart(dut):
+    """A write of start at N = 16 in lock reruns the sequence with the short wait and locks again, without lol."""
+    n = 16
+    parameters = model.design_point()
+    harness = Harness(dut, parameters)
+    first = await calibrate_and_lock(harness, n)
+    if first["locked_s"] is None:
+        return False, {}, "no lock before the start"
+    await harness.cycles(16)
+    written = await harness.write("ctrl", CTRL_START)
+    left = await harness.wait_until(lambda outputs: outputs["locked"] == 0, 8)
+    locked = await wait_locked(harness)
+    values = {name: await harness.read(name) for name in ("band", "pump_code", "ctrl")}
+    search = first_phase(phases(harness.record()), "search", after=written)
+    figures = {"wait_cycles": cycles(search - written) if search else -1,
+               "relock_us": (locked - written) * 1e6 if locked else float("nan"),
+               "band_first": first["band"], "band": values["band"], "code_first": first["pump_code"],
+               "code": values["pump_code"], "ctrl_read": values["ctrl"], "lol": harness.outputs["lol"],
+               "cal_fail": harness.outputs["cal_fail"]}
+    passed = (left is not None and locked is not None and figures["wait_cycles"] == WAIT_SHORT
+              and abs(values["band"] - model.band_for(parameters, n)) <= 1 and values["ctrl"] == 0
+              and harness.outputs["lol"] == 0 and not harness.outputs["cal_fail"])
+    return passed, round_figures(figures), ""
+
+
+@case("M8")
+async def lol_clear(dut):
+    """lol set by a 2.7 % slow cap at N = 16 without auto_relock, the cap lifted so that the loop locks again: lol
+    stays set through the relock and a status write of 0, clears on a write of bit 1 and stays clear in lock."""
+    n = 16
+    parameters = model.design_point()
+    harness = Harness(dut, parameters)
+    first = await calibrate_and_lock(harness, n)
+    if first["locked_s"] is None:
+        return False, {}, "no lock before the fault"
+    frequency = parameters.bands[first["band"]].frequency
+    saved = frequency.copy()
+    np.minimum(frequency, 0.973 * n * parameters.f_ref, out=frequency)
+    lost = await harness.wait_until(lambda outputs: outputs["lol"] == 1, 1000)
+    frequency[:] = saved
+    locked = await wait_locked(harness)
+    lol_relocked = harness.outputs["lol"]
+
+    await harness.write("status", 0)
+    await harness.cycles(1)
+    lol_written_0 = harness.outputs["lol"]
+    await harness.write("status", STATUS_LOL)
+    await harness.cycles(1)
+    lol_cleared = harness.outputs["lol"]
+    broke = await harness.wait_until(lambda outputs: outputs["lol"] == 1 or outputs["locked"] == 0, 600)
+    figures = {"lol_set": int(lost is not None), "relocked": int(locked is not None),
+               "lol_after_relock": lol_relocked, "lol_after_write_0": lol_written_0,
+               "lol_after_write_1": lol_cleared, "clear_cycles": 600 if broke is None else -1,
+               "sequence_restarted": int(first_phase(phases(harness.record()), "wait", after=first["locked_s"])
+                                         is not None)}
+    passed = (lost is not None and locked is not None and lol_relocked == 1 and lol_written_0 == 1
+              and lol_cleared == 0 and broke is None and not figures["sequence_restarted"])
+    return passed, figures, ""
+
+
+# Calibration failures
+
+@case("M10")
+async def gain_dropout(dut):
+    """Every band's curve flat, as with the regulator in dropout, band 4 at exactly 4.0 GHz, N = 16: D is 0, so
+    cal_fail is raised without a division and the fixed code is used."""
+    n = 16
+    parameters = model.design_point()
+    vcm_index = int(np.argmin(np.abs(parameters.bands[4].vctrl - parameters.vcm)))
+    scale = n * parameters.f_ref / parameters.bands[4].frequency[vcm_index]
+    for entry in parameters.bands.values():
+        entry.frequency[:] = scale * entry.frequency[vcm_index]
+    passed, figures, note = await fallback(dut, parameters, n)
+    figures["flat_band4_ghz"] = round(float(parameters.bands[4].frequency[0]) / 1e9, 6)
+    passed = passed and figures["d"] == 0 and figures["gain_run"] == 1 and figures["divided"] == 0
+    return passed, figures, note
+
+
+@case("M10")
+async def code_below_one(dut):
+    """k_target written to 1 at N = 16, a code of about 0.35: cal_fail raised after the division and the fixed
+    code used."""
+    n = 16
+    passed, figures, note = await fallback(dut, model.design_point(), n, writes=(("k_target", 1),))
+    figures["code_from_count"] = round(ideal_code(TEST_CODE, 1, n, figures["d"]), 4) if figures["d"] else -1
+    passed = passed and figures["divided"] == 1 and 0 < figures["code_from_count"] < 0.5
+    return passed, figures, note
+
+
+@case("M10")
+async def check_miss_fast(dut):
+    """Every band three times as fast, so that even band 31 is 19 % above 4.0 GHz at mid-rail: every trial is
+    kept, and the band check misses on the fast side, raising cal_fail before the gain calibration."""
+    n = 16
+    parameters = model.design_point(frequency_scale=3.0)
+    passed, figures, note = await fallback(dut, parameters, n)
+    grid, table = model.curve(parameters, 31)
+    slowest = float(np.interp(parameters.vcm, grid, table))
+    figures["band31_ghz"] = round(slowest / 1e9, 4)
+    figures["band31_error_pct"] = round((slowest / (n * parameters.f_ref) - 1) * 100, 2)
+    passed = passed and figures["band"] == 31 and figures["gain_run"] == 0
+    return passed, figures, note

@@ -7,7 +7,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 from noscal7 import model
-from noscal7.controller import CTRL_MODE_FIXED, OUTPUTS, REGISTERS
+from noscal7.controller import CTRL_AUTO_RELOCK, CTRL_MODE_FIXED, OUTPUTS, REGISTERS
 
 PERIOD_PS = 4000
 RELEASE_CYCLES = 3
@@ -241,17 +241,99 @@ class Harness:
         return 8.0 * (len(inside) - 1) / (inside[-1] - inside[0])
 
 
+# window length in reference cycles -> kind of count
+WINDOW_KINDS = {32: "search", 64: "check", 128: "gain"}
+SNAPSHOT_MODULO = 1024
+
+
+class CountLog:
+    """Every count the fcnt counter returns, with the clk_ref edges of its window, read inside the controller.
+
+    windows holds (cycles, start_s, stop_s, count) for each windowed count, whose enable rose at start_s and fell
+    at stop_s. tracks holds one list for each release of the loop, starting with (enable_s, 0) and followed by
+    (request_s, count) for each valid snapshot, the count being modulo the counter's 1024. invalid counts the
+    snapshots that came back empty.
+    """
+
+    def __init__(self, harness):
+        self.harness = harness
+        self.windows = []
+        self.tracks = []
+        self.invalid = 0
+
+    def start(self):
+        self.harness.tasks.append(cocotb.start_soon(self._run()))
+        return self
+
+    async def _run(self):
+        dut = self.harness.dut
+        counter = dut.counter
+        enable_last = 0
+        request_last = value_of(counter.request)
+        opened = closed = requested = None
+        while True:
+            await RisingEdge(dut.clk_ref)
+            await ReadOnly()
+            now = self.harness.now_s()
+            enable = value_of(counter.enable)
+            request = value_of(counter.request)
+
+            # window edges
+            if enable and not enable_last:
+                opened = (now, value_of(counter.track))
+                if opened[1]:
+                    self.tracks.append([(now, 0)])
+            if not enable and enable_last and opened is not None and not opened[1]:
+                closed = (opened[0], now)
+            enable_last = enable
+
+            # counts returned
+            if value_of(counter.measure_done) and closed is not None:
+                cycles = int(round((closed[1] - closed[0]) * 1e12 / PERIOD_PS))
+                self.windows.append((cycles, closed[0], closed[1], value_of(counter.measure_count)))
+                closed = None
+            if request != request_last:
+                requested = now
+            request_last = request
+            if value_of(counter.sample_done):
+                if value_of(counter.sample_valid) and requested is not None and self.tracks:
+                    self.tracks[-1].append((requested, value_of(counter.sample_count)))
+                else:
+                    self.invalid += 1
+                requested = None
+
+    def errors(self):
+        """Each count less f T / 8, by kind (search, check, gain, lock), with f the mean frequency of the harness's
+        fcnt toggles over its window of T; and the number of odd counts."""
+        errors = {kind: [] for kind in (*WINDOW_KINDS.values(), "lock")}
+        odd = 0
+        for length, start, stop, count in self.windows:
+            if length not in WINDOW_KINDS:
+                raise ValueError(f"a count window of {length} cycles")
+            errors[WINDOW_KINDS[length]].append(count - self.harness.frequency(start, stop) * (stop - start) / 8)
+            odd += count % 2
+
+        # The snapshots are running totals, so each lock window is the difference of two of them.
+        for track in self.tracks:
+            for (start, first), (stop, last) in zip(track, track[1:]):
+                count = (last - first) % SNAPSHOT_MODULO
+                errors["lock"].append(count - self.harness.frequency(start, stop) * (stop - start) / 8)
+                odd += count % 2
+        return errors, odd
+
+
 # Sequences shared by the bench and the jobs
 
 RAMP_CYCLES = 250
 LOCK_TIMEOUT_CYCLES = 3000
 
 
-async def bring_up(harness, n, mode, ramp_cycles=RAMP_CYCLES):
+async def bring_up(harness, n, mode, ramp_cycles=RAMP_CYCLES, auto_relock=False):
     """Supply ramp with reset asserted, then mode and N; returns the case time of the N write."""
     await harness.start()
     await harness.reset(ramp_cycles)
-    await harness.write("ctrl", CTRL_MODE_FIXED if mode == "fixed" else 0)
+    ctrl = (CTRL_MODE_FIXED if mode == "fixed" else 0) | (CTRL_AUTO_RELOCK if auto_relock else 0)
+    await harness.write("ctrl", ctrl)
     return await harness.write("n_div", n)
 
 
