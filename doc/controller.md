@@ -21,18 +21,20 @@ on these files.
 | pump_code | out | 6 | pump DAC code |
 | n_div | out | 5 | divider ratio, straight from the `n_div` register |
 | hold, ovr_en, ovr_up | out | 1 each | C1 to vcm, detector override and its sign |
-| ck_en | out | 1 | divider clock enable, low in reset and high from the first `clk_ref` edge after `rst_n` rises |
+| ck_en | out | 1 | divider clock enable, low in reset and high from the third `clk_ref` edge after `rst_n` rises |
 | locked, lol, cal_fail | out | 1 each | status |
 
 Every output comes from a flip-flop or from a multiplexer of flip-flops, so none is unknown once reset has been
-applied. The logic leaves reset on the second rising edge after `rst_n` rises (one edge after `ck_en`), so the
-first register write that takes effect is the one presented at the third edge. Writes during those two cycles are
-lost. Reads are combinational, and an address that is not driven reads 0 in simulation.
+applied. The logic leaves reset on the second rising edge after `rst_n` rises, so the first register write that
+takes effect is the one presented at the third edge. Writes during those two cycles are lost. `ck_en` is a flop of
+the synchronised reset domain and rises one edge after the logic (review M11). It drives the analog clock gate,
+so it must never come from the first synchroniser stage, whose output may be metastable for a while after a late
+release. Reads are combinational, and an address that is not driven reads 0 in simulation.
 
 ## Sequence
 
 After reset the sequence runs by itself. It runs again after a write of N, after a write of 1 to `start`, and
-after a loss of lock when `auto_relock` is set. The outputs in each phase are these:
+after a loss of lock or a lock timeout when `auto_relock` is set. The outputs in each phase are these:
 
 | Phase | Code | hold | ovr_en | ovr_up | pump_code | Cycles |
 |---|---|---|---|---|---|---|
@@ -49,7 +51,7 @@ Counting), which takes 4 to 6 cycles, so their lengths vary by a cycle or two. T
 
 | Wait before the first band trial | When |
 |---|---|
-| 160 reference cycles | after reset, after a loss of lock, and after a write of N or `start` while `locked` was low |
+| 160 reference cycles | after reset, after a loss of lock or a lock timeout, and after a write of N or `start` while `locked` was low |
 | 24 reference cycles | after a write of N or `start` while `locked` was high |
 
 A write of N never shortens a wait that is already running. The short wait is only safe when C1 was sitting near
@@ -76,7 +78,9 @@ the new code is
 
     code = round(test_code · k_target · N / (16 · D))
 
-where `k_target` is K with four fractional bits (90 is K = 5.625). The divider computes q = floor(test_code ·
+where `k_target` is K with four fractional bits (90 is K = 5.625). The test code is latched when the pump takes it
+at the start of the gain calibration, and the division uses that copy, so a write of `test_code` during the
+calibration takes effect at the next one (review M9). The divider computes q = floor(test_code ·
 k_target · N / (8D)) in 19 cycles, one quotient bit a cycle, and the code is (q + 1)/2 rounded down, which is
 the rounded quotient by 16D. A D of zero or less skips the division. Either that, or a code outside 1 to 63,
 raises `cal_fail` and the loop is released at `fixed_code`. At the design point (test code 24, K = 5.625, N = 14,
@@ -111,9 +115,9 @@ from the `fcnt` domain into `clk_ref` need only a maximum delay of one `clk_ref`
 reads 0, and so does a window whose enables have not fallen 24 cycles after it closed. Both cases would come
 from a stopped `fcnt`, and they stop the sequence from hanging.
 
-The `fcnt` flip-flops are reset by the synchronised reset. Its release is asynchronous to `fcnt`, which starts
-one cycle earlier with `ck_en`, but every one of those flip-flops loads its reset value until the first window
-opens 160 cycles later. Each counter is 10 bits wide, which holds 128 cycles of `fcnt` up to 2 GHz.
+The `fcnt` flip-flops are reset by the synchronised reset. `fcnt` is held low until `ck_en` rises one cycle after
+that release, and every one of those flip-flops loads its reset value until the first window opens 160 cycles
+later anyway. Each counter is 10 bits wide, which holds 128 cycles of `fcnt` up to 2 GHz.
 
 ## Lock detection
 
@@ -139,6 +143,13 @@ releases a count or two off for good. After `locked` rises, the line is never mo
 `auto_relock`, a loss of lock moves the line to the present total, so a loop that recovers asserts `locked`
 again while `lol` keeps the record.
 
+A loop that has not asserted `locked` by the end of the 32nd window after the release, about 1030 cycles
+(4.1 µs) on, is treated as a lost lock. `lol` is set and, with `auto_relock`, the sequence restarts with the
+160-cycle wait. Without `auto_relock` the detector keeps running, so a loop that locks later still asserts
+`locked`. The windows are counted only until `locked` first rises, and a later loss is judged by the line alone.
+A normal release locks after about 8 windows. The logic bench's timeout cases read `lol` 1031 cycles after the
+release.
+
 A snapshot that is not acknowledged within 24 cycles counts as a window off the line. `lol` is cleared by reset
 or by writing 1 to bit 1 of `status`. `cal_fail` is cleared when a sequence starts.
 
@@ -148,15 +159,15 @@ or by writing 1 to bit 1 of `status`. `cal_fail` is cleared when a sequence star
 |---|---|---|---|---|---|
 | 0x0 | ctrl | 0 start | 0 | W | writing 1 reruns the sequence, reads 0 |
 | | | 1 mode | 0 | RW | 0 is mode cal, 1 is mode fixed |
-| | | 2 auto_relock | 0 | RW | restart the sequence on a loss of lock |
+| | | 2 auto_relock | 0 | RW | restart the sequence on a loss of lock or a lock timeout |
 | 0x1 | n_div | 4:0 | 16 | RW | N, drives `n_div`, and every write restarts the sequence |
 | 0x2 | fixed_code | 5:0 | 24 | RW | code used in mode fixed and after `cal_fail` |
-| 0x3 | test_code | 5:0 | 24 | RW | pump code during the gain calibration |
+| 0x3 | test_code | 5:0 | 24 | RW | pump code during the gain calibration, latched at its start |
 | 0x4 | k_target | 7:0 | 90 | RW | K with four fractional bits (90 is 5.625) |
 | 0x5 | band_override | 7 enable | 0 | RW | skip the band search and take the band below |
 | | | 4:0 band | 0 | RW | band used when enabled (still checked against 8N) |
 | 0x8 | status | 0 locked | 0 | R | |
-| | | 1 lol | 0 | R, W1C | sticky loss of lock |
+| | | 1 lol | 0 | R, W1C | sticky loss of lock or lock timeout |
 | | | 2 cal_fail | 0 | R | last band check or gain calibration failed |
 | | | 6:4 phase | 0 | R | phase code of the sequence table |
 | 0x9 | band | 4:0 | 0 | R | present `band` output |

@@ -12,7 +12,8 @@ Registers are written and read through the register port. Between accesses the p
 phase field is recorded every cycle along with every change of the outputs. The phases of a run (reset, wait,
 search, check, gain_up, gain_down, divide, acquire, locked) are read from that record. Note that a write in the
 first two cycles after `rst_n` rises is lost, because the release passes the controller's two synchroniser
-stages. The harness waits three cycles before its first write.
+stages. The harness waits three cycles before its first write. `ck_en` rises on the third edge, one after the logic
+leaves reset, so the phase called reset in a record lasts one cycle longer than the logic's reset.
 
 Every case starts cold unless the table says otherwise. The model starts with vctrl and the C1 node at 0 V, vcm
 follows the parameters' settling curve from the start of the supply ramp, and reset is held for 250 cycles (a 1 us
@@ -55,7 +56,7 @@ formula with the controller's `gain_count`, rounded, which checks the divider.
 
 | Case | Finding | Setup | Pass when |
 |---|---|---|---|
-| `reset_outputs` | reset test | reset asserted 1 ns before the first sample, 32 cycles in reset, 400 after | no output and no `reg_rdata` bit is X or Z at any clock edge |
+| `reset_outputs` | reset test, M11 | reset asserted 1 ns before the first sample, 32 cycles in reset, 400 after | no output and no `reg_rdata` bit is X or Z at any clock edge, and `ck_en` rises on the third edge after `rst_n`, one after the logic leaves reset |
 | `cold_start_n12`, `cold_start_n16` | R1, R3, L4 | design point, N = 12 and 16 | band within one step of the ideal, `locked`, no `cal_fail` |
 | `lowest_gain` | R4 | `kvco_scale` set for D near 37, N = 16 | code within 6% of the ideal and equal to the code from its own count, `locked` |
 | `code_12` | R10 | R1 50% high, `kvco_scale` for code 12, N = 12 | code 12, and as for `lowest_gain` |
@@ -67,8 +68,33 @@ formula with the controller's `gain_count`, rounded, which checks the divider.
 | `stuck_slow` | S1 | lock at N = 16, then the band's curve capped 2.7% below 4.0 GHz | `locked` low and `lol` set, `locked` not asserted again in the next 640 cycles, with `fcnt` measured 2.7% slow |
 | `stuck_at_release` | S1 | N = 16, the band's curve capped at 3.95 GHz when the loop is released | `locked` never asserted in 1000 cycles, with `fcnt` measured 1.25% slow |
 | `early_n_write` | S2 | N = 16 written ten cycles after reset release, C1 from 0 V | first band trial at least 160 cycles after the write and after the release, band within one step, `locked` |
-| `fcnt_phase_sweep` | S4 | analog offset 0 to 3.5 ns in eight steps, N = 12 and 16, from vcm | every bandwidth 7.5 to 12.5 MHz |
+| `fcnt_phase_sweep` | S4, M7 | analog offset 0 to 3.5 ns in eight steps, N = 12 and 16, from vcm | every bandwidth 7.5 to 12.5 MHz, an odd D among the 16 runs, and D within 2 over the eight runs at each N |
 | `fixed_mode` | mode fixed | N = 16, mode fixed | no gain phase, code 24 (the register default), `locked`, no `cal_fail` |
+| `count_accuracy` | M7 | cold start at N = 16, and N = 13 from vcm with the analog side 1.5 ns late, each run to lock and 16 windows on | every search, check and gain count and every lock window within one count of f·T/8, at least 5, 1, 2 and 8 of them a run, an odd count, no empty snapshot, both runs locked |
+| `test_code_write` | M9 | N = 16, `test_code` written to 48 100 cycles into the gain calibration | the pump ran at 24 throughout, the code equals the rounded 24 x 90 x N / (16 D) from its own D, the register reads 48, `locked`, no `cal_fail` |
+| `lock_timeout` | lock timeout | N = 16, the band's curve capped at 3.95 GHz at the release, `auto_relock` clear | `lol` rises 1024 to 1056 cycles after the release (the end of the 32nd window), `locked` never, and the loop stays released for 500 cycles more |
+| `lock_timeout_relock` | lock timeout | as `lock_timeout` with `auto_relock` set, the cap lifted when `lol` rises | `lol` at the timeout, the first band trial at least 160 cycles after it, `locked` again on a band within one step, `lol` still set, no `cal_fail` |
+| `auto_relock_slow` | M8 | `auto_relock` set, lock at N = 16, then the band's curve capped 3% below 4.0 GHz, the cap lifted at the first band trial | `fcnt` measured 3% slow, at least 160 cycles from `lol` to the first trial, `locked` again on a band within one step, `lol` still set |
+| `start_restart` | M8 | lock at N = 16, then 1 written to `start` | `locked` falls, the first trial 24 cycles after the write (the short wait, since the loop was locked), `locked` again on a band within one step, `ctrl` reads 0, no `lol`, no `cal_fail` |
+| `lol_clear` | M8 | lock at N = 16 without `auto_relock`, the band's curve capped 2.7% slow until `lol` rises, then restored | the loop locks again with `lol` still set, a `status` write of 0 leaves it set, a write of bit 1 clears it, and over 600 cycles it stays clear, `locked` stays high and the sequence does not restart |
+| `gain_dropout` | M10 | every band's curve flat, as with the regulator in dropout, scaled so that band 4 sits at exactly 4.0 GHz, N = 16, `fixed_code` 20 | D of 0, so `cal_fail` without a division, and code 20 |
+| `code_below_one` | M10 | N = 16, `k_target` written to 1, `fixed_code` 20 | a division (its code about 0.33), `cal_fail` and code 20 |
+| `check_miss_fast` | M10 | every band three times as fast (`frequency_scale=3.0`), N = 16, `fixed_code` 20 | band 31, `cal_fail` after the band check, no gain phase, code 20 |
+
+`count_accuracy` reads the counts inside the controller (`CountLog` in `tb/harness.py`). At each rising edge of
+`clk_ref` it notes the edges at which the counter's window enable rises and falls, the count each window returns,
+and the edge of each snapshot request with the running total it returns. The expected count of a window of T is
+f·T/8, with f the mean frequency of the harness's `fcnt` toggles over the window (`Harness.frequency`). A lock
+window is the difference of two running totals, modulo 1024. Since both counters count the edges between the same
+two `clk_ref` edges, each count is the number of `fcnt` edges in the window and lies within one count of f·T/8.
+
+In `gain_dropout` the flat level is put at exactly 16 f_ref, so that both gain windows hold exactly 256 edges and
+D is 0. At any other level the two counts differ by quantisation alone, and D would be −1, 0 or +1, and +1 leads
+to a code beyond 63 instead. In `check_miss_fast` the design point's band 31 is the slowest band, at 1.59 GHz
+(bands fall from 5.0 GHz at band 0), so a scale of 1.3 would leave it at 2.06 GHz, below the target. A scale of 3.0
+puts band 31 at 4.75 GHz, 18.9% above 4.0 GHz. The timeout cases cap the band at the release as
+`stuck_at_release` does, because a loop released at fixed code 1 (18 degrees of phase margin, crossover 0.6 MHz)
+locks in the model within 2 us of the release and cannot show the timeout.
 
 The sweep's bandwidths come from the linearised loop (`model.open_loop_gain`) for every setting the sweep reaches,
 and from the model's swept closed-loop response (`model.closed_loop_response`) for the lowest and the highest of
@@ -79,28 +105,44 @@ matches within 1%.
 
 ## Results
 
-From `signoff sim signoff/noscal7.toml logic`, on the model at the design point (synthetic parameters, not
-measured). The last run, with k_target at 90, read `failures = 0` and `cases = 15` and took 41 CPU seconds (44 s of wall
-time). With 15 cases the bench took 63 to 81 CPU seconds over three earlier runs, at load averages of 9 to 14 on the
-shared 8-core machine. The sweep takes about 40% of it.
+From `signoff sim signoff/noscal7.toml logic` at commit 5578890, on the model at the design point (synthetic
+parameters, not measured). The run read `failures = 0` and `cases = 25` and took 41 CPU seconds (42 s of wall time,
+load average about 4 on the shared 8-core machine). By the simulator's own times the ten cases added for review
+findings M7 to M11 took 10 s of it and the sweep 8 s. The same command read 40 CPU seconds with the first 15 cases
+at commit f51d2df, so the run-to-run spread on the shared machine is about as large as the new cases' share.
 
 | Case | Key figures | Result |
 |---|---|---|
-| `reset_outputs` | 865 samples, none X or Z | pass |
-| `cold_start_n12` | band 9 (ideal 10), D 53, code 31, locked 3.70 us after release, 11.87 MHz (linear) | pass |
-| `cold_start_n16` | band 4 (ideal 4), D 69, code 31, locked 3.67 us after release, 10.88 MHz (linear) | pass |
-| `lowest_gain` | D 40 (exact 38.8), code 54 against 55.7, 3.0% | pass |
-| `code_12` | D 139, code 12 against 11.7, 2.9% | pass |
-| `code_12_high_pump` | D 134, code 12 against 12.2, 1.3% | pass |
+| `reset_outputs` | 865 samples, none X or Z, `ck_en` high from the third edge | pass |
+| `cold_start_n12` | band 10 (ideal 10), D 52, code 31, locked 3.70 us after release, 10.99 MHz (linear) | pass |
+| `cold_start_n16` | band 3 (ideal 4), D 73, code 30, locked 3.68 us after release, 11.63 MHz (linear) | pass |
+| `lowest_gain` | D 36 (exact 36.7), code 60 against 58.9, 1.9% | pass |
+| `code_12` | D 138, code 12 against 11.7, 2.9% | pass |
+| `code_12_high_pump` | D 140, code 12 against 11.7, 2.9% | pass |
 | `code_55` | D 39, code 55 against 55.5, 0.8% | pass |
-| `code_beyond_63` | D 31 (code 70 expected), `cal_fail`, code 20 | pass |
+| `code_beyond_63` | D 30 (code 70 expected), `cal_fail` after the division, code 20 | pass |
 | `out_of_reach` | band 0 at 3.5 GHz, `cal_fail` after the band check, code 20 | pass |
-| `relock` | 3.11 us from the write, band 4, code 32 | pass |
+| `relock` | 3.11 us from the write, band 4, code 31 | pass |
 | `stuck_slow` | fcnt 2.70% slow, `lol` 0.35 us after the fault, no relock | pass |
 | `stuck_at_release` | fcnt 1.25% slow, `locked` low over 4 us | pass |
-| `early_n_write` | write taken at cycle 10, search 160 cycles after it and 170 after the release, band 4 | pass |
-| `fcnt_phase_sweep` | D 51 to 53 at N = 12 and 68 to 69 at N = 16, codes 31 to 32, 10.88 to 11.87 MHz (linear), 9.88 to 10.69 MHz (swept) | pass |
-| `fixed_mode` | band 4, code 24, locked 2.55 us after release, phase margin 58.2 degrees | pass |
+| `early_n_write` | write taken at cycle 10, search 160 cycles after it and 170 after the release, band 3 | pass |
+| `fcnt_phase_sweep` | D 51 to 53 at N = 12 and 68 to 69 at N = 16 (spreads 2 and 1), 11 of 16 D odd, codes 31 to 32, 10.88 to 11.87 MHz (linear), 9.88 to 10.69 MHz (swept) | pass |
+| `fixed_mode` | band 3, code 24, locked 2.43 us after release, phase margin 58.4 degrees | pass |
+| `count_accuracy` | 10 search, 2 check, 4 gain and 40 lock-window counts, worst 0.77, 0.61, 0.63 and 0.98 count, 10 odd, no empty snapshot | pass |
+| `test_code_write` | write 0.77 us before the division, pump at 24 throughout, D 73, code 30 (48 would have given 59.2) | pass |
+| `lock_timeout` | fcnt 1.25% slow, `lol` 1031 cycles (32.2 windows) after the release, `locked` never | pass |
+| `lock_timeout_relock` | `lol` after 1031 cycles, first trial 160 cycles later, locked again 3.65 us after `lol` on band 4 | pass |
+| `auto_relock_slow` | fcnt 3.00% slow, `lol` 0.26 us after the fault, first trial 160 cycles after `lol`, locked again 3.78 us after `lol` on band 4 | pass |
+| `start_restart` | first trial 24 cycles after the write, locked again 3.11 us after it, band 4, code 31, no `lol` | pass |
+| `lol_clear` | `lol` set through the relock and a write of 0, clear after a write of bit 1 and for 600 cycles on | pass |
+| `gain_dropout` | band 4 flat at 4.000 GHz, D 0, no division, `cal_fail`, code 20 | pass |
+| `code_below_one` | D 73, code 0.33 from the count, `cal_fail` after the division, code 20 | pass |
+| `check_miss_fast` | band 31 at 4.75 GHz (18.9% fast), `cal_fail` after the band check, code 20 | pass |
+
+Since `ck_en` now rises one cycle after the logic leaves reset (review M11), the divider starts at another phase of
+the ring, and the cold start at N = 16 now reads band 4 at 62 counts (exact 62.6) and band 3 at 66 (exact 66.2). The
+tie keeps band 3, one step from the ideal, with D 73 and code 30 instead of band 4, D 69 and code 31. The bench
+allows one step, which is the search's resolution, and `tests/test_controller.py` now does the same.
 
 In the relock case the phases start, from the write of N = 16: wait at 4 ns, search at 0.10 us (the short wait, since
 the loop was locked), check at 1.01 us, gain at 1.32 us, divide at 2.49 us, acquire at 2.57 us and locked at
@@ -109,3 +151,17 @@ the loop was locked), check at 1.01 us, gain at 1.32 us, divide at 2.49 us, acqu
 `code_12_high_pump` first failed (D 178, code 8) because the design point limited the vcm buffer to 40 uA, below
 the 49.5 uA test current at I_LSB 25% high. The built buffer delivers 1.0 mA or more at every corner, and the design
 point now takes that. The design notes carry the record.
+
+## Planted fault
+
+`tests/faults/even_count.patch` (for `patch -p1` from the project's root) clocks the fall counter in
+`rtl/noscal7_fcnt_counter.sv` by `fcnt` instead of `~fcnt`. Both counters then count the rising edges, so every
+count is twice the rising-edge count and always even. On a copy of commit 5578890 with the patch applied,
+`signoff sim signoff/noscal7.toml logic` read `failures = 3` of 25 (40 CPU seconds), and the same copy without it
+read `failures = 0`.
+
+| Case | Figures with the fault |
+|---|---|
+| `fcnt_phase_sweep` | no odd D in 16 runs, D 70 to 74 at N = 16 (spread 4) and 52 to 54 at N = 12 |
+| `count_accuracy` | no odd count, worst errors 1.77 (search), 1.18 (check) and 1.50 (gain) counts |
+| `code_55` | D 40 against 39.0 exact, code 54 against 55 |
