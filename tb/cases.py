@@ -412,7 +412,7 @@ async def fcnt_phase_sweep(dut):
     """fcnt phase against clk_ref swept over one reference period at N = 12 and 16: worst bandwidth from the
     calibrated code, an odd D among the runs and D within 2 at each N."""
     parameters = model.design_point()
-    counts, codes, settings = {}, {}, {}
+    counts, codes, bands, settings = {}, {}, {}, {}
     for n in (12, 16):
         for step in range(8):
             harness = Harness(dut, parameters, cold=False, offset_s=step * PERIOD / 8)
@@ -423,6 +423,7 @@ async def fcnt_phase_sweep(dut):
             harness.stop()
             counts.setdefault(n, []).append(values["gain_count"])
             codes.setdefault(n, []).append(values["pump_code"])
+            bands.setdefault(n, []).append(values["band"])
             key = (n, values["band"], values["pump_code"])
             if key not in settings:
                 settings[key] = linear_bandwidth(parameters, *key[1:], n)
@@ -444,7 +445,8 @@ async def fcnt_phase_sweep(dut):
     figures["d_odd_runs"] = sum(value % 2 for values in counts.values() for value in values)
     passed = (all(BANDWIDTH_LIMITS[0] <= value <= BANDWIDTH_LIMITS[1] for value in linear + swept)
               and figures["d_odd_runs"] > 0 and all(figures[f"n{n}_d_spread"] <= 2 for n in counts))
-    note = "; ".join(f"D at N = {n} by phase " + " ".join(map(str, counts[n])) for n in counts)
+    note = "; ".join(f"D at N = {n} by phase " + " ".join(map(str, counts[n])) + ", bands "
+                     + " ".join(map(str, bands[n])) for n in counts)
     return passed, round_figures(figures), note
 
 
