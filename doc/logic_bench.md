@@ -105,11 +105,13 @@ matches within 1%.
 
 ## Results
 
-From `signoff sim signoff/noscal7.toml logic` at commit 5578890, on the model at the design point (synthetic
-parameters, not measured). The run read `failures = 0` and `cases = 25` and took 41 CPU seconds (42 s of wall time,
-load average about 4 on the shared 8-core machine). By the simulator's own times the ten cases added for review
-findings M7 to M11 took 10 s of it and the sweep 8 s. The same command read 40 CPU seconds with the first 15 cases
-at commit f51d2df, so the run-to-run spread on the shared machine is about as large as the new cases' share.
+From `signoff sim signoff/noscal7.toml logic` at commit d0d491c, on the model at the design point (synthetic
+parameters, not measured). The run read `failures = 0` and `cases = 25` and took 47 CPU seconds (47 s of wall time,
+at a load average of about 5 on the shared 8-core machine). By the simulator's own times the ten cases added for
+review findings M7 to M11 took 11 s of it and the sweep 9 s. The same command at commit 5578890, whose cases differ
+only in the sweep's note, gave the same figures in 41 CPU seconds, and with the first 15 cases at commit f51d2df it
+read 40 CPU seconds. The run-to-run spread on the shared machine is therefore about as large as the new cases'
+share.
 
 | Case | Key figures | Result |
 |---|---|---|
@@ -126,7 +128,7 @@ at commit f51d2df, so the run-to-run spread on the shared machine is about as la
 | `stuck_slow` | fcnt 2.70% slow, `lol` 0.35 us after the fault, no relock | pass |
 | `stuck_at_release` | fcnt 1.25% slow, `locked` low over 4 us | pass |
 | `early_n_write` | write taken at cycle 10, search 160 cycles after it and 170 after the release, band 3 | pass |
-| `fcnt_phase_sweep` | D 51 to 53 at N = 12 and 68 to 69 at N = 16 (spreads 2 and 1), 11 of 16 D odd, codes 31 to 32, 10.88 to 11.87 MHz (linear), 9.88 to 10.69 MHz (swept) | pass |
+| `fcnt_phase_sweep` | D 51 to 53 at N = 12 (bands 9 and 10) and 68 to 69 at N = 16 (band 4), spreads 2 and 1, 11 of 16 D odd, codes 31 to 32, 10.88 to 11.87 MHz (linear), 9.88 to 10.69 MHz (swept) | pass |
 | `fixed_mode` | band 3, code 24, locked 2.43 us after release, phase margin 58.4 degrees | pass |
 | `count_accuracy` | 10 search, 2 check, 4 gain and 40 lock-window counts, worst 0.77, 0.61, 0.63 and 0.98 count, 10 odd, no empty snapshot | pass |
 | `test_code_write` | write 0.77 us before the division, pump at 24 throughout, D 73, code 30 (48 would have given 59.2) | pass |
@@ -156,12 +158,12 @@ point now takes that. The design notes carry the record.
 
 `tests/faults/even_count.patch` (for `patch -p1` from the project's root) clocks the fall counter in
 `rtl/noscal7_fcnt_counter.sv` by `fcnt` instead of `~fcnt`. Both counters then count the rising edges, so every
-count is twice the rising-edge count and always even. On a copy of commit 5578890 with the patch applied,
-`signoff sim signoff/noscal7.toml logic` read `failures = 3` of 25 (40 CPU seconds), and the same copy without it
-read `failures = 0`.
+count is twice the rising-edge count and always even. On a copy of commit d0d491c with the patch applied,
+`signoff sim signoff/noscal7.toml logic` read `failures = 3` of 25 (44 CPU seconds), and the same commit without it
+read `failures = 0` (the run above). The odd-count checks catch it whatever the bands.
 
 | Case | Figures with the fault |
 |---|---|
-| `fcnt_phase_sweep` | no odd D in 16 runs, D 70 to 74 at N = 16 (spread 4) and 52 to 54 at N = 12 |
+| `fcnt_phase_sweep` | no odd D in 16 runs, D 52 to 54 at N = 12, and at N = 16 D 70 on band 4 and 74 on band 3 (spread 4) |
 | `count_accuracy` | no odd count, worst errors 1.77 (search), 1.18 (check) and 1.50 (gain) counts |
 | `code_55` | D 40 against 39.0 exact, code 54 against 55 |
