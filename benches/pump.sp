@@ -51,13 +51,27 @@ Xpump up upb dn dnb code5 code4 code3 code2 code1 code0 vctrl ibias vdd_pump 0 p
 
 .control
 op
-let vlo = v(vdd)/2 - 0.1
-let vhi = v(vdd)/2 + 0.1
+
+* sweep span
+* vdd/2 +- 0.1 V in 2.5 mV steps, stretched to reach 0.25 and 0.45 V where vdd/2 is off 0.35 V (ss and ff)
+let vmid = v(vdd)/2
+let nlo = ceil((vmid - 0.25)/2.5m - 1e-3)
+let nhi = ceil((0.45 - vmid)/2.5m - 1e-3)
+if nlo < 40
+  let nlo = 40
+end
+if nhi < 40
+  let nhi = 40
+end
+let vlo = vmid - 2.5m*nlo
+let vhi = vmid + 2.5m*nhi
+echo sweep from $&vlo V to $&vhi V, vdd/2 at point $&nlo
 set vlo = "$&vlo"
 set vhi = "$&vhi"
+set nlo = "$&nlo"
 set worst = 0
 
-* static currents at vdd/2 - 0.1, vdd/2 and vdd/2 + 0.1
+* static currents over the span, printed at vdd/2
 foreach code 1 24 27 63
   let b5 = floor($code/32)
   let b4 = floor($code/16) - 2*floor($code/32)
@@ -75,28 +89,29 @@ foreach code 1 24 27 63
   alterparam upst = 1
   alterparam dnst = 0
   reset
-  dc Vhold $vlo $vhi 0.1
+  dc Vhold $vlo $vhi 2.5m
   let iup = i(Vhold)
   set upplot = $curplot
 
   alterparam upst = 0
   alterparam dnst = 1
   reset
-  dc Vhold $vlo $vhi 0.1
+  dc Vhold $vlo $vhi 2.5m
   let iup = {$upplot}.iup
   let idn = -i(Vhold)
 
-  let i_up_ua_c$code = 1e6*iup[1]
-  let i_dn_ua_c$code = 1e6*idn[1]
+  let i_up_ua_c$code = 1e6*iup[$nlo]
+  let i_dn_ua_c$code = 1e6*idn[$nlo]
   print i_up_ua_c$code i_dn_ua_c$code
+  let last = length(iup) - 1
   let i_up_lo = 1e6*iup[0]
   let i_dn_lo = 1e6*idn[0]
-  let i_up_hi = 1e6*iup[2]
-  let i_dn_hi = 1e6*idn[2]
-  echo code $code at vdd/2 - 0.1: i_up $&i_up_lo uA, i_dn $&i_dn_lo uA
-  echo code $code at vdd/2 + 0.1: i_up $&i_up_hi uA, i_dn $&i_dn_hi uA
+  let i_up_hi = 1e6*iup[last]
+  let i_dn_hi = 1e6*idn[last]
+  echo code $code at $vlo V: i_up $&i_up_lo uA, i_dn $&i_dn_lo uA
+  echo code $code at $vhi V: i_up $&i_up_hi uA, i_dn $&i_dn_hi uA
   if $code = 27
-    let i_lsb_ua = 1e6*(iup[1] + idn[1])/54
+    let i_lsb_ua = 1e6*(iup[$nlo] + idn[$nlo])/54
     print i_lsb_ua
   end
   let mismatch = vecmax(abs(200*(iup - idn)/(iup + idn)))
