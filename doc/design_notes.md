@@ -432,6 +432,9 @@ spreads by 1.4 to 1.5 times between them, and the cover at the measured vctrl of
 around the target, so the residual stays within half a step, inside the 8% band check. Four project rows hold the
 mid-rail cover at every corner and temperature, two of them with vctrl 75 mV off mid-rail.
 
+**UP/DN mismatch of 5.02% at ff, 125 C and 0.665 V.** This crossing is outside CI, and the `pump_match` row runs
+at the corners only. The worst case is code 63 at 0.45 V (see Charge pump).
+
 ## Ring and band bank
 
 **Level measurements could borrow edges from the next level.** The ring bench timed each vctrl level with
@@ -1044,6 +1047,23 @@ servo on the PMOS bias now set the UP current equal to the DN current at the act
 **UP/DN mismatch of 5.2% at ss and code 63.** The drop across the steering switches starved the sources. The
 switches went from 16 to 24 fins (PMOS) and 8 to 12 (NMOS).
 
+**The bench's sweep missed the ends of the control range at ss and ff.** The pump bench swept vctrl over vdd/2 ± 0.1
+V, which stops at 0.4325 V at ss (0.665 V) and starts at 0.2675 V at ff (0.735 V), so neither corner reached both ends
+of the plan's 0.25 to 0.45 V. The sweep now runs in 2.5 mV steps from vdd/2 − 0.1 V to vdd/2 + 0.1 V, stretched to
+0.45 V at ss and down to 0.25 V at ff, and the row `pump_match` holds the worst mismatch at codes 1, 24, 27 and 63
+within 5%. At ss the worst is code 63 at 0.45 V, where UP reads 99.5 uA against 104.0 uA for DN.
+
+| Corner | Span | Worst mismatch, old span | Worst mismatch, new span |
+|---|---|---|---|
+| tt | 0.25 to 0.45 V | 0.91% | 0.93% |
+| ss | 0.2325 to 0.45 V | 2.94% | 4.35% |
+| ff | 0.25 to 0.4675 V | 0.93% | 0.93% |
+
+Both columns come from `signoff sim signoff/noscal7.toml pump --corner tt,ss,ff -j 3` on the schematic, the old one
+at f51d2df and the new one at 2b7484a, 35 CPU seconds each. The fast and hot crossing at 0.665 V (`--corner ff --at
+temp=125 --at vdd=0.665`, 0c74da4) reads 5.02% over 0.2325 to 0.45 V, against 4.72% over the old span, so the pump
+is just outside the row there (see Open against the plan). The slow and cold crossing reads 3.87%, as before.
+
 ## Phase-frequency detector
 
 **No operating point.** The TSPC state node floats while its clock is low, so gmin and source stepping failed.
@@ -1572,3 +1592,32 @@ could not get through. The deck was then given a `.nodeset` of mod0 low, drive1 
 cause was the divider's undefined hold nodes (see Mismatch), and with the divider's reset devices the `.nodeset` is
 gone. The delay deck now converges at ss and at ss with doubled wires without it (`signoff sim signoff/noscal7.toml
 model --corner ss`, schematic).
+
+## Planted faults
+
+Two patches in `tests/faults` plant a slip in `spice/pump.sp` that a designer could make, and each turns a passing
+row into a failing one. Both were applied with `patch -p1` to a copy of the project and run there on the schematic.
+
+| Patch | What it plants | Caught by | Clean | With the fault |
+|---|---|---|---|---|
+| `pump_up_switch_fins.patch` | Nup and Nupx with the 12 fins of the DN pair in place of 24 | spec:pump_match | 4.35% at ss | 16.15% at ss |
+| `pump_weight32_half.patch` | Nsink5, Nen5 and Nsrc5 with the 16 fins of the bit-4 row in place of 32 | spec:bandwidth_n16 | 10.22 MHz at ss | 5.79 MHz at ss |
+
+**UP steering switches with half their fins.** The larger drop across the switches takes the UP sources out of
+headroom near the top of the control range. At ss and 0.45 V, code 63 gives 88.5 uA UP against 104.0 uA DN. The
+mismatch reads 2.49%, 16.15% and 0.79% at tt, ss and ff, against 0.93%, 4.35% and 0.93% clean, so the row misses at
+ss only. The runs were `signoff sim signoff/noscal7.toml pump --corner tt,ss,ff`, clean at 2b7484a and with the
+patch at 0c74da4 (35 and 27 CPU seconds), and `signoff run signoff/noscal7.toml --only =spec --items=pump_match` with the patch
+gave the same figures.
+
+**Weight-32 branch with 16 fins.** UP and DN lose the same 16 LSB at bit 5, so `pump_match` stays met (0.72% to
+2.93%), and the gain estimate at test code 24 uses bits 4 and 3 only. The calibration at tt and ff ends on codes 31
+and 30 and on 31 and 29 for N = 12 and 16, which leave bit 5 clear, and the bandwidths read 10.36 and 10.39 MHz at
+tt and 10.58 and 10.17 MHz at ff, inside the row. At ss the codes are 38 and 37 (37 and 37 clean, with D of 43 against 44 at N = 12),
+which deliver only 22 and 21 LSB, and the bandwidths fall to 5.96 and 5.79 MHz against 10.04 and 10.22 MHz clean,
+21% and 23% under the 7.5 MHz limit. The ss figures come from `signoff sim signoff/noscal7.toml model --corner ss
+--at wire_scale=1.0` at 0c74da4 with and without the patch (240 and 225 CPU seconds printed by the bench), and the
+tt and ff figures from `signoff run signoff/noscal7.toml --only =spec --items=bandwidth_n16` with the patch, which
+failed at ss alone (model bench 228, 209 and 267 CPU seconds at tt, ss and ff). Both `bandwidth_n12` and
+`bandwidth_n16` miss at ss, N = 16 by more. The pump bench with the patch (`signoff sim signoff/noscal7.toml pump
+--corner tt,ss,ff`) gave the `pump_match` figures above.
