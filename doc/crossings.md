@@ -96,7 +96,9 @@ control range reached 96 mV at ff and -40 C with the passives at 1.2, close to t
 with 9.2% overshoot on a 25 mV step.
 
 The pump's UP/DN current mismatch over vdd/2 +/- 0.1 V grows from 0.91% at tt to 3.87% at slow and cold and 4.72% at
-ff and 125 C at 0.665 V. No row covers it, and the model takes the pump's measured tables at each crossing.
+ff and 125 C at 0.665 V. The model takes the pump's measured tables at each crossing. The row `pump_match` now
+holds it at the corners over a span stretched to reach 0.25 and 0.45 V, and over that span the fast and hot crossing
+reads 5.02%, just over the row's 5% (design notes, Charge pump).
 
 At ff and 125 C the hold switch leaks more. The loop filter testbench droops 1.30 mV/us with C1 200 mV above vcm
 (about 65 nA into 50 pF), against 0.55 mV/us at the ss corner. No row covers it, and the model bench at that crossing
