@@ -6,7 +6,7 @@ BLOCK ?= ring
 PYTHON ?= python3
 SIM_OUT = build/signoff/noscal7.sim.$(1)
 
-.PHONY: setup loop bench test pytest signoff lint cal ringcheck wire2x datasheet crossings clean
+.PHONY: setup loop loop-calibration bench test pytest signoff lint cal ringcheck wire2x datasheet crossings clean
 
 setup: build/.setup
 
@@ -16,7 +16,8 @@ build/.setup: requirements.txt
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@mkdir -p build && touch $@
 
-# lock runs at one corner and their plot; a missed row or a failed bench still fails the target after the plot
+# lock runs at one corner and their plot, in the band and at the code of the model's calibration; a missed row or
+# a failed bench still fails the target after the plot
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
 	$(PYTHON) -m noscal7.plots lock $(call SIM_OUT,loop)/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png \
@@ -74,6 +75,11 @@ cal: setup
 	$(PYTHON) -m noscal7.controller --n $(N) --mode $(MODE) \
 	    $(if $(filter design,$(PARAMETERS)),,--parameters $(or $(PARAMETERS),$(CHARACTERISED))) \
 	    --folder build/cal/$(CORNER)_n$(N)_$(MODE)
+
+# the band search and gain estimate on the whole transistor top beside the model's calibration, at tt. No row
+# reads them, so CI leaves them out and the loop bench runs only the model's calibration.
+loop-calibration: setup
+	signoff sim $(CONFIG) loop_calibration --corner tt
 
 # the ring's ISF noise estimate against a transient with seeded noise currents, at tt
 ringcheck: setup

@@ -1,8 +1,9 @@
 """Loop bench: the model's calibration at one corner, then the lock runs in its band and at its code.
 
 The band and pump code come from the controller RTL calibrating the loop model, characterised from the blocks at
-the corner. At tt with normal wires the band search and two-point gain estimate also run on the whole transistor
-top, to show the technique on transistors, and their band and code are printed beside the model's.
+the corner. With --calibration the bench stops after the model's calibration and runs the band search and
+two-point gain estimate on the whole transistor top instead, printing their band and code beside the model's
+(bench loop_calibration, make loop-calibration, outside CI because no row reads it).
 
 The whole transistor top took 38 to 51 CPU minutes a corner for a settled 460 ns lock run, over the specification's
 30 minutes, so the bench uses its two-run scheme at every corner: a settling run with the fitted oscillator and
@@ -399,13 +400,6 @@ def wire_scale(environment, header):
     return value
 
 
-def shows_transistor_calibration(process, wires):
-    """Whether the band search and gain estimate also run on transistors: at tt with normal wires only."""
-    if not process:
-        raise SimulationFailed("SIGNOFF_PROCESS is not set, so the bench cannot tell the corner")
-    return process == "tt" and wires == 1.0
-
-
 def model_calibration(corner, blocks):
     """Band, D and code from the controller RTL calibrating the model at N = 16, as the model bench runs it.
 
@@ -458,7 +452,7 @@ def transistor_calibration(corner, model_band, model_code):
     print(f"transistor_cal_code = {gain['code']}")
     if (band, gain["code"]) != (model_band, model_code):
         print(f"note: the transistor calibration gives band {band} and code {gain['code']}, the model's band "
-              f"{model_band} and code {model_code}; the lock runs take the model's")
+              f"{model_band} and code {model_code}; the loop bench locks at the model's")
     if not 1 <= gain["code"] < 2 ** CODE_BITS:
         raise SimulationFailed(f"transistor pump code {gain['code']} is outside the DAC; the calibration would flag "
                                f"cal_fail")
@@ -466,43 +460,61 @@ def transistor_calibration(corner, model_band, model_code):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--calibration", action="store_true",
+                        help="band search and gain estimate on transistors beside the model's, and no lock runs")
     parser.add_argument("--lock-ns", type=float, default=LOCK_NS, help="length of the lock run after the release")
     parser.add_argument("--step-ps", type=float, default=STEP_PS, help="reference phase lead at the start")
     parser.add_argument("--behavioural", default="", metavar="BLOCKS",
                         help="blocks, with commas between them, replaced by their stand-ins (bring-up only)")
     args = parser.parse_args(argv)
-    corner = Corner(os.environ)
+    corner = Corner(os.environ, "loop_calibration" if args.calibration else "loop")
     corner.behavioural = [block for block in args.behavioural.split(",") if block]
     if unknown := [block for block in corner.behavioural if block not in BLOCKS]:
         parser.error(f"no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
     if corner.behavioural:
         print(f"note: behavioural stand-ins for {', '.join(corner.behavioural)}; not a transistor run")
-    target = N_LOCK * F_REF
     print(f"time_step_ps = {corner.time_step_ps:g}")
-    wires = wire_scale(os.environ, corner.header.read_text())
-    print(f"wire_scale = {wires:g}")
+    print(f"wire_scale = {wire_scale(os.environ, corner.header.read_text()):g}")
+    parameters, band, code = calibrated_model(corner)
 
-    # Band and code from the model's calibration at this corner
-    blocks = characterise.LockCharacterisation(corner, target)
+    if args.calibration:
+        transistor_calibration(corner, band, code)
+        print(f"loop_bench_cpu_s = {cpu_seconds():.0f}")
+        return
+
+    settled, right = lock_runs(corner, parameters, band, code, args.step_ps, args.lock_ns)
+    print(f"loop_bench_cpu_s = {cpu_seconds():.0f}")
+    if not settled:
+        raise SimulationFailed("the settling run has not settled by its end (see settled and the window means above)")
+    if not right:
+        raise SimulationFailed("the transistor run miscounts or corrects the wrong way (see transistor_* above)")
+
+
+def calibrated_model(corner):
+    """The blocks characterised for the lock and the model's calibration at this corner. Returns the lock band's
+    parameters, the band and the code, and fails where the calibration does."""
+    blocks = characterise.LockCharacterisation(corner, N_LOCK * F_REF)
     for band, frequency in enumerate(blocks.midrail):
         print(f"band_vcm_{band:02d}_ghz = {frequency / 1e9:.4f}")
     print(f"model_pair_fast_band = {blocks.pair[0]}")
     print(f"model_pair_slow_band = {blocks.pair[1]}")
     parameters, calibration = model_calibration(corner, blocks)
-    band, code = calibration["band"], calibration["code"]
     characterise.record(corner, parameters)
-    print(f"model_cal_band = {band}")
+    print(f"model_cal_band = {calibration['band']}")
     print(f"model_cal_d = {calibration['d']}")
-    print(f"model_cal_code = {code}")
+    print(f"model_cal_code = {calibration['code']}")
     print(f"model_cal_fail = {int(calibration['cal_fail'])}")
     if calibration["lock_time_s"] is not None:
         print(f"model_cal_lock_us = {calibration['lock_time_s'] * 1e6:.3f}")
     check_calibration(calibration)
+    return parameters, calibration["band"], calibration["code"]
 
-    # The technique on transistors, which no longer sets the lock runs
-    if shows_transistor_calibration(corner.process, wires):
-        transistor_calibration(corner, band, code)
 
+def lock_runs(corner, parameters, band, code, step_ps, lock_ns):
+    """Preset, alignment, the settling run with the model beside it, then ten cycles on transistors.
+
+    Returns whether the settling run settled and whether the transistor run counts and corrects right.
+    """
     # Preset from the model's curve of the lock band
     vctrl = model.lock_vctrl(parameters, band, N_LOCK)
     slope = model.kvco(parameters, band, vctrl)
@@ -514,7 +526,7 @@ def main(argv=None):
 
     # Run 1, settling: the lock band's blocks characterised at this corner feed the fitted oscillator
     state, history, wave, ring = settling_stage(corner, parameters, band, code, alignment, frequency_error,
-                                                args.step_ps, args.lock_ns)
+                                                step_ps, lock_ns)
     print(f"settling_preset_offset_mv = {(state['c1'] - vctrl) * 1e3:.3f}")
     for key, value in state.items():
         print(release_figure(key, value))
@@ -522,13 +534,8 @@ def main(argv=None):
     compare_with_model(corner, parameters, state, history)
 
     # Run 2: ten cycles of the whole transistor top
-    transistor, transistor_wave, released = transistor_stage(corner, band, code, vctrl, alignment, args.step_ps)
-    right = transistor_report(corner, transistor, transistor_wave, released, history)
-    print(f"loop_bench_cpu_s = {cpu_seconds():.0f}")
-    if not settled:
-        raise SimulationFailed("the settling run has not settled by its end (see settled and the window means above)")
-    if not right:
-        raise SimulationFailed("the transistor run miscounts or corrects the wrong way (see transistor_* above)")
+    transistor, transistor_wave, released = transistor_stage(corner, band, code, vctrl, alignment, step_ps)
+    return settled, transistor_report(corner, transistor, transistor_wave, released, history)
 
 
 def compare_with_model(corner, parameters, state, history):

@@ -1,4 +1,5 @@
 import math
+import types
 
 import numpy as np
 import pytest
@@ -143,7 +144,7 @@ def test_release_figures_carry_their_units():
     assert loop.release_figure("band", 6) == "release_band = 6"
 
 
-# Wire scale and the transistor calibration
+# Wire scale
 
 HEADER = "* tt\n.include 7nm_TT.pm\n.param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n.param wire_scale={}\n"
 
@@ -166,15 +167,6 @@ def test_wire_scale_missing_garbled_or_disagreeing_fails():
         loop.wire_scale({"SIGNOFF_WIRE_SCALE": "1.0"}, HEADER.format("one"))
     with pytest.raises(loop.SimulationFailed, match="wire_scale = 2"):
         loop.wire_scale({"SIGNOFF_WIRE_SCALE": "1.0"}, HEADER.format("2.0"))
-
-
-def test_transistor_calibration_only_at_tt_with_normal_wires():
-    assert loop.shows_transistor_calibration("tt", 1.0)
-    assert not loop.shows_transistor_calibration("tt", 2.0)
-    assert not loop.shows_transistor_calibration("ss", 1.0)
-    assert not loop.shows_transistor_calibration("ff", 1.0)
-    with pytest.raises(loop.SimulationFailed, match="SIGNOFF_PROCESS"):
-        loop.shows_transistor_calibration("", 1.0)
 
 
 def result(band=10, code=30, cal_fail=False, locked=True):
@@ -251,3 +243,74 @@ def test_model_calibration_that_keeps_moving_fails(monkeypatch):
     with pytest.raises(loop.SimulationFailed, match="another band"):
         loop.model_calibration(Folder, Blocks([10], 10))
 
+
+
+# Which runs the loop bench and the calibration bench make
+
+def bench_run(monkeypatch, argv, settled=True, right=True):
+    made = []
+
+    class Place:
+        time_step_ps = 4
+        header = types.SimpleNamespace(read_text=lambda: "")
+
+        def __init__(self, environment, bench):
+            made.append(("corner", bench))
+
+    def lock_runs(corner, parameters, band, code, step_ps, lock_ns):
+        made.append(("lock runs", band, code))
+        return settled, right
+
+    monkeypatch.setattr(loop, "Corner", Place)
+    monkeypatch.setattr(loop, "wire_scale", lambda environment, header: 1.0)
+    monkeypatch.setattr(loop, "calibrated_model", lambda corner: ("parameters", 10, 30))
+    monkeypatch.setattr(loop, "transistor_calibration",
+                        lambda corner, band, code: made.append(("transistor calibration", band, code)))
+    monkeypatch.setattr(loop, "lock_runs", lock_runs)
+    monkeypatch.setattr(loop, "cpu_seconds", lambda: 1.0)
+    loop.main(argv)
+    return made
+
+
+def test_loop_bench_locks_at_the_model_calibration_without_the_transistor_one(monkeypatch):
+    assert bench_run(monkeypatch, []) == [("corner", "loop"), ("lock runs", 10, 30)]
+
+
+def test_calibration_bench_runs_the_transistor_calibration_and_no_lock_runs(monkeypatch):
+    made = bench_run(monkeypatch, ["--calibration"])
+    assert made == [("corner", "loop_calibration"), ("transistor calibration", 10, 30)]
+
+
+def test_loop_bench_fails_on_an_unsettled_or_wrong_lock(monkeypatch, capsys):
+    with pytest.raises(loop.SimulationFailed, match="not settled"):
+        bench_run(monkeypatch, [], settled=False)
+    assert "loop_bench_cpu_s = 1" in capsys.readouterr().out
+    with pytest.raises(loop.SimulationFailed, match="miscounts"):
+        bench_run(monkeypatch, [], right=False)
+
+
+def held_points(monkeypatch, f_plus, f_minus):
+    # The held points of the CI run of f51d2df at tt: D = 71 and code 30
+    gain = {"f_plus": f_plus, "f_minus": f_minus, "v_plus": 0.4047, "v_minus": 0.2864}
+    monkeypatch.setattr(loop, "band_search", lambda corner: (10, {10: 4.0518e9, 11: 3.8792e9}))
+    monkeypatch.setattr(loop, "gain_estimate", lambda corner, band: gain | loop.pump_code(f_plus, f_minus))
+
+
+def test_transistor_calibration_prints_its_band_and_code_beside_the_model(monkeypatch, capsys):
+    held_points(monkeypatch, 4.5578e9, 3.4376e9)
+    loop.transistor_calibration(None, 10, 30)
+    out = capsys.readouterr().out
+    assert "transistor_cal_band = 10\ntransistor_cal_d = 71\ntransistor_cal_code = 30\n" in out
+    assert "note:" not in out
+    loop.transistor_calibration(None, 11, 30)
+    assert "the model's band 11 and code 30" in capsys.readouterr().out
+    loop.transistor_calibration(None, 10, 31)
+    assert "the model's band 10 and code 31" in capsys.readouterr().out
+
+
+def test_transistor_calibration_fails_outside_the_dac(monkeypatch, capsys):
+    # One count apart gives code 2160
+    held_points(monkeypatch, 4.01e9, 3.99e9)
+    with pytest.raises(loop.SimulationFailed, match="2160 is outside the DAC"):
+        loop.transistor_calibration(None, 10, 30)
+    assert "transistor_cal_code = 2160" in capsys.readouterr().out
