@@ -51,6 +51,18 @@ minutes left before the flow and the faults, so `signoff/pending` lists the budg
 flow and the faults must be measured against this table when they land. The next places to cut are the loop bench's
 transistor calibration at tt (about 5 minutes) and the jitter estimate's ring kicks (about a minute a model run).
 
+**The transistor calibration left CI.** At tt with normal wires the loop bench also ran the band search and the
+two-point estimate on the whole transistor top, five 12 ns trials and two 24 ns held runs that took 313 CPU seconds
+in the CI run of f51d2df, although no row reads their band and code. They now run in a bench of their own,
+`loop_calibration` (`make loop-calibration`, at tt), which `signoff run` leaves out because no row names it, and
+the loop bench takes only the model's calibration at every corner (`doc/loop.md`). At commit 04eb944, `signoff sim
+signoff/noscal7.toml loop --corner tt -j 1 --at wire_scale=1.0` printed every other line of that CI run's tt
+variant unchanged, from the band sweep to the last phase error (lock_error_ps 0.034 ps, agreement_pct 2.83%,
+spur_dbc -87.40 dBc, power_mw 2.943 mW), and took 462 CPU seconds against 882 s in that CI run. The decks that the
+two runs share also moved (the settling run took 144 s against 187 s, the ten transistor cycles 101 s against
+195 s), so the saving that belongs to the change is the calibration's own 275 to 313 s, about 5 CPU minutes of a
+whole run. The calibration bench at tt found band 10 and code 30 on transistors, as before, in 358 CPU seconds.
+
 The run before this work, the CI run of e3df42f, took 206 CPU minutes and 32 minutes, and one of 75329c3 before it
 442 CPU minutes and 78 minutes. The paragraphs below give the change of each bench with its own runs (the ring
 bench sweeps the bands at each control level, the loop bench takes its band and code from the model's calibration,

@@ -2,7 +2,10 @@
 
 The loop bench (`noscal7/loop.py`, bench `loop`) closes the loop at one corner with every analog block as
 transistors. The band and pump code come from the controller RTL calibrating the loop model at the same corner,
-and the bench then plays the controller's part with fixed controller outputs, in the order the controller uses:
+and the bench then plays the controller's part with fixed controller outputs, in the order the controller uses.
+It reads the wire scale from `SIGNOFF_WIRE_SCALE` and from the `.param wire_scale` line of the corner's header,
+and fails if either is missing or garbled or if they differ. The band search and gain estimate on transistors run
+in a bench of their own (see Calibration on transistors below).
 
 1. Characterisation for the lock (`LockCharacterisation` in `noscal7/characterise.py`). The hold path, vcm from
    a cold start and its slew, the pump tables and the leak are measured as the model bench measures them
@@ -16,33 +19,23 @@ and the bench then plays the controller's part with fixed controller outputs, in
    calibration runs again, so the lock band never takes a scaled curve. The bench prints `model_cal_band`,
    `model_cal_d` and `model_cal_code`, and fails with a message if the controller flags `cal_fail`, if the model
    does not lock, or if the code lies outside the DAC.
-3. The technique on transistors, at tt with normal wires only. With `hold` high and the pump idle (override on,
-   code 0), C1 sits at vcm and the whole transistor top runs at mid-rail. Each band bit is tried MSB first and
-   kept while the ring stays above N x 250 MHz, and the nearer of the two bands around the target is taken. Then
-   the override forces the pump continuously, first as UP and then as DN, at test code 24, so R1 carries the test
-   current into the held C1 node and vctrl moves about 60 mV each way. Each frequency is turned into the count
-   that the counter reads over 128 reference cycles on both edges of f/16, and the code is round(24 K N / D),
-   with D the difference of the two counts. The bench prints `transistor_cal_band`, `transistor_cal_d` and
-   `transistor_cal_code`, with a note where they differ from the model's, and the lock runs do not use them.
-   The bench reads the wire scale from `SIGNOFF_WIRE_SCALE` and from the `.param wire_scale` line of the corner's
-   header, and fails if either is missing or garbled or if they differ.
-4. Preset. vctrl for 4.0 GHz is read off the model's curve of the lock band. An alignment run (20 ns of the whole
+3. Preset. vctrl for 4.0 GHz is read off the model's curve of the lock band. An alignment run (20 ns of the whole
    transistor top, pump idle, C1 and C2 at the preset) then reads the free-running frequency, and the preset is
    moved along the curve's local slope by the error. This repeats until the free-running frequency is within
    0.3 MHz of 4.0 GHz, for at most four alignment runs, and the bench fails if it is not reached. The whole top
    runs 2.4 to 4.4 MHz off the model's curve at the same vctrl, so the second run has been the last.
-5. Settling run. The whole transistor top took 38 to 51 CPU minutes a corner for a settled 460 ns run, over the
+4. Settling run. The whole transistor top took 38 to 51 CPU minutes a corner for a settled 460 ns run, over the
    30 minutes at which the specification's two-run scheme takes over, so the bench uses that scheme at every
    corner. The settling run keeps the reference buffer, detector, pump, loop filter and bias block as transistors
    and replaces the LDO, ring, buffer and divider by a fitted block (`noscal7/fitted.py`): the LDO's fitted poles,
    the lock band's measured f(vctrl), an ideal divide by N, and the divider's own output edge. The release is the
    same as in the transistor run below. The override drops and the pump takes its code 0.5 ns before the first
    reference edge, which leads the first divider edge by 50 ps, and the run lasts 460 ns after the release.
-6. Ten cycles on transistors. The last alignment deck is continued through the same release for ten reference
+5. Ten cycles on transistors. The last alignment deck is continued through the same release for ten reference
    cycles of the whole transistor top. The bench checks that every reference cycle holds 16 VCO cycles and that
    the correction has the right sign (vctrl rises while the divider lags, and the error shrinks), and it fails
    otherwise. It also prints how far the settling run's first ten errors lie from these.
-7. Model comparison. The model starts from the settling run's release state: band, code, the same filter
+6. Model comparison. The model starts from the settling run's release state: band, code, the same filter
    voltages, and the first reference and divider edges at the same instants. `agreement_pct` is the largest
    difference of the two phase-error histories, edge by edge, in percent of the initial error, and
    `model_history.json` in the run folder keeps the model's history for the plot.
@@ -85,8 +78,6 @@ The lock figures come from the settled part, from the settle edge to the end (at
 | `band_vcm_NN_ghz` | band NN at vcm, from the characterisation's band sweep |
 | `model_pair_fast_band`, `model_pair_slow_band` | the two bands either side of 4.0 GHz at vcm |
 | `model_cal_band`, `model_cal_d`, `model_cal_code`, `model_cal_fail`, `model_cal_lock_us` | the model's calibration by the controller RTL at N = 16, which sets the lock runs |
-| `transistor_cal_band`, `transistor_cal_d`, `transistor_cal_code` | band search and two-point estimate on the whole transistor top (tt, normal wires only) |
-| `band_trial_NN_ghz`, `gain_*`, `kvco_held_ghz_per_v`, `vctrl_line_v` | their band trials, held points and the line through them |
 | `model_preset_vctrl_v`, `model_kvco_ghz_per_v` | vctrl for 4.0 GHz on the model's curve of the lock band, and its slope there |
 | `alignN_error_mhz` | free-running frequency minus 4.0 GHz in alignment run N |
 | `release_band`, `release_code`, `release_n` | controls at the release |
@@ -112,6 +103,38 @@ So `lock_error_ps` and `spur_dbc`, which the lock and spur rows hold, come from 
 from the ten transistor cycles. The release state and the settling run's phase-error history are also written to
 `release_state.json` in the run folder, so the loop model can start from the same band, code, filter voltages,
 frequency error and phase error.
+
+## Calibration on transistors
+
+The calibration bench (bench `loop_calibration`, `python3 -m noscal7.loop --calibration`) shows the controller's
+technique on the whole transistor top beside the model's calibration. It shares steps 1 and 2 with the loop bench
+and then stops, so it makes no lock run. No row reads its figures, so `signoff run` leaves it out, as it does
+`ringcheck`, and CI pays only for the model's calibration. `make loop-calibration` runs it at tt with normal wires,
+where the loop bench used to run it.
+
+With `hold` high and the pump idle (override on, code 0), C1 sits at vcm and the whole transistor top runs at
+mid-rail. Each band bit is tried MSB first and kept while the ring stays above N x 250 MHz, and the nearer of the
+two bands around the target is taken. Then the override forces the pump continuously, first as UP and then as DN,
+at test code 24, so R1 carries the test current into the held C1 node and vctrl moves about 60 mV each way. Each
+frequency is turned into the count that the counter reads over 128 reference cycles on both edges of f/16, and
+the code is round(24 K N / D), with D the difference of the two counts. The bench prints a note where the band or
+code differs from the model's. It fails where the model's calibration fails, where D is not positive, and where
+the code lies outside the DAC.
+
+| Figure | Meaning |
+|---|---|
+| `wire_scale`, `band_vcm_NN_ghz`, `model_pair_*`, `model_cal_*` | as in the loop bench |
+| `transistor_cal_band`, `transistor_cal_d`, `transistor_cal_code` | band search and two-point estimate on the whole transistor top |
+| `band_trial_NN_ghz` | band trials of the search at vcm |
+| `gain_f_plus_ghz`, `gain_f_minus_ghz`, `gain_vctrl_plus_v`, `gain_vctrl_minus_v` | the two held points |
+| `gain_count_plus`, `gain_count_minus` | the counter's counts at the two points |
+| `kvco_held_ghz_per_v`, `vctrl_line_v` | slope of the line through the two points, and its vctrl for 4.0 GHz |
+| `NAME_cpu_s`, `loop_bench_cpu_s` | CPU time of each deck and of the whole bench |
+
+`signoff sim signoff/noscal7.toml loop_calibration --corner tt -j 1` at commit 04eb944 (schematic, normal wires)
+found band 10, D = 71 and code 30 on transistors, beside the model's band 10, D = 73 and code 30, with the same band
+trials, held points and counts as the loop bench of f51d2df in CI. It took 358 CPU seconds, of which the five band
+trials and two held runs took 275 s and the characterisation 81 s.
 
 ## Results
 
