@@ -33,8 +33,8 @@ First round
        14 MHz, so calibration would put both bandwidth rows above 12.5 MHz.
      - serious
      - Design point moved to 10 MHz: R1 = 1.5 kOhm, C1 = 62 pF, C2 = 3.2 pF, code 27 at 1.65 uA (45 uA).
-     - Built: the loop bench at tt runs the two-point estimate on transistors and computes the code with the gain
-       target set for this design point. The transistor loop locks with the code of the controller calibrating the
+     - Built: the bench ``loop_calibration`` (``make loop-calibration``, outside CI) runs the two-point estimate on
+       transistors at tt and computes the code with the gain target set for this design point. The transistor loop locks with the code of the controller calibrating the
        model at the same corner, which is the same code at tt (row ``lock_typical``). The model
        bench reads the calibrated bandwidth at every corner (rows ``bandwidth_n12`` and ``bandwidth_n16``), and
        ``tests/test_model.py`` checks the bandwidth fit on a second-order response with peaking whose -3 dB point
@@ -304,8 +304,7 @@ Review of the controller, the model and the margins
 
 A third review read the netlists, the RTL and the benches after the controller, the loop model, the jitter
 estimate, the mismatch benches and the doubled-wire rows landed, and ran short decks and directed logic runs at one
-corner at a time. Findings M7 to M12 concern the controller and its flow, and their lines are added with that
-work. M13, the regression's run time, is below.
+corner at a time. Findings M7 to M12 concern the controller and its flow. M13 is the regression's run time.
 
 .. list-table::
    :header-rows: 1
@@ -390,6 +389,49 @@ work. M13, the regression's run time, is below.
        and three crossings read 9.41 to 10.53 MHz. The slow-and-cold crossing stops at an operating point in its
        characterisation and is listed in ``signoff/pending``.
        Logic bench 0 failures in 15 cases with the new value.
+   * - M7
+     - The fcnt phase sweep judged only the bandwidth range, so counts planted always even (D = 52 to 56 at
+       N = 12) still passed it.
+     - serious (verification)
+     - The sweep also requires an odd D at each N and a spread of D of at most 2, and a new case holds every count
+       to f T/8 within one count, with f read from the model's own fcnt edges over that window.
+     - Logic bench cases ``fcnt_phase_sweep`` (D 51 to 53 at N = 12 and 68 to 69 at N = 16, 11 of 16 odd) and
+       ``count_accuracy`` (56 counts, worst 0.98 counts), 0 failures in 25 cases at d0d491c
+       (``signoff sim signoff/noscal7.toml logic``). The planted fault ``tests/faults/even_count.patch`` (the fall
+       counter clocked by ``fcnt``) fails both, and is a ``[[fault]]`` of the sign-off run.
+   * - M8
+     - ``auto_relock``, the wait after a loss of lock, ``start`` and the clearing of ``lol`` had no case: with the
+       lost-lock term taken out of the wait choice, the wait after ``lol`` fell from 160 to 24 cycles unseen.
+     - serious (verification)
+     - Cases for each.
+     - Logic bench cases ``auto_relock_slow`` (band capped 3% slow, 160 cycles from ``lol`` to the first trial,
+       locked again 3.78 us after ``lol`` once the cap is lifted; 24 cycles without the lost-lock term),
+       ``start_restart`` and ``lol_clear``, at d0d491c.
+   * - M9
+     - The pump took ``test_code`` at the start of the gain phase, but the division read the live register, so a
+       write of 48 during calibration gave code 62 instead of 31 and no ``cal_fail``.
+     - moderate
+     - The code the pump takes is latched, and the division multiplies with the latched copy.
+     - Logic bench case ``test_code_write``: 48 written during the gain phase, pump at 24, D 73, code 30 (63 on the
+       old RTL).
+   * - M10
+     - Three causes of ``cal_fail`` had no case: D of 0 or less, a code below 1, and a band check missed on the
+       fast side.
+     - moderate (verification)
+     - One case each. A fourth failure, a loop that never locks, now also sets ``lol`` 32 lock windows after the
+       release and, with ``auto_relock``, restarts the sequence with the long wait.
+     - Logic bench cases ``gain_dropout`` (D 0), ``code_below_one`` (``k_target`` 1), ``check_miss_fast`` (band 31
+       at 4.75 GHz, 18.9% fast), each with ``cal_fail`` and the fixed code 20, and ``lock_timeout`` and
+       ``lock_timeout_relock`` (``lol`` 32.2 windows after the release, the 160-cycle wait, locked again 3.65 us
+       later).
+   * - M11
+     - ``ck_en`` was the first stage of the reset synchroniser, so a metastable level could reach the analog clock
+       gate.
+     - low
+     - ``ck_en`` is a flop of the synchronised reset domain. The divider and fcnt start one cycle after the logic
+       leaves reset.
+     - Logic bench ``reset_outputs``: no unknown output, ``ck_en`` high from the third edge after ``rst_n``
+       (first edge on the old RTL). The flow's timing run reads the path as an ordinary clk_ref register output.
    * - M13
      - The clean-clone CI of 75329c3 took 78 minutes of wall time and 442 CPU minutes on eight cores, about four
        hours on a two-core machine against the 120 minutes after which nothing lands, with the flow and the faults

@@ -99,7 +99,8 @@ rows are listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make test` | RTL lint, the unit tests, then `signoff run signoff/noscal7.toml` timed, the CPU minutes of each bench at each corner read from its run folders, and the open items (what CI runs) |
-| `make loop CORNER=ss` | the blocks characterised for the lock, band and code from the controller calibrating the model at N = 16 (at tt also the band search and gain estimate on transistors), the settling run and the ten transistor cycles at one corner, the model from the same release state, then `doc/lock_transient_ss.png` |
+| `make loop CORNER=ss` | the blocks characterised for the lock, band and code from the controller calibrating the model at N = 16, the settling run and the ten transistor cycles at one corner, the model from the same release state, then `doc/lock_transient_ss.png` |
+| `make loop-calibration` | the band search and two-point gain estimate on the whole transistor top at tt, printed beside the model's band and code (outside CI, as no row reads it) |
 | `make bench BLOCK=ring CORNER=ff` | one block bench at one corner (for the ring, also `doc/ring_tuning_ff.png`) |
 | `make cal N=16 MODE=cal` | the blocks characterised at `CORNER` (default tt) by the model bench, then the controller RTL in Icarus around that model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time |
 | `make lint` | Verilator lint and a Yosys synthesis of the controller RTL, failing on any warning |
