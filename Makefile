@@ -6,7 +6,7 @@ BLOCK ?= ring
 PYTHON ?= python3
 SIM_OUT = build/signoff/noscal7.sim.$(1)
 
-.PHONY: setup loop bench test pytest signoff lint cal ringcheck wire2x datasheet crossings clean
+.PHONY: setup loop bench test pytest signoff lint flow cal ringcheck wire2x datasheet crossings clean
 
 setup: build/.setup
 
@@ -55,6 +55,15 @@ lint:
 	@mkdir -p build/lint
 	TMPDIR=/tmp yosys -q -e "." -l build/lint/yosys.log -p "read_slang $(RTL) -Wextra -Werror --top noscal7_ctrl; hierarchy -top noscal7_ctrl; synth -top noscal7_ctrl; tee -o build/lint/stat.txt stat"
 	@grep -E "cells$$" build/lint/stat.txt | head -1
+
+# controller layout: the stock flow to routing and its timing at the slow and fast libraries, then the picture of the
+# routed block, drawn even when a row is missed
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+flow: setup
+	signoff sim $(CONFIG) flow; status=$$?; \
+	$(KLAYOUT_PYTHON) flow/layout_image.py build/flow/work/results/asap7/noscal7_ctrl/base/6_final.gds \
+	doc/controller_layout.png && exit $$status
 
 # controller in Icarus around the model of one corner (the blocks characterised there first): calibration and
 # lock at one N and mode. The model bench of that corner makes the parameters. PARAMETERS=file takes a set that is

@@ -1,0 +1,57 @@
+# noscal7_ctrl constraints, in ps and fF (asap7)
+
+source /opt/signoff/sdc.tcl
+
+# clocks
+create_clock -name clk_ref -period 4000 [get_ports clk_ref]
+
+# The fall counter runs on the inverted fcnt, so fcnt is timed at its fastest with both edges in use
+create_clock -name fcnt -period 2857 [get_ports fcnt]
+
+set_clock_uncertainty -setup 50 [all_clocks]
+set_clock_uncertainty -hold 20 [all_clocks]
+
+# on-chip variation
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+
+# drive and load
+set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
+set driven_inputs [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_we}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $driven_inputs
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {clk_ref fcnt}]
+set_load 5 [all_outputs]
+
+# register port
+# The read path is combinational from reg_addr to reg_rdata, so each side takes a quarter of the period and the
+# decode has the half between.
+set outside [at_mean_arrival clk_ref]
+set_input_delay {*}$outside -max 1000 $register_inputs
+set_input_delay {*}$outside -min 0 $register_inputs
+set_output_delay {*}$outside -max 1000 [get_ports {reg_rdata[*]}]
+set_output_delay {*}$outside -min 0 [get_ports {reg_rdata[*]}]
+
+# Reset is asserted at any time and released in step with clk_ref. Its release is timed as recovery and removal at
+# the clk_ref registers with the register port's budget, and reaches the fcnt counters through the crossing bound.
+set_input_delay {*}$outside -max 1000 [get_ports rst_n]
+set_input_delay {*}$outside -min 0 [get_ports rst_n]
+
+# analog controls, all register outputs
+set analog_outputs [get_ports {band[*] pump_code[*] n_div[*] hold ovr_en ovr_up ck_en locked lol cal_fail}]
+set_output_delay {*}$outside -max 1000 $analog_outputs
+set_output_delay {*}$outside -min 0 $analog_outputs
+
+# crossings
+# Into fcnt only the window enable, the snapshot request and the reset release cross, each into a two-flop
+# synchroniser, so one fcnt period bounds the skew between the bits of a change.
+set_max_delay 2857 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fcnt]
+# synchroniser inputs have no hold requirement against an unrelated clock
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fcnt]
+
+# Back into clk_ref cross the enable and snapshot acknowledgements, into two-flop synchronisers, and the count and
+# snapshot buses, which are held still by the handshake while clk_ref reads them. One clk_ref period bounds both.
+set_max_delay 4000 -ignore_clock_latency -from [get_clocks fcnt] -to [get_clocks clk_ref]
+# the buses are read only after the handshake, and the synchronisers need no hold
+set_false_path -hold -from [get_clocks fcnt] -to [get_clocks clk_ref]
