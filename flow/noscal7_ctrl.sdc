@@ -5,7 +5,7 @@ source /opt/signoff/sdc.tcl
 # clocks
 create_clock -name clk_ref -period 4000 [get_ports clk_ref]
 
-# The fall counter runs on the inverted fcnt, so fcnt is timed at its fastest with both edges in use
+# fcnt runs at 187 to 275 MHz and is timed at 350 MHz for margin. The fall counter takes its falling edge.
 create_clock -name fcnt -period 2857 [get_ports fcnt]
 
 set_clock_uncertainty -setup 50 [all_clocks]
@@ -33,8 +33,9 @@ set_input_delay {*}$outside -min 0 $register_inputs
 set_output_delay {*}$outside -max 1000 [get_ports {reg_rdata[*]}]
 set_output_delay {*}$outside -min 0 [get_ports {reg_rdata[*]}]
 
-# Reset is asserted at any time and released in step with clk_ref. Its release is timed as recovery and removal at
-# the clk_ref registers with the register port's budget, and reaches the fcnt counters through the crossing bound.
+# rst_n is asserted at any time and released in step with clk_ref. It clears the reset synchroniser, whose release
+# is timed as recovery and removal against clk_ref with the register port's budget. The rest of the logic takes the
+# synchronised reset, and its release into the fcnt counters is one of the crossings below.
 set_input_delay {*}$outside -max 1000 [get_ports rst_n]
 set_input_delay {*}$outside -min 0 [get_ports rst_n]
 
@@ -44,10 +45,11 @@ set_output_delay {*}$outside -max 1000 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 
 # crossings
-# Into fcnt only the window enable, the snapshot request and the reset release cross, each into a two-flop
-# synchroniser, so one fcnt period bounds the skew between the bits of a change.
+# Into fcnt cross the window enable and the snapshot request, each into a two-flop synchroniser, and the
+# synchronised reset, which is released while every counter input equals its reset value. One fcnt period bounds
+# the skew between them.
 set_max_delay 2857 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fcnt]
-# synchroniser inputs have no hold requirement against an unrelated clock
+# neither the synchronisers nor the idle counters need a hold check against an unrelated clock
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fcnt]
 
 # Back into clk_ref cross the enable and snapshot acknowledgements, into two-flop synchronisers, and the count and

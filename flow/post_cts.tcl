@@ -1,4 +1,4 @@
-# Timing repair after the tree, against the port budgets of the built tree. The SDC is read again because its
+# Timing repair after the tree. The SDC is read again with the tree marked built, because its
 # input and output delays count from the mean clock arrival, which exists only now.
 set ::clock_tree_built 1
 read_sdc $::env(NOSCAL7_SDC)
