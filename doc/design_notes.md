@@ -1302,6 +1302,57 @@ to 1.0%, so a later change to the LDO's gain or poles, the bank or the divider's
 much as it shifts Icp R1 Kvco / N. One step of k_target is 1.1%, and code rounding is 1.1 to 2.4% a half step at
 codes of 21 to 44.
 
+## Controller layout flow
+
+The `flow` bench (`flow/run.py`, also `make flow`) runs the stock OpenROAD-flow-scripts flow on asap7 for
+`noscal7_ctrl` from an empty `build/flow/` to the routed block, on one core. Synthesis uses the slang front end and
+the slow library, and the placer, tree builder and router repair at the slow and fast libraries with a 20 ps hold
+margin. Timing repair after the tree runs in `flow/post_cts.tcl`, once the SDC has been read again with the tree
+built, so that the port delays count from the mean clock arrival at the registers. `flow/timing.tcl` then reads the
+routed block with its extracted parasitics in one OpenSTA session for the slow and one for the fast library, with
+propagated clocks and a 5% derate on cells and nets, and in a third session with the typical library for power.
+
+| Port | Constraint in `flow/noscal7_ctrl.sdc` |
+|---|---|
+| `clk_ref` | clock of 4000 ps |
+| `fcnt` | clock of 2857 ps (350 MHz against the 187 to 275 MHz it runs at) |
+| `reg_addr`, `reg_wdata`, `reg_we` | input delay 0 to 1000 ps from the mean `clk_ref` arrival |
+| `reg_rdata` | output delay 0 to 1000 ps, which leaves 2000 ps for the combinational read from `reg_addr` |
+| `rst_n` | input delay 0 to 1000 ps, timed as recovery and removal at the reset synchroniser |
+| `band`, `pump_code`, `n_div`, `hold`, `ovr_en`, `ovr_up`, `ck_en`, `locked`, `lol`, `cal_fail` | output delay 0 to 1000 ps, 5 fF |
+
+Both crossings keep a bound, `set_max_delay -ignore_clock_latency` with `set_false_path -hold`, and there are no
+clock groups (review M12). Into `fcnt` the bound is one `fcnt` period. It covers the window enable and the
+snapshot request, two synchronisers in each edge counter, and the release of the synchronised reset at the 52
+registers of the counters. Back into `clk_ref` it is one `clk_ref` period, over the four acknowledgement
+synchronisers and the 21 bits of `measure_count` and `sample_count`, which the handshake holds still while they
+are read. At the slow library the smallest slack on these bounds is 2551 ps into `fcnt` (the reset release) and
+3172 ps back (`measure_count[10]`). The controller has no clock gate cell, since `ck_en` is a register output to
+the analog gate, and no generated clock. The fall counter's inverted `fcnt` is traced through its inverter.
+
+| Figure, `signoff sim signoff/noscal7.toml flow` at commit baa9c59 | Value |
+|---|---|
+| Setup slack, slow library | 1.527 ns |
+| Hold slack, slow library | 0.064 ns |
+| Setup slack, fast library | 1.745 ns |
+| Hold slack, fast library | 0.020 ns |
+| Derate | 5% on cells and nets, early and late |
+| Detailed-route violations | 0 |
+| Standard cells (tap and tie cells included, fill cells aside) | 3216 |
+| Core area | 811.4 um² |
+| Power at the typical library, the flow's estimate | 2.58 mW |
+| CPU time of the flow | 636 s |
+| CPU time of the whole bench command | 647 s |
+
+The power figure is OpenSTA's estimate with every input toggling once in ten clock cycles at half duty and both
+clocks at their SDC periods, so the counters run at 350 MHz. It is not a simulated activity. The slow setup slack is
+set by the register read from `reg_addr` to `reg_rdata`. The CPU times in the table came with a second flow running
+on the same machine. Alone, `make flow` on a clean copy of the same commit took 537 CPU-s in the flow and 549 for
+the whole command, with the same figures. The detailed router takes about two thirds of the flow's time.
+
+No design failure was found. After the tree, the flow found 52 hold misses (the worst -53 ps, the removal check at
+the reset synchroniser from `rst_n` with its 0 ps minimum input delay) and repaired them with 60 buffers.
+
 ## Mismatch
 
 **The constant-gm core lost its operating point under mismatch.** In the first runs of the vctrl offset bench, the
