@@ -42,7 +42,7 @@ pytest: setup
 # The whole run is timed, and the CPU table by bench and corner is read from its run folders
 signoff: setup
 	$(PYTHON) -m noscal7.cputime run -- signoff run $(CONFIG); status=$$?; \
-	$(PYTHON) -m noscal7.cputime table build/signoff/noscal7/spec || status=1; \
+	$(PYTHON) -m noscal7.cputime table build/signoff/noscal7/spec --faults build/signoff/noscal7/faults || status=1; \
 	echo "open items (signoff/pending):"; \
 	grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status

@@ -27,7 +27,7 @@ First round
      - The controller counts both edges in the ``fcnt`` domain with the handshake described in the controller
        document (section Counting), and ``make lint`` checks it. Logic bench cases ``cold_start_n12`` and
        ``cold_start_n16`` drive ``fcnt`` as a clock from the model (``signoff sim signoff/noscal7.toml logic``).
-       The flow's timing of the ``fcnt`` domain is not built yet.
+       The flow bench times the ``fcnt`` domain and both crossings at the slow and fast libraries (M12).
    * - R2
      - At code 24, N = 14 and 8 GHz/V the closed-loop bandwidth with the C2 pole, LDO pole and sampling delay is
        14 MHz, so calibration would put both bandwidth rows above 12.5 MHz.
@@ -432,6 +432,20 @@ corner at a time. Findings M7 to M12 concern the controller and its flow. M13 is
        leaves reset.
      - Logic bench ``reset_outputs``: no unknown output, ``ck_en`` high from the third edge after ``rst_n``
        (first edge on the old RTL). The flow's timing run reads the path as an ordinary clk_ref register output.
+   * - M12
+     - The plan called ``fcnt`` an asynchronous clock. Written as ``set_clock_groups -asynchronous``, that leaves the
+       40 count and snapshot bits that cross into ``clk_ref`` with no bound at all.
+     - serious (flow)
+     - ``flow/noscal7_ctrl.sdc`` bounds each direction with ``set_max_delay -ignore_clock_latency``, one ``fcnt``
+       period (2857 ps) into the ``fcnt`` domain and one ``clk_ref`` period (4000 ps) back, with
+       ``set_false_path -hold`` on the same paths and its reason beside each. It has no clock groups and no full
+       false path.
+     - Flow bench (``signoff sim signoff/noscal7.toml flow``, stock ORFS flow on asap7, OpenSTA at the slow and fast
+       libraries with a 5% derate): setup slack 1.539 ns slow and 1.752 ns fast, hold 0.063 and 0.018 ns, no route
+       violation, on the RTL of c438d4a. The smallest slack on the crossing bounds at the slow library was 2551 ps
+       into ``fcnt`` and 3172 ps back (flow bench at baa9c59). The planted fault
+       ``tests/faults/crossing_bound_ns.patch`` writes the bound into ``fcnt`` as 2.857 and turns both setup rows
+       negative, and is a ``[[fault]]`` of the sign-off run.
    * - M13
      - The clean-clone CI of 75329c3 took 78 minutes of wall time and 442 CPU minutes on eight cores, about four
        hours on a two-core machine against the 120 minutes after which nothing lands, with the flow and the faults

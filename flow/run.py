@@ -142,7 +142,7 @@ def main():
     print(f"core_area_um2 = {metrics.core_area_um2:.1f}")
     print(f"power_typical_uw = {typical * 1e6:.1f}")
     print(f"flow_cpu_s = {flow_cpu:.0f}")
-    print(f"bench_cpu_s = {children_cpu_seconds() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2]):.0f}")
+    print(f"flow_bench_cpu_s = {children_cpu_seconds() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2]):.0f}")
     return 0
 
 

@@ -11,7 +11,8 @@ import time
 CORNERS = ("tt", "ss", "ff")
 
 # Figures that the command benches print for their own CPU time, and the seconds in one unit of each
-PRINTED = {"loop_bench_cpu_s": 1.0, "model_bench_cpu_s": 1.0, "cpu_minutes": 60.0, "logic_cpu_s": 1.0}
+PRINTED = {"loop_bench_cpu_s": 1.0, "model_bench_cpu_s": 1.0, "cpu_minutes": 60.0, "logic_cpu_s": 1.0,
+           "flow_bench_cpu_s": 1.0}
 PRINTED_LINE = re.compile(r"^(" + "|".join(PRINTED) + r") = (\S+)\s*$", re.M)
 
 
@@ -98,6 +99,23 @@ def table(spec):
     return rows
 
 
+def fault_table(faults):
+    """Seconds of each planted fault's run, from the spec folder of the run that signoff makes in its copy."""
+    faults = pathlib.Path(faults)
+    planted = sorted(path for path in faults.iterdir() if path.is_dir() and not path.name.startswith("clean-")) \
+        if faults.is_dir() else []
+    if not planted:
+        raise ValueError(f"{faults}: no fault folders")
+    rows = {}
+    for fault in planted:
+        spec = fault / "run" / "spec"
+        try:
+            rows[fault.name] = sum(sum(row["seconds"].values()) for row in table(spec).values())
+        except ValueError as error:
+            raise ValueError(f"fault {fault.name}: {error}") from None
+    return rows
+
+
 def markdown(rows):
     """The table in CPU minutes, with its sum."""
     lines = ["| Bench | Variants | tt | ss | ff | All | From |", "|---|---|---|---|---|---|---|"]
@@ -120,6 +138,7 @@ def main(argv=None):
     timed.add_argument("command", nargs=argparse.REMAINDER)
     tabled = commands.add_parser("table", help="CPU minutes by bench and corner from a run's spec folder")
     tabled.add_argument("spec", type=pathlib.Path)
+    tabled.add_argument("--faults", type=pathlib.Path, help="also the planted faults' runs, from this folder")
     args = parser.parse_args(argv)
     if args.action == "run":
         command = args.command[1:] if args.command[:1] == ["--"] else args.command
@@ -128,12 +147,20 @@ def main(argv=None):
         return run(command)
     try:
         text, total = markdown(table(args.spec))
+        faults = fault_table(args.faults) if args.faults else {}
     except (OSError, ValueError) as error:
         print(f"cputime: {error}", file=sys.stderr)
         return 1
     print(f"CPU minutes by bench and corner ({args.spec}):")
     print(text)
     print(f"cpu_minutes_of_benches = {total / 60:.1f}")
+    if faults:
+        print(f"CPU minutes by planted fault ({args.faults}):")
+        print("| Fault | CPU minutes |\n|---|---|")
+        for name, seconds in faults.items():
+            print(f"| {name} | {seconds / 60:.1f} |")
+        print(f"cpu_minutes_of_faults = {sum(faults.values()) / 60:.1f}")
+        print(f"cpu_minutes_of_benches_and_faults = {(total + sum(faults.values())) / 60:.1f}")
     return 0
 
 

@@ -60,6 +60,33 @@ def test_table_sums_variants_by_corner(tmp_path):
     assert text.splitlines()[-1] == "| sum | | | | | 11.0 | |"
 
 
+def test_faults_sum_their_own_runs(tmp_path, capsys):
+    faults = tmp_path / "faults"
+    variant(faults / "pump_fins" / "run" / "spec" / "pump" / "ss", 0, 30, deck=True)
+    variant(faults / "pump_fins" / "run" / "spec" / "pump" / "tt", 0, 20, deck=True)
+    variant(faults / "weight" / "run" / "spec" / "model" / "ff", 0, 9999, "model_bench_cpu_s = 240\n")
+    variant(faults / "clean-spec" / "run" / "spec" / "model" / "tt", 0, 9999, "model_bench_cpu_s = 900\n")
+    assert cputime.fault_table(faults) == {"pump_fins": 50.0, "weight": 240.0}
+
+    variant(tmp_path / "spec" / "flow" / "tt", 0, 9999, "flow_cpu_s = 500\nflow_bench_cpu_s = 540\n")
+    assert cputime.main(["table", str(tmp_path / "spec"), "--faults", str(faults)]) == 0
+    out = capsys.readouterr().out
+    assert "| flow | 1 | 9.0 |  |  | 9.0 | printed |" in out
+    assert "| weight | 4.0 |" in out
+    assert "cpu_minutes_of_benches_and_faults = 13.8" in out
+
+
+def test_faults_without_runs_fail(tmp_path, capsys):
+    with pytest.raises(ValueError, match="no fault folders"):
+        cputime.fault_table(tmp_path / "absent")
+    (tmp_path / "faults" / "broken").mkdir(parents=True)
+    with pytest.raises(ValueError, match="fault broken: .*no bench folders"):
+        cputime.fault_table(tmp_path / "faults")
+    variant(tmp_path / "spec" / "flow" / "tt", 0, 10, "flow_bench_cpu_s = 5\n")
+    assert cputime.main(["table", str(tmp_path / "spec"), "--faults", str(tmp_path / "faults")]) == 1
+    assert "fault broken" in capsys.readouterr().err
+
+
 def test_run_keeps_the_exit_status(capsys):
     assert cputime.run(["sh", "-c", "exit 3"]) == 3
     assert "cpu_minutes_of_run = " in capsys.readouterr().out

@@ -1658,13 +1658,17 @@ model --corner ss`, schematic).
 
 ## Planted faults
 
-Two patches in `tests/faults` plant a slip in `spice/pump.sp` that a designer could make, and each turns a passing
-row into a failing one. Both were applied with `patch -p1` to a copy of the project and run there on the schematic.
+Four patches in `tests/faults` each plant a slip that a designer could make, and each turns a passing row into a
+failing one. Two are in `spice/pump.sp`, one in the controller RTL and one in the flow's SDC. Each is a `[[fault]]`
+of `signoff/noscal7.toml`, which `signoff run` applies with `patch -p1` to a copy of the project and runs there on
+the row it names, at every corner of that row.
 
 | Patch | What it plants | Caught by | Clean | With the fault |
 |---|---|---|---|---|
 | `pump_up_switch_fins.patch` | Nup and Nupx with the 12 fins of the DN pair in place of 24 | spec:pump_match | 4.35% at ss | 16.15% at ss |
 | `pump_weight32_half.patch` | Nsink5, Nen5 and Nsrc5 with the 16 fins of the bit-4 row in place of 32 | spec:bandwidth_n16 | 10.22 MHz at ss | 5.79 MHz at ss |
+| `even_count.patch` | the fall counter clocked by `fcnt` instead of `~fcnt` | spec:logic_failures | 0 failures | 3 failures |
+| `crossing_bound_ns.patch` | the bound into `fcnt` written as 2.857 in the ps SDC | spec:setup_slack_slow | 1.527 ns | -0.161 ns |
 
 **UP steering switches with half their fins.** The larger drop across the switches takes the UP sources out of
 headroom near the top of the control range. At ss and 0.45 V, code 63 gives 88.5 uA UP against 104.0 uA DN. The
@@ -1684,3 +1688,16 @@ tt and ff figures from `signoff run signoff/noscal7.toml --only =spec --items=ba
 failed at ss alone (model bench 228, 209 and 267 CPU seconds at tt, ss and ff). Both `bandwidth_n12` and
 `bandwidth_n16` miss at ss, N = 16 by more. The pump bench with the patch (`signoff sim signoff/noscal7.toml pump
 --corner tt,ss,ff`) gave the `pump_match` figures above.
+
+**Fall counter on the rising edge.** Both edge counters then count the rising edges, so every count is twice the
+rising-edge count, always even, and up to two counts off f T/8. The logic bench's phase sweep finds no odd D in 16
+runs and a spread of 4 at N = 16, `count_accuracy` finds no odd count and a worst error of 1.77 counts, and
+`code_55` reads code 54. The bench reads 3 failures of 25 with the patch and 0 without (`signoff sim
+signoff/noscal7.toml logic` on copies of d0d491c).
+
+**A crossing bound in ns.** The SDC is in ps, so 2.857 asks for 2.857 ps on the paths into the `fcnt`
+synchronisers, where 2857 ps was meant. The flow still finishes, repair_timing giving up after 12 s after the tree
+and 17 s after global routing, and the setup slack reads -0.161 ns at the slow library and -0.078 ns at the fast
+one. Hold, derate and routing rows stay met (flow bench on a patched copy of baa9c59, 677 CPU seconds, against
+1.527 and 1.745 ns clean).
+
