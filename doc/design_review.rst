@@ -465,3 +465,6 @@ corner at a time. Findings M7 to M12 concern the controller and its flow. M13 is
        as the run of e3df42f. With the flow and the four faults estimated at 36 to 42 CPU minutes, the whole run
        comes to 167 to 209, under the 200 of the budget in the two faster runs and 5% over it in the slowest,
        which still lands on two cores in about 107 minutes.
+       The transistor calibration at tt then moved to a bench of its own outside CI, and the CI run of d26c01a,
+       with the layout flow and the four planted faults, took 175 CPU minutes (153.8 for the benches, flow
+       included, and 21.7 for the faults) and 33 minutes of wall time.

@@ -5,51 +5,46 @@ transistors with estimated wire loads) unless a line says otherwise.
 
 ## Run time
 
-**The regression budget.** The whole `signoff run`, with the layout flow and the four planted faults still to come,
-must cost at most 200 CPU minutes, so that CI lands within 120 minutes on a two-core machine, and at most 40
-minutes of wall time on eight cores. `make test` times the run and prints the CPU minutes of every bench at every
-corner from the run folders it leaves (`noscal7/cputime.py`). A command bench gives its own printed CPU time. A deck
-bench gives the time from its command file to its newest file, which is the CPU time of its single ngspice thread
-when the machine runs no more jobs than it has cores. The table holds what the last three clean-clone CI runs
-printed (`.ci/run` with an empty HOME on eight cores). They ran the same decks and printed identical figures, but
-their CPU time grew from run to run with nothing else on the machine, which is a virtual machine whose speed
-varies: the unit tests alone took 28 s in the first and 47 s in the third.
+**The regression budget.** The whole `signoff run`, with the layout flow and the four planted faults, must cost at
+most 200 CPU minutes, so that CI lands within 120 minutes on a two-core machine, and at most 40 minutes of wall time
+on eight cores. `make test` times the run and prints the CPU minutes of every bench at every corner from the run
+folders it leaves, and of every planted fault from the run that signoff makes in its copy (`noscal7/cputime.py`). A
+command bench gives its own printed CPU time. A deck bench gives the time from its command file to its newest file,
+which is the CPU time of its single ngspice thread when the machine runs no more jobs than it has cores.
 
-| Run | Wall time of `.ci/run` | CPU minutes of `.ci/run` | of `signoff run` | Benches from their folders |
-|---|---|---|---|---|
-| fa2de7a | 20 min 15 s | 130.1 | 129.5 | 130.2 |
-| eaf1ee4 | 24 min 32 s | 152.2 | 151.6 | 152.5 |
-| a104500 | 25 min 38 s | 166.9 | 165.9 | 166.9 |
+The CI run of d26c01a (`.ci/run` on a clean clone with an empty HOME, on eight cores, nothing else running) is the
+first with the flow and the faults. It took 33 minutes 22 s of wall time and 175.0 CPU minutes for the whole
+`.ci/run`, of which `signoff run` took 174.4. The table gives that run beside the three earlier runs of the issue
+before the flow. Those ran the same decks as each other and printed identical figures, yet their CPU time grew from
+run to run on this virtual machine, whose speed varies (the unit tests alone took 28 s in the first and 47 s in the
+third). On the ring bench, whose decks did not change, the run of d26c01a sits near the slowest of them.
 
-| Bench | Variants | tt | ss | ff | All, a104500 (CPU min) | eaf1ee4 | fa2de7a | From |
-|---|---|---|---|---|---|---|---|---|
-| ring | 15 | 15.5 | 15.0 | 15.8 | 46.3 | 40.6 | 36.1 | file times |
-| loop | 4 | 21.7 | 9.6 | 12.1 | 43.5 | 41.3 | 34.1 | printed |
-| model | 6 | 10.6 | 9.5 | 11.7 | 31.8 | 31.9 | 24.6 | printed |
-| buffer_mismatch | 3 | 8.2 | 8.1 | 11.2 | 27.5 | 24.2 | 23.2 | printed |
-| buffer | 15 | 2.4 | 2.1 | 2.5 | 7.0 | 5.8 | 3.9 | file times |
-| ldo | 10 | 2.0 | 2.0 | 2.3 | 6.2 | 5.1 | 4.7 | file times |
-| vctrl_offset | 3 | 1.0 | 1.0 | 1.2 | 3.2 | 2.4 | 2.4 | printed |
-| logic | 1 | 0.7 | | | 0.7 | 0.6 | 0.6 | printed |
-| bias | 9 | 0.2 | 0.2 | 0.2 | 0.6 | 0.6 | 0.6 | file times |
-| Benches | 66 | | | | 166.9 | 152.5 | 130.2 | |
-| flow, estimate | 1 | | | | 10.5 | 10.5 | 10.5 | trial run |
-| faults, estimate | 4 | | | | 31 | 29 | 26 | see below |
-| Whole run, estimate | | | | | 209 | 192 | 167 | |
+| Bench | Variants | tt | ss | ff | All, d26c01a (CPU min) | a104500 | eaf1ee4 | fa2de7a | From |
+|---|---|---|---|---|---|---|---|---|---|
+| ring | 15 | 15.0 | 14.3 | 16.0 | 45.3 | 46.3 | 40.6 | 36.1 | file times |
+| loop | 4 | 16.1 | 7.2 | 9.7 | 32.9 | 43.5 | 41.3 | 34.1 | printed |
+| model | 6 | 10.2 | 8.8 | 10.7 | 29.8 | 31.8 | 31.9 | 24.6 | printed |
+| buffer_mismatch | 3 | 6.9 | 6.5 | 8.5 | 22.0 | 27.5 | 24.2 | 23.2 | printed |
+| flow | 1 | 10.9 | | | 10.9 | | | | printed |
+| buffer | 15 | 1.6 | 1.6 | 1.8 | 5.0 | 7.0 | 5.8 | 3.9 | file times |
+| ldo | 10 | 1.2 | 1.2 | 1.5 | 4.0 | 6.2 | 5.1 | 4.7 | file times |
+| vctrl_offset | 3 | 0.8 | 0.7 | 0.8 | 2.3 | 3.2 | 2.4 | 2.4 | printed |
+| logic | 1 | 0.8 | | | 0.8 | 0.7 | 0.6 | 0.6 | printed |
+| bias | 9 | 0.2 | 0.2 | 0.1 | 0.5 | 0.6 | 0.6 | 0.6 | file times |
+| pump | 3 | 0.1 | 0.1 | 0.1 | 0.4 | | | | file times |
+| Benches | 70 | | | | 153.8 | 166.9 | 152.5 | 130.2 | |
+| fault `pump_weight32_half` (model bench, tt, ss, ff) | 3 | | | | 11.5 | | | | printed |
+| fault `crossing_bound_ns` (flow bench) | 1 | | | | 9.2 | | | | printed |
+| fault `even_count` (logic bench) | 1 | | | | 0.7 | | | | printed |
+| fault `pump_up_switch_fins` (pump bench, tt, ss, ff) | 3 | | | | 0.4 | | | | file times |
+| Whole run | | | | | 175.5 | 209, estimate | 192, estimate | 167, estimate | |
 
-The tt, ss and ff columns are of the run of a104500. The loop bench's tt column holds both its normal and its doubled-wire
-variant, and the normal one also runs the band search and gain estimate on transistors. The flow's estimate is a
-trial of the stock ORFS flow on asap7 with the controller RTL and a first SDC, on one core of the shared machine:
-585 CPU seconds from synthesis to the final report, 9.7 minutes, plus about a minute for the timing at two libraries
-and the picture. A fault reruns its row at every corner. The model fault reruns the model bench at tt, ss and ff
-with normal wires (18.0, 16.3 and 12.8 minutes in the three runs), the flow fault the flow (10.5), the logic fault the
-logic bench (0.6), and the pump fault the pump bench at three corners (26.7 CPU seconds as it stands, `signoff sim
-signoff/noscal7.toml pump --corner tt,ss,ff`, taken as 2 minutes for the row it will gain). The whole run is then
-167 to 209 CPU minutes. The two faster runs are under 200, and the slowest is 5% over it, which still lands on two
-cores in about 107 minutes, inside the 120. What holds the rest is the machine's speed, not a bench. The slowest run's benches also took more than the 160
-minutes left before the flow and the faults, so `signoff/pending` lists the budget (`regression_budget`), and the
-flow and the faults must be measured against this table when they land. The next places to cut are the loop bench's
-transistor calibration at tt (about 5 minutes) and the jitter estimate's ring kicks (about a minute a model run).
+The loop bench's tt column holds its normal and its doubled-wire variant. The earlier runs' loop column also holds
+the transistor calibration at tt, which has left CI (below), and their flow and fault figures were estimates from a
+trial flow. The whole run of d26c01a is 12% under the budget. The same decks cost 28% more in the slowest of the earlier
+runs than in the fastest, so a slow machine can take up most of that margin, and the table is to be read again
+after each landing. The faults run in parallel at the end of the run, two cores each on eight cores, and took 551 s of wall time, set by
+the model fault's three corners.
 
 **The transistor calibration left CI.** At tt with normal wires the loop bench also ran the band search and the
 two-point estimate on the whole transistor top, five 12 ns trials and two 24 ns held runs that took 313 CPU seconds
@@ -1362,24 +1357,30 @@ are read. At the slow library the smallest slack on these bounds is 2551 ps into
 3172 ps back (`measure_count[10]`). The controller has no clock gate cell, since `ck_en` is a register output to
 the analog gate, and no generated clock. The fall counter's inverted `fcnt` is traced through its inverter.
 
-| Figure, `signoff sim signoff/noscal7.toml flow` at commit baa9c59 | Value |
-|---|---|
-| Setup slack, slow library | 1.527 ns |
-| Hold slack, slow library | 0.064 ns |
-| Setup slack, fast library | 1.745 ns |
-| Hold slack, fast library | 0.020 ns |
-| Derate | 5% on cells and nets, early and late |
-| Detailed-route violations | 0 |
-| Standard cells (tap and tie cells included, fill cells aside) | 3216 |
-| Core area | 811.4 um² |
-| Power at the typical library, the flow's estimate | 2.58 mW |
-| CPU time of the flow | 636 s |
-| CPU time of the whole bench command | 647 s |
+| Figure | Flow bench in the CI run of d26c01a | `signoff sim signoff/noscal7.toml flow` at baa9c59 |
+|---|---|---|
+| Setup slack, slow library | 1.539 ns | 1.527 ns |
+| Hold slack, slow library | 0.063 ns | 0.064 ns |
+| Setup slack, fast library | 1.752 ns | 1.745 ns |
+| Hold slack, fast library | 0.018 ns | 0.020 ns |
+| Derate | 5% on cells and nets, early and late | the same |
+| Detailed-route violations | 0 | 0 |
+| Standard cells (tap and tie cells included, fill cells aside) | 3304 | 3216 |
+| Core area | 836.2 um² | 811.4 um² |
+| Power at the typical library, the flow's estimate | 1.59 mW | 2.58 mW |
+| CPU time of the flow | 645 s | 636 s |
+| CPU time of the whole bench command | 654 s | 647 s |
+
+The run of baa9c59 had the RTL before the review repairs M9 and M11 and the lock timeout, and that of d26c01a has
+them. The same figures came from `make flow` at c438d4a, which has the RTL of d26c01a.
 
 The power figure is OpenSTA's estimate with every input toggling once in ten clock cycles at half duty and both
-clocks at their SDC periods, so the counters run at 350 MHz. It is not a simulated activity. The slow setup slack is
-set by the register read from `reg_addr` to `reg_rdata`. The CPU times in the table came with a second flow running
-on the same machine. Alone, `make flow` on a clean copy of the same commit took 537 CPU-s in the flow and 549 for
+clocks at their SDC periods, so the counters run at 350 MHz. It is not a simulated activity. Nine tenths of it is combinational. Vectorless propagation gives that logic
+activity from the inputs' toggle rate, although most of its registers hold still through a calibration and in
+lock, so the figure likely overstates the running controller. Between baa9c59 and d26c01a,
+whose RTL differs by the review repairs, it fell from 2.58 to 1.59 mW. The cause was not traced. The slow setup slack is
+set by the register read from `reg_addr` to `reg_rdata`. The CPU times of baa9c59 came with a second flow running on
+the same machine. Alone, `make flow` on a clean copy of the same commit took 537 CPU-s in the flow and 549 for
 the whole command, with the same figures. The detailed router takes about two thirds of the flow's time.
 
 No design failure was found. After the tree, the flow found 52 hold misses (the worst -53 ps, the removal check at
