@@ -164,8 +164,11 @@ build/wire2x/%/spec/values.csv: $(WIRE2X_SOURCES) | build/.setup
 	        { echo "make wire2x: $$run was not simulated with wire_scale = 2"; exit 1; }; \
 	done
 
+# the datasheet from the last signoff run and the modes document; an absent modes document is printed as missing
+SPEC ?= build/signoff/noscal7/spec
 datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+	@test -f $(SPEC)/values.csv || { echo "make datasheet: no signoff run in $(SPEC), run make signoff first"; exit 1; }
+	$(PYTHON) -m noscal7.datasheet --spec $(SPEC) --modes doc/modes.md --out doc/datasheet.md
 
 clean:
 	rm -rf build
