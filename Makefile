@@ -164,7 +164,8 @@ build/wire2x/%/spec/values.csv: $(WIRE2X_SOURCES) | build/.setup
 	        { echo "make wire2x: $$run was not simulated with wire_scale = 2"; exit 1; }; \
 	done
 
-# the datasheet from the last signoff run and the modes document; an absent modes document is printed as missing
+# the datasheet from the last signoff run (SPEC=FOLDER names another) and the modes document, which is printed as
+# missing when it is absent
 SPEC ?= build/signoff/noscal7/spec
 datasheet:
 	@test -f $(SPEC)/values.csv || { echo "make datasheet: no signoff run in $(SPEC), run make signoff first"; exit 1; }

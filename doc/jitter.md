@@ -113,6 +113,7 @@ loop neither tracks the ring nor filters vctrl. The model bench runs ss only at 
 ring bench reads a higher Kvco at the lock point at ss and -40 C (see the open Kvco rows), where the filter and LDO
 terms grow about in proportion to Kvco at a calibrated bandwidth, and the model has not been run there.
 
-The phase noise by source at tt is in `doc/phase_noise_tt.png`, made from `phase_noise.csv` of the tt run.
+The phase noise by source at tt is in `doc/phase_noise_tt.png`, drawn from `phase_noise.csv` of the model
+bench's tt folder in the CI run of ca6dd8b, whose total is 1.223 ps.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
