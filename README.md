@@ -110,12 +110,14 @@ rows are listed in `signoff/pending`.
 | `make bench BLOCK=ring CORNER=ff` | one block bench at one corner (for the ring, also `doc/ring_tuning_ff.png`) |
 | `make cal N=16 MODE=cal` | the blocks characterised at `CORNER` (default tt) by the model bench, then the controller RTL in Icarus around that model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time |
 | `make flow` | the stock ORFS flow on asap7 for the controller from an empty `build/flow/`, its timing at the slow and fast libraries with a 5% derate, then `doc/controller_layout.png` |
+| `make datasheet` | `doc/datasheet.md` from `doc/datasheet.in.md`, the tables of the last `signoff run` and `doc/modes.md`; a figure that no run made is printed as missing |
 | `make lint` | Verilator lint and a Yosys synthesis of the controller RTL, failing on any warning |
 | `make wire2x` | the ring, buffer and model benches at tt, ss and ff and the loop bench at tt with doubled wire loads, then the margin table `doc/wire2x.md` against the report of the last `signoff run` |
 | `make -j2 crossings` | each block's shortest bench at the four crossings of the ranges, outside CI (about 4 CPU hours), then `doc/crossings.md` |
 | `make ringcheck` | the ring's ISF estimate at the N = 14 lock point at tt against 1000 cycles with seeded noise currents |
 
-The specification's `make datasheet` is not built yet and says so. The logic bench
+`make datasheet` writes `doc/datasheet.md` from the last `signoff run` (`build/signoff/noscal7/spec`) and `doc/modes.md`.
+The logic bench
 and `make cal` are described in `doc/logic_bench.md`, the controller in `doc/controller.md`, the loop model and
 the loop bench in `doc/loop.md`, and the characterisation that feeds the model in `doc/characterise.md`.
 

@@ -141,12 +141,12 @@ the same picture.
 
 ## Integration notes
 
-**Supply and decoupling.** The analog top takes one supply of 0.7 V ±5%. Every figure above was taken with the
-supply fed through 1 Ω and 200 pF of on-chip decoupling at the IP, so the SoC should provide at least that. The
+**Supply and decoupling.** The analog top takes one supply of 0.7 V ±5%. The loop bench feeds the whole top's
+supply through 1 Ω with 200 pF of on-chip decoupling at the IP, so the SoC should provide at least that. The
 ring runs from the LDO's output, which follows vctrl. The settled supply pushing of the LDO and ring misses its
 stretch row (results above), and the loop removes it within its bandwidth.
 
-**Reference input.** `ref_in` takes a full-swing 250 MHz clock, which the benches drive through 1 kΩ with 100 ps
+**Reference input.** `ref_in` takes a full-swing 250 MHz clock, which the loop and detector benches drive through 1 kΩ with 100 ps
 edges. `clk_ref` of the controller runs at the same 250 MHz. The reference source is taken as noiseless in the
 jitter estimate, so its own jitter, multiplied by N inside the loop bandwidth, adds to the figures above.
 
