@@ -6,7 +6,7 @@ BLOCK ?= ring
 PYTHON ?= python3
 SIM_OUT = build/signoff/noscal7.sim.$(1)
 
-.PHONY: setup loop loop-calibration bench test pytest signoff lint flow cal ringcheck wire2x datasheet crossings clean
+.PHONY: setup loop loop-calibration bench test pytest signoff lint flow cal modes ringcheck wire2x datasheet crossings clean
 
 setup: build/.setup
 
@@ -67,23 +67,54 @@ flow: setup
 	doc/controller_layout.png && exit $$status
 
 # controller in Icarus around the model of one corner (the blocks characterised there first): calibration and
-# lock at one N and mode. The model bench of that corner makes the parameters. PARAMETERS=file takes a set that is
-# already made, PARAMETERS=design the design point.
+# lock at one N and mode. The model bench of that corner makes the parameters, with normal wires only. PARAMETERS=file
+# takes a set that is already made, PARAMETERS=design the design point.
 N ?= 16
 MODE ?= cal
 PARAMETERS ?=
-CHARACTERISED = build/model.$(CORNER)/spec/model/$(CORNER)/parameters.json
+MODEL_RUN = build/model.$(1)/spec/model/$(1)_wire_scale_1.0
+CHARACTERISE = signoff sim $(CONFIG) model --corner $(1) --at wire_scale=1.0 -j 1 --out build/model.$(1)
+CHARACTERISED = $(call MODEL_RUN,$(CORNER))/parameters.json
 
 cal: setup
 	@if [ -z "$(PARAMETERS)" ]; then \
 	    rm -rf build/model.$(CORNER); \
-	    signoff sim $(CONFIG) model --corner $(CORNER) --out build/model.$(CORNER) >/dev/null || true; \
+	    $(call CHARACTERISE,$(CORNER)) >/dev/null || true; \
 	    test -f $(CHARACTERISED) || \
 	        { echo "make cal: the characterisation at $(CORNER) failed, see build/model.$(CORNER)"; exit 1; }; \
 	fi
 	$(PYTHON) -m noscal7.controller --n $(N) --mode $(MODE) \
 	    $(if $(filter design,$(PARAMETERS)),,--parameters $(or $(PARAMETERS),$(CHARACTERISED))) \
 	    --folder build/cal/$(CORNER)_n$(N)_$(MODE)
+
+# Both calibration modes at every corner: the model bench characterises each corner, the controller calibrates,
+# relocks and locks at N = 14 around that model in mode cal and mode fixed, and doc/modes.md collects the figures.
+# Run it with -j3, one corner a job. MODEL_RUNS=folder takes the runs of an earlier `make modes` from
+# folder/model.C instead of characterising again.
+MODES_CORNERS := tt ss ff
+MODEL_RUNS ?=
+MODES_SOURCES := $(CONFIG) signoff/noscal7.limits.toml $(wildcard spice/*.sp rtl/*.sv tb/*.py noscal7/*.py)
+MODES_RUN = $(if $(MODEL_RUNS),$(MODEL_RUNS)/model.$(1)/spec/model/$(1)_wire_scale_1.0,$(call MODEL_RUN,$(1)))
+
+modes: $(MODES_CORNERS:%=build/modes/%.json)
+	$(PYTHON) -m noscal7.modes table $^ --out doc/modes.md --command "make -j3 modes"
+
+# A missed row makes signoff sim exit 1, so only a run without parameters stops here.
+build/modes/%.json: $(MODES_SOURCES) | build/.setup
+	@mkdir -p build/modes
+	@if [ -z "$(MODEL_RUNS)" ]; then \
+	    rm -rf build/model.$*; \
+	    /usr/bin/time -f "%e s wall, %U s user, %S s system" -o build/modes/$*.model.time \
+	        $(call CHARACTERISE,$*) > build/modes/$*.model.log 2>&1 || true; \
+	fi
+	@test -f $(call MODES_RUN,$*)/parameters.json \
+	    || { echo "make modes: no parameters at $*, see build/modes/$*.model.log"; exit 1; }
+	/usr/bin/time -f "%e s wall, %U s user, %S s system" -o build/modes/$*.time \
+	    $(PYTHON) -m noscal7.modes measure --corner $* \
+	    --run $(call MODES_RUN,$*) \
+	    --folder build/modes/$* --out $@.part > build/modes/$*.log 2>&1 \
+	    || { tail -5 build/modes/$*.log; exit 1; }
+	@mv $@.part $@
 
 # the band search and gain estimate on the whole transistor top beside the model's calibration, at tt. No row
 # reads them, so CI leaves them out and the loop bench runs only the model's calibration.

@@ -177,14 +177,18 @@ def run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True):
     return run_job("calibration", parameters, folder, keys, n=n, mode=mode, offset_s=offset_s, cold=cold)
 
 
-def run_relock(parameters, folder, n_from=12, n_to=16):
-    """Lock at n_from, write n_to and time the relock.
+def run_relock(parameters, folder, n_from=12, n_to=16, mode="cal", tail_cycles=0):
+    """Lock at n_from in mode cal or fixed, write n_to and time the relock.
 
     Returns relock_s (from the clk_ref edge that takes the write to locked, None when it did not relock), phases
-    with their times from that edge, and band, d, code and cal_fail after the relock.
+    with their times from that edge, and band, d, code and cal_fail after the relock. The loop runs on for
+    tail_cycles after the registers are read, and the record and waveform include that tail.
     """
+    if mode not in MODES:
+        raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
     keys = ("relock_s", "phases", "band", "d", "code", "cal_fail")
-    return run_job("relock", parameters, folder, keys, n_from=n_from, n_to=n_to)
+    return run_job("relock", parameters, folder, keys, n_from=n_from, n_to=n_to, mode=mode,
+                   tail_cycles=tail_cycles)
 
 
 # Figures
@@ -264,11 +268,14 @@ def main(argv=None):
     try:
         linear = linear_bandwidth(parameters, result["band"], result["code"], arguments.n)
         swept = time_domain_bandwidth(parameters, result["band"], result["code"], arguments.n)
+        margin, crossover = model.phase_margin(parameters, result["band"], result["code"], arguments.n)
     except ValueError as error:
         print(f"error: no bandwidth at band {result['band']}, code {result['code']}: {error}", file=sys.stderr)
         return 1
     print(f"bandwidth_mhz = {swept / 1e6:.2f}")
     print(f"bandwidth_linear_mhz = {linear / 1e6:.2f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+    print(f"crossover_mhz = {crossover / 1e6:.3f}")
     print("phases, from the start of the supply ramp (reset is released at "
           f"{result['release_s'] * 1e6:.3f} us):")
     for entry in result["phases"]:

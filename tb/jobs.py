@@ -58,8 +58,9 @@ async def calibrate(dut, job, parameters):
 
 
 async def change_n(dut, job, parameters):
+    mode = job.get("mode", "cal")
     harness = Harness(dut, parameters)
-    await bring_up(harness, job["n_from"], "cal")
+    await bring_up(harness, job["n_from"], mode)
     first_lock = await wait_locked(harness)
     if first_lock is None:
         raise RuntimeError(f"no lock at N = {job['n_from']} to start the relock from")
@@ -71,6 +72,9 @@ async def change_n(dut, job, parameters):
         raise RuntimeError(f"locked stayed high after N = {job['n_to']} was written")
     locked_s = await wait_locked(harness)
     registers = await settings(harness)
+
+    # the loop keeps running after the reads, so that the record shows whether it has settled
+    await harness.cycles(job.get("tail_cycles", 0))
     record = harness.record()
     sequence = phases(record)
     current = [entry for entry in sequence if entry["start_s"] <= written][-1:]
@@ -79,10 +83,12 @@ async def change_n(dut, job, parameters):
     return {
         "n_from": job["n_from"],
         "n_to": job["n_to"],
+        "mode": mode,
         "relock_s": None if locked_s is None else locked_s - written,
+        "locked_s": locked_s,
         "first_lock_s": first_lock - harness.release_s,
         "band": registers["band"],
-        "d": registers["gain_count"],
+        "d": registers["gain_count"] if mode == "cal" else None,
         "code": registers["pump_code"],
         "cal_fail": bool(harness.outputs["cal_fail"]),
         "phases": after,

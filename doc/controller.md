@@ -193,3 +193,11 @@ afterwards (N = 16 to 12 and back, 911 and 904 cycles). The same run checked 300
 random `fcnt` frequencies from 1.5 to 6 GHz of VCO, which read within 0.96 count of f_VCO·T/8 with 147 odd
 counts, and 40 relocks at random N and release phase, each of which held `locked` for 1500 cycles without `lol`.
 The project's logic bench runs the controller around the loop model, and its cases are the ones that count.
+
+## Both modes around the model
+
+`make -j3 modes` runs the controller in mode cal and in mode fixed around the loop model of each corner, which the
+model bench characterises from the schematic first, and writes `doc/modes.md`. For each mode and corner the page
+gives the bandwidth and phase margin at N = 12 and 16, the relock from N = 12 to 16 with the tail of its lock
+transient, and the jitter estimate at N = 14, each against the limit of its row. In mode fixed the pump code stays
+at `fixed_code` whatever Kvco and N are, so the bandwidth moves with them, and the page shows by how much.

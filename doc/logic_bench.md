@@ -30,7 +30,7 @@ divider starts counting when `ck_en` rises, and that edge comes from `clk_ref`.
 |---|---|
 | `signoff sim signoff/noscal7.toml logic` | the whole bench (bench `logic`, command `python3 -m tb.logic`) |
 | `python3 -m tb.logic relock stuck_slow` | some cases only, in `build/logic` |
-| `make cal N=16 MODE=cal` | one cold start, calibration and lock at the design point, printing band, D, code, bandwidth, lock time and phases (`PARAMETERS=file.json` for other parameters) |
+| `make cal N=16 MODE=cal` | one cold start, calibration and lock around the model of `CORNER` (the model bench characterises it first), printing band, D, code, bandwidth, phase margin, lock time and phases (`PARAMETERS=file.json` for parameters already made, `PARAMETERS=design` for the design point) |
 
 The bench prints each case's figures as `CASE_FIGURE = value` and `CASE_pass`, then `failures` and `cases`. A case
 that raises is counted as a failure with its error in a `note:` line. The command exits non-zero only when the
