@@ -200,4 +200,6 @@ The project's logic bench runs the controller around the loop model, and its cas
 model bench characterises from the schematic first, and writes `doc/modes.md`. For each mode and corner the page
 gives the bandwidth and phase margin at N = 12 and 16, the relock from N = 12 to 16 with the tail of its lock
 transient, and the jitter estimate at N = 14, each against the limit of its row. In mode fixed the pump code stays
-at `fixed_code` whatever Kvco and N are, so the bandwidth moves with them, and the page shows by how much.
+at `fixed_code` whatever Kvco and N are, so the bandwidth moves with them, and the page shows by how much. At commit
+83b490e the whole target took 279 s of wall time and 765 CPU seconds on three cores, almost all of it in the three
+model benches.
