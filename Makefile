@@ -6,7 +6,8 @@ BLOCK ?= ring
 PYTHON ?= python3
 SIM_OUT = build/signoff/noscal7.sim.$(1)
 
-.PHONY: setup loop loop-calibration bench test pytest signoff lint flow cal modes ringcheck wire2x datasheet crossings clean
+.PHONY: setup loop loop-calibration bench test pytest signoff lint flow cal modes ringcheck wire2x datasheet crossings \
+	clean
 
 setup: build/.setup
 
