@@ -110,6 +110,7 @@ rows are listed in `signoff/pending`.
 | `make bench BLOCK=ring CORNER=ff` | one block bench at one corner (for the ring, also `doc/ring_tuning_ff.png`) |
 | `make cal N=16 MODE=cal` | the blocks characterised at `CORNER` (default tt) by the model bench, then the controller RTL in Icarus around that model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time |
 | `make flow` | the stock ORFS flow on asap7 for the controller from an empty `build/flow/`, its timing at the slow and fast libraries with a 5% derate, then `doc/controller_layout.png` |
+| `make -j3 modes` | the model bench at tt, ss and ff, then both calibration modes around each corner's model (bandwidth and phase margin at N = 12 and 16, relock, jitter estimate) into `doc/modes.md` |
 | `make datasheet` | `doc/datasheet.md` from `doc/datasheet.in.md`, the tables of the last `signoff run` and `doc/modes.md`; a figure that no run made is printed as missing |
 | `make lint` | Verilator lint and a Yosys synthesis of the controller RTL, failing on any warning |
 | `make wire2x` | the ring, buffer and model benches at tt, ss and ff and the loop bench at tt with doubled wire loads, then the margin table `doc/wire2x.md` against the report of the last `signoff run` |
