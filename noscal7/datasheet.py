@@ -164,6 +164,10 @@ def read_modes(path):
     if not path.exists():
         return None
     lines = read_text(path, "modes document").splitlines()
+
+    # a generated page opens with a one-line comment that names its generator
+    while lines and (not lines[0].strip() or (lines[0].startswith("<!--") and lines[0].rstrip().endswith("-->"))):
+        lines = lines[1:]
     if not lines or not lines[0].startswith("# "):
         raise DatasheetError(f"{path}: does not begin with a '# ' title")
     if not any(line.startswith("|") for line in lines):

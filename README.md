@@ -82,6 +82,12 @@ target outside CI and predates the bank and regulator repairs.
 | controller route violations | 0 | 0 (3304 cells, 836 um2 of core) | routed block | flow bench |
 | planted faults caught | each of four | 4 of 4 (two in the pump, one in the RTL, one in the SDC) | | `signoff run`, faults |
 
+Both calibration modes are measured at tt, ss and ff around the model in `doc/modes.md` (`make -j3 modes` at
+83b490e). Mode cal holds the bandwidth at 10.04 to 10.49 MHz. Mode fixed, at code 24, gives 6.47 to 8.64 MHz and misses
+the bandwidth row at ss (6.47 MHz at N = 12 and 6.58 MHz at N = 16), which is the spread that the gain calibration
+removes. It relocks about 1.2 us sooner, because it leaves out the gain calibration. `doc/datasheet.md`
+(`make datasheet`) gathers the results, both modes, the figures and the integration notes.
+
 At tt the controller calibrating the model picks band 10 and code 30 (k_target = 90), as the band search and gain
 estimate on transistors do, and the settling run starts about 43 ps off (read from the plot) and settles to a static error of +7.7 ps (it was -3.4 ps before the regulator's repair, see the
 design notes). The first ten errors of the settling run lie within 0.52 ps (tt), 2.45 ps (ss) and 0.60 ps (ff) of

@@ -425,6 +425,24 @@ Each is what the baseline model's swept response gives at the new code. The jitt
 1.206 ps against 1.222 ps (code 31 for 30), and the relock at tt 3.236 us against 3.104 us, one 132 ns window of the
 lock detector later.
 
+## Release run
+
+`signoff run signoff/noscal7.toml --release -j 5` ran once, on a clean clone of 7261aa5 with an empty HOME, while
+another task used three cores. It ended SIGNOFF FAIL after 44.5 minutes of wall time and 168.6 CPU minutes. Lock
+and faults passed (4 of 4 caught), and spec met 46 of 49 rows with the same figures as the CI run of ca6dd8b. At a
+release an open item fails, and three rows block it:
+
+| Row | Worst figure | Limit | Why it is still open |
+|---|---|---|---|
+| `vctrl_offset_3sigma` | 74.08 mV at ff (71.94 tt, 69.84 ss) | at most 60 mV | The vcm buffer's and the regulator's input pairs alone give 68 mV. An auto-zeroed vcm buffer read 51 to 56 mV in a trial, but needs two controller outputs and a transient offset bench and is not built in (records `doc/records/offset_*.md`). |
+| `kvco_lock_low` | 3.77 GHz/V at ff, 125 C | at least 6 GHz/V | The hot ring gains little frequency per volt of supply. The threshold-tracking regulator met both Kvco rows in its trial, but raised the regulator's noise to 22.1 nV/rtHz at 1 MHz against the 3 of the noise rows, so it is not merged (records `doc/records/kvco_*.md`). |
+| `kvco_lock_high` | 13.33 GHz/V at ss, -40 C | at most 12 GHz/V | The same spread between slow and cold and fast and hot, and the same trial. |
+
+None of the three has `out_of_reach`. In each, one recorded attempt met the row and was not merged for a measured
+reason, so the records show trade-offs still open rather than a row out of reach. The stretch row `supply_pushing`
+(0.219 %/% against 0.1) is printed and gates nothing, and every other item of `signoff/pending` is a crossing or a
+tool row outside the sign-off run.
+
 ## Open against the plan
 
 **Kvco at the lock point is 4.12 to 13.27 GHz/V** on the built regulator, against the plan's 6 to 12. The first
