@@ -17,10 +17,10 @@ build/.setup: requirements.txt
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
 	@mkdir -p build && touch $@
 
-# lock runs at one corner and their plot, in the band and at the code of the model's calibration; a missed row or
-# a failed bench still fails the target after the plot
+# lock runs at one corner with normal wires and their plot, in the band and at the code of the model's calibration;
+# a missed row or a failed bench still fails the target after the plot (make wire2x runs the doubled wires)
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER); status=$$?; \
+	signoff sim $(CONFIG) loop --corner $(CORNER) --at wire_scale=1.0; status=$$?; \
 	$(PYTHON) -m noscal7.plots lock $(call SIM_OUT,loop)/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png \
 	&& exit $$status
 

@@ -397,7 +397,6 @@ missed or did not measure.
 | row `kvco_lock_high` | 13.34 GHz/V at ss, -40 C against 12 on the resized bank (ring bench, 75 mV secants, CI run of e3df42f); ldo_vt read at most 10.34, not merged while its regulator noise (22.1 nV/rtHz at 1 MHz, tt, 125 C) and its control pair's compression when cold are open |
 | row `kvco_lock_low` | 3.77 GHz/V at ff, 125 C against 6 on the resized bank (4.77 tt and 5.90 ss at 125 C, 5.24 ff at 25 C, CI run of e3df42f); ldo_vt read at least 6.20, not merged for the same reasons |
 | `supply_pushing_settled` | 0.136 to 0.219 %/% settled against the stretch 0.1 (fast figure 0.011 or less, CI run of e3df42f); vreg follows vdd/2 at the hold point |
-| `crossings_rerun` | make crossings on the present blocks |
-| `crossing_model_slow_cold` | no model figures at ss, -40 C, 0.665 V since the regulator and bank repairs; a copy of the failing deck ran with abstol 1 nA and vntol 100 uV |
-| `pump_match_crossing` | 5.02% at ff, 125 C, 0.665 V against 5 (4.72% over the old vdd/2 +- 0.1 V span); slow and cold 3.87% |
+| `pump_match_crossing` | 5.015% at ff, 125 C, 0.665 V against 5 (make -j3 crossings at 2e8b4d2; 4.72% over the old vdd/2 +- 0.1 V span); slow and cold 3.87% |
 | `crossing_passives` | tool: 'signoff sim ... --at res_scale=0.8' stops with "the deck of bench X never uses {res_scale}" for ring, buffer, pump, pfd, divider and loopfilter; their 12 passive-crossing runs are reruns outside signoff (doc/crossings.md) |
+| `loop_ss_wire2x` | transistor_correction_right = 0 at ss, wire_scale 2: vctrl -0.185 mV while the phase error grows from -3.5 to +20.7 ps over ten cycles; the settling run at the same variant was not read |

@@ -880,6 +880,14 @@ falling clock edge with ff models at -40 C, and not at tt or at 0 C. A Newton it
 model at the 4 ps maximum step. The divider's clock enable did not change this, and the whole top still failed at
 3.4 ns with 4 ps steps. At 3 ps it runs clean, so the loop bench uses 3 ps steps at ff.
 
+**Ten transistor cycles at ss with doubled wires correct the wrong way.** `make loop CORNER=ss` ran both of the
+loop bench's ss variants, because `signoff sim --corner ss` also runs the doubled-wire variant although its row
+(`lock_typical_wire2x`) is judged at tt only. The normal-wire variant met every row as in CI. In the doubled-wire
+variant the ten cycles on the whole transistor top ran at 3.99863 GHz, 342 ppm slow against the preset, the phase
+error grew from -3.49 to +20.71 ps, and vctrl moved by -0.185 mV, so the bench failed on the sign of the correction
+(clean clone of 2e8b4d2). The settling run of that variant was not read, and the cause is not known. `make loop`
+now runs the normal wires only, and the finding is listed in `signoff/pending` as `loop_ss_wire2x`.
+
 ## Characterisation
 
 **Ring frequency moved with the buffer's self-bias.** Timed at `ck_out`, band 5 read 4.165 GHz just after the band
@@ -1537,6 +1545,14 @@ reads 52.2 deg at ff with the passives at the other extremes (`signoff sim signo
 schematic), against 52.0 deg in the CI run of 8db4b72.
 
 ## Crossings
+
+**The sweep on the present blocks.** `make -j3 crossings` at 2e8b4d2 ran every block at the four crossings again
+(5612 CPU seconds, 36 minutes on three cores, `doc/crossings.md`). The model bench now runs at slow and cold, where
+the earlier blocks stopped at an operating point in its band 11 tuning deck, and meets every loop row there
+(9.95 and 9.73 MHz, 58.7 degrees, 3.11 us, 1.71 ps). The LDO noise rows, which the entries below found open at the
+crossings, now hold at every one (2.79 nV/rtHz at 1 MHz at most). The misses are the two Kvco rows, open at the
+corners too, and the pump's match at ff, 125 C and 0.665 V (5.015%), listed as `pump_match_crossing`. The entries
+below describe the earlier blocks.
 
 **LDO noise rose with the passives low.** At ss and 125 C with resistors and capacitors at 0.8 (0.665 V), the noise
 referred to vctrl read 10.56, 4.90 and 3.18 nV/rtHz at 1, 3 and 10 MHz, against 6.40, 3.65 and 3.13 at the ss corner,
