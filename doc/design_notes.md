@@ -43,7 +43,9 @@ The loop bench's tt column holds its normal and its doubled-wire variant. The ea
 the transistor calibration at tt, which has left CI (below), and their flow and fault figures were estimates from a
 trial flow. The CI run of ca6dd8b, whose later commit changed only documents and `signoff/pending`, printed the same figures
 in 32 minutes 54 s and 161.7 CPU minutes for the whole `.ci/run` (benches 135.9, flow included, faults 27.1), with a
-second task using up to four cores during its faults. The whole run of d26c01a is 12% under the budget. The same decks cost 28% more in the slowest of the earlier
+second task using up to four cores during its faults. The CI run of d50f401, with the modes, the datasheet and the crossings' documents, took 33 minutes 33 s and
+169.0 CPU minutes (benches 145.0, faults 23.3) with identical figures. The whole run of d26c01a is 12% under the
+budget. The same decks cost 28% more in the slowest of the earlier
 runs than in the fastest, so a slow machine can take up most of that margin, and the table is to be read again
 after each landing. The faults run in parallel at the end of the run, two cores each on eight cores, and took 551 s of wall time, set by
 the model fault's three corners.
