@@ -46,8 +46,8 @@ and the margin left to the specification's limit with doubled wires. A negative 
 buffer and loop figures come from transistor runs of the schematic. The loop's lock figure is read from its
 settling run, in which the regulator, ring, buffer and divider are a block fitted to their own benches at the
 same corner. The bandwidth, phase-margin and jitter figures come from the loop model, characterised from the
-transistor blocks. Random jitter will be an estimate from simulated sensitivities and device noise, and it is
-shown as not measured until that estimate is built.
+transistor blocks. Random jitter is an estimate from the `.noise` of the blocks and the ring's impulse
+sensitivity function, not a simulated transient.
 """
 
 
@@ -98,8 +98,12 @@ def read_pending(path=PENDING):
     return pending
 
 
-def read_values(folder):
-    """Figures that one signoff output folder holds: {(row, where): value}."""
+def read_values(folder, rows=None):
+    """Figures of the table's rows that one signoff output folder holds: {(row, where): value}.
+
+    Other rows are skipped, because a mismatch row lists one line for each sample at the same corner.
+    """
+    rows = {name for pair in PAIRS for name in pair[:2]} if rows is None else set(rows)
     path = pathlib.Path(folder) / "spec" / "values.csv"
     try:
         text = path.read_text()
@@ -116,6 +120,8 @@ def read_values(folder):
             value = float(record["value"])
         except ValueError:
             raise MarginError(f"{path}:{number}: value {record['value']!r} is not a number") from None
+        if record["row"] not in rows:
+            continue
         key = (record["row"], record["where"])
         if key in values:
             raise MarginError(f"{path}:{number}: {key[0]} at {key[1]} twice")

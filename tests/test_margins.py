@@ -223,3 +223,22 @@ def test_fill_from_report_names_its_source(project):
     line = next(line for line in (project / "wire2x.md").read_text().splitlines() if "duty" in line)
     assert line.endswith("buffer bench, schematic (`wire2x`, last signoff run) |")
     assert "| 51 % | tt, -40 C |" in line
+
+
+def test_sample_rows_outside_the_table_are_skipped(tmp_path):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,source\n"
+        "duty_mismatch,tt,50.1,%,schematic\n"
+        "duty_mismatch,tt,49.4,%,schematic\n"
+        "duty,tt temp=25,50.4,%,schematic\n")
+    assert margins.read_values(folder) == {("duty", "tt temp=25"): 50.4}
+
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,source\n"
+        "duty,tt temp=25,50.4,%,schematic\n"
+        "duty,tt temp=25,50.6,%,schematic\n")
+    with pytest.raises(margins.MarginError, match="twice"):
+        margins.read_values(folder)
+

@@ -16,28 +16,21 @@ and the margin left to the specification's limit with doubled wires. A negative 
 buffer and loop figures come from transistor runs of the schematic. The loop's lock figure is read from its
 settling run, in which the regulator, ring, buffer and divider are a block fitted to their own benches at the
 same corner. The bandwidth, phase-margin and jitter figures come from the loop model, characterised from the
-transistor blocks. Random jitter will be an estimate from simulated sensitivities and device noise, and it is
-shown as not measured until that estimate is built.
+transistor blocks. Random jitter is an estimate from the `.noise` of the blocks and the ring's impulse
+sensitivity function, not a simulated transient.
 
 ## Margins
 
 | Row | Limit | Normal wires | Where | Doubled wires | Where | Margin left | Run |
 |---|---|---|---|---|---|---|---|
-| lowest frequency reached | at most 3 GHz | 1.855 GHz | ff, 125 C | 1.85 GHz | ff, 125 C | +1.15 GHz | ring bench, schematic (`ring_ss`, `ring_tt`, last signoff run) |
-| highest frequency reached | at least 4 GHz | 7.069 GHz | ss, 125 C | 6.968 GHz | ss, 125 C | +2.968 GHz | ring bench, schematic (`ring_ss`, `ring_tt`, last signoff run) |
-| smallest overlap of adjacent bands (at least 1 MHz) | at least 0.001 GHz | 0.5187 GHz | ff, 125 C | 0.519 GHz | ff, 125 C | +0.518 GHz | ring bench, schematic (`ring_ss`, `ring_tt`, last signoff run) |
-| output duty cycle, no trim | 47 to 53 % | 50.71 % | ff, 125 C | 50.78 % | ff, 125 C | +2.215 % | buffer bench, schematic (`buffer_ff`, `buffer_ss`, `buffer_tt`) |
-| closed-loop -3 dB bandwidth after calibration, N = 12 | 7.5 to 12.5 MHz | 8.033 MHz | ff | 8.028 MHz | ff (no figure at ss) | +0.528 MHz (**not met**, a run failed) | model bench, model (`model_ff`, `model_tt`) |
-| closed-loop -3 dB bandwidth after calibration, N = 16 | 7.5 to 12.5 MHz | 7.954 MHz | tt | 9.271 MHz | tt (no figure at ss) | +1.771 MHz (**not met**, a run failed) | model bench, model (`model_ff`, `model_tt`) |
-| phase margin with the fixed pump code, worst of N = 12 and N = 16 | at least 35 deg | 52.99 deg | ff | 52.92 deg | ff (no figure at ss) | +17.92 deg (**not met**, a run failed) | model bench, model (`model_ff`, `model_tt`) |
-| random jitter at 3.5 GHz, 10 kHz to 100 MHz, estimated from .noise and the ring ISF | at most 4 ps | not measured yet |  | not measured yet |  |  | model bench, model |
-| peak-to-peak reference-to-divider phase error over the last 16 reference cycles, typical | at most 10 ps | 0.04 ps | tt | 0.019 ps | tt | +9.981 ps | loop bench, settling run, schematic (`loop_tt`) |
-
-The doubled-wire rows listed in `signoff/pending` are open, with these reasons:
-
-- `bandwidth_n12_wire2x`: no figure at ss: the delay deck finds no 90% crossing of fdiv (peak 0.593 V of 0.665 V); 8.116 MHz at tt, 8.028 at ff
-- `bandwidth_n16_wire2x`: no figure at ss, as above; 9.271 MHz at tt, 9.950 at ff
-- `phase_margin_fixed_wire2x`: no figure at ss, as above; 58.61 deg at tt, 52.92 at ff
-- `jitter_wire2x`: no jitter_ps yet: the ring ISF from charge kicks and the .noise of each block are not built
+| lowest frequency reached | at most 3 GHz | 1.845 GHz | ff, 125 C | 1.841 GHz | ff, 125 C | +1.159 GHz | ring bench, schematic (`ring_ff`, `ring_ss`, `ring_tt`) |
+| highest frequency reached | at least 4 GHz | 7.842 GHz | ss, 125 C | 7.72 GHz | ss, 125 C | +3.72 GHz | ring bench, schematic (`ring_ff`, `ring_ss`, `ring_tt`) |
+| smallest overlap of adjacent bands (at least 1 MHz) | at least 0.001 GHz | 0.5215 GHz | ff, 125 C | 0.5214 GHz | ff, 125 C | +0.5204 GHz | ring bench, schematic (`ring_ff`, `ring_ss`, `ring_tt`) |
+| output duty cycle, no trim | 47 to 53 % | 50.7 % | ff, -40 C | 50.81 % | ff, -40 C | +2.189 % | buffer bench, schematic (`buffer_ff`, `buffer_ss`, `buffer_tt`) |
+| closed-loop -3 dB bandwidth after calibration, N = 12 | 7.5 to 12.5 MHz | 10.36 MHz | tt | 10.47 MHz | ff | +2.026 MHz | model bench, model (`model_ff`, `model_ss`, `model_tt`) |
+| closed-loop -3 dB bandwidth after calibration, N = 16 | 7.5 to 12.5 MHz | 10.48 MHz | ff | 10.26 MHz | tt | +2.237 MHz | model bench, model (`model_ff`, `model_ss`, `model_tt`) |
+| phase margin with the fixed pump code, worst of N = 12 and N = 16 | at least 35 deg | 54.58 deg | ff | 54.41 deg | ff | +19.41 deg | model bench, model (`model_ff`, `model_ss`, `model_tt`) |
+| random jitter at 3.5 GHz, 10 kHz to 100 MHz, estimated from .noise and the ring ISF | at most 4 ps | 1.428 ps | ss | 1.409 ps | ss | +2.591 ps | model bench, model (`model_ff`, `model_ss`, `model_tt`) |
+| peak-to-peak reference-to-divider phase error over the last 16 reference cycles, typical | at most 10 ps | 0.034 ps | tt | 0.007 ps | tt | +9.993 ps | loop bench, settling run, schematic (`loop_tt`) |
 
 The normal-wire figures are those of the last `signoff run signoff/noscal7.toml` (`build/signoff/noscal7/report.json`, verdict OPEN). `make wire2x` makes the doubled-wire figures with `signoff sim signoff/noscal7.toml BENCH --corner C --at wire_scale=2` for the model bench at tt, ss and ff, the loop bench at tt, and the ring and buffer benches at tt, ss and ff with `--at temp=-40,125` added. The last column names the run folders under `build/wire2x` that gave each doubled-wire figure, or the last signoff run where a figure was taken from its report.
