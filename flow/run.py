@@ -19,7 +19,7 @@ RESULTS = WORK / "results/asap7" / DESIGN / "base"
 LOGS = WORK / "logs/asap7" / DESIGN / "base"
 SDC = Path("flow/noscal7_ctrl.sdc")
 
-# Each library corner of the timing sessions, by the platform's list of Liberty files
+# Each library corner of the timing runs, by the platform's list of Liberty files
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES", "typical": "TC_NLDM_LIB_FILES"}
 
 CONFIG = """\
@@ -128,7 +128,7 @@ def main():
         return 1
 
     if slow.derate_pct != fast.derate_pct:
-        print(f"error: the slow session derated {slow.derate_pct}% and the fast one {fast.derate_pct}%",
+        print(f"error: the slow timing run derated {slow.derate_pct}% and the fast one {fast.derate_pct}%",
               file=sys.stderr)
         return 1
 

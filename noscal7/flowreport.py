@@ -30,7 +30,7 @@ class Metrics:
 
 
 def time_unit_ns(text):
-    """The session's time unit from report_units, as a line such as ' time 1ps'."""
+    """The timer's time unit from report_units, as a line such as ' time 1ps'."""
     found = re.findall(r"^\s*time\s+(\d*\.?\d*)\s*(fs|ps|ns|us)\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise ReportError(f"expected one time unit line from report_units, found {len(found)}")

@@ -1366,8 +1366,8 @@ The `flow` bench (`flow/run.py`, also `make flow`) runs the stock OpenROAD-flow-
 the slow library, and the placer, tree builder and router repair at the slow and fast libraries with a 20 ps hold
 margin. Timing repair after the tree runs in `flow/post_cts.tcl`, once the SDC has been read again with the tree
 built, so that the port delays count from the mean clock arrival at the registers. `flow/timing.tcl` then reads the
-routed block with its extracted parasitics in one OpenSTA session for the slow and one for the fast library, with
-propagated clocks and a 5% derate on cells and nets, and in a third session with the typical library for power.
+routed block with its extracted parasitics in one OpenSTA run for the slow and one for the fast library, with
+propagated clocks and a 5% derate on cells and nets, and in a third run with the typical library for power.
 
 | Port | Constraint in `flow/noscal7_ctrl.sdc` |
 |---|---|
