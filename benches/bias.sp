@@ -8,7 +8,7 @@ Vdd_bias vdd_bias 0 {vdd}
 Vdd_lf vdd_lf 0 {vdd}
 
 * bias into the pump and ldo input devices
-Xbias ibias_pump ibias_ldo vcm vdd_bias 0 bias
+Xbias ibias_pump ibias_ldo vcm vdd_bias 0 0 0 bias
 Vsense_pump ibias_pump pump_diode 0
 Npump_diode pump_diode pump_diode 0 0 nmos_lvt l=40n nfin=6
 Vsense_ldo ibias_ldo ldo_diode 0
@@ -41,7 +41,7 @@ Iload vcm 0 pwl(0 0 2.2u 0 2.201u 40u 3.2u 40u 3.201u -40u)
 * reset and the wait that follows it. Reset is released at 1 us and the first band trial is
 * counted 168 reference cycles later, at 1.672 us.
 Vdd_ramp vdd_ramp 0 pwl(0 0 1u {vdd})
-Xbias_cold cold_pump cold_ldo vcm_cold vdd_ramp 0 bias
+Xbias_cold cold_pump cold_ldo vcm_cold vdd_ramp 0 0 0 bias
 Vsense_cold cold_pump cold_diode 0
 Ncold_pump cold_diode cold_diode 0 0 nmos_lvt l=40n nfin=6
 Cw_cold_pump cold_pump 0 {0.2f*60*wire_scale} $ 60 um

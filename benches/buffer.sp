@@ -15,7 +15,7 @@ Rhalf1 vdd half 10k
 Rhalf2 half 0 10k
 
 * bias block, its pump output into the pump's input diode
-Xbias ibias_pump ibias_ldo vcm vdd 0 bias
+Xbias ibias_pump ibias_ldo vcm vdd 0 0 0 bias
 Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ pump bias input
 Cw_ibias_pump ibias_pump 0 {0.2f*60*wire_scale} $ 60 um
 Cw_vcm vcm 0 {0.2f*40*wire_scale} $ 40 um

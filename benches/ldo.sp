@@ -16,12 +16,12 @@ Vres_scale res_scale 0 {res_scale}
 Vcap_scale cap_scale 0 {cap_scale}
 
 * Each regulator has its own bias block, loaded on its pump output by the pump's input mirror.
-Xbias1 ibias_pump1 ibias_ldo1 vcm1 vdd_bias 0 bias
+Xbias1 ibias_pump1 ibias_ldo1 vcm1 vdd_bias 0 0 0 bias
 Npump1 ibias_pump1 ibias_pump1 0 0 nmos_lvt l=40n nfin=6
 Vibias ibias_ldo1 ibias1 0
-Xbias2 ibias_pump2 ibias2 vcm2 vdd 0 bias
+Xbias2 ibias_pump2 ibias2 vcm2 vdd 0 0 0 bias
 Npump2 ibias_pump2 ibias_pump2 0 0 nmos_lvt l=40n nfin=6
-Xbias3 ibias_pump3 ibias3 vcm3 vdd 0 bias
+Xbias3 ibias_pump3 ibias3 vcm3 vdd 0 0 0 bias
 Npump3 ibias_pump3 ibias_pump3 0 0 nmos_lvt l=40n nfin=6
 
 * Regulator and ring at band 8 (about 3.5 GHz at vcm). vctrl sits 25 mV below vcm, at vcm and 25 mV above,

@@ -7,7 +7,7 @@ Vdd_lf vdd_lf 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 
 * vcm from the bias block, its current outputs into diode loads
-Xbias ibias_pump ibias_ldo vcm vdd_bias 0 bias
+Xbias ibias_pump ibias_ldo vcm vdd_bias 0 0 0 bias
 Npump_diode ibias_pump ibias_pump 0 0 nmos_lvt l=20n nfin=3
 Nldo_diode ibias_ldo ibias_ldo 0 0 nmos_lvt l=20n nfin=3
 Cw_vcm vcm 0 {0.2f*40*wire_scale} $ 40 um

@@ -17,7 +17,7 @@
 
 * supplies and bias
 Vdd vdd 0 pwl(0 {supply*vdd} {tpush} {supply*vdd} {tpush+0.1n} {1.01*vdd})
-Xbias ibias_pump ibias_ldo vcm vdd 0 bias
+Xbias ibias_pump ibias_ldo vcm vdd 0 0 0 bias
 Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ pump bias input
 Cw_ibias_pump ibias_pump 0 {0.2f*60*wire_scale} $ 60 um
 Cw_ibias_ldo ibias_ldo 0 {0.2f*60*wire_scale} $ 60 um

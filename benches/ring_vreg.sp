@@ -11,7 +11,7 @@
 
 * supplies
 Vdd vdd 0 {vdd}
-Xbias ibias_pump ibias_ldo vcm vdd 0 bias
+Xbias ibias_pump ibias_ldo vcm vdd 0 0 0 bias
 Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ pump bias input
 Cw_ibias_ldo ibias_ldo 0 {0.2f*60*wire_scale} $ 60 um
 Cw_vcm vcm 0 {0.2f*40*wire_scale} $ 40 um
@@ -41,7 +41,7 @@ Xldo vctrl vcm vreg_ldo ibias_ldo 0 vdd 0 ldo $ hold low, as in lock
 Xring_ldo vreg_ldo band4 band3 band2 band1 band0 m1 m2 m3 0 ring
 Cm1 m1 0 3f $ stand-in for the buffer input
 Ikick_ldo 0 m1 pulse(0 500u 0 10p 10p 40p 1)
-Xbias_vt ibias_pump_vt ibias_vt vcm_vt vdd 0 bias
+Xbias_vt ibias_pump_vt ibias_vt vcm_vt vdd 0 0 0 bias
 Npump_vt ibias_pump_vt ibias_pump_vt 0 0 nmos_lvt l=40n nfin=6 $ pump bias input
 Xldo_vt vctrl vcm_vt vreg_vt ibias_vt vdd 0 ldo_vt
 Xring_vt vreg_vt band4 band3 band2 band1 band0 k1 k2 k3 0 ring

@@ -7,13 +7,13 @@
 Vdd vdd 0 {vdd}
 
 * One bias block for each diode, so each diode carries the regulator's own current
-Xb1 p1 d_s4 c1 vdd 0 bias
-Xb2 p2 q2 c2 vdd 0 bias
+Xb1 p1 d_s4 c1 vdd 0 0 0 bias
+Xb2 p2 q2 c2 vdd 0 0 0 bias
 Vsense q2 d_s10 0
-Xb3 p3 d_s40 c3 vdd 0 bias
-Xb4 p4 d_l10 c4 vdd 0 bias
-Xb5 p5 d_r10 c5 vdd 0 bias
-Xb6 p6 d_r40 c6 vdd 0 bias
+Xb3 p3 d_s40 c3 vdd 0 0 0 bias
+Xb4 p4 d_l10 c4 vdd 0 0 0 bias
+Xb5 p5 d_r10 c5 vdd 0 0 0 bias
+Xb6 p6 d_r40 c6 vdd 0 0 0 bias
 N1 d_s4 d_s4 0 0 nmos_slvt l=20n nfin=4
 N2 d_s10 d_s10 0 0 nmos_slvt l=20n nfin=10
 N3 d_s40 d_s40 0 0 nmos_slvt l=20n nfin=40
@@ -29,26 +29,26 @@ Np6 p6 p6 0 0 nmos_lvt l=40n nfin=6
 
 * Tracking regulator on a resistor that draws the ring's current at about 3.5 GHz, and three more with
 * other reference diodes
-Xb7 p7 ib7 c7 vdd 0 bias
+Xb7 p7 ib7 c7 vdd 0 0 0 bias
 Np7 p7 p7 0 0 nmos_lvt l=40n nfin=6
 Vctrl vctrl 0 {vdd/2}
 Xldo vctrl c7 vreg ib7 vdd 0 ldo_vt
 Rload vreg 0 180
-Xb8 p8 ib8 c8 vdd 0 bias
+Xb8 p8 ib8 c8 vdd 0 0 0 bias
 Np8 p8 p8 0 0 nmos_lvt l=40n nfin=6
 Xldo60 vctrl c8 vreg60 ib8 vdd 0 ldo_vt ref_fins=60
 Rload60 vreg60 0 180
-Xb9 p9 ib9 c9 vdd 0 bias
+Xb9 p9 ib9 c9 vdd 0 0 0 bias
 Np9 p9 p9 0 0 nmos_lvt l=40n nfin=6
 Xldo90 vctrl c9 vreg90 ib9 vdd 0 ldo_vt ref_fins=90
 Rload90 vreg90 0 180
-Xb10 p10 ib10 c10 vdd 0 bias
+Xb10 p10 ib10 c10 vdd 0 0 0 bias
 Np10 p10 p10 0 0 nmos_lvt l=40n nfin=6
 Xldo120 vctrl c10 vreg120 ib10 vdd 0 ldo_vt ref_fins=120
 Rload120 vreg120 0 180
 
 * Regulator as built, for the settled supply pushing beside the tracking one
-Xb11 p11 ib11 c11 vdd 0 bias
+Xb11 p11 ib11 c11 vdd 0 0 0 bias
 Np11 p11 p11 0 0 nmos_lvt l=40n nfin=6
 Xldo_built vctrl c11 vreg_built ib11 0 vdd 0 ldo $ hold low, as in lock
 Rload_built vreg_built 0 180

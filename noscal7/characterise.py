@@ -18,7 +18,7 @@ REFBUF = "xrefbuf ref_in ref vdd 0 refbuf"
 PFD = "xpfd ref fdiv ovr_en ovr_up up upb dn dnb vdd 0 pfd"
 PUMP = "xpump up upb dn dnb code5 code4 code3 code2 code1 code0 vctrl ibias_pump vdd 0 pump"
 LOOPFILTER = "xlf vctrl vcm hold holdb vdd 0 loopfilter"
-BIAS = "xbias ibias_pump ibias_ldo vcm vdd 0 bias"
+BIAS = "xbias ibias_pump ibias_ldo vcm vdd 0 0 0 bias"
 # hold low as in lock, so the regulator sees vcm through its 2 us filter
 LDO = "xldo vctrl vcm vreg ibias_ldo 0 vdd 0 ldo"
 RING = "xring vreg band4 band3 band2 band1 band0 ring_n1 ring_n2 ring_n3 0 ring"

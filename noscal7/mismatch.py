@@ -413,7 +413,7 @@ def offset_deck(corner, seed, sweep=False, blocks=OFFSET_BLOCKS, shifted=None):
     control = ("Vctrl vctrl 0 {vdd/2}" if sweep else
                "Vhold hold_drive 0 {vdd}\nRhold hold_drive hold 1k\nXlf vctrl vcm hold holdb vdd 0 loopfilter")
     top = f"""Vdd vdd 0 {{vdd}}
-Xbias ibias_pump ibias_ldo_out vcm vdd 0 bias
+Xbias ibias_pump ibias_ldo_out vcm vdd 0 0 0 bias
 Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6
 Vibias ibias_ldo_out ibias_ldo 0
 {control}
@@ -466,7 +466,7 @@ def offset_sample(corner, seed, sweep=False, blocks=OFFSET_BLOCKS, shifted=None)
 def start_deck(corner, seed, blocks=OFFSET_BLOCKS):
     """Bias block and regulator from a supply ramp, with the draws of the offset deck."""
     top = f"""Vdd vdd 0 pwl(0 0 {START_RAMP_US}u {{vdd}})
-Xbias ibias_pump ibias_ldo_out vcm vdd 0 bias
+Xbias ibias_pump ibias_ldo_out vcm vdd 0 0 0 bias
 Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6
 Vibias ibias_ldo_out ibias_ldo 0
 Xldo vcm vcm vreg ibias_ldo vdd vdd 0 ldo

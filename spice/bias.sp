@@ -1,5 +1,5 @@
 * noscal7 constant-gm bias and vcm buffer
-.subckt bias ibias_pump ibias_ldo vcm vdd vss
+.subckt bias ibias_pump ibias_ldo vcm vdd vss azs azh
 
 * beta multiplier core
 * The ratio is 32 because the four core devices carry 10 mV of offset each, whatever their size, and at
@@ -26,8 +26,8 @@ Rref_bot ref vss {1meg*res_scale}
 * Equal capacitors on both sides make the divider follow vdd/2 through a supply ramp with no
 * RC lag, which the band search needs 168 cycles after reset. They also filter the resistors'
 * noise above 160 kHz.
-Cref_top vdd ref {1p*cap_scale}
-Cref_bot ref vss {1p*cap_scale}
+Cref_top vdd ref {5p*cap_scale} $ 5p a side keeps the sampling kick to a sixth of the offset
+Cref_bot ref vss {5p*cap_scale}
 
 * pump current
 * The pump gets vdd/2 across Rvr instead of the constant-gm current. Rvr tracks R1, so I*R1
@@ -48,7 +48,7 @@ Nvr_load_o pv vd vdd vdd pmos_slvt l=100n nfin=1
 Ntail_ref tb pg vdd vdd pmos_slvt l=100n nfin=1 $ 2.5 uA
 Ntail_diode tb tb vss vss nmos_lvt l=40n nfin=1 $ weak inversion lets the tail saturate at 0.1 V
 Ntail tail tb vss vss nmos_lvt l=40n nfin=4 $ 9 uA tail
-Nin_fb od vcm tail vss nmos_slvt l=100n nfin=8 $ slvt in weak inversion leaves the tail 0.12 V
+Nin_fb od fbg tail vss nmos_slvt l=100n nfin=8 $ slvt in weak inversion leaves the tail 0.12 V
 Nin_ref g ref tail vss nmos_slvt l=100n nfin=8
 Nload_d od od vdd vdd pmos_slvt l=100n nfin=4 $ long load for gain, about 35 with the pair
 Nload_g g od vdd vdd pmos_slvt l=100n nfin=4
@@ -58,6 +58,23 @@ Nload_g g od vdd vdd pmos_slvt l=100n nfin=4
 * or without C1 on vcm while the full DC gain sets the 20 ohm output resistance.
 Rlag g z {80k*res_scale}
 Clag z vss {0.1p*cap_scale}
+
+* offset auto-zero
+* Track ties fbg to vcm and both plates of Caz to vcm. Sample moves the bottom plate to ref, so Caz stores
+* vcm - ref, the buffer's offset. Hold floats fbg on Caz with the bottom plate back on vcm, so vcm settles at ref.
+* azh must rise before azs falls: with both high the loop is open but fbg keeps its level, while with both low
+* in the middle of a hold Caz would be shorted.
+Nazh_p azhb azh vdd vdd pmos_lvt l=20n nfin=1
+Nazh_n azhb azh vss vss nmos_lvt l=20n nfin=1
+Nazs_p azsb azs vdd vdd pmos_lvt l=20n nfin=1
+Nazs_n azsb azs vss vss nmos_lvt l=20n nfin=1
+Nfb_n fbg azhb vcm vss nmos_lvt l=20n nfin=1
+Nfb_p fbg azh vcm vdd pmos_lvt l=20n nfin=1
+Nsamp_n azb azs ref vss nmos_lvt l=20n nfin=1
+Nsamp_p azb azsb ref vdd pmos_lvt l=20n nfin=1
+Ntrack_n azb azsb vcm vss nmos_lvt l=20n nfin=1
+Ntrack_p azb azs vcm vdd pmos_lvt l=20n nfin=1
+Caz fbg azb {2p*cap_scale} $ 2p so leakage off fbg moves vcm little over a calibration
 
 * class-AB output
 * The inverter is biased at its own trip point by the loop. rvt keeps it near weak inversion,
@@ -81,4 +98,8 @@ Cw_fb fb vss {0.15f*wire_scale}
 Cw_pv pv vss {0.2f*10*wire_scale} $ 10 um
 Cw_vtail vtail vss {0.15f*wire_scale}
 Cw_vd vd vss {0.15f*wire_scale}
+Cw_fbg fbg vss {0.15f*wire_scale}
+Cw_azb azb vss {0.15f*wire_scale}
+Cw_azhb azhb vss {0.15f*wire_scale}
+Cw_azsb azsb vss {0.15f*wire_scale}
 .ends

@@ -1,6 +1,6 @@
 * noscal7 top level
 .subckt noscal7 ref_in band4 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0
-+ n4 n3 n2 n1 n0 hold ovr_en ovr_up ck_en ck_out fcnt vdd vss
++ n4 n3 n2 n1 n0 hold ovr_en ovr_up ck_en azs azh ck_out fcnt vdd vss
 
 * reference path and detector
 xrefbuf ref_in ref vdd vss refbuf
@@ -9,7 +9,7 @@ xpfd ref fdiv ovr_en ovr_up up upb dn dnb vdd vss pfd
 * pump, filter and bias
 xpump up upb dn dnb code5 code4 code3 code2 code1 code0 vctrl ibias_pump vdd vss pump
 xlf vctrl vcm hold holdb vdd vss loopfilter
-xbias ibias_pump ibias_ldo vcm vdd vss bias
+xbias ibias_pump ibias_ldo vcm vdd vss azs azh bias
 
 * oscillator
 xldo vctrl vcm vreg ibias_ldo hold vdd vss ldo
@@ -38,4 +38,6 @@ Cw_n2 ring_n2 vss {0.15f*wire_scale}
 Cw_n3 ring_n3 vss {0.15f*wire_scale}
 Cw_ckdiv ck_div vss {0.2f*15*wire_scale} $ 15 um, buffer to divider
 Cw_cken ck_en vss {0.2f*30*wire_scale} $ 30 um, controller to divider
+Cw_azs azs vss {0.2f*30*wire_scale} $ 30 um, controller to bias
+Cw_azh azh vss {0.2f*30*wire_scale} $ 30 um
 .ends noscal7
