@@ -38,8 +38,8 @@ are the pins that the SoC connects.
 | locked, lol, cal_fail | out | 1 each | controller | status, also readable in `status` |
 
 Inside the IP the controller drives the analog top's `band[4:0]`, `code[5:0]` (from `pump_code`), `n[4:0]` (from
-`n_div`), `hold`, `ovr_en`, `ovr_up` and `ck_en`, and it counts the analog top's `fcnt` (f_VCO/16) in its own
-clock domain.
+`n_div`), `hold`, `ovr_en`, `ovr_up`, `ck_en` and the vcm buffer's auto-zero controls `azs` and `azh`, and it
+counts the analog top's `fcnt` (f_VCO/16) in its own clock domain.
 
 ## Registers
 
@@ -152,7 +152,9 @@ jitter estimate, so its own jitter, multiplied by N inside the loop bandwidth, a
 
 **Start-up and calibration time.** After `rst_n` rises, the controller waits 160 reference cycles (640 ns), so
 that vcm and C1 settle from a cold supply, and then runs the band search, the band check and, in mode cal, the gain
-calibration before it releases the loop. A write of N while locked starts the same sequence with a 24-cycle wait.
+calibration before it releases the loop. The last 100 cycles of that wait sample the vcm buffer's offset, which is
+then cancelled until the release. A write of N while locked starts the same sequence with a 48-cycle wait, in which
+the buffer first pulls C1 to vcm for 24 cycles and then samples its offset for 24.
 The relock row gives that time from the write to `locked`, and the first lock after reset takes about 136 reference
 cycles (0.54 µs) longer. The `ck_out` clock should not be used until `locked` is high.
 
@@ -167,8 +169,17 @@ before the sequence is run again with `start`. `band`, `pump_code` and `gain_cou
 
 **Offsets and mismatch.** Mismatch is a threshold offset of 10 mV sigma on every transistor (`delvtrand`, since the
 ASAP7 cards have no mismatch models), drawn for 30 fixed seeds (1 to 30), and offsets are taken before trim.
-Nothing is trimmed. The duty cycle is held under mismatch, and the band cover at mid-rail is checked with vctrl
-75 mV off, the measured three sigma of the vcm and LDO offset rounded up (`doc/mismatch.md`).
+Nothing is trimmed. The duty cycle is held under mismatch. The vcm buffer stores its own offset on a capacitor
+at the end of every wait and cancels it while vctrl is held at mid-rail, so the band search and the gain
+calibration see vcm at the divided supply, and what reaches vctrl is the regulator's own input offset. The band
+cover at mid-rail is still checked with vctrl 75 mV off, the three sigma measured before the auto-zero rounded up
+(`doc/mismatch.md`). When the loop is released the buffer returns to tracking and vcm steps by its offset, which
+the loop absorbs as a small frequency step at the start of acquisition.
+
+**Oscillator gain.** Kvco at the lock point spreads over about 3.5 times between slow and cold and fast and hot
+(the two Kvco rows, not met and out of reach on this regulator). The gain calibration measures the loop gain at
+every lock and carries that spread, which is why mode fixed misses the bandwidth row at ss. Use mode cal unless
+the fixed code has been checked at the part's own corner.
 
 ## Open items
 

@@ -49,3 +49,21 @@ nV/rtHz at 1 MHz at ss and ff at 125 C against 5.76 and 7.91 (`--corner ss,ff --
 BSIM-CMG's default flicker, because the ASAP7 cards carry no noise parameters). The settled supply push at vreg with
 vctrl held is -2.50 mV for +1% of vdd at tt, against +0.69 mV (`vt_ref`). On the other hand the phase margin rose to
 92.4 deg at tt and 125 C and 66.0 deg at ff with the passives at the other extremes, with 88 mV of dropout there.
+
+## Why the rows stay open
+
+Meeting both Kvco rows together with the noise and offset rows takes more than this trial. Review P5 (review of
+the release candidate and of the fractional mode's plan) worked it out. Every amplifier's noise reaches vctrl
+through the control pair's gm, which carried 362 of the regulator's 835 uA in the trial, and that gave the
+22 nV/rtHz at 1 MHz above, and 4.7 to 5.0 nV/rtHz at 10 MHz where the slow filters no longer help. About 1.4 mA in
+the control pair before degeneration would bring it to 2.5 nV/rtHz, and three to four times that once the pair is
+degenerated to stay linear over +/- 60 mV when cold. The reference pair's offset reaches vreg one for one, so the
+two pairs alone give 69 to 79 mV of three sigma, and both would have to be auto-zeroed. That is 1.5 to 3 mW more
+on a 2.9 mW analog total, and two more sampled loops.
+
+The regulator therefore stays as built, and `kvco_lock_low` and `kvco_lock_high` stay printed as unmet at their
+measured figures (3.77 GHz/V at ff, 125 C and 13.34 GHz/V at ss, -40 C in the CI run of ab5183c), with this record
+and the two before it (the gate-capacitance bank and the regulator's gain) as their three attempts. The gain
+calibration carries the spread. It measures Icp R1 Kvco at every lock and sets the pump code, so the calibrated
+bandwidth holds at 10.0 to 10.5 MHz over the 3.5-times spread, with codes of 30 to 37 at the corners. Mode fixed
+has no such correction, and it misses the bandwidth row at ss for that reason (6.47 MHz at N = 12, `doc/modes.md`).
