@@ -201,7 +201,7 @@ build/wire2x/%/spec/values.csv: $(WIRE2X_SOURCES) | build/.setup
 SPEC ?= build/signoff/noscal7/spec
 datasheet:
 	@test -f $(SPEC)/values.csv || { echo "make datasheet: no signoff run in $(SPEC), run make signoff first"; exit 1; }
-	$(PYTHON) -m noscal7.datasheet --spec $(SPEC) --modes doc/modes.md --out doc/datasheet.md
+	$(PYTHON) -m noscal7.datasheet --spec $(SPEC) --modes doc/modes.md --out doc/datasheet.md --readme README.md
 
 clean:
 	rm -rf build

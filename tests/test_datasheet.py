@@ -218,3 +218,60 @@ def test_run_outside_a_git_tree_must_be_named(case, capsys):
                              "--template", str(case / "doc" / "datasheet.in.md")])
     assert status == 2 and not out.exists()
     assert "--run" in capsys.readouterr().err
+
+
+# README results table
+
+README = f"""# noscal7
+
+## Results
+
+{datasheet.README_BEGIN}
+old table
+{datasheet.README_END}
+
+Provenance follows.
+"""
+
+
+def test_readme_table_takes_each_corners_worst(case):
+    (case / "README.md").write_text(README)
+    status, _ = run(case, extra=["--readme", str(case / "README.md")])
+    assert status == 0
+    text = (case / "README.md").read_text()
+    assert "old table" not in text and text.endswith("Provenance follows.\n")
+    line = next(line for line in text.splitlines() if line.startswith("| smallest slope of f(vctrl)"))
+    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    assert cells[2] == "4.5 (tt, 125 C); 6.5 (ss, 125 C); 3.5 (ff, 125 C) GHz/V"
+    assert cells[3] == "**not met**"
+    assert "Figures of the signoff run of abc1234." in text
+
+
+def test_readme_table_marks_out_of_reach(case):
+    config = case / "signoff" / "noscal7.toml"
+    config.write_text(config.read_text().replace('at = {temp = [-40, 125]}\n',
+                                                 'at = {temp = [-40, 125]}\nout_of_reach = ["a", "b", "c"]\n', 1))
+    (case / "README.md").write_text(README)
+    status, _ = run(case, extra=["--readme", str(case / "README.md")])
+    assert status == 0
+    line = next(line for line in (case / "README.md").read_text().splitlines()
+                if line.startswith("| smallest slope of f(vctrl)"))
+    assert "**not met**, out of reach" in line
+
+
+@pytest.mark.parametrize("text", ["# noscal7\nno markers\n", README.replace(datasheet.README_END, ""),
+                                  README + datasheet.README_BEGIN + "\n",
+                                  f"{datasheet.README_END}\n{datasheet.README_BEGIN}\n"])
+def test_readme_without_one_ordered_pair_of_markers_fails(case, text):
+    readme = case / "README.md"
+    readme.write_text(text)
+    status, out = run(case, extra=["--readme", str(readme)])
+    assert status == 2
+    assert readme.read_text() == text
+    assert not out.exists()
+
+
+def test_missing_readme_fails(case):
+    status, out = run(case, extra=["--readme", str(case / "absent.md")])
+    assert status == 2
+    assert not out.exists()
