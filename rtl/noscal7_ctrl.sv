@@ -4,7 +4,9 @@
 // binary search on fcnt counts, taking the nearer of the two bands around the target and checking it. In mode
 // cal the pump is then run up and down at the test code to measure the loop gain, and a divider turns the count
 // difference into the pump code. Then the loop is released and a running count of fcnt against N decides lock.
-// A loop that drifts off that count, or has not locked 32 windows after the release, sets lol.
+// A loop that drifts off that count, or has not locked 32 windows after the release, sets lol. The vcm buffer
+// tracks through reset and the start of the wait, samples its offset at the end of the wait and holds it through
+// the search and calibration, so that C1 and the regulator see vcm at VDD/2 while we measure.
 
 module noscal7_ctrl (
     input  logic       clk_ref,
@@ -23,6 +25,8 @@ module noscal7_ctrl (
     output logic       ovr_en,
     output logic       ovr_up,
     output logic       ck_en,
+    output logic       azs,
+    output logic       azh,
     output logic       locked,
     output logic       lol,
     output logic       cal_fail
@@ -40,7 +44,9 @@ module noscal7_ctrl (
     localparam logic [3:0] ADDR_GAIN_COUNT    = 4'hB;
 
     localparam logic [7:0] WAIT_LONG      = 8'd160;
-    localparam logic [7:0] WAIT_SHORT     = 8'd24;
+    localparam logic [7:0] WAIT_SHORT     = 8'd48;
+    localparam logic [7:0] SAMPLE_LONG    = 8'd100;
+    localparam logic [7:0] SAMPLE_SHORT   = 8'd24;
     localparam logic [7:0] BAND_SETTLE    = 8'd8;
     localparam logic [7:0] GAIN_SETTLE    = 8'd16;
     localparam logic [7:0] SEARCH_WINDOW  = 8'd32;
@@ -54,6 +60,7 @@ module noscal7_ctrl (
 
     state_t      state;
     logic [7:0]  timer;
+    logic        short_wait;
     logic [2:0]  bit_index;
     logic [10:0] kept_count;
     logic [10:0] rejected_count;
@@ -106,11 +113,9 @@ module noscal7_ctrl (
     assign start_request = write_ctrl && reg_wdata[0];
     assign restart       = start_request || write_n || (lock_failed && auto_relock);
 
-    // The short wait is only safe when C1 sat at vcm in lock, and a restart never shortens a running wait.
-    always_comb begin
-        restart_wait = (locked && !lost_lock) ? WAIT_SHORT : WAIT_LONG;
-        if (state == WAIT && timer > restart_wait) restart_wait = timer;
-    end
+    // The short wait is only safe when C1 sat at vcm in lock. Locked is low in a wait, so a restart there always
+    // starts the long wait again.
+    assign restart_wait = (locked && !lost_lock) ? WAIT_SHORT : WAIT_LONG;
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
@@ -250,11 +255,20 @@ module noscal7_ctrl (
         .quotient (quotient)
     );
 
+    // azs follows the wait's timer one cycle late, so it is still high in the first cycle after the wait, when azh
+    // has risen. Caz keeps the offset only if the buffer holds before it stops sampling.
+    logic [7:0] sample_cycles;
+
+    assign sample_cycles = short_wait ? SAMPLE_SHORT : SAMPLE_LONG;
+
     // sequencer
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
             state          <= WAIT;
             timer          <= WAIT_LONG - 1'b1;
+            short_wait     <= 1'b0;
+            azs            <= 1'b0;
+            azh            <= 1'b0;
             bit_index      <= '0;
             kept_count     <= '0;
             rejected_count <= '0;
@@ -273,6 +287,9 @@ module noscal7_ctrl (
         end else if (restart) begin
             state      <= WAIT;
             timer      <= restart_wait - 1'b1;
+            short_wait <= restart_wait == WAIT_SHORT;
+            azs        <= 1'b0;
+            azh        <= 1'b0;
             gain_count <= '0;
             cal_fail   <= 1'b0;
             pump_code  <= '0;
@@ -281,9 +298,11 @@ module noscal7_ctrl (
             ovr_up     <= 1'b1;
         end else begin
             if (timer != 0) timer <= timer - 1'b1;
+            azs <= state == WAIT && timer <= sample_cycles;
 
             case (state)
                 WAIT: if (timer == 0) begin
+                    azh <= 1'b1;
                     if (override_enable) begin
                         state <= CHECK_SETTLE;
                         band  <= override_band;
@@ -331,6 +350,7 @@ module noscal7_ctrl (
                         cal_fail  <= check_miss;
                         pump_code <= fixed_code;
                         hold      <= 1'b0;
+                        azh       <= 1'b0;
                         ovr_en    <= 1'b0;
                     end else begin
                         // The division uses the code the pump took here, whatever is written to test_code later.
@@ -376,6 +396,7 @@ module noscal7_ctrl (
                         cal_fail  <= 1'b1;
                         pump_code <= fixed_code;
                         hold      <= 1'b0;
+                        azh       <= 1'b0;
                         ovr_en    <= 1'b0;
                     end
                 end
@@ -383,6 +404,7 @@ module noscal7_ctrl (
                 DIVIDE: if (divide_done) begin
                     state  <= RELEASED;
                     hold   <= 1'b0;
+                    azh    <= 1'b0;
                     ovr_en <= 1'b0;
                     if (rounded == 0 || rounded > 19'd63) begin
                         cal_fail  <= 1'b1;
