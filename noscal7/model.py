@@ -56,6 +56,13 @@ class Parameters:
     divider_delay: float  # ck_div edge to fdiv edge
     divider_edge: tuple  # fdiv rising edge as (10-90% time of a tanh, RC time constant), which the detector sees
 
+    # vcm auto-zero and the regulator's vcm input. vcm above is the level in hold, and the buffer adds its offset
+    # in track and sample. The regulator gives vreg = vcm + 85 mV + G (vctrl - vcm) from vcm through its own filter,
+    # which hold bypasses. Both are design values, since the characterisation holds vcm still.
+    vcm_offset: float = 0.0
+    regulator_gain: float = 0.78  # lowest G of the regulator over the corners, the largest share of a vcm step
+    vcm_filter: float = 2e-6  # 20 kOhm and 100 pF
+
     notes: list = field(default_factory=list)
 
     def to_json(self, path):
@@ -89,6 +96,10 @@ class Parameters:
         return parameters
 
 
+# Fields that a parameter file may leave out, because sets made before them lack them
+OPTIONAL = ("notes", "vcm_offset", "regulator_gain", "vcm_filter")
+
+
 def _list(values):
     return np.asarray(values, dtype=float).tolist()
 
@@ -100,7 +111,7 @@ def _from_record(cls, record):
     unknown = sorted(set(record) - known)
     if unknown:
         raise ValueError(f"unknown fields {unknown}")
-    missing = sorted(item.name for item in fields(cls) if item.name not in record and item.name != "notes")
+    missing = sorted(item.name for item in fields(cls) if item.name not in record and item.name not in OPTIONAL)
     if missing:
         raise ValueError(f"missing fields {missing}")
 
@@ -114,7 +125,8 @@ def _from_record(cls, record):
     for name in ("pump_codes", "pump_vctrl", "pump_up", "pump_dn"):
         values[name] = np.array(record[name], dtype=float)
     for name in ("vdd", "f_ref", "r1", "c1", "c2", "r_hold", "vcm", "vcm_current_limit", "leak", "reset_pulse",
-                 "up_dn_skew", "up_width_offset", "refbuf_delay", "buffer_delay", "divider_delay"):
+                 "up_dn_skew", "up_width_offset", "refbuf_delay", "buffer_delay", "divider_delay",
+                 *[name for name in OPTIONAL if name != "notes" and name in record]):
         if isinstance(record[name], bool) or not isinstance(record[name], (int, float)):
             raise ValueError(f"{name} is not a number")
         values[name] = float(record[name])
@@ -129,9 +141,13 @@ def check(parameters):
         value = getattr(p, name)
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive, got {value}")
-    for name in ("vcm", "leak", "up_dn_skew", "up_width_offset"):
+    for name in ("vcm", "leak", "up_dn_skew", "up_width_offset", "vcm_offset"):
         if not math.isfinite(getattr(p, name)):
             raise ValueError(f"{name} is not finite")
+    if not (math.isfinite(p.regulator_gain) and 0 < p.regulator_gain <= 1):
+        raise ValueError(f"regulator_gain must lie in (0, 1], got {p.regulator_gain}")
+    if not (math.isfinite(p.vcm_filter) and p.vcm_filter > 0):
+        raise ValueError(f"vcm_filter must be positive, got {p.vcm_filter}")
     for name in ("refbuf_delay", "buffer_delay", "divider_delay"):
         value = getattr(p, name)
         if not (math.isfinite(value) and value >= 0):
@@ -411,6 +427,8 @@ class LoopModel:
         self.ovr_en = False
         self.ovr_up = False
         self.ck_en = True
+        self.azs = False
+        self.azh = False
         self.reference_offset = None
 
         # Loop state
@@ -419,6 +437,11 @@ class LoopModel:
         self.phase = 0.0
         self.notes = []
         self.vcm_profile = None
+
+        # vcm less its level in hold: steps as (time, size), and the regulator's filtered copy, settled in track
+        self.vcm_steps = []
+        self.regulator_offset = parameters.vcm_offset
+        self._regulator_share = (1 - parameters.regulator_gain) / parameters.regulator_gain
 
         # Divider and counter tap, in ring cycles
         self.next_divide = float(self.n)
@@ -468,11 +491,19 @@ class LoopModel:
         return model
 
     @classmethod
-    def locked(cls, parameters, band, code, n, time=0.0):
-        """Started in lock: filter at the lock vctrl and the next divider edge on the next reference edge."""
-        vctrl = lock_vctrl(parameters, band, n)
+    def locked(cls, parameters, band, code, n, time=0.0, vcm_step=0.0, step_time=None):
+        """Started in lock in track: filter at the lock vctrl and the next divider edge on the next reference edge.
+
+        vcm sits at its level in hold plus the buffer's offset, and the regulator's filter has settled there. A
+        vcm_step moves vcm by that much at step_time (the start when None), and the regulator sees it through its
+        filter, as at the release after a calibration, where vcm steps by the offset.
+        """
+        share = (1 - parameters.regulator_gain) / parameters.regulator_gain
+        vctrl = lock_vctrl(parameters, band, n) - share * parameters.vcm_offset
         model = cls(parameters, vctrl=vctrl, c1=vctrl, time=time)
         model.band, model.code, model.n = band, code, n
+        if vcm_step:
+            model.vcm_steps = [(float(time if step_time is None else step_time), float(vcm_step))]
 
         period = 1 / parameters.f_ref
         model.next_reference = math.ceil((time + 0.5 * period - parameters.refbuf_delay) / period)
@@ -518,7 +549,7 @@ class LoopModel:
         reference_time = self._reference_time()
 
         while True:
-            t_next = min(t_stop, reference_time, self._reset_at, self._hold_limit())
+            t_next = min(t_stop, reference_time, self._reset_at, self._hold_limit(), self._next_vcm_step())
             if self._switches:
                 t_next = min(t_next, self._switches[0][0])
             if self._pending_divider:
@@ -607,8 +638,17 @@ class LoopModel:
 
     def _vcm(self):
         if self.vcm_profile is None:
-            return self.parameters.vcm
-        return float(np.interp(self.time, *self.vcm_profile))
+            return self.parameters.vcm + self._vcm_offset()
+        return float(np.interp(self.time, *self.vcm_profile)) + self._vcm_offset()
+
+    def _vcm_offset(self):
+        """vcm less its level in hold. The buffer cancels its offset only in hold (azh without azs), and the
+        overlap cycle with both high still carries it."""
+        offset = 0.0 if self.azh and not self.azs else self.parameters.vcm_offset
+        return offset + sum(size for time, size in self.vcm_steps if time <= self.time)
+
+    def _next_vcm_step(self):
+        return min((time for time, _ in self.vcm_steps if time > self.time), default=math.inf)
 
     def _schedule(self, time, which, level):
         self._switches.append((time, which, level))
@@ -664,6 +704,14 @@ class LoopModel:
         dt = span / steps
         taus = np.arange(steps + 1) * dt
         control = network.control(modes, taus)
+
+        # The regulator sees vcm at once while hold bypasses its filter, and through the filter otherwise
+        offset = self._vcm_offset()
+        if self.hold:
+            self.regulator_offset = offset
+        if self.regulator_offset != 0.0 or offset != 0.0:
+            regulator = offset + (self.regulator_offset - offset) * np.exp(-taus / p.vcm_filter)
+            control = control + self._regulator_share * regulator
         grid, table = self._curve
         frequency = np.interp(control, grid, table)
         if (control[0] < grid[0] or control[-1] > grid[-1] or control.min() < grid[0] or control.max() > grid[-1]) \
@@ -702,6 +750,7 @@ class LoopModel:
             self.state = network.state(modes, span)
             self.time = t_end
         self.phase = end_phase
+        self.regulator_offset = offset + (self.regulator_offset - offset) * math.exp(-min(end, span) / p.vcm_filter)
 
     @staticmethod
     def _cross(phase, frequency, dt, target):

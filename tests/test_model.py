@@ -14,6 +14,7 @@ from noscal7.model import (
     gain_slopes,
     bandwidth_3db,
     closed_loop_response,
+    curve,
     design_point,
     kvco,
     lock_vctrl,
@@ -143,6 +144,95 @@ def test_cold_start_slews_c1_at_the_buffer_limit():
     assert trace.c1[-1] == pytest.approx(0.35, abs=1e-3)
     assert trace.divider.size == 0 and trace.fcnt.size == 0
     assert any("clamped" in note for note in model.notes)
+
+
+# vcm auto-zero and the regulator
+
+@pytest.mark.parametrize("azs, azh, level", [(0, 0, 0.38), (1, 0, 0.38), (1, 1, 0.38), (0, 1, 0.35)])
+def test_hold_pulls_c1_to_vcm_and_the_offset_outside_hold(azs, azh, level):
+    parameters = design_point(vcm_offset=0.03)
+    model = LoopModel(parameters, vctrl=0.30, c1=0.30)
+    model.hold, model.ovr_en, model.azs, model.azh = True, True, azs, azh
+    trace = model.advance(40e-9)
+    assert trace.c1[-1] == pytest.approx(level, abs=1e-5)
+
+
+def free_running(step=0.0, hold=False, **changes):
+    """Band 4 idle at vcm with no leak, vcm stepping at 100 ns; mean frequencies over 200 ns windows."""
+    parameters = design_point(**flat_pump(design_point(), 1e-6), **changes)
+    model = LoopModel(parameters)
+    model.band, model.hold, model.ovr_en, model.code = 4, hold, True, 0
+    model.vcm_steps = [(100e-9, step)] if step else []
+    trace = model.advance(4.1e-6)
+    edges = trace.fcnt
+    windows = [(start, start + 200e-9) for start in (-100e-9, 0.0, 1.9e-6, 3.9e-6)]
+    return parameters, [8 * (np.count_nonzero((edges >= a + 100e-9) & (edges < b + 100e-9)) - 1)
+                        / np.ptp(edges[(edges >= a + 100e-9) & (edges < b + 100e-9)]) for a, b in windows[1:]]
+
+
+def test_vcm_step_reaches_the_ring_through_the_regulator_filter():
+    # 50 mV at G = 0.78 is 14.1 mV of vctrl, reached with the filter's 2 us
+    parameters, (early, middle, late) = free_running(0.05)
+    share = (1 - 0.78) / 0.78 * 0.05
+    slope = kvco(parameters, 4, parameters.vcm)
+    _, (base, _, _) = free_running()
+
+    def mean(start):
+        t = np.linspace(start, start + 200e-9, 201)
+        return base + slope * share * np.mean(1 - np.exp(-t / 2e-6))
+
+    assert early - base == pytest.approx(mean(0.0) - base, rel=0.05)
+    assert middle - base == pytest.approx(mean(1.9e-6) - base, rel=0.02)
+    assert late - base == pytest.approx(mean(3.9e-6) - base, rel=0.02)
+    assert late - base > 80e6
+
+
+def test_vcm_step_down_and_without_regulator_share():
+    _, (base, _, _) = free_running()
+    _, (_, _, down) = free_running(-0.05)
+    _, (_, _, unity) = free_running(0.05, regulator_gain=1.0)
+    assert down < base - 80e6
+    assert unity == pytest.approx(base, rel=1e-6)
+
+
+def test_hold_bypasses_the_regulator_filter():
+    # In hold C1 follows the step within a few ns and the ring sees the regulator's share at once, while a held
+    # buffer (azh) cancels the offset altogether
+    parameters, (early, middle, late) = free_running(0.05, hold=True)
+    grid, table = curve(parameters, 4)
+    expected = np.interp(parameters.vcm + 0.05 / 0.78, grid, table)
+    assert middle == pytest.approx(expected, rel=1e-4)
+    assert late == pytest.approx(expected, rel=1e-4)
+    assert early == pytest.approx(expected, rel=5e-3)
+    counts = []
+    for offset in (0.0, 0.05):
+        model = LoopModel(design_point(vcm_offset=offset))
+        model.band, model.hold, model.ovr_en, model.code, model.azh = 4, True, True, 0, 1
+        counts.append(model.advance(1e-6).fcnt)
+    assert np.array_equal(counts[0], counts[1])
+
+
+@pytest.mark.parametrize("offset", [-0.05, 0.05])
+def test_locked_start_with_an_offset_stays_locked(offset):
+    parameters = design_point(vcm_offset=offset)
+    band = band_for(parameters, 14)
+    model = LoopModel.locked(parameters, band, 27, 14)
+    assert model.vctrl == pytest.approx(lock_vctrl(parameters, band, 14) - 0.282 * offset, abs=2e-4)
+    trace = model.advance(1e-6)
+    error = trace.divider[: trace.reference.size] - trace.reference[: trace.divider.size]
+    assert np.max(np.abs(error)) < 1e-12
+
+
+def test_locked_start_with_a_vcm_step_pulls_vctrl_by_the_regulator_share():
+    parameters = design_point()
+    band = band_for(parameters, 14)
+    model = LoopModel.locked(parameters, band, 27, 14, vcm_step=0.05, step_time=200e-9)
+    before = model.advance(200e-9)
+    after = model.advance(12e-6)
+    error = after.divider[: after.reference.size] - after.reference[: after.divider.size]
+    assert before.vctrl[-1] == pytest.approx(lock_vctrl(parameters, band, 14), abs=1e-4)
+    assert after.vctrl[-1] - before.vctrl[-1] == pytest.approx(-0.05 * 0.22 / 0.78, rel=0.03)
+    assert 1e-12 < np.max(np.abs(error)) < 100e-12
 
 
 # Linear loop
@@ -401,10 +491,29 @@ def test_garbled_parameter_files_raise(tmp_path):
         with pytest.raises(ValueError, match="garbled.json"):
             Parameters.from_json(target)
 
+    for change in ({"regulator_gain": 1.5}, {"vcm_filter": 0.0}, {"vcm_offset": "50m"}, {"vcm_offset": True}):
+        garbled = dict(record, **change)
+        target.write_text(json.dumps(garbled))
+        with pytest.raises(ValueError, match=next(iter(change))):
+            Parameters.from_json(target)
+
     del record["ldo_poles"]
     target.write_text(json.dumps(record))
     with pytest.raises(ValueError, match="ldo_poles"):
         Parameters.from_json(target)
+
+
+def test_parameter_files_from_before_the_auto_zero(tmp_path):
+    path = tmp_path / "tt.json"
+    design_point(vcm_offset=0.04, regulator_gain=0.8, vcm_filter=1e-6).to_json(path)
+    again = Parameters.from_json(path)
+    assert (again.vcm_offset, again.regulator_gain, again.vcm_filter) == (0.04, 0.8, 1e-6)
+    record = json.loads(path.read_text())
+    for name in ("vcm_offset", "regulator_gain", "vcm_filter"):
+        del record[name]
+    path.write_text(json.dumps(record))
+    again = Parameters.from_json(path)
+    assert (again.vcm_offset, again.regulator_gain, again.vcm_filter) == (0.0, 0.78, 2e-6)
 
 
 # Detector and pump
