@@ -10,7 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "noscal7_ctrl"
 
-OUTPUTS = ("band", "pump_code", "n_div", "hold", "ovr_en", "ovr_up", "ck_en", "locked", "lol", "cal_fail")
+OUTPUTS = ("band", "pump_code", "n_div", "hold", "ovr_en", "ovr_up", "ck_en", "azs", "azh", "locked", "lol",
+           "cal_fail")
 
 REGISTERS = {
     "ctrl": 0x0,
@@ -34,6 +35,7 @@ STATUS_PHASES = ("wait", "search", "check", "gain", "divide", "released")
 
 MODES = ("cal", "fixed")
 FREQUENCIES = np.logspace(5, 9, 401)
+F_REF = 250e6
 
 
 class SimulationError(RuntimeError):
@@ -91,6 +93,106 @@ def first_phase(sequence, name, after=0.0):
         if entry["phase"] == name and entry["start_s"] >= after:
             return entry["start_s"]
     return None
+
+
+def _columns(record, names):
+    try:
+        columns = record["columns"]
+        rows = record["rows"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"record has no columns or rows ({error!r})") from None
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise ValueError(f"record has no column {', '.join(missing)}")
+    indices = [columns.index(name) for name in ("time_s", *names)]
+    for row in rows:
+        if len(row) != len(columns):
+            raise ValueError(f"record row {row!r} does not match columns {columns!r}")
+    return [[row[index] for index in indices] for row in rows]
+
+
+# Auto-zero of the vcm buffer
+
+AUTOZERO_STATES = {(0, 0): "track", (1, 0): "sample", (1, 1): "overlap", (0, 1): "hold"}
+AUTOZERO_ORDER = {("track", "sample"), ("sample", "overlap"), ("overlap", "hold"), ("hold", "track")}
+
+
+def autozero_runs(record, period=1 / F_REF):
+    """The buffer's states in a record as (state, start_s, cycles), cycles None for the last, which is open."""
+    runs = []
+    for time_s, azs, azh in _columns(record, ("azs", "azh")):
+        state = AUTOZERO_STATES.get((azs, azh), "unknown")
+        if not runs or runs[-1][0] != state:
+            runs.append([state, time_s, None])
+    for run, following in zip(runs, runs[1:]):
+        run[2] = int(round((following[1] - run[1]) / period))
+    return [tuple(run) for run in runs]
+
+
+def autozero_order(record):
+    """Every change of state that the buffer must not see, as (from, to, time_s)."""
+    runs = autozero_runs(record)
+    return [(first[0], second[0], second[1]) for first, second in zip(runs, runs[1:])
+            if (first[0], second[0]) not in AUTOZERO_ORDER]
+
+
+def autozero_misses(record, restart_s, track_cycles, sample_cycles, period=1 / F_REF):
+    """How the buffer's states from a restart at restart_s differ from the sequence: track for track_cycles, sample
+    for sample_cycles, one cycle with both high, hold until `hold` opens, then track from that edge. Returns one
+    sentence for each miss, none when the sequence is right."""
+    runs = autozero_runs(record, period)
+    current = [index for index, run in enumerate(runs) if run[1] <= restart_s + 0.5 * period]
+    if not current:
+        return [f"no record at {restart_s * 1e6:.3f} us"]
+    index = current[-1]
+    expected = [("track", track_cycles), ("sample", sample_cycles), ("overlap", 1), ("hold", None), ("track", None)]
+    found = runs[index:index + len(expected)]
+    misses = []
+    if len(found) < len(expected):
+        misses.append(f"only {' '.join(run[0] for run in found)} after the restart")
+    for position, ((state, start, cycles), (name, length)) in enumerate(zip(found, expected)):
+        if state != name:
+            misses.append(f"{state} where {name} was due at {start * 1e6:.3f} us")
+            break
+        if position == 0:
+            if cycles is None:
+                misses.append("track to the end of the record")
+                break
+            cycles = int(round((found[1][1] - restart_s) / period))
+        if length is not None and cycles != length:
+            misses.append(f"{name} for {cycles} cycles, {length} due")
+
+    # hold of the loop and of the buffer open on the same edge
+    if len(found) == len(expected) and not misses:
+        opened = [time_s for (time_s, hold), (_, previous) in zip(_columns(record, ("hold",))[1:],
+                                                                  _columns(record, ("hold",)))
+                  if previous == 1 and hold == 0 and time_s > found[3][1]]
+        if not opened or abs(opened[0] - found[4][1]) > 0.5 * period:
+            at = f"{opened[0] * 1e6:.3f} us" if opened else "never"
+            misses.append(f"the buffer tracks from {found[4][1] * 1e6:.3f} us, hold opens {at}")
+    return misses
+
+
+def autozero_in_reset(record):
+    """Record times at which azs or azh is not low while ck_en is, that is in reset."""
+    return [time_s for time_s, ck_en, azs, azh in _columns(record, ("ck_en", "azs", "azh"))
+            if ck_en == 0 and (azs != 0 or azh != 0)]
+
+
+# Lock record
+
+def lock_changes(record, expected=(), period=1 / F_REF, grace_cycles=64):
+    """(falls of locked, rises of lol) in a record. A fall of locked within grace_cycles after one of the expected
+    times, such as a write of N, is not counted."""
+    rows = _columns(record, ("locked", "lol"))
+    falls = rises = 0
+    for (time_s, locked, lol), (_, was_locked, had_lol) in zip(rows[1:], rows):
+        if was_locked == 1 and locked != 1 \
+                and not any(0 <= time_s - start <= grace_cycles * period for start in expected):
+            falls += 1
+        if had_lol != 1 and lol == 1:
+            rises += 1
+    return falls, rises
 
 
 def read_result(path, keys=()):
@@ -177,8 +279,8 @@ def run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True):
     return run_job("calibration", parameters, folder, keys, n=n, mode=mode, offset_s=offset_s, cold=cold)
 
 
-def run_relock(parameters, folder, n_from=12, n_to=16, mode="cal", tail_cycles=0):
-    """Lock at n_from in mode cal or fixed, write n_to and time the relock.
+def run_relock(parameters, folder, n_from=12, n_to=16, mode="cal", tail_cycles=0, lock_cycles=16):
+    """Lock at n_from in mode cal or fixed, stay locked for lock_cycles, write n_to and time the relock.
 
     Returns relock_s (from the clk_ref edge that takes the write to locked, None when it did not relock), phases
     with their times from that edge, and band, d, code and cal_fail after the relock. The loop runs on for
@@ -188,12 +290,12 @@ def run_relock(parameters, folder, n_from=12, n_to=16, mode="cal", tail_cycles=0
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
     keys = ("relock_s", "phases", "band", "d", "code", "cal_fail")
     return run_job("relock", parameters, folder, keys, n_from=n_from, n_to=n_to, mode=mode,
-                   tail_cycles=tail_cycles)
+                   tail_cycles=tail_cycles, lock_cycles=lock_cycles)
 
 
 # Figures
 
-def count_for(frequency, cycles, f_ref=250e6):
+def count_for(frequency, cycles, f_ref=F_REF):
     """Count of both edges of f/16 over a window of reference cycles."""
     return frequency * cycles / (8 * f_ref)
 

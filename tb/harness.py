@@ -21,6 +21,8 @@ CONTROLS = {
     "ovr_en": "ovr_en",
     "ovr_up": "ovr_up",
     "ck_en": "ck_en",
+    "azs": "azs",
+    "azh": "azh",
 }
 
 
@@ -247,12 +249,13 @@ SNAPSHOT_MODULO = 1024
 
 
 class CountLog:
-    """Every count the fcnt counter returns, with the clk_ref edges of its window, read inside the controller.
+    """Every count the fcnt counter returns, with the clk_ref edges of its window.
 
-    windows holds (cycles, start_s, stop_s, count) for each windowed count, whose enable rose at start_s and fell
-    at stop_s. tracks holds one list for each release of the loop, starting with (enable_s, 0) and followed by
-    (request_s, count) for each valid snapshot, the count being modulo the counter's 1024. invalid counts the
-    snapshots that came back empty.
+    The counts and their strobes are read on the controller's own nets, where it takes them from the counter, so a
+    fault on the way in shows. The window edges and requests are read inside the counter. windows holds (cycles,
+    start_s, stop_s, count) for each windowed count, whose enable rose at start_s and fell at stop_s. tracks holds
+    one list for each release of the loop, starting with (enable_s, 0) and followed by (request_s, count) for each
+    valid snapshot, the count being modulo the counter's 1024. invalid counts the snapshots that came back empty.
     """
 
     def __init__(self, harness):
@@ -288,16 +291,16 @@ class CountLog:
             enable_last = enable
 
             # counts returned
-            if value_of(counter.measure_done) and closed is not None:
+            if value_of(dut.measure_done) and closed is not None:
                 cycles = int(round((closed[1] - closed[0]) * 1e12 / PERIOD_PS))
-                self.windows.append((cycles, closed[0], closed[1], value_of(counter.measure_count)))
+                self.windows.append((cycles, closed[0], closed[1], value_of(dut.measure_count)))
                 closed = None
             if request != request_last:
                 requested = now
             request_last = request
-            if value_of(counter.sample_done):
-                if value_of(counter.sample_valid) and requested is not None and self.tracks:
-                    self.tracks[-1].append((requested, value_of(counter.sample_count)))
+            if value_of(dut.sample_done):
+                if value_of(dut.sample_valid) and requested is not None and self.tracks:
+                    self.tracks[-1].append((requested, value_of(dut.sample_count)))
                 else:
                     self.invalid += 1
                 requested = None

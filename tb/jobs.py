@@ -64,7 +64,7 @@ async def change_n(dut, job, parameters):
     first_lock = await wait_locked(harness)
     if first_lock is None:
         raise RuntimeError(f"no lock at N = {job['n_from']} to start the relock from")
-    await harness.cycles(16)
+    await harness.cycles(job.get("lock_cycles", 16))
 
     written = await harness.write("n_div", job["n_to"])
     left = await harness.wait_until(lambda outputs: outputs["locked"] == 0, 64)

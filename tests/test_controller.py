@@ -12,10 +12,15 @@ from noscal7.controller import (
     FREQUENCIES,
     OUTPUTS,
     SimulationError,
+    autozero_in_reset,
+    autozero_misses,
+    autozero_order,
+    autozero_runs,
     closed_loop_db,
     count_for,
     first_phase,
     ideal_code,
+    lock_changes,
     phase_of,
     phases,
     read_result,
@@ -29,9 +34,9 @@ CASES = Path(__file__).parent / "cases"
 COLUMNS = ["time_s", *OUTPUTS, "status"]
 
 
-def row(time_s, band=0, code=0, n=16, hold=1, ovr_en=1, ovr_up=1, ck_en=1, locked=0, lol=0, cal_fail=0,
-        status=None):
-    return [time_s, band, code, n, hold, ovr_en, ovr_up, ck_en, locked, lol, cal_fail, status]
+def row(time_s, band=0, code=0, n=16, hold=1, ovr_en=1, ovr_up=1, ck_en=1, azs=0, azh=0, locked=0, lol=0,
+        cal_fail=0, status=None):
+    return [time_s, band, code, n, hold, ovr_en, ovr_up, ck_en, azs, azh, locked, lol, cal_fail, status]
 
 
 def status(phase, locked=0):
@@ -92,6 +97,116 @@ def test_phases_of_a_recorded_run():
     assert times == sorted(times)
     wait = first_phase(sequence, "search") - first_phase(sequence, "wait")
     assert round(wait / 4e-9) >= 160
+
+
+# Auto-zero
+
+T = 4e-9
+
+
+def autozero_record(track=60, sample=100, overlap=1, hold=500, restart=1e-6):
+    """A wait from a restart at 1 us: track, sample, overlap and hold, then the release, in whole cycles."""
+    times = np.cumsum([restart, track * T, sample * T, overlap * T, hold * T])
+    rows = [row(0.0, ck_en=0), row(T), row(times[1], azs=1), row(times[2], azs=1, azh=1), row(times[3], azh=1),
+            row(times[4], hold=0, ovr_en=0)]
+    if not overlap:
+        del rows[3]
+    return {"columns": COLUMNS, "rows": rows}
+
+
+def test_autozero_runs_known_answer():
+    runs = autozero_runs(autozero_record())
+    assert [run[0] for run in runs] == ["track", "sample", "overlap", "hold", "track"]
+    assert [run[2] for run in runs] == [round((1e-6 + 60 * T) / T), 100, 1, 500, None]
+    assert runs[1][1] == pytest.approx(1e-6 + 60 * T)
+
+
+def test_autozero_sequence_is_met():
+    record = autozero_record()
+    assert autozero_misses(record, 1e-6, 60, 100) == []
+    assert autozero_order(record) == []
+    assert autozero_in_reset(record) == []
+
+
+@pytest.mark.parametrize("changes, restart, expected", [
+    ({"track": 59}, 1e-6, "track for 59 cycles, 60 due"),
+    ({"track": 120}, 1e-6, "track for 120 cycles, 60 due"),
+    ({"sample": 50}, 1e-6, "sample for 50 cycles, 100 due"),
+    ({"sample": 200}, 1e-6, "sample for 200 cycles, 100 due"),
+    ({"overlap": 2}, 1e-6, "overlap for 2 cycles, 1 due"),
+    ({}, 1e-6 - 24 * T, "track for 84 cycles, 60 due"),
+])
+def test_autozero_sequence_misses(changes, restart, expected):
+    assert expected in autozero_misses(autozero_record(**changes), restart, 60, 100)
+
+
+def test_autozero_short_wait_against_the_long():
+    record = autozero_record(track=24, sample=24)
+    assert autozero_misses(record, 1e-6, 24, 24) == []
+    assert len(autozero_misses(record, 1e-6, 60, 100)) == 2
+
+
+def test_autozero_wrong_order():
+    # sample straight to hold, and a gap with both low between them
+    record = autozero_record(overlap=0)
+    assert autozero_order(record) == [("sample", "hold", pytest.approx(1e-6 + 160 * T))]
+    assert any("hold where overlap was due" in miss for miss in autozero_misses(record, 1e-6, 60, 100))
+    gap = autozero_record()
+    gap["rows"][3][COLUMNS.index("azh")] = 0
+    gap["rows"][3][COLUMNS.index("azs")] = 0
+    assert autozero_order(gap) == [("sample", "track", pytest.approx(1e-6 + 160 * T)),
+                                   ("track", "hold", pytest.approx(1e-6 + 161 * T))]
+    assert autozero_misses(gap, 1e-6, 60, 100)
+
+
+def test_autozero_hold_opens_apart_from_the_loop():
+    record = autozero_record()
+    record["rows"][5][COLUMNS.index("hold")] = 1
+    assert any("hold opens" in miss for miss in autozero_misses(record, 1e-6, 60, 100))
+
+
+def test_autozero_high_in_reset():
+    record = autozero_record()
+    record["rows"][0][COLUMNS.index("azh")] = 1
+    assert autozero_in_reset(record) == [0.0]
+
+
+def test_autozero_unknown_and_garbled():
+    record = autozero_record()
+    record["rows"][2][COLUMNS.index("azs")] = None
+    assert autozero_runs(record)[1][0] == "unknown"
+    assert autozero_misses(record, 1e-6, 60, 100)
+    with pytest.raises(ValueError, match="azs"):
+        autozero_runs({"columns": COLUMNS[:8], "rows": []})
+    with pytest.raises(ValueError):
+        autozero_runs({"columns": COLUMNS, "rows": [[0.0, 1]]})
+    assert autozero_misses(autozero_record(), 0.5e-6 - 1e-6, 60, 100) == ["no record at -0.500 us"]
+
+
+def test_autozero_of_a_recorded_run():
+    # the cold start restarts its long wait at the write of N, four cycles after the logic leaves reset
+    record = json.loads((CASES / "calibration_n16_record.json").read_text())
+    runs = autozero_runs(record)
+    assert [run[0] for run in runs] == ["track", "sample", "overlap", "hold", "track"]
+    assert [run[2] for run in runs[1:4]] == [100, 1, 619]
+    search = first_phase(phases(record), "search")
+    assert runs[2][1] == pytest.approx(search)
+    assert autozero_misses(record, search - 160 * T, 60, 100) == []
+    assert autozero_order(record) == [] and autozero_in_reset(record) == []
+
+
+# Lock record
+
+def test_lock_changes():
+    rows = [row(0.0), row(1e-6, locked=1), row(2e-6, locked=0), row(2.1e-6, locked=1), row(3e-6, locked=0),
+            row(3.2e-6, lol=1), row(3.3e-6, lol=0), row(3.4e-6, lol=1)]
+    record = {"columns": COLUMNS, "rows": rows}
+    assert lock_changes(record) == (2, 2)
+    # the fall 32 cycles after a write of N is expected, the one 72 cycles after the other write is not
+    assert lock_changes(record, expected=[2e-6 - 32 * T]) == (1, 2)
+    assert lock_changes(record, expected=[3e-6 - 72 * T]) == (2, 2)
+    with pytest.raises(ValueError, match="lol"):
+        lock_changes({"columns": COLUMNS[:10], "rows": []})
 
 
 @pytest.mark.parametrize("record", [
