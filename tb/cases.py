@@ -16,6 +16,10 @@ from noscal7.controller import (
     OUTPUTS,
     REGISTERS,
     STATUS_LOL,
+    autozero_in_reset,
+    autozero_misses,
+    autozero_order,
+    autozero_runs,
     count_for,
     first_phase,
     ideal_code,
@@ -29,6 +33,7 @@ from tb.harness import (
     RELEASE_CYCLES,
     WINDOW_KINDS,
     CountLog,
+    RAMP_CYCLES,
     Harness,
     bring_up,
     value_of,
@@ -43,7 +48,10 @@ DEFAULT_FIXED_CODE = 24
 RELOCK_LIMIT = 5e-6
 BANDWIDTH_LIMITS = (7.5e6, 12.5e6)
 WAIT_LONG = 160
-WAIT_SHORT = 24
+WAIT_SHORT = 48
+TRACK_LONG, SAMPLE_LONG = 60, 100
+TRACK_SHORT, SAMPLE_SHORT = 24, 24
+AUTOZERO_OFFSET = 0.03
 LOCK_WINDOW = 32
 TIMEOUT_WINDOWS = 32
 
@@ -766,3 +774,172 @@ async def check_miss_fast(dut):
     figures["band31_error_pct"] = round((slowest / (n * parameters.f_ref) - 1) * 100, 2)
     passed = passed and figures["band"] == 31 and figures["gain_run"] == 0
     return passed, figures, note
+
+
+# Auto-zero of the vcm buffer
+
+def c1_at(harness, time_s):
+    wave = harness.waveform()
+    return float(np.interp(time_s, wave["time_s"], wave["c1"]))
+
+
+def autozero_check(harness, restart_s, long_wait, prefix):
+    """The buffer's states from a restart against the sequence, the overlap on the first cycle of the search, and
+    the model's C1 at vcm plus the offset at the end of the sample and at vcm when the first trial counts."""
+    record = harness.record()
+    track, sample = (TRACK_LONG, SAMPLE_LONG) if long_wait else (TRACK_SHORT, SAMPLE_SHORT)
+    misses = autozero_misses(record, restart_s, track, sample)
+    runs = [run for run in autozero_runs(record) if run[1] > restart_s + 0.5 * PERIOD]
+    overlap = next((run for run in runs if run[0] == "overlap"), None)
+    search = first_phase(phases(record), "search", after=restart_s)
+    figures = {f"{prefix}_track_cycles": cycles(runs[0][1] - restart_s) if runs else -1}
+    figures.update({f"{prefix}_{state}_cycles": length for state, _, length in runs[:3] if length is not None})
+    if overlap is None or search is None or abs(overlap[1] - search) > 0.5 * PERIOD:
+        misses.append("the overlap is not the first cycle of the search")
+    else:
+        level = harness.parameters.vcm
+        figures[f"{prefix}_c1_sample_mv"] = (c1_at(harness, overlap[1] - 0.5 * PERIOD) - level) * 1e3
+        figures[f"{prefix}_c1_search_mv"] = (c1_at(harness, search + 8 * PERIOD) - level) * 1e3
+        if abs(figures[f"{prefix}_c1_sample_mv"] - AUTOZERO_OFFSET * 1e3) > 2 \
+                or abs(figures[f"{prefix}_c1_search_mv"]) > 2:
+            misses.append("C1 did not follow vcm through the sample and the hold")
+    return misses, figures
+
+
+def autozero_record_check(harness):
+    """Changes of state out of order anywhere in the record, and azs or azh high in reset."""
+    record = harness.record()
+    order = autozero_order(record)
+    in_reset = autozero_in_reset(record)
+    misses = [f"{first} to {second} at {time_s * 1e6:.3f} us" for first, second, time_s in order]
+    misses += [f"azs or azh high in reset at {time_s * 1e6:.3f} us" for time_s in in_reset[:1]]
+    return misses, {"order_errors": len(order), "reset_rows_not_track": len(in_reset)}
+
+
+def logic_release(harness):
+    """Case time of the edge at which the logic leaves reset, one edge before ck_en rises."""
+    for row in harness.record()["rows"]:
+        if row[1 + OUTPUTS.index("ck_en")] == 1:
+            return row[0] - PERIOD
+    raise RuntimeError("ck_en never rose")
+
+
+@case("auto-zero")
+async def autozero_cold_start(dut):
+    """Cold start at the reset value of N (16) with 30 mV of buffer offset and no write: track in reset and for 60
+    cycles of the long wait, sample for 100, azh up one cycle before azs falls, hold to the release. Then reset
+    asserted while the buffer holds after a write of N must leave both low at once."""
+    n = 16
+    parameters = model.design_point(vcm_offset=AUTOZERO_OFFSET)
+    harness = Harness(dut, parameters)
+    await harness.start()
+    await harness.reset(RAMP_CYCLES)
+    locked = await wait_locked(harness)
+    if locked is None:
+        return False, {}, "no lock"
+    misses, figures = autozero_check(harness, logic_release(harness), True, "cold")
+
+    await harness.write("n_div", n)
+    holding = await harness.wait_until(lambda outputs: outputs["azh"] == 1 and outputs["azs"] == 0, 200)
+    await harness.cycles(20)
+    await FallingEdge(dut.clk_ref)
+    dut.rst_n.value = 0
+    await harness.edge()
+    outputs = harness.sample()
+    figures.update({"reset_azs": outputs["azs"], "reset_azh": outputs["azh"], "reset_hold": outputs["hold"]})
+    if holding is None or outputs["azs"] != 0 or outputs["azh"] != 0 or outputs["hold"] != 1:
+        misses.append("reset during hold did not return the buffer to track")
+    await harness.cycles(4)
+
+    found, counts = autozero_record_check(harness)
+    figures.update(counts)
+    misses += found
+    figures.update({"lock_time_us": (locked - harness.release_s) * 1e6, "lol": harness.outputs["lol"],
+                    "cal_fail": harness.outputs["cal_fail"]})
+    passed = not misses and not harness.outputs["cal_fail"] and not harness.outputs["lol"]
+    return passed, round_figures(figures), "; ".join(misses)
+
+
+@case("auto-zero")
+async def autozero_n_write(dut):
+    """Lock at N = 12, then N = 16 written in lock: the short wait tracks 24 cycles and samples 24, and the buffer
+    holds through the search and the gain calibration and tracks from the release."""
+    parameters = model.design_point(vcm_offset=AUTOZERO_OFFSET)
+    harness = Harness(dut, parameters)
+    first_write = await bring_up(harness, 12, "cal")
+    if await wait_locked(harness) is None:
+        return False, {}, "no lock at N = 12"
+    await harness.cycles(16)
+    written = await harness.write("n_div", 16)
+    await harness.wait_until(lambda outputs: outputs["locked"] == 0, 64)
+    locked = await wait_locked(harness)
+
+    misses, figures = autozero_check(harness, first_write, True, "cold")
+    found, more = autozero_check(harness, written, False, "write")
+    misses += found
+    figures.update(more)
+    sequence = [entry["phase"] for entry in phases(harness.record()) if entry["start_s"] > written]
+    if sequence[:7] != ["wait", "search", "check", "gain_up", "gain_down", "divide", "acquire"]:
+        misses.append("the relock did not run the search and the gain calibration: " + " ".join(sequence))
+    found, counts = autozero_record_check(harness)
+    figures.update(counts)
+    misses += found
+    figures["relock_us"] = (locked - written) * 1e6 if locked else float("nan")
+    passed = (not misses and locked is not None and locked - written <= RELOCK_LIMIT
+              and not harness.outputs["cal_fail"] and not harness.outputs["lol"])
+    return passed, round_figures(figures), "; ".join(misses)
+
+
+@case("auto-zero")
+async def autozero_lol(dut):
+    """auto_relock set, lock at N = 16, then the band's curve capped 3 % slow: from lol the long wait tracks 60
+    cycles and samples 100 before the search, and the loop locks again once the cap is lifted at that trial."""
+    n = 16
+    parameters = model.design_point(vcm_offset=AUTOZERO_OFFSET)
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal", auto_relock=True)
+    if await wait_locked(harness) is None:
+        return False, {}, "no lock before the fault"
+    frequency = parameters.bands[harness.outputs["band"]].frequency
+    saved = frequency.copy()
+    np.minimum(frequency, 0.97 * n * parameters.f_ref, out=frequency)
+
+    lost = await harness.wait_until(lambda outputs: outputs["lol"] == 1, 1000)
+    if lost is None:
+        return False, {"locked": harness.outputs["locked"]}, "lol never set"
+    trial = await harness.wait_until(lambda outputs: phase_field(outputs) == 1, 400)
+    frequency[:] = saved
+    locked = await wait_locked(harness)
+
+    misses, figures = autozero_check(harness, lost, True, "lol")
+    found, counts = autozero_record_check(harness)
+    figures.update(counts)
+    misses += found
+    figures["wait_cycles"] = cycles(trial - lost) if trial else -1
+    figures["relock_after_lol_us"] = (locked - lost) * 1e6 if locked else float("nan")
+    passed = not misses and locked is not None and not harness.outputs["cal_fail"]
+    return passed, round_figures(figures), "; ".join(misses)
+
+
+@case("auto-zero")
+async def autozero_write_in_hold(dut):
+    """N written during the gain calibration at N = 16, while the buffer holds: azh falls at the write, and the
+    long wait tracks 60 cycles and samples 100 before the search starts again."""
+    n = 16
+    parameters = model.design_point(vcm_offset=AUTOZERO_OFFSET)
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal")
+    gain = await harness.wait_until(lambda outputs: outputs["hold"] == 1 and outputs["pump_code"] != 0, 2000)
+    if gain is None:
+        return False, {}, "no gain calibration"
+    await harness.cycles(40)
+    written = await harness.write("n_div", n)
+    locked = await wait_locked(harness)
+
+    misses, figures = autozero_check(harness, written, True, "write")
+    found, counts = autozero_record_check(harness)
+    figures.update(counts)
+    misses += found
+    figures["locked"] = int(locked is not None)
+    passed = not misses and locked is not None and not harness.outputs["cal_fail"]
+    return passed, round_figures(figures), "; ".join(misses)
