@@ -1,5 +1,6 @@
 """Model bench: the loop model at one corner, calibrated and relocked by the controller RTL."""
 
+import dataclasses
 import os
 import sys
 
@@ -8,6 +9,11 @@ from noscal7 import characterise, controller, jitter, model, runner
 FIXED_CODE = 24
 BANDWIDTH_N = (12, 16)
 CURVE_ROUNDS = 4
+
+# Three sigma of the vcm buffer's own offset, which vcm steps by at each release. The runs stay locked for 1500
+# cycles (6 us, three time constants of the regulator's vcm filter) after the first lock and after the relock.
+VCM_OFFSET = 0.05
+OFFSET_LOCK_CYCLES = 1500
 
 
 def lock_points(parameters, folder):
@@ -83,6 +89,33 @@ def relock(result):
     print(f"relock_us = {result['relock_s'] * 1e6:.3f}")
 
 
+def vcm_offset_relock(parameters, folder):
+    """The relock run with the buffer's offset at plus and minus three sigma: locked must rise at N = 12 and after
+    the write of 16, never fall otherwise, and lol must stay clear."""
+    print(f"vcm_offset_mv = {VCM_OFFSET * 1e3:g}")
+    relocks, falls, rises = [], 0, 0
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        shifted = dataclasses.replace(parameters, vcm_offset=sign * VCM_OFFSET)
+        result = controller.run_relock(shifted, folder / f"relock_vcm_{name}", n_from=12, n_to=16,
+                                       tail_cycles=OFFSET_LOCK_CYCLES, lock_cycles=OFFSET_LOCK_CYCLES)
+        fell, rose = controller.lock_changes(result["record"], expected=[result["write_s"]])
+        falls += fell
+        rises += rose
+        print(f"first_lock_vcm_{name}_us = {result['first_lock_s'] * 1e6:.3f}")
+        print(f"unlock_vcm_{name} = {fell}")
+        print(f"lol_vcm_{name} = {rose}")
+        if result["relock_s"] is None:
+            print(f"note: the loop did not relock at N = 16 with vcm offset {sign * VCM_OFFSET * 1e3:+g} mV")
+            relocks.append(None)
+            continue
+        print(f"relock_vcm_{name}_us = {result['relock_s'] * 1e6:.3f}")
+        relocks.append(result["relock_s"])
+    print(f"unlock_vcm_offset = {falls}")
+    print(f"lol_vcm_offset = {rises}")
+    if None not in relocks:
+        print(f"relock_vcm_offset_us = {max(relocks) * 1e6:.3f}")
+
+
 def noise_estimate(corner, parameters, expected):
     """The jitter estimate, which calibrates again at its own N and must end on the band checked before."""
     try:
@@ -104,6 +137,7 @@ def run(corner):
         calibrated_bandwidth(parameters, n, calibrations[n])
     fixed_phase_margin(parameters, {n: calibrations[n]["band"] for n in BANDWIDTH_N})
     relock(relocked)
+    vcm_offset_relock(parameters, corner.folder)
     noise_estimate(corner, parameters, calibrations[jitter.N_LOCK]["band"])
     print(f"model_bench_cpu_s = {runner.cpu_seconds():.0f}")
     return parameters
