@@ -837,7 +837,7 @@ async def autozero_cold_start(dut):
     locked = await wait_locked(harness)
     if locked is None:
         return False, {}, "no lock"
-    misses, figures = autozero_check(harness, logic_release(harness), True, "cold")
+    misses, figures = autozero_check(harness, logic_release(harness), True, "wait")
 
     await harness.write("n_div", n)
     holding = await harness.wait_until(lambda outputs: outputs["azh"] == 1 and outputs["azs"] == 0, 200)
@@ -874,7 +874,7 @@ async def autozero_n_write(dut):
     await harness.wait_until(lambda outputs: outputs["locked"] == 0, 64)
     locked = await wait_locked(harness)
 
-    misses, figures = autozero_check(harness, first_write, True, "cold")
+    misses, figures = autozero_check(harness, first_write, True, "first")
     found, more = autozero_check(harness, written, False, "write")
     misses += found
     figures.update(more)
@@ -911,7 +911,7 @@ async def autozero_lol(dut):
     frequency[:] = saved
     locked = await wait_locked(harness)
 
-    misses, figures = autozero_check(harness, lost, True, "lol")
+    misses, figures = autozero_check(harness, lost, True, "wait")
     found, counts = autozero_record_check(harness)
     figures.update(counts)
     misses += found
@@ -936,7 +936,7 @@ async def autozero_write_in_hold(dut):
     written = await harness.write("n_div", n)
     locked = await wait_locked(harness)
 
-    misses, figures = autozero_check(harness, written, True, "write")
+    misses, figures = autozero_check(harness, written, True, "wait")
     found, counts = autozero_record_check(harness)
     figures.update(counts)
     misses += found

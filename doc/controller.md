@@ -1,12 +1,13 @@
 # Controller
 
-The controller `noscal7_ctrl` (`rtl/noscal7_ctrl.sv`) runs on `clk_ref` at 250 MHz and drives the analog top.
-Every time it starts, it holds the C1 node at vcm, searches the band by counting `fcnt`, measures the loop gain
-with the pump forced up and then down, turns that measurement into a pump code and releases the loop. It then
-watches a running count of `fcnt` to decide lock. The counter lives in the `fcnt` domain
-(`rtl/noscal7_fcnt_counter.sv` and `rtl/noscal7_edge_counter.sv`) and the code is computed by a restoring divider
-(`rtl/noscal7_divider.sv`). `make lint` runs Verilator with `-Wall` and a Yosys synthesis with warnings as errors
-on these files.
+The controller `noscal7_ctrl` (`rtl/noscal7_ctrl.sv`) runs on `clk_ref` at 250 MHz and drives the analog top. Every
+time it starts, it holds the C1 node at vcm, searches the band by counting `fcnt`, measures the loop gain with the
+pump forced up and then down, turns that measurement into a pump code and releases the loop. It then watches a
+running count of `fcnt` to decide lock. It also drives the auto-zero of the vcm buffer in the bias block, so that
+vcm sits at VDD/2 without the buffer's offset while the band and the gain are measured. The counter lives in the
+`fcnt` domain (`rtl/noscal7_fcnt_counter.sv` and `rtl/noscal7_edge_counter.sv`) and the code is computed by a
+restoring divider (`rtl/noscal7_divider.sv`). `make lint` runs Verilator with `-Wall` and a Yosys synthesis with
+warnings as errors on these files.
 
 ## Ports
 
@@ -22,6 +23,8 @@ on these files.
 | n_div | out | 5 | divider ratio, straight from the `n_div` register |
 | hold, ovr_en, ovr_up | out | 1 each | C1 to vcm, detector override and its sign |
 | ck_en | out | 1 | divider clock enable, low in reset and high from the third `clk_ref` edge after `rst_n` rises |
+| azs | out | 1 | vcm buffer samples its offset on Caz (see Auto-zero) |
+| azh | out | 1 | vcm buffer holds the sampled offset, so that vcm equals the VDD/2 reference |
 | locked, lol, cal_fail | out | 1 each | status |
 
 Every output comes from a flip-flop or from a multiplexer of flip-flops, so none is unknown once reset has been
@@ -36,28 +39,58 @@ release. Reads are combinational, and an address that is not driven reads 0 in s
 After reset the sequence runs by itself. It runs again after a write of N, after a write of 1 to `start`, and
 after a loss of lock or a lock timeout when `auto_relock` is set. The outputs in each phase are these:
 
-| Phase | Code | hold | ovr_en | ovr_up | pump_code | Cycles |
-|---|---|---|---|---|---|---|
-| wait | 0 | 1 | 1 | 1 | 0 | 160 or 24 |
-| band search | 1 | 1 | 1 | 1 | 0 | 5 trials of about 45, then 1 |
-| band check | 2 | 1 | 1 | 1 | 0 | about 77 |
-| gain calibration | 3 | 1 | 1 | 1, then 0 | test_code | about 293 |
-| code division | 4 | 1 | 1 | 1 | 0 | 20 |
-| released | 5 | 0 | 0 | 1 | new or fixed code | until the next start |
+| Phase | Code | hold | ovr_en | ovr_up | pump_code | Buffer | Cycles |
+|---|---|---|---|---|---|---|---|
+| wait | 0 | 1 | 1 | 1 | 0 | track, then sample | 160 or 48 |
+| band search | 1 | 1 | 1 | 1 | 0 | hold (the first cycle sample and hold) | 5 trials of about 45, then 1 |
+| band check | 2 | 1 | 1 | 1 | 0 | hold | about 77 |
+| gain calibration | 3 | 1 | 1 | 1, then 0 | test_code | hold | about 293 |
+| code division | 4 | 1 | 1 | 1 | 0 | hold | 20 |
+| released | 5 | 0 | 0 | 1 | new or fixed code | track | until the next start |
 
 A trial, the band check and each gain direction end with the crossing of the count into `clk_ref` (see
 Counting), which takes 4 to 6 cycles, so their lengths vary by a cycle or two. The phase code is readable in
-`status`. In reset the outputs are those of the wait phase, with `band` at 0 and `ck_en` low.
+`status`. In reset the outputs are those of the wait phase, with `band` at 0, `ck_en` low and the buffer in track.
 
 | Wait before the first band trial | When |
 |---|---|
 | 160 reference cycles | after reset, after a loss of lock or a lock timeout, and after a write of N or `start` while `locked` was low |
-| 24 reference cycles | after a write of N or `start` while `locked` was high |
+| 48 reference cycles | after a write of N or `start` while `locked` was high |
 
-A write of N never shortens a wait that is already running. The short wait is only safe when C1 was sitting near
-vcm in lock. After reset or a lost lock C1 may start from 0 V or a rail, and the vcm buffer needs most of the
-160 cycles to bring it back to mid-rail. A restart in the middle of a measurement drops that measurement, and
-`locked` falls at once without setting `lol`.
+A write of N during a wait starts the 160-cycle wait again, since `locked` is low there, so a write never shortens
+a wait. The short wait is only safe when C1 was sitting near vcm in lock. After reset or a lost lock C1 may start
+from 0 V or a rail, and the vcm buffer needs most of the 160 cycles to bring it back to mid-rail. A restart in the
+middle of a measurement drops that measurement, and `locked` falls at once without setting `lol`.
+
+**Auto-zero.** The vcm buffer stores its own offset on a capacitor Caz and cancels it in hold. Its three states
+are set by `azs` and `azh`:
+
+| State | azs | azh | vcm |
+|---|---|---|---|
+| track | 0 | 0 | the VDD/2 reference plus the buffer's offset |
+| sample | 1 | 0 | the same, and Caz takes up the offset |
+| hold | 0 | 1 | the VDD/2 reference |
+
+Every wait ends with a sample, so the offset is cancelled at every entry into the band search, whatever started
+the sequence. The wait tracks first while the buffer pulls C1 towards vcm, and then samples:
+
+| Wait | Track | Sample | Then |
+|---|---|---|---|
+| 160 cycles | cycles 0 to 59 | cycles 60 to 159 | one cycle with both high, then hold |
+| 48 cycles | cycles 0 to 23 | cycles 24 to 47 | the same |
+
+Cycle 0 is the first cycle after the edge that restarts the sequence, or after the logic leaves reset. `azh` rises
+on the edge that ends the wait, the same edge that sets the first band trial (or the override band), and `azs` falls
+one edge later, so both are high for the first cycle of the search. That order matters, because with both low
+between sample and hold Caz would be shorted and the sample lost, while with both high the buffer's loop is open
+and its feedback gate keeps the sampled level. The buffer holds through the search, the check, the gain
+calibration and the division, and `azh` falls on the edge that opens `hold`, so the buffer tracks in lock. A restart
+from any state and reset (asynchronously) return both to 0 at once. Both are flip-flop outputs, so neither
+glitches.
+
+The offset cannot be kept across a lock, because in track both plates of Caz sit at vcm. So vcm steps by the
+buffer's offset at every release, 16 mV sigma, and the regulator passes about a quarter of that to the ring
+through its 2 us vcm filter, which the loop follows (see the design notes, Controller around the model).
 
 **Band search.** For each band bit, MSB first, the bit is set, the ring settles for 8 reference cycles and `fcnt`
 is counted over 32 cycles. The target is 4N (N·32/8), so one count is 62.5 MHz. The bit is kept while the count
@@ -180,19 +213,22 @@ N should be 12 to 16 (the divider divides from 8 to 31). `gain_count` is cleared
 
 ## Relock time
 
-From a write of N while `locked` is high, the loop is released after 641 to 647 cycles. That is the 24-cycle
-wait, about 228 cycles of band search, the band check (77), the gain calibration (293) and the division (20). If the loop is
-on its line from 150 cycles after the release, the windows ending 161, 193, 225 and 257 cycles after the release
+From a write of N while `locked` is high, the loop is released after 665 to 671 cycles. That is the 48-cycle wait,
+about 228 cycles of band search, the band check (77), the gain calibration (293) and the division (20). If the loop
+is on its line from 150 cycles after the release, the windows ending 161, 193, 225 and 257 cycles after the release
 are the four good ones, and `locked` rises 263 or 264 cycles after the release. The relock from a write of N to
-`locked` is therefore 904 to 911 cycles, or 3.6 µs. After reset the wait is 160 cycles, so the first lock
-takes about 136 cycles more.
+`locked` is therefore 928 to 935 cycles, or 3.7 µs. After reset the wait is 160 cycles, so the first lock takes
+about 112 cycles more.
 
-These counts come from a directed Icarus run of the RTL with an ideal `fcnt` whose frequency follows the band,
-the override and N, and which runs 2% above N·f_ref until 150 cycles after the release and exactly on it
-afterwards (N = 16 to 12 and back, 911 and 904 cycles). The same run checked 300 windows of 64 cycles with
-random `fcnt` frequencies from 1.5 to 6 GHz of VCO, which read within 0.96 count of f_VCO·T/8 with 147 odd
-counts, and 40 relocks at random N and release phase, each of which held `locked` for 1500 cycles without `lol`.
-The project's logic bench runs the controller around the loop model, and its cases are the ones that count.
+These counts come from a directed Icarus run of the RTL with the 24-cycle short wait that the controller had before
+the auto-zero, plus the 24 cycles by which the wait has grown, since nothing after the wait changed. That run was
+not repeated. Its ideal `fcnt` followed the band, the override and N, and ran 2% above N·f_ref until 150 cycles
+after the release and exactly on it afterwards (N = 16 to 12 and back, then 911 and 904 cycles). The same run
+checked 300 windows of 64 cycles with random `fcnt` frequencies from 1.5 to 6 GHz of VCO, which read within 0.96
+count of f_VCO·T/8 with 147 odd counts, and 40 relocks at random N and release phase, each of which held `locked`
+for 1500 cycles without `lol`. The logic bench's `relock` case reads 3.21 µs around the model at the design point
+with the present wait. The project's logic bench runs the controller around the loop model, and its cases are the
+ones that count.
 
 ## Both modes around the model
 
