@@ -1219,6 +1219,21 @@ first 40 cycles after the release, 6 of 40 relocks at random N from 12 to 16 did
 `locked` rises, a window off the line by more than one count now moves the line to its total, and the same run
 locked in all 40. Once `locked` is high the line stays put, so a lasting frequency error still accumulates.
 
+**The short wait left no time to sample the buffer's offset.** With the auto-zero of the vcm buffer, the band search
+and the gain calibration must see vcm with the buffer's offset held out, so every wait has to end with a sample.
+The offset stored before a lock is lost in lock, where the buffer tracks and both plates of Caz sit at vcm, so a
+write of N needs a sample of its own. The 24-cycle wait after a write in lock was the time the buffer needs to pull
+C1 back from the lock point, and it had no room for that. It is now 48 cycles, 24 of track and 24 of sample, and
+the relock grows by 96 ns (the logic bench's `relock` case read 3.11 us before and 3.21 us after, design point).
+The long wait keeps its 160 cycles, of which the last 100 sample.
+
+**azs from the wait's timer.** The order of the two controls is what keeps the sample. Both come from flip-flops,
+`azh` set on the edge that ends the wait and `azs` loaded every cycle from the wait's timer as it was one cycle
+before, so `azs` falls exactly one edge after `azh` rises, on the search's path and the band override's alike.
+Two scratch copies of the RTL with the wrong order, one
+with `azs` falling on the edge that raises `azh` and one with a cycle of both low, each failed all four auto-zero
+cases of the logic bench (`python3 -m tb.logic` with those cases).
+
 ## Controller around the model
 
 **The model stopped at pump code 0.** The controller holds the pump at code 0 during the band search, and the
@@ -1359,6 +1374,53 @@ to 1.0%, so a later change to the LDO's gain or poles, the bank or the divider's
 much as it shifts Icp R1 Kvco / N. One step of k_target is 1.1%, and code rounding is 1.1 to 2.4% a half step at
 codes of 21 to 44.
 
+**vcm was one level in the model.** The model took vcm as a single settled level, which only the hold switch saw.
+With the auto-zero, vcm equals the VDD/2 reference only while the buffer holds, and it steps by the buffer's offset
+(16 mV sigma) when the buffer returns to track at the release. The regulator sees that step through its 2 us vcm
+filter, which `hold` bypasses, and vreg = vcm + 85 mV + G (vctrl - vcm) passes (1 - G)/G of it to the ring in terms
+of vctrl, about a quarter. The model now carries this. `vcm` is the level in hold, `vcm_offset` (0 V by default)
+is added in track and sample, and the harness hands `azs` and `azh` to the model as it hands `hold`, so the cold
+start and the relock follow the controller's sequence. `regulator_gain` (0.78, the lowest G of the regulator over
+the corners, which gives the largest share) and `vcm_filter` (2 us, from 20 kOhm and 100 pF) are design values from
+the regulator's netlist, because the characterisation holds vcm still and measures neither. The kick that the
+sample draws from the divider (1 to 3.5 mV left at the hold in the auto-zero record) is not modelled. The
+characterised sets keep an offset of 0 V, so the bench's own rows see no step. For the loop bench,
+`LoopModel.locked(parameters, band, code, n, time, vcm_step, step_time)` starts in lock in track with the
+regulator settled, and steps vcm by `vcm_step` at `step_time` as the release does.
+
+To show that the step disturbs neither the lock nor its detector, the model bench runs its relock (a cold start at
+N = 12, then N = 16 written) once with the offset at +50 mV and once at -50 mV, three sigma of the buffer, and holds
+lock for 1500 cycles (6 us, three time constants of the filter) after the first lock and after the relock. It prints
+the worse relock as `relock_vcm_offset_us`, and `unlock_vcm_offset` and `lol_vcm_offset` count the falls of `locked`
+other than at the write and the rises of `lol` over both runs. The two runs cost about 10 CPU seconds a corner.
+
+| Corner | Run | `relock_us` | Relock at +50 mV | Relock at -50 mV | First lock at N = 12, +50 and -50 mV | Falls of `locked`, rises of `lol` | CPU of the bench |
+|---|---|---|---|---|---|---|---|
+| tt | copy of 2ca493c with the nodeset below | 3.328 us | 3.196 us | 3.204 us | 3.702 and 3.826 us | 0, 0 | 182 s |
+| ss | 2ca493c | 3.200 us | 3.200 us | 3.200 us | 3.694 and 3.694 us | 0, 0 | 244 s |
+| ff | copy of 2ca493c with the nodeset below | 3.328 us | 3.200 us | 3.324 us | 3.694 and 3.694 us | 0, 0 | 297 s |
+
+Each run is `signoff sim signoff/noscal7.toml model --corner C -j 1 --at wire_scale=1.0`, from the model on the
+schematic, with the first lock timed from the reset release. At ss and ff the bench's rows were all met (bandwidth
+10.02 and 10.19 MHz at ss, 10.25 and 10.18 MHz at ff, jitter estimate 1.41 and 0.95 ps). At tt it printed no jitter
+estimate, and the other rows were met (10.36 and 10.39 MHz, 59.4 degrees). The relocks differ by at most one lock
+window of 32 cycles (128 ns), which the offset can move, and every one stays within 5 us.
+
+At the bias block of c8b6e80 the bench failed at tt and ff before the model ran. The operating point of the tuning
+deck of band 13 at vctrl = vcm - 120 mV (tt) and of the delay deck (ff) did not converge, with singular-matrix
+warnings in the ring's bank, while the same tt deck with the bias block of 818c108 converged. The buffer's feedback
+gate `fbg` and the node `azb` reach vcm only through transmission gates driven by inverters, and all of them sit at
+0 V in the first guess, which is the likely cause. With `.nodeset v(xbias.fbg)=0.35 v(xbias.azb)=0.35` after the
+bias in the characterisation's decks, both converged, and the tt and ff rows above come from copies with that line. It is not in the project, and the
+characterisation or the bias block still needs a fix of its own. The tt copy also failed in the ring's kick deck of
+the jitter estimate, which was not looked into.
+
+**count_accuracy read the count upstream of the controller (review P4).** The case read each count on the
+counter's own output, so a fault between the counter and the controller, such as bit 0 of `measure_count` cleared
+at the controller's input, passed it on a scratch copy (worst errors 0.77, 0.63 and 0.63 counts). It now reads the
+controller's own `measure_count` and `sample_count` with their strobes, and the same fault fails it (1.41, 1.63
+and 1.37 counts). The logic bench's page lists both runs.
+
 ## Controller layout flow
 
 The `flow` bench (`flow/run.py`, also `make flow`) runs the stock OpenROAD-flow-scripts flow on asap7 for
@@ -1376,7 +1438,7 @@ propagated clocks and a 5% derate on cells and nets, and in a third run with the
 | `reg_addr`, `reg_wdata`, `reg_we` | input delay 0 to 1000 ps from the mean `clk_ref` arrival |
 | `reg_rdata` | output delay 0 to 1000 ps, which leaves 2000 ps for the combinational read from `reg_addr` |
 | `rst_n` | input delay 0 to 1000 ps, timed as recovery and removal at the reset synchroniser |
-| `band`, `pump_code`, `n_div`, `hold`, `ovr_en`, `ovr_up`, `ck_en`, `locked`, `lol`, `cal_fail` | output delay 0 to 1000 ps, 5 fF |
+| `band`, `pump_code`, `n_div`, `hold`, `ovr_en`, `ovr_up`, `ck_en`, `azs`, `azh`, `locked`, `lol`, `cal_fail` | output delay 0 to 1000 ps, 5 fF |
 
 Both crossings keep a bound, `set_max_delay -ignore_clock_latency` with `set_false_path -hold`, and there are no
 clock groups (review M12). Into `fcnt` the bound is one `fcnt` period. It covers the window enable and the
@@ -1387,22 +1449,26 @@ are read. At the slow library the smallest slack on these bounds is 2551 ps into
 3172 ps back (`measure_count[10]`). The controller has no clock gate cell, since `ck_en` is a register output to
 the analog gate, and no generated clock. The fall counter's inverted `fcnt` is traced through its inverter.
 
-| Figure | Flow bench in the CI run of d26c01a | `signoff sim signoff/noscal7.toml flow` at baa9c59 |
-|---|---|---|
-| Setup slack, slow library | 1.539 ns | 1.527 ns |
-| Hold slack, slow library | 0.063 ns | 0.064 ns |
-| Setup slack, fast library | 1.752 ns | 1.745 ns |
-| Hold slack, fast library | 0.018 ns | 0.020 ns |
-| Derate | 5% on cells and nets, early and late | the same |
-| Detailed-route violations | 0 | 0 |
-| Standard cells (tap and tie cells included, fill cells aside) | 3304 | 3216 |
-| Core area | 836.2 um² | 811.4 um² |
-| Power at the typical library, the flow's estimate | 1.59 mW | 2.58 mW |
-| CPU time of the flow | 645 s | 636 s |
-| CPU time of the whole bench command | 654 s | 647 s |
+| Figure | Flow bench in the CI run of d26c01a | `signoff sim signoff/noscal7.toml flow` at baa9c59 | `signoff sim signoff/noscal7.toml flow -j 1 --out build/flow_check` at 1077d4f |
+|---|---|---|---|
+| Setup slack, slow library | 1.539 ns | 1.527 ns | 1.488 ns |
+| Hold slack, slow library | 0.063 ns | 0.064 ns | 0.062 ns |
+| Setup slack, fast library | 1.752 ns | 1.745 ns | 1.729 ns |
+| Hold slack, fast library | 0.018 ns | 0.020 ns | 0.017 ns |
+| Derate | 5% on cells and nets, early and late | the same | the same |
+| Detailed-route violations | 0 | 0 | 0 |
+| Standard cells (tap and tie cells included, fill cells aside) | 3304 | 3216 | 3229 |
+| Core area | 836.2 um² | 811.4 um² | 826.8 um² |
+| Power at the typical library, the flow's estimate | 1.59 mW | 2.58 mW | 2.12 mW |
+| CPU time of the flow | 645 s | 636 s | 545 s |
+| CPU time of the whole bench command | 654 s | 647 s | 554 s |
 
 The run of baa9c59 had the RTL before the review repairs M9 and M11 and the lock timeout, and that of d26c01a has
-them. The same figures came from `make flow` at c438d4a, which has the RTL of d26c01a.
+them. The same figures came from `make flow` at c438d4a, which has the RTL of d26c01a. The run of 1077d4f adds the
+auto-zero outputs `azs` and `azh` with the 48-cycle short wait, and its routed block is the one in
+`doc/controller_layout.png`, drawn from that run's GDS by `flow/layout_image.py` as `make flow` draws it. The flow
+inserted 51 hold buffers after the tree, and the slow setup slack is still set by the register read from
+`reg_addr` to `reg_rdata`. A model bench ran on the same machine for part of that run.
 
 The power figure is OpenSTA's estimate with every input toggling once in ten clock cycles at half duty and both
 clocks at their SDC periods, so the counters run at 350 MHz. It is not a simulated activity. Nine tenths of it is combinational. Vectorless propagation gives that logic

@@ -2,7 +2,7 @@
 
 The controller `noscal7_ctrl` runs in Icarus under cocotb, and the loop model (`noscal7/model.py`) takes the place
 of the analog top. The harness in `tb/harness.py` drives `clk_ref` at 250 MHz. At every rising edge it samples the
-controller's outputs, hands `band`, `pump_code`, `n_div`, `hold`, `ovr_en`, `ovr_up` and `ck_en` to a
+controller's outputs, hands `band`, `pump_code`, `n_div`, `hold`, `ovr_en`, `ovr_up`, `ck_en`, `azs` and `azh` to a
 `LoopModel` and advances the model by one reference period. The model returns the times at which `fcnt` toggles,
 and the harness drives each toggle at its own time with 1 ps resolution, so the counter sees a real clock that is
 asynchronous to `clk_ref`. The model's reference edges fall on the rising edges of `clk_ref`, delayed only by the
@@ -41,7 +41,7 @@ Other benches call the same harness through `noscal7.controller`:
 | Function | Runs | Returns |
 |---|---|---|
 | `run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True)` | cold start, calibration in mode `cal` or `fixed`, lock | `band`, `d` (None in mode fixed), `code`, `cal_fail`, `locked`, `lock_time_s` (from reset release, None without lock), `release_s`, `phases`, `record`, `waveform` (vctrl and C1 at each reference edge) |
-| `run_relock(parameters, folder, n_from=12, n_to=16)` | cold start and lock at `n_from`, then a write of `n_to` | `relock_s` (from the write to `locked`, None without lock), `phases` timed from the write, `band`, `d`, `code`, `cal_fail`, `first_lock_s`, `record`, `waveform` |
+| `run_relock(parameters, folder, n_from=12, n_to=16, mode="cal", tail_cycles=0, lock_cycles=16)` | cold start and lock at `n_from`, `lock_cycles` in lock, then a write of `n_to`, and `tail_cycles` after the relock | `relock_s` (from the write to `locked`, None without lock), `phases` timed from the write, `band`, `d`, `code`, `cal_fail`, `first_lock_s` (from reset release), `write_s`, `record`, `waveform` |
 
 Both build the RTL and run Icarus in `folder`. The parameters reach the simulation as a JSON file named by
 `NOSCAL7_PARAMETERS`, and the result comes back as `folder/result.json`. A failed build or simulation, or a missing
@@ -75,18 +75,35 @@ formula with the controller's `gain_count`, rounded, which checks the divider.
 | `lock_timeout` | lock timeout | N = 16, the band's curve capped at 3.95 GHz at the release, `auto_relock` clear | `lol` rises 1024 to 1056 cycles after the release (the end of the 32nd window), `locked` never, and the loop stays released for 500 cycles more |
 | `lock_timeout_relock` | lock timeout | as `lock_timeout` with `auto_relock` set, the cap lifted when `lol` rises | `lol` at the timeout, the first band trial at least 160 cycles after it, `locked` again on a band within one step, `lol` still set, no `cal_fail` |
 | `auto_relock_slow` | M8 | `auto_relock` set, lock at N = 16, then the band's curve capped 3% below 4.0 GHz, the cap lifted at the first band trial | `fcnt` measured 3% slow, at least 160 cycles from `lol` to the first trial, `locked` again on a band within one step, `lol` still set |
-| `start_restart` | M8 | lock at N = 16, then 1 written to `start` | `locked` falls, the first trial 24 cycles after the write (the short wait, since the loop was locked), `locked` again on a band within one step, `ctrl` reads 0, no `lol`, no `cal_fail` |
+| `start_restart` | M8 | lock at N = 16, then 1 written to `start` | `locked` falls, the first trial 48 cycles after the write (the short wait, since the loop was locked), `locked` again on a band within one step, `ctrl` reads 0, no `lol`, no `cal_fail` |
 | `lol_clear` | M8 | lock at N = 16 without `auto_relock`, the band's curve capped 2.7% slow until `lol` rises, then restored | the loop locks again with `lol` still set, a `status` write of 0 leaves it set, a write of bit 1 clears it, and over 600 cycles it stays clear, `locked` stays high and the sequence does not restart |
 | `gain_dropout` | M10 | every band's curve flat, as with the regulator in dropout, scaled so that band 4 sits at exactly 4.0 GHz, N = 16, `fixed_code` 20 | D of 0, so `cal_fail` without a division, and code 20 |
 | `code_below_one` | M10 | N = 16, `k_target` written to 1, `fixed_code` 20 | a division (its code about 0.33), `cal_fail` and code 20 |
 | `check_miss_fast` | M10 | every band three times as fast (`frequency_scale=3.0`), N = 16, `fixed_code` 20 | band 31, `cal_fail` after the band check, no gain phase, code 20 |
+| `autozero_cold_start` | auto-zero | 30 mV of buffer offset, N = 16 from reset without a write; after lock, N written and reset asserted 20 cycles into the hold | the wait of reset as in the sequence, C1 within 2 mV of vcm plus the offset at the end of the sample and of vcm when the first trial counts, `azs` and `azh` low in the cycle after reset is asserted with `hold` high, no `lol` |
+| `autozero_n_write` | auto-zero | 30 mV of offset, lock at N = 12, then N = 16 written | both waits as in the sequence (160 after the first write, 48 after the second), C1 as above, the search, check, gain and division between sample and release, relock within 5 us, no `lol` |
+| `autozero_lol` | auto-zero | 30 mV of offset, as `auto_relock_slow` | the 160-cycle wait from the edge that sets `lol` as in the sequence, C1 as above, `locked` again |
+| `autozero_write_in_hold` | auto-zero | 30 mV of offset, N = 16 written again 40 cycles into the gain calibration | `azh` falls at the write, the 160-cycle wait from it as in the sequence, C1 as above, `locked` |
 
-`count_accuracy` reads the counts inside the controller (`CountLog` in `tb/harness.py`). At each rising edge of
-`clk_ref` it notes the edges at which the counter's window enable rises and falls, the count each window returns,
-and the edge of each snapshot request with the running total it returns. The expected count of a window of T is
+`count_accuracy` reads each count where the controller takes it, on the controller's own `measure_count` and
+`sample_count` with their strobes (`CountLog` in `tb/harness.py`), so a fault between the counter and the
+controller fails it (review P4). At each rising edge of `clk_ref` it notes the edges at which the counter's window
+enable rises and falls, the count each window returns, and the edge of each snapshot request with the running total
+it returns. The expected count of a window of T is
 f·T/8, with f the mean frequency of the harness's `fcnt` toggles over the window (`Harness.frequency`). A lock
 window is the difference of two running totals, modulo 1024. Since both counters count the edges between the same
 two `clk_ref` edges, each count is the number of `fcnt` edges in the window and lies within one count of f·T/8.
+
+The auto-zero cases read `azs` and `azh` from the record. A wait is as in the sequence when, from the edge that
+restarts it (the write, the edge that sets `lol`, or the edge one before `ck_en` rises after reset), the buffer
+tracks for exactly 60 cycles and samples for exactly 100 (24 and 24 in the 48-cycle wait), has both high for
+exactly one cycle, which must be the first cycle of the search, then holds until the edge that opens `hold` and
+tracks from that same edge. Over the whole record the states must change only from track to sample, sample to
+both high, both high to hold and hold to track, and both must be low in every row with `ck_en` low. The cases
+run the design point with a buffer offset of 30 mV (`vcm_offset`), so the model's C1 shows that the states reach
+the model through the harness. It must sit at vcm plus 30 mV in the last cycle of the sample and at vcm when the
+first trial starts counting. The checks are `autozero_misses`, `autozero_order` and `autozero_in_reset` in
+`noscal7/controller.py`.
 
 In `gain_dropout` the flat level is put at exactly 16 f_ref, so that both gain windows hold exactly 256 edges and
 D is 0. At any other level the two counts differ by quantisation alone, and D would be −1, 0 or +1, and +1 leads
@@ -105,13 +122,13 @@ matches within 1%.
 
 ## Results
 
-From `signoff sim signoff/noscal7.toml logic` at commit d0d491c, on the model at the design point (synthetic
-parameters, not measured). The run read `failures = 0` and `cases = 25` and took 47 CPU seconds (47 s of wall time,
-at a load average of about 5 on the shared 8-core machine). By the simulator's own times the ten cases added for
-review findings M7 to M11 took 11 s of it and the sweep 9 s. The same command at commit 5578890, whose cases differ
-only in the sweep's note, gave the same figures in 41 CPU seconds, and with the first 15 cases at commit f51d2df it
-read 40 CPU seconds. The run-to-run spread on the shared machine is therefore about as large as the new cases'
-share.
+From `signoff sim signoff/noscal7.toml logic -j 1 --out build/logic_check` at commit f1f3286, on the model at the
+design point (synthetic parameters, not measured). The run read `failures = 0` and `cases = 29` and took 57 CPU
+seconds (56 s of wall time, with two model benches running beside it on the shared 8-core machine). By the
+simulator's own times the four auto-zero cases took 4.7 s of it, `count_accuracy` 2.1 s and the sweep 10.7 s. At
+commit d0d491c, before the auto-zero, the same command read 0 failures in 25 cases in 47 CPU seconds, and at
+commit 5578890 the same cases took 41, so the run-to-run spread on the shared machine is about as large as the
+new cases' share.
 
 | Case | Key figures | Result |
 |---|---|---|
@@ -124,7 +141,7 @@ share.
 | `code_55` | D 39, code 55 against 55.5, 0.8% | pass |
 | `code_beyond_63` | D 30 (code 70 expected), `cal_fail` after the division, code 20 | pass |
 | `out_of_reach` | band 0 at 3.5 GHz, `cal_fail` after the band check, code 20 | pass |
-| `relock` | 3.11 us from the write, band 4, code 31 | pass |
+| `relock` | 3.21 us from the write, band 4, code 32 | pass |
 | `stuck_slow` | fcnt 2.70% slow, `lol` 0.35 us after the fault, no relock | pass |
 | `stuck_at_release` | fcnt 1.25% slow, `locked` low over 4 us | pass |
 | `early_n_write` | write taken at cycle 10, search 160 cycles after it and 170 after the release, band 3 | pass |
@@ -135,20 +152,26 @@ share.
 | `lock_timeout` | fcnt 1.25% slow, `lol` 1031 cycles (32.2 windows) after the release, `locked` never | pass |
 | `lock_timeout_relock` | `lol` after 1031 cycles, first trial 160 cycles later, locked again 3.65 us after `lol` on band 4 | pass |
 | `auto_relock_slow` | fcnt 3.00% slow, `lol` 0.26 us after the fault, first trial 160 cycles after `lol`, locked again 3.78 us after `lol` on band 4 | pass |
-| `start_restart` | first trial 24 cycles after the write, locked again 3.11 us after it, band 4, code 31, no `lol` | pass |
+| `start_restart` | first trial 48 cycles after the write, locked again 3.20 us after it, band 4, code 31, no `lol` | pass |
 | `lol_clear` | `lol` set through the relock and a write of 0, clear after a write of bit 1 and for 600 cycles on | pass |
 | `gain_dropout` | band 4 flat at 4.000 GHz, D 0, no division, `cal_fail`, code 20 | pass |
 | `code_below_one` | D 73, code 0.33 from the count, `cal_fail` after the division, code 20 | pass |
 | `check_miss_fast` | band 31 at 4.75 GHz (18.9% fast), `cal_fail` after the band check, code 20 | pass |
+| `autozero_cold_start` | track 60, sample 100, both high 1, hold 617 cycles, C1 at +29.95 and -0.03 mV, both low and `hold` high after reset, locked 3.66 us after release | pass |
+| `autozero_n_write` | first wait 60, 100, 1 and 621 cycles, the wait after the write 24, 24, 1 and 617, C1 at +30.00 and 0.00 mV, relock 3.20 us | pass |
+| `autozero_lol` | 60, 100, 1 and 619 cycles from `lol`, first trial 160 cycles after it, locked again 3.66 us after it | pass |
+| `autozero_write_in_hold` | `azh` falls at the write, then 60, 100, 1 and 618 cycles, locked | pass |
 
 Since `ck_en` now rises one cycle after the logic leaves reset (review M11), the divider starts at another phase of
 the ring, and the cold start at N = 16 now reads band 4 at 62 counts (exact 62.6) and band 3 at 66 (exact 66.2). The
 tie keeps band 3, one step from the ideal, with D 73 and code 30 instead of band 4, D 69 and code 31. The bench
 allows one step, which is the search's resolution, and `tests/test_controller.py` now does the same.
 
-In the relock case the phases start, from the write of N = 16: wait at 4 ns, search at 0.10 us (the short wait, since
-the loop was locked), check at 1.01 us, gain at 1.32 us, divide at 2.49 us, acquire at 2.57 us and locked at
-3.11 us.
+In the relock case the phases start, from the write of N = 16: wait at 4 ns, search at 0.19 us (the short wait, since
+the loop was locked), check at 1.10 us, gain at 1.41 us, divide at 2.59 us, acquire at 2.67 us and locked at
+3.21 us. The 48-cycle short wait added 96 ns to the 3.11 us of the 24-cycle wait before the auto-zero, and the
+gain windows now fall at another phase of `fcnt`, so the code reads 32 where it read 31, within the quantisation
+of the count.
 
 `code_12_high_pump` first failed (D 178, code 8) because the design point limited the vcm buffer to 40 uA, below
 the 49.5 uA test current at I_LSB 25% high. The built buffer delivers 1.0 mA or more at every corner, and the design
@@ -158,12 +181,30 @@ point now takes that. The design notes carry the record.
 
 `tests/faults/even_count.patch` (for `patch -p1` from the project's root) clocks the fall counter in
 `rtl/noscal7_fcnt_counter.sv` by `fcnt` instead of `~fcnt`. Both counters then count the rising edges, so every
-count is twice the rising-edge count and always even. On a copy of commit d0d491c with the patch applied,
-`signoff sim signoff/noscal7.toml logic` read `failures = 3` of 25 (44 CPU seconds), and the same commit without it
-read `failures = 0` (the run above). The odd-count checks catch it whatever the bands.
+count is twice the rising-edge count and always even. On a copy of commit f1f3286 with the patch applied,
+`python3 -m tb.logic` read `failures = 3` of 29 (57 CPU seconds), and the same commit without it read
+`failures = 0` (the run above). The figures below are those of that run, and they are the same as on a copy of
+commit d0d491c, where `signoff sim signoff/noscal7.toml logic` read 3 failures of 25. The odd-count checks catch
+it whatever the bands.
 
 | Case | Figures with the fault |
 |---|---|
 | `fcnt_phase_sweep` | no odd D in 16 runs, D 52 to 54 at N = 12, and at N = 16 D 70 on band 4 and 74 on band 3 (spread 4) |
 | `count_accuracy` | no odd count, worst errors 1.77 (search), 1.18 (check) and 1.50 (gain) counts |
 | `code_55` | D 40 against 39.0 exact, code 54 against 55 |
+
+## Checks of the checks
+
+These faults were planted on scratch copies of the project and never committed. Each was run with
+`python3 -m tb.logic` and the cases named.
+
+| Fault on the copy | Cases run | Result |
+|---|---|---|
+| `azs` falls on the edge that raises `azh`, so sample goes straight to hold (copy of 2ca493c) | the four auto-zero cases | all four fail, with sample to hold at the end of each wait |
+| `azs` falls one edge before `azh` rises, so both are low for a cycle between sample and hold (copy of 2ca493c) | the four auto-zero cases | all four fail, with sample to track and track to hold |
+| bit 0 of `measure_count` cleared where the controller takes it from the counter (copy of 2ca493c) | `count_accuracy` | fails, worst errors 1.41 (search), 1.63 (check) and 1.37 (gain) counts, 3 odd counts, all of them lock windows |
+| the same fault, with `CountLog` of commit c8b6e80, which read the counts inside the counter | `count_accuracy` | passes, worst errors 0.77, 0.63 and 0.63 counts and 12 odd counts |
+
+The last two rows are review P4. Before the change the case read the count on the counter's own port, upstream of
+the fault, so it could not see it. Each auto-zero case checks the whole order and the overlap at its own restart,
+so a wrong order fails every one of them and not only the case written for it.
