@@ -27,7 +27,7 @@ from noscal7.controller import (
     run_calibration,
     run_relock,
 )
-from tb.harness import CountLog, Harness, value_of
+from tb.harness import CONTROLS, CountLog, Harness, value_of
 from tb.logic import case_names, judge, read_cases
 
 CASES = Path(__file__).parent / "cases"
@@ -373,6 +373,13 @@ def test_value_of():
     assert value_of(SimpleNamespace(value=Logic("1"))) == 1
     for unknown in (LogicArray("10X10"), LogicArray("Z0000"), Logic("X"), Logic("Z")):
         assert value_of(SimpleNamespace(value=unknown)) is None
+
+
+def test_every_analog_control_reaches_the_model():
+    loop = model.LoopModel(model.design_point())
+    assert {"hold", "azs", "azh"} <= set(CONTROLS)
+    assert set(CONTROLS) <= set(OUTPUTS)
+    assert all(hasattr(loop, attribute) for attribute in CONTROLS.values())
 
 
 def test_offset_limits():
