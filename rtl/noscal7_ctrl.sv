@@ -3,10 +3,10 @@
 // After reset, a write of N or a start command, we hold C1 at vcm, wait for it to settle and find the band by a
 // binary search on fcnt counts, taking the nearer of the two bands around the target and checking it. In mode
 // cal the pump is then run up and down at the test code to measure the loop gain, and a divider turns the count
-// difference into the pump code. Then the loop is released and a running count of fcnt against N decides lock.
-// A loop that drifts off that count, or has not locked 32 windows after the release, sets lol. The vcm buffer
-// tracks through reset and the start of the wait, samples its offset at the end of the wait and holds it through
-// the search and calibration, so that C1 and the regulator see vcm at VDD/2 while we measure.
+// difference into the pump code. Then the loop is released, and a running count of fcnt against N decides lock,
+// or sets lol when the loop drifts off it or has not locked 32 windows after the release. The vcm buffer samples
+// its offset at the end of every wait and holds it through the search and calibration, so that we measure with
+// vcm at VDD/2.
 
 module noscal7_ctrl (
     input  logic       clk_ref,
