@@ -554,8 +554,10 @@ def document(results, command):
     missed = misses(results)
     summary = " ".join(missed) if missed else "Both modes meet every limit at every corner."
     if any(sentence.startswith("Mode fixed misses the bandwidth") for sentence in missed):
-        summary += (" The fixed code leaves the bandwidth to follow Kvco and N, and that spread is what the gain "
-                    "calibration removes.")
+        summary += (" The fixed code leaves the bandwidth to follow Kvco and N. Kvco at the lock point spreads about "
+                    "3.5 times over the corners on the built regulator, and its two rows stay unmet and out of reach "
+                    "(`doc/records/kvco_threshold_reference.md`). The gain calibration carries that spread, and the "
+                    "fixed mode's misses above come from it.")
     summary += (" A missed figure is in bold. The worst column of a mode gives the corner with the least margin to "
                 "the limit.")
     gains = sorted(result["modes"]["cal"]["relock"]["relock_us"] - result["modes"]["fixed"]["relock"]["relock_us"]

@@ -287,7 +287,7 @@ def test_document_says_it_is_generated():
     assert "commit abc1234" in text and "characterised from the schematic" in text
     flat = " ".join(text.split())
     assert "Mode fixed misses the bandwidth at N = 16 (7.5 to 12.5 MHz) at tt (6.80 MHz) and ss" in flat
-    assert "what the gain calibration removes" in flat
+    assert "The gain calibration carries that spread, and the fixed mode's misses above come from it." in flat
     assert "no lock time is read off a moving transient" in flat
     assert "here it relocks 0.00 us sooner" in flat
     faster = corner("ss")
