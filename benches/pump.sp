@@ -1,15 +1,24 @@
 * noscal7 charge pump testbench
 
 .include ../spice/pump.sp
+.include ../spice/bias.sp
 
 .param upst=1 dnst=0
 .param c5=0 c4=1 c3=1 c2=0 c1=1 c0=1
 
-* supplies and bias
-* The pump has its own supply source so that its power can be read apart from the drivers.
+* supplies
+* The pump has its own supply source so that its power can be read apart from the drivers and the bias block.
 Vdd vdd 0 {vdd}
 Vpump vdd_pump 0 {vdd}
-Ibias vdd ibias 10u
+Vdd_bias vdd_bias 0 {vdd}
+
+* bias block as in the top, auto-zero in track (azs and azh low) as in lock
+Xbias ibias_out ibias_ldo vcm vdd_bias 0 0 0 bias
+Vibias ibias_out ibias 0 $ senses the pump's bias current
+Nldo_bias ibias_ldo ibias_ldo 0 0 nmos_slvt l=40n nfin=4 $ the regulator's bias input
+Cw_ibp ibias 0 {0.2f*30*wire_scale} $ 30 um
+Cw_ibl ibias_ldo 0 {0.2f*30*wire_scale} $ 30 um
+Cw_vcm vcm 0 {0.2f*30*wire_scale} $ 30 um
 
 * vctrl held through a sense resistor
 Vhold vset 0 {vdd/2}
@@ -51,6 +60,8 @@ Xpump up upb dn dnb code5 code4 code3 code2 code1 code0 vctrl ibias vdd_pump 0 p
 
 .control
 op
+let ibias_ua = 1e6*i(Vibias)
+print ibias_ua
 
 * sweep span
 * vdd/2 +- 0.1 V in 2.5 mV steps, stretched to reach 0.25 and 0.45 V where vdd/2 is off 0.35 V (ss and ff)
