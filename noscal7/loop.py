@@ -35,7 +35,8 @@ TRANSISTOR_CYCLES = 10
 MINIMUM_RUN_NS = 350.0
 SETTLED_CYCLES = 16
 SETTLE_TOLERANCE_PS = 1.0
-REFBUF_DELAY_PS = 25.0
+# A step this close to the static error gives the ten cycles' correction no sign to judge
+MINIMUM_STEP_PS = 10.0
 
 # Preset: the free-running frequency must be this close to N f_ref before the release
 PRESET_TOLERANCE_HZ = 0.3e6
@@ -44,8 +45,31 @@ ALIGN_ATTEMPTS = 4
 # Release: the lock run starts with the override on, which holds the detector's flip-flops clear, and with the
 # pump at code 0. Both are released this long before the first reference edge.
 RELEASE_LEAD_NS = 0.5
-ALIGN_NS = 20.0
 CK_EN_RELEASE_NS = 0.5
+
+# vcm auto-zero before the release. A charge held on Caz has no operating point, so every lock deck starts in the
+# sample state, raises azh with ck_en and drops azs one reference cycle later, as the controller overlaps them.
+# With the regulator's 100 pF filter on it through the bypass, vcm settles on ref in hold with an 11 ns time
+# constant at ss with doubled wires, so the release comes 40 ns after azs falls. azh falls with the override, as it
+# falls with hold in the product. The alignment reads the ring over the 10 ns after the earliest release.
+AZH_RISE_NS = CK_EN_RELEASE_NS
+AZS_FALL_NS = AZH_RISE_NS + 1e9 / F_REF
+RELEASE_EARLIEST_NS = AZS_FALL_NS + 40.0
+ALIGN_NS = RELEASE_EARLIEST_NS + 10.0
+
+# The bench keeps hold low so that C1 keeps its preset, which leaves the regulator's own vcm-filter bypass open. A
+# stand-in of 10 Ohm closes it while azh is high, as hold does in the product, so the filter sits at ref at the
+# release. The fitted oscillator's regulator has the same stand-in.
+BYPASS = ("Bbypass xdut.vcm xdut.xldo.vcm_filtered I = v(xdut.vcm, xdut.xldo.vcm_filtered) * 0.05 * "
+          "(1 + tanh(40 * (v(azh) / v(vdd) - 0.5)))")
+
+# Regulator gain deck: the ring's mean current at vcm as its load, as in the bias testbench, and vctrl and vcm
+# each swept by this much either side of the lock point
+RING_LOAD_OHMS = 190
+GAIN_SPAN_V = 0.025
+
+# A stress run plants this much offset, at most, on the vcm buffer's input device (VCM_OFFSET_MV)
+PLANTED_OFFSET_LIMIT_MV = 200.0
 
 # The ring's operating point is its unstable balance point, and left there it starts from numerical noise at a
 # time that depends on each deck's time steps. That moved the lock run's divider edges 310 ps away from its
@@ -59,9 +83,11 @@ BLOCKS = ("refbuf", "pfd", "pump", "loopfilter", "bias", "ldo", "ring", "buffer"
 
 
 class Corner(runner.Corner):
-    """The corner, and the blocks that a bring-up run swaps for their behavioural stand-ins."""
+    """The corner, the blocks that a bring-up run swaps for their behavioural stand-ins, and the vcm offset that a
+    stress run plants on the buffer's input device."""
 
     behavioural = ()
+    planted_offset_mv = 0.0
 
     def top(self):
         """The top level, with the named blocks swapped for their behavioural stand-ins."""
@@ -81,8 +107,13 @@ def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference
          top=None):
     """The whole transistor top at fixed controller outputs. clear maps an output to a PWL that replaces its level.
 
-    top replaces the top level's text, as the settling run does with the fitted oscillator."""
+    top replaces the top level's text, as the settling run does with the fitted oscillator. Where clear drives azh,
+    the transistor top gets the regulator's bypass stand-in."""
     clear = {"ck_en": enable_wave()} | (clear or {})
+    bypass = f"\n{BYPASS}" if "azh" in clear and top is None else ""
+    plant = ""
+    if corner.planted_offset_mv:
+        plant = f"alter @n.xdut.xbias.nin_fb[delvtrand]={-corner.planted_offset_mv / 1e3:.6g}\n"
     levels = dict(zip([f"band{bit}" for bit in reversed(range(BAND_BITS))], bits(band, BAND_BITS)))
     levels |= dict(zip([f"code{bit}" for bit in reversed(range(CODE_BITS))], bits(code, CODE_BITS)))
     levels |= dict(zip([f"n{bit}" for bit in reversed(range(5))], bits(n, 5)))
@@ -110,7 +141,7 @@ rref ref_source ref_in 1k
 
 xdut ref_in {ports} hold ovr_en ovr_up ck_en azs azh ck_out fcnt vdd 0 noscal7
 cload ck_out 0 {{50f}}
-cfcnt fcnt 0 {{1f + 0.2f*20*wire_scale}}
+cfcnt fcnt 0 {{1f + 0.2f*20*wire_scale}}{bypass}
 
 {OSCILLATOR_TOLERANCES}
 .ic {conditions}
@@ -119,7 +150,7 @@ cfcnt fcnt 0 {{1f + 0.2f*20*wire_scale}}
 set wr_singlescale
 set wr_vecnames
 save {' '.join(saves)}
-run
+{plant}run
 {controls}
 .endc
 .end
@@ -135,12 +166,40 @@ def release(release_ns, code):
     return waves
 
 
-def first_regular_edge(edges, period):
-    """The first divider edge after a whole period of regular division (the chain starts from any state)."""
+def auto_zero(release_ns=None):
+    """azs and azh: sample at the operating point, hold from AZH_RISE_NS, and track again from the release."""
+    if release_ns is not None and release_ns < AZS_FALL_NS:
+        raise ValueError(f"a release at {release_ns} ns comes before azs falls at {AZS_FALL_NS:g} ns")
+    azs = f"pwl(0 {{vdd}} {AZS_FALL_NS:.4f}n {{vdd}} {AZS_FALL_NS + 0.02:.4f}n 0)"
+    azh = f"0 0 {AZH_RISE_NS:.4f}n 0 {AZH_RISE_NS + 0.02:.4f}n {{vdd}}"
+    if release_ns is not None:
+        azh += f" {release_ns:.4f}n {{vdd}} {release_ns + 0.02:.4f}n 0"
+    return {"azs": azs, "azh": f"pwl({azh})"}
+
+
+def planted_offset(environment):
+    """The vcm offset in mV that a stress run plants on the buffer's input device (VCM_OFFSET_MV), 0 when unset."""
+    stated = environment.get("VCM_OFFSET_MV", "").strip()
+    if not stated:
+        return 0.0
+    try:
+        value = float(stated)
+    except ValueError:
+        raise SimulationFailed(f"VCM_OFFSET_MV is {stated!r}, not a number") from None
+    if not (math.isfinite(value) and abs(value) <= PLANTED_OFFSET_LIMIT_MV):
+        raise SimulationFailed(f"VCM_OFFSET_MV is {stated!r}, not within +-{PLANTED_OFFSET_LIMIT_MV:g} mV")
+    return value
+
+
+def first_regular_edge(edges, period, earliest):
+    """The first divider edge at or after earliest that ends a whole period of regular division (the chain starts
+    from any state)."""
     for index in range(2, len(edges)):
-        if abs(edges[index] - edges[index - 1] - period) < 0.03 * period and edges[index] > 2 * period:
+        if (abs(edges[index] - edges[index - 1] - period) < 0.03 * period and edges[index] > 2 * period
+                and edges[index] >= earliest):
             return edges[index]
-    raise SimulationFailed(f"alignment: no regular divider period among {len(edges)} edges")
+    raise SimulationFailed(f"alignment: no regular divider period ends after {earliest * 1e9:.2f} ns among "
+                           f"{len(edges)} edges")
 
 
 def reference_pulse(vdd, first_edge_ns=None, period_ns=1e9 / F_REF):
@@ -225,18 +284,20 @@ def lock_vctrl(gain, target):
 def align(corner, band, vctrl, slope):
     """Alignment runs: correct the preset along the held slope until the free-running frequency is on target.
 
-    The divider runs from its operating point with the pump idle (override on, code 0). The lock run is the same
-    deck up to the release, so it starts from the last alignment's frequency and divider edges.
+    The divider runs from its operating point with the pump idle (override on, code 0) and the vcm buffer in hold.
+    The lock run is the same deck up to the release, so it starts from the last alignment's frequency and divider
+    edges.
     """
     target = N_LOCK * F_REF
     for attempt in range(1, ALIGN_ATTEMPTS + 1):
         name = f"align{attempt}"
         controls = f"wrdata {name}.txt v(xdut.fdiv) v(xdut.ck_div)\nquit"
         simulate(corner, name, deck(corner, "alignment", controls, band, 0, N_LOCK, 0, 1, 1, reference_pulse(corner.vdd),
-                                    filter_preset(vctrl, vctrl), ALIGN_NS, ["v(xdut.fdiv)", "v(xdut.ck_div)"]))
+                                    filter_preset(vctrl, vctrl), ALIGN_NS, ["v(xdut.fdiv)", "v(xdut.ck_div)"],
+                                    auto_zero()))
         wave = measure.read_wrdata(corner.folder / f"{name}.txt")
         ck_div = measure.crossings(wave["time"], wave["v(xdut.ck_div)"], corner.vdd / 2, "rise")
-        error = measure.frequency(ck_div[ck_div > ALIGN_NS * 0.5e-9]) - target
+        error = measure.frequency(ck_div[ck_div > RELEASE_EARLIEST_NS * 1e-9]) - target
         print(f"{name}_vctrl_v = {vctrl:.6f}")
         print(f"{name}_error_mhz = {error / 1e6:.3f}")
         if abs(error) <= PRESET_TOLERANCE_HZ:
@@ -247,16 +308,41 @@ def align(corner, band, vctrl, slope):
                            f"{PRESET_TOLERANCE_HZ / 1e6:g} MHz needed")
 
 
-def release_timing(corner, alignment, step_ps):
+def release_timing(corner, alignment, step_ps, reference_delay_s):
     """First divider edge of the alignment, the release before it and the first reference edge at the source.
 
-    At the release the override drops and the pump takes its code, as the controller does it, and the first
-    reference edge at the detector leads the divider by the step.
+    At the release the override drops, the pump takes its code and the vcm buffer returns to track, as the
+    controller does it, and the first reference edge at the detector leads the divider by the step. The reference
+    is placed earlier by the reference buffer's delay, as measured at this corner and wire scale.
     """
     edges = measure.crossings(alignment["time"], alignment["v(xdut.fdiv)"], corner.vdd / 2, "rise")
-    edge_ns = first_regular_edge(edges, N_LOCK / (N_LOCK * F_REF)) * 1e9
+    earliest = (RELEASE_EARLIEST_NS + RELEASE_LEAD_NS) * 1e-9 + step_ps * 1e-12
+    edge_ns = first_regular_edge(edges, 1 / F_REF, earliest) * 1e9
     release_ns = edge_ns - step_ps / 1e3 - RELEASE_LEAD_NS
-    return edge_ns, release_ns, edge_ns - (step_ps + REFBUF_DELAY_PS) / 1e3
+    return edge_ns, release_ns, edge_ns - step_ps / 1e3 - reference_delay_s * 1e9
+
+
+def reference_delay(history, reference_ns):
+    """Delay of the first reference edge at the detector from the source's 50% point."""
+    first = float(np.asarray(history["reference_s"])[0])
+    delay = first - reference_ns * 1e-9
+    if not 0 < delay < 0.5 / F_REF:
+        raise SimulationFailed(f"the first reference edge at the detector comes {delay * 1e12:.1f} ps after the "
+                               f"source's, not within half a period")
+    return delay
+
+
+def correction_right(errors, moved, static):
+    """Whether the cycles correct toward the static error: vctrl moves the way the step asks (up while the divider
+    lags more than at lock), and the error ends nearer the static error than it began."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not (np.all(np.isfinite(errors)) and math.isfinite(moved) and math.isfinite(static)):
+        raise ValueError("the correction needs two or more finite errors, a finite vctrl move and a static error")
+    start, end = errors[0] - static, errors[-1] - static
+    if abs(start) < MINIMUM_STEP_PS * 1e-12:
+        raise ValueError(f"the first error lies {start * 1e12:+.2f} ps from the static error, under the "
+                         f"{MINIMUM_STEP_PS:g} ps that give its correction a sign")
+    return bool(np.sign(moved) == np.sign(start) and abs(end) < abs(start))
 
 
 def phase_history(corner, wave, release_ns):
@@ -268,30 +354,31 @@ def phase_history(corner, wave, release_ns):
     return ref, measure.phase_error(ref, fdiv, period=1 / F_REF)
 
 
-def settling_stage(corner, parameters, band, code, alignment, frequency_error, step_ps, lock_ns):
+def settling_stage(corner, parameters, band, code, timing, frequency_error, lock_ns, vcm_input):
     """The settling run: the fitted oscillator and divider around the transistor detector, pump, filter and bias.
 
     The fitted divider's first edge falls where the transistor alignment put it, and vctrl sits where the fitted
     curve gives the transistor run's free-running frequency, so both runs start from the same timing and frequency.
     Returns the release state, the phase-error history, the waveform and the fitted ring's edges.
     """
-    edge_ns, release_ns, reference_ns = release_timing(corner, alignment, step_ps)
+    edge_ns, release_ns, reference_ns = timing
     curve = model.Band(*model.curve(parameters, band))
     block = fitted.subcircuit(curve.vctrl, curve.frequency, parameters.ldo_poles, N_LOCK, F_REF, edge_ns * 1e-9,
-                              parameters.divider_edge)
+                              parameters.divider_edge, vcm_input, release_ns * 1e-9)
     path = corner.folder / "oscillator_fitted.sp"
     path.write_text(block)
     top = f".include {path}\n" + fitted.swap_top((ROOT / "spice" / "noscal7.sp").read_text())
     (corner.folder / "noscal7_fitted.sp").write_text(top)
     top = f".include {corner.folder / 'noscal7_fitted.sp'}"
-    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(xdut.vctrl)", "v(xdut.xlf.c1)", "v(xdut.xosc.x)"]
+    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(xdut.vctrl)", "v(xdut.xlf.c1)", "v(xdut.xosc.x)", "v(xdut.vcm)",
+             "v(xdut.xbias.ref)", "v(xdut.xosc.vcm_filtered)", "v(xdut.xosc.vcm_held)"]
 
     def run(name, title, vctrl, stop_ns):
         controls = f"wrdata {name}.txt " + " ".join(saves) + "\nquit"
         initial = filter_preset(vctrl, vctrl) | {"xdut.xosc.x": 0.0}
         simulate(corner, name, deck(corner, title, controls, band, 0, N_LOCK, 0, 1, 1,
                                     reference_pulse(corner.vdd, reference_ns), initial, stop_ns, saves,
-                                    release(release_ns, code), top=top))
+                                    auto_zero(release_ns) | release(release_ns, code), top=top))
         return measure.read_wrdata(corner.folder / f"{name}.txt")
 
     # While the override holds the pump, its off-state leakage lifts vctrl above C1 (0.2 mV at ss and 125 C). The
@@ -317,32 +404,128 @@ def settling_stage(corner, parameters, band, code, alignment, frequency_error, s
     history = {"reference_s": ref, "error_s": errors}
     record = state | {"run": "settling", "reference_s": ref.tolist(), "error_s": errors.tolist()}
     (corner.folder / "release_state.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"reference_delay_ps = {reference_delay(history, reference_ns) * 1e12:.2f}")
+    print_vcm("vcm", vcm_release(time_s, wave["v(xdut.vcm)"], wave["v(xdut.xbias.ref)"], released))
+    shift = vcm_input.gain * (wave["v(xdut.xosc.vcm_filtered)"][-1] - wave["v(xdut.xosc.vcm_held)"][-1])
+    print(f"regulator_vcm_shift_mv = {shift * 1e3:.4f}")
     ring = fitted.ring_edges(time_s, wave["v(xdut.xosc.x)"], N_LOCK, F_REF, edge_ns * 1e-9)
     return state, history, wave, ring
 
 
-def transistor_stage(corner, band, code, vctrl, alignment, step_ps):
+def vcm_release(time_s, vcm, ref, released, window=10e-9):
+    """vcm against ref at the release, its drift over the window before the release, and its step from the release
+    to the mean of the run's last window, all in V."""
+    time_s, vcm, ref = (np.asarray(values, dtype=float) for values in (time_s, vcm, ref))
+    if not (time_s.size == vcm.size == ref.size) or time_s.size < 2:
+        raise ValueError("vcm, ref and time must have the same two or more samples")
+    if not (np.all(np.isfinite(vcm)) and np.all(np.isfinite(ref))) or np.any(np.diff(time_s) <= 0):
+        raise ValueError("vcm and ref must be finite and time must increase")
+    if not time_s[0] + window <= released <= time_s[-1] - window:
+        raise ValueError(f"the release at {released * 1e9:.2f} ns leaves no {window * 1e9:g} ns window either side "
+                         f"within {time_s[0] * 1e9:.2f} to {time_s[-1] * 1e9:.2f} ns")
+    at_release = float(np.interp(released, time_s, vcm))
+    last = time_s >= time_s[-1] - window
+    return {"hold": at_release - float(np.interp(released, time_s, ref)),
+            "drift": at_release - float(np.interp(released - window, time_s, vcm)),
+            "step": float(vcm[last].mean()) - at_release}
+
+
+def print_vcm(prefix, figures):
+    print(f"{prefix}_hold_error_mv = {figures['hold'] * 1e3:.3f}")
+    print(f"{prefix}_hold_drift_mv = {figures['drift'] * 1e3:.3f}")
+    print(f"{prefix}_track_step_mv = {figures['step'] * 1e3:.3f}")
+
+
+def regulator_vcm_input(corner, vctrl):
+    """The regulator's vcm input as the fitted oscillator takes it: the filter from the corner's netlist, and from
+    a dc deck of the regulator on the bias block, the move of vctrl that shifts vreg as 1 V of vcm does."""
+    parameters = characterise.header_parameters(corner.header.read_text())
+    ohms, farads = regulator_vcm_filter(corner.netlist.read_text(), parameters)
+    name = "regulator_gain"
+    vcm = corner.vdd / 2
+    step = GAIN_SPAN_V / 2
+    body = "\n".join([characterise.supply(), characterise.BIAS, "xldo vctrl vcm_input vreg ibias_ldo 0 vdd 0 ldo",
+                      "Nbias_pump ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6 $ the pump's bias input",
+                      f"vvctrl vctrl 0 {vctrl:.6f}", f"vvcm vcm_input 0 {vcm:.6f}", f"rring vreg 0 {RING_LOAD_OHMS}",
+                      *[characterise.WIRES[net] for net in ("vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg")]])
+    controls = (f"dc vvcm {vcm - GAIN_SPAN_V:.6f} {vcm + GAIN_SPAN_V + step / 4:.6f} {step:.6f}\n"
+                f"wrdata {name}_vcm.txt v(vreg)\ndestroy all\n"
+                f"dc vvctrl {vctrl - GAIN_SPAN_V:.6f} {vctrl + GAIN_SPAN_V + step / 4:.6f} {step:.6f}\n"
+                f"wrdata {name}_vctrl.txt v(vreg)")
+    simulate(corner, name, characterise.deck(corner, "regulator gain from vcm and vctrl", body, "", controls))
+    by_vcm = characterise.read_sweep(corner.folder / f"{name}_vcm.txt")
+    by_vctrl = characterise.read_sweep(corner.folder / f"{name}_vctrl.txt")
+    gain, from_vcm, from_vctrl = vcm_gain(by_vcm["v-sweep"], by_vcm["v(vreg)"], by_vctrl["v-sweep"],
+                                          by_vctrl["v(vreg)"])
+    print(f"regulator_gain_vcm = {from_vcm:.4f}")
+    print(f"regulator_gain_vctrl = {from_vctrl:.4f}")
+    print(f"regulator_vcm_to_vctrl = {gain:.4f}")
+    print(f"regulator_vcm_filter_ns = {ohms * farads * 1e9:.0f}")
+    return fitted.VcmInput(ohms, farads, gain)
+
+
+def regulator_vcm_filter(netlist, parameters):
+    """Rvcm and Cvcm of the ldo subcircuit in the corner's netlist, scaled by the header's parameters."""
+    block = re.search(r"(?ims)^\.subckt\s+ldo\b(.*?)^\.ends", netlist)
+    if not block:
+        raise ValueError("the netlist holds no ldo subcircuit")
+    values = []
+    for name in ("rvcm", "cvcm"):
+        line = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)", block.group(1))
+        if not line:
+            raise ValueError(f"the ldo subcircuit has no {name.capitalize()}")
+        values.append(characterise.element_value(line.group(1), parameters))
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"the regulator's vcm filter reads {values}, not two positive values")
+    return tuple(values)
+
+
+def vcm_gain(vcm_sweep, vreg_by_vcm, vctrl_sweep, vreg_by_vctrl):
+    """vreg's slopes from vcm and from vctrl, and their ratio, the move of vctrl that shifts vreg as 1 V of vcm
+    does. Returns (ratio, slope from vcm, slope from vctrl)."""
+    slopes = []
+    for swept, vreg, name in ((vcm_sweep, vreg_by_vcm, "vcm"), (vctrl_sweep, vreg_by_vctrl, "vctrl")):
+        swept, vreg = np.asarray(swept, dtype=float), np.asarray(vreg, dtype=float)
+        if swept.size < 3 or swept.shape != vreg.shape:
+            raise ValueError(f"the {name} sweep needs three or more points with a vreg for each")
+        if not (np.all(np.isfinite(swept)) and np.all(np.isfinite(vreg))) or np.ptp(swept) <= 0:
+            raise ValueError(f"the {name} sweep holds NaN or does not move")
+        slope = float(np.polyfit(swept, vreg, 1)[0])
+        if not 0 < slope < 1.5:
+            raise ValueError(f"vreg moves {slope:.3f} V a volt of {name}, outside 0 to 1.5")
+        slopes.append(slope)
+    if slopes[0] >= slopes[1]:
+        raise ValueError(f"vreg follows vcm ({slopes[0]:.3f}) at least as much as vctrl ({slopes[1]:.3f}); "
+                         f"the sweeps may be swapped")
+    return slopes[0] / slopes[1], slopes[0], slopes[1]
+
+
+def transistor_stage(corner, band, code, vctrl, timing):
     """Ten reference cycles of the whole transistor top from the aligned preset, with the same step.
 
     Returns the phase-error history, the waveform and the release time.
     """
-    edge_ns, release_ns, reference_ns = release_timing(corner, alignment, step_ps)
+    edge_ns, release_ns, reference_ns = timing
     stop_ns = edge_ns + (TRANSISTOR_CYCLES - 0.5) * 1e9 / F_REF
-    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(ck_out)", "v(xdut.ck_div)", "v(xdut.vctrl)", "i(vsupply)"]
+    saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(ck_out)", "v(xdut.ck_div)", "v(xdut.vctrl)", "i(vsupply)",
+             "v(xdut.vcm)", "v(xdut.xbias.ref)"]
     controls = "wrdata transistor.txt " + " ".join(saves) + "\nquit"
     simulate(corner, "transistor", deck(corner, "ten cycles on transistors", controls, band, 0, N_LOCK, 0, 1, 1,
                                         reference_pulse(corner.vdd, reference_ns), filter_preset(vctrl, vctrl),
-                                        stop_ns, saves, release(release_ns, code)))
+                                        stop_ns, saves, auto_zero(release_ns) | release(release_ns, code)))
     wave = measure.read_wrdata(corner.folder / "transistor.txt")
     ref, errors = phase_history(corner, wave, release_ns)
     if ref.size < TRANSISTOR_CYCLES:
         raise SimulationFailed(f"transistor run: {ref.size} reference edges after the release, "
                                f"{TRANSISTOR_CYCLES} needed")
+    print_vcm("transistor_vcm", vcm_release(wave["time"], wave["v(xdut.vcm)"], wave["v(xdut.xbias.ref)"],
+                                            release_ns * 1e-9))
     return {"reference_s": ref, "error_s": errors}, wave, release_ns * 1e-9
 
 
-def transistor_report(corner, history, wave, released, settling_history):
+def transistor_report(corner, history, wave, released, settling_history, static):
     """Count, sign of the correction and power of the ten transistor cycles; their difference from the settling run.
+    The correction and the difference are judged against the settling run's static error.
 
     Returns whether the count and the correction are right.
     """
@@ -358,13 +541,18 @@ def transistor_report(corner, history, wave, released, settling_history):
     time_s = wave["time"]
     moved = np.interp(ref[-1], time_s, wave["v(xdut.vctrl)"]) - np.interp(released, time_s, wave["v(xdut.vctrl)"])
     print(f"transistor_vctrl_move_mv = {moved * 1e3:.3f}")
-    # The divider lags when the error is positive, so the ring must speed up: vctrl rises, and the error shrinks
-    right = bool(np.sign(moved) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0]))
+    print(f"transistor_step_ps = {(errors[0] - static) * 1e12:.2f}")
+    print(f"transistor_end_step_ps = {(errors[-1] - static) * 1e12:.2f}")
     count_right = bool(min(counts) == max(counts) == N_LOCK)
-    print(f"transistor_correction_right = {int(right)}")
     print(f"transistor_count_right = {int(count_right)}")
     print(f"power_mw = {measure.power_mw(time_s, wave['i(vsupply)'], corner.vdd, ref[0], ref[-1]):.3f}")
     print(f"transistor_f_ghz = {measure.frequency(wave_edges(wave, 'v(ck_out)', half)[-33:]) / 1e9:.5f}")
+    try:
+        right = correction_right(errors, moved, static)
+    except ValueError as error:
+        print(f"note: {error}")
+        right = False
+    print(f"transistor_correction_right = {int(right)}")
 
     # The same cycles of the settling run, edge by edge
     settled_ref = np.asarray(settling_history["reference_s"])
@@ -374,7 +562,7 @@ def transistor_report(corner, history, wave, released, settling_history):
     else:
         difference = np.abs(np.asarray(settling_history["error_s"])[:shared] - errors[:shared])
         print(f"ten_cycle_difference_ps = {difference.max() * 1e12:.3f}")
-        print(f"ten_cycle_difference_pct = {difference.max() / abs(errors[0]) * 100:.2f}")
+        print(f"ten_cycle_difference_pct = {difference.max() / abs(errors[0] - static) * 100:.2f}")
     return right and count_right
 
 
@@ -469,6 +657,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner = Corner(os.environ, "loop_calibration" if args.calibration else "loop")
     corner.behavioural = [block for block in args.behavioural.split(",") if block]
+    corner.planted_offset_mv = planted_offset(os.environ)
+    if corner.planted_offset_mv:
+        if args.calibration:
+            parser.error("VCM_OFFSET_MV plants the offset in the lock runs, which the calibration bench leaves out")
+        print(f"planted_vcm_offset_mv = {corner.planted_offset_mv:g}")
+        print(f"note: delvtrand of {-corner.planted_offset_mv:g} mV on xbias.nin_fb in every lock deck; a stress "
+              f"run, not a CI run")
     if unknown := [block for block in corner.behavioural if block not in BLOCKS]:
         parser.error(f"no block {', '.join(unknown)}; the blocks are {', '.join(BLOCKS)}")
     if corner.behavioural:
@@ -521,28 +716,33 @@ def lock_runs(corner, parameters, band, code, step_ps, lock_ns):
     print(f"model_kvco_ghz_per_v = {slope / 1e9:.3f}")
     print(f"model_preset_vctrl_v = {vctrl:.5f}")
 
+    vcm_input = regulator_vcm_input(corner, vctrl)
     vctrl, frequency_error, alignment = align(corner, band, vctrl, slope)
     print(f"vctrl_preset_v = {vctrl:.6f}")
+    timing = release_timing(corner, alignment, step_ps, parameters.refbuf_delay)
+    print(f"placed_reference_delay_ps = {parameters.refbuf_delay * 1e12:.2f}")
 
     # Run 1, settling: the lock band's blocks characterised at this corner feed the fitted oscillator
-    state, history, wave, ring = settling_stage(corner, parameters, band, code, alignment, frequency_error,
-                                                step_ps, lock_ns)
+    state, history, wave, ring = settling_stage(corner, parameters, band, code, timing, frequency_error, lock_ns,
+                                                vcm_input)
     print(f"settling_preset_offset_mv = {(state['c1'] - vctrl) * 1e3:.3f}")
     for key, value in state.items():
         print(release_figure(key, value))
-    settled = report(corner, wave, state, history, ring)
-    compare_with_model(corner, parameters, state, history)
+    settled, static = report(corner, wave, state, history, ring)
+    compare_with_model(corner, parameters, state, history, static)
 
     # Run 2: ten cycles of the whole transistor top
-    transistor, transistor_wave, released = transistor_stage(corner, band, code, vctrl, alignment, step_ps)
-    return settled, transistor_report(corner, transistor, transistor_wave, released, history)
+    transistor, transistor_wave, released = transistor_stage(corner, band, code, vctrl, timing)
+    return settled, transistor_report(corner, transistor, transistor_wave, released, history, static)
 
 
-def compare_with_model(corner, parameters, state, history):
-    """The model's step response from the settling run's release state, with the parameters of this corner."""
-    model_errors, percent = model.agreement(parameters, state, history)
+def compare_with_model(corner, parameters, state, history, static):
+    """The model's step response from the settling run's release state, with the parameters of this corner, and
+    its largest difference from the settling run in percent of the step from the static error."""
+    model_errors, _ = model.agreement(parameters, state, history)
     for index, value in enumerate(model_errors):
         print(f"model_phase_error_{index:03d}_ps = {value * 1e12:.2f}")
+    percent = measure.agreement_pct(history["error_s"], model_errors, step=history["error_s"][0] - static)
     print(f"agreement_pct = {percent:.2f}")
     record = {"reference_s": list(map(float, history["reference_s"])), "error_s": list(map(float, model_errors))}
     (corner.folder / "model_history.json").write_text(json.dumps(record) + "\n")
@@ -561,7 +761,7 @@ def release_figure(key, value):
 def report(corner, wave, state, history, ring):
     """Settling of the settling run, then its lock figures. ring holds the fitted ring's edges.
 
-    Returns whether the run settled.
+    Returns whether the run settled, and its static error, the mean of its last 16 cycles.
     """
     half = corner.vdd / 2
     time_s = wave["time"]
@@ -589,13 +789,15 @@ def report(corner, wave, state, history, ring):
 
     # Lock figures: peak-to-peak over the last 16 cycles, the spur over the settled part
     print(f"lock_error_ps = {measure.lock_error_ps(ref, wave_edges(wave, 'v(xdut.fdiv)', half), SETTLED_CYCLES):.3f}")
-    print(f"lock_mean_ps = {errors[-SETTLED_CYCLES:].mean() * 1e12:.3f}")
+    static = float(errors[-SETTLED_CYCLES:].mean())
+    print(f"lock_mean_ps = {static * 1e12:.3f}")
+    print(f"settling_step_ps = {(errors[0] - static) * 1e12:.2f}")
     start, stop = ref[first], ref[-1]
     print(f"settled_from_ns = {(start - state['time_s']) * 1e9:.1f}")
     vco = ring[(ring > start) & (ring <= stop)]
     print(f"f_settled_ghz = {measure.frequency(vco) / 1e9:.5f}")
     print(f"spur_dbc = {measure.spur_dbc(vco, F_REF):.2f}")
-    return settled
+    return settled, static
 
 
 def wave_edges(wave, column, level):

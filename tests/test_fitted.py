@@ -9,16 +9,21 @@ from noscal7 import fitted, measure
 CURVE_V = np.array([0.25, 0.35, 0.45])
 CURVE_F = 4.0e9 + 8e9 * (CURVE_V - 0.35)
 EDGE = (15e-12, 0.0)
+# A 1 ns vcm filter, and vcm moving vreg a quarter as much as vctrl, referred to vctrl
+VCM = fitted.VcmInput(1e3, 1e-12, 0.25)
 
 
-def run_block(tmp_path, vctrl_wave, stop_ns, poles=(300e6,), edge=(15e-12, 0.0)):
-    block = fitted.subcircuit(CURVE_V, CURVE_F, poles, 16, 250e6, 2e-9, edge)
+def run_block(tmp_path, vctrl_wave, stop_ns, poles=(300e6,), edge=(15e-12, 0.0), vcm_wave="dc 0.35",
+              azh_wave="dc 0", release_s=1e-9):
+    block = fitted.subcircuit(CURVE_V, CURVE_F, poles, 16, 250e6, 2e-9, edge, VCM, release_s)
     deck = tmp_path / "block.sp"
     deck.write_text(f"""fitted block
 {block}
 vdd vdd 0 0.7
 vc vctrl 0 {vctrl_wave}
-xo vctrl fdiv fcnt ck_out ck_div vdd 0 oscillator_fitted
+vm vcm 0 {vcm_wave}
+va azh 0 {azh_wave}
+xo vctrl vcm azh fdiv fcnt ck_out ck_div vdd 0 oscillator_fitted
 cf fdiv 0 5f
 .ic v(xo.x)=0
 .tran 4p {stop_ns}n
@@ -26,7 +31,7 @@ cf fdiv 0 5f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata out.txt v(fdiv) v(xo.x) v(xo.lag{len(poles)})
+wrdata out.txt v(fdiv) v(xo.x) v(xo.lag{len(poles)}) v(xo.vcm_filtered) v(xo.vcm_held)
 quit
 .endc
 .end
@@ -69,15 +74,57 @@ def test_two_poles_in_series(tmp_path):
 
 def test_bad_curves_fail():
     with pytest.raises(ValueError, match="increase"):
-        fitted.subcircuit(CURVE_V[::-1], CURVE_F, (1e9,), 16, 250e6, 0, EDGE)
+        fitted.subcircuit(CURVE_V[::-1], CURVE_F, (1e9,), 16, 250e6, 0, EDGE, VCM, 1e-9)
     with pytest.raises(ValueError, match="positive"):
-        fitted.subcircuit(CURVE_V, -CURVE_F, (1e9,), 16, 250e6, 0, EDGE)
+        fitted.subcircuit(CURVE_V, -CURVE_F, (1e9,), 16, 250e6, 0, EDGE, VCM, 1e-9)
     with pytest.raises(ValueError, match="NaN"):
-        fitted.subcircuit(CURVE_V, np.array([4e9, np.nan, 4.1e9]), (1e9,), 16, 250e6, 0, EDGE)
+        fitted.subcircuit(CURVE_V, np.array([4e9, np.nan, 4.1e9]), (1e9,), 16, 250e6, 0, EDGE, VCM, 1e-9)
     with pytest.raises(ValueError, match="poles"):
-        fitted.subcircuit(CURVE_V, CURVE_F, (), 16, 250e6, 0, EDGE)
+        fitted.subcircuit(CURVE_V, CURVE_F, (), 16, 250e6, 0, EDGE, VCM, 1e-9)
     with pytest.raises(ValueError, match="divider"):
-        fitted.subcircuit(CURVE_V, CURVE_F, (1e9,), 40, 250e6, 0, EDGE)
+        fitted.subcircuit(CURVE_V, CURVE_F, (1e9,), 40, 250e6, 0, EDGE, VCM, 1e-9)
+
+
+# vcm through the regulator's filter
+
+def test_vcm_moves_the_ring_only_after_the_release(tmp_path):
+    # 40 mV on vcm at 0.2 ns, while azh bypasses the filter before the release at 1 ns, is held out; 40 mV more at
+    # 3 ns is 10 mV of vctrl after the 1 ns filter, 80 MHz at 8 GHz/V, so fdiv settles 0.5% fast
+    data = run_block(tmp_path, "dc 0.35", 16, vcm_wave="pwl(0 0.35 0.2n 0.35 0.21n 0.39 3n 0.39 3.01n 0.43)",
+                     azh_wave="pwl(0 0.7 1n 0.7 1.02n 0)")
+    time_s = data["time"]
+    before = (time_s > 2.5e-9) & (time_s < 3e-9)
+    assert data["v(xo.lag1)"][before] == pytest.approx(0.35, abs=20e-6)
+    assert data["v(xo.vcm_held)"][-1] == pytest.approx(0.39, abs=20e-6)
+    assert data["v(xo.lag1)"][-1] == pytest.approx(0.36, abs=20e-6)
+    edges = measure.crossings(time_s, data["v(fdiv)"], 0.35, "rise")
+    assert np.diff(edges)[-1] == pytest.approx(16 / 4.08e9, abs=0.3e-12)
+
+
+def test_vcm_filter_time_constant_and_sign(tmp_path):
+    # A 40 mV fall of vcm after the release reaches 63% of its -10 mV one filter time constant later
+    data = run_block(tmp_path, "dc 0.35", 8, poles=(100e9,), vcm_wave="pwl(0 0.35 2n 0.35 2.001n 0.31)")
+    level = np.interp(2.001e-9 + 1e-9, data["time"], data["v(xo.lag1)"])
+    assert level == pytest.approx(0.35 - 0.01 * (1 - np.exp(-1)), abs=0.1e-3)
+
+
+def test_azh_bypasses_the_vcm_filter(tmp_path):
+    # With azh high the filter follows vcm within 10 ps (0.1 S on 1 pF), not in 1 ns
+    data = run_block(tmp_path, "dc 0.35", 1, vcm_wave="pwl(0 0.35 0.2n 0.35 0.201n 0.39)", azh_wave="dc 0.7",
+                     release_s=5e-9)
+    level = np.interp(0.3e-9, data["time"], data["v(xo.vcm_filtered)"])
+    assert level == pytest.approx(0.39, abs=0.1e-3)
+
+
+def test_bad_vcm_input_fails():
+    with pytest.raises(ValueError, match="vcm filter"):
+        fitted.subcircuit(CURVE_V, CURVE_F, (1e9,), 16, 250e6, 0, EDGE, fitted.VcmInput(0, 1e-12, 0.25), 1e-9)
+    with pytest.raises(ValueError, match="vcm filter"):
+        fitted.subcircuit(CURVE_V, CURVE_F, (1e9,), 16, 250e6, 0, EDGE, VCM, float("nan"))
+    with pytest.raises(ValueError, match="vcm gain"):
+        fitted.subcircuit(CURVE_V, CURVE_F, (1e9,), 16, 250e6, 0, EDGE, fitted.VcmInput(1e3, 1e-12, -0.25), 1e-9)
+    with pytest.raises(ValueError, match="vcm gain"):
+        fitted.subcircuit(CURVE_V, CURVE_F, (1e9,), 16, 250e6, 0, EDGE, fitted.VcmInput(1e3, 1e-12, 4.0), 1e-9)
 
 
 TOP = """.subckt noscal7 a b vdd vss
@@ -92,7 +139,7 @@ xpfd ref fdiv ovr_en ovr_up up upb dn dnb vdd vss pfd
 
 def test_swap_top():
     text = fitted.swap_top(TOP)
-    assert "oscillator_fitted" in text
+    assert "xosc vctrl vcm azh fdiv fcnt ck_out ck_div vdd vss oscillator_fitted" in text
     for block in ("ldo", "ring", "buffer", "divider"):
         assert not any(line.split()[-1] == block for line in text.splitlines() if line.startswith("x"))
     assert "xpfd" in text

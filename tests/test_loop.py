@@ -46,10 +46,226 @@ def test_lock_vctrl_on_the_line_through_both_points():
 def test_first_regular_edge_skips_the_start_up_periods():
     period = 4e-9
     edges = [0.9e-9, 2.9e-9, 6.9e-9, 10.9e-9, 14.9e-9]
-    assert loop.first_regular_edge(edges, period) == pytest.approx(10.9e-9)
-    assert loop.first_regular_edge([0.5e-9, 3.1e-9, 5.0e-9, 9.0e-9], period) == pytest.approx(9.0e-9)
+    assert loop.first_regular_edge(edges, period, 0) == pytest.approx(10.9e-9)
+    assert loop.first_regular_edge([0.5e-9, 3.1e-9, 5.0e-9, 9.0e-9], period, 0) == pytest.approx(9.0e-9)
     with pytest.raises(loop.SimulationFailed):
-        loop.first_regular_edge([1e-9, 3e-9, 5e-9, 7e-9, 9e-9], period)
+        loop.first_regular_edge([1e-9, 3e-9, 5e-9, 7e-9, 9e-9], period, 0)
+
+
+def test_first_regular_edge_waits_for_the_earliest_release():
+    period = 4e-9
+    edges = [0.9e-9, 2.9e-9, 6.9e-9, 10.9e-9, 14.9e-9, 18.9e-9]
+    assert loop.first_regular_edge(edges, period, 11e-9) == pytest.approx(14.9e-9)
+    assert loop.first_regular_edge(edges, period, 14.9e-9) == pytest.approx(14.9e-9)
+    with pytest.raises(loop.SimulationFailed, match="after 19.00 ns"):
+        loop.first_regular_edge(edges, period, 19e-9)
+
+
+def test_release_places_the_reference_by_the_measured_buffer_delay():
+    # Divider edges every 4 ns from 2.3 ns; the first regular one after 45.05 ns is 46.3 ns
+    period_ns = 4.0
+    time_s = np.arange(0, 60e-9, 1e-12)
+    fdiv = np.where(((time_s * 1e9 - 2.3) % period_ns) < period_ns / 2, 0.7, 0.0)
+    wave = {"time": time_s, "v(xdut.fdiv)": fdiv}
+    corner = types.SimpleNamespace(vdd=0.7)
+    edge_ns, release_ns, reference_ns = loop.release_timing(corner, wave, 50.0, 77.5e-12)
+    assert edge_ns == pytest.approx(46.3, abs=1e-3)
+    assert release_ns == pytest.approx(46.3 - 0.05 - 0.5, abs=1e-3)
+    assert reference_ns == pytest.approx(46.3 - 0.05 - 0.0775, abs=1e-3)
+    assert release_ns >= loop.RELEASE_EARLIEST_NS
+    # A faster buffer moves only the reference, and a larger step waits for the next edge
+    assert loop.release_timing(corner, wave, 50.0, 25e-12)[:2] == pytest.approx((edge_ns, release_ns))
+    assert loop.release_timing(corner, wave, 50.0, 25e-12)[2] == pytest.approx(46.3 - 0.075, abs=1e-3)
+    assert loop.release_timing(corner, wave, 1300.0, 25e-12)[0] == pytest.approx(50.3, abs=1e-3)
+
+
+def test_reference_delay_from_the_source():
+    history = {"reference_s": np.array([30.1775e-9, 34.1775e-9])}
+    assert loop.reference_delay(history, 30.1) == pytest.approx(77.5e-12)
+    with pytest.raises(loop.SimulationFailed, match="half a period"):
+        loop.reference_delay(history, 30.2)
+    with pytest.raises(loop.SimulationFailed, match="half a period"):
+        loop.reference_delay(history, 27.0)
+
+
+def test_auto_zero_samples_then_holds_then_tracks_from_the_release():
+    waves = loop.auto_zero(30.0)
+    assert waves["azs"] == f"pwl(0 {{vdd}} {loop.AZS_FALL_NS:.4f}n {{vdd}} {loop.AZS_FALL_NS + 0.02:.4f}n 0)"
+    assert waves["azh"] == "pwl(0 0 0.5000n 0 0.5200n {vdd} 30.0000n {vdd} 30.0200n 0)"
+    # azh rises one reference cycle before azs falls, and the alignment holds to its end
+    assert loop.AZS_FALL_NS - loop.AZH_RISE_NS == pytest.approx(4.0)
+    assert loop.auto_zero()["azh"] == "pwl(0 0 0.5000n 0 0.5200n {vdd})"
+    with pytest.raises(ValueError, match="before azs falls"):
+        loop.auto_zero(3.0)
+
+
+def test_planted_offset_from_the_environment():
+    assert loop.planted_offset({}) == 0.0
+    assert loop.planted_offset({"VCM_OFFSET_MV": " "}) == 0.0
+    assert loop.planted_offset({"VCM_OFFSET_MV": "50"}) == 50.0
+    assert loop.planted_offset({"VCM_OFFSET_MV": "-48.5"}) == -48.5
+    with pytest.raises(loop.SimulationFailed, match="not a number"):
+        loop.planted_offset({"VCM_OFFSET_MV": "fifty"})
+    with pytest.raises(loop.SimulationFailed, match="within"):
+        loop.planted_offset({"VCM_OFFSET_MV": "nan"})
+    with pytest.raises(loop.SimulationFailed, match="within"):
+        loop.planted_offset({"VCM_OFFSET_MV": "500"})
+
+
+class DeckCorner:
+    time_step_ps = 4
+    planted_offset_mv = 0.0
+
+    def includes(self):
+        return "* corner"
+
+    def top(self):
+        return "* transistor top"
+
+
+def lock_deck(corner, clear, top=None):
+    return loop.deck(corner, "test", "quit", 10, 0, 16, 0, 1, 1, loop.reference_pulse(0.7), {}, 30, ["v(vdd)"],
+                     clear, top)
+
+
+def test_lock_decks_carry_the_bypass_stand_in_and_the_planted_offset():
+    corner = DeckCorner()
+    text = lock_deck(corner, loop.auto_zero(50.0))
+    assert loop.BYPASS in text and "delvtrand" not in text
+    assert "vazs azs_drive 0 pwl(" in text and "vazh azh_drive 0 pwl(" in text
+    # The fitted top has the stand-in in its own block, and a deck without the sequence ties both low
+    assert loop.BYPASS not in lock_deck(corner, loop.auto_zero(50.0), top="* fitted top")
+    text = lock_deck(corner, None)
+    assert loop.BYPASS not in text and "vazh azh_drive 0 {vdd*0}" in text
+    corner.planted_offset_mv = 50.0
+    text = lock_deck(corner, loop.auto_zero(50.0))
+    assert "alter @n.xdut.xbias.nin_fb[delvtrand]=-0.05\nrun\n" in text
+
+
+# Correction of the ten transistor cycles, judged against the settling run's static error
+
+def test_correction_toward_the_static_error():
+    # From 49.2 to 28.3 ps with vctrl +0.22 mV and a static error of 13.9 ps
+    errors = np.array([49.2, 45.0, 39.5, 34.1, 28.3]) * 1e-12
+    assert loop.correction_right(errors, 0.22e-3, 13.9e-12)
+    assert not loop.correction_right(errors, -0.22e-3, 13.9e-12)
+    assert not loop.correction_right(errors[::-1], 0.22e-3, 13.9e-12)
+
+
+def test_a_step_below_the_static_error_pulls_down():
+    # The review's case: -3.49 to +20.71 ps with vctrl -0.185 mV is wrong against zero but right against a static
+    # error of +13.9 ps, because the error starts 17.4 ps below it and ends 6.8 ps above
+    errors = np.array([-3.49, -2.0, 5.0, 14.0, 20.71]) * 1e-12
+    assert loop.correction_right(errors, -0.185e-3, 13.9e-12)
+    assert not loop.correction_right(errors, 0.185e-3, 13.9e-12)
+    # Mirrored, the same answer
+    assert loop.correction_right(-errors, 0.185e-3, -13.9e-12)
+    with pytest.raises(ValueError, match="under the 10 ps"):
+        loop.correction_right(errors, -0.185e-3, 0.0)
+
+
+def test_correction_refuses_garbled_input():
+    errors = np.array([49.2, 28.3]) * 1e-12
+    with pytest.raises(ValueError, match="finite"):
+        loop.correction_right(errors[:1], 0.2e-3, 13.9e-12)
+    with pytest.raises(ValueError, match="finite"):
+        loop.correction_right(np.array([49.2e-12, np.nan]), 0.2e-3, 13.9e-12)
+    with pytest.raises(ValueError, match="finite"):
+        loop.correction_right(errors, float("nan"), 13.9e-12)
+    with pytest.raises(ValueError, match="finite"):
+        loop.correction_right(errors, 0.2e-3, float("nan"))
+
+
+# vcm at the release
+
+def vcm_run(offset=16e-3, hold_error=0.2e-3, tau=30e-9):
+    time_s = np.arange(0, 500e-9, 0.1e-9)
+    ref = np.full(time_s.size, 0.35)
+    vcm = 0.35 + hold_error + np.where(time_s > 100e-9, offset * (1 - np.exp(-(time_s - 100e-9) / tau)), 0.0)
+    return time_s, vcm, ref
+
+
+def test_vcm_hold_error_drift_and_track_step():
+    time_s, vcm, ref = vcm_run()
+    figures = loop.vcm_release(time_s, vcm, ref, 100e-9)
+    assert figures["hold"] == pytest.approx(0.2e-3, abs=1e-9)
+    assert figures["drift"] == pytest.approx(0.0, abs=1e-9)
+    # The last 10 ns lie 12.7 to 13.3 time constants on, so the step is the whole offset, with its sign
+    assert figures["step"] == pytest.approx(16e-3, rel=1e-5)
+    assert loop.vcm_release(*vcm_run(offset=-50e-3), 100e-9)["step"] == pytest.approx(-50e-3, rel=1e-5)
+    # A slow buffer shows the part it reached, and a drifting hold shows its drift
+    assert loop.vcm_release(*vcm_run(tau=400e-9), 100e-9)["step"] == pytest.approx(16e-3 * (1 - np.exp(-0.9875)),
+                                                                                   rel=2e-3)
+    time_s, vcm, ref = vcm_run()
+    drifting = vcm + np.where(time_s < 100e-9, 1e4 * (time_s - 100e-9), 0.0)
+    assert loop.vcm_release(time_s, drifting, ref, 100e-9)["drift"] == pytest.approx(0.1e-3, rel=1e-6)
+
+
+def test_vcm_release_refuses_garbled_input():
+    time_s, vcm, ref = vcm_run()
+    with pytest.raises(ValueError, match="window"):
+        loop.vcm_release(time_s, vcm, ref, 5e-9)
+    with pytest.raises(ValueError, match="window"):
+        loop.vcm_release(time_s, vcm, ref, 495e-9)
+    with pytest.raises(ValueError, match="same"):
+        loop.vcm_release(time_s, vcm[:-1], ref, 100e-9)
+    with pytest.raises(ValueError, match="finite"):
+        loop.vcm_release(time_s, np.where(time_s > 200e-9, np.nan, vcm), ref, 100e-9)
+    with pytest.raises(ValueError, match="finite"):
+        loop.vcm_release(time_s[::-1], vcm, ref, 100e-9)
+
+
+# The regulator's vcm input
+
+LDO = """.subckt ldo vctrl vcm vreg ibias hold vdd vss
+Rtail ibias tail_bias {1meg*res_scale}
+Rvcm vcm vcm_filtered {20k*res_scale}
+Cvcm vcm_filtered vss {100p*cap_scale}
+.ends ldo
+"""
+
+
+def test_regulator_vcm_filter_from_the_netlist():
+    ohms, farads = loop.regulator_vcm_filter(LDO, {"res_scale": 1.2, "cap_scale": 0.8})
+    assert ohms == pytest.approx(24e3) and farads == pytest.approx(80e-12)
+    with pytest.raises(ValueError, match="no ldo"):
+        loop.regulator_vcm_filter(LDO.replace("ldo", "ldo_vt"), {"res_scale": 1, "cap_scale": 1})
+    with pytest.raises(ValueError, match="no Cvcm"):
+        loop.regulator_vcm_filter(LDO.replace("Cvcm", "Cbig"), {"res_scale": 1, "cap_scale": 1})
+    with pytest.raises(ValueError, match="SPICE number"):
+        loop.regulator_vcm_filter(LDO.replace("{20k*res_scale}", "{twenty*res_scale}"), {"res_scale": 1,
+                                                                                          "cap_scale": 1})
+    with pytest.raises(ValueError, match="positive"):
+        loop.regulator_vcm_filter(LDO, {"res_scale": 0, "cap_scale": 1})
+
+
+def test_vcm_gain_known_answer_in_either_sweep_order():
+    # vreg = 0.8 vctrl + 0.2 vcm + 85 mV: 1 V of vcm acts as 0.25 V of vctrl
+    vcm = np.linspace(0.325, 0.375, 5)
+    vctrl = np.linspace(0.315, 0.365, 5)
+    gain, from_vcm, from_vctrl = loop.vcm_gain(vcm, 0.8 * 0.34 + 0.2 * vcm + 0.085, vctrl,
+                                               0.8 * vctrl + 0.2 * 0.35 + 0.085)
+    assert (gain, from_vcm, from_vctrl) == pytest.approx((0.25, 0.2, 0.8))
+    assert loop.vcm_gain(vcm[::-1], 0.2 * vcm[::-1], vctrl[::-1], 0.8 * vctrl[::-1])[0] == pytest.approx(0.25)
+    # A regulator with G = 0.9 gives a ninth
+    assert loop.vcm_gain(vcm, 0.1 * vcm, vctrl, 0.9 * vctrl)[0] == pytest.approx(1 / 9)
+
+
+def test_vcm_gain_refuses_swapped_or_garbled_sweeps():
+    vcm = np.linspace(0.325, 0.375, 5)
+    vctrl = np.linspace(0.315, 0.365, 5)
+    with pytest.raises(ValueError, match="swapped"):
+        loop.vcm_gain(vctrl, 0.8 * vctrl, vcm, 0.2 * vcm)
+    with pytest.raises(ValueError, match="outside 0 to 1.5"):
+        loop.vcm_gain(vcm, -0.2 * vcm, vctrl, 0.8 * vctrl)
+    with pytest.raises(ValueError, match="NaN"):
+        loop.vcm_gain(vcm, np.where(vcm > 0.36, np.nan, 0.2 * vcm), vctrl, 0.8 * vctrl)
+    with pytest.raises(ValueError, match="three or more"):
+        loop.vcm_gain(vcm[:2], 0.2 * vcm[:2], vctrl, 0.8 * vctrl)
+    with pytest.raises(ValueError, match="three or more"):
+        loop.vcm_gain(vcm, 0.2 * vcm[:4], vctrl, 0.8 * vctrl)
+    with pytest.raises(ValueError, match="does not move"):
+        loop.vcm_gain(np.full(5, 0.35), 0.2 * vcm, vctrl, 0.8 * vctrl)
 
 
 def test_release_switches_only_the_set_code_bits():
