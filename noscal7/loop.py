@@ -373,9 +373,9 @@ def settling_stage(corner, parameters, band, code, timing, frequency_error, lock
     saves = ["v(xdut.ref)", "v(xdut.fdiv)", "v(xdut.vctrl)", "v(xdut.xlf.c1)", "v(xdut.xosc.x)", "v(xdut.vcm)",
              "v(xdut.xbias.ref)", "v(xdut.xosc.vcm_filtered)", "v(xdut.xosc.vcm_held)"]
 
-    def run(name, title, vctrl, stop_ns):
+    def run(name, title, vctrl, stop_ns, phase=0.0):
         controls = f"wrdata {name}.txt " + " ".join(saves) + "\nquit"
-        initial = filter_preset(vctrl, vctrl) | {"xdut.xosc.x": 0.0}
+        initial = filter_preset(vctrl, vctrl) | {"xdut.xosc.x": phase}
         simulate(corner, name, deck(corner, title, controls, band, 0, N_LOCK, 0, 1, 1,
                                     reference_pulse(corner.vdd, reference_ns), initial, stop_ns, saves,
                                     auto_zero(release_ns) | release(release_ns, code), top=top))
@@ -392,7 +392,14 @@ def settling_stage(corner, parameters, band, code, timing, frequency_error, lock
     print(f"settling_override_lift_mv = {lift * 1e3:.3f}")
     print(f"settling_preset_vctrl_v = {vctrl:.6f}")
 
-    wave = run("settling", "settling run, fitted oscillator and divider", vctrl, release_ns + lock_ns)
+    # The lift builds up over R1 C2 after the operating point, so the lowered preset runs the fitted ring slow until
+    # then, and its divider fell 6 ps behind the transistor run's at ss with doubled wires. A second short run reads
+    # the excess phase at the release, and the settling run starts the ring that much ahead.
+    wave = run("settling_phase", "settling run up to the release, lowered preset", vctrl, release_ns)
+    phase = -float(np.interp(release_ns * 1e-9, wave["time"], wave["v(xdut.xosc.x)"]))
+    print(f"settling_phase_lead_ps = {phase / (N_LOCK * F_REF) * 1e12:.3f}")
+
+    wave = run("settling", "settling run, fitted oscillator and divider", vctrl, release_ns + lock_ns, phase)
     ref, errors = phase_history(corner, wave, release_ns)
     time_s = wave["time"]
     released = release_ns * 1e-9
