@@ -49,18 +49,20 @@ CK_EN_RELEASE_NS = 0.5
 
 # vcm auto-zero before the release. A charge held on Caz has no operating point, so every lock deck starts in the
 # sample state, raises azh with ck_en and drops azs one reference cycle later, as the controller overlaps them.
-# With the regulator's 100 pF filter on it through the bypass, vcm settles on ref in hold with an 11 ns time
-# constant at ss with doubled wires, so the release comes 40 ns after azs falls. azh falls with the override, as it
-# falls with hold in the product. The alignment reads the ring over the 10 ns after the earliest release.
+# vcm settles on ref in hold within 0.1 mV 15 ns after azs falls at ss with doubled wires, so the release comes
+# 20 ns after it. azh falls with the override, as it falls with hold in the product. The alignment reads the ring
+# over the 10 ns after the earliest release.
 AZH_RISE_NS = CK_EN_RELEASE_NS
 AZS_FALL_NS = AZH_RISE_NS + 1e9 / F_REF
-RELEASE_EARLIEST_NS = AZS_FALL_NS + 40.0
+RELEASE_EARLIEST_NS = AZS_FALL_NS + 20.0
 ALIGN_NS = RELEASE_EARLIEST_NS + 10.0
 
 # The bench keeps hold low so that C1 keeps its preset, which leaves the regulator's own vcm-filter bypass open. A
-# stand-in of 10 Ohm closes it while azh is high, as hold does in the product, so the filter sits at ref at the
-# release. The fitted oscillator's regulator has the same stand-in.
-BYPASS = ("Bbypass xdut.vcm xdut.xldo.vcm_filtered I = v(xdut.vcm, xdut.xldo.vcm_filtered) * 0.05 * "
+# stand-in drives the filter to vcm while azh is high, as hold does in the product through the calibration, so the
+# filter sits at ref at the release. It draws nothing from vcm: the product charges the filter over microseconds,
+# and 120 pF hung on vcm through a low resistance made the buffer ring for 60 ns. The fitted oscillator's
+# regulator has the same stand-in.
+BYPASS = ("Bbypass 0 xdut.xldo.vcm_filtered I = v(xdut.vcm, xdut.xldo.vcm_filtered) * 0.05 * "
           "(1 + tanh(40 * (v(azh) / v(vdd) - 0.5)))")
 
 # Regulator gain deck: the ring's mean current at vcm as its load, as in the bias testbench, and vctrl and vcm

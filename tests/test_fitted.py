@@ -109,7 +109,7 @@ def test_vcm_filter_time_constant_and_sign(tmp_path):
 
 
 def test_azh_bypasses_the_vcm_filter(tmp_path):
-    # With azh high the filter follows vcm within 10 ps (0.1 S on 1 pF), not in 1 ns
+    # With azh high the filter follows vcm within 10 ps (0.1 S on 1 pF), not in 1 ns, and draws nothing from it
     data = run_block(tmp_path, "dc 0.35", 1, vcm_wave="pwl(0 0.35 0.2n 0.35 0.201n 0.39)", azh_wave="dc 0.7",
                      release_s=5e-9)
     level = np.interp(0.3e-9, data["time"], data["v(xo.vcm_filtered)"])

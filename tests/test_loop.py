@@ -62,21 +62,21 @@ def test_first_regular_edge_waits_for_the_earliest_release():
 
 
 def test_release_places_the_reference_by_the_measured_buffer_delay():
-    # Divider edges every 4 ns from 2.3 ns; the first regular one after 45.05 ns is 46.3 ns
+    # Divider edges every 4 ns from 2.3 ns; the first regular one after 25.05 ns is 26.3 ns
     period_ns = 4.0
-    time_s = np.arange(0, 60e-9, 1e-12)
+    time_s = np.arange(0, 40e-9, 1e-12)
     fdiv = np.where(((time_s * 1e9 - 2.3) % period_ns) < period_ns / 2, 0.7, 0.0)
     wave = {"time": time_s, "v(xdut.fdiv)": fdiv}
     corner = types.SimpleNamespace(vdd=0.7)
     edge_ns, release_ns, reference_ns = loop.release_timing(corner, wave, 50.0, 77.5e-12)
-    assert edge_ns == pytest.approx(46.3, abs=1e-3)
-    assert release_ns == pytest.approx(46.3 - 0.05 - 0.5, abs=1e-3)
-    assert reference_ns == pytest.approx(46.3 - 0.05 - 0.0775, abs=1e-3)
+    assert edge_ns == pytest.approx(26.3, abs=1e-3)
+    assert release_ns == pytest.approx(26.3 - 0.05 - 0.5, abs=1e-3)
+    assert reference_ns == pytest.approx(26.3 - 0.05 - 0.0775, abs=1e-3)
     assert release_ns >= loop.RELEASE_EARLIEST_NS
     # A faster buffer moves only the reference, and a larger step waits for the next edge
     assert loop.release_timing(corner, wave, 50.0, 25e-12)[:2] == pytest.approx((edge_ns, release_ns))
-    assert loop.release_timing(corner, wave, 50.0, 25e-12)[2] == pytest.approx(46.3 - 0.075, abs=1e-3)
-    assert loop.release_timing(corner, wave, 1300.0, 25e-12)[0] == pytest.approx(50.3, abs=1e-3)
+    assert loop.release_timing(corner, wave, 50.0, 25e-12)[2] == pytest.approx(26.3 - 0.075, abs=1e-3)
+    assert loop.release_timing(corner, wave, 1300.0, 25e-12)[0] == pytest.approx(30.3, abs=1e-3)
 
 
 def test_reference_delay_from_the_source():
@@ -130,15 +130,15 @@ def lock_deck(corner, clear, top=None):
 
 def test_lock_decks_carry_the_bypass_stand_in_and_the_planted_offset():
     corner = DeckCorner()
-    text = lock_deck(corner, loop.auto_zero(50.0))
+    text = lock_deck(corner, loop.auto_zero(30.0))
     assert loop.BYPASS in text and "delvtrand" not in text
     assert "vazs azs_drive 0 pwl(" in text and "vazh azh_drive 0 pwl(" in text
     # The fitted top has the stand-in in its own block, and a deck without the sequence ties both low
-    assert loop.BYPASS not in lock_deck(corner, loop.auto_zero(50.0), top="* fitted top")
+    assert loop.BYPASS not in lock_deck(corner, loop.auto_zero(30.0), top="* fitted top")
     text = lock_deck(corner, None)
     assert loop.BYPASS not in text and "vazh azh_drive 0 {vdd*0}" in text
     corner.planted_offset_mv = 50.0
-    text = lock_deck(corner, loop.auto_zero(50.0))
+    text = lock_deck(corner, loop.auto_zero(30.0))
     assert "alter @n.xdut.xbias.nin_fb[delvtrand]=-0.05\nrun\n" in text
 
 
