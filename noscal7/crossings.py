@@ -37,7 +37,7 @@ KEY_FIGURES = {
             "ldo_crossover_mhz", "noise_1mhz_nv", "noise_10mhz_nv"],
     "buffer": ["duty_pct", "f_ghz", "power_mw"],
     "bias": ["ibias_pump_ua", "ibias_ldo_ua", "vcm_v", "ir1_ratio", "vcm_error_first_trial_mv", "power_uw"],
-    "pump": ["i_lsb_ua", "mismatch_pct", "net_charge_fc", "power_uw"],
+    "pump": ["ibias_ua", "i_lsb_ua", "mismatch_pct", "net_charge_fc", "power_uw"],
     "pfd": ["reset_pulse_ps", "pfd_delay_ps", "offset_check_ps", "pump_charge_0_fc", "dead_zone_ps",
             "ovr_up_ok", "ovr_dn_ok"],
     "divider": ["ratio_n*", "ratio_error_max_*", "delay_ps", "fcnt_ratio", "fcnt_duty_pct", "power_uw"],
