@@ -64,18 +64,28 @@ random jitter reads 1.08 to 1.71 ps, the largest at slow and cold. The slow and 
 deck found no operating point on the earlier blocks, now runs. The divider divided by 12 to 16 at 4.4 GHz, the
 detector showed no dead zone, and the bias rows held.
 
-No row that is met at the corners was missed, except the pump's match at fast and hot. The misses are:
+No row that is met at the corners was missed, except the pump's match at slow transistors with the passives low.
+The misses are:
 
 | Row | Crossing | Figure | Worst at the corners |
 |---|---|---|---|
 | `kvco_lock_high` | ss, -40 C, 0.665 V | 13.33 GHz/V | the same case, 13.33 |
 | `kvco_lock_low` | ff, 125 C, 0.665 V | 4.57 GHz/V | 3.77 (ff, 125 C, 0.735 V) |
 | `kvco_lock_low` | ss, 125 C, passives at 0.8 | 5.37 GHz/V | 3.77 |
-| `pump_match` | ff, 125 C, 0.665 V | 5.015% | 4.35% (ss) |
+| `pump_match` | ss, 125 C, passives at 0.8 | 6.016% | 2.82% (ss) |
 
-The two Kvco rows are open at the corners too (`signoff/pending`). The pump's UP/DN mismatch grows from 0.93% at tt
-to 3.87% at slow and cold and 5.015% at ff and 125 C at 0.665 V, at code 63 and 0.45 V, where the UP sources run
-short of headroom (design notes, Charge pump). It is listed as `pump_match_crossing`.
+The two Kvco rows are open at the corners too (`signoff/pending`). The pump testbench now takes its bias current
+from the bias block, as the top does, in place of an ideal 10 uA. That current is vdd/2 across a resistor that
+tracks R1, so it runs from 7.80 uA at slow and cold to 12.0 uA at fast and hot, and 11.8 uA at ss, 125 C with the
+resistors at 0.8. There the UP sources run short of headroom at code 63 and vctrl 0.45 V. UP delivers 113.6 uA
+against 120.7 uA for DN, because pcom sits at 0.515 V, only 150 mV below the 0.665 V supply, while the replica leg
+that sets pbias copies the steering switch's drop at code 27. With the ideal 10 uA the same crossing read 4.35%. At
+ff, 125 C and 0.665 V the worst is now code 1 at 0.45 V (UP 2.272 uA, DN 2.366 uA against a 2.01 uA LSB, 4.04%),
+where the unused fins' off-state leakage differs between the two sides. That case read 5.015% with the ideal
+source. Cutting the leakage would not help the miss, so the switches are unchanged. The pump runs below were made
+again at 6a0518e with the testbench fed from the bias block and set into the generated part in place of the
+sweep's pump runs, and every other run below is the sweep's at 2e8b4d2. The miss is listed as
+`pump_match_crossing` (design notes, Charge pump).
 
 The LDO rows held at every crossing: noise referred to vctrl at most 2.79, 2.12 and 2.05 nV/rtHz at 1, 3 and 10 MHz
 (slow transistors with the passives low, and fast and hot), and a phase margin of at least 69.5 degrees. Its
@@ -96,7 +106,7 @@ still met every loop row.
 | ldo | pass | pass | pass | pass | pass |
 | buffer | pass | pass | pass | pass | pass |
 | bias | pass | pass | pass | pass | pass |
-| pump | pass | pass | miss (pump_match) | pass | pass |
+| pump | pass | pass | pass | miss (pump_match) | pass |
 | pfd | ran | ran | ran | ran | ran |
 | divider | ran | ran | ran | ran | ran |
 | loopfilter | ran | ran | ran | ran | ran |
@@ -145,15 +155,15 @@ Key figures with wire_scale = 2: duty_pct = 50.47, f_ghz = 4.079, power_mw = 0.1
 
 Key figures: ibias_pump_ua = 9.988, ibias_ldo_ua = 10.16, vcm_v = 0.3482 to 0.3482, ir1_ratio = 0.9988, vcm_error_first_trial_mv = 0.0359, power_uw = 107.2.
 
-**pump**: pass, 9 s of CPU.
+**pump**: pass, 14 s of CPU.
 
     signoff sim signoff/noscal7.toml pump --corner tt --at temp=25 -j 1 --out build/crossings/typical/pump
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| pump_match | ≤ 5 | 0.9267 % | pass |
+| pump_match | ≤ 5 | 0.9235 % | pass |
 
-Key figures: i_lsb_ua = 1.671, mismatch_pct = 0.9267, net_charge_fc = 0.01528, power_uw = 84.41.
+Key figures: ibias_ua = 9.977, i_lsb_ua = 1.668, mismatch_pct = 0.9235, net_charge_fc = 0.01555, power_uw = 84.22.
 
 **pfd**: ran, 190 s of CPU.
 
@@ -249,15 +259,15 @@ Key figures with wire_scale = 2: duty_pct = 50.43, f_ghz = 3.546, power_mw = 0.1
 
 Key figures: ibias_pump_ua = 7.81, ibias_ldo_ua = 6.931, vcm_v = 0.3316 to 0.3316, ir1_ratio = 0.9373, vcm_error_first_trial_mv = 0.0579, power_uw = 44.15.
 
-**pump**: pass, 11 s of CPU.
+**pump**: pass, 14 s of CPU.
 
     signoff sim signoff/noscal7.toml pump --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out build/crossings/slow_cold/pump
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| pump_match | ≤ 5 | 3.869 % | pass |
+| pump_match | ≤ 5 | 1.486 % | pass |
 
-Key figures: i_lsb_ua = 1.642, mismatch_pct = 3.869, net_charge_fc = -0.02035, power_uw = 76.75.
+Key figures: ibias_ua = 7.8, i_lsb_ua = 1.289, mismatch_pct = 1.486, net_charge_fc = -0.01215, power_uw = 60.66.
 
 **pfd**: ran, 219 s of CPU.
 
@@ -384,15 +394,15 @@ Key figures with wire_scale = 2: duty_pct = 50.68, f_ghz = 4.15, power_mw = 0.15
 
 Key figures: ibias_pump_ua = 12.01, ibias_ldo_ua = 14.11, vcm_v = 0.3292 to 0.3292, ir1_ratio = 0.961, vcm_error_first_trial_mv = 0.0107, power_uw = 162.5.
 
-**pump**: miss, 10 s of CPU.
+**pump**: pass, 13 s of CPU.
 
     signoff sim signoff/noscal7.toml pump --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/fast_hot_low_supply/pump
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| pump_match | ≤ 5 | 5.015 % | miss |
+| pump_match | ≤ 5 | 4.041 % | pass |
 
-Key figures: i_lsb_ua = 1.686, mismatch_pct = 5.015, net_charge_fc = 0.03262, power_uw = 82.35.
+Key figures: ibias_ua = 12, i_lsb_ua = 2.011, mismatch_pct = 4.041, net_charge_fc = 0.02503, power_uw = 97.96.
 
 **pfd**: ran, 209 s of CPU.
 
@@ -494,15 +504,15 @@ Key figures: duty_pct = 50.16, f_ghz = 3.566, power_mw = 0.1104.
 
 Key figures: ibias_pump_ua = 11.77, ibias_ldo_ua = 12.16, vcm_v = 0.3304 to 0.3304, ir1_ratio = 0.9413, vcm_error_first_trial_mv = 0.0114, power_uw = 108.7.
 
-**pump**: pass, 10 s of CPU.
+**pump**: miss, 13 s of CPU.
 
     python3 -m noscal7.crossings rerun build/crossings/slow_cold/pump/spec/pump/ss_temp_-40.0_vdd_0.665 --corner ss --at temp=125 --at res_scale=0.8 --at cap_scale=0.8 --out build/crossings/slow_passives_low/pump
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| pump_match | ≤ 5 | 4.352 % | pass |
+| pump_match | ≤ 5 | 6.016 % | miss |
 
-Key figures: i_lsb_ua = 1.652, mismatch_pct = 4.352, net_charge_fc = 0.01565, power_uw = 79.58.
+Key figures: ibias_ua = 11.76, i_lsb_ua = 1.928, mismatch_pct = 6.016, net_charge_fc = 0.01314, power_uw = 92.45.
 
 **pfd**: ran, 192 s of CPU.
 
@@ -601,15 +611,15 @@ Key figures: duty_pct = 50.62, f_ghz = 4.754, power_mw = 0.1814.
 
 Key figures: ibias_pump_ua = 8.725, ibias_ldo_ua = 5.527, vcm_v = 0.3656 to 0.3656, ir1_ratio = 1.047, vcm_error_first_trial_mv = 0.0668, power_uw = 111.4.
 
-**pump**: pass, 10 s of CPU.
+**pump**: pass, 14 s of CPU.
 
     python3 -m noscal7.crossings rerun build/crossings/slow_cold/pump/spec/pump/ss_temp_-40.0_vdd_0.665 --corner ff --at temp=-40 --at res_scale=1.2 --at cap_scale=1.2 --out build/crossings/fast_passives_high/pump
 
 | Row | Limit | Figure | Result |
 |---|---|---|---|
-| pump_match | ≤ 5 | 0.9312 % | pass |
+| pump_match | ≤ 5 | 0.8878 % | pass |
 
-Key figures: i_lsb_ua = 1.686, mismatch_pct = 0.9312, net_charge_fc = 0.01986, power_uw = 89.4.
+Key figures: ibias_ua = 8.713, i_lsb_ua = 1.473, mismatch_pct = 0.8878, net_charge_fc = 0.02444, power_uw = 78.18.
 
 **pfd**: ran, 189 s of CPU.
 

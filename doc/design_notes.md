@@ -882,13 +882,48 @@ falling clock edge with ff models at -40 C, and not at tt or at 0 C. A Newton it
 model at the 4 ps maximum step. The divider's clock enable did not change this, and the whole top still failed at
 3.4 ns with 4 ps steps. At 3 ps it runs clean, so the loop bench uses 3 ps steps at ff.
 
-**Ten transistor cycles at ss with doubled wires correct the wrong way.** `make loop CORNER=ss` ran both of the
-loop bench's ss variants, because `signoff sim --corner ss` also runs the doubled-wire variant although its row
-(`lock_typical_wire2x`) is judged at tt only. The normal-wire variant met every row as in CI. In the doubled-wire
-variant the ten cycles on the whole transistor top ran at 3.99863 GHz, 342 ppm slow against the preset, the phase
-error grew from -3.49 to +20.71 ps, and vctrl moved by -0.185 mV, so the bench failed on the sign of the correction
-(clean clone of 2e8b4d2). The settling run of that variant was not read, and the cause is not known. `make loop`
-now runs the normal wires only, and the finding is listed in `signoff/pending` as `loop_ss_wire2x`.
+**Ten transistor cycles at ss with doubled wires corrected the wrong way (review P3).** `make loop CORNER=ss` ran
+both of the loop bench's ss variants, because `signoff sim --corner ss` also runs the doubled-wire variant although
+its row (`lock_typical_wire2x`) is judged at tt only. In the doubled-wire variant the ten cycles on the whole
+transistor top went from -3.49 to +20.71 ps with vctrl -0.185 mV, and the bench failed on the sign of the correction
+(clean clone of 2e8b4d2). The release placed the reference with an assumed 25 ps of reference-buffer delay, which
+is 77.5 ps at that variant, so the intended 50 ps step began 18 ps below the loop's own static error of +15 ps. The
+loop rightly pulled the divider down first, and the check judged the error against zero. The reference is now
+placed by the delay that the characterisation's detector deck measures at the same corner and wire scale, and the
+ten cycles and the agreement are judged against the settling run's static error, the mean of its last 16 cycles.
+At ss with doubled wires the ten cycles now go from 49.15 to 28.38 ps with vctrl +0.205 mV against a static error
+of 15.05 ps, and every row of the variant is met (loop bench table in `doc/loop.md`).
+
+**Settling run started behind the transistor run at ss.** The settling run's preset is lowered by the override's
+lift of vctrl (0.26 mV at ss), because the transistor alignment measured the ring with the lift in place. The lift
+builds up over R1 C2 after the operating point, so until then the fitted ring ran slow, and its first error was
+55.6 ps where the transistor run's was 49.1 ps at ss with doubled wires. A second short run to the release now reads
+the fitted ring's excess phase there, and the settling run starts the ring that much ahead (3.5 ps at ss, 0.1 ps at
+tt). The first ten errors of the two runs then agree within 0.8 ps at ss with doubled wires, against 6.5 ps before.
+
+**The release carries the vcm auto-zero.** The controller leaves the gain calibration with the vcm buffer in hold and
+returns it to track when `hold` opens, so vcm steps by the buffer's offset at the release. Every lock deck now starts in
+the sample state, goes to hold and returns to track at the release (`doc/loop.md`, Release). The step reaches the ring
+only through the regulator's 2 us vcm filter, so the fitted block of the settling run got the regulator's vcm input: its
+filter and the ratio of its gains from vcm and from vctrl (0.19 at tt, 0.25 at ss), from a dc deck of the regulator at
+the lock point. At nominal the step is the buffer's systematic offset, -1.64 mV at tt and -2.74 mV at ss in the settling
+run. While the filter follows it, C1 must follow too, so the pump delivers about 9 nA more into C1 at tt over the
+settled part (16 nA at ss), which moves the static error from 7.65 to 8.48 ps and doubles vctrl's ripple at 250 MHz (2.4
+to 4.7 uV). The spur therefore reads -81.5 dBc at tt where the bench at c8b6e80 read -87.4 dBc. A copy of the tt
+settling deck of e93d2d2 with the fitted block's vcm gain set to zero, run by hand, read -87.47 dBc and 7.64 ps again
+(187 CPU seconds), so the change comes from the filter's drift and not from the sequence itself. It lasts while the
+filter settles, a few microseconds after the release. The lock error reads 0.015 ps at tt, against 0.034 ps before.
+
+**A planted three-sigma offset of the vcm buffer does not disturb the lock.** At nominal the release step is only the
+buffer's systematic offset, so a stress run plants `delvtrand` of -50 mV on `xbias.nin_fb` in every lock deck
+(`VCM_OFFSET_MV=50 signoff sim signoff/noscal7.toml loop --corner tt --at wire_scale=1.0 -j 1` at a8e1749, 735 CPU
+seconds). vcm then steps by +48.4 mV from hold to track, and the regulator's filter moves the fitted curve by the
+equivalent of 1.86 mV of vctrl by the end of the run. The loop follows with about 290 nA into C1, so the static error
+moves from +8.5 to -13.7 ps and still drifts by 0.65 ps a window at the end, and the spur rises to -54.0 dBc. The run
+settles at 240.5 ns with a lock error of 0.598 ps, the ten transistor cycles count 16 and correct the right way (from
+49.39 to 8.49 ps, or 63.1 to 22.2 ps from the static error), and power reads 2.951 mW. The model does not carry the
+step, so the agreement reads 34.99% against 20 and the run fails on that row. For that reason the CI runs carry only the
+systematic offset and no planted one.
 
 ## Characterisation
 
@@ -1100,6 +1135,33 @@ Both columns come from `signoff sim signoff/noscal7.toml pump --corner tt,ss,ff 
 at f51d2df and the new one at 2b7484a, 35 CPU seconds each. The fast and hot crossing at 0.665 V (`--corner ff --at
 temp=125 --at vdd=0.665`, 0c74da4) reads 5.02% over 0.2325 to 0.45 V, against 4.72% over the old span, so the pump
 is just outside the row there (see Open against the plan). The slow and cold crossing reads 3.87%, as before.
+
+**The bench fed the pump from an ideal 10 uA (review P1).** The top feeds the pump from the bias block, whose
+current is vdd/2 across a resistor that tracks R1, and the match depends on it. The testbench now holds a bias
+block as the top does, with `azs` and `azh` low (track, the state in lock) and the regulator's bias diode on its
+second output, and prints the current as `ibias_ua`. The figures below are schematic runs at 6a0518e, each about
+14 CPU seconds: the corners by `signoff sim signoff/noscal7.toml pump --corner C -j 1`, the crossings by the
+Makefile's crossing rules as `make crossings` runs them (the two passive crossings rerun the slow and cold deck).
+
+| Case | Bias current (uA) | LSB (uA) | Worst mismatch | Where | With 10 uA |
+|---|---|---|---|---|---|
+| tt | 9.98 | 1.668 | 0.92% | code 63, 0.265 V | 0.93% |
+| ss | 7.95 | 1.325 | 2.82% | code 63, 0.45 V | 4.35% |
+| ff | 13.07 | 2.191 | 1.00% | code 63, 0.4625 V | 0.93% |
+| ss, -40 C, 0.665 V | 7.80 | 1.289 | 1.49% | code 1, 0.2325 V | 3.87% |
+| ff, 125 C, 0.665 V | 12.00 | 2.011 | 4.04% | code 1, 0.45 V | 5.015% |
+| ss, 125 C, R and C at 0.8 | 11.76 | 1.928 | 6.02%, missed | code 63, 0.45 V | 4.35% |
+| ff, -40 C, R and C at 1.2 | 8.71 | 1.473 | 0.89% | code 63, 0.4675 V | 0.93% |
+
+The open item `pump_match_crossing` had the fast and hot case as UP headroom at code 63. It is not: code 63 reads
+2.6% there, and the worst is code 1 at 0.45 V (UP 2.272 uA, DN 2.366 uA), where the off-state leakage of the
+unused fins, about 0.3 uA at 125 C, differs between the two sides. It is met at 4.04% fed from the bias block. The
+miss is now at ss, 125 C with the resistors at 0.8, where the bias block gives 11.76 uA and code 63 at 0.45 V asks
+117 uA through the 24-fin UP switch. pcom sits at 0.515 V, 150 mV below the 0.665 V supply, so the UP sources leave
+saturation and deliver 113.6 uA against 120.7 uA for DN. The replica leg that sets pbias copies the switch's drop at
+code 27 and does not see it. Lower-leakage switches would not help this case, so the pump is unchanged, and both
+planted pump faults still apply to it. `pump_up_switch_fins` still fails `pump_match` in the new testbench (10.62%
+at ss, 2.47% at tt, 0.85% at ff).
 
 ## Phase-frequency detector
 
@@ -1555,6 +1617,12 @@ the earlier blocks stopped at an operating point in its band 11 tuning deck, and
 crossings, now hold at every one (2.79 nV/rtHz at 1 MHz at most). The misses are the two Kvco rows, open at the
 corners too, and the pump's match at ff, 125 C and 0.665 V (5.015%), listed as `pump_match_crossing`. The entries
 below describe the earlier blocks.
+
+**The pump's match at the crossings, fed from the bias block.** With the pump testbench fed from the bias block as
+in the top (Charge pump), the pump runs of the sweep were made again at 6a0518e (about 14 CPU seconds each) and set
+into `doc/crossings.md`. Fast and hot at 0.665 V now meets the row at 4.04%, where code 1's leakage sets the worst
+case, and slow transistors with the passives low miss it at 6.02%, where the bias block's 11.76 uA leaves the UP
+sources short of headroom at code 63 and 0.45 V. `pump_match_crossing` now names that case.
 
 **LDO noise rose with the passives low.** At ss and 125 C with resistors and capacitors at 0.8 (0.665 V), the noise
 referred to vctrl read 10.56, 4.90 and 3.18 nV/rtHz at 1, 3 and 10 MHz, against 6.40, 3.65 and 3.13 at the ss corner,

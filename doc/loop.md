@@ -19,26 +19,26 @@ in a bench of their own (see Calibration on transistors below).
    calibration runs again, so the lock band never takes a scaled curve. The bench prints `model_cal_band`,
    `model_cal_d` and `model_cal_code`, and fails with a message if the controller flags `cal_fail`, if the model
    does not lock, or if the code lies outside the DAC.
-3. Preset. vctrl for 4.0 GHz is read off the model's curve of the lock band. An alignment run (20 ns of the whole
-   transistor top, pump idle, C1 and C2 at the preset) then reads the free-running frequency, and the preset is
-   moved along the curve's local slope by the error. This repeats until the free-running frequency is within
-   0.3 MHz of 4.0 GHz, for at most four alignment runs, and the bench fails if it is not reached. The whole top
-   runs 2.4 to 4.4 MHz off the model's curve at the same vctrl, so the second run has been the last.
+3. Preset. vctrl for 4.0 GHz is read off the model's curve of the lock band. An alignment run (35 ns of the whole
+   transistor top, pump idle, C1 and C2 at the preset, the vcm buffer taken from sample to hold as described under
+   Release below) then reads the free-running frequency over its last 10 ns, and the preset is moved along the
+   curve's local slope by the error. This repeats until the free-running frequency is within 0.3 MHz of 4.0 GHz,
+   for at most four alignment runs, and the bench fails if it is not reached.
 4. Settling run. The whole transistor top took 38 to 51 CPU minutes a corner for a settled 460 ns run, over the
    30 minutes at which the specification's two-run scheme takes over, so the bench uses that scheme at every
    corner. The settling run keeps the reference buffer, detector, pump, loop filter and bias block as transistors
-   and replaces the LDO, ring, buffer and divider by a fitted block (`noscal7/fitted.py`): the LDO's fitted poles,
-   the lock band's measured f(vctrl), an ideal divide by N, and the divider's own output edge. The release is the
-   same as in the transistor run below. The override drops and the pump takes its code 0.5 ns before the first
-   reference edge, which leads the first divider edge by 50 ps, and the run lasts 460 ns after the release.
+   and replaces the LDO, ring, buffer and divider by a fitted block (`noscal7/fitted.py`): the LDO's fitted poles
+   and its vcm input, the lock band's measured f(vctrl), an ideal divide by N, and the divider's own output edge.
+   The release is the same as in the transistor run below, and the run lasts 460 ns after it.
 5. Ten cycles on transistors. The last alignment deck is continued through the same release for ten reference
    cycles of the whole transistor top. The bench checks that every reference cycle holds 16 VCO cycles and that
-   the correction has the right sign (vctrl rises while the divider lags, and the error shrinks), and it fails
-   otherwise. It also prints how far the settling run's first ten errors lie from these.
+   the correction has the right sign, and it fails otherwise. The sign is judged against the settling run's static
+   error, the mean of its last 16 cycles: vctrl must rise while the divider lags by more than that, and the distance
+   from it must shrink. The bench also prints how far the settling run's first ten errors lie from these.
 6. Model comparison. The model starts from the settling run's release state: band, code, the same filter
    voltages, and the first reference and divider edges at the same instants. `agreement_pct` is the largest
-   difference of the two phase-error histories, edge by edge, in percent of the initial error, and
-   `model_history.json` in the run folder keeps the model's history for the plot.
+   difference of the two phase-error histories, edge by edge, in percent of the step from the settling run's
+   static error, and `model_history.json` in the run folder keeps the model's history for the plot.
 
 The fitted block is the model's own oscillator written in SPICE, so the settling run and the model share the
 tuning curve and the LDO poles, and differ in the detector, the pump, the filter and the bias, which are
@@ -57,8 +57,54 @@ value. At the design point it gives code 31 at N = 14 and 35 at N = 16.
 
 Every deck drives `ck_en` low at the operating point and releases it 0.5 ns into the run, as the controller does
 when it leaves reset, so the divider starts from precharge. The supply comes through 1 Ohm with 200 pF of on-chip
-decoupling. In the settling run the ring's frequency is a function of vctrl alone, so its spur shows the pump's ripple on vctrl but not the divider's coupling through the supply, which only the ten transistor cycles carry. The reference enters through 1 kOhm with 100 ps
+decoupling. In the settling run the ring's frequency follows vctrl and the regulator's filtered vcm alone, so its spur shows the pump's ripple on vctrl but not the divider's coupling through the supply, which only the ten transistor cycles carry. The reference enters through 1 kOhm with 100 ps
 edges, and every controller output through 1 kOhm.
+
+## Release
+
+The release follows the controller. The override drops, the pump takes its code and the vcm buffer returns from
+hold to track 0.5 ns before the first reference edge at the detector, which leads the first regular divider edge
+by 50 ps. The reference source is placed earlier by the reference buffer's delay, which the characterisation's
+detector deck measures at the same corner and wire scale with the same 1 kOhm source and 100 ps edges
+(`model_refbuf_delay`, 31.4 ps at tt and 77.5 ps at ss with doubled wires). The bench prints the delay it placed
+the reference with and the one the settling run shows from the source's 50% point to the detector's input. The
+earlier bench allowed a fixed 25 ps, so at ss with doubled wires its 50 ps step began at -3.5 ps, below the loop's
+own static error of +15 ps.
+
+The controller leaves the gain calibration with the vcm buffer in hold, so that vcm sits on `ref`, and returns it to
+track when `hold` opens, when vcm steps by the buffer's offset. A charge held on the auto-zero capacitor has no
+operating point, so every lock deck starts in the sample state (`azs` high), raises `azh` with `ck_en` at 0.5 ns and
+drops `azs` one reference cycle later, as the controller overlaps them. vcm then settles on `ref` within 0.1 mV in 16 ns
+at ss with doubled wires, and the earliest release comes 20 ns after `azs` falls. `azh` falls at the release. The bench
+keeps `hold` low throughout so that C1 keeps its preset, which leaves the regulator's own bypass of its 2 us vcm filter
+open. In the product `hold` closes that bypass through the calibration, so the filter holds `ref` at the release. The
+whole-top decks stand in for it with a transconductance of 0.1 S that drives the filter node to vcm while `azh` is high
+and draws nothing from vcm, because the product charges the filter over microseconds, and 120 pF hung on vcm through 10
+Ohm made vcm overshoot by 0.45 mV and take 75 ns to settle at ss with doubled wires. The fitted block has the same
+stand-in on its own copy of the filter, whose Rvcm and Cvcm come from the corner's netlist. A move of the filtered vcm
+after the release shifts the fitted curve as a move of vctrl would, scaled by the regulator's gain from vcm over its
+gain from vctrl. A dc deck of the regulator on the bias block with 190 Ohm for the ring (`regulator_gain`, 0.2 CPU
+seconds) measures both gains at the lock point.
+
+The curve of the lock band was measured with vcm in track, so the fitted block adds only the filtered vcm's move
+from the release on. Before the release the fitted ring ignores vcm, and the settling run's preset gives the
+frequency that the transistor alignment read in hold.
+
+A stress run plants an offset on the buffer's input device, `delvtrand` on `xbias.nin_fb` in every lock deck,
+sized so that vcm in track moves by the given number of millivolts. It is a bench option outside CI:
+
+```
+VCM_OFFSET_MV=50 signoff sim signoff/noscal7.toml loop --corner tt --at wire_scale=1.0 -j 1 --out build/loop_vcm50
+```
+
+`make loop CORNER=tt VCM_OFFSET_MV=50` passes the variable on as well, but then writes the plot
+`doc/lock_transient_tt.png` from the stressed run.
+
+The run with 50 mV at tt (a8e1749, 735 CPU seconds) stepped vcm by +48.4 mV at the release. It settled at 240.5 ns
+with a lock error of 0.598 ps and a spur of -54.0 dBc, and the ten transistor cycles counted 16 and corrected the
+right way, so the lock holds. The loop follows the regulator's filter as it drifts, which moves the static error
+from +8.5 to -13.7 ps. The model does not carry the step, and `agreement_pct` read 34.99%, which fails the
+agreement row, so CI runs the bench without a planted offset.
 
 ## Settling
 
@@ -79,23 +125,34 @@ The lock figures come from the settled part, from the settle edge to the end (at
 | `model_pair_fast_band`, `model_pair_slow_band` | the two bands either side of 4.0 GHz at vcm |
 | `model_cal_band`, `model_cal_d`, `model_cal_code`, `model_cal_fail`, `model_cal_lock_us` | the model's calibration by the controller RTL at N = 16, which sets the lock runs |
 | `model_preset_vctrl_v`, `model_kvco_ghz_per_v` | vctrl for 4.0 GHz on the model's curve of the lock band, and its slope there |
+| `regulator_gain_vcm`, `regulator_gain_vctrl`, `regulator_vcm_to_vctrl` | the regulator's dc gains to vreg from vcm and from vctrl at the lock point, and their ratio, which the fitted block takes |
+| `regulator_vcm_filter_ns` | Rvcm times Cvcm of the corner's netlist |
+| `planted_vcm_offset_mv` | offset planted on the vcm buffer in a stress run, printed only there |
 | `alignN_error_mhz` | free-running frequency minus 4.0 GHz in alignment run N |
+| `placed_reference_delay_ps` | reference buffer delay that the reference source is placed by |
 | `release_band`, `release_code`, `release_n` | controls at the release |
 | `release_vctrl_v`, `release_c1_v` | both filter nodes at the release |
 | `release_frequency_error_mhz` | free-running error of the last alignment |
 | `release_phase_error_ps` | error at the first reference edge |
 | `release_time_ns` | release time from the start of the deck |
 | `settling_preset_vctrl_v`, `settling_preset_offset_mv` | preset of the settling run on the fitted curve, and its offset from the transistor preset |
+| `settling_phase_lead_ps` | settling run: the fitted ring's start ahead of the lowered preset's phase at the release |
+| `reference_delay_ps` | settling run: first reference edge at the detector after the source's 50% point |
+| `vcm_hold_error_mv`, `vcm_hold_drift_mv`, `vcm_track_step_mv` | settling run: vcm less `ref` at the release, its move over the 10 ns before, and its step from the release to the mean of the last 10 ns |
+| `regulator_vcm_shift_mv` | settling run: the fitted block's vctrl equivalent of the filtered vcm's move at the end |
 | `phase_error_NNN_ps` | settling run: error at every reference edge after the release |
 | `settle_ns`, `settled` | settling run: settling as defined above |
 | `window_mean_a_ps`, `window_mean_b_ps` | settling run: means of the last two 16-cycle windows, earlier first |
-| `lock_error_ps`, `lock_mean_ps` | settling run: peak-to-peak and mean over the last 16 cycles |
+| `lock_error_ps`, `lock_mean_ps` | settling run: peak-to-peak and mean over the last 16 cycles; the mean is the static error |
+| `settling_step_ps` | settling run: first error less the static error |
 | `f_settled_ghz`, `spur_dbc` | settling run, over the settled part, from the fitted ring's edges |
 | `transistor_phase_error_NNN_ps` | transistor run: error at each of the ten reference edges |
+| `transistor_vcm_hold_error_mv`, `_hold_drift_mv`, `_track_step_mv` | transistor run: vcm at the release, as in the settling run |
 | `vco_cycles_per_fdiv_min`, `_max`, `transistor_count_right` | transistor run: ck_div edges in each divider cycle, and whether all are 16 |
+| `transistor_step_ps`, `transistor_end_step_ps` | transistor run: first and tenth error less the settling run's static error |
 | `transistor_vctrl_move_mv`, `transistor_correction_right` | transistor run: vctrl change over the ten cycles, and whether the correction has the right sign |
 | `power_mw`, `transistor_f_ghz` | transistor run: supply power over the ten cycles, output frequency over the last 32 edges |
-| `ten_cycle_difference_ps`, `_pct` | largest difference of the settling run's first ten errors from the transistor run's |
+| `ten_cycle_difference_ps`, `_pct` | largest difference of the settling run's first ten errors from the transistor run's, in ps and in percent of `transistor_step_ps` |
 | `agreement_pct` | model against the settling run, as above |
 | `NAME_cpu_s`, `loop_bench_cpu_s` | CPU time of each deck and of the whole bench |
 
@@ -138,12 +195,49 @@ trials and two held runs took 275 s and the characterisation 81 s.
 
 ## Results
 
-Schematic runs of `signoff sim signoff/noscal7.toml loop --corner C -j 2` at commit 8e94da7 (`--at
-wire_scale=1.0` at ss and ff, which leaves out the doubled-wire variant that CI runs at tt only), with the two-run
-scheme and 460 ns of settling run after the release. The band and code come from the model's calibration, and the
-lock, spur and agreement figures from the settling run, whose ring and divider are the fitted block. The initial
-error is the intended 50 ps less the difference of the reference buffer's delay from the 25 ps that the bench
-allows for, so it moves with the corner and the wires. CPU times come from a shared machine under a varying load.
+Schematic runs of `signoff sim signoff/noscal7.toml loop --corner C --at wire_scale=W -j 1` at commit a8e1749, with
+the two-run scheme, the auto-zero sequence at the release and 460 ns of settling run after it. The band and code
+come from the model's calibration, and the lock, spur and agreement figures from the settling run, whose ring and
+divider are the fitted block. The steps are taken from the settling run's static error. CPU times come from a
+machine shared with other work. The same bench at c8b6e80, before these changes, took 703 s at tt while the tt
+column below took 758 s under the same load.
+
+| Figure | tt | tt, doubled wires | ss | ss, doubled wires |
+|---|---|---|---|---|
+| model's calibration: band, D, code | 10, 73, 30 | 10, 73, 30 | 7, 58, 37 | 7, 59, 37 |
+| regulator's gain from vcm over its gain from vctrl | 0.1935 | 0.2004 | 0.2508 | 0.2564 |
+| alignment errors (MHz) | 0.014 | -0.227 | 7.270, 0.098 | 7.166, 0.081 |
+| reference buffer delay, placed and seen (ps) | 31.37, 31.96 | 53.52, 54.04 | 44.74, 45.23 | 77.45, 77.89 |
+| override lift of vctrl (mV) | -0.002 | -0.002 | 0.263 | 0.262 |
+| vcm less ref at the release, its drift over 10 ns before (mV) | 0.028, -0.010 | 0.028, -0.010 | 0.054, -0.052 | 0.054, -0.052 |
+| vcm step from hold to track, settling run (mV) | -1.644 | -1.645 | -2.739 | -2.740 |
+| first error, settling run (ps) | 49.76 | 49.72 | 49.79 | 49.76 |
+| settle_ns | 308.5 | 296.5 | 192.5 | 196.5 |
+| window means (ps) | 8.422, 8.484 | 13.411, 13.445 | 9.923, 9.915 | 15.082, 15.049 |
+| step from the static error, settling run (ps) | 41.27 | 36.27 | 39.87 | 34.71 |
+| lock_error_ps | 0.015 | 0.006 | 0.015 | 0.032 |
+| spur_dbc | -81.48 | -79.97 | -80.46 | -78.25 |
+| agreement_pct | 3.78 | 3.65 | 15.98 | 18.60 |
+| ten transistor cycles: first and last error (ps) | 49.08, 10.82 | 49.17, 16.88 | 49.31, 23.98 | 49.15, 28.38 |
+| ten transistor cycles: vctrl move (mV), count, correction | 0.215, 16, right | 0.222, 16, right | 0.204, 16, right | 0.205, 16, right |
+| ten_cycle_difference_ps | 0.67 | 0.55 | 0.51 | 0.78 |
+| power_mw, ten transistor cycles | 2.944 | 2.985 | 2.448 | 2.489 |
+| CPU time of the bench (s) | 758 | 737 | 821 | 818 |
+
+The ff corner stops in the characterisation. Its `delays` deck finds no operating point ("timestep too small" at
+vdd) with the bias block's auto-zero in track, and the model bench at ff stops in the same deck. The same deck runs
+with the bias block of 818c108 or with `azs` high, so the loop and model benches at ff have no figures since
+c8b6e80. No ff column is given.
+
+The spur is 6.0 dB higher at tt than before the release carried the auto-zero (-87.40 dBc at c8b6e80), and the
+static error 0.84 ps larger, because the loop follows the regulator's vcm filter as it drifts after the vcm step
+(design notes, Loop). The agreement at ss is read against the 39.9 ps step from the static error, where the
+earlier 15.17% was read against an initial error of 31.9 ps from zero. The model does not carry the vcm step, which
+adds about 1.3 ps of static error to the settling run at ss and 0.8 ps at tt.
+
+Before the release carried the auto-zero, `signoff sim signoff/noscal7.toml loop --corner C -j 2` at commit 8e94da7
+(`--at wire_scale=1.0` at ss and ff) gave these figures. The reference was placed with a fixed 25 ps for the
+reference buffer, so the initial error moved with the corner and the wires.
 
 | Figure | tt | tt, doubled wires | ss | ff |
 |---|---|---|---|---|
@@ -172,8 +266,9 @@ from the old bench's run on the same machine. The model counts D = 73 and the
 transistor top D = 71, which round to the same code. The whole top runs 2.4 to 4.4 MHz off the model's curve at
 the same vctrl, which the second alignment run takes out.
 
-The static phase error, the mean of the last window, is +6.4 to +8.6 ps with normal wires and +12.7 ps with
-doubled wires. It was negative before the regulator's repair (see the design notes). Before the two-run scheme,
+The static phase error, the mean of the last window, is +8.5 ps at tt and +9.9 ps at ss with normal wires and
++13.4 and +15.0 ps with doubled wires (+6.4 to +8.6 and +12.7 ps at 8e94da7). It was negative before the regulator's
+repair (see the design notes). Before the two-run scheme,
 the whole transistor top settled at 368.5 ns at tt (0.253 ps, -82.0 dBc) and at 248.5 ns at ss (0.147 ps, -83.2 dBc), with
 static errors of -5.6 and -7.7 ps, and its bench took 3044 s at tt.
 
