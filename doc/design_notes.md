@@ -1136,12 +1136,12 @@ at f51d2df and the new one at 2b7484a, 35 CPU seconds each. The fast and hot cro
 temp=125 --at vdd=0.665`, 0c74da4) reads 5.02% over 0.2325 to 0.45 V, against 4.72% over the old span, so the pump
 is just outside the row there (see Open against the plan). The slow and cold crossing reads 3.87%, as before.
 
-**The bench fed the pump from an ideal 10 uA (review P1).** The top feeds the pump from the bias block, whose
-current is vdd/2 across a resistor that tracks R1, and the match depends on it. The testbench now holds a bias
-block as the top does, with `azs` and `azh` low (track, the state in lock) and the regulator's bias diode on its
-second output, and prints the current as `ibias_ua`. The figures below are schematic runs at 6a0518e, each about
-14 CPU seconds: the corners by `signoff sim signoff/noscal7.toml pump --corner C -j 1`, the crossings by the
-Makefile's crossing rules as `make crossings` runs them (the two passive crossings rerun the slow and cold deck).
+**The bench fed the pump from an ideal 10 uA (review P1).** The top feeds the pump from the bias block, whose current is
+vdd/2 across a resistor that tracks R1, and the match depends on it. The testbench now holds a bias block as the top
+does, with `azs` and `azh` low (track, the state in lock) and the regulator's bias diode on its second output, and
+prints the current as `ibias_ua`. The figures below are schematic runs at 6a0518e, 13 to 21 CPU seconds each on a shared
+machine: the corners by `signoff sim signoff/noscal7.toml pump --corner C -j 1`, the crossings by the Makefile's
+crossing rules as `make crossings` runs them (the two passive crossings rerun the slow and cold deck).
 
 | Case | Bias current (uA) | LSB (uA) | Worst mismatch | Where | With 10 uA |
 |---|---|---|---|---|---|
@@ -1618,11 +1618,11 @@ crossings, now hold at every one (2.79 nV/rtHz at 1 MHz at most). The misses are
 corners too, and the pump's match at ff, 125 C and 0.665 V (5.015%), listed as `pump_match_crossing`. The entries
 below describe the earlier blocks.
 
-**The pump's match at the crossings, fed from the bias block.** With the pump testbench fed from the bias block as
-in the top (Charge pump), the pump runs of the sweep were made again at 6a0518e (about 14 CPU seconds each) and set
-into `doc/crossings.md`. Fast and hot at 0.665 V now meets the row at 4.04%, where code 1's leakage sets the worst
-case, and slow transistors with the passives low miss it at 6.02%, where the bias block's 11.76 uA leaves the UP
-sources short of headroom at code 63 and 0.45 V. `pump_match_crossing` now names that case.
+**The pump's match at the crossings, fed from the bias block.** With the pump testbench fed from the bias block as in
+the top (Charge pump), the pump runs of the sweep were made again at 6a0518e (13 to 14 CPU seconds each) and set into
+`doc/crossings.md`. Fast and hot at 0.665 V now meets the row at 4.04%, where code 1's leakage sets the worst case, and
+slow transistors with the passives low miss it at 6.02%, where the bias block's 11.76 uA leaves the UP sources short of
+headroom at code 63 and 0.45 V. `pump_match_crossing` now names that case.
 
 **LDO noise rose with the passives low.** At ss and 125 C with resistors and capacitors at 0.8 (0.665 V), the noise
 referred to vctrl read 10.56, 4.90 and 3.18 nV/rtHz at 1, 3 and 10 MHz, against 6.40, 3.65 and 3.13 at the ss corner,
