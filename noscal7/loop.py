@@ -49,7 +49,7 @@ CK_EN_RELEASE_NS = 0.5
 
 # vcm auto-zero before the release. A charge held on Caz has no operating point, so every lock deck starts in the
 # sample state, raises azh with ck_en and drops azs one reference cycle later, as the controller overlaps them.
-# vcm settles on ref in hold within 0.1 mV 15 ns after azs falls at ss with doubled wires, so the release comes
+# vcm settles on ref in hold within 0.1 mV 16 ns after azs falls at ss with doubled wires, so the release comes
 # 20 ns after it. azh falls with the override, as it falls with hold in the product. The alignment reads the ring
 # over the 10 ns after the earliest release.
 AZH_RISE_NS = CK_EN_RELEASE_NS
@@ -60,8 +60,8 @@ ALIGN_NS = RELEASE_EARLIEST_NS + 10.0
 # The bench keeps hold low so that C1 keeps its preset, which leaves the regulator's own vcm-filter bypass open. A
 # stand-in drives the filter to vcm while azh is high, as hold does in the product through the calibration, so the
 # filter sits at ref at the release. It draws nothing from vcm: the product charges the filter over microseconds,
-# and 120 pF hung on vcm through a low resistance made the buffer ring for 60 ns. The fitted oscillator's
-# regulator has the same stand-in.
+# and 120 pF hung on vcm through 10 Ohm made vcm overshoot and take 75 ns to settle at ss with doubled wires. The
+# fitted oscillator's regulator has the same stand-in.
 BYPASS = ("Bbypass 0 xdut.xldo.vcm_filtered I = v(xdut.vcm, xdut.xldo.vcm_filtered) * 0.05 * "
           "(1 + tanh(40 * (v(azh) / v(vdd) - 0.5)))")
 
