@@ -40,9 +40,14 @@ Nin0 bandb0 band0 vss vss nmos_slvt l=20n nfin=4
 * side. An ideal bank moved 20 % with the passive corner on top of the ring's own spread, so band 31 at
 * ff, -40 C sat 50 % above its tt value while band 0 moved 18 %, and the cover with the vcm offset
 * could not hold at both ends within 8 % steps.
-* An open switch leaves its bank node to a one-fin hold device, which takes bn to vreg and bp to vss,
-* so the capacitor stays out of inversion over the ring's swing. Left floating, the nodes charged from
-* the ring for tens of ns after a band change, and band 0 crept up by 0.1 % over 20 ns at ss, -40 C.
+* An open switch leaves its bank node to a one-fin hold device, which pulls bn towards vreg and bp
+* towards vss. When hot, the larger open switches leak more than one fin can carry. At ss, 125 C with
+* every bit off, the 2016-fin PMOS switch leaks about 17 uA and holds its bp node near vreg instead of
+* at 0 V, so that capacitor inverts over part of the ring's swing and band 0 runs about 0.7 % slower
+* than with rvt switches. The hold is kept weak all the same. A node held hard stays still at the ring
+* frequency, so its open unit loads the ring in full, and holding the nodes hard to the rails took
+* band 0 from 7.84 to 4.17 GHz. With no hold at all, the nodes charged from the ring for tens of ns
+* after a band change, and band 0 crept up by 0.1 % over 20 ns at ss, -40 C.
 * on n1
 Nbn4_1 bn4_1 n1 bn4_1 vss nmos_slvt l=40n nfin=2976 $ 186 fins a unit, band 31 under 2.7 GHz with vcm + 75 mV at ff, -40 C
 Nbp4_1 bp4_1 n1 bp4_1 vreg pmos_slvt l=40n nfin=2976
