@@ -62,15 +62,17 @@ Clag z vss {0.1p*cap_scale}
 * offset auto-zero
 * Track ties fbg to vcm and both plates of Caz to vcm. Sample moves the bottom plate to ref, so Caz stores
 * vcm - ref, the buffer's offset. Hold floats fbg on Caz with the bottom plate back on vcm, so vcm settles at ref.
-* azh must rise before azs falls: with both high the loop is open but fbg keeps its level, while with both low
+* azh must rise before azs falls. With both high the loop is open but fbg keeps its level, while with both low
 * in the middle of a hold Caz would be shorted.
+* The sample draws Caz times the offset from the divider, which moves ref by about a sixth of the offset and
+* recovers over its 5 us time constant. The held vcm follows ref, so it carries that kick through the band search.
 Nazh_p azhb azh vdd vdd pmos_lvt l=20n nfin=1
 Nazh_n azhb azh vss vss nmos_lvt l=20n nfin=1
 Nazs_p azsb azs vdd vdd pmos_lvt l=20n nfin=1
 Nazs_n azsb azs vss vss nmos_lvt l=20n nfin=1
-Nfb_n fbg azhb vcm vss nmos_lvt l=20n nfin=1
+Nfb_n fbg azhb vcm vss nmos_lvt l=20n nfin=1 $ one lvt fin for little charge and leakage onto the held fbg
 Nfb_p fbg azh vcm vdd pmos_lvt l=20n nfin=1
-Nsamp_n azb azs ref vss nmos_lvt l=20n nfin=1
+Nsamp_n azb azs ref vss nmos_lvt l=20n nfin=1 $ 7 to 11 kOhm at mid-rail, so Caz settles within a 24-cycle sample
 Nsamp_p azb azsb ref vdd pmos_lvt l=20n nfin=1
 Ntrack_n azb azsb vcm vss nmos_lvt l=20n nfin=1
 Ntrack_p azb azs vcm vdd pmos_lvt l=20n nfin=1
@@ -100,6 +102,6 @@ Cw_vtail vtail vss {0.15f*wire_scale}
 Cw_vd vd vss {0.15f*wire_scale}
 Cw_fbg fbg vss {0.15f*wire_scale}
 Cw_azb azb vss {0.15f*wire_scale}
-Cw_azhb azhb vss {0.15f*wire_scale}
-Cw_azsb azsb vss {0.15f*wire_scale}
+Cw_azhb azhb vss {0.2f*5*wire_scale} $ 5 um, inverter to the switches at Caz
+Cw_azsb azsb vss {0.2f*5*wire_scale} $ 5 um
 .ends
