@@ -40,6 +40,24 @@ OFFSET_BLOCKS = ("bias", "loopfilter", "ldo")
 GAIN_SPAN_V = 0.02
 GAIN_STEP_V = 0.005
 
+# Auto-zero sequence of the offset deck, in reference cycles from the operating point in track. The held vcm is a
+# sampled charge with no operating point of its own, so the deck runs the controller's sample and hold as a
+# transient. A running ring would cost about a million time steps, so a resistor of its mean current at vcm stands
+# in for it, and the gain comes from a dc sweep with the ring.
+CYCLE_S = 4e-9
+SAMPLE_START_CYCLES = 2
+SAMPLE_CYCLES = 100
+CONTROL_EDGE_S = 50e-12
+OFFSET_LOAD_OHM = 180
+# The sample kicks the vdd/2 divider by about a sixth of the buffer's offset, and the held vcm follows the divider
+# back over its 5 us time constant, so the offset is read while the band search runs, over its last trial (180 to
+# 220 cycles into the hold). By then the regulator's vcm input, which follows the step at the hold through its
+# bypass switch with a time constant of about 70 ns at tt and 125 ns at ss, has settled to 0.03 mV.
+READ_CYCLES = (180, 220)
+OFFSET_NAMES = ("vreg_hold", "vcm_hold", "vctrl_hold", "ibias_hold", "vcm_track", "shift_early", "shift_late")
+OFFSET_STEP = "1n"
+SETTLED_V = 0.05e-3
+
 # Bias start-up from a supply ramp, with 180 Ohm (about 2.4 mA) in place of the ring. The operating point must find
 # the bias current that the ramp reaches, within 2% of the nominal current, or it is not the state the chip powers up
 # in. The two loads differ, so the current of a starved sample agrees only in absolute terms.
@@ -292,6 +310,18 @@ def linear_residual(measured, predicted):
     return float(np.sqrt(np.mean((measured - predicted) ** 2)))
 
 
+def settling(values, limit=SETTLED_V):
+    """Change of vreg over vcm from the first to the second half of the read window, which must stay within limit.
+
+    vcm itself still moves as the divider recovers from the sample, so only the regulator's part is judged.
+    """
+    change = values["shift_late"] - values["shift_early"]
+    if not abs(change) <= limit:
+        raise ValueError(f"vreg - vcm moves by {change * 1e3:+.4f} mV across the read window, more than "
+                         f"{limit * 1e3:g} mV")
+    return change
+
+
 def gain(vctrl, vreg):
     """Slope of vreg against vctrl by a straight-line fit."""
     vctrl, vreg = np.asarray(vctrl, dtype=float), np.asarray(vreg, dtype=float)
@@ -404,63 +434,118 @@ def duty_sample(corner, seed, blocks=None, step=None):
     return {"duty": duty, "frequency": frequency, "drift": drift} | summary(offsets)
 
 
-def offset_deck(corner, seed, sweep=False, blocks=OFFSET_BLOCKS, shifted=None):
-    """Bias, loop filter with hold asserted, regulator and ring at the operating point.
+def offset_times():
+    """Start of the sample, start of the hold and the read window, in s from the operating point."""
+    sample = SAMPLE_START_CYCLES * CYCLE_S
+    hold = sample + SAMPLE_CYCLES * CYCLE_S
+    return sample, hold, hold + READ_CYCLES[0] * CYCLE_S, hold + READ_CYCLES[1] * CYCLE_S
 
-    With sweep, vctrl comes from an ideal source around vdd/2 in place of the hold path. With shifted, the
-    transistor at that path gets +SIGMA_V and every other drawn transistor none, in place of the seed's draws.
-    """
-    control = ("Vctrl vctrl 0 {vdd/2}" if sweep else
-               "Vhold hold_drive 0 {vdd}\nRhold hold_drive hold 1k\nXlf vctrl vcm hold holdb vdd 0 loopfilter")
-    top = f"""Vdd vdd 0 {{vdd}}
-Xbias ibias_pump ibias_ldo_out vcm vdd 0 0 0 bias
-Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6
-Vibias ibias_ldo_out ibias_ldo 0
-{control}
-Xldo vctrl vcm vreg ibias_ldo vdd vdd 0 ldo
-Xring vreg 0 0 0 0 0 n1 n2 n3 0 ring
-""".splitlines()
+
+def drawn_top(corner, top, seed, blocks, shifted):
+    """Subcircuit text, top lines, offsets and a description of one sample of a deck's top lines."""
     if shifted is None:
         text, top, offsets = sample_netlist(corner.library, top, blocks, False, seed)
-        state = "no mismatch" if seed is None else f"mismatch seed {seed}"
-    else:
-        text, top, paths, _ = rewrite(corner.library, top, blocks, False,
-                                      lambda path: SIGMA_V if path == shifted else 0.0)
-        if shifted not in paths:
-            raise MismatchFailed(f"no drawn transistor {shifted} in the offset deck")
-        offsets = {path: SIGMA_V if path == shifted else 0.0 for path in paths}
-        state = f"{SIGMA_V * 1e3:+g} mV on {shifted} alone"
-    if sweep:
-        analysis = (f"dc Vctrl {corner.vdd / 2 - GAIN_SPAN_V:.6f} {corner.vdd / 2 + GAIN_SPAN_V + 1e-9:.6f} "
-                    f"{GAIN_STEP_V}\nwrdata gain.txt v(vreg)\nop")
-    else:
-        analysis = "op"
+        return text, top, offsets, "no mismatch" if seed is None else f"mismatch seed {seed}"
+    text, top, paths, _ = rewrite(corner.library, top, blocks, False, lambda path: SIGMA_V if path == shifted else 0.0)
+    if shifted not in paths:
+        raise MismatchFailed(f"no drawn transistor {shifted} in the offset deck")
+    offsets = {path: SIGMA_V if path == shifted else 0.0 for path in paths}
+    return text, top, offsets, f"{SIGMA_V * 1e3:+g} mV on {shifted} alone"
+
+
+def offset_deck(corner, seed, blocks=OFFSET_BLOCKS, shifted=None, step=None):
+    """Bias, loop filter with hold asserted and regulator into a resistor, through one sample and hold of the vcm
+    buffer's offset, as the controller runs it at the end of a wait.
+
+    With shifted, the transistor at that path gets +SIGMA_V and every other drawn transistor none, in place of the
+    seed's draws.
+    """
+    sample, hold, read_start, read_stop = offset_times()
+    edge = CONTROL_EDGE_S
+    azs = f"pwl(0 0 {sample:.6g} 0 {sample + edge:.6g} {{vdd}} {hold + CYCLE_S:.6g} {{vdd}} {hold + CYCLE_S + edge:.6g} 0)"
+    azh = f"pwl(0 0 {hold:.6g} 0 {hold + edge:.6g} {{vdd}})"
+    top = f"""Vdd vdd 0 {{vdd}}
+Xbias ibias_pump ibias_ldo_out vcm vdd 0 azs azh bias
+Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6
+Vibias ibias_ldo_out ibias_ldo 0
+Vazs azs_drive 0 {azs}
+Razs azs_drive azs 1k
+Cw_azs azs 0 {{0.2f*30*wire_scale}}
+Vazh azh_drive 0 {azh}
+Razh azh_drive azh 1k
+Cw_azh azh 0 {{0.2f*30*wire_scale}}
+Vhold hold_drive 0 {{vdd}}
+Rhold hold_drive hold 1k
+Xlf vctrl vcm hold holdb vdd 0 loopfilter
+Xldo vctrl vcm vreg ibias_ldo vdd vdd 0 ldo
+Rload vreg 0 {OFFSET_LOAD_OHM}
+""".splitlines()
+    text, top, offsets, state = drawn_top(corner, top, seed, blocks, shifted)
+    middle = (read_start + read_stop) / 2
+    window = f"from={read_start:.6g} to={read_stop:.6g}"
+    control = [f"tran {step or OFFSET_STEP} {read_stop:.6g}",
+               f"meas tran vcm_track avg v(vcm) from=0 to={sample:.6g}",
+               f"meas tran vreg_hold avg v(vreg) {window}",
+               f"meas tran vcm_hold avg v(vcm) {window}",
+               f"meas tran vctrl_hold avg v(vctrl) {window}",
+               f"meas tran ibias_hold avg i(vibias) {window}",
+               "let shift = v(vreg) - v(vcm)",
+               f"meas tran shift_early avg shift from={read_start:.6g} to={middle:.6g}",
+               f"meas tran shift_late avg shift from={middle:.6g} to={read_stop:.6g}"]
     title = f"* noscal7 vctrl offset at mid-rail, {state}"
-    return "\n".join([title, f".include {corner.header}", "", text, "", *top, ".control", "set wr_singlescale",
-                      "set wr_vecnames", analysis, "print v(vreg) v(vcm) v(vctrl) i(vibias)", "quit", ".endc",
-                      ".end", ""]), offsets
+    return "\n".join([title, f".include {corner.header}", "", text, "", *top, ".control", *control, "quit",
+                      ".endc", ".end", ""]), offsets
 
 
-def offset_sample(corner, seed, sweep=False, blocks=OFFSET_BLOCKS, shifted=None):
+def offset_sample(corner, seed, blocks=OFFSET_BLOCKS, shifted=None):
     if shifted is not None:
         name = "shift_" + shifted.replace(".", "_")
     else:
-        name = "gain" if sweep else ("nominal" if seed is None else f"seed_{seed:02d}")
-    folder = corner.folder / f"offset_{name}"
-    deck, offsets = offset_deck(corner, seed, sweep, blocks, shifted)
-    output = simulate(folder, "offset", deck)
+        name = "nominal" if seed is None else f"seed_{seed:02d}"
+    deck, offsets = offset_deck(corner, seed, blocks, shifted)
+    output = simulate(corner.folder / f"offset_{name}", "offset", deck)
     try:
-        values = read_printed(output, ["v(vreg)", "v(vcm)", "v(vctrl)", "i(vibias)"])
+        values = read_printed(output, OFFSET_NAMES)
+        settling(values)
     except ValueError as error:
         raise MismatchFailed(f"offset {name}: {error}") from None
-    if sweep:
-        try:
-            wave = characterise.read_sweep(folder / "gain.txt")
-        except ValueError as error:
-            raise MismatchFailed(f"offset gain: {error}") from None
-        values["gain"] = gain(wave["v-sweep"], wave["v(vreg)"])
-        values["vreg_midrail"] = float(np.interp(corner.vdd / 2, wave["v-sweep"], wave["v(vreg)"]))
     return values | summary(offsets)
+
+
+def gain_deck(corner):
+    """Regulator with the ring and a copy with the offset deck's resistor, each on its own bias block in track,
+    both swept with vctrl from an ideal source around vdd/2."""
+    top = f"""Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {{vdd/2}}
+Xbias ibias_pump ibias_ldo vcm vdd 0 0 0 bias
+Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6
+Xldo vctrl vcm vreg ibias_ldo vdd vdd 0 ldo
+Xring vreg 0 0 0 0 0 n1 n2 n3 0 ring
+Xbias_load ibias_pump_load ibias_ldo_load vcm_load vdd 0 0 0 bias
+Npump_load ibias_pump_load ibias_pump_load 0 0 nmos_lvt l=40n nfin=6
+Xldo_load vctrl vcm_load vreg_load ibias_ldo_load vdd vdd 0 ldo
+Rload vreg_load 0 {OFFSET_LOAD_OHM}
+""".splitlines()
+    text, top, _ = sample_netlist(corner.library, top, (), False, None)
+    sweep = (f"dc Vctrl {corner.vdd / 2 - GAIN_SPAN_V:.6f} {corner.vdd / 2 + GAIN_SPAN_V + 1e-9:.6f} "
+             f"{GAIN_STEP_V}")
+    return "\n".join(["* noscal7 regulator gain around mid-rail", f".include {corner.header}", "", text, "", *top,
+                      ".control", "set wr_singlescale", "set wr_vecnames", sweep, "wrdata gain.txt v(vreg) v(vreg_load)",
+                      "quit", ".endc", ".end", ""])
+
+
+def gain_sample(corner):
+    """Gain of the regulator with the ring and with the resistor, and the resistor copy's vreg at vdd/2."""
+    folder = corner.folder / "offset_gain"
+    simulate(folder, "gain", gain_deck(corner))
+    try:
+        wave = characterise.read_sweep(folder / "gain.txt")
+        values = {"gain": gain(wave["v-sweep"], wave["v(vreg)"]),
+                  "gain_resistive": gain(wave["v-sweep"], wave["v(vreg_load)"])}
+    except (ValueError, KeyError) as error:
+        raise MismatchFailed(f"offset gain: {error}") from None
+    values["vreg_midrail"] = float(np.interp(corner.vdd / 2, wave["v-sweep"], wave["v(vreg_load)"]))
+    return values
 
 
 def start_deck(corner, seed, blocks=OFFSET_BLOCKS):
@@ -594,48 +679,60 @@ def offset_job(corner, seed, blocks=OFFSET_BLOCKS):
     return offset_sample(corner, seed, blocks=blocks) | {"start": current}
 
 
+def release_steps(values):
+    """Step of vcm at the release in V, where the buffer goes from hold back to track, for one sample."""
+    return values["vcm_track"] - values["vcm_hold"]
+
+
 def offset_bench(corner, workers, blocks=OFFSET_BLOCKS):
     check_delvtrand(corner)
-    sweep = offset_sample(corner, None, sweep=True)
+    sweep = gain_sample(corner)
     nominal = offset_job(corner, None)
-    if not (nominal["start"] > 0 and nominal["i(vibias)"] > 0):
+    if not (nominal["start"] > 0 and nominal["ibias_hold"] > 0):
         raise MismatchFailed(f"the bias current into the regulator reads {nominal['start']:.3g} A after the ramp and "
-                             f"{nominal['i(vibias)']:.3g} A at the operating point without mismatch")
+                             f"{nominal['ibias_hold']:.3g} A in hold without mismatch")
     seeds = range(FIRST_SEED, FIRST_SEED + SAMPLES)
     results, failures = in_parallel(lambda seed: offset_job(corner, seed, blocks), seeds, workers)
     if failures:
         raise MismatchFailed("; ".join(failures))
 
     for seed, result in sorted(results.items()) + [("nominal", nominal)]:
-        if abs(result["i(vibias)"] - result["start"]) > START_AGREEMENT * nominal["start"]:
-            failures.append(f"{seed}: the bias current is {result['i(vibias)'] * 1e6:.4g} uA at the operating point "
+        if abs(result["ibias_hold"] - result["start"]) > START_AGREEMENT * nominal["start"]:
+            failures.append(f"{seed}: the bias current is {result['ibias_hold'] * 1e6:.4g} uA in hold "
                             f"and {result['start'] * 1e6:.4g} uA after the supply ramp")
-        if abs(result["v(vctrl)"] - result["v(vcm)"]) > 1e-4:
-            failures.append(f"{seed}: vctrl is {result['v(vctrl)']:.5f} V with hold asserted, vcm "
-                            f"{result['v(vcm)']:.5f} V")
+        if abs(result["vctrl_hold"] - result["vcm_hold"]) > 1e-4:
+            failures.append(f"{seed}: vctrl is {result['vctrl_hold']:.5f} V with hold asserted, vcm "
+                            f"{result['vcm_hold']:.5f} V")
     if failures:
         raise MismatchFailed("; ".join(failures))
 
     # Offsets referred to vctrl, zero where the ring testbench puts mid-rail (vdd/2 from an ideal source)
     seeds = sorted(results)
-    offsets = vctrl_offsets([results[seed]["v(vreg)"] for seed in seeds], sweep["vreg_midrail"], sweep["gain"])
-    own = float(vctrl_offsets([nominal["v(vreg)"]], sweep["vreg_midrail"], sweep["gain"])[0])
+    offsets = vctrl_offsets([results[seed]["vreg_hold"] for seed in seeds], sweep["vreg_midrail"], sweep["gain"])
+    own = float(vctrl_offsets([nominal["vreg_hold"]], sweep["vreg_midrail"], sweep["gain"])[0])
     sigma = offset_statistics(offsets, own)
-    vcm = offset_statistics([results[seed]["v(vcm)"] for seed in seeds], nominal["v(vcm)"])
+    vcm = offset_statistics([results[seed]["vcm_hold"] for seed in seeds], nominal["vcm_hold"])
+    steps = np.array([release_steps(results[seed]) for seed in seeds])
+    step_sigma = offset_statistics(steps, release_steps(nominal))
     worst = int(np.argmax(np.abs(offsets)))
     devices, pooled = drawn_sigma(results)
     currents = np.array([results[seed]["start"] for seed in seeds])
-    for seed, offset, current in zip(seeds, offsets, currents):
+    for seed, offset, step, current in zip(seeds, offsets, steps, currents):
         print(f"vctrl_offset_seed_{seed:02d}_mv = {offset * 1e3:.4g}")
+        print(f"vcm_release_step_seed_{seed:02d}_mv = {step * 1e3:.4g}")
         print(f"bias_current_seed_{seed:02d}_ua = {current * 1e6:.4g}")
     print(f"bias_current_nominal_ua = {nominal['start'] * 1e6:.4g}")
     print(f"bias_current_min_ua = {currents.min() * 1e6:.4g}")
     print(f"bias_current_max_ua = {currents.max() * 1e6:.4g}")
     print(f"regulator_gain = {sweep['gain']:.4g}")
-    print(f"vcm_nominal_v = {nominal['v(vcm)']:.5f}")
+    print(f"regulator_gain_resistive = {sweep['gain_resistive']:.4g}")
+    print(f"vcm_nominal_v = {nominal['vcm_hold']:.5f}")
     print(f"vctrl_offset_nominal_mv = {own * 1e3:.4g}")
     print(f"vctrl_offset_mean_mv = {offsets.mean() * 1e3:.4g}")
     print(f"vcm_sigma_mv = {vcm * 1e3:.4g}")
+    print(f"vcm_release_step_nominal_mv = {release_steps(nominal) * 1e3:.4g}")
+    print(f"vcm_release_step_sigma_mv = {step_sigma * 1e3:.4g}")
+    print(f"vcm_release_step_3sigma_mv = {3 * step_sigma * 1e3:.4g}")
     print(f"vctrl_offset_sigma_mv = {sigma * 1e3:.4g}")
     print(f"vctrl_offset_3sigma_mv = {3 * sigma * 1e3:.4g}")
     print(f"vctrl_offset_worst_mv = {offsets[worst] * 1e3:.4g}")
@@ -655,12 +752,14 @@ def linear_figures(corner, workers, blocks, regulator_gain, nominal, seeds, devi
                                     workers, what="transistor")
     if failures:
         raise MismatchFailed("; ".join(failures))
-    shares = {path: float(vctrl_offsets([shifted[path]["v(vreg)"]], nominal["v(vreg)"], regulator_gain)[0])
+    shares = {path: float(vctrl_offsets([shifted[path]["vreg_hold"]], nominal["vreg_hold"], regulator_gain)[0])
               for path in paths}
+    step_shares = {path: release_steps(shifted[path]) - release_steps(nominal) for path in paths}
     try:
         sigma, ranked = linear_sigma(shares)
         predicted = [linear_prediction(shares, draw(paths, seed)) for seed in seeds]
         residual = linear_residual(deviations, predicted)
+        step_sigma, _ = linear_sigma(step_shares)
     except ValueError as error:
         raise MismatchFailed(f"linear sigma: {error}") from None
 
@@ -672,6 +771,7 @@ def linear_figures(corner, workers, blocks, regulator_gain, nominal, seeds, devi
     print(f"vctrl_offset_linear_sigma_mv = {sigma * 1e3:.4g}")
     print(f"vctrl_offset_linear_3sigma_mv = {3 * sigma * 1e3:.4g}")
     print(f"vctrl_offset_linear_residual_mv = {residual * 1e3:.3g}")
+    print(f"vcm_release_step_linear_3sigma_mv = {3 * step_sigma * 1e3:.4g}")
     print(f"linear_transistors = {len(paths)}")
 
 

@@ -167,9 +167,57 @@ def test_offset_deck_draws_on_bias_switch_and_regulator_only(tmp_path):
     deck, offsets = mismatch.offset_deck(corner, 4)
     assert len(offsets) == sum(count_devices(cell) for cell in ("bias", "loopfilter", "ldo"))
     assert {path.split(".")[0] for path in offsets} == {"xbias", "xlf", "xldo"}
-    ring = re.search(r"(?ms)^\.subckt ring__xring.*?^\.ends", deck).group(0)
-    assert "delvtrand" not in ring
     assert "Npump_in ibias_pump ibias_pump 0 0 nmos_lvt l=40n nfin=6\n" in deck
+
+    # A resistor stands in for the ring, and the bias block gets its controls
+    assert ".subckt ring" not in deck
+    assert "Rload vreg 0 180\n" in deck
+    assert re.search(r"(?m)^Xbias ibias_pump ibias_ldo_out vcm vdd 0 azs azh bias__xbias$", deck)
+    assert re.findall(r"(?m)^tran .*$", deck) == ["tran 1n 1.288e-06"]
+    assert ".op" not in deck and "\nop\n" not in deck
+
+
+def pwl_edges(deck, name):
+    """Rising and falling 50% times of a PWL source in the deck, in s."""
+    fields = re.search(rf"(?m)^{name} \S+ 0 pwl\((.*)\)$", deck).group(1).split()
+    times = [float(field) for field in fields[0::2]]
+    levels = [field != "0" for field in fields[1::2]]
+    rises, falls = [], []
+    for index in range(1, len(times)):
+        if levels[index] != levels[index - 1]:
+            (rises if levels[index] else falls).append((times[index] + times[index - 1]) / 2)
+    return rises, falls
+
+
+def test_offset_deck_runs_the_controller_sequence(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "loopfilter", "ldo", "ring"])
+    deck, _ = mismatch.offset_deck(corner, None)
+    cycle = 4e-9
+    sample_rises, sample_falls = pwl_edges(deck, "Vazs")
+    hold_rises, hold_falls = pwl_edges(deck, "Vazh")
+    assert len(sample_rises) == len(sample_falls) == len(hold_rises) == 1 and not hold_falls
+
+    # 100 cycles of sample, azh up at its end and azs down a cycle later
+    assert hold_rises[0] - sample_rises[0] == pytest.approx(100 * cycle, abs=1e-12)
+    assert sample_falls[0] - hold_rises[0] == pytest.approx(cycle, abs=1e-12)
+
+    # track read before the sample, hold read over the band search's last trial
+    track = re.search(r"meas tran vcm_track avg v\(vcm\) from=(\S+) to=(\S+)", deck)
+    assert float(track.group(2)) <= sample_rises[0]
+    window = re.search(r"meas tran vreg_hold avg v\(vreg\) from=(\S+) to=(\S+)", deck)
+    start, stop = (float(value) - hold_rises[0] for value in window.groups())
+    assert start == pytest.approx(180 * cycle, abs=0.1e-9)
+    assert stop == pytest.approx(220 * cycle, abs=0.1e-9)
+
+
+def test_gain_deck_has_the_ring_and_the_resistor(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "loopfilter", "ldo", "ring"])
+    deck = mismatch.gain_deck(corner)
+    assert "Xring vreg 0 0 0 0 0 n1 n2 n3 0 ring__xring" in deck
+    assert "Rload vreg_load 0 180" in deck
+    assert "delvtrand" not in deck
+    assert "wrdata gain.txt v(vreg) v(vreg_load)" in deck
+    assert re.search(r"(?m)^dc Vctrl 0\.330000 0\.370000 0\.005$", deck)
 
 
 # duty cycle
@@ -402,3 +450,71 @@ def test_linear_residual():
         mismatch.linear_residual([], [])
     with pytest.raises(ValueError, match="finite"):
         mismatch.linear_residual([0.01, np.nan], [0.01, 0.0])
+
+
+# transient offset bench
+
+def test_settling_judges_the_regulator_only():
+    assert mismatch.settling({"shift_early": 0.0585, "shift_late": 0.05853}) == pytest.approx(3e-5)
+    assert mismatch.settling({"shift_early": 0.05853, "shift_late": 0.0585}) == pytest.approx(-3e-5)
+    for early, late in ((0.0585, 0.05856), (0.05856, 0.0585), (0.0585, float("nan"))):
+        with pytest.raises(ValueError, match="moves"):
+            mismatch.settling({"shift_early": early, "shift_late": late})
+
+
+def test_release_step_sign():
+    # The buffer's offset is back in vcm after the release, so a buffer 30 mV low steps vcm down by 30 mV
+    assert mismatch.release_steps({"vcm_track": 0.318, "vcm_hold": 0.348}) == pytest.approx(-0.030)
+    assert mismatch.release_steps({"vcm_track": 0.370, "vcm_hold": 0.350}) == pytest.approx(0.020)
+
+
+def held(offset_v, step_v, gain=0.8):
+    """One sample's printed values for a vctrl offset and a release step about the nominal below."""
+    return {"vreg_hold": 0.43 + gain * offset_v, "vcm_hold": 0.35, "vctrl_hold": 0.35, "ibias_hold": 10e-6,
+            "vcm_track": 0.351 + step_v, "shift_early": 0.08, "shift_late": 0.08, "start": 10e-6, "devices": 100,
+            "squares": 100 * mismatch.SIGMA_V ** 2}
+
+
+def run_offset_bench(monkeypatch, capsys, samples):
+    monkeypatch.setattr(mismatch, "check_delvtrand", lambda corner: None)
+    monkeypatch.setattr(mismatch, "gain_sample",
+                        lambda corner: {"gain": 0.8, "gain_resistive": 0.79, "vreg_midrail": 0.428})
+    monkeypatch.setattr(mismatch, "offset_job", lambda corner, seed, blocks=None: samples[seed])
+    monkeypatch.setattr(mismatch, "linear_figures", lambda *arguments: None)
+    mismatch.offset_bench(SimpleNamespace(), 2)
+    return mismatch.read_printed(capsys.readouterr().out,
+                                 ["vctrl_offset_3sigma_mv", "vctrl_offset_nominal_mv", "vctrl_offset_worst_mv",
+                                  "vctrl_offset_worst_seed", "vcm_release_step_3sigma_mv",
+                                  "vcm_release_step_nominal_mv", "regulator_gain_resistive"])
+
+
+def seeds():
+    return range(mismatch.FIRST_SEED, mismatch.FIRST_SEED + mismatch.SAMPLES)
+
+
+@pytest.mark.parametrize("worst_seed, other_seed", [(7, 12), (12, 7)])
+def test_offset_bench_figures(monkeypatch, capsys, worst_seed, other_seed):
+    # Offsets of +-20 mV about the nominal give about 60 mV of three sigma and release steps of +-16 mV give 48 mV.
+    # The nominal sample sits 2.5 mV above mid-rail, and the larger offset from mid-rail is the worst whichever of
+    # the two seeds holds it.
+    samples = {seed: held(0.02 * (-1) ** seed, 0.016 * (-1) ** seed) for seed in seeds()}
+    samples[None] = held(0.0, 0.0)
+    samples[worst_seed] = held(-0.03, 0.016)
+    samples[other_seed] = held(0.021, -0.016)
+    figures = run_offset_bench(monkeypatch, capsys, samples)
+    sigma = np.sqrt((28 * 0.02 ** 2 + 0.03 ** 2 + 0.021 ** 2) / 30)
+    assert figures["vctrl_offset_3sigma_mv"] == pytest.approx(3e3 * sigma, rel=1e-3)
+    assert figures["vctrl_offset_nominal_mv"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["vctrl_offset_worst_seed"] == worst_seed
+    assert figures["vctrl_offset_worst_mv"] == pytest.approx(-30 + 2.5, rel=1e-3)
+    assert figures["vcm_release_step_3sigma_mv"] == pytest.approx(48.0, rel=1e-3)
+    assert figures["vcm_release_step_nominal_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["regulator_gain_resistive"] == 0.79
+
+
+def test_offset_bench_fails_on_an_open_hold(monkeypatch, capsys):
+    samples = {seed: held(0.0, 0.0) for seed in seeds()}
+    samples[None] = held(0.0, 0.0)
+    samples[9] = held(0.0, 0.0) | {"vctrl_hold": 0.34}
+    with pytest.raises(mismatch.MismatchFailed, match="9: vctrl is 0.34000 V with hold asserted"):
+        run_offset_bench(monkeypatch, capsys, samples)
