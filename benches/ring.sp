@@ -26,27 +26,29 @@ Cw_vcm vcm 0 {0.2f*40*wire_scale} $ 40 um
 * control voltage, one level a run
 Vctrl vctrl 0 {vdd/2+offset}
 
-* band code, switched in 20 ps at the start of each slot
+* band code, switched in 40 ps at the start of each slot
+* With 20 ps edges a run stopped on a time step too small where one change flipped several bits (band 18
+* to 31 at tt, 25 C), and so did 6 of 24 such changes in copies of that run. With 40 ps none did.
 .subckt band_bit out weight=1
-Vbit out 0 pwl(0 {vdd*bit(c0,weight)} {t1} {vdd*bit(c0,weight)} {t1+20p} {vdd*bit(c1,weight)} {t2}
-+ {vdd*bit(c1,weight)} {t2+20p} {vdd*bit(c2,weight)} {t3} {vdd*bit(c2,weight)} {t3+20p} {vdd*bit(c3,weight)}
-+ {t4} {vdd*bit(c3,weight)} {t4+20p} {vdd*bit(c4,weight)} {t5} {vdd*bit(c4,weight)} {t5+20p}
-+ {vdd*bit(c5,weight)} {t6} {vdd*bit(c5,weight)} {t6+20p} {vdd*bit(c6,weight)} {t7} {vdd*bit(c6,weight)}
-+ {t7+20p} {vdd*bit(c7,weight)} {t8} {vdd*bit(c7,weight)} {t8+20p} {vdd*bit(c8,weight)} {t9}
-+ {vdd*bit(c8,weight)} {t9+20p} {vdd*bit(c9,weight)} {t10} {vdd*bit(c9,weight)} {t10+20p} {vdd*bit(c10,weight)}
-+ {t11} {vdd*bit(c10,weight)} {t11+20p} {vdd*bit(c11,weight)} {t12} {vdd*bit(c11,weight)} {t12+20p}
-+ {vdd*bit(c12,weight)} {t13} {vdd*bit(c12,weight)} {t13+20p} {vdd*bit(c13,weight)} {t14} {vdd*bit(c13,weight)}
-+ {t14+20p} {vdd*bit(c14,weight)} {t15} {vdd*bit(c14,weight)} {t15+20p} {vdd*bit(c15,weight)} {t16}
-+ {vdd*bit(c15,weight)} {t16+20p} {vdd*bit(c16,weight)} {t17} {vdd*bit(c16,weight)} {t17+20p}
-+ {vdd*bit(c17,weight)} {t18} {vdd*bit(c17,weight)} {t18+20p} {vdd*bit(c18,weight)} {t19} {vdd*bit(c18,weight)}
-+ {t19+20p} {vdd*bit(c19,weight)} {t20} {vdd*bit(c19,weight)} {t20+20p} {vdd*bit(c20,weight)} {t21}
-+ {vdd*bit(c20,weight)} {t21+20p} {vdd*bit(c21,weight)} {t22} {vdd*bit(c21,weight)} {t22+20p}
-+ {vdd*bit(c22,weight)} {t23} {vdd*bit(c22,weight)} {t23+20p} {vdd*bit(c23,weight)} {t24} {vdd*bit(c23,weight)}
-+ {t24+20p} {vdd*bit(c24,weight)} {t25} {vdd*bit(c24,weight)} {t25+20p} {vdd*bit(c25,weight)} {t26}
-+ {vdd*bit(c25,weight)} {t26+20p} {vdd*bit(c26,weight)} {t27} {vdd*bit(c26,weight)} {t27+20p}
-+ {vdd*bit(c27,weight)} {t28} {vdd*bit(c27,weight)} {t28+20p} {vdd*bit(c28,weight)} {t29} {vdd*bit(c28,weight)}
-+ {t29+20p} {vdd*bit(c29,weight)} {t30} {vdd*bit(c29,weight)} {t30+20p} {vdd*bit(c30,weight)} {t31}
-+ {vdd*bit(c30,weight)} {t31+20p} {vdd*bit(c31,weight)})
+Vbit out 0 pwl(0 {vdd*bit(c0,weight)} {t1} {vdd*bit(c0,weight)} {t1+40p} {vdd*bit(c1,weight)} {t2}
++ {vdd*bit(c1,weight)} {t2+40p} {vdd*bit(c2,weight)} {t3} {vdd*bit(c2,weight)} {t3+40p} {vdd*bit(c3,weight)}
++ {t4} {vdd*bit(c3,weight)} {t4+40p} {vdd*bit(c4,weight)} {t5} {vdd*bit(c4,weight)} {t5+40p}
++ {vdd*bit(c5,weight)} {t6} {vdd*bit(c5,weight)} {t6+40p} {vdd*bit(c6,weight)} {t7} {vdd*bit(c6,weight)}
++ {t7+40p} {vdd*bit(c7,weight)} {t8} {vdd*bit(c7,weight)} {t8+40p} {vdd*bit(c8,weight)} {t9}
++ {vdd*bit(c8,weight)} {t9+40p} {vdd*bit(c9,weight)} {t10} {vdd*bit(c9,weight)} {t10+40p} {vdd*bit(c10,weight)}
++ {t11} {vdd*bit(c10,weight)} {t11+40p} {vdd*bit(c11,weight)} {t12} {vdd*bit(c11,weight)} {t12+40p}
++ {vdd*bit(c12,weight)} {t13} {vdd*bit(c12,weight)} {t13+40p} {vdd*bit(c13,weight)} {t14} {vdd*bit(c13,weight)}
++ {t14+40p} {vdd*bit(c14,weight)} {t15} {vdd*bit(c14,weight)} {t15+40p} {vdd*bit(c15,weight)} {t16}
++ {vdd*bit(c15,weight)} {t16+40p} {vdd*bit(c16,weight)} {t17} {vdd*bit(c16,weight)} {t17+40p}
++ {vdd*bit(c17,weight)} {t18} {vdd*bit(c17,weight)} {t18+40p} {vdd*bit(c18,weight)} {t19} {vdd*bit(c18,weight)}
++ {t19+40p} {vdd*bit(c19,weight)} {t20} {vdd*bit(c19,weight)} {t20+40p} {vdd*bit(c20,weight)} {t21}
++ {vdd*bit(c20,weight)} {t21+40p} {vdd*bit(c21,weight)} {t22} {vdd*bit(c21,weight)} {t22+40p}
++ {vdd*bit(c22,weight)} {t23} {vdd*bit(c22,weight)} {t23+40p} {vdd*bit(c23,weight)} {t24} {vdd*bit(c23,weight)}
++ {t24+40p} {vdd*bit(c24,weight)} {t25} {vdd*bit(c24,weight)} {t25+40p} {vdd*bit(c25,weight)} {t26}
++ {vdd*bit(c25,weight)} {t26+40p} {vdd*bit(c26,weight)} {t27} {vdd*bit(c26,weight)} {t27+40p}
++ {vdd*bit(c27,weight)} {t28} {vdd*bit(c27,weight)} {t28+40p} {vdd*bit(c28,weight)} {t29} {vdd*bit(c28,weight)}
++ {t29+40p} {vdd*bit(c29,weight)} {t30} {vdd*bit(c29,weight)} {t30+40p} {vdd*bit(c30,weight)} {t31}
++ {vdd*bit(c30,weight)} {t31+40p} {vdd*bit(c31,weight)})
 .ends band_bit
 Xb4 band4 band_bit weight=16
 Xb3 band3 band_bit weight=8
