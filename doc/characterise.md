@@ -17,7 +17,9 @@ signoff sim signoff/noscal7.toml model --corner tt
 
 Every deck instantiates the blocks with the top level's net names and wire loads, feeds the supply through 1 Ohm
 with 200 pF of decoupling as the loop bench does, and drives every controller output through 1 kOhm. The bias block
-supplies the pump and LDO currents and vcm in every deck.
+supplies the pump and LDO currents and vcm in every deck. Its auto-zero controls `azs` and `azh` are tied low, so
+the vcm buffer tracks as it does in lock. In hold its output resistance is the same (design notes, Bias and loop
+filter), so `r_hold` stands for the gain calibration too.
 
 | Deck | Blocks | Stimulus | Parameters |
 |---|---|---|---|

@@ -581,6 +581,35 @@ ideal bank on the first regulator it was 12.2 to 14.4 at tt and 12.5 to 15.1 at 
 from the ring's own temperature dependence at ss, which the bank moves little. It stays open on the built
 regulator (see Kvco at the lock point).
 
+**The bank's hold devices lose to the open switches when hot (review P2).** The netlist's comment said that each
+hold device keeps its unit's capacitor out of inversion. At ss, 125 C that is false. With every bit off and vreg
+at 0.43 V, an operating point of the ring alone (by hand) puts the bp node of the open 2016-fin PMOS switch at
+0.415 V, that of the 1008-fin one at 0.390 V and that of the 126-fin one at 35 mV, and the bn node of the largest
+NMOS unit at 0.186 V instead of vreg. The one-fin hold loses to the open slvt switch's leakage, about 17 uA for the
+largest, and band 0 runs 0.7% slower than with rvt switches (review P2). The comment now says so, and says why the
+hold stays weak. A node held hard to its rail stays still at the ring frequency, so its open unit loads the ring in
+full, and holding the nodes hard to the rails took band 0 from 7.84 to 4.17 GHz. The devices are unchanged. At ss,
+125 C the ring bench reads band 0 at 6.611 GHz at vcm and 5.533 GHz at vcm - 75 mV, band 31 at 1.743 GHz at vcm
+and 1.959 GHz at vcm + 75 mV, and 7.840 GHz at the top of band 0. The cover rows at ss are worst at 6.530 GHz
+(25 C) and 4.509 GHz (-40 C), as in the CI run of d50f401 (`signoff sim signoff/noscal7.toml ring --corner ss -j 1`
+at 2f75a27, schematic, 1099 CPU s for the five variants).
+
+**Band changes of several bits stopped runs.** With the auto-zeroed bias block, the ring bench at tt, 25 C stopped
+with a time step too small in a band run at vcm + 75 mV, 9 ps into the change from band 18 to band 31. The stop
+named the first node of the netlist, as a NaN from the device model does, and it came just after many bank nodes
+that had floated above vreg were pulled down in one step. A copy of that run stopped in the same place alone, and
+so did 6 of 24 copies with other pairs of bands, levels and switch times, and 4 of 24 with the bias block of
+818c108. So the hazard is in the bank's large changes, and the new bias block only moved the time steps onto it.
+With the band code switched in 40 ps instead of 20 ps none of the 24 copies stopped, and every variant of the ring
+bench ran at tt, ss and ff (`signoff sim signoff/noscal7.toml ring --corner C -j 1` at 2f75a27, schematic, 1118,
+1099 and 1128 CPU s). The windows start 0.4 ns or more after each change, so the slower edge moves no window.
+
+Against runs of 818c108 at tt, -40 C, tt, 125 C and ss, 25 C (`--at temp=T --at wire_scale=1.0`, 221, 181 and
+179 CPU s), every band's frequency at every level moved by at most 0.03% at tt and 0.15% at ss, 25 C, Kvco at the
+lock point by at most 0.06%, and the settled pushing by +0.3% and +0.02% at tt and +1.3% at ss, 25 C (0.2187 to
+0.2214 %/%). The fast pushing and the drift between the windows, which are a few ppm, moved by up to 19% and 28%.
+Every row's worst figure at tt is that of the CI run of d50f401 to within 0.06%.
+
 ## Kvco at the lock point
 
 Kvco from vctrl is the regulator's gain G times the ring's slope at the lock band. At a lock frequency f it is G S
@@ -1169,10 +1198,10 @@ the testbench to 0.1% where both were run. The last row comes from the bias test
 | ratio 2, 100 nm mirror | 0.999 | 0.914 | 0.985 | 0.825 | 0.981 | 1.217 |
 | vdd/2 across Rvr | 0.999 | 0.954 | 1.047 | 0.937 | 0.960 | 1.070 |
 
-The bias testbench at the corners and at the slow-cold and fast-hot crossings gives the figures below. The
-crossings were run with `signoff sim signoff/noscal7.toml bias --corner ss --at temp=-40` and
-`signoff sim signoff/noscal7.toml bias --corner ff --at temp=125 --at vdd=0.665`, and the corners with
-`--corner tt`, `ss` and `ff`. The power includes the vcm buffer's class-AB idle current.
+Before the vcm buffer was auto-zeroed, the bias testbench at the corners and at the slow-cold and fast-hot
+crossings gave the figures below. The crossings were run with `signoff sim signoff/noscal7.toml bias --corner ss
+--at temp=-40` and `signoff sim signoff/noscal7.toml bias --corner ff --at temp=125 --at vdd=0.665`, and the
+corners with `--corner tt`, `ss` and `ff`. The power includes the vcm buffer's class-AB idle current.
 
 | Figure | tt | ss | ff | ss, -40 C | ff, 125 C, 0.665 V |
 |---|---|---|---|---|---|
@@ -1193,6 +1222,85 @@ The row `ilsb_r1_spread` runs every corner at -40, 25 and 125 C. At tt the ratio
 With the hold switch in series, from the loopfilter testbench at the same conditions, the resistance from vcm to
 C1 is 41.2 Ohm at ss (23.6 Ohm of switch), 39.4 Ohm at ss, -40 C (25.5 Ohm) and 25.7 Ohm at ff, 125 C, 0.665 V
 (14.5 Ohm), within the 45 Ohm of the bandwidth budget.
+
+**The auto-zeroed buffer in the bias testbench.** The testbench now drives `azs` and `azh` as the controller
+will, each through 1 kOhm with 50 ps edges and 30 um of wire. In the C1-slew copy reset is released at 0, so the
+buffer tracks for 60 cycles, samples for 100 and holds from 640 ns, with `azs` falling a cycle after `azh` rises.
+The release at 1.0 us opens `hold` and drops `azh` in the same cycle. When `hold` closes again at 1.6 us, the short
+wait after a write of N tracks for 24 cycles and samples for 24, and the buffer holds through both load steps. In
+the supply-ramp copy the buffer tracks through the ramp and for 60 cycles after reset, samples from 1.24 us and
+holds from 1.64 us to the last read at 4.1 us, which is still inside the gain calibration and division that end
+778 cycles after reset. `vcm_settle_ns` now judges C1 against vcm at the end of the short wait's track phase,
+because the hold that follows moves vcm by the buffer's own offset (0.7 to 4.1 mV without mismatch), and that is
+not the settling of C1.
+
+**The other benches that hold a bias block.** They tie `azs` and `azh` low, so the buffer tracks as in lock, and only
+Cref (5 pF a side) and the load of the auto-zero devices are new to them. At tt the buffer bench reads a duty cycle of
+50.39 to 50.70%, with the worst variants at 50.58% (-40 C) and 50.70% (-40 C, doubled wires) as in the CI run of
+d50f401 (`signoff sim signoff/noscal7.toml buffer --corner tt -j 1` at fdcb0a4, 91.8 CPU s). The ldo bench at tt reads
+2.190, 1.918 and 1.861 nV/rtHz at 1, 3 and 10 MHz (125 C) against 2.198, 1.917 and 1.862 for 818c108, the 1 MHz figure
+a little lower, most likely because Cref now filters the divider's noise from 32 kHz, and a phase margin of 75.84
+against 75.85 deg (`ldo --corner tt -j 1` on each commit, 269.6 and 92.9 CPU s). Its variant with the passives at the
+other extremes, which the row judges only at ff, lost its operating point at tt, -40 C at the second small-signal
+analysis (gmin and source stepping and the transient operating point all failed at the ring's bank nodes), where
+818c108 read 69.6 deg. At ff the row reads 61.73 deg (`ldo --corner ff -j 1`, 116.4 CPU s), against 61.75 deg in the
+CI run of d50f401. The ring bench is in Ring and band bank.
+
+**The output resistance read high because the held vcm drifts.** The trial of the auto-zeroed buffer read
+`vcm_rout_ohm` up to 24.4 Ohm (ss, 125 C). It was read in hold, where the configuration's `rshunt` of 1 GOhm on
+the floating feedback gate and on the model's nodes behind it lets vcm drift by 0.45 to 1.0 mV/us, and the
+reading takes two levels 1 us apart. The testbench now runs an unloaded copy through the same sequence and takes
+its drift over the same microsecond out of the reading. The figure in hold is then the same as in track, 8.02
+Ohm at tt against 8.01 Ohm for the buffer of 818c108 (`signoff sim signoff/noscal7.toml bias --corner tt -j 1`
+on each commit), and it stays within the plan's 20 Ohm at every corner and temperature (table below), so the
+gain estimate's budget for switch and vcm resistance holds as before. A copy of the configuration with
+`rshunt=1e12` confirms it. At tt the drift falls from 583, 611 and 768 uV/us to 52, 81 and 243 uV/us at -40, 25
+and 125 C, and `vcm_rout_ohm` moves by at most 0.02 Ohm. The test of the measurement drives a source of known
+resistance that drifts by a known rate through the deck's own lines.
+
+**The cold-start figure is the simulator's drift.** `vcm_cold_start` reads 0.93 to 1.97 mV where it read 0.01 to
+0.06 mV before, still well inside 5 mV. The held vcm drifts for the 2.43 us between the first band trial and the
+last read, which at tt, 25 C is 1.48 mV, more than the whole error. With `rshunt=1e12` the same runs read 0.05,
+0.09 and 0.23 mV at tt. The same option moves `ir1_ratio` by +0.2% and vcm by +0.4 mV, so it is not a free change
+for the other figures, and the configuration keeps 1 GOhm.
+
+Bias testbench with the auto-zero sequence, `signoff sim signoff/noscal7.toml bias --corner C -j 1` at edc8152,
+schematic, each corner at -40, 25 and 125 C. The output resistance is read in hold, less the unloaded copy's
+drift, which is given beside it.
+
+| Figure | tt -40 | tt 25 | tt 125 | ss -40 | ss 25 | ss 125 | ff -40 | ff 25 | ff 125 |
+|---|---|---|---|---|---|---|---|---|---|
+| `ir1_ratio` (row 0.75 to 1.25) | 0.990 | 0.996 | 1.007 | 0.935 | 0.939 | 0.949 | 1.044 | 1.050 | 1.063 |
+| `vcm_error_first_trial_mv` (row at most 5) | 1.18 | 1.22 | 1.35 | 0.93 | 0.94 | 1.06 | 1.69 | 1.75 | 1.97 |
+| `vcm_rout_ohm` | 6.9 | 8.0 | 12.0 | 14.1 | 13.8 | 17.8 | 3.8 | 5.0 | 8.4 |
+| `vcm_drift_uv_per_us` | 583 | 611 | 768 | 446 | 464 | 576 | 778 | 816 | 999 |
+| `vcm_slew_ns` | 33 | 35 | 36 | 56 | 59 | 62 | 19 | 20 | 21 |
+| `vcm_settle_ns` | 33 | 34 | 36 | 59 | 58 | 60 | 19 | 20 | 21 |
+| `vcm_track_error_mv` | -1.10 | -1.67 | -3.45 | -0.71 | -1.16 | -2.72 | -1.46 | -2.13 | -4.05 |
+| `vcm_hold_error_mv` | 0.17 | 0.16 | 0.15 | 0.11 | 0.09 | 0.05 | 0.22 | 0.22 | 0.20 |
+| `power_uw` | 75 | 107 | 159 | 44 | 62 | 96 | 134 | 183 | 258 |
+
+`vcm_track_error_mv` is vcm less the divider node with `hold` open, which is the buffer's own offset without mismatch,
+and `vcm_hold_error_mv` is the same 0.3 us into the hold, mostly drift. The CPU time was 17.9, 18.7 and 17.8 s at tt,
+ss and ff. `ir1_ratio` is 0.2 to 0.7% lower than before at tt, because the divider node sits 0.4 to 1.2 mV low. The
+operating point with C1 at 0 V holds vcm and the lower plate of Caz near 0 V, so the open sample switch leaks from the
+divider, and the two samples kick it. At 5 pF a side the divider takes microseconds to recover. Both rows keep a
+margin of 0.18 or more.
+
+**The sample kicks the divider, and the pump current with it.** Charging Caz to the buffer's offset draws its
+charge from the divider node, so `ref` moves by about a sixth of the offset and recovers with the divider's time
+constant of 5 us at tt (7.2 us at ss, 3.2 us at ff). In hold vcm follows `ref`, which is where the offset bench's
+remaining vcm sigma of 2.3 to 2.7 mV comes from (Mismatch). The pump's current is vdd/2 across Rvr,
+taken from the same node, so during the gain calibration I_LSB is off by the same fraction, about 0.7% sigma, and
+the loop then locks while `ref` recovers. By estimate that leaves the calibrated bandwidth off by up to 2% at three
+sigma, a term the bandwidth budget does not list. A larger Cref or a separate divider for the pump would remove it.
+
+**Time step too small at the auto-zero edges.** With 0.15 fF on the outputs of the two one-fin inverters that
+drive the switches, about 3% of the offset bench's transients at ss stopped with a time step too small as `azs`
+or `azh` switched (2 of 60 seeds), and so did the bias testbench at tt, -40 C and at ss, -40 C. Each of those
+outputs runs to the switches on one plate of Caz, which is several microns across, and with 5 um of wire (1 fF)
+on each no run stopped in 270 seeds of the offset deck (90 each at tt, ss and ff) or in 36 shifted copies of the
+bias testbench at every corner and temperature.
 
 ## Output buffer
 
@@ -1488,8 +1596,8 @@ reaches vreg once, as G times itself) gave 65.4 mV over 30 seeds and 70.2 mV lin
 Cancelling the buffer's offset in a phase of its own does meet the row. An auto-zeroed buffer that samples its
 offset on 2 pF at the end of the wait after reset and holds it through the band search and the gain calibration
 gave 53.2, 51.5 and 55.6 mV at tt, ss and ff (linearised 53.8, 54.2 and 54.5 mV), with the regulator's own
-pairs left as the floor. It needs two controller outputs and a transient offset bench, and it is not in the design
-yet. Each attempt has its own record with its figures (vctrl offset, attempts 1 to 3). The other way, more bank
+pairs left as the floor. It is now built in (below). Each attempt has its own record with its figures (vctrl
+offset, attempts 1 to 3). The other way, more bank
 range so that cover holds at the measured three sigma, starts from band 31 at 2.62 GHz with vctrl 60 mV above vcm
 (ff, -40 C) and band 0 at 4.48 GHz 60 mV below (ss, -40 C).
 
@@ -1505,8 +1613,23 @@ about 1 nA. With 0.5 pF the held vcm drifted 2.1 mV/us, and `vcm_cold_start` rea
 because it compares the first trial with vcm at 4.1 us. The same deck run by hand outside signoff with
 `rshunt=1e12` held vcm within 0.02 mV of `ref` over 4 us, so the drift is the simulator's. 2 pF, with 5 pF a side on
 the divider to keep the sampling kick to a sixth of the offset, brought the row back to 1.26, 1.03 and 1.69 mV at
-tt, ss and ff. The same drift adds about 6 Ohm to `vcm_rout_ohm` by estimate, and the reading rose by 6.8 to 9.0
-Ohm, to 24.4 Ohm at ss.
+tt, ss and ff. The same drift made up the whole rise of `vcm_rout_ohm` in the trial, to 24.4 Ohm at ss, and the
+bias testbench now takes it out with an unloaded copy (Bias and loop filter).
+
+**The auto-zeroed buffer is built in.** The bias block has the controls `azs` and `azh` at the end of its ports and
+the top level has them after `ck_en`. The controller tracks in reset and for the first 60 cycles of the 160-cycle
+wait, samples for the other 100, raises `azh` at the end of the wait and drops `azs` a cycle later, and holds until
+`hold` opens at the release. After a write of N the short wait is 48 cycles, 24 of track and 24 of sample. Every
+testbench that holds a bias block but runs no sequence ties both controls low, which is the block's state in lock. The
+offset bench runs one sample and hold as a transient into a resistor and reads the offset over the band search's last
+trial (Mismatch, Offset of vctrl at mid-rail). Three sigma of the vctrl offset is 53.2, 51.0 and 55.6 mV at tt, ss and
+ff (linearised 54.1, 53.9 and 54.8 mV), so the row is met, and the cover rows stay at 75 mV. The trial had read 53.2,
+51.5 and 55.6 mV over 2.25 to 2.45 us. What is left is the regulator, whose vctrl pair gives 15.1 of the 18.0 mV of
+linearised sigma at tt. The buffer still leaves 3.4 mV, the kick of the sample on the divider (Bias and loop filter),
+which is read while it decays. The step of vcm at the release, where the buffer goes back to track, is 40.3, 38.9 and
+42.0 mV at three sigma (`vcm_release_step_3sigma_mv`), and the loop and the model take it from there. The buffer, ring
+and regulator testbenches ran at tt with the controls low and moved no row's figure by more than 0.4% (Bias and loop
+filter, Ring and band bank).
 
 **The operating point of the mismatch samples failed at ss.** In 7 of 30 duty-cycle samples at ss, gmin and source
 stepping failed ("trouble with node xldo.tail_ctrl"). A `.nodeset` from the deck without mismatch, and then a retry

@@ -116,18 +116,39 @@ and the row compares the first trial with vcm at 4.1 us. The same nominal deck r
 
 ## Outcome
 
-The offset row is met at tt, ss and ff with 4.4 to 8.5 mV to spare, and the linearised figure agrees.
-The change is not kept in the design, because it is not finished:
+The third version is built in, and the row is met at tt, ss and ff. The controller drives `azs` and `azh` (the
+top level has both after `ck_en`), every other holder of a bias ties them low, and the offset bench runs the
+trial's transient in place of `op`. The bench reads the offset earlier than the trial did, over the band search's
+last trial (180 to 220 cycles into the hold, 0.72 to 0.88 us) instead of 2.25 to 2.45 us, because the sample kicks
+the divider and the held vcm follows the divider back over 5 us. The transient tracks for 2 cycles from the
+operating point, samples for 100 and then holds, with 50 ps edges through 1 kOhm as in the trial.
 
-- The controller needs the two outputs and the sequence above, and the top level and every testbench that holds a
-  `bias` (loop filter, buffer, ring, regulator, the characterisation script) need the two ports tied low. None of
-  this was done.
-- The offset bench must run the transient of the trial in place of `op`, with a resistive load.
-- `vcm_rout_ohm` reads up to 24.4 Ohm (ss, 125 C) against the 20 Ohm that the gain estimate was planned for, and
-  rose by 6.8 to 9.0 Ohm at every corner. The `rshunt` drift over the microsecond between the two load steps
-  accounts for about 6 Ohm by estimate (1 nA on 2 pF for 1 us, over 80 uA), which the reading can't tell from
-  output resistance. The rest was not explained. The drift itself is an artefact, but the benches judge it. Whether
-  `rshunt` can be raised now that the divider's hold nodes have reset devices was not tried.
-- After the calibration the buffer returns to track, so vcm steps by the buffer's offset at the release (16 mV
-  sigma), and the regulator passes about a quarter of that to vreg through its vcm filter. The loop, the LDO noise
-  and the ring benches were not run with the change.
+`signoff sim signoff/noscal7.toml vctrl_offset --corner C -j 1` at edc8152, schematic.
+
+| Corner | Three sigma, 30 seeds | Linearised three sigma | Residual | vcm sigma | Release step, three sigma (linearised) | CPU |
+|---|---|---|---|---|---|---|
+| tt, 25 C | 53.2 mV | 54.1 mV | 2.1 mV | 2.56 mV | 40.3 mV (41.3) | 161.7 s |
+| ss, 125 C | 51.0 mV | 53.9 mV | 1.0 mV | 2.71 mV | 38.9 mV (39.9) | 149.3 s |
+| ff, -40 C | 55.6 mV | 54.8 mV | 3.5 mV | 2.28 mV | 42.0 mV (43.1) | 159.1 s |
+
+The CPU is that of the whole bench with eight runs on the eight cores. Earlier runs with 100 ps edges on a lighter
+load gave the same three sigma in 90 to 96 CPU s a corner. The release step is vcm in track less vcm
+in hold, the step at the release when the buffer returns to track.
+
+The open items of the trial are settled as follows.
+
+- `vcm_rout_ohm` rose in the trial because the held vcm drifts by 0.45 to 1.0 mV/us under the configuration's
+  `rshunt`, and the reading compares two levels 1 us apart. The bias testbench now takes out the drift of an
+  unloaded copy over the same microsecond. In hold the figure is 6.9 to 12.0 Ohm at tt, 13.8 to 17.8 Ohm at ss and
+  3.8 to 8.4 Ohm at ff over -40 to 125 C, within the plan's 20 Ohm, and 8.02 Ohm at tt, 25 C against 8.01 Ohm for
+  the buffer without auto-zero (`signoff sim signoff/noscal7.toml bias --corner C -j 1` at edc8152 and 818c108).
+  With `rshunt=1e12` in a copy of the configuration the drift at tt falls to 52 to 243 uV/us and the corrected
+  figure moves by at most 0.02 Ohm. The same option also moves `ir1_ratio` by 0.2% and vcm by 0.4 mV, and the
+  configuration keeps 1 GOhm.
+- `vcm_cold_start` reads 0.93 to 1.97 mV over the three corners and temperatures, against at most 5, and 0.05 to
+  0.23 mV at tt with `rshunt=1e12`, so most of it is the same drift.
+- The release step is printed by the offset bench, and the loop and the model take it from there. The ring, buffer
+  and regulator testbenches ran at tt with both controls low (design notes, Bias and loop filter).
+- The sample kicks the divider by a sixth of the buffer's offset, and the pump's current comes from the same node,
+  so I_LSB is off by about 0.7% sigma during the gain calibration. By estimate that leaves the calibrated bandwidth
+  off by up to 2% at three sigma. It is not in the bandwidth budget and is not fixed here.
