@@ -127,9 +127,9 @@ operating point, samples for 100 and then holds, with 50 ps edges through 1 kOhm
 
 | Corner | Three sigma, 30 seeds | Linearised three sigma | Residual | vcm sigma | Release step, three sigma (linearised) | CPU |
 |---|---|---|---|---|---|---|
-| tt, 25 C | 53.2 mV | 54.1 mV | 2.1 mV | 2.56 mV | 40.3 mV (41.3) | 161.7 s |
-| ss, 125 C | 51.0 mV | 53.9 mV | 1.0 mV | 2.71 mV | 38.9 mV (39.9) | 149.3 s |
-| ff, -40 C | 55.6 mV | 54.8 mV | 3.5 mV | 2.28 mV | 42.0 mV (43.1) | 159.1 s |
+| tt, 25 C | 53.2 mV | 54.1 mV | 2.1 mV | 2.56 mV | 40.3 mV (41.3) | 163.2 s |
+| ss, 125 C | 51.0 mV | 53.9 mV | 1.0 mV | 2.71 mV | 38.9 mV (39.9) | 150.7 s |
+| ff, -40 C | 55.6 mV | 54.8 mV | 3.5 mV | 2.28 mV | 42.0 mV (43.1) | 160.6 s |
 
 The CPU is that of the whole bench with eight runs on the eight cores. Earlier runs with 100 ps edges on a lighter
 load gave the same three sigma in 90 to 96 CPU s a corner. The release step is vcm in track less vcm
