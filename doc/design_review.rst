@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it and working concrete cases by hand. A second
 round of cases on the plan followed. Each finding below names the fix taken into the design and the test or run
-that shows it. Where that test is not built yet the row says so, and the finding stands in ``signoff/pending``
-under its own key until it is.
+that shows it. Where that test is not built yet the row says so, and a finding within the specification stands
+in ``signoff/pending`` under its own key until it is. P6 to P8 concern the fractional mode, which goes beyond the
+specification and is not built yet.
 
 First round
 -----------
@@ -388,7 +389,7 @@ corner at a time. Findings M7 to M12 concern the controller and its flow. M13 is
        With those repairs the CI run of e3df42f reads 9.94 to 10.47 MHz at tt, ss and ff at both wire scales,
        and three crossings read 9.41 to 10.53 MHz. The slow-and-cold crossing stops at an operating point in its
        characterisation and is listed in ``signoff/pending``.
-       Logic bench 0 failures in 15 cases with the new value.
+       Logic bench 0 failures in 15 cases with the new value (29 cases now, 0 failures at f1f3286).
    * - M7
      - The fcnt phase sweep judged only the bandwidth range, so counts planted always even (D = 52 to 56 at
        N = 12) still passed it.
@@ -468,3 +469,102 @@ corner at a time. Findings M7 to M12 concern the controller and its flow. M13 is
        The transistor calibration at tt then moved to a bench of its own outside CI, and the CI run of d26c01a,
        with the layout flow and the four planted faults, took 175 CPU minutes (153.8 for the benches, flow
        included, and 21.7 for the faults) and 33 minutes of wall time.
+
+Review of the release candidate and of the fractional mode's plan
+-----------------------------------------------------------------
+
+A fourth review read the changed netlists and benches after both modes, the datasheet, the controller's flow and
+the four planted faults landed, reran the model bench at ss, the logic bench with five planted bugs and the loop
+bench at ss with doubled wires, and read the plan's two new parts, the regulator's reference and the fractional
+mode. P6 to P8 concern the fractional mode, which is not built yet, and will be covered when it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The pump bench fed the pump from an ideal 10 uA, while the top feeds it from the bias block (12.0 uA at ff,
+       125 C, 0.665 V and 7.96 uA at ss). The listed miss at that crossing (5.015%) was put down to the UP sources'
+       headroom at code 63, but it is off-state leakage of the unused fins at code 1.
+     - moderate
+     - The pump bench feeds the pump from the bias block as the top does, with ``azs`` and ``azh`` low (track,
+       the lock state), and prints the bias current. The crossing's true cause is in ``signoff/pending``.
+     - Pump bench (``signoff sim signoff/noscal7.toml pump``) at a8e1749: 0.92%, 2.82% and 1.00% at tt, ss and
+       ff (row ``pump_match``). Crossings (``make crossings`` rules): ff, 125 C, 0.665 V 4.04% at code 1 (UP 2.272,
+       DN 2.366 uA of leakage), slow and cold 1.49%, ff with the passives at 1.2 0.89%, and ss, 125 C with the
+       passives at 0.8 6.02% at code 63 and 0.45 V, where the bias block gives 11.76 uA and the UP sources run
+       short of headroom (``pump_match_crossing``). The fault ``pump_up_switch_fins`` still fails the row (10.62%
+       at ss).
+   * - P2
+     - With every bit off at ss and 125 C the open 2016-fin slvt switch leaks 16.7 uA and the bank node sits at
+       433 mV, so the comment that the bank capacitor stays out of inversion was false there. Holding the nodes
+       hard to the rails is worse (band 0 fell from 7.84 to 4.17 GHz).
+     - low
+     - The comment beside the bank's hold devices now says that the open switches' leakage lifts the off node
+       when hot and why the hold stays weak. The devices are unchanged.
+     - Ring bench at 2f75a27, ss at 125 C: band 0 6.611 GHz at vcm and 5.533 GHz at vcm - 75 mV, band 31
+       1.743 and 1.959 GHz at vcm + 75 mV. The four cover rows hold at every corner and temperature (worst 4.509 GHz
+       against at least 4.4 at vcm - 75 mV, ss, and 2.658 GHz against at most 2.7 at vcm + 75 mV, ff).
+   * - P3
+     - The ten transistor cycles at ss with doubled wires failed their check although the loop corrected the right
+       way. The release placed the reference with an assumed 25 ps of reference-buffer delay, which is 77.5 ps in
+       that variant, so the intended 50 ps step started at -3.5 ps, below the loop's own lock point of +13.9 ps,
+       and a check that judged the error against zero read "wrong way".
+     - moderate (verification)
+     - The release places the reference with the variant's measured reference-buffer delay, and the ten cycles
+       and the agreement are judged against the settling run's static error, not against zero.
+     - ``signoff sim signoff/noscal7.toml loop --corner ss --at wire_scale=2`` at a8e1749 passes: delay 77.45
+       ps, ten transistor cycles from 49.15 to 28.38 ps against a static error of 15.05 ps with vctrl +0.205 mV
+       and 16 VCO cycles a reference cycle, lock error 0.032 ps, agreement 18.60%.
+   * - P4
+     - The logic case ``count_accuracy`` read the count inside the counter, so a fault between the counter and the
+       controller (bit 0 cleared at the controller's input) passed it.
+     - low (verification)
+     - The case reads the count where the controller takes it, on the controller's own ``measure_count`` and
+       ``sample_count``.
+     - Logic bench (``signoff sim signoff/noscal7.toml logic``): 0 failures in 29 cases at f1f3286. On a
+       scratch copy with bit 0 cleared at the controller's input, ``count_accuracy`` fails (worst 1.41, 1.63 and
+       1.37 counts), where the old case passed. The planted ``even_count`` fault fails 3 of the 29.
+   * - P5
+     - The threshold-tracking regulator that met both Kvco rows can't meet them together with the noise and offset
+       rows at the plan's power. Every amplifier's noise reaches vctrl through the control pair's gm, which would
+       need about 1.4 mA undegenerated and three to four times that degenerated, and the reference pair's offset
+       reaches vreg one for one, so both pairs would need auto-zeroing.
+     - serious (plan)
+     - The regulator stays as built. ``kvco_lock_low`` and ``kvco_lock_high`` stay printed as unmet with their three
+       records as ``out_of_reach``, and the threshold record gives the analysis. The gain calibration carries the
+       spread. The offset row is met by auto-zeroing the vcm buffer, with the controller driving its track,
+       sample and hold states (``azs``, ``azh``), and the cover rows stay at 75 mV.
+     - ``vctrl_offset_3sigma`` on the auto-zeroed buffer at edc8152: 53.19, 50.95 and 55.60 mV at tt, ss and
+       ff (linearised 54.06, 53.87 and 54.79 mV), bench ``vctrl_offset``. Logic cases ``autozero_cold_start``,
+       ``autozero_n_write``, ``autozero_lol`` and ``autozero_write_in_hold``. Model rows ``relock_vcm_offset``,
+       ``unlock_vcm_offset`` and ``lol_vcm_offset`` with the buffer's offset at plus and minus 50 mV. The Kvco rows
+       print 3.767 and 13.33 GHz/V with ``out_of_reach``. Both modes' bandwidth in the modes document.
+   * - P6
+     - In fractional mode the divider miscounts. Its cells read their program bits at different points of the
+       cycle, so a modulus set 250 ps after ``fdiv`` rises reaches x0 a cycle early at 3.0 GHz, and while n4 is low
+       x3 divides at a phase of its own, so a step from 15 to 16 gives one cycle of 15, 23 or 31 periods.
+     - critical (plan)
+     - Load the program bits through a register after every cell has read them (for example on the falling edge of
+       ``fdiv``), and keep x3 in step while n4 is low.
+     - Not built yet. The divider bench in fractional mode at every corner, at 3.0 and 4.0 GHz, with a random
+       sequence of 9 to 20 and steps across 15/16 at each phase of x3, will cover it.
+   * - P7
+     - At 5 MHz with R1, C1 and C2 unchanged, fractional mode misses its own rows at ff: R and C at 0.8 raise the
+       zero to 2.67 MHz against a 3.2 to 3.6 MHz crossover, leaving 43 to 45 deg of phase margin and 3.0 to 3.6 ps
+       of quantisation jitter.
+     - high (plan)
+     - Double R1 in fractional mode with a segment that a switch shorts in integer mode, so the zero and the C2 pole
+       follow the bandwidth, and budget the jitter at each corner's R, C and temperature.
+     - Not built yet. The model bench's fractional rows at tt, ss and ff will cover it.
+   * - P8
+     - The fractional lock test passes by chance: the phase error carries the modulator's own accumulated phase,
+       so two 64-cycle means of a perfect lock at N = 14 + 1/3 differ by about 4.4 ps rms.
+     - medium (plan)
+     - Take the co-simulated modulator's accumulated phase off each sample before averaging.
+     - Not built yet. The transistor lock in fractional mode at tt will cover it.
