@@ -447,12 +447,14 @@ tool row outside the sign-off run.
 
 ## Open against the plan
 
-**Kvco at the lock point is 4.12 to 13.27 GHz/V** on the built regulator, against the plan's 6 to 12. The first
-regulator (gain 1.25 from vctrl) gave 12 to 15 GHz/V, the two-pair regulator (gain 0.81) and the gate-capacitance
-bank brought the upper end down, and the spread between slow and cold and fast and hot stayed. A regulator whose
-hold point follows the ring's threshold meets both rows at every corner and temperature with normal wires, but it
-is not merged yet (see Kvco at the lock point below). The ring bench prints the slope where the band that the search picks meets 3.0, 3.5 and
-4.0 GHz (`kvco_lock_min`, `kvco_lock_max`).
+**Kvco at the lock point is 3.77 to 13.33 GHz/V** on the built regulator, against the plan's 6 to 12 (ring
+bench at 2f75a27). The first regulator (gain 1.25 from vctrl) gave 12 to 15 GHz/V, the two-pair regulator (gain
+0.81) and the gate-capacitance bank brought the upper end down, and the spread between slow and cold and fast and
+hot stayed. A regulator whose hold point follows the ring's threshold met both rows in its trial, but meeting the
+noise and offset rows with it would take 1.5 to 3 mW more and two auto-zeroed pairs, so the regulator stays as
+built and both rows carry their three records as out of reach (see Kvco at the lock point below). The gain
+calibration carries the spread. The ring bench prints the slope where the band that the search picks meets 3.0,
+3.5 and 4.0 GHz (`kvco_lock_min`, `kvco_lock_max`).
 
 **Band step is 8.1 to 9.5% at band 0** over the corners, falling to about 2% at band 31, against the plan's 8%.
 With 4% steps the bank could not cover 3.0 and 4.0 GHz at mid-rail at both ss and ff, because the ring's speed
@@ -461,8 +463,10 @@ spreads by 1.4 to 1.5 times between them, and the cover at the measured vctrl of
 around the target, so the residual stays within half a step, inside the 8% band check. Four project rows hold the
 mid-rail cover at every corner and temperature, two of them with vctrl 75 mV off mid-rail.
 
-**UP/DN mismatch of 5.02% at ff, 125 C and 0.665 V.** This crossing is outside CI, and the `pump_match` row runs
-at the corners only. The worst case is code 63 at 0.45 V (see Charge pump).
+**UP/DN mismatch of 6.02% at ss, 125 C, 0.665 V with R and C at 0.8.** This crossing is outside CI, and the
+`pump_match` row runs at the corners only. With the pump fed from the bias block as in the top, the bias current
+rises to 11.76 uA there, and at code 63 and 0.45 V the UP sources run short of headroom (see Charge pump). The
+fast-and-hot crossing that the list named before reads 4.04%, set by off-state leakage at code 1.
 
 ## Ring and band bank
 
