@@ -155,8 +155,8 @@ that vcm and C1 settle from a cold supply, and then runs the band search, the ba
 calibration before it releases the loop. The last 100 cycles of that wait sample the vcm buffer's offset, which is
 then cancelled until the release. A write of N while locked starts the same sequence with a 48-cycle wait, in which
 the buffer first pulls C1 to vcm for 24 cycles and then samples its offset for 24.
-The relock row gives that time from the write to `locked`, and the first lock after reset takes about 136 reference
-cycles (0.54 µs) longer. The `ck_out` clock should not be used until `locked` is high.
+The relock row gives that time from the write to `locked`, and the first lock after reset takes about 112 reference
+cycles (0.45 µs) longer. The `ck_out` clock should not be used until `locked` is high.
 
 **Status flags.** `locked` rises after four windows of 32 reference cycles in a row within one count of 4N. `lol` is
 sticky. It is set when the count drifts more than two counts from its line, or when `locked` has not risen 32
