@@ -48,16 +48,18 @@ Noff5 pg5 code5 vdd vdd pmos_slvt l=20n nfin=1
 
 * steering
 * The switches see little gate drive at the far end of the range, where they act as cascodes.
-Nup vctrl upb pcom vdd pmos_slvt l=20n nfin=24 $ 45 mV drop at 45 uA and vctrl 0.25 V
-Nupx dummy up pcom vdd pmos_slvt l=20n nfin=24
-Ndn vctrl dn ncom vss nmos_slvt l=20n nfin=12 $ 55 mV drop at 45 uA and vctrl 0.45 V
-Ndnx dummy dnb ncom vss nmos_slvt l=20n nfin=12
+* At code 63 with R at 0.8 (about 120 uA) 24 UP fins left pcom 150 mV under vdd at vctrl 0.45 V, and the
+* sources fell 6% short of DN. Both pairs are twice that width to give the sources their drain voltage back.
+Nup vctrl upb pcom vdd pmos_slvt l=20n nfin=48 $ code 63 at vctrl 0.45 V, ss and 125 C
+Nupx dummy up pcom vdd pmos_slvt l=20n nfin=48
+Ndn vctrl dn ncom vss nmos_slvt l=20n nfin=24 $ code 63 at vctrl 0.25 V
+Ndnx dummy dnb ncom vss nmos_slvt l=20n nfin=24
 
 * replica leg
 * The switch replicas match the current density of the steering switches at code 27.
 Nrepp rp pbias vdd vdd pmos_lvt l=40n nfin=4 $ 6.7 uA
-Nrepsp rmid vss rp vdd pmos_slvt l=20n nfin=3
-Nrepsn rmid vdd rn vss nmos_slvt l=20n nfin=2
+Nrepsp rmid vss rp vdd pmos_slvt l=20n nfin=6 $ 6.7 uA, the density of Nup at code 27
+Nrepsn rmid vdd rn vss nmos_slvt l=20n nfin=4 $ likewise for Ndn
 Nrepn rn ibias vss vss nmos_lvt l=40n nfin=4
 Crep rmid vss {100f*cap_scale} $ dominant pole of the pbias loop
 
