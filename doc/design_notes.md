@@ -1192,6 +1192,36 @@ code 27 and does not see it. Lower-leakage switches would not help this case, so
 planted pump faults still apply to it. `pump_up_switch_fins` still fails `pump_match` in the new testbench (10.62%
 at ss, 2.47% at tt, 0.85% at ff).
 
+**UP headroom at code 63 with the resistors at 0.8.** At ss, 125 C with R and C at 0.8 the bias block gives 11.76 uA,
+so code 63 asks about 120 uA. At vctrl 0.45 V the drop across the 24-fin UP switch left pcom at 0.515 V, and UP
+delivered 113.6 uA against 120.7 uA for DN (6.02%, a miss). The replica leg copies the switch drop at code 27 and does
+not see the larger drop at code 63. DN had the same trouble at the bottom of the range, only smaller (108.5 against
+111.8 uA at 0.2325 V). We doubled both steering pairs (48 fins UP, 24 DN) and the replica switches with them (6 and 4
+fins), so the replica keeps the code-27 density. The sources, sinks, code switches and the LSB are unchanged.
+Two trials in a copy of the deck did worse. Widening the sources and sinks instead (two fins per LSB) doubled the
+off-state leakage of the unused UP fins, and code 1 read 7.6% at this crossing and 10.7% at ss. Doubling the UP pair
+alone left 4.94% at the fast and hot crossing.
+
+| Case | Bias current (uA) | LSB (uA) | Worst mismatch | Where | Before |
+|---|---|---|---|---|---|
+| tt | 9.98 | 1.674 | 0.72% | code 24, 0.45 V | 0.92% |
+| ss | 7.95 | 1.331 | 1.72% | code 1, 0.235 V | 2.82% |
+| ff | 13.07 | 2.199 | 0.88% | code 63, 0.4675 V | 1.00% |
+| ss, -40 C, 0.665 V | 7.80 | 1.293 | 1.62% | code 1, 0.2325 V | 1.49% |
+| ff, 125 C, 0.665 V | 12.00 | 2.021 | 4.50% | code 1, 0.45 V | 4.04% |
+| ss, 125 C, R and C at 0.8 | 11.76 | 1.943 | 3.30% | code 63, 0.45 V | 6.02%, missed |
+| ff, -40 C, R and C at 1.2 | 8.71 | 1.477 | 0.77% | code 63, 0.4675 V | 0.89% |
+
+At the target crossing code 63 now reads UP 119.4 uA against DN 123.5 uA at 0.45 V. The fast and hot crossing lost
+about half a point at code 1, where off-state leakage sets the match (review P1), and stays within the row. The net
+charge of a lock cycle at code 27 rose from 0.016 to 0.055 fC at tt (about 1.2 ps of static offset at 45 uA), and the
+pump's power moved by less than 0.4%. The transistor loop bench and its spur row were not rerun with the wider switches. The figures are schematic runs at 82ab632, 19 to 24 CPU seconds each: the corners by
+`signoff sim signoff/noscal7.toml pump --corner C -j 1`, the crossings by the Makefile's crossing rules as `make
+crossings` runs them (the two passive crossings rerun the slow and cold deck), and the "Where" of the ss row from a
+copy of the deck that prints the sweep point of the worst case. The planted fault `pump_up_switch_fins` (12 UP fins)
+fails `pump_match` at ss with 12.37%. A half-width UP pair (24 fins) would read 4.64% there and pass, so the fault
+keeps its 12 fins.
+
 ## Phase-frequency detector
 
 **No operating point.** The TSPC state node floats while its clock is low, so gmin and source stepping failed.
