@@ -1215,7 +1215,12 @@ alone left 4.94% at the fast and hot crossing.
 At the target crossing code 63 now reads UP 119.4 uA against DN 123.5 uA at 0.45 V. The fast and hot crossing lost
 about half a point at code 1, where off-state leakage sets the match (review P1), and stays within the row. The net
 charge of a lock cycle at code 27 rose from 0.016 to 0.055 fC at tt (about 1.2 ps of static offset at 45 uA), and the
-pump's power moved by less than 0.4%. The transistor loop bench and its spur row were not rerun with the wider switches. The figures are schematic runs at 82ab632, 19 to 24 CPU seconds each: the corners by
+pump's power moved by less than 0.4%. The model bench at tt (`signoff sim signoff/noscal7.toml model --corner tt -j 1 --at
+wire_scale=1.0`, 262 CPU seconds) meets its bandwidth rows (10.40 MHz at N = 12, 10.43 MHz at N = 16), the
+fixed-code phase margin (59.4 deg) and relock (3.33 us). It printed no jitter, because the ring's impulse-response
+deck failed its operating point. That deck holds no pump and fails the same way with the old one, and the pump's own
+output noise rose by 0.4 to 0.7% from 10 kHz to 100 MHz. The transistor loop bench and its spur row were not rerun
+with the wider switches. The figures are schematic runs at 82ab632, 19 to 24 CPU seconds each: the corners by
 `signoff sim signoff/noscal7.toml pump --corner C -j 1`, the crossings by the Makefile's crossing rules as `make
 crossings` runs them (the two passive crossings rerun the slow and cold deck), and the "Where" of the ss row from a
 copy of the deck that prints the sweep point of the worst case. The planted fault `pump_up_switch_fins` (12 UP fins)
