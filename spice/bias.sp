@@ -77,10 +77,6 @@ Nsamp_p azb azsb ref vdd pmos_lvt l=20n nfin=1
 Ntrack_n azb azsb vcm vss nmos_lvt l=20n nfin=1
 Ntrack_p azb azs vcm vdd pmos_lvt l=20n nfin=1
 Caz fbg azb {2p*cap_scale} $ 2p so leakage off fbg moves vcm little over a calibration
-* The operating point from all nodes at 0 V met a NaN in the FinFET model at tt and ff, with the switches and
-* both plates of Caz at 0 V. A nodeset starts fbg and azb near mid-rail, where track holds them. It takes a
-* number only, and a start guess needs no more.
-.nodeset v(fbg)=0.35 v(azb)=0.35
 
 * class-AB output
 * The inverter is biased at its own trip point by the loop. rvt keeps it near weak inversion,

@@ -142,8 +142,7 @@ def test_duty_deck_draws_on_every_transistor(tmp_path):
     assert all(line.count("delvtrand=") == 1 for line in devices)
     assert re.findall(r"(?m)^\.tran.*$", deck) == [".tran 2p 4.7n"]
     assert "wrdata buffer.txt" in deck
-    assert ".ic" not in deck
-    assert re.findall(r"(?m)^\.nodeset.*$", deck) == [".nodeset v(fbg)=0.35 v(azb)=0.35"]
+    assert ".nodeset" not in deck and ".ic" not in deck
 
 
 def test_duty_deck_step_by_process(tmp_path):

@@ -463,11 +463,6 @@ spreads by 1.4 to 1.5 times between them, and the cover at the measured vctrl of
 around the target, so the residual stays within half a step, inside the 8% band check. Four project rows hold the
 mid-rail cover at every corner and temperature, two of them with vctrl 75 mV off mid-rail.
 
-**UP/DN mismatch of 6.02% at ss, 125 C, 0.665 V with R and C at 0.8.** This crossing is outside CI, and the
-`pump_match` row runs at the corners only. With the pump fed from the bias block as in the top, the bias current
-rises to 11.76 uA there, and at code 63 and 0.45 V the UP sources run short of headroom (see Charge pump). The
-fast-and-hot crossing that the list named before reads 4.04%, set by off-state leakage at code 1.
-
 ## Ring and band bank
 
 **Level measurements could borrow edges from the next level.** The ring bench timed each vctrl level with
@@ -1402,6 +1397,16 @@ or `azh` switched (2 of 60 seeds), and so did the bias testbench at tt, -40 C an
 outputs runs to the switches on one plate of Caz, which is several microns across, and with 5 um of wire (1 fF)
 on each no run stopped in 270 seeds of the offset deck (90 each at tt, ss and ff) or in 36 shifted copies of the
 bias testbench at every corner and temperature.
+
+**The operating point failed in decks that hold the auto-zeroed bias block.** With the switches in place, the model
+bench's characterisation stopped at tt (band 13 tuning curve) and ff (delay deck), the ring's ISF deck at tt did
+the same, and the FinFET model returned NaN in every operating-point method. Newton's direct start failed, and the
+default ten gmin steps then met singular internal nodes of the ring's gate-capacitance bank. A nodeset on the
+buffer's feedback node, or on the switch drivers, mended some decks and broke others (the ring testbench at ss,
+-40 C stopped in band 8, a whole-top deck at ff in its first alignment), so no start guess was a cure. A hundred gmin
+steps (`gminsteps=100` in the configuration's options) reached the operating point of all five failing decks with
+no nodeset, and changes nothing where the direct start converges. A nodeset in a subcircuit takes a number only:
+written as `{vdd/2}` it was left at 0 V.
 
 ## Output buffer
 
