@@ -493,13 +493,14 @@ mode. P6 to P8 concern the fractional mode, which is not built yet, and will be 
        headroom at code 63, but it is off-state leakage of the unused fins at code 1.
      - moderate
      - The pump bench feeds the pump from the bias block as the top does, with ``azs`` and ``azh`` low (track,
-       the lock state), and prints the bias current. The crossing's true cause is in ``signoff/pending``.
-     - Pump bench (``signoff sim signoff/noscal7.toml pump``) at a8e1749: 0.92%, 2.82% and 1.00% at tt, ss and
-       ff (row ``pump_match``). Crossings (``make crossings`` rules): ff, 125 C, 0.665 V 4.04% at code 1 (UP 2.272,
-       DN 2.366 uA of leakage), slow and cold 1.49%, ff with the passives at 1.2 0.89%, and ss, 125 C with the
-       passives at 0.8 6.02% at code 63 and 0.45 V, where the bias block gives 11.76 uA and the UP sources run
-       short of headroom (``pump_match_crossing``). The fault ``pump_up_switch_fins`` still fails the row (10.62%
-       at ss).
+       the lock state), and prints the bias current. Fed that way, one more crossing missed: at ss, 125 C, 0.665 V
+       with R and C at 0.8 the bias block gives 11.76 uA, and at code 63 and 0.45 V the UP sources ran short of
+       headroom (6.02%). Both steering pairs and the replica's switches now have twice the fins, so the switches
+       drop less at the top code. Leakage was not cut, because two fins a unit doubled the code-1 leakage (7.57%).
+     - Pump bench (``signoff sim signoff/noscal7.toml pump``) at 82ab632: 0.72%, 1.72% and 0.88% at tt, ss and ff
+       (row ``pump_match``). Crossings (``make crossings`` rules): ff, 125 C, 0.665 V 4.50% at code 1, set by
+       off-state leakage, slow and cold 1.62%, ss, 125 C with the passives at 0.8 3.30%, ff, -40 C with the
+       passives at 1.2 0.77%. The fault ``pump_up_switch_fins`` still fails the row (12.37% at ss).
    * - P2
      - With every bit off at ss and 125 C the open 2016-fin slvt switch leaks 16.7 uA and the bank node sits at
        433 mV, so the comment that the bank capacitor stays out of inversion was false there. Holding the nodes
