@@ -35,6 +35,14 @@ SPICE_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep
                           r"^Undefined parameter|Unable to open", re.I | re.M)
 
 
+# Decks that hold the ring's gate-capacitance bank and the auto-zeroed bias block sometimes miss their operating
+# point: Newton's direct start fails and the default ten gmin steps meet a NaN from the FinFET model. Such a deck
+# runs once more with a hundred gmin steps. The same option in every deck broke others that converge now, so it is
+# kept to the retry, and a deck that failed for any other reason is not run again.
+OPERATING_POINT_FAILED = re.compile(r"Transient op failed|initial timepoint|operating point could not be simulated", re.I)
+OPERATING_POINT_RETRY = ".option gminsteps=100"
+
+
 class SimulationFailed(RuntimeError):
     pass
 
@@ -74,20 +82,37 @@ class Corner:
         return f".include {self.header}\n.include {self.netlist}"
 
 
+def with_retry_option(text):
+    """The deck with the operating-point retry's option after its title line."""
+    title, newline, rest = text.partition("\n")
+    return f"{title}{newline}{OPERATING_POINT_RETRY}\n{rest}"
+
+
+def _run_once(folder, path, log):
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    return done.returncode, output, [match.group(0).strip() for match in SPICE_ERRORS.finditer(output)]
+
+
 def run_ngspice(folder, name, text):
     """Write and run one deck in the folder. Returns the log's text and the run's CPU seconds; a failed or aborted
-    run raises, because an aborted run can still exit 0."""
+    run raises, because an aborted run can still exit 0. A deck whose operating point failed runs once more with
+    more gmin steps, and the first log is kept beside it as NAME_first.log."""
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(text)
     begun = child_cpu_seconds()
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    code, output, faults = _run_once(folder, path, log)
+    if (code != 0 or faults) and OPERATING_POINT_FAILED.search(output):
+        log.replace(folder / f"{name}_first.log")
+        path.write_text(with_retry_option(text))
+        code, output, faults = _run_once(folder, path, log)
+        if code != 0 or faults:
+            faults = ["operating point failed, and again with " + OPERATING_POINT_RETRY] + faults
     seconds = child_cpu_seconds() - begun
-    output = log.read_text(errors="replace")
-    faults = [match.group(0).strip() for match in SPICE_ERRORS.finditer(output)]
-    if done.returncode != 0 or faults:
-        raise SimulationFailed(f"{name}: ngspice exit {done.returncode}, {faults[:2]}; see {log}")
+    if code != 0 or faults:
+        raise SimulationFailed(f"{name}: ngspice exit {code}, {faults[:2]}; see {log}")
     return output, seconds
 
 

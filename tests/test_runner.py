@@ -64,3 +64,56 @@ def test_simulate_raises_on_an_aborted_or_broken_deck(tmp_path):
         runner.simulate(corner, "broken", DIVIDER.replace("r2 b 0 3k", "r2 b 0 {missing}"))
     with pytest.raises(runner.SimulationFailed, match="missing_file"):
         runner.simulate(corner, "missing_file", ".include nowhere.sp\n" + DIVIDER)
+
+
+# two sources that disagree across one node have no operating point
+NO_OPERATING_POINT = """* no operating point
+v1 a 0 1
+v2 a 0 2
+r1 a 0 1k
+.tran 1n 10n
+.control
+run
+quit
+.endc
+.end
+"""
+
+
+def test_retry_option_follows_the_title_line():
+    text = runner.with_retry_option("* title\n.include x\n.end\n")
+    assert text.splitlines() == ["* title", runner.OPERATING_POINT_RETRY, ".include x", ".end"]
+
+
+def test_a_failed_operating_point_runs_once_more_and_then_raises(tmp_path):
+    corner = runner.Corner(environment(tmp_path))
+    with pytest.raises(runner.SimulationFailed, match="again with"):
+        runner.simulate(corner, "loop", NO_OPERATING_POINT)
+    assert (tmp_path / "loop_first.log").is_file()
+    assert runner.OPERATING_POINT_RETRY in (tmp_path / "loop.sp").read_text()
+
+
+def test_other_failures_are_not_run_again(tmp_path):
+    corner = runner.Corner(environment(tmp_path))
+    with pytest.raises(runner.SimulationFailed, match="broken"):
+        runner.simulate(corner, "broken", DIVIDER.replace("r2 b 0 3k", "r2 b 0 {missing}"))
+    assert not (tmp_path / "broken_first.log").exists()
+    assert runner.OPERATING_POINT_RETRY not in (tmp_path / "broken.sp").read_text()
+
+
+def test_the_retry_result_is_returned(tmp_path, monkeypatch):
+    corner = runner.Corner(environment(tmp_path))
+    calls = []
+
+    def fake(folder, path, log):
+        calls.append(path.read_text())
+        if len(calls) == 1:
+            log.write_text("Error: Transient op failed, timestep too small\n")
+            return 0, log.read_text(), ["Error"]
+        log.write_text("v(b) = 7.5e-01\n")
+        return 0, log.read_text(), []
+
+    monkeypatch.setattr(runner, "_run_once", fake)
+    log = runner.simulate(corner, "divider", DIVIDER)
+    assert log == "v(b) = 7.5e-01\n"
+    assert len(calls) == 2 and runner.OPERATING_POINT_RETRY not in calls[0] and runner.OPERATING_POINT_RETRY in calls[1]

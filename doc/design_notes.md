@@ -1404,9 +1404,12 @@ the same, and the FinFET model returned NaN in every operating-point method. New
 default ten gmin steps then met singular internal nodes of the ring's gate-capacitance bank. A nodeset on the
 buffer's feedback node, or on the switch drivers, mended some decks and broke others (the ring testbench at ss,
 -40 C stopped in band 8, a whole-top deck at ff in its first alignment), so no start guess was a cure. A hundred gmin
-steps (`gminsteps=100` in the configuration's options) reached the operating point of all five failing decks with
-no nodeset, and changes nothing where the direct start converges. A nodeset in a subcircuit takes a number only:
-written as `{vdd/2}` it was left at 0 V.
+steps (`gminsteps=100`) reached the operating point of all five failing decks with no nodeset, but set in the
+configuration's options for every deck it broke others that converge with the default (the leak deck at ff and
+most LDO testbench variants, CI run of 46a21fc). So the deck runner under the project's own benches runs a deck
+whose operating point failed once more with that option, and keeps the first log beside it
+(`noscal7/runner.py`). The decks that signoff runs itself (ring, ldo, buffer, bias, pump) converge with the
+default at every corner. A nodeset in a subcircuit takes a number only: written as `{vdd/2}` it was left at 0 V.
 
 ## Output buffer
 
