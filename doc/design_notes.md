@@ -1127,6 +1127,11 @@ solution (singular matrix at the ring's bank nodes, gmin and source stepping fai
 had no value. Variants 5a and 5e converge there. The bank's switched nodes have no DC path when their switch is
 open (design review M5), which is the likely cause, and the ring, not the regulator, needs the fix.
 
+With the auto-zeroed bias block the same happens at tt with the passives at the ff extremes (R +20%, C -20%,
+-40 C): the operating point before the second AC analysis fails (`signoff sim signoff/noscal7.toml ldo --corner tt`
+at d41104d, and in the helper run at 2f75a27). The row `ldo_phase_margin_passive` runs at ff only, where it is met,
+so no row reads the tt case, and the ring's bank is again the likely cause. It is not mended.
+
 **Loop gain run crawled.** With the sense line opened for the loop gain, the transient at ff ran at 70 s a
 nanosecond, because the amplifier then runs open loop in the time domain. The bench opens it only after the
 transient, for the AC runs.
