@@ -1129,7 +1129,7 @@ open (design review M5), which is the likely cause, and the ring, not the regula
 
 With the auto-zeroed bias block the same happens at tt with the passives at the ff extremes (R +20%, C -20%,
 -40 C): the operating point before the second AC analysis fails (`signoff sim signoff/noscal7.toml ldo --corner tt`
-at d41104d, and in the helper run at 2f75a27). The row `ldo_phase_margin_passive` runs at ff only, where it is met,
+at d41104d and at 2f75a27). The row `ldo_phase_margin_passive` runs at ff only, where it is met,
 so no row reads the tt case, and the ring's bank is again the likely cause. It is not mended.
 
 **Loop gain run crawled.** With the sense line opened for the loop gain, the transient at ff ran at 70 s a
