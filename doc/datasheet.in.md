@@ -120,24 +120,24 @@ the high side.
 
 ![Tuning curves of the 32 bands at tt, 25 C](ring_tuning_tt.png)
 
-Made by `python3 -m noscal7.plots ring` from the ring bench's tt, 25 C folder of the CI run of ca6dd8b
+Made by `python3 -m noscal7.plots ring` from the ring bench's tt, 25 C folder of the release run of REL_COMMIT
 (schematic).
 
 ![Lock transient at tt](lock_transient_tt.png)
 
-Made by `python3 -m noscal7.plots lock` from the loop bench's tt folder of the CI run of ca6dd8b (settling run
-on the schematic with the fitted oscillator, ten cycles of the whole transistor top, and the model from the same
-release state). The CI runs of fa2de7a and d26c01a draw the same picture.
+Made by `python3 -m noscal7.plots lock` from the loop bench's tt folder of the release run of REL_COMMIT (settling
+run on the schematic with the fitted oscillator, ten cycles of the whole transistor top, and the model from the same
+release state).
 
 ![Phase noise by source at tt, estimate](phase_noise_tt.png)
 
-Made by `python3 -m noscal7.plots phase_noise` from the model bench's tt folder of the CI run of ca6dd8b (model
-with block `.noise` and the ring's ISF, an estimate).
+Made by `python3 -m noscal7.plots phase_noise` from the model bench's tt folder of the release run of REL_COMMIT
+(model with block `.noise` and the ring's ISF, an estimate).
 
 ![Routed controller](controller_layout.png)
 
-Made by `make flow` at c438d4a, whose RTL is that of the CI runs. The routed block of the CI run of ca6dd8b draws
-the same picture.
+Made by `flow/layout_image.py` from the routed block of `signoff sim signoff/noscal7.toml flow` at 1077d4f, whose
+RTL differs from the release run's in its opening comment only.
 
 ## Integration notes
 
