@@ -519,9 +519,10 @@ mode. P6 to P8 concern the fractional mode, which is not built yet, and will be 
      - moderate (verification)
      - The release places the reference with the variant's measured reference-buffer delay, and the ten cycles
        and the agreement are judged against the settling run's static error, not against zero.
-     - ``signoff sim signoff/noscal7.toml loop --corner ss --at wire_scale=2`` at a8e1749 passes: delay 77.45
-       ps, ten transistor cycles from 49.15 to 28.38 ps against a static error of 15.05 ps with vctrl +0.205 mV
-       and 16 VCO cycles a reference cycle, lock error 0.032 ps, agreement 18.60%.
+     - ``signoff sim signoff/noscal7.toml loop --corner ss --at wire_scale=2`` passes at a8e1749 and again on the
+       circuits of d41104d: ten transistor cycles from 49.13 to 26.70 ps, 35.47 to 13.05 ps from the settling run's
+       static error, with vctrl +0.214 mV and 16 VCO cycles a reference cycle, lock error 0.026 ps, agreement
+       16.76%, spur -75.9 dBc (835 CPU seconds).
    * - P4
      - The logic case ``count_accuracy`` read the count inside the counter, so a fault between the counter and the
        controller (bit 0 cleared at the controller's input) passed it.
