@@ -120,24 +120,24 @@ the high side.
 
 ![Tuning curves of the 32 bands at tt, 25 C](ring_tuning_tt.png)
 
-Made by `python3 -m noscal7.plots ring` from the ring bench's tt, 25 C folder of the release run of REL_COMMIT
+Made by `python3 -m noscal7.plots ring` from the ring bench's tt, 25 C folder of the CI run of d41104d
 (schematic).
 
 ![Lock transient at tt](lock_transient_tt.png)
 
-Made by `python3 -m noscal7.plots lock` from the loop bench's tt folder of the release run of REL_COMMIT (settling
+Made by `python3 -m noscal7.plots lock` from the loop bench's tt folder of the CI run of d41104d (settling
 run on the schematic with the fitted oscillator, ten cycles of the whole transistor top, and the model from the same
 release state).
 
 ![Phase noise by source at tt, estimate](phase_noise_tt.png)
 
-Made by `python3 -m noscal7.plots phase_noise` from the model bench's tt folder of the release run of REL_COMMIT
+Made by `python3 -m noscal7.plots phase_noise` from the model bench's tt folder of the CI run of d41104d
 (model with block `.noise` and the ring's ISF, an estimate).
 
 ![Routed controller](controller_layout.png)
 
 Made by `flow/layout_image.py` from the routed block of `signoff sim signoff/noscal7.toml flow` at 1077d4f, whose
-RTL differs from the release run's in its opening comment only.
+RTL differs from that run's in its opening comment only.
 
 ## Integration notes
 

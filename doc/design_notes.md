@@ -12,6 +12,33 @@ folders it leaves, and of every planted fault from the run that signoff makes in
 command bench gives its own printed CPU time. A deck bench gives the time from its command file to its newest file,
 which is the CPU time of its single ngspice thread when the machine runs no more jobs than it has cores.
 
+**The CI run of d41104d was not measured on a quiet machine.** It took 70.7 minutes of wall time and 249.2 CPU
+minutes for the whole `signoff run` (benches 239.4 with the flow, faults 41.6 by the faults' own folders), while a
+release run and a loop bench of the same commit ran beside it and the load stood at 12 to 15 on eight cores. The
+ring bench, whose decks changed only in the bias block's two capacitors and the band code's edges, took 71.2 CPU
+minutes there against 45.3 in the quiet run of d26c01a, so the load inflated the CPU time by about half. Taking that
+factor, the whole run would cost about 160 CPU minutes, with the offset bench's transient (6.6 minutes against 2.3)
+and the loop bench's auto-zero release as the real additions. That is an estimate, and a quiet clean-clone run must
+confirm the budget before the table below is replaced.
+
+| Bench | Variants | tt | ss | ff | All, d41104d under load (CPU min) |
+|---|---|---|---|---|---|
+| ring | 15 | 23.9 | 22.6 | 24.7 | 71.2 |
+| loop | 4 | 24.2 | 12.7 | 17.5 | 54.4 |
+| model | 6 | 13.4 | 12.1 | 14.6 | 40.1 |
+| buffer_mismatch | 3 | 9.3 | 8.6 | 12.1 | 30.0 |
+| flow | 1 | 14.5 | | | 14.5 |
+| ldo | 10 | 2.6 | 2.6 | 4.2 | 9.4 |
+| buffer | 15 | 2.9 | 2.8 | 2.6 | 8.3 |
+| vctrl_offset | 3 | 2.3 | 2.1 | 2.2 | 6.6 |
+| bias | 9 | 0.6 | 0.8 | 0.8 | 2.1 |
+| logic | 1 | 1.4 | | | 1.4 |
+| pump | 3 | 0.4 | 0.4 | 0.5 | 1.4 |
+| fault `pump_weight32_half` | 3 | | | | 21.0 |
+| fault `crossing_bound_ns` | 1 | | | | 16.9 |
+| fault `pump_up_switch_fins` | 3 | | | | 2.1 |
+| fault `even_count` | 1 | | | | 1.6 |
+
 The CI run of d26c01a (`.ci/run` on a clean clone with an empty HOME, on eight cores, nothing else running) is the
 first with the flow and the faults. It took 33 minutes 22 s of wall time and 175.0 CPU minutes for the whole
 `.ci/run`, of which `signoff run` took 174.4. The table gives that run beside the three earlier runs of the issue
@@ -429,21 +456,22 @@ lock detector later.
 
 ## Release run
 
-`signoff run signoff/noscal7.toml --release -j 5` ran once, on a clean clone of 7261aa5 with an empty HOME, while
-another task used three cores. It ended SIGNOFF FAIL after 44.5 minutes of wall time and 168.6 CPU minutes. Lock
-and faults passed (4 of 4 caught), and spec met 46 of 49 rows with the same figures as the CI run of ca6dd8b. At a
-release an open item fails, and three rows block it:
+The CI run of d41104d (`.ci/run` on a clean clone with an empty HOME) ended SIGNOFF OPEN: lock passed, spec met 50
+of 52 rows, and faults caught 4 of 4. The two rows not met are `kvco_lock_low` (3.767 GHz/V at ff, 125 C) and
+`kvco_lock_high` (13.33 GHz/V at ss, -40 C), and both now carry their three records as `out_of_reach`
+(`doc/records/kvco_*.md`). The offset row that blocked the release run of 7261aa5 (74.08 mV) reads 53.19, 50.95 and
+55.60 mV at tt, ss and ff on the auto-zeroed buffer. `signoff/pending` holds those two rows, the stretch row
+`supply_pushing_settled` (printed, gating nothing) and the tool row `crossing_passives`, whose passive-crossing runs
+are made outside signoff by `make crossings`. The README's results table, the datasheet and the three plots come
+from that run.
 
-| Row | Worst figure | Limit | Why it is still open |
-|---|---|---|---|
-| `vctrl_offset_3sigma` | 74.08 mV at ff (71.94 tt, 69.84 ss) | at most 60 mV | The vcm buffer's and the regulator's input pairs alone give 68 mV. An auto-zeroed vcm buffer read 51 to 56 mV in a trial, but needs two controller outputs and a transient offset bench and is not built in (records `doc/records/offset_*.md`). |
-| `kvco_lock_low` | 3.77 GHz/V at ff, 125 C | at least 6 GHz/V | The hot ring gains little frequency per volt of supply. The threshold-tracking regulator met both Kvco rows in its trial, but raised the regulator's noise to 22.1 nV/rtHz at 1 MHz against the 3 of the noise rows, so it is not merged (records `doc/records/kvco_*.md`). |
-| `kvco_lock_high` | 13.33 GHz/V at ss, -40 C | at most 12 GHz/V | The same spread between slow and cold and fast and hot, and the same trial. |
+`signoff run signoff/noscal7.toml --release -j 8` was started on a clean clone of d41104d at 05:04, beside the CI
+run, and had not finished when this page was written, so its verdict is not recorded here. With nothing open but the
+two out-of-reach rows, the stretch row and the project's own tool item, a release verdict of SIGNOFF PASS is
+expected but not shown.
 
-None of the three has `out_of_reach`. In each, one recorded attempt met the row and was not merged for a measured
-reason, so the records show trade-offs still open rather than a row out of reach. The stretch row `supply_pushing`
-(0.219 %/% against 0.1) is printed and gates nothing, and every other item of `signoff/pending` is a crossing or a
-tool row outside the sign-off run.
+The release run before this one (7261aa5, SIGNOFF FAIL, 46 of 49 rows) was blocked by the offset row and the two
+Kvco rows, none of which then carried `out_of_reach`.
 
 ## Open against the plan
 
