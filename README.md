@@ -86,8 +86,9 @@ Figures of the signoff run of d41104d.
 The table gives, for each row, the worst figure of each corner over that corner's temperatures, wire scales and
 samples, from the signoff run named above it (the CI run of d41104d on a clean clone, which ended SIGNOFF OPEN with
 50 of 52 rows met and all four planted faults caught). The two Kvco rows are not met and carry their three recorded
-attempts as out of reach (`doc/records/kvco_*.md`), and the gain calibration carries that spread. A release run of
-the same commit was started and had not finished when these pages were made (design notes, Release run).
+attempts as out of reach (`doc/records/kvco_*.md`), and the gain calibration carries that spread. The release run of
+the same commit (`signoff run signoff/noscal7.toml --release`, design notes, Release run) ended SIGNOFF OPEN, with
+nothing failed and the two out-of-reach rows open, so it is not signed off.
 
 Every figure comes from the schematic or from the model, none from a layout: ASAP7 FinFETs with ideal R and C scaled
 per corner and estimated wire loads. The ring, buffer, ldo, pump and bias rows are transistor runs of those blocks,

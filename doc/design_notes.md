@@ -465,10 +465,12 @@ of 52 rows, and faults caught 4 of 4. The two rows not met are `kvco_lock_low` (
 are made outside signoff by `make crossings`. The README's results table, the datasheet and the three plots come
 from that run.
 
-`signoff run signoff/noscal7.toml --release -j 8` was started on a clean clone of d41104d at 05:04, beside the CI
-run, and had not finished when this page was written, so its verdict is not recorded here. With nothing open but the
-two out-of-reach rows, the stretch row and the project's own tool item, a release verdict of SIGNOFF PASS is
-expected but not shown.
+`signoff run signoff/noscal7.toml --release -j 8` ran once on a clean clone of d41104d with an empty HOME, beside
+the CI run of the same commit. It took 58.1 minutes of wall time and 257.7 CPU minutes under that load. Its output
+ended with lock PASS, spec OPEN with 50 of 52 rows (the two Kvco rows, out of reach), faults PASS with 4 of 4 caught,
+and the last line `SIGNOFF OPEN noscal7 (not signed off): 2 passed; open: spec; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals`. So the release bars let the out-of-reach rows stand, and nothing failed, but the
+run is not signed off while they are open. Its figures are those of the CI run.
 
 The release run before this one (7261aa5, SIGNOFF FAIL, 46 of 49 rows) was blocked by the offset row and the two
 Kvco rows, none of which then carried `out_of_reach`.
