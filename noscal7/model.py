@@ -63,6 +63,11 @@ class Parameters:
     regulator_gain: float = 0.78  # lowest G of the regulator over the corners, the largest share of a vcm step
     vcm_filter: float = 2e-6  # 20 kOhm and 100 pF
 
+    # fractional mode: R1 with its second segment in series (0 where not measured), and a constant current into vctrl
+    # that the pump adds in that mode, positive when it charges vctrl
+    r1_frac: float = 0.0
+    bleed: float = 0.0
+
     notes: list = field(default_factory=list)
 
     def to_json(self, path):
@@ -97,7 +102,7 @@ class Parameters:
 
 
 # Fields that a parameter file may leave out, because sets made before them lack them
-OPTIONAL = ("notes", "vcm_offset", "regulator_gain", "vcm_filter")
+OPTIONAL = ("notes", "vcm_offset", "regulator_gain", "vcm_filter", "r1_frac", "bleed")
 
 
 def _list(values):
@@ -141,11 +146,13 @@ def check(parameters):
         value = getattr(p, name)
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive, got {value}")
-    for name in ("vcm", "leak", "up_dn_skew", "up_width_offset", "vcm_offset"):
+    for name in ("vcm", "leak", "up_dn_skew", "up_width_offset", "vcm_offset", "bleed"):
         if not math.isfinite(getattr(p, name)):
             raise ValueError(f"{name} is not finite")
     if not (math.isfinite(p.regulator_gain) and 0 < p.regulator_gain <= 1):
         raise ValueError(f"regulator_gain must lie in (0, 1], got {p.regulator_gain}")
+    if not (math.isfinite(p.r1_frac) and p.r1_frac >= 0):
+        raise ValueError(f"r1_frac must be 0 (not measured) or positive, got {p.r1_frac}")
     if not (math.isfinite(p.vcm_filter) and p.vcm_filter > 0):
         raise ValueError(f"vcm_filter must be positive, got {p.vcm_filter}")
     for name in ("refbuf_delay", "buffer_delay", "divider_delay"):
@@ -345,14 +352,15 @@ class _Network:
     We diagonalise the network once, so a segment with constant inputs is a sum of exponentials in each mode.
     """
 
-    def __init__(self, parameters, conductance):
+    def __init__(self, parameters, conductance, r1=None):
         p = parameters
+        r1 = p.r1 if r1 is None else r1
         poles = [2 * math.pi * pole for pole in p.ldo_poles]
         size = 2 + len(poles)
         a = np.zeros((size, size))
         b = np.zeros((size, 3))
-        a[0, 0], a[0, 1] = -1 / (p.r1 * p.c2), 1 / (p.r1 * p.c2)
-        a[1, 0], a[1, 1] = 1 / (p.r1 * p.c1), -1 / (p.r1 * p.c1) - conductance / p.c1
+        a[0, 0], a[0, 1] = -1 / (r1 * p.c2), 1 / (r1 * p.c2)
+        a[1, 0], a[1, 1] = 1 / (r1 * p.c1), -1 / (r1 * p.c1) - conductance / p.c1
         b[0, 0], b[1, 1], b[1, 2] = 1 / p.c2, 1 / p.c1, conductance / p.c1
         for index, omega in enumerate(poles):
             a[2 + index, 1 + index if index else 0] = omega
@@ -429,7 +437,10 @@ class LoopModel:
         self.ck_en = True
         self.azs = False
         self.azh = False
+        self.frac_mode = False
         self.reference_offset = None
+        # None divides by n; otherwise called at each divider edge for the modulus of the cycle that starts there
+        self.modulus = None
 
         # Loop state
         self.time = float(time)
@@ -471,7 +482,11 @@ class LoopModel:
         self.next_reference = max(0, math.ceil((self.time - parameters.refbuf_delay) / period - 1e-9))
 
         # Cached tables
-        self._networks = {False: _Network(parameters, 0.0), True: _Network(parameters, 1 / parameters.r_hold)}
+        self._networks = {}
+        for hold, conductance in ((False, 0.0), (True, 1 / parameters.r_hold)):
+            self._networks[hold, False] = _Network(parameters, conductance)
+            if parameters.r1_frac > 0:
+                self._networks[hold, True] = _Network(parameters, conductance, parameters.r1_frac)
         self._pump_key = None
         self._pump_grid = np.asarray(parameters.pump_vctrl, dtype=float)
         self._curve_key = None
@@ -680,7 +695,7 @@ class LoopModel:
             up, dn = bool(self.ovr_up), not self.ovr_up
         else:
             up, dn = self._up_out, self._dn_out
-        current = p.leak
+        current = p.leak + (p.bleed if self.frac_mode else 0.0)
         if up:
             current += float(np.interp(self.state[0], self._pump_grid, self._pump_up))
         if dn:
@@ -695,7 +710,9 @@ class LoopModel:
             else:
                 hold = True
                 inputs[2] = vcm
-        network = self._networks[hold]
+        if self.frac_mode and (hold, True) not in self._networks:
+            raise ValueError("fractional mode needs r1_frac, which the parameters do not hold")
+        network = self._networks[hold, bool(self.frac_mode)]
         modes = network.modes(self.state, inputs)
 
         # Ring phase on sub-steps
@@ -734,7 +751,7 @@ class LoopModel:
                 end, end_phase = crossing, self.next_divide
             self._pending_divider.append(self.time + crossing + self._output_delay)
             self._pending_divider.sort()
-            self.next_divide += self.n
+            self.next_divide += self.n if self.modulus is None else self.modulus()
 
         # Counter tap
         if self._clocked:

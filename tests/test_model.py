@@ -1,3 +1,4 @@
+import itertools
 import json
 import math
 
@@ -574,3 +575,46 @@ def test_pump_code_zero_is_off_and_codes_beyond_the_table_fail():
     assert up > 40e-6 and dn > 40e-6
     with pytest.raises(ValueError):
         pump_current(parameters, 64, parameters.vcm)
+
+
+# Fractional mode hooks
+
+def test_fractional_mode_doubles_r1_in_the_override_swing():
+    parameters = design_point(r1_frac=3.0e3, **flat_pump(design_point(), 1.65e-6))
+    model = LoopModel(parameters)
+    model.hold, model.ovr_en, model.code, model.frac_mode = True, True, 12, True
+    for up, sign in ((True, 1), (False, -1)):
+        model.ovr_up = up
+        trace = model.advance(model.time + 200e-9)
+        assert trace.vctrl[-1] - 0.35 == pytest.approx(sign * 12 * 1.65e-6 * (3.0e3 + 25), abs=1e-5)
+
+
+def test_fractional_mode_without_r1_frac_fails():
+    model = LoopModel(design_point())
+    model.frac_mode = True
+    with pytest.raises(ValueError, match="r1_frac"):
+        model.advance(10e-9)
+
+
+def test_bleed_acts_only_in_fractional_mode():
+    parameters = design_point(r1_frac=3.0e3, bleed=2e-6)
+    for frac_mode, expected in ((False, 1e-9), (True, 1e-9 + 2e-6)):
+        model = LoopModel(parameters, vctrl=0.3, c1=0.3)
+        model.frac_mode = frac_mode
+        trace = model.advance(40e-9)
+        charge = (trace.vctrl[-1] - 0.3) * parameters.c2 + (trace.c1[-1] - 0.3) * parameters.c1
+        assert charge == pytest.approx(expected * trace.reference[-1], rel=0.02)
+
+
+def test_modulus_hook_sets_each_divider_cycle():
+    parameters = design_point()
+    model = LoopModel(parameters)
+    model.band, model.hold, model.ovr_en, model.code = 20, True, True, 0
+    lengths = itertools.cycle([9, 20])
+    model.modulus = lambda: next(lengths)
+    trace = model.advance(1e-6)
+    frequency = np.interp(parameters.vcm, parameters.bands[20].vctrl, parameters.bands[20].frequency)
+    cycles = np.round(np.diff(trace.divider) * frequency)
+    assert cycles.size > 100
+    assert set(cycles.tolist()) == {9, 20}
+    assert np.all(cycles[1:] != cycles[:-1])
