@@ -69,10 +69,12 @@ flow: setup
 
 # controller in Icarus around the model of one corner (the blocks characterised there first): calibration and
 # lock at one N and mode. The model bench of that corner makes the parameters, with normal wires only. PARAMETERS=file
-# takes a set that is already made, PARAMETERS=design the design point.
+# takes a set that is already made, PARAMETERS=design the design point. FRAC=F calibrates in fractional mode at
+# N + F / 2^16 and adds the fractional figures, for example N=14 FRAC=21845 for 14 + 1/3.
 N ?= 16
 MODE ?= cal
 PARAMETERS ?=
+FRAC ?=
 MODEL_RUN = build/model.$(1)/spec/model/$(1)_wire_scale_1.0
 CHARACTERISE = signoff sim $(CONFIG) model --corner $(1) --at wire_scale=1.0 -j 1 --out build/model.$(1)
 CHARACTERISED = $(call MODEL_RUN,$(CORNER))/parameters.json
@@ -84,9 +86,9 @@ cal: setup
 	    test -f $(CHARACTERISED) || \
 	        { echo "make cal: the characterisation at $(CORNER) failed, see build/model.$(CORNER)"; exit 1; }; \
 	fi
-	$(PYTHON) -m noscal7.controller --n $(N) --mode $(MODE) \
+	$(PYTHON) -m $(if $(FRAC),noscal7.fractional --fraction $(FRAC),noscal7.controller) --n $(N) --mode $(MODE) \
 	    $(if $(filter design,$(PARAMETERS)),,--parameters $(or $(PARAMETERS),$(CHARACTERISED))) \
-	    --folder build/cal/$(CORNER)_n$(N)_$(MODE)
+	    --folder build/cal/$(CORNER)_n$(N)$(if $(FRAC),_f$(FRAC))_$(MODE)
 
 # Both calibration modes at every corner: the model bench characterises each corner, the controller calibrates,
 # relocks and locks at N = 14 around that model in mode cal and mode fixed, and doc/modes.md collects the figures.

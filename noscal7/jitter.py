@@ -4,6 +4,7 @@ import copy
 import csv
 import math
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -24,6 +25,19 @@ SOURCES = ("ring", "filter", "ldo", "pump", "refbuf", "detector", "divider", "ck
 
 class JitterFailed(RuntimeError):
     pass
+
+
+@dataclass
+class Estimate:
+    """What the estimate measured at its lock point, kept so that another loop shape can reuse it."""
+
+    corner: object  # its decks' folder and settings
+    band: int
+    code: int
+    vctrl: float
+    measured: dict
+    ring: object
+    spectra: dict
 
 
 # Integral
@@ -333,10 +347,14 @@ def block_noise(corner, band, code, vctrl, ledger):
     return measured
 
 
-def source_spectra(parameters, band, code, vctrl, measured, ring, vdd):
-    """S_phi of every source at the output, in rad^2/Hz on the offset grid."""
-    f_out = N_LOCK * parameters.f_ref
-    gain = model.open_loop_gain(parameters, band, code, N_LOCK, OFFSETS)
+def source_spectra(parameters, band, code, vctrl, measured, ring, vdd, n=N_LOCK, frac_mode=False, duty=None):
+    """S_phi of every source at the output, in rad^2/Hz on the offset grid.
+
+    N may carry a fraction, and frac_mode shapes by the loop with R1's second segment. duty is the pump's share
+    of each reference period, the reset pulse alone unless given.
+    """
+    f_out = n * parameters.f_ref
+    gain = model.open_loop_gain(parameters, band, code, n, OFFSETS, frac_mode=frac_mode)
     kvco = model.kvco(parameters, band, vctrl)
     up, dn = model.pump_current(parameters, code, vctrl)
     icp = 0.5 * (up + dn)
@@ -347,7 +365,7 @@ def source_spectra(parameters, band, code, vctrl, measured, ring, vdd):
                                                                             parameters.ldo_poles)
     spectra["ldo"] = measured["ldo"]["spectrum"] * vco_input_transfer(gain, OFFSETS, kvco)
     pump = measured["pump"]
-    duty = parameters.reset_pulse * parameters.f_ref
+    duty = parameters.reset_pulse * parameters.f_ref if duty is None else duty
     spectra["pump"] = gated_current(pump["spectrum"], pump["white"], duty) / (icp * parameters.f_ref) ** 2 * reference
     for name in ("refbuf", "detector", "divider", "ck_div", "ck_out"):
         edge = measured[name]
@@ -410,4 +428,4 @@ def estimate(corner, parameters):
     write_csv(corner.folder / "phase_noise.csv", spectra)
     print(f"jitter_ps = {seconds(integrate(OFFSETS, total), f_out) * 1e12:.3f}")
     print(f"jitter_cpu_s = {runner.cpu_seconds() - begun:.0f}")
-    return spectra
+    return Estimate(local, band, code, vctrl, measured, ring, spectra)

@@ -782,27 +782,38 @@ class LoopModel:
 
 # Linear loop
 
-def _loop_terms(parameters, band, code, n):
+def loop_r1(parameters, frac_mode=False):
+    """R1 as the loop sees it: both segments in fractional mode, the first alone otherwise."""
+    if not frac_mode:
+        return parameters.r1
+    if not parameters.r1_frac > 0:
+        raise ValueError("fractional mode needs r1_frac, which the parameters do not hold")
+    return parameters.r1_frac
+
+
+def _loop_terms(parameters, band, code, n, frac_mode=False):
     p = parameters
     vctrl = lock_vctrl(p, band, n)
     up, dn = pump_current(p, code, vctrl)
-    return {"icp": 0.5 * (up + dn), "kvco": kvco(p, band, vctrl), "vctrl": vctrl,
+    return {"icp": 0.5 * (up + dn), "kvco": kvco(p, band, vctrl), "vctrl": vctrl, "r1": loop_r1(p, frac_mode),
             "delay": 0.5 / p.f_ref + p.buffer_delay + p.divider_delay}
 
 
-def open_loop_gain(parameters, band, code, n, frequencies, sampling_delay=True):
+def open_loop_gain(parameters, band, code, n, frequencies, sampling_delay=True, frac_mode=False):
     """A(j 2 pi f) at the lock point, hold open. The reference buffer sits outside the loop and is left out.
 
     The detector's sampling is taken as half a reference period of delay, which is pessimistic: the edge model
-    follows the loop without it (sampling_delay=False) within a few tenths of a dB up to f_ref/10.
+    follows the loop without it (sampling_delay=False) within a few tenths of a dB up to f_ref/10. N may carry a
+    fraction, and frac_mode takes R1 with its second segment.
     """
     p = parameters
-    terms = _loop_terms(p, band, code, n)
+    terms = _loop_terms(p, band, code, n, frac_mode)
     if not sampling_delay:
         terms["delay"] -= 0.5 / p.f_ref
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    r1 = terms["r1"]
     series = p.c1 * p.c2 / (p.c1 + p.c2)
-    impedance = (1 + s * p.r1 * p.c1) / (s * (p.c1 + p.c2) * (1 + s * p.r1 * series))
+    impedance = (1 + s * r1 * p.c1) / (s * (p.c1 + p.c2) * (1 + s * r1 * series))
     ldo = np.ones_like(s)
     for pole in p.ldo_poles:
         ldo = ldo / (1 + s / (2 * np.pi * pole))
@@ -810,26 +821,27 @@ def open_loop_gain(parameters, band, code, n, frequencies, sampling_delay=True):
             * np.exp(-s * terms["delay"]))
 
 
-def _open_loop_phase(parameters, band, code, n, frequency):
+def _open_loop_phase(parameters, band, code, n, frequency, frac_mode=False):
     """Unwrapped angle of A in degrees, from its factors."""
     p = parameters
-    terms = _loop_terms(p, band, code, n)
+    terms = _loop_terms(p, band, code, n, frac_mode)
     omega = 2 * np.pi * frequency
+    r1 = terms["r1"]
     series = p.c1 * p.c2 / (p.c1 + p.c2)
-    angle = -np.pi + np.arctan(omega * p.r1 * p.c1) - np.arctan(omega * p.r1 * series)
+    angle = -np.pi + np.arctan(omega * r1 * p.c1) - np.arctan(omega * r1 * series)
     for pole in p.ldo_poles:
         angle -= np.arctan(frequency / pole)
     angle -= omega * terms["delay"]
     return np.degrees(angle)
 
 
-def phase_margin(parameters, band, code, n):
+def phase_margin(parameters, band, code, n, frac_mode=False):
     """(phase margin in degrees, crossover in Hz) of the linearised loop."""
     def magnitude(frequency):
-        return abs(open_loop_gain(parameters, band, code, n, [frequency])[0])
+        return abs(open_loop_gain(parameters, band, code, n, [frequency], frac_mode=frac_mode)[0])
 
     grid = np.geomspace(1e3, parameters.f_ref, 400)
-    above = np.abs(open_loop_gain(parameters, band, code, n, grid)) >= 1
+    above = np.abs(open_loop_gain(parameters, band, code, n, grid, frac_mode=frac_mode)) >= 1
     if not above[0] or above[-1]:
         raise ValueError("open-loop gain does not cross 1 between 1 kHz and f_ref")
     index = int(np.argmin(above))
@@ -841,7 +853,7 @@ def phase_margin(parameters, band, code, n):
         else:
             high = middle
     crossover = math.sqrt(low * high)
-    return float(180 + _open_loop_phase(parameters, band, code, n, crossover)), float(crossover)
+    return float(180 + _open_loop_phase(parameters, band, code, n, crossover, frac_mode)), float(crossover)
 
 
 # Closed loop from the time-domain model
@@ -850,11 +862,12 @@ DEFAULT_FREQUENCIES = np.array([1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 14, 17, 2
 
 
 def closed_loop_response(parameters, band, code, n, frequencies=None, amplitude=5e-12, settle=500e-9,
-                         window=400e-9):
+                         window=400e-9, frac_mode=False):
     """Divider phase over reference phase in dB, from a sinusoidal phase modulation of the reference.
 
     Each frequency runs from the same settled lock, lets the start of the modulation die out for `settle`, then
-    fits the divider edges over a whole number of modulation periods at least `window` long.
+    fits the divider edges over a whole number of modulation periods at least `window` long. A fractional N
+    divides by exactly N every cycle, which is the fractional loop with its modulator removed.
     """
     p = parameters
     frequencies = DEFAULT_FREQUENCIES if frequencies is None else np.asarray(frequencies, dtype=float)
@@ -864,6 +877,7 @@ def closed_loop_response(parameters, band, code, n, frequencies=None, amplitude=
     period = 1 / p.f_ref
 
     base = LoopModel.locked(p, band, code, n)
+    base.frac_mode = frac_mode
     base.advance(base.time + 100 * period)
 
     gains = []

@@ -4,7 +4,7 @@ import dataclasses
 import os
 import sys
 
-from noscal7 import characterise, controller, jitter, model, runner
+from noscal7 import characterise, controller, fractional, jitter, model, runner
 
 FIXED_CODE = 24
 BANDWIDTH_N = (12, 16)
@@ -119,14 +119,46 @@ def vcm_offset_relock(parameters, folder):
 def noise_estimate(corner, parameters, expected):
     """The jitter estimate, which calibrates again at its own N and must end on the band checked before."""
     try:
-        jitter.estimate(corner, parameters)
+        estimate = jitter.estimate(corner, parameters)
     except (jitter.JitterFailed, ValueError) as error:
         print(f"note: no jitter estimate: {error}")
-        return
+        return None
     ended = controller.read_result(corner.folder / "jitter" / f"calibration_n{jitter.N_LOCK}" / "result.json",
                                    ("band",))["band"]
     if ended != expected:
         raise RuntimeError(f"the jitter estimate locked on band {ended}, the check before it on band {expected}")
+    return estimate
+
+
+# Fractional mode
+
+def fractional_lock(corner, parameters, estimate, fraction):
+    """Calibration at N = 14 + F / 2^16 by the controller, then the loop's figures at its band and code."""
+    result = controller.run_calibration(parameters, fractional.N_INTEGER, "cal",
+                                        corner.folder / f"calibration_frac{fraction}", fraction=fraction)
+    fractional.report(parameters, result, fraction, estimate)
+
+
+def fractional_relock(corner, parameters, fraction):
+    """Relock from N = 12 in integer mode into fractional mode at N = 14 + F / 2^16."""
+    name = f"frac{fraction}"
+    result = controller.run_relock(parameters, corner.folder / f"relock_{name}", n_from=12,
+                                   n_to=fractional.N_INTEGER, fraction=fraction)
+    print(f"{name}_relock_band = {result['band']}")
+    print(f"{name}_relock_code = {result['code']}")
+    if result["relock_s"] is None:
+        print(f"note: the loop did not relock into fractional mode at F = {fraction}")
+        return
+    print(f"{name}_relock_us = {result['relock_s'] * 1e6:.3f}")
+
+
+def fractional_figures(corner, parameters, estimate):
+    begun = runner.cpu_seconds()
+    parameters = fractional.with_r1_frac(parameters)
+    for fraction in fractional.FRACTIONS:
+        fractional_lock(corner, parameters, estimate, fraction)
+        fractional_relock(corner, parameters, fraction)
+    print(f"fractional_cpu_s = {runner.cpu_seconds() - begun:.0f}")
 
 
 def run(corner):
@@ -138,7 +170,8 @@ def run(corner):
     fixed_phase_margin(parameters, {n: calibrations[n]["band"] for n in BANDWIDTH_N})
     relock(relocked)
     vcm_offset_relock(parameters, corner.folder)
-    noise_estimate(corner, parameters, calibrations[jitter.N_LOCK]["band"])
+    estimate = noise_estimate(corner, parameters, calibrations[jitter.N_LOCK]["band"])
+    fractional_figures(corner, parameters, estimate)
     print(f"model_bench_cpu_s = {runner.cpu_seconds():.0f}")
     return parameters
 
