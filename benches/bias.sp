@@ -35,8 +35,8 @@ Vazh_drive azh_drive 0 pwl(0 0 640n 0 640.05n {vdd} 1u {vdd} 1.00005u 0 1.792u 0
 Razh azh_drive azh 1k
 Cw_azh azh 0 {0.2f*30*wire_scale} $ 30 um
 
-* loop filter, vctrl with the pump and ldo input as a 20 fF stand-in
-Xlf vctrl vcm hold holdb vdd_lf 0 loopfilter
+* loop filter in integer mode, vctrl with the pump and ldo input as a 20 fF stand-in
+Xlf vctrl vcm hold holdb 0 vdd_lf 0 loopfilter
 Cvctrl vctrl 0 20f
 Cw_vctrl vctrl 0 {0.2f*30*wire_scale} $ 30 um
 .ic v(xlf.c1)=0 v(vctrl)=0
@@ -61,7 +61,7 @@ Cw_vcm_quiet vcm_quiet 0 {0.2f*40*wire_scale} $ 40 um
 Nhold_quiet_p hold_quiet hold_in vdd_lf vdd_lf pmos_lvt l=20n nfin=4
 Nhold_quiet_n hold_quiet hold_in 0 0 nmos_lvt l=20n nfin=3
 Cw_hold_quiet hold_quiet 0 {0.2f*20*wire_scale} $ 20 um
-Xlf_quiet vctrl_quiet vcm_quiet hold_quiet holdb_quiet vdd_lf 0 loopfilter
+Xlf_quiet vctrl_quiet vcm_quiet hold_quiet holdb_quiet 0 vdd_lf 0 loopfilter
 Cvctrl_quiet vctrl_quiet 0 20f
 Cw_vctrl_quiet vctrl_quiet 0 {0.2f*30*wire_scale} $ 30 um
 .ic v(xlf_quiet.c1)=0 v(vctrl_quiet)=0
@@ -89,7 +89,7 @@ Cw_vcm_cold vcm_cold 0 {0.2f*40*wire_scale} $ 40 um
 Nhold_cold_p hold_cold 0 vdd_ramp vdd_ramp pmos_lvt l=20n nfin=4
 Nhold_cold_n hold_cold 0 0 0 nmos_lvt l=20n nfin=3
 Cw_hold_cold hold_cold 0 {0.2f*20*wire_scale} $ 20 um
-Xlf_cold vctrl_cold vcm_cold hold_cold holdb_cold vdd_ramp 0 loopfilter
+Xlf_cold vctrl_cold vcm_cold hold_cold holdb_cold 0 vdd_ramp 0 loopfilter
 * The regulator's vcm filter is far slower than the wait, so its switch must bypass it while hold is high.
 * A resistor of the ring's mean current at vcm stands in for the ring.
 Xldo_cold vctrl_cold vcm_cold vreg_cold cold_ldo hold_cold vdd_ramp 0 ldo

@@ -17,7 +17,8 @@ F_REF = runner.F_REF
 REFBUF = "xrefbuf ref_in ref vdd 0 refbuf"
 PFD = "xpfd ref fdiv ovr_en ovr_up up upb dn dnb vdd 0 pfd"
 PUMP = "xpump up upb dn dnb code5 code4 code3 code2 code1 code0 vctrl ibias_pump vdd 0 pump"
-LOOPFILTER = "xlf vctrl vcm hold holdb vdd 0 loopfilter"
+# frac_mode low: integer mode, the segment switch closed
+LOOPFILTER = "xlf vctrl vcm hold holdb 0 vdd 0 loopfilter"
 BIAS = "xbias ibias_pump ibias_ldo vcm vdd 0 0 0 bias"
 # hold low as in lock, so the regulator sees vcm through its 2 us filter
 LDO = "xldo vctrl vcm vreg ibias_ldo 0 vdd 0 ldo"
@@ -81,6 +82,10 @@ DETECTOR_CODE = 27
 EDGE_SEARCH_S = 300e-12
 DETECTOR_CYCLES = 2
 
+# R1 in both modes, at the C1 node's range
+R1_PROBE_A = 10e-6
+R1_LEVELS_V = (-0.1, -0.05, 0.0, 0.05, 0.1)
+
 # Hold path
 HOLD_PROBE_A = 10e-6
 SLEW_LOAD_F = 74e-12
@@ -133,12 +138,12 @@ def element_value(text, parameters):
 
 
 def filter_values(netlist, parameters):
-    """R1, C1 and C2 of the loopfilter subcircuit in the corner's netlist."""
+    """R1's two segments, C1 and C2 of the loopfilter subcircuit in the corner's netlist."""
     block = re.search(r"(?ims)^\.subckt\s+loopfilter\b(.*?)^\.ends", netlist)
     if not block:
         raise ValueError("the netlist holds no loopfilter subcircuit")
     values = {}
-    for name in ("r1", "c1", "c2"):
+    for name in ("r1a", "r1b", "c1", "c2"):
         line = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+(\S+)", block.group(1))
         if not line:
             raise ValueError(f"the loopfilter subcircuit has no {name.upper()}")
@@ -770,6 +775,58 @@ def leak(corner, vcm, ledger):
     return float(sweep["i(vset)"][0])
 
 
+def segment_resistances(rising, falling, probe, segment, series):
+    """R1 in integer and fractional mode at each C1 level, from the vctrl levels at a probe current of +probe and
+    -probe, with the netlist's segments as bounds.
+
+    Integer mode must lie between the first segment and both in series, and fractional mode within 1 % of both.
+    """
+    for sweep in (rising, falling):
+        missing = [name for name in ("v-sweep", "v(vctrl_integer)", "v(vctrl_fractional)") if name not in sweep]
+        if missing:
+            raise ValueError(f"the sweep has no {', '.join(missing)}")
+    levels = rising["v-sweep"]
+    if levels.size != falling["v-sweep"].size or np.any(np.abs(levels - falling["v-sweep"]) > 1e-9):
+        raise ValueError("the two probe currents were swept over different C1 levels")
+    if not probe > 0:
+        raise ValueError(f"probe current {probe:g} A is not positive")
+    result = {"levels": levels}
+    for mode, low, high in (("integer", segment, series), ("fractional", 0.99 * series, 1.01 * series)):
+        resistance = (rising[f"v(vctrl_{mode})"] - falling[f"v(vctrl_{mode})"]) / (2 * probe)
+        outside = (resistance < low) | (resistance > high)
+        if np.any(outside):
+            raise ValueError(f"R1 in {mode} mode reads {resistance[outside][0]:.1f} ohm, outside "
+                             f"{low:.1f} to {high:.1f} ohm")
+        result[mode] = resistance
+    return result
+
+
+def r1_modes(corner, vcm, segment, series, ledger):
+    """R1 with the segment switch closed and open, hold off, over the C1 node's range around vcm."""
+    name = "r1_modes"
+    body = "\n".join([supply(), control_sources({"hold": 0, "frac_integer": 0, "frac_fractional": 1}),
+                      "vlevel level 0 0", "vvcm vcm level 0",
+                      *[f"x{mode} vctrl_{mode} vcm hold holdb_{mode} frac_{mode} vdd 0 loopfilter\n"
+                        f"vc1_{mode} x{mode}.c1 level 0\ni{mode} 0 vctrl_{mode} 0"
+                        for mode in ("integer", "fractional")]])
+    levels = vcm + np.array(R1_LEVELS_V)
+    step = levels[1] - levels[0]
+    controls = ["save v(vctrl_integer) v(vctrl_fractional)"]
+    for direction, sign in (("rising", 1), ("falling", -1)):
+        controls += [f"alter iinteger dc={sign * R1_PROBE_A:g}", f"alter ifractional dc={sign * R1_PROBE_A:g}",
+                     f"dc vlevel {levels[0]:.6f} {levels[-1] + step / 4:.6f} {step:.6f}",
+                     f"wrdata {name}_{direction}.txt v(vctrl_integer) v(vctrl_fractional)", "destroy all"]
+    run(corner, name, deck(corner, "R1 in integer and fractional mode", body, "", "\n".join(controls)), ledger)
+    try:
+        sweeps = [read_sweep(corner.folder / f"{name}_{direction}.txt") for direction in ("rising", "falling")]
+        result = segment_resistances(*sweeps, R1_PROBE_A, segment, series)
+    except ValueError as error:
+        raise CharacterisationFailed(f"{name}: {error}") from None
+    if result["levels"].size != levels.size or np.any(np.abs(result["levels"] - levels) > 1e-6):
+        raise CharacterisationFailed(f"{name}: C1 swept {result['levels']}, not {levels}")
+    return result
+
+
 def hold_path(corner, ledger):
     """Settled vcm and the resistance from the C1 node to it with hold on, from a dc sweep of a probe current."""
     name = "hold_dc"
@@ -916,11 +973,22 @@ def block_figures(corner, ledger, notes):
     # Hold path and vcm
     r_hold, vcm, _ = hold_path(corner, ledger)
     current_limit, slew_time = vcm_slew(corner, filter_at_corner["c1"], ledger)
+
     settling = vcm_cold_start(corner, ledger)
     notes.append(f"vcm slews 74 pF to within 10 mV in {slew_time * 1e9:.1f} ns")
     if abs(settling[-1][1] - vcm) > 2e-3:
         notes.append(f"vcm is {settling[-1][1]:.4f} V at {settling[-1][0] * 1e6:.1f} us of the cold start, "
                      f"{(settling[-1][1] - vcm) * 1e3:.1f} mV from its settled value")
+
+    # R1 in both modes, taken at vcm
+    segment, series = filter_at_corner["r1a"], filter_at_corner["r1a"] + filter_at_corner["r1b"]
+    r1 = r1_modes(corner, vcm, segment, series, ledger)
+    middle = int(np.argmin(np.abs(r1["levels"] - vcm)))
+    filter_at_corner["r1"], filter_at_corner["r1_frac"] = float(r1["integer"][middle]), float(r1["fractional"][middle])
+    switch = r1["integer"] - segment
+    notes.append(f"R1 {filter_at_corner['r1']:.1f} ohm in integer mode and {filter_at_corner['r1_frac']:.1f} ohm in "
+                 f"fractional mode at vcm; the segment switch reads {switch.min():.1f} to {switch.max():.1f} ohm "
+                 f"over vcm +- {max(R1_LEVELS_V) * 1e3:.0f} mV")
 
     # Pump
     tables = pump_tables(corner, ledger)
@@ -1121,7 +1189,8 @@ def assemble(corner, ledger, notes, measured):
     filter_at_corner, rows, tables = measured["filter_at_corner"], measured["rows"], measured["tables"]
     return model.Parameters(
         corner=corner.name, vdd=corner.vdd, f_ref=F_REF,
-        r1=filter_at_corner["r1"], c1=filter_at_corner["c1"], c2=filter_at_corner["c2"],
+        r1=filter_at_corner["r1"], r1_frac=filter_at_corner["r1_frac"], c1=filter_at_corner["c1"],
+        c2=filter_at_corner["c2"],
         r_hold=measured["r_hold"], vcm=measured["vcm"], vcm_current_limit=measured["current_limit"],
         vcm_settling=measured["settling"], bands=measured["bands"], ldo_poles=measured["poles"],
         pump_codes=PUMP_CODES.copy(), pump_vctrl=PUMP_VCTRL.copy(), pump_up=tables["up"], pump_dn=tables["dn"],
@@ -1137,8 +1206,8 @@ def assemble(corner, ledger, notes, measured):
 def figures(parameters):
     """model_<name> = <number> lines, arrays flattened with their indices."""
     lines = []
-    for name in ("vdd", "f_ref", "r1", "c1", "c2", "r_hold", "vcm", "vcm_current_limit", "leak", "reset_pulse",
-                 "up_dn_skew", "up_width_offset", "refbuf_delay", "buffer_delay", "divider_delay"):
+    for name in ("vdd", "f_ref", "r1", "r1_frac", "c1", "c2", "r_hold", "vcm", "vcm_current_limit", "leak",
+                 "reset_pulse", "up_dn_skew", "up_width_offset", "refbuf_delay", "buffer_delay", "divider_delay"):
         lines.append(f"model_{name} = {getattr(parameters, name):.6g}")
     for index, (time, value) in enumerate(parameters.vcm_settling):
         lines.append(f"model_vcm_settling_{index:03d}_time = {time:.6g}")

@@ -41,7 +41,7 @@ KEY_FIGURES = {
     "pfd": ["reset_pulse_ps", "pfd_delay_ps", "offset_check_ps", "pump_charge_0_fc", "dead_zone_ps",
             "ovr_up_ok", "ovr_dn_ok"],
     "divider": ["ratio_n*", "ratio_error_max_*", "delay_ps", "fcnt_ratio", "fcnt_duty_pct", "power_uw"],
-    "loopfilter": ["switch_ron_ohm", "c1_step_uv", "c1_droop_high_uv", "c1_droop_low_uv"],
+    "loopfilter": ["switch_ron_ohm", "c1_step_uv", "c1_droop_high_uv", "c1_droop_low_uv", "r1_int_ohm", "r1_frac_ohm"],
 }
 
 

@@ -197,8 +197,9 @@ def ldo_deck(vctrl, ring_r, ring_c):
 
 
 def filter_deck(vctrl, code, ring_r, ring_c):
-    """vctrl's open-circuit noise with the pump off and the switch open. A 1 MH inductor sets its DC level and
-    is 60 MOhm at 10 kHz, far above the filter's impedance."""
+    """vctrl's open-circuit noise with the pump off, the hold switch open and the segment switch closed, so the
+    switch's channel noise counts with R1's. A 1 MH inductor sets its DC level and is 60 MOhm at 10 kHz, far above
+    the filter's impedance."""
     body = [SPARSE, SUPPLY, characterise.BIAS, characterise.PUMP, characterise.LOOPFILTER, characterise.LDO,
             f"rring vreg 0 {ring_r:.6g}", f"cring vreg 0 {ring_c:.6g}", f"vlevel level 0 dc {vctrl:.6f} ac 0",
             "lset level vctrl 1e6",

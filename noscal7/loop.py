@@ -119,11 +119,12 @@ def deck(corner, title, controls, band, code, n, hold, ovr_en, ovr_up, reference
     levels = dict(zip([f"band{bit}" for bit in reversed(range(BAND_BITS))], bits(band, BAND_BITS)))
     levels |= dict(zip([f"code{bit}" for bit in reversed(range(CODE_BITS))], bits(code, CODE_BITS)))
     levels |= dict(zip([f"n{bit}" for bit in reversed(range(5))], bits(n, 5)))
-    levels |= {"hold": hold, "ovr_en": ovr_en, "ovr_up": ovr_up, "ck_en": 1, "azs": 0, "azh": 0}
+    levels |= {"hold": hold, "ovr_en": ovr_en, "ovr_up": ovr_up, "ck_en": 1, "azs": 0, "azh": 0, "frac_mode": 0}
     sources = "\n".join(f"v{name} {name}_drive 0 {{vdd*{level}}}\nr{name} {name}_drive {name} 1k"
                          for name, level in levels.items() if name not in clear)
     sources += "".join(f"\nv{name} {name}_drive 0 {wave}\nr{name} {name}_drive {name} 1k" for name, wave in clear.items())
-    ports = " ".join(name for name in levels if name not in ("hold", "ovr_en", "ovr_up", "ck_en", "azs", "azh"))
+    ports = " ".join(name for name in levels
+                     if name not in ("hold", "ovr_en", "ovr_up", "ck_en", "azs", "azh", "frac_mode"))
     conditions = " ".join(f"v({node})={volts:.6f}" for node, volts in (initial | RING_START).items())
     return f"""* noscal7 loop bench: {title}
 {corner.includes()}
@@ -141,7 +142,7 @@ rref ref_source ref_in 1k
 * controller outputs
 {sources}
 
-xdut ref_in {ports} hold ovr_en ovr_up ck_en azs azh ck_out fcnt vdd 0 noscal7
+xdut ref_in {ports} hold ovr_en ovr_up ck_en azs azh frac_mode ck_out fcnt vdd 0 noscal7
 cload ck_out 0 {{50f}}
 cfcnt fcnt 0 {{1f + 0.2f*20*wire_scale}}{bypass}
 

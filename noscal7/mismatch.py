@@ -476,7 +476,7 @@ Razh azh_drive azh 1k
 Cw_azh azh 0 {{0.2f*30*wire_scale}}
 Vhold hold_drive 0 {{vdd}}
 Rhold hold_drive hold 1k
-Xlf vctrl vcm hold holdb vdd 0 loopfilter
+Xlf vctrl vcm hold holdb 0 vdd 0 loopfilter
 Xldo vctrl vcm vreg ibias_ldo vdd vdd 0 ldo
 Rload vreg 0 {OFFSET_LOAD_OHM}
 """.splitlines()

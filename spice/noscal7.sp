@@ -1,6 +1,6 @@
 * noscal7 top level
 .subckt noscal7 ref_in band4 band3 band2 band1 band0 code5 code4 code3 code2 code1 code0
-+ n4 n3 n2 n1 n0 hold ovr_en ovr_up ck_en azs azh ck_out fcnt vdd vss
++ n4 n3 n2 n1 n0 hold ovr_en ovr_up ck_en azs azh frac_mode ck_out fcnt vdd vss
 
 * reference path and detector
 xrefbuf ref_in ref vdd vss refbuf
@@ -8,7 +8,7 @@ xpfd ref fdiv ovr_en ovr_up up upb dn dnb vdd vss pfd
 
 * pump, filter and bias
 xpump up upb dn dnb code5 code4 code3 code2 code1 code0 vctrl ibias_pump vdd vss pump
-xlf vctrl vcm hold holdb vdd vss loopfilter
+xlf vctrl vcm hold holdb frac_mode vdd vss loopfilter
 xbias ibias_pump ibias_ldo vcm vdd vss azs azh bias
 
 * oscillator
@@ -40,4 +40,5 @@ Cw_ckdiv ck_div vss {0.2f*15*wire_scale} $ 15 um, buffer to divider
 Cw_cken ck_en vss {0.2f*30*wire_scale} $ 30 um, controller to divider
 Cw_azs azs vss {0.2f*30*wire_scale} $ 30 um, controller to bias
 Cw_azh azh vss {0.2f*30*wire_scale} $ 30 um
+Cw_frac_mode frac_mode vss {0.2f*30*wire_scale} $ 30 um, controller to filter switch
 .ends noscal7

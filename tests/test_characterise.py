@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from noscal7 import characterise, measure, model
 
 CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 # Netlist values
@@ -20,8 +22,9 @@ def test_spice_numbers():
         characterise.spice_number("res_scale")
 
 
-FILTER = """.subckt loopfilter vctrl vcm hold holdb vdd vss
-R1 vctrl c1 {1.5k*res_scale}
+FILTER = """.subckt loopfilter vctrl vcm hold holdb frac_mode vdd vss
+R1a vctrl r1m {1.5k*res_scale}
+R1b r1m c1 {1.5k*res_scale}
 C1 c1 vss {62p*cap_scale}
 C2 vctrl vss {3.2p*cap_scale}
 Cw_c1 c1 vss {0.2f*40*wire_scale}
@@ -32,7 +35,8 @@ Cw_c1 c1 vss {0.2f*40*wire_scale}
 def test_filter_values_scale_with_the_corner():
     scales = characterise.header_parameters("* ff\n.param vdd=0.7\n.param res_scale=1.2\n.param cap_scale=0.8\n")
     values = characterise.filter_values(FILTER, scales)
-    assert values["r1"] == pytest.approx(1800)
+    assert values["r1a"] == pytest.approx(1800)
+    assert values["r1b"] == pytest.approx(1800)
     assert values["c1"] == pytest.approx(49.6e-12)
     assert values["c2"] == pytest.approx(2.56e-12)
 
@@ -43,8 +47,110 @@ def test_filter_values_fail_without_the_block_or_an_element():
         characterise.filter_values(FILTER.replace("loopfilter", "filter"), scales)
     with pytest.raises(ValueError, match="no C2"):
         characterise.filter_values(FILTER.replace("C2 vctrl", "Cx vctrl"), scales)
+    with pytest.raises(ValueError, match="no R1B"):
+        characterise.filter_values(FILTER.replace("R1b r1m", "R1 r1m"), scales)
     with pytest.raises(ValueError):
         characterise.filter_values(FILTER, {"res_scale": 1.0})
+
+
+# R1 in both modes
+
+R1_LEVELS = 0.348 + np.array([-0.1, -0.05, 0.0, 0.05, 0.1])
+
+
+def r1_sweeps():
+    return [characterise.read_sweep(CASES / f"r1_modes_{direction}.txt") for direction in ("rising", "falling")]
+
+
+def test_segment_resistances_known_answer():
+    # vctrl = level +- 10 uA * R, with R1 = 1517.3 to 1519.2 ohm closed and 2999.98 ohm open
+    result = characterise.segment_resistances(*r1_sweeps(), 10e-6, 1500.0, 3000.0)
+    assert result["levels"] == pytest.approx(R1_LEVELS)
+    assert result["integer"] == pytest.approx([1519.2, 1518.1, 1517.5, 1517.3, 1517.7], abs=1e-3)
+    assert result["fractional"] == pytest.approx(np.full(5, 2999.98), abs=1e-3)
+
+
+def test_segment_resistances_fail_on_swapped_or_wrong_bounds():
+    rising, falling = r1_sweeps()
+    with pytest.raises(ValueError, match="integer mode reads -1519.2"):
+        characterise.segment_resistances(falling, rising, 10e-6, 1500.0, 3000.0)
+    # a probe stated at twice its size halves every reading
+    with pytest.raises(ValueError, match="integer mode reads 759.6"):
+        characterise.segment_resistances(rising, falling, 20e-6, 1500.0, 3000.0)
+    # a second segment of 2.1 kOhm, which the open switch would leave in series
+    with pytest.raises(ValueError, match="fractional mode reads 3000.0 ohm, outside 3564.0 to 3636.0"):
+        characterise.segment_resistances(rising, falling, 10e-6, 1500.0, 3600.0)
+
+
+def test_segment_resistances_fail_on_a_garbled_sweep():
+    rising, falling = r1_sweeps()
+    with pytest.raises(ValueError, match="v\\(vctrl_fractional\\)"):
+        characterise.segment_resistances(rising, {k: v for k, v in falling.items() if "fractional" not in k},
+                                         10e-6, 1500.0, 3000.0)
+    shifted = dict(falling, **{"v-sweep": falling["v-sweep"] + 0.01})
+    with pytest.raises(ValueError, match="different C1 levels"):
+        characterise.segment_resistances(rising, shifted, 10e-6, 1500.0, 3000.0)
+    with pytest.raises(ValueError, match="not positive"):
+        characterise.segment_resistances(rising, falling, 0.0, 1500.0, 3000.0)
+
+
+class FolderCorner:
+    def __init__(self, folder):
+        self.folder = folder
+
+    def includes(self):
+        return "* corner"
+
+
+def test_r1_modes_reads_its_deck(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(corner, name, text, ledger):
+        decks.append(text)
+        for direction in ("rising", "falling"):
+            (corner.folder / f"{name}_{direction}.txt").write_text((CASES / f"r1_modes_{direction}.txt").read_text())
+
+    monkeypatch.setattr(characterise, "run", fake_run)
+    result = characterise.r1_modes(FolderCorner(tmp_path), 0.348, 1500.0, 3000.0, {})
+    assert result["integer"][2] == pytest.approx(1517.5, abs=1e-3)
+    # one filter with frac_mode low and one with it high, hold off, each C1 node held at the swept level
+    assert "xinteger vctrl_integer vcm hold holdb_integer frac_integer vdd 0 loopfilter" in decks[0]
+    assert "vfrac_integer frac_integer_drive 0 {vdd*0}" in decks[0]
+    assert "vfrac_fractional frac_fractional_drive 0 {vdd*1}" in decks[0]
+    assert "vhold hold_drive 0 {vdd*0}" in decks[0]
+    assert "dc vlevel 0.248000 0.460500 0.050000" in decks[0]
+    # the same sweep around another vcm is refused
+    with pytest.raises(characterise.CharacterisationFailed, match="C1 swept"):
+        characterise.r1_modes(FolderCorner(tmp_path), 0.33, 1500.0, 3000.0, {})
+
+
+def test_r1_modes_fails_without_its_output(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "run", lambda corner, name, text, ledger: None)
+    with pytest.raises(characterise.CharacterisationFailed, match="r1_modes: .*r1_modes_rising.txt"):
+        characterise.r1_modes(FolderCorner(tmp_path), 0.348, 1500.0, 3000.0, {})
+
+
+def filter_ports(path, name):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    assert found, f"{path} has no subcircuit {name}"
+    return [port for port in found.group(1).split() if "=" not in port and port.lower() != "params:"]
+
+
+def test_every_filter_instance_wires_frac_mode():
+    ports = filter_ports(ROOT / "spice" / "loopfilter.sp", "loopfilter")
+    assert ports == ["vctrl", "vcm", "hold", "holdb", "frac_mode", "vdd", "vss"]
+    assert filter_ports(ROOT / "benches" / "behavioural" / "blocks.sp", "loopfilter_behavioural") == ports
+    # the characterisation decks run integer mode
+    words = characterise.LOOPFILTER.split()
+    assert len(words) == len(ports) + 2 and words[1 + ports.index("frac_mode")] == "0"
+    decks = [*(ROOT / "benches").glob("*.sp"), *(ROOT / "benches" / "behavioural").glob("*.sp")]
+    instances = [line.split() for deck in decks for line in deck.read_text().splitlines()
+                 if re.match(r"(?i)^x\S+\s.*\bloopfilter(_behavioural)?\b", line)]
+    assert len(instances) >= 6
+    for words in instances:
+        nodes = [word for word in words[1:] if "=" not in word]
+        assert len(nodes) == len(ports) + 1, words
 
 
 # Sweeps
@@ -233,7 +339,7 @@ def test_settling_pairs_sample_the_record():
 
 def small_parameters():
     return model.Parameters(
-        corner="tt", vdd=0.7, f_ref=250e6, r1=1.5e3, c1=62e-12, c2=3.2e-12, r_hold=25.0, vcm=0.35,
+        corner="tt", vdd=0.7, f_ref=250e6, r1=1.52e3, r1_frac=3.0e3, c1=62e-12, c2=3.2e-12, r_hold=25.0, vcm=0.35,
         vcm_current_limit=1.6e-3, vcm_settling=((0.0, 0.0), (1e-6, 0.3)),
         bands={6: model.Band(vctrl=np.array([0.31, 0.35]), frequency=np.array([3.6e9, 4.0e9])),
                7: model.Band(vctrl=np.array([0.35]), frequency=np.array([3.8e9]))},
@@ -250,6 +356,7 @@ def test_figures_flatten_arrays_with_indices():
     assert "model_pump_up_27_1 = 4.6e-05" in lines
     assert "model_pump_dn_01_0 = 1.7e-06" in lines
     assert "model_ldo_poles_0 = 1.9e+09" in lines
+    assert "model_r1 = 1520" in lines and "model_r1_frac = 3000" in lines
     assert "model_vcm_settling_001_vcm = 0.3" in lines
     assert all(" = " in line and line.startswith("model_") for line in lines)
 

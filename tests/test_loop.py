@@ -1,4 +1,5 @@
 import math
+import re
 import types
 
 import numpy as np
@@ -140,6 +141,23 @@ def test_lock_decks_carry_the_bypass_stand_in_and_the_planted_offset():
     corner.planted_offset_mv = 50.0
     text = lock_deck(corner, loop.auto_zero(30.0))
     assert "alter @n.xdut.xbias.nin_fb[delvtrand]=-0.05\nrun\n" in text
+
+
+def subcircuit_ports(path, name):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    assert found, f"{path} has no subcircuit {name}"
+    return [port for port in found.group(1).split() if "=" not in port and port.lower() != "params:"]
+
+
+def test_the_lock_deck_wires_every_port_of_the_top_and_runs_integer_mode():
+    text = lock_deck(DeckCorner(), None)
+    instance = next(line.split() for line in text.splitlines() if line.startswith("xdut "))
+    ports = subcircuit_ports(loop.ROOT / "spice" / "noscal7.sp", "noscal7")
+    assert len(instance) == len(ports) + 2 and instance[-1] == "noscal7"
+    assert instance[1 + ports.index("frac_mode")] == "frac_mode"
+    assert instance[1 + ports.index("ck_out")] == "ck_out"
+    assert "vfrac_mode frac_mode_drive 0 {vdd*0}" in text
 
 
 # Correction of the ten transistor cycles, judged against the settling run's static error

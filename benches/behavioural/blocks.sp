@@ -64,11 +64,15 @@ Bout vss vctrl I = v(code)*v(unit)*(sigmoid((v(up,vss) - v(vdd,vss)/2)/{width})*
 + - sigmoid((v(dn,vss) - v(vdd,vss)/2)/{width})*min(1, max(0, v(vctrl,vss)/{headroom})))
 .ends pump_behavioural
 
-.subckt loopfilter_behavioural vctrl vcm hold holdb vdd vss
-+ params: r1=1.5k c1=62p c2=3.2p ron=20 width=0.05
-R1 vctrl c1 {r1}
+.subckt loopfilter_behavioural vctrl vcm hold holdb frac_mode vdd vss
++ params: r1=1.5k c1=62p c2=3.2p ron=20 rsegment=18 width=0.05
+R1a vctrl r1m {r1}
+R1b r1m c1 {r1}
 C1 c1 vss {c1}
 C2 vctrl vss {c2}
+
+* segment switch across R1b, closed while frac_mode is low
+Bsegment r1m c1 I = v(r1m,c1)*((1 - sigmoid((v(frac_mode,vss) - v(vdd,vss)/2)/{width}))/{rsegment} + 1e-12)
 
 * hold switch and its inverter
 Bhold c1 vcm I = v(c1,vcm)*(sigmoid((v(hold,vss) - v(vdd,vss)/2)/{width})/{ron} + 1e-12)

@@ -41,7 +41,7 @@ Bref ref_in 0 V = time < {step_time} ? v(ref_early) : v(ref_late)
 Xrefbuf ref_in ref vdd 0 refbuf_behavioural
 Xpfd ref fdiv ovr_en ovr_up up upb dn dnb vdd 0 pfd_behavioural
 Xpump up upb dn dnb code5 code4 code3 code2 code1 code0 vctrl ibias_pump vdd 0 pump_behavioural
-Xfilter vctrl vcm hold holdb vdd 0 loopfilter_behavioural ron=100
+Xfilter vctrl vcm hold holdb 0 vdd 0 loopfilter_behavioural ron=100
 Xldo vctrl vreg ibias_ldo vdd 0 ldo_behavioural
 Xring vreg band4 band3 band2 band1 band0 n1 n2 n3 0 ring_behavioural
 Xbuffer n1 ck_out ck_div vdd 0 buffer_behavioural
