@@ -90,9 +90,9 @@ let segment_switch_high_ohm = dc2.segment_switch[4]
 print r1_int_ohm r1_frac_ohm segment_switch_ohm segment_switch_low_ohm segment_switch_high_ohm
 
 * leakage into the filter at the ends of the range, positive into the filter
-* The open hold switch sees no drain-source voltage, so what is read is the segment switch's leakage and the gate
-* leakage of both switches. The configuration's 1 GOhm shunt on every node would carry about 0.35 nA a node, more
-* than that, so these sweeps run without it.
+* The open hold switch sees no drain-source voltage, so what is read is the segment switch's leakage and that of
+* the hold switch through its gates and body. The configuration's 1 GOhm shunt on every node would carry about
+* 0.35 nA a node, more than that, so these sweeps run without it.
 option rshunt=1e15
 alter imodes dc=0
 dc vlevel $range_low $range_high 0.05
