@@ -24,8 +24,9 @@ Nseg_inv_n frac_modeb frac_mode vss vss nmos_lvt l=20n nfin=2
 Cw_frac_modeb frac_modeb vss {0.2f*10*wire_scale} $ 10 um
 
 * segment switch, shorts R1b in integer mode
-* Both ends sit at the C1 voltage, so the off channel carries no leakage to a rail and slvt costs nothing over lvt.
-* The PMOS is the weaker per fin, so it gets more fins, and the two ends of vcm +- 0.1 V come out equal.
-Nseg_n r1m frac_modeb c1 vss nmos_slvt l=20n nfin=16 m=15 $ 240 fins, with the PMOS 27 ohm at ss, under 2% of R1 and its noise
-Nseg_p r1m frac_mode c1 vdd pmos_slvt l=20n nfin=16 m=26 $ 416 fins, the fewest in all for 27 ohm over the range
+* Both ends sit at the C1 voltage, so the off channel carries no leakage to a rail, and slvt leaks no more than lvt
+* here while it needs a third fewer fins. The PMOS is the weaker per fin, so it gets more fins, and the two ends of
+* vcm +- 0.1 V come out equal.
+Nseg_n r1m frac_modeb c1 vss nmos_slvt l=20n nfin=16 m=15 $ 240 fins, at most 26.5 ohm at ss with the PMOS, 2% of R1
+Nseg_p r1m frac_mode c1 vdd pmos_slvt l=20n nfin=16 m=26 $ 416 fins, the fewest in all for 27 ohm in steps of 16
 .ends
