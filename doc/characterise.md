@@ -34,8 +34,12 @@ filter), so `r_hold` stands for the gain calibration too.
 | `ldo_step` | bias, LDO, ring, buffer | 10 mV step of vctrl at the band nearest 4 GHz | `ldo_poles` |
 | `delays` | bias, LDO, ring, buffer, divider, PFD as fdiv's load | vctrl at vcm, same band, N = 16 | `buffer_delay`, `divider_delay`, `divider_edge` |
 
-R1, C1 and C2 are read from the loopfilter subcircuit of the corner's netlist and scaled by the header's
-`res_scale` and `cap_scale`.
+C1 and C2 are read from the loopfilter subcircuit of the corner's netlist and scaled by the header's `cap_scale`.
+R1 is measured in both modes at vcm, with C1 held at vcm - 0.1 V to vcm + 0.1 V and a 10 uA probe (`r1_modes`): in
+integer mode it is the first segment plus the segment switch, in fractional mode both segments (`r1`, `r1_frac`).
+The filter testbench of 1ea490c (schematic, each corner at its own temperature) reads 1517.5, 1825.6 and 1211.8 Ohm
+in integer mode and 3000, 3600 and 2400 Ohm in fractional mode at tt, ss and ff. The table below predates the
+segment switch and gives R1 as drawn.
 
 ## Method
 

@@ -12,32 +12,33 @@ folders it leaves, and of every planted fault from the run that signoff makes in
 command bench gives its own printed CPU time. A deck bench gives the time from its command file to its newest file,
 which is the CPU time of its single ngspice thread when the machine runs no more jobs than it has cores.
 
-**The CI run of d41104d was not measured on a quiet machine.** It took 70.7 minutes of wall time and 249.2 CPU
-minutes for the whole `signoff run` (benches 239.4 with the flow, faults 41.6 by the faults' own folders), while a
-release run and a loop bench of the same commit ran beside it and the load stood at 12 to 15 on eight cores. The
-ring bench, whose decks changed only in the bias block's two capacitors and the band code's edges, took 71.2 CPU
-minutes there against 45.3 in the quiet run of d26c01a, so the load inflated the CPU time by about half. Taking that
-factor, the whole run would cost about 160 CPU minutes, with the offset bench's transient (6.6 minutes against 2.3)
-and the loop bench's auto-zero release as the real additions. That is an estimate, and a quiet clean-clone run must
-confirm the budget before the table below is replaced.
+**The CI run of c977a9d is over the budget by 3.3 CPU minutes.** `.ci/run` on a clean clone with an empty HOME,
+on eight cores with only light unit-test and single-deck jobs beside it, took 42.0 minutes of wall time and 203.3 CPU
+minutes for the whole `signoff run`. By their own folders (printed times and file times, not the same measure as the
+run's) the benches with the flow took 176.4 and the faults 31.1. It passed the same 50 of 52 rows as the loaded run
+of d41104d, with the two open Kvco rows at the same 3.767 and 13.33 GHz/V, so that run's 249.2 CPU minutes were
+inflated by about a fifth, not by a half as estimated there. Against the quiet run of d26c01a (174.4 for the run),
+the additions are the auto-zeroed offset transient (5.3), the loop bench's bias-fed pump and measured reference
+placement, and the model bench's offset relock runs. The cut that brings the run back under 200 is in the paragraph
+on the fractional mode's cost below.
 
-| Bench | Variants | tt | ss | ff | All, d41104d under load (CPU min) |
+| Bench | Variants | tt | ss | ff | All, c977a9d (CPU min) |
 |---|---|---|---|---|---|
-| ring | 15 | 23.9 | 22.6 | 24.7 | 71.2 |
-| loop | 4 | 24.2 | 12.7 | 17.5 | 54.4 |
-| model | 6 | 13.4 | 12.1 | 14.6 | 40.1 |
-| buffer_mismatch | 3 | 9.3 | 8.6 | 12.1 | 30.0 |
-| flow | 1 | 14.5 | | | 14.5 |
-| ldo | 10 | 2.6 | 2.6 | 4.2 | 9.4 |
-| buffer | 15 | 2.9 | 2.8 | 2.6 | 8.3 |
-| vctrl_offset | 3 | 2.3 | 2.1 | 2.2 | 6.6 |
-| bias | 9 | 0.6 | 0.8 | 0.8 | 2.1 |
-| logic | 1 | 1.4 | | | 1.4 |
-| pump | 3 | 0.4 | 0.4 | 0.5 | 1.4 |
-| fault `pump_weight32_half` | 3 | | | | 21.0 |
-| fault `crossing_bound_ns` | 1 | | | | 16.9 |
-| fault `pump_up_switch_fins` | 3 | | | | 2.1 |
-| fault `even_count` | 1 | | | | 1.6 |
+| ring | 15 | 14.4 | 14.4 | 14.7 | 43.5 |
+| loop | 4 | 19.4 | 10.3 | 13.7 | 43.4 |
+| model | 6 | 10.9 | 9.8 | 11.9 | 32.6 |
+| buffer_mismatch | 3 | 7.6 | 7.0 | 9.8 | 24.4 |
+| flow | 1 | 10.5 | | | 10.5 |
+| ldo | 10 | 2.5 | 2.2 | 2.8 | 7.5 |
+| buffer | 15 | 1.9 | 1.8 | 1.8 | 5.5 |
+| vctrl_offset | 3 | 1.8 | 1.8 | 1.8 | 5.3 |
+| bias | 9 | 0.4 | 0.6 | 0.7 | 1.6 |
+| pump | 3 | 0.4 | 0.4 | 0.3 | 1.1 |
+| logic | 1 | 1.0 | | | 1.0 |
+| fault `pump_weight32_half` | 3 | | | | 15.9 |
+| fault `crossing_bound_ns` | 1 | | | | 13.1 |
+| fault `even_count` | 1 | | | | 1.1 |
+| fault `pump_up_switch_fins` | 3 | | | | 1.0 |
 
 The CI run of d26c01a (`.ci/run` on a clean clone with an empty HOME, on eight cores, nothing else running) is the
 first with the flow and the faults. It took 33 minutes 22 s of wall time and 175.0 CPU minutes for the whole

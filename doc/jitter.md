@@ -30,7 +30,7 @@ integrate from 10 kHz to 100 MHz and divide by 2 pi f_out.
 | Source | Deck at the lock point | Transfer to the output phase |
 |---|---|---|
 | ring | charge kicks and `.noise` at the ring's bias points (`noscal7/ringnoise.py`) | 1 / \|1 + G\|^2 |
-| filter (R1, C1, C2) | vctrl's open-circuit noise, pump off, hold switch open | \|H_LDO Kvco / f\|^2 / \|1 + G\|^2 |
+| filter (R1, C1, C2) | vctrl's open-circuit noise, pump off, hold switch open, segment switch closed | \|H_LDO Kvco / f\|^2 / \|1 + G\|^2 |
 | LDO | vreg noise with the bias block's vcm, the ring as its measured R and C, divided by the LDO's gain | \|Kvco / f\|^2 / \|1 + G\|^2 |
 | pump | output noise current with UP and DN both on at the lock code and vctrl | as timing noise i / (I_cp f_ref) |
 | reference buffer | driver of `ref` | (2 pi f_out)^2 \|G / (1 + G)\|^2 |
