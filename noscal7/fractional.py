@@ -152,8 +152,8 @@ def spectrum(values, f_sample):
 
 
 def integrated(frequencies, density, low=BAND_LIMITS[0], high=BAND_LIMITS[1]):
-    """(rms, lowest bin taken) of a density summed over the bins from low to high. A record too short for low
-    starts at its first bin above DC, which the caller must report."""
+    """(rms, lowest bin taken) of a density summed over the bins whose centres lie within half a bin of low to
+    high. A record too short for low starts at its first bin above DC, which the caller must report."""
     frequencies = np.asarray(frequencies, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequencies.ndim != 1 or frequencies.shape != density.shape or frequencies.size < 3:
@@ -165,8 +165,8 @@ def integrated(frequencies, density, low=BAND_LIMITS[0], high=BAND_LIMITS[1]):
         raise ValueError("frequencies must be the evenly spaced bins of one record")
     if high > frequencies[-1] * (1 + 1e-9) or not 0 < low < high:
         raise ValueError(f"the band {low:g} to {high:g} Hz does not fit the bins up to {frequencies[-1]:g} Hz")
-    first = max(low, frequencies[1])
-    inside = (frequencies >= first * (1 - 1e-9)) & (frequencies <= high * (1 + 1e-9))
+    # A record of one edge more than a round number of cycles puts its bins a hair below round frequencies
+    inside = (frequencies >= max(low - step / 2, frequencies[1])) & (frequencies < high + step / 2)
     return math.sqrt(float(np.sum(density[inside])) * step), float(frequencies[inside][0])
 
 
@@ -266,15 +266,6 @@ def sequence_figures(parameters, run, fraction):
 
 # Random jitter at the fractional loop's shape
 
-def filter_scale(parameters, offsets):
-    """R1's noise at vctrl with both segments over that with the first alone. R1's thermal noise grows with its
-    value, and its pole with C1 and C2 in series moves down by the same factor."""
-    series = parameters.c1 * parameters.c2 / (parameters.c1 + parameters.c2)
-    omega = 2 * math.pi * np.asarray(offsets, dtype=float)
-    ratio = parameters.r1_frac / parameters.r1
-    return ratio * (1 + (omega * parameters.r1 * series) ** 2) / (1 + (omega * parameters.r1_frac * series) ** 2)
-
-
 class ScaledRing:
     """The ring's phase noise at another output frequency of the same ring, S_phi growing with f^2."""
 
@@ -286,18 +277,14 @@ class ScaledRing:
         return self.scale * np.asarray(self.ring.spectrum(offsets), dtype=float)
 
 
-def random_estimate(parameters, estimate, band, code, n, duty, pump):
+def random_estimate(parameters, estimate, band, code, n, duty, noise):
     """Random jitter (s rms) and its sources at the fractional lock point, shaped by the fractional loop.
 
     The ring, regulator and edge noise come from the integer estimate at N = 14, the ring's scaled to the output
-    frequency. pump holds the pump's spectrum measured at the fractional code, and R1's noise is scaled to
-    r1_frac.
+    frequency. noise holds the filter's spectrum with both R1 segments and the pump's at the fractional code.
     """
     vctrl = model.lock_vctrl(parameters, band, n)
-    measured = dict(estimate.measured)
-    measured["pump"] = pump
-    measured["filter"] = {"spectrum": estimate.measured["filter"]["spectrum"] * filter_scale(parameters, jitter.OFFSETS),
-                          "white": estimate.measured["filter"]["white"] * filter_scale(parameters, [jitter.WHITE_HZ])[0]}
+    measured = dict(estimate.measured) | noise
     ring = ScaledRing(estimate.ring, (n / jitter.N_LOCK) ** 2)
     spectra = jitter.source_spectra(parameters, band, code, vctrl, measured, ring, estimate.corner.vdd, n=n,
                                     frac_mode=True, duty=duty)
@@ -307,14 +294,22 @@ def random_estimate(parameters, estimate, band, code, n, duty, pump):
     return jitter.seconds(jitter.integrate(jitter.OFFSETS, sum(spectra.values())), f_out), by_source
 
 
-def pump_noise(estimate, vctrl, code, name):
-    """The pump's noise deck of the jitter estimate, run again at another code and vctrl in a folder of its own."""
+def code_noise(estimate, vctrl, code, name):
+    """The filter deck of the jitter estimate in fractional mode and its pump deck at the fractional code, run in a
+    folder of their own."""
     local = copy.copy(estimate.corner)
     local.folder = estimate.corner.folder / name
     local.folder.mkdir(parents=True, exist_ok=True)
-    log = jitter.run_deck(local, "noise_pump", "pump noise, both currents on", *jitter.pump_deck(vctrl, code), {})
-    return {"spectrum": jitter.read_spectrum(local.folder / "noise_pump.txt"),
-            "white": jitter.printed(log, "white") ** 2, "current": abs(jitter.printed(log, "i(vhold)"))}
+    ring_r, ring_c = estimate.measured["ring_r"], estimate.measured["ring_c"]
+    filter_log = jitter.run_deck(local, "noise_filter", "loop filter noise, both R1 segments",
+                                 *jitter.filter_deck(vctrl, code, ring_r, ring_c, frac_mode=True), {})
+    pump_log = jitter.run_deck(local, "noise_pump", "pump noise, both currents on", *jitter.pump_deck(vctrl, code),
+                               {})
+    return {"filter": {"spectrum": jitter.read_spectrum(local.folder / "noise_filter.txt"),
+                       "white": jitter.printed(filter_log, "white") ** 2},
+            "pump": {"spectrum": jitter.read_spectrum(local.folder / "noise_pump.txt"),
+                     "white": jitter.printed(pump_log, "white") ** 2,
+                     "current": abs(jitter.printed(pump_log, "i(vhold)"))}}
 
 
 # Figures of a calibrated lock
@@ -382,11 +377,11 @@ def report(parameters, result, fraction, estimate=None, n_integer=N_INTEGER):
         print(f"note: no random jitter at F = {fraction} without the integer estimate's block noise")
         return
     try:
-        pump = pump_noise(estimate, vctrl, code, name)
+        noise = code_noise(estimate, vctrl, code, name)
     except jitter.JitterFailed as error:
         print(f"note: no random jitter at F = {fraction}: {error}")
         return
-    random_s, by_source = random_estimate(parameters, estimate, band, code, n, duty, pump)
+    random_s, by_source = random_estimate(parameters, estimate, band, code, n, duty, noise)
     for source, value in by_source.items():
         print(f"{name}_random_{source}_ps = {value * 1e12:.3f}")
     print(f"{name}_random_jitter_ps = {random_s * 1e12:.3f}")

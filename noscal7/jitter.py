@@ -210,14 +210,18 @@ def ldo_deck(vctrl, ring_r, ring_c):
     return body, controls
 
 
-def filter_deck(vctrl, code, ring_r, ring_c):
+FRACTIONAL_LOOPFILTER = "xlf vctrl vcm hold holdb frac_mode vdd 0 loopfilter"
+
+
+def filter_deck(vctrl, code, ring_r, ring_c, frac_mode=False):
     """vctrl's open-circuit noise with the pump off, the hold switch open and the segment switch closed, so the
-    switch's channel noise counts with R1's. A 1 MH inductor sets its DC level and is 60 MOhm at 10 kHz, far above
-    the filter's impedance."""
-    body = [SPARSE, SUPPLY, characterise.BIAS, characterise.PUMP, characterise.LOOPFILTER, characterise.LDO,
+    switch's channel noise counts with R1's, or open in fractional mode, so both segments count. A 1 MH inductor
+    sets its DC level and is 60 MOhm at 10 kHz, far above the filter's impedance."""
+    controls = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0} | ({"frac_mode": 1} if frac_mode else {})
+    loopfilter = FRACTIONAL_LOOPFILTER if frac_mode else characterise.LOOPFILTER
+    body = [SPARSE, SUPPLY, characterise.BIAS, characterise.PUMP, loopfilter, characterise.LDO,
             f"rring vreg 0 {ring_r:.6g}", f"cring vreg 0 {ring_c:.6g}", f"vlevel level 0 dc {vctrl:.6f} ac 0",
-            "lset level vctrl 1e6",
-            characterise.control_sources({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0} | _code(code)),
+            "lset level vctrl 1e6", characterise.control_sources(controls | _code(code)),
             *_wires("up", "dn", "vctrl", "vcm", "ibias_pump", "ibias_ldo", "vreg")]
     return body, spectrum_controls("v(vctrl)", "vlevel", "noise_filter")
 

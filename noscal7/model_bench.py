@@ -140,7 +140,7 @@ def fractional_lock(corner, parameters, estimate, fraction):
 
 
 def fractional_relock(corner, parameters, fraction):
-    """Relock from N = 12 in integer mode into fractional mode at N = 14 + F / 2^16."""
+    """Lock in fractional mode at N = 12 + F / 2^16, write 14 and time the relock to N = 14 + F / 2^16."""
     name = f"frac{fraction}"
     result = controller.run_relock(parameters, corner.folder / f"relock_{name}", n_from=12,
                                    n_to=fractional.N_INTEGER, fraction=fraction)
@@ -152,7 +152,12 @@ def fractional_relock(corner, parameters, fraction):
     print(f"{name}_relock_us = {result['relock_s'] * 1e6:.3f}")
 
 
-def fractional_figures(corner, parameters, estimate):
+def fractional_figures(corner, parameters, estimate, wire_scale=1.0):
+    """Both fractions' calibration, figures and relock. The fractional rows read the normal wire loads only, so
+    the variant with doubled wires skips them to save their CPU time."""
+    if wire_scale != 1.0:
+        print(f"note: no fractional figures at wire_scale {wire_scale:g}, which no fractional row reads")
+        return
     begun = runner.cpu_seconds()
     parameters = fractional.with_r1_frac(parameters)
     for fraction in fractional.FRACTIONS:
@@ -161,7 +166,15 @@ def fractional_figures(corner, parameters, estimate):
     print(f"fractional_cpu_s = {runner.cpu_seconds() - begun:.0f}")
 
 
+def wire_scale(corner):
+    scales = characterise.header_parameters(corner.header.read_text())
+    if "wire_scale" not in scales:
+        raise ValueError(f"the header {corner.header} sets no wire_scale")
+    return scales["wire_scale"]
+
+
 def run(corner):
+    scale = wire_scale(corner)
     parameters = characterise.characterise(corner)
     calibrations, relocked = measured_lock_points(corner, parameters)
     characterise.record(corner, parameters)
@@ -171,7 +184,7 @@ def run(corner):
     relock(relocked)
     vcm_offset_relock(parameters, corner.folder)
     estimate = noise_estimate(corner, parameters, calibrations[jitter.N_LOCK]["band"])
-    fractional_figures(corner, parameters, estimate)
+    fractional_figures(corner, parameters, estimate, scale)
     print(f"model_bench_cpu_s = {runner.cpu_seconds():.0f}")
     return parameters
 

@@ -1,12 +1,12 @@
 import math
+import types
 
 import numpy as np
 import pytest
 
-from noscal7 import fractional, mash, model
+from noscal7 import fractional, jitter, mash, model
 from noscal7.fractional import (
     Modulator,
-    filter_scale,
     integrated,
     spectrum,
     spur,
@@ -59,6 +59,11 @@ def test_tone_inside_the_band_gives_its_rms_and_tones_outside_give_nothing():
 def test_short_record_starts_at_its_first_bin():
     frequencies, density = spectrum(white(1e-12, 2500), F_REF)
     assert integrated(frequencies, density, 10e3, 100e6)[1] == pytest.approx(100e3)
+
+
+def test_record_of_one_edge_more_starts_at_the_bin_nearest_the_band_edge():
+    frequencies, density = spectrum(white(1e-12, 100001), F_REF)
+    assert integrated(frequencies, density, 10e3, 100e6)[1] == pytest.approx(10e3, rel=1e-4)
 
 
 def test_integral_rejects_bad_input():
@@ -184,13 +189,6 @@ def test_modulator_is_one_cycle_late_and_keeps_the_crossings():
     assert modulator.crossings[:3] == [0.0, 14.0, 14.0 + moduli[1]]
 
 
-def test_filter_noise_doubles_at_low_offsets_and_halves_above_the_pole():
-    parameters = model.design_point(r1_frac=3.0e3)
-    low, high = filter_scale(parameters, [1e3, 1e11])
-    assert low == pytest.approx(2.0, rel=1e-3)
-    assert high == pytest.approx(0.5, rel=1e-2)
-
-
 def test_fractional_lock_runs_at_the_mean_n_and_the_sequence_jitter_is_a_few_ps():
     parameters = model.design_point(r1_frac=3.0e3)
     fraction = 21845
@@ -262,3 +260,111 @@ def test_report_of_a_lock_prints_every_loop_figure(monkeypatch, capsys):
         assert f"frac64_{figure} = " in text
     assert "no random jitter" in text
     assert "frac64_jitter_ps" not in text
+
+
+# Figures of one run
+
+def planted_run(fraction, amplitude_s, cycles=CYCLES, offset_s=0.0):
+    """A run whose divider edges carry the modulator's own phase and a planted VCO tone at the spur frequency."""
+    moduli = 14 + np.concatenate(([0], mash.sequence(fraction, cycles - 1))).astype(float)
+    crossings = np.cumsum(moduli)
+    n = fractional.mean_n(14, fraction)
+    f_vco = n * F_REF
+    frequency = spur_frequencies(mash.mean_fraction(fraction), F_REF, harmonics=1)[0]
+    planted = amplitude_s * np.sin(2 * math.pi * frequency * crossings / f_vco)
+    divider = crossings / f_vco + offset_s + planted + white(1e-15, cycles, seed=7)
+    reference = np.arange(1, cycles + 1) / F_REF
+    return fractional.Run(band=6, code=8, n=n, reference=reference, divider=divider, crossings=crossings,
+                          moduli=moduli, vctrl=np.full(cycles, 0.35))
+
+
+@pytest.mark.parametrize("level", [-45.0, -60.0])
+def test_sequence_figures_read_a_planted_vco_tone_in_dbc_and_ps(level):
+    fraction = 64
+    f_vco = fractional.mean_n(14, fraction) * F_REF
+    amplitude_s = 2 * 10 ** (level / 20) / (2 * math.pi * f_vco)
+    jitter_s, lowest, found = fractional.sequence_figures(model.design_point(), planted_run(fraction, amplitude_s),
+                                                          fraction)
+    assert found.found
+    assert found.level_dbc == pytest.approx(level, abs=0.5)
+    assert found.frequency == pytest.approx(245094, abs=1.5 * F_REF / CYCLES)
+    assert jitter_s == pytest.approx(amplitude_s / math.sqrt(2), rel=0.02)
+    assert lowest == pytest.approx(10e3)
+
+
+def test_pump_duty_takes_the_mean_size_of_the_phase_error():
+    parameters = model.design_point()
+    cycles = 400
+    reference = np.arange(1, cycles + 1) / F_REF
+    error = np.where(np.arange(cycles) % 2 == 0, 30e-12, -10e-12)
+    run = fractional.Run(band=6, code=8, n=14.0, reference=reference, divider=reference + error,
+                         crossings=np.arange(1, cycles + 1) * 14.0, moduli=np.full(cycles, 14.0),
+                         vctrl=np.full(cycles, 0.35))
+    duty, measured = fractional.pump_duty(parameters, run)
+    assert measured == pytest.approx(error)
+    assert duty == pytest.approx((parameters.reset_pulse + 20e-12) * F_REF)
+
+    run.divider = reference + 0.6 / F_REF
+    with pytest.raises(ValueError):
+        fractional.pump_duty(parameters, run)
+
+
+# Random jitter at the fractional loop's shape
+
+def quiet_measurements():
+    quiet = {"spectrum": np.zeros(jitter.OFFSETS.size), "white": 0.0}
+    edge = quiet | {"current": 100e-6, "capacitance": 5e-15}
+    return {"filter": quiet, "ldo": quiet, "pump": quiet | {"current": 20e-6},
+            **{name: edge for name in ("refbuf", "detector", "divider", "ck_div", "ck_out")}}
+
+
+def test_ring_scales_with_the_square_of_the_output_frequency():
+    ring = types.SimpleNamespace(spectrum=lambda offsets: 1e4 / np.asarray(offsets) ** 2)
+    scaled = fractional.ScaledRing(ring, (14.5 / 14) ** 2)
+    assert scaled.spectrum([1e6])[0] == pytest.approx(1e-8 * (14.5 / 14) ** 2)
+
+
+def test_random_estimate_shapes_the_ring_by_the_fractional_loop():
+    parameters = model.design_point(r1_frac=3.0e3)
+    n = fractional.mean_n(14, 21845)
+    band = model.band_for(parameters, n)
+    ring = types.SimpleNamespace(spectrum=lambda offsets: 1e4 / np.asarray(offsets) ** 2)
+    estimate = jitter.Estimate(types.SimpleNamespace(vdd=0.7), band, 27, 0.35, quiet_measurements(), ring, {})
+    random_s, by_source = fractional.random_estimate(parameters, estimate, band, 8, n, 0.02, {})
+    gain = model.open_loop_gain(parameters, band, 8, n, jitter.OFFSETS, frac_mode=True)
+    expected = (n / 14) ** 2 * 1e4 / jitter.OFFSETS ** 2 * jitter.ring_transfer(gain)
+    assert by_source["ring"] == pytest.approx(jitter.seconds(jitter.integrate(jitter.OFFSETS, expected), n * F_REF))
+    assert random_s == pytest.approx(by_source["ring"])
+
+    # the integer loop's shape, with R1 half as large, reads otherwise
+    integer = model.open_loop_gain(parameters, band, 8, n, jitter.OFFSETS)
+    other = (n / 14) ** 2 * 1e4 / jitter.OFFSETS ** 2 * jitter.ring_transfer(integer)
+    assert abs(jitter.seconds(jitter.integrate(jitter.OFFSETS, other), n * F_REF) / random_s - 1) > 0.02
+
+
+def test_pump_noise_grows_with_the_pump_duty():
+    parameters = model.design_point(r1_frac=3.0e3)
+    n = fractional.mean_n(14, 64)
+    band = model.band_for(parameters, n)
+    ring = types.SimpleNamespace(spectrum=lambda offsets: np.zeros(len(offsets)))
+    estimate = jitter.Estimate(types.SimpleNamespace(vdd=0.7), band, 27, 0.35, quiet_measurements(), ring, {})
+    pump = {"pump": {"spectrum": np.full(jitter.OFFSETS.size, 1e-22), "white": 1e-22, "current": 20e-6}}
+    short, _ = fractional.random_estimate(parameters, estimate, band, 8, n, 0.02, pump)
+    long, _ = fractional.random_estimate(parameters, estimate, band, 8, n, 0.08, pump)
+    assert long / short == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        fractional.random_estimate(parameters, estimate, band, 8, n, 0.0, pump)
+
+
+# Bandwidth with the modulator removed
+
+def test_fractional_bandwidth_is_the_loop_with_r1_frac():
+    parameters = model.design_point(r1_frac=3.0e3)
+    doubled = model.design_point(r1=3.0e3)
+    n = fractional.mean_n(14, 21845)
+    band = model.band_for(parameters, n)
+    frequencies = [1e6, 4e6, 8e6]
+    fractional_db = model.closed_loop_response(parameters, band, 8, n, frequencies, frac_mode=True)
+    assert fractional_db == pytest.approx(model.closed_loop_response(doubled, band, 8, n, frequencies), abs=0.02)
+    integer_db = model.closed_loop_response(parameters, band, 8, n, frequencies)
+    assert max(abs(a - b) for a, b in zip(fractional_db, integer_db)) > 0.3

@@ -1,3 +1,5 @@
+import types
+
 import pytest
 
 from noscal7 import controller, model, model_bench
@@ -81,3 +83,63 @@ def test_offset_run_with_a_garbled_record_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(controller, "run_relock", run)
     with pytest.raises(ValueError):
         model_bench.vcm_offset_relock(model.design_point(), tmp_path)
+
+
+# Fractional mode
+
+def corner_at(tmp_path, header="* tt\n.param vdd=0.7\n.param wire_scale=1.0\n"):
+    (tmp_path / "header.spice").write_text(header)
+    return types.SimpleNamespace(folder=tmp_path, header=tmp_path / "header.spice")
+
+
+def test_fractional_relock_known_answer(monkeypatch, capsys, tmp_path):
+    calls = []
+
+    def run(parameters, folder, **settings):
+        calls.append((folder.name, settings))
+        return {"relock_s": 2.75e-6, "band": 7, "code": 8, "phases": []}
+    monkeypatch.setattr(controller, "run_relock", run)
+    model_bench.fractional_relock(corner_at(tmp_path), model.design_point(r1_frac=3e3), 21845)
+    printed = figures(capsys.readouterr().out)
+    assert calls == [("relock_frac21845", {"n_from": 12, "n_to": 14, "fraction": 21845})]
+    assert printed["frac21845_relock_us"] == "2.750"
+    assert printed["frac21845_relock_band"] == "7"
+
+
+def test_fractional_relock_without_a_relock_prints_no_figure(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(controller, "run_relock", lambda *_, **__: {"relock_s": None, "band": 7, "code": 8})
+    model_bench.fractional_relock(corner_at(tmp_path), model.design_point(r1_frac=3e3), 64)
+    text = capsys.readouterr().out
+    assert "frac64_relock_us" not in figures(text)
+    assert "did not relock" in text
+
+
+def test_fractional_relock_with_a_garbled_result_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(controller, "run_relock", lambda *_, **__: {"band": 7, "code": 8})
+    with pytest.raises(KeyError):
+        model_bench.fractional_relock(corner_at(tmp_path), model.design_point(r1_frac=3e3), 64)
+
+
+def test_fractional_figures_run_both_fractions_and_print_their_cpu(monkeypatch, capsys, tmp_path):
+    done = []
+    monkeypatch.setattr(model_bench, "fractional_lock", lambda corner, p, estimate, fraction: done.append(fraction))
+    monkeypatch.setattr(model_bench, "fractional_relock", lambda corner, p, fraction: done.append(-fraction))
+    model_bench.fractional_figures(corner_at(tmp_path), model.design_point(r1_frac=3e3), None)
+    assert done == [21845, -21845, 64, -64]
+    assert "fractional_cpu_s" in figures(capsys.readouterr().out)
+
+
+def test_doubled_wires_skip_the_fractional_figures(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(model_bench, "fractional_lock", lambda *_: pytest.fail("ran at doubled wires"))
+    corner = corner_at(tmp_path, "* tt wire_scale=2.0\n.param wire_scale=2.0\n")
+    model_bench.fractional_figures(corner, model.design_point(r1_frac=3e3), None, model_bench.wire_scale(corner))
+    text = capsys.readouterr().out
+    assert "fractional_cpu_s" not in text and "no fractional figures" in text
+
+
+def test_wire_scale_comes_from_the_header(tmp_path):
+    assert model_bench.wire_scale(corner_at(tmp_path)) == 1.0
+    with pytest.raises(ValueError):
+        model_bench.wire_scale(corner_at(tmp_path, "* tt\n.param vdd=0.7\n"))
+    with pytest.raises(ValueError):
+        model_bench.wire_scale(corner_at(tmp_path, "* tt\n.param wire_scale=two\n"))
