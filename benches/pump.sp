@@ -81,9 +81,11 @@ set vlo = "$&vlo"
 set vhi = "$&vhi"
 set nlo = "$&nlo"
 set worst = 0
+echo code i_up_ua i_dn_ua > codes.txt
 
 * static currents over the span, printed at vdd/2
-foreach code 1 24 27 63
+* 31 and 32 straddle the major carry, so a weight off its binary ratio shows in the code table
+foreach code 1 24 27 31 32 63
   let b5 = floor($code/32)
   let b4 = floor($code/16) - 2*floor($code/32)
   let b3 = floor($code/8) - 2*floor($code/16)
@@ -114,6 +116,9 @@ foreach code 1 24 27 63
   let i_up_ua_c$code = 1e6*iup[$nlo]
   let i_dn_ua_c$code = 1e6*idn[$nlo]
   print i_up_ua_c$code i_dn_ua_c$code
+  let iu_mid = 1e6*iup[$nlo]
+  let id_mid = 1e6*idn[$nlo]
+  echo $code $&iu_mid $&id_mid >> codes.txt
   let last = length(iup) - 1
   let i_up_lo = 1e6*iup[0]
   let i_dn_lo = 1e6*idn[0]

@@ -1,4 +1,4 @@
-"""Measurements of the ring and buffer benches, from the waveforms their decks leave in the run folder."""
+"""Measurements of the ring, buffer and pump benches, from the files their decks leave in the run folder."""
 
 import argparse
 import os
@@ -253,9 +253,40 @@ def buffer(folder, cycles=10, settle=3e-9):
     print(f"power_mw = {power:.6g}")
 
 
+def carry_dnl(rows):
+    """DNL in LSB of the step from code 31 to 32, for UP and DN, against the full-scale LSB I(63)/63."""
+    table = {}
+    for number, (code, up, down) in rows:
+        if code != int(code) or int(code) in table:
+            raise ValueError(f"line {number}: bad or repeated code {code:g}")
+        if not (up > 0 and down > 0):
+            raise ValueError(f"line {number}: code {int(code)} has a current that is not positive")
+        table[int(code)] = (up, down)
+    missing = [code for code in (31, 32, 63) if code not in table]
+    if missing:
+        raise ValueError(f"no currents for code {', '.join(map(str, missing))}")
+    result = []
+    for side in (0, 1):
+        lsb = table[63][side] / 63
+        result.append((table[32][side] - table[31][side]) / lsb - 1)
+    return tuple(result)
+
+
+def pump(folder):
+    path = folder / "codes.txt"
+    try:
+        rows = read_rows(path, ("code", "i_up_ua", "i_dn_ua"))
+        up, down = carry_dnl(rows)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    print(f"carry_dnl_up_lsb = {up:.6g}")
+    print(f"carry_dnl_dn_lsb = {down:.6g}")
+    print(f"carry_dnl_lsb = {max(abs(up), abs(down)):.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ring", "buffer"])
+    parser.add_argument("bench", choices=["ring", "buffer", "pump"])
     parser.add_argument("folder", nargs="?", type=pathlib.Path, help="run folder, default $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
@@ -265,7 +296,7 @@ def main(argv=None):
     if not folder.is_dir():
         sys.exit(f"benchpost: {folder} is not a run folder")
     try:
-        {"ring": ring, "buffer": buffer}[args.bench](folder)
+        {"ring": ring, "buffer": buffer, "pump": pump}[args.bench](folder)
     except (ValueError, OSError) as error:
         sys.exit(f"benchpost {args.bench}: {error}")
 

@@ -474,3 +474,73 @@ def test_buffer_stopped(tmp_path):
     buffer_folder(tmp_path, 0.5, frequency=1.0e9)
     with pytest.raises(ValueError, match="rising edges"):
         benchpost.buffer(tmp_path)
+
+
+def pump_folder(folder, up, down, codes=(1, 24, 27, 31, 32, 63)):
+    lines = ["code i_up_ua i_dn_ua"] + [f"{code} {up(code):.6g} {down(code):.6g}" for code in codes]
+    (folder / "codes.txt").write_text("\n".join(lines) + "\n")
+
+
+def binary(lsb, weight32=32):
+    return lambda code: lsb * ((code % 32) + weight32 * (code // 32))
+
+
+def test_pump_linear(tmp_path, capsys):
+    pump_folder(tmp_path, binary(1.7), binary(1.6))
+    benchpost.pump(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["carry_dnl_lsb"] == pytest.approx(0, abs=1e-5)
+
+
+def test_pump_half_weight(tmp_path, capsys):
+    # 32 drawn as 16: full scale 47 LSB, so the carry step is -15 of 47/63
+    pump_folder(tmp_path, binary(1.7, weight32=16), binary(1.6))
+    benchpost.pump(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["carry_dnl_up_lsb"] == pytest.approx(-15 * 63 / 47 - 1, rel=1e-4)
+    assert found["carry_dnl_dn_lsb"] == pytest.approx(0, abs=1e-5)
+    assert found["carry_dnl_lsb"] == pytest.approx(15 * 63 / 47 + 1, rel=1e-4)
+
+
+def test_pump_worst_side_in_both_orders(tmp_path, capsys):
+    pump_folder(tmp_path, binary(1.7, weight32=33), binary(1.6, weight32=30))
+    benchpost.pump(tmp_path)
+    high = figures(capsys.readouterr().out)
+    pump_folder(tmp_path, binary(1.7, weight32=30), binary(1.6, weight32=33))
+    benchpost.pump(tmp_path)
+    low = figures(capsys.readouterr().out)
+    assert high["carry_dnl_lsb"] == pytest.approx(low["carry_dnl_lsb"])
+    assert high["carry_dnl_lsb"] == pytest.approx(63 / 61 + 1, rel=1e-4)
+    assert high["carry_dnl_up_lsb"] > 0 > high["carry_dnl_dn_lsb"]
+
+
+def test_pump_swapped_codes(tmp_path, capsys):
+    # 31 and 32 exchanged: the step is -1 LSB, a DNL of -2
+    currents = binary(1.7)
+    swapped = lambda code: currents({31: 32, 32: 31}.get(code, code))
+    pump_folder(tmp_path, swapped, currents)
+    benchpost.pump(tmp_path)
+    assert figures(capsys.readouterr().out)["carry_dnl_up_lsb"] == pytest.approx(-2, rel=1e-4)
+
+
+def test_pump_missing_code(tmp_path):
+    pump_folder(tmp_path, binary(1.7), binary(1.6), codes=(1, 24, 27, 31, 63))
+    with pytest.raises(ValueError, match="code 32"):
+        benchpost.pump(tmp_path)
+
+
+def test_pump_current_sign(tmp_path):
+    pump_folder(tmp_path, binary(1.7), lambda code: -1.6 * code)
+    with pytest.raises(ValueError, match="not positive"):
+        benchpost.pump(tmp_path)
+
+
+def test_pump_garbled(tmp_path):
+    (tmp_path / "codes.txt").write_text("code i_up_ua i_dn_ua\n31 51.9 51.7\n32 53.6 nan?\n")
+    with pytest.raises(ValueError, match="non-numeric"):
+        benchpost.pump(tmp_path)
+
+
+def test_pump_missing_table(tmp_path):
+    with pytest.raises(ValueError, match="codes.txt"):
+        benchpost.pump(tmp_path)

@@ -2045,7 +2045,7 @@ the row it names, at every corner of that row.
 | Patch | What it plants | Caught by | Clean | With the fault |
 |---|---|---|---|---|
 | `pump_up_switch_fins.patch` | Nup and Nupx with the 12 fins of the DN pair in place of 24 | spec:pump_match | 4.35% at ss | 16.15% at ss |
-| `pump_weight32_half.patch` | Nsink5, Nen5 and Nsrc5 with the 16 fins of the bit-4 row in place of 32 | spec:bandwidth_n16 | 10.22 MHz at ss | 5.79 MHz at ss |
+| `pump_weight32_half.patch` | Nsink5, Nen5 and Nsrc5 with the 16 fins of the bit-4 row in place of 32 | spec:pump_carry_dnl | 0.126 LSB at ss | 21.1 LSB at tt |
 | `even_count.patch` | the fall counter clocked by `fcnt` instead of `~fcnt` | spec:logic_failures | 0 failures | 3 failures |
 | `crossing_bound_ns.patch` | the bound into `fcnt` written as 2.857 in the ps SDC | spec:setup_slack_slow | 1.527 ns | -0.161 ns |
 
@@ -2067,6 +2067,14 @@ tt and ff figures from `signoff run signoff/noscal7.toml --only =spec --items=ba
 failed at ss alone (model bench 228, 209 and 267 CPU seconds at tt, ss and ff). Both `bandwidth_n12` and
 `bandwidth_n16` miss at ss, N = 16 by more. The pump bench with the patch (`signoff sim signoff/noscal7.toml pump
 --corner tt,ss,ff`) gave the `pump_match` figures above.
+
+The fault first aimed at `bandwidth_n16`, which reran the model bench at three corners and cost 15.9 CPU minutes of
+the quiet CI run of c977a9d. It now aims at `pump_carry_dnl`, the DNL of the step from code 31 to 32 against the
+full-scale LSB, which the pump bench reads from its DC sweeps at codes 31 and 32 and which the gain calibration relies
+on because it scales the test code's current by the code. Clean, the row reads 0.0023, 0.126 and 0.0020 LSB at tt,
+ss and ff. With the patch the weight-32 branch gives 16 LSB, full scale drops to 47 LSB and the step from 31 to 32
+reads 21.1 LSB at tt, against a limit of 0.5 (`signoff sim signoff/noscal7.toml pump --corner tt` on a patched copy,
+14 CPU seconds). The bandwidth misses above still describe what the patch does to the loop.
 
 **Fall counter on the rising edge.** Both edge counters then count the rising edges, so every count is twice the
 rising-edge count, always even, and up to two counts off f T/8. The logic bench's phase sweep finds no odd D in 16
