@@ -1447,6 +1447,17 @@ whose operating point failed once more with that option, and keeps the first log
 (`noscal7/runner.py`). The decks that signoff runs itself (ring, ldo, buffer, bias, pump) converge with the
 default at every corner. A nodeset in a subcircuit takes a number only: written as `{vdd/2}` it was left at 0 V.
 
+**The R1 segment switch for the fractional mode.** Fractional mode doubles R1 with a second 1.5 kOhm segment, which
+a transmission gate shorts in integer mode. The first sizing used lvt, as the hold switch does, and needed about a
+third more fins for the same resistance. Both ends of the gate sit at the C1 voltage, so its off channel has no
+path to a rail, and the filter testbench read no more leakage for slvt than for lvt over vcm +- 0.1 V, so the gate
+is slvt (240 NMOS and 416 PMOS fins). It reads at most 26.5 Ohm at ss over that range, under the project's 30 Ohm
+row. In integer mode it adds 1.0% to 1.4% to R1 (the characterisation's `r1` reads 1517.5, 1825.6 and 1211.8 Ohm at
+tt, ss and ff against 3000, 3600 and 2400 Ohm for `r1_frac`), which the gain calibration absorbs because it measures
+through the same R1, and which the model carries. The model bench at tt after the change printed 10.515 and 10.197
+MHz for the calibrated bandwidths, 59.49 deg, a relock of 3.332 us and 1.222 ps (`signoff sim signoff/noscal7.toml
+model --corner tt` at 9adb30e).
+
 ## Output buffer
 
 **Duty moved 4% when the slicer was resized.** Its bias came from a separate replica inverter that had to match the
