@@ -249,7 +249,16 @@ def spur(frequencies, density, candidates, threshold_db=TONE_THRESHOLD_DB):
 def pump_duty(parameters, run):
     """The pump's share of a reference period in the run: the reset pulse and the mean |phase error|, over which
     one current or both flow."""
-    error = measure.phase_error(run.reference, run.divider, period=1 / parameters.f_ref)
+    period = 1 / parameters.f_ref
+    reference = np.asarray(run.reference, dtype=float)
+    divider = np.asarray(run.divider, dtype=float)
+    if divider.size < 2:
+        raise ValueError("the run holds fewer than two divider edges")
+
+    # A lock point far from zero phase leaves a reference edge at either end of the record whose divider edge
+    # fell outside it, so only the edges within the divider's span are paired.
+    inside = (reference > divider[0] - period / 2) & (reference < divider[-1] + period / 2)
+    error = measure.phase_error(reference[inside], divider, period=period)
     return (parameters.reset_pulse + float(np.mean(np.abs(error)))) * parameters.f_ref, error
 
 

@@ -304,9 +304,13 @@ def test_pump_duty_takes_the_mean_size_of_the_phase_error():
     assert measured == pytest.approx(error)
     assert duty == pytest.approx((parameters.reset_pulse + 20e-12) * F_REF)
 
-    run.divider = reference + 0.6 / F_REF
+    # a divider edge lost inside the record fails, one missing at its ends does not
+    run.divider = np.delete(reference + error, 200)
     with pytest.raises(ValueError):
         fractional.pump_duty(parameters, run)
+    run.divider = (reference - 1.2e-9)[1:]
+    duty, _ = fractional.pump_duty(parameters, run)
+    assert duty == pytest.approx((parameters.reset_pulse + 1.2e-9) * F_REF)
 
 
 # Random jitter at the fractional loop's shape
