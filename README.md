@@ -151,7 +151,7 @@ rows are listed in `signoff/pending`.
 | `make loop CORNER=ss` | the blocks characterised for the lock, band and code from the controller calibrating the model at N = 16, the settling run and the ten transistor cycles at one corner, the model from the same release state, then `doc/lock_transient_ss.png` |
 | `make loop-calibration` | the band search and two-point gain estimate on the whole transistor top at tt, printed beside the model's band and code (outside CI, as no row reads it) |
 | `make bench BLOCK=ring CORNER=ff` | one block bench at one corner (for the ring, also `doc/ring_tuning_ff.png`) |
-| `make cal N=16 MODE=cal` | the blocks characterised at `CORNER` (default tt) by the model bench, then the controller RTL in Icarus around that model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time |
+| `make cal N=16 MODE=cal` | the blocks characterised at `CORNER` (default tt) by the model bench, then the controller RTL in Icarus around that model: cold start, calibration (or `MODE=fixed`) and lock, printing band, D, code, bandwidth and lock time. `N=14 FRAC=21845` calibrates in fractional mode at N + F / 2^16 and adds the fractional figures of the model |
 | `make flow` | the stock ORFS flow on asap7 for the controller from an empty `build/flow/`, its timing at the slow and fast libraries with a 5% derate, then `doc/controller_layout.png` |
 | `make -j3 modes` | the model bench at tt, ss and ff, then both calibration modes around each corner's model (bandwidth and phase margin at N = 12 and 16, relock, jitter estimate) into `doc/modes.md` |
 | `make datasheet` | `doc/datasheet.md` from `doc/datasheet.in.md`, the tables of the last `signoff run` and `doc/modes.md`, and the results table of this README from the same run; a figure that no run made is printed as missing |
@@ -163,7 +163,8 @@ rows are listed in `signoff/pending`.
 `make datasheet` writes `doc/datasheet.md` from the last `signoff run` (`build/signoff/noscal7/spec`) and `doc/modes.md`.
 The logic bench
 and `make cal` are described in `doc/logic_bench.md`, the controller in `doc/controller.md`, the loop model and
-the loop bench in `doc/loop.md`, and the characterisation that feeds the model in `doc/characterise.md`.
+the loop bench in `doc/loop.md`, the fractional mode in the model in `doc/fractional.md`, and the characterisation
+that feeds the model in `doc/characterise.md`.
 
 ## Layout of the repository
 
@@ -173,7 +174,7 @@ the loop bench in `doc/loop.md`, and the characterisation that feeds the model i
 | `benches/` | ngspice testbenches, one a block, and `behavioural/` with the stand-ins used to bring the loop up |
 | `rtl/` | the controller `noscal7_ctrl` in SystemVerilog |
 | `tb/` | the cocotb harness and the logic bench's cases |
-| `noscal7/` | the deck runner under every bench (`runner.py`), the loop model (`model.py`), the characterisation of the blocks (`characterise.py`), the loop and model benches (`loop.py`, `model_bench.py`), the runs of the controller around the model (`controller.py`), the jitter estimate (`jitter.py`, `ringnoise.py`, `ringcheck.py`), the mismatch benches (`mismatch.py`), the generators of the margin and crossing tables (`margins.py`, `crossings.py`), the measurements, the ring and buffer post script and the plots |
+| `noscal7/` | the deck runner under every bench (`runner.py`), the loop model (`model.py`) and its fractional runs (`fractional.py`, with the MASH in `mash.py`), the characterisation of the blocks (`characterise.py`), the loop and model benches (`loop.py`, `model_bench.py`), the runs of the controller around the model (`controller.py`), the jitter estimate (`jitter.py`, `ringnoise.py`, `ringcheck.py`), the mismatch benches (`mismatch.py`), the generators of the margin and crossing tables (`margins.py`, `crossings.py`), the measurements, the ring and buffer post script and the plots |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `flow/` | the controller's layout flow script, its SDC and its timing and picture scripts |
 | `tests/` | pytest tests of the model and the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
