@@ -1,10 +1,11 @@
 * divcell: TSPC 2/3 divider cell after Vaucher et al., IEEE JSSC, July 2000
-.subckt divcell ck mod_in p mod_out ck_out reset vdd vss
+.subckt divcell ck mod_in p mod_out ck_out m reset vdd vss
 
 * The prescaler holds ck_out = not q1 and loads q1 = not(q1 or m and p) on each rising
 * edge of ck. The end-of-cycle flip-flop loads m = q1 and mod, and the modulus lines are
 * active low (mod_out = not m). The next cell is clocked by the rising edge of ck_out,
-* so mod_in has at least two ck periods to settle before it is sampled.
+* so mod_in has at least two ck periods to settle before it is sampled. m is a port only
+* so that the last cell of the chain can be parked from outside; nothing else may load it.
 
 * prescaler, input stage
 Np1c a1 ck u1 vdd pmos_lvt l=20n nfin=2 $ loop at 4.4 GHz
