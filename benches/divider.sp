@@ -70,7 +70,7 @@ foreach frequency 4.4e9 2.8e9
 
   * held levels at the operating point and the first edges after the release
   if $segments = 6
-    foreach node xdiv.ck1 xdiv.ck2 xdiv.ck3 xdiv.ck4 xdiv.x0.m xdiv.x1.m xdiv.x2.m xdiv.x3.m xdiv.r1 xdiv.r2 xdiv.r3 fcnt xdiv.mod0 fdiv
+    foreach node xdiv.ck1 xdiv.ck2 xdiv.ck3 xdiv.ck4 xdiv.end0 xdiv.end1 xdiv.end2 xdiv.end3 xdiv.r1 xdiv.r2 xdiv.r3 fcnt xdiv.mod0 fdiv xdiv.load xdiv.range xdiv.held xdiv.ck3x
       let level = v($node)[0]
       echo "held_$node = $&level"
     end

@@ -38,7 +38,7 @@ adelay3 s3 t3 late_delay
 adelay2 s2 t2 late_delay
 adelay1 s1 t1 late_delay
 adelay0 s0 t0 late_delay
-.model late_delay d_buffer(rise_delay=271e-12 fall_delay=271e-12)
+.model late_delay d_buffer(rise_delay=272e-12 fall_delay=272e-12)
 aselect s_late t_late select_delay
 .model select_delay d_buffer(rise_delay=330e-12 fall_delay=330e-12)
 aearly [s4 s3 s2 s1 s0] [early4 early3 early2 early1 early0] pin_driver
