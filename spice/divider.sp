@@ -4,7 +4,7 @@ Np24a ck_b ck_div vdd vdd pmos_lvt l=20n nfin=2 $ NAND2, ck_div next to the outp
 Np24b ck_b ck_en vdd vdd pmos_lvt l=20n nfin=1 $ static
 Nn24a ck_b ck_div z24 vss nmos_lvt l=20n nfin=3 $ series pair, about one inverter of 1.5 fins
 Nn24b z24 ck_en vss vss nmos_lvt l=20n nfin=3 $ as above
-Np25 ck ck_b vdd vdd pmos_lvt l=20n nfin=4 $ 21 clock fins of the chain and ripple, 4.4 GHz edges
+Np25 ck ck_b vdd vdd pmos_lvt l=20n nfin=4 $ 25 clock fins of x0, the ripple and load, 4.4 GHz edges
 Nn25 ck ck_b vss vss nmos_lvt l=20n nfin=3 $ as above
 Cw_ck_b ck_b vss {0.15f*wire_scale}
 Cw_z24 z24 vss {0.15f*wire_scale}
