@@ -26,7 +26,8 @@ xdiv ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd 0 divider
 * A state machine steps on every rising edge of fdiv, as the controller's n_div flop does. Each state holds
 * the next modulus and whether the change into the state after it comes early or late. The early copy
 * crosses vdd/2 30 ps after fdiv does and the late copy 300 ps after, the two ends of the window that the
-* controller guarantees. The select changes 360 ps after fdiv, when both copies agree.
+* controller guarantees. The select ramps 360 ps after fdiv, when both copies agree. A hard switch between
+* the copies stopped a run on a time step too small wherever they did not agree, so the pins blend them.
 afdiv [fdiv] [fdiv_digital] fdiv_bridge
 .model fdiv_bridge adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 alow low low_level
@@ -44,11 +45,11 @@ aselect s_late t_late select_delay
 aearly [s4 s3 s2 s1 s0] [early4 early3 early2 early1 early0] pin_driver
 alate [t4 t3 t2 t1 t0 t_late] [late4 late3 late2 late1 late0 select] pin_driver
 .model pin_driver dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20e-12 t_fall=20e-12)
-bn4 n4 0 v = v(select) > 0.5*vdd ? v(late4) : v(early4)
-bn3 n3 0 v = v(select) > 0.5*vdd ? v(late3) : v(early3)
-bn2 n2 0 v = v(select) > 0.5*vdd ? v(late2) : v(early2)
-bn1 n1 0 v = v(select) > 0.5*vdd ? v(late1) : v(early1)
-bn0 n0 0 v = v(select) > 0.5*vdd ? v(late0) : v(early0)
+bn4 n4 0 v = v(early4) + (v(late4) - v(early4)) * v(select) / vdd
+bn3 n3 0 v = v(early3) + (v(late3) - v(early3)) * v(select) / vdd
+bn2 n2 0 v = v(early2) + (v(late2) - v(early2)) * v(select) / vdd
+bn1 n1 0 v = v(early1) + (v(late1) - v(early1)) * v(select) / vdd
+bn0 n0 0 v = v(early0) + (v(late0) - v(early0)) * v(select) / vdd
 
 * loads, the detector's input and the controller's fdiv flop
 cload fdiv 0 1f
