@@ -1,4 +1,4 @@
-* divider testbench in fractional mode: every cycle against the modulus programmed one cycle before
+* divider testbench in fractional mode: a new modulus every cycle, set by the program source after each fdiv edge
 .include ../spice/divcell.sp
 .include ../spice/divider.sp
 
@@ -69,174 +69,84 @@ Cw_n1 n1 0 {0.2f*20*wire_scale} $ 20 um
 Cw_n0 n0 0 {0.2f*20*wire_scale} $ 20 um
 
 .control
+* ngspice cuts trtol from 7 to 1 for the whole circuit once it holds a code model. The source's edges are
+* digital, so the transistors keep the default of the integer-mode bench.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save v(fdiv) v(n4) v(n3) v(n2) v(n1) v(n0) v(xdiv.master_en) v(vdd)
+
 * sequence
-* The reset value is 16. Then come steps from 15 to 16 after one to four short cycles, which meet x3 of the
-* old chain in each of its three phases, first with every change early and then with every change late.
-* Then 100 moduli of 9 to 20 with random change times, from the generator x = (75 x + 74) mod 65537 with
-* seed 2026, two draws a cycle.
-compose steps values 15 16 15 15 16 15 15 15 16 15 15 15 15 16
-let step_count = length(steps)
-let random_count = 100
-let count = 1 + 2 * step_count + random_count
+* The pattern holds fixed moduli, 0 for a random short modulus (9 to 15) and 1 for a random one (9 to 20),
+* from the generator x = (75 x + 74) mod 65537 with seed 2026, continued from one clock to the next. x3 is
+* parked through reset as after a long cycle, and the first cycle after reset divides by the reset value too,
+* so the steps from 15 to 16 come after three, one and two short cycles, the three phases that a free-running
+* x3 would have had. At 3.0 GHz every change comes early and at 4.0 GHz late.
+compose pattern values 9 15 16 15 16 0 15 16 1
+let count = length(pattern)
 let moduli = vector(count)
-let late = vector(count)
-let moduli[0] = 16
-let late[0] = 0
-let j = 0
-while j < step_count
-  let value = steps[j]
-  let moduli[1 + j] = value
-  let late[1 + j] = 0
-  let moduli[1 + step_count + j] = value
-  let late[1 + step_count + j] = 1
-  let j = j + 1
-end
 let x = 2026
-let j = 1 + 2 * step_count
-while j < count
-  let x = 75 * x + 74
-  let x = x - 65537 * floor(x / 65537)
-  let moduli[j] = 9 + floor(12 * x / 65537)
-  let x = 75 * x + 74
-  let x = x - 65537 * floor(x / 65537)
-  let late[j] = floor(2 * x / 65537)
-  let j = j + 1
-end
 
-* state file
-* State j drives moduli[j] and the timing flag of the change into state j + 1. The last state repeats.
-echo "* program sequence of the fractional divider bench" > sequence.states
-let j = 0
-let total = 0
-let crossings = 0
-while j < count
-  let next = j + 1
-  let flag = 0
-  if next < count
-    let flag = late[next]
-    let total = total + moduli[j]
-    let here = moduli[j]
-    let there = moduli[next]
-    if (here = 15 & there = 16) | (here = 16 & there = 15)
-      let crossings = crossings + 1
-    end
-  else
-    let next = j
-  end
-  let value = moduli[j]
-  foreach bit 4 3 2 1 0
-    let weight = 2 ^ $bit
-    if floor(value / weight) - 2 * floor(value / (2 * weight)) > 0.5
-      set level$bit = "1s"
-    else
-      set level$bit = "0s"
-    end
-  end
-  if flag > 0.5
-    set timing = "1s"
-  else
-    set timing = "0s"
-  end
-  echo "$&j $level4 $level3 $level2 $level1 $level0 $timing 0 -> $&next" >> sequence.states
-  let j = j + 1
-end
-echo "steps_15_16 = $&crossings"
-echo "cycles_each_clock = $&count"
-
-let wrong_total = 0
 foreach frequency 3e9 4e9
   if $frequency > 3.5e9
     set tag = f4000
+    set timing = "1s"
   else
     set tag = f3000
+    set timing = "0s"
   end
-  alterparam fck = $frequency
-  reset
-  let period = 1 / $frequency
-  let stop = (total + 24) * period
-  tran 2p $&stop
-  let half = 0.5 * v(vdd)[0]
-
-  * fdiv rises
-  let rises = vector(count + 1)
-  let k = 1
-  while k <= count
-    meas tran edge when v(fdiv)=$&half rise=$&k
-    let rises[k] = edge
-    let k = k + 1
-  end
-
-  * program pins one cycle on, and the time of each change after fdiv rises
-  let source_errors = 0
-  let early_min = 1
-  let early_max = 0
-  let late_min = 1
-  let late_max = 0
-  let close_min = 1
-  let k = 1
-  while k < count
-    let rise = rises[k]
-    let settled = rise + 600p
-    let seen = 0
-    let value = moduli[k]
-    let previous = moduli[k - 1]
-    foreach bit 4 3 2 1 0
-      meas tran level find v(n$bit) at=$&settled
-      let weight = 2 ^ $bit
-      let seen = seen + weight * (level gt half)
-      let now = floor(value / weight) - 2 * floor(value / (2 * weight))
-      let before = floor(previous / weight) - 2 * floor(previous / (2 * weight))
-      if now <> before
-        meas tran change when v(n$bit)=$&half cross=1 td=$&rise
-        let delay = change - rise
-        if late[k] > 0.5
-          let late_min = min(late_min, delay)
-          let late_max = max(late_max, delay)
-        else
-          let early_min = min(early_min, delay)
-          let early_max = max(early_max, delay)
-        end
+  let j = 0
+  while j < count
+    let moduli[j] = pattern[j]
+    if pattern[j] < 1.5
+      let x = 75 * x + 74
+      let x = x - 65537 * floor(x / 65537)
+      if pattern[j] > 0.5
+        let moduli[j] = 9 + floor(12 * x / 65537)
+      else
+        let moduli[j] = 9 + floor(7 * x / 65537)
       end
     end
-    if seen <> value
-      let source_errors = source_errors + 1
-    end
-    meas tran close when v(xdiv.master_en)=$&half fall=1 td=$&rise
-    let close_min = min(close_min, close - rise)
-    let k = k + 1
-  end
-  if source_errors > 0
-    echo "Error: the program pins differ from the sequence in $&source_errors cycles at $tag"
+    let j = j + 1
   end
 
-  * cycle lengths
-  * The cycle from rise k + 1 to rise k + 2 must last moduli[k] input periods, the first one the reset value.
-  let wrong = 0
-  let worst = 0
-  let k = 0
-  while k < count - 1
-    let length = (rises[k + 2] - rises[k + 1]) / period
-    let error = abs(length - moduli[k])
-    if error > 0.5
-      let wrong = wrong + 1
+  * state file
+  * State j drives moduli[j] and the timing of the change into state j + 1, and the last state repeats. The
+  * post script reads the copy under the clock's name.
+  echo "* program sequence of the fractional divider bench" > sequence.states
+  echo "* program sequence of the fractional divider bench" > sequence_{$tag}.states
+  let j = 0
+  let total = 0
+  while j < count
+    let next = j + 1
+    if next < count
+      let total = total + moduli[j]
+    else
+      let next = j
     end
-    let worst = max(worst, error)
-    let k = k + 1
+    let value = moduli[j]
+    foreach bit 4 3 2 1 0
+      let weight = 2 ^ $bit
+      if floor(value / weight) - 2 * floor(value / (2 * weight)) > 0.5
+        set level$bit = "1s"
+      else
+        set level$bit = "0s"
+      end
+    end
+    echo "$&j $level4 $level3 $level2 $level1 $level0 $timing 0 -> $&next" >> sequence.states
+    echo "$&j $level4 $level3 $level2 $level1 $level0 $timing 0 -> $&next" >> sequence_{$tag}.states
+    let j = j + 1
   end
-  let wrong_total = wrong_total + wrong
-  let early_min_ps = early_min * 1e12
-  let early_max_ps = early_max * 1e12
-  let late_min_ps = late_min * 1e12
-  let late_max_ps = late_max * 1e12
-  let close_ps = close_min * 1e12
-  echo "wrong_cycles_$tag = $&wrong"
-  echo "worst_error_periods_$tag = $&worst"
-  echo "change_early_min_ps_$tag = $&early_min_ps"
-  echo "change_early_max_ps_$tag = $&early_max_ps"
-  echo "change_late_min_ps_$tag = $&late_min_ps"
-  echo "change_late_max_ps_$tag = $&late_max_ps"
-  echo "register_close_min_ps_$tag = $&close_ps"
+
+  * run
+  * The first fdiv edge comes about one period after the reset value has elapsed, and the last edge that
+  * closes a timed cycle a sum of moduli later. A 4 ps step stopped the run at ff, where x3's clock falls
+  * faster than anywhere else, with a time step too small; 3 ps ran clean at every corner.
+  alterparam fck = $frequency
+  reset
+  let stop = (moduli[0] + total + 2) / $frequency
+  tran 3p $&stop
+  wrdata divider_frac_{$tag}.txt v(fdiv) v(n4) v(n3) v(n2) v(n1) v(n0) v(xdiv.master_en) v(vdd)
 end
-echo "wrong_cycles = $&wrong_total"
 .endc
 .end

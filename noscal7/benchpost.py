@@ -1,4 +1,4 @@
-"""Measurements of the ring and buffer benches, from the waveforms their decks leave in the run folder."""
+"""Measurements of the ring, buffer and fractional divider benches, from the waveforms their decks leave in the run folder."""
 
 import argparse
 import os
@@ -18,6 +18,11 @@ SEARCH_STEP_GHZ = 0.0625
 LEVELS_V = (-0.1, -0.075, 0.0, 0.075, 0.1)
 RANGE_V = (-0.1, 0.0, 0.1)
 BITS = ("v(band4)", "v(band3)", "v(band2)", "v(band1)", "v(band0)")
+CLOCKS = {"f3000": 3.0e9, "f4000": 4.0e9}
+PINS = ("v(n4)", "v(n3)", "v(n2)", "v(n1)", "v(n0)")
+PIN_SETTLE = 600e-12
+EARLY_LATEST = 35e-12
+LATE_EARLIEST = 295e-12
 
 
 def read_rows(path, columns):
@@ -253,9 +258,127 @@ def buffer(folder, cycles=10, settle=3e-9):
     print(f"power_mw = {power:.6g}")
 
 
+def read_states(path):
+    """Moduli and late flags of a d_state file whose states count up, each line 'j b4 .. b0 late 0 -> j + 1'.
+
+    The last state repeats itself. State j drives moduli[j], and its flag belongs to the change into state j + 1,
+    so it is returned as late[j + 1] (late[0] is 0).
+    """
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    moduli, flags, targets = [], [], []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        fields = line.split()
+        if len(fields) != 10 or fields[7] != "0" or fields[8] != "->" \
+                or any(field not in ("0s", "1s") for field in fields[1:7]):
+            raise ValueError(f"{path}:{number}: not a state line 'j b4 b3 b2 b1 b0 late 0 -> next'")
+        try:
+            state, target = int(fields[0]), int(fields[9])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: state numbers must be integers") from None
+        if state != len(moduli):
+            raise ValueError(f"{path}:{number}: state {state} where {len(moduli)} was due")
+        moduli.append(sum(1 << (4 - index) for index, field in enumerate(fields[1:6]) if field == "1s"))
+        flags.append(int(fields[6] == "1s"))
+        targets.append((number, target))
+    if len(moduli) < 2:
+        raise ValueError(f"{path}: {len(moduli)} states, at least 2 needed")
+    for state, (number, target) in enumerate(targets):
+        if target != min(state + 1, len(moduli) - 1):
+            raise ValueError(f"{path}:{number}: state {state} goes to {target}")
+    return moduli, [0] + flags[:-1]
+
+
+def divider_clock(folder, tag):
+    """Figures of one clock of the fractional divider bench, from its waveforms and its state file."""
+    period = 1 / CLOCKS[tag]
+    moduli, late = read_states(folder / f"sequence_{tag}.states")
+    wave = measure.read_wrdata(folder / f"divider_frac_{tag}.txt")
+    missing = [name for name in ("v(fdiv)", "v(xdiv.master_en)", "v(vdd)", *PINS) if name not in wave]
+    if missing:
+        raise ValueError(f"divider_frac_{tag}.txt lacks {', '.join(missing)}")
+    time = wave["time"]
+    half = 0.5 * float(wave["v(vdd)"].mean())
+    rises = measure.crossings(time, wave["v(fdiv)"], half, "rise")
+    errors = measure.divider_cycles(rises, period, moduli)
+
+    # program pins after each edge
+    count = len(moduli) - 1
+    codes = np.zeros(count, dtype=int)
+    for column, name in enumerate(PINS):
+        codes += (1 << (4 - column)) * (np.interp(rises[:count] + PIN_SETTLE, time, wave[name]) > half)
+    wrong_pins = np.nonzero(codes != np.array(moduli[1:]))[0]
+    if wrong_pins.size:
+        index = int(wrong_pins[0])
+        raise ValueError(f"{tag}: the program pins read {codes[index]} after fdiv rise {index + 1}, "
+                         f"not {moduli[index + 1]} ({wrong_pins.size} such edges)")
+
+    # time of each change
+    early, late_changes = [], []
+    for column, name in enumerate(PINS):
+        weight = 1 << (4 - column)
+        changes = np.sort(np.concatenate([measure.crossings(time, wave[name], half, edge) for edge in ("rise", "fall")]))
+        for index in range(count):
+            if (moduli[index] ^ moduli[index + 1]) & weight:
+                after = changes[(changes > rises[index]) & (changes < rises[index] + PIN_SETTLE)]
+                if after.size != 1:
+                    raise ValueError(f"{tag}: {name} crosses {after.size} times within {PIN_SETTLE * 1e12:g} ps "
+                                     f"of fdiv rise {index + 1}, once expected")
+                (late_changes if late[index + 1] else early).append(after[0] - rises[index])
+    if not early and not late_changes:
+        raise ValueError(f"{tag}: the sequence never changes the modulus")
+    if early and max(early) > EARLY_LATEST:
+        raise ValueError(f"{tag}: an early change comes {max(early) * 1e12:.1f} ps after fdiv, "
+                         f"later than {EARLY_LATEST * 1e12:g} ps")
+    if late_changes and min(late_changes) < LATE_EARLIEST:
+        raise ValueError(f"{tag}: a late change comes {min(late_changes) * 1e12:.1f} ps after fdiv, "
+                         f"earlier than {LATE_EARLIEST * 1e12:g} ps")
+
+    # register closing after each edge
+    closes = measure.crossings(time, wave["v(xdiv.master_en)"], half, "fall")
+    close_after = []
+    for rise in rises[:count]:
+        following = closes[closes > rise]
+        if following.size == 0:
+            raise ValueError(f"{tag}: the register's master enable never falls after fdiv rises at {rise:.4g} s")
+        close_after.append(following[0] - rise)
+
+    # 15/16 steps, and the phases of a free-running x3 (short cycles since the last long one or reset, modulo 3)
+    # that they meet. The first cycle after reset divides by moduli[0] as well.
+    steps = sum(1 for pair in zip(moduli, moduli[1:]) if sorted(pair) == [15, 16])
+    phases, run = set(), int(moduli[0] < 16)
+    for here, there in zip(moduli, moduli[1:]):
+        run = run + 1 if here < 16 else 0
+        if here == 15 and there == 16:
+            phases.add(run % 3)
+    return {
+        f"cycles_{tag}": errors.size,
+        f"steps_15_16_{tag}": steps,
+        f"x3_phases_{tag}": len(phases),
+        f"wrong_cycles_{tag}": int(np.sum(np.abs(errors) > 0.5)),
+        f"worst_error_periods_{tag}": float(np.max(np.abs(errors))),
+        f"change_last_ps_{tag}": max(early + late_changes) * 1e12,
+        f"register_close_min_ps_{tag}": min(close_after) * 1e12,
+        f"setup_margin_ps_{tag}": (min(close_after) - max(early + late_changes)) * 1e12,
+    }
+
+
+def divider_frac(folder):
+    figures = {}
+    for tag in CLOCKS:
+        figures.update(divider_clock(folder, tag))
+    figures["wrong_cycles"] = sum(figures[f"wrong_cycles_{tag}"] for tag in CLOCKS)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["ring", "buffer"])
+    parser.add_argument("bench", choices=["ring", "buffer", "divider_frac"])
     parser.add_argument("folder", nargs="?", type=pathlib.Path, help="run folder, default $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR")
@@ -265,7 +388,7 @@ def main(argv=None):
     if not folder.is_dir():
         sys.exit(f"benchpost: {folder} is not a run folder")
     try:
-        {"ring": ring, "buffer": buffer}[args.bench](folder)
+        {"ring": ring, "buffer": buffer, "divider_frac": divider_frac}[args.bench](folder)
     except (ValueError, OSError) as error:
         sys.exit(f"benchpost {args.bench}: {error}")
 

@@ -398,3 +398,19 @@ def buffer_duty(wave, cycles=10, settle=3e-9):
         return duty_cycle(wave["time"], wave["v(ck_out)"], float(half.mean()), settle, cycles)
     except ValueError as error:
         raise ValueError(f"ck_out: {error}") from None
+
+
+def divider_cycles(rises, period, moduli):
+    """Length error in input periods of each divider cycle against the modulus set one cycle before it.
+
+    rises are the fdiv rising edges from the first one after reset. The program source takes moduli[k + 1] at
+    rises[k], and the divider loads it for the cycle after, so the cycle from rises[k] to rises[k + 1] must
+    last moduli[k] periods (moduli[0] being the value held through reset). The last modulus is never timed.
+    """
+    values = np.asarray(moduli, dtype=float)
+    if values.ndim != 1 or values.size < 2 or np.any(values != np.round(values)) or np.any(values < 1):
+        raise ValueError("moduli must be at least two whole numbers of 1 or more")
+    if not (np.isfinite(period) and period > 0):
+        raise ValueError(f"period must be positive, got {period}")
+    edges = _edges(rises, "rises", minimum=values.size)
+    return np.diff(edges[:values.size]) / period - values[:-1]
