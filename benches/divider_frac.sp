@@ -81,8 +81,9 @@ save v(fdiv) v(n4) v(n3) v(n2) v(n1) v(n0) v(xdiv.master_en) v(vdd)
 * from the generator x = (75 x + 74) mod 65537 with seed 2026, continued from one clock to the next. x3 is
 * parked through reset as after a long cycle, and the first cycle after reset divides by the reset value too,
 * so the steps from 15 to 16 come after three, one and two short cycles, the three phases that a free-running
-* x3 would have had. At 3.0 GHz every change comes early and at 4.0 GHz late.
-compose pattern values 9 15 16 15 16 0 15 16 1
+* x3 would have had. The longest modulus, 20, and the step from it to the shortest follow. The last state
+* repeats and its cycle is not timed. At 3.0 GHz every change comes early and at 4.0 GHz late.
+compose pattern values 9 15 16 15 16 0 15 16 20 9 1
 let count = length(pattern)
 let moduli = vector(count)
 let x = 2026

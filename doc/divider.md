@@ -47,11 +47,14 @@ The divider bench (`benches/divider.sp`) checks every integer ratio from 12 to 1
 the divide-by-16 tap and the levels held in reset. The fractional bench (`benches/divider_frac.sp`) drives the
 pins from a state machine clocked by `fdiv`, as the modulator does, and times each cycle against the modulus set
 one cycle before it. At 3.0 GHz every change comes 30 ps after `fdiv` rises and at 4.0 GHz 300 ps after, the two
-ends of the modulator's window. Each clock runs steps from 15 to 16 after three, one and two short cycles and
-random moduli from a fixed seed. Its figure `wrong_cycles` must be 0 at every corner.
+ends of the modulator's window. Each clock times ten cycles: steps from 15 to 16 after three, one and two short
+cycles, a random short modulus from a fixed seed, and the longest modulus, 20, followed by the shortest, 9. Its
+figure `wrong_cycles` must be 0 at every corner. A long random sequence of 9 to 20 is not run, because on
+transistors it would cost more than 25 CPU minutes a corner.
 
 The figures below come from the schematic at each corner, from `signoff sim signoff/noscal7.toml divider_frac`
-and `signoff sim signoff/noscal7.toml divider` on commit 70bb569. The register adds about 2 to 3 ps to the delay
+and `signoff sim signoff/noscal7.toml divider` on commit 70bb569 (the figures of the ten-cycle pattern read the
+same within 4 ps and 0 wrong cycles at every corner). The register adds about 2 to 3 ps to the delay
 from `ck_div` to `fdiv`, through the load on the output driver and the larger clock gate.
 
 | Figure | tt | ss | ff |
@@ -63,4 +66,4 @@ from `ck_div` to `fdiv`, through the load on the output driver and the larger cl
 | `ck_div` to `fdiv` delay, integer mode (ps) | 51.7 | 70.2 | 39.5 |
 
 The fractional bench runs at a 3 ps step, because at ff a 4 ps step stopped the run with a time step too small
-where x3's clock first falls. It costs about 100 s of CPU a corner.
+where x3's clock first falls. It costs about 120 s of CPU a corner.
