@@ -53,8 +53,8 @@ figure `wrong_cycles` must be 0 at every corner. A long random sequence of 9 to 
 transistors it would cost more than 25 CPU minutes a corner.
 
 The figures below come from the schematic at each corner, from `signoff sim signoff/noscal7.toml divider_frac`
-and `signoff sim signoff/noscal7.toml divider` on commit 70bb569 (the figures of the ten-cycle pattern read the
-same within 4 ps and 0 wrong cycles at every corner). The register adds about 2 to 3 ps to the delay
+and `signoff sim signoff/noscal7.toml divider` on commit 70bb569. The
+ten-cycle pattern at a1807cd read the same within 1 ps, with 0 wrong cycles at every corner. The register adds about 2 to 3 ps to the delay
 from `ck_div` to `fdiv`, through the load on the output driver and the larger clock gate.
 
 | Figure | tt | ss | ff |
