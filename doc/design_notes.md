@@ -2046,6 +2046,30 @@ cause was the divider's undefined hold nodes (see Mismatch), and with the divide
 gone. The delay deck now converges at ss and at ss with doubled wires without it (`signoff sim signoff/noscal7.toml
 model --corner ss`, schematic).
 
+## Divider in fractional mode
+
+**The program register costs CPU wherever the divider runs.** The register and the parking of x3 took the divider
+from 180 to 298 transistors. The integer divider bench went from 219 to 328 CPU seconds at tt and the buffer bench
+from 84 to 116, and the delay from `ck_div` to `fdiv` rose by 1.6 to 3.1 ps and the power by about 10% (divider
+bench at 89c4cb4 and 70bb569, every corner). Dynamic latches would save about half the added devices, but every
+hold node would then need a reset device.
+
+**The first fractional bench was too slow for CI.** It ran 129 cycles a clock at 2 ps steps, was still running
+after 17 minutes at tt and would have cost more than 25 CPU minutes a corner, because each Newton iteration of the
+298-transistor divider costs about 1.2 ms. The bench now times ten cycles a clock, measured by a post script: the
+steps from 15 to 16 after three, one and two short cycles, a random short modulus, and 20 followed by 9. It costs
+about 120 CPU seconds a corner.
+
+**Time step too small at ff.** With a 4 or 5 ps maximum step the fractional bench stopped at ff where x3's clock
+first falls, with `trtol` at 1 or 7 alike, and Gear at 10 ps failed too. At tt it stopped from 7 ps. The bench
+uses 3 ps, which ran clean at tt, ss and ff.
+
+**Two ngspice habits of the state-machine deck.** `compose ... values 16 -1` is read as 16 - 1, so the pattern lost
+its last entry and the sequence ended a cycle short, and the pattern now holds no negative code. In a control-language
+file name `$tag.states` comes out empty because ngspice takes `tag.states` as the variable's name, so it is written
+`sequence_{$tag}.states`. XSPICE also sets `trtol` to 1 for the whole circuit as soon as a deck holds a code model,
+and `set xtrtol=7` keeps the transistors on the setting of the transistor-only benches.
+
 ## Planted faults
 
 Four patches in `tests/faults` each plant a slip that a designer could make, and each turns a passing row into a
