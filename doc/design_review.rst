@@ -554,8 +554,12 @@ mode. P6 to P8 concern the fractional mode, which is not built yet, and will be 
      - critical (plan)
      - Load the program bits through a register after every cell has read them (for example on the falling edge of
        ``fdiv``), and keep x3 in step while n4 is low.
-     - Not built yet. The divider bench in fractional mode at every corner, at 3.0 and 4.0 GHz, with a random
-       sequence of 9 to 20 and steps across 15/16 at each phase of x3, will cover it.
+     - Fractional divider bench (``signoff sim signoff/noscal7.toml divider_frac``, row ``divider_frac_cycles``):
+       0 wrong cycles at tt, ss and ff, at 3.0 and 4.0 GHz, over ten timed cycles a clock with steps from 15 to 16
+       after three, one and two short cycles, a random modulus of 9 to 15, and 20 followed by 9, each change 30 ps
+       (3.0 GHz) or 300 ps (4.0 GHz) after ``fdiv`` rises. The register loads two VCO periods after ``fdiv``
+       rises and x3 is parked while the range is short. A long random sequence of 9 to 20 is not run on
+       transistors (open list, ``divider_frac_random``).
    * - P7
      - At 5 MHz with R1, C1 and C2 unchanged, fractional mode misses its own rows at ff: R and C at 0.8 raise the
        zero to 2.67 MHz against a 3.2 to 3.6 MHz crossover, leaving 43 to 45 deg of phase margin and 3.0 to 3.6 ps
