@@ -8,6 +8,10 @@ create_clock -name clk_ref -period 4000 [get_ports clk_ref]
 # fcnt runs at 187 to 275 MHz and is timed at 350 MHz for margin. The fall counter takes its falling edge.
 create_clock -name fcnt -period 2857 [get_ports fcnt]
 
+# fdiv runs at 250 MHz in lock and clocks the modulator, timed at 350 MHz like fcnt. Unlocked it reaches 450 MHz,
+# but the modulator is then held clear and its flops load constants.
+create_clock -name fdiv -period 2857 [get_ports fdiv]
+
 set_clock_uncertainty -setup 50 [all_clocks]
 set_clock_uncertainty -hold 20 [all_clocks]
 
@@ -21,7 +25,7 @@ set_timing_derate -late 1.05 -net_delay
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_we}]
 set driven_inputs [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_we}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $driven_inputs
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {clk_ref fcnt}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {clk_ref fcnt fdiv}]
 set_load 5 [all_outputs]
 
 # register port
@@ -44,6 +48,11 @@ set analog_outputs [get_ports {band[*] pump_code[*] n_div[*] hold ovr_en ovr_up 
 set_output_delay {*}$outside -max 1000 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 
+# In fractional mode n_div comes from a flop of the fdiv domain, and the divider reads it correctly for any change
+# from 30 to 300 ps after fdiv rises. The window counts from the fdiv port, so the clock tree is inside it.
+set_output_delay -clock fdiv -max [expr {2857 - 300}] -add_delay [get_ports {n_div[*]}]
+set_output_delay -clock fdiv -min -30 -add_delay [get_ports {n_div[*]}]
+
 # crossings
 # Into fcnt cross the window enable and the snapshot request, each into a two-flop synchroniser, and the
 # synchronised reset, which is released while every counter input equals its reset value. One fcnt period bounds
@@ -57,3 +66,18 @@ set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fcnt]
 set_max_delay 4000 -ignore_clock_latency -from [get_clocks fcnt] -to [get_clocks clk_ref]
 # the buses are read only after the handshake, and the synchronisers need no hold
 set_false_path -hold -from [get_clocks fcnt] -to [get_clocks clk_ref]
+
+# Into fdiv cross the modulator's run request, into a two-flop synchroniser, N and the fraction, which the
+# handshake holds still from the release until the fdiv side has seen the request fall, and the synchronised reset,
+# which is released while fdiv is stopped. One fdiv period bounds the skew between them, as for fcnt. The same
+# bound holds the n_div register and the mode select to 300 ps into the port against the fdiv window, which they
+# need only when they change, at a restart with the loop held.
+set_max_delay 2857 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fdiv]
+# the synchroniser and the held settings need no hold check against an unrelated clock
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fdiv]
+
+# Back into clk_ref cross the run acknowledgement, into a two-flop synchroniser, and the modulated n_div against
+# the clk_ref budget of the analog outputs. One clk_ref period bounds both.
+set_max_delay 4000 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks clk_ref]
+# the acknowledgement is synchronised, and n_div is timed to the divider against fdiv above
+set_false_path -hold -from [get_clocks fdiv] -to [get_clocks clk_ref]

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = "noscal7_ctrl"
 
 OUTPUTS = ("band", "pump_code", "n_div", "hold", "ovr_en", "ovr_up", "ck_en", "azs", "azh", "locked", "lol",
-           "cal_fail")
+           "cal_fail", "frac_mode")
 
 REGISTERS = {
     "ctrl": 0x0,
@@ -20,20 +20,26 @@ REGISTERS = {
     "test_code": 0x3,
     "k_target": 0x4,
     "band_override": 0x5,
+    "frac_lo": 0x6,
+    "frac_hi": 0x7,
     "status": 0x8,
     "band": 0x9,
     "pump_code": 0xA,
     "gain_count": 0xB,
+    "k_frac": 0xC,
 }
 
 # ctrl and status fields
 CTRL_START = 0x01
 CTRL_MODE_FIXED = 0x02
 CTRL_AUTO_RELOCK = 0x04
+CTRL_FRAC_EN = 0x08
 STATUS_LOL = 0x02
+STATUS_FRAC_MODE = 0x08
 STATUS_PHASES = ("wait", "search", "check", "gain", "divide", "released")
 
 MODES = ("cal", "fixed")
+FRACTION_BITS = 16
 FREQUENCIES = np.logspace(5, 9, 401)
 F_REF = 250e6
 
@@ -265,32 +271,59 @@ def run_job(kind, parameters, folder, keys, **settings):
     return read_result(result_file, keys)
 
 
-def run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True):
+def check_setting(parameters, n, fraction):
+    """N and the fraction as a run takes them. A fraction of None is integer mode, where N is 12 to 16. With a
+    fraction N is 12 to 15, or 16 with a fraction of 0, and the parameters must hold R1 of fractional mode."""
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)):
+        raise ValueError(f"N must be an integer, not {n!r}")
+    if fraction is None:
+        if not 12 <= n <= 16:
+            raise ValueError(f"N must be 12 to 16, not {n}")
+        return
+    if isinstance(fraction, bool) or not isinstance(fraction, (int, np.integer)):
+        raise ValueError(f"the fraction is the 16-bit register value, an integer, not {fraction!r}")
+    if not 0 <= fraction < 1 << FRACTION_BITS:
+        raise ValueError(f"fraction {fraction} is outside the 16-bit register, 0 to {(1 << FRACTION_BITS) - 1}")
+    if not 12 <= n <= (16 if fraction == 0 else 15):
+        raise ValueError(f"N must be 12 to 15 with a fraction (16 only with a fraction of 0), not {n}")
+    if not parameters.r1_frac > 0:
+        raise ValueError("fractional mode needs r1_frac, which the parameters do not hold")
+
+
+def run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True, fraction=None):
     """Start from power-up (or from vcm with cold=False), calibrate in mode cal or fixed at N, and lock.
 
-    Returns band, d (gain_count, None in fixed mode), code, cal_fail, locked, lock_time_s (from reset release to
-    locked, None when the loop did not lock), phases and the record of the run.
+    A fraction F (0 to 65535) writes frac_lo, frac_hi and frac_en before N, so the loop locks in fractional mode at
+    N + F / 2^16; None leaves integer mode. Returns band, d (gain_count, None in fixed mode), code, cal_fail,
+    locked, lock_time_s (from reset release to locked, None when the loop did not lock), phases and the record of
+    the run.
     """
     if mode not in MODES:
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
-    if not 12 <= n <= 16:
-        raise ValueError(f"N must be 12 to 16, not {n}")
+    check_setting(parameters, n, fraction)
     keys = ("band", "d", "code", "cal_fail", "locked", "lock_time_s", "phases")
-    return run_job("calibration", parameters, folder, keys, n=n, mode=mode, offset_s=offset_s, cold=cold)
+    settings = {} if fraction is None else {"fraction": int(fraction)}
+    return run_job("calibration", parameters, folder, keys, n=n, mode=mode, offset_s=offset_s, cold=cold,
+                   **settings)
 
 
-def run_relock(parameters, folder, n_from=12, n_to=16, mode="cal", tail_cycles=0, lock_cycles=16):
+def run_relock(parameters, folder, n_from=12, n_to=16, mode="cal", tail_cycles=0, lock_cycles=16, fraction=None):
     """Lock at n_from in mode cal or fixed, stay locked for lock_cycles, write n_to and time the relock.
 
-    Returns relock_s (from the clk_ref edge that takes the write to locked, None when it did not relock), phases
-    with their times from that edge, and band, d, code and cal_fail after the relock. The loop runs on for
-    tail_cycles after the registers are read, and the record and waveform include that tail.
+    A fraction F sets fractional mode before the first lock, as in run_calibration, and both locks then run at
+    their N plus F / 2^16. Returns relock_s (from the clk_ref edge that takes the write to locked, None when it did
+    not relock), phases with their times from that edge, and band, d, code and cal_fail after the relock. The loop
+    runs on for tail_cycles after the registers are read, and the record and waveform include that tail.
     """
     if mode not in MODES:
         raise ValueError(f"mode must be one of {MODES}, not {mode!r}")
+    if fraction is not None:
+        check_setting(parameters, n_from, fraction)
+        check_setting(parameters, n_to, fraction)
     keys = ("relock_s", "phases", "band", "d", "code", "cal_fail")
+    settings = {} if fraction is None else {"fraction": int(fraction)}
     return run_job("relock", parameters, folder, keys, n_from=n_from, n_to=n_to, mode=mode,
-                   tail_cycles=tail_cycles, lock_cycles=lock_cycles)
+                   tail_cycles=tail_cycles, lock_cycles=lock_cycles, **settings)
 
 
 # Figures
@@ -303,6 +336,40 @@ def count_for(frequency, cycles, f_ref=F_REF):
 def ideal_code(test_code, k_target, n, d):
     """Pump code from an exact gain difference d; k_target has four fractional bits."""
     return test_code * k_target * n / (16.0 * d)
+
+
+def n_sixteenths(n, fraction=0):
+    """N + F / 2^16 in sixteenths, rounded half up, as the controller takes it for the gain code."""
+    return ((n << FRACTION_BITS) + fraction + (1 << 11)) >> 12
+
+
+def code_from_count(test_code, k, sixteenths, d):
+    """The controller's code from its own count D: round(test_code k N / (16 D)) with N in sixteenths, rounded
+    half up as its divider does it. test_code is the code the pump ran at."""
+    if d <= 0:
+        raise ValueError(f"no code from a gain count of {d}")
+    quotient = (test_code * k * sixteenths) // 16 // (8 * d)
+    return (quotient + 1) // 2
+
+
+def search_band(counts, n, fraction=0):
+    """The band that the search takes from its five trial counts, MSB first, against 4 (N + F / 2^16): a bit is
+    kept when its count is above the target, and the nearer of the last kept and rejected trials wins."""
+    if len(counts) != 5:
+        raise ValueError(f"the search makes 5 trials, not {len(counts)}")
+    target = (n << FRACTION_BITS) + fraction  # 4N in units of 2^-14
+    band, kept, rejected = 16, None, None
+    for bit, count in zip(range(4, -1, -1), counts):
+        if count << 14 > target:
+            kept = count
+        else:
+            band &= ~(1 << bit)
+            rejected = count
+        if bit:
+            band |= 1 << (bit - 1)
+    if kept is not None and rejected is not None and target - (rejected << 14) < (kept << 14) - target:
+        band += 1
+    return band
 
 
 def closed_loop_db(open_loop):

@@ -6,12 +6,14 @@
 // difference into the pump code. Then the loop is released, and a running count of fcnt against N decides lock,
 // or sets lol when the loop drifts off it or has not locked 32 windows after the release. The vcm buffer samples
 // its offset at the end of every wait and holds it through the search and calibration, so that we measure with
-// vcm at VDD/2.
+// vcm at VDD/2. In fractional mode a MASH modulator clocked by fdiv adds its output to N every divider cycle from
+// the release, and the band target, the gain code and the lock line all take N with its fraction.
 
 module noscal7_ctrl (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       fcnt,
+    input  logic       fdiv,
 
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -27,6 +29,7 @@ module noscal7_ctrl (
     output logic       ck_en,
     output logic       azs,
     output logic       azh,
+    output logic       frac_mode,
     output logic       locked,
     output logic       lol,
     output logic       cal_fail
@@ -38,10 +41,13 @@ module noscal7_ctrl (
     localparam logic [3:0] ADDR_TEST_CODE     = 4'h3;
     localparam logic [3:0] ADDR_K_TARGET      = 4'h4;
     localparam logic [3:0] ADDR_BAND_OVERRIDE = 4'h5;
+    localparam logic [3:0] ADDR_FRAC_LO       = 4'h6;
+    localparam logic [3:0] ADDR_FRAC_HI       = 4'h7;
     localparam logic [3:0] ADDR_STATUS        = 4'h8;
     localparam logic [3:0] ADDR_BAND          = 4'h9;
     localparam logic [3:0] ADDR_PUMP_CODE     = 4'hA;
     localparam logic [3:0] ADDR_GAIN_COUNT    = 4'hB;
+    localparam logic [3:0] ADDR_K_FRAC        = 4'hC;
 
     localparam logic [7:0] WAIT_LONG      = 8'd160;
     localparam logic [7:0] WAIT_SHORT     = 8'd48;
@@ -78,6 +84,12 @@ module noscal7_ctrl (
     logic        override_enable;
     logic [4:0]  override_band;
     logic [7:0]  gain_count;
+    logic [4:0]  n_int;
+    logic        frac_en;
+    logic [7:0]  fraction_low;
+    logic [15:0] fraction;
+    logic [7:0]  k_frac;
+    logic        modulator_run;
 
     logic [1:0]  reset_sync;
     logic        reset_n;
@@ -101,6 +113,8 @@ module noscal7_ctrl (
     // register writes
     logic write_ctrl;
     logic write_n;
+    logic new_fraction;
+    logic mode_change;
     logic start_request;
     logic lost_lock;
     logic lock_timeout;
@@ -108,10 +122,13 @@ module noscal7_ctrl (
     logic restart;
     logic [7:0] restart_wait;
 
-    assign write_ctrl    = reg_we && reg_addr == ADDR_CTRL;
-    assign write_n       = reg_we && reg_addr == ADDR_N_DIV;
-    assign start_request = write_ctrl && reg_wdata[0];
-    assign restart       = start_request || write_n || (lock_failed && auto_relock);
+    assign write_ctrl     = reg_we && reg_addr == ADDR_CTRL;
+    assign write_n        = reg_we && reg_addr == ADDR_N_DIV;
+    assign new_fraction   = reg_we && reg_addr == ADDR_FRAC_HI && frac_en;
+    assign mode_change    = write_ctrl && reg_wdata[3] != frac_en;
+    assign start_request  = write_ctrl && reg_wdata[0];
+    assign restart        = start_request || write_n || new_fraction || mode_change
+                            || (lock_failed && auto_relock);
 
     // The short wait is only safe when C1 sat at vcm in lock. Locked is low in a wait, so a restart there always
     // starts the long wait again.
@@ -121,19 +138,24 @@ module noscal7_ctrl (
         if (!reset_n) begin
             mode_fixed      <= 1'b0;
             auto_relock     <= 1'b0;
-            n_div           <= 5'd16;
+            frac_en         <= 1'b0;
+            n_int           <= 5'd16;
             fixed_code      <= 6'd24;
             test_code       <= 6'd24;
             k_target        <= 8'd90;
             override_enable <= 1'b0;
             override_band   <= '0;
+            fraction_low    <= '0;
+            fraction        <= '0;
+            k_frac          <= 8'd45;
         end else if (reg_we) begin
             case (reg_addr)
                 ADDR_CTRL: begin
                     mode_fixed  <= reg_wdata[1];
                     auto_relock <= reg_wdata[2];
+                    frac_en     <= reg_wdata[3];
                 end
-                ADDR_N_DIV:         n_div      <= reg_wdata[4:0];
+                ADDR_N_DIV:         n_int      <= reg_wdata[4:0];
                 ADDR_FIXED_CODE:    fixed_code <= reg_wdata[5:0];
                 ADDR_TEST_CODE:     test_code  <= reg_wdata[5:0];
                 ADDR_K_TARGET:      k_target   <= reg_wdata;
@@ -141,6 +163,10 @@ module noscal7_ctrl (
                     override_enable <= reg_wdata[7];
                     override_band   <= reg_wdata[4:0];
                 end
+                // the low byte waits in its own register until the high byte commits both
+                ADDR_FRAC_LO:       fraction_low <= reg_wdata;
+                ADDR_FRAC_HI:       fraction     <= {reg_wdata, fraction_low};
+                ADDR_K_FRAC:        k_frac       <= reg_wdata;
                 default: ;
             endcase
         end
@@ -197,19 +223,26 @@ module noscal7_ctrl (
         if (restart) measure_start = 1'b0;
     end
 
+    // N in fixed point
+    // The same bits are N with 16 fractional bits, the search target 4N with 14 and the check target 8N with 13.
+    logic [15:0] active_fraction;
+    logic [20:0] target;
+
+    assign active_fraction = frac_mode ? fraction : 16'd0;
+    assign target          = {n_int, active_fraction};
+
     // band decisions
-    logic [6:0]  search_target;
-    logic [7:0]  check_target;
     logic        above_target;
     logic [4:0]  search_next;
+    logic [24:0] below_distance;
+    logic [24:0] above_distance;
     logic        take_upper;
-    logic [11:0] check_error;
-    logic [11:0] check_distance;
+    logic [25:0] check_error;
+    logic [25:0] check_distance;
+    logic [29:0] check_scaled;
     logic        check_miss;
 
-    assign search_target = {n_div, 2'b00};
-    assign check_target  = {n_div, 3'b000};
-    assign above_target  = measure_count > {4'b0, search_target};
+    assign above_target = {measure_count, 14'b0} > {4'b0, target};
 
     always_comb begin
         search_next = band;
@@ -219,27 +252,40 @@ module noscal7_ctrl (
 
     // The count of the band found is the last kept trial and that of the band above is the last rejected one.
     // Without a rejected trial we are at band 31, and without a kept one band 0 was never counted.
-    assign take_upper = have_kept && have_rejected
-                        && ({4'b0, search_target} - rejected_count) < (kept_count - {4'b0, search_target});
+    assign below_distance = {4'b0, target} - {rejected_count, 14'b0};
+    assign above_distance = {kept_count, 14'b0} - {4'b0, target};
+    assign take_upper     = have_kept && have_rejected && below_distance < above_distance;
 
-    // A miss of more than 8 % is 25 * |count - 8N| > 16 N.
-    assign check_error    = {1'b0, measure_count} - {4'b0, check_target};
-    assign check_distance = check_error[11] ? -check_error : check_error;
-    assign check_miss     = ({4'b0, check_distance} << 4) + ({4'b0, check_distance} << 3)
-                            + {4'b0, check_distance} > {7'b0, n_div, 4'b0000};
+    // A miss of more than 8 % is 25 * |count - 8N| > 16 N, here with both sides scaled by 2^13.
+    assign check_error    = {2'b0, measure_count, 13'b0} - {5'b0, target};
+    assign check_distance = check_error[25] ? -check_error : check_error;
+    assign check_scaled   = ({4'b0, check_distance} << 4) + ({4'b0, check_distance} << 3) + {4'b0, check_distance};
+    assign check_miss     = check_scaled > {8'b0, target, 1'b0};
 
     // gain
     logic [11:0] gain_difference;
     logic        divide_start;
     logic        divide_done;
+    logic [5:0]  test_used;
+    logic [9:0]  n_rounded;
+    logic [7:0]  gain_target;
     logic [13:0] test_gain;
+    logic [22:0] scaled_gain;
     logic [18:0] product;
     logic [18:0] quotient;
     logic [18:0] rounded;
 
+    // In fractional mode R1 is doubled, so the pump runs at half the test code to keep the same test swing.
+    assign test_used       = frac_mode ? {1'b0, test_code[5:1]} : test_code;
     assign gain_difference = {1'b0, up_count} - {1'b0, measure_count};
-    assign test_gain       = pumped_code * k_target;
-    assign product         = test_gain * n_div;
+
+    // N is rounded to four fractional bits. The product is divided by 16 before the division, which leaves
+    // floor(product / 8D) as it was, so the divider keeps its width and integer mode its codes.
+    assign n_rounded       = 10'(({1'b0, target} + 22'd2048) >> 12);
+    assign gain_target     = frac_mode ? k_frac : k_target;
+    assign test_gain       = pumped_code * gain_target;
+    assign scaled_gain     = 23'(test_gain) * 23'(n_rounded);
+    assign product         = 19'(scaled_gain >> 4);
     assign divide_start    = state == DOWN_COUNT && measure_done && !restart
                              && !gain_difference[11] && gain_difference != 0;
     assign rounded         = (quotient + 1'b1) >> 1;
@@ -284,21 +330,28 @@ module noscal7_ctrl (
             hold           <= 1'b1;
             ovr_en         <= 1'b1;
             ovr_up         <= 1'b1;
+            frac_mode      <= 1'b0;
+            modulator_run  <= 1'b0;
         end else if (restart) begin
-            state      <= WAIT;
-            timer      <= restart_wait - 1'b1;
-            short_wait <= restart_wait == WAIT_SHORT;
-            azs        <= 1'b0;
-            azh        <= 1'b0;
-            gain_count <= '0;
-            cal_fail   <= 1'b0;
-            pump_code  <= '0;
-            hold       <= 1'b1;
-            ovr_en     <= 1'b1;
-            ovr_up     <= 1'b1;
+            state         <= WAIT;
+            timer         <= restart_wait - 1'b1;
+            short_wait    <= restart_wait == WAIT_SHORT;
+            azs           <= 1'b0;
+            azh           <= 1'b0;
+            gain_count    <= '0;
+            cal_fail      <= 1'b0;
+            pump_code     <= '0;
+            hold          <= 1'b1;
+            ovr_en        <= 1'b1;
+            ovr_up        <= 1'b1;
+            modulator_run <= 1'b0;
         end else begin
             if (timer != 0) timer <= timer - 1'b1;
             azs <= state == WAIT && timer <= sample_cycles;
+
+            // The mode follows frac_en only in the wait, one edge or more after hold has risen, so the R1 switch
+            // never moves while the loop is closed.
+            if (state == WAIT) frac_mode <= frac_en;
 
             case (state)
                 WAIT: if (timer == 0) begin
@@ -346,17 +399,18 @@ module noscal7_ctrl (
 
                 CHECK_COUNT: if (measure_done) begin
                     if (check_miss || mode_fixed) begin
-                        state     <= RELEASED;
-                        cal_fail  <= check_miss;
-                        pump_code <= fixed_code;
-                        hold      <= 1'b0;
-                        azh       <= 1'b0;
-                        ovr_en    <= 1'b0;
+                        state         <= RELEASED;
+                        cal_fail      <= check_miss;
+                        pump_code     <= fixed_code;
+                        hold          <= 1'b0;
+                        azh           <= 1'b0;
+                        ovr_en        <= 1'b0;
+                        modulator_run <= frac_mode;
                     end else begin
                         // The division uses the code the pump took here, whatever is written to test_code later.
                         state       <= UP_SETTLE;
-                        pump_code   <= test_code;
-                        pumped_code <= test_code;
+                        pump_code   <= test_used;
+                        pumped_code <= test_used;
                         ovr_up      <= 1'b1;
                         have_up     <= 1'b0;
                         timer       <= GAIN_SETTLE - 1'b1;
@@ -392,20 +446,22 @@ module noscal7_ctrl (
                     if (divide_start) begin
                         state <= DIVIDE;
                     end else begin
-                        state     <= RELEASED;
-                        cal_fail  <= 1'b1;
-                        pump_code <= fixed_code;
-                        hold      <= 1'b0;
-                        azh       <= 1'b0;
-                        ovr_en    <= 1'b0;
+                        state         <= RELEASED;
+                        cal_fail      <= 1'b1;
+                        pump_code     <= fixed_code;
+                        hold          <= 1'b0;
+                        azh           <= 1'b0;
+                        ovr_en        <= 1'b0;
+                        modulator_run <= frac_mode;
                     end
                 end
 
                 DIVIDE: if (divide_done) begin
-                    state  <= RELEASED;
-                    hold   <= 1'b0;
-                    azh    <= 1'b0;
-                    ovr_en <= 1'b0;
+                    state         <= RELEASED;
+                    hold          <= 1'b0;
+                    azh           <= 1'b0;
+                    ovr_en        <= 1'b0;
+                    modulator_run <= frac_mode;
                     if (rounded == 0 || rounded > 19'd63) begin
                         cal_fail  <= 1'b1;
                         pump_code <= fixed_code;
@@ -422,16 +478,23 @@ module noscal7_ctrl (
     end
 
     // lock detection
-    logic [4:0] lock_timer;
-    logic [9:0] lock_line;
-    logic [9:0] lock_error;
-    logic [2:0] good_windows;
-    logic [5:0] acquire_windows;
-    logic       within_one;
-    logic       within_two;
-    logic       locking;
+    // The line holds the expected running count with 16 fractional bits, so a fraction of 4N carries from window
+    // to window and the comparison rounds it. Each window adds 4N, plus 2^-16 in fractional mode for the dither's
+    // half LSB, which would otherwise walk the line off a good lock by a count every 8 ms.
+    logic [4:0]  lock_timer;
+    logic [25:0] lock_line;
+    logic [25:0] window_count;
+    logic [9:0]  lock_expected;
+    logic [9:0]  lock_error;
+    logic [2:0]  good_windows;
+    logic [5:0]  acquire_windows;
+    logic        within_one;
+    logic        within_two;
+    logic        locking;
 
-    assign lock_error = sample_count - lock_line;
+    assign window_count  = {3'b0, n_int, active_fraction, 1'b0, frac_mode};
+    assign lock_expected = 10'((lock_line + 26'h8000) >> 16);
+    assign lock_error    = sample_count - lock_expected;
     assign within_one = sample_valid && (lock_error == 10'd0 || lock_error == 10'd1 || lock_error == 10'h3FF);
     assign within_two = sample_valid && (within_one || lock_error == 10'd2 || lock_error == 10'h3FE);
     assign lost_lock  = released && sample_done && locked && !within_two;
@@ -463,7 +526,7 @@ module noscal7_ctrl (
                 locked          <= 1'b0;
             end else begin
                 lock_timer <= lock_timer + 1'b1;
-                if (sample_start) lock_line <= lock_line + {3'b0, n_div, 2'b00};
+                if (sample_start) lock_line <= lock_line + window_count;
 
                 // windows since the release, held at 32 once the loop has locked or timed out
                 if (locked) acquire_windows <= 6'd32;
@@ -476,14 +539,14 @@ module noscal7_ctrl (
                         if (!within_two) begin
                             locked       <= 1'b0;
                             good_windows <= '0;
-                            lock_line    <= sample_count;
+                            lock_line    <= {sample_count, 16'b0};
                         end
                     end else if (within_one) begin
                         good_windows <= good_windows + 1'b1;
                         if (good_windows == 3'd3) locked <= 1'b1;
                     end else begin
                         good_windows <= '0;
-                        if (sample_valid) lock_line <= sample_count;
+                        if (sample_valid) lock_line <= {sample_count, 16'b0};
                     end
                 end
             end
@@ -492,6 +555,51 @@ module noscal7_ctrl (
             else if (reg_we && reg_addr == ADDR_STATUS && reg_wdata[1]) lol <= 1'b0;
         end
     end
+
+    // modulator settings
+    // The fdiv side reads N and the fraction from these copies, which follow the registers only while the
+    // modulator is stopped and has acknowledged it, so they stand still from a release until the fdiv side has
+    // seen the next restart.
+    logic [4:0]  settings_n;
+    logic [15:0] settings_fraction;
+    logic [1:0]  run_sync;
+    logic [1:0]  run_seen_sync;
+    logic [4:0]  n_modulated;
+
+    always_ff @(posedge clk_ref or negedge reset_n) begin
+        if (!reset_n) begin
+            settings_n        <= 5'd16;
+            settings_fraction <= '0;
+            run_seen_sync     <= '0;
+        end else begin
+            run_seen_sync <= {run_seen_sync[0], run_sync[1]};
+            if (!modulator_run && !run_seen_sync[1]) begin
+                settings_n        <= n_int;
+                settings_fraction <= fraction;
+            end
+        end
+    end
+
+    // fdiv domain
+    // fdiv is stopped while ck_en is low, so the synchronised reset is always released with fdiv still and every
+    // input here at its reset value. The run request passes two flops, and the modulator runs from the third edge
+    // after it rises. While it is clear its output follows settings_n without a synchroniser. That copy changes
+    // only in a wait, with the loop held, so a wrong modulus for one cycle there is harmless.
+    always_ff @(posedge fdiv or negedge reset_n) begin
+        if (!reset_n) run_sync <= '0;
+        else          run_sync <= {run_sync[0], modulator_run};
+    end
+
+    noscal7_dsm modulator (
+        .clk      (fdiv),
+        .rst_n    (reset_n),
+        .run      (run_sync[1]),
+        .n_int    (settings_n),
+        .fraction (settings_fraction),
+        .n_div    (n_modulated)
+    );
+
+    assign n_div = frac_mode ? n_modulated : n_int;
 
     // register reads
     logic [2:0] phase;
@@ -510,16 +618,19 @@ module noscal7_ctrl (
 
     always_comb begin
         case (reg_addr)
-            ADDR_CTRL:          reg_rdata = {5'b0, auto_relock, mode_fixed, 1'b0};
-            ADDR_N_DIV:         reg_rdata = {3'b0, n_div};
+            ADDR_CTRL:          reg_rdata = {4'b0, frac_en, auto_relock, mode_fixed, 1'b0};
+            ADDR_N_DIV:         reg_rdata = {3'b0, n_int};
             ADDR_FIXED_CODE:    reg_rdata = {2'b0, fixed_code};
             ADDR_TEST_CODE:     reg_rdata = {2'b0, test_code};
             ADDR_K_TARGET:      reg_rdata = k_target;
             ADDR_BAND_OVERRIDE: reg_rdata = {override_enable, 2'b0, override_band};
-            ADDR_STATUS:        reg_rdata = {1'b0, phase, 1'b0, cal_fail, lol, locked};
+            ADDR_FRAC_LO:       reg_rdata = fraction[7:0];
+            ADDR_FRAC_HI:       reg_rdata = fraction[15:8];
+            ADDR_STATUS:        reg_rdata = {1'b0, phase, frac_mode, cal_fail, lol, locked};
             ADDR_BAND:          reg_rdata = {3'b0, band};
             ADDR_PUMP_CODE:     reg_rdata = {2'b0, pump_code};
             ADDR_GAIN_COUNT:    reg_rdata = gain_count;
+            ADDR_K_FRAC:        reg_rdata = k_frac;
             default:            reg_rdata = 8'h00;
         endcase
     end

@@ -9,23 +9,28 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from noscal7 import model
+from noscal7 import mash, model
 from noscal7.controller import (
     CTRL_AUTO_RELOCK,
+    CTRL_FRAC_EN,
     CTRL_START,
     OUTPUTS,
     REGISTERS,
+    STATUS_FRAC_MODE,
     STATUS_LOL,
     autozero_in_reset,
     autozero_misses,
     autozero_order,
     autozero_runs,
+    code_from_count,
     count_for,
     first_phase,
     ideal_code,
     linear_bandwidth,
+    n_sixteenths,
     phase_of,
     phases,
+    search_band,
     time_domain_bandwidth,
 )
 from tb.harness import (
@@ -113,16 +118,21 @@ def scale_for_code(n, code, **overrides):
     return float(np.sqrt(low * high))
 
 
-def gain_figures(harness, n, d_read):
-    """The exact difference of the two gain frequencies against the count, and the code both should give."""
+def gain_frequencies(harness, after=0.0):
+    """The two frequencies of the first gain calibration at or after a case time, from the fcnt toggles."""
     sequence = phases(harness.record())
-    up = first_phase(sequence, "gain_up")
-    down = first_phase(sequence, "gain_down")
-    divide = first_phase(sequence, "divide")
+    up = first_phase(sequence, "gain_up", after)
+    down = first_phase(sequence, "gain_down", after)
+    divide = first_phase(sequence, "divide", after)
     if None in (up, down, divide):
         raise RuntimeError(f"no complete gain calibration in the record ({[e['phase'] for e in sequence]})")
-    f_up = harness.frequency(up + 20 * PERIOD, down - 2 * PERIOD)
-    f_down = harness.frequency(down + 20 * PERIOD, divide - 2 * PERIOD)
+    return harness.frequency(up + 20 * PERIOD, down - 2 * PERIOD), harness.frequency(down + 20 * PERIOD,
+                                                                                      divide - 2 * PERIOD)
+
+
+def gain_figures(harness, n, d_read):
+    """The exact difference of the two gain frequencies against the count, and the code both should give."""
+    f_up, f_down = gain_frequencies(harness)
     d_exact = count_for(f_up - f_down, 128)
     ideal = ideal_code(TEST_CODE, K_TARGET, n, d_exact)
     arithmetic = int(np.floor(ideal_code(TEST_CODE, K_TARGET, n, d_read) + 0.5)) if d_read else None
@@ -943,3 +953,258 @@ async def autozero_write_in_hold(dut):
     figures["locked"] = int(locked is not None)
     passed = not misses and locked is not None and not harness.outputs["cal_fail"]
     return passed, round_figures(figures), "; ".join(misses)
+
+
+# Fractional mode
+
+# R1 of fractional mode with both 1.5 kOhm segments in series. The design point has no measured value, so the bench
+# takes this design value.
+R1_FRAC = 2 * 1.5e3
+K_FRAC = 45
+FRAC_TEST_CODE = TEST_CODE // 2
+HOLD_WINDOWS = 32
+FREQUENCY_TOLERANCE = 1e-3
+
+
+def fractional_point(**overrides):
+    return model.design_point(r1_frac=R1_FRAC, **overrides)
+
+
+def mean_modulus(n, fraction):
+    """N + F / 2^16 and the dither's half LSB, the mean that a run divides by."""
+    return n + mash.mean_fraction(fraction)
+
+
+async def stay_locked(harness, windows=HOLD_WINDOWS):
+    """Run on for a number of lock windows; returns the case time at which locked fell or lol rose (None if
+    neither) and the mean VCO frequency over the span."""
+    start = harness.now_s()
+    broke = await harness.wait_until(lambda outputs: outputs["locked"] != 1 or outputs["lol"] == 1,
+                                     windows * LOCK_WINDOW)
+    stop = harness.now_s()
+
+    # the harness takes the outputs of an edge after the case has seen them, so it is one edge behind here
+    await harness.cycles(1)
+    return broke, harness.frequency(start, stop)
+
+
+def frequency_error(frequency, n, fraction, f_ref=250e6):
+    return frequency / (mean_modulus(n, fraction) * f_ref) - 1
+
+
+def frac_changes(record):
+    """Each change of frac_mode in a record as (time_s, hold on the row before, hold on the row itself)."""
+    columns = record["columns"]
+    mode, hold = columns.index("frac_mode"), columns.index("hold")
+    rows = record["rows"]
+    return [(row[0], before[hold], row[hold]) for before, row in zip(rows, rows[1:]) if row[mode] != before[mode]]
+
+
+@case("fractional mode")
+async def frac_target_code(dut):
+    """Cold start in fractional mode at N = 12 + 58982 / 2^16 (12.9) with k_frac written to 90: the band that the
+    five trial counts give against 4 (N + F / 2^16), within one step of the ideal, the pump at half the test code,
+    the code from its own D with N in sixteenths, and 32 windows in lock on N + F / 2^16."""
+    n, fraction, k = 12, 58982, 90
+    parameters = fractional_point()
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal", fraction=fraction)
+    log = CountLog(harness).start()
+    await harness.write("k_frac", k)
+    locked = await wait_locked(harness)
+    if locked is None:
+        return False, {"checked_edges": harness.checked}, "no lock"
+    values = {name: await harness.read(name)
+              for name in ("band", "pump_code", "gain_count", "status", "k_frac", "frac_lo", "frac_hi", "ctrl")}
+    broke, frequency = await stay_locked(harness)
+
+    searches = [count for cycles, _, _, count in log.windows if cycles == 32][:5]
+    band_from_counts = search_band(searches, n, fraction) if len(searches) == 5 else -1
+    ideal_band = model.band_for(parameters, mean_modulus(n, fraction))
+    d = values["gain_count"]
+    f_up, f_down = gain_frequencies(harness)
+    d_exact = count_for(f_up - f_down, 128)
+    ideal = ideal_code(FRAC_TEST_CODE, k, n + fraction / 2 ** 16, d_exact)
+    pumped = pumped_codes(harness.record())
+    figures = {"band": values["band"], "band_from_counts": band_from_counts, "band_ideal": ideal_band,
+               "search_trials": len(searches), "target_4n": 4 * (n + fraction / 2 ** 16),
+               "pumped_code": pumped[0] if len(pumped) == 1 else -1, "d": d, "d_exact": d_exact,
+               "code": values["pump_code"], "code_from_count": code_from_count(FRAC_TEST_CODE, k,
+                                                                                n_sixteenths(n, fraction), d),
+               "code_without_fraction": code_from_count(FRAC_TEST_CODE, k, n_sixteenths(n), d),
+               "code_ideal": ideal, "code_error_pct": (values["pump_code"] / ideal - 1) * 100,
+               "frequency_error_ppm": frequency_error(frequency, n, fraction) * 1e6,
+               "lock_time_us": (locked - harness.release_s) * 1e6, "held_windows": HOLD_WINDOWS if broke is None
+               else cycles(broke - locked) // LOCK_WINDOW, "checked_edges": harness.checked,
+               "cal_fail": harness.outputs["cal_fail"]}
+    passed = (values["band"] == band_from_counts and abs(values["band"] - ideal_band) <= 1
+              and pumped == [FRAC_TEST_CODE] and values["pump_code"] == figures["code_from_count"]
+              and abs(figures["code_error_pct"]) <= 6 and abs(figures["frequency_error_ppm"]) <= 1e6 * FREQUENCY_TOLERANCE
+              and broke is None and not harness.outputs["cal_fail"] and harness.checked > 0
+              and values["status"] & STATUS_FRAC_MODE and values["k_frac"] == k and values["ctrl"] == CTRL_FRAC_EN
+              and (values["frac_hi"] << 8 | values["frac_lo"]) == fraction)
+    return passed, round_figures(figures), "trial counts " + " ".join(map(str, searches))
+
+
+@case("fractional mode")
+async def frac_lock_detect(dut):
+    """Lock at N = 14 + 21845 / 2^16 (about 14 + 1/3), where each lock window expects 57.33 counts: locked within
+    the acquisition of integer mode and held for 32 windows without lol, every lock window within one count of
+    f T / 8, and the VCO on N + F / 2^16."""
+    n, fraction = 14, 21845
+    parameters = fractional_point()
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal", fraction=fraction)
+    log = CountLog(harness).start()
+    locked = await wait_locked(harness)
+    if locked is None:
+        return False, {"checked_edges": harness.checked, "lol": harness.outputs["lol"]}, "no lock"
+    sequence = phases(harness.record())
+    acquire = first_phase(sequence, "acquire")
+    broke, frequency = await stay_locked(harness)
+    found, odd = log.errors()
+    lock_errors = found["lock"]
+    figures = {"band": harness.outputs["band"], "band_ideal": model.band_for(parameters, mean_modulus(n, fraction)),
+               "code": harness.outputs["pump_code"], "acquire_us": (locked - acquire) * 1e6 if acquire else -1,
+               "lock_windows": len(lock_errors), "lock_worst": max(map(abs, lock_errors), default=float("nan")),
+               "odd_counts": odd, "held_windows": HOLD_WINDOWS if broke is None else cycles(broke - locked) // LOCK_WINDOW,
+               "frequency_error_ppm": frequency_error(frequency, n, fraction) * 1e6, "lol": harness.outputs["lol"],
+               "checked_edges": harness.checked, "cal_fail": harness.outputs["cal_fail"]}
+    passed = (broke is None and len(lock_errors) >= HOLD_WINDOWS and figures["lock_worst"] <= 1
+              and abs(figures["frequency_error_ppm"]) <= 1e6 * FREQUENCY_TOLERANCE and harness.outputs["lol"] == 0
+              and not harness.outputs["cal_fail"] and harness.checked > 0 and log.invalid == 0)
+    return passed, round_figures(figures), ""
+
+
+@case("fractional mode")
+async def frac_write_in_lock(dut):
+    """Lock at N = 13 + 1/2, then the fraction 2/3 written in lock: the low byte alone changes nothing, and the
+    write of the high byte restarts with the short wait and locks on 13 + 2/3 within 5 us."""
+    n, first, second = 13, 1 << 15, 43690
+    parameters = fractional_point()
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal", fraction=first)
+    if await wait_locked(harness) is None:
+        return False, {"checked_edges": harness.checked}, "no lock at the first fraction"
+    await harness.cycles(16)
+
+    await harness.write("frac_lo", second & 0xFF)
+    moved = await harness.wait_until(lambda outputs: outputs["locked"] != 1 or outputs["hold"] == 1, 64)
+    low_before = await harness.read("frac_lo")
+    written = await harness.write("frac_hi", second >> 8)
+    left = await harness.wait_until(lambda outputs: outputs["locked"] == 0, 8)
+    locked = await wait_locked(harness)
+    if locked is None:
+        return False, {"lol": harness.outputs["lol"], "runs": len(harness.runs)}, "no lock after the write"
+    values = {name: await harness.read(name) for name in ("band", "pump_code", "frac_lo", "frac_hi")}
+    broke, frequency = await stay_locked(harness, HOLD_WINDOWS // 2)
+
+    search = first_phase(phases(harness.record()), "search", after=written)
+    figures = {"locked_through_low_byte": int(moved is None), "frac_lo_before_commit": low_before,
+               "wait_cycles": cycles(search - written) if search else -1, "relock_us": (locked - written) * 1e6,
+               "band": values["band"], "band_ideal": model.band_for(parameters, mean_modulus(n, second)),
+               "code": values["pump_code"], "fraction_read": values["frac_hi"] << 8 | values["frac_lo"],
+               "frequency_error_ppm": frequency_error(frequency, n, second) * 1e6, "runs": len(harness.runs),
+               "checked_edges": harness.checked, "lol": harness.outputs["lol"],
+               "cal_fail": harness.outputs["cal_fail"]}
+    passed = (moved is None and low_before == first & 0xFF and left is not None
+              and locked - written <= RELOCK_LIMIT and figures["wait_cycles"] == WAIT_SHORT
+              and abs(values["band"] - figures["band_ideal"]) <= 1 and figures["fraction_read"] == second
+              and abs(figures["frequency_error_ppm"]) <= 1e6 * FREQUENCY_TOLERANCE and broke is None
+              and len(harness.runs) == 2 and harness.outputs["lol"] == 0 and not harness.outputs["cal_fail"])
+    return passed, round_figures(figures), ""
+
+
+@case("fractional mode")
+async def frac_mode_switch(dut):
+    """Integer lock at N = 14, the fraction 21845 written (no restart in integer mode), frac_en set and later
+    cleared: each change restarts with the short wait, frac_mode moves only while hold is high, and each mode
+    locks on its own N with the code of its own calibration."""
+    n, fraction = 14, 21845
+    parameters = fractional_point()
+    harness = Harness(dut, parameters)
+    first = await calibrate_and_lock(harness, n)
+    if first["locked_s"] is None:
+        return False, {}, "no integer lock"
+    await harness.write("frac_lo", fraction & 0xFF)
+    await harness.write("frac_hi", fraction >> 8)
+    moved = await harness.wait_until(lambda outputs: outputs["locked"] != 1 or outputs["hold"] == 1, 64)
+
+    locks = {}
+    for name, ctrl in (("frac", CTRL_FRAC_EN), ("integer", 0)):
+        written = await harness.write("ctrl", ctrl)
+        left = await harness.wait_until(lambda outputs: outputs["locked"] == 0, 8)
+        locked = await wait_locked(harness)
+        if left is None or locked is None:
+            return False, {"switch": name}, f"no relock into {name} mode"
+        values = {key: await harness.read(key) for key in ("band", "pump_code", "gain_count", "status")}
+        broke, frequency = await stay_locked(harness, HOLD_WINDOWS // 2)
+        search = first_phase(phases(harness.record()), "search", after=written)
+        locks[name] = dict(values, written=written, locked=locked, broke=broke, frequency=frequency,
+                           wait=cycles(search - written) if search else -1)
+
+    frac, integer = locks["frac"], locks["integer"]
+    changes = frac_changes(harness.record())
+    in_hold = [before == 1 and hold == 1 for _, before, hold in changes]
+    after_ps = harness.start_ps + integer["locked"] * 1e12
+    tail = [value for ps, value in zip(harness.fdiv_ps, harness.fdiv_values) if ps > after_ps]
+    figures = {"locked_through_fraction": int(moved is None), "mode_changes": len(changes),
+               "mode_changes_in_hold": sum(in_hold),
+               "frac_wait_cycles": frac["wait"], "frac_relock_us": (frac["locked"] - frac["written"]) * 1e6,
+               "frac_band": frac["band"], "frac_d": frac["gain_count"], "frac_code": frac["pump_code"],
+               "frac_code_from_count": code_from_count(FRAC_TEST_CODE, K_FRAC, n_sixteenths(n, fraction),
+                                                       frac["gain_count"]),
+               "frac_status_mode": int(bool(frac["status"] & STATUS_FRAC_MODE)),
+               "frac_frequency_error_ppm": frequency_error(frac["frequency"], n, fraction) * 1e6,
+               "integer_wait_cycles": integer["wait"],
+               "integer_relock_us": (integer["locked"] - integer["written"]) * 1e6,
+               "integer_band": integer["band"], "integer_d": integer["gain_count"], "integer_code": integer["pump_code"],
+               "integer_code_from_count": code_from_count(TEST_CODE, K_TARGET, n_sixteenths(n), integer["gain_count"]),
+               "integer_status_mode": int(bool(integer["status"] & STATUS_FRAC_MODE)),
+               "integer_frequency_error_ppm": (integer["frequency"] / (n * parameters.f_ref) - 1) * 1e6,
+               "integer_n_div_values": len(set(tail)), "runs": len(harness.runs), "checked_edges": harness.checked,
+               "lol": harness.outputs["lol"], "cal_fail": harness.outputs["cal_fail"]}
+    passed = (moved is None and len(changes) == 2 and all(in_hold)
+              and frac["wait"] == WAIT_SHORT and integer["wait"] == WAIT_SHORT
+              and frac["pump_code"] == figures["frac_code_from_count"]
+              and integer["pump_code"] == figures["integer_code_from_count"]
+              and figures["frac_status_mode"] == 1 and figures["integer_status_mode"] == 0
+              and abs(figures["frac_frequency_error_ppm"]) <= 1e6 * FREQUENCY_TOLERANCE
+              and abs(figures["integer_frequency_error_ppm"]) <= 1e6 * FREQUENCY_TOLERANCE
+              and set(tail) == {n} and frac["broke"] is None and integer["broke"] is None and len(harness.runs) == 1
+              and harness.outputs["lol"] == 0 and not harness.outputs["cal_fail"])
+    return passed, round_figures(figures), ""
+
+
+@case("fractional mode")
+async def frac_zero(dut):
+    """frac_en with a fraction of 0 at N = 16: fractional mode all the same (R1 doubled, half the test code), the
+    dither keeps the modulator moving, and the loop locks on 16 f_ref for 32 windows."""
+    n, fraction = 16, 0
+    parameters = fractional_point()
+    harness = Harness(dut, parameters)
+    await bring_up(harness, n, "cal", fraction=fraction)
+    locked = await wait_locked(harness)
+    if locked is None:
+        return False, {"checked_edges": harness.checked}, "no lock"
+    values = {name: await harness.read(name) for name in ("band", "pump_code", "gain_count", "status")}
+    broke, frequency = await stay_locked(harness)
+    moduli = [value for value in harness.run_values() if value is not None]
+    pumped = pumped_codes(harness.record())
+    figures = {"band": values["band"], "band_ideal": model.band_for(parameters, mean_modulus(n, fraction)),
+               "pumped_code": pumped[0] if len(pumped) == 1 else -1, "d": values["gain_count"],
+               "code": values["pump_code"],
+               "code_from_count": code_from_count(FRAC_TEST_CODE, K_FRAC, n_sixteenths(n), values["gain_count"]),
+               "status_mode": int(bool(values["status"] & STATUS_FRAC_MODE)),
+               "modulus_min": min(moduli, default=-1), "modulus_max": max(moduli, default=-1),
+               "modulus_mean": float(np.mean(moduli)) if moduli else float("nan"),
+               "frequency_error_ppm": frequency_error(frequency, n, fraction) * 1e6,
+               "held_windows": HOLD_WINDOWS if broke is None else cycles(broke - locked) // LOCK_WINDOW,
+               "checked_edges": harness.checked, "lol": harness.outputs["lol"],
+               "cal_fail": harness.outputs["cal_fail"]}
+    passed = (figures["status_mode"] == 1 and pumped == [FRAC_TEST_CODE]
+              and values["pump_code"] == figures["code_from_count"] and abs(values["band"] - figures["band_ideal"]) <= 1
+              and len(set(moduli)) > 1 and 13 <= figures["modulus_min"] and figures["modulus_max"] <= 20
+              and abs(figures["frequency_error_ppm"]) <= 1e6 * FREQUENCY_TOLERANCE and broke is None
+              and harness.checked > 0 and harness.outputs["lol"] == 0 and not harness.outputs["cal_fail"])
+    return passed, round_figures(figures), ""

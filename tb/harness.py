@@ -6,11 +6,16 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from noscal7 import model
-from noscal7.controller import CTRL_AUTO_RELOCK, CTRL_MODE_FIXED, OUTPUTS, REGISTERS
+from noscal7 import mash, model
+from noscal7.controller import CTRL_AUTO_RELOCK, CTRL_FRAC_EN, CTRL_MODE_FIXED, OUTPUTS, REGISTERS
 
 PERIOD_PS = 4000
 RELEASE_CYCLES = 3
+FDIV_HIGH_PS = 1000
+
+# The first fdiv edge after the run request rises takes it into the first synchroniser stage. The third edge
+# steps the modulator for the first time, so the cycle from the fourth divides by N + y.
+MODULATOR_LATENCY = 3
 
 # controller output -> LoopModel attribute
 CONTROLS = {
@@ -23,6 +28,7 @@ CONTROLS = {
     "ck_en": "ck_en",
     "azs": "azs",
     "azh": "azh",
+    "frac_mode": "frac_mode",
 }
 
 
@@ -57,6 +63,22 @@ class Harness:
         self.tasks = []
         self.error = None
 
+        # Fractional mode. fdiv edges are numbered from the first of the case, and moduli holds the modulus that
+        # the model took for the cycle from each edge. A run of the modulator starts at check_from, the first edge
+        # after the release, and divides by N + y from run_first on. runs lists the first and the end edge of
+        # each run (end None while it lasts).
+        self.registers = {}
+        self.fdiv_ps = []
+        self.fdiv_values = []
+        self.moduli = []
+        self.modulator = None
+        self.run_n = None
+        self.run_first = None
+        self.check_from = None
+        self.runs = []
+        self.checked = 0
+        self.mismatch = None
+
     # Time bases: case time starts at the first clk_ref edge of the case, model time at that edge plus the offset.
     # The model takes the controls sampled at each edge from its own time of that edge, so the analog side, fcnt
     # included, lags clk_ref by the offset as a clock tree would make it.
@@ -77,6 +99,7 @@ class Harness:
         dut = self.dut
         dut.rst_n.value = 0
         dut.fcnt.value = 0
+        dut.fdiv.value = 0
         dut.reg_we.value = 0
         dut.reg_wdata.value = 0
         dut.reg_addr.value = REGISTERS["status"]
@@ -89,6 +112,8 @@ class Harness:
             self.loop = model.LoopModel.cold_start(self.parameters)
         else:
             self.loop = model.LoopModel(self.parameters)
+        self.loop.modulus = self._modulus
+        self.registers = {"n_div": 16, "frac_lo": 0, "fraction": 0}
         self.tasks.append(cocotb.start_soon(self._run()))
 
     def stop(self):
@@ -114,6 +139,8 @@ class Harness:
         await RisingEdge(self.dut.clk_ref)
         if self.error is not None:
             raise RuntimeError(f"the loop model stopped: {type(self.error).__name__}: {self.error}")
+        if self.mismatch is not None:
+            raise RuntimeError(f"n_div differs from the modulus the model used: {self.mismatch}")
 
     def sample(self):
         outputs = {name: value_of(getattr(self.dut, name)) for name in OUTPUTS}
@@ -122,9 +149,11 @@ class Harness:
 
     def _step(self):
         now_ps = get_sim_time("ps")
+        previous = self.outputs
         outputs = self.sample()
         self.outputs = outputs
         time_s = (now_ps - self.start_ps) * 1e-12
+        self._follow_modulator(previous, outputs, now_ps)
 
         # record
         unknown = [name for name in OUTPUTS if outputs[name] is None]
@@ -152,6 +181,15 @@ class Harness:
             self.tasks = [task for task in self.tasks if not task.done()]
             self.tasks.append(cocotb.start_soon(self._drive_fcnt(toggles, first)))
 
+        # An fdiv edge on a clk_ref edge is driven 1 ps late, so that the controller sees it after that edge, as
+        # the modulus the harness predicts assumes.
+        edges = [self.model_to_sim_ps(t) for t in trace.divider]
+        edges = [ps + 1 if (ps - self.start_ps) % PERIOD_PS == 0 else ps for ps in edges]
+        if edges:
+            first = len(self.fdiv_ps)
+            self.fdiv_ps.extend(edges)
+            self.tasks.append(cocotb.start_soon(self._drive_fdiv(edges, first)))
+
     async def _drive_fcnt(self, toggles, first):
         for index, t in enumerate(toggles, first):
             target = self.model_to_sim_ps(t)
@@ -159,6 +197,65 @@ class Harness:
             await Timer(max(target - now, 1), unit="ps")
             # even toggles rise, because fcnt starts low
             self.dut.fcnt.value = 1 - index % 2
+
+    # Modulator
+
+    def _follow_modulator(self, previous, outputs, now_ps):
+        """Start the harness's own modulator on a release in fractional mode, and stop it on the restart."""
+        released = previous.get("hold") == 1 and outputs["hold"] == 0
+        if released and outputs["frac_mode"] == 1:
+            first = int(np.searchsorted(self.fdiv_ps, now_ps, side="right"))
+            if len(self.moduli) > first + MODULATOR_LATENCY:
+                raise RuntimeError(f"the model divided {len(self.moduli) - first} cycles past the release before "
+                                   "the harness saw it, so their moduli are unknown")
+            self.modulator = mash.Mash(self.registers["fraction"])
+            self.run_n = self.registers["n_div"]
+            self.check_from = first
+            self.run_first = first + MODULATOR_LATENCY
+            self.runs.append([first, None])
+        elif outputs["hold"] != 0 and self.check_from is not None:
+            self.modulator = self.run_n = self.run_first = self.check_from = None
+            self.runs[-1][1] = int(np.searchsorted(self.fdiv_ps, now_ps, side="right"))
+
+    def _modulus(self):
+        """The model's modulus for the cycle from its next divider edge: N + y from the harness's modulator in a
+        run, N from the controller otherwise."""
+        index = len(self.moduli)
+        if self.check_from is not None and index >= self.check_from:
+            value = self.run_n + (self.modulator.step() if index >= self.run_first else 0)
+        else:
+            value = self.loop.n
+        self.moduli.append(value)
+        return value
+
+    async def _drive_fdiv(self, edges, first):
+        for index, ps in enumerate(edges, first):
+            await Timer(max(ps - get_sim_time("ps"), 1), unit="ps")
+
+            # n_div before the edge is the modulus of the cycle that the edge starts
+            value = value_of(self.dut.n_div)
+            self.fdiv_values.append(value)
+            # The model asked for this edge's modulus before it made the edge.
+            if self.check_from is not None and index >= self.check_from:
+                self.checked += 1
+                if value != self.moduli[index] and self.mismatch is None:
+                    self.mismatch = (f"fdiv edge {index - self.check_from} of the run at "
+                                     f"{(ps - self.start_ps) * 1e-6:.4f} us reads {value}, the model divided by "
+                                     f"{self.moduli[index]}")
+            self.dut.fdiv.value = 1
+
+            following = index + 1 - first
+            high = FDIV_HIGH_PS if following >= len(edges) else min(FDIV_HIGH_PS, (edges[following] - ps) // 2)
+            await Timer(max(high, 1), unit="ps")
+            self.dut.fdiv.value = 0
+
+    def run_values(self, run=-1):
+        """n_div at each fdiv edge of a modulator run so far, as the controller drove it (the last run by
+        default)."""
+        if not self.runs:
+            return []
+        first, end = self.runs[run]
+        return self.fdiv_values[first:end]
 
     # Reset and register port
 
@@ -175,6 +272,12 @@ class Harness:
     async def write(self, name, value):
         """Write a register; returns the case time of the clk_ref edge that takes it."""
         dut = self.dut
+        if name == "n_div":
+            self.registers["n_div"] = value & 0x1F
+        elif name == "frac_lo":
+            self.registers["frac_lo"] = value & 0xFF
+        elif name == "frac_hi":
+            self.registers["fraction"] = (value & 0xFF) << 8 | self.registers["frac_lo"]
         await FallingEdge(dut.clk_ref)
         self.status_idle = False
         dut.reg_addr.value = REGISTERS[name]
@@ -331,11 +434,17 @@ RAMP_CYCLES = 250
 LOCK_TIMEOUT_CYCLES = 3000
 
 
-async def bring_up(harness, n, mode, ramp_cycles=RAMP_CYCLES, auto_relock=False):
-    """Supply ramp with reset asserted, then mode and N; returns the case time of the N write."""
+async def bring_up(harness, n, mode, ramp_cycles=RAMP_CYCLES, auto_relock=False, fraction=None):
+    """Supply ramp with reset asserted, then the fraction if one is given, mode and N; returns the case time of the
+    N write."""
     await harness.start()
     await harness.reset(ramp_cycles)
+    if fraction is not None:
+        await harness.write("frac_lo", fraction & 0xFF)
+        await harness.write("frac_hi", fraction >> 8)
     ctrl = (CTRL_MODE_FIXED if mode == "fixed" else 0) | (CTRL_AUTO_RELOCK if auto_relock else 0)
+    if fraction is not None:
+        ctrl |= CTRL_FRAC_EN
     await harness.write("ctrl", ctrl)
     return await harness.write("n_div", n)
 

@@ -36,13 +36,15 @@ async def run_and_write(dut, body):
 
 async def calibrate(dut, job, parameters):
     harness = Harness(dut, parameters, cold=job.get("cold", True), offset_s=job.get("offset_s", 0.0))
-    await bring_up(harness, job["n"], job["mode"])
+    await bring_up(harness, job["n"], job["mode"], fraction=job.get("fraction"))
     locked_s = await wait_locked(harness)
     registers = await settings(harness)
     record = harness.record()
     return {
         "n": job["n"],
         "mode": job["mode"],
+        "fraction": job.get("fraction"),
+        "modulus_checked": harness.checked,
         "band": registers["band"],
         "d": registers["gain_count"] if job["mode"] == "cal" else None,
         "code": registers["pump_code"],
@@ -60,7 +62,7 @@ async def calibrate(dut, job, parameters):
 async def change_n(dut, job, parameters):
     mode = job.get("mode", "cal")
     harness = Harness(dut, parameters)
-    await bring_up(harness, job["n_from"], mode)
+    await bring_up(harness, job["n_from"], mode, fraction=job.get("fraction"))
     first_lock = await wait_locked(harness)
     if first_lock is None:
         raise RuntimeError(f"no lock at N = {job['n_from']} to start the relock from")
@@ -84,6 +86,8 @@ async def change_n(dut, job, parameters):
         "n_from": job["n_from"],
         "n_to": job["n_to"],
         "mode": mode,
+        "fraction": job.get("fraction"),
+        "modulus_checked": harness.checked,
         "relock_s": None if locked_s is None else locked_s - written,
         "locked_s": locked_s,
         "first_lock_s": first_lock - harness.release_s,

@@ -12,6 +12,8 @@ from noscal7.controller import (
     FREQUENCIES,
     OUTPUTS,
     SimulationError,
+    check_setting,
+    code_from_count,
     autozero_in_reset,
     autozero_misses,
     autozero_order,
@@ -21,11 +23,13 @@ from noscal7.controller import (
     first_phase,
     ideal_code,
     lock_changes,
+    n_sixteenths,
     phase_of,
     phases,
     read_result,
     run_calibration,
     run_relock,
+    search_band,
 )
 from tb.harness import CONTROLS, CountLog, Harness, value_of
 from tb.logic import case_names, judge, read_cases
@@ -35,8 +39,8 @@ COLUMNS = ["time_s", *OUTPUTS, "status"]
 
 
 def row(time_s, band=0, code=0, n=16, hold=1, ovr_en=1, ovr_up=1, ck_en=1, azs=0, azh=0, locked=0, lol=0,
-        cal_fail=0, status=None):
-    return [time_s, band, code, n, hold, ovr_en, ovr_up, ck_en, azs, azh, locked, lol, cal_fail, status]
+        cal_fail=0, status=None, frac_mode=0):
+    return [time_s, band, code, n, hold, ovr_en, ovr_up, ck_en, azs, azh, locked, lol, cal_fail, frac_mode, status]
 
 
 def status(phase, locked=0):
@@ -307,6 +311,81 @@ def test_gain_target_is_the_same_everywhere():
     assert int(reset[0]) == K_TARGET == runner.K_TARGET * 16
 
 
+def test_fractional_gain_target_is_the_same_everywhere():
+    from tb.cases import K_FRAC
+
+    rtl = (Path(__file__).parents[1] / "rtl" / "noscal7_ctrl.sv").read_text()
+    reset = re.findall(r"k_frac\s*<=\s*8'd(\d+);", rtl)
+    assert len(reset) == 1
+    assert int(reset[0]) == K_FRAC == 45
+
+
+# Fractional arithmetic
+
+def test_n_sixteenths():
+    assert n_sixteenths(14) == 224
+    assert n_sixteenths(14, 21845) == 229  # 14.3333 rounds to 14 + 5/16
+    assert n_sixteenths(12, 58982) == 206  # 12.9 rounds to 12 + 14/16
+    assert n_sixteenths(12, 2048) == 193  # half a sixteenth rounds up
+    assert n_sixteenths(12, 2047) == 192
+    assert n_sixteenths(15, 65535) == 256
+
+
+def test_code_from_count():
+    # integer mode: the rounded 24 x 90 x N / (16 D)
+    for n, d in ((16, 73), (12, 52), (16, 37), (14, 61)):
+        assert code_from_count(24, 90, n_sixteenths(n), d) == int(np.floor(ideal_code(24, 90, n, d) + 0.5))
+    # 12 x 90 x 12.875 / (16 x 57) = 15.25, and 14.21 with N = 12
+    assert code_from_count(12, 90, n_sixteenths(12, 58982), 57) == 15
+    assert code_from_count(12, 90, n_sixteenths(12), 57) == 14
+    # exactly half rounds up, as the divider's (q + 1) / 2 does: 16 x 32 x 16 / (16 x 64) = 8.0, and 8.5 at 17
+    assert code_from_count(16, 32, 256, 64) == 8
+    assert code_from_count(17, 32, 256, 64) == 9
+    with pytest.raises(ValueError):
+        code_from_count(12, 45, 229, 0)
+
+
+def test_search_band_integer():
+    # N = 16, target 64: bands 16 and 8 read 40 and 50 and drop, 4, 6 and 7 read 66, 70 and 68 and stay. Band 7
+    # (68) is nearer than band 8 (50).
+    assert search_band([40, 50, 66, 70, 68], 16) == 7
+    # every trial rejected leaves band 0, every trial kept band 31
+    assert search_band([10, 10, 10, 10, 10], 16) == 0
+    assert search_band([99, 99, 99, 99, 99], 16) == 31
+
+
+def test_search_band_nearer_of_two():
+    # Band 6 reads 62 and drops, band 5 is kept with the last count. It stays against 62 when it is nearer the
+    # target of 64, and band 6 is taken when 62 is nearer, in both orders.
+    assert search_band([40, 50, 70, 62, 65], 16) == 5
+    assert search_band([40, 50, 70, 62, 67], 16) == 6
+    assert search_band([40, 50, 70, 63, 66], 16) == 6
+    assert search_band([40, 50, 70, 61, 66], 16) == 5
+    # a tie keeps the lower band
+    assert search_band([40, 50, 70, 62, 66], 16) == 5
+
+
+def test_search_band_takes_the_fraction():
+    # 4 (12 + 0.9) = 51.6: a count of 51 is below it, though above 4 N_int
+    counts = [38, 51, 63, 56, 53]
+    assert search_band(counts, 12, 58982) == 8
+    assert search_band(counts, 12) != 8
+    with pytest.raises(ValueError):
+        search_band(counts[:4], 12)
+
+
+def test_fractional_settings():
+    parameters = model.design_point(r1_frac=3e3)
+    check_setting(parameters, 14, 21845)
+    check_setting(parameters, 16, 0)
+    check_setting(model.design_point(), 16, None)
+    for n, fraction in ((16, 1), (11, 5), (14, -1), (14, 1 << 16), (14, 0.5), (14, True)):
+        with pytest.raises(ValueError):
+            check_setting(parameters, n, fraction)
+    with pytest.raises(ValueError, match="r1_frac"):
+        check_setting(model.design_point(), 14, 21845)
+
+
 def test_closed_loop_bandwidth():
     # a first-order loop G = fc / (j f) closes with its -3 dB point at fc
     for crossover in (5e6, 10e6):
@@ -406,6 +485,24 @@ def test_relock_run(tmp_path):
     result = run_relock(model.design_point(), tmp_path)
     assert result["relock_s"] < 5e-6
     assert [entry["phase"] for entry in result["phases"]][-1] == "locked"
+
+
+def test_fractional_calibration_run(tmp_path):
+    parameters = model.design_point(r1_frac=3e3)
+    result = run_calibration(parameters, 14, "cal", tmp_path, fraction=21845)
+    assert result["locked"] and not result["cal_fail"]
+    assert abs(result["band"] - model.band_for(parameters, 14 + 21845 / 65536)) <= 1
+    assert result["code"] == code_from_count(12, 45, n_sixteenths(14, 21845), result["d"])
+    assert result["modulus_checked"] > 50
+    columns = result["record"]["columns"]
+    assert any(row[columns.index("frac_mode")] == 1 for row in result["record"]["rows"])
+
+
+def test_fractional_run_without_its_r1(tmp_path):
+    with pytest.raises(ValueError, match="r1_frac"):
+        run_calibration(model.design_point(), 14, "cal", tmp_path, fraction=21845)
+    with pytest.raises(ValueError):
+        run_relock(model.design_point(r1_frac=3e3), tmp_path, n_from=12, n_to=16, fraction=100)
 
 
 def test_calibration_bad_mode(tmp_path):

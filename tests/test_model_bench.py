@@ -9,7 +9,7 @@ T = 4e-9
 
 def row(time_s, locked=0, lol=0):
     values = dict(band=4, pump_code=30, n_div=16, hold=0, ovr_en=0, ovr_up=1, ck_en=1, azs=0, azh=0, locked=locked,
-                  lol=lol, cal_fail=0)
+                  lol=lol, cal_fail=0, frac_mode=0)
     return [time_s, *[values[name] for name in OUTPUTS], None]
 
 
