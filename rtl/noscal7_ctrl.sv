@@ -224,7 +224,8 @@ module noscal7_ctrl (
     end
 
     // N in fixed point
-    // The same bits are N with 16 fractional bits, the search target 4N with 14 and the check target 8N with 13.
+    // The same bits are N with 16 fractional bits, 4N with 14 and 8N with 13. A whole count lies above 4N exactly
+    // when it lies above 4N rounded down, so the band decisions need only the top bits of the fraction.
     logic [15:0] active_fraction;
     logic [20:0] target;
 
@@ -234,15 +235,13 @@ module noscal7_ctrl (
     // band decisions
     logic        above_target;
     logic [4:0]  search_next;
-    logic [24:0] below_distance;
-    logic [24:0] above_distance;
     logic        take_upper;
-    logic [25:0] check_error;
-    logic [25:0] check_distance;
-    logic [29:0] check_scaled;
+    logic [14:0] check_error;
+    logic [14:0] check_distance;
+    logic [18:0] check_scaled;
     logic        check_miss;
 
-    assign above_target = {measure_count, 14'b0} > {4'b0, target};
+    assign above_target = measure_count > {4'b0, target[20:14]};
 
     always_comb begin
         search_next = band;
@@ -251,16 +250,16 @@ module noscal7_ctrl (
     end
 
     // The count of the band found is the last kept trial and that of the band above is the last rejected one.
-    // Without a rejected trial we are at band 31, and without a kept one band 0 was never counted.
-    assign below_distance = {4'b0, target} - {rejected_count, 14'b0};
-    assign above_distance = {kept_count, 14'b0} - {4'b0, target};
-    assign take_upper     = have_kept && have_rejected && below_distance < above_distance;
+    // Without a rejected trial we are at band 31, and without a kept one band 0 was never counted. The rejected
+    // count is at most 4N and the kept one above it, so the band above is nearer when their sum exceeds 8N.
+    assign take_upper = have_kept && have_rejected
+                        && {1'b0, kept_count} + {1'b0, rejected_count} > {4'b0, target[20:13]};
 
-    // A miss of more than 8 % is 25 * |count - 8N| > 16 N, here with both sides scaled by 2^13.
-    assign check_error    = {2'b0, measure_count, 13'b0} - {5'b0, target};
-    assign check_distance = check_error[25] ? -check_error : check_error;
+    // A miss of more than 8 % is 25 * |count - 8N| > 16 N, here scaled by 8, with 8N to 1/8 count.
+    assign check_error    = {1'b0, measure_count, 3'b0} - {4'b0, target[20:10]};
+    assign check_distance = check_error[14] ? -check_error : check_error;
     assign check_scaled   = ({4'b0, check_distance} << 4) + ({4'b0, check_distance} << 3) + {4'b0, check_distance};
-    assign check_miss     = check_scaled > {8'b0, target, 1'b0};
+    assign check_miss     = check_scaled > {7'b0, target[20:9]};
 
     // gain
     logic [11:0] gain_difference;

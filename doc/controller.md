@@ -6,8 +6,9 @@ pump forced up and then down, turns that measurement into a pump code and releas
 running count of `fcnt` to decide lock. It also drives the auto-zero of the vcm buffer in the bias block, so that
 vcm sits at VDD/2 without the buffer's offset while the band and the gain are measured. The counter lives in the
 `fcnt` domain (`rtl/noscal7_fcnt_counter.sv` and `rtl/noscal7_edge_counter.sv`) and the code is computed by a
-restoring divider (`rtl/noscal7_divider.sv`). `make lint` runs Verilator with `-Wall` and a Yosys synthesis with
-warnings as errors on these files.
+restoring divider (`rtl/noscal7_divider.sv`). In fractional mode a MASH 1-1-1 (`rtl/noscal7_dsm.sv`) in the `fdiv`
+domain changes the divider's modulus every cycle (see Fractional mode). `make lint` runs Verilator with `-Wall` and
+a Yosys synthesis with warnings as errors on these files.
 
 ## Ports
 
@@ -16,15 +17,17 @@ warnings as errors on these files.
 | clk_ref | in | 1 | reference clock, 250 MHz |
 | rst_n | in | 1 | reset, asserted asynchronously and released through a two-flop synchroniser |
 | fcnt | in | 1 | f_VCO/16 from the divider, counted in its own domain |
+| fdiv | in | 1 | the divider's output, which clocks the modulator |
 | reg_addr, reg_wdata, reg_we | in | 4, 8, 1 | register write port, written on the rising edge of `clk_ref` while `reg_we` is high |
 | reg_rdata | out | 8 | register read data, combinational from `reg_addr` |
 | band | out | 5 | ring band |
 | pump_code | out | 6 | pump DAC code |
-| n_div | out | 5 | divider ratio, straight from the `n_div` register |
+| n_div | out | 5 | divider ratio: the `n_div` register in integer mode, N + y from a flop of the `fdiv` domain in fractional mode |
 | hold, ovr_en, ovr_up | out | 1 each | C1 to vcm, detector override and its sign |
 | ck_en | out | 1 | divider clock enable, low in reset and high from the third `clk_ref` edge after `rst_n` rises |
 | azs | out | 1 | vcm buffer samples its offset on Caz (see Auto-zero) |
 | azh | out | 1 | vcm buffer holds the sampled offset, so that vcm equals the VDD/2 reference |
+| frac_mode | out | 1 | high in fractional mode, opens the switch across the second R1 segment; changes only while `hold` is high |
 | locked, lol, cal_fail | out | 1 each | status |
 
 Every output comes from a flip-flop or from a multiplexer of flip-flops, so none is unknown once reset has been
@@ -36,8 +39,9 @@ release. Reads are combinational, and an address that is not driven reads 0 in s
 
 ## Sequence
 
-After reset the sequence runs by itself. It runs again after a write of N, after a write of 1 to `start`, and
-after a loss of lock or a lock timeout when `auto_relock` is set. The outputs in each phase are these:
+After reset the sequence runs by itself. It runs again after a write of N, after a write of 1 to `start`, after a
+change of `frac_en`, after a write of `frac_hi` in fractional mode, and after a loss of lock or a lock timeout when
+`auto_relock` is set. The outputs in each phase are these:
 
 | Phase | Code | hold | ovr_en | ovr_up | pump_code | Buffer | Cycles |
 |---|---|---|---|---|---|---|---|
@@ -54,11 +58,11 @@ Counting), which takes 4 to 6 cycles, so their lengths vary by a cycle or two. T
 
 | Wait before the first band trial | When |
 |---|---|
-| 160 reference cycles | after reset, after a loss of lock or a lock timeout, and after a write of N or `start` while `locked` was low |
-| 48 reference cycles | after a write of N or `start` while `locked` was high |
+| 160 reference cycles | after reset, after a loss of lock or a lock timeout, and after any other restart while `locked` was low |
+| 48 reference cycles | after a write of N, `start`, `frac_hi` or a new `frac_en` while `locked` was high |
 
 A write of N during a wait starts the 160-cycle wait again, since `locked` is low there, so a write never shortens
-a wait. The short wait is only safe when C1 was sitting near vcm in lock. After reset or a lost lock C1 may start
+a wait. The same holds for the other writes that restart the sequence. The short wait is only safe when C1 was sitting near vcm in lock. After reset or a lost lock C1 may start
 from 0 V or a rail, and the vcm buffer needs most of the 160 cycles to bring it back to mid-rail. A restart in the
 middle of a measurement drops that measurement, and `locked` falls at once without setting `lol`.
 
@@ -111,11 +115,13 @@ the new code is
 
     code = round(test_code · k_target · N / (16 · D))
 
-where `k_target` is K with four fractional bits (90 is K = 5.625). The test code is latched when the pump takes it
+where `k_target` is K with four fractional bits (90 is K = 5.625). Fractional mode uses half the test code and
+`k_frac` in place of `k_target` (see Fractional mode). The test code is latched when the pump takes it
 at the start of the gain calibration, and the division uses that copy, so a write of `test_code` during the
 calibration takes effect at the next one (review M9). The divider computes q = floor(test_code ·
 k_target · N / (8D)) in 19 cycles, one quotient bit a cycle, and the code is (q + 1)/2 rounded down, which is
-the rounded quotient by 16D. A D of zero or less skips the division. Either that, or a code outside 1 to 63,
+the rounded quotient by 16D. With N in sixteenths (N16 = 16N) the dividend is floor(test_code · k · N16 / 16),
+which leaves q as it was, so the divider keeps its 19 bits and integer mode gives the same codes as before. A D of zero or less skips the division. Either that, or a code outside 1 to 63,
 raises `cal_fail` and the loop is released at `fixed_code`. At the design point (test code 24, K = 5.625, N = 14,
 D = 61) the code is 31. In mode fixed the gain calibration is skipped and `fixed_code` is loaded right after the
 band check. During the division the pump code is 0 and `ovr_up` is 1, so vctrl returns to vcm before the release.
@@ -186,6 +192,78 @@ release.
 A snapshot that is not acknowledged within 24 cycles counts as a window off the line. `lol` is cleared by reset
 or by writing 1 to bit 1 of `status`. `cal_fail` is cleared when a sequence starts.
 
+## Fractional mode
+
+With `frac_en` (bit 3 of `ctrl`) set, the loop locks on (N + F/2^16)·f_ref, where F is the 16-bit fraction in
+`frac_lo` and `frac_hi` and N the `n_div` register. N should be 12 to 15 with a fraction, and 16 only with F = 0,
+so that N + y stays within 9 to 20. A change of `frac_en` restarts the sequence, and `frac_mode` follows `frac_en`
+during the wait, at least one edge after `hold` has risen, so the R1 switch in the loop filter never moves while the
+loop is closed. The fraction is written low byte first. `frac_lo` waits in a register of its own, and the write of
+`frac_hi` takes both bytes at once, so the loop never runs on half a new fraction. In fractional mode that write
+restarts the sequence, while in integer mode it only stores the fraction for the next switch. Both bytes read back
+the fraction in effect, so a new low byte shows in `frac_lo` only after `frac_hi` has been written.
+
+**Modulator.** `rtl/noscal7_dsm.sv` is the MASH 1-1-1 of `noscal7/mash.py`, bit for bit. Three 17-bit accumulators
+in cascade take {F, d}, where d is one bit of a 23-bit LFSR (x^23 + x^18 + 1, seed 0x2F1A4B), and their carries
+give y = c1 + (c2 − c2[k−1]) + (c3 − 2·c3[k−1] + c3[k−2]), from −3 to +4. The modulator is clocked by the rising
+edge of `fdiv`, and its output flop holds N + y, which drives `n_div` in fractional mode. The cycle that starts at an
+`fdiv` rise divides by the value that the flop took at the rise before. The dither adds half an LSB of the first
+accumulator, so the loop locks on N + F/2^16 + 2^−18, which is 0.95 kHz above the nominal frequency and keeps a
+simple fraction or F = 0 off a limit cycle. The modulator is held clear (accumulators at 0, LFSR at its seed, output
+at N) while `frac_mode` is low or `hold` is high, and it runs from the release. `tests/test_dsm.py` runs it in
+Icarus against `noscal7.mash` for 10^5 cycles at F = 16384, 21845 and 64 and across a clear, and every cycle
+matched at commit 41d0bcb. On copies of that commit with one bit of the RTL changed (the seed's LSB, the LFSR tap
+moved from bit 17 to bit 16, or the dither taken from LFSR bit 1) 72 to 79 thousand of the 10^5 cycles differ at each
+fraction.
+
+**Crossing into fdiv.** The controller raises a run request on the `clk_ref` edge that opens `hold`. The request
+passes two flip-flops in the `fdiv` domain. The modulator is cleared once more on the second `fdiv` edge after the
+request rose and takes its first step on the third, so the cycle from the fourth edge is the first to divide by
+N + y. N and the fraction reach the modulator through copies in the `clk_ref` domain, which follow the registers
+only while the request is low and the `fdiv` side has acknowledged that (its synchronised request, returned through
+two flip-flops). So they stand still from the release until the modulator has seen the next restart. A restart
+drops the request at once, and the modulator runs on for two more cycles before it clears, with the loop already
+held. While it is clear its output follows the copy of N without a synchroniser. That copy changes only in a wait,
+with the loop held, so a wrong modulus for one cycle there does no harm. `fdiv` stops while `ck_en` is low, so the
+`fdiv` flip-flops always leave reset with their clock still.
+
+The SDC declares `fdiv` as a third clock, timed at 2857 ps (350 MHz) like `fcnt`, and bounds its crossings the
+same way: one `fdiv` period into the `fdiv` domain and one `clk_ref` period back, each with
+`set_max_delay -ignore_clock_latency` and `set_false_path -hold`, and no clock groups. `n_div` carries an output
+delay against `fdiv` for the divider's window, which reads the new modulus correctly for any change from 30 to 300 ps
+after `fdiv` rises. The window counts from the `fdiv` port, so the clock tree is inside it. `fdiv` runs at 250 MHz
+in lock and at 150 to 450 MHz while the loop is unlocked, but the modulator is then clear and its flip-flops load
+constants. Once it runs, after a band search that has put the ring within a few percent of N·f_ref, its shortest
+cycle is 9 VCO periods at 13·f_ref (N = 12, F near 1, y = −3), which is 2.77 ns and 87 ps shorter than the timed
+period, so the `fdiv` paths need at least that much setup slack (see the flow figures below).
+
+**Band search and check.** The targets take N with its fraction. The 21 bits {N, F} are N with 16 fractional bits,
+4N with 14 and 8N with 13. A whole count lies above 4N exactly when it lies above 4N rounded down, so a trial keeps
+its bit when its count exceeds the top 7 bits of {N, F}. The kept count lies above 4N and the rejected one at or
+below it, so the band above is nearer when their sum exceeds 8N, which is again a comparison with 8N rounded down.
+The check compares 25·|8·count − 64N| with 128N, with 64N and 128N rounded down, which moves its 8% limit by at most
+an eighth of a count (0.1% of 8N). With F = 0 all three are the integer comparisons above, bit for bit. For example, at
+N = 12 + 58982/2^16 (12.9) the target is 51.6 counts, so a trial that reads 51 drops its bit, where a target of
+4·12 = 48 would keep it.
+
+**Gain calibration.** R1 is doubled in fractional mode, so the pump runs at half the test code (12 by default, the
+code shifted right by one) and the test swing stays at vcm ± 60 mV. The code is
+
+    code = round((test_code/2) · k_frac · N16 / (256 · D)),   N16 = round(16 · (N + F/2^16))
+
+with `k_frac` the loop-gain target of fractional mode, K with four fractional bits, 45 after reset (K = 2.8125, aimed
+at about 5 MHz). For example, at N = 14 + 21845/2^16 and D = 61 the defaults give N16 = 229 (14 + 5/16) and a code
+of round(12 · 45 · 229 / (256 · 61)) = round(7.92) = 8. A failed calibration falls back to `fixed_code` as in
+integer mode, and mode fixed releases at `fixed_code` as it stands. With R1 doubled the loop gain at a given code is
+about twice that of integer mode, so a fixed code meant for fractional mode is about half the integer one.
+
+**Lock detection.** The line of the lock detector is kept with 16 fractional bits. Each window adds 4(N + F/2^16),
+plus 2^−16 for the dither's half LSB, and each snapshot is compared with the line rounded to the nearest count. The
+fraction therefore carries from window to window, and the tolerances of integer mode (one count to lock, two to
+hold) apply as they are. At N = 14 + 1/3 a window expects 57.33 counts, and a line without the fraction would fall
+1.33 counts behind every window. Without the 2^−16 the line would drift a count every 65536 windows (8.4 ms) from a
+perfect lock. In integer mode the fractional bits stay 0 and the detector works exactly as before.
+
 ## Registers
 
 | Address | Name | Bits | Reset | Access | Meaning |
@@ -193,23 +271,29 @@ or by writing 1 to bit 1 of `status`. `cal_fail` is cleared when a sequence star
 | 0x0 | ctrl | 0 start | 0 | W | writing 1 reruns the sequence, reads 0 |
 | | | 1 mode | 0 | RW | 0 is mode cal, 1 is mode fixed |
 | | | 2 auto_relock | 0 | RW | restart the sequence on a loss of lock or a lock timeout |
+| | | 3 frac_en | 0 | RW | fractional mode; a change restarts the sequence |
 | 0x1 | n_div | 4:0 | 16 | RW | N, drives `n_div`, and every write restarts the sequence |
 | 0x2 | fixed_code | 5:0 | 24 | RW | code used in mode fixed and after `cal_fail` |
 | 0x3 | test_code | 5:0 | 24 | RW | pump code during the gain calibration, latched at its start |
 | 0x4 | k_target | 7:0 | 90 | RW | K with four fractional bits (90 is 5.625) |
 | 0x5 | band_override | 7 enable | 0 | RW | skip the band search and take the band below |
 | | | 4:0 band | 0 | RW | band used when enabled (still checked against 8N) |
+| 0x6 | frac_lo | 7:0 | 0 | RW | low byte of F, taken with the next write of `frac_hi`; reads the low byte in effect |
+| 0x7 | frac_hi | 7:0 | 0 | RW | high byte of F; a write takes both bytes and, in fractional mode, restarts the sequence |
 | 0x8 | status | 0 locked | 0 | R | |
 | | | 1 lol | 0 | R, W1C | sticky loss of lock or lock timeout |
 | | | 2 cal_fail | 0 | R | last band check or gain calibration failed |
+| | | 3 frac_mode | 0 | R | present `frac_mode` output |
 | | | 6:4 phase | 0 | R | phase code of the sequence table |
 | 0x9 | band | 4:0 | 0 | R | present `band` output |
 | 0xA | pump_code | 5:0 | 0 | R | present `pump_code` output |
 | 0xB | gain_count | 7:0 | 0 | R | D of the last gain calibration, 0 when D ≤ 0 and 255 above 255 |
+| 0xC | k_frac | 7:0 | 45 | RW | K of fractional mode with four fractional bits (45 is 2.8125) |
 
-Unlisted bits and addresses read 0 and ignore writes. Writes to `ctrl` other than `start`, and to `fixed_code`,
-`test_code`, `k_target` and `band_override`, take effect when the sequence next uses them and do not restart it.
-N should be 12 to 16 (the divider divides from 8 to 31). `gain_count` is cleared when a sequence starts.
+Unlisted bits and addresses read 0 and ignore writes. Writes to `ctrl` other than `start` and `frac_en`, and to
+`fixed_code`, `test_code`, `k_target`, `k_frac`, `band_override` and `frac_lo`, take effect when the sequence next
+uses them and do not restart it. N should be 12 to 16, or 12 to 15 with a fraction (the divider divides from 8 to
+31). `gain_count` is cleared when a sequence starts.
 
 ## Relock time
 

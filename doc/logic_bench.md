@@ -2,11 +2,24 @@
 
 The controller `noscal7_ctrl` runs in Icarus under cocotb, and the loop model (`noscal7/model.py`) takes the place
 of the analog top. The harness in `tb/harness.py` drives `clk_ref` at 250 MHz. At every rising edge it samples the
-controller's outputs, hands `band`, `pump_code`, `n_div`, `hold`, `ovr_en`, `ovr_up`, `ck_en`, `azs` and `azh` to a
-`LoopModel` and advances the model by one reference period. The model returns the times at which `fcnt` toggles,
-and the harness drives each toggle at its own time with 1 ps resolution, so the counter sees a real clock that is
-asynchronous to `clk_ref`. The model's reference edges fall on the rising edges of `clk_ref`, delayed only by the
-reference buffer.
+controller's outputs, hands `band`, `pump_code`, `n_div`, `hold`, `ovr_en`, `ovr_up`, `ck_en`, `azs`, `azh` and
+`frac_mode` to a `LoopModel` and advances the model by one reference period. The model returns the times at which
+`fcnt` toggles and `fdiv` rises, and the harness drives each edge at its own time with 1 ps resolution, so the
+counter and the modulator see real clocks that are asynchronous to `clk_ref`. `fdiv` is driven high for 1 ns (less
+if the next rise comes sooner), and a rise that would land on a `clk_ref` edge is moved 1 ps later. The model's
+reference edges fall on the rising edges of `clk_ref`, delayed only by the reference buffer.
+
+In fractional mode the model needs each cycle's modulus at the divider crossing that starts the cycle, which it
+reaches up to one reference period ahead of the simulator. So the harness runs its own `noscal7.mash.Mash` on the
+fraction and N it has written, and hands the model N + y through `LoopModel.modulus`. It starts that modulator when
+it sees `hold` fall with `frac_mode` high, at the `clk_ref` edge that raises the controller's run request. The
+first `fdiv` rise after that edge is edge 0 of the run, edges 0 to 2 start cycles of N, and edge k from 3 on starts a
+cycle of N + y[k − 3], as the controller's two synchroniser stages and its clear edge give it. At every rise from
+edge 0 until `hold` rises again the harness reads `n_div` just before it drives `fdiv` high, which is the modulus
+of the cycle that the edge starts, and compares it with what the model took. A difference fails the case at its
+next clock edge with the edge and both values, so the model never runs on a sequence that the RTL does not make.
+Outside a run the model takes N from `n_div`, as it always has, so the integer cases read the same figures as
+before the fractional mode.
 
 Registers are written and read through the register port. Between accesses the port addresses `status`, so its
 phase field is recorded every cycle along with every change of the outputs. The phases of a run (reset, wait,
@@ -40,8 +53,12 @@ Other benches call the same harness through `noscal7.controller`:
 
 | Function | Runs | Returns |
 |---|---|---|
-| `run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True)` | cold start, calibration in mode `cal` or `fixed`, lock | `band`, `d` (None in mode fixed), `code`, `cal_fail`, `locked`, `lock_time_s` (from reset release, None without lock), `release_s`, `phases`, `record`, `waveform` (vctrl and C1 at each reference edge) |
-| `run_relock(parameters, folder, n_from=12, n_to=16, mode="cal", tail_cycles=0, lock_cycles=16)` | cold start and lock at `n_from`, `lock_cycles` in lock, then a write of `n_to`, and `tail_cycles` after the relock | `relock_s` (from the write to `locked`, None without lock), `phases` timed from the write, `band`, `d`, `code`, `cal_fail`, `first_lock_s` (from reset release), `write_s`, `record`, `waveform` |
+| `run_calibration(parameters, n, mode, folder, offset_s=0.0, cold=True, fraction=None)` | cold start, calibration in mode `cal` or `fixed`, lock | `band`, `d` (None in mode fixed), `code`, `cal_fail`, `locked`, `lock_time_s` (from reset release, None without lock), `release_s`, `phases`, `record`, `waveform` (vctrl and C1 at each reference edge), `fraction`, `modulus_checked` (the `fdiv` edges whose `n_div` was compared) |
+| `run_relock(parameters, folder, n_from=12, n_to=16, mode="cal", tail_cycles=0, lock_cycles=16, fraction=None)` | cold start and lock at `n_from`, `lock_cycles` in lock, then a write of `n_to`, and `tail_cycles` after the relock | `relock_s` (from the write to `locked`, None without lock), `phases` timed from the write, `band`, `d`, `code`, `cal_fail`, `first_lock_s` (from reset release), `write_s`, `record`, `waveform`, `fraction`, `modulus_checked` |
+
+A `fraction` F (0 to 65535) writes `frac_lo`, `frac_hi` and `frac_en` before N, so both runs lock in fractional mode
+on N + F/2^16, and None leaves integer mode. With a fraction N must be 12 to 15, or 16 with F = 0, and the parameters
+must carry `r1_frac`. Either is checked before the simulation starts and raises `ValueError`.
 
 Both build the RTL and run Icarus in `folder`. The parameters reach the simulation as a JSON file named by
 `NOSCAL7_PARAMETERS`, and the result comes back as `folder/result.json`. A failed build or simulation, or a missing
@@ -84,6 +101,11 @@ formula with the controller's `gain_count`, rounded, which checks the divider.
 | `autozero_n_write` | auto-zero | 30 mV of offset, lock at N = 12, then N = 16 written | both waits as in the sequence (160 after the first write, 48 after the second), C1 as above, the search, check, gain and division between sample and release, relock within 5 us, no `lol` |
 | `autozero_lol` | auto-zero | 30 mV of offset, as `auto_relock_slow` | the 160-cycle wait from the edge that sets `lol` as in the sequence, C1 as above, `locked` again |
 | `autozero_write_in_hold` | auto-zero | 30 mV of offset, N = 16 written again 40 cycles into the gain calibration | `azh` falls at the write, the 160-cycle wait from it as in the sequence, C1 as above, `locked` |
+| `frac_target_code` | fractional mode | cold start at N = 12 + 58982/2^16 (12.9), `k_frac` written to 90 | the band equals the one that the five trial counts give against 4(N + F/2^16) (`search_band`) and lies within one step of the ideal, the pump ran at 12 throughout, the code equals round(12 · 90 · N16 / (256 D)) from its own D and lies within 6% of the ideal, `locked` held for 32 windows on N + F/2^16 within 0.1%, the registers read back, no `cal_fail` |
+| `frac_lock_detect` | fractional mode | cold start at N = 14 + 21845/2^16, 57.33 counts a window | `locked`, held for 32 windows without `lol`, every lock window within one count of f·T/8, no empty snapshot, the VCO on N + F/2^16 within 0.1% |
+| `frac_write_in_lock` | fractional mode | lock at N = 13 + 1/2, then `frac_lo` and 64 cycles later `frac_hi` of 43690 (2/3) written | the low byte alone leaves the loop locked and reads back the old byte, the high byte restarts with the 48-cycle wait, `locked` again within 5 us on N + 2/3 within 0.1% for 16 windows, band within one step, both bytes read 43690, no `lol` |
+| `frac_mode_switch` | fractional mode | integer lock at N = 14, F = 21845 written, then `frac_en` set and later cleared | the fraction write leaves the loop locked, each switch restarts with the 48-cycle wait, `frac_mode` changes twice and only between rows where `hold` was already high, each lock holds 16 windows on its own N within 0.1% with the code from its own D (12 and `k_frac` in fractional mode, 24 and `k_target` in integer mode), `status` shows the mode, and `n_div` stays at 14 after the return |
+| `frac_zero` | fractional mode | cold start at N = 16 with `frac_en` and F = 0 | fractional mode all the same (`status`, the pump at 12, the code from its own D with `k_frac`), `n_div` takes more than one value and stays within 13 to 20, `locked` held for 32 windows on 16 f_ref within 0.1%, no `lol` |
 
 `count_accuracy` reads each count where the controller takes it, on the controller's own `measure_count` and
 `sample_count` with their strobes (`CountLog` in `tb/harness.py`), so a fault between the counter and the
@@ -113,6 +135,15 @@ puts band 31 at 4.75 GHz, 18.9% above 4.0 GHz. The timeout cases cap the band at
 `stuck_at_release` does, because a loop released at fixed code 1 (18 degrees of phase margin, crossover 0.6 MHz)
 locks in the model within 2 us of the release and cannot show the timeout.
 
+The fractional cases run the design point with `r1_frac` set to 3.0 kOhm, both 1.5 kOhm segments of R1 in series,
+as a design value, because the design point carries no measured R1 of fractional mode (`R1_FRAC` in `tb/cases.py`).
+Their frequency is the mean over the lock windows from the `fcnt` toggles. The modulator's own phase moves the
+toggles by up to about 2 VCO periods, about 0.06% of a 4 us span, so the cases allow 0.1%, which still tells apart a
+fraction that is off by 1/64. Every fractional case also passes the harness's check of `n_div` on every `fdiv` edge
+of its runs. `frac_target_code` uses N = 12.9 and `k_frac` = 90 so that both the band and the code depend on the
+fraction. Its target of 51.6 counts puts the trial that reads 51 below it, where 4·12 = 48 would keep it, and its
+code of 15 would be 14 with N rounded to 12.
+
 The sweep's bandwidths come from the linearised loop (`model.open_loop_gain`) for every setting the sweep reaches,
 and from the model's swept closed-loop response (`model.closed_loop_response`) for the lowest and the highest of
 them, because the swept response takes about 5 s a setting. Both must hold. The cold-start cases print the linear
@@ -121,6 +152,14 @@ above the swept response (9.36 against 8.63 MHz at N = 16 and code 27), which th
 matches within 1%.
 
 ## Results
+
+At commit 41d0bcb, which adds the fractional mode, `signoff sim signoff/noscal7.toml logic -j 1 --out
+build/logic_check` read `failures = 0` and `cases = 34` in 84 CPU seconds (85 s of wall time on the shared
+machine), on the model at the design point (synthetic parameters, not measured), with `r1_frac` of 3.0 kOhm for the
+fractional cases. By the simulator's own times the five fractional cases took 12.5 s of it. The 29 earlier cases
+printed exactly the figures of the table below. `python3 -m tb.logic` on a copy of the parent commit 89c4cb4, run in
+the same session, printed the same lines for them in 63 CPU seconds, so driving `fdiv` costs the integer cases
+about a tenth more time and changes none of their figures.
 
 From `signoff sim signoff/noscal7.toml logic -j 1 --out build/logic_check` at commit f1f3286, on the model at the
 design point (synthetic parameters, not measured). The run read `failures = 0` and `cases = 29` and took 57 CPU
@@ -161,6 +200,11 @@ new cases' share.
 | `autozero_n_write` | first wait 60, 100, 1 and 621 cycles, the wait after the write 24, 24, 1 and 617, C1 at +30.00 and 0.00 mV, relock 3.20 us | pass |
 | `autozero_lol` | 60, 100, 1 and 619 cycles from `lol`, first trial 160 cycles after it, locked again 3.66 us after it | pass |
 | `autozero_write_in_hold` | `azh` falls at the write, then 60, 100, 1 and 618 cycles, locked | pass |
+| `frac_target_code` | trial counts 38, 51, 63, 56 and 53 against 51.6, band 8 (from the counts 8, ideal 8), pump at 12, D 57 (exact 55.8), code 15 from the count, 3.9% below the ideal 15.6, locked 3.71 us after release, 32 windows, frequency −3 ppm, 1178 `fdiv` edges checked | pass |
+| `frac_lock_detect` | band 6 (ideal 6), code 8, locked 0.67 us after the release, 37 lock windows, worst 0.67 count, 32 windows without `lol`, frequency −0.5 ppm, 1193 edges checked | pass |
+| `frac_write_in_lock` | locked through the low byte, which reads 0 until the commit, first trial 48 cycles after the high byte, locked again 3.22 us after it on band 6 (ideal 7), code 8, frequency −12 ppm, 879 edges checked over two runs | pass |
+| `frac_mode_switch` | both switches 48-cycle waits, `frac_mode` changed twice, both in hold, fractional lock 3.35 us after the switch with D 61 and code 8, integer lock 3.22 us after the switch back with D 61 and code 31, frequency −0.9 and −0.1 ppm, `n_div` at 14 only after the return | pass |
+| `frac_zero` | band 4 (ideal 4), pump at 12, D 68, code 8, `n_div` from 14 to 18 with a mean of 16.0009 over the run, 32 windows, frequency +5 ppm, 1169 edges checked | pass |
 
 Since `ck_en` now rises one cycle after the logic leaves reset (review M11), the divider starts at another phase of
 the ring, and the cold start at N = 16 now reads band 4 at 62 counts (exact 62.6) and band 3 at 66 (exact 66.2). The
@@ -208,3 +252,19 @@ These faults were planted on scratch copies of the project and never committed. 
 The last two rows are review P4. Before the change the case read the count on the counter's own port, upstream of
 the fault, so it could not see it. Each auto-zero case checks the whole order and the overlap at its own restart,
 so a wrong order fails every one of them and not only the case written for it.
+
+The fractional cases were checked the same way, on copies of commit 41d0bcb with one change each to
+`rtl/noscal7_ctrl.sv`, running the five fractional cases.
+
+| Fault on the copy | Cases that fail | What they read |
+|---|---|---|
+| the band search compares the count with 4·N, without the fraction | `frac_target_code` | band 10 against 8 from its own counts (38, 51, 43, 47, 49 against 51.6) and an ideal of 8 |
+| the lock line adds 4·N a window, without the fraction | `frac_target_code`, `frac_lock_detect`, `frac_write_in_lock`, `frac_mode_switch` | no lock, `lol` from the timeout; `frac_zero` passes, since its line lacks only the 2^−16 of the dither |
+| N rounded to a whole number in the gain code | `frac_target_code` | code 14 where its D of 57 gives 15 |
+| the pump at the whole test code in fractional mode | `frac_target_code`, `frac_mode_switch`, `frac_zero` | the pump at 24, D 110 and code 16 at N = 12.9 |
+| a write of `frac_hi` does not restart | `frac_write_in_lock` | no restart, the loop left on 13.5 (−12192 ppm), `locked` lost three windows later and `lol` set |
+| a change of `frac_en` does not restart | `frac_mode_switch` | no relock into fractional mode |
+| `frac_mode` taken on the edge of the `ctrl` write, together with `hold` | `frac_mode_switch` | two changes of `frac_mode`, neither with `hold` high before it |
+| fractional mode only for a fraction other than 0 | `frac_zero` | `frac_mode` low, the pump at 24, band 3 and code 30 |
+| the modulator's run request through one synchroniser stage | all five | the harness's `n_div` check, for example edge 3 of the run reading 15 where the model divided by 12 |
+
