@@ -258,7 +258,7 @@ The fractional cases were checked the same way, on copies of commit 41d0bcb with
 
 | Fault on the copy | Cases that fail | What they read |
 |---|---|---|
-| the band search compares the count with 4·N, without the fraction | `frac_target_code` | band 10 against 8 from its own counts (38, 51, 43, 47, 49 against 51.6) and an ideal of 8 |
+| the band search compares the count with 4·N, without the fraction (copy of daf13c3, where the comparison takes 4N rounded down) | `frac_target_code` | band 9 against 8 from its own counts (38, 51, 43, 47, 49 against 51.6) and an ideal of 8 |
 | the lock line adds 4·N a window, without the fraction | `frac_target_code`, `frac_lock_detect`, `frac_write_in_lock`, `frac_mode_switch` | no lock, `lol` from the timeout; `frac_zero` passes, since its line lacks only the 2^−16 of the dither |
 | N rounded to a whole number in the gain code | `frac_target_code` | code 14 where its D of 57 gives 15 |
 | the pump at the whole test code in fractional mode | `frac_target_code`, `frac_mode_switch`, `frac_zero` | the pump at 24, D 110 and code 16 at N = 12.9 |
