@@ -229,7 +229,9 @@ count is twice the rising-edge count and always even. On a copy of commit f1f328
 `python3 -m tb.logic` read `failures = 3` of 29 (57 CPU seconds), and the same commit without it read
 `failures = 0` (the run above). The figures below are those of that run, and they are the same as on a copy of
 commit d0d491c, where `signoff sim signoff/noscal7.toml logic` read 3 failures of 25. The odd-count checks catch
-it whatever the bands.
+it whatever the bands. On a copy of commit 17670b1 with the patch, `python3 -m tb.logic` read `failures = 4` of 34
+(86 CPU seconds): the same three cases and `frac_lock_detect`, whose lock windows reached 1.34 counts off with no odd
+count among them.
 
 | Case | Figures with the fault |
 |---|---|
