@@ -44,7 +44,8 @@ set_input_delay {*}$outside -max 1000 [get_ports rst_n]
 set_input_delay {*}$outside -min 0 [get_ports rst_n]
 
 # analog controls, all register outputs
-set analog_outputs [get_ports {band[*] pump_code[*] n_div[*] hold ovr_en ovr_up ck_en azs azh locked lol cal_fail}]
+set analog_outputs [get_ports {band[*] pump_code[*] n_div[*] hold ovr_en ovr_up ck_en azs azh frac_mode locked lol
+    cal_fail}]
 set_output_delay {*}$outside -max 1000 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 
