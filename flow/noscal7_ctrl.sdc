@@ -44,15 +44,14 @@ set_input_delay {*}$outside -max 1000 [get_ports rst_n]
 set_input_delay {*}$outside -min 0 [get_ports rst_n]
 
 # analog controls, all register outputs
-set analog_outputs [get_ports {band[*] pump_code[*] n_div[*] hold ovr_en ovr_up ck_en azs azh frac_mode locked lol
-    cal_fail}]
+set analog_outputs [get_ports {band[*] pump_code[*] hold ovr_en ovr_up ck_en azs azh frac_mode locked lol cal_fail}]
 set_output_delay {*}$outside -max 1000 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 
-# In fractional mode n_div comes from a flop of the fdiv domain, and the divider reads it correctly for any change
+# n_div comes from the modulator's output flop in the fdiv domain, and the divider reads it correctly for any change
 # from 30 to 300 ps after fdiv rises. The window counts from the fdiv port, so the clock tree is inside it.
-set_output_delay -clock fdiv -max [expr {2857 - 300}] -add_delay [get_ports {n_div[*]}]
-set_output_delay -clock fdiv -min -30 -add_delay [get_ports {n_div[*]}]
+set_output_delay -clock fdiv -max [expr {2857 - 300}] [get_ports {n_div[*]}]
+set_output_delay -clock fdiv -min -30 [get_ports {n_div[*]}]
 
 # crossings
 # Into fcnt cross the window enable and the snapshot request, each into a two-flop synchroniser, and the
@@ -70,15 +69,12 @@ set_false_path -hold -from [get_clocks fcnt] -to [get_clocks clk_ref]
 
 # Into fdiv cross the modulator's run request, into a two-flop synchroniser, N and the fraction, which the
 # handshake holds still from the release until the fdiv side has seen the request fall, and the synchronised reset,
-# which is released while fdiv is stopped. One fdiv period bounds the skew between them, as for fcnt. The same
-# bound holds the n_div register and the mode select to 300 ps into the port against the fdiv window, which they
-# need only when they change, at a restart with the loop held.
+# which is released while fdiv is stopped. One fdiv period bounds the skew between them, as for fcnt.
 set_max_delay 2857 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fdiv]
 # the synchroniser and the held settings need no hold check against an unrelated clock
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fdiv]
 
-# Back into clk_ref cross the run acknowledgement, into a two-flop synchroniser, and the modulated n_div against
-# the clk_ref budget of the analog outputs. One clk_ref period bounds both.
+# Back into clk_ref crosses the run acknowledgement, into a two-flop synchroniser. One clk_ref period bounds it.
 set_max_delay 4000 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks clk_ref]
-# the acknowledgement is synchronised, and n_div is timed to the divider against fdiv above
+# the acknowledgement is synchronised
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks clk_ref]

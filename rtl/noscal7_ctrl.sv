@@ -563,7 +563,6 @@ module noscal7_ctrl (
     logic [15:0] settings_fraction;
     logic [1:0]  run_sync;
     logic [1:0]  run_seen_sync;
-    logic [4:0]  n_modulated;
 
     always_ff @(posedge clk_ref or negedge reset_n) begin
         if (!reset_n) begin
@@ -584,6 +583,8 @@ module noscal7_ctrl (
     // input here at its reset value. The run request passes two flops, and the modulator runs from the third edge
     // after it rises. While it is clear its output follows settings_n without a synchroniser. That copy changes
     // only in a wait, with the loop held, so a wrong modulus for one cycle there is harmless.
+    // The modulator's output flop drives n_div in both modes, because the divider needs the new modulus within
+    // 300 ps of fdiv and a mode multiplexer after the flop left no room for the clock tree.
     always_ff @(posedge fdiv or negedge reset_n) begin
         if (!reset_n) run_sync <= '0;
         else          run_sync <= {run_sync[0], modulator_run};
@@ -595,10 +596,8 @@ module noscal7_ctrl (
         .run      (run_sync[1]),
         .n_int    (settings_n),
         .fraction (settings_fraction),
-        .n_div    (n_modulated)
+        .n_div    (n_div)
     );
-
-    assign n_div = frac_mode ? n_modulated : n_int;
 
     // register reads
     logic [2:0] phase;

@@ -22,7 +22,7 @@ a Yosys synthesis with warnings as errors on these files.
 | reg_rdata | out | 8 | register read data, combinational from `reg_addr` |
 | band | out | 5 | ring band |
 | pump_code | out | 6 | pump DAC code |
-| n_div | out | 5 | divider ratio: the `n_div` register in integer mode, N + y from a flop of the `fdiv` domain in fractional mode |
+| n_div | out | 5 | divider ratio from a flop of the `fdiv` domain: N in integer mode, N + y in fractional mode |
 | hold, ovr_en, ovr_up | out | 1 each | C1 to vcm, detector override and its sign |
 | ck_en | out | 1 | divider clock enable, low in reset and high from the third `clk_ref` edge after `rst_n` rises |
 | azs | out | 1 | vcm buffer samples its offset on Caz (see Auto-zero) |
@@ -61,10 +61,11 @@ Counting), which takes 4 to 6 cycles, so their lengths vary by a cycle or two. T
 | 160 reference cycles | after reset, after a loss of lock or a lock timeout, and after any other restart while `locked` was low |
 | 48 reference cycles | after a write of N, `start`, `frac_hi` or a new `frac_en` while `locked` was high |
 
-A write of N during a wait starts the 160-cycle wait again, since `locked` is low there, so a write never shortens
-a wait. The same holds for the other writes that restart the sequence. The short wait is only safe when C1 was sitting near vcm in lock. After reset or a lost lock C1 may start
-from 0 V or a rail, and the vcm buffer needs most of the 160 cycles to bring it back to mid-rail. A restart in the
-middle of a measurement drops that measurement, and `locked` falls at once without setting `lol`.
+A write of N during a wait starts the 160-cycle wait again, since `locked` is low there, so a write never shortens a
+wait. The same holds for the other writes that restart the sequence. The short wait is only safe when C1 was sitting
+near vcm in lock. After reset or a lost lock C1 may start from 0 V or a rail, and the vcm buffer needs most of the
+160 cycles to bring it back to mid-rail. A restart in the middle of a measurement drops that measurement, and
+`locked` falls at once without setting `lol`.
 
 **Auto-zero.** The vcm buffer stores its own offset on a capacitor Caz and cancels it in hold. Its three states
 are set by `azs` and `azh`:
@@ -116,15 +117,16 @@ the new code is
     code = round(test_code · k_target · N / (16 · D))
 
 where `k_target` is K with four fractional bits (90 is K = 5.625). Fractional mode uses half the test code and
-`k_frac` in place of `k_target` (see Fractional mode). The test code is latched when the pump takes it
-at the start of the gain calibration, and the division uses that copy, so a write of `test_code` during the
-calibration takes effect at the next one (review M9). The divider computes q = floor(test_code ·
-k_target · N / (8D)) in 19 cycles, one quotient bit a cycle, and the code is (q + 1)/2 rounded down, which is
-the rounded quotient by 16D. With N in sixteenths (N16 = 16N) the dividend is floor(test_code · k · N16 / 16),
-which leaves q as it was, so the divider keeps its 19 bits and integer mode gives the same codes as before. A D of zero or less skips the division. Either that, or a code outside 1 to 63,
-raises `cal_fail` and the loop is released at `fixed_code`. At the design point (test code 24, K = 5.625, N = 14,
-D = 61) the code is 31. In mode fixed the gain calibration is skipped and `fixed_code` is loaded right after the
-band check. During the division the pump code is 0 and `ovr_up` is 1, so vctrl returns to vcm before the release.
+`k_frac` in place of `k_target` (see Fractional mode). The test code is latched when the pump takes it at the start
+of the gain calibration, and the division uses that copy, so a write of `test_code` during the calibration takes
+effect at the next one (review M9). The divider computes q = floor(test_code · k_target · N / (8D)) in 19 cycles, one
+quotient bit a cycle, and the code is (q + 1)/2 rounded down, which is the rounded quotient by 16D. With N in
+sixteenths (N16 = 16N) the dividend is floor(test_code · k · N16 / 16), which leaves q as it was, so the divider
+keeps its 19 bits and integer mode gives the same codes as before. A D of zero or less skips the division. Either
+that, or a code outside 1 to 63, raises `cal_fail` and the loop is released at `fixed_code`. At the design point
+(test code 24, K = 5.625, N = 14, D = 61) the code is 31. In mode fixed the gain calibration is skipped and
+`fixed_code` is loaded right after the band check. During the division the pump code is 0 and `ovr_up` is 1, so vctrl
+returns to vcm before the release.
 
 **Release.** `hold` and `ovr_en` fall and the pump takes its code on the same edge. The override stays on until
 then because it also holds the detector's flip-flops clear.
@@ -148,11 +150,11 @@ The crossing works as follows.
 3. Both synchronised enables return to `clk_ref` through two flip-flops each. When both read low, the counts are
    frozen, and the sum is captured on the next `clk_ref` edge.
 
-The counts are therefore stable for about two `clk_ref` cycles (8 ns) before they are captured, so the paths
-from the `fcnt` domain into `clk_ref` need only a maximum delay of one `clk_ref` period. The close of a window to its count in
-`clk_ref` takes 4 to 6 cycles at 187 to 275 MHz. A counter whose enable never came back high during the window
-reads 0, and so does a window whose enables have not fallen 24 cycles after it closed. Both cases would come
-from a stopped `fcnt`, and they stop the sequence from hanging.
+The counts are therefore stable for about two `clk_ref` cycles (8 ns) before they are captured, so the paths from the
+`fcnt` domain into `clk_ref` need only a maximum delay of one `clk_ref` period. The close of a window to its count in
+`clk_ref` takes 4 to 6 cycles at 187 to 275 MHz. A counter whose enable never came back high during the window reads
+0, and so does a window whose enables have not fallen 24 cycles after it closed. Both cases would come from a stopped
+`fcnt`, and they stop the sequence from hanging.
 
 The `fcnt` flip-flops are reset by the synchronised reset. `fcnt` is held low until `ck_en` rises one cycle after
 that release, and every one of those flip-flops loads its reset value until the first window opens 160 cycles
@@ -203,18 +205,18 @@ loop is closed. The fraction is written low byte first. `frac_lo` waits in a reg
 restarts the sequence, while in integer mode it only stores the fraction for the next switch. Both bytes read back
 the fraction in effect, so a new low byte shows in `frac_lo` only after `frac_hi` has been written.
 
-**Modulator.** `rtl/noscal7_dsm.sv` is the MASH 1-1-1 of `noscal7/mash.py`, bit for bit. Three 17-bit accumulators
-in cascade take {F, d}, where d is one bit of a 23-bit LFSR (x^23 + x^18 + 1, seed 0x2F1A4B), and their carries
-give y = c1 + (c2 − c2[k−1]) + (c3 − 2·c3[k−1] + c3[k−2]), from −3 to +4. The modulator is clocked by the rising
-edge of `fdiv`, and its output flop holds N + y, which drives `n_div` in fractional mode. The cycle that starts at an
-`fdiv` rise divides by the value that the flop took at the rise before. The dither adds half an LSB of the first
+**Modulator.** `rtl/noscal7_dsm.sv` is the MASH 1-1-1 of `noscal7/mash.py`, bit for bit. Three 17-bit accumulators in
+cascade take {F, d}, where d is one bit of a 23-bit LFSR (x^23 + x^18 + 1, seed 0x2F1A4B), and their carries give y =
+c1 + (c2 − c2[k−1]) + (c3 − 2·c3[k−1] + c3[k−2]), from −3 to +4. The modulator is clocked by the rising edge of
+`fdiv`, and its output flop holds N + y, which drives `n_div`. The cycle that starts at an `fdiv`
+rise divides by the value that the flop took at the rise before. The dither adds half an LSB of the first
 accumulator, so the loop locks on N + F/2^16 + 2^−18, which is 0.95 kHz above the nominal frequency and keeps a
 simple fraction or F = 0 off a limit cycle. The modulator is held clear (accumulators at 0, LFSR at its seed, output
-at N) while `frac_mode` is low or `hold` is high, and it runs from the release. `tests/test_dsm.py` runs it in
-Icarus against `noscal7.mash` for 10^5 cycles at F = 16384, 21845 and 64 and across a clear, and every cycle
-matched at commit 41d0bcb. On copies of that commit with one bit of the RTL changed (the seed's LSB, the LFSR tap
-moved from bit 17 to bit 16, or the dither taken from LFSR bit 1) 72 to 79 thousand of the 10^5 cycles differ at each
-fraction.
+at N) while `frac_mode` is low or `hold` is high, and it runs from the release. `tests/test_dsm.py` writes the
+expected `n_div` from `noscal7.mash` for 10^5 cycles at F = 16384, 21845 and 64 and across a clear, and the Icarus
+bench checks the RTL against it on every cycle. Every cycle matched at commit 41d0bcb and again at 480768e. On copies
+of 41d0bcb with one bit of the RTL changed (the seed's LSB, the LFSR tap moved from bit 17 to bit 16, or the dither
+taken from LFSR bit 1) 72 to 79 thousand of the 10^5 cycles differ at each fraction.
 
 **Crossing into fdiv.** The controller raises a run request on the `clk_ref` edge that opens `hold`. The request
 passes two flip-flops in the `fdiv` domain. The modulator is cleared once more on the second `fdiv` edge after the
@@ -224,7 +226,10 @@ only while the request is low and the `fdiv` side has acknowledged that (its syn
 two flip-flops). So they stand still from the release until the modulator has seen the next restart. A restart
 drops the request at once, and the modulator runs on for two more cycles before it clears, with the loop already
 held. While it is clear its output follows the copy of N without a synchroniser. That copy changes only in a wait,
-with the loop held, so a wrong modulus for one cycle there does no harm. `fdiv` stops while `ck_en` is low, so the
+with the loop held, so a wrong modulus for one cycle there does no harm. The same flip-flop drives `n_div` in
+integer mode, where the modulator stays clear and a write of N reaches the divider one `clk_ref` cycle and at most
+one `fdiv` cycle after the write. We first selected the `n_div` register in integer mode by a multiplexer after that
+flip-flop, and the flow missed the divider's window by 36 ps at the slow corner (see the flow figures below). `fdiv` stops while `ck_en` is low, so the
 `fdiv` flip-flops always leave reset with their clock still.
 
 The SDC declares `fdiv` as a third clock, timed at 2857 ps (350 MHz) like `fcnt`, and bounds its crossings the
@@ -237,25 +242,32 @@ constants. Once it runs, after a band search that has put the ring within a few 
 cycle is 9 VCO periods at 13·f_ref (N = 12, F near 1, y = −3), which is 2.77 ns and 87 ps shorter than the timed
 period, so the `fdiv` paths need at least that much setup slack (see the flow figures below).
 
-**Band search and check.** The targets take N with its fraction. The 21 bits {N, F} are N with 16 fractional bits,
-4N with 14 and 8N with 13. A whole count lies above 4N exactly when it lies above 4N rounded down, so a trial keeps
-its bit when its count exceeds the top 7 bits of {N, F}. The kept count lies above 4N and the rejected one at or
-below it, so the band above is nearer when their sum exceeds 8N, which is again a comparison with 8N rounded down.
-The check compares 25·|8·count − 64N| with 128N, with 64N and 128N rounded down, which moves its 8% limit by at most
-an eighth of a count (0.1% of 8N). With F = 0 all three are the integer comparisons above, bit for bit. For example, at
-N = 12 + 58982/2^16 (12.9) the target is 51.6 counts, so a trial that reads 51 drops its bit, where a target of
-4·12 = 48 would keep it.
+**Band search and check.** The targets take N with its fraction. The 21 bits {N, F} are N with 16 fractional bits, 4N
+with 14 and 8N with 13. A whole count lies above 4N exactly when it lies above 4N rounded down, so a trial keeps its
+bit when its count exceeds the top 7 bits of {N, F}. The kept count lies above 4N and the rejected one at or below
+it, so the band above is nearer when their sum exceeds 8N, which is again a comparison with 8N rounded down. The
+check compares 25·|8·count − 64N| with 128N, with 64N and 128N rounded down, which moves its 8% limit by at most an
+eighth of a count (0.1% of 8N). With F = 0 all three are the integer comparisons above, bit for bit. For example, at
+N = 12 + 58982/2^16 (12.9) the target is 51.6 counts, so a trial that reads 51 drops its bit, where a target
+of 4·12 = 48 would keep it.
 
 **Gain calibration.** R1 is doubled in fractional mode, so the pump runs at half the test code (12 by default, the
 code shifted right by one) and the test swing stays at vcm ± 60 mV. The code is
 
     code = round((test_code/2) · k_frac · N16 / (256 · D)),   N16 = round(16 · (N + F/2^16))
 
-with `k_frac` the loop-gain target of fractional mode, K with four fractional bits, 45 after reset (K = 2.8125, aimed
-at about 5 MHz). For example, at N = 14 + 21845/2^16 and D = 61 the defaults give N16 = 229 (14 + 5/16) and a code
-of round(12 · 45 · 229 / (256 · 61)) = round(7.92) = 8. A failed calibration falls back to `fixed_code` as in
-integer mode, and mode fixed releases at `fixed_code` as it stands. With R1 doubled the loop gain at a given code is
-about twice that of integer mode, so a fixed code meant for fractional mode is about half the integer one.
+with `k_frac` the loop-gain target of fractional mode, K with four fractional bits, 45 after reset (K = 2.8125).
+
+We took 45 as half of `k_target`, because fractional mode aims at half the bandwidth of integer mode (about 5 MHz
+against 10 MHz, for the modulator's quantisation noise). The bandwidth after calibration follows K alone. It is about
+code · I_lsb · R1 · Kvco / (2π N), and D is measured through the same R1 at the same test swing, so D is proportional
+to (test code) · R1 · Kvco and the code to (test code) · K · N / D. R1, Kvco and N cancel, and doubling R1 while
+halving the test code leaves D as it was. So K = 2.8125 gives half the bandwidth that K = 5.625 gives in integer
+mode, with a code a quarter as large. For example, at N = 14 + 21845/2^16 and D = 61 the defaults give N16 = 229
+(14 + 5/16) and a code of round(12 · 45 · 229 / (256 · 61)) = round(7.92) = 8. A failed calibration falls back to
+`fixed_code` as in integer mode, and mode fixed releases at `fixed_code` as it stands. With R1 doubled the loop gain
+at a given code is about twice that of integer mode, so a fixed code for the 5 MHz of fractional mode is about a
+quarter of the integer one.
 
 **Lock detection.** The line of the lock detector is kept with 16 fractional bits. Each window adds 4(N + F/2^16),
 plus 2^−16 for the dither's half LSB, and each snapshot is compared with the line rounded to the nearest count. The
@@ -310,7 +322,7 @@ not repeated. Its ideal `fcnt` followed the band, the override and N, and ran 2%
 after the release and exactly on it afterwards (N = 16 to 12 and back, then 911 and 904 cycles). The same run
 checked 300 windows of 64 cycles with random `fcnt` frequencies from 1.5 to 6 GHz of VCO, which read within 0.96
 count of f_VCO·T/8 with 147 odd counts, and 40 relocks at random N and release phase, each of which held `locked`
-for 1500 cycles without `lol`. The logic bench's `relock` case reads 3.21 µs around the model at the design point
+for 1500 cycles without `lol`. The logic bench's `relock` case reads 3.34 µs around the model at the design point
 with the present wait. The project's logic bench runs the controller around the loop model, and its cases are the
 ones that count.
 

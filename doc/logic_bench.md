@@ -180,13 +180,13 @@ new cases' share.
 | `code_55` | D 39, code 55 against 55.5, 0.8% | pass |
 | `code_beyond_63` | D 30 (code 70 expected), `cal_fail` after the division, code 20 | pass |
 | `out_of_reach` | band 0 at 3.5 GHz, `cal_fail` after the band check, code 20 | pass |
-| `relock` | 3.21 us from the write, band 4, code 32 | pass |
+| `relock` | 3.34 us from the write, band 4, code 32 | pass |
 | `stuck_slow` | fcnt 2.70% slow, `lol` 0.35 us after the fault, no relock | pass |
 | `stuck_at_release` | fcnt 1.25% slow, `locked` low over 4 us | pass |
 | `early_n_write` | write taken at cycle 10, search 160 cycles after it and 170 after the release, band 3 | pass |
 | `fcnt_phase_sweep` | D 51 to 53 at N = 12 (bands 9 and 10) and 68 to 69 at N = 16 (band 4), spreads 2 and 1, 11 of 16 D odd, codes 31 to 32, 10.88 to 11.87 MHz (linear), 9.88 to 10.69 MHz (swept) | pass |
 | `fixed_mode` | band 3, code 24, locked 2.43 us after release, phase margin 58.4 degrees | pass |
-| `count_accuracy` | 10 search, 2 check, 4 gain and 40 lock-window counts, worst 0.77, 0.61, 0.63 and 0.98 count, 10 odd, no empty snapshot | pass |
+| `count_accuracy` | 10 search, 2 check, 4 gain and 40 lock-window counts, worst 0.77, 0.61, 0.63 and 0.98 count, 11 odd, no empty snapshot | pass |
 | `test_code_write` | write 0.77 us before the division, pump at 24 throughout, D 73, code 30 (48 would have given 59.2) | pass |
 | `lock_timeout` | fcnt 1.25% slow, `lol` 1031 cycles (32.2 windows) after the release, `locked` never | pass |
 | `lock_timeout_relock` | `lol` after 1031 cycles, first trial 160 cycles later, locked again 3.65 us after `lol` on band 4 | pass |
@@ -197,7 +197,7 @@ new cases' share.
 | `code_below_one` | D 73, code 0.33 from the count, `cal_fail` after the division, code 20 | pass |
 | `check_miss_fast` | band 31 at 4.75 GHz (18.9% fast), `cal_fail` after the band check, code 20 | pass |
 | `autozero_cold_start` | track 60, sample 100, both high 1, hold 617 cycles, C1 at +29.95 and -0.03 mV, both low and `hold` high after reset, locked 3.66 us after release | pass |
-| `autozero_n_write` | first wait 60, 100, 1 and 621 cycles, the wait after the write 24, 24, 1 and 617, C1 at +30.00 and 0.00 mV, relock 3.20 us | pass |
+| `autozero_n_write` | first wait 60, 100, 1 and 621 cycles, the wait after the write 24, 24, 1 and 617, C1 at +30.00 and 0.00 mV, relock 3.33 us | pass |
 | `autozero_lol` | 60, 100, 1 and 619 cycles from `lol`, first trial 160 cycles after it, locked again 3.66 us after it | pass |
 | `autozero_write_in_hold` | `azh` falls at the write, then 60, 100, 1 and 618 cycles, locked | pass |
 | `frac_target_code` | trial counts 38, 51, 63, 56 and 53 against 51.6, band 8 (from the counts 8, ideal 8), pump at 12, D 57 (exact 55.8), code 15 from the count, 3.9% below the ideal 15.6, locked 3.71 us after release, 32 windows, frequency −3 ppm, 1178 `fdiv` edges checked | pass |
@@ -213,9 +213,11 @@ allows one step, which is the search's resolution, and `tests/test_controller.py
 
 In the relock case the phases start, from the write of N = 16: wait at 4 ns, search at 0.19 us (the short wait, since
 the loop was locked), check at 1.10 us, gain at 1.41 us, divide at 2.59 us, acquire at 2.67 us and locked at
-3.21 us. The 48-cycle short wait added 96 ns to the 3.11 us of the 24-cycle wait before the auto-zero, and the
+3.34 us. The 48-cycle short wait added 96 ns to the 3.11 us of the 24-cycle wait before the auto-zero, and the
 gain windows now fall at another phase of `fcnt`, so the code reads 32 where it read 31, within the quantisation
-of the count.
+of the count. Since `n_div` comes from the modulator's flip-flop in integer mode too, a new N reaches the divider
+up to one `fdiv` cycle later than it did, the loop is released at another divider phase, and `locked` rises one
+lock window later than the 3.21 us that the case read before.
 
 `code_12_high_pump` first failed (D 178, code 8) because the design point limited the vcm buffer to 40 uA, below
 the 49.5 uA test current at I_LSB 25% high. The built buffer delivers 1.0 mA or more at every corner, and the design
