@@ -389,7 +389,7 @@ corner at a time. Findings M7 to M12 concern the controller and its flow. M13 is
        With those repairs the CI run of e3df42f reads 9.94 to 10.47 MHz at tt, ss and ff at both wire scales,
        and three crossings read 9.41 to 10.53 MHz. The slow-and-cold crossing stops at an operating point in its
        characterisation and is listed in ``signoff/pending``.
-       Logic bench 0 failures in 15 cases with the new value (29 cases now, 0 failures at f1f3286).
+       Logic bench 0 failures in 15 cases with the new value (34 cases now, 0 failures at e726787).
    * - M7
      - The fcnt phase sweep judged only the bandwidth range, so counts planted always even (D = 52 to 56 at
        N = 12) still passed it.

@@ -240,7 +240,26 @@ after `fdiv` rises. The window counts from the `fdiv` port, so the clock tree is
 in lock and at 150 to 450 MHz while the loop is unlocked, but the modulator is then clear and its flip-flops load
 constants. Once it runs, after a band search that has put the ring within a few percent of N·f_ref, its shortest
 cycle is 9 VCO periods at 13·f_ref (N = 12, F near 1, y = −3), which is 2.77 ns and 87 ps shorter than the timed
-period, so the `fdiv` paths need at least that much setup slack (see the flow figures below).
+period, so the `fdiv` paths need at least that much setup slack.
+
+**Flow figures.** `signoff sim signoff/noscal7.toml flow` at e726787 met every row of the flow bench. The worst setup
+slack at the slow library is now the `n_div` window, 3.4 ps, on the path from the `fdiv` port through 97 ps of
+clock tree, the modulator's output flip-flop, an inverter and the output buffer. The other figures are these:
+
+| Figure | Slow library | Fast library |
+|---|---|---|
+| Worst setup slack | 3.4 ps (`n_div[2]` against `fdiv`) | 131.7 ps (the same window) |
+| Worst hold slack | 64.0 ps | 19.8 ps |
+| Setup slack inside the `fdiv` domain | 815 ps (into the `n_div` flip-flop) | 1849 ps |
+| Setup slack of the crossing into `fdiv` | 895 ps | 1915 ps |
+| Setup slack of the crossing back into `clk_ref` | 3762 ps | 3896 ps |
+| Hold slack of `n_div` against the 30 ps end of the window | 152 ps | 50 ps |
+
+The block has 5056 cells on 1312.9 um² of core, against 3229 cells and 826.8 um² before the fractional mode
+(1077d4f). The flow's power estimate at the typical library rose from 2.12 to 6.83 mW. It takes every input
+toggling once in ten cycles and all three clocks at their SDC periods, so the modulator's three adders are counted
+as switching at 350 MHz, and it is not a simulated activity. The bench took 735 CPU seconds. With the multiplexer
+after the flip-flop (c73a638) the same window read −36.0 ps, and the other rows were met.
 
 **Band search and check.** The targets take N with its fraction. The 21 bits {N, F} are N with 16 fractional bits, 4N
 with 14 and 8N with 13. A whole count lies above 4N exactly when it lies above 4N rounded down, so a trial keeps its

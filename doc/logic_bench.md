@@ -153,11 +153,18 @@ matches within 1%.
 
 ## Results
 
+At commit e726787, where `n_div` comes from the modulator's flip-flop in both modes, `signoff sim
+signoff/noscal7.toml logic` read `failures = 0` and `cases = 34` in 69 CPU seconds on the same model, and the table
+below gives its figures. Three integer cases read otherwise than at 41d0bcb, all from the later arrival of a new N
+at the divider (see the relock phases below): `relock` 3.34 us (3.21 before), `autozero_n_write` 3.33 us (3.20) and
+`count_accuracy` 11 odd counts (10). The fractional cases read the same, but for the integer lock of
+`frac_mode_switch` at −0.08 ppm (−0.09).
+
 At commit 41d0bcb, which adds the fractional mode, `signoff sim signoff/noscal7.toml logic -j 1 --out
 build/logic_check` read `failures = 0` and `cases = 34` in 84 CPU seconds (85 s of wall time on the shared
 machine), on the model at the design point (synthetic parameters, not measured), with `r1_frac` of 3.0 kOhm for the
 fractional cases. By the simulator's own times the five fractional cases took 12.5 s of it. The 29 earlier cases
-printed exactly the figures of the table below. `python3 -m tb.logic` on a copy of the parent commit 89c4cb4, run in
+printed exactly the figures of the run of f1f3286. `python3 -m tb.logic` on a copy of the parent commit 89c4cb4, run in
 the same session, printed the same lines for them in 63 CPU seconds, so driving `fdiv` costs the integer cases
 about a tenth more time and changes none of their figures.
 
@@ -233,7 +240,8 @@ count is twice the rising-edge count and always even. On a copy of commit f1f328
 commit d0d491c, where `signoff sim signoff/noscal7.toml logic` read 3 failures of 25. The odd-count checks catch
 it whatever the bands. On a copy of commit 17670b1 with the patch, `python3 -m tb.logic` read `failures = 4` of 34
 (86 CPU seconds): the same three cases and `frac_lock_detect`, whose lock windows reached 1.34 counts off with no odd
-count among them.
+count among them. On a copy of e726787 with the patch, `signoff sim signoff/noscal7.toml logic` read the same four
+failures of 34 with the same figures (69 CPU seconds).
 
 | Case | Figures with the fault |
 |---|---|
