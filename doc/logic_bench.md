@@ -18,8 +18,7 @@ cycle of N + y[k − 3], as the controller's two synchroniser stages and its cle
 edge 0 until `hold` rises again the harness reads `n_div` just before it drives `fdiv` high, which is the modulus
 of the cycle that the edge starts, and compares it with what the model took. A difference fails the case at its
 next clock edge with the edge and both values, so the model never runs on a sequence that the RTL does not make.
-Outside a run the model takes N from `n_div`, as it always has, so the integer cases read the same figures as
-before the fractional mode.
+Outside a run the model takes N from `n_div`, as it always has.
 
 Registers are written and read through the register port. Between accesses the port addresses `status`, so its
 phase field is recorded every cycle along with every change of the outputs. The phases of a run (reset, wait,
