@@ -273,6 +273,18 @@ def sequence_figures(parameters, run, fraction):
     return jitter_s, lowest, tone
 
 
+def linear_sequence_jitter(parameters, band, code, n, low=BAND_LIMITS[0], high=BAND_LIMITS[1]):
+    """The MASH 1-1-1's jitter (s rms) in the linearised fractional loop, its last quantiser's error taken as white
+    and uniform. The divider's phase carries that error shaped twice by (1 - 1/z), and the loop passes it to the
+    output as it passes the reference."""
+    frequencies = np.geomspace(low, high, 2000)
+    gain = model.open_loop_gain(parameters, band, code, n, frequencies, frac_mode=True)
+    shaped = 2 * (2 * math.pi) ** 2 / (12 * parameters.f_ref) * (2 * np.sin(math.pi * frequencies / parameters.f_ref)) ** 4
+    s_phi = shaped * np.abs(gain / (1 + gain)) ** 2
+    area = float(np.sum(0.5 * (s_phi[1:] + s_phi[:-1]) * np.diff(frequencies)))
+    return math.sqrt(area) / (2 * math.pi * n * parameters.f_ref)
+
+
 # Random jitter at the fractional loop's shape
 
 class ScaledRing:
@@ -372,6 +384,7 @@ def report(parameters, result, fraction, estimate=None, n_integer=N_INTEGER):
     print(f"{name}_pump_duty_pct = {duty * 100:.2f}")
     print(f"{name}_sequence_low_khz = {lowest / 1e3:.3f}")
     print(f"{name}_sequence_jitter_ps = {sequence_s * 1e12:.3f}")
+    print(f"{name}_sequence_linear_ps = {linear_sequence_jitter(parameters, band, code, n) * 1e12:.3f}")
     print(f"{name}_spur_found = {int(tone.found)}")
     print(f"{name}_spur_mhz = {tone.frequency / 1e6:.4f}")
     print(f"{name}_spur_floor_dbc_hz = {tone.floor_dbc_hz:.2f}")

@@ -372,3 +372,23 @@ def test_fractional_bandwidth_is_the_loop_with_r1_frac():
     assert fractional_db == pytest.approx(model.closed_loop_response(doubled, band, 8, n, frequencies), abs=0.02)
     integer_db = model.closed_loop_response(parameters, band, 8, n, frequencies)
     assert max(abs(a - b) for a, b in zip(fractional_db, integer_db)) > 0.3
+
+
+def test_linear_sequence_jitter_known_answer_inside_a_wide_loop():
+    # Far inside a wide loop |T| = 1, and the shaped error integrates in closed form to its share of 10 kHz to 100 kHz
+    parameters = model.design_point(r1_frac=3.0e3)
+    n = fractional.mean_n(14, 64)
+    band = model.band_for(parameters, n)
+    low, high = 10e3, 100e3
+    found = fractional.linear_sequence_jitter(parameters, band, 8, n, low, high)
+    k = 2 * math.pi / F_REF
+    area = 2 * (2 * math.pi) ** 2 / (12 * F_REF) * k ** 4 * (high ** 5 - low ** 5) / 5
+    assert found == pytest.approx(math.sqrt(area) / (2 * math.pi * n * F_REF), rel=0.03)
+
+
+def test_linear_sequence_jitter_falls_with_the_bandwidth():
+    parameters = model.design_point(r1_frac=3.0e3)
+    n = fractional.mean_n(14, 21845)
+    band = model.band_for(parameters, n)
+    narrow, wide = (fractional.linear_sequence_jitter(parameters, band, code, n) for code in (4, 16))
+    assert 0.3e-12 < narrow < wide < 10e-12
