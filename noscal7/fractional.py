@@ -341,7 +341,7 @@ def with_r1_frac(parameters):
         print(f"r1_frac_ohm = {parameters.r1_frac:.1f}")
         return parameters
     print(f"r1_frac_design_ohm = {2 * parameters.r1:.1f}")
-    print("note: r1_frac is the design value, twice R1, because the characterisation does not measure it")
+    print("note: r1_frac is the design value, twice R1, because the parameters hold no measured value")
     return dataclasses.replace(parameters, r1_frac=2 * parameters.r1)
 
 
