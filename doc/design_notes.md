@@ -1498,6 +1498,27 @@ Two scratch copies of the RTL with the wrong order, one
 with `azs` falling on the edge that raises `azh` and one with a cycle of both low, each failed all four auto-zero
 cases of the logic bench (`python3 -m tb.logic` with those cases).
 
+**n_div missed the divider's window by 36 ps.** In fractional mode `n_div` first came from a multiplexer after the
+modulator's output flip-flop, which chose the `n_div` register in integer mode. The divider takes a new modulus
+only when it changes 30 to 300 ps after `fdiv` rises at its port. The path was 98 ps of clock tree, 95 ps from
+clock to output in the flip-flop, 63 ps in the multiplexer and 30 ps in the output buffer, which missed
+`setup_slack_slow` by 36 ps against the 250 ps left after the clock uncertainty (flow bench at c73a638). The
+multiplexer is gone: the modulator's output flip-flop drives `n_div` in both modes, and in integer mode the
+modulator stays clear and its output follows the copy of N. A write of N then reaches the divider one `clk_ref`
+cycle and at most one `fdiv` cycle later, in the wait with the loop held. The flow bench at e726787 reads +3.4 ps at
+the slow library and 131.7 ps at the fast one. The release in integer mode now comes at another divider phase, so
+three logic cases moved by one lock window or one odd count (relock 3.21 to 3.34 us, `autozero_n_write` 3.20 to
+3.33 us, `count_accuracy` 10 to 11 odd counts), and all 34 cases pass.
+
+**frac_mode had no output delay.** The new output to the loop filter's segment switch was missing from the SDC's
+list of analog outputs and went untimed. It is timed against the `clk_ref` budget of the other analog controls
+(c73a638).
+
+**The planted faults on the fractional RTL.** Both are still caught at e726787. With `crossing_bound_ns` the flow
+bench on a patched copy reads -0.161 ns of setup slack at the slow library and -0.076 ns at the fast one (864 CPU
+seconds). With `even_count` the logic bench fails 4 of 34 cases (`code_55`, `fcnt_phase_sweep`, `count_accuracy`
+and `frac_lock_detect`, whose lock windows were up to 1.34 counts off and none odd).
+
 ## Controller around the model
 
 **The model stopped at pump code 0.** The controller holds the pump at code 0 during the band search, and the
