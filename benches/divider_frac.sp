@@ -25,8 +25,8 @@ xdiv ck_div ck_en n4 n3 n2 n1 n0 fdiv fcnt vdd 0 divider
 * program source
 * A state machine steps on every rising edge of fdiv, as the controller's n_div flop does. Each state holds
 * the next modulus and whether the change into the state after it comes early or late. The early copy
-* crosses vdd/2 30 ps after fdiv does and the late copy 300 ps after, the two ends of the window that the
-* controller guarantees. The select ramps 360 ps after fdiv, when both copies agree. A hard switch between
+* crosses vdd/2 30 ps after fdiv does and the late copy 400 ps after, the two ends of the window that the
+* controller guarantees. The select ramps 460 ps after fdiv, when both copies agree. A hard switch between
 * the copies stopped a run on a time step too small wherever they did not agree, so the pins blend them.
 afdiv [fdiv] [fdiv_digital] fdiv_bridge
 .model fdiv_bridge adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
@@ -39,9 +39,9 @@ adelay3 s3 t3 late_delay
 adelay2 s2 t2 late_delay
 adelay1 s1 t1 late_delay
 adelay0 s0 t0 late_delay
-.model late_delay d_buffer(rise_delay=272e-12 fall_delay=272e-12)
+.model late_delay d_buffer(rise_delay=372e-12 fall_delay=372e-12)
 aselect s_late t_late select_delay
-.model select_delay d_buffer(rise_delay=330e-12 fall_delay=330e-12)
+.model select_delay d_buffer(rise_delay=430e-12 fall_delay=430e-12)
 aearly [s4 s3 s2 s1 s0] [early4 early3 early2 early1 early0] pin_driver
 alate [t4 t3 t2 t1 t0 t_late] [late4 late3 late2 late1 late0 select] pin_driver
 .model pin_driver dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20e-12 t_fall=20e-12)

@@ -557,7 +557,7 @@ mode. P6 to P8 concern the fractional mode, which is not built yet, and will be 
      - Fractional divider bench (``signoff sim signoff/noscal7.toml divider_frac``, row ``divider_frac_cycles``):
        0 wrong cycles at tt, ss and ff, at 3.0 and 4.0 GHz, over ten timed cycles a clock with steps from 15 to 16
        after three, one and two short cycles, a random modulus of 9 to 15, and 20 followed by 9, each change 30 ps
-       (3.0 GHz) or 300 ps (4.0 GHz) after ``fdiv`` rises. The register loads two VCO periods after ``fdiv``
+       (3.0 GHz) or 400 ps (4.0 GHz) after ``fdiv`` rises. The register loads two VCO periods after ``fdiv``
        rises and x3 is parked while the range is short. A long random sequence of 9 to 20 is not run on
        transistors (open list, ``divider_frac_random``).
    * - P7

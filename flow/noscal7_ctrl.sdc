@@ -49,8 +49,8 @@ set_output_delay {*}$outside -max 1000 $analog_outputs
 set_output_delay {*}$outside -min 0 $analog_outputs
 
 # n_div comes from the modulator's output flop in the fdiv domain, and the divider reads it correctly for any change
-# from 30 to 300 ps after fdiv rises. The window counts from the fdiv port, so the clock tree is inside it.
-set_output_delay -clock fdiv -max [expr {2857 - 300}] [get_ports {n_div[*]}]
+# from 30 to 400 ps after fdiv rises. The window counts from the fdiv port, so the clock tree is inside it.
+set_output_delay -clock fdiv -max [expr {2857 - 400}] [get_ports {n_div[*]}]
 set_output_delay -clock fdiv -min -30 [get_ports {n_div[*]}]
 
 # crossings

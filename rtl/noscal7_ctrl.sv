@@ -584,7 +584,7 @@ module noscal7_ctrl (
     // after it rises. While it is clear its output follows settings_n without a synchroniser. That copy changes
     // only in a wait, with the loop held, so a wrong modulus for one cycle there is harmless.
     // The modulator's output flop drives n_div in both modes, because the divider needs the new modulus within
-    // 300 ps of fdiv and a mode multiplexer after the flop left no room for the clock tree.
+    // 400 ps of fdiv and a mode multiplexer after the flop left no room for the clock tree.
     always_ff @(posedge fdiv or negedge reset_n) begin
         if (!reset_n) run_sync <= '0;
         else          run_sync <= {run_sync[0], modulator_run};

@@ -32,7 +32,7 @@ x3 ck3x vss p3 mod3 ck4 end3 reset3 vdd vss divcell
 * 0 (x1) and +1 (x0) for the cycle that this edge starts, and n4 through mod2x at every x2 edge of the cycle.
 * The bits therefore load when load falls, two periods after that edge: x0 has read at +1, the earliest
 * read for the next cycle comes at +3 (x3 after a cycle of 9), and n_div, which the controller sets up to
-* 300 ps after fdiv rises, is settled well before 500 ps at 4.0 GHz. p0 and p4 go through master and slave,
+* 400 ps after fdiv rises, is settled about 100 ps before 500 ps at 4.0 GHz. p0 and p4 go through master and slave,
 * because x0 reads at the edge that opens the masters. p1 to p3 need only the master, which opens after
 * their last read. In reset every latch is transparent, so the first cycle after reset divides by the pins.
 Np30c load_a ck load_u vdd pmos_lvt l=20n nfin=1 $ light load on the clock
@@ -47,8 +47,8 @@ Nn32b load_t load_b vss vss nmos_lvt l=20n nfin=1 $ as above
 Nn32r load reset vss vss nmos_rvt l=20n nfin=1 $ low in reset as the chain's m, rvt for little leak
 
 * latch enables
-* The masters open only after the slaves have closed (slave_enb high gates master_enb), so a bit set in the
-* last 300 ps can't run through to x0 or to range while load rises.
+* The masters open only after the slaves have closed (slave_enb high gates master_enb), so a bit set up to
+* 400 ps after fdiv can't run through to x0 or to range while load rises.
 Np33a slave_en load vdd vdd pmos_lvt l=20n nfin=1 $ NAND2, four latch gates and an inverter
 Np33b slave_en ck_en vdd vdd pmos_lvt l=20n nfin=1 $ as above
 Nn33a slave_en load z33 vss nmos_lvt l=20n nfin=1 $ as above

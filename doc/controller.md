@@ -235,7 +235,7 @@ flip-flop, and the flow missed the divider's window by 36 ps at the slow corner 
 The SDC declares `fdiv` as a third clock, timed at 2857 ps (350 MHz) like `fcnt`, and bounds its crossings the
 same way: one `fdiv` period into the `fdiv` domain and one `clk_ref` period back, each with
 `set_max_delay -ignore_clock_latency` and `set_false_path -hold`, and no clock groups. `n_div` carries an output
-delay against `fdiv` for the divider's window, which reads the new modulus correctly for any change from 30 to 300 ps
+delay against `fdiv` for the divider's window, which reads the new modulus correctly for any change from 30 to 400 ps
 after `fdiv` rises. The window counts from the `fdiv` port, so the clock tree is inside it. `fdiv` runs at 250 MHz
 in lock and at 150 to 450 MHz while the loop is unlocked, but the modulator is then clear and its flip-flops load
 constants. Once it runs, after a band search that has put the ring within a few percent of N·f_ref, its shortest

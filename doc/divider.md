@@ -24,7 +24,7 @@ the pins as they were in reset.
 ## Fractional mode
 
 In fractional mode the modulator, clocked by `fdiv`, sets a new modulus of 9 to 20 after every rising edge of
-`fdiv`, at most 300 ps after it. The cells read their program bits at different points of a cycle. Counted in
+`fdiv`, at most 400 ps after it. The cells read their program bits at different points of a cycle. Counted in
 input periods from the edge that raises `fdiv`, x1 reads at 0 and x0 at +1 for the cycle that this edge starts,
 while x2 and x3 read two and six periods before it. A modulus that went straight to the cells would therefore
 reach some cells a cycle early, so the bits go through a register that loads two periods after `fdiv` rises.
@@ -46,15 +46,16 @@ periods into the last short cycle, in time for its first edge six periods before
 The divider bench (`benches/divider.sp`) checks every integer ratio from 12 to 16 and 8 at 4.4 GHz, the delay,
 the divide-by-16 tap and the levels held in reset. The fractional bench (`benches/divider_frac.sp`) drives the
 pins from a state machine clocked by `fdiv`, as the modulator does, and times each cycle against the modulus set
-one cycle before it. At 3.0 GHz every change comes 30 ps after `fdiv` rises and at 4.0 GHz 300 ps after, the two
+one cycle before it. At 3.0 GHz every change comes 30 ps after `fdiv` rises and at 4.0 GHz 400 ps after, the two
 ends of the modulator's window. Each clock times ten cycles: steps from 15 to 16 after three, one and two short
 cycles, a random short modulus from a fixed seed, and the longest modulus, 20, followed by the shortest, 9. Its
 figure `wrong_cycles` must be 0 at every corner. A long random sequence of 9 to 20 is not run, because on
 transistors it would cost more than 25 CPU minutes a corner.
 
 The figures below come from the schematic at each corner, from `signoff sim signoff/noscal7.toml divider_frac`
-and `signoff sim signoff/noscal7.toml divider` on commit 70bb569. The
-ten-cycle pattern at a1807cd read the same within 1 ps, with 0 wrong cycles at every corner. The register adds about 2 to 3 ps to the delay
+and `signoff sim signoff/noscal7.toml divider` on commit 70bb569, with
+the setup margin from the ten-cycle pattern with late changes at 400 ps, which gave 0 wrong cycles at every
+corner. The register adds about 2 to 3 ps to the delay
 from `ck_div` to `fdiv`, through the load on the output driver and the larger clock gate.
 
 | Figure | tt | ss | ff |
@@ -62,7 +63,7 @@ from `ck_div` to `fdiv`, through the load on the output driver and the larger cl
 | wrong cycles, 3.0 and 4.0 GHz | 0 | 0 | 0 |
 | worst cycle error (periods) | 0.0011 | 0.0012 | 0.0009 |
 | register load after `fdiv` rises, 4.0 GHz (ps) | 508 | 512 | 506 |
-| setup margin after a change at 300 ps, 4.0 GHz (ps) | 207 | 211 | 204 |
+| setup margin after a change at 400 ps, 4.0 GHz (ps) | 106 | 111 | 104 |
 | `ck_div` to `fdiv` delay, integer mode (ps) | 51.7 | 70.2 | 39.5 |
 
 The fractional bench runs at a 3 ps step, because at ff a 4 ps step stopped the run with a time step too small
