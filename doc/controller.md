@@ -242,14 +242,16 @@ constants. Once it runs, after a band search that has put the ring within a few 
 cycle is 9 VCO periods at 13·f_ref (N = 12, F near 1, y = −3), which is 2.77 ns and 87 ps shorter than the timed
 period, so the `fdiv` paths need at least that much setup slack.
 
-**Flow figures.** `signoff sim signoff/noscal7.toml flow` at e726787 met every row of the flow bench. The worst setup
-slack at the slow library is now the `n_div` window, 3.4 ps, on the path from the `fdiv` port through 97 ps of
-clock tree, the modulator's output flip-flop, an inverter and the output buffer. The other figures are these:
+**Flow figures.** `signoff sim signoff/noscal7.toml flow` at a6a22df, with the divider's window at 400 ps, met
+every row of the flow bench. The worst setup slack at the slow library, 93.9 ps, is on the `n_div` window, on the
+path from the `fdiv` port through about 97 ps of clock tree, the modulator's output flip-flop, an inverter and the
+output buffer. At e726787, with the window at 300 ps, the same path read 3.4 ps. The lines below the first two come
+from e726787:
 
 | Figure | Slow library | Fast library |
 |---|---|---|
-| Worst setup slack | 3.4 ps (`n_div[2]` against `fdiv`) | 131.7 ps (the same window) |
-| Worst hold slack | 64.0 ps | 19.8 ps |
+| Worst setup slack | 93.9 ps | 227.4 ps |
+| Worst hold slack | 63.0 ps | 19.1 ps |
 | Setup slack inside the `fdiv` domain | 815 ps (into the `n_div` flip-flop) | 1849 ps |
 | Setup slack of the crossing into `fdiv` | 895 ps | 1915 ps |
 | Setup slack of the crossing back into `clk_ref` | 3762 ps | 3896 ps |
@@ -258,7 +260,7 @@ clock tree, the modulator's output flip-flop, an inverter and the output buffer.
 The block has 5056 cells on 1312.9 um² of core, against 3229 cells and 826.8 um² before the fractional mode
 (1077d4f). The flow's power estimate at the typical library rose from 2.12 to 6.83 mW. It takes every input
 toggling once in ten cycles and all three clocks at their SDC periods, so the modulator's three adders are counted
-as switching at 350 MHz, and it is not a simulated activity. The bench took 735 CPU seconds. With the multiplexer
+as switching at 350 MHz, and it is not a simulated activity. The bench took 735 CPU seconds at e726787 and 796 at a6a22df. With the multiplexer
 after the flip-flop (c73a638) the same window read −36.0 ps, and the other rows were met.
 
 **Band search and check.** The targets take N with its fraction. The 21 bits {N, F} are N with 16 fractional bits, 4N

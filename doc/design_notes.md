@@ -1505,8 +1505,11 @@ clock to output in the flip-flop, 63 ps in the multiplexer and 30 ps in the outp
 `setup_slack_slow` by 36 ps against the 250 ps left after the clock uncertainty (flow bench at c73a638). The
 multiplexer is gone: the modulator's output flip-flop drives `n_div` in both modes, and in integer mode the
 modulator stays clear and its output follows the copy of N. A write of N then reaches the divider one `clk_ref`
-cycle and at most one `fdiv` cycle later, in the wait with the loop held. The flow bench at e726787 reads +3.4 ps at
-the slow library and 131.7 ps at the fast one. The release in integer mode now comes at another divider phase, so
+cycle and at most one `fdiv` cycle later, in the wait with the loop held. The flow bench at e726787 read +3.4 ps at
+the slow library and 131.7 ps at the fast one. That left little room, and the divider's register loads two VCO
+periods after `fdiv` rises (508 ps at 4.0 GHz and tt), so its fractional bench now makes its late changes at 400
+ps, with 0 wrong cycles and 104 to 111 ps of setup margin at tt, ss and ff, and the SDC allows 400 ps. The flow
+bench at a6a22df reads 93.9 ps at the slow library and 227.4 ps at the fast one. The release in integer mode now comes at another divider phase, so
 three logic cases moved by one lock window or one odd count (relock 3.21 to 3.34 us, `autozero_n_write` 3.20 to
 3.33 us, `count_accuracy` 10 to 11 odd counts), and all 34 cases pass.
 
