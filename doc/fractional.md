@@ -37,7 +37,7 @@ prints the following.
   (1 - 1/z) in the divider's phase and passed by the linearised loop as the reference is.
 - The fractional spur (`fracF_spur_dbc`), the largest tone of the same spectrum at the spur frequency
   (F / 2^16) f_ref and its first eight harmonics, folded below f_ref / 2. A tone counts when its peak bin stands
-  13 dB above the median of the 32 bins around it. Where none does, the figure is the detection limit, the
+  13 dB above the mean noise around it, which is taken from the median of the 32 bins beside the tone's lobe. Where none does, the figure is the detection limit, the
   weakest tone the record would have shown, which is pessimistic. The record holds at least ten periods of the
   spur. Above f_ref / 8 the shaped noise is strong, so we make that record four times longer to bring the
   detection limit well below −50 dBc.
