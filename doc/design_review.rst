@@ -476,7 +476,8 @@ Review of the release candidate and of the fractional mode's plan
 A fourth review read the changed netlists and benches after both modes, the datasheet, the controller's flow and
 the four planted faults landed, reran the model bench at ss, the logic bench with five planted bugs and the loop
 bench at ss with doubled wires, and read the plan's two new parts, the regulator's reference and the fractional
-mode. P6 to P8 concern the fractional mode, which is not built yet, and will be covered when it is.
+mode. P6 to P8 concern the fractional mode. P6 and P7 are covered by its first part, and P8 by the transistor
+lock in fractional mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -567,7 +568,11 @@ mode. P6 to P8 concern the fractional mode, which is not built yet, and will be 
      - high (plan)
      - Double R1 in fractional mode with a segment that a switch shorts in integer mode, so the zero and the C2 pole
        follow the bandwidth, and budget the jitter at each corner's R, C and temperature.
-     - Not built yet. The model bench's fractional rows at tt, ss and ff will cover it.
+     - Filter bench (row ``r1_segment_switch``): R1 reads 1517.5 and 3000 Ohm in the two modes at tt, and the
+       switch at most 26.5 Ohm at ss over vcm +- 0.1 V. Model bench's fractional rows at b79b705, calibrated by the
+       controller RTL at N = 14 + 1/3 and 14 + 2^-10: bandwidth 4.71 to 5.36 MHz, phase margin 58.4 to 62.1 deg
+       (ff lowest), jitter 2.92 to 3.84 ps (estimate), spur at most -53.7 dBc and relock 3.21 to 3.34 us at tt, ss
+       and ff. The 3 ps stretch row is met at ss only.
    * - P8
      - The fractional lock test passes by chance: the phase error carries the modulator's own accumulated phase,
        so two 64-cycle means of a perfect lock at N = 14 + 1/3 differ by about 4.4 ps rms.
