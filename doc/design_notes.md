@@ -2094,6 +2094,37 @@ file name `$tag.states` comes out empty because ngspice takes `tag.states` as th
 `sequence_{$tag}.states`. XSPICE also sets `trtol` to 1 for the whole circuit as soon as a deck holds a code model,
 and `set xtrtol=7` keeps the transistors on the setting of the transistor-only benches.
 
+## Fractional mode in the model
+
+The model bench calibrates the loop model with the controller RTL at N = 14 + 1/3 and 14 + 2^-10 at every corner,
+with each cycle's modulus from the Python MASH and the measured UP and DN currents, skew and reset pulse, and no
+bleed. At b79b705 every row was met at tt, ss and ff: bandwidth 4.71 to 5.36 MHz, phase margin 58.4 to 62.1 deg,
+jitter 2.92 to 3.84 ps, spur at most -53.7 dBc and relock 3.21 to 3.34 us. The jitter is an estimate from simulated
+sensitivities and device noise, with flicker from BSIM-CMG's defaults. R1 with both segments is the largest random
+source, at 1.4 to 2.0 ps against 0.7 to 1.0 ps in integer mode, and at ff the modulator's part is the larger (3.0
+and 3.4 ps), so the 3 ps stretch row is met at ss only. The model's figure for the modulator stays 11 to 21% above a
+linear estimate with a white quantiser error. The fractional runs cost 66 to 79 CPU seconds a corner and are left
+out of the doubled-wire variant, which no fractional row reads.
+
+**Filter noise in fractional mode.** The first estimate scaled R1's integer-mode noise by formula. It now reruns the
+filter's noise deck with `frac_mode` high, so the second segment and the open switch are in it.
+
+**Lowest bin of a record.** A record of 100001 edges put the 10 kHz bin at 9999.9 Hz, so the integral started at the
+next bin, 12.5 kHz. Bins within half a bin of the band edges are now taken.
+
+**Pump duty at a large static phase.** With the lock point several hundred ps from zero phase, the record's first
+reference edge had lost its divider edge, and the pairing raised an error. Only edges inside the record's divider
+span are paired, and an edge lost inside the record still fails.
+
+**No bleed at tt.** Side runs of the model in Python at tt and F = 64, not a bench, with a bleed of 5% and 10% of
+Icp either way moved the mean phase error by about 200 and 400 ps, while the modulator's jitter stayed at 2.41 to
+2.60 ps (2.57 ps without) and the spur at or below -65.8 dBc. An ideal pump, with DN equal to UP and no skew, gave
+2.576 ps. The model shows no nonlinearity penalty that a bleed would remove at tt, and the bleed stays on the open
+list for the other corners.
+
+**Integer relock with the fractional controller.** With `n_div` from the modulator's output flip-flop, the integer
+relock at tt went from 3.332 to 3.200 us on the same parameters, because the release comes at another divider phase.
+
 ## Planted faults
 
 Four patches in `tests/faults` each plant a slip that a designer could make, and each turns a passing row into a
