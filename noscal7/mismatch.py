@@ -71,6 +71,13 @@ CHECK_DEVICES = ("nmos_slvt", "nmos_lvt", "nmos_rvt", "pmos_slvt", "pmos_lvt", "
 CHECK_CURRENT_A = 1e-6
 CHECK_TOLERANCE_V = 0.5e-3
 
+# Operating point. Newton's direct start fails on the duty deck, and gmin stepping took about a tenth of every sample's
+# run. The circuit without mismatch is solved once, and every sample starts Newton from its node voltages as a
+# nodeset, which reached the same sample's operating point within 1e-6 points of duty in all 90 samples. A sample
+# whose Newton fails from there still falls back on gmin stepping.
+OPERATING_POINT_RAW = "operating_point.raw"
+NODESET_WIDTH = 100
+
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)(.*)$", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
@@ -400,9 +407,9 @@ def duty_step(process):
     return DUTY_STEP_BY_PROCESS.get(process)
 
 
-def duty_deck(corner, seed, blocks=None, step=None):
+def duty_deck(corner, seed, blocks=None, step=None, nodeset=None):
     """The buffer testbench for one sample, run to DUTY_STOP_NS at the deck's step or the one given. Every
-    transistor draws unless blocks are named."""
+    transistor draws unless blocks are named, and nodeset maps nodes to the voltages that Newton starts from."""
     lines = logical_lines((ROOT / DUTY_DECK).read_text())
     subcircuits = library_for(corner, lines)
     body = [line for line in lines[1:] if not INCLUDE.match(line)]
@@ -414,12 +421,13 @@ def duty_deck(corner, seed, blocks=None, step=None):
     everything = blocks is None
     text, body, offsets = sample_netlist(subcircuits, body, subcircuits if everything else blocks, everything, seed)
     title = f"* noscal7 buffer duty cycle, {'no mismatch' if seed is None else f'mismatch seed {seed}'}"
-    return "\n".join([title, f".include {corner.header}", "", text, "", *body, ""]), offsets
+    deck = "\n".join([title, f".include {corner.header}", "", text, "", *body, ""])
+    return (with_nodeset(deck, nodeset) if nodeset else deck), offsets
 
 
-def duty_sample(corner, seed, blocks=None, step=None):
+def duty_sample(corner, seed, blocks=None, step=None, nodeset=None):
     folder = corner.folder / f"duty_seed_{seed:02d}"
-    deck, offsets = duty_deck(corner, seed, blocks, step)
+    deck, offsets = duty_deck(corner, seed, blocks, step, nodeset)
     simulate(folder, "buffer", deck)
     path = folder / "buffer.txt"
     if not path.is_file():
@@ -432,6 +440,79 @@ def duty_sample(corner, seed, blocks=None, step=None):
         raise MismatchFailed(str(error)) from None
     frequency = DUTY_CYCLES / (rises[-1] - rises[0])
     return {"duty": duty, "frequency": frequency, "drift": drift} | summary(offsets)
+
+
+def operating_point_deck(deck):
+    """The deck's circuit with its transient taken out, solved at its operating point and written as ASCII."""
+    circuit, found, _ = deck.partition("\n.control")
+    if not found:
+        raise MismatchFailed("the deck has no .control section to replace")
+    lines = [line for line in circuit.splitlines() if not re.match(r"^\s*\.tran\s", line, re.I)]
+    return "\n".join([*lines, ".control", "op", "set filetype=ascii", f"write {OPERATING_POINT_RAW}", "quit", ".endc",
+                      ".end", ""])
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII rawfile of one operating point, without the devices' internal nodes (NAME#x)."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith(("\t", " ")))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: not an ASCII rawfile") from None
+    if points != 1:
+        raise ValueError(f"{path}: {points} points, an operating point has one")
+    names = [line.split() for line in lines[names_at:names_at + count]]
+    values = [line.split() for line in lines[values_at:values_at + count]]
+    if len(names) != count or len(values) != count or any(len(name) != 3 for name in names):
+        raise ValueError(f"{path}: {len(values)} values for {count} variables")
+    if not values[0] or values[0][0] != "0" or any(len(value) != 1 for value in values[1:]):
+        raise ValueError(f"{path}: the values do not form one point")
+    voltages = {}
+    for (_, name, kind), value in zip(names, [values[0][-1]] + [value[0] for value in values[1:]]):
+        if kind != "voltage" or "#" in name or not re.fullmatch(r"v\(.+\)", name):
+            continue
+        try:
+            voltages[name[2:-1]] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}: {name} = {value} is not a number") from None
+        if not math.isfinite(voltages[name[2:-1]]):
+            raise ValueError(f"{path}: {name} = {value}")
+    if not voltages:
+        raise ValueError(f"{path}: no node voltages")
+    return voltages
+
+
+def with_nodeset(deck, voltages):
+    """The deck with a .nodeset of the node voltages before its .control section."""
+    circuit, found, control = deck.partition("\n.control")
+    if not found:
+        raise MismatchFailed("the deck has no .control section to place the nodeset before")
+    entries = [f"v({node})={volts:.9g}" for node, volts in voltages.items()]
+    lines, line = [], ".nodeset"
+    for entry in entries:
+        if len(line) + len(entry) > NODESET_WIDTH and line not in (".nodeset", "+"):
+            lines.append(line)
+            line = "+"
+        line += f" {entry}"
+    lines.append(line)
+    return "\n".join([circuit, *lines]) + found + control
+
+
+def nominal_nodeset(corner, deck, name):
+    """Node voltages at the operating point of the deck, which must hold no mismatch."""
+    folder = corner.folder / name
+    simulate(folder, "operating_point", operating_point_deck(deck))
+    try:
+        return read_operating_point(folder / OPERATING_POINT_RAW)
+    except ValueError as error:
+        raise MismatchFailed(f"{name}: {error}") from None
 
 
 def offset_times():
@@ -647,8 +728,9 @@ def drawn_sigma(results):
 def duty_bench(corner, workers, blocks=None):
     step = duty_step(os.environ.get("SIGNOFF_PROCESS", ""))
     check_delvtrand(corner)
+    nodeset = nominal_nodeset(corner, duty_deck(corner, None, blocks, step)[0], "duty_nominal")
     seeds = range(FIRST_SEED, FIRST_SEED + SAMPLES)
-    results, failures = in_parallel(lambda seed: duty_sample(corner, seed, blocks, step), seeds, workers)
+    results, failures = in_parallel(lambda seed: duty_sample(corner, seed, blocks, step, nodeset), seeds, workers)
     duties = {seed: result["duty"] for seed, result in results.items()}
     for seed in sorted(duties):
         print(f"duty_pct_seed_{seed:02d} = {duties[seed]:.5g}")

@@ -264,7 +264,7 @@ def test_settled_drift_sign_and_limit():
 def test_failing_sample_fails_the_duty_bench(monkeypatch):
     calls = []
 
-    def sample(corner, seed, blocks=None, step=None):
+    def sample(corner, seed, blocks=None, step=None, nodeset=None):
         calls.append(seed)
         if seed == 5:
             raise mismatch.MismatchFailed("buffer: ngspice exit 1, ['could not be simulated']")
@@ -273,11 +273,35 @@ def test_failing_sample_fails_the_duty_bench(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setattr(mismatch, "check_delvtrand", lambda corner: None)
     monkeypatch.setattr(mismatch, "duty_sample", sample)
+    monkeypatch.setattr(mismatch, "duty_deck", lambda *arguments: ("deck", {}))
+    monkeypatch.setattr(mismatch, "nominal_nodeset", lambda corner, deck, name: {"vcm": 0.33})
     with pytest.raises(mismatch.MismatchFailed, match="seed 5: buffer"):
         mismatch.duty_bench(SimpleNamespace(), 2)
 
     # One run a seed, with no second attempt on the failing one
     assert sorted(calls) == list(range(mismatch.FIRST_SEED, mismatch.FIRST_SEED + mismatch.SAMPLES))
+
+
+def test_every_sample_starts_from_the_nominal_operating_point(monkeypatch, capsys):
+    given, nominal = [], []
+
+    def sample(corner, seed, blocks=None, step=None, nodeset=None):
+        given.append(nodeset)
+        return {"duty": 50.0, "frequency": 4e9, "drift": 0.0, "devices": 1000,
+                "squares": 1000 * mismatch.SIGMA_V ** 2}
+
+    def deck(corner, seed, blocks=None, step=None, nodeset=None):
+        nominal.append((seed, step, nodeset))
+        return "deck", {}
+
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    monkeypatch.setattr(mismatch, "check_delvtrand", lambda corner: None)
+    monkeypatch.setattr(mismatch, "duty_sample", sample)
+    monkeypatch.setattr(mismatch, "duty_deck", deck)
+    monkeypatch.setattr(mismatch, "nominal_nodeset", lambda corner, text, name: {"vcm": 0.33, "xbias.ng": 0.52})
+    mismatch.duty_bench(SimpleNamespace(), 2)
+    assert nominal == [(None, "1.5p", None)]
+    assert given == [{"vcm": 0.33, "xbias.ng": 0.52}] * mismatch.SAMPLES
 
 
 def test_worst_duty_both_orders():
@@ -518,3 +542,85 @@ def test_offset_bench_fails_on_an_open_hold(monkeypatch, capsys):
     samples[9] = held(0.0, 0.0) | {"vctrl_hold": 0.34}
     with pytest.raises(mismatch.MismatchFailed, match="9: vctrl is 0.34000 V with hold asserted"):
         run_offset_bench(monkeypatch, capsys, samples)
+
+
+# operating point as a nodeset
+
+RAW = """Title: * noscal7 buffer duty cycle, no mismatch
+Date: Tue Dec 22 13:54:32  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xbias.ng)\tvoltage
+\t2\tv(n.xbias.nmir_a#t)\tvoltage
+\t3\tv(vcm)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t7.000000000000000e-01
+\t5.247286286800000e-01
+\t3.311208300200000e-01
+\t3.309280000000000e-01
+\t-2.914990000000000e-03
+"""
+
+
+def test_read_operating_point_known(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert mismatch.read_operating_point(path) == {"vdd": 0.7, "xbias.ng": 0.52472862868, "vcm": 0.330928}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("No. Points: 1", "No. Points: 2"), "2 points"),
+    (lambda text: text.replace("Values:", "Value:"), "not an ASCII rawfile"),
+    (lambda text: text.rstrip("\n").rsplit("\n", 1)[0] + "\n", "4 values for 5 variables"),
+    (lambda text: text.replace("\t-2.9", "\t1\t-2.9"), "do not form one point"),
+    (lambda text: text.replace("5.247286286800000e-01", "nan"), "xbias.ng"),
+    (lambda text: text.replace("5.247286286800000e-01", "0.52x"), "not a number"),
+    (lambda text: "", "not an ASCII rawfile"),
+])
+def test_read_operating_point_fails(tmp_path, edit, message):
+    path = tmp_path / "op.raw"
+    path.write_text(edit(RAW))
+    with pytest.raises(ValueError, match=message):
+        mismatch.read_operating_point(path)
+    with pytest.raises(ValueError, match="No such file"):
+        mismatch.read_operating_point(tmp_path / "missing.raw")
+
+
+def test_nodeset_goes_before_the_control_section():
+    voltages = {f"xring.n{index}": 0.3 + index * 1e-3 for index in range(40)}
+    deck = mismatch.with_nodeset("* title\nVdd vdd 0 0.7\n.tran 2p 4.7n\n.control\nrun\n.endc\n.end\n", voltages)
+    circuit, control = deck.split("\n.control\n")
+    assert control == "run\n.endc\n.end\n"
+    lines = circuit.splitlines()
+    assert lines[:3] == ["* title", "Vdd vdd 0 0.7", ".tran 2p 4.7n"]
+    assert lines[3].startswith(".nodeset v(xring.n0)=0.3 ")
+    assert all(line.startswith("+ v(") for line in lines[4:]) and len(lines) > 5
+    assert " ".join(lines[3:]).replace(" + ", " ").split()[1:] == [f"v({node})={volts:.9g}"
+                                                                for node, volts in voltages.items()]
+    with pytest.raises(mismatch.MismatchFailed, match="no .control"):
+        mismatch.with_nodeset("* title\n.end\n", voltages)
+
+
+def test_operating_point_deck_drops_the_transient(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
+    deck, _ = mismatch.duty_deck(corner, None)
+    solved = mismatch.operating_point_deck(deck)
+    assert ".tran" not in solved and "wrdata" not in solved
+    assert solved.endswith(".control\nop\nset filetype=ascii\nwrite operating_point.raw\nquit\n.endc\n.end\n")
+    assert solved.split("\n.control")[0] == "\n".join(line for line in deck.split("\n.control")[0].splitlines()
+                                                      if not line.startswith(".tran"))
+    assert set(re.findall(r"delvtrand=(\S+)", solved)) == {"0"}
+    with pytest.raises(mismatch.MismatchFailed, match="no .control"):
+        mismatch.operating_point_deck("* title\n.end\n")
+
+
+def test_duty_deck_takes_the_nodeset(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
+    deck, _ = mismatch.duty_deck(corner, 7, nodeset={"vcm": 0.33})
+    assert re.findall(r"(?m)^\.nodeset.*$", deck) == [".nodeset v(vcm)=0.33"]
+    assert deck.index(".nodeset") < deck.index("\n.control") < deck.index("wrdata buffer.txt")
