@@ -21,7 +21,9 @@ KICK_HALF_WIDTH = 2e-12
 SLOT_PERIODS = 3
 QUIET_SLOTS = 2
 SETTLE_S = 2e-9
-ISF_STEP_PS = 2.0
+# Both copies run on the same time steps, so the step's own error falls on the kicked and the quiet copy alike.
+# Against 2 ps, a 3 ps step moved the rms ISF by 0.06 % and the ring's phase noise by less than 0.01 dB at tt.
+ISF_STEP_PS = 3.0
 
 # A short run of one copy gives the period for the schedule. The phase of the last kick moves by 90 periods times
 # the error of that guess, so 1 % off would leave gaps in the period.
