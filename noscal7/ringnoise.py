@@ -440,8 +440,8 @@ def noise_run(corner, band, frequency, levels, devices, ledger):
         characterise.WIRES["ring"], characterise.WIRES["vreg"],
         *[f"vforce_{node} {node} 0 {levels[node][0]:.6f}" for node in RING_NODES],
         "hsense sense 0 vforce_ring_n1 1", "vnoise_in noise_in 0 dc 0 ac 1"])
-    characterise.run(corner, name, characterise.deck(corner, "ring noise at its bias points", body, "",
-                                                     "\n".join(controls)), ledger)
+    characterise.run_source_stepping(corner, name, characterise.deck(corner, "ring noise at its bias points", body, "",
+                                                                     "\n".join(controls)), ledger)
     tables = []
     for index in range(count):
         tables.append(merge_tables([read_noise_table(corner.folder / f"{name}_{index:02d}_{part}.txt")

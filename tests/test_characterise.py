@@ -1,5 +1,6 @@
 import pathlib
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -666,3 +667,47 @@ def test_lock_points_that_never_reach_a_measured_curve_fail(monkeypatch, tmp_pat
     monkeypatch.setattr(model_bench.controller, "run_relock", lambda *args, **kwargs: {"code": 30})
     with pytest.raises(KeyError):
         model_bench.measured_lock_points(Corner(), parameters)
+
+
+# Source stepping with gmin stepping behind it
+
+def stepping_runs(monkeypatch, tmp_path, failures):
+    """Decks that reach the simulator, failing the first `failures` of them with a log left behind."""
+    texts = []
+
+    def simulate(corner, name, text):
+        texts.append(text)
+        (corner.folder / f"{name}.log").write_text(f"attempt {len(texts)}\n")
+        if len(texts) <= failures:
+            raise characterise.runner.SimulationFailed(f"{name}: ngspice exit 1, ['simulation(s) aborted']")
+
+    monkeypatch.setattr(characterise.runner, "simulate", simulate)
+    return texts
+
+
+DECK = "* noscal7 characterisation: pump\n.include header\nvset vctrl 0 0.35\n.end\n"
+
+
+def test_source_stepping_goes_after_the_title(monkeypatch, tmp_path):
+    texts = stepping_runs(monkeypatch, tmp_path, 0)
+    ledger = {}
+    characterise.run_source_stepping(SimpleNamespace(folder=tmp_path), "pump", DECK, ledger)
+    assert texts == [DECK.replace("pump\n", "pump\n.option gminsteps=0\n", 1)]
+    assert "pump" in ledger
+    assert not (tmp_path / "pump_source_stepping.log").exists()
+
+
+def test_gmin_stepping_runs_where_source_stepping_fails(monkeypatch, tmp_path, capsys):
+    texts = stepping_runs(monkeypatch, tmp_path, 1)
+    characterise.run_source_stepping(SimpleNamespace(folder=tmp_path), "pump", DECK, {})
+    assert texts[1] == DECK and "gminsteps=0" in texts[0]
+    assert (tmp_path / "pump_source_stepping.log").read_text() == "attempt 1\n"
+    assert (tmp_path / "pump.log").read_text() == "attempt 2\n"
+    assert "source stepping failed" in capsys.readouterr().out
+
+
+def test_both_steppings_failing_fails(monkeypatch, tmp_path):
+    texts = stepping_runs(monkeypatch, tmp_path, 2)
+    with pytest.raises(characterise.CharacterisationFailed, match="aborted"):
+        characterise.run_source_stepping(SimpleNamespace(folder=tmp_path), "pump", DECK, {})
+    assert len(texts) == 2
