@@ -385,9 +385,10 @@ def run(corner, name, text, ledger):
     print(f"{name}_ngspice_cpu_s = {seconds:.1f}")
 
 
-# Decks of many operating points at held nodes (the pump's dc sweeps, the ring's noise at its bias points) take
-# them by source stepping, which needed a tenth of the time of gmin stepping and gave the same currents and noise
-# within 4 ppm at tt. Should it fail, the deck runs again as written, with gmin stepping.
+# The pump's dc sweeps, the ring's noise at its bias points and the oscillator decks find their operating points by
+# source stepping. It took a tenth of the time of gmin stepping or less (32 operating points of the ring's noise
+# deck in 1.9 s against 20.3 s at tt) and gave the same currents and noise within 4 ppm. Should it fail, the deck
+# runs again as written, with gmin stepping.
 SOURCE_STEPPING = ".option gminsteps=0"
 
 
@@ -524,7 +525,7 @@ def sweep_run(corner, vcm, bands, step_ps, name, ledger):
     text = deck(corner, f"bands {bands[0]} to {bands[-1]} at vcm", body,
                 f".tran {step_ps:g}p {stop_time(start):.3f}n",
                 f"save {RING_SAVES}\nrun\nwrdata {name}.txt {RING_SAVES}")
-    run(corner, name, text, ledger)
+    run_source_stepping(corner, name, text, ledger)
     edges = ring_edges(wave(corner, name))
     try:
         return window_frequencies(edges, windows)
@@ -584,7 +585,7 @@ def tuning_curve(corner, band, vcm, midrail, ledger):
     body = oscillator_body(band_levels(band), pwl(points))
     text = deck(corner, f"band {band} tuning", body, f".tran {corner.time_step_ps:g}p {stop_time(start):.3f}n",
                 f"save {RING_SAVES} v(vctrl)\nrun\nwrdata {name}.txt {RING_SAVES} v(vctrl)")
-    run(corner, name, text, ledger)
+    run_source_stepping(corner, name, text, ledger)
     data = wave(corner, name)
     edges = ring_edges(data)
     try:
@@ -603,7 +604,7 @@ def ldo_response(corner, band, vcm, ledger):
     body = oscillator_body(band_levels(band), wave_text)
     text = deck(corner, f"vctrl step at band {band}", body, f".tran {corner.time_step_ps:g}p {LDO_STOP_NS:g}n",
                 f"save {RING_SAVES}\nrun\nwrdata {name}.txt {RING_SAVES}")
-    run(corner, name, text, ledger)
+    run_source_stepping(corner, name, text, ledger)
     edges = ring_edges(wave(corner, name))
     edges = edges[edges > step - 1.0e-9]
     frequency = 1 / np.diff(edges)
@@ -627,7 +628,7 @@ def delays(corner, band, vcm, ledger):
     text = deck(corner, f"buffer and divider delays at band {band}", body,
                 f".tran {corner.time_step_ps:g}p {stop:g}n", f"save {' '.join(saves)}\nrun\nwrdata {name}.txt {' '.join(saves)}",
                 divider=True)
-    run(corner, name, text, ledger)
+    run_source_stepping(corner, name, text, ledger)
     data = wave(corner, name)
     time = data["time"]
     late = time > FIRST_SETTLE_NS * 1e-9
@@ -708,7 +709,7 @@ def detector(corner, vcm, edge, tables, ledger, lag=0.0):
     saves = ["v(ref_in)", "v(ref)", "v(fdiv)", "v(up)", "v(dn)", "i(vctrl)"]
     text = deck(corner, "detector reset pulse and skew", body, f".tran 2p {stop * 1e9:.3f}n",
                 f"save {' '.join(saves)}\nrun\nwrdata {name}.txt {' '.join(saves)}")
-    run(corner, name, text, ledger)
+    run_source_stepping(corner, name, text, ledger)
     data = wave(corner, name)
     time, half = data["time"], corner.vdd / 2
     edges = {net: {edge: measure.crossings(time, data[f"v({net})"], half, edge) for edge in ("rise", "fall")}

@@ -288,7 +288,7 @@ def read_spectrum(path, offsets=OFFSETS):
 def run_deck(corner, name, title, body, controls, ledger, divider=False):
     text = characterise.deck(corner, title, "\n".join(body), "", "\n".join(controls), divider=divider)
     try:
-        characterise.run(corner, name, text, ledger)
+        characterise.run_source_stepping(corner, name, text, ledger)
     except characterise.CharacterisationFailed as error:
         raise JitterFailed(str(error)) from None
     return (corner.folder / f"{name}.log").read_text(errors="replace")

@@ -372,9 +372,10 @@ def probe_frequency(corner, band, vctrl, ledger):
     saves = "v(probe_ring_n1) v(probe_ring_n2)"
     body = "\n".join([oscillator_subcircuit(band, vctrl),
                       "xprobe " + " ".join(f"probe_{node}" for node in RING_NODES) + " isf_oscillator"])
-    characterise.run(corner, name, characterise.deck(corner, "ring frequency before the kicks", body,
-                                                     f".tran {ISF_STEP_PS:g}p {PROBE_S * 1e9:g}n",
-                                                     f"save {saves}\nrun\nwrdata {name}.txt {saves}"), ledger)
+    analysis = f".tran {ISF_STEP_PS:g}p {PROBE_S * 1e9:g}n"
+    text = characterise.deck(corner, "ring frequency before the kicks", body, analysis,
+                             f"save {saves}\nrun\nwrdata {name}.txt {saves}")
+    characterise.run_source_stepping(corner, name, text, ledger)
     data = characterise.wave(corner, name)
     rising = precise_crossings(data["time"], data["v(probe_ring_n1)"] - data["v(probe_ring_n2)"], "rise")
     rising = rising[rising > SETTLE_S - 0.5e-9]
@@ -396,9 +397,9 @@ def isf_run(corner, band, vctrl, ledger):
         kick_source("ikicked", "kicked_ring_n1", schedule, 1.0),
         kick_source("iquiet", "quiet_ring_n1", schedule, 0.0)])
     analysis = f".tran {ISF_STEP_PS:g}p {(stop + period) * 1e9:.4f}n"
-    characterise.run(corner, name, characterise.deck(corner, "ring ISF from charge kicks", body, analysis,
-                                                     f"save {' '.join(saves)}\nrun\nwrdata {name}.txt {' '.join(saves)}"),
-                     ledger)
+    text = characterise.deck(corner, "ring ISF from charge kicks", body, analysis,
+                             f"save {' '.join(saves)}\nrun\nwrdata {name}.txt {' '.join(saves)}")
+    characterise.run_source_stepping(corner, name, text, ledger)
     return characterise.wave(corner, name), schedule
 
 
@@ -440,8 +441,8 @@ def noise_run(corner, band, frequency, levels, devices, ledger):
         characterise.WIRES["ring"], characterise.WIRES["vreg"],
         *[f"vforce_{node} {node} 0 {levels[node][0]:.6f}" for node in RING_NODES],
         "hsense sense 0 vforce_ring_n1 1", "vnoise_in noise_in 0 dc 0 ac 1"])
-    characterise.run_source_stepping(corner, name, characterise.deck(corner, "ring noise at its bias points", body, "",
-                                                                     "\n".join(controls)), ledger)
+    text = characterise.deck(corner, "ring noise at its bias points", body, "", "\n".join(controls))
+    characterise.run_source_stepping(corner, name, text, ledger)
     tables = []
     for index in range(count):
         tables.append(merge_tables([read_noise_table(corner.folder / f"{name}_{index:02d}_{part}.txt")
