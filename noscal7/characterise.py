@@ -385,10 +385,12 @@ def run(corner, name, text, ledger):
     print(f"{name}_ngspice_cpu_s = {seconds:.1f}")
 
 
-# The pump's dc sweeps, the ring's noise at its bias points and the oscillator decks find their operating points by
-# source stepping. It took a tenth of the time of gmin stepping or less (32 operating points of the ring's noise
-# deck in 1.9 s against 20.3 s at tt) and gave the same currents and noise within 4 ppm. Should it fail, the deck
-# runs again as written, with gmin stepping.
+# The pump's dc sweeps, the ring's noise at its bias points, the band sweeps and the LDO, delay, detector and jitter
+# decks find their operating points by source stepping. It took a tenth of the time of gmin stepping or less (32
+# operating points of the ring's noise deck in 1.9 s against 20.3 s at tt) and gave the same currents and noise
+# within 4 ppm. Should it fail, the deck runs again as written, with gmin stepping. The tuning curves keep gmin
+# stepping, because their operating point took a quarter of a second either way and source stepping failed on
+# band 17 at ff.
 SOURCE_STEPPING = ".option gminsteps=0"
 
 
@@ -585,7 +587,7 @@ def tuning_curve(corner, band, vcm, midrail, ledger):
     body = oscillator_body(band_levels(band), pwl(points))
     text = deck(corner, f"band {band} tuning", body, f".tran {corner.time_step_ps:g}p {stop_time(start):.3f}n",
                 f"save {RING_SAVES} v(vctrl)\nrun\nwrdata {name}.txt {RING_SAVES} v(vctrl)")
-    run_source_stepping(corner, name, text, ledger)
+    run(corner, name, text, ledger)
     data = wave(corner, name)
     edges = ring_edges(data)
     try:
