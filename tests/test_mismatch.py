@@ -131,11 +131,18 @@ def count_devices(cell):
     return len(device_lines((ROOT / "spice" / f"{cell}.sp").read_text()))
 
 
+def count_clock_gate_devices():
+    text = (ROOT / "spice" / "divider.sp").read_text()
+    gate = text[text.index(".subckt divider_clock"):]
+    return len(device_lines(gate[:gate.index(".ends")]))
+
+
 def test_duty_deck_draws_on_every_transistor(tmp_path):
     corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
     deck, offsets = mismatch.duty_deck(corner, 7)
-    expected = (sum(count_devices(cell) for cell in ("bias", "ldo", "ring", "buffer")) + 4 * count_devices("divcell")
-                + count_devices("divider") + 1)
+    # the pump's input diode, the divider's clock gate and its two gate-load devices
+    expected = (sum(count_devices(cell) for cell in ("bias", "ldo", "ring", "buffer")) + count_clock_gate_devices()
+                + 3)
     assert len(offsets) == expected
     devices = device_lines(deck)
     assert len(devices) == expected
@@ -406,10 +413,26 @@ def test_bench_needs_signoff_environment(monkeypatch):
 
 def test_duty_deck_breakdown_by_block(tmp_path):
     corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
-    _, offsets = mismatch.duty_deck(corner, 7, blocks={"ring", "buffer", "divider"})
-    assert {path.split(".")[0] for path in offsets} == {"xring", "xbuf", "xdiv"}
-    assert len(offsets) == (count_devices("ring") + count_devices("buffer") + 4 * count_devices("divcell")
-                            + count_devices("divider"))
+    _, offsets = mismatch.duty_deck(corner, 7, blocks={"ring", "buffer", "divider_clock"})
+    assert {path.split(".")[0] for path in offsets} == {"xring", "xbuf", "xdivclk"}
+    assert len(offsets) == count_devices("ring") + count_devices("buffer") + count_clock_gate_devices()
+
+
+def test_duty_deck_divider_as_gate_load(tmp_path):
+    corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
+    deck, _ = mismatch.duty_deck(corner, None)
+    lines = deck.splitlines()
+    assert not any(line.split()[:1] in (["Xdiv"], ["Cpfd"], ["Cfcnt"], ["Cw_fdiv"]) for line in lines)
+    assert any(line.startswith("Xdivclk ck_div ck_en ck_int") for line in lines)
+
+
+def test_duty_deck_without_divider(tmp_path, monkeypatch):
+    corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
+    deck = (ROOT / mismatch.DUTY_DECK).read_text().replace("Xdiv ck_div", "* Xdiv ck_div")
+    (tmp_path / "buffer.sp").write_text(deck)
+    monkeypatch.setattr(mismatch, "DUTY_DECK", str(tmp_path / "buffer.sp"))
+    with pytest.raises(mismatch.MismatchFailed, match="Xdiv and its three output loads"):
+        mismatch.duty_deck(corner, None)
 
 
 # linear sigma
