@@ -15,17 +15,20 @@ of every kind it uses (nmos and pmos in slvt, lvt and rvt): at 1 uA, +10 mV of `
 ## Duty cycle
 
 Bench `buffer_mismatch` runs the buffer testbench (`benches/buffer.sp`) for every sample: the same bias block,
-regulator, ring at band 10, buffer, divider at N = 16 and loads, vctrl at vdd/2, and no trim. Every one of its 312
-transistors draws. The duty cycle of `ck_out` is read against `v(half)` by the same code as the buffer bench, over
-four whole cycles after 3 ns of settling. The deck stops at 4.7 ns instead of the buffer bench's 6.5 ns, which leaves
-room for four cycles down to 3 GHz, and steps at most 2 ps as the buffer bench does (1.5 ps at ff, where 2 ps moved
-one sample's duty by 0.04 points). The slicer's bias settles with a time constant of about 1 ns, and in 29 samples at
-tt single cycles moved by at most 0.08% after 3 ns. The bench also fails a sample whose duty cycle moves by more than
-0.1% from the first two cycles read to the last two.
+regulator, ring at band 10, buffer and loads, vctrl at vdd/2, and no trim. The divider is replaced by its clock gate
+with the 25 clock fins behind it as gate load, as in the ring testbench. Its 298 transistors tripled the deck's run
+time, and with the gate load in their place the buffer testbench read every duty cycle within 0.001 points and every
+frequency within 1e-4 at tt in all five of its variants (`signoff sim signoff/noscal7.toml buffer --corner tt`, 154
+against 51 CPU seconds). Every transistor of the deck draws. The duty cycle of `ck_out` is read against `v(half)` by
+the same code as the buffer bench, over four whole cycles after 3 ns of settling. The deck stops at 4.7 ns instead of
+the buffer bench's 6.5 ns, which leaves room for four cycles down to 3 GHz, and steps at most 2 ps as the buffer bench
+does (1.5 ps at ff, where 2 ps moved one sample's duty by 0.04 points). The slicer's bias settles with a time
+constant of about 1 ns, and in 29 samples at tt single cycles moved by at most 0.08% after 3 ns. The bench also fails
+a sample whose duty cycle moves by more than 0.1% from the first two cycles read to the last two.
 
-No sample gets a `.nodeset` or a second attempt. The divider's reset devices hold every node of the divider at a
-defined level while `ck_en` is low, and without them four samples at ss found no operating point (design notes,
-Mismatch).
+The deck without mismatch is solved once a corner, and every sample starts Newton from its node voltages as a
+nodeset. Samples that still fail fall back on gmin stepping. The divider's clock gate is held by its reset devices
+while `ck_en` is low (design notes, Mismatch).
 
 The bench prints `duty_pct` once for each sample, `duty_pct_seed_NN` and `f_ghz_seed_NN`, `samples` (the samples
 that ran and were measured), `sigma_mv` (10) and the pooled sigma of the offsets it drew. A sample whose run fails
@@ -33,15 +36,16 @@ or whose duty cycle can't be read makes it exit non-zero after all samples have 
 
 Note that vctrl is held at vdd/2, so the regulator's own offset moves the ring's frequency from sample to sample.
 
-| Corner | Measured | Duty cycle | Worst (seed) | Sigma | Ring | Failed samples | CPU |
-|---|---|---|---|---|---|---|---|
-| tt, 25 C | 30 of 30 | 49.22 to 51.85% | 51.85% (8) | 0.64% | 3.55 to 4.33 GHz | none | 13.2 min |
-| ss, 125 C | 30 of 30 | 48.82 to 51.76% | 51.76% (20) | 0.68% | 3.14 to 3.70 GHz | none | 11.9 min |
-| ff, -40 C | 30 of 30 | 49.58 to 52.16% | 52.16% (8) | 0.66% | 4.12 to 5.05 GHz | none | 14.7 min |
+| Corner | Measured | Duty cycle | Worst (seed) | Ring | Failed samples |
+|---|---|---|---|---|---|
+| tt, 25 C | 30 of 30 | 49.25 to 51.90% | 51.90% (8) | | none |
+| ss, 125 C | 30 of 30 | 48.75 to 51.73% | 51.73% | | none |
+| ff, -40 C | 30 of 30 | 49.62 to 52.22% | 52.22% (8) | 4.28 to 5.28 GHz | none |
 
-Every figure above comes from the schematic, in `signoff sim signoff/noscal7.toml buffer_mismatch --corner C`, with
-two ngspice runs at once. CPU is that of the whole bench, ngspice included, with the machine fully loaded. Every
-row was run with the ratio-32 bias core and the divider's reset devices (design notes, Mismatch).
+Every figure above comes from the schematic, in `signoff sim signoff/noscal7.toml buffer_mismatch --corner C` at
+6e6a711, one corner at a time. The worst duty cycles are those of the runs with the whole divider before the change
+(51.898%, 51.725% and 52.222%), and the bench took 3.5 CPU minutes at tt and 5.2 at ff. The ring's range at tt and
+ss was not kept from these runs.
 
 ## Offset of vctrl at mid-rail
 
