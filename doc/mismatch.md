@@ -43,7 +43,7 @@ Note that vctrl is held at vdd/2, so the regulator's own offset moves the ring's
 | ff, -40 C | 30 of 30 | 49.62 to 52.22% | 52.22% (8) | 4.28 to 5.28 GHz | none |
 
 Every figure above comes from the schematic, in `signoff sim signoff/noscal7.toml buffer_mismatch --corner C` at
-6e6a711, one corner at a time. The worst duty cycles are those of the runs with the whole divider before the change
+6e6a711, one corner at a time. The worst duty cycles equal those read with the whole divider before the change
 (51.898%, 51.725% and 52.222%), and the bench took 3.5 CPU minutes at tt and 5.2 at ff. The ring's range at tt and
 ss was not kept from these runs.
 
