@@ -19,8 +19,45 @@ run's) the benches with the flow took 176.4 and the faults 31.1. It passed the s
 of d41104d, with the two open Kvco rows at the same 3.767 and 13.33 GHz/V, so that run's 249.2 CPU minutes were
 inflated by about a fifth, not by a half as estimated there. Against the quiet run of d26c01a (174.4 for the run),
 the additions are the auto-zeroed offset transient (5.3), the loop bench's bias-fed pump and measured reference
-placement, and the model bench's offset relock runs. The cut that brings the run back under 200 is in the paragraph
-on the fractional mode's cost below.
+placement, and the model bench's offset relock runs. The cuts that bring the run back under 200, with the fractional
+mode's first part added, are in the next paragraphs.
+
+**The fractional mode's cost and the cuts that pay for it.** The first part of the fractional mode adds the
+divider's fractional bench (about 2 CPU minutes a corner), the model bench's fractional runs (66 to 79 CPU seconds
+a corner, left out of the doubled-wire variant), a larger controller for the flow and for the planted SDC fault
+(796 against about 630 CPU seconds for the flow bench), and a divider of 298 transistors in place of 180 wherever a
+deck runs it whole (the buffer bench went from 84 to 116 CPU seconds at tt). Four cuts pay for it, and no row,
+corner, variant, temperature, seed or fault was dropped for any of them:
+- The planted fault `pump_weight32_half` reran the model bench at three corners (15.9 CPU minutes). It now aims at
+  the pump's carry DNL, a row of the pump bench (Planted faults, below), which costs about 15 CPU seconds a corner.
+- The duty-mismatch samples run the divider as its clock gate with its 25 clock fins as gate load, as the ring
+  testbench does. The whole divider tripled the deck's run time and moved no duty cycle by more than 0.001 points at
+  tt in the buffer testbench, and the worst samples read 51.898%, 51.725% and 52.222% at tt, ss and ff both ways
+  (doc/mismatch.md). The bench took 3.5 CPU minutes at tt and 5.2 at ff at 6e6a711.
+- The characterisation and the duty-mismatch samples spend less time on operating points. Most characterisation
+  and jitter decks failed Newton's direct start and found their operating point by gmin stepping, and the ring's
+  bias-point noise deck did that 32 times. They now use source stepping, which found the same points in a tenth of
+  the time or less (20.3 s against 1.9 s for the 32 points of the noise deck at tt). A deck whose source stepping
+  fails runs again as written, with gmin stepping. That happened on band 17's tuning curve at ff, so the tuning
+  curves keep gmin stepping, which costs them 0.2 s either way. The noise tables gave the same white and flicker
+  sums within 3e-8, the pump's sweeps the same currents within 4 ppm, and the band sweep's frequencies moved by at
+  most 7e-5. The duty-mismatch bench solves its deck without mismatch once a corner and gives every sample those
+  node voltages as a nodeset, so 21 of 30 samples at tt and 23 at ss converge directly and the rest fall back on
+  gmin stepping as before. Their operating points took 38.3 s before and 6.7 s after at tt.
+- The ring's kick run steps at 3 ps. The kicked and the quiet copy share every time step, so the step's error falls
+  on both alike. Against 2 ps at tt, 3 ps moved the rms ISF by 0.06%, the thermal and flicker coefficients by 0.13%
+  and 0.25%, and the phase noise by less than 0.01 dB, and the run took 51 s against 71 s. At 4 ps the negative
+  kicks missed the ISF by 120% of the rms shift, against the 15% the check allows.
+
+With the characterisation's cuts the model bench's row figures moved only by one step of the controller's gain
+count here and there (relock 3.332 to 3.200 us at ss with code 36 for 37, 3.204 to 3.328 us at ff, jitter 0.963 to
+0.979 ps at ff, where the estimate's own calibration came one code lower), and the loop bench's only by the gain
+count D (74 for 75 at tt, same code) and the agreement at ss (13.74 to 13.73%). These are the one-step flips that
+the bands' tens of ppm already give (Controller around the model). Two cuts were tried and dropped. Ending the
+settling run at 400 ns in place of 460 ns after the release still counts as settled at tt, but the last two window
+means then differ by 0.215 ps against 0.054 ps and `lock_error_ps` reads 0.093 against 0.014 ps, because the tail is
+still closing. Source stepping in the LDO deck failed at a later operating point and fell back on ngspice's
+transient operating point, which is slower.
 
 | Bench | Variants | tt | ss | ff | All, c977a9d (CPU min) |
 |---|---|---|---|---|---|
