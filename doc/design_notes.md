@@ -1040,6 +1040,10 @@ of about 0.5 ns at tt, and at ss the level at vcm + 0.08 V still moved 0.34 % ac
 operating point, and at ss the lowest level of band 1 drifted 0.7 % across a 3 ns window. We take the
 last three periods of each window, and the spread check (0.3 %) stops a level that moves more than that.
 
+**The runner's operating-point retry could not rescue a source-stepping deck.** A deck that sets `gminsteps=0` itself,
+to go straight to source stepping, overrides the line that the runner's retry inserts before it, so the retry ran
+the same failing search again. `characterise.run_source_stepping` does its own fallback, with the deck as written.
+
 ## LDO
 
 The regulator compares vreg with a weighted mean of vctrl and vcm. Two NMOS pairs share one PMOS mirror load. The
