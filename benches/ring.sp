@@ -65,7 +65,7 @@ Cadc ck_out 0 50f
 
 * Divider input. ck_div drives only the divider's clock gate, which is instantiated here, with 21 of the 25 clock
 * fins behind it as gate load. The whole divider quadrupled the run time and moved no frequency by 1e-5, and the
-* buffer bench runs it clocked. With all 25 fins the run at ss, -40 C stopped on a time step too small at vreg
+* loop bench's transistor cycles run it clocked. With all 25 fins the run at ss, -40 C stopped on a time step too small at vreg
 * 3.1 ns in, while every other variant read its range, overlap, mid-rail and Kvco figures as with 21 to four
 * digits, so the program register's four fins are left out.
 Xdivclk ck_div ck_en ck_int vdd 0 divider_clock

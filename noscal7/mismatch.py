@@ -28,16 +28,6 @@ WORKERS = 2
 # moves the ring to between 3.2 and 4.1 GHz at the fixed vctrl, and the run is long enough for four cycles at 3 GHz.
 DUTY_DECK = "benches/buffer.sp"
 DUTY_STOP_NS = 4.7
-# The samples run the divider as its clock gate with the 25 clock fins behind it as gate load, as the ring deck
-# does. Its 298 transistors tripled the buffer deck's run time, and with the gate load in their place the deck
-# read every duty cycle within 0.001 points and every frequency within 1e-4 at tt, in all five variants.
-DIVIDER_PARTS = re.compile(r"^\s*(Xdiv|Cw_fdiv|Cpfd|Cfcnt)\s", re.I)
-DIVIDER_LOAD = [
-    "Xdivclk ck_div ck_en ck_int vdd 0 divider_clock",
-    "Nck_load_p vdd ck_int vdd vdd pmos_lvt l=20n nfin=12",
-    "Nck_load_n 0 ck_int 0 0 nmos_lvt l=20n nfin=13",
-    "Cw_ck_int ck_int 0 {0.2f*4*wire_scale}",
-]
 # The deck's 2 ps step moved single samples at ff, whose rings run up to 5.3 GHz, by up to 0.04 points of duty
 # against 1 ps, so ff keeps at least as many steps a cycle as tt does at 2 ps.
 DUTY_STEP_BY_PROCESS = {"ff": "1.5p"}
@@ -423,10 +413,6 @@ def duty_deck(corner, seed, blocks=None, step=None, nodeset=None):
     lines = logical_lines((ROOT / DUTY_DECK).read_text())
     subcircuits = library_for(corner, lines)
     body = [line for line in lines[1:] if not INCLUDE.match(line)]
-    divider = [index for index, line in enumerate(body) if DIVIDER_PARTS.match(line)]
-    if len(divider) != 4:
-        raise MismatchFailed(f"{DUTY_DECK} must hold Xdiv and its three output loads, found {len(divider)} of them")
-    body = body[:divider[0]] + DIVIDER_LOAD + [line for line in body[divider[0]:] if not DIVIDER_PARTS.match(line)]
     stops = [index for index, line in enumerate(body) if re.match(r"^\s*\.tran\s", line, re.I)]
     if len(stops) != 1 or not any("wrdata buffer.txt" in line for line in body):
         raise MismatchFailed(f"{DUTY_DECK} must hold one .tran and write buffer.txt")

@@ -422,17 +422,8 @@ def test_duty_deck_divider_as_gate_load(tmp_path):
     corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
     deck, _ = mismatch.duty_deck(corner, None)
     lines = deck.splitlines()
-    assert not any(line.split()[:1] in (["Xdiv"], ["Cpfd"], ["Cfcnt"], ["Cw_fdiv"]) for line in lines)
+    assert not any(line.split()[:1] == ["Xdiv"] for line in lines)
     assert any(line.startswith("Xdivclk ck_div ck_en ck_int") for line in lines)
-
-
-def test_duty_deck_without_divider(tmp_path, monkeypatch):
-    corner = project_corner(tmp_path, ["bias", "ldo", "ring", "buffer", "divcell"])
-    deck = (ROOT / mismatch.DUTY_DECK).read_text().replace("Xdiv ck_div", "* Xdiv ck_div")
-    (tmp_path / "buffer.sp").write_text(deck)
-    monkeypatch.setattr(mismatch, "DUTY_DECK", str(tmp_path / "buffer.sp"))
-    with pytest.raises(mismatch.MismatchFailed, match="Xdiv and its three output loads"):
-        mismatch.duty_deck(corner, None)
 
 
 # linear sigma

@@ -30,10 +30,12 @@ deck runs it whole (the buffer bench went from 84 to 116 CPU seconds at tt). Fou
 corner, variant, temperature, seed or fault was dropped for any of them:
 - The planted fault `pump_weight32_half` reran the model bench at three corners (15.9 CPU minutes). It now aims at
   the pump's carry DNL, a row of the pump bench (Planted faults, below), which costs about 15 CPU seconds a corner.
-- The duty-mismatch samples run the divider as its clock gate with its 25 clock fins as gate load, as the ring
-  testbench does. The whole divider tripled the deck's run time and moved no duty cycle by more than 0.001 points at
-  tt in the buffer testbench, and the worst samples read 51.898%, 51.725% and 52.222% at tt, ss and ff both ways
-  (doc/mismatch.md). The bench took 3.5 CPU minutes at tt and 5.2 at ff at 6e6a711.
+- The buffer testbench, and with it the duty-mismatch samples, holds the divider as its clock gate with its 25
+  clock fins as gate load, as the ring testbench does. The whole divider tripled the deck's run time and moved no
+  duty cycle by more than 0.001 points at tt in any of the buffer bench's five variants (154 against 51 CPU seconds),
+  and the worst mismatch samples read 51.898%, 51.725% and 52.222% at tt, ss and ff both ways (doc/mismatch.md).
+  The mismatch bench took 3.5 CPU minutes at tt and 5.2 at ff at 6e6a711. The loop bench's ten transistor cycles
+  still run the whole divider clocked behind the buffer.
 - The characterisation and the duty-mismatch samples spend less time on operating points. Most characterisation
   and jitter decks failed Newton's direct start and found their operating point by gmin stepping, and the ring's
   bias-point noise deck did that 32 times. They now use source stepping, which found the same points in a tenth of

@@ -15,11 +15,10 @@ of every kind it uses (nmos and pmos in slvt, lvt and rvt): at 1 uA, +10 mV of `
 ## Duty cycle
 
 Bench `buffer_mismatch` runs the buffer testbench (`benches/buffer.sp`) for every sample: the same bias block,
-regulator, ring at band 10, buffer and loads, vctrl at vdd/2, and no trim. The divider is replaced by its clock gate
-with the 25 clock fins behind it as gate load, as in the ring testbench. Its 298 transistors tripled the deck's run
-time, and with the gate load in their place the buffer testbench read every duty cycle within 0.001 points and every
-frequency within 1e-4 at tt in all five of its variants (`signoff sim signoff/noscal7.toml buffer --corner tt`, 154
-against 51 CPU seconds). Every transistor of the deck draws. The duty cycle of `ck_out` is read against `v(half)` by
+regulator, ring at band 10, buffer and loads, vctrl at vdd/2, and no trim. The testbench holds the divider's clock
+gate with the 25 clock fins behind it as gate load. The whole divider's 298 transistors tripled its run time, and
+with the gate load in their place it read every duty cycle within 0.001 points and every frequency within 1e-4 at tt
+in all five of its variants (`signoff sim signoff/noscal7.toml buffer --corner tt`, 154 against 51 CPU seconds). Every transistor of the deck draws. The duty cycle of `ck_out` is read against `v(half)` by
 the same code as the buffer bench, over four whole cycles after 3 ns of settling. The deck stops at 4.7 ns instead of
 the buffer bench's 6.5 ns, which leaves room for four cycles down to 3 GHz, and steps at most 2 ps as the buffer bench
 does (1.5 ps at ff, where 2 ps moved one sample's duty by 0.04 points). The slicer's bias settles with a time
