@@ -12,7 +12,37 @@ folders it leaves, and of every planted fault from the run that signoff makes in
 command bench gives its own printed CPU time. A deck bench gives the time from its command file to its newest file,
 which is the CPU time of its single ngspice thread when the machine runs no more jobs than it has cores.
 
-**The CI run of c977a9d is over the budget by 3.3 CPU minutes.** `.ci/run` on a clean clone with an empty HOME,
+**The CI run of 08c8002 is within the budget.** `.ci/run` on a clean clone with an empty HOME, on eight cores with
+nothing else running, took 40.8 minutes of wall time and 183.4 CPU minutes for the whole `signoff run`, with the
+fractional mode's first part (the divider's fractional bench, the fractional model runs and the larger controller).
+It passed 63 of 65 rows, the two open ones being the out-of-reach Kvco rows at 3.767 and 13.33 GHz/V, and all four
+planted faults. By their own folders the benches with the flow took 163.5 and the faults 20.0.
+
+| Bench | Variants | tt | ss | ff | All, 08c8002 (CPU min) |
+|---|---|---|---|---|---|
+| loop | 4 | 19.6 | 11.3 | 15.8 | 46.7 |
+| ring | 15 | 13.9 | 13.7 | 14.1 | 41.7 |
+| model | 6 | 9.0 | 8.8 | 10.1 | 27.9 |
+| flow | 1 | 13.7 | | | 13.7 |
+| buffer_mismatch | 3 | 2.8 | 2.7 | 3.9 | 9.4 |
+| divider_frac | 3 | 2.3 | 2.4 | 2.6 | 7.4 |
+| vctrl_offset | 3 | 1.8 | 1.8 | 1.8 | 5.4 |
+| ldo | 10 | 1.3 | 1.4 | 1.8 | 4.5 |
+| buffer | 15 | 0.8 | 0.8 | 0.7 | 2.3 |
+| loopfilter | 3 | 0.4 | 0.6 | 0.4 | 1.4 |
+| logic | 1 | 1.3 | | | 1.3 |
+| bias | 9 | 0.4 | 0.3 | 0.3 | 1.1 |
+| pump | 3 | 0.2 | 0.2 | 0.2 | 0.7 |
+| fault `crossing_bound_ns` (flow bench) | 1 | | | | 17.1 |
+| fault `even_count` (logic bench) | 1 | | | | 1.2 |
+| fault `pump_up_switch_fins` (pump bench) | 3 | | | | 0.8 |
+| fault `pump_weight32_half` (pump bench) | 3 | | | | 0.8 |
+| Whole run | | | | | 183.4 |
+An earlier CI run of 648002b, with the ring testbench's gate load raised to the divider's 25 fins, stopped in the ring
+bench at ss, -40 C (Ring and band bank); its benches took 181.5 CPU minutes before the buffer testbench took the
+divider's gate load, and it was stopped during the faults.
+
+**The CI run of c977a9d was over the budget by 3.3 CPU minutes.** `.ci/run` on a clean clone with an empty HOME,
 on eight cores with only light unit-test and single-deck jobs beside it, took 42.0 minutes of wall time and 203.3 CPU
 minutes for the whole `signoff run`. By their own folders (printed times and file times, not the same measure as the
 run's) the benches with the flow took 176.4 and the faults 31.1. It passed the same 50 of 52 rows as the loaded run
