@@ -164,7 +164,7 @@ build/logic_check` read `failures = 0` and `cases = 34` in 84 CPU seconds (85 s 
 machine), on the model at the design point (synthetic parameters, not measured), with `r1_frac` of 3.0 kOhm for the
 fractional cases. By the simulator's own times the five fractional cases took 12.5 s of it. The 29 earlier cases
 printed exactly the figures of the run of f1f3286. `python3 -m tb.logic` on a copy of the parent commit 89c4cb4, run in
-the same session, printed the same lines for them in 63 CPU seconds, so driving `fdiv` costs the integer cases
+on the same machine just before, printed the same lines for them in 63 CPU seconds, so driving `fdiv` costs the integer cases
 about a tenth more time and changes none of their figures.
 
 From `signoff sim signoff/noscal7.toml logic -j 1 --out build/logic_check` at commit f1f3286, on the model at the
