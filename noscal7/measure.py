@@ -414,3 +414,42 @@ def divider_cycles(rises, period, moduli):
         raise ValueError(f"period must be positive, got {period}")
     edges = _edges(rises, "rises", minimum=values.size)
     return np.diff(edges[:values.size]) / period - values[:-1]
+
+
+def read_raw(path):
+    """(name, value) pairs of a real ascii rawfile with one point, in file order."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    header = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: not an ascii rawfile") from None
+    if header.get("Flags") != "real" or points != 1:
+        raise ValueError(f"{path}: expected one real point, found {points} with flags {header.get('Flags')!r}")
+    names = []
+    for line in lines[names_at:names_at + count]:
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != str(len(names)):
+            raise ValueError(f"{path}: bad variable line {line!r}")
+        names.append(fields[1])
+    fields = " ".join(lines[values_at:]).split()
+    if len(names) != count or len(fields) != count + 1 or fields[0] != "0":
+        raise ValueError(f"{path}: {len(fields) - 1} values for {count} variables")
+    try:
+        values = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric value") from None
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"{path}: value not finite")
+    return list(zip(names, values))

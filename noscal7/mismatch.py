@@ -454,36 +454,8 @@ def operating_point_deck(deck):
 
 def read_operating_point(path):
     """Node voltages of an ASCII rawfile of one operating point, without the devices' internal nodes (NAME#x)."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from None
-    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith(("\t", " ")))
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (KeyError, ValueError):
-        raise ValueError(f"{path}: not an ASCII rawfile") from None
-    if points != 1:
-        raise ValueError(f"{path}: {points} points, an operating point has one")
-    names = [line.split() for line in lines[names_at:names_at + count]]
-    values = [line.split() for line in lines[values_at:values_at + count]]
-    if len(names) != count or len(values) != count or any(len(name) != 3 for name in names):
-        raise ValueError(f"{path}: {len(values)} values for {count} variables")
-    if not values[0] or values[0][0] != "0" or any(len(value) != 1 for value in values[1:]):
-        raise ValueError(f"{path}: the values do not form one point")
-    voltages = {}
-    for (_, name, kind), value in zip(names, [values[0][-1]] + [value[0] for value in values[1:]]):
-        if kind != "voltage" or "#" in name or not re.fullmatch(r"v\(.+\)", name):
-            continue
-        try:
-            voltages[name[2:-1]] = float(value)
-        except ValueError:
-            raise ValueError(f"{path}: {name} = {value} is not a number") from None
-        if not math.isfinite(voltages[name[2:-1]]):
-            raise ValueError(f"{path}: {name} = {value}")
+    voltages = {name[2:-1]: value for name, value in measure.read_raw(path)
+                if "#" not in name and re.fullmatch(r"v\(.+\)", name)}
     if not voltages:
         raise ValueError(f"{path}: no node voltages")
     return voltages

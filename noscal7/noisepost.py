@@ -7,6 +7,8 @@ import pathlib
 import re
 import sys
 
+from noscal7 import measure
+
 FREQUENCIES = (("1mhz", "1 MHz"), ("3mhz", "3 MHz"), ("10mhz", "10 MHz"))
 LARGEST = 3
 PREFIX = "onoise_"
@@ -16,45 +18,6 @@ TOTAL = "onoise_spectrum"
 FLICKER = "_1overf"
 SUM_TOLERANCE = 1e-3
 GAIN_LINE = re.compile(r"^ldo_gain = (\S+)\s*$", re.MULTILINE)
-
-
-def read_raw(path):
-    """(name, value) pairs of a real ascii rawfile with one point, in file order."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from None
-    header = {}
-    for line in lines:
-        if line in ("Variables:", "Values:"):
-            break
-        key, _, value = line.partition(":")
-        header[key.strip()] = value.strip()
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (KeyError, ValueError):
-        raise ValueError(f"{path}: not an ascii rawfile") from None
-    if header.get("Flags") != "real" or points != 1:
-        raise ValueError(f"{path}: expected one real point, found {points} with flags {header.get('Flags')!r}")
-    names = []
-    for line in lines[names_at:names_at + count]:
-        fields = line.split()
-        if len(fields) != 3 or fields[0] != str(len(names)):
-            raise ValueError(f"{path}: bad variable line {line!r}")
-        names.append(fields[1])
-    fields = " ".join(lines[values_at:]).split()
-    if len(names) != count or len(fields) != count + 1 or fields[0] != "0":
-        raise ValueError(f"{path}: {len(fields) - 1} values for {count} variables")
-    try:
-        values = [float(field) for field in fields[1:]]
-    except ValueError:
-        raise ValueError(f"{path}: non-numeric value") from None
-    if not all(math.isfinite(value) for value in values):
-        raise ValueError(f"{path}: value not finite")
-    return list(zip(names, values))
 
 
 def contributors(pairs, gain):
@@ -96,7 +59,7 @@ def report(folder):
     gain = read_gain(folder / "run.log")
     lines = []
     for tag, label in FREQUENCIES:
-        largest = contributors(read_raw(folder / f"contributors_{tag}.raw"), gain)[:LARGEST]
+        largest = contributors(measure.read_raw(folder / f"contributors_{tag}.raw"), gain)[:LARGEST]
         listed = ", ".join(f"{name} {value * 1e9:.2f}" for name, value in largest)
         lines.append(f"largest noise at {label}: {listed} nV/rtHz referred to vctrl")
     return lines

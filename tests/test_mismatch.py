@@ -588,13 +588,13 @@ def test_read_operating_point_known(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("No. Points: 1", "No. Points: 2"), "2 points"),
-    (lambda text: text.replace("Values:", "Value:"), "not an ASCII rawfile"),
+    (lambda text: text.replace("No. Points: 1", "No. Points: 2"), "found 2"),
+    (lambda text: text.replace("Values:", "Value:"), "not an ascii rawfile"),
     (lambda text: text.rstrip("\n").rsplit("\n", 1)[0] + "\n", "4 values for 5 variables"),
-    (lambda text: text.replace("\t-2.9", "\t1\t-2.9"), "do not form one point"),
-    (lambda text: text.replace("5.247286286800000e-01", "nan"), "xbias.ng"),
-    (lambda text: text.replace("5.247286286800000e-01", "0.52x"), "not a number"),
-    (lambda text: "", "not an ASCII rawfile"),
+    (lambda text: text.replace("\t-2.9", "\t1\t-2.9"), "6 values for 5 variables"),
+    (lambda text: text.replace("5.247286286800000e-01", "nan"), "not finite"),
+    (lambda text: text.replace("5.247286286800000e-01", "0.52x"), "non-numeric"),
+    (lambda text: "", "not an ascii rawfile"),
 ])
 def test_read_operating_point_fails(tmp_path, edit, message):
     path = tmp_path / "op.raw"

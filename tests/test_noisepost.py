@@ -3,27 +3,27 @@ import shutil
 
 import pytest
 
-from noscal7 import noisepost
+from noscal7 import measure, noisepost
 
 CASE = pathlib.Path(__file__).parent / "cases" / "ldo_noise"
 
 
 def test_largest_first_over_gain():
-    pairs = noisepost.read_raw(CASE / "contributors_1mhz.txt")
+    pairs = measure.read_raw(CASE / "contributors_1mhz.txt")
     found = noisepost.contributors(pairs, 0.5)
     assert [name for name, _ in found] == ["r.xldo2.rtail", "n.xbias2.nin_ref", "n.xldo2.nin_ctrl", "r.xldo2.rgain"]
     assert [value for _, value in found] == pytest.approx([12e-9, 6e-9, 4e-9, 2e-9])
 
 
 def test_file_order_does_not_matter():
-    forward = noisepost.contributors(noisepost.read_raw(CASE / "contributors_1mhz.txt"), 0.5)
-    backward = noisepost.contributors(noisepost.read_raw(CASE / "contributors_3mhz.txt"), 0.5)
+    forward = noisepost.contributors(measure.read_raw(CASE / "contributors_1mhz.txt"), 0.5)
+    backward = noisepost.contributors(measure.read_raw(CASE / "contributors_3mhz.txt"), 0.5)
     assert forward == backward
 
 
 def test_generators_are_not_devices():
     # nin_ctrl's drain generator (9 nV) is larger than any device total
-    found = dict(noisepost.contributors(noisepost.read_raw(CASE / "contributors_1mhz.txt"), 1.0))
+    found = dict(noisepost.contributors(measure.read_raw(CASE / "contributors_1mhz.txt"), 1.0))
     assert "n.xldo2.nin_ctrl_id" not in found
     assert found["n.xldo2.nin_ctrl"] == pytest.approx(2e-9)
 
@@ -45,13 +45,13 @@ def test_report(tmp_path):
 
 
 def test_missing_device_fails():
-    pairs = [pair for pair in noisepost.read_raw(CASE / "contributors_1mhz.txt") if pair[0] != "onoise_r.xldo2.rgain"]
+    pairs = [pair for pair in measure.read_raw(CASE / "contributors_1mhz.txt") if pair[0] != "onoise_r.xldo2.rgain"]
     with pytest.raises(ValueError, match="add up"):
         noisepost.contributors(pairs, 0.5)
 
 
 def test_bad_gain_or_totals_fail():
-    pairs = noisepost.read_raw(CASE / "contributors_1mhz.txt")
+    pairs = measure.read_raw(CASE / "contributors_1mhz.txt")
     with pytest.raises(ValueError, match="not positive"):
         noisepost.contributors(pairs, 0.0)
     with pytest.raises(ValueError, match="entries of onoise_spectrum"):
@@ -75,7 +75,7 @@ def test_garbled_raw_fails(tmp_path):
         if content is not None:
             path.write_text(content)
         with pytest.raises(ValueError):
-            noisepost.read_raw(path)
+            measure.read_raw(path)
 
 
 def test_gain_line(tmp_path):
