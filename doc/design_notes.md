@@ -2169,6 +2169,13 @@ about 120 CPU seconds a corner.
 first falls, with `trtol` at 1 or 7 alike, and Gear at 10 ps failed too. At tt it stopped from 7 ps. The bench
 uses 3 ps, which ran clean at tt, ss and ff.
 
+**The fractional bench leaves the controller's fdiv load out.** The window counts from `fdiv` at the controller's
+port, and the register loads from inside the chain, so a heavier `fdiv` eats the setup margin. The bench carries the
+detector's input on 30 um of wire, as the integer top does, but not the controller's `fdiv` flop, which the analog top
+does not bring out yet. With that flop and an estimated 60 um of wire added on a copy of c056a51, the bench at ss read
+0 wrong cycles and 90.0 ps of setup margin after a change at 400 ps, against 111 ps without. The load goes into the
+bench with the top's `fdiv` port, and stays on the open list until then.
+
 **Two ngspice habits of the state-machine deck.** `compose ... values 16 -1` is read as 16 - 1, so the pattern lost
 its last entry and the sequence ended a cycle short, and the pattern now holds no negative code. In a control-language
 file name `$tag.states` comes out empty because ngspice takes `tag.states` as the variable's name, so it is written
