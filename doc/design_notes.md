@@ -38,6 +38,12 @@ planted faults. By their own folders the benches with the flow took 163.5 and th
 | fault `pump_up_switch_fins` (pump bench) | 3 | | | | 0.8 |
 | fault `pump_weight32_half` (pump bench) | 3 | | | | 0.8 |
 | Whole run | | | | | 183.4 |
+The CI run of c056a51, whose change from 08c8002 only shares the rawfile reader between two post scripts, met the
+same 63 of 65 rows and all four faults in 41.2 minutes of wall time and 192.2 CPU minutes for the whole run (benches
+174.3, faults 19.0). Every bench read 5 to 10% more CPU with the same decks (ring 45.6, loop 49.6, model 29.6), with a
+single fractional divider run at ss, about 2.4 CPU minutes on one core, beside it for its first minutes. The two runs
+bound what this machine's speed does to the same work, and the second leaves 7.8 CPU minutes of the budget.
+
 An earlier CI run of 648002b, with the ring testbench's gate load raised to the divider's 25 fins, stopped in the ring
 bench at ss, -40 C (Ring and band bank); its benches took 181.5 CPU minutes before the buffer testbench took the
 divider's gate load, and it was stopped during the faults.
