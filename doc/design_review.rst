@@ -579,3 +579,21 @@ lock in fractional mode, which is not built yet.
      - medium (plan)
      - Take the co-simulated modulator's accumulated phase off each sample before averaging.
      - Not built yet. The transistor lock in fractional mode at tt will cover it.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Held band and pump code let a later temperature change move the bandwidth with Kvco, unflagged.
+     - moderate
+     - Datasheet note: bandwidth holds at the last calibration's temperature; write ``start`` after a large change.
+     - Document only; no run.

@@ -449,9 +449,13 @@ cover at mid-rail is still checked with vctrl 75 mV off, the three sigma measure
 the loop absorbs as a small frequency step at the start of acquisition.
 
 **Oscillator gain.** Kvco at the lock point spreads over about 3.5 times between slow and cold and fast and hot
-(the two Kvco rows, not met and out of reach on this regulator). The gain calibration measures the loop gain at
-every lock and carries that spread, which is why mode fixed misses the bandwidth row at ss. Use mode cal unless
-the fixed code has been checked at the part's own corner.
+(the two Kvco rows, not met and out of reach on this regulator). The gain calibration measures the loop gain each
+time the sequence runs and carries that spread, which is why mode fixed misses the bandwidth row at ss. Use mode
+cal unless the fixed code has been checked at the part's own corner. The band and pump code are set by the sequence
+and held while the loop is locked, so the bandwidth rows hold at the temperature and supply of the last
+calibration, and `lol` stays low while the loop follows a change of temperature. After the die temperature has
+moved far from that of the last calibration, write `start` to run the sequence again. `locked` falls at once and
+rises again after about the relock time in the results above.
 
 ## Open items
 
