@@ -475,4 +475,4 @@ missed or did not measure.
 | `divider_frac_random` | a random sequence of 9 to 20 over many cycles at 3.0 and 4.0 GHz is not run; the bench times 15/16 steps at each phase of x3, one random modulus of 9 to 15, and 20 then 9 |
 | `frac_jitter_stretch` | 3.146 and 3.368 ps at tt, 3.465 and 3.844 ps at ff (N = 14 + 1/3 and 14 + 2^-10) against the stretch 3 ps, met at ss (model bench at b79b705); R1 with both segments leads the random part and the modulator the rest at ff |
 | `divider_frac_fdiv_load` | with the controller's fdiv flop and an estimated 60 um to it added on a copy of c056a51, the bench at ss read 0 wrong cycles and 90.0 ps of setup margin after a change at 400 ps, against 111 ps without; the top's fdiv port to the controller and the bench's load come with the transistor lock in fractional mode |
-| `ci_cpu_budget` | 214.9 CPU minutes and 45.9 minutes of wall time in the CI run of 10adf97, with nothing else running; the same decks took 183.4 at 08c8002 and 192.2 at c056a51, so this machine's speed alone moves the run over the limit |
+| `ci_cpu_budget` | 214.9 CPU minutes and 45.9 minutes of wall time in the CI run of 10adf97 and 194.6 and 42.8 in that of 64f36eb, with nothing else running; the same decks took 183.4 at 08c8002 and 192.2 at c056a51, so this machine's speed alone moves the run over the limit |

@@ -18,26 +18,26 @@ fractional mode's first part (the divider's fractional bench, the fractional mod
 It passed 63 of 65 rows, the two open ones being the out-of-reach Kvco rows at 3.767 and 13.33 GHz/V, and all four
 planted faults. By their own folders the benches with the flow took 163.5 and the faults 20.0.
 
-| Bench | Variants | tt | ss | ff | All, 08c8002 (CPU min) | All, 10adf97 (CPU min) |
-|---|---|---|---|---|---|---|
-| loop | 4 | 19.6 | 11.3 | 15.8 | 46.7 | 56.6 |
-| ring | 15 | 13.9 | 13.7 | 14.1 | 41.7 | 50.2 |
-| model | 6 | 9.0 | 8.8 | 10.1 | 27.9 | 33.6 |
-| flow | 1 | 13.7 | | | 13.7 | 15.6 |
-| buffer_mismatch | 3 | 2.8 | 2.7 | 3.9 | 9.4 | 11.8 |
-| divider_frac | 3 | 2.3 | 2.4 | 2.6 | 7.4 | 8.7 |
-| vctrl_offset | 3 | 1.8 | 1.8 | 1.8 | 5.4 | 6.5 |
-| ldo | 10 | 1.3 | 1.4 | 1.8 | 4.5 | 5.5 |
-| buffer | 15 | 0.8 | 0.8 | 0.7 | 2.3 | 2.6 |
-| loopfilter | 3 | 0.4 | 0.6 | 0.4 | 1.4 | 1.6 |
-| logic | 1 | 1.3 | | | 1.3 | 1.4 |
-| bias | 9 | 0.4 | 0.3 | 0.3 | 1.1 | 1.2 |
-| pump | 3 | 0.2 | 0.2 | 0.2 | 0.7 | 0.9 |
-| fault `crossing_bound_ns` (flow bench) | 1 | | | | 17.1 | 17.7 |
-| fault `even_count` (logic bench) | 1 | | | | 1.2 | 1.3 |
-| fault `pump_up_switch_fins` (pump bench) | 3 | | | | 0.8 | 0.8 |
-| fault `pump_weight32_half` (pump bench) | 3 | | | | 0.8 | 0.9 |
-| Whole run | | | | | 183.4 | 214.9 |
+| Bench | Variants | tt | ss | ff | All, 08c8002 (CPU min) | All, 10adf97 (CPU min) | All, 64f36eb (CPU min) |
+|---|---|---|---|---|---|---|---|
+| loop | 4 | 19.6 | 11.3 | 15.8 | 46.7 | 56.6 | 50.1 |
+| ring | 15 | 13.9 | 13.7 | 14.1 | 41.7 | 50.2 | 45.0 |
+| model | 6 | 9.0 | 8.8 | 10.1 | 27.9 | 33.6 | 30.8 |
+| flow | 1 | 13.7 | | | 13.7 | 15.6 | 14.2 |
+| buffer_mismatch | 3 | 2.8 | 2.7 | 3.9 | 9.4 | 11.8 | 10.8 |
+| divider_frac | 3 | 2.3 | 2.4 | 2.6 | 7.4 | 8.7 | 7.2 |
+| vctrl_offset | 3 | 1.8 | 1.8 | 1.8 | 5.4 | 6.5 | 5.5 |
+| ldo | 10 | 1.3 | 1.4 | 1.8 | 4.5 | 5.5 | 4.6 |
+| buffer | 15 | 0.8 | 0.8 | 0.7 | 2.3 | 2.6 | 2.3 |
+| loopfilter | 3 | 0.4 | 0.6 | 0.4 | 1.4 | 1.6 | 1.4 |
+| logic | 1 | 1.3 | | | 1.3 | 1.4 | 1.3 |
+| bias | 9 | 0.4 | 0.3 | 0.3 | 1.1 | 1.2 | 1.1 |
+| pump | 3 | 0.2 | 0.2 | 0.2 | 0.7 | 0.9 | 0.8 |
+| fault `crossing_bound_ns` (flow bench) | 1 | | | | 17.1 | 17.7 | 17.4 |
+| fault `even_count` (logic bench) | 1 | | | | 1.2 | 1.3 | 1.6 |
+| fault `pump_up_switch_fins` (pump bench) | 3 | | | | 0.8 | 0.8 | 1.0 |
+| fault `pump_weight32_half` (pump bench) | 3 | | | | 0.8 | 0.9 | 0.9 |
+| Whole run | | | | | 183.4 | 214.9 | 194.6 |
 
 The CI run of c056a51, whose change from 08c8002 only shares the rawfile reader between two post scripts, met the
 same 63 of 65 rows and all four faults in 41.2 minutes of wall time and 192.2 CPU minutes for the whole run (benches
@@ -48,12 +48,15 @@ bound what this machine's speed does to the same work, and the second leaves 7.8
 **The CI run of 10adf97 was over the budget by 14.9 CPU minutes, on the same decks.** Its change from c056a51 is in
 the documents and the open list alone. `.ci/run` on a clean clone with an empty HOME, on eight cores with nothing
 else running, took 45.9 minutes of wall time and 214.9 CPU minutes for the whole `signoff run` (benches 196.3 and
-faults 20.7 by their own folders; the last column above, whose tt, ss and ff columns are those of 08c8002). It
+faults 20.7 by their own folders; the second last column above, whose tt, ss and ff columns are those of 08c8002). It
 passed the same 63 of 65 rows, with the Kvco rows at the same 3.767 and 13.33 GHz/V, and all four faults. The three
 largest benches read 20 to 21% more CPU than at 08c8002 (ring 50.2, loop 56.6, model 33.6) and the other benches 8 to
-29%, while the faults, which run after the benches, read 0 to 8% more. The same work has now cost 183.4, 192.2 and
-214.9 CPU minutes on this machine, so the budget of 200 CPU minutes and 40 minutes of wall time is not held with the
-present decks. It stands in the open list (`ci_cpu_budget`) until cuts leave room for this machine's spread.
+29%, while the faults, which run after the benches, read 0 to 8% more. The CI run of 64f36eb, whose change from
+10adf97 is again in the documents and the open list alone, met the same rows and faults in 42.8 minutes of wall time
+and 194.6 CPU minutes (benches 175.1 and faults 20.9, the last column above). The same work has now cost 183.4, 192.2,
+214.9 and 194.6 CPU minutes and 40.8 to 45.9 minutes of wall time on this machine, so the budget of 200 CPU minutes
+and 40 minutes of wall time is not held with the present decks. It stands in the open list (`ci_cpu_budget`) until
+cuts leave room for this machine's spread.
 
 An earlier CI run of 648002b, with the ring testbench's gate load raised to the divider's 25 fins, stopped in the ring
 bench at ss, -40 C (Ring and band bank); its benches took 181.5 CPU minutes before the buffer testbench took the
